@@ -1,0 +1,55 @@
+# ------------------------------------------------------------------------------
+# Makefile  segboostdq build, lane run and checks
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/segboostdq.toml
+CORNER  ?= tt
+CELLS   := clkbuf ser2 qmux predrv sst_slice cm_boost cm_bias \
+           rx_term vref_dac strongarm strobe_rx strobe_qgen phase_dly
+BENCHES := qmux cm_ripple cm_step phase_dly strobe strongarm
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+export TMPDIR := /tmp
+
+.PHONY: all cells lane test check codes benches channel-plot clean
+
+all: cells
+
+# ------------------------------------------------------------------------------
+# Build
+# ------------------------------------------------------------------------------
+cells: $(CELLS:%=build/cells/%.sp)
+
+build/cells/%.sp: cells/%.sch cells/%.sym tools/netlist.py
+	$(PYTHON) tools/netlist.py $*
+
+# ------------------------------------------------------------------------------
+# Lane at one corner
+# ------------------------------------------------------------------------------
+lane: cells
+	signoff sim $(CONFIG) lane --corner $(CORNER)
+
+codes: cells
+	$(PYTHON) tools/nominal_codes.py
+
+# ------------------------------------------------------------------------------
+# Block benches and plots
+# ------------------------------------------------------------------------------
+benches: cells
+	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+channel-plot:
+	$(PYTHON) benches/channel.py --plot
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+test:
+	$(PYTHON) -m pytest -q tests
+
+check: cells test
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+clean:
+	rm -rf build

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# lane.py  transistor lane: PRBS7 through pads and channel
+# ------------------------------------------------------------------------------
+"""Run the whole lane at one corner and compare the slicer decisions.
+
+Sign-off calls this as a command bench with every leaf cell in `cell`; the
+corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST. It
+prints bit_errors, bits_compared, the far-pad eyes and energy_pj_per_bit.
+"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from segboostdq import codes as codebook  # noqa: E402
+from segboostdq import lanedeck, spice, waveform  # noqa: E402
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--codes", default=str(ROOT / "codes" / "lane_tt.toml"))
+    parser.add_argument("--keep", action="store_true", help="leave the waveform file")
+    args = parser.parse_args()
+
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd_text = os.environ.get("SIGNOFF_VDD")
+    if not (header and netlist and folder and vdd_text):
+        print("error: run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD)",
+              file=sys.stderr)
+        return 2
+    vdd = float(vdd_text)
+    codes = codebook.load(args.codes)
+    symbols, _ = lanedeck.sent_symbols()
+    stop_ps = lanedeck.stop_time_ps(symbols)
+    data_file = "lane.dat"
+    text, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file)
+    try:
+        spice.run(text, folder, "lane", done_marker="lane_transient_done")
+        data = waveform.read_wrdata(pathlib.Path(folder) / data_file, probes)
+        eyes, result, bubbles, pj, t0 = lanedeck.measure(data, symbols, vdd)
+    except (spice.SpiceError, waveform.WaveformError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    finally:
+        if not args.keep:
+            target = pathlib.Path(folder) / data_file
+            if target.exists() and os.environ.get("SEGBOOSTDQ_KEEP_WAVES") != "1":
+                target.unlink()
+
+    heights = [h * 1e3 for h in eyes["heights"]]
+    widths = list(eyes["widths"])
+    print(f"bits_compared = {result['bits_compared']}")
+    print(f"bit_errors = {result['bit_errors']}")
+    print(f"symbol_errors = {result['symbol_errors']}")
+    print(f"bubbles = {bubbles}")
+    print(f"latency_symbols = {result['offset']}")
+    for k in range(3):
+        print(f"eye{k}_height_mv = {heights[k]:.2f}")
+        print(f"eye{k}_width_ui = {widths[k]:.3f}")
+    print(f"eye_height_mv = {min(heights):.2f}")
+    print(f"eye_width_ui = {min(widths):.3f}")
+    print(f"energy_pj_per_bit = {pj:.4f}")
+    print(f"far_pad_t0_ps = {t0 * 1e12:.2f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,232 @@
+qmux block bench: MAIN and POST against TAPEN through predrv
+* ------------------------------------------------------------------------------
+* qmux.sp  qmux and predrv loads, POST against MAIN
+* ------------------------------------------------------------------------------
+
+.include spice/bench_drivers.sp
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+
+VVDD    VDD    0 {vdd}
+VBENCH  VBENCH 0 {vdd}
+
+* ------------------------------------------------------------------------------
+* Q phases, 4 GHz, one UI apart
+* ------------------------------------------------------------------------------
+
+VQ0 QSRC0 0 PULSE(0 {vdd} 200p    12p 12p 113p 250p)
+VQ1 QSRC1 0 PULSE(0 {vdd} 262.5p  12p 12p 113p 250p)
+VQ2 QSRC2 0 PULSE(0 {vdd} 325p    12p 12p 113p 250p)
+VQ3 QSRC3 0 PULSE(0 {vdd} 387.5p  12p 12p 113p 250p)
+
+XQBUF0 VBENCH 0 QSRC0 QBUF0 bench_buf
+XQBUF1 VBENCH 0 QSRC1 QBUF1 bench_buf
+XQBUF2 VBENCH 0 QSRC2 QBUF2 bench_buf
+XQBUF3 VBENCH 0 QSRC3 QBUF3 bench_buf
+
+XQCLK0 VDD 0 QBUF0 Q0 clkbuf
+XQCLK1 VDD 0 QBUF1 Q1 clkbuf
+XQCLK2 VDD 0 QBUF2 Q2 clkbuf
+XQCLK3 VDD 0 QBUF3 Q3 clkbuf
+
+* ------------------------------------------------------------------------------
+* Data, PRBS7 dealt to four 4 GS/s streams
+* ------------------------------------------------------------------------------
+
+* Stream q carries bit 4n+q in word n, so MAIN reads the PRBS7 in order. Every
+* word changes 31 ps ahead of the Q0 edge that opens its slot 0 at the qmux pins.
+VD0 DSRC0 0 PWL(0p 0 929.5p 0 944.5p {vdd} 1179.5p {vdd} 1194.5p 0 1429.5p 0 1444.5p {vdd} 1929.5p {vdd} 1944.5p 0 2429.5p 0 2444.5p {vdd} 3179.5p {vdd} 3194.5p 0 3429.5p 0 3444.5p {vdd} 3679.5p {vdd} 3694.5p 0 3929.5p 0 3944.5p {vdd})
+VD1 DSRC1 0 PWL(0p 0 929.5p 0 944.5p {vdd} 1179.5p {vdd} 1194.5p 0 1679.5p 0 1694.5p {vdd} 1929.5p {vdd} 1944.5p 0 2429.5p 0 2444.5p {vdd} 2929.5p {vdd} 2944.5p 0 3179.5p 0 3194.5p {vdd} 3679.5p {vdd} 3694.5p 0 3929.5p 0 3944.5p {vdd})
+VD2 DSRC2 0 PWL(0p 0 429.5p 0 444.5p {vdd} 679.5p {vdd} 694.5p 0 1179.5p 0 1194.5p {vdd} 1429.5p {vdd} 1444.5p 0 1679.5p 0 1694.5p {vdd} 2429.5p {vdd} 2444.5p 0 2679.5p 0 2694.5p {vdd} 3429.5p {vdd} 3444.5p 0 3929.5p 0 3944.5p {vdd})
+VD3 DSRC3 0 PWL(0p 0 1679.5p 0 1694.5p {vdd} 1929.5p {vdd} 1944.5p 0 3179.5p 0 3194.5p {vdd} 3679.5p {vdd} 3694.5p 0)
+
+XDBUF0 VBENCH 0 DSRC0 D0 bench_buf
+XDBUF1 VBENCH 0 DSRC1 D1 bench_buf
+XDBUF2 VBENCH 0 DSRC2 D2 bench_buf
+XDBUF3 VBENCH 0 DSRC3 D3 bench_buf
+
+VTAPEN TSRC 0 DC 0
+XTBUF  VBENCH 0 TSRC TAPEN bench_buf
+
+* ------------------------------------------------------------------------------
+* Device under test and loads
+* ------------------------------------------------------------------------------
+
+XDUT  VDD 0 Q0 Q1 Q2 Q3 TAPEN D0 D1 D2 D3 MAIN POST qmux
+
+* Each clkbuf drives two qmux cells in the lane, so a second qmux with idle
+* data stands in for the other plane.
+XPAIR VDD 0 Q0 Q1 Q2 Q3 0 0 0 0 0 MAIN_PAIR POST_PAIR qmux
+
+XPREMAIN VDD 0 MAIN MAIN_BUS predrv
+XPREPOST VDD 0 POST POST_BUS predrv
+
+* Bus load until sst_slice exists: 32 slice D inputs and one cm_boost input,
+* 264 fins at 0.055 fF a fin (14.6 fF, measured on a switching 4P/4N inverter
+* at tt), and 0.15 fF of wire for each of the 33 inputs.
+CMAIN MAIN_BUS 0 '14.6f + 5f*cscale'
+CPOST POST_BUS 0 '14.6f + 5f*cscale'
+
+* ------------------------------------------------------------------------------
+* Measurements
+* ------------------------------------------------------------------------------
+
+.control
+set num_threads=1
+let run = 0
+while run < 2
+  if run = 1
+    alter vtapen dc = $vsupply
+  end
+  tran 0.5p 4n 0 1p
+
+  let vsup = v(vdd)[0]
+  set vsupply = "$&vsup"
+  let vhalf = vsup / 2
+  let ui = 62.5p
+  compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0
+
+  * slot grid from the Q0 edge that opens word 0
+  let tq0 = 0
+  meas tran tq0 when v(q0)=$&vhalf rise=1
+  let first = 8
+  let last = 56
+
+  * delays from the first MAIN transition in the window
+  let g = first + 1
+  let found = 0
+  while (g <= last) & (found = 0)
+    if bits[g] <> bits[g - 1]
+      let found = g
+    end
+    let g = g + 1
+  end
+  let tslot = tq0 + found * ui
+  let tmain = 0
+  let tbus = 0
+  meas tran tmain when v(main)=$&vhalf cross=1 td=$&tslot
+  meas tran tbus when v(main_bus)=$&vhalf cross=1 td=$&tmain
+  let qmux_delay = tmain - tslot
+  let predrv_delay = tbus - tmain
+  let delay = tbus - tslot
+  let delay_valid = (qmux_delay > 0) & (qmux_delay < ui) & (predrv_delay > 0) & (predrv_delay < ui)
+
+  * sample every UI centre at the predrv outputs
+  let uis = 0
+  let main_errors = 0
+  let post_errors = 0
+  let high_min = vsup
+  let low_max = 0
+  let main_previous = -1
+  let g = first
+  while g <= last
+    let tsample = tq0 + g * ui + delay + ui / 2
+    let vm = 0
+    let vp = 0
+    meas tran vm find v(main_bus) at=$&tsample
+    meas tran vp find v(post_bus) at=$&tsample
+    let main_bit = vm > vhalf
+    let post_bit = vp > vhalf
+    let from = tsample - ui / 8
+    let to = tsample + ui / 8
+    if bits[g] = 1
+      meas tran window_min min v(main_bus) from=$&from to=$&to
+      if window_min < high_min
+        let high_min = window_min
+      end
+    else
+      meas tran window_max max v(main_bus) from=$&from to=$&to
+      if window_max > low_max
+        let low_max = window_max
+      end
+    end
+    if g > first
+      let uis = uis + 1
+      if main_bit <> bits[g]
+        let main_errors = main_errors + 1
+      end
+      if run = 0
+        let post_expected = main_bit
+      else
+        let post_expected = 1 - main_previous
+      end
+      if post_bit <> post_expected
+        let post_errors = post_errors + 1
+      end
+    end
+    let main_previous = main_bit
+    let g = g + 1
+  end
+  let eye = (high_min - low_max) / vsup
+
+  * MAIN to POST skew where both should switch together
+  let skew = 0
+  let edges = 0
+  let g = first + 1
+  while g <= last
+    let main_switches = bits[g] <> bits[g - 1]
+    if run = 0
+      let post_switches = main_switches
+    else
+      let post_switches = bits[g - 1] <> bits[g - 2]
+    end
+    if main_switches & post_switches
+      let tstart = tq0 + g * ui + delay - ui / 2
+      let tm = 0
+      let tp = 0
+      meas tran tm when v(main_bus)=$&vhalf cross=1 td=$&tstart
+      meas tran tp when v(post_bus)=$&vhalf cross=1 td=$&tstart
+      if (tm > tstart) & (tm < tstart + ui) & (tp > tstart) & (tp < tstart + ui)
+        let edges = edges + 1
+        if abs(tp - tm) > skew
+          let skew = abs(tp - tm)
+        end
+      end
+    end
+    let g = g + 1
+  end
+
+  let qmux_ps = qmux_delay / 1p
+  let predrv_ps = predrv_delay / 1p
+  let skew_ps = skew / 1p
+  if run = 0
+    echo "main_tapen0_errors = $&main_errors"
+    echo "post_vs_main_tapen0_errors = $&post_errors"
+    echo "post_vs_main_tapen0_uis = $&uis"
+    echo "main_post_skew_tapen0_ps = $&skew_ps"
+    echo "main_post_skew_tapen0_edges = $&edges"
+    echo "main_eye_tapen0_fraction = $&eye"
+    echo "q_to_main_tapen0_ps = $&qmux_ps"
+    echo "predrv_delay_tapen0_ps = $&predrv_ps"
+    echo "delay_valid_tapen0 = $&delay_valid"
+    let eye_run0 = eye
+    set eye0 = "$&eye"
+    set skew0 = "$&skew_ps"
+  else
+    echo "main_tapen1_errors = $&main_errors"
+    echo "post_vs_main_tapen1_errors = $&post_errors"
+    echo "post_vs_main_tapen1_uis = $&uis"
+    echo "main_post_skew_tapen1_ps = $&skew_ps"
+    echo "main_post_skew_tapen1_edges = $&edges"
+    echo "main_eye_tapen1_fraction = $&eye"
+    echo "q_to_main_tapen1_ps = $&qmux_ps"
+    echo "predrv_delay_tapen1_ps = $&predrv_ps"
+    echo "delay_valid_tapen1 = $&delay_valid"
+    let eye_min = eye
+    if $eye0 < eye
+      let eye_min = $eye0
+    end
+    let skew_max = skew_ps
+    if $skew0 > skew_ps
+      let skew_max = $skew0
+    end
+    echo "main_post_skew_ps = $&skew_max"
+    echo "main_eye_fraction = $&eye_min"
+  end
+  let run = run + 1
+end
+.endc
+
+.end

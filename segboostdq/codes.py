@@ -1,0 +1,108 @@
+# ------------------------------------------------------------------------------
+# codes.py  lane code sets and their mapping onto static code nets
+# ------------------------------------------------------------------------------
+
+import tomllib
+
+GROUPS = {"main_m": (0, 32), "main_l": (32, 16), "post_m": (48, 10), "post_l": (58, 5)}
+SLICES = 63
+KEYS = ("count_pu", "count_pd", "post_count", "term_count", "tapen",
+        "cm_c", "cm_p", "vref", "phase")
+
+
+class CodeError(Exception):
+    pass
+
+
+def load(path):
+    with open(path, "rb") as handle:
+        codes = tomllib.load(handle)
+    check(codes)
+    return codes
+
+
+def check(codes):
+    missing = [key for key in KEYS if key not in codes]
+    if missing:
+        raise CodeError(f"code set lacks {', '.join(missing)}")
+    for key in ("count_pu", "count_pd", "term_count"):
+        if not 0 <= codes[key] <= SLICES:
+            raise CodeError(f"{key} = {codes[key]} is outside 0..63")
+    if not 0 <= codes["post_count"] <= 15:
+        raise CodeError("post_count is outside 0..15")
+    if len(codes["cm_c"]) != 4 or any(abs(c) > 63 for c in codes["cm_c"]):
+        raise CodeError("cm_c needs four codes within -63..63")
+    if len(codes["cm_p"]) != 4 or any(not 0 <= c <= 63 for c in codes["cm_p"]):
+        raise CodeError("cm_p needs four codes within 0..63")
+    if len(codes["vref"]) != 12 or any(not 0 <= c <= 255 for c in codes["vref"]):
+        raise CodeError("vref needs twelve codes within 0..255")
+    if len(codes["phase"]) != 4 or any(not 0 <= c <= 63 for c in codes["phase"]):
+        raise CodeError("phase needs four codes within 0..63")
+
+
+def slice_split(count, post_count):
+    """Slices enabled in each group for a calibrated count.
+
+    The count is kept 2:1 between the m and l planes, and the post share is
+    taken out of each plane in the same ratio.
+    """
+    plane_m = round(2 * count / 3)
+    plane_l = count - plane_m
+    post_m = round(2 * post_count / 3)
+    post_l = post_count - post_m
+    split = {"main_m": plane_m - post_m, "main_l": plane_l - post_l,
+             "post_m": post_m, "post_l": post_l}
+    for group, enabled in split.items():
+        if not 0 <= enabled <= GROUPS[group][1]:
+            raise CodeError(f"count {count} with post count {post_count} puts {enabled} slices in {group}")
+    return split
+
+
+def slice_enables(count, post_count):
+    split = slice_split(count, post_count)
+    enables = [0] * SLICES
+    for group, (first, _) in GROUPS.items():
+        for index in range(split[group]):
+            enables[first + index] = 1
+    return enables
+
+
+def bits(value, width):
+    return [(value >> bit) & 1 for bit in range(width)]
+
+
+def signed_bits(code):
+    """Magnitude in bits 0..5, bit 6 set for a push (positive code)."""
+    return bits(abs(code), 6) + [1 if code > 0 else 0]
+
+
+def tx_nets(codes, high, low):
+    """Static nets of tx_lane's code ports, each tied to high or low."""
+    pick = {1: high, 0: low}
+    nets = {"TAPEN": pick[codes["tapen"]], "CMENM": high,
+            "CMENP": pick[codes["tapen"]]}
+    for index, bit in enumerate(slice_enables(codes["count_pu"], codes["post_count"])):
+        nets[f"ENPU{index}"] = pick[bit]
+    for index, bit in enumerate(slice_enables(codes["count_pd"], codes["post_count"])):
+        nets[f"ENPD{index}"] = pick[bit]
+    for level, code in enumerate(codes["cm_c"]):
+        for bit, value in enumerate(signed_bits(code)):
+            nets[f"C{level}_{bit}"] = pick[value]
+    for level, code in enumerate(codes["cm_p"]):
+        for bit, value in enumerate(bits(code, 6) + [0]):
+            nets[f"P{level}_{bit}"] = pick[value]
+    return nets
+
+
+def rx_nets(codes, high, low):
+    pick = {1: high, 0: low}
+    nets = {}
+    for bit, value in enumerate(bits(codes["term_count"], 6)):
+        nets[f"TN{bit}"] = pick[value]
+    for slicer, code in enumerate(codes["vref"]):
+        for bit, value in enumerate(bits(code, 8)):
+            nets[f"R{slicer}_{bit}"] = pick[value]
+    for phase, code in enumerate(codes["phase"]):
+        for bit, value in enumerate(bits(code, 6)):
+            nets[f"D{phase}_{bit}"] = pick[value]
+    return nets

@@ -1,0 +1,272 @@
+# ------------------------------------------------------------------------------
+# lanedeck.py  lane deck, stimuli and figures for the transistor lane
+# ------------------------------------------------------------------------------
+
+import pathlib
+
+from . import codes as codebook
+from . import decisions, energy, eye, prbs
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# ------------------------------------------------------------------------------
+# Pattern and timing
+# ------------------------------------------------------------------------------
+UI_PS = 62.5
+LEAD_SYMBOLS = 40           # ahead of the counted period: pipeline, channel, ISI history
+COUNTED_SYMBOLS = 127       # one PRBS7 period, 254 bits
+TAIL_SYMBOLS = 24           # behind it: latency to the slicer outputs
+FIRST_FRAME_PS = 300.0      # first Q0 rising edge at the bench
+SER2_DELAY_PS = 35.0        # CK2 to ser2 output at tt, so that it lands mid-slot 3
+WCK_DELAY_PS = 0.0          # forwarded strobe against Q0 at the bench
+EDGE_PS = 15.0              # bench source edges before the bench buffers
+AGGRESSOR_SHIFT = (42, 85)  # symbols by which each neighbour's PRBS7 is rotated
+PAD_FF = 200.0              # pad and ESD capacitance at each end of every line
+DECISION_DELAY = 0.6        # read the SR latch this share of a clock period after CK rises
+STEP_PS = 1.0
+
+
+def sent_symbols():
+    period = prbs.symbols_from_bits(prbs.prbs7(254))
+    total = LEAD_SYMBOLS + COUNTED_SYMBOLS + TAIL_SYMBOLS
+    start = (-LEAD_SYMBOLS) % 127
+    return [period[(start + n) % 127] for n in range(total)], period
+
+
+def pwl(points, name, plus, minus="0"):
+    body = " ".join(f"{t:.3f}p {v}" for t, v in points)
+    return f"{name} {plus} {minus} pwl({body})"
+
+
+def stepped(values, first_change_ps, period_ps, high, low="0"):
+    """PWL points of a bit sequence that changes every period after the first change."""
+    level = [low if v == 0 else high for v in values]
+    points = [(0.0, level[0])]
+    for index in range(1, len(values)):
+        edge = first_change_ps + (index - 1) * period_ps
+        points.append((edge, level[index - 1]))
+        points.append((edge + EDGE_PS, level[index]))
+    return points
+
+
+def stream_bits(symbols, total_captures):
+    """Bits of the sixteen 2 GS/s streams, per ser2 capture.
+
+    Capture j of ser2 q serves frame 2j+1 from DA (TXM 2q) and frame 2j+2 from
+    DB (TXM 2q+1); frame f carries symbols 4f to 4f+3, slot q from stream q.
+    """
+    m_plane, l_plane = prbs.planes(symbols)
+    streams = {}
+    for q in range(4):
+        for half, name_offset in ((1, 0), (2, 1)):
+            m_bits, l_bits = [], []
+            for capture in range(total_captures):
+                index = 4 * (2 * capture + half) + q
+                m_bits.append(m_plane[index] if index < len(symbols) else 0)
+                l_bits.append(l_plane[index] if index < len(symbols) else 0)
+            streams[f"TXM{2 * q + name_offset}"] = m_bits
+            streams[f"TXL{2 * q + name_offset}"] = l_bits
+    return streams
+
+
+def aggressor_points(symbols, shift, vdd, swing):
+    """Thevenin source of a POD neighbour at the victim's swing through 50 ohm."""
+    rotated = symbols[shift:] + symbols[:shift]
+    points = []
+    for index, symbol in enumerate(rotated):
+        pad = vdd - swing * (3 - symbol) / 3
+        source = 2 * pad - vdd
+        start = FIRST_FRAME_PS + index * UI_PS
+        if index == 0:
+            points.append((0.0, f"{source:.4f}"))
+        else:
+            points.append((start, points[-1][1]))
+            points.append((start + EDGE_PS, f"{source:.4f}"))
+    return points
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
+    half = 250.0
+    capture_first = FIRST_FRAME_PS + 218.75 - SER2_DELAY_PS
+    captures = int(stop_ps / 500.0) + 2
+    lines = [
+        "segboostdq lane",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'bench_drivers.sp'}",
+        f".include {ROOT / 'spice' / 'channel.sp'}",
+        f".include {ROOT / 'spice' / 'tx_driver.sp'}",
+        f".include {ROOT / 'spice' / 'tx_lane.sp'}",
+        f".include {ROOT / 'spice' / 'rx_lane.sp'}",
+        "",
+        "* supplies: IP on VDD and VDDQ, bench parts on VBENCH",
+        "Vvdd   VDD    0 {vdd}",
+        "Vvddq  VDDQ   0 {vdd}",
+        "Vbench VBENCH 0 {vdd}",
+        "Vtt    VTT    0 {vdd}",
+        "",
+        "* reference current: 100 uA with a real output resistance",
+        "Iref   VBENCH IREF 100u",
+        "Rref   IREF   0    1meg",
+        "",
+    ]
+
+    # clocks
+    clocks = []
+    for q in range(4):
+        delay = (FIRST_FRAME_PS + q * UI_PS) % half
+        clocks.append(f"Vq{q}src q{q}src 0 pulse(0 {{vdd}} {delay:.3f}p {EDGE_PS}p {EDGE_PS}p "
+                      f"{half / 2 - EDGE_PS}p {half}p)")
+        clocks.append(f"xqbuf{q} VBENCH 0 q{q}src Q{q} bench_buf")
+    ck_delay = capture_first % 500.0
+    clocks.append(f"Vck2p ck2psrc 0 pulse(0 {{vdd}} {ck_delay:.3f}p {EDGE_PS}p {EDGE_PS}p "
+                  f"{half - EDGE_PS}p 500p)")
+    clocks.append(f"Vck2n ck2nsrc 0 pulse({{vdd}} 0 {ck_delay:.3f}p {EDGE_PS}p {EDGE_PS}p "
+                  f"{half - EDGE_PS}p 500p)")
+    clocks.append("xck2pbuf VBENCH 0 ck2psrc CK2P bench_buf")
+    clocks.append("xck2nbuf VBENCH 0 ck2nsrc CK2N bench_buf")
+    lines += ["* bench clocks", *clocks, ""]
+
+    # data streams
+    lines.append("* 2 GS/s streams standing in for the RTL serialiser")
+    first_change = capture_first - half
+    while first_change < 0:
+        first_change += 500.0
+    for name, values in stream_bits(symbols, captures).items():
+        lines.append(pwl(stepped(values, first_change, 500.0, "{vdd}"), f"V{name.lower()}src",
+                         f"{name.lower()}src"))
+        lines.append(f"x{name.lower()}buf VBENCH 0 {name.lower()}src {name} bench_buf")
+    lines.append("")
+
+    # strobe
+    wck_t = []
+    wck_c = []
+    low = 0.35
+    for name, first, second in (("t", vdd, low), ("c", low, vdd)):
+        delay = (FIRST_FRAME_PS + WCK_DELAY_PS) % half
+        line = (f"Vwck{name} wck{name}src 0 pulse({second:.4f} {first:.4f} {delay:.3f}p {EDGE_PS}p "
+                f"{EDGE_PS}p {half / 2 - EDGE_PS}p {half}p)")
+        (wck_t if name == "t" else wck_c).append(line)
+    lines += ["* forwarded strobe, 50 ohm sources", *wck_t, *wck_c,
+              "Rwckt wcktsrc wckt_tx 50", "Rwckc wckcsrc wckc_tx 50",
+              f"Cwckt_tx wckt_tx 0 {PAD_FF}f", f"Cwckc_tx wckc_tx 0 {PAD_FF}f",
+              "xwck wckt_tx wckc_tx WCKT WCKC 0 wck_trace",
+              f"Cwckt_rx WCKT 0 {PAD_FF}f", f"Cwckc_rx WCKC 0 {PAD_FF}f", ""]
+
+    # aggressors
+    swing = 0.42
+    lines.append("* neighbours: PRBS7 at the victim's swing, 50 ohm sources, POD far ends")
+    for index, shift in enumerate(AGGRESSOR_SHIFT):
+        tag = "ab"[index]
+        lines.append(pwl(aggressor_points(symbols, shift, vdd, swing), f"Vagg{tag}", f"agg{tag}src"))
+        lines.append(f"Ragg{tag}_tx agg{tag}src agg{tag}_tx 50")
+        lines.append(f"Cagg{tag}_tx agg{tag}_tx 0 {PAD_FF}f")
+        lines.append(f"Ragg{tag}_rx agg{tag}_rx VTT 50")
+        lines.append(f"Cagg{tag}_rx agg{tag}_rx 0 {PAD_FF}f")
+    lines.append("")
+
+    # lane
+    tx_nets = codebook.tx_nets(codes, "VDD", "0")
+    rx_nets = codebook.rx_nets(codes, "VDD", "0")
+    tx_ports = ["VDD", "VDDQ", "0", "CK2P", "CK2N", "Q0", "Q1", "Q2", "Q3"]
+    tx_ports += [f"TXM{i}" for i in range(8)] + [f"TXL{i}" for i in range(8)] + [tx_nets["TAPEN"]]
+    tx_ports += [tx_nets["CMENM"], tx_nets["CMENP"], "IREF"]
+    tx_ports += [tx_nets[f"ENPU{i}"] for i in range(63)] + [tx_nets[f"ENPD{i}"] for i in range(63)]
+    tx_ports += [tx_nets[f"C{k}_{b}"] for k in range(4) for b in range(7)]
+    tx_ports += [tx_nets[f"P{k}_{b}"] for k in range(4) for b in range(7)]
+    tx_ports += ["txpad"]
+    rx_ports = ["VDD", "VDDQ", "0", "rxpad", "WCKT", "WCKC"]
+    rx_ports += [rx_nets[f"TN{b}"] for b in range(6)]
+    rx_ports += [rx_nets[f"R{s}_{b}"] for s in range(12) for b in range(8)]
+    rx_ports += [rx_nets[f"D{q}_{b}"] for q in range(4) for b in range(6)]
+    rx_ports += [f"s{s}" for s in range(12)] + [f"cks{q}" for q in range(4)]
+    lines += ["* lane", wrap("xtx", tx_ports + ["tx_lane"]),
+              f"Ctxpad txpad 0 {PAD_FF}f",
+              "xchannel txpad agga_tx aggb_tx rxpad agga_rx aggb_rx 0 dq_trace",
+              f"Crxpad rxpad 0 {PAD_FF}f",
+              wrap("xrx", rx_ports + ["rx_lane"]), ""]
+
+    # slicer output loads: the deserialiser's first flop input
+    for s in range(12):
+        lines.append(f"xsload{s} VBENCH 0 s{s} sload{s} bench_buf")
+    lines.append("")
+
+    probes = ["v(rxpad)", "v(txpad)"] + [f"v(s{s})" for s in range(12)]
+    probes += [f"v(cks{q})" for q in range(4)] + ["i(Vvdd)", "i(Vvddq)"]
+    lines += [
+        ".control",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"tran {STEP_PS}p {stop_ps:.1f}p 0 {STEP_PS}p",
+        f"wrdata {data_file} {' '.join(probes)}",
+        "echo lane_transient_done",
+        ".endc",
+        ".end",
+        "",
+    ]
+    return "\n".join(lines), probes
+
+
+def wrap(first, tokens, width=100):
+    lines, current = [], first
+    for token in tokens:
+        if len(current) + len(token) + 1 > width:
+            lines.append(current)
+            current = "+ " + token
+        else:
+            current += " " + token
+    lines.append(current)
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
+# Figures
+# ------------------------------------------------------------------------------
+
+def measure(data, symbols, vdd):
+    time = data["time"]
+    ui = UI_PS * 1e-12
+    counted = symbols[LEAD_SYMBOLS:LEAD_SYMBOLS + COUNTED_SYMBOLS]
+
+    # far-pad eyes over the counted period
+    t_first = (FIRST_FRAME_PS + LEAD_SYMBOLS * UI_PS) * 1e-12
+    t_last = t_first + 16 * ui
+    t0 = eye.align(time, data["v(rxpad)"], counted, ui, t_first, t_last)
+    eyes = eye.pam4_eye(time, data["v(rxpad)"], counted, t0, ui)
+
+    # slicer decisions, all phases on one sequence
+    rows = []
+    for q in range(4):
+        clock = data[f"v(cks{q})"]
+        taken = [decisions.sample(time, data[f"v(s{3 * q + k})"], clock, vdd, DECISION_DELAY * 250e-12)
+                 for k in range(3)]
+        count = min(len(t) for t in taken)
+        for index in range(count):
+            rows.append((taken[0][index][0], taken[0][index][1], taken[1][index][1], taken[2][index][1]))
+    rows.sort()
+    if not rows:
+        raise ValueError("no slicer decisions were sampled")
+    received, bubbles = decisions.symbols_from_slicers([r[1] for r in rows], [r[2] for r in rows],
+                                                      [r[3] for r in rows])
+
+    # one latency for the whole lane, searched near the far-pad timing
+    expected = round((t0 - rows[0][0]) / ui) - LEAD_SYMBOLS
+    offsets = range(expected - 8, expected + 9)
+    result = decisions.compare(received, symbols, COUNTED_SYMBOLS, offsets, first=LEAD_SYMBOLS)
+
+    # energy over the counted period
+    supply = [-data["i(Vvdd)"], -data["i(Vvddq)"]]
+    volts = [vdd, vdd]
+    t_start = t0
+    t_stop = t0 + COUNTED_SYMBOLS * ui
+    pj = energy.energy_per_bit_pj(time, supply, volts, t_start, t_stop, 2 * COUNTED_SYMBOLS)
+    return eyes, result, bubbles, pj, t0
+
+
+
+def stop_time_ps(symbols):
+    return FIRST_FRAME_PS + (len(symbols) + 8) * UI_PS

@@ -1,0 +1,105 @@
+# ------------------------------------------------------------------------------
+# spice.py  ngspice runs in a folder, with the log checked
+# ------------------------------------------------------------------------------
+
+import os
+import pathlib
+import re
+import subprocess
+
+KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
+OSDI = KIT / "models" / "osdi" / "bsimcmg.osdi"
+MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
+
+# Lines in an ngspice log that void a run even when it exits 0
+FATAL = [
+    r"^Error",
+    r"\berror\b.*:",
+    r"simulation\(s\) aborted",
+    r"doAnalyses: TRAN:  Timestep too small",
+    r"Timestep too small",
+    r"singular matrix",
+    r"gmin stepping failed",
+    r"source stepping failed",
+    r"no such vector",
+    r"cannot open",
+    r"could not find",
+    r"unknown subckt",
+    r"Unknown device",
+]
+
+
+class SpiceError(Exception):
+    pass
+
+
+def write_spiceinit(folder):
+    text = "\n".join([
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        "set norefvalue",
+        "set numdgt=10",
+        f"osdi {OSDI}",
+        "",
+    ])
+    (pathlib.Path(folder) / ".spiceinit").write_text(text)
+
+
+def corner_header(process, vdd, temp, rscale, cscale, seed=1):
+    """The corner lines that sign-off writes, for runs outside it."""
+    return "\n".join([
+        f"* {process} {vdd} V {temp} C",
+        f".include {KIT / 'models' / 'ngspice' / MODELS[process]}",
+        f".option seed={seed}",
+        f".temp {temp}",
+        f".param vdd={vdd}",
+        f".param rscale={rscale}",
+        f".param cscale={cscale}",
+        "",
+    ])
+
+
+def run(deck_text, folder, name, timeout_s=3600, done_marker=None):
+    """Run one deck in batch mode and return its log text.
+
+    The run fails on a non-zero exit, on any fatal line in the log, or when
+    done_marker (a string the deck echoes after its analyses) is missing.
+    """
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    write_spiceinit(folder)
+    deck = folder / f"{name}.sp"
+    log = folder / f"{name}.log"
+    deck.write_text(deck_text)
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
+            text=True, timeout=timeout_s)
+    except subprocess.TimeoutExpired as error:
+        raise SpiceError(f"{name}: ngspice ran past {timeout_s} s") from error
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        raise SpiceError(f"{name}: ngspice exit code {result.returncode}; see {log}")
+    for pattern in FATAL:
+        match = re.search(pattern, text, flags=re.MULTILINE | re.IGNORECASE)
+        if match:
+            line = text[text.rfind("\n", 0, match.start()) + 1:text.find("\n", match.end())]
+            raise SpiceError(f"{name}: ngspice log: {line.strip()}; see {log}")
+    if done_marker is not None and done_marker not in text:
+        raise SpiceError(f"{name}: the analysis did not finish ({done_marker!r} missing); see {log}")
+    return text
+
+
+def values(text, names):
+    """Read 'name = number' lines printed by a deck; every name must appear."""
+    found = {}
+    for name in names:
+        matches = re.findall(rf"^\s*{re.escape(name)}\s*=\s*(\S+)", text, flags=re.MULTILINE)
+        if not matches:
+            raise SpiceError(f"no value printed for {name}")
+        try:
+            found[name] = float(matches[-1])
+        except ValueError as error:
+            raise SpiceError(f"value of {name} is not a number: {matches[-1]}") from error
+    return found
