@@ -12,14 +12,21 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all cells lane test check codes benches channel-plot clean
+.PHONY: all setup cells lane test check codes benches channel-plot clean
 
 all: cells
 
 # ------------------------------------------------------------------------------
-# Build
+# Set-up and build
 # ------------------------------------------------------------------------------
-cells: $(CELLS:%=build/cells/%.sp)
+setup: build/.setup
+
+build/.setup: requirements.txt
+	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build
+	touch $@
+
+cells: setup $(CELLS:%=build/cells/%.sp)
 
 build/cells/%.sp: cells/%.sch cells/%.sym tools/netlist.py
 	$(PYTHON) tools/netlist.py $*
@@ -39,13 +46,13 @@ codes: cells
 benches: cells
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
-channel-plot:
+channel-plot: setup
 	$(PYTHON) benches/channel.py --plot
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
 # ------------------------------------------------------------------------------
-test:
+test: setup
 	$(PYTHON) -m pytest -q tests
 
 check: cells test

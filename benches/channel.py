@@ -155,6 +155,9 @@ def measure_pulse(workdir, freq, victim):
     grid = TIME_STEP * np.arange(SAMPLES)
     transient = channel.resample(data["scale"], data["v(v_rxv)"], grid)
     source = channel.trapezoid(grid, PULSE_START, EDGE, UI - EDGE, EDGE)
+    applied = channel.resample(data["scale"], data["v(src_v)"], grid)
+    if np.max(np.abs(applied - source)) > 1e-3:
+        raise BenchError("pulse.txt: the source is not the pulse the reference assumes")
     reference = channel.pulse_from_transfer(freq, victim / 2, source, TIME_STEP)
     error, shift = channel.pulse_error_pct(transient, reference, MAX_SHIFT)
     return grid, transient, reference, error, shift

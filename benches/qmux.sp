@@ -63,9 +63,9 @@ XPAIR VDD 0 Q0 Q1 Q2 Q3 0 0 0 0 0 MAIN_PAIR POST_PAIR qmux
 XPREMAIN VDD 0 MAIN MAIN_BUS predrv
 XPREPOST VDD 0 POST POST_BUS predrv
 
-* Bus load until sst_slice exists: 32 slice D inputs and one cm_boost input,
-* 264 fins at 0.055 fF a fin (14.6 fF, measured on a switching 4P/4N inverter
-* at tt), and 0.15 fF of wire for each of the 33 inputs.
+* Bus load as a capacitor: 32 slice D inputs and one cm_boost input taken as
+* 8 fins of gate each, 264 fins at 0.055 fF a fin (14.6 fF, measured at tt on
+* a switching 4P/4N inverter), and 0.15 fF of wire for each of the 33 inputs.
 CMAIN MAIN_BUS 0 '14.6f + 5f*cscale'
 CPOST POST_BUS 0 '14.6f + 5f*cscale'
 
@@ -76,7 +76,7 @@ CPOST POST_BUS 0 '14.6f + 5f*cscale'
 .control
 set num_threads=1
 let run = 0
-while run < 2
+while run lt 2
   if run = 1
     alter vtapen dc = $vsupply
   end
@@ -89,16 +89,20 @@ while run < 2
   compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0
 
   * slot grid from the Q0 edge that opens word 0
-  let tq0 = 0
+  let failures = 0
+  let tq0 = -1
   meas tran tq0 when v(q0)=$&vhalf rise=1
+  if tq0 lt -0.5
+    let failures = failures + 1
+  end
   let first = 8
   let last = 56
 
   * delays from the first MAIN transition in the window
   let g = first + 1
   let found = 0
-  while (g <= last) & (found = 0)
-    if bits[g] <> bits[g - 1]
+  while (g le last) and (found = 0)
+    if bits[g] ne bits[g - 1]
       let found = g
     end
     let g = g + 1
@@ -111,7 +115,7 @@ while run < 2
   let qmux_delay = tmain - tslot
   let predrv_delay = tbus - tmain
   let delay = tbus - tslot
-  let delay_valid = (qmux_delay > 0) & (qmux_delay < ui) & (predrv_delay > 0) & (predrv_delay < ui)
+  let delay_valid = (qmux_delay gt 0) and (qmux_delay lt ui) and (predrv_delay gt 0) and (predrv_delay lt ui)
 
   * sample every UI centre at the predrv outputs
   let uis = 0
@@ -121,30 +125,33 @@ while run < 2
   let low_max = 0
   let main_previous = -1
   let g = first
-  while g <= last
+  while g le last
     let tsample = tq0 + g * ui + delay + ui / 2
-    let vm = 0
-    let vp = 0
+    let vm = -1
+    let vp = -1
     meas tran vm find v(main_bus) at=$&tsample
     meas tran vp find v(post_bus) at=$&tsample
-    let main_bit = vm > vhalf
-    let post_bit = vp > vhalf
+    if (vm lt -0.5) or (vp lt -0.5)
+      let failures = failures + 1
+    end
+    let main_bit = vm gt vhalf
+    let post_bit = vp gt vhalf
     let from = tsample - ui / 8
     let to = tsample + ui / 8
     if bits[g] = 1
       meas tran window_min min v(main_bus) from=$&from to=$&to
-      if window_min < high_min
+      if window_min lt high_min
         let high_min = window_min
       end
     else
       meas tran window_max max v(main_bus) from=$&from to=$&to
-      if window_max > low_max
+      if window_max gt low_max
         let low_max = window_max
       end
     end
-    if g > first
+    if g gt first
       let uis = uis + 1
-      if main_bit <> bits[g]
+      if main_bit ne bits[g]
         let main_errors = main_errors + 1
       end
       if run = 0
@@ -152,7 +159,7 @@ while run < 2
       else
         let post_expected = 1 - main_previous
       end
-      if post_bit <> post_expected
+      if post_bit ne post_expected
         let post_errors = post_errors + 1
       end
     end
@@ -161,26 +168,55 @@ while run < 2
   end
   let eye = (high_min - low_max) / vsup
 
+  * A clock-to-output delay outside one UI leaves the sampling grid
+  * meaningless, so every compared UI is then counted as an error.
+  if (delay_valid = 0) or (failures gt 0)
+    let main_errors = uis
+    let post_errors = uis
+  end
+
+  * dips between equal symbols, where the slot enables hand over
+  let dip = 0
+  let g = first + 1
+  while g le last
+    if bits[g] = bits[g - 1]
+      let from = tq0 + g * ui + delay - ui / 4
+      let to = from + ui / 2
+      if bits[g] = 1
+        meas tran window_min min v(main_bus) from=$&from to=$&to
+        let excursion = vsup - window_min
+      else
+        meas tran window_max max v(main_bus) from=$&from to=$&to
+        let excursion = window_max
+      end
+      if excursion gt dip
+        let dip = excursion
+      end
+    end
+    let g = g + 1
+  end
+  let dip = dip / vsup
+
   * MAIN to POST skew where both should switch together
   let skew = 0
   let edges = 0
   let g = first + 1
-  while g <= last
-    let main_switches = bits[g] <> bits[g - 1]
+  while g le last
+    let main_switches = bits[g] ne bits[g - 1]
     if run = 0
       let post_switches = main_switches
     else
-      let post_switches = bits[g - 1] <> bits[g - 2]
+      let post_switches = bits[g - 1] ne bits[g - 2]
     end
-    if main_switches & post_switches
+    if main_switches and post_switches
       let tstart = tq0 + g * ui + delay - ui / 2
       let tm = 0
       let tp = 0
       meas tran tm when v(main_bus)=$&vhalf cross=1 td=$&tstart
       meas tran tp when v(post_bus)=$&vhalf cross=1 td=$&tstart
-      if (tm > tstart) & (tm < tstart + ui) & (tp > tstart) & (tp < tstart + ui)
+      if (tm gt tstart) and (tm lt tstart + ui) and (tp gt tstart) and (tp lt tstart + ui)
         let edges = edges + 1
-        if abs(tp - tm) > skew
+        if abs(tp - tm) gt skew
           let skew = abs(tp - tm)
         end
       end
@@ -191,6 +227,9 @@ while run < 2
   let qmux_ps = qmux_delay / 1p
   let predrv_ps = predrv_delay / 1p
   let skew_ps = skew / 1p
+  if edges = 0
+    let skew_ps = ui / 1p
+  end
   if run = 0
     echo "main_tapen0_errors = $&main_errors"
     echo "post_vs_main_tapen0_errors = $&post_errors"
@@ -198,10 +237,11 @@ while run < 2
     echo "main_post_skew_tapen0_ps = $&skew_ps"
     echo "main_post_skew_tapen0_edges = $&edges"
     echo "main_eye_tapen0_fraction = $&eye"
+    echo "main_dip_tapen0_fraction = $&dip"
     echo "q_to_main_tapen0_ps = $&qmux_ps"
     echo "predrv_delay_tapen0_ps = $&predrv_ps"
     echo "delay_valid_tapen0 = $&delay_valid"
-    let eye_run0 = eye
+    echo "measure_failures_tapen0 = $&failures"
     set eye0 = "$&eye"
     set skew0 = "$&skew_ps"
   else
@@ -211,15 +251,17 @@ while run < 2
     echo "main_post_skew_tapen1_ps = $&skew_ps"
     echo "main_post_skew_tapen1_edges = $&edges"
     echo "main_eye_tapen1_fraction = $&eye"
+    echo "main_dip_tapen1_fraction = $&dip"
     echo "q_to_main_tapen1_ps = $&qmux_ps"
     echo "predrv_delay_tapen1_ps = $&predrv_ps"
     echo "delay_valid_tapen1 = $&delay_valid"
+    echo "measure_failures_tapen1 = $&failures"
     let eye_min = eye
-    if $eye0 < eye
+    if $eye0 lt eye
       let eye_min = $eye0
     end
     let skew_max = skew_ps
-    if $skew0 > skew_ps
+    if $skew0 gt skew_ps
       let skew_max = $skew0
     end
     echo "main_post_skew_ps = $&skew_max"

@@ -65,6 +65,8 @@ run
 * ------------------------------------------------------------------------------
 * Decisions, 150 ps after each clock rise
 * ------------------------------------------------------------------------------
+* Each decision is read 150 ps after its clock edge, when the slicer is
+* already in reset, so a late decision or a lost hold counts as wrong.
 let half = v(VDD)[0] / 2
 compose positive values 0 1 0 1 0 1 0 1 0 1 0 1 0 0 1 1
 let cycles = length(positive)
@@ -80,10 +82,8 @@ foreach n 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16
     if vout > -1
       let sampled = sampled + 1
       let k = $n - 1
-      let wanted = positive[k]
       let got = vout gt half
-      let correct = correct + (wanted eq got)
-      echo "cycle $n $&tck $&vout"
+      let correct = correct + (positive[k] eq got)
     end
   end
 end
@@ -92,38 +92,53 @@ echo "decisions_total = $&cycles"
 echo "decisions_sampled = $&sampled"
 
 * ------------------------------------------------------------------------------
-* Clock to OUTP rising, worst of each overdrive
+* Clock to OUTP rising, worst case of each overdrive
 * ------------------------------------------------------------------------------
-* 10 mV rises in cycles 2, 8 and 12, 2 mV rises in cycles 4 and 6
-let delay10 = 0
-let delay2 = 0
-let found10 = 0
-let found2 = 0
-foreach n 2 8 12 4 6
+* OUTP rises at +10 mV in cycles 2, 8 and 12 and at +2 mV in cycles 4 and 6.
+* A figure is printed only when every one of its edges was found, because a
+* missing edge would otherwise leave a short delay in place. An edge later
+* than 200 ps belongs to the next cycle and is not counted.
+let delay = 0
+let found = 0
+foreach n 2 8 12
   let tstart = ($n - 1) * 250p + 40p
   let tq = -1
   meas tran tq trig v(CK) val=$&half rise=1 td=$&tstart targ v(OUTP) val=$&half rise=1 td=$&tstart
   if tq > 0
-    if $n > 6
-      let delay10 = max(delay10, tq)
-      let found10 = found10 + 1
-    else
-      if $n = 2
-        let delay10 = max(delay10, tq)
-        let found10 = found10 + 1
-      else
-        let delay2 = max(delay2, tq)
-        let found2 = found2 + 1
-      end
+    if tq < 200p
+      let delay = max(delay, tq)
+      let found = found + 1
     end
   end
 end
-let clk10 = delay10 * 1e12
-let clk2 = delay2 * 1e12
-echo "clk_to_q_10mv_ps = $&clk10"
-echo "clk_to_q_2mv_ps = $&clk2"
-echo "clk_to_q_10mv_count = $&found10"
-echo "clk_to_q_2mv_count = $&found2"
+echo "clk_to_q_10mv_count = $&found"
+if found = 3
+  let delayps = delay * 1e12
+  echo "clk_to_q_10mv_ps = $&delayps"
+else
+  echo "error: clk_to_q_10mv_ps not measured"
+end
+
+let delay = 0
+let found = 0
+foreach n 4 6
+  let tstart = ($n - 1) * 250p + 40p
+  let tq = -1
+  meas tran tq trig v(CK) val=$&half rise=1 td=$&tstart targ v(OUTP) val=$&half rise=1 td=$&tstart
+  if tq > 0
+    if tq < 200p
+      let delay = max(delay, tq)
+      let found = found + 1
+    end
+  end
+end
+echo "clk_to_q_2mv_count = $&found"
+if found = 2
+  let delayps = delay * 1e12
+  echo "clk_to_q_2mv_ps = $&delayps"
+else
+  echo "error: clk_to_q_2mv_ps not measured"
+end
 
 * ------------------------------------------------------------------------------
 * Kickback and end codes
@@ -131,6 +146,7 @@ echo "clk_to_q_2mv_count = $&found2"
 let kick = abs(v(VREF) - v(QUIET))
 let kickmv = vecmax(kick) * 1e3
 echo "vref_kickback_mv = $&kickmv"
+
 let code0 = v(VREF0)[0]
 let code255 = v(VREF255)[0]
 echo "vref_code0_v = $&code0"

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {clkbuf: two-inverter clock buffer, FO4 per stage} -200 -260 0 0 0.3 0.3 {}
+T {clkbuf: two-inverter clock buffer for CK2 and Q phases} -200 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -200 -200 0 0 {name=p1 lab=VDD}
 C {iopin.sym} -200 -180 0 0 {name=p2 lab=VSS}
 C {ipin.sym} -200 -160 0 0 {name=p3 lab=A}
@@ -21,15 +21,15 @@ C {lab_pin.sym} 380 100 0 0 {name=l6 lab=A}
 C {lab_pin.sym} 420 130 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 100 0 0 {name=l8 lab=VSS}
 T {2 fins: P/N 3:2 for equal edges} 460 80 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 800 100 0 0 {name=N3 model=pmos_rvt nfin=9}
+C {asap7/pfet.sym} 800 100 0 0 {name=N3 model=pmos_rvt nfin=12}
 C {lab_pin.sym} 820 70 0 0 {name=l9 lab=Y}
 C {lab_pin.sym} 780 100 0 0 {name=l10 lab=MID}
 C {lab_pin.sym} 820 130 0 0 {name=l11 lab=VDD}
 C {lab_pin.sym} 820 100 0 0 {name=l12 lab=VDD}
-T {9 fins: FO3 into 8 ser2 or 2 qmux clock pins} 860 80 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1200 100 0 0 {name=N4 model=nmos_rvt nfin=6}
+T {12 fins: 8 ser2 pins (152 fins) or 2 qmux pins (56)} 860 80 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1200 100 0 0 {name=N4 model=nmos_rvt nfin=8}
 C {lab_pin.sym} 1220 70 0 0 {name=l13 lab=Y}
 C {lab_pin.sym} 1180 100 0 0 {name=l14 lab=MID}
 C {lab_pin.sym} 1220 130 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 1220 100 0 0 {name=l16 lab=VSS}
-T {6 fins: P/N 3:2 for equal edges} 1260 80 0 0 0.15 0.15 {}
+T {8 fins: P/N 3:2 for equal edges} 1260 80 0 0 0.15 0.15 {}

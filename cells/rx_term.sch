@@ -19,13 +19,13 @@ C {lab_pin.sym} 120 70 0 0 {name=l1 lab=GATE0}
 C {lab_pin.sym} 80 100 0 0 {name=l2 lab=N0}
 C {lab_pin.sym} 120 130 0 0 {name=l3 lab=VDDQ}
 C {lab_pin.sym} 120 100 0 0 {name=l4 lab=VDDQ}
-T {1 fins: static gate driver, holds GATE0 against pad coupling} 140 80 0 0 0.15 0.15 {}
+T {1 fin: static gate driver, holds GATE0 against pad coupling} 140 80 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 460 100 0 0 {name=N2 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 480 70 0 0 {name=l5 lab=GATE0}
 C {lab_pin.sym} 440 100 0 0 {name=l6 lab=N0}
 C {lab_pin.sym} 480 130 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 480 100 0 0 {name=l8 lab=VSS}
-T {1 fins: static gate driver, holds GATE0 against pad coupling} 500 80 0 0 0.15 0.15 {}
+T {1 fin: static gate driver, holds GATE0 against pad coupling} 500 80 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 820 100 0 0 {name=N3 model=pmos_rvt nfin=16}
 C {lab_pin.sym} 840 70 0 0 {name=l9 lab=LEG0}
 C {lab_pin.sym} 800 100 0 0 {name=l10 lab=GATE0}
@@ -41,13 +41,13 @@ C {lab_pin.sym} 1560 70 0 0 {name=l15 lab=GATE1}
 C {lab_pin.sym} 1520 100 0 0 {name=l16 lab=N1}
 C {lab_pin.sym} 1560 130 0 0 {name=l17 lab=VDDQ}
 C {lab_pin.sym} 1560 100 0 0 {name=l18 lab=VDDQ}
-T {1 fins: static gate driver, holds GATE1 against pad coupling} 1580 80 0 0 0.15 0.15 {}
+T {1 fin: static gate driver, holds GATE1 against pad coupling} 1580 80 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1900 100 0 0 {name=N5 model=nmos_rvt nfin=1}
 C {lab_pin.sym} 1920 70 0 0 {name=l19 lab=GATE1}
 C {lab_pin.sym} 1880 100 0 0 {name=l20 lab=N1}
 C {lab_pin.sym} 1920 130 0 0 {name=l21 lab=VSS}
 C {lab_pin.sym} 1920 100 0 0 {name=l22 lab=VSS}
-T {1 fins: static gate driver, holds GATE1 against pad coupling} 1940 80 0 0 0.15 0.15 {}
+T {1 fin: static gate driver, holds GATE1 against pad coupling} 1940 80 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 100 300 0 0 {name=N6 model=pmos_rvt nfin=32}
 C {lab_pin.sym} 120 270 0 0 {name=l23 lab=LEG1}
 C {lab_pin.sym} 80 300 0 0 {name=l24 lab=GATE1}

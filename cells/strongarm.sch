@@ -18,42 +18,42 @@ C {lab_pin.sym} 80 100 0 0 {name=l2 lab=CK}
 C {lab_pin.sym} 120 130 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 120 100 0 0 {name=l4 lab=VSS}
 T {12 fins: tail, sets the integration current} 140 80 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 460 100 0 0 {name=N2 model=nmos_lvt nfin=8}
+C {asap7/nfet.sym} 460 100 0 0 {name=N2 model=nmos_lvt nfin=10}
 C {lab_pin.sym} 480 70 0 0 {name=l5 lab=DIFFP}
 C {lab_pin.sym} 440 100 0 0 {name=l6 lab=INP}
 C {lab_pin.sym} 480 130 0 0 {name=l7 lab=TAIL}
 C {lab_pin.sym} 480 100 0 0 {name=l8 lab=VSS}
-T {8 fins: offset sigma about 7.5 mV for the pair} 500 80 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 820 100 0 0 {name=N3 model=nmos_lvt nfin=8}
+T {10 fins: pair sigma 6.7 mV, about 8 mV with the latch} 500 80 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 820 100 0 0 {name=N3 model=nmos_lvt nfin=10}
 C {lab_pin.sym} 840 70 0 0 {name=l9 lab=DIFFN}
 C {lab_pin.sym} 800 100 0 0 {name=l10 lab=INN}
 C {lab_pin.sym} 840 130 0 0 {name=l11 lab=TAIL}
 C {lab_pin.sym} 840 100 0 0 {name=l12 lab=VSS}
-T {8 fins: offset sigma about 7.5 mV for the pair} 860 80 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1180 100 0 0 {name=N4 model=nmos_lvt nfin=4}
+T {10 fins: pair sigma 6.7 mV, about 8 mV with the latch} 860 80 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1180 100 0 0 {name=N4 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1200 70 0 0 {name=l13 lab=LATCHP}
 C {lab_pin.sym} 1160 100 0 0 {name=l14 lab=LATCHN}
 C {lab_pin.sym} 1200 130 0 0 {name=l15 lab=DIFFP}
 C {lab_pin.sym} 1200 100 0 0 {name=l16 lab=VSS}
-T {4 fins: NMOS regeneration} 1220 80 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1540 100 0 0 {name=N5 model=nmos_lvt nfin=4}
+T {8 fins: NMOS regeneration, sized so its mismatch adds little offset} 1220 80 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1540 100 0 0 {name=N5 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1560 70 0 0 {name=l17 lab=LATCHN}
 C {lab_pin.sym} 1520 100 0 0 {name=l18 lab=LATCHP}
 C {lab_pin.sym} 1560 130 0 0 {name=l19 lab=DIFFN}
 C {lab_pin.sym} 1560 100 0 0 {name=l20 lab=VSS}
-T {4 fins: NMOS regeneration} 1580 80 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1900 100 0 0 {name=N6 model=pmos_lvt nfin=4}
+T {8 fins: NMOS regeneration, sized so its mismatch adds little offset} 1580 80 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1900 100 0 0 {name=N6 model=pmos_lvt nfin=6}
 C {lab_pin.sym} 1920 70 0 0 {name=l21 lab=LATCHP}
 C {lab_pin.sym} 1880 100 0 0 {name=l22 lab=LATCHN}
 C {lab_pin.sym} 1920 130 0 0 {name=l23 lab=VDD}
 C {lab_pin.sym} 1920 100 0 0 {name=l24 lab=VDD}
-T {4 fins: PMOS regeneration} 1940 80 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 100 300 0 0 {name=N7 model=pmos_lvt nfin=4}
+T {6 fins: PMOS regeneration, sized so its mismatch adds little offset} 1940 80 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 100 300 0 0 {name=N7 model=pmos_lvt nfin=6}
 C {lab_pin.sym} 120 270 0 0 {name=l25 lab=LATCHN}
 C {lab_pin.sym} 80 300 0 0 {name=l26 lab=LATCHP}
 C {lab_pin.sym} 120 330 0 0 {name=l27 lab=VDD}
 C {lab_pin.sym} 120 300 0 0 {name=l28 lab=VDD}
-T {4 fins: PMOS regeneration} 140 280 0 0 0.15 0.15 {}
+T {6 fins: PMOS regeneration, sized so its mismatch adds little offset} 140 280 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 460 300 0 0 {name=N8 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 480 270 0 0 {name=l29 lab=LATCHP}
 C {lab_pin.sym} 440 300 0 0 {name=l30 lab=CK}
@@ -92,16 +92,16 @@ C {lab_pin.sym} 120 500 0 0 {name=l52 lab=VDD}
 T {2 fins: NAND latch pull-up} 140 480 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 460 500 0 0 {name=N14 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 480 470 0 0 {name=l53 lab=OUTP}
-C {lab_pin.sym} 440 500 0 0 {name=l54 lab=LATCHP}
+C {lab_pin.sym} 440 500 0 0 {name=l54 lab=OUTN}
 C {lab_pin.sym} 480 530 0 0 {name=l55 lab=STACKP}
 C {lab_pin.sym} 480 500 0 0 {name=l56 lab=VSS}
 T {2 fins: NAND latch pull-down} 500 480 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 820 500 0 0 {name=N15 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 840 470 0 0 {name=l57 lab=STACKP}
-C {lab_pin.sym} 800 500 0 0 {name=l58 lab=OUTN}
+C {lab_pin.sym} 800 500 0 0 {name=l58 lab=LATCHP}
 C {lab_pin.sym} 840 530 0 0 {name=l59 lab=VSS}
 C {lab_pin.sym} 840 500 0 0 {name=l60 lab=VSS}
-T {2 fins: NAND latch pull-down} 860 480 0 0 0.15 0.15 {}
+T {2 fins: input at the grounded end, so its load does not depend on the held state} 860 480 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 1180 500 0 0 {name=N16 model=pmos_rvt nfin=2}
 C {lab_pin.sym} 1200 470 0 0 {name=l61 lab=OUTN}
 C {lab_pin.sym} 1160 500 0 0 {name=l62 lab=LATCHN}
@@ -116,13 +116,13 @@ C {lab_pin.sym} 1560 500 0 0 {name=l68 lab=VDD}
 T {2 fins: NAND latch pull-up} 1580 480 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 1900 500 0 0 {name=N18 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 1920 470 0 0 {name=l69 lab=OUTN}
-C {lab_pin.sym} 1880 500 0 0 {name=l70 lab=LATCHN}
+C {lab_pin.sym} 1880 500 0 0 {name=l70 lab=OUTP}
 C {lab_pin.sym} 1920 530 0 0 {name=l71 lab=STACKN}
 C {lab_pin.sym} 1920 500 0 0 {name=l72 lab=VSS}
 T {2 fins: NAND latch pull-down} 1940 480 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 100 700 0 0 {name=N19 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 120 670 0 0 {name=l73 lab=STACKN}
-C {lab_pin.sym} 80 700 0 0 {name=l74 lab=OUTP}
+C {lab_pin.sym} 80 700 0 0 {name=l74 lab=LATCHN}
 C {lab_pin.sym} 120 730 0 0 {name=l75 lab=VSS}
 C {lab_pin.sym} 120 700 0 0 {name=l76 lab=VSS}
-T {2 fins: NAND latch pull-down} 140 680 0 0 0.15 0.15 {}
+T {2 fins: input at the grounded end, so its load does not depend on the held state} 140 680 0 0 0.15 0.15 {}

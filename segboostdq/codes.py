@@ -46,6 +46,8 @@ def slice_split(count, post_count):
     The count is kept 2:1 between the m and l planes, and the post share is
     taken out of each plane in the same ratio.
     """
+    if count == 0:
+        return {group: 0 for group in GROUPS}
     plane_m = round(2 * count / 3)
     plane_l = count - plane_m
     post_m = round(2 * post_count / 3)

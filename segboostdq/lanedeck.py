@@ -17,7 +17,7 @@ LEAD_SYMBOLS = 40           # ahead of the counted period: pipeline, channel, IS
 COUNTED_SYMBOLS = 127       # one PRBS7 period, 254 bits
 TAIL_SYMBOLS = 24           # behind it: latency to the slicer outputs
 FIRST_FRAME_PS = 300.0      # first Q0 rising edge at the bench
-SER2_DELAY_PS = 35.0        # CK2 to ser2 output at tt, so that it lands mid-slot 3
+SER2_DELAY_PS = 19.0        # ser2 output after the Q edge it is aligned with, at tt
 WCK_DELAY_PS = 0.0          # forwarded strobe against Q0 at the bench
 EDGE_PS = 15.0              # bench source edges before the bench buffers
 AGGRESSOR_SHIFT = (42, 85)  # symbols by which each neighbour's PRBS7 is rotated
@@ -103,9 +103,11 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
         f".include {ROOT / 'spice' / 'tx_lane.sp'}",
         f".include {ROOT / 'spice' / 'rx_lane.sp'}",
         "",
-        "* supplies: IP on VDD and VDDQ, bench parts on VBENCH",
-        "Vvdd   VDD    0 {vdd}",
-        "Vvddq  VDDQ   0 {vdd}",
+        "* supplies: IP on vdd_ip and vddq_ip, bench parts on VBENCH",
+        "* No node is named VDD here: on long subcircuit calls ngspice's parameter",
+        "* expansion rewrites a node named like the parameter vdd into its value.",
+        "Vvdd   vdd_ip  0 {vdd}",
+        "Vvddq  vddq_ip 0 {vdd}",
         "Vbench VBENCH 0 {vdd}",
         "Vtt    VTT    0 {vdd}",
         "",
@@ -170,16 +172,16 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
     lines.append("")
 
     # lane
-    tx_nets = codebook.tx_nets(codes, "VDD", "0")
-    rx_nets = codebook.rx_nets(codes, "VDD", "0")
-    tx_ports = ["VDD", "VDDQ", "0", "CK2P", "CK2N", "Q0", "Q1", "Q2", "Q3"]
+    tx_nets = codebook.tx_nets(codes, "vdd_ip", "0")
+    rx_nets = codebook.rx_nets(codes, "vdd_ip", "0")
+    tx_ports = ["vdd_ip", "vddq_ip", "0", "CK2P", "CK2N", "Q0", "Q1", "Q2", "Q3"]
     tx_ports += [f"TXM{i}" for i in range(8)] + [f"TXL{i}" for i in range(8)] + [tx_nets["TAPEN"]]
     tx_ports += [tx_nets["CMENM"], tx_nets["CMENP"], "IREF"]
     tx_ports += [tx_nets[f"ENPU{i}"] for i in range(63)] + [tx_nets[f"ENPD{i}"] for i in range(63)]
     tx_ports += [tx_nets[f"C{k}_{b}"] for k in range(4) for b in range(7)]
     tx_ports += [tx_nets[f"P{k}_{b}"] for k in range(4) for b in range(7)]
     tx_ports += ["txpad"]
-    rx_ports = ["VDD", "VDDQ", "0", "rxpad", "WCKT", "WCKC"]
+    rx_ports = ["vdd_ip", "vddq_ip", "0", "rxpad", "WCKT", "WCKC"]
     rx_ports += [rx_nets[f"TN{b}"] for b in range(6)]
     rx_ports += [rx_nets[f"R{s}_{b}"] for s in range(12) for b in range(8)]
     rx_ports += [rx_nets[f"D{q}_{b}"] for q in range(4) for b in range(6)]

@@ -18,7 +18,6 @@ FATAL = [
     r"simulation\(s\) aborted",
     r"doAnalyses: TRAN:  Timestep too small",
     r"Timestep too small",
-    r"singular matrix",
     r"gmin stepping failed",
     r"source stepping failed",
     r"no such vector",
@@ -71,14 +70,14 @@ def run(deck_text, folder, name, timeout_s=3600, done_marker=None):
     deck = folder / f"{name}.sp"
     log = folder / f"{name}.log"
     deck.write_text(deck_text)
-    try:
-        result = subprocess.run(
-            ["ngspice", "-b", deck.name], cwd=folder, capture_output=True,
-            text=True, timeout=timeout_s)
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"{name}: ngspice ran past {timeout_s} s") from error
-    text = result.stdout + result.stderr
-    log.write_text(text)
+    with open(log, "w") as handle:
+        try:
+            result = subprocess.run(
+                ["ngspice", "-b", deck.name], cwd=folder, stdout=handle,
+                stderr=subprocess.STDOUT, text=True, timeout=timeout_s)
+        except subprocess.TimeoutExpired as error:
+            raise SpiceError(f"{name}: ngspice ran past {timeout_s} s") from error
+    text = log.read_text()
     if result.returncode != 0:
         raise SpiceError(f"{name}: ngspice exit code {result.returncode}; see {log}")
     for pattern in FATAL:

@@ -55,7 +55,7 @@ xpre_pl VDD VSS post_l PL predrv
 * ------------------------------------------------------------------------------
 * Driver and current stage
 * ------------------------------------------------------------------------------
-xdriver VDD VDDQ VSS MM ML PM PL CMENM CMENP IREF ENPU0 ENPU1 ENPU2 ENPU3 ENPU4 ENPU5 ENPU6 ENPU7
+xdriver VDD VDDQ VSS MM ML PM PL main_m main_l post_m post_l CMENM CMENP IREF ENPU0 ENPU1 ENPU2 ENPU3 ENPU4 ENPU5 ENPU6 ENPU7
 + ENPU8 ENPU9 ENPU10 ENPU11 ENPU12 ENPU13 ENPU14 ENPU15 ENPU16 ENPU17 ENPU18 ENPU19 ENPU20 ENPU21
 + ENPU22 ENPU23 ENPU24 ENPU25 ENPU26 ENPU27 ENPU28 ENPU29 ENPU30 ENPU31 ENPU32 ENPU33 ENPU34 ENPU35
 + ENPU36 ENPU37 ENPU38 ENPU39 ENPU40 ENPU41 ENPU42 ENPU43 ENPU44 ENPU45 ENPU46 ENPU47 ENPU48 ENPU49

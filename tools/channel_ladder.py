@@ -129,22 +129,22 @@ def section_matrices(values, freq):
 
 
 def abcd(values, freq):
-    eye = np.eye(3)
+    identity = np.eye(3)
     zero = np.zeros((3, 3))
     z, y = section_matrices(values, freq)
-    shunt_half = np.block([[eye, zero], [y / 2, eye]])
-    series = np.block([[eye, z], [zero, eye]])
-    one = shunt_half @ series @ shunt_half
-    chain = np.linalg.matrix_power(one, SECTIONS)
+    shunt_half = np.block([[identity, zero], [y / 2, identity]])
+    series = np.block([[identity, z], [zero, identity]])
+    section = shunt_half @ series @ shunt_half
+    chain = np.linalg.matrix_power(section, SECTIONS)
 
     theta = 2 * np.pi * freq * DELAY_BULK
-    line = np.block([[np.cos(theta) * eye, 1j * Z0 * np.sin(theta) * eye],
-                     [1j * np.sin(theta) / Z0 * eye, np.cos(theta) * eye]])
+    line = np.block([[np.cos(theta) * identity, 1j * Z0 * np.sin(theta) * identity],
+                     [1j * np.sin(theta) / Z0 * identity, np.cos(theta) * identity]])
     return chain @ line
 
 
 def transfer(values, freq):
-    """Far-end voltages (columns: driven line) for 1 V behind R_PORT, times 2."""
+    """S-parameters from each near end (column) to each far end (row), all ports R_PORT."""
     m = abcd(values, freq)
     a, b, c, d = m[:3, :3], m[:3, 3:], m[3:, :3], m[3:, 3:]
     source = a + b / R_PORT + R_PORT * c + d
@@ -165,12 +165,21 @@ def characteristic_impedance(values, freq):
     return np.sqrt(z[0, 0] / y[0, 0])
 
 
+# ------------------------------------------------------------------------------
+# Solve for the targets
+# ------------------------------------------------------------------------------
+
 def solve():
+    # Loss and FEXT interact only weakly, so alternating the two solves converges.
     skin, k = 10.0, 0.1
     for _ in range(6):
         skin = scipy.optimize.brentq(lambda r: loss_db(design(r, k)) - LOSS_TARGET_DB, 0.5, 200.0)
         k = scipy.optimize.brentq(lambda kl: fext_db(design(skin, kl)) - FEXT_TARGET_DB, 1e-4, 0.5)
-    return design(skin, k)
+
+    values = design(skin, k)
+    if abs(loss_db(values) - LOSS_TARGET_DB) > 0.01 or abs(fext_db(values) - FEXT_TARGET_DB) > 0.01:
+        raise ValueError("loss and FEXT did not converge")
+    return values
 
 
 # ------------------------------------------------------------------------------

@@ -63,8 +63,12 @@ def run_xschem(cell, out_dir):
 
 
 def convert(cell, text, pins):
-    body, ports, closed = [], None, False
+    body, ports, closed, in_header = [], None, False, False
     for line in text.splitlines():
+        if in_header and line.startswith("*+"):
+            ports += line[2:].split()
+            continue
+        in_header = False
         if "IS MISSING" in line:
             raise NetlistError(f"{cell}: {line.strip()}")
         header = re.match(r"^\*\*\.subckt\s+(\S+)\s*(.*)$", line)
@@ -72,6 +76,7 @@ def convert(cell, text, pins):
             if header.group(1) != cell:
                 raise NetlistError(f"{cell}: subcircuit is named {header.group(1)}")
             ports = header.group(2).split()
+            in_header = True
             continue
         if line.startswith("**.ends"):
             closed = True
@@ -81,6 +86,9 @@ def convert(cell, text, pins):
         if line.startswith("*") or line.startswith("**"):
             continue
         if line.strip() == ".end":
+            continue
+        if line.startswith("+") and body:
+            body[-1] += " " + line[1:].strip()
             continue
         body.append(line)
     if ports is None or not closed:

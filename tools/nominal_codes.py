@@ -39,8 +39,8 @@ def includes(*names):
 
 
 def driver_ports(codes, buses, pad):
-    nets = codebook.tx_nets(codes, "VDD", "0")
-    ports = ["VDD", "VDDQ", "0", *buses, nets["CMENM"], nets["CMENP"], "IREF"]
+    nets = codebook.tx_nets(codes, "vdd_ip", "0")
+    ports = ["vdd_ip", "vddq_ip", "0", *buses, *buses, nets["CMENM"], nets["CMENP"], "IREF"]
     ports += [nets[f"ENPU{i}"] for i in range(63)] + [nets[f"ENPD{i}"] for i in range(63)]
     ports += [nets[f"C{k}_{b}"] for k in range(4) for b in range(7)]
     ports += [nets[f"P{k}_{b}"] for k in range(4) for b in range(7)]
@@ -58,8 +58,8 @@ def base_codes(**changes):
 def run_op(name, body, names):
     text = "\n".join([
         f"segboostdq codes {name}", header(), body,
-        "Vvdd  VDD  0 {vdd}", "Vvddq VDDQ 0 {vdd}",
-        "Iref  VDD  IREF 100u", "Rref  IREF 0 1meg",
+        "Vvdd  vdd_ip  0 {vdd}", "Vvddq vddq_ip 0 {vdd}",
+        "Iref  vdd_ip  IREF 100u", "Rref  IREF 0 1meg",
         ".control", "op",
         *[f"echo {n} = $&{expr}" for n, expr in names.items()],
         "echo op_done", ".endc", ".end", ""])
@@ -74,7 +74,7 @@ def run_op(name, body, names):
 def impedance(count, pull):
     codes = base_codes(count_pu=count if pull == "up" else 0,
                        count_pd=count if pull == "down" else 0)
-    bus = "VDD" if pull == "up" else "0"
+    bus = "vdd_ip" if pull == "up" else "0"
     ports = driver_ports(codes, [bus] * 4, "pad")
     body = "\n".join([includes("tx_driver.sp"),
                       lanedeck.wrap("xdrv", ports + ["tx_driver"]),
@@ -103,16 +103,16 @@ def slice_count(pull):
 
 def held_levels(codes, symbol, tapen):
     m, l = symbol // 2, symbol % 2
-    level = {1: "VDD", 0: "0"}
+    level = {1: "vdd_ip", 0: "0"}
     post = (1 - m, 1 - l) if tapen else (m, l)
     buses = [level[m], level[l], level[post[0]], level[post[1]]]
     codes = dict(codes, tapen=tapen)
-    rx = codebook.rx_nets(codes, "VDD", "0")
+    rx = codebook.rx_nets(codes, "vdd_ip", "0")
     body = "\n".join([
         includes("tx_driver.sp", "channel.sp"),
         lanedeck.wrap("xdrv", driver_ports(codes, buses, "txpad") + ["tx_driver"]),
         "xch txpad agga_tx aggb_tx rxpad agga_rx aggb_rx 0 dq_trace",
-        "xterm VDDQ 0 " + " ".join(rx[f"TN{b}"] for b in range(6)) + " rxpad rx_term",
+        "xterm vddq_ip 0 " + " ".join(rx[f"TN{b}"] for b in range(6)) + " rxpad rx_term",
         "Vtt VTT 0 {vdd}",
         "Ragga_tx agga_tx VTT 50", "Raggb_tx aggb_tx VTT 50",
         "Ragga_rx agga_rx VTT 50", "Raggb_rx aggb_rx VTT 50",
@@ -151,8 +151,8 @@ def dac_transfer():
     lines = [includes()]
     for code in range(256):
         bits = codebook.bits(code, 8)
-        nets = " ".join("VDD" if bit else "0" for bit in bits)
-        lines.append(f"xdac{code} VDDQ 0 {nets} ref{code} vref_dac")
+        nets = " ".join("vdd_ip" if bit else "0" for bit in bits)
+        lines.append(f"xdac{code} vddq_ip 0 {nets} ref{code} vref_dac")
     names = {f"ref{code}": f"v(ref{code})" for code in range(256)}
     found = run_op("dac", "\n".join(lines), names)
     return [found[f"ref{code}"] for code in range(256)]
@@ -166,14 +166,14 @@ def phase_delays(codes_to_run):
     """Delay of one phase_dly against code, loaded by three slicers."""
     delays = {}
     for code in codes_to_run:
-        bits = " ".join("VDD" if bit else "0" for bit in codebook.bits(code, 6))
+        bits = " ".join("vdd_ip" if bit else "0" for bit in codebook.bits(code, 6))
         text = "\n".join([
             f"segboostdq codes phase {code}", header(), includes("bench_drivers.sp"),
-            "Vvdd VDD 0 {vdd}", "Vbench VBENCH 0 {vdd}",
+            "Vvdd vdd_ip 0 {vdd}", "Vbench VBENCH 0 {vdd}",
             "Vclk clksrc 0 pulse(0 {vdd} 100p 15p 15p 110p 250p)",
             "xbuf VBENCH 0 clksrc clk bench_buf",
-            f"xdly VDD 0 clk {bits} out phase_dly",
-            *[f"xs{k} VDD 0 out VDD vref s{k} sn{k} strongarm" for k in range(3)],
+            f"xdly vdd_ip 0 clk {bits} out phase_dly",
+            *[f"xs{k} vdd_ip 0 out vdd_ip vref s{k} sn{k} strongarm" for k in range(3)],
             "Vref vref 0 {vdd-0.1}",
             ".control", "tran 0.5p 1n",
             "meas tran d trig v(clk) val={vdd/2} rise=2 targ v(out) val={vdd/2} rise=2",
