@@ -12,7 +12,7 @@ cm_step
 vdd     VDD     0  {vdd}
 vddq    VDDQ    0  {vdd}
 vbench  VBENCH  0  {vdd}
-iref    VBENCH  IREF  100u
+xiref   VBENCH  0  IREF  bench_iref
 ven     ENSRC   0  {vdd}
 xen     VBENCH  0  ENSRC  EN  bench_buf
 xbias   VDD  0  IREF  EN  VBN  VBP  cm_bias

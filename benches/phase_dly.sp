@@ -21,9 +21,12 @@ XDRIVE  VBENCH  0   CLK  A  bench_buf
 * ------------------------------------------------------------------------------
 XDUT    VDD 0 A T0 T1 T2 T3 T4 T5 Y phase_dly
 
-* Three strongarm clock inputs of 10 fins each, at 48 aF of gate per fin
-* (measured at tt), until the slicer netlist can be loaded here.
-CLOAD   Y       0   1.45f
+* Three slicers, inputs held near a reference
+VINP    SLP     0   {vdd-0.15}
+VINN    SLN     0   {vdd-0.16}
+XSL0    VDD 0 Y SLP SLN SO0 SN0 strongarm
+XSL1    VDD 0 Y SLP SLN SO1 SN1 strongarm
+XSL2    VDD 0 Y SLP SLN SO2 SN2 strongarm
 
 * code bits
 VT0     T0      0   {vdd*b0}
@@ -40,8 +43,8 @@ VT5     T5      0   {vdd*b5}
 set num_threads=1
 let code = 0
 let measured = 0
-let step_max = -1
-let step_min = 1
+let step_max = -1e6
+let step_min = 1e6
 let duty_max = 0
 let duty_min = 100
 let previous = -1

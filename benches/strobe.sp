@@ -4,6 +4,7 @@ strobe bench: forwarded strobe to four trimmed phases
 * ------------------------------------------------------------------------------
 
 .include spice/bench_drivers.sp
+.include spice/channel.sp
 
 .param code0=32 code1=32 code2=32 code3=32
 
@@ -33,12 +34,10 @@ NPC     DRVC    PREC2   VBENCH  VBENCH  pmos_rvt nfin=600
 NNC     DRVC    PREC2   0       0       nmos_rvt nfin=400
 RSC     DRVC    WCK_C   40
 
-* Stand-in for the strobe trace: a lossless 50 ohm line of 150 ps with 200 fF
-* pads at both ends, until the channel model provides wck_trace.
+* Strobe trace of the channel model, 200 fF pads at both ends
 CPADT1  WCK_T   0   200f
 CPADC1  WCK_C   0   200f
-TTRT    WCK_T   0   WCKT_RX 0   z0=50 td=150p
-TTRC    WCK_C   0   WCKC_RX 0   z0=50 td=150p
+XTRACE  WCK_T   WCK_C   WCKT_RX WCKC_RX 0   wck_trace
 CPADT2  WCKT_RX 0   200f
 CPADC2  WCKC_RX 0   200f
 
@@ -53,12 +52,21 @@ XDLY1   VDD 0 P1 A1_0 A1_1 A1_2 A1_3 A1_4 A1_5 CK1 phase_dly
 XDLY2   VDD 0 P2 A2_0 A2_1 A2_2 A2_3 A2_4 A2_5 CK2 phase_dly
 XDLY3   VDD 0 P3 A3_0 A3_1 A3_2 A3_3 A3_4 A3_5 CK3 phase_dly
 
-* Three strongarm clock inputs of 10 fins each, at 48 aF of gate per fin
-* (measured at tt), until the slicer netlist can be loaded here.
-CCK0    CK0     0   1.45f
-CCK1    CK1     0   1.45f
-CCK2    CK2     0   1.45f
-CCK3    CK3     0   1.45f
+* Three slicers on each phase, inputs held near a reference
+VINP    SLP     0   {vdd-0.15}
+VINN    SLN     0   {vdd-0.16}
+XSL00   VDD 0 CK0 SLP SLN SO00 SN00 strongarm
+XSL01   VDD 0 CK0 SLP SLN SO01 SN01 strongarm
+XSL02   VDD 0 CK0 SLP SLN SO02 SN02 strongarm
+XSL10   VDD 0 CK1 SLP SLN SO10 SN10 strongarm
+XSL11   VDD 0 CK1 SLP SLN SO11 SN11 strongarm
+XSL12   VDD 0 CK1 SLP SLN SO12 SN12 strongarm
+XSL20   VDD 0 CK2 SLP SLN SO20 SN20 strongarm
+XSL21   VDD 0 CK2 SLP SLN SO21 SN21 strongarm
+XSL22   VDD 0 CK2 SLP SLN SO22 SN22 strongarm
+XSL30   VDD 0 CK3 SLP SLN SO30 SN30 strongarm
+XSL31   VDD 0 CK3 SLP SLN SO31 SN31 strongarm
+XSL32   VDD 0 CK3 SLP SLN SO32 SN32 strongarm
 
 * ------------------------------------------------------------------------------
 * Delay codes, bit k of code q on A q_k

@@ -35,12 +35,12 @@ C {lab_pin.sym} 1380 0 0 0 {name=l14 lab=VBP}
 C {lab_pin.sym} 1420 30 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 1420 0 0 0 {name=l16 lab=VDD}
 T {80 fins: copies the VBP diode current into VBN} 1460 -20 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1800 0 0 0 {name=N5 model=nmos_slvt nfin=168}
+C {asap7/nfet.sym} 1800 0 0 0 {name=N5 model=nmos_slvt nfin=160}
 C {lab_pin.sym} 1820 -30 0 0 {name=l17 lab=VBN}
 C {lab_pin.sym} 1780 0 0 0 {name=l18 lab=VBN}
 C {lab_pin.sym} 1820 30 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 1820 0 0 0 {name=l20 lab=VSS}
-T {168 fins: VBN diode, sets 80 uA in the 32-fin sink unit} 1860 -20 0 0 0.15 0.15 {}
+T {160 fins: VBN diode, 400 uA in 160 fins puts 80 uA in the 32-fin sink unit and keeps full scale at ss_cold} 1860 -20 0 0 0.15 0.15 {}
 C {asap7/nfet.sym} 2200 0 0 0 {name=N6 model=nmos_rvt nfin=2}
 C {lab_pin.sym} 2220 -30 0 0 {name=l21 lab=VBN}
 C {lab_pin.sym} 2180 0 0 0 {name=l22 lab=ENB}

@@ -80,3 +80,33 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - blocks the lane in that error
      - clamps of 4 counts and 8 codes; freeze and raise cal-fail.
      - logic bench case (not built yet)
+
+2 Cases from a second review
+============================
+
+A second reading of the plan against the specification gave four more cases. Each was checked with the shortest simulation that shows it, where the part exists. The table below gives the case, what was run, and where it stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 36 26
+
+   * - No.
+     - Case
+     - Run and finding
+     - Status
+   * - 13
+     - Sampling phase drifts with temperature but is neither tracked in refresh windows nor modelled, so a lane trained cold can fail hot after idle exit without retraining.
+     - phase_dly bench at ss_cold and ss_hot: the delay at code 0 moves from 74.8 to 81.6 ps and the range from 212 to 219 ps, so a mid-range code moves by several ps over 0 to 100 C, more than the 1 ps left in the timing budget. The case holds.
+     - still open, listed: the model must take the strobe and transmit path delays at 0 and 100 C, and the refresh windows must track the phase codes.
+   * - 14
+     - The ZQ replica has one code and PDMODE, so pull-up and pull-down can never be on with their own counts, and the pull-down step cannot find its count.
+     - zq_replica is not built. The rule is in its description on the pending list: a second replica node where a pull-up copy under count_pu meets pull-down legs under count_pd, with a cal_swap input to select it and controller outputs for the selects.
+     - not built yet, listed
+   * - 15
+     - Nothing makes the four sampling phases take consecutive symbols: with per-phase alignment two phases can sample the same symbol and both show zero errors.
+     - The transistor lane compares all twelve slicers against one sent sequence with one latency common to the lane (``segboostdq/decisions.py``); a test moves one phase by one UI and shows errors. The phase codes of the nominal set keep every phase within half a UI of the first one's shift.
+     - fixed in the lane comparison; the training step that searches one common offset is not built yet, listed
+   * - 16
+     - Slicer references are set on held levels with the FFE off, so they sit far from the equalized eye centres, and held level 3 is at the top of the DAC range.
+     - Held levels at the far pad at tt: with TAPEN low they are about 133 mV apart (0.30 to 0.70 V); with TAPEN high and the post current on they are 392, 461, 530 and 601 mV, about 70 mV apart, and level 3 sits well inside the DAC range. The case holds for the plan.
+     - fixed in the nominal code set (references from TAPEN high); the training logic is not built yet, listed

@@ -20,3 +20,81 @@ The first netlist of cm_boost failed the port check of tools/netlist.py: the sub
 ----------------------------------------
 
 The first impedance run of the code script stopped on ``Warning: singular matrix`` in a slice's NAND output, although ngspice then converged by gmin stepping. The run checker treated the warning as fatal. It now fails only on errors, aborted analyses and failed stepping. Shown by the code script's run ``z_up_48`` at tt.
+
+1.3 Code bits tied to VDD read as low
+-------------------------------------
+
+The first transistor lane at tt swung the TX pad only from 0.59 to 0.73 V, and 118 of 254 bits were wrong. A held-symbol DC run of the driver showed 24 pull-down slices on instead of 47, and the current codes had no effect. On the long subcircuit calls of tx_driver, ngspice's parameter expansion rewrote the node name ``VDD`` into ``{vdd}``, the value of the corner parameter of the same name, from about the hundredth node on, so those code inputs floated to 0. The lane and code decks now name the supplies ``vdd_ip`` and ``vddq_ip`` and tie code bits to them, and no deck names a node after a parameter. Shown by the held-symbol run ``held_s0_t0`` of ``tools/nominal_codes.py`` at tt and by ``listing expand``.
+
+1.4 Operating point of the whole lane
+-------------------------------------
+
+The second lane run at tt stopped before its transient: gmin and source stepping failed, with trouble at the IREF node. Two bench faults caused it. The 100 uA reference was an ideal current source with no compliance, so a node without a conducting path was driven far outside the rails during stepping. And every bench clock started low at t = 0, a state that the running clocks never give, so the qmux latches and their keepers started in contention. The reference now comes through a bench PMOS mirror (``bench_iref``), and every clock starts at the level that its phase gives at t = 0. The operating point then converged by gmin stepping. Shown by the lane deck with ``op`` alone at tt; the cm_step bench at ff_cold failed the same way and took the same fix.
+
+2 Circuits
+==========
+
+2.1 Current stage full scale at ss_cold
+---------------------------------------
+
+The cm_step bench at ss_cold gave a full scale of 4.75 mA with 0.245 V across the cell, below the 4.8 mA of the plan. The mirror chain of cm_bias loses a few percent at the slow, cold corner. The VBN diode was cut from 168 to 160 fins, which sets 80 uA in the 32-fin unit by ratio, and the full scale at ss_cold became 4.97 mA. Shown by ``signoff sim signoff/segboostdq.toml cm_step --corner ss_cold``.
+
+2.2 Current stage late against the slices
+-----------------------------------------
+
+From its own M and L pins, cm_boost takes 36 to 45 ps to the pad at tt, against about 15 ps for a slice from D, so the current part of the signal lagged by 0.3 to 0.5 UI when both hung on the predriver outputs. The two current stages now take their symbols from the qmux outputs, ahead of the predrivers, which adds about 24 ps to the slice path and none to the current path. Shown by the private delay runs of cm_boost and sst_slice at tt.
+
+2.3 Block design iterations
+---------------------------
+
+The leaf cells went through these failures before their first netlists were kept. Each was found in a private run at the corner given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 40 46
+
+   * - Cell
+     - Failure and cause
+     - Fix
+   * - ser2
+     - Setup of 22 to 30 ps at tt with 2-fin rvt input stages.
+     - 3-fin lvt input stages.
+   * - ser2
+     - Rising and falling output edges differed by 2.6 ps at tt.
+     - 4-fin selector pull-ups, 0.5 ps.
+   * - cm_bias
+     - Unit current 47 % high at tt: replica switches in the diodes dropped 0.2 V and put them in triode.
+     - Replica switches removed.
+   * - cm_bias
+     - With EN low, VBN stayed at 0.69 V, because a 2-fin shunt cannot take the 100 uA reference.
+     - 16-fin shunt.
+   * - cm_boost
+     - 56 to 65 ps from M to the pad with one-hot NOR selects at tt.
+     - NMOS pass-tree selects, 36 to 45 ps.
+   * - cm_boost
+     - Level 2 and level 3 swapped: the upper pass gates took the wrong polarity of L (pad at 0.35 V for symbol 2 at tt).
+     - Gates rewired; all four levels and EN low checked by a DC run.
+   * - strongarm
+     - Only 8 of 16 decisions right at tt: the latch-side NMOS of each output NAND sat at the top of its stack, and its load depended on the held state, which gave a strong hysteresis.
+     - That NMOS moved to the grounded end, 16 of 16.
+   * - strongarm
+     - Offset sigma 9.9 mV over 20 seeds at tt, the latch adding about 6 mV.
+     - Pair 10 fins, latch 8 and 6 fins: 8.05 mV.
+   * - strobe_rx
+     - Gain of -10 dB at tt with the tail devices in triode.
+     - 32-fin slvt pairs and a tapped termination.
+   * - strobe_rx
+     - Third harmonic at -17.7 dB at ff_cold with two poles.
+     - Four poles near 7 GHz and more degeneration, -22.1 dB.
+   * - strobe_qgen
+     - Phase spacing error of 12 ps at ff_cold: the CR arm and the coupling raised the third harmonic, and the arm amplitudes differ as the RC product moves.
+     - Smaller coupling, 6.2 ps before trim, the rest left to phase_dly.
+   * - phase_dly
+     - A series NMOS above each load capacitor only charged it to VDD less a threshold: T3 gave 3.4 ps instead of about 17 ps at tt.
+     - Switch moved to the ground side of the capacitor.
+   * - phase_dly
+     - Code 31 slower than code 32 at tt, because neighbouring loaded nodes interacted.
+     - Isolation inverters between load groups.
+   * - phase_dly
+     - Duty cycle of 84 % at ss_hot with all loads on one polarity.
+     - Loads on stages of opposite polarity in pairs.

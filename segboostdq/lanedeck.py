@@ -38,6 +38,18 @@ def pwl(points, name, plus, minus="0"):
     return f"{name} {plus} {minus} pwl({body})"
 
 
+def clock(name, plus, first_rise_ps, period_ps, high="{vdd}", low="0"):
+    """A 50 % clock that is already running at t = 0, so no latch starts in a
+    state that the clocks can never give."""
+    half = period_ps / 2
+    rise = first_rise_ps % period_ps
+    if rise < half:
+        return (f"{name} {plus} 0 pulse({low} {high} {rise:.3f}p {EDGE_PS}p {EDGE_PS}p "
+                f"{half - EDGE_PS}p {period_ps}p)")
+    return (f"{name} {plus} 0 pulse({high} {low} {rise - half:.3f}p {EDGE_PS}p {EDGE_PS}p "
+            f"{half - EDGE_PS}p {period_ps}p)")
+
+
 def stepped(values, first_change_ps, period_ps, high, low="0"):
     """PWL points of a bit sequence that changes every period after the first change."""
     level = [low if v == 0 else high for v in values]
@@ -111,24 +123,18 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
         "Vbench VBENCH 0 {vdd}",
         "Vtt    VTT    0 {vdd}",
         "",
-        "* reference current: 100 uA with a real output resistance",
-        "Iref   VBENCH IREF 100u",
-        "Rref   IREF   0    1meg",
+        "* reference current",
+        "xiref VBENCH 0 IREF bench_iref",
         "",
     ]
 
     # clocks
     clocks = []
     for q in range(4):
-        delay = (FIRST_FRAME_PS + q * UI_PS) % half
-        clocks.append(f"Vq{q}src q{q}src 0 pulse(0 {{vdd}} {delay:.3f}p {EDGE_PS}p {EDGE_PS}p "
-                      f"{half / 2 - EDGE_PS}p {half}p)")
+        clocks.append(clock(f"Vq{q}src", f"q{q}src", FIRST_FRAME_PS + q * UI_PS, half))
         clocks.append(f"xqbuf{q} VBENCH 0 q{q}src Q{q} bench_buf")
-    ck_delay = capture_first % 500.0
-    clocks.append(f"Vck2p ck2psrc 0 pulse(0 {{vdd}} {ck_delay:.3f}p {EDGE_PS}p {EDGE_PS}p "
-                  f"{half - EDGE_PS}p 500p)")
-    clocks.append(f"Vck2n ck2nsrc 0 pulse({{vdd}} 0 {ck_delay:.3f}p {EDGE_PS}p {EDGE_PS}p "
-                  f"{half - EDGE_PS}p 500p)")
+    clocks.append(clock("Vck2p", "ck2psrc", capture_first, 500.0))
+    clocks.append(clock("Vck2n", "ck2nsrc", capture_first + 250.0, 500.0))
     clocks.append("xck2pbuf VBENCH 0 ck2psrc CK2P bench_buf")
     clocks.append("xck2nbuf VBENCH 0 ck2nsrc CK2N bench_buf")
     lines += ["* bench clocks", *clocks, ""]
@@ -145,14 +151,10 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
     lines.append("")
 
     # strobe
-    wck_t = []
-    wck_c = []
     low = 0.35
-    for name, first, second in (("t", vdd, low), ("c", low, vdd)):
-        delay = (FIRST_FRAME_PS + WCK_DELAY_PS) % half
-        line = (f"Vwck{name} wck{name}src 0 pulse({second:.4f} {first:.4f} {delay:.3f}p {EDGE_PS}p "
-                f"{EDGE_PS}p {half / 2 - EDGE_PS}p {half}p)")
-        (wck_t if name == "t" else wck_c).append(line)
+    wck_first = FIRST_FRAME_PS + WCK_DELAY_PS
+    wck_t = [clock("Vwckt", "wcktsrc", wck_first, half, high=f"{vdd:.4f}", low=f"{low:.4f}")]
+    wck_c = [clock("Vwckc", "wckcsrc", wck_first + half / 2, half, high=f"{vdd:.4f}", low=f"{low:.4f}")]
     lines += ["* forwarded strobe, 50 ohm sources", *wck_t, *wck_c,
               "Rwckt wcktsrc wckt_tx 50", "Rwckc wckcsrc wckc_tx 50",
               f"Cwckt_tx wckt_tx 0 {PAD_FF}f", f"Cwckc_tx wckc_tx 0 {PAD_FF}f",

@@ -18,3 +18,11 @@ N2 MID A VSS    VSS    nmos_rvt nfin=3
 N3 Y   MID VBENCH VBENCH pmos_rvt nfin=15
 N4 Y   MID VSS    VSS    nmos_rvt nfin=10
 .ends bench_buf_strong
+
+* 100 uA reference into the IP through a bench PMOS mirror, so that the
+* output has a real compliance and output resistance.
+.subckt bench_iref VBENCH VSS OUT
+Iset DIODE VSS 100u
+N1 DIODE DIODE VBENCH VBENCH pmos_rvt nfin=20
+N2 OUT   DIODE VBENCH VBENCH pmos_rvt nfin=20
+.ends bench_iref

@@ -187,6 +187,7 @@ def phase_codes(codes, folder):
     """Move each phase to the far-pad eye centre with the phase_dly characterization."""
     symbols, _ = lanedeck.sent_symbols()
     stop = lanedeck.stop_time_ps(symbols)
+    folder.mkdir(parents=True, exist_ok=True)
     (folder / "header.spice").write_text(header())
     (folder / "cells.spice").write_text(includes() + "\n")
     text, probes = lanedeck.deck(folder / "header.spice", folder / "cells.spice", codes, VDD,
@@ -292,15 +293,20 @@ def main():
     codes["vref"] = ref_codes * 4
     notes.append("references, mV: " + ", ".join(f"{r * 1e3:.1f}" for r in references))
 
+    codes["phase"] = codebook.load(args.out)["phase"] if pathlib.Path(args.out).exists() else [32] * 4
+    codebook.check(codes)
+    write(pathlib.Path(args.out), codes, notes)
+    print(f"wrote the DC codes to {args.out}")
     if args.skip_phase:
-        codes["phase"] = codebook.load(args.out)["phase"]
-    else:
-        chosen, eyes, measured = phase_codes(codes, WORK / "lane")
-        codes["phase"] = chosen
-        notes.append("phase_dly delay by code, ps: " + ", ".join(
-            f"{k}: {v * 1e12:.1f}" for k, v in sorted(measured.items())))
-        notes.append("eyes at mid-range phase codes, mV: " + ", ".join(
-            f"{h * 1e3:.1f}" for h in eyes["heights"]))
+        return 0
+
+    codes["phase"] = [32] * 4
+    chosen, eyes, measured = phase_codes(codes, WORK / "lane")
+    codes["phase"] = chosen
+    notes.append("phase_dly delay by code, ps: " + ", ".join(
+        f"{k}: {v * 1e12:.1f}" for k, v in sorted(measured.items())))
+    notes.append("eyes at mid-range phase codes, mV: " + ", ".join(
+        f"{h * 1e3:.1f}" for h in eyes["heights"]))
     codebook.check(codes)
     write(pathlib.Path(args.out), codes, notes)
     print(f"wrote {args.out}")

@@ -1,0 +1,83 @@
+# ------------------------------------------------------------------------------
+# test_codes.py  code sets and their static nets
+# ------------------------------------------------------------------------------
+
+import pytest
+
+from segboostdq import codes
+
+
+def good():
+    return {"count_pu": 47, "count_pd": 46, "post_count": 12, "term_count": 47, "tapen": 1,
+            "cm_c": [-25, -18, -9, 3], "cm_p": [6, 4, 2, 0],
+            "vref": [120, 150, 190] * 4, "phase": [30, 31, 32, 33]}
+
+
+def test_split_keeps_planes_two_to_one():
+    split = codes.slice_split(48, 12)
+    assert split == {"main_m": 24, "main_l": 12, "post_m": 8, "post_l": 4}
+    assert sum(codes.slice_split(47, 12).values()) == 47
+
+
+def test_enables_fill_each_group_from_its_bottom():
+    enables = codes.slice_enables(48, 12)
+    assert enables[:24] == [1] * 24 and enables[24:32] == [0] * 8
+    assert enables[32:44] == [1] * 12 and enables[44:48] == [0] * 4
+    assert enables[48:56] == [1] * 8 and enables[56:58] == [0] * 2
+    assert enables[58:62] == [1] * 4 and enables[62] == 0
+
+
+def test_zero_count_enables_nothing():
+    assert codes.slice_enables(0, 12) == [0] * 63
+
+
+def test_count_beyond_a_group_is_refused():
+    with pytest.raises(codes.CodeError):
+        codes.slice_split(63, 0)
+
+
+def test_signed_bits_put_sign_on_bit_six():
+    assert codes.signed_bits(-25) == [1, 0, 0, 1, 1, 0, 0]
+    assert codes.signed_bits(5) == [1, 0, 1, 0, 0, 0, 1]
+    assert codes.signed_bits(0) == [0] * 7
+
+
+def test_tx_nets_follow_the_codes():
+    nets = codes.tx_nets(good(), "hi", "lo")
+    assert [nets[f"C0_{b}"] for b in range(7)] == ["hi", "lo", "lo", "hi", "hi", "lo", "lo"]
+    assert nets["C3_6"] == "hi"
+    assert all(nets[f"P{k}_6"] == "lo" for k in range(4))
+    assert nets["ENPD43"] == "lo" and nets["ENPU43"] == "hi"
+    assert nets["TAPEN"] == "hi" and nets["CMENP"] == "hi"
+
+
+def test_tapen_low_turns_the_post_stage_off():
+    nets = codes.tx_nets(dict(good(), tapen=0), "hi", "lo")
+    assert nets["TAPEN"] == "lo" and nets["CMENP"] == "lo" and nets["CMENM"] == "hi"
+
+
+def test_rx_nets_are_binary_lsb_first():
+    nets = codes.rx_nets(good(), "hi", "lo")
+    assert [nets[f"TN{b}"] for b in range(6)] == ["hi", "hi", "hi", "hi", "lo", "hi"]
+    assert [nets[f"R1_{b}"] for b in range(8)] == ["lo", "hi", "hi", "lo", "hi", "lo", "lo", "hi"]
+    assert [nets[f"D3_{b}"] for b in range(6)] == ["hi", "lo", "lo", "lo", "lo", "hi"]
+
+
+@pytest.mark.parametrize("key, value", [
+    ("cm_c", [0, 0, 0]), ("cm_p", [0, 0, 0, -1]), ("vref", [256] * 12),
+    ("phase", [64, 0, 0, 0]), ("count_pu", 64), ("post_count", 16)])
+def test_garbled_sets_are_refused(key, value):
+    with pytest.raises(codes.CodeError):
+        codes.check(dict(good(), **{key: value}))
+
+
+def test_missing_key_is_refused():
+    broken = good()
+    del broken["vref"]
+    with pytest.raises(codes.CodeError):
+        codes.check(broken)
+
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        codes.load(tmp_path / "absent.toml")
