@@ -111,8 +111,10 @@ let edges = vector(4)
 let edges_ref = vector(4)
 let counted = 0
 let run = 0
+let best_abs = vector(4)*0 + 1
+let best_codes = vector(4)*0 + 32
 
-while run lt 4
+while run lt 5
   if run eq 1
     let codes = vector(4)*0 + 40
   end
@@ -156,6 +158,20 @@ while run lt 4
   end
   echo run $&run errors $&errors codes $&codes
 
+  * Best code of each phase so far, by its position against phase 0
+  if run ne 1
+    let q = 1
+    while q lt 4
+      let offset = edges[q] - edges[0] - q*target
+      let offset = offset - period*floor((offset + period/2)/period)
+      if abs(offset) lt best_abs[q]
+        let best_abs[q] = abs(offset)
+        let best_codes[q] = codes[q]
+      end
+      let q = q + 1
+    end
+  end
+
   if run eq 0
     let before = errors
     let before_spacing = spacing
@@ -182,6 +198,10 @@ while run lt 4
       let codes[q] = codes[q]*(codes[q] ge 0)*(codes[q] le 63) + 63*(codes[q] gt 63)
       let q = q + 1
     end
+  end
+  * The last run takes the best code found for each phase
+  if run eq 3
+    let codes = best_codes
   end
   let run = run + 1
 end

@@ -55,14 +55,140 @@ RESULTS_SECTION
 4 Blocks
 ========
 
-BLOCKS_SECTION
+Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted by ``tools/netlist.py``, which adds the wire load. The levels above are hand-written SPICE: ``spice/tx_driver.sp`` (slices, both current stages, bias), ``spice/tx_lane.sp`` (clock buffers, 2:1 and 4:1 stages, predrivers, driver) and ``spice/rx_lane.sp`` (termination, strobe path, references, slicers). The table below lists the cells as built, with their device counts and where they depart from the plan's first sizing targets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 13 33 10 44
+
+   * - Cell
+     - Ports
+     - Devices
+     - Function, and changes from the plan
+   * - clkbuf
+     - VDD VSS A Y
+     - 4
+     - Two inverters (3P/2N, 12P/8N) for CK2P, CK2N and Q0..Q3.
+   * - ser2
+     - VDD VSS CK CKB DA DB Y
+     - 40
+     - C2MOS latches with clocked keepers and a clocked-inverter selector. The DB re-latch is transparent while CK is high and closes on its fall, because the input latches are open while CK is low.
+   * - qmux
+     - VDD VSS Q0 Q1 Q2 Q3 TAPEN D0 D1 D2 D3 MAIN POST
+     - 114
+     - Four transmission-gate latches (stream q open while Q(q+2) is high), a TAPEN select per slot, NAND3 and NAND4 selectors with equal paths for MAIN and POST.
+   * - predrv
+     - VDD VSS A Y
+     - 8
+     - Four tapered lvt inverters. The lighter buses carry dummy capacitors to match the main m bus's 32 slice inputs.
+   * - sst_slice
+     - VDDQ VSS D ENPU ENPD PAD
+     - 12 + 2 R
+     - NAND and NOR gated pull-up (pmos_rvt 16 fins) and pull-down (nmos_rvt 12 fins), each with 1800 ohm. 12 devices against the plan's 8 to 10, the smallest static form with active-high enables.
+   * - cm_boost
+     - VDD VDDQ VSS M L EN VBN VBP C0_0..C3_6 PAD
+     - 143
+     - Pass-tree level decoder, binary sinks (nmos_slvt 32 fins per unit under a 12-fin switch) and sources (pmos_slvt 16 fins under a 6-fin switch). Both instances take their symbols from the qmux outputs, ahead of the predrivers, because the decoder is one predriver slower than a slice.
+   * - cm_bias
+     - VDD VSS IREF EN VBN VBP
+     - 10 + 2 C
+     - Mirror chain from the 100 uA reference, VBN and VBP each decoupled by 5 pF.
+   * - rx_term
+     - VDDQ VSS N0..N5 PAD
+     - 18 + 6 R
+     - Binary legs of the slice's pull-up, leg k of 2^k units.
+   * - vref_dac
+     - VDDQ VSS B0..B7 VREF
+     - 50
+     - R-2R of 40 kohm units from VSS to VDDQ with a 3R resistor to VDDQ, which places code 0 at VDDQ/4. 50 devices against the plan's 40, because each of the eight non-inverting switches takes four transistors; 34 devices would invert the code.
+   * - strongarm
+     - VDD VSS CK INP INN OUTP OUTN
+     - 19
+     - NMOS input pair of 10 lvt fins, NAND SR latch.
+   * - strobe_rx
+     - VDD VSS WCKT WCKC OUTP OUTN
+     - 9 + 15 R + 8 C
+     - POD termination split 25 + 25 ohm with the gate on the tap, two degenerated stages, four poles near 7 GHz. The -3 dB bandwidth is 1.6 to 2.8 GHz against the plan's 6 GHz; the third harmonic at 4 GHz stays below -22 dB at every corner run.
+   * - strobe_qgen
+     - VDD VSS INP INN P0 P1 P2 P3
+     - 32 + 8 R + 8 C
+     - RC and CR arms (4 kohm, 10 fF) on each input, AC-coupled into self-biased four-inverter limiters.
+   * - phase_dly
+     - VDD VSS A T0..T5 Y
+     - 38 + 10 C
+     - Fourteen inverters, eight of them with binary switched capacitor loads on stages of opposite polarity.
 
 5 Codes
 =======
 
-CODES_SECTION
+The transistor lane runs with a nominal code set for tt, ``codes/lane_tt.toml``, written by ``tools/nominal_codes.py`` (``make codes``) from short runs of the schematic at tt. The byte controller will replace it with the codes that its training finds on the model. The table below gives each code and how it was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Code
+     - Value
+     - Found by
+   * - count_pu, count_pd
+     - 47, 47
+     - DC run of tx_driver with the pad forced to VDDQ/2: 50.1 ohm pull-up and 49.6 ohm pull-down at 47 slices.
+   * - post_count
+     - 12
+     - Post share of 25 %, split 8 and 4 between the planes.
+   * - term_count
+     - 47
+     - The pull-up count, as the replica and the termination share it.
+   * - cm_c
+     - -25, -18, -9, 0
+     - Held symbols with TAPEN low and the far end terminated, codes bisected until the TX pad sits at 280, 420 and 560 mV below a level 3 of 700 mV (420 mV outer swing).
+   * - cm_p
+     - 6, 4, 2, 0
+     - w (abs(C0) - abs(C(3-j))) for post symbol j, with w = 12/47.
+   * - vref
+     - 143, 168, 199 on every phase
+     - Thresholds of the far-pad eyes in a PRBS run at mid-range phase codes (468, 519 and 582 mV), through the DC transfer of vref_dac.
+   * - phase
+     - 20, 20, 20, 20
+     - Eye centre in the same run against each phase's rising edge, moved by phase_dly's delay against code (17 codes run, about 2.2 ps a code).
 
 6 Verification
 ==============
 
-VERIFICATION_SECTION
+The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the locked rows of ``signoff/segboostdq.limits.toml`` and the project's own rows for the block benches. ``signoff run`` runs every bench that a row names at every corner. The benches are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 44 40
+
+   * - Bench
+     - What it runs
+     - Figures held to a row
+   * - lane
+     - ``benches/lane.py``: the transistor lane with every leaf cell, pads, channel and aggressors, PRBS7 with 40 symbols of lead-in and 127 counted symbols; slicer decisions of all twelve slicers against one sent sequence with one latency
+     - bit_errors, bits_compared, eye_height_mv, eye_width_ui, energy_pj_per_bit
+   * - channel
+     - ``benches/channel.py``: AC and pulse of the channel model, no corners
+     - loss_8ghz_db, fext_8ghz_db, pulse_error_pct
+   * - qmux
+     - qmux and predrivers under their bus load, TAPEN low and high (review finding 4)
+     - post_vs_main_tapen0_errors, post_vs_main_tapen1_errors, post_vs_main_tapen1_uis
+   * - cm_ripple
+     - cm_bias and cm_boost under 16 GBd PRBS at the pad (finding 6)
+     - vbn_ripple_mv, vbp_ripple_mv
+   * - cm_step
+     - cm_boost step per code at level 0, full scale at 0.245 V, output resistance (findings 9, 11)
+     - step_max_mv, full_scale_ma
+   * - phase_dly
+     - phase_dly over all 64 codes, loaded by three slicers (finding 7)
+     - range_ps, step_min_ps
+   * - strobe
+     - strobe trace, strobe_rx, strobe_qgen and four phase_dly with their slicers; spacings before and after per-phase trim (finding 1)
+     - trimmed_spacing_error_max_ps
+   * - strongarm
+     - one slicer against a vref_dac reference at +-2 and +-10 mV
+     - decisions_correct
+
+The measurement code of the lane (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal eyes in both orders, and missing or garbled waveform files, which must fail. The planted fault ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion; sign-off plants it in a copy and requires the qmux row to fail.
+
+Mismatch is not simulated in the lane. The slicer bench with 20 fixed seeds, the driver bench, the model bench, the logic and its flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.

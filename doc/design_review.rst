@@ -96,7 +96,7 @@ A second reading of the plan against the specification gave four more cases. Eac
      - Status
    * - 13
      - Sampling phase drifts with temperature but is neither tracked in refresh windows nor modelled, so a lane trained cold can fail hot after idle exit without retraining.
-     - phase_dly bench at ss_cold and ss_hot: the delay at code 0 moves from 74.8 to 81.6 ps and the range from 212 to 219 ps, so a mid-range code moves by several ps over 0 to 100 C, more than the 1 ps left in the timing budget. The case holds.
+     - phase_dly bench at ss_cold and ss_hot: the delay at code 0 moves from 74.8 to 89.5 ps and the range from 212 to 223 ps, so a trained code moves by 15 ps or more over 0 to 100 C, far more than the 1 ps left in the timing budget. The case holds.
      - still open, listed: the model must take the strobe and transmit path delays at 0 and 100 C, and the refresh windows must track the phase codes.
    * - 14
      - The ZQ replica has one code and PDMODE, so pull-up and pull-down can never be on with their own counts, and the pull-down step cannot find its count.

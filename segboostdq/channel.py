@@ -3,9 +3,10 @@
 # ------------------------------------------------------------------------------
 
 import math
-import pathlib
 
 import numpy as np
+
+from . import waveform
 
 PORT_OHMS = 50.0
 
@@ -24,35 +25,12 @@ def read_wrdata(path, names, complex_values=False):
     Returns a dict with 'scale' (the first column) and one array for each name.
     A complex vector takes two columns, real then imaginary, under one name.
     """
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise ChannelDataError(f"{path}: missing")
-    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
-    if len(lines) < 2:
-        raise ChannelDataError(f"{path}: no data")
-
+    header, table = waveform.read_table(path, ChannelDataError)
     width = 2 if complex_values else 1
     expected = [name for name in names for _ in range(width)]
-    header = lines[0]
     if [item.lower() for item in header[1:]] != [name.lower() for name in expected]:
         raise ChannelDataError(f"{path}: header {header[1:]} is not {expected}")
-
-    rows = []
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(header):
-            raise ChannelDataError(f"{path}:{number}: {len(fields)} fields, expected {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise ChannelDataError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in row):
-            raise ChannelDataError(f"{path}:{number}: not finite")
-        rows.append(row)
-
-    table = np.array(rows)
     scale = table[:, 0]
-    if np.any(np.diff(scale) <= 0):
-        raise ChannelDataError(f"{path}: scale does not increase")
 
     result = {"scale": scale}
     for index, name in enumerate(names):

@@ -237,8 +237,10 @@ def measure(data, symbols, vdd):
     counted = symbols[LEAD_SYMBOLS:LEAD_SYMBOLS + COUNTED_SYMBOLS]
 
     # far-pad eyes over the counted period
-    t_first = (FIRST_FRAME_PS + LEAD_SYMBOLS * UI_PS) * 1e-12
-    t_last = t_first + 16 * ui
+    # The ser2 stages capture once in the operating point, since the clocks
+    # run from t = 0, so the latency is searched over a window of 32 UI.
+    t_first = (FIRST_FRAME_PS + (LEAD_SYMBOLS - 16) * UI_PS) * 1e-12
+    t_last = t_first + 32 * ui
     t0 = eye.align(time, data["v(rxpad)"], counted, ui, t_first, t_last)
     eyes = eye.pam4_eye(time, data["v(rxpad)"], counted, t0, ui)
 

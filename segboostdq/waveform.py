@@ -16,25 +16,52 @@ class WaveformError(Exception):
 # wrdata files
 # ------------------------------------------------------------------------------
 
+def read_table(path, error=WaveformError):
+    """Header fields and numeric rows of a file written by wrdata with
+    wr_singlescale and wr_vecnames. Every row must be as long as the header,
+    hold finite numbers, and rise in its first column."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise error(f"{path}: missing file")
+    lines = [(number, line.split())
+             for number, line in enumerate(path.read_text().splitlines(), start=1)
+             if line.strip()]
+    if not lines:
+        raise error(f"{path}: empty file, no data")
+    header = lines[0][1]
+    if len(lines) < 2:
+        raise error(f"{path}: header with no data")
+
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(header):
+            raise error(f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
+        try:
+            row = [float(field) for field in fields]
+        except ValueError:
+            raise error(f"{path}:{number}: not a number") from None
+        if not all(math.isfinite(value) for value in row):
+            raise error(f"{path}:{number}: NaN or infinite value")
+        rows.append(row)
+    table = np.array(rows)
+
+    stalls = np.flatnonzero(np.diff(table[:, 0]) <= 0)
+    if stalls.size:
+        number = lines[stalls[0] + 2][0]
+        raise error(f"{path}:{number}: first column does not increase")
+    return header, table
+
+
 def read_wrdata(path, names):
-    """Columns of a file written by wrdata with wr_singlescale and wr_vecnames.
+    """Columns of a transient wrdata file.
 
     Names are matched without regard to case, as ngspice treats them. The
     result holds 'time' and each requested name as given.
     """
     if isinstance(names, str):
         names = [names]
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise WaveformError(f"{path}: no such file")
-    lines = [(number, line.split())
-             for number, line in enumerate(path.read_text().splitlines(), start=1)
-             if line.strip()]
-    if not lines:
-        raise WaveformError(f"{path}: empty file")
-
-    # Header
-    header = [field.lower() for field in lines[0][1]]
+    header, table = read_table(path)
+    header = [field.lower() for field in header]
     if header[0] != "time":
         raise WaveformError(f"{path}: first column is {header[0]!r}, not time")
     columns = {}
@@ -43,29 +70,7 @@ def read_wrdata(path, names):
         if key not in header:
             raise WaveformError(f"{path}: no column {name!r}")
         columns[name] = header.index(key)
-    if len(lines) < 2:
-        raise WaveformError(f"{path}: header without data")
-
-    # Rows
-    rows = []
-    for number, fields in lines[1:]:
-        if len(fields) != len(header):
-            raise WaveformError(
-                f"{path}:{number}: {len(fields)} fields, header has {len(header)}")
-        try:
-            row = [float(field) for field in fields]
-        except ValueError:
-            raise WaveformError(f"{path}:{number}: not a number") from None
-        if not all(math.isfinite(value) for value in row):
-            raise WaveformError(f"{path}:{number}: NaN or infinite value")
-        rows.append(row)
-    table = np.array(rows)
-
     time = table[:, 0]
-    stalls = np.flatnonzero(np.diff(time) <= 0)
-    if stalls.size:
-        number = lines[stalls[0] + 2][0]
-        raise WaveformError(f"{path}:{number}: time does not increase")
 
     data = {"time": time}
     for name, index in columns.items():

@@ -37,14 +37,14 @@ def draw(cell, pins):
         "G {}",
         'K {type=subcircuit',
         'format="@name @pinlist @symname"',
-        f'template="name=x1"',
+        'template="name=x1"',
         "}",
         "V {}",
         "S {}",
         "E {}",
         f"B 4 -60 -10 60 {height - 10} {{}}",
         f"T {{@symname}} -55 {height} 0 0 0.25 0.25 {{}}",
-        f"T {{@name}} -55 -30 0 0 0.25 0.25 {{}}",
+        "T {@name} -55 -30 0 0 0.25 0.25 {}",
         f"T {{drawn by tools/draw_symbol.py}} -55 {height + 15} 0 0 0.12 0.12 {{}}",
     ]
     place = {}

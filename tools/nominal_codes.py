@@ -176,14 +176,14 @@ def phase_delays(codes_to_run):
             *[f"xs{k} vdd_ip 0 out vdd_ip vref s{k} sn{k} strongarm" for k in range(3)],
             "Vref vref 0 {vdd-0.1}",
             ".control", "tran 0.5p 1n",
-            "meas tran d trig v(clk) val={vdd/2} rise=2 targ v(out) val={vdd/2} rise=2",
+            f"meas tran d trig v(clk) val={VDD / 2} rise=2 targ v(out) val={VDD / 2} rise=2",
             "echo delay = $&d", "echo phase_done", ".endc", ".end", ""])
         log = spice.run(text, WORK, f"phase_{code}", timeout_s=600, done_marker="phase_done")
         delays[code] = spice.values(log, ["delay"])["delay"]
     return delays
 
 
-def phase_codes(codes, folder):
+def phase_codes(codes, folder, reuse=False):
     """Move each phase to the far-pad eye centre with the phase_dly characterization."""
     symbols, _ = lanedeck.sent_symbols()
     stop = lanedeck.stop_time_ps(symbols)
@@ -192,7 +192,8 @@ def phase_codes(codes, folder):
     (folder / "cells.spice").write_text(includes() + "\n")
     text, probes = lanedeck.deck(folder / "header.spice", folder / "cells.spice", codes, VDD,
                                  symbols, stop, "lane.dat")
-    spice.run(text, folder, "lane", timeout_s=3600, done_marker="lane_transient_done")
+    if not (reuse and (folder / "lane.dat").exists()):
+        spice.run(text, folder, "lane", timeout_s=3600, done_marker="lane_transient_done")
     data = waveform.read_wrdata(folder / "lane.dat", probes)
     eyes, _, _, _, t0 = lanedeck.measure(data, symbols, VDD)
     centre = t0 + sum(eyes["phases"]) / 3
@@ -260,9 +261,18 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "codes" / "lane_tt.toml"))
     parser.add_argument("--skip-phase", action="store_true",
                         help="keep the phase codes of the existing file")
+    parser.add_argument("--phase-only", action="store_true",
+                        help="keep the DC codes of the existing file and find the phase codes")
+    parser.add_argument("--reuse-lane", action="store_true",
+                        help="take the lane waveforms of the last run at mid-range phase codes")
     args = parser.parse_args()
     WORK.mkdir(parents=True, exist_ok=True)
     notes = []
+    if args.phase_only:
+        codes = codebook.load(args.out)
+        notes = [line[2:] for line in pathlib.Path(args.out).read_text().splitlines()[4:]
+                 if line.startswith("# ") and not line.startswith(("# phase_dly", "# eyes at", "# references from the far-pad"))]
+        return phase_step(args, codes, notes)
 
     count_pu, trials_pu = slice_count("up")
     count_pd, trials_pd = slice_count("down")
@@ -291,7 +301,7 @@ def main():
     references = [(far[k] + far[k + 1]) / 2 for k in range(3)]
     ref_codes = [min(range(256), key=lambda c: abs(transfer[c] - ref)) for ref in references]
     codes["vref"] = ref_codes * 4
-    notes.append("references, mV: " + ", ".join(f"{r * 1e3:.1f}" for r in references))
+    notes.append("references from held levels (replaced below), mV: " + ", ".join(f"{r * 1e3:.1f}" for r in references))
 
     codes["phase"] = codebook.load(args.out)["phase"] if pathlib.Path(args.out).exists() else [32] * 4
     codebook.check(codes)
@@ -300,9 +310,21 @@ def main():
     if args.skip_phase:
         return 0
 
+    return phase_step(args, codes, notes)
+
+
+def phase_step(args, codes, notes):
     codes["phase"] = [32] * 4
-    chosen, eyes, measured = phase_codes(codes, WORK / "lane")
+    chosen, eyes, measured = phase_codes(codes, WORK / "lane", reuse=args.reuse_lane)
     codes["phase"] = chosen
+
+    # The held levels leave the references 20 to 40 mV from the eye centres in
+    # traffic, so they are moved to the thresholds of the far-pad eyes.
+    transfer = dac_transfer()
+    codes["vref"] = [min(range(256), key=lambda c: abs(transfer[c] - level))
+                     for level in eyes["thresholds"]] * 4
+    notes.append("references from the far-pad eyes at mid-range phase codes, mV: " + ", ".join(
+        f"{level * 1e3:.1f}" for level in eyes["thresholds"]))
     notes.append("phase_dly delay by code, ps: " + ", ".join(
         f"{k}: {v * 1e12:.1f}" for k, v in sorted(measured.items())))
     notes.append("eyes at mid-range phase codes, mV: " + ", ".join(
