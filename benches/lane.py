@@ -41,7 +41,9 @@ def main():
     data_file = "lane.dat"
     text, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file)
     try:
+        cpu_before = spice.child_cpu_seconds()
         spice.run(text, folder, "lane", done_marker="lane_transient_done")
+        cpu_s = spice.child_cpu_seconds() - cpu_before
         data = waveform.read_wrdata(pathlib.Path(folder) / data_file, probes)
         eyes, result, bubbles, pj, t0 = lanedeck.measure(data, symbols, vdd)
     except (spice.SpiceError, waveform.WaveformError, ValueError) as error:
@@ -67,6 +69,7 @@ def main():
     print(f"eye_width_ui = {min(widths):.3f}")
     print(f"energy_pj_per_bit = {pj:.4f}")
     print(f"far_pad_t0_ps = {t0 * 1e12:.2f}")
+    print(f"ngspice_cpu_s = {cpu_s:.0f}")
     return 0
 
 

@@ -50,7 +50,45 @@ Every row holds at the four corners in the table below unless a row names one co
 3 Results
 =========
 
-RESULTS_SECTION
+The table below gives the lane's figures at tt. They come from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout), by the run ``signoff sim signoff/segboostdq.toml lane --corner tt`` with the nominal code set of section 5. The transient covers 11.7 ns at a 1 ps step and counts 127 PRBS7 symbols (254 bits) after 40 symbols of lead-in, with both neighbours driven by PRBS7 at the victim's swing. A short run of this kind proves no low error rate, and ngspice adds no device noise in transient.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 22 20 18
+
+   * - Figure
+     - tt
+     - Specification
+     - Status
+   * - PRBS7 bit errors
+     - 0 of 254
+     - 0
+     - met
+   * - Eye heights at the far pad (eyes 0, 1, 2)
+     - 9.09, 12.16, 23.95 mV
+     - at least 16 mV each
+     - not met
+   * - Eye widths at the far pad (eyes 0, 1, 2)
+     - 0.125, 0.250, 0.406 UI
+     - at least 0.25 UI each
+     - not met
+   * - Energy per bit, all IP supplies with clock buffers
+     - 0.257 pJ/bit
+     - at most 0.6 pJ/bit (stretch)
+     - met
+   * - TX pad levels, held symbols, TAPEN low
+     - 280.6, 420.5, 558.7, 700.0 mV
+     - 360 mVpp outer swing at least
+     - 419 mVpp (DC run of the code script, not the driver bench)
+
+The lower two eyes are the small ones. Level 0 spreads from 407 to 463 mV at the sampling point while level 3 spreads from 595 to 626 mV, because the pulse response of the channel and of the current stage has a long tail that one post tap does not cancel. The far-pad eye is plotted below.
+
+.. image:: eye_tt.png
+   :alt: Far-pad eye at tt over 127 symbols
+
+With the tt codes, the lane at ss_hot gave 24 bit errors in 254 and closed eyes (signoff sim lane at ss_hot), since impedance, levels, references and phases all move with the corner and the codes for each corner come from the controller's training, which is not built yet. The block benches' figures at every corner are in the report of ``signoff run`` (``build/signoff/segboostdq/report.json``).
+
+The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak (``python3 benches/channel.py``). Its description is in ``doc/channel.rst``.
 
 4 Blocks
 ========

@@ -5,6 +5,7 @@
 import os
 import pathlib
 import re
+import resource
 import subprocess
 
 KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
@@ -56,6 +57,11 @@ def corner_header(process, vdd, temp, rscale, cscale, seed=1):
         f".param cscale={cscale}",
         "",
     ])
+
+
+def child_cpu_seconds():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def run(deck_text, folder, name, timeout_s=3600, done_marker=None):

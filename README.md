@@ -24,7 +24,23 @@ The hierarchy above the leaf cells is hand-written SPICE: `spice/tx_driver.sp`, 
 
 ## Results
 
-RESULTS_TABLE
+The table below gives the figures of the transistor lane and its channel as they stand. Every lane figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout), run by `signoff sim signoff/segboostdq.toml lane --corner tt` with the nominal tt codes of `codes/lane_tt.toml`. No figure here comes from the model, which is not built yet. The full table over corners is in `doc/datasheet.rst`.
+
+| Figure | Value | Specification | Source and run |
+|---|---|---|---|
+| PRBS7 bit errors at tt | 0 of 254 bits (127 symbols) | 0 | schematic, lane at tt |
+| Smallest far-pad eye height, aggressors on | 9.09 mV (eyes 9.09, 12.16, 23.95) | at least 16 mV | schematic, lane at tt: not met |
+| Smallest far-pad eye width | 0.125 UI (0.125, 0.250, 0.406) | at least 0.25 UI | schematic, lane at tt: not met |
+| Energy per bit, clock buffers included | 0.257 pJ/bit | at most 0.6 pJ/bit (stretch) | schematic, lane at tt, over the 254 counted bits |
+| Channel insertion loss at 8 GHz | 7.000 dB | 6.8 to 7.2 dB | bench channel model, `python3 benches/channel.py` |
+| Far-end crosstalk at 8 GHz, each neighbour | -30.000 dB | -31 to -29 dB | bench channel model, same run |
+| Transient pulse against FFT of S21 | 0.20 % | at most 5 % | bench channel model, same run |
+
+One transient run of the lane at tt, about 2,800 FinFETs over 11.7 ns at a 1 ps step, takes about 24 CPU minutes here. With the tt codes, the lane at ss_hot gave 24 bit errors in 254, because corner codes come from the controller's training, which is not built yet. Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+
+![Far-pad eye at tt](doc/eye_tt.png)
+
+![Channel insertion loss and crosstalk](doc/channel_loss.png)
 
 ## Use
 
