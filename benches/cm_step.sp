@@ -12,7 +12,12 @@ cm_step
 vdd     VDD     0  {vdd}
 vddq    VDDQ    0  {vdd}
 vbench  VBENCH  0  {vdd}
-xiref   VBENCH  0  IREF  bench_iref
+* Exact 100 uA with 1 Mohm of output resistance: the block's full scale and
+* step are judged against this reference. The shunt on every node keeps the
+* operating point from failing at the fast corner.
+iref    VBENCH  IREF  100u
+rref    IREF    0     1meg
+.option rshunt=1e9
 ven     ENSRC   0  {vdd}
 xen     VBENCH  0  ENSRC  EN  bench_buf
 xbias   VDD  0  IREF  EN  VBN  VBP  cm_bias

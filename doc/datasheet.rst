@@ -88,7 +88,41 @@ The lower two eyes are the small ones. Level 0 spreads from 407 to 463 mV at the
 .. image:: eye_tt.png
    :alt: Far-pad eye at tt over 127 symbols
 
-With the tt codes, the lane at ss_hot gave 24 bit errors in 254 and closed eyes (signoff sim lane at ss_hot), since impedance, levels, references and phases all move with the corner and the codes for each corner come from the controller's training, which is not built yet. The block benches' figures at every corner are in the report of ``signoff run`` (``build/signoff/segboostdq/report.json``).
+The lane also runs at the other corners with the tt codes, since the codes of each corner come from the controller's training, which is not built yet. The table below gives those runs (``signoff run``, schematic). Impedance, levels, references and phases all move with the corner, so the tt codes do not serve there.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bit errors of 254
+     - Smallest eye height
+     - Smallest eye width
+     - Energy
+     - ngspice CPU time
+   * - tt
+     - 0
+     - 9.09 mV
+     - 0.125 UI
+     - 0.257 pJ/bit
+     - 1,637 s
+   * - ss_hot
+     - 24
+     - -32.83 mV (closed)
+     - 0 UI
+     - 0.198 pJ/bit
+     - 1,493 s
+   * - ss_cold
+     - 18
+     - -14.75 mV (closed)
+     - 0 UI
+     - 0.198 pJ/bit
+     - 1,579 s
+   * - ff_cold
+     - 20
+     - 26.71 mV
+     - 0.297 UI
+     - 0.330 pJ/bit
+     - 1,743 s The block benches' figures at every corner are in the report of ``signoff run`` (``build/signoff/segboostdq/report.json``).
 
 The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak (``python3 benches/channel.py``). Its description is in ``doc/channel.rst``.
 
