@@ -124,6 +124,70 @@ The lane also runs at the other corners with the tt codes, since the codes of ea
      - 0.330 pJ/bit
      - 1,743 s The block benches' figures at every corner are in the report of ``signoff run`` (``build/signoff/segboostdq/report.json``).
 
+The block benches give the figures below at each corner (``signoff run`` on the block benches, schematic). Their rows are in section 6.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - qmux: POST errors, TAPEN low and high (48 UI each)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - qmux: MAIN to POST skew
+     - 0.13 ps
+     - 0.31 ps
+     - 0.21 ps
+     - 0.07 ps
+   * - cm_ripple: VBN ripple under PRBS
+     - 0.73 mV
+     - 0.51 mV
+     - 0.53 mV
+     - 1.02 mV
+   * - cm_step: largest step of one code at level 0
+     - 2.25 mV
+     - 2.14 mV
+     - 2.04 mV
+     - 2.43 mV
+   * - cm_step: full scale at 0.245 V
+     - 5.40 mA
+     - 5.16 mA
+     - 4.95 mA
+     - 5.78 mA
+   * - cm_step: output resistance at level 0, full scale
+     - 311 ohm
+     - 270 ohm
+     - 355 ohm
+     - 290 ohm
+   * - strongarm: decisions right of 16, CK to output at 2 mV
+     - 16, 24.6 ps
+     - 16, 34.0 ps
+     - 16, 32.5 ps
+     - 16, 18.9 ps
+   * - phase_dly: delay at code 0, range
+     - 64.8, 142.3 ps
+     - 89.5, 222.6 ps
+     - 80.9, 215.3 ps
+     - 50.9, 87.5 ps
+   * - phase_dly: smallest and largest step
+     - -0.02, 2.99 ps
+     - 0.09, 4.37 ps
+     - 0.77, 4.46 ps
+     - -0.90, 1.93 ps
+   * - strobe: largest spacing error before and after trim
+     - 0.45, 0.45 ps
+     - 5.17, 1.39 ps
+     - 4.54, 1.86 ps
+     - 2.73, 0.65 ps
+
+The current stage's output resistance at level 0 is 270 to 355 ohm at full scale, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly is not monotonic at tt and ff_cold under its slicer loads, a listed miss.
+
 The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak (``python3 benches/channel.py``). Its description is in ``doc/channel.rst``.
 
 4 Blocks

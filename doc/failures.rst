@@ -54,7 +54,12 @@ The cm_step bench at ss_cold gave a full scale of 4.75 mA with 0.245 V across th
 
 From its own M and L pins, cm_boost takes 36 to 45 ps to the pad at tt, against about 15 ps for a slice from D, so the current part of the signal lagged by 0.3 to 0.5 UI when both hung on the predriver outputs. The two current stages now take their symbols from the qmux outputs, ahead of the predrivers, which adds about 24 ps to the slice path and none to the current path. Shown by the private delay runs of cm_boost and sst_slice at tt.
 
-2.3 Block design iterations
+2.3 phase_dly not monotonic with slicer loads
+---------------------------------------------
+
+With three StrongARM clock inputs as its load in place of a 1.45 fF capacitor, phase_dly steps back by 0.90 ps at one code at ff_cold and by 0.02 ps at tt, and its smallest step at ss_hot is 0.09 ps. The switched loads of adjacent bit groups interact more under the heavier, nonlinear load. The row stays as a listed miss until the load groups are regrouped. Shown by ``signoff run`` on the phase_dly bench at all four corners.
+
+2.4 Block design iterations
 ---------------------------
 
 The leaf cells went through these failures before their first netlists were kept. Each was found in a private run at the corner given.
