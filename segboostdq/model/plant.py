@@ -1,0 +1,274 @@
+# ------------------------------------------------------------------------------
+# plant.py  one lane as the controller sees it
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+from .. import prbs
+from . import levels, modelset, pulses
+from .modelset import at_temp
+
+WORD_SYMBOLS = 16
+LATENCY_WORDS = 1
+REST_SYMBOL = 3
+
+RESET_PORTS = {
+    "count_pu": 0, "count_pd": 0, "post_count": 0, "tapen": 0,
+    "cm_b": [0, 0, 0], "cm_pb": [0, 0, 0], "cm_en": 0,
+    "vref": [128] * 12, "phase": [64] * 4,
+    "cal_dac": 128, "cal_sel": 0, "cal_swap": 0,
+}
+
+
+def _check_int(name, value, low, high):
+    if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
+        raise ValueError(f"{name} = {value!r} is not an integer")
+    if not low <= value <= high:
+        raise ValueError(f"{name} = {value} is outside {low}..{high}")
+    return int(value)
+
+
+def _check_list(name, values, length, low, high):
+    if not isinstance(values, (list, tuple)) or len(values) != length:
+        raise ValueError(f"{name} needs {length} values, got {values!r}")
+    return [_check_int(f"{name}[{index}]", value, low, high) for index, value in enumerate(values)]
+
+
+class Plant:
+    """What one lane looks like to the controller, from a model set.
+
+    Decisions come back one word late: rx_therm() on word w returns the
+    decisions of word w - 1, whose samples may reach into word w. Time moves
+    one word (16 UI) per rx_therm() call, or by advance_ns(). Noise, jitter
+    and the cal comparator's noise are seeded, so a run repeats exactly.
+    """
+
+    def __init__(self, model_set: dict, seed: int = 1):
+        modelset.check(model_set)
+        self.model_set = model_set
+        self.seed = seed
+        self._rng = np.random.default_rng(seed)
+        self.temperature_c = float(model_set["corner"]["temp_c"])
+        self.rzq_open = False
+        self.cal_offset_mv = 0.0
+        self.slicer_offset_mv = [float(v) for v in model_set["slicer"]["seed_offsets_mv"]]
+        self.noise_mv = float(model_set["noise"]["rms_mv"])
+        self.jitter_ps = float(model_set["noise"]["jitter_rms_ps"])
+        self.cal_noise_mv = float(model_set["noise"]["cal_rms_mv"])
+        self.ui_ps = float(model_set["ui_ps"])
+        self.elapsed_ns = 0.0
+
+        self._sst = pulses.from_set(model_set, "sst")
+        self._cm = pulses.from_set(model_set, "cm")
+        self._fext = pulses.from_set(model_set, "fext")
+        self._settle_tau_ns = float(model_set["bias"]["settle_ns"]) / math.log(100.0)
+        self._aggressor_period = prbs.symbols_from_bits(prbs.prbs7(254))
+        self._aggressor_shifts = [int(s) for s in model_set["aggressors"]["shifts"]]
+        self._aggressor_swing = float(model_set["aggressors"]["swing_v"])
+
+        self.ports = {key: (list(value) if isinstance(value, list) else value)
+                      for key, value in RESET_PORTS.items()}
+        self.held = None
+        self._history = [REST_SYMBOL] * (2 * WORD_SYMBOLS)
+        self._first_index = -2 * WORD_SYMBOLS
+        self._words = 0
+        self._cm_on_since_ns = None
+        self._tables = {}
+
+    # --------------------------------------------------------------------------
+    # Ports
+    # --------------------------------------------------------------------------
+
+    def apply(self, ports: dict) -> None:
+        new = dict(self.ports)
+        for name, value in ports.items():
+            if name in ("count_pu", "count_pd"):
+                new[name] = _check_int(name, value, 0, 63)
+            elif name == "post_count":
+                new[name] = _check_int(name, value, 0, 15)
+            elif name in ("tapen", "cm_en", "cal_swap"):
+                new[name] = _check_int(name, value, 0, 1)
+            elif name == "cm_b":
+                new[name] = _check_list(name, value, 3, -63, 63)
+            elif name == "cm_pb":
+                new[name] = _check_list(name, value, 3, -63, 63)
+            elif name == "vref":
+                new[name] = _check_list(name, value, 12, 0, 255)
+            elif name == "phase":
+                new[name] = _check_list(name, value, 4, 0, 127)
+            elif name == "cal_dac":
+                new[name] = _check_int(name, value, 0, 255)
+            elif name == "cal_sel":
+                new[name] = _check_int(name, value, 0, 2)
+            else:
+                raise ValueError(f"unknown port {name!r}")
+        if new["cm_en"] and not self.ports["cm_en"]:
+            self._cm_on_since_ns = self.elapsed_ns
+        if not new["cm_en"]:
+            self._cm_on_since_ns = None
+        self.ports = new
+
+    def hold(self, symbol) -> None:
+        if symbol is not None:
+            symbol = _check_int("symbol", symbol, 0, 3)
+        self.held = symbol
+
+    def advance_ns(self, ns):
+        if ns < 0:
+            raise ValueError("time runs forward only")
+        self.elapsed_ns += float(ns)
+
+    # --------------------------------------------------------------------------
+    # Settled levels
+    # --------------------------------------------------------------------------
+
+    def _driver(self):
+        p = self.ports
+        return levels.Driver(p["count_pu"], p["count_pd"], p["post_count"], p["tapen"],
+                             p["cm_b"], p["cm_pb"], p["cm_en"])
+
+    def bias_factor(self):
+        """Share of the current stage's final current, from cm_bias's settling."""
+        if self._cm_on_since_ns is None:
+            return 0.0
+        return 1.0 - math.exp(-(self.elapsed_ns - self._cm_on_since_ns) / self._settle_tau_ns)
+
+    def _laws(self):
+        return levels.Laws(self.model_set, self.temperature_c)
+
+    def level_mv(self, symbol) -> float:
+        symbol = _check_int("symbol", symbol, 0, 3)
+        driver = self._driver()
+        post_symbol = levels.held_post_symbol(driver, symbol)
+        return 1e3 * levels.tx_level(self._laws(), driver, symbol, post_symbol,
+                                     factor=self.bias_factor())
+
+    def far_level_mv(self, symbol) -> float:
+        symbol = _check_int("symbol", symbol, 0, 3)
+        driver = self._driver()
+        laws = self._laws()
+        tx = levels.tx_level(laws, driver, symbol, levels.held_post_symbol(driver, symbol),
+                             factor=self.bias_factor())
+        return 1e3 * levels.far_level(laws, driver, tx)
+
+    # --------------------------------------------------------------------------
+    # Cal path
+    # --------------------------------------------------------------------------
+
+    def cal_node_volts(self):
+        p = self.ports
+        laws = self._laws()
+        if p["cal_sel"] == 0:
+            if self.held is not None:
+                return self.level_mv(self.held) / 1e3
+            # The comparator is slow against traffic and sees the mean level.
+            return float(np.mean([self.level_mv(s) for s in range(4)])) / 1e3
+        return levels.zq_node(self.model_set, laws, p["count_pu"], p["count_pd"], p["cal_sel"],
+                              self.rzq_open)
+
+    def cal_decision(self) -> int:
+        node = self.cal_node_volts()
+        reference = levels.dac_volts(self.model_set, self.ports["cal_dac"])
+        noise = self._rng.normal(0.0, self.cal_noise_mv) if self.cal_noise_mv > 0 else 0.0
+        offset = (self.cal_offset_mv + noise) / 1e3
+        if self.ports["cal_swap"]:
+            raw = reference - node + offset > 0
+            return 0 if raw else 1
+        return 1 if node - reference + offset > 0 else 0
+
+    # --------------------------------------------------------------------------
+    # Receive path
+    # --------------------------------------------------------------------------
+
+    def sample_time_ps(self, phase, temp_c=None):
+        """Sampling instant of a phase on the pulse time axis (after launch)."""
+        timing = self.model_set["timing"]
+        temp = self.temperature_c if temp_c is None else temp_c
+        code = self.ports["phase"][phase]
+        delay = float(np.interp(code, timing["phase_codes"], at_temp(timing["phase_delay_ps"], temp)))
+        strobe = at_temp(timing["strobe_ps"], temp)[phase]
+        tx_shift = at_temp(timing["tx_ps"], temp) - at_temp(timing["tx_ps"], self.model_set["pulses"]["temp_c"])
+        return strobe + delay - tx_shift + float(timing["frame_offset_ps"])
+
+    def _far_tables(self):
+        factor = round(self.bias_factor(), 4)
+        key = (tuple(sorted((k, tuple(v) if isinstance(v, list) else v) for k, v in self.ports.items()
+                            if k not in ("vref", "phase", "cal_dac", "cal_sel", "cal_swap"))),
+               round(self.temperature_c, 3), factor)
+        if key not in self._tables:
+            if len(self._tables) > 256:
+                self._tables.clear()
+            self._tables[key] = levels.far_tables(self._laws(), self._driver(), factor)
+        return self._tables[key]
+
+    def _symbol(self, index):
+        position = index - self._first_index
+        if position < 0:
+            return REST_SYMBOL
+        if position >= len(self._history):
+            return self._history[-1]
+        return self._history[position]
+
+    def _aggressor_volts(self, which, index):
+        symbol = self._aggressor_period[(index + self._aggressor_shifts[which]) % 127]
+        return -self._aggressor_swing * (3 - symbol) / 3
+
+    def far_samples(self, first_index, count, taus_ps):
+        """Far-pad voltage at slots first_index.. sampled tau after each launch."""
+        base, sst, cm_main, cm_post = self._far_tables()
+        tapen = self.ports["tapen"]
+        ui = self.ui_ps
+        values = np.full(count, base)
+        for slot in range(count):
+            index = first_index + slot
+            tau = taus_ps[slot]
+            for shape, kind in ((self._sst, "sst"), (self._cm, "cm"), (self._fext, "fext")):
+                k_first, weights = shape.cursors(tau, ui)
+                total = 0.0
+                for offset, weight in enumerate(weights):
+                    if weight == 0.0:
+                        continue
+                    j = index - (k_first + offset)
+                    if kind == "fext":
+                        total += weight * (self._aggressor_volts(0, j) + self._aggressor_volts(1, j))
+                        continue
+                    s = self._symbol(j)
+                    p = 3 - self._symbol(j - 1) if tapen else s
+                    if kind == "sst":
+                        total += weight * sst[s][p]
+                    else:
+                        total += weight * (cm_main[s] + cm_post[p])
+                values[slot] += total
+        return values
+
+    def rx_therm(self, symbols: list) -> list:
+        if len(symbols) != WORD_SYMBOLS:
+            raise ValueError(f"a word holds {WORD_SYMBOLS} symbols, got {len(symbols)}")
+        symbols = [_check_int("symbol", s, 0, 3) for s in symbols]
+        self._history.extend(symbols)
+        keep = 8 * WORD_SYMBOLS
+        if len(self._history) > keep:
+            drop = len(self._history) - keep
+            del self._history[:drop]
+            self._first_index += drop
+        self._words += 1
+        self.elapsed_ns += WORD_SYMBOLS * self.ui_ps / 1e3
+
+        first = (self._words - 1 - LATENCY_WORDS) * WORD_SYMBOLS
+        taus = np.array([self.sample_time_ps(slot % 4) for slot in range(WORD_SYMBOLS)])
+        if self.jitter_ps > 0:
+            taus = taus + self._rng.normal(0.0, self.jitter_ps, WORD_SYMBOLS)
+        far = self.far_samples(first, WORD_SYMBOLS, taus)
+
+        decisions = []
+        for slot in range(WORD_SYMBOLS):
+            phase = slot % 4
+            for k in range(3):
+                slicer = 3 * phase + k
+                reference = levels.dac_volts(self.model_set, self.ports["vref"][slicer])
+                noise = self._rng.normal(0.0, self.noise_mv) if self.noise_mv > 0 else 0.0
+                offset = (self.slicer_offset_mv[slicer] + noise) / 1e3
+                decisions.append(1 if far[slot] - reference + offset > 0 else 0)
+        return decisions

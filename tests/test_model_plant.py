@@ -1,0 +1,276 @@
+# ------------------------------------------------------------------------------
+# test_model_plant.py  lane model as the controller sees it
+# ------------------------------------------------------------------------------
+
+import copy
+import json
+import pathlib
+
+import pytest
+
+from segboostdq import prbs
+from segboostdq.model import levels, modelset
+from segboostdq.model.plant import Plant
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+VDD = 0.7
+R_DRV = 2500.0 / 50
+R_FAR = 2500.0 / 50 + 3.0
+
+
+def ideal():
+    return json.loads((CASES / "model_set_ideal.json").read_text())
+
+
+def lane(model_set=None, **ports):
+    plant = Plant(model_set or ideal())
+    base = dict(count_pu=50, count_pd=50, post_count=12, tapen=0, cm_b=[0, 0, 0],
+                cm_pb=[0, 0, 0], cm_en=0)
+    base.update(ports)
+    plant.apply(base)
+    return plant
+
+
+def divider(up_slices, down_slices):
+    g_up = up_slices / 2500.0 + 1 / R_FAR
+    g_down = down_slices / 2500.0
+    return VDD * g_up / (g_up + g_down)
+
+
+# ------------------------------------------------------------------------------
+# Settled levels
+# ------------------------------------------------------------------------------
+
+def test_levels_follow_the_pod_divider():
+    plant = lane()
+    # 50 slices split 33 on the m plane and 17 on the l plane
+    expected = [divider(0, 50), divider(17, 33), divider(33, 17), divider(50, 0)]
+    for symbol in range(4):
+        assert plant.level_mv(symbol) == pytest.approx(1e3 * expected[symbol], abs=0.01)
+    assert plant.level_mv(0) == pytest.approx(1e3 * VDD * R_DRV / (R_DRV + R_FAR), abs=0.01)
+
+
+def test_sink_lowers_and_push_raises_level_zero():
+    thevenin = 1 / (1 / R_DRV + 1 / R_FAR)
+    sink = lane(cm_b=[-10, 0, 0], cm_en=1)
+    sink.advance_ns(1000)
+    push = lane(cm_b=[10, 0, 0], cm_en=1)
+    push.advance_ns(1000)
+    bare = lane().level_mv(0)
+    assert sink.level_mv(0) - bare == pytest.approx(-0.8 * thevenin, abs=0.05)
+    assert push.level_mv(0) - bare == pytest.approx(+0.8 * thevenin, abs=0.05)
+    # branch 0 serves level 0 alone
+    assert sink.level_mv(1) == pytest.approx(lane().level_mv(1), abs=0.01)
+
+
+def test_branches_add_up_to_level_codes():
+    plant = lane(cm_b=levels.branch_codes([-25, -18, -9, 0]), cm_en=1)
+    plant.advance_ns(1000)
+    thevenin = 1 / (1 / R_DRV + 1 / R_FAR)
+    bare = lane()
+    for symbol, code in enumerate([-25, -18, -9]):
+        shift = plant.level_mv(symbol) - bare.level_mv(symbol)
+        g_drv = 50 / 2500.0
+        assert shift == pytest.approx(code * 0.08 / (g_drv + 1 / R_FAR), abs=0.05)
+    assert plant.level_mv(3) == pytest.approx(700.0, abs=0.01)
+    assert thevenin > 0
+
+
+def test_bias_settling_after_enable():
+    plant = lane(cm_b=[-20, 0, 0])
+    off = plant.level_mv(0)
+    plant.apply({"cm_en": 1})
+    assert plant.level_mv(0) == pytest.approx(off, abs=0.01)
+    plant.advance_ns(10.0)
+    on_settled = off - 1.6 / (1 / R_DRV + 1 / R_FAR)
+    assert plant.level_mv(0) == pytest.approx(off + 0.99 * (on_settled - off), abs=0.05)
+
+
+def test_post_tap_holds_the_inverse_of_the_held_symbol():
+    plant = lane(post_count=12, tapen=1)
+    # level 3 held: post slices pull down, so the pad sits below VDDQ
+    assert plant.level_mv(3) < 690.0
+    assert plant.level_mv(0) > lane().level_mv(0) + 10
+
+
+def test_temperature_moves_levels():
+    model_set = ideal()
+    model_set["slice"]["r_pu_ohm"] = [2000, 3000]
+    model_set["slice"]["r_pd_ohm"] = [2000, 3000]
+    model_set["term"]["r_unit_ohm"] = [2000, 3000]
+    plant = lane(model_set)
+    plant.temperature_c = 50.0
+    assert plant.level_mv(0) == pytest.approx(1e3 * divider(0, 50), abs=0.01)
+    plant.temperature_c = 100.0
+    cold = lane(model_set)
+    cold.temperature_c = 0.0
+    assert plant.level_mv(0) > cold.level_mv(0)
+
+
+# ------------------------------------------------------------------------------
+# Cal path
+# ------------------------------------------------------------------------------
+
+def trip_code(plant):
+    """Lowest DAC code at which the decision says the node is below."""
+    for code in range(256):
+        plant.apply({"cal_dac": code})
+        if plant.cal_decision() == 0:
+            return code
+    return 256
+
+
+def test_zq_pull_up_node_balances_at_half_vddq():
+    plant = lane(cal_sel=1)
+    assert plant.cal_node_volts() == pytest.approx(0.35, abs=1e-6)
+    # code 85 sits at 349.3 mV and code 86 at 351.4 mV
+    assert trip_code(plant) == 86
+    plant.apply({"count_pu": 40})
+    assert plant.cal_node_volts() < 0.35
+
+
+def test_zq_pull_down_node_and_open_rzq():
+    plant = lane(cal_sel=2, count_pd=60)
+    assert plant.cal_node_volts() == pytest.approx(VDD * 50 / 110, abs=1e-6)
+    plant.apply({"cal_sel": 1})
+    plant.rzq_open = True
+    plant.apply({"cal_dac": 255})
+    assert plant.cal_decision() == 1
+
+
+def test_swap_inverts_offset_and_averaging_cancels_it():
+    plant = lane(cal_sel=1)
+    plant.cal_offset_mv = 20.0
+    straight = trip_code(plant)
+    plant.apply({"cal_swap": 1})
+    swapped = trip_code(plant)
+    assert straight > 86 + 7
+    assert swapped < 86 - 7
+    assert (straight + swapped) / 2 == pytest.approx(86, abs=0.5)
+
+
+def test_cal_on_held_tx_pad():
+    plant = lane(cal_sel=0)
+    plant.hold(0)
+    level = plant.level_mv(0) / 1e3
+    code = trip_code(plant)
+    assert levels.dac_volts(plant.model_set, code) > level
+    assert levels.dac_volts(plant.model_set, code - 1) <= level
+
+
+# ------------------------------------------------------------------------------
+# Receive path
+# ------------------------------------------------------------------------------
+
+def run_pattern(plant, words=10):
+    symbols = prbs.symbols_from_bits(prbs.prbs7(254)) * 2
+    sent, got = [], []
+    for word in range(words):
+        chunk = symbols[16 * word:16 * word + 16]
+        sent.append(chunk)
+        got.append(plant.rx_therm(chunk))
+    return sent, got
+
+
+def thermometer(symbol):
+    return [1 if symbol > k else 0 for k in range(3)]
+
+
+def set_references(plant):
+    far = [plant.far_level_mv(s) / 1e3 for s in range(4)]
+    mids = [(far[k] + far[k + 1]) / 2 for k in range(3)]
+    codes = [round((mid - 0.175) / (0.525 / 256)) for mid in mids]
+    plant.apply({"vref": codes * 4})
+
+
+def test_decisions_one_word_late_at_the_pulse():
+    plant = lane(phase=[31] * 4)
+    set_references(plant)
+    sent, got = run_pattern(plant)
+    assert got[0] == [1, 1, 1] * 16
+    for word in range(1, len(sent)):
+        expected = sum((thermometer(s) for s in sent[word - 1]), [])
+        assert got[word] == expected
+
+
+def test_late_phase_samples_the_next_symbol():
+    plant = lane(phase=[31, 94, 31, 31])
+    set_references(plant)
+    sent, got = run_pattern(plant)
+    flat_sent = sum(sent, [])
+    for word in range(1, len(sent) - 1):
+        for slot in range(1, 16, 4):
+            index = 16 * (word - 1) + slot
+            assert got[word][3 * slot:3 * slot + 3] == thermometer(flat_sent[index + 1])
+
+
+def test_slicer_offset_moves_the_trip_with_its_sign():
+    plant = lane(phase=[31] * 4)
+    set_references(plant)
+    far = [plant.far_level_mv(s) for s in range(4)]
+    # an offset larger than half a step makes slicer 0 read level 0 as level 1
+    plant.slicer_offset_mv[0] = (far[1] - far[0]) / 2 + 5
+    _, got = run_pattern(plant)
+    assert all(bits[0] == 1 for bits in got[1:])
+    plant = lane(phase=[31] * 4)
+    set_references(plant)
+    plant.slicer_offset_mv[0] = -((far[1] - far[0]) / 2 + 5)
+    sent, got = run_pattern(plant)
+    assert got[1][0] == (1 if sent[0][0] > 1 else 0)
+
+
+def test_rx_therm_rejects_bad_words():
+    plant = lane()
+    with pytest.raises(ValueError):
+        plant.rx_therm([0] * 15)
+    with pytest.raises(ValueError):
+        plant.rx_therm([0] * 15 + [4])
+
+
+def test_apply_rejects_bad_ports():
+    plant = lane()
+    with pytest.raises(ValueError):
+        plant.apply({"count_pu": 64})
+    with pytest.raises(ValueError):
+        plant.apply({"phase": [0, 0, 0]})
+    with pytest.raises(ValueError):
+        plant.apply({"cm_b": [0, 0, 70]})
+    with pytest.raises(ValueError):
+        plant.apply({"bogus": 1})
+
+
+# ------------------------------------------------------------------------------
+# Model sets
+# ------------------------------------------------------------------------------
+
+def test_missing_or_garbled_set_fails():
+    broken = ideal()
+    del broken["pulses"]["cm"]
+    with pytest.raises(modelset.ModelSetError):
+        Plant(broken)
+    broken = ideal()
+    broken["slice"]["r_pu_ohm"] = [2500, "x"]
+    with pytest.raises(modelset.ModelSetError):
+        Plant(broken)
+    with pytest.raises(modelset.ModelSetError):
+        modelset.load(CASES / "model_set_garbled.json")
+    with pytest.raises(modelset.ModelSetError):
+        modelset.load(CASES / "no_such_set.json")
+
+
+def test_committed_sets_load_and_open_an_eye():
+    for corner in modelset.CORNERS:
+        model_set = modelset.load_corner(corner)
+        plant = Plant(copy.deepcopy(model_set))
+        assert plant.ui_ps == 62.5
+    assert modelset.at_temp([10.0, 20.0], 25.0) == pytest.approx(12.5)
+    assert modelset.at_temp([10.0, 20.0], 100.0) == pytest.approx(20.0)
+
+
+def test_branch_codes():
+    assert levels.branch_codes([-25, -18, -9, 0]) == [-7, -9, -9]
+    assert levels.post_branch_codes([6, 4, 2, 0]) == [2, 2, 2]
+    assert levels.post_branch_codes([2, 4, 6, 0]) == [0, 0, 6]
+    assert levels.branches_on(0) == [True, True, True]
+    assert levels.branches_on(2) == [False, False, True]
+    assert levels.branches_on(3) == [False, False, False]
