@@ -182,11 +182,11 @@ class Plant:
     # Receive path
     # --------------------------------------------------------------------------
 
-    def sample_time_ps(self, phase, temp_c=None):
+    def sample_time_ps(self, phase, temp_c=None, code=None):
         """Sampling instant of a phase on the pulse time axis (after launch)."""
         timing = self.model_set["timing"]
         temp = self.temperature_c if temp_c is None else temp_c
-        code = self.ports["phase"][phase]
+        code = self.ports["phase"][phase] if code is None else code
         delay = float(np.interp(code, timing["phase_codes"], at_temp(timing["phase_delay_ps"], temp)))
         strobe = at_temp(timing["strobe_ps"], temp)[phase]
         tx_shift = at_temp(timing["tx_ps"], temp) - at_temp(timing["tx_ps"], self.model_set["pulses"]["temp_c"])

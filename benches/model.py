@@ -1,0 +1,99 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# model.py  lane model at one corner, with training
+# ------------------------------------------------------------------------------
+"""Characterize the blocks at one corner, build the lane model, and run the
+controller's training on it with idle exit and a 0 to 100 C ramp.
+
+Sign-off calls this as a command bench with every block in `cell`; the
+corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST.
+"""
+
+import json
+import math
+import os
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from segboostdq import spice  # noqa: E402
+from segboostdq.model import characterize, lanemodel  # noqa: E402
+
+
+def print_figures(model_set, codes):
+    timing = model_set["timing"]
+    print(f"nominal_slice_count = {model_set['pulses']['nominal_count']}")
+    for index, temp in enumerate(model_set["temps_c"]):
+        tag = f"{temp:g}c"
+        print(f"slice_pullup_ohm_{tag} = {model_set['slice']['r_pu_ohm'][index]:.1f}")
+        print(f"slice_pulldown_ohm_{tag} = {model_set['slice']['r_pd_ohm'][index]:.1f}")
+        print(f"current_full_scale_ma_{tag} = {model_set['current']['sink_ma'][index][-1]:.3f}")
+        step, span = lanemodel.phase_step_ps(model_set, temp)
+        print(f"phase_range_ps_{tag} = {span:.1f}")
+        print(f"phase_step_max_ps_{tag} = {step:.2f}")
+        print(f"tx_delay_ps_{tag} = {timing['tx_ps'][index]:.1f}")
+        print(f"strobe_delay_ps_{tag} = {sum(timing['strobe_ps'][index]) / 4:.1f}")
+    print(f"phase_codes_run = {len(timing['phase_codes'])}")
+    print(f"bias_settle_ns = {model_set['bias']['settle_ns']:.2f}")
+    print(f"slicer_offset_mv = {model_set['slicer']['offset_mv']:.2f}")
+    print(f"slicer_sigma_assumed_mv = {model_set['slicer']['sigma_mv']:.2f}")
+
+    # reference codes at the corner, then held over temperature
+    plant = lanemodel.settled_plant(model_set, codes)
+    rows = lanemodel.budget(plant)
+    counted = rows[0]["symbols"]
+    print(f"symbols_counted = {counted}")
+    for row in rows:
+        e = row["eye"]
+        print(f"eye{e}_height_mv = {row['height_mv']:.2f}")
+        print(f"eye{e}_width_ui = {row['width_ui']:.3f}")
+        print(f"eye{e}_isi_mv = {row['isi_mv']:.2f}")
+        print(f"eye{e}_fext_mv = {row['fext_mv']:.2f}")
+        print(f"eye{e}_peak_distortion_mv = {row['peak_distortion_mv']:.2f}")
+        ber = max(row["ber"], 1e-99)
+        print(f"eye{e}_log10_ber_estimate = {math.log10(ber):.1f}")
+    print(f"eye_height_mv = {min(r['height_mv'] for r in rows):.2f}")
+    print(f"middle_eye_lane_pattern_mv = {lanemodel.lane_middle_eye_mv(model_set, codes)[0]:.2f}")
+    for temp in model_set["temps_c"]:
+        held = lanemodel.settled_plant(model_set, codes, temp)
+        heights = [row["height_mv"] for row in lanemodel.budget(held)]
+        print(f"eye_height_mv_codes_held_{temp:g}c = {min(heights):.2f}")
+
+
+def main():
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and folder):
+        print("error: run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    corner = characterize.Corner(
+        header, netlist, folder, os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"],
+        name=os.environ.get("SIGNOFF_CORNER", ""), process=os.environ.get("SIGNOFF_PROCESS", ""),
+        rscale=os.environ.get("SIGNOFF_RSCALE", "1"), cscale=os.environ.get("SIGNOFF_CSCALE", "1"))
+    try:
+        model_set = characterize.characterize(corner, "benches/model.py")
+    except (characterize.CharacterizationError, spice.SpiceError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(folder, "model_set.json").write_text(json.dumps(model_set, indent=1) + "\n")
+    print(f"block_runs = {len(corner.cpu_s)}")
+    print(f"block_runs_cpu_s = {sum(corner.cpu_s.values()):.0f}")
+
+    codes = lanemodel.reference_codes(model_set)
+    print_figures(model_set, codes)
+
+    try:
+        from segboostdq import training  # noqa: F401
+    except ImportError:
+        print("error: segboostdq.training (the controller's training on the model) is not built, "
+              "so idle_exit_errors and ramp_level_ratio_min are not measured", file=sys.stderr)
+        return 1
+    print("error: the training scenarios are not wired into this bench yet", file=sys.stderr)
+    return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

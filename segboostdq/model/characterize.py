@@ -1,0 +1,565 @@
+# ------------------------------------------------------------------------------
+# characterize.py  block runs at one corner into a model set
+# ------------------------------------------------------------------------------
+
+import math
+import os
+import pathlib
+import re
+
+import numpy as np
+
+from .. import channel, spice, waveform
+from . import decks, modelset
+
+UI_PS = decks.UI_PS
+DT_PS = UI_PS / 16
+PULSE_WINDOW_PS = 1500.0
+TAIL_UI = 64
+BIAS_SHARE = 0.002
+
+# Assumed noise and jitter: ngspice's transient carries neither
+NOISE_MV     = 0.5
+JITTER_PS    = 0.5
+CAL_NOISE_MV = 0.3
+SETTLE_SHARE = 0.01
+FIN_SIGMA_MV = 15.0
+
+
+class CharacterizationError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Parsers, each on what one deck wrote
+# ------------------------------------------------------------------------------
+
+def fit_resistance(volts, ohms, vdd):
+    """R(V) = r (1 + slope (V - vdd/2)) by least squares."""
+    volts = np.asarray(volts, dtype=float)
+    ohms = np.asarray(ohms, dtype=float)
+    if len(volts) < 2 or np.any(~np.isfinite(ohms)) or np.any(ohms <= 0):
+        raise CharacterizationError("slice resistance points are missing or not positive")
+    slope, intercept = np.polyfit(volts - vdd / 2, ohms, 1)
+    return float(intercept), float(slope / intercept)
+
+
+def slice_laws(force, vdd, slices=decks.SWITCHED_SLICES, term_code=48):
+    """Unit pull-up, pull-down and termination laws from the forced sweep.
+
+    force: dict with 'scale' (pad volts) and i(vsu), i(vsd), i(vst)."""
+    volts = np.asarray(force["scale"])
+    keep = (volts >= 0.2 * vdd - 1e-9) & (volts <= 0.8 * vdd + 1e-9)
+    if np.count_nonzero(keep) < 3:
+        raise CharacterizationError("the forced sweep has fewer than three points in range")
+    v = volts[keep]
+    up = -np.asarray(force["i(vsu)"])[keep]
+    down = np.asarray(force["i(vsd)"])[keep]
+    term = -np.asarray(force["i(vst)"])[keep]
+    if np.any(up <= 0) or np.any(down <= 0) or np.any(term <= 0):
+        raise CharacterizationError("a slice or the termination drives current the wrong way")
+    r_pu, slope_pu = fit_resistance(v, slices * (vdd - v) / up, vdd)
+    r_pd, slope_pd = fit_resistance(v, slices * v / down, vdd)
+    r_term, _ = fit_resistance(v, term_code * (vdd - v) / term, vdd)
+    return {"r_pu": r_pu, "slope_pu": slope_pu, "r_pd": r_pd, "slope_pd": slope_pd, "r_term": r_term}
+
+
+def current_laws(sink_sweep, sink_v, codes=decks.CURRENT_CODES):
+    """Early voltage and knee of the full-scale sink from its pad sweep."""
+    volts = np.asarray(sink_sweep["scale"])
+    current = np.asarray(sink_sweep[f"i(vis{codes[-1]})"])
+    if np.any(current[volts >= sink_v] <= 0):
+        raise CharacterizationError("the full-scale sink does not sink")
+    at = float(np.interp(sink_v, volts, current))
+    upper = volts >= sink_v
+    slope = np.polyfit(volts[upper], current[upper], 1)[0]
+    if slope <= 0:
+        v_early = 1e3
+    else:
+        v_early = at / slope
+    line = at * (1 + (volts - sink_v) / v_early)
+    share = current / line
+    below = volts[share < 0.9]
+    v_knee = float(below.max() / 0.9) if len(below) else float(volts[0])
+    return {"v_early": float(v_early), "v_knee": max(v_knee, 0.02)}
+
+
+def launch_time(time, main, vdd, launch_ps):
+    """Check that MAIN fell within 2.5 UI of the bench Q0 edge that was meant
+    to launch the pulse, and return that edge."""
+    falls = waveform.crossings(time, main, vdd / 2, "fall")
+    launch = launch_ps * 1e-12
+    later = falls[falls > launch]
+    if len(later) == 0 or later[0] - launch > 2.5 * UI_PS * 1e-12:
+        raise CharacterizationError("MAIN did not fall within 2.5 UI of the launching Q0 edge")
+    return launch, float(later[0] - launch)
+
+
+def normalized_pulse(time, volts, launch, baseline_window=100e-12):
+    """Pulse on the model's grid after launch, divided by its DC sum."""
+    time = np.asarray(time)
+    volts = np.asarray(volts)
+    before = (time >= launch - baseline_window) & (time <= launch)
+    if not np.any(before):
+        raise CharacterizationError("no samples before the launch")
+    base = float(np.mean(volts[before]))
+    grid_ps = np.arange(0.0, PULSE_WINDOW_PS, DT_PS)
+    t = launch + grid_ps * 1e-12
+    if t[-1] > time[-1]:
+        raise CharacterizationError("the pulse run stops before the pulse window ends")
+    pulse = np.interp(t, time, volts) - base
+    per_ui = int(round(UI_PS / DT_PS))
+    sums = [pulse[phase::per_ui].sum() for phase in range(per_ui)]
+    dc = float(np.mean(sums))
+    if abs(dc) < 1e-6:
+        raise CharacterizationError("the pulse has no DC content")
+    return grid_ps, pulse / dc, dc, base
+
+
+def step_shifts(laws, vdd, slices, r_dc=3.0):
+    """Settled far-pad shifts of the two step runs, from the DC laws.
+
+    A: SWITCHED_SLICES of the calibrated slices turn from pull-up to
+       pull-down. B: branch 0 sinks PULSE_CODE with the driver pulled down."""
+    r_term = laws["r_term"] / slices + r_dc
+
+    def unit(r, slope, pad):
+        return r * (1 + slope * (pad - vdd / 2))
+
+    def solve(balance):
+        low, high = 0.0, vdd
+        for _ in range(60):
+            middle = (low + high) / 2
+            if balance(middle) > 0:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
+
+    def far(tx):
+        return vdd - (vdd - tx) * (laws["r_term"] / slices) / r_term
+
+    rest = slices - decks.SWITCHED_SLICES
+    before_a = vdd
+    after_a = solve(lambda v: rest * (vdd - v) / unit(laws["r_pu"], laws["slope_pu"], v)
+                    + (vdd - v) / r_term - decks.SWITCHED_SLICES * v / unit(laws["r_pd"], laws["slope_pd"], v))
+    sink = float(np.interp(abs(decks.PULSE_CODE), decks.CURRENT_CODES, laws["sink_ma"])) * 1e-3
+
+    def current(v):
+        knee = min(1.0, v / laws["v_knee"])
+        return sink * (1 + (v - 0.245) / laws["v_early"]) * knee
+
+    def driver_down(v, extra):
+        return (vdd - v) / r_term - slices * v / unit(laws["r_pd"], laws["slope_pd"], v) - extra(v)
+
+    before_b = solve(lambda v: driver_down(v, lambda _: 0.0))
+    after_b = solve(lambda v: driver_down(v, current))
+    return far(after_a) - far(before_a), far(after_b) - far(before_b)
+
+
+def step_pulse(time, volts, start, shift):
+    """One-UI pulse of a step run, as a share of the settled shift, and the
+    share per sample still missing at the end of the window."""
+    time = np.asarray(time)
+    volts = np.asarray(volts)
+    if abs(shift) < 1e-4:
+        raise CharacterizationError("the settled step is under 0.1 mV")
+    before = volts[time <= start]
+    if len(before) == 0:
+        raise CharacterizationError("no samples before the step")
+    grid = start + np.arange(0.0, PULSE_WINDOW_PS, DT_PS) * 1e-12
+    if grid[-1] + UI_PS * 1e-12 > time[-1]:
+        raise CharacterizationError("the step run stops before the pulse window ends")
+    step = (np.interp(grid, time, volts) - before[-1]) / shift
+    earlier = (np.interp(grid - UI_PS * 1e-12, time, volts, left=before[-1]) - before[-1]) / shift
+    pulse = step - earlier
+    reached = float(np.mean(step[-int(UI_PS / DT_PS):]))
+    if not 0.5 < reached < 1.2:
+        raise CharacterizationError(f"the step reached {reached:.2f} of its settled shift in the window")
+    return pulse, (1.0 - reached) / TAIL_UI
+
+
+def first_crossing_after(time, values, level, edge, after):
+    crossings = waveform.crossings(time, values, level, edge)
+    later = crossings[crossings > after]
+    if len(later) == 0:
+        raise CharacterizationError(f"no {edge} crossing after {after * 1e12:.1f} ps")
+    return float(later[0])
+
+
+def strobe_delays(data, vdd, reference_ps):
+    """P_q edge after the bench strobe edge plus q UI, phases unwrapped about P0."""
+    delays = []
+    for q in range(4):
+        start = (reference_ps + q * UI_PS) * 1e-12
+        delays.append((first_crossing_after(data["time"], data[f"v(ph{q})"], vdd / 2, "rise", start)
+                       - start) * 1e12)
+    for q in range(1, 4):
+        while delays[q] - delays[0] > decks.FRAME_PS / 2:
+            delays[q] -= decks.FRAME_PS
+        while delays[q] - delays[0] < -decks.FRAME_PS / 2:
+            delays[q] += decks.FRAME_PS
+    return delays
+
+
+def settle_time_ns(time, volts, enable_s, share=SETTLE_SHARE):
+    """Time from EN until the pad stays within share of its whole move."""
+    time = np.asarray(time)
+    volts = np.asarray(volts)
+    before = volts[time <= enable_s]
+    if len(before) == 0:
+        raise CharacterizationError("no samples before EN")
+    start, final = float(before[-1]), float(volts[-1])
+    move = final - start
+    if abs(move) < 1e-3:
+        raise CharacterizationError("the pad does not move after EN")
+    outside = np.nonzero((time > enable_s) & (np.abs(volts - final) > share * abs(move)))[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last >= len(time) - 2:
+        raise CharacterizationError("the pad has not settled by the end of the run")
+    return float((time[last + 1] - enable_s) * 1e9)
+
+
+def slicer_offset_mv(data, vdd, decision_delay_s=150e-12):
+    """Input-referred offset from a slow ramp: the decisions must change once."""
+    time = data["time"]
+    edges = waveform.crossings(time, data["v(ck)"], vdd / 2, "rise")
+    edges = edges[edges + decision_delay_s < time[-1]]
+    if len(edges) < 4:
+        raise CharacterizationError("too few slicer clock edges")
+    taken = np.interp(edges + decision_delay_s, time, data["v(outp)"] - data["v(outn)"]) > 0
+    difference = np.interp(edges, time, data["v(inp)"] - data["v(ref)"])
+    changes = np.nonzero(taken[1:] != taken[:-1])[0]
+    if len(changes) != 1 or taken[0]:
+        raise CharacterizationError(f"slicer decisions change {len(changes)} times on the ramp")
+    index = changes[0]
+    trip = (difference[index] + difference[index + 1]) / 2
+    return float(-trip * 1e3), len(edges)
+
+
+def input_pair_fins(netlist_text):
+    """Fins of the devices whose gate is INP in the strongarm subcircuit."""
+    match = re.search(r"^\.subckt\s+strongarm\b.*?^\.ends", netlist_text,
+                      flags=re.MULTILINE | re.DOTALL | re.IGNORECASE)
+    if not match:
+        raise CharacterizationError("no strongarm subcircuit in the netlist")
+    fins = [int(f) for f in re.findall(r"^N\S*\s+\S+\s+INP\s+\S+\s+\S+\s+\S+\s+nfin=(\d+)",
+                                       match.group(0), flags=re.MULTILINE | re.IGNORECASE)]
+    if not fins:
+        raise CharacterizationError("no device with its gate on INP in strongarm")
+    return sum(fins)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+RECOVERED = re.compile(r"gmin stepping failed")
+
+
+def run_deck(text, folder, name, marker, timeout_s=1800):
+    """spice.run, except that a failed gmin stepping passes when source
+    stepping then completes: the level-code cm_boost's keepers send every
+    operating point there."""
+    try:
+        return spice.run(text, folder, name, timeout_s=timeout_s, done_marker=marker)
+    except spice.SpiceError as error:
+        if "gmin stepping failed" not in str(error):
+            raise
+    log = (pathlib.Path(folder) / f"{name}.log").read_text()
+    rest = RECOVERED.sub("", log)
+    for pattern in spice.FATAL:
+        if re.search(pattern, rest, flags=re.MULTILINE | re.IGNORECASE):
+            raise spice.SpiceError(f"{name}: ngspice log matches {pattern!r}; see {folder}/{name}.log")
+    starts = len(re.findall(r"Starting source stepping", log))
+    done = len(re.findall(r"Source stepping completed", log))
+    if starts == 0 or done != starts:
+        raise spice.SpiceError(f"{name}: gmin stepping failed and source stepping did not complete")
+    if marker not in log:
+        raise spice.SpiceError(f"{name}: the analysis did not finish ({marker!r} missing)")
+    return log
+
+class Corner:
+    def __init__(self, header, netlist, folder, vdd, temp_c, name="", process="",
+                 rscale=1.0, cscale=1.0):
+        self.header_text = pathlib.Path(header).read_text()
+        self.netlist = pathlib.Path(netlist)
+        self.folder = pathlib.Path(folder)
+        self.vdd = float(vdd)
+        self.temp_c = float(temp_c)
+        self.name, self.process = name, process
+        self.rscale, self.cscale = float(rscale), float(cscale)
+        self.ports = decks.cell_ports(self.netlist)
+        self.cpu_s = {}
+        self.runs = {}
+
+    def header(self, temp_c):
+        path = self.folder / f"header_{temp_c:g}.spice"
+        self.folder.mkdir(parents=True, exist_ok=True)
+        path.write_text(decks.header_at(self.header_text, temp_c))
+        return path
+
+    def run(self, name, text, marker):
+        before = spice.child_cpu_seconds()
+        log = run_deck(text, self.folder / name, name, marker)
+        self.cpu_s[name] = spice.child_cpu_seconds() - before
+        return log
+
+    def data(self, name, file, probes, sweep=False):
+        path = self.folder / name / file
+        table = channel.read_wrdata(path, probes) if sweep else waveform.read_wrdata(path, probes)
+        if os.environ.get("SEGBOOSTDQ_KEEP_WAVES") != "1":
+            path.unlink()
+        return table
+
+    # --------------------------------------------------------------------------
+
+    def dc(self, temp_c):
+        header = self.header(temp_c)
+        name = f"slices_{temp_c:g}"
+        self.run(name, decks.slices_deck(header, self.netlist, self.ports, self.vdd), "slices_done")
+        force = self.data(name, "force.dat", ["i(vsu)", "i(vsd)", "i(vst)"], sweep=True)
+        laws = slice_laws(force, self.vdd)
+        self.runs[name] = (f"DC sweep of the pad at {temp_c:g} C: {decks.SWITCHED_SLICES} slices pulling "
+                           "up, as many pulling down, rx_term at code 48")
+
+        name = f"current_{temp_c:g}"
+        log = self.run(name, decks.current_deck(header, self.netlist, self.ports, self.vdd), "current_done")
+        values = spice.values(log, [f"i_s{c}" for c in decks.CURRENT_CODES])
+        sink = self.data(name, "sink.dat", ["i(vis)"], sweep=True)
+        sink[f"i(vis{decks.CURRENT_CODES[-1]})"] = sink["i(vis)"]
+        laws.update(current_laws(sink, 0.245))
+        laws["sink_ma"] = [values[f"i_s{c}"] * 1e3 for c in decks.CURRENT_CODES]
+        self.runs[name] = (f"operating points at {temp_c:g} C: cm_boost at symbol 0, branch 0 at codes "
+                           f"{decks.CURRENT_CODES} sinking at 0.245 V, then the full-scale sink swept "
+                           "from 0.02 to 0.42 V")
+
+        # Push is run at full scale only and scaled by the sink's code table.
+        name = f"push_{temp_c:g}"
+        full = decks.CURRENT_CODES[-1]
+        log = self.run(name, decks.push_deck(header, self.netlist, self.ports, self.vdd), "push_done")
+        push_full = -spice.values(log, [f"i_p{full}"])[f"i_p{full}"] * 1e3
+        laws["push_ma"] = [push_full * sink / laws["sink_ma"][-1] for sink in laws["sink_ma"]]
+        if min(laws["sink_ma"]) <= 0 or push_full <= 0:
+            raise CharacterizationError(f"{name}: a current-stage code gives no current")
+        self.runs[name] = (f"operating point at {temp_c:g} C: cm_boost pushing code {full} at symbol 0 "
+                           "with 0.245 V of headroom")
+
+        name = f"dac_{temp_c:g}"
+        log = self.run(name, decks.dac_deck(header, self.netlist, self.ports, self.vdd), "dac_done")
+        values = spice.values(log, [f"dac{c}" for c in decks.DAC_CODES])
+        laws["dac"] = [values[f"dac{c}"] for c in decks.DAC_CODES]
+        self.runs[name] = f"operating points at {temp_c:g} C: vref_dac at codes {decks.DAC_CODES}"
+        return laws
+
+    def pulses(self, temp_c, slices, laws, main_ps):
+        """Pulses from symbol steps, on the time axis of the bench Q0 edge.
+
+        Each step is divided by its settled shift from the DC laws, so that a
+        held pattern gives the DC levels, and what the window misses of the
+        settled shift is spread over TAIL_UI after it."""
+        name = f"pulse_{temp_c:g}"
+        stop = decks.PULSE_START_PS + PULSE_WINDOW_PS + UI_PS + 20
+        text, probes, info = decks.pulse_deck(self.header(temp_c), self.netlist, self.ports, self.vdd,
+                                              slices, laws["r_pu"], laws["r_pd"], stop, "pulse.dat")
+        self.run(name, text, "pulse_done")
+        data = self.data(name, "pulse.dat", probes)
+        time = data["time"]
+        falls = waveform.crossings(time, data["v(symm)"], self.vdd / 2, "fall")
+        if len(falls) != 1:
+            raise CharacterizationError(f"{name}: the symbol buffer fell {len(falls)} times, not once")
+        start = float(falls[0])
+        sst_shift, cm_shift = step_shifts(laws, self.vdd, slices)
+        sst, sst_tail = step_pulse(time, data["v(fara)"], start, sst_shift)
+        cm, cm_tail = step_pulse(time, data["v(farb)"], start, cm_shift)
+        aggressor = info["start_ps"] * 1e-12
+        _, fext_raw, _, _ = _raw_pulse(time, data["v(farc)"], aggressor)
+        fext = fext_raw / (-info["step_v"])
+
+        # Q0 edge to the symbol edge at the predriver input, from the launch run
+        shift = int(round(main_ps / DT_PS))
+        if shift < 0:
+            raise CharacterizationError(f"{name}: MAIN before its Q0 edge")
+        pad = np.zeros(shift)
+        tail = np.zeros(int(TAIL_UI * UI_PS / DT_PS))
+        self.runs[name] = (f"transient at {temp_c:g} C, 1 ps step: a symbol step from 3 to 0 from bench "
+                           f"buffers into a predriver with {decks.SWITCHED_SLICES} slices (the rest of {slices} "
+                           f"held as their DC resistance) and into cm_boost sinking branch code "
+                           f"{decks.PULSE_CODE}, each through the channel to rx_term at {slices}; a one-level "
+                           "one-UI neighbour pulse for FEXT")
+        return {"sst": np.concatenate([pad, sst, tail + sst_tail]),
+                "cm": np.concatenate([pad, cm, tail + cm_tail]),
+                "fext": np.concatenate([fext, np.zeros(len(pad) + len(tail))]),
+                "sst_shift_mv": sst_shift * 1e3, "cm_shift_mv": cm_shift * 1e3,
+                "sst_tail": sst_tail * TAIL_UI, "cm_tail": cm_tail * TAIL_UI}
+
+    def launch(self, temp_c):
+        name = f"launch_{temp_c:g}"
+        stop = decks.FIRST_PS + (decks.LAUNCH_FRAME + 1) * decks.FRAME_PS
+        text, probes, info = decks.launch_deck(self.header(temp_c), self.netlist, self.ports, self.vdd,
+                                               stop, "launch.dat")
+        self.run(name, text, "launch_done")
+        data = self.data(name, "launch.dat", probes)
+        time = data["time"]
+        launch, main_delay = launch_time(time, data["v(main)"], self.vdd, info["launch_ps"])
+        tx_base = float(np.interp(launch, time, data["v(tx)"]))
+        after = time > launch
+        tx_low = float(np.min(data["v(tx)"][after]))
+        tx_cross = first_crossing_after(time, data["v(tx)"], (tx_base + tx_low) / 2, "fall", launch)
+        self.runs[name] = (f"transient at {temp_c:g} C: bench Q0 edge through clkbuf and qmux (one UI of "
+                           "symbol 0) into a predriver with slices and into cm_boost, TX pad on a resistive load")
+        return main_delay * 1e12, (tx_cross - launch) * 1e12
+
+    def strobe(self, temp_c):
+        name = f"strobe_{temp_c:g}"
+        stop = decks.FIRST_PS + 6 * decks.FRAME_PS
+        text, probes = decks.strobe_deck(self.header(temp_c), self.netlist, self.ports, self.vdd,
+                                         stop, "strobe.dat")
+        self.run(name, text, "strobe_done")
+        data = self.data(name, "strobe.dat", probes)
+        first = decks.FIRST_PS % decks.FRAME_PS
+        reference = first + 5 * decks.FRAME_PS
+        self.runs[name] = (f"transient at {temp_c:g} C: bench strobe through the strobe trace, strobe_rx "
+                           f"and strobe_qgen into four phase_dly inputs")
+        return strobe_delays(data, self.vdd, reference)
+
+    def phase(self, temp_c):
+        name = f"phase_{temp_c:g}"
+        text, cell_codes = decks.phase_deck(self.header(temp_c), self.netlist, self.ports, self.vdd)
+        log = self.run(name, text, "phase_done")
+        values = spice.values(log, [f"delay{c}" for c in cell_codes])
+        delays = [values[f"delay{c}"] * 1e12 for c in cell_codes]
+        if any(not 0 < d < 1000 for d in delays):
+            raise CharacterizationError(f"{name}: a phase_dly delay is outside 0 to 1000 ps")
+        bits = decks.phase_bits(self.ports["phase_dly"])
+        self.runs[name] = (f"transients at {temp_c:g} C: phase_dly ({bits}-bit cell) at codes {cell_codes} "
+                           f"loaded by three strongarm clock inputs")
+        return delays, bits
+
+    def bias(self):
+        """Settling of the current after EN: VBN and VBP each to BIAS_SHARE of
+        their move, which is 1 % of a square-law current near 0.1 V of overdrive."""
+        name = "bias"
+        text = decks.bias_deck(self.header(self.temp_c), self.netlist, self.ports, self.vdd, "bias.dat")
+        self.run(name, text, "bias_done")
+        data = self.data(name, "bias.dat", ["v(vbn)", "v(vbp)", "v(en)"])
+        enable = waveform.crossings(data["time"], data["v(en)"], self.vdd / 2, "rise")
+        if len(enable) == 0:
+            raise CharacterizationError("EN never rose in the bias run")
+        settle = max(settle_time_ns(data["time"], data[node], enable[0], BIAS_SHARE)
+                     for node in ("v(vbn)", "v(vbp)"))
+        self.runs[name] = (f"transient at {self.temp_c:g} C, 1 ps step: cm_bias EN rising, VBN and VBP "
+                           f"settling to {BIAS_SHARE * 100:g} % of their moves")
+        return settle
+
+    def slicer(self, ref_v):
+        name = "slicer"
+        text = decks.slicer_deck(self.header(self.temp_c), self.netlist, self.ports, self.vdd, ref_v,
+                                 "slicer.dat")
+        self.run(name, text, "slicer_done")
+        data = self.data(name, "slicer.dat", ["v(ck)", "v(outp)", "v(outn)", "v(inp)", "v(ref)"])
+        offset, edges = slicer_offset_mv(data, self.vdd)
+        self.runs[name] = (f"transient at {self.temp_c:g} C: strongarm against vref_dac code 128 with a "
+                           f"+-8 mV ramp over {edges} clock edges")
+        return offset
+
+
+def _raw_pulse(time, volts, start, baseline_window=100e-12):
+    time = np.asarray(time)
+    before = (time >= start - baseline_window) & (time <= start)
+    base = float(np.mean(np.asarray(volts)[before]))
+    grid_ps = np.arange(0.0, PULSE_WINDOW_PS, DT_PS)
+    t = start + grid_ps * 1e-12
+    if t[-1] > time[-1]:
+        raise CharacterizationError("the crosstalk run stops before the pulse window ends")
+    return grid_ps, np.interp(t, time, volts) - base, 0.0, base
+
+
+# ------------------------------------------------------------------------------
+# Model set
+# ------------------------------------------------------------------------------
+
+def nominal_count(r_unit):
+    """Slice count nearest 50 ohm, within the driver's 63."""
+    return int(min(63, max(24, round(r_unit / 50.0))))
+
+
+def characterize(corner, generator):
+    temps = modelset.TEMPS_C
+    near = min(temps, key=lambda t: abs(t - corner.temp_c))
+    dc = {t: corner.dc(t) for t in temps}
+    count = nominal_count(0.5 * (dc[near]["r_pu"] + dc[near]["r_pd"]))
+    launch = {t: corner.launch(t) for t in temps}
+    shapes = corner.pulses(near, count, dc[near], launch[near][0])
+    strobe = {t: corner.strobe(t) for t in temps}
+    phase = {t: corner.phase(t) for t in temps}
+    bits = phase[temps[0]][1]
+    _, model_codes = decks.phase_codes_for(bits)
+    settle = corner.bias()
+    share = (corner.temp_c - temps[0]) / (temps[1] - temps[0])
+    dac_v = [a + share * (b - a) for a, b in zip(dc[temps[0]]["dac"], dc[temps[1]]["dac"])]
+    offset = corner.slicer(float(np.interp(128, decks.DAC_CODES, dac_v)))
+    fins = input_pair_fins("\n".join(pathlib.Path(path).read_text() for path in re.findall(
+        r'^\s*\.include\s+"?([^"\s]+)"?', corner.netlist.read_text(), flags=re.MULTILINE)))
+
+    # input pair only: one device of fins on each side
+    sigma = FIN_SIGMA_MV / math.sqrt(fins) * math.sqrt(2)
+    seed = modelset.CORNERS.index(corner.name) + 1 if corner.name in modelset.CORNERS else 1
+    seeds = offset + np.random.default_rng(seed).normal(0.0, sigma, 12)
+
+    # One frame offset for all phases, so that the middle code samples near the pulse peak
+    peak = DT_PS * int(np.argmax(np.abs(shapes["sst"])))
+    sample_mid = float(np.mean(strobe[near])) + float(np.interp(64, model_codes, phase[near][0]))
+    frame_offset = decks.FRAME_PS * round((peak - sample_mid) / decks.FRAME_PS)
+
+    def rounded(values, digits=6):
+        return [round(float(v), digits) for v in values]
+
+    model_set = {
+        "format": modelset.FORMAT,
+        "generated": (f"generated by {generator} from ngspice block runs at corner {corner.name}; "
+                      "do not edit"),
+        "stand_in": False,
+        "corner": {"name": corner.name, "process": corner.process, "vdd": corner.vdd,
+                   "temp_c": corner.temp_c, "rscale": corner.rscale, "cscale": corner.cscale},
+        "runs": dict(corner.runs),
+        "cpu_s": {name: round(value, 1) for name, value in corner.cpu_s.items()},
+        "cells": {"cm_boost": "unary branches (B ports)" if "B0_0" in corner.ports["cm_boost"]
+                  else "level codes (C ports)", "phase_dly": f"{bits}-bit"},
+        "ui_ps": UI_PS,
+        "temps_c": list(temps),
+        "slice": {"r_pu_ohm": [round(dc[t]["r_pu"], 3) for t in temps],
+                  "r_pd_ohm": [round(dc[t]["r_pd"], 3) for t in temps],
+                  "slope_pu_per_v": [round(dc[t]["slope_pu"], 5) for t in temps],
+                  "slope_pd_per_v": [round(dc[t]["slope_pd"], 5) for t in temps]},
+        "term": {"r_unit_ohm": [round(dc[t]["r_term"], 3) for t in temps]},
+        "channel": {"r_dc_ohm": 3.0},
+        "replica": {"scale": 4.0, "rzq_ohm": 200.0},
+        "current": {"codes": list(decks.CURRENT_CODES),
+                    "sink_ma": [rounded(dc[t]["sink_ma"], 5) for t in temps],
+                    "push_ma": [rounded(dc[t]["push_ma"], 5) for t in temps],
+                    "sink_v": 0.245, "push_v": round(corner.vdd - 0.245, 4),
+                    "v_early_v": round(dc[near]["v_early"], 4), "v_knee_v": round(dc[near]["v_knee"], 4)},
+        "dac": {"codes": list(decks.DAC_CODES), "v": rounded(dac_v)},
+        "slicer": {"offset_mv": round(offset, 3), "sigma_mv": round(sigma, 3), "input_pair_fins": fins,
+                   "seed_offsets_mv": rounded(seeds, 3)},
+        "pulses": {"temp_c": near, "t0_ps": 0.0, "dt_ps": DT_PS,
+                   "sst": rounded(shapes["sst"]), "cm": rounded(shapes["cm"]), "fext": rounded(shapes["fext"]),
+                   "sst_shift_mv": round(shapes["sst_shift_mv"], 4), "cm_shift_mv": round(shapes["cm_shift_mv"], 4),
+                   "sst_tail": round(shapes["sst_tail"], 5), "cm_tail": round(shapes["cm_tail"], 5),
+                   "switched_slices": decks.SWITCHED_SLICES, "cm_code": decks.PULSE_CODE,
+                   "nominal_count": count},
+        "timing": {"phase_bits": bits, "phase_codes": model_codes,
+                   "phase_delay_ps": [rounded(phase[t][0], 3) for t in temps],
+                   "strobe_ps": [rounded(strobe[t], 3) for t in temps],
+                   "main_ps": [round(launch[t][0], 3) for t in temps],
+                   "tx_ps": [round(launch[t][1], 3) for t in temps],
+                   "frame_offset_ps": frame_offset},
+        "bias": {"settle_ns": round(settle, 3)},
+        "noise": {"rms_mv": NOISE_MV, "jitter_rms_ps": JITTER_PS, "cal_rms_mv": CAL_NOISE_MV},
+        "aggressors": {"swing_v": 0.42, "shifts": [42, 85]},
+    }
+    modelset.check(model_set)
+    return model_set

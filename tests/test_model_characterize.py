@@ -1,0 +1,134 @@
+# ------------------------------------------------------------------------------
+# test_model_characterize.py  parsers of the model's block runs
+# ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
+
+from segboostdq.model import characterize as ch
+from segboostdq.model import decks
+
+VDD = 0.7
+
+
+def test_fit_resistance_recovers_slope_and_sign():
+    volts = np.linspace(0.14, 0.56, 7)
+    ohms = 2400 * (1 + 0.08 * (volts - VDD / 2))
+    r, slope = ch.fit_resistance(volts, ohms, VDD)
+    assert r == pytest.approx(2400, rel=1e-9)
+    assert slope == pytest.approx(0.08, rel=1e-9)
+    r, slope = ch.fit_resistance(volts, 2400 * (1 - 0.08 * (volts - VDD / 2)), VDD)
+    assert slope == pytest.approx(-0.08, rel=1e-9)
+    with pytest.raises(ch.CharacterizationError):
+        ch.fit_resistance(volts, -ohms, VDD)
+
+
+def test_slice_laws_from_ammeter_currents():
+    volts = np.linspace(0, VDD, 11)
+    # 8 slices of 2400 ohm up and 2000 ohm down, 48 legs of 2400 ohm
+    force = {"scale": volts, "i(vsu)": -8 * (VDD - volts) / 2400, "i(vsd)": 8 * volts / 2000,
+             "i(vst)": -48 * (VDD - volts) / 2400}
+    laws = ch.slice_laws(force, VDD)
+    assert laws["r_pu"] == pytest.approx(2400)
+    assert laws["r_pd"] == pytest.approx(2000)
+    assert laws["r_term"] == pytest.approx(2400)
+    # swapped ammeter signs must fail, not give negative ohms
+    swapped = dict(force, **{"i(vsu)": -force["i(vsu)"]})
+    with pytest.raises(ch.CharacterizationError):
+        ch.slice_laws(swapped, VDD)
+
+
+def test_current_laws_early_voltage():
+    volts = np.linspace(0.02, 0.42, 21)
+    current = 5e-3 * (1 + (volts - 0.245) / 1.5) * np.minimum(1.0, volts / 0.1)
+    laws = ch.current_laws({"scale": volts, "i(vis63)": current}, 0.245)
+    assert laws["v_early"] == pytest.approx(1.5, rel=0.02)
+    assert 0.08 < laws["v_knee"] < 0.13
+
+
+def test_step_pulse_of_a_first_order_step():
+    time = np.arange(0, 2000e-12, 1e-12)
+    start = 100e-12
+    tau = 20e-12
+    volts = 0.7 - 0.06 * np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
+    pulse, tail = ch.step_pulse(time, volts, start, -0.06)
+    per_ui = int(round(ch.UI_PS / ch.DT_PS))
+    assert sum(pulse[5::per_ui]) == pytest.approx(1.0, abs=1e-3)
+    assert tail == pytest.approx(0.0, abs=1e-4)
+    # the main cursor one UI after the start carries 1 - exp(-62.5/20) of the step
+    assert pulse[per_ui] == pytest.approx(1 - np.exp(-62.5 / 20), abs=2e-3)
+    with pytest.raises(ch.CharacterizationError):
+        ch.step_pulse(time[:500], volts[:500], start, -0.06)
+
+
+def test_settle_time_picks_the_last_excursion():
+    time = np.arange(0, 30e-9, 10e-12)
+    enable = 1e-9
+    volts = np.where(time > enable, 0.5 * (1 - np.exp(-(time - enable) / 2e-9)), 0.0)
+    settle = ch.settle_time_ns(time, volts, enable, 0.01)
+    assert settle == pytest.approx(2 * np.log(100), rel=0.02)
+    with pytest.raises(ch.CharacterizationError):
+        ch.settle_time_ns(time, np.zeros_like(time), enable)
+
+
+def test_slicer_offset_sign():
+    period = 250e-12
+    time = np.arange(0, 25 * period, 1e-12)
+    ck = np.where((time % period) < period / 2, VDD, 0.0)
+    inp = 0.44 + (time / time[-1] - 0.5) * 0.016
+    ref = np.full_like(time, 0.44)
+    for offset in (+3e-3, -3e-3):
+        # the comparator decides on inp - ref + offset at each rising edge
+        decision = np.zeros_like(time)
+        edges = np.arange(0, time[-1], period)
+        for edge in edges:
+            value = np.interp(edge, time, inp) - 0.44 + offset
+            decision[(time >= edge) & (time < edge + period)] = 1.0 if value > 0 else 0.0
+        data = {"time": time, "v(ck)": ck, "v(outp)": decision * VDD, "v(outn)": (1 - decision) * VDD,
+                "v(inp)": inp, "v(ref)": ref}
+        measured, _ = ch.slicer_offset_mv(data, VDD)
+        assert measured == pytest.approx(offset * 1e3, abs=0.5)
+
+
+def test_strobe_delays_unwrap_about_phase_zero():
+    time = np.arange(0, 2000e-12, 0.5e-12)
+    reference = 1050.0
+    data = {"time": time}
+    wanted = [10.0, 248.0, 12.0, 5.0]
+    for q, delay in enumerate(wanted):
+        edge = reference + q * 62.5 + delay
+        data[f"v(ph{q})"] = np.where(((time * 1e12 - edge) % 250) < 125, VDD, 0.0)
+    delays = ch.strobe_delays(data, VDD, reference)
+    assert delays == pytest.approx([10.0, -2.0, 12.0, 5.0], abs=1.0)
+
+
+def test_header_temperature_and_missing_line():
+    header = "* c\n.temp 25\n.param vdd=0.7\n"
+    assert ".temp 100" in decks.header_at(header, 100)
+    with pytest.raises(decks.DeckError):
+        decks.header_at("* no temperature\n", 0)
+
+
+def test_cell_ports_and_code_nets(tmp_path):
+    cell = tmp_path / "cm_boost.sp"
+    cell.write_text(".subckt cm_boost VDD VDDQ VSS M L EN VBN VBP\n+ B0_0 B0_1 B0_2 B0_3 B0_4 B0_5 B0_6"
+                    " B1_0 B1_1 B1_2 B1_3 B1_4 B1_5 B1_6 B2_0 B2_1 B2_2 B2_3 B2_4 B2_5 B2_6 PAD\n.ends\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(f'.include "{cell}"\n')
+    ports = decks.cell_ports(netlist)
+    assert ports["cm_boost"][-1] == "PAD" and len(ports["cm_boost"]) == 30
+    nets = decks.boost_nets(ports["cm_boost"], [-5, 0, 3], "H", "L")
+    assert [nets[f"B0_{b}"] for b in range(7)] == ["H", "L", "H", "L", "L", "L", "L"]
+    assert nets["B2_6"] == "H" and nets["B2_0"] == "H" and nets["B2_1"] == "H"
+    old = decks.boost_nets([f"C{k}_{b}" for k in range(4) for b in range(7)], [-7, -9, -9], "H", "L")
+    # level 0 carries all three branches: -25
+    assert [old[f"C0_{b}"] for b in range(7)] == ["H", "L", "L", "H", "H", "L", "L"]
+    with pytest.raises(decks.DeckError):
+        decks.instance("x", "cm_boost", ports["cm_boost"], {"VDD": "a"})
+
+
+def test_phase_codes_map_to_seven_bits():
+    cell, model = decks.phase_codes_for(6)
+    assert cell[0] == 0 and cell[-1] == 63 and model[-1] == 127
+    cell, model = decks.phase_codes_for(7)
+    assert cell == model and model[-1] == 127

@@ -1,0 +1,85 @@
+# ------------------------------------------------------------------------------
+# test_model_lanemodel.py  pattern eyes, peak distortion and error rates
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import pathlib
+
+import pytest
+
+from segboostdq.model import lanemodel
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+CODES = {"count_pu": 50, "count_pd": 50, "post_count": 12, "tapen": 0, "cm_c": [0, 0, 0, 0],
+         "cm_p": [0, 0, 0, 0], "vref": [128] * 12, "phase": [31] * 4}
+
+
+def ideal():
+    return json.loads((CASES / "model_set_ideal.json").read_text())
+
+
+def spacings(plant):
+    far = [plant.far_level_mv(s) for s in range(4)]
+    return [far[k + 1] - far[k] for k in range(3)]
+
+
+def test_ideal_pulse_eyes_equal_level_spacing():
+    plant = lanemodel.settled_plant(ideal(), CODES)
+    counted = lanemodel.prbs7_pattern()
+    eyes, _ = lanemodel.pattern_eyes(plant, counted, counted[-40:])
+    for height, spacing in zip(eyes["heights"], spacings(plant)):
+        assert height * 1e3 == pytest.approx(spacing, abs=0.01)
+    assert min(eyes["widths"]) >= 0.9
+
+
+def test_isi_closes_the_eye_by_its_cursor():
+    model_set = ideal()
+    # a second cursor of 0.2 after the main one, DC sum kept at 1
+    pulse = model_set["pulses"]["sst"]
+    dt = model_set["pulses"]["dt_ps"]
+    for index in range(len(pulse)):
+        t = index * dt
+        pulse[index] = 0.8 if 200 <= t < 262.5 else (0.2 if 262.5 <= t < 325 else 0.0)
+    model_set["pulses"]["cm"] = list(pulse)
+    plant = lanemodel.settled_plant(model_set, CODES)
+    counted = lanemodel.prbs7_pattern()
+    eyes, _ = lanemodel.pattern_eyes(plant, counted, counted[-40:])
+    space = spacings(plant)
+    outer = (plant.far_level_mv(3) - plant.far_level_mv(0))
+    # worst ISI of one 0.2 cursor spans the whole outer swing
+    expected = 0.8 * space[1] - 0.2 * outer
+    assert eyes["heights"][1] * 1e3 == pytest.approx(expected, abs=0.3)
+    worst = lanemodel.peak_distortion(plant, 231.0, aggressors=False)
+    assert worst[1] * 1e3 == pytest.approx(expected, abs=0.3)
+
+
+def test_lane_middle_eye_and_error():
+    height, count = lanemodel.lane_middle_eye_mv(ideal(), CODES)
+    assert count == 127
+    assert height == pytest.approx(spacings(lanemodel.settled_plant(ideal(), CODES))[1], abs=0.01)
+    assert lanemodel.model_error_pct(10.0, 12.0) == pytest.approx(100 * 2 / 12)
+    assert lanemodel.model_error_pct(14.0, 12.0) == pytest.approx(100 * 2 / 12)
+    with pytest.raises(lanemodel.LaneModelError):
+        lanemodel.model_error_pct(10.0, -1.0)
+
+
+def test_error_rate_known_answer():
+    q1 = 0.5 * math.erfc(1 / math.sqrt(2))
+    # one level-0 sample 1 mV under the first threshold, 1 mV rms noise
+    ber = lanemodel.error_rate([0.399], [0], [0.400, 0.5, 0.6], [0.0], 1.0, 0.0)
+    assert ber == pytest.approx(q1 / 2, rel=1e-6)
+    # a level-1 sample sees both of its thresholds
+    ber = lanemodel.error_rate([0.401], [1], [0.400, 0.402, 0.6], [0.0], 1.0, 0.0)
+    assert ber == pytest.approx(q1, rel=1e-6)
+    with pytest.raises(lanemodel.LaneModelError):
+        lanemodel.error_rate([0.4], [0], [0.5, 0.6, 0.7], [0.0], 0.0, 0.0)
+
+
+def test_codes_must_be_complete():
+    broken = dict(CODES)
+    del broken["cm_p"]
+    with pytest.raises(lanemodel.LaneModelError):
+        lanemodel.ports_from_codes(broken)
+    with pytest.raises(lanemodel.LaneModelError):
+        lanemodel.far_waveform(lanemodel.settled_plant(ideal(), CODES), [0, 5, 1])
