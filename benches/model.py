@@ -13,6 +13,7 @@ import json
 import math
 import os
 import pathlib
+import resource
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -86,13 +87,63 @@ def main():
     print_figures(model_set, codes)
 
     try:
-        from segboostdq import training  # noqa: F401
+        from segboostdq import training
     except ImportError:
         print("error: segboostdq.training (the controller's training on the model) is not built, "
               "so idle_exit_errors and ramp_level_ratio_min are not measured", file=sys.stderr)
         return 1
-    print("error: the training scenarios are not wired into this bench yet", file=sys.stderr)
-    return 1
+    try:
+        return run_training(training, model_set, pathlib.Path(folder))
+    except training.TrainingError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+
+def level_ratio(levels_mv):
+    steps = [b - a for a, b in zip(levels_mv, levels_mv[1:])]
+    if len(steps) != 3 or min(steps) <= 0:
+        return 0.0
+    return min(steps) / (sum(steps) / 3)
+
+
+def run_training(training, model_set, folder):
+    """Idle at 0 C, warm to 100 C in idle, exit without retraining and check
+    traffic; then train at 0 C and ramp to 100 C over refresh windows."""
+    before = resource_seconds()
+    idle = training.idle_exit(model_set, 0.0, seed=1, workdir=folder / "idle", temp_in_idle=100.0)
+    codes = idle["codes"]
+    if not codes["train_done"] or codes["cal_fail"]:
+        print(f"error: training at 0 C did not finish cleanly (train_done {codes['train_done']}, "
+              f"cal_fail {codes['cal_fail']}, step {codes['fail_step']})", file=sys.stderr)
+        return 1
+    if idle["words"] <= 0:
+        print("error: no traffic words were checked after idle exit", file=sys.stderr)
+        return 1
+    print(f"train_words = {codes['words']}")
+    print(f"idle_exit_errors = {idle['errors']}")
+    print(f"idle_exit_bits = {32 * idle['words']}")
+    print(f"idle_exit_decisions = {idle['decisions']}")
+    print(f"idle_exit_cal_fail = {int(bool(idle['cal_fail']))}")
+
+    ramp = training.ramp(model_set, 0.0, 100.0, seed=1, workdir=folder / "ramp")
+    windows = ramp["windows"]
+    ratios = [level_ratio(w["lanes"]["0"]["levels_mv"]) for w in windows if "levels_mv" in w["lanes"]["0"]]
+    if not ratios:
+        print("error: the ramp returned no held levels", file=sys.stderr)
+        return 1
+    temps = [w["lanes"]["0"]["temp_c"] for w in windows]
+    print(f"ramp_level_ratio_min = {min(ratios):.4f}")
+    print(f"ramp_windows = {len(ratios)}")
+    print(f"ramp_temp_first_c = {min(temps):.1f}")
+    print(f"ramp_temp_last_c = {max(temps):.1f}")
+    print(f"ramp_errors = {sum(w['errors']['0'] for w in windows)}")
+    print(f"training_cpu_s = {resource_seconds() - before:.0f}")
+    return 0
+
+
+def resource_seconds():
+    usage = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    return sum(u.ru_utime + u.ru_stime for u in usage)
 
 
 if __name__ == "__main__":

@@ -46,19 +46,43 @@ def test_current_laws_early_voltage():
     assert 0.08 < laws["v_knee"] < 0.13
 
 
-def test_step_pulse_of_a_first_order_step():
+def test_step_response_of_a_first_order_step():
     time = np.arange(0, 2000e-12, 1e-12)
     start = 100e-12
     tau = 20e-12
     volts = 0.7 - 0.06 * np.where(time > start, 1 - np.exp(-(time - start) / tau), 0.0)
-    pulse, tail = ch.step_pulse(time, volts, start, -0.06)
+    step, missing = ch.step_response(time, volts, start, -0.06)
     per_ui = int(round(ch.UI_PS / ch.DT_PS))
-    assert sum(pulse[5::per_ui]) == pytest.approx(1.0, abs=1e-3)
-    assert tail == pytest.approx(0.0, abs=1e-4)
-    # the main cursor one UI after the start carries 1 - exp(-62.5/20) of the step
-    assert pulse[per_ui] == pytest.approx(1 - np.exp(-62.5 / 20), abs=2e-3)
+    assert missing == pytest.approx(0.0, abs=1e-4)
+    # one UI after the start the step has 1 - exp(-62.5/20) of its move
+    assert step[per_ui] == pytest.approx(1 - np.exp(-62.5 / 20), abs=2e-3)
+    assert step[-1] == pytest.approx(1.0, abs=1e-4)
+    # a shift of the wrong sign must fail, not give a step to -1
     with pytest.raises(ch.CharacterizationError):
-        ch.step_pulse(time[:500], volts[:500], start, -0.06)
+        ch.step_response(time, volts, start, +0.06)
+    with pytest.raises(ch.CharacterizationError):
+        ch.step_response(time[:500], volts[:500], start, -0.06)
+
+
+def test_tail_ramps_the_missing_share():
+    per_ui = int(round(ch.UI_PS / ch.DT_PS))
+    raw = np.full(10 * per_ui, 0.9)
+    step, missing = ch.with_tail(raw)
+    assert missing == pytest.approx(0.1)
+    assert step[-1] == pytest.approx(1.0)
+    assert len(step) == len(raw) + ch.TAIL_UI * per_ui
+
+
+def test_launch_delays_of_both_edges():
+    time = np.arange(0, 1000e-12, 1e-12)
+    launch = 550.0
+    # MAIN low from 617 ps to 668 ps: fall 67 ps after Q0, rise 55.5 ps after Q1
+    main = np.where((time * 1e12 > 617) & (time * 1e12 < 668), 0.0, VDD)
+    _, fall, rise = ch.launch_time(time, main, VDD, launch)
+    assert fall * 1e12 == pytest.approx(67.0, abs=1.0)
+    assert rise * 1e12 == pytest.approx(668 - launch - 62.5, abs=1.0)
+    with pytest.raises(ch.CharacterizationError):
+        ch.launch_time(time, np.full_like(time, VDD), VDD, launch)
 
 
 def test_settle_time_picks_the_last_excursion():

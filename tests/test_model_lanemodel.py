@@ -35,13 +35,12 @@ def test_ideal_pulse_eyes_equal_level_spacing():
 
 def test_isi_closes_the_eye_by_its_cursor():
     model_set = ideal()
-    # a second cursor of 0.2 after the main one, DC sum kept at 1
-    pulse = model_set["pulses"]["sst"]
+    # a step that takes 0.8 in its first UI and the rest in the next: a
+    # second cursor of 0.2
     dt = model_set["pulses"]["dt_ps"]
-    for index in range(len(pulse)):
-        t = index * dt
-        pulse[index] = 0.8 if 200 <= t < 262.5 else (0.2 if 262.5 <= t < 325 else 0.0)
-    model_set["pulses"]["cm"] = list(pulse)
+    step = [0.0 if i * dt < 200 else (0.8 if i * dt < 262.5 else 1.0) for i in range(128)]
+    for name in ("sst_rise", "sst_fall", "cm_rise", "cm_fall"):
+        model_set["pulses"][name] = list(step)
     plant = lanemodel.settled_plant(model_set, CODES)
     counted = lanemodel.prbs7_pattern()
     eyes, _ = lanemodel.pattern_eyes(plant, counted, counted[-40:])
@@ -83,3 +82,20 @@ def test_codes_must_be_complete():
         lanemodel.ports_from_codes(broken)
     with pytest.raises(lanemodel.LaneModelError):
         lanemodel.far_waveform(lanemodel.settled_plant(ideal(), CODES), [0, 5, 1])
+
+
+def test_edge_sum_takes_each_edge_its_own_step():
+    from segboostdq.model import pulses
+    # rising step reaches 1 at once, falling step takes one more UI at half
+    rise = pulses.Step([0.0, 1.0, 1.0, 1.0], 0.0, 62.5)
+    fall = pulses.Step([0.0, 0.5, 1.0, 1.0], 0.0, 62.5)
+    levels = {0: 0.0, 1: 1.0, 2: 0.0}
+
+    def amplitude(j):
+        return levels.get(j, 0.0)
+
+    # one UI after symbol 2 launched the rise of symbol 1 is complete and
+    # the fall of symbol 2 is half done
+    assert pulses.edge_sum(amplitude, 2, 62.5, 62.5, rise, fall) == pytest.approx(0.5, abs=1e-9)
+    # with the steps swapped the fall is complete and the sample is back at 0
+    assert pulses.edge_sum(amplitude, 2, 62.5, 62.5, fall, rise) == pytest.approx(0.0, abs=1e-9)

@@ -245,7 +245,7 @@ def test_apply_rejects_bad_ports():
 
 def test_missing_or_garbled_set_fails():
     broken = ideal()
-    del broken["pulses"]["cm"]
+    del broken["pulses"]["cm_fall"]
     with pytest.raises(modelset.ModelSetError):
         Plant(broken)
     broken = ideal()
@@ -274,3 +274,20 @@ def test_branch_codes():
     assert levels.branches_on(0) == [True, True, True]
     assert levels.branches_on(2) == [False, False, True]
     assert levels.branches_on(3) == [False, False, False]
+
+
+def test_committed_tt_set_passes_prbs_at_its_reference_codes():
+    from segboostdq.model import lanemodel
+    model_set = modelset.load_corner("tt")
+    plant = lanemodel.settled_plant(model_set, lanemodel.reference_codes(model_set))
+    # reference codes take no slicer offsets, which training trims
+    plant.slicer_offset_mv = [0.0] * 12
+    symbols = prbs.symbols_from_bits(prbs.prbs7(254)) * 3
+    got = []
+    for word in range(20):
+        got.extend(plant.rx_therm(symbols[16 * word:16 * word + 16]))
+    decided = [sum(got[3 * n:3 * n + 3]) for n in range(len(got) // 3)]
+    # one word of latency, then one symbol offset common to all phases
+    errors = {offset: sum(decided[n] != symbols[n - 16 + offset] for n in range(32, 300))
+              for offset in range(-4, 5)}
+    assert min(errors.values()) == 0

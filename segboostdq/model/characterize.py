@@ -16,6 +16,7 @@ UI_PS = decks.UI_PS
 DT_PS = UI_PS / 16
 PULSE_WINDOW_PS = 1500.0
 TAIL_UI = 64
+BLEND_UI = 3
 BIAS_SHARE = 0.002
 
 # Assumed noise and jitter: ngspice's transient carries neither
@@ -85,35 +86,16 @@ def current_laws(sink_sweep, sink_v, codes=decks.CURRENT_CODES):
 
 
 def launch_time(time, main, vdd, launch_ps):
-    """Check that MAIN fell within 2.5 UI of the bench Q0 edge that was meant
-    to launch the pulse, and return that edge."""
-    falls = waveform.crossings(time, main, vdd / 2, "fall")
-    launch = launch_ps * 1e-12
-    later = falls[falls > launch]
-    if len(later) == 0 or later[0] - launch > 2.5 * UI_PS * 1e-12:
-        raise CharacterizationError("MAIN did not fall within 2.5 UI of the launching Q0 edge")
-    return launch, float(later[0] - launch)
-
-
-def normalized_pulse(time, volts, launch, baseline_window=100e-12):
-    """Pulse on the model's grid after launch, divided by its DC sum."""
-    time = np.asarray(time)
-    volts = np.asarray(volts)
-    before = (time >= launch - baseline_window) & (time <= launch)
-    if not np.any(before):
-        raise CharacterizationError("no samples before the launch")
-    base = float(np.mean(volts[before]))
-    grid_ps = np.arange(0.0, PULSE_WINDOW_PS, DT_PS)
-    t = launch + grid_ps * 1e-12
-    if t[-1] > time[-1]:
-        raise CharacterizationError("the pulse run stops before the pulse window ends")
-    pulse = np.interp(t, time, volts) - base
-    per_ui = int(round(UI_PS / DT_PS))
-    sums = [pulse[phase::per_ui].sum() for phase in range(per_ui)]
-    dc = float(np.mean(sums))
-    if abs(dc) < 1e-6:
-        raise CharacterizationError("the pulse has no DC content")
-    return grid_ps, pulse / dc, dc, base
+    """MAIN's fall after the bench Q0 edge that was meant to launch a 0, and
+    its rise after the next slot's Q1 edge, each within 2.5 UI."""
+    delays = []
+    for edge, start in (("fall", launch_ps), ("rise", launch_ps + UI_PS)):
+        crossings = waveform.crossings(time, main, vdd / 2, edge)
+        later = crossings[crossings > start * 1e-12]
+        if len(later) == 0 or later[0] - start * 1e-12 > 2.5 * UI_PS * 1e-12:
+            raise CharacterizationError(f"MAIN did not {edge} within 2.5 UI of its Q0 edge")
+        delays.append(float(later[0]) - start * 1e-12)
+    return launch_ps * 1e-12, delays[0], delays[1]
 
 
 def step_shifts(laws, vdd, slices, r_dc=3.0):
@@ -157,9 +139,9 @@ def step_shifts(laws, vdd, slices, r_dc=3.0):
     return far(after_a) - far(before_a), far(after_b) - far(before_b)
 
 
-def step_pulse(time, volts, start, shift):
-    """One-UI pulse of a step run, as a share of the settled shift, and the
-    share per sample still missing at the end of the window."""
+def step_response(time, volts, start, shift, ramp=True):
+    """Step from start as a share of its settled shift, on the model's grid,
+    with what the window misses of it ramped in over TAIL_UI."""
     time = np.asarray(time)
     volts = np.asarray(volts)
     if abs(shift) < 1e-4:
@@ -168,15 +150,22 @@ def step_pulse(time, volts, start, shift):
     if len(before) == 0:
         raise CharacterizationError("no samples before the step")
     grid = start + np.arange(0.0, PULSE_WINDOW_PS, DT_PS) * 1e-12
-    if grid[-1] + UI_PS * 1e-12 > time[-1]:
-        raise CharacterizationError("the step run stops before the pulse window ends")
+    if grid[-1] > time[-1]:
+        raise CharacterizationError("the step run stops before the window ends")
     step = (np.interp(grid, time, volts) - before[-1]) / shift
-    earlier = (np.interp(grid - UI_PS * 1e-12, time, volts, left=before[-1]) - before[-1]) / shift
-    pulse = step - earlier
-    reached = float(np.mean(step[-int(UI_PS / DT_PS):]))
+    if not ramp:
+        return step
+    return with_tail(step)
+
+
+def with_tail(step):
+    """The step with what it misses at the window's end ramped in over TAIL_UI."""
+    per_ui = int(round(UI_PS / DT_PS))
+    reached = float(np.mean(step[-per_ui:]))
     if not 0.5 < reached < 1.2:
         raise CharacterizationError(f"the step reached {reached:.2f} of its settled shift in the window")
-    return pulse, (1.0 - reached) / TAIL_UI
+    ramp = reached + (1.0 - reached) * np.arange(1, TAIL_UI * per_ui + 1) / (TAIL_UI * per_ui)
+    return np.concatenate([step, ramp]), 1.0 - reached
 
 
 def first_crossing_after(time, values, level, edge, after):
@@ -256,6 +245,15 @@ def input_pair_fins(netlist_text):
 # Runs
 # ------------------------------------------------------------------------------
 
+def drop_repeated_rows(path):
+    """ngspice may write the last time point twice; drop rows that repeat the
+    row before them exactly."""
+    lines = pathlib.Path(path).read_text().splitlines()
+    kept = [line for index, line in enumerate(lines) if index == 0 or line != lines[index - 1]]
+    if len(kept) != len(lines):
+        pathlib.Path(path).write_text("\n".join(kept) + "\n")
+
+
 RECOVERED = re.compile(r"gmin stepping failed")
 
 
@@ -309,6 +307,7 @@ class Corner:
 
     def data(self, name, file, probes, sweep=False):
         path = self.folder / name / file
+        drop_repeated_rows(path)
         table = channel.read_wrdata(path, probes) if sweep else waveform.read_wrdata(path, probes)
         if os.environ.get("SEGBOOSTDQ_KEEP_WAVES") != "1":
             path.unlink()
@@ -354,46 +353,68 @@ class Corner:
         self.runs[name] = f"operating points at {temp_c:g} C: vref_dac at codes {decks.DAC_CODES}"
         return laws
 
-    def pulses(self, temp_c, slices, laws, main_ps):
-        """Pulses from symbol steps, on the time axis of the bench Q0 edge.
+    def pulses(self, temp_c, slices, laws, main_fall_ps, main_rise_ps):
+        """Falling and rising steps of the SST and current-stage groups, on the
+        time axis of the bench Q0 edge, and the crosstalk pulse.
 
         Each step is divided by its settled shift from the DC laws, so that a
-        held pattern gives the DC levels, and what the window misses of the
-        settled shift is spread over TAIL_UI after it."""
+        held pattern gives the DC levels."""
         name = f"pulse_{temp_c:g}"
-        stop = decks.PULSE_START_PS + PULSE_WINDOW_PS + UI_PS + 20
+        rise_at = decks.PULSE_START_PS + PULSE_WINDOW_PS + 20
+        stop = rise_at + PULSE_WINDOW_PS + 20
         text, probes, info = decks.pulse_deck(self.header(temp_c), self.netlist, self.ports, self.vdd,
-                                              slices, laws["r_pu"], laws["r_pd"], stop, "pulse.dat")
+                                              slices, laws["r_pu"], laws["r_pd"], rise_at, stop, "pulse.dat")
         self.run(name, text, "pulse_done")
         data = self.data(name, "pulse.dat", probes)
         time = data["time"]
         falls = waveform.crossings(time, data["v(symm)"], self.vdd / 2, "fall")
-        if len(falls) != 1:
-            raise CharacterizationError(f"{name}: the symbol buffer fell {len(falls)} times, not once")
-        start = float(falls[0])
+        rises = waveform.crossings(time, data["v(symm)"], self.vdd / 2, "rise")
+        if len(falls) != 1 or len(rises) != 1:
+            raise CharacterizationError(f"{name}: the symbol buffer moved {len(falls)} and {len(rises)} "
+                                        "times, not once each way")
         sst_shift, cm_shift = step_shifts(laws, self.vdd, slices)
-        sst, sst_tail = step_pulse(time, data["v(fara)"], start, sst_shift)
-        cm, cm_tail = step_pulse(time, data["v(farb)"], start, cm_shift)
-        aggressor = info["start_ps"] * 1e-12
-        _, fext_raw, _, _ = _raw_pulse(time, data["v(farc)"], aggressor)
-        fext = fext_raw / (-info["step_v"])
+        result = {"sst_shift_mv": sst_shift * 1e3, "cm_shift_mv": cm_shift * 1e3}
+        for group, probe, shift in (("sst", "v(fara)", sst_shift), ("cm", "v(farb)", cm_shift)):
+            fall, missing = step_response(time, data[probe], float(falls[0]), shift)
+            result[f"{group}_fall_missing"] = missing
 
-        # Q0 edge to the symbol edge at the predriver input, from the launch run
-        shift = int(round(main_ps / DT_PS))
-        if shift < 0:
-            raise CharacterizationError(f"{name}: MAIN before its Q0 edge")
-        pad = np.zeros(shift)
-        tail = np.zeros(int(TAIL_UI * UI_PS / DT_PS))
-        self.runs[name] = (f"transient at {temp_c:g} C, 1 ps step: a symbol step from 3 to 0 from bench "
-                           f"buffers into a predriver with {decks.SWITCHED_SLICES} slices (the rest of {slices} "
-                           f"held as their DC resistance) and into cm_boost sinking branch code "
+            # The return step starts before the first has settled, so the
+            # first step's remaining motion (its ramped tail) is taken out.
+            offset = (float(rises[0]) - float(falls[0])) * 1e12 / DT_PS
+            positions = offset + np.arange(len(fall))
+            continuing = np.interp(positions, np.arange(len(fall)), fall, right=1.0) - np.interp(
+                offset, np.arange(len(fall)), fall)
+            moved = step_response(time, data[probe], float(rises[0]), -shift, ramp=False)
+            rise, result[f"{group}_rise_missing"] = with_tail(continuing[:len(moved)] + moved)
+            for edge, step, main_ps in (("fall", fall, main_fall_ps), ("rise", rise, main_rise_ps)):
+                delay = int(round(main_ps / DT_PS))
+                if delay < 0:
+                    raise CharacterizationError(f"{name}: MAIN before its Q0 edge")
+                result[f"{group}_{edge}"] = np.concatenate([np.zeros(delay), step])
+        length = max(len(result[k]) for k in ("sst_fall", "sst_rise", "cm_fall", "cm_rise"))
+        for key in ("sst_fall", "sst_rise", "cm_fall", "cm_rise"):
+            result[key] = np.concatenate([result[key], np.ones(length - len(result[key]))])
+
+        # A linear channel settles both edges alike. Past BLEND_UI after the
+        # main cursor both steps take their mean, so that the small difference
+        # of their DC scaling cannot pile up over a long alternating pattern.
+        per_ui = int(round(UI_PS / DT_PS))
+        for group in ("sst", "cm"):
+            fall, rise = result[f"{group}_fall"], result[f"{group}_rise"]
+            pulse = fall - np.concatenate([np.zeros(per_ui), fall[:-per_ui]])
+            start = int(np.argmax(np.abs(pulse))) + BLEND_UI * per_ui
+            mix = np.clip((np.arange(length) - start) / per_ui, 0.0, 1.0)
+            mean = (fall + rise) / 2
+            result[f"{group}_fall"] = fall + mix * (mean - fall)
+            result[f"{group}_rise"] = rise + mix * (mean - rise)
+        _, fext_raw, _, _ = _raw_pulse(time, data["v(farc)"], info["start_ps"] * 1e-12)
+        result["fext"] = np.concatenate([fext_raw / (-info["step_v"]), np.zeros(length - len(fext_raw))])
+        self.runs[name] = (f"transient at {temp_c:g} C, 1 ps step: symbol steps from 3 to 0 and back from "
+                           f"bench buffers into a predriver with {decks.SWITCHED_SLICES} slices (the rest of "
+                           f"{slices} held as their DC resistance) and into cm_boost sinking branch code "
                            f"{decks.PULSE_CODE}, each through the channel to rx_term at {slices}; a one-level "
                            "one-UI neighbour pulse for FEXT")
-        return {"sst": np.concatenate([pad, sst, tail + sst_tail]),
-                "cm": np.concatenate([pad, cm, tail + cm_tail]),
-                "fext": np.concatenate([fext, np.zeros(len(pad) + len(tail))]),
-                "sst_shift_mv": sst_shift * 1e3, "cm_shift_mv": cm_shift * 1e3,
-                "sst_tail": sst_tail * TAIL_UI, "cm_tail": cm_tail * TAIL_UI}
+        return result
 
     def launch(self, temp_c):
         name = f"launch_{temp_c:g}"
@@ -403,14 +424,14 @@ class Corner:
         self.run(name, text, "launch_done")
         data = self.data(name, "launch.dat", probes)
         time = data["time"]
-        launch, main_delay = launch_time(time, data["v(main)"], self.vdd, info["launch_ps"])
+        launch, main_fall, main_rise = launch_time(time, data["v(main)"], self.vdd, info["launch_ps"])
         tx_base = float(np.interp(launch, time, data["v(tx)"]))
         after = time > launch
         tx_low = float(np.min(data["v(tx)"][after]))
         tx_cross = first_crossing_after(time, data["v(tx)"], (tx_base + tx_low) / 2, "fall", launch)
         self.runs[name] = (f"transient at {temp_c:g} C: bench Q0 edge through clkbuf and qmux (one UI of "
                            "symbol 0) into a predriver with slices and into cm_boost, TX pad on a resistive load")
-        return main_delay * 1e12, (tx_cross - launch) * 1e12
+        return main_fall * 1e12, main_rise * 1e12, (tx_cross - launch) * 1e12
 
     def strobe(self, temp_c):
         name = f"strobe_{temp_c:g}"
@@ -492,7 +513,7 @@ def characterize(corner, generator):
     dc = {t: corner.dc(t) for t in temps}
     count = nominal_count(0.5 * (dc[near]["r_pu"] + dc[near]["r_pd"]))
     launch = {t: corner.launch(t) for t in temps}
-    shapes = corner.pulses(near, count, dc[near], launch[near][0])
+    shapes = corner.pulses(near, count, dc[near], launch[near][0], launch[near][1])
     strobe = {t: corner.strobe(t) for t in temps}
     phase = {t: corner.phase(t) for t in temps}
     bits = phase[temps[0]][1]
@@ -510,7 +531,8 @@ def characterize(corner, generator):
     seeds = offset + np.random.default_rng(seed).normal(0.0, sigma, 12)
 
     # One frame offset for all phases, so that the middle code samples near the pulse peak
-    peak = DT_PS * int(np.argmax(np.abs(shapes["sst"])))
+    falling = shapes["sst_fall"]
+    peak = DT_PS * int(np.argmax(np.abs(falling - np.concatenate([np.zeros(16), falling[:-16]]))))
     sample_mid = float(np.mean(strobe[near])) + float(np.interp(64, model_codes, phase[near][0]))
     frame_offset = decks.FRAME_PS * round((peak - sample_mid) / decks.FRAME_PS)
 
@@ -546,16 +568,17 @@ def characterize(corner, generator):
         "slicer": {"offset_mv": round(offset, 3), "sigma_mv": round(sigma, 3), "input_pair_fins": fins,
                    "seed_offsets_mv": rounded(seeds, 3)},
         "pulses": {"temp_c": near, "t0_ps": 0.0, "dt_ps": DT_PS,
-                   "sst": rounded(shapes["sst"]), "cm": rounded(shapes["cm"]), "fext": rounded(shapes["fext"]),
+                   **{key: rounded(shapes[key]) for key in modelset.STEPS + ("fext",)},
+                   **{f"{key}_missing": round(shapes[f"{key}_missing"], 5) for key in modelset.STEPS},
                    "sst_shift_mv": round(shapes["sst_shift_mv"], 4), "cm_shift_mv": round(shapes["cm_shift_mv"], 4),
-                   "sst_tail": round(shapes["sst_tail"], 5), "cm_tail": round(shapes["cm_tail"], 5),
                    "switched_slices": decks.SWITCHED_SLICES, "cm_code": decks.PULSE_CODE,
                    "nominal_count": count},
         "timing": {"phase_bits": bits, "phase_codes": model_codes,
                    "phase_delay_ps": [rounded(phase[t][0], 3) for t in temps],
                    "strobe_ps": [rounded(strobe[t], 3) for t in temps],
-                   "main_ps": [round(launch[t][0], 3) for t in temps],
-                   "tx_ps": [round(launch[t][1], 3) for t in temps],
+                   "main_fall_ps": [round(launch[t][0], 3) for t in temps],
+                   "main_rise_ps": [round(launch[t][1], 3) for t in temps],
+                   "tx_ps": [round(launch[t][2], 3) for t in temps],
                    "frame_offset_ps": frame_offset},
         "bias": {"settle_ns": round(settle, 3)},
         "noise": {"rms_mv": NOISE_MV, "jitter_rms_ps": JITTER_PS, "cal_rms_mv": CAL_NOISE_MV},

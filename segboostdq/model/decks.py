@@ -194,9 +194,9 @@ def dac_deck(header, netlist, ports, vdd):
 # Pulses: SST and current stage through the channel, FEXT
 # ------------------------------------------------------------------------------
 
-def pulse_deck(header, netlist, ports, vdd, slices, r_pu, r_pd, stop_ps, data_file):
-    """Symbol steps from 3 to 0 on two copies of the channel, and a one-UI
-    neighbour pulse on a third.
+def pulse_deck(header, netlist, ports, vdd, slices, r_pu, r_pd, rise_ps, stop_ps, data_file):
+    """Symbol steps from 3 to 0 and back at rise_ps on two copies of the
+    channel, and a one-UI neighbour pulse on a third.
 
     A: SWITCHED_SLICES slices behind a predriver, the rest of the calibrated
        driver held up as its DC resistance.
@@ -216,8 +216,9 @@ def pulse_deck(header, netlist, ports, vdd, slices, r_pu, r_pd, stop_ps, data_fi
     lines += ["Vtt VTT 0 {vdd}", "xiref VBENCH 0 IREF bench_iref", f".param cslice_d = {CSLICE_D}", ""]
 
     start = PULSE_START_PS
-    points = [(0.0, "{vdd}"), (start - EDGE_PS / 2, "{vdd}"), (start + EDGE_PS / 2, "0")]
-    lines += ["* symbol step from 3 to 0", pwl(points, "Vsym", "symsrc"),
+    points = [(0.0, "{vdd}"), (start - EDGE_PS / 2, "{vdd}"), (start + EDGE_PS / 2, "0"),
+              (rise_ps - EDGE_PS / 2, "0"), (rise_ps + EDGE_PS / 2, "{vdd}")]
+    lines += ["* symbol steps from 3 to 0 and back", pwl(points, "Vsym", "symsrc"),
               "xsymm VBENCH 0 symsrc symm bench_buf", "xsyml VBENCH 0 symsrc syml bench_buf", ""]
 
     # A: slices

@@ -85,7 +85,24 @@ def far_waveform(plant, symbols, aggressors=None, steps=STEPS):
         train[::steps] = amplitudes
         return np.convolve(train, kernel)[:length]
 
-    volts = base + convolve(a_sst, plant._sst) + convolve(a_cm, plant._cm)
+    def edges(amplitudes, rise, fall):
+        changes = np.diff(amplitudes, prepend=amplitudes[0])
+        return (amplitudes[0] + convolve_step(np.maximum(changes, 0.0), rise)
+                + convolve_step(np.minimum(changes, 0.0), fall))
+
+    def convolve_step(changes, step):
+        grid = np.arange(0.0, step.t_end + dt, dt)
+        kernel = step.at(grid)
+        train = np.zeros(length)
+        train[::steps] = changes
+        result = np.convolve(train, kernel)[:length]
+        # past the end of its samples a step stays at 1
+        settled = np.cumsum(train)[:max(0, length - len(kernel))]
+        result[len(kernel):] += settled
+        return result
+
+    volts = (base + edges(a_sst, plant._sst_rise, plant._sst_fall)
+             + edges(a_cm, plant._cm_rise, plant._cm_fall))
     if aggressors is not None:
         swing = plant._aggressor_swing
         for sequence in aggressors:
@@ -99,14 +116,14 @@ def far_waveform(plant, symbols, aggressors=None, steps=STEPS):
 def pattern_eyes(plant, counted, lead, aggressors=None, steps=STEPS):
     """Eyes of the counted symbols, with lead symbols of history ahead of them
     and the pulse's own length behind them."""
-    tail = int(math.ceil(plant._sst.t_end / plant.ui_ps)) + 1
+    tail = int(math.ceil(plant._sst_fall.t_end / plant.ui_ps)) + 1
     symbols = list(lead) + list(counted) + list(counted[:tail])
     agg = None
     if aggressors is not None:
         agg = [list(a_lead) + list(a_counted) + list(a_counted[:tail]) for a_lead, a_counted in aggressors]
     time, volts = far_waveform(plant, symbols, agg, steps)
     ui = plant.ui_ps * 1e-12
-    peak = plant._sst.peak_time() * 1e-12
+    peak = main_cursor_ps(plant) * 1e-12
     first = len(lead) * ui + peak - ui
     t0 = eye.align(time, volts, counted, ui, first, first + 2 * ui, steps)
     return eye.pam4_eye(time, volts, counted, t0, ui, steps), t0 - len(lead) * ui
@@ -162,49 +179,65 @@ def model_error_pct(model_mv, lane_mv):
 # Peak distortion
 # ------------------------------------------------------------------------------
 
+def main_cursor_ps(plant):
+    """Time after launch of the peak of the SST pulse of a falling symbol."""
+    step = plant._sst_fall
+    return step.t0 + step.dt * int(np.argmax(np.abs(step.pulse())))
+
+
 def peak_distortion(plant, tau_ps, aggressors=True):
     """Worst-case eyes at one sampling instant, over every symbol sequence.
 
-    Each symbol acts through its own level and, with TAPEN high, as the
-    previous symbol of the next one, so the worst sequences are found by
-    dynamic programming over the chain of symbols."""
+    The far pad is the level of the oldest symbol plus each later change
+    times its rising or falling step. A level depends on its symbol and,
+    with TAPEN high, on the one before, so the worst sequences are found by
+    dynamic programming over pairs of symbols."""
     base, sst, cm_main, cm_post = plant._far_tables()
     tapen = plant.ports["tapen"]
     ui = plant.ui_ps
-    k_sst, w_sst = plant._sst.cursors(tau_ps, ui)
-    k_cm, w_cm = plant._cm.cursors(tau_ps, ui)
-    first = min(k_sst, k_cm)
-    last = max(k_sst + len(w_sst), k_cm + len(w_cm)) - 1
-    weights_sst = {k_sst + i: w for i, w in enumerate(w_sst)}
-    weights_cm = {k_cm + i: w for i, w in enumerate(w_cm)}
+    spans = [step.span(tau_ps, ui) for step in (plant._sst_rise, plant._sst_fall, plant._cm_rise, plant._cm_fall)]
+    first = min(span[0] for span in spans)
+    last = max(span[1] for span in spans)
 
-    def term(k, s, previous):
+    def parts(s, previous):
         p = 3 - previous if tapen else s
-        return weights_sst.get(k, 0.0) * sst[s][p] + weights_cm.get(k, 0.0) * (cm_main[s] + cm_post[p])
+        return sst[s][p], cm_main[s] + cm_post[p]
 
-    # symbols from the oldest (k = last) to the newest (k = first); the
-    # sampled symbol sits at k = 0
+    def weight(step, k):
+        return float(step.at(tau_ps + k * ui))
+
     def extreme(level, pick):
-        best = {prev: 0.0 for prev in range(4)}
+        # state (previous symbol, symbol) -> best value so far
+        values = {}
+        for older in range(4):
+            for s in range(4):
+                a_sst, a_cm = parts(s, older)
+                values[(older, s)] = a_sst + a_cm
         for k in range(last, first - 1, -1):
             choices = [level] if k == 0 else range(4)
             new = {}
-            for s in choices:
-                new[s] = pick(best[prev] + term(k, s, prev) for prev in best)
-            best = new
-        return pick(best.values())
+            for (older, current), value in values.items():
+                before = parts(current, older)
+                for s in choices:
+                    after = parts(s, current)
+                    d_sst, d_cm = after[0] - before[0], after[1] - before[1]
+                    step_sst = plant._sst_rise if d_sst > 0 else plant._sst_fall
+                    step_cm = plant._cm_rise if d_cm > 0 else plant._cm_fall
+                    total = value + d_sst * weight(step_sst, k) + d_cm * weight(step_cm, k)
+                    key = (current, s)
+                    if key not in new or pick(total, new[key]) == total:
+                        new[key] = total
+            values = new
+        return pick(values.values())
 
     crosstalk = 0.0
     if aggressors:
         _, w_fext = plant._fext.cursors(tau_ps, ui)
-        swing = plant._aggressor_swing
-        crosstalk = 2 * swing * float(np.sum(np.abs(w_fext)))
+        crosstalk = 2 * plant._aggressor_swing * float(np.sum(np.abs(w_fext)))
 
     heights = []
     for e in range(3):
-        low_top = extreme(e, max)
-        high_bottom = extreme(e + 1, min)
-        heights.append(float(high_bottom - low_top - crosstalk))
+        heights.append(float(extreme(e + 1, min) - extreme(e, max) - crosstalk))
     return heights
 
 
@@ -243,7 +276,7 @@ def budget(plant, aggressors=True):
     loud, t0 = pattern_eyes(plant, counted, lead, agg)
 
     # Spacing of the mean levels at each eye's best phase, quiet neighbours
-    tail = int(math.ceil(plant._sst.t_end / plant.ui_ps)) + 1
+    tail = int(math.ceil(plant._sst_fall.t_end / plant.ui_ps)) + 1
     symbols = lead + counted + counted[:tail]
     agg_full = None
     if aggressors:

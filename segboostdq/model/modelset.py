@@ -12,7 +12,7 @@ FORMAT = "segboostdq model set 1"
 SETS = pathlib.Path(__file__).resolve().parent / "sets"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 TEMPS_C = (0.0, 100.0)
-GROUPS = ("sst", "cm")
+STEPS = ("sst_rise", "sst_fall", "cm_rise", "cm_fall")
 
 
 class ModelSetError(Exception):
@@ -107,9 +107,9 @@ def check(model_set):
     # pulses
     _need(model_set, "pulses.dt_ps", "number")
     _need(model_set, "pulses.t0_ps", "number")
-    lengths = {len(_need(model_set, f"pulses.{g}", "numbers")) for g in GROUPS + ("fext",)}
+    lengths = {len(_need(model_set, f"pulses.{g}", "numbers")) for g in STEPS + ("fext",)}
     if len(lengths) != 1:
-        raise ModelSetError("pulses.sst, pulses.cm and pulses.fext differ in length")
+        raise ModelSetError("the steps and the crosstalk pulse differ in length")
     if model_set["pulses"]["dt_ps"] <= 0:
         raise ModelSetError("pulses.dt_ps must be positive")
     _need(model_set, "pulses.temp_c", "number")

@@ -60,8 +60,8 @@ class Plant:
         self.ui_ps = float(model_set["ui_ps"])
         self.elapsed_ns = 0.0
 
-        self._sst = pulses.from_set(model_set, "sst")
-        self._cm = pulses.from_set(model_set, "cm")
+        self._sst_rise, self._sst_fall = pulses.steps_from_set(model_set, "sst")
+        self._cm_rise, self._cm_fall = pulses.steps_from_set(model_set, "cm")
         self._fext = pulses.from_set(model_set, "fext")
         self._settle_tau_ns = float(model_set["bias"]["settle_ns"]) / math.log(100.0)
         self._aggressor_period = prbs.symbols_from_bits(prbs.prbs7(254))
@@ -76,6 +76,7 @@ class Plant:
         self._words = 0
         self._cm_on_since_ns = None
         self._tables = {}
+        self._weight_cache = {}
 
     # --------------------------------------------------------------------------
     # Ports
@@ -215,32 +216,65 @@ class Plant:
         symbol = self._aggressor_period[(index + self._aggressor_shifts[which]) % 127]
         return -self._aggressor_swing * (3 - symbol) / 3
 
-    def far_samples(self, first_index, count, taus_ps):
-        """Far-pad voltage at slots first_index.. sampled tau after each launch."""
+    def _weights(self, tau):
+        """Step and crosstalk weights at one sampling instant, and their slopes
+        per ps, cached by instant."""
+        key = round(float(tau), 3)
+        if key not in self._weight_cache:
+            if len(self._weight_cache) > 4096:
+                self._weight_cache.clear()
+            ui = self.ui_ps
+            steps = (self._sst_rise, self._sst_fall, self._cm_rise, self._cm_fall)
+            spans = [step.span(tau, ui) for step in steps]
+            ks = np.arange(min(s[0] for s in spans), max(s[1] for s in spans) + 1)
+            times = tau + ks * ui
+            weights = [step.at(times) for step in steps]
+            slopes = [(step.at(times + 0.5) - step.at(times - 0.5)) for step in steps]
+            k_fext, fext = self._fext.cursors(tau, ui)
+            fext_slope = self._fext.cursors(tau + 0.5, ui)[1] - self._fext.cursors(tau - 0.5, ui)[1]
+            if len(fext_slope) != len(fext):
+                fext_slope = np.zeros(len(fext))
+            self._weight_cache[key] = (ks, weights, slopes, k_fext, fext, fext_slope)
+        return self._weight_cache[key]
+
+    def far_samples(self, first_index, count, taus_ps, jitter_ps=None):
+        """Far-pad voltage at slots first_index.. sampled tau after each launch.
+
+        Each symbol's level moves with the rising or the falling step of its
+        group; symbols older than the steps count as settled. Jitter moves
+        each sample along the local slope."""
         base, sst, cm_main, cm_post = self._far_tables()
         tapen = self.ports["tapen"]
-        ui = self.ui_ps
+        plans = [self._weights(tau) for tau in taus_ps]
+        oldest = first_index - max(plan[0][-1] for plan in plans) - 2
+        newest = first_index + count - 1 - min(min(plan[0][0], plan[3]) for plan in plans) + 1
+        indices = np.arange(oldest, newest + 1)
+        symbols = np.array([self._symbol(j) for j in indices])
+        previous = np.array([self._symbol(j - 1) for j in indices])
+        posts = 3 - previous if tapen else symbols
+        a_sst = np.asarray(sst)[symbols, posts]
+        a_cm = np.asarray(cm_main)[symbols] + np.asarray(cm_post)[posts]
+        aggressors = np.array([self._aggressor_volts(0, j) + self._aggressor_volts(1, j) for j in indices])
+
         values = np.full(count, base)
         for slot in range(count):
-            index = first_index + slot
-            tau = taus_ps[slot]
-            for shape, kind in ((self._sst, "sst"), (self._cm, "cm"), (self._fext, "fext")):
-                k_first, weights = shape.cursors(tau, ui)
-                total = 0.0
-                for offset, weight in enumerate(weights):
-                    if weight == 0.0:
-                        continue
-                    j = index - (k_first + offset)
-                    if kind == "fext":
-                        total += weight * (self._aggressor_volts(0, j) + self._aggressor_volts(1, j))
-                        continue
-                    s = self._symbol(j)
-                    p = 3 - self._symbol(j - 1) if tapen else s
-                    if kind == "sst":
-                        total += weight * sst[s][p]
-                    else:
-                        total += weight * (cm_main[s] + cm_post[p])
-                values[slot] += total
+            ks, weights, slopes, k_fext, fext, fext_slope = plans[slot]
+            position = first_index + slot - oldest
+            here = position - ks
+            total, slope = 0.0, 0.0
+            for amplitudes, (rise, fall), (rise_slope, fall_slope) in (
+                    (a_sst, (weights[0], weights[1]), (slopes[0], slopes[1])),
+                    (a_cm, (weights[2], weights[3]), (slopes[2], slopes[3]))):
+                changes = amplitudes[here] - amplitudes[here - 1]
+                rising = changes > 0
+                total += amplitudes[here[-1] - 1] + float(np.dot(changes, np.where(rising, rise, fall)))
+                slope += float(np.dot(changes, np.where(rising, rise_slope, fall_slope)))
+            crosstalk = aggressors[position - (k_fext + np.arange(len(fext)))]
+            total += float(np.dot(fext, crosstalk))
+            slope += float(np.dot(fext_slope, crosstalk))
+            values[slot] += total
+            if jitter_ps is not None:
+                values[slot] += slope * jitter_ps[slot]
         return values
 
     def rx_therm(self, symbols: list) -> list:
@@ -257,10 +291,9 @@ class Plant:
         self.elapsed_ns += WORD_SYMBOLS * self.ui_ps / 1e3
 
         first = (self._words - 1 - LATENCY_WORDS) * WORD_SYMBOLS
-        taus = np.array([self.sample_time_ps(slot % 4) for slot in range(WORD_SYMBOLS)])
-        if self.jitter_ps > 0:
-            taus = taus + self._rng.normal(0.0, self.jitter_ps, WORD_SYMBOLS)
-        far = self.far_samples(first, WORD_SYMBOLS, taus)
+        taus = [self.sample_time_ps(slot % 4) for slot in range(WORD_SYMBOLS)]
+        jitter = self._rng.normal(0.0, self.jitter_ps, WORD_SYMBOLS) if self.jitter_ps > 0 else None
+        far = self.far_samples(first, WORD_SYMBOLS, taus, jitter)
 
         decisions = []
         for slot in range(WORD_SYMBOLS):
