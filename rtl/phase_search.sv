@@ -1,0 +1,306 @@
+// -----------------------------------------------------------------------------
+// phase_search.sv  phase code sweeps and refresh tracking
+// -----------------------------------------------------------------------------
+
+module phase_search (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,
+    input  logic [1:0]  mode,          // 0 sweep on middle slicers, 1 sweep on all, 2 track
+    input  logic        coarse,        // sweep every second code
+    input  logic [27:0] phase_codes,
+    output logic        meas_start,
+    input  logic        meas_done,
+    input  logic [95:0] counts,
+    output logic [3:0]  phase_we,
+    output logic [27:0] phase_wd,
+    output logic [27:0] edge_low,      // first passing code of each span
+    output logic [27:0] edge_high,     // last passing code of each span
+    output logic [3:0]  found,
+    output logic        done,
+    output logic        fail
+);
+
+    localparam logic [3:0] IDLE = 4'd0, PROBE = 4'd1, SWEEP = 4'd2, CHECK_LOW = 4'd3,
+                           CHECK_HIGH = 4'd4, CENTRE = 4'd5, WALK_CENTRE = 4'd6,
+                           WALK_DOWN = 4'd7, WALK_UP = 4'd8, WALK_TURN = 4'd9, WALK_END = 4'd10;
+
+    logic [3:0]  state;
+    logic [3:0]  after_probe;
+    logic        waiting;
+    logic        all_slicers;
+    logic        stride_two;
+    logic [6:0]  sweep_code;
+    logic [3:0]  passed;
+    logic [3:0]  low_passed;
+    logic [3:0]  walking;
+    logic [3:0]  active;
+    logic [3:0]  in_run;
+    logic [27:0] run_low;
+    logic [27:0] centre;
+    logic        lost;
+
+    // Error-free decision of each phase from the last window
+    logic [3:0] window_pass;
+    always_comb
+        for (int p = 0; p < 4; p++)
+            window_pass[p] = (counts[8*(3*p+1) +: 8] == 8'd0) &&
+                             (!all_slicers || (counts[8*(3*p) +: 8] == 8'd0 &&
+                                               counts[8*(3*p+2) +: 8] == 8'd0));
+
+    function automatic logic [6:0] middle(input logic [6:0] low, input logic [6:0] high);
+        return 7'(({1'b0, low} + {1'b0, high}) >> 1);
+    endfunction
+
+    // Working values of the sequential block
+    logic [6:0]         next_code;
+    logic [6:0]         low;
+    logic [27:0]        next_centre;
+    logic [3:0]         both_failed;
+    logic               saturated;
+    logic [3:0]         keep;
+    logic [27:0]        probe;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            next_code   = '0;
+            low         = '0;
+            next_centre = '0;
+            both_failed = '0;
+            saturated   = '0;
+            keep        = '0;
+            probe       = '0;
+            state       <= IDLE;
+            after_probe <= IDLE;
+            waiting     <= 1'b0;
+            all_slicers <= 1'b0;
+            stride_two  <= 1'b0;
+            sweep_code  <= '0;
+            passed      <= '0;
+            low_passed  <= '0;
+            walking     <= '0;
+            active      <= '0;
+            in_run      <= '0;
+            run_low     <= '0;
+            centre      <= '0;
+            lost        <= 1'b0;
+            meas_start  <= 1'b0;
+            phase_we    <= '0;
+            phase_wd    <= '0;
+            edge_low    <= '0;
+            edge_high   <= '0;
+            found       <= '0;
+            done        <= 1'b0;
+            fail        <= 1'b0;
+        end else begin
+            meas_start <= 1'b0;
+            phase_we   <= '0;
+            done       <= 1'b0;
+            fail       <= 1'b0;
+
+            case (state)
+                IDLE:
+                    if (start) begin
+                        all_slicers <= (mode != 2'd0);
+                        stride_two  <= coarse;
+                        lost        <= 1'b0;
+                        if (mode == 2'd2) begin
+                            centre   <= phase_codes;
+                            phase_we <= '1;
+                            phase_wd <= edge_low;
+                            after_probe <= CHECK_LOW;
+                        end else begin
+                            found      <= '0;
+                            in_run     <= '0;
+                            sweep_code <= '0;
+                            phase_we   <= '1;
+                            phase_wd   <= '0;
+                            after_probe <= SWEEP;
+                        end
+                        state <= PROBE;
+                    end
+
+                // One window with the codes now on phase_wd
+                PROBE:
+                    if (!waiting) begin
+                        meas_start <= 1'b1;
+                        waiting    <= 1'b1;
+                    end else if (meas_done) begin
+                        waiting <= 1'b0;
+                        passed  <= window_pass;
+                        state   <= after_probe;
+                    end
+
+                // Longest error-free run of each phase
+                SWEEP: begin : sweep
+                    for (int p = 0; p < 4; p++)
+                        if (passed[p]) begin : pass
+                            low = in_run[p] ? run_low[7*p +: 7] : sweep_code;
+                            in_run[p]        <= 1'b1;
+                            run_low[7*p +: 7] <= low;
+                            if (!found[p] || sweep_code - low > edge_high[7*p +: 7] - edge_low[7*p +: 7]) begin
+                                found[p]            <= 1'b1;
+                                edge_low[7*p +: 7]  <= low;
+                                edge_high[7*p +: 7] <= sweep_code;
+                            end
+                        end else
+                            in_run[p] <= 1'b0;
+
+                    next_code = sweep_code + (stride_two ? 7'd2 : 7'd1);
+                    if (next_code < sweep_code) begin
+                        state <= CENTRE;
+                    end else begin
+                        sweep_code <= next_code;
+                        phase_we   <= '1;
+                        phase_wd   <= {4{next_code}};
+                        after_probe <= SWEEP;
+                        state      <= PROBE;
+                    end
+                end
+
+                CENTRE: begin
+                    phase_we <= '1;
+                    for (int p = 0; p < 4; p++)
+                        phase_wd[7*p +: 7] <= found[p] ? middle(edge_low[7*p +: 7], edge_high[7*p +: 7])
+                                                       : phase_codes[7*p +: 7];
+                    done  <= 1'b1;
+                    fail  <= (found != 4'hf) || lost;
+                    state <= IDLE;
+                end
+
+                // Tracking: probe the first and last passing codes of each span
+                CHECK_LOW: begin
+                    low_passed  <= passed;
+                    phase_we    <= '1;
+                    phase_wd    <= edge_high;
+                    after_probe <= CHECK_HIGH;
+                    state       <= PROBE;
+                end
+
+                CHECK_HIGH: begin : move
+                    next_centre = centre;
+                    both_failed = '0;
+                    saturated   = 1'b0;
+                    for (int p = 0; p < 4; p++) begin
+                        if (!low_passed[p] && passed[p]) begin
+                            if (centre[7*p +: 7] == 7'd127 || edge_high[7*p +: 7] == 7'd127)
+                                saturated = 1'b1;
+                            else begin
+                                next_centre[7*p +: 7] = centre[7*p +: 7] + 7'd1;
+                                edge_low[7*p +: 7]    <= edge_low[7*p +: 7] + 7'd1;
+                                edge_high[7*p +: 7]   <= edge_high[7*p +: 7] + 7'd1;
+                            end
+                        end else if (low_passed[p] && !passed[p]) begin
+                            if (centre[7*p +: 7] == 7'd0 || edge_low[7*p +: 7] == 7'd0)
+                                saturated = 1'b1;
+                            else begin
+                                next_centre[7*p +: 7] = centre[7*p +: 7] - 7'd1;
+                                edge_low[7*p +: 7]    <= edge_low[7*p +: 7] - 7'd1;
+                                edge_high[7*p +: 7]   <= edge_high[7*p +: 7] - 7'd1;
+                            end
+                        end else if (!low_passed[p] && !passed[p])
+                            both_failed[p] = 1'b1;
+                    end
+                    centre   <= next_centre;
+                    lost     <= saturated;
+                    walking  <= both_failed;
+                    phase_we <= '1;
+                    phase_wd <= next_centre;
+                    if (both_failed != 4'd0) begin
+                        // Both inner codes failed: find the edges again from the centre
+                        after_probe <= WALK_CENTRE;
+                        state       <= PROBE;
+                    end else begin
+                        done  <= 1'b1;
+                        fail  <= saturated;
+                        state <= IDLE;
+                    end
+                end
+
+                // Outward search: the centre must pass, then each edge is walked to
+                WALK_CENTRE: begin : walk_centre
+                    probe = phase_wd;
+                    keep  = '0;
+                    for (int p = 0; p < 4; p++)
+                        if (walking[p]) begin
+                            if (!passed[p])
+                                lost <= 1'b1;
+                            else begin
+                                edge_low[7*p +: 7]  <= centre[7*p +: 7];
+                                edge_high[7*p +: 7] <= centre[7*p +: 7];
+                                if (centre[7*p +: 7] != 7'd0) begin
+                                    keep[p] = 1'b1;
+                                    probe[7*p +: 7] = centre[7*p +: 7] - 7'd1;
+                                end
+                            end
+                        end
+                    walking  <= walking & passed;
+                    active   <= keep;
+                    phase_we <= '1;
+                    phase_wd <= probe;
+                    after_probe <= WALK_DOWN;
+                    state    <= (keep != 4'd0) ? PROBE : WALK_TURN;
+                end
+
+                WALK_DOWN, WALK_UP: begin : walk
+                    probe = phase_wd;
+                    keep  = '0;
+                    for (int p = 0; p < 4; p++)
+                        if (active[p] && passed[p]) begin
+                            if (state == WALK_DOWN) begin
+                                edge_low[7*p +: 7] <= probe[7*p +: 7];
+                                if (probe[7*p +: 7] != 7'd0) begin
+                                    keep[p] = 1'b1;
+                                    probe[7*p +: 7] = probe[7*p +: 7] - 7'd1;
+                                end
+                            end else begin
+                                edge_high[7*p +: 7] <= probe[7*p +: 7];
+                                if (probe[7*p +: 7] != 7'd127) begin
+                                    keep[p] = 1'b1;
+                                    probe[7*p +: 7] = probe[7*p +: 7] + 7'd1;
+                                end
+                            end
+                        end
+                    active <= keep;
+                    if (keep != 4'd0) begin
+                        phase_we    <= '1;
+                        phase_wd    <= probe;
+                        after_probe <= state;
+                        state       <= PROBE;
+                    end else
+                        state <= (state == WALK_DOWN) ? WALK_TURN : WALK_END;
+                end
+
+                WALK_TURN: begin : turn
+                    probe = centre;
+                    keep  = '0;
+                    for (int p = 0; p < 4; p++)
+                        if (walking[p] && centre[7*p +: 7] != 7'd127) begin
+                            keep[p] = 1'b1;
+                            probe[7*p +: 7] = centre[7*p +: 7] + 7'd1;
+                        end
+                    active      <= keep;
+                    phase_we    <= '1;
+                    phase_wd    <= probe;
+                    after_probe <= WALK_UP;
+                    state       <= (keep != 4'd0) ? PROBE : WALK_END;
+                end
+
+                WALK_END: begin : walk_end
+                    next_centre = centre;
+                    for (int p = 0; p < 4; p++)
+                        if (walking[p])
+                            next_centre[7*p +: 7] = middle(edge_low[7*p +: 7], edge_high[7*p +: 7]);
+                    centre   <= next_centre;
+                    phase_we <= '1;
+                    phase_wd <= next_centre;
+                    done     <= 1'b1;
+                    fail     <= lost;
+                    state    <= IDLE;
+                end
+
+                default: state <= IDLE;
+            endcase
+        end
+
+endmodule

@@ -1,0 +1,153 @@
+// -----------------------------------------------------------------------------
+// prbs_check.sv  per-slicer error counts against the sent PRBS
+// -----------------------------------------------------------------------------
+
+module prbs_check (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic [47:0] rx_therm,
+    input  logic [6:0]  lag_target,     // symbols between sent and checked
+    input  logic        expect_zero,    // count ones instead of errors
+    input  logic        start,
+    input  logic        long_window,    // four times the window
+    input  logic [3:0]  settle_words,
+    input  logic [5:0]  window_words,
+    input  logic        traffic_enable,
+    input  logic        traffic_clear,
+    output logic [95:0] counts,         // slicer 3p+k at [8(3p+k) +: 8]
+    output logic        done,
+    output logic        lag_ok,
+    output logic [15:0] traffic_errors
+);
+
+    // -------------------------------------------------------------------------
+    // Reference sequence
+    // -------------------------------------------------------------------------
+
+    logic [6:0]  lag;
+    logic [1:0]  advance;
+    logic [31:0] expected_bits;
+    logic [47:0] expected;
+    logic [47:0] received;
+
+    // One symbol of lag is added or removed per word by stepping 30 or 34 bits
+    always_comb begin
+        if (lag < lag_target)
+            advance = 2'd0;
+        else if (lag > lag_target)
+            advance = 2'd2;
+        else
+            advance = 2'd1;
+    end
+
+    prbs_gen reference (
+        .clk     (clk),
+        .rst_n   (rst_n),
+        .advance (advance),
+        .bits    (expected_bits)
+    );
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            lag <= '0;
+        else if (advance == 2'd0)
+            lag <= lag + 7'd1;
+        else if (advance == 2'd2)
+            lag <= lag - 7'd1;
+
+    assign lag_ok = (lag == lag_target);
+
+    // Gray symbol to thermometer, slot n at bits 3n..3n+2
+    always_comb begin
+        for (int n = 0; n < 16; n++) begin
+            expected[3*n]   = !expect_zero && (expected_bits[2*n] | expected_bits[2*n+1]);
+            expected[3*n+1] = !expect_zero && expected_bits[2*n];
+            expected[3*n+2] = !expect_zero && expected_bits[2*n] && !expected_bits[2*n+1];
+        end
+    end
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            received <= '0;
+        else
+            received <= rx_therm;
+
+    // -------------------------------------------------------------------------
+    // Mismatches of this word
+    // -------------------------------------------------------------------------
+
+    logic [47:0] mismatch;
+    logic [35:0] word_counts;       // 3 bits per slicer
+    logic [5:0]  word_total;
+
+    assign mismatch = received ^ expected;
+
+    always_comb begin
+        word_counts = '0;
+        word_total  = '0;
+        for (int n = 0; n < 16; n++)
+            for (int k = 0; k < 3; k++) begin
+                word_counts[3*(3*(n%4)+k) +: 3] = word_counts[3*(3*(n%4)+k) +: 3]
+                                                 + {2'b0, mismatch[3*n+k]};
+                word_total = word_total + {5'b0, mismatch[3*n+k]};
+            end
+    end
+
+    // -------------------------------------------------------------------------
+    // Measurement window
+    // -------------------------------------------------------------------------
+
+    localparam logic [1:0] WAIT_IDLE = 2'd0, WAIT_SETTLE = 2'd1, WAIT_COUNT = 2'd2;
+
+    logic [1:0] mode;
+    logic [7:0] timer;
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n) begin
+            mode   <= WAIT_IDLE;
+            timer  <= '0;
+            counts <= '0;
+            done   <= 1'b0;
+        end else begin
+            done <= 1'b0;
+            if (start) begin
+                mode  <= WAIT_SETTLE;
+                timer <= {4'd0, settle_words};
+            end else begin
+                case (mode)
+                    WAIT_SETTLE:
+                        if (timer == 8'd0) begin
+                            mode   <= WAIT_COUNT;
+                            counts <= '0;
+                            timer  <= long_window ? {window_words, 2'b00} : {2'b00, window_words};
+                        end else
+                            timer <= timer - 8'd1;
+                    WAIT_COUNT:
+                        if (timer == 8'd0) begin
+                            mode <= WAIT_IDLE;
+                            done <= 1'b1;
+                        end else begin
+                            timer <= timer - 8'd1;
+                            for (int s = 0; s < 12; s++)
+                                counts[8*s +: 8] <= (counts[8*s +: 8] > 8'd251) ? 8'd255
+                                                  : counts[8*s +: 8] + {5'b0, word_counts[3*s +: 3]};
+                        end
+                    default: ;
+                endcase
+            end
+        end
+
+    // -------------------------------------------------------------------------
+    // Traffic errors
+    // -------------------------------------------------------------------------
+
+    always_ff @(posedge clk or negedge rst_n)
+        if (!rst_n)
+            traffic_errors <= '0;
+        else if (traffic_clear)
+            traffic_errors <= '0;
+        else if (traffic_enable)
+            traffic_errors <= (traffic_errors > 16'hffc0) ? 16'hffff
+                            : traffic_errors + {10'b0, word_total};
+
+endmodule
