@@ -21,8 +21,8 @@ module cal_reading (
     logic [3:0] wait_count;
     logic       above;
 
-    // Swapped inputs invert the comparator, so the decision is flipped back
-    assign above = cal_cmp ^ cal_swap;
+    // cal_cmp reads 1 for a node above the reference in both swap states
+    assign above = cal_cmp;
 
     // Working values of the sequential block
     logic [7:0]         kept;

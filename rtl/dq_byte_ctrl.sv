@@ -81,6 +81,7 @@ module dq_byte_ctrl (
     logic [6:0]   symbol_first;
     logic [3:0]   symbol_candidates;
     logic [5:0]   vref_span;
+    logic [5:0]   phase_span;
     logic [15:0]  exit_settle;
     logic [15:0]  timeout;
 
@@ -136,6 +137,7 @@ module dq_byte_ctrl (
         .symbol_first      (symbol_first),
         .symbol_candidates (symbol_candidates),
         .vref_span         (vref_span),
+        .phase_span        (phase_span),
         .exit_settle       (exit_settle),
         .timeout           (timeout),
         .pu_we             (pu_we),
@@ -211,11 +213,10 @@ module dq_byte_ctrl (
         .bits    (prbs_bits)
     );
 
-    always_comb
-        for (int j = 0; j < 16; j++) begin
-            prbs_m[j] = prbs_bits[2*j];
-            prbs_l[j] = prbs_bits[2*j] ^ prbs_bits[2*j+1];
-        end
+    for (genvar j = 0; j < 16; j++) begin : planes
+        assign prbs_m[j] = prbs_bits[2*j];
+        assign prbs_l[j] = prbs_bits[2*j] ^ prbs_bits[2*j+1];
+    end
 
     logic cal_clock;
 
@@ -389,6 +390,7 @@ module dq_byte_ctrl (
             .start       (phase_start[l] | sweep_start),
             .mode        (sweep_start ? 2'd0 : phase_mode),
             .coarse      (sweep_start),
+            .span        (phase_span),
             .phase_codes (phase[28*l +: 28]),
             .meas_start  (phase_meas),
             .meas_done   (meas_done),

@@ -7,7 +7,8 @@ module phase_search (
     input  logic        rst_n,
     input  logic        start,
     input  logic [1:0]  mode,          // 0 sweep on middle slicers, 1 sweep on all, 2 track
-    input  logic        coarse,        // sweep every second code
+    input  logic        coarse,        // every fourth code over the whole range
+    input  logic [5:0]  span,          // otherwise every code within span of the present one
     input  logic [27:0] phase_codes,
     output logic        meas_start,
     input  logic        meas_done,
@@ -29,8 +30,10 @@ module phase_search (
     logic [3:0]  after_probe;
     logic        waiting;
     logic        all_slicers;
-    logic        stride_two;
-    logic [6:0]  sweep_code;
+    logic        stride_four;
+    logic [7:0]  sweep_index;
+    logic [7:0]  last_index;
+    logic [27:0] first_code;
     logic [3:0]  passed;
     logic [3:0]  low_passed;
     logic [3:0]  walking;
@@ -74,8 +77,10 @@ module phase_search (
             after_probe <= IDLE;
             waiting     <= 1'b0;
             all_slicers <= 1'b0;
-            stride_two  <= 1'b0;
-            sweep_code  <= '0;
+            stride_four <= 1'b0;
+            sweep_index <= '0;
+            last_index  <= '0;
+            first_code  <= '0;
             passed      <= '0;
             low_passed  <= '0;
             walking     <= '0;
@@ -102,19 +107,25 @@ module phase_search (
                 IDLE:
                     if (start) begin
                         all_slicers <= (mode != 2'd0);
-                        stride_two  <= coarse;
+                        stride_four <= coarse;
                         lost        <= 1'b0;
                         if (mode == 2'd2) begin
                             centre   <= phase_codes;
                             phase_we <= '1;
                             phase_wd <= edge_low;
                             after_probe <= CHECK_LOW;
-                        end else begin
-                            found      <= '0;
-                            in_run     <= '0;
-                            sweep_code <= '0;
-                            phase_we   <= '1;
-                            phase_wd   <= '0;
+                        end else begin : first
+                            logic [27:0] low;
+                            for (int p = 0; p < 4; p++)
+                                low[7*p +: 7] = (coarse || phase_codes[7*p +: 7] < {1'b0, span})
+                                              ? 7'd0 : phase_codes[7*p +: 7] - {1'b0, span};
+                            found       <= '0;
+                            in_run      <= '0;
+                            sweep_index <= '0;
+                            last_index  <= coarse ? 8'd127 : {1'b0, span, 1'b0};
+                            first_code  <= low;
+                            phase_we    <= '1;
+                            phase_wd    <= low;
                             after_probe <= SWEEP;
                         end
                         state <= PROBE;
@@ -133,28 +144,38 @@ module phase_search (
 
                 // Longest error-free run of each phase
                 SWEEP: begin : sweep
-                    for (int p = 0; p < 4; p++)
-                        if (passed[p]) begin : pass
-                            low = in_run[p] ? run_low[7*p +: 7] : sweep_code;
-                            in_run[p]        <= 1'b1;
+                    logic [7:0]  next_index;
+                    logic [27:0] next_codes;
+                    for (int p = 0; p < 4; p++) begin : run
+                        logic [7:0] code;
+                        code = {1'b0, first_code[7*p +: 7]} + sweep_index;
+                        if (passed[p] && code <= 8'd127) begin
+                            low = in_run[p] ? run_low[7*p +: 7] : code[6:0];
+                            in_run[p]         <= 1'b1;
                             run_low[7*p +: 7] <= low;
-                            if (!found[p] || sweep_code - low > edge_high[7*p +: 7] - edge_low[7*p +: 7]) begin
+                            if (!found[p] || code[6:0] - low > edge_high[7*p +: 7] - edge_low[7*p +: 7]) begin
                                 found[p]            <= 1'b1;
                                 edge_low[7*p +: 7]  <= low;
-                                edge_high[7*p +: 7] <= sweep_code;
+                                edge_high[7*p +: 7] <= code[6:0];
                             end
                         end else
                             in_run[p] <= 1'b0;
+                    end
 
-                    next_code = sweep_code + (stride_two ? 7'd2 : 7'd1);
-                    if (next_code < sweep_code) begin
+                    next_index = sweep_index + (stride_four ? 8'd4 : 8'd1);
+                    for (int p = 0; p < 4; p++) begin : advance
+                        logic [7:0] code;
+                        code = {1'b0, first_code[7*p +: 7]} + next_index;
+                        next_codes[7*p +: 7] = (code > 8'd127) ? 7'd127 : code[6:0];
+                    end
+                    if (next_index > last_index)
                         state <= CENTRE;
-                    end else begin
-                        sweep_code <= next_code;
-                        phase_we   <= '1;
-                        phase_wd   <= {4{next_code}};
+                    else begin
+                        sweep_index <= next_index;
+                        phase_we    <= '1;
+                        phase_wd    <= next_codes;
                         after_probe <= SWEEP;
-                        state      <= PROBE;
+                        state       <= PROBE;
                     end
                 end
 

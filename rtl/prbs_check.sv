@@ -28,7 +28,7 @@ module prbs_check (
     logic [1:0]  advance;
     logic [31:0] expected_bits;
     logic [47:0] expected;
-    logic [47:0] received;
+    logic [47:0] mismatch;
 
     // One symbol of lag is added or removed per word by stepping 30 or 34 bits
     always_comb begin
@@ -58,39 +58,31 @@ module prbs_check (
     assign lag_ok = (lag == lag_target);
 
     // Gray symbol to thermometer, slot n at bits 3n..3n+2
-    always_comb begin
-        for (int n = 0; n < 16; n++) begin
-            expected[3*n]   = !expect_zero && (expected_bits[2*n] | expected_bits[2*n+1]);
-            expected[3*n+1] = !expect_zero && expected_bits[2*n];
-            expected[3*n+2] = !expect_zero && expected_bits[2*n] && !expected_bits[2*n+1];
-        end
+    for (genvar n = 0; n < 16; n++) begin : slot
+        assign expected[3*n]   = !expect_zero && (expected_bits[2*n] || expected_bits[2*n+1]);
+        assign expected[3*n+1] = !expect_zero && expected_bits[2*n];
+        assign expected[3*n+2] = !expect_zero && expected_bits[2*n] && !expected_bits[2*n+1];
     end
 
+    // Compared as the word arrives, so the counters see one change a word
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)
-            received <= '0;
+            mismatch <= '0;
         else
-            received <= rx_therm;
+            mismatch <= rx_therm ^ expected;
 
     // -------------------------------------------------------------------------
     // Mismatches of this word
     // -------------------------------------------------------------------------
 
-    logic [47:0] mismatch;
     logic [35:0] word_counts;       // 3 bits per slicer
-    logic [5:0]  word_total;
 
-    assign mismatch = received ^ expected;
-
-    always_comb begin
-        word_counts = '0;
-        word_total  = '0;
-        for (int n = 0; n < 16; n++)
-            for (int k = 0; k < 3; k++) begin
-                word_counts[3*(3*(n%4)+k) +: 3] = word_counts[3*(3*(n%4)+k) +: 3]
-                                                 + {2'b0, mismatch[3*n+k]};
-                word_total = word_total + {5'b0, mismatch[3*n+k]};
-            end
+    // Slicer k of phase p sees slots p, p+4, p+8 and p+12
+    for (genvar p = 0; p < 4; p++) begin : phase_slots
+        for (genvar k = 0; k < 3; k++) begin : slicer
+            assign word_counts[3*(3*p+k) +: 3] = {2'b0, mismatch[3*p+k]} + {2'b0, mismatch[3*(p+4)+k]} +
+                                               {2'b0, mismatch[3*(p+8)+k]} + {2'b0, mismatch[3*(p+12)+k]};
+        end
     end
 
     // -------------------------------------------------------------------------
@@ -146,8 +138,13 @@ module prbs_check (
             traffic_errors <= '0;
         else if (traffic_clear)
             traffic_errors <= '0;
-        else if (traffic_enable)
+        else if (traffic_enable) begin : add
+            logic [5:0] word_total;
+            word_total = '0;
+            for (int s = 0; s < 12; s++)
+                word_total = word_total + {3'b0, word_counts[3*s +: 3]};
             traffic_errors <= (traffic_errors > 16'hffc0) ? 16'hffff
                             : traffic_errors + {10'b0, word_total};
+        end
 
 endmodule

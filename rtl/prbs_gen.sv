@@ -9,20 +9,28 @@ module prbs_gen (
     output logic [31:0] bits
 );
 
+    // x^7 + x^6 + 1 with the newest bit in state[0] and bits[0] sent first.
+    // Every bit of the word and of the next state is the parity of the state
+    // under a fixed mask (7 bits a mask, bit 0 of the table first), which
+    // keeps the word a single step of logic.
+    localparam logic [223:0] WORD_MASKS = 224'hb9e59e61a69a68228a249a79c79e79e18e20a28a28a1841861861860;
+    localparam logic [48:0]  NEXT_30    = 49'h0474343437333;
+    localparam logic [48:0]  NEXT_32    = 49'h0d0d0dcccfcdc;
+    localparam logic [48:0]  NEXT_34    = 49'h037333f371717;
+
     logic [6:0] state;
     logic [6:0] next_state;
+    logic [48:0] next_masks;
 
-    // x^7 + x^6 + 1, newest bit in state[0], bits[0] sent first
-    logic [40:0] chain;
+    assign next_masks = (advance == 2'd0) ? NEXT_30 : (advance == 2'd2) ? NEXT_34 : NEXT_32;
 
-    assign chain[6:0] = state;
-    for (genvar i = 0; i < 34; i++) begin : step
-        assign chain[i+7] = chain[i+1] ^ chain[i];
+    for (genvar i = 0; i < 32; i++) begin : word_bit
+        assign bits[i] = ^(state & WORD_MASKS[7*i +: 7]);
     end
 
-    assign bits       = chain[38:7];
-    assign next_state = (advance == 2'd0) ? chain[36:30] :
-                        (advance == 2'd2) ? chain[40:34] : chain[38:32];
+    for (genvar j = 0; j < 7; j++) begin : state_bit
+        assign next_state[j] = ^(state & next_masks[7*j +: 7]);
+    end
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n)

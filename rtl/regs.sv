@@ -36,6 +36,7 @@ module regs (
     output logic [6:0]   symbol_first,
     output logic [3:0]   symbol_candidates,
     output logic [5:0]   vref_span,
+    output logic [5:0]   phase_span,
     output logic [15:0]  exit_settle,
     output logic [15:0]  timeout,
 
@@ -74,7 +75,7 @@ module regs (
                            POST_COUNT  = 10'h018, CAL_SETTLE = 10'h01c, RX_SETTLE   = 10'h020,
                            CHECK_WORDS = 10'h024, SYM_FIRST  = 10'h028, SYM_COUNT   = 10'h02c,
                            VREF_SPAN   = 10'h030, EXIT_SETTLE = 10'h034, TIMEOUT    = 10'h038,
-                           BAD_ADDRESS = 10'h03c;
+                           BAD_ADDRESS = 10'h03c, PHASE_SPAN = 10'h040;
 
     localparam logic [6:0] L_COUNT_PU = 7'h00, L_COUNT_PD = 7'h04, L_LEVEL = 7'h08, L_POST = 7'h14,
                            L_VREF = 7'h20, L_PHASE = 7'h50, L_OFFSET = 7'h60, L_ERRORS = 7'h64,
@@ -89,6 +90,10 @@ module regs (
     logic [11:0] bad_address;
     logic [143:0] post_codes;
 
+    logic loop_write;
+
+    assign loop_write = (pu_we | pd_we | post_we | offset_we) != '0 || level_we != '0 ||
+                        vref_we != '0 || phase_we != '0;
     assign pready     = 1'b1;
     assign write      = psel && penable && pwrite;
     assign lane_space = (paddr[11:10] == 2'b01);
@@ -146,6 +151,7 @@ module regs (
                 SYM_FIRST:    accept = in_range(pwdata, 0, 126);
                 SYM_COUNT:    accept = in_range(pwdata, 1, 8);
                 VREF_SPAN:    accept = in_range(pwdata, 1, 63);
+                PHASE_SPAN:   accept = in_range(pwdata, 1, 63);
                 EXIT_SETTLE:  accept = in_range(pwdata, 1, 65535);
                 TIMEOUT:      accept = in_range(pwdata, 1, 65535);
                 default:      accept = 1'b0;
@@ -185,11 +191,12 @@ module regs (
             zq_pd_offset      <= '0;
             post_count        <= 4'd12;
             cal_settle        <= 4'd4;
-            rx_settle         <= 4'd4;
-            check_words       <= 6'd8;
-            symbol_first      <= 7'd16;
+            rx_settle         <= 4'd3;
+            check_words       <= 6'd4;
+            symbol_first      <= 7'd45;
             symbol_candidates <= 4'd6;
-            vref_span         <= 6'd24;
+            vref_span         <= 6'd16;
+            phase_span        <= 6'd24;
             exit_settle       <= 16'd64;
             timeout           <= 16'd256;
             count_pu          <= {8{6'd48}};
@@ -198,7 +205,7 @@ module regs (
             post_codes        <= '0;
             vref              <= {96{8'd128}};
             phase             <= {32{7'd64}};
-            symbol_offset     <= {8{7'd16}};
+            symbol_offset     <= {8{7'd45}};
         end else begin
             start <= 1'b0;
             clear <= 1'b0;
@@ -223,6 +230,7 @@ module regs (
                         SYM_FIRST:    symbol_first      <= pwdata[6:0];
                         SYM_COUNT:    symbol_candidates <= pwdata[3:0];
                         VREF_SPAN:    vref_span         <= pwdata[5:0];
+                        PHASE_SPAN:   phase_span        <= pwdata[5:0];
                         EXIT_SETTLE:  exit_settle       <= pwdata[15:0];
                         TIMEOUT:      timeout           <= pwdata[15:0];
                         default: ;
@@ -247,25 +255,26 @@ module regs (
             end
 
             // Loop writes land after a write from the bus in the same cycle
-            for (int l = 0; l < 8; l++) begin
-                if (pu_we[l])
-                    count_pu[6*l +: 6] <= count_wd[6*l +: 6];
-                if (pd_we[l])
-                    count_pd[6*l +: 6] <= count_wd[6*l +: 6];
-                for (int k = 0; k < 3; k++)
-                    if (level_we[3*l+k])
-                        level_codes[21*l + 7*k +: 7] <= level_wd[21*l + 7*k +: 7];
-                if (post_we[l])
-                    post_codes[18*l +: 18] <= post_wd[18*l +: 18];
-                for (int s = 0; s < 12; s++)
-                    if (vref_we[12*l+s])
-                        vref[96*l + 8*s +: 8] <= vref_wd[96*l + 8*s +: 8];
-                for (int p = 0; p < 4; p++)
-                    if (phase_we[4*l+p])
-                        phase[28*l + 7*p +: 7] <= phase_wd[28*l + 7*p +: 7];
-                if (offset_we[l])
-                    symbol_offset[7*l +: 7] <= offset_wd[7*l +: 7];
-            end
+            if (loop_write)
+                for (int l = 0; l < 8; l++) begin
+                    if (pu_we[l])
+                        count_pu[6*l +: 6] <= count_wd[6*l +: 6];
+                    if (pd_we[l])
+                        count_pd[6*l +: 6] <= count_wd[6*l +: 6];
+                    for (int k = 0; k < 3; k++)
+                        if (level_we[3*l+k])
+                            level_codes[21*l + 7*k +: 7] <= level_wd[21*l + 7*k +: 7];
+                    if (post_we[l])
+                        post_codes[18*l +: 18] <= post_wd[18*l +: 18];
+                    for (int s = 0; s < 12; s++)
+                        if (vref_we[12*l+s])
+                            vref[96*l + 8*s +: 8] <= vref_wd[96*l + 8*s +: 8];
+                    for (int p = 0; p < 4; p++)
+                        if (phase_we[4*l+p])
+                            phase[28*l + 7*p +: 7] <= phase_wd[28*l + 7*p +: 7];
+                    if (offset_we[l])
+                        symbol_offset[7*l +: 7] <= offset_wd[7*l +: 7];
+                end
         end
 
     // -------------------------------------------------------------------------
@@ -289,6 +298,7 @@ module regs (
                     SYM_FIRST:    prdata = {25'd0, symbol_first};
                     SYM_COUNT:    prdata = {28'd0, symbol_candidates};
                     VREF_SPAN:    prdata = {26'd0, vref_span};
+                    PHASE_SPAN:   prdata = {26'd0, phase_span};
                     EXIT_SETTLE:  prdata = {16'd0, exit_settle};
                     TIMEOUT:      prdata = {16'd0, timeout};
                     BAD_ADDRESS:  prdata = {20'd0, bad_address};

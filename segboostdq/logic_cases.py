@@ -1,0 +1,256 @@
+# ------------------------------------------------------------------------------
+# logic_cases.py  cocotb scenarios of the byte controller on lane plants
+# ------------------------------------------------------------------------------
+
+import copy
+import json
+import os
+
+import cocotb
+
+from .harness import (Bench, CTRL, LANE_ENABLE, STATUS, BAD_ADDRESS, STEPS, decode_static,
+                      lane_address, level_codes, L_ERRORS, L_STATUS, STATIC_BITS)
+from .model import modelset
+from .model.plant import Plant
+
+TRAFFIC, IDLE = STEPS.index("traffic"), STEPS.index("idle")
+TRAIN_LIMIT_WORDS = 60000
+STEP_LIMIT_WORDS = 20000
+
+
+# ------------------------------------------------------------------------------
+# Plants
+# ------------------------------------------------------------------------------
+
+def make_plant(spec, lane):
+    model_set = copy.deepcopy(spec["model_set"])
+    shift = spec.get("strobe_shift_ps")
+    if shift:
+        # Both temperature rows move, so the shift holds over a ramp
+        phase, amount = int(shift[0]), float(shift[1])
+        for row in model_set["timing"]["strobe_ps"]:
+            row[phase] += amount
+    modelset.check(model_set)
+    plant = Plant(model_set, seed=int(spec.get("seed", 1)) + lane)
+    plant.temperature_c = float(spec["temp_c"])
+    if "cal_offset_mv" in spec:
+        plant.cal_offset_mv = float(spec["cal_offset_mv"])
+    if "slicer_offset_mv" in spec:
+        plant.slicer_offset_mv = [float(v) for v in spec["slicer_offset_mv"]]
+    return plant
+
+
+def held_levels(plant, ports):
+    """Settled TX levels with the found codes, TAPEN low and the post stage off."""
+    probe = Plant(plant.model_set, seed=plant.seed)
+    probe.temperature_c = plant.temperature_c
+    quiet = dict(ports, tapen=0, cm_pb=[0, 0, 0], cm_en=1)
+    probe.apply({key: quiet[key] for key in ("count_pu", "count_pd", "post_count", "tapen",
+                                             "cm_b", "cm_pb", "cm_en")})
+    probe.advance_ns(1e6)
+    return [probe.level_mv(symbol) for symbol in range(4)]
+
+
+# ------------------------------------------------------------------------------
+# Actions
+# ------------------------------------------------------------------------------
+
+def lane_ports(bench, lane):
+    static = int(bench.tb.lanes_static.value)
+    return decode_static((static >> (STATIC_BITS * lane)) & ((1 << STATIC_BITS) - 1))
+
+
+def snapshot(bench):
+    done, fail = bench.flags()
+    lanes = {}
+    for lane, plant in bench.plants.items():
+        ports = lane_ports(bench, lane)
+        lanes[str(lane)] = {
+            "count_pu": ports["count_pu"], "count_pd": ports["count_pd"],
+            "cm_c": level_codes(ports["cm_b"]), "vref": ports["vref"], "phase": ports["phase"],
+            "temp_c": plant.temperature_c,
+        }
+    return {"word": bench.words, "train_done": done, "cal_fail": fail, "step": STEPS[bench.step()],
+            "lanes": lanes}
+
+
+async def act_train(bench, action):
+    first = bench.words
+    await bench.write(CTRL, 1)
+    await bench.tick(4)
+    finished = await bench.wait_for(
+        lambda: bench.step() in (TRAFFIC, 0), int(action.get("limit_words", TRAIN_LIMIT_WORDS)))
+    status = await bench.read(STATUS)
+    result = {"finished": finished, "words": bench.words - first, "status": status,
+              "train_done": bench.flags()[0], "cal_fail": bench.flags()[1],
+              "fail_step": STEPS[(status >> 4) & 0xF] if status & 0x200 else None,
+              "lane_fail": (status >> 16) & 0xFF, "lanes": {}}
+    for lane, plant in bench.plants.items():
+        codes = await bench.lane_codes(lane)
+        codes["levels_mv"] = held_levels(plant, lane_ports(bench, lane))
+        result["lanes"][str(lane)] = codes
+    return result
+
+
+async def act_traffic(bench, action):
+    await bench.write(CTRL, 2)
+    counted = 0
+    for _ in range(int(action["words"])):
+        await bench.tick()
+        counted += int(bench.dut.sequencer.traffic.value)
+    errors = {str(lane): await bench.read(lane_address(lane, L_ERRORS)) for lane in bench.plants}
+    return {"words": counted, "decisions": 48 * counted, "errors": errors,
+            "cal_fail": bench.flags()[1]}
+
+
+async def act_set(bench, action):
+    for lane, plant in bench.plants.items():
+        for key, value in action["values"].items():
+            setattr(plant, key, value)
+    return {"set": action["values"]}
+
+
+async def window(bench, limit):
+    """One refresh window; returns once the controller is back in traffic or idle."""
+    bench.tb.refresh_window.value = 1
+    await bench.tick(4)
+    bench.tb.refresh_window.value = 0
+    await bench.tick(2)
+    return await bench.wait_for(lambda: bench.step() in (TRAFFIC, IDLE), limit)
+
+
+async def act_refresh(bench, action):
+    """Refresh windows, optionally over a temperature ramp, with traffic between them."""
+    count = int(action["windows"])
+    gap = int(action.get("gap_words", 16))
+    ramp = action.get("temp_c")
+    records = []
+    for index in range(count):
+        if ramp:
+            temp = ramp[0] + (ramp[1] - ramp[0]) * index / max(count - 1, 1)
+            for plant in bench.plants.values():
+                plant.temperature_c = temp
+        served = await window(bench, STEP_LIMIT_WORDS)
+        errors_before = {lane: await bench.read(lane_address(lane, L_ERRORS)) for lane in bench.plants}
+        await bench.tick(gap)
+        record = snapshot(bench)
+        record["served"] = served
+        record["errors"] = {str(lane): await bench.read(lane_address(lane, L_ERRORS)) - errors_before[lane]
+                            for lane in bench.plants}
+        if action.get("levels"):
+            for lane, plant in bench.plants.items():
+                record["lanes"][str(lane)]["levels_mv"] = held_levels(plant, lane_ports(bench, lane))
+        records.append(record)
+    return {"windows": records}
+
+
+async def act_idle(bench, action):
+    """Idle with refresh windows inside, then exit; the words to traffic are counted."""
+    bench.tb.idle_req.value = 1
+    entered = await bench.wait_for(lambda: bench.step() == IDLE, STEP_LIMIT_WORDS)
+    before = snapshot(bench)
+    windows = []
+    for index in range(int(action.get("windows", 0))):
+        served = await window(bench, STEP_LIMIT_WORDS)
+        await bench.tick(int(action.get("gap_words", 16)))
+        record = snapshot(bench)
+        record["served"] = served
+        windows.append(record)
+    await bench.tick(int(action.get("idle_words", 0)))
+    inside = snapshot(bench)
+    bench.tb.idle_req.value = 0
+    first = bench.words
+    back = await bench.wait_for(lambda: bench.step() == TRAFFIC, STEP_LIMIT_WORDS)
+    return {"entered": entered, "back": back, "exit_words": bench.words - first,
+            "before": before, "inside": inside, "windows": windows}
+
+
+async def act_bad_writes(bench, action):
+    """Each write is checked against the register before and after it."""
+    outcomes = []
+    for address, value, read_back in action["writes"]:
+        watch = read_back if read_back is not None else address
+        await bench.write(CTRL, 2)
+        before = await bench.read(watch)
+        await bench.write(address, value)
+        after = await bench.read(watch)
+        status = await bench.read(STATUS)
+        bad_address = await bench.read(BAD_ADDRESS)
+        outcomes.append({"address": address, "value": value, "before": before, "after": after,
+                         "flagged": (status >> 31) & 1, "bad_address": bad_address})
+    return {"writes": outcomes}
+
+
+async def act_write(bench, action):
+    for address, value in action["writes"]:
+        await bench.write(address, value)
+    return {"written": len(action["writes"])}
+
+
+async def act_wait(bench, action):
+    await bench.tick(int(action["words"]))
+    return snapshot(bench)
+
+
+ACTIONS = {
+    "train": act_train, "traffic": act_traffic, "set": act_set, "refresh": act_refresh,
+    "idle": act_idle, "bad_writes": act_bad_writes, "write": act_write, "wait": act_wait,
+}
+
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+@cocotb.test()
+async def scenario(dut):
+    """Runs the actions of the scenario file named in SEGBOOSTDQ_SCENARIO."""
+    path = os.environ["SEGBOOSTDQ_SCENARIO"]
+    with open(path) as handle:
+        spec = json.load(handle)
+
+    lanes = [int(lane) for lane in spec.get("lanes", [0])]
+    plants = {lane: make_plant(spec, lane) for lane in lanes} if "model_set" in spec else {}
+    bench = Bench(dut, plants)
+    await bench.reset()
+    bench.start_loop()
+    await bench.write(LANE_ENABLE, sum(1 << lane for lane in lanes))
+    for address, value in spec.get("registers", []):
+        await bench.write(address, value)
+
+    results = []
+    for action in spec.get("actions", []):
+        results.append({"kind": action["kind"], **await ACTIONS[action["kind"]](bench, action)})
+
+    output = {"actions": results, "words": bench.words, "trace": bench.trace}
+    with open(spec["result"], "w") as handle:
+        json.dump(output, handle)
+
+
+OUTPUTS = ("prdata", "pready", "tx_m", "tx_l", "count_pu", "count_pd", "post_count", "tapen",
+           "cm_b", "cm_pb", "cm_en", "vref", "phase", "cal_dac", "cal_sel", "cal_swap", "cal_clk",
+           "cal_fail", "train_done")
+
+
+@cocotb.test()
+async def reset_outputs(dut):
+    """Every output bit must be 0 or 1 on every word after reset."""
+    path = os.environ["SEGBOOSTDQ_SCENARIO"]
+    with open(path) as handle:
+        spec = json.load(handle)
+    bench = Bench(dut, {})
+    await bench.reset(cycles=int(spec.get("reset_words", 8)))
+    unknown = set()
+    bits = 0
+    samples = 0
+    for _ in range(int(spec.get("words", 64))):
+        await bench.tick()
+        samples += 1
+        for name in OUTPUTS:
+            value = getattr(dut, name).value
+            bits += len(value)
+            if not value.is_resolvable:
+                unknown.add(name)
+    with open(spec["result"], "w") as handle:
+        json.dump({"outputs": len(OUTPUTS), "unknown": sorted(unknown), "bits": bits,
+                   "words": samples}, handle)

@@ -1,0 +1,134 @@
+# ------------------------------------------------------------------------------
+# training.py  byte controller training on the lane model
+# ------------------------------------------------------------------------------
+
+"""Runs dq_byte_ctrl in Icarus under cocotb with a Plant on lane 0.
+
+train() returns the code set of lane 0; idle_exit() and ramp() run the
+scenarios of the model bench after the same training. Every call builds
+the RTL in its own work folder, so benches at different corners can run
+side by side.
+"""
+
+import json
+import os
+import pathlib
+import tempfile
+
+from .model import modelset
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl"
+TESTBENCH = ROOT / "benches" / "logic_tb" / "tb_dq_byte_ctrl.sv"
+TOPLEVEL = "tb_dq_byte_ctrl"
+CODE_KEYS = ("count_pu", "count_pd", "post_count", "term_count", "tapen",
+             "cm_c", "cm_p", "vref", "phase")
+
+
+class TrainingError(Exception):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Simulation
+# ------------------------------------------------------------------------------
+
+def sources():
+    files = sorted(RTL.glob("*.sv")) + [TESTBENCH]
+    missing = [str(path) for path in files if not path.is_file()]
+    if missing or len(files) < 2:
+        raise TrainingError(f"RTL sources missing: {missing or RTL}")
+    return files
+
+
+def simulate(spec, workdir, test="scenario"):
+    """Runs one cocotb test on the scenario spec and returns its result file."""
+    from cocotb_tools.runner import get_runner
+
+    workdir = pathlib.Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    result_path = workdir / "result.json"
+    if result_path.exists():
+        result_path.unlink()
+    spec = dict(spec, result=str(result_path))
+    spec_path = workdir / "scenario.json"
+    spec_path.write_text(json.dumps(spec))
+
+    runner = get_runner("icarus")
+    build_dir = workdir / "sim_build"
+    runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=build_dir,
+                 timescale=("1ps", "1ps"), log_file=workdir / "build.log")
+    python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
+    runner.test(test_module="segboostdq.logic_cases", testcase=test, hdl_toplevel=TOPLEVEL,
+                build_dir=build_dir, test_dir=workdir, results_xml=str(workdir / "results.xml"),
+                extra_env={"SEGBOOSTDQ_SCENARIO": str(spec_path), "PYTHONPATH": python_path},
+                log_file=workdir / "sim.log")
+    if not result_path.is_file():
+        raise TrainingError(f"the {test} run wrote no result; see {workdir / 'sim.log'}")
+    return json.loads(result_path.read_text())
+
+
+def _workdir(workdir, name):
+    if workdir is not None:
+        return pathlib.Path(workdir)
+    return pathlib.Path(tempfile.mkdtemp(prefix=f"segboostdq_{name}_", dir=os.environ.get("TMPDIR")))
+
+
+def _spec(model_set, temp_c, seed, actions, **extra):
+    modelset.check(model_set)
+    return {"model_set": model_set, "temp_c": float(temp_c), "seed": int(seed), "lanes": [0],
+            "actions": actions, **extra}
+
+
+def _train_result(result):
+    trained = result["actions"][0]
+    lane = trained["lanes"]["0"]
+    codes = {key: lane[key] for key in CODE_KEYS}
+    codes.update({"symbol_offset": lane["symbol_offset"], "levels_mv": lane["levels_mv"],
+                  "trace": result["trace"], "train_done": trained["train_done"],
+                  "cal_fail": trained["cal_fail"], "fail_step": trained["fail_step"],
+                  "words": trained["words"]})
+    return codes
+
+
+# ------------------------------------------------------------------------------
+# Runner
+# ------------------------------------------------------------------------------
+
+def train(model_set: dict, temp_c: float, seed: int = 1, workdir=None) -> dict:
+    """Training from reset; the code set of lane 0 with its trace and flags."""
+    spec = _spec(model_set, temp_c, seed, [{"kind": "train"}])
+    return _train_result(simulate(spec, _workdir(workdir, "train")))
+
+
+def idle_exit(model_set: dict, temp_c: float, seed: int = 1, workdir=None, idle_windows=3,
+              idle_words=200, traffic_words=256, temp_in_idle=None) -> dict:
+    """Training, traffic, idle with refresh windows, exit and traffic again.
+
+    temp_in_idle moves the plant to another temperature on entry to idle.
+    Returns the codes, the idle record and the traffic errors after exit.
+    """
+    actions = [{"kind": "train"}, {"kind": "traffic", "words": 64}]
+    if temp_in_idle is not None:
+        actions.append({"kind": "set", "values": {"temperature_c": float(temp_in_idle)}})
+    actions += [{"kind": "idle", "windows": idle_windows, "idle_words": idle_words},
+                {"kind": "traffic", "words": traffic_words}]
+    result = simulate(_spec(model_set, temp_c, seed, actions), _workdir(workdir, "idle"))
+    codes = _train_result(result)
+    after = result["actions"][-1]
+    return {"codes": codes, "idle": result["actions"][-2], "errors": after["errors"]["0"],
+            "decisions": after["decisions"], "words": after["words"], "cal_fail": after["cal_fail"]}
+
+
+def ramp(model_set: dict, temp_from: float = 0.0, temp_to: float = 100.0, seed: int = 1,
+         workdir=None, windows=32, gap_words=24) -> dict:
+    """Training at temp_from, then refresh windows while the temperature moves to temp_to.
+
+    Each window record holds the temperature, the codes of lane 0, the held
+    levels with TAPEN low and the traffic errors since the window before.
+    """
+    actions = [{"kind": "train"},
+               {"kind": "refresh", "windows": windows, "gap_words": gap_words,
+                "temp_c": [float(temp_from), float(temp_to)], "levels": True}]
+    result = simulate(_spec(model_set, temp_from, seed, actions), _workdir(workdir, "ramp"))
+    return {"codes": _train_result(result), "windows": result["actions"][1]["windows"]}
