@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup cells lane test check codes benches channel-plot clean
+.PHONY: all setup cells lane test check codes benches channel-plot logic training-plot clean
 
 all: cells
 
@@ -48,6 +48,15 @@ benches: cells
 
 channel-plot: setup
 	$(PYTHON) benches/channel.py --plot
+
+# ------------------------------------------------------------------------------
+# Byte controller: cocotb bench on the model sets, training trace
+# ------------------------------------------------------------------------------
+logic: setup
+	$(PYTHON) benches/logic.py
+
+training-plot: setup
+	$(PYTHON) tools/training_plot.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

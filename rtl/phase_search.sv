@@ -43,6 +43,15 @@ module phase_search (
     logic [27:0] centre;
     logic        lost;
 
+    // Tracking probes one code inside each end of the error-free span
+    logic [27:0] inner_low;
+    logic [27:0] inner_high;
+
+    for (genvar p = 0; p < 4; p++) begin : inner
+        assign inner_low[7*p +: 7]  = (edge_low[7*p +: 7] == 7'd127) ? 7'd127 : edge_low[7*p +: 7] + 7'd1;
+        assign inner_high[7*p +: 7] = (edge_high[7*p +: 7] == 7'd0) ? 7'd0 : edge_high[7*p +: 7] - 7'd1;
+    end
+
     // Error-free decision of each phase from the last window
     logic [3:0] window_pass;
     always_comb
@@ -56,6 +65,10 @@ module phase_search (
     endfunction
 
     // Working values of the sequential block
+    logic [27:0]        window_low;
+    logic [7:0]         next_index;
+    logic [27:0]        next_codes;
+    logic [7:0]         code;
     logic [6:0]         next_code;
     logic [6:0]         low;
     logic [27:0]        next_centre;
@@ -66,6 +79,10 @@ module phase_search (
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
+            window_low  = '0;
+            next_index  = '0;
+            next_codes  = '0;
+            code        = '0;
             next_code   = '0;
             low         = '0;
             next_centre = '0;
@@ -112,20 +129,19 @@ module phase_search (
                         if (mode == 2'd2) begin
                             centre   <= phase_codes;
                             phase_we <= '1;
-                            phase_wd <= edge_low;
+                            phase_wd <= inner_low;
                             after_probe <= CHECK_LOW;
-                        end else begin : first
-                            logic [27:0] low;
+                        end else begin
                             for (int p = 0; p < 4; p++)
-                                low[7*p +: 7] = (coarse || phase_codes[7*p +: 7] < {1'b0, span})
-                                              ? 7'd0 : phase_codes[7*p +: 7] - {1'b0, span};
+                                window_low[7*p +: 7] = (coarse || phase_codes[7*p +: 7] < {1'b0, span})
+                                                     ? 7'd0 : phase_codes[7*p +: 7] - {1'b0, span};
                             found       <= '0;
                             in_run      <= '0;
                             sweep_index <= '0;
                             last_index  <= coarse ? 8'd127 : {1'b0, span, 1'b0};
-                            first_code  <= low;
+                            first_code  <= window_low;
                             phase_we    <= '1;
-                            phase_wd    <= low;
+                            phase_wd    <= window_low;
                             after_probe <= SWEEP;
                         end
                         state <= PROBE;
@@ -143,11 +159,8 @@ module phase_search (
                     end
 
                 // Longest error-free run of each phase
-                SWEEP: begin : sweep
-                    logic [7:0]  next_index;
-                    logic [27:0] next_codes;
-                    for (int p = 0; p < 4; p++) begin : run
-                        logic [7:0] code;
+                SWEEP: begin
+                    for (int p = 0; p < 4; p++) begin
                         code = {1'b0, first_code[7*p +: 7]} + sweep_index;
                         if (passed[p] && code <= 8'd127) begin
                             low = in_run[p] ? run_low[7*p +: 7] : code[6:0];
@@ -163,8 +176,7 @@ module phase_search (
                     end
 
                     next_index = sweep_index + (stride_four ? 8'd4 : 8'd1);
-                    for (int p = 0; p < 4; p++) begin : advance
-                        logic [7:0] code;
+                    for (int p = 0; p < 4; p++) begin
                         code = {1'b0, first_code[7*p +: 7]} + next_index;
                         next_codes[7*p +: 7] = (code > 8'd127) ? 7'd127 : code[6:0];
                     end
@@ -193,7 +205,7 @@ module phase_search (
                 CHECK_LOW: begin
                     low_passed  <= passed;
                     phase_we    <= '1;
-                    phase_wd    <= edge_high;
+                    phase_wd    <= inner_high;
                     after_probe <= CHECK_HIGH;
                     state       <= PROBE;
                 end

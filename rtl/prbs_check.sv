@@ -133,13 +133,15 @@ module prbs_check (
     // Traffic errors
     // -------------------------------------------------------------------------
 
+    logic [5:0] word_total;
+
     always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n)
+        if (!rst_n) begin
             traffic_errors <= '0;
-        else if (traffic_clear)
+            word_total     = '0;
+        end else if (traffic_clear)
             traffic_errors <= '0;
-        else if (traffic_enable) begin : add
-            logic [5:0] word_total;
+        else if (traffic_enable) begin
             word_total = '0;
             for (int s = 0; s < 12; s++)
                 word_total = word_total + {3'b0, word_counts[3*s +: 3]};

@@ -193,8 +193,8 @@ module regs (
             cal_settle        <= 4'd4;
             rx_settle         <= 4'd3;
             check_words       <= 6'd4;
-            symbol_first      <= 7'd45;
-            symbol_candidates <= 4'd6;
+            symbol_first      <= 7'd46;
+            symbol_candidates <= 4'd4;
             vref_span         <= 6'd16;
             phase_span        <= 6'd24;
             exit_settle       <= 16'd64;

@@ -52,6 +52,8 @@ def sign_magnitude(code):
 
 def decode_static(value):
     """Plant ports of one lane from its packed static outputs."""
+    if not 0 <= value < (1 << STATIC_BITS):
+        raise ValueError(f"packed lane value {value!r} is outside {STATIC_BITS} bits")
     fields = {name: (value >> first) & ((1 << width) - 1) for name, first, width in FIELDS}
     ports = {name: fields[name] for name in ("count_pu", "count_pd", "post_count", "tapen",
                                                "cm_en", "cal_dac", "cal_sel", "cal_swap")}
@@ -64,6 +66,8 @@ def decode_static(value):
 
 def level_codes(cm_b):
     """Level codes C0..C2 back from the branch codes B0..B2."""
+    if len(cm_b) != 3:
+        raise ValueError(f"three branch codes needed, got {cm_b!r}")
     c2 = cm_b[2]
     c1 = cm_b[1] + c2
     return [cm_b[0] + c1, c1, c2]
@@ -79,8 +83,9 @@ def word_symbols(word):
 def pack_bits(bits):
     value = 0
     for index, bit in enumerate(bits):
-        if bit:
-            value |= 1 << index
+        if bit not in (0, 1):
+            raise ValueError(f"decision {index} is {bit!r}, not 0 or 1")
+        value |= bit << index
     return value
 
 

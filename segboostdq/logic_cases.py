@@ -9,7 +9,7 @@ import os
 import cocotb
 
 from .harness import (Bench, CTRL, LANE_ENABLE, STATUS, BAD_ADDRESS, STEPS, decode_static,
-                      lane_address, level_codes, L_ERRORS, L_STATUS, STATIC_BITS)
+                      lane_address, level_codes, signed32, L_ERRORS, L_LEVEL, STATIC_BITS)
 from .model import modelset
 from .model.plant import Plant
 
@@ -158,11 +158,18 @@ async def act_idle(bench, action):
         windows.append(record)
     await bench.tick(int(action.get("idle_words", 0)))
     inside = snapshot(bench)
+
+    # A code moved by the bus in idle must be left alone by the first window after exit
+    for offset, delta in action.get("bumps", []):
+        address = lane_address(min(bench.plants), offset)
+        value = signed32(await bench.read(address))
+        await bench.write(address, value + delta)
+    bumped = snapshot(bench)
     bench.tb.idle_req.value = 0
     first = bench.words
     back = await bench.wait_for(lambda: bench.step() == TRAFFIC, STEP_LIMIT_WORDS)
     return {"entered": entered, "back": back, "exit_words": bench.words - first,
-            "before": before, "inside": inside, "windows": windows}
+            "before": before, "inside": inside, "bumped": bumped, "windows": windows}
 
 
 async def act_bad_writes(bench, action):
@@ -171,9 +178,11 @@ async def act_bad_writes(bench, action):
     for address, value, read_back in action["writes"]:
         watch = read_back if read_back is not None else address
         await bench.write(CTRL, 2)
-        before = await bench.read(watch)
+        # The bad-write flag itself sits in STATUS bit 31
+        keep = 0x7FFFFFFF if watch == STATUS else 0xFFFFFFFF
+        before = await bench.read(watch) & keep
         await bench.write(address, value)
-        after = await bench.read(watch)
+        after = await bench.read(watch) & keep
         status = await bench.read(STATUS)
         bad_address = await bench.read(BAD_ADDRESS)
         outcomes.append({"address": address, "value": value, "before": before, "after": after,

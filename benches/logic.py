@@ -1,0 +1,315 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# logic.py  self-checking bench of the byte controller
+# ------------------------------------------------------------------------------
+
+import concurrent.futures
+import json
+import os
+import pathlib
+import sys
+import time
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from segboostdq import harness, training                      # noqa: E402
+from segboostdq.model import modelset                          # noqa: E402
+
+TRAFFIC_WORDS = 256
+LEVEL_MATCH_MV = 2.0
+WORKERS = 2
+
+
+# ------------------------------------------------------------------------------
+# Scenarios
+# ------------------------------------------------------------------------------
+
+def corner_spec(corner, actions, **extra):
+    model_set = modelset.load_corner(corner)
+    return {"model_set": model_set, "temp_c": model_set["corner"]["temp_c"], "seed": 1,
+            "lanes": [0], "actions": actions, **extra}
+
+
+def trained(**extra):
+    return [{"kind": "train"}, {"kind": "traffic", "words": TRAFFIC_WORDS}]
+
+
+def slicer_pattern(sign):
+    sigma = modelset.load_corner("tt")["slicer"]["sigma_mv"]
+    return [sign * (3 * sigma if index % 2 == 0 else -3 * sigma) for index in range(12)]
+
+
+A = harness
+
+
+def bad_writes():
+    """Writes that must be refused, each with the register it must leave alone."""
+    lane0 = lambda offset: A.lane_address(0, offset)                # noqa: E731
+    return [
+        [lane0(A.L_COUNT_PU), 64, None],
+        [lane0(A.L_COUNT_PD), 0xFFFFFFFF, None],
+        [lane0(A.L_LEVEL), (-64) & 0xFFFFFFFF, None],
+        [lane0(A.L_LEVEL + 4), 64, None],
+        [lane0(A.L_POST), 64, None],
+        [lane0(A.L_VREF + 4 * 11), 256, None],
+        [lane0(A.L_PHASE + 4 * 3), 128, None],
+        [lane0(A.L_OFFSET), 127, None],
+        [lane0(A.L_ERRORS), 5, None],
+        [A.POST_COUNT, 16, None],
+        [A.SWING, 251, None],
+        [A.CAL_SETTLE, 1, None],
+        [A.SYMBOL_COUNT, 9, None],
+        [A.TIMEOUT, 0, None],
+        [A.STATUS, 1, None],
+        [A.CTRL, 4, None],
+        [0x3FC, 1, None],
+        [lane0(A.L_COUNT_PU) + 2, 10, lane0(A.L_COUNT_PU)],
+    ]
+
+
+def branch_writes():
+    """C0 = -40 is in range alone, but C0 - C1 = -103 would not fit a branch code."""
+    lane0 = lambda offset: A.lane_address(0, offset)                # noqa: E731
+    return [[lane0(A.L_LEVEL + 4), 63, None], [lane0(A.L_LEVEL), (-41) & 0xFFFFFFFF, None]]
+
+
+def scenarios():
+    cases = {}
+    for corner in modelset.CORNERS:
+        cases[f"training_{corner}"] = corner_spec(corner, trained())
+    cases["cal_offset_plus_20mv"] = corner_spec("tt", trained(), cal_offset_mv=20.0)
+    cases["cal_offset_minus_20mv"] = corner_spec("tt", trained(), cal_offset_mv=-20.0)
+    cases["slicer_offsets_3sigma_a"] = corner_spec("tt", trained(), slicer_offset_mv=slicer_pattern(1))
+    cases["slicer_offsets_3sigma_b"] = corner_spec("tt", trained(), slicer_offset_mv=slicer_pattern(-1))
+    cases["phase_one_ui"] = corner_spec("tt", trained(), strobe_shift_ps=[2, 62.5])
+    cases["refresh_idle_rzq"] = corner_spec("tt", trained() + [
+        {"kind": "set", "values": {"temperature_c": 65.0}},
+        {"kind": "idle", "windows": 3, "idle_words": 100, "bumps": [[A.L_LEVEL, 2]]},
+        {"kind": "refresh", "windows": 2, "gap_words": 8},
+        {"kind": "traffic", "words": TRAFFIC_WORDS},
+        {"kind": "set", "values": {"rzq_open": True}},
+        {"kind": "refresh", "windows": 8, "gap_words": 4},
+    ])
+    model_set = modelset.load_corner("tt")
+    cases["ramp_0_100c"] = {"model_set": model_set, "temp_c": 0.0, "seed": 1, "lanes": [0],
+                            "actions": [{"kind": "train"},
+                                        {"kind": "refresh", "windows": 28, "gap_words": 24,
+                                         "temp_c": [0.0, 100.0], "levels": True}]}
+    cases["bad_writes"] = {"actions": [{"kind": "bad_writes", "writes": bad_writes()},
+                                       {"kind": "write", "writes": [[A.lane_address(0, A.L_LEVEL + 4), 63]]},
+                                       {"kind": "bad_writes", "writes": branch_writes()[1:]}]}
+    return cases
+
+
+# ------------------------------------------------------------------------------
+# Checks
+# ------------------------------------------------------------------------------
+
+def level_figures(levels_mv):
+    """Outer swing and level ratio (smallest step over the mean step) of four levels."""
+    if len(levels_mv) != 4:
+        raise ValueError(f"four levels needed, got {levels_mv!r}")
+    steps = [b - a for a, b in zip(levels_mv, levels_mv[1:])]
+    return levels_mv[3] - levels_mv[0], min(steps) / (sum(steps) / 3)
+
+
+def dac_lsb_mv(corner):
+    dac = modelset.load_corner(corner)["dac"]
+    return 1e3 * (dac["v"][-1] - dac["v"][0]) / 255
+
+
+def check_training(result, corner="tt"):
+    """Problems of a training followed by traffic; an empty list passes."""
+    problems = []
+    train, traffic = result["actions"][0], result["actions"][1]
+    if not train["finished"] or not train["train_done"] or train["cal_fail"]:
+        problems.append(f"training ended with train_done {train['train_done']}, cal_fail "
+                        f"{train['cal_fail']}, failing step {train['fail_step']}")
+    codes = train["lanes"]["0"]
+    swing, ratio = level_figures(codes["levels_mv"])
+    target = 205 * dac_lsb_mv(corner)
+    if abs(swing - target) > 2 * dac_lsb_mv(corner):
+        problems.append(f"outer swing {swing:.1f} mV against a target of {target:.1f} mV")
+    if ratio < 0.95:
+        problems.append(f"level ratio {ratio:.3f}")
+    if traffic["words"] < TRAFFIC_WORDS - 32 or traffic["errors"]["0"] != 0:
+        problems.append(f"{traffic['errors']['0']} errors in {traffic['decisions']} decisions after training")
+    return problems
+
+
+def codes_line(codes):
+    return (f"count_pu {codes['count_pu']}, count_pd {codes['count_pd']}, cm_c {codes['cm_c']}, "
+            f"cm_p {codes['cm_p']}, vref {codes['vref']}, phase {codes['phase']}, "
+            f"symbol offset {codes['symbol_offset']}")
+
+
+def judge(name, result, reference):
+    problems = []
+    notes = []
+    if name.startswith("training_") or name.startswith("slicer_") or name == "phase_one_ui":
+        corner = name[len("training_"):] if name.startswith("training_") else "tt"
+        problems += check_training(result, corner)
+        notes.append(codes_line(result["actions"][0]["lanes"]["0"]))
+
+    elif name.startswith("cal_offset"):
+        problems += check_training(result)
+        codes = result["actions"][0]["lanes"]["0"]
+        notes.append(codes_line(codes))
+        # Swap averaging must leave the settled levels where the run without offset put them
+        if reference is None:
+            problems.append("no tt training to compare with")
+        else:
+            for key in ("count_pu", "count_pd"):
+                if abs(codes[key] - reference[key]) > 1:
+                    problems.append(f"{key} {codes[key]} against {reference[key]} without offset")
+            for level in range(3):
+                shift = codes["levels_mv"][level] - reference["levels_mv"][level]
+                if abs(shift) > LEVEL_MATCH_MV:
+                    problems.append(f"level {level} {shift:+.1f} mV from the run without offset")
+            notes.append("levels " + ", ".join(f"{v:.1f}" for v in codes["levels_mv"]) + " mV against "
+                         + ", ".join(f"{v:.1f}" for v in reference["levels_mv"]))
+
+    elif name == "refresh_idle_rzq":
+        problems += check_training(result)
+        actions = result["actions"]
+        idle, after, traffic, windows = actions[3], actions[4], actions[5], actions[7]["windows"]
+        before, inside = idle["before"]["lanes"]["0"], idle["inside"]["lanes"]["0"]
+        if not idle["entered"] or not idle["back"]:
+            problems.append("idle was not entered or not left")
+        if inside["cm_c"] != before["cm_c"] or inside["phase"] != before["phase"]:
+            problems.append(f"codes moved in idle: {before['cm_c']} {before['phase']} to "
+                            f"{inside['cm_c']} {inside['phase']}")
+        bumped = idle["bumped"]["lanes"]["0"]["cm_c"]
+        first, second = (w["lanes"]["0"]["cm_c"] for w in after["windows"][:2])
+        if bumped[0] != inside["cm_c"][0] + 2:
+            problems.append(f"C0 write in idle not taken: {inside['cm_c']} to {bumped}")
+        if first != bumped:
+            problems.append(f"first window after idle stepped the levels: {bumped} to {first}")
+        if second[0] != bumped[0] - 1:
+            problems.append(f"second window after idle did not step C0 back by one: {first} to {second}")
+        if traffic["errors"]["0"] != 0 or traffic["cal_fail"]:
+            problems.append(f"{traffic['errors']['0']} errors after idle exit, cal_fail {traffic['cal_fail']}")
+        notes.append(f"idle exit took {idle['exit_words']} words; levels {inside['cm_c']} in idle, "
+                     f"{bumped} after a write of C0 + 2, then {first} and {second} in the first two windows")
+
+        # RZQ open: cal-fail raised, then the counts stay where they froze
+        flagged = [w["cal_fail"] for w in windows]
+        counts = [(w["lanes"]["0"]["count_pu"], w["lanes"]["0"]["count_pd"]) for w in windows]
+        trained_pu = actions[0]["lanes"]["0"]["count_pu"]
+        notes.append(f"RZQ open: cal_fail by window {flagged}, counts {counts}")
+        if 1 not in flagged:
+            problems.append("RZQ open was not flagged")
+        else:
+            frozen = counts[flagged.index(1):]
+            if any(c != frozen[0] for c in frozen):
+                problems.append(f"counts moved after the freeze: {frozen}")
+            if any(abs(c[0] - trained_pu) > 4 for c in counts):
+                problems.append("a count left the 4-count clamp")
+
+    elif name == "ramp_0_100c":
+        train = result["actions"][0]
+        if not train["train_done"] or train["cal_fail"]:
+            problems.append(f"training at 0 C failed at {train['fail_step']}")
+        windows = result["actions"][1]["windows"]
+        ratios = [level_figures(w["lanes"]["0"]["levels_mv"])[1] for w in windows]
+        errors = sum(w["errors"]["0"] for w in windows[1:])
+        flagged = [w["cal_fail"] for w in windows]
+        phases = [w["lanes"]["0"]["phase"] for w in windows]
+        notes.append(f"level ratio min {min(ratios):.3f} over {len(windows)} windows, phases "
+                     f"{phases[0]} to {phases[-1]}, traffic errors {errors}")
+        if min(ratios) < 0.95:
+            problems.append(f"level ratio fell to {min(ratios):.3f}")
+        if errors:
+            problems.append(f"{errors} traffic errors over the ramp")
+        if any(flagged):
+            problems.append("cal_fail raised during the ramp")
+
+    elif name == "bad_writes":
+        writes = result["actions"][0]["writes"] + result["actions"][2]["writes"]
+        for write in writes:
+            if write["after"] != write["before"] or not write["flagged"] or write["bad_address"] != write["address"]:
+                problems.append(f"write of {write['value']:#x} to {write['address']:#05x}: "
+                                f"{write['before']:#x} to {write['after']:#x}, flagged {write['flagged']}")
+        notes.append(f"{len(writes)} refused writes checked")
+
+    return problems, notes
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def run_case(name, spec, folder):
+    start = time.process_time()
+    try:
+        result = training.simulate(spec, folder / name)
+        error = None
+    except Exception as exc:                                    # a crash is a failed case
+        result, error = None, f"{type(exc).__name__}: {exc}"
+    return name, result, error, time.process_time() - start
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", ROOT / "build" / "logic")).resolve()
+    folder.mkdir(parents=True, exist_ok=True)
+    cases = scenarios()
+    only = sys.argv[1:]
+    if only:
+        unknown = [name for name in only if name not in cases]
+        if unknown:
+            print(f"no case {', '.join(unknown)}", file=sys.stderr)
+            return 2
+        cases = {name: cases[name] for name in only}
+    results = {}
+    with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
+        jobs = [pool.submit(run_case, name, spec, folder) for name, spec in cases.items()]
+        for job in concurrent.futures.as_completed(jobs):
+            name, result, error, _ = job.result()
+            results[name] = (result, error)
+
+    reference = None
+    tt = results.get("training_tt", (None, None))[0]
+    if tt is not None:
+        reference = tt["actions"][0]["lanes"]["0"]
+        (folder / "trace_tt.json").write_text(json.dumps(tt["trace"]))
+
+    failures = 0
+    cal_fail_flagged = 0
+    for name in cases:
+        result, error = results[name]
+        if error is not None:
+            problems, notes = [error], []
+        else:
+            try:
+                problems, notes = judge(name, result, reference)
+            except (KeyError, IndexError, TypeError, ValueError) as exc:
+                problems, notes = [f"result unreadable: {exc}"], []
+        if name == "refresh_idle_rzq" and not problems:
+            cal_fail_flagged = 1
+        failures += bool(problems)
+        print(f"case {name}: {'FAIL' if problems else 'pass'}")
+        for line in notes + problems:
+            print(f"    {line}")
+
+    # Reset test: every output known on every word after reset
+    try:
+        reset = training.simulate({"words": 64, "reset_words": 8}, folder / "reset", test="reset_outputs")
+        unknown = len(reset["unknown"])
+        print(f"reset test: {reset['outputs']} outputs ({reset['bits']} bit samples) over "
+              f"{reset['words']} words, unknown {reset['unknown']}")
+    except Exception as exc:
+        print(f"reset test failed to run: {exc}", file=sys.stderr)
+        return 1
+
+    print(f"cases = {len(cases)}")
+    print(f"failures = {failures}")
+    print(f"cal_fail_flagged = {cal_fail_flagged}")
+    print(f"unknown_outputs = {unknown}")
+    print(f"outputs_checked = {reset['outputs']}")
+    print(f"reset_words = {reset['words']}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,101 @@
+# ------------------------------------------------------------------------------
+# test_logic_harness.py  port decoding of the logic bench
+# ------------------------------------------------------------------------------
+
+import importlib.util
+import pathlib
+
+import pytest
+
+from segboostdq import harness, training
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+def packed(**fields):
+    value = 0
+    for name, first, width in harness.FIELDS:
+        value |= (fields.get(name, 0) & ((1 << width) - 1)) << first
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Static ports
+# ------------------------------------------------------------------------------
+
+def test_decode_known_lane():
+    # B0 = -7 (sink), B1 = +9 (push), B2 = -9; post branches 2, 0, 5
+    cm_b = 7 | ((0x40 | 9) << 7) | (9 << 14)
+    cm_pb = 2 | (0 << 7) | (5 << 14)
+    vref = sum(code << (8 * s) for s, code in enumerate(range(100, 112)))
+    phase = 20 | (127 << 7) | (0 << 14) | (64 << 21)
+    ports = harness.decode_static(packed(count_pu=47, count_pd=46, post_count=12, tapen=1,
+                                         cm_b=cm_b, cm_pb=cm_pb, cm_en=1, vref=vref, phase=phase,
+                                         cal_dac=171, cal_sel=2, cal_swap=1))
+    assert ports["count_pu"] == 47 and ports["count_pd"] == 46
+    assert ports["post_count"] == 12 and ports["tapen"] == 1 and ports["cm_en"] == 1
+    assert ports["cm_b"] == [-7, 9, -9]
+    assert ports["cm_pb"] == [2, 0, 5]
+    assert ports["vref"] == list(range(100, 112))
+    assert ports["phase"] == [20, 127, 0, 64]
+    assert (ports["cal_dac"], ports["cal_sel"], ports["cal_swap"]) == (171, 2, 1)
+
+
+def test_decode_rejects_garbled_value():
+    with pytest.raises(ValueError):
+        harness.decode_static(1 << harness.STATIC_BITS)
+    with pytest.raises(ValueError):
+        harness.decode_static(-1)
+
+
+def test_level_codes_from_branches():
+    # C = (-25, -18, -9) gives B0 = -7, B1 = -9, B2 = -9
+    assert harness.level_codes([-7, -9, -9]) == [-25, -18, -9]
+    assert harness.level_codes([-9, -9, -7]) == [-25, -16, -7]
+    with pytest.raises(ValueError):
+        harness.level_codes([-7, -9])
+
+
+def test_word_symbols_planes():
+    # symbol j = 2 m + l, slot 0 first
+    word = 0b0101 | (0b0011 << 16)
+    assert harness.word_symbols(word)[:4] == [3, 1, 2, 0]
+    assert harness.word_symbols(0xFFFF) == [2] * 16
+
+
+def test_pack_bits():
+    assert harness.pack_bits([1, 0, 0, 1]) == 9
+    assert harness.pack_bits([0, 1]) == 2
+    with pytest.raises(ValueError):
+        harness.pack_bits([1, 2])
+
+
+# ------------------------------------------------------------------------------
+# Bench figures and runner
+# ------------------------------------------------------------------------------
+
+def test_level_figures_known_answer():
+    bench = load_bench()
+    swing, ratio = bench.level_figures([280.0, 420.0, 560.0, 700.0])
+    assert swing == pytest.approx(420.0)
+    assert ratio == pytest.approx(1.0)
+    # the same short step first and last gives the same ratio
+    low = bench.level_figures([280.0, 406.0, 553.0, 700.0])[1]
+    high = bench.level_figures([280.0, 427.0, 574.0, 700.0])[1]
+    assert low == pytest.approx(126.0 / 140.0)
+    assert high == pytest.approx(126.0 / 140.0)
+    with pytest.raises(ValueError):
+        bench.level_figures([280.0, 420.0, 560.0])
+
+
+def test_missing_rtl_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(training, "RTL", tmp_path)
+    with pytest.raises(training.TrainingError):
+        training.sources()
