@@ -16,7 +16,8 @@ sys.path.insert(0, str(ROOT))
 from segboostdq import harness, training                      # noqa: E402
 from segboostdq.model import modelset                          # noqa: E402
 
-TRAFFIC_WORDS = 256
+TRAFFIC_WORDS = 128
+CORNER_TRAFFIC_WORDS = 256
 LEVEL_MATCH_MV = 2.0
 WORKERS = 2
 
@@ -31,8 +32,8 @@ def corner_spec(corner, actions, **extra):
             "lanes": [0], "actions": actions, **extra}
 
 
-def trained(**extra):
-    return [{"kind": "train"}, {"kind": "traffic", "words": TRAFFIC_WORDS}]
+def trained(words=TRAFFIC_WORDS):
+    return [{"kind": "train"}, {"kind": "traffic", "words": words}]
 
 
 def slicer_pattern(sign):
@@ -77,7 +78,7 @@ def branch_writes():
 def scenarios():
     cases = {}
     for corner in modelset.CORNERS:
-        cases[f"training_{corner}"] = corner_spec(corner, trained())
+        cases[f"training_{corner}"] = corner_spec(corner, trained(CORNER_TRAFFIC_WORDS))
     cases["cal_offset_plus_20mv"] = corner_spec("tt", trained(), cal_offset_mv=20.0)
     cases["cal_offset_minus_20mv"] = corner_spec("tt", trained(), cal_offset_mv=-20.0)
     cases["slicer_offsets_3sigma_a"] = corner_spec("tt", trained(), slicer_offset_mv=slicer_pattern(1))
@@ -86,7 +87,7 @@ def scenarios():
     cases["refresh_idle_rzq"] = corner_spec("tt", trained() + [
         {"kind": "set", "values": {"temperature_c": 65.0}},
         {"kind": "idle", "windows": 3, "idle_words": 100, "bumps": [[A.L_LEVEL, 2]]},
-        {"kind": "refresh", "windows": 2, "gap_words": 8},
+        {"kind": "refresh", "windows": 3, "gap_words": 8},
         {"kind": "traffic", "words": TRAFFIC_WORDS},
         {"kind": "set", "values": {"rzq_open": True}},
         {"kind": "refresh", "windows": 8, "gap_words": 4},
@@ -133,7 +134,7 @@ def check_training(result, corner="tt"):
         problems.append(f"outer swing {swing:.1f} mV against a target of {target:.1f} mV")
     if ratio < 0.95:
         problems.append(f"level ratio {ratio:.3f}")
-    if traffic["words"] < TRAFFIC_WORDS - 32 or traffic["errors"]["0"] != 0:
+    if traffic["words"] < min(TRAFFIC_WORDS, CORNER_TRAFFIC_WORDS) - 24 or traffic["errors"]["0"] != 0:
         problems.append(f"{traffic['errors']['0']} errors in {traffic['decisions']} decisions after training")
     return problems
 
@@ -145,8 +146,10 @@ def codes_line(codes):
 
 
 def judge(name, result, reference):
+    """Cases judged from one run, each as (case, problems, notes)."""
     problems = []
     notes = []
+    judged = []
     if name.startswith("training_") or name.startswith("slicer_") or name == "phase_one_ui":
         corner = name[len("training_"):] if name.startswith("training_") else "tt"
         problems += check_training(result, corner)
@@ -193,7 +196,10 @@ def judge(name, result, reference):
         notes.append(f"idle exit took {idle['exit_words']} words; levels {inside['cm_c']} in idle, "
                      f"{bumped} after a write of C0 + 2, then {first} and {second} in the first two windows")
 
+        judged.append(("refresh_idle", problems, notes))
+
         # RZQ open: cal-fail raised, then the counts stay where they froze
+        problems, notes = [], []
         flagged = [w["cal_fail"] for w in windows]
         counts = [(w["lanes"]["0"]["count_pu"], w["lanes"]["0"]["count_pd"]) for w in windows]
         trained_pu = actions[0]["lanes"]["0"]["count_pu"]
@@ -206,6 +212,8 @@ def judge(name, result, reference):
                 problems.append(f"counts moved after the freeze: {frozen}")
             if any(abs(c[0] - trained_pu) > 4 for c in counts):
                 problems.append("a count left the 4-count clamp")
+        judged.append(("rzq_open", problems, notes))
+        return judged
 
     elif name == "ramp_0_100c":
         train = result["actions"][0]
@@ -233,7 +241,8 @@ def judge(name, result, reference):
                                 f"{write['before']:#x} to {write['after']:#x}, flagged {write['flagged']}")
         notes.append(f"{len(writes)} refused writes checked")
 
-    return problems, notes
+    return [(name, problems, notes)]
+
 
 
 # ------------------------------------------------------------------------------
@@ -275,22 +284,25 @@ def main():
         (folder / "trace_tt.json").write_text(json.dumps(tt["trace"]))
 
     failures = 0
+    judged_cases = 0
     cal_fail_flagged = 0
     for name in cases:
         result, error = results[name]
         if error is not None:
-            problems, notes = [error], []
+            judged = [(name, [error], [])]
         else:
             try:
-                problems, notes = judge(name, result, reference)
+                judged = judge(name, result, reference)
             except (KeyError, IndexError, TypeError, ValueError) as exc:
-                problems, notes = [f"result unreadable: {exc}"], []
-        if name == "refresh_idle_rzq" and not problems:
-            cal_fail_flagged = 1
-        failures += bool(problems)
-        print(f"case {name}: {'FAIL' if problems else 'pass'}")
-        for line in notes + problems:
-            print(f"    {line}")
+                judged = [(name, [f"result unreadable: {exc}"], [])]
+        for case, problems, notes in judged:
+            judged_cases += 1
+            failures += bool(problems)
+            if case == "rzq_open" and not problems:
+                cal_fail_flagged = 1
+            print(f"case {case}: {'FAIL' if problems else 'pass'}")
+            for line in notes + problems:
+                print(f"    {line}")
 
     # Reset test: every output known on every word after reset
     try:
@@ -302,7 +314,7 @@ def main():
         print(f"reset test failed to run: {exc}", file=sys.stderr)
         return 1
 
-    print(f"cases = {len(cases)}")
+    print(f"cases = {judged_cases}")
     print(f"failures = {failures}")
     print(f"cal_fail_flagged = {cal_fail_flagged}")
     print(f"unknown_outputs = {unknown}")

@@ -330,3 +330,281 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
 The measurement code of the lane (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal eyes in both orders, and missing or garbled waveform files, which must fail. The planted fault ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion; sign-off plants it in a copy and requires the qmux row to fail.
 
 Mismatch is not simulated in the lane. The slicer bench with 20 fixed seeds, the driver bench, the model bench, the logic and its flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.
+
+7 Byte controller
+=================
+
+The byte controller ``dq_byte_ctrl`` trains and tracks the eight lanes of a byte. It is synthesisable SystemVerilog in ``rtl/``, one module a file: the sequencer ``train_seq``, the loops ``zq_loop``, ``level_loop``, ``offset_search``, ``symbol_offset``, ``phase_search`` and ``vref_search``, the cal comparator reading ``cal_reading``, the PRBS7 source ``prbs_gen`` and checker ``prbs_check``, the serialiser ``ser_gearbox`` and the register block ``regs``. Every lane has its own loops, so the lanes train at the same time. The word clock ``clk_word`` runs at 1 GHz and carries 16 symbols a lane. ``clk_ser`` at 2 GHz comes from the same source with its rising edges on those of ``clk_word``, and the serialiser hands each lane's word to the ser2 stages as two beats of eight symbols, oldest first.
+
+7.1 Ports
+---------
+
+The table below gives the ports. A per-lane bus holds lane l at bits ``[W*l +: W]``. Within a lane, slicer k of phase p is slicer ``3p + k``, and the branch codes are B0, B1, B2 from the low bits up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 14 48
+
+   * - Port
+     - Width
+     - Clock
+     - Meaning
+   * - clk_word, clk_ser
+     - 1, 1
+     -
+     - Word clock (1 GHz) and serialiser clock (2 GHz), rising edges aligned
+   * - rst_n
+     - 1
+     - async
+     - Reset, asserted asynchronously and released through two flops in each clock domain
+   * - psel, penable, pwrite, paddr, pwdata, prdata, pready
+     - APB, paddr 12, data 32
+     - clk_word
+     - Register block of section 7.2; pready is always high
+   * - refresh_window, idle_req
+     - 1, 1
+     - clk_word
+     - A rising refresh_window starts one refresh sequence; idle_req high turns the current stages off
+   * - tx_m, tx_l
+     - 8, 8 per lane
+     - clk_ser
+     - m and l planes of eight symbols a beat (s = 2m + l), bit 0 first
+   * - rx_therm
+     - 48 per lane
+     - clk_word
+     - Decisions of 16 symbols, bit 3n + k from slicer k of phase n mod 4
+   * - cal_cmp
+     - 1 per lane
+     - clk_word
+     - Cal comparator: 1 when the selected node is above the cal DAC in either swap state
+   * - count_pu, count_pd, post_count, tapen
+     - 6, 6, 4, 1 per lane
+     - static
+     - Slice counts, post share, tap enable
+   * - cm_b, cm_pb
+     - 3 x 7 per lane
+     - static
+     - Branch codes of the main and post current stages, magnitude in bits 0 to 5 and bit 6 set for a push
+   * - cm_en
+     - 1 per lane
+     - static
+     - Current stage enable, low in reset, ZQ training and idle
+   * - vref, phase
+     - 12 x 8, 4 x 7 per lane
+     - static
+     - Slicer reference and phase delay codes
+   * - cal_dac, cal_sel, cal_swap, cal_clk
+     - 8, 2, 1, 1 per lane
+     - static, cal_clk at clk_word / 2
+     - Cal DAC code, node select (0 TX pad, 1 ZQ pull-up node against RZQ, 2 ZQ pull-down node), input swap, comparator clock
+   * - cal_fail, train_done
+     - 1, 1
+     - clk_word
+     - Status of section 7.4
+
+Note that cal_sel is two bits wide, because the pull-down node is a third selection of the cal path.
+
+7.2 Registers
+-------------
+
+The register block decodes byte addresses on 32-bit registers. The table below lists them with their reset values and the values a write may carry. Lane l's registers start at 0x400 + 0x80 l. Every code register reads back the code on the ports, and a write overrides it until a loop writes it again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 10 14 46
+
+   * - Address
+     - Name
+     - Reset
+     - Accepted
+     - Meaning
+   * - 0x000
+     - CTRL
+     - 0
+     - 0 to 3
+     - Bit 0 starts training from step 1; bit 1 clears the bad-write flag and the traffic error counters. Reads 0.
+   * - 0x004
+     - STATUS
+     - 0
+     - read only
+     - Bits 3:0 step (table 7.3), 7:4 failing step, 8 train_done, 9 cal_fail, 10 traffic, 11 idle, 12 time-out, 14:13 refresh sub-step, 23:16 failing lanes, 31 bad write
+   * - 0x008
+     - LANE_ENABLE
+     - 0xFF
+     - 0 to 255
+     - Lanes that train and track
+   * - 0x00C
+     - SWING
+     - 205
+     - 16 to 250
+     - Outer swing target in cal DAC codes (420 mV at tt)
+   * - 0x010
+     - ZQ_TARGET
+     - 170
+     - 2 to 508
+     - ZQ node target as the sum of two trip codes (VDDQ/2)
+   * - 0x014
+     - ZQ_PD_OFFSET
+     - 0
+     - -32 to 31
+     - Offset of the pull-down target in the same units, set from the current stage's output resistance
+   * - 0x018
+     - POST_COUNT
+     - 12
+     - 0 to 15
+     - Post share in slices
+   * - 0x01C
+     - CAL_SETTLE
+     - 4
+     - 2 to 15
+     - Words between a cal path change and its decision
+   * - 0x020
+     - RX_SETTLE
+     - 3
+     - 2 to 15
+     - Words between a code change and an error count
+   * - 0x024
+     - CHECK_WORDS
+     - 4
+     - 1 to 63
+     - Words of one error count (16 samples a slicer); the closing check counts four times as many
+   * - 0x028, 0x02C
+     - SYMBOL_FIRST, SYMBOL_COUNT
+     - 46, 4
+     - 0 to 126, 1 to 8
+     - Symbol offsets tried by step 3a, in symbols of receive latency
+   * - 0x030
+     - VREF_SPAN
+     - 16
+     - 1 to 63
+     - Reference codes swept either side of the DC value in step 5
+   * - 0x034
+     - EXIT_SETTLE
+     - 64
+     - 1 to 65535
+     - Words from idle exit to the phase check, from cm_bias's settling
+   * - 0x038
+     - TIMEOUT
+     - 256
+     - 1 to 65535
+     - Time-out of every step in units of 256 words
+   * - 0x03C
+     - BAD_ADDRESS
+     - 0
+     - read only
+     - Address of the last refused write
+   * - 0x040
+     - PHASE_SPAN
+     - 16
+     - 1 to 63
+     - Phase codes swept either side of the present code in steps 4 and 6
+   * - lane + 0x00, 0x04
+     - COUNT_PU, COUNT_PD
+     - 48
+     - 0 to 63
+     - Slice counts
+   * - lane + 0x08 to 0x10
+     - LEVEL_C0 to C2
+     - 0
+     - -63 to 63
+     - Level codes; a value whose branch code against its neighbours would leave -63 to 63 is refused
+   * - lane + 0x14 to 0x1C
+     - POST_P0 to P2
+     - 0
+     - 0 to 63
+     - Post level codes (sinks)
+   * - lane + 0x20 to 0x4C
+     - VREF0 to VREF11
+     - 128
+     - 0 to 255
+     - Slicer references
+   * - lane + 0x50 to 0x5C
+     - PHASE0 to PHASE3
+     - 64
+     - 0 to 127
+     - Phase codes
+   * - lane + 0x60
+     - SYMBOL_OFFSET
+     - 46
+     - 0 to 126
+     - Symbol offset of the checker
+   * - lane + 0x64
+     - ERRORS
+     - 0
+     - read only
+     - Decision errors counted in traffic, saturating at 65535
+   * - lane + 0x68
+     - LANE_STATUS
+     - 0
+     - read only
+     - Bit 0 pull-up frozen, 1 pull-down frozen, 2 levels frozen, 4 lane failed
+
+A bad write is refused as a whole: the register keeps its value, STATUS bit 31 is set until a write of CTRL bit 1, and BAD_ADDRESS holds the address. A write is bad when its address is not word aligned, not mapped or read only, or when its value lies outside the accepted range, including a 32-bit value that would fit the register's width only by truncation. The bus sees no wait state and no error response.
+
+7.3 Training
+------------
+
+A write of CTRL bit 0 starts training on every enabled lane. The steps run in the order of the table below, each on all enabled lanes together, and each with its own time-out. A failing step or a time-out raises cal_fail, records the step in STATUS and stops training. After the closing check train_done is raised and the lanes send PRBS7 in traffic, counting decision errors in their ERRORS registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 20 50
+
+   * - Step
+     - Name
+     - TAPEN, current stage
+     - Function
+   * - 1
+     - ZQ pull-up
+     - low, off
+     - Binary search of count_pu against RZQ, then the nearer of the found count and the next; every reading is the sum of the trip codes with and without swap, found by an 8-bit search of the cal DAC
+   * - 2
+     - ZQ pull-down
+     - low, off
+     - The same for count_pd against the calibrated pull-up, with the target moved by ZQ_PD_OFFSET
+   * - 3
+     - Levels
+     - low, on, post off
+     - Levels 0 to 2 held in turn and read; C0 is moved toward SWING below VDDQ and C1, C2 toward equal steps between level 0 and VDDQ, by an eighth of the error in thirds of a half code (at most 8 codes) until every error is within half a count; at most 48 passes
+   * - 4
+     - Post codes
+     - high, on
+     - P(j) = post_count (abs(C0) - abs(C(3-j))) / count_pd, rounded, by a sequential divider
+   * - 5
+     - Offsets
+     - high, on
+     - Each level held in turn; all twelve references searched for their trip codes by majority of 16 samples, each reference set midway between the trips on its two levels
+   * - 6
+     - Symbol offset (3a)
+     - high, on
+     - For each tried symbol offset, every fourth phase code over the whole range on the middle slicers; the offset whose four eye centres lie nearest code 64 is kept with those centres
+   * - 7
+     - Phases, middle slicers
+     - high, on
+     - Every code within PHASE_SPAN of the present one; the centre of the longest error-free run is kept
+   * - 8
+     - References
+     - high, on
+     - Every reference within VREF_SPAN of its DC value on PRBS; the centre of the longest error-free run is kept
+   * - 9
+     - Phases, all slicers
+     - high, on
+     - As step 7, a code passing only when all three slicers of its phase are error-free
+   * - 10
+     - Check
+     - high, on
+     - 16 words of PRBS7 with no decision error on any slicer
+
+7.4 Refresh, idle and cal-fail
+------------------------------
+
+In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, and one phase check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A sequence takes about 700 words at tt and completes even if the window closes first.
+
+A count may move 4 counts and a level code 8 codes from its trained value. A step that would go further, or a sixteenth window in a row that asks for a move in the same direction, freezes that loop and raises cal_fail; the codes then stay where they are. A phase code that would leave 0 to 127, or a phase whose present code fails in an outward search, raises cal_fail as well.
+
+idle_req in traffic turns the current stages off and keeps every code. Refresh windows in idle run the ZQ steps only, with no level step and no phase check. When idle_req falls, the stage is turned on, the controller waits EXIT_SETTLE words, checks each phase once by the rule above and returns to traffic. The first refresh window after idle exit reads the levels without stepping them.
+
+7.5 Logic bench
+---------------
+
+The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. The sets used here are hand-typed stand-ins on the model branch, not characterization runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.

@@ -219,7 +219,9 @@ module level_loop (
                             // Training: proportional step of up to 8 codes, half-count dead band
                             if (error[k] > 13'sd3 || error[k] < -13'sd3) begin
                                 settled = 1'b0;
-                                step = error[k] / 13'sd6;
+                                // One code moves a level by about six thirds; an eighth keeps
+                                // the gain below one at every corner without a divider
+                                step = error[k] >>> 3;
                                 if (step == 13'sd0)
                                     step = (error[k] > 0) ? 13'sd1 : -13'sd1;
                                 if (step > 13'sd8)

@@ -196,7 +196,7 @@ module regs (
             symbol_first      <= 7'd46;
             symbol_candidates <= 4'd4;
             vref_span         <= 6'd16;
-            phase_span        <= 6'd24;
+            phase_span        <= 6'd16;
             exit_settle       <= 16'd64;
             timeout           <= 16'd256;
             count_pu          <= {8{6'd48}};
