@@ -221,15 +221,16 @@ def judge(name, result, reference):
             problems.append(f"training at 0 C failed at {train['fail_step']}")
         windows = result["actions"][1]["windows"]
         ratios = [level_figures(w["lanes"]["0"]["levels_mv"])[1] for w in windows]
-        errors = sum(w["errors"]["0"] for w in windows[1:])
+        errors = sum(w["errors"]["0"] for w in windows)
+        decisions = sum(w["decisions"] for w in windows)
         flagged = [w["cal_fail"] for w in windows]
         phases = [w["lanes"]["0"]["phase"] for w in windows]
         notes.append(f"level ratio min {min(ratios):.3f} over {len(windows)} windows, phases "
-                     f"{phases[0]} to {phases[-1]}, traffic errors {errors}")
+                     f"{phases[0]} to {phases[-1]}, traffic errors {errors} in {decisions} decisions")
         if min(ratios) < 0.95:
             problems.append(f"level ratio fell to {min(ratios):.3f}")
-        if errors:
-            problems.append(f"{errors} traffic errors over the ramp")
+        if errors or decisions < 48 * len(windows):
+            problems.append(f"{errors} traffic errors in {decisions} decisions over the ramp")
         if any(flagged):
             problems.append("cal_fail raised during the ramp")
 

@@ -132,8 +132,12 @@ async def act_refresh(bench, action):
                 plant.temperature_c = temp
         served = await window(bench, STEP_LIMIT_WORDS)
         errors_before = {lane: await bench.read(lane_address(lane, L_ERRORS)) for lane in bench.plants}
-        await bench.tick(gap)
+        counted = 0
+        for _ in range(gap):
+            await bench.tick()
+            counted += int(bench.dut.sequencer.traffic.value)
         record = snapshot(bench)
+        record["decisions"] = 48 * counted
         record["served"] = served
         record["errors"] = {str(lane): await bench.read(lane_address(lane, L_ERRORS)) - errors_before[lane]
                             for lane in bench.plants}
