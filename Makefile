@@ -6,8 +6,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/segboostdq.toml
 CORNER  ?= tt
 CELLS   := clkbuf ser2 qmux predrv sst_slice cm_boost cm_bias \
-           rx_term vref_dac strongarm strobe_rx strobe_qgen phase_dly
-BENCHES := qmux cm_ripple cm_step phase_dly strobe strongarm
+           rx_term vref_dac strongarm strobe_rx strobe_qgen phase_dly \
+           zq_replica cal_swap
+BENCHES := qmux cm_ripple cm_step phase_dly strobe strongarm zq
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp

@@ -1,0 +1,237 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# slicer.py  slicer offset over 20 mismatch seeds, trimmed by code
+# ------------------------------------------------------------------------------
+"""Untrimmed and trimmed offset of 20 seeded slicers with their references.
+
+Sign-off calls this as a command bench with strongarm, vref_dac and
+phase_dly in `cell`. Prints residual_offset_mv, offset_sigma_mv, seeds and
+the decision counts of both runs.
+"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from segboostdq import offset, spice  # noqa: E402
+
+SEEDS       = list(range(1, 21))
+PER_PHASE   = 3
+DAC_BITS    = 8
+TARGET      = 0.72      # trip target, share of VDDQ, near the middle reference
+COARSE_MV   = 48.0      # untrimmed search half-range
+COARSE_STEP = 6
+FINE_MV     = 6.0       # trimmed search half-range
+FINE_STEP   = 4
+PERIOD      = 250e-12
+READ_AFTER  = 150e-12
+MAX_STEP    = "2p"
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def dac_lsb(vdd):
+    return 0.75 * vdd / 2 ** DAC_BITS
+
+
+def nominal_code(vdd):
+    return int(round((TARGET - 0.25) / 0.75 * 2 ** DAC_BITS))
+
+
+def code_nets(code, bits, high="VDDQ"):
+    return [high if (code >> bit) & 1 else "VSS" for bit in range(bits)]
+
+
+def deck(header, netlist, seeded, codes, vdd, half_range, steps, title, record_file):
+    text = offset.expand_includes(netlist)
+    delay_ports = offset.subckt_ports(text, "phase_dly")
+    trims = [port for port in delay_ports if port.startswith("T")]
+    if delay_ports != ["VDD", "VSS", "A", *trims, "Y"] or not trims:
+        raise offset.OffsetError(f"phase_dly ports {delay_ports} are not VDD VSS A T0.. Y")
+    delay_code = code_nets(2 ** (len(trims) - 1), len(trims), "VDD")
+    target = TARGET * vdd
+    half = vdd / 2
+    groups = (len(SEEDS) + PER_PHASE - 1) // PER_PHASE
+
+    lines = [
+        f"segboostdq slicer bench, {title}",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {ROOT / 'spice' / 'bench_drivers.sp'}",
+        # A shunt of 1 Tohm on every node lets the operating point converge
+        # where the slicers' tails float with the clock low.
+        ".option klu rshunt=1e12",
+        *seeded,
+        "VDD    VDD    0 {vdd}",
+        "VDDQ   VDDQ   0 {vdd}",
+        "VBENCH VBENCH 0 {vdd}",
+        "VSS    VSS    0 0",
+        "VCK cksrc 0 PULSE(0 {vdd} 92p 15p 15p 110p 250p)",
+    ]
+    # one strobe buffer and one mid-range phase_dly per three slicers, as in the lane
+    for group in range(groups):
+        lines.append(f"XCKB{group} VBENCH VSS cksrc ckin{group} bench_buf")
+        lines.append(f"XDLY{group} VDD VSS ckin{group} {' '.join(delay_code)} ck{group} phase_dly")
+    for index, seed in enumerate(SEEDS):
+        group = index // PER_PHASE
+        bits = " ".join(code_nets(codes[seed], DAC_BITS))
+        lines += [
+            f"XREF{seed} VDDQ VSS {bits} ref{seed} vref_dac_s{seed}",
+            f"VIN{seed} src{seed} 0 dc {target:.6f}",
+            f"RIN{seed} src{seed} inp{seed} 25",
+            f"CIN{seed} inp{seed} 0 200f",
+            f"XSA{seed} VDD VSS ck{group} inp{seed} ref{seed} op{seed} on{seed} strongarm_s{seed}",
+            f"XLP{seed} VBENCH VSS op{seed} lp{seed} bench_buf",
+        ]
+    # the last phase carries a plain slicer so that every phase_dly drives three
+    for extra in range(groups * PER_PHASE - len(SEEDS)):
+        group = groups - 1
+        lines += [
+            f"VDUM{extra} dsrc{extra} 0 dc {target:.6f}",
+            f"RDUM{extra} dsrc{extra} dinp{extra} 25",
+            f"XDUM{extra} VDD VSS ck{group} dinp{extra} dinp{extra} dop{extra} don{extra} strongarm",
+        ]
+    saves = ["v(ck0)"] + [f"v(op{seed}) v(on{seed})" for seed in SEEDS]
+    lines.append(".save " + " ".join(saves))
+
+    # Successive approximation on each slicer's input: one decision a clock
+    # cycle, read 150 ps after the edge, and the next input set 100 ps before
+    # the following edge. The first input is the target itself.
+    tstop = 1.0e-9 + (steps + 1) * PERIOD
+    control = [".control", f"let half = {half:.6f}"]
+    for seed in SEEDS:
+        control += [f"let lo{seed} = {target - half_range:.6f}",
+                    f"let hi{seed} = {target + half_range:.6f}",
+                    f"let mid{seed} = {target:.6f}"]
+    control += [f"stop when v(ck0) > {half:.6f}",
+                f"tran {MAX_STEP} {tstop:.4e}",
+                "delete all",
+                "let tedge = time[length(time) - 1]",
+                f"echo \"edge = $&tedge\" >> {record_file}"]
+    for step in range(steps):
+        control += [f"let tread = tedge + {READ_AFTER + step * PERIOD:.4e}",
+                    "stop when time > $&tread",
+                    "resume",
+                    "delete all",
+                    "let n = length(time)",
+                    "let tnow = time[n - 1]",
+                    f"echo \"stop step={step} time=$&tnow\" >> {record_file}"]
+        for seed in SEEDS:
+            control += [
+                f"let dp = v(op{seed})[n - 1] gt half",
+                f"let dn = v(on{seed})[n - 1] gt half",
+                f"echo \"record seed={seed} step={step} input=$&mid{seed} outp=$&dp outn=$&dn\" >> {record_file}",
+                f"let hi{seed} = dp * mid{seed} + (1 - dp) * hi{seed}",
+                f"let lo{seed} = (1 - dp) * mid{seed} + dp * lo{seed}",
+                f"let mid{seed} = (lo{seed} + hi{seed}) / 2",
+                f"alter vin{seed} dc = $&mid{seed}",
+            ]
+    control += ["echo slicer_sar_done", ".endc", ".end", ""]
+    return "\n".join(lines + control)
+
+
+# ------------------------------------------------------------------------------
+# Runs
+# ------------------------------------------------------------------------------
+
+def check_stops(log, steps):
+    edge = spice.values(log, ["edge"])["edge"]
+    for step in range(steps):
+        found = [float(line.split("time=")[1]) for line in log.splitlines()
+                 if line.startswith(f"stop step={step} ")]
+        planned = edge + READ_AFTER + step * PERIOD
+        if len(found) != 1 or not 0 <= found[0] - planned < 10e-12:
+            raise offset.OffsetError(f"step {step} was read at {found}, planned {planned:.4e}")
+    return edge
+
+
+def search(header, netlist, seeded, codes, vdd, half_range, steps, folder, name):
+    # ngspice's progress lines can split echoed lines in its log, so the
+    # records go to a file of their own
+    record_file = pathlib.Path(folder) / f"{name}.rec"
+    if record_file.exists():
+        record_file.unlink()
+    text = deck(header, netlist, seeded, codes, vdd, half_range, steps, name, record_file.name)
+    spice.run(text, folder, name, timeout_s=900, done_marker="slicer_sar_done")
+    log = record_file.read_text()
+    edge = check_stops(log, steps)
+    records = offset.read_records(log, SEEDS, steps)
+    trips = {seed: offset.trip_point(records[seed]) for seed in SEEDS}
+    ones = sum(bit for seed in SEEDS for _, bit in records[seed])
+    return trips, len(SEEDS) * steps, ones, edge
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.parse_args()
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    vdd_text = os.environ.get("SIGNOFF_VDD")
+    if not (header and netlist and folder and vdd_text):
+        print("error: run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD)",
+              file=sys.stderr)
+        return 2
+    vdd = float(vdd_text)
+    target = TARGET * vdd
+    lsb = dac_lsb(vdd)
+    start = nominal_code(vdd)
+
+    try:
+        text = offset.expand_includes(netlist)
+        seeded, devices = [], 0
+        for seed in SEEDS:
+            rng = np.random.default_rng(seed)
+            for cell in ("strongarm", "vref_dac"):
+                block, drawn = offset.seeded_subckt(text, cell, f"{cell}_s{seed}", rng)
+                seeded.append(block)
+                devices += len(drawn)
+
+        cpu_before = spice.child_cpu_seconds()
+        untrimmed, count_a, ones_a, edge_a = search(
+            header, netlist, seeded, {seed: start for seed in SEEDS}, vdd,
+            COARSE_MV * 1e-3, COARSE_STEP, folder, "untrimmed")
+        codes = {seed: offset.trim_code(start, untrimmed[seed], target, lsb) for seed in SEEDS}
+        trimmed, count_b, ones_b, edge_b = search(
+            header, netlist, seeded, codes, vdd, FINE_MV * 1e-3, FINE_STEP, folder, "trimmed")
+        cpu_s = spice.child_cpu_seconds() - cpu_before
+
+        before = [(untrimmed[seed] - target) * 1e3 for seed in SEEDS]
+        after = [(trimmed[seed] - target) * 1e3 for seed in SEEDS]
+        worst_index, worst_mv = offset.worst(after)
+        sigma = offset.spread(before)
+    except (spice.SpiceError, offset.OffsetError, OSError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    for index, seed in enumerate(SEEDS):
+        print(f"seed {seed:2d}: untrimmed {before[index]:+7.2f} mV at code {start}, "
+              f"trimmed {after[index]:+6.2f} mV at code {codes[seed]}")
+    print(f"seeds = {len(SEEDS)}")
+    print(f"seeded_finfets = {devices}")
+    print(f"target_mv = {target * 1e3:.2f}")
+    print(f"nominal_code = {start}")
+    print(f"untrimmed_decisions = {count_a}")
+    print(f"untrimmed_decisions_high = {ones_a}")
+    print(f"trimmed_decisions = {count_b}")
+    print(f"trimmed_decisions_high = {ones_b}")
+    print(f"clock_edge_ps = {edge_a * 1e12:.1f}")
+    print(f"offset_mean_mv = {float(np.mean(before)):.2f}")
+    print(f"offset_sigma_mv = {sigma:.2f}")
+    print(f"untrimmed_offset_max_mv = {max(abs(value) for value in before):.2f}")
+    print(f"residual_worst_seed = {SEEDS[worst_index]}")
+    print(f"residual_offset_mv = {abs(worst_mv):.2f}")
+    print(f"ngspice_cpu_s = {cpu_s:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
