@@ -22,7 +22,7 @@ TARGET    = 50.0
 COUNTS    = list(range(16, 64))
 LEGS      = 6
 CAL_CODE  = 85            # reference near VDDQ/2
-OVERDRIVE = 0.015
+OVERDRIVE = 0.004
 CAL_CLOCK = 1e-9
 READ_AFTER = 300e-12
 

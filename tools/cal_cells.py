@@ -30,6 +30,7 @@ class Sheet:
         self.labels = 0
         self.devices = 0
         self.resistors = 0
+        self.capacitors = 0
         self.slot = 0
 
     def pin(self, kind, name):
@@ -62,6 +63,14 @@ class Sheet:
         x, y = self._place()
         self.resistors += 1
         self.lines.append(f"C {{res.sym}} {x} {y} 0 0 {{name=R{self.resistors} value='{value}' m=1}}")
+        self._label(x, y - 30, a)
+        self._label(x, y + 30, b)
+        self.lines.append(f"T {{{reason}}} {x + 40} {y - 20} 0 0 0.15 0.15 {{}}")
+
+    def cap(self, value, a, b, reason):
+        x, y = self._place()
+        self.capacitors += 1
+        self.lines.append(f"C {{capa.sym}} {x} {y} 0 0 {{name=C{self.capacitors} value='{value}' m=1}}")
         self._label(x, y - 30, a)
         self._label(x, y + 30, b)
         self.lines.append(f"T {{{reason}}} {x + 40} {y - 20} 0 0 0.15 0.15 {{}}")
@@ -168,12 +177,20 @@ def cal_swap():
     sheet.gate("ZQ", "SIG", "SELZQ", "SELZQB", 2, reason)
     sheet.gate("ZQPD", "SIG", "SELPD", "SELPDB", 2, reason)
 
+    # reference through one always-on gate, so both inputs pass two gates
+    sheet.gate("VREF", "REFX", "VDD", "VSS", 2, "2 fins: always on, matches the select gate in the signal path")
+
     # swap
     reason = "2 fins: same gate on every path, so both inputs see equal switches"
     sheet.gate("SIG", "INP", "SWAPB", "SWAP", 2, reason)
-    sheet.gate("VREF", "INN", "SWAPB", "SWAP", 2, reason)
+    sheet.gate("REFX", "INN", "SWAPB", "SWAP", 2, reason)
     sheet.gate("SIG", "INN", "SWAP", "SWAPB", 2, reason)
-    sheet.gate("VREF", "INP", "SWAP", "SWAPB", 2, reason)
+    sheet.gate("REFX", "INP", "SWAP", "SWAPB", 2, reason)
+
+    # hold capacitors against kickback
+    reason = "20 fF: holds the input within a few mV of its source through the gates during the comparator's kick"
+    sheet.cap("20f*cscale", "INP", "VSS", reason)
+    sheet.cap("20f*cscale", "INN", "VSS", reason)
     return sheet.text()
 
 
