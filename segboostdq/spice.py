@@ -8,8 +8,6 @@ import re
 import resource
 import subprocess
 
-KIT = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "asap7"
-OSDI = KIT / "models" / "osdi" / "bsimcmg.osdi"
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # Lines in an ngspice log that void a run even when it exits 0
@@ -33,13 +31,23 @@ class SpiceError(Exception):
     pass
 
 
+def kit():
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise SpiceError("PDK_ROOT is not set, so the ASAP7 models cannot be found")
+    path = pathlib.Path(root) / "asap7"
+    if not path.is_dir():
+        raise SpiceError(f"no ASAP7 kit at {path}")
+    return path
+
+
 def write_spiceinit(folder):
     text = "\n".join([
         "set num_threads=1",
         "set ng_nomodcheck",
         "set norefvalue",
         "set numdgt=10",
-        f"osdi {OSDI}",
+        f"osdi {kit() / 'models' / 'osdi' / 'bsimcmg.osdi'}",
         "",
     ])
     (pathlib.Path(folder) / ".spiceinit").write_text(text)
@@ -49,7 +57,7 @@ def corner_header(process, vdd, temp, rscale, cscale, seed=1):
     """The corner lines that sign-off writes, for runs outside it."""
     return "\n".join([
         f"* {process} {vdd} V {temp} C",
-        f".include {KIT / 'models' / 'ngspice' / MODELS[process]}",
+        f".include {kit() / 'models' / 'ngspice' / MODELS[process]}",
         f".option seed={seed}",
         f".temp {temp}",
         f".param vdd={vdd}",
