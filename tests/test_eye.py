@@ -96,6 +96,22 @@ def test_widths_of_trapezoid():
     assert (eye["min_width"], eye["min_width_eye"]) == (38 / 64, 0)
 
 
+# Unequal spacings with a rise of 0.48 UI. For levels 0.30, 0.36, 0.50 and
+# 0.60 V the 3 to 0 move crosses the lowest threshold at 0.9 of the rise
+# (0.432 UI), the 3 to 1 move the middle one at 0.708 (0.34 UI) and the 0 to
+# 3 move the highest one at 0.833 (0.40 UI): phases 28, 22 and 26 onwards
+# are open. The mirrored levels swap the outer eyes.
+@pytest.mark.parametrize("levels, widths, narrowest", [
+    ([0.30, 0.36, 0.50, 0.60], [36 / 64, 42 / 64, 38 / 64], 0),
+    ([0.30, 0.40, 0.54, 0.60], [38 / 64, 42 / 64, 36 / 64], 2),
+])
+def test_narrowest_eye_in_both_orders(levels, widths, narrowest):
+    time, volts = trapezoid(levels, 0.48)
+    eye = pam4_eye(time, volts, SYMBOLS, T0, UI)
+    assert eye["widths"] == widths
+    assert (eye["min_width"], eye["min_width_eye"]) == (36 / 64, narrowest)
+
+
 # The flat top spans 31..63 of the true phases, and it stays in the window
 # for offsets of -32 to +63 steps. The middle of that run is +15 steps. The
 # window then holds the whole eye, which also stays open for the first 1/6
