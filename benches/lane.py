@@ -7,6 +7,7 @@
 Sign-off calls this as a command bench with every leaf cell in `cell`; the
 corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST. It
 prints bit_errors, bits_compared, the far-pad eyes and energy_pj_per_bit.
+The waveform file is removed after the figures unless SEGBOOSTDQ_KEEP_WAVES=1.
 """
 
 import argparse
@@ -20,10 +21,10 @@ sys.path.insert(0, str(ROOT))
 from segboostdq import codes as codebook  # noqa: E402
 from segboostdq import lanedeck, spice, waveform  # noqa: E402
 
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", default=str(ROOT / "codes" / "lane_tt.toml"))
-    parser.add_argument("--keep", action="store_true", help="leave the waveform file")
     args = parser.parse_args()
 
     header = os.environ.get("SIGNOFF_HEADER")
@@ -50,10 +51,9 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     finally:
-        if not args.keep:
-            target = pathlib.Path(folder) / data_file
-            if target.exists() and os.environ.get("SEGBOOSTDQ_KEEP_WAVES") != "1":
-                target.unlink()
+        target = pathlib.Path(folder) / data_file
+        if target.exists() and os.environ.get("SEGBOOSTDQ_KEEP_WAVES") != "1":
+            target.unlink()
 
     heights = [h * 1e3 for h in eyes["heights"]]
     widths = list(eyes["widths"])

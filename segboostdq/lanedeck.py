@@ -13,17 +13,30 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Pattern and timing
 # ------------------------------------------------------------------------------
 UI_PS = 62.5
-LEAD_SYMBOLS = 40           # ahead of the counted period: pipeline, channel, ISI history
+LEAD_SYMBOLS = 32           # ahead of the counted period: pipeline and channel memory
 COUNTED_SYMBOLS = 127       # one PRBS7 period, 254 bits
-TAIL_SYMBOLS = 24           # behind it: latency to the slicer outputs
+TAIL_SYMBOLS = 10           # behind it: slicer latency
+EARLY_SYMBOLS = 8           # symbols that leave ahead of their frame, see below
 FIRST_FRAME_PS = 300.0      # first Q0 rising edge at the bench
 SER2_DELAY_PS = 19.0        # ser2 output after the Q edge it is aligned with, at tt
 WCK_DELAY_PS = 0.0          # forwarded strobe against Q0 at the bench
 EDGE_PS = 15.0              # bench source edges before the bench buffers
-AGGRESSOR_SHIFT = (42, 85)  # symbols by which each neighbour's PRBS7 is rotated
 PAD_FF = 200.0              # pad and ESD capacitance at each end of every line
 DECISION_DELAY = 0.6        # read the SR latch this share of a clock period after CK rises
 STEP_PS = 1.0
+EYE_WINDOW_UI = 12          # far-pad latency search, from 4 UI ahead of the first symbol out
+
+# The bench clocks run from t = 0, so the ser2 stages capture once in the
+# operating point and symbol n leaves at FIRST_FRAME_PS + (n - 8) UI. The
+# first 8 symbols never leave, and the lead-in leaves 24 symbols of history
+# before the counted period, against a channel whose step response still
+# lacks 2.7 % of its final value after 24 UI.
+
+# Neighbour patterns by symbol of the counted period: the PRBS7 period under
+# the first rotation, then under the second from the given symbol on. These
+# are the patterns of the first lane runs, whose 191-symbol record wrapped
+# at those symbols, kept so that the lane figures stay comparable.
+AGGRESSORS = ((42, 109, 105), (85, 66, 21))
 
 
 def sent_symbols():
@@ -81,11 +94,22 @@ def stream_bits(symbols, total_captures):
     return streams
 
 
-def aggressor_points(symbols, shift, vdd, swing):
+def aggressor_symbols(total, pattern):
+    """Symbols of one neighbour by deck index, for a record of total symbols."""
+    period = prbs.symbols_from_bits(prbs.prbs7(254))
+    first_rotation, switch, second_rotation = pattern
+    symbols = []
+    for index in range(total):
+        position = index - LEAD_SYMBOLS
+        rotation = first_rotation if position < switch else second_rotation
+        symbols.append(period[(position + rotation) % 127])
+    return symbols
+
+
+def aggressor_points(symbols, vdd, swing):
     """Thevenin source of a POD neighbour at the victim's swing through 50 ohm."""
-    rotated = symbols[shift:] + symbols[:shift]
     points = []
-    for index, symbol in enumerate(rotated):
+    for index, symbol in enumerate(symbols):
         pad = vdd - swing * (3 - symbol) / 3
         source = 2 * pad - vdd
         start = FIRST_FRAME_PS + index * UI_PS
@@ -94,6 +118,31 @@ def aggressor_points(symbols, shift, vdd, swing):
         else:
             points.append((start, points[-1][1]))
             points.append((start + EDGE_PS, f"{source:.4f}"))
+    return points
+
+
+def strobe_points(first_rise_ps, period_ps, high, low, stop_ps):
+    """PWL points of a 50 % clock that starts from its mean level.
+
+    The strobe path is AC coupled into self-biased limiters with a time
+    constant of about 2.4 ns. Started from a static level, the coupling
+    capacitors hold the wrong charge and phases 1 and 3 come out 11 and
+    6 ps off at 1 ns; from the mean level they are within 1 ps at 1 ns.
+    """
+    half = period_ps / 2
+    rise = first_rise_ps % period_ps
+    edges = []
+    for cycle in range(-1, int(stop_ps / period_ps) + 2):
+        edges.append((rise + cycle * period_ps, high))
+        edges.append((rise - half + cycle * period_ps, low))
+    edges = sorted(edge for edge in edges if 2 * EDGE_PS <= edge[0] <= stop_ps)
+    first_level = low if edges[0][1] == high else high
+    points = [(0.0, f"{(high + low) / 2:.4f}"), (EDGE_PS, f"{first_level:.4f}")]
+    level = first_level
+    for time, target in edges:
+        points.append((time, f"{level:.4f}"))
+        points.append((time + EDGE_PS, f"{target:.4f}"))
+        level = target
     return points
 
 
@@ -127,8 +176,9 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
         "xiref VBENCH 0 IREF bench_iref",
         "",
         "* The operating point of the whole lane failed at ss_cold and ff_cold",
-        "* without a 1 Gohm shunt on every node, which draws under 1 nA.",
-        ".option rshunt=1e9",
+        "* without a 1 Gohm shunt on every node, which draws under 1 nA. KLU",
+        "* gives the same waveform for about 30 % less time.",
+        ".option rshunt=1e9 klu",
         "",
     ]
 
@@ -157,8 +207,8 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
     # strobe
     low = 0.35
     wck_first = FIRST_FRAME_PS + WCK_DELAY_PS
-    wck_t = [clock("Vwckt", "wcktsrc", wck_first, half, high=f"{vdd:.4f}", low=f"{low:.4f}")]
-    wck_c = [clock("Vwckc", "wckcsrc", wck_first + half / 2, half, high=f"{vdd:.4f}", low=f"{low:.4f}")]
+    wck_t = [pwl(strobe_points(wck_first, half, vdd, low, stop_ps), "Vwckt", "wcktsrc")]
+    wck_c = [pwl(strobe_points(wck_first + half / 2, half, vdd, low, stop_ps), "Vwckc", "wckcsrc")]
     lines += ["* forwarded strobe, 50 ohm sources", *wck_t, *wck_c,
               "Rwckt wcktsrc wckt_tx 50", "Rwckc wckcsrc wckc_tx 50",
               f"Cwckt_tx wckt_tx 0 {PAD_FF}f", f"Cwckc_tx wckc_tx 0 {PAD_FF}f",
@@ -168,9 +218,10 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
     # aggressors
     swing = 0.42
     lines.append("* neighbours: PRBS7 at the victim's swing, 50 ohm sources, POD far ends")
-    for index, shift in enumerate(AGGRESSOR_SHIFT):
+    for index, pattern in enumerate(AGGRESSORS):
         tag = "ab"[index]
-        lines.append(pwl(aggressor_points(symbols, shift, vdd, swing), f"Vagg{tag}", f"agg{tag}src"))
+        neighbour = aggressor_symbols(len(symbols), pattern)
+        lines.append(pwl(aggressor_points(neighbour, vdd, swing), f"Vagg{tag}", f"agg{tag}src"))
         lines.append(f"Ragg{tag}_tx agg{tag}src agg{tag}_tx 50")
         lines.append(f"Cagg{tag}_tx agg{tag}_tx 0 {PAD_FF}f")
         lines.append(f"Ragg{tag}_rx agg{tag}_rx VTT 50")
@@ -241,10 +292,7 @@ def measure(data, symbols, vdd):
     counted = symbols[LEAD_SYMBOLS:LEAD_SYMBOLS + COUNTED_SYMBOLS]
 
     # far-pad eyes over the counted period
-    # The ser2 stages capture once in the operating point, since the clocks
-    # run from t = 0, so the latency is searched over a window of 32 UI.
-    t_first = (FIRST_FRAME_PS + (LEAD_SYMBOLS - 16) * UI_PS) * 1e-12
-    t_last = t_first + 32 * ui
+    t_first, t_last = eye_window()
     t0 = eye.align(time, data["v(rxpad)"], counted, ui, t_first, t_last)
     eyes = eye.pam4_eye(time, data["v(rxpad)"], counted, t0, ui)
 
@@ -277,6 +325,17 @@ def measure(data, symbols, vdd):
     return eyes, result, bubbles, pj, t0
 
 
+def eye_window():
+    """First and last far-pad start of the counted period searched, in seconds.
+
+    The first counted symbol leaves the bench at FIRST_FRAME_PS +
+    (LEAD_SYMBOLS - EARLY_SYMBOLS) UI and reaches the far pad about 230 ps
+    (3.7 UI) later at tt.
+    """
+    first = FIRST_FRAME_PS + (LEAD_SYMBOLS - EARLY_SYMBOLS - 4) * UI_PS
+    return first * 1e-12, (first + EYE_WINDOW_UI * UI_PS) * 1e-12
+
 
 def stop_time_ps(symbols):
-    return FIRST_FRAME_PS + (len(symbols) + 8) * UI_PS
+    """End of the run, when the last symbol of the record leaves the bench."""
+    return FIRST_FRAME_PS + (len(symbols) - EARLY_SYMBOLS) * UI_PS

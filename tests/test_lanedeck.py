@@ -1,6 +1,9 @@
 # ------------------------------------------------------------------------------
-# test_lanedeck.py  lane stimuli: stream order and clock phases
+# test_lanedeck.py  lane stimuli, record length and figures
 # ------------------------------------------------------------------------------
+
+import numpy as np
+import pytest
 
 from segboostdq import lanedeck, prbs
 
@@ -36,3 +39,131 @@ def test_sent_pattern_counts_one_prbs7_period():
     counted = symbols[lanedeck.LEAD_SYMBOLS:lanedeck.LEAD_SYMBOLS + lanedeck.COUNTED_SYMBOLS]
     assert sorted(counted) == sorted(period)
     assert len(prbs.bits_from_symbols(counted)) == 254
+
+
+# ------------------------------------------------------------------------------
+# Figures of a synthetic lane record
+# ------------------------------------------------------------------------------
+
+UI = lanedeck.UI_PS * 1e-12
+VDD = 0.7
+LEVELS = [0.45, 0.50, 0.56, 0.60]
+LATE_UI = 3.75              # far pad behind the first counted symbol out
+WRONG_SYMBOL = 50           # counted symbol taken one level off
+BUBBLE_SYMBOL = -20         # a symbol of the lead-in decoded as 0 1 0
+
+
+def synthetic_record():
+    """A far pad of trapezoids (rise 0.25 UI), four slicer clocks centred in
+    the symbols, slicer outputs that follow the symbols with one wrong
+    level and one bubble, and 1 mA from VDD and 2 mA from VDDQ.
+    """
+    symbols, _ = lanedeck.sent_symbols()
+    stop = lanedeck.stop_time_ps(symbols) * 1e-12
+    time = np.arange(int(round(stop * 1e12)) + 1) * 1e-12
+    t0 = (lanedeck.FIRST_FRAME_PS * 1e-12
+          + (lanedeck.LEAD_SYMBOLS - lanedeck.EARLY_SYMBOLS + LATE_UI) * UI)
+
+    # far pad
+    points, volts = [0.0], [LEVELS[symbols[0]]]
+    for index, symbol in enumerate(symbols):
+        start = t0 + (index - lanedeck.LEAD_SYMBOLS) * UI
+        points += [start, start + 0.25 * UI]
+        volts += [volts[-1], LEVELS[symbol]]
+    data = {"time": time, "v(rxpad)": np.interp(time, points, volts)}
+
+    # clocks and slicers: counted symbol j is sampled at t0 + (j + 0.5) UI
+    first = int(np.ceil((50e-12 - t0) / UI - 0.5))
+    edge_times = {q: [] for q in range(4)}
+    for j in range(first, lanedeck.COUNTED_SYMBOLS + lanedeck.TAIL_SYMBOLS):
+        edge_times[j % 4].append((t0 + (j + 0.5) * UI, j))
+    for q in range(4):
+        clock_points, clock_volts = [0.0], [0.0]
+        outputs = [([0.0], [0.0]) for _ in range(3)]
+        for edge, j in edge_times[q]:
+            clock_points += [edge - 5e-12, edge + 5e-12, edge + 2 * UI - 5e-12, edge + 2 * UI + 5e-12]
+            clock_volts += [0.0, VDD, VDD, 0.0]
+            index = lanedeck.LEAD_SYMBOLS + j
+            symbol = symbols[index] if index < len(symbols) else 0
+            if j == WRONG_SYMBOL:
+                symbol = symbol + 1 if symbol < 3 else symbol - 1
+            bits = [int(symbol > k) for k in range(3)]
+            if j == BUBBLE_SYMBOL:
+                bits = [0, 1, 0]
+            for k in range(3):
+                outputs[k][0].extend([edge + 30e-12, edge + 35e-12])
+                outputs[k][1].extend([outputs[k][1][-1], VDD * bits[k]])
+        data[f"v(cks{q})"] = np.interp(time, clock_points, clock_volts)
+        for k in range(3):
+            data[f"v(s{3 * q + k})"] = np.interp(time, *outputs[k])
+    data["i(Vvdd)"] = np.full(time.size, -1e-3)
+    data["i(Vvddq)"] = np.full(time.size, -2e-3)
+    return data, symbols, t0, first
+
+
+# The flat tops (steps 16 to 63 of each symbol) stay in the search window
+# for offsets of -47 to +63 steps, whose middle is +8; the corners of the
+# trapezoids fall between time points, which moves the ends by one step.
+def test_measure_of_synthetic_record():
+    data, symbols, t0, first = synthetic_record()
+    eyes, result, bubbles, pj, t0_found = lanedeck.measure(data, symbols, VDD)
+
+    assert eyes["heights"] == pytest.approx([0.05, 0.06, 0.04], abs=1e-9)
+    assert eyes["min_height_eye"] == 2
+    assert abs(t0_found - (t0 + 8 * UI / 64)) <= 1.5 * UI / 64
+    assert result["bits_compared"] == 254
+    assert result["bit_errors"] == 1
+    assert result["symbol_errors"] == 1
+    assert result["offset"] == -first - lanedeck.LEAD_SYMBOLS
+    assert bubbles == 1
+
+    # 2.1 mW over 127 UI for 254 bits
+    assert pj == pytest.approx(2.1e-3 * UI / 2 * 1e12, rel=1e-6)
+
+
+def test_measure_without_decisions_fails():
+    data, symbols, _, _ = synthetic_record()
+    for q in range(4):
+        data[f"v(cks{q})"] = np.zeros_like(data["time"])
+    with pytest.raises(ValueError):
+        lanedeck.measure(data, symbols, VDD)
+
+
+def test_measure_of_a_record_cut_short_fails():
+    data, symbols, _, _ = synthetic_record()
+    keep = data["time"] < 5e-9
+    short = {name: values[keep] for name, values in data.items()}
+    with pytest.raises(ValueError):
+        lanedeck.measure(short, symbols, VDD)
+
+
+# ------------------------------------------------------------------------------
+# Record length and neighbours
+# ------------------------------------------------------------------------------
+
+def test_record_covers_the_eye_search_and_the_last_decision():
+    symbols, _ = lanedeck.sent_symbols()
+    stop = lanedeck.stop_time_ps(symbols) * 1e-12
+    _, t_last = lanedeck.eye_window()
+    assert t_last + lanedeck.COUNTED_SYMBOLS * UI < stop
+    last_symbol_out = (lanedeck.FIRST_FRAME_PS * 1e-12
+                       + (lanedeck.LEAD_SYMBOLS + lanedeck.COUNTED_SYMBOLS
+                          - lanedeck.EARLY_SYMBOLS) * UI)
+    assert stop - last_symbol_out >= 8 * UI
+
+
+def test_neighbours_switch_rotation_once():
+    period = prbs.symbols_from_bits(prbs.prbs7(254))
+    neighbour = lanedeck.aggressor_symbols(lanedeck.LEAD_SYMBOLS + 127, (42, 109, 105))
+    counted = neighbour[lanedeck.LEAD_SYMBOLS:]
+    assert counted[:109] == [period[(n + 42) % 127] for n in range(109)]
+    assert counted[109:] == [period[(n + 105) % 127] for n in range(109, 127)]
+
+
+def test_strobe_starts_from_its_mean_level():
+    points = lanedeck.strobe_points(300.0, 250.0, 0.7, 0.35, 1000.0)
+    assert points[0] == (0.0, "0.5250")
+    assert points[1] == (lanedeck.EDGE_PS, "0.3500")
+    rising = [time for (time, level), (_, before) in zip(points[1:], points) if level == "0.7000"
+              and before == "0.3500"]
+    assert rising[:3] == [50.0 + lanedeck.EDGE_PS, 300.0 + lanedeck.EDGE_PS, 550.0 + lanedeck.EDGE_PS]

@@ -31,8 +31,8 @@ def main():
     symbols, _ = lanedeck.sent_symbols()
     counted = symbols[lanedeck.LEAD_SYMBOLS:lanedeck.LEAD_SYMBOLS + lanedeck.COUNTED_SYMBOLS]
     ui = lanedeck.UI_PS * 1e-12
-    t_first = (lanedeck.FIRST_FRAME_PS + (lanedeck.LEAD_SYMBOLS - 16) * lanedeck.UI_PS) * 1e-12
-    t0 = eye.align(data["time"], data["v(rxpad)"], counted, ui, t_first, t_first + 32 * ui)
+    t_first, t_last = lanedeck.eye_window()
+    t0 = eye.align(data["time"], data["v(rxpad)"], counted, ui, t_first, t_last)
     eyes = eye.pam4_eye(data["time"], data["v(rxpad)"], counted, t0, ui)
 
     figure, axes = plt.subplots(figsize=(5.5, 3.6))
