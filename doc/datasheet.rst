@@ -52,7 +52,7 @@ Every row holds at the four corners in the table below unless a row names one co
 3 Results
 =========
 
-The table below gives the lane's figures at tt. They come from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout), by the run ``signoff sim signoff/segboostdq.toml lane --corner tt`` with the nominal code set of section 5. The transient covers 11.7 ns at a 1 ps step and counts 127 PRBS7 symbols (254 bits) after 40 symbols of lead-in, with both neighbours driven by PRBS7 at the victim's swing. A short run of this kind proves no low error rate, and ngspice adds no device noise in transient.
+The table below gives the lane's figures at tt. They come from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout), by the run ``signoff sim signoff/segboostdq.toml lane --corner tt`` with the nominal code set of section 5. The transient covers 10.36 ns at a 1 ps step. It counts 127 PRBS7 symbols (254 bits) after 32 symbols of lead-in, whose first 8 never leave the 2:1 stages, and runs 10 symbols past them for the slicer latency. Both neighbours carry PRBS7 at the victim's swing. A short run of this kind proves no low error rate, and ngspice adds no device noise in transient.
 
 .. list-table::
    :header-rows: 1
@@ -67,7 +67,7 @@ The table below gives the lane's figures at tt. They come from the schematic (th
      - 0
      - met
    * - Eye heights at the far pad (eyes 0, 1, 2)
-     - 9.09, 12.16, 23.95 mV
+     - 9.37, 12.24, 23.69 mV
      - at least 16 mV each
      - not met
    * - Eye widths at the far pad (eyes 0, 1, 2)
@@ -75,7 +75,7 @@ The table below gives the lane's figures at tt. They come from the schematic (th
      - at least 0.25 UI each
      - not met
    * - Energy per bit, all IP supplies with clock buffers
-     - 0.257 pJ/bit
+     - 0.2575 pJ/bit
      - at most 0.6 pJ/bit (stretch)
      - met
    * - TX pad levels, held symbols, TAPEN low
@@ -83,12 +83,36 @@ The table below gives the lane's figures at tt. They come from the schematic (th
      - 360 mVpp outer swing at least
      - 419 mVpp (DC run of the code script, not the driver bench)
 
-The lower two eyes are the small ones. Level 0 spreads from 407 to 463 mV at the sampling point while level 3 spreads from 595 to 626 mV, because the pulse response of the channel and of the current stage has a long tail that one post tap does not cancel. The far-pad eye is plotted below.
+The lower two eyes are the small ones. Level 0 spreads from 407 to 463 mV at the sampling point while level 3 spreads from 594 to 625 mV, because the pulse response of the channel and of the current stage has a long tail that one post tap does not cancel. The far-pad eye is plotted below.
 
 .. image:: eye_tt.png
    :alt: Far-pad eye at tt over 127 symbols
 
-The lane also runs at the other corners with the tt codes, since the codes of each corner come from the controller's training, which is not built yet. The table below gives those runs (``signoff run``, schematic). Impedance, levels, references and phases all move with the corner, so the tt codes do not serve there.
+The lane deck was shortened from 12.74 ns to 10.36 ns, its operating point is solved with KLU, and its strobe starts from its mean level (section 6). The table below compares the two decks at tt on the same cells and codes. The eyes moved by less than 0.3 mV, and the widths, the errors and the energy did not change. CPU time depends on the load of the machine, and the shorter run shared its 8 cores with up to eight other ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lane deck at tt
+     - Bit errors of 254
+     - Eye heights
+     - Eye widths
+     - Energy
+     - ngspice CPU time
+   * - 12.74 ns, 40 + 127 + 24 symbols
+     - 0
+     - 9.09, 12.16, 23.95 mV
+     - 0.125, 0.250, 0.406 UI
+     - 0.257 pJ/bit
+     - 1,637 s
+   * - 10.36 ns, 32 + 127 + 10 symbols
+     - 0
+     - 9.37, 12.24, 23.69 mV
+     - 0.125, 0.250, 0.406 UI
+     - 0.2575 pJ/bit
+     - 1,138 s
+
+The lane also runs at the other corners with the tt codes, since the codes of each corner come from the controller's training, which is not built yet. The table below gives those runs (``signoff run``, schematic), which were made with the earlier deck of 12.74 ns (40 symbols of lead-in, 24 behind the counted period). Impedance, levels, references and phases all move with the corner, so the tt codes do not serve there.
 
 .. list-table::
    :header-rows: 1
@@ -122,7 +146,9 @@ The lane also runs at the other corners with the tt codes, since the codes of ea
      - 26.71 mV
      - 0.297 UI
      - 0.330 pJ/bit
-     - 1,743 s The block benches' figures at every corner are in the report of ``signoff run`` (``build/signoff/segboostdq/report.json``).
+     - 1,743 s
+
+The block benches' figures at every corner are in the report of ``signoff run`` (``build/signoff/segboostdq/report.json``).
 
 The block benches give the figures below at each corner (``signoff run`` on the block benches, schematic). Their rows are in section 6.
 
@@ -237,8 +263,8 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - Binary legs of the slice's pull-up, leg k of 2^k units.
    * - vref_dac
      - VDDQ VSS B0..B7 VREF
-     - 50
-     - R-2R of 40 kohm units from VSS to VDDQ with a 3R resistor to VDDQ, which places code 0 at VDDQ/4. 50 devices against the plan's 40, because each of the eight non-inverting switches takes four transistors; 34 devices would invert the code.
+     - 32
+     - R-2R of 40 kohm units from VSS to VDDQ with a 3R resistor to VDDQ, which places code 0 at VDDQ/4. 32 devices against the plan's 40, because each of the eight switches is two inverters, which keeps the code from being inverted.
    * - strongarm
      - VDD VSS CK INP INN OUTP OUTN
      - 19
@@ -303,14 +329,14 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - What it runs
      - Figures held to a row
    * - lane
-     - ``benches/lane.py``: the transistor lane with every leaf cell, pads, channel and aggressors, PRBS7 with 40 symbols of lead-in and 127 counted symbols; slicer decisions of all twelve slicers against one sent sequence with one latency
+     - ``benches/lane.py``: the transistor lane with every leaf cell, pads, channel and aggressors, PRBS7 with 32 symbols of lead-in, 127 counted symbols and 10 behind them; slicer decisions of all twelve slicers against one sent sequence with one latency
      - bit_errors, bits_compared, eye_height_mv, eye_width_ui, energy_pj_per_bit
    * - channel
      - ``benches/channel.py``: AC and pulse of the channel model, no corners
      - loss_8ghz_db, fext_8ghz_db, pulse_error_pct
    * - qmux
-     - qmux and predrivers under their bus load, TAPEN low and high (review finding 4)
-     - post_vs_main_tapen0_errors, post_vs_main_tapen1_errors, post_vs_main_tapen1_uis
+     - qmux and predrivers under their bus load, TAPEN low and high, MAIN and POST against the bits sent (finding 4)
+     - main_tapen0_errors, main_tapen1_errors, post_tapen0_errors, post_tapen1_errors, post_tapen0_uis, post_tapen1_uis
    * - cm_ripple
      - cm_bias and cm_boost under 16 GBd PRBS at the pad (finding 6)
      - vbn_ripple_mv, vbp_ripple_mv
@@ -326,6 +352,8 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
    * - strongarm
      - one slicer against a vref_dac reference at +-2 and +-10 mV
      - decisions_correct
+
+The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in leaves 24 symbols of history ahead of the counted period, because the step response of the channel between its pads still lacks 2.7 % of its final value after 24 UI. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node and takes about 45 CPU s with KLU.
 
 The measurement code of the lane (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal eyes in both orders, and missing or garbled waveform files, which must fail. The planted fault ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion; sign-off plants it in a copy and requires the qmux row to fail.
 

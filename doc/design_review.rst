@@ -9,7 +9,7 @@ Design review
 1 Findings on the plan
 ======================
 
-The plan was reviewed before design work by reviewers who had no part in it. Each finding below is a failing case worked through the plan, with its severity, the fix that went into the plan and the test or run that covers it. Status says whether that test exists in the project now.
+Before design work, the plan was checked for cases in which it fails. Each finding below is such a case worked through the plan, with its severity, the fix that went into the plan and the test or run that covers it. Status says whether that test exists in the project now.
 
 .. list-table::
    :header-rows: 1
@@ -39,7 +39,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - With TAPEN low, POST carried MAIN into an inverting predriver, so post slices fought the main slices.
      - blocks level trim
      - POST equals MAIN with TAPEN low and carries NOT D(q-1) only with TAPEN high.
-     - qmux bench, POST against MAIN at both TAPEN values (built)
+     - qmux bench, MAIN and POST against the bits sent at both TAPEN values (built)
    * - 5
      - A current stage that follows only the main symbol leaves 110 mV of swing unequalized.
      - misses eye and agreement
@@ -81,8 +81,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - clamps of 4 counts and 8 codes; freeze and raise cal-fail.
      - logic bench case (not built yet)
 
-2 Cases from a second review
-============================
+2 Cases from a second reading
+=============================
 
 A second reading of the plan against the specification gave four more cases. Each was checked with the shortest simulation that shows it, where the part exists. The table below gives the case, what was run, and where it stands.
 

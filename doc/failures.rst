@@ -6,7 +6,7 @@
 Failures
 ========
 
-Each entry is a failure met while building the lane: what failed, its cause, the fix, and the run that showed it. Runs named "private" were made in a scratch folder outside the project with the deck and corner given.
+Each entry is a failure met while building the lane: what failed, its cause, the fix, and the run that showed it. Runs outside the project's benches are named by their deck (the cell, what drove it and what was measured) and corner. Those decks were run on the schematic, the xschem netlist of the cell with its wire loads, and are not kept in the project.
 
 1 Build and integration
 =======================
@@ -52,7 +52,7 @@ The cm_step bench at ss_cold gave a full scale of 4.75 mA with 0.245 V across th
 2.2 Current stage late against the slices
 -----------------------------------------
 
-From its own M and L pins, cm_boost takes 36 to 45 ps to the pad at tt, against about 15 ps for a slice from D, so the current part of the signal lagged by 0.3 to 0.5 UI when both hung on the predriver outputs. The two current stages now take their symbols from the qmux outputs, ahead of the predrivers, which adds about 24 ps to the slice path and none to the current path. Shown by the private delay runs of cm_boost and sst_slice at tt.
+From its own M and L pins, cm_boost takes 36 to 45 ps to the pad at tt, against about 15 ps for a slice from D, so the current part of the signal lagged by 0.3 to 0.5 UI when both hung on the predriver outputs. The two current stages now take their symbols from the qmux outputs, ahead of the predrivers, which adds about 24 ps to the slice path and none to the current path. Shown by two delay decks at tt on the schematic, one of cm_boost from M and L to the pad and one of sst_slice from D to the pad.
 
 2.3 phase_dly not monotonic with slicer loads
 ---------------------------------------------
@@ -62,54 +62,107 @@ With three StrongARM clock inputs as its load in place of a 1.45 fF capacitor, p
 2.4 Block design iterations
 ---------------------------
 
-The leaf cells went through these failures before their first netlists were kept. Each was found in a private run at the corner given.
+The leaf cells went through these failures before their first netlists were kept. Each was found on the schematic by the deck named in the table, a deck of the cell alone outside the project's benches.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 40 46
+   :widths: 12 34 22 32
 
    * - Cell
      - Failure and cause
+     - Deck and corner
      - Fix
    * - ser2
      - Setup of 22 to 30 ps at tt with 2-fin rvt input stages.
+     - setup deck of ser2, tt
      - 3-fin lvt input stages.
    * - ser2
      - Rising and falling output edges differed by 2.6 ps at tt.
+     - edge deck of ser2, tt
      - 4-fin selector pull-ups, 0.5 ps.
    * - cm_bias
      - Unit current 47 % high at tt: replica switches in the diodes dropped 0.2 V and put them in triode.
+     - DC deck of cm_bias, tt
      - Replica switches removed.
    * - cm_bias
      - With EN low, VBN stayed at 0.69 V, because a 2-fin shunt cannot take the 100 uA reference.
+     - DC deck of cm_bias with EN low, corner not recorded
      - 16-fin shunt.
    * - cm_boost
      - 56 to 65 ps from M to the pad with one-hot NOR selects at tt.
+     - delay deck of cm_boost from M to the pad, tt
      - NMOS pass-tree selects, 36 to 45 ps.
    * - cm_boost
      - Level 2 and level 3 swapped: the upper pass gates took the wrong polarity of L (pad at 0.35 V for symbol 2 at tt).
+     - DC deck of cm_boost, all four symbols and EN low, tt
      - Gates rewired; all four levels and EN low checked by a DC run.
    * - strongarm
      - Only 8 of 16 decisions right at tt: the latch-side NMOS of each output NAND sat at the top of its stack, and its load depended on the held state, which gave a strong hysteresis.
+     - decision deck of strongarm at +-2 and +-10 mV, tt
      - That NMOS moved to the grounded end, 16 of 16.
    * - strongarm
      - Offset sigma 9.9 mV over 20 seeds at tt, the latch adding about 6 mV.
+     - offset deck of strongarm over 20 seeds, tt
      - Pair 10 fins, latch 8 and 6 fins: 8.05 mV.
    * - strobe_rx
      - Gain of -10 dB at tt with the tail devices in triode.
+     - AC deck of strobe_rx, tt
      - 32-fin slvt pairs and a tapped termination.
    * - strobe_rx
      - Third harmonic at -17.7 dB at ff_cold with two poles.
+     - AC deck of strobe_rx, ff_cold
      - Four poles near 7 GHz and more degeneration, -22.1 dB.
    * - strobe_qgen
      - Phase spacing error of 12 ps at ff_cold: the CR arm and the coupling raised the third harmonic, and the arm amplitudes differ as the RC product moves.
+     - transient deck of strobe_rx and strobe_qgen, ff_cold
      - Smaller coupling, 6.2 ps before trim, the rest left to phase_dly.
    * - phase_dly
      - A series NMOS above each load capacitor only charged it to VDD less a threshold: T3 gave 3.4 ps instead of about 17 ps at tt.
+     - delay deck of phase_dly per code bit, tt
      - Switch moved to the ground side of the capacitor.
    * - phase_dly
      - Code 31 slower than code 32 at tt, because neighbouring loaded nodes interacted.
+     - delay deck of phase_dly over its codes, tt
      - Isolation inverters between load groups.
    * - phase_dly
      - Duty cycle of 84 % at ss_hot with all loads on one polarity.
+     - duty-cycle deck of phase_dly, ss_hot
      - Loads on stages of opposite polarity in pairs.
+
+3 Lane deck and benches
+=======================
+
+3.1 Operating point without the node shunts
+-------------------------------------------
+
+With KLU and without the 1 Gohm shunt on every node, the operating point of the lane failed at tt as well: dynamic gmin, true gmin and source stepping all failed after 17,540 iterations and 7.7 CPU minutes. The shunt stays. With it, KLU solves the operating point in 2,129 iterations and about 40 CPU s, against 2,272 iterations and 84 s with the default solver. Shown by the lane deck with ``op`` alone at tt, schematic.
+
+3.2 Partial initial guesses
+---------------------------
+
+Initial guesses (``.nodeset``) on part of the nodes did not shorten the operating point: 1,739 iterations with the 91 top-level nodes, 2,665 with the transmit side, 2,038 with the receive side and 3,675 with every node near a rail, against 2,129 without. A guess on all 7,497 nodes from an earlier solution converged in 5 iterations, but it would be a result carried over from another run, and every change of a netlist would break it, so the deck does not use it. Shown by the lane deck with ``op`` alone at tt, schematic.
+
+3.3 Strobe phases settling from a static start
+----------------------------------------------
+
+The forwarded strobe started from its static levels at t = 0, so the coupling capacitors of the lagging arms in strobe_qgen held the wrong charge. With a time constant of about 2.4 ns, phases 1 and 3 came out 11 and 6 ps off their final timing at 1 ns and 0.5 ps off at 2 ns, and phases 1 to 3 lost one or two edges at the start. The lane's counted period started at about 2.5 ns, which hid this, but a shorter lead-in would not. The strobe now starts from its mean level and every phase is within 1 ps at 1 ns and 0.1 ps at 1.5 ns. Shown by a deck of the strobe sources, the strobe trace, strobe_rx, strobe_qgen and four phase_dly at code 20 with their twelve slicers, 9 ns at tt, schematic.
+
+3.4 Channel memory against the lead-in
+--------------------------------------
+
+The step response of the channel between its pads, from 50 ohm into 50 ohm, still lacks 2.7 % of its final value after 24 UI and 1.5 % after 40 UI, because of the skin-effect tail of the ladder. The operating point holds the far pad at 393 mV, about 130 mV below its mean in traffic, so the far pad of every lane run still drifts slowly during the counted period. A linear estimate with the 2-tap FFE moved the eyes by about 0.2 mV for a lead-in of 32 symbols and by up to 0.6 mV for 24, so the lead-in was set to 32. Shown by a step run of the channel model with 200 fF pads and 50 ohm at each end.
+
+3.5 Neighbour patterns
+----------------------
+
+The neighbours were meant to carry the PRBS7 period rotated by 42 and 85 symbols, but each rotation was taken over the 191-symbol record, which wrapped inside the counted period. Neighbour A switches to a rotation of 105 symbols at counted symbol 109, and neighbour B to a rotation of 21 at counted symbol 66. The shortened deck keeps these patterns by counted symbol, so that its figures stay comparable with the earlier runs. Shown by a comparison of the stimuli of both decks.
+
+3.6 qmux bench judged POST against MAIN
+---------------------------------------
+
+The qmux bench compared POST with the MAIN it had measured, so an inversion of both outputs passed, and the window measures of its eye and dip figures kept their old values when they failed. The bench now compares MAIN and POST with the bits sent at both TAPEN values, resets each window measure and counts a failed one, and prints the UIs and windows that it compared. Shown by reading the bench; ``signoff sim signoff/segboostdq.toml qmux --corner tt`` then gave 0 errors of 48 UIs for MAIN and POST at both TAPEN values.
+
+3.7 Lane run time over its budget
+---------------------------------
+
+The shortened lane took 1,138 CPU s of ngspice at tt. The lane bench has 22 CPU minutes a corner (segboostdq architecture, section 8), of which block runs and training leave about 14 minutes (840 s) for the transistor lane. With a 1 ps step, the 127 counted symbols (7.94 ns) alone cost about 830 s at the rate of this run, so a shorter record cannot meet that share. The run shared its 8 cores with up to eight other ngspice runs, which raises CPU time. Shown by ``signoff sim signoff/segboostdq.toml lane --corner tt``, schematic.

@@ -29,14 +29,14 @@ The table below gives the figures of the transistor lane and its channel as they
 | Figure | Value | Specification | Source and run |
 |---|---|---|---|
 | PRBS7 bit errors at tt | 0 of 254 bits (127 symbols) | 0 | schematic, lane at tt |
-| Smallest far-pad eye height, aggressors on | 9.09 mV (eyes 9.09, 12.16, 23.95) | at least 16 mV | schematic, lane at tt: not met |
+| Smallest far-pad eye height, aggressors on | 9.37 mV (eyes 9.37, 12.24, 23.69) | at least 16 mV | schematic, lane at tt: not met |
 | Smallest far-pad eye width | 0.125 UI (0.125, 0.250, 0.406) | at least 0.25 UI | schematic, lane at tt: not met |
-| Energy per bit, clock buffers included | 0.257 pJ/bit | at most 0.6 pJ/bit (stretch) | schematic, lane at tt, over the 254 counted bits |
+| Energy per bit, clock buffers included | 0.2575 pJ/bit | at most 0.6 pJ/bit (stretch) | schematic, lane at tt, over the 254 counted bits |
 | Channel insertion loss at 8 GHz | 7.000 dB | 6.8 to 7.2 dB | bench channel model, `python3 benches/channel.py` |
 | Far-end crosstalk at 8 GHz, each neighbour | -30.000 dB | -31 to -29 dB | bench channel model, same run |
 | Transient pulse against FFT of S21 | 0.20 % | at most 5 % | bench channel model, same run |
 
-One transient run of the lane, about 2,800 FinFETs over 11.7 ns at a 1 ps step, takes 25 to 29 CPU minutes here (1,637 s of ngspice at tt). With the tt codes, the lane gave 24, 18 and 20 bit errors in 254 at ss_hot, ss_cold and ff_cold in `signoff run`, because the codes of each corner come from the controller's training, which is not built yet; at ff_cold the eyes are open (26.71 mV, 0.297 UI) and the errors come from the tt phase and reference codes. Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+The IP holds 2,479 FinFETs in the built netlists, 1,656 in tx_lane and 823 in rx_lane, as counted by `python3 tools/count_devices.py` from `build/cells` and the hierarchy in `spice/`. One transient run of the lane covers 10.36 ns at a 1 ps step and took 1,138 CPU seconds of ngspice at tt, against 1,637 s for the earlier deck of 12.74 ns. With the tt codes, that earlier deck gave 24, 18 and 20 bit errors in 254 at ss_hot, ss_cold and ff_cold in `signoff run`, because the codes of each corner come from the controller's training, which is not built yet; at ff_cold the eyes are open (26.71 mV, 0.297 UI) and the errors come from the tt phase and reference codes. Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 ![Far-pad eye at tt](doc/eye_tt.png)
 
