@@ -1,6 +1,6 @@
 qmux block bench: MAIN and POST against TAPEN through predrv
 * ------------------------------------------------------------------------------
-* qmux.sp  qmux and predrv loads, POST against MAIN
+* qmux.sp  qmux and predrv loads, MAIN and POST against the bits
 * ------------------------------------------------------------------------------
 
 .include spice/bench_drivers.sp
@@ -117,13 +117,13 @@ while run lt 2
   let delay = tbus - tslot
   let delay_valid = (qmux_delay gt 0) and (qmux_delay lt ui) and (predrv_delay gt 0) and (predrv_delay lt ui)
 
-  * sample every UI centre at the predrv outputs
+  * sample every UI centre at the predrv outputs against the bits sent
   let uis = 0
   let main_errors = 0
   let post_errors = 0
+  let eye_windows = 0
   let high_min = vsup
   let low_max = 0
-  let main_previous = -1
   let g = first
   while g le last
     let tsample = tq0 + g * ui + delay + ui / 2
@@ -138,57 +138,68 @@ while run lt 2
     let post_bit = vp gt vhalf
     let from = tsample - ui / 8
     let to = tsample + ui / 8
+    let window_min = -1
+    let window_max = -1
     if bits[g] = 1
       meas tran window_min min v(main_bus) from=$&from to=$&to
+      if window_min lt -0.5
+        let failures = failures + 1
+      end
       if window_min lt high_min
         let high_min = window_min
       end
     else
       meas tran window_max max v(main_bus) from=$&from to=$&to
+      if window_max lt -0.5
+        let failures = failures + 1
+      end
       if window_max gt low_max
         let low_max = window_max
       end
     end
+    let eye_windows = eye_windows + 1
     if g gt first
       let uis = uis + 1
       if main_bit ne bits[g]
         let main_errors = main_errors + 1
       end
       if run = 0
-        let post_expected = main_bit
+        let post_expected = bits[g]
       else
-        let post_expected = 1 - main_previous
+        let post_expected = 1 - bits[g - 1]
       end
       if post_bit ne post_expected
         let post_errors = post_errors + 1
       end
     end
-    let main_previous = main_bit
     let g = g + 1
   end
   let eye = (high_min - low_max) / vsup
 
-  * A clock-to-output delay outside one UI leaves the sampling grid
-  * meaningless, so every compared UI is then counted as an error.
-  if (delay_valid = 0) or (failures gt 0)
-    let main_errors = uis
-    let post_errors = uis
-  end
-
   * dips between equal symbols, where the slot enables hand over
   let dip = 0
+  let dip_windows = 0
   let g = first + 1
   while g le last
     if bits[g] = bits[g - 1]
       let from = tq0 + g * ui + delay - ui / 4
       let to = from + ui / 2
+      let window_min = -1
+      let window_max = -1
       if bits[g] = 1
         meas tran window_min min v(main_bus) from=$&from to=$&to
         let excursion = vsup - window_min
+        if window_min lt -0.5
+          let failures = failures + 1
+        end
       else
         meas tran window_max max v(main_bus) from=$&from to=$&to
         let excursion = window_max
+        if window_max lt -0.5
+          let failures = failures + 1
+        end
       end
+      let dip_windows = dip_windows + 1
       if excursion gt dip
         let dip = excursion
       end
@@ -224,6 +235,13 @@ while run lt 2
     let g = g + 1
   end
 
+  * A clock-to-output delay outside one UI or a failed measure leaves the
+  * figures meaningless, so every compared UI is then counted as an error.
+  if (delay_valid = 0) or (failures gt 0)
+    let main_errors = uis
+    let post_errors = uis
+  end
+
   let qmux_ps = qmux_delay / 1p
   let predrv_ps = predrv_delay / 1p
   let skew_ps = skew / 1p
@@ -232,12 +250,15 @@ while run lt 2
   end
   if run = 0
     echo "main_tapen0_errors = $&main_errors"
-    echo "post_vs_main_tapen0_errors = $&post_errors"
-    echo "post_vs_main_tapen0_uis = $&uis"
+    echo "main_tapen0_uis = $&uis"
+    echo "post_tapen0_errors = $&post_errors"
+    echo "post_tapen0_uis = $&uis"
     echo "main_post_skew_tapen0_ps = $&skew_ps"
     echo "main_post_skew_tapen0_edges = $&edges"
     echo "main_eye_tapen0_fraction = $&eye"
+    echo "main_eye_tapen0_windows = $&eye_windows"
     echo "main_dip_tapen0_fraction = $&dip"
+    echo "main_dip_tapen0_windows = $&dip_windows"
     echo "q_to_main_tapen0_ps = $&qmux_ps"
     echo "predrv_delay_tapen0_ps = $&predrv_ps"
     echo "delay_valid_tapen0 = $&delay_valid"
@@ -246,12 +267,15 @@ while run lt 2
     set skew0 = "$&skew_ps"
   else
     echo "main_tapen1_errors = $&main_errors"
-    echo "post_vs_main_tapen1_errors = $&post_errors"
-    echo "post_vs_main_tapen1_uis = $&uis"
+    echo "main_tapen1_uis = $&uis"
+    echo "post_tapen1_errors = $&post_errors"
+    echo "post_tapen1_uis = $&uis"
     echo "main_post_skew_tapen1_ps = $&skew_ps"
     echo "main_post_skew_tapen1_edges = $&edges"
     echo "main_eye_tapen1_fraction = $&eye"
+    echo "main_eye_tapen1_windows = $&eye_windows"
     echo "main_dip_tapen1_fraction = $&dip"
+    echo "main_dip_tapen1_windows = $&dip_windows"
     echo "q_to_main_tapen1_ps = $&qmux_ps"
     echo "predrv_delay_tapen1_ps = $&predrv_ps"
     echo "delay_valid_tapen1 = $&delay_valid"
