@@ -175,7 +175,7 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
         "* reference current",
         "xiref VBENCH 0 IREF bench_iref",
         "",
-        "* The operating point of the whole lane failed at ss_cold and ff_cold",
+        "* The operating point of the whole lane failed at tt, ss_cold and ff_cold",
         "* without a 1 Gohm shunt on every node, which draws under 1 nA. KLU",
         "* gives the same waveform for about 30 % less time.",
         ".option rshunt=1e9 klu",
@@ -329,8 +329,8 @@ def eye_window():
     """First and last far-pad start of the counted period searched, in seconds.
 
     The first counted symbol leaves the bench at FIRST_FRAME_PS +
-    (LEAD_SYMBOLS - EARLY_SYMBOLS) UI and reaches the far pad about 230 ps
-    (3.7 UI) later at tt.
+    (LEAD_SYMBOLS - EARLY_SYMBOLS) UI and reaches the far pad about 270 ps
+    (4.3 UI) later at tt.
     """
     first = FIRST_FRAME_PS + (LEAD_SYMBOLS - EARLY_SYMBOLS - 4) * UI_PS
     return first * 1e-12, (first + EYE_WINDOW_UI * UI_PS) * 1e-12
