@@ -212,6 +212,8 @@ The block benches give the figures below at each corner (``signoff run`` on the 
      - 4.54, 1.86 ps
      - 2.73, 0.65 ps
 
+The qmux figures come from the earlier form of its bench, which judged POST against the MAIN it measured. The present bench compares MAIN and POST with the bits sent, and at tt it gives 0 errors of 48 UIs for both at both TAPEN values (``signoff sim signoff/segboostdq.toml qmux --corner tt``, schematic).
+
 The current stage's output resistance at level 0 is 270 to 355 ohm at full scale, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly is not monotonic at tt and ff_cold under its slicer loads, a listed miss.
 
 The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak (``python3 benches/channel.py``). Its description is in ``doc/channel.rst``.

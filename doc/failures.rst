@@ -47,7 +47,7 @@ References set midway between held far-pad levels with TAPEN high and the post c
 2.1 Current stage full scale at ss_cold
 ---------------------------------------
 
-The cm_step bench at ss_cold gave a full scale of 4.75 mA with 0.245 V across the cell, below the 4.8 mA of the plan. The mirror chain of cm_bias loses a few percent at the slow, cold corner. The VBN diode was cut from 168 to 160 fins, which sets 80 uA in the 32-fin unit by ratio, and the full scale at ss_cold became 4.97 mA. Shown by ``signoff sim signoff/segboostdq.toml cm_step --corner ss_cold``.
+The cm_step bench at ss_cold gave a full scale of 4.75 mA with 0.245 V across the cell, below the 4.8 mA of the plan. The mirror chain of cm_bias loses a few percent at the slow, cold corner. The VBN diode was cut from 168 to 160 fins, which sets 80 uA in the 32-fin unit by ratio, and the full scale at ss_cold became 4.95 mA (4.954 mA, with a pad of 0.2445 V). Shown by ``signoff sim signoff/segboostdq.toml cm_step --corner ss_cold``, schematic, on the same cells as the lane run of 3.7.
 
 2.2 Current stage late against the slices
 -----------------------------------------
@@ -160,7 +160,7 @@ The neighbours were meant to carry the PRBS7 period rotated by 42 and 85 symbols
 3.6 qmux bench judged POST against MAIN
 ---------------------------------------
 
-The qmux bench compared POST with the MAIN it had measured, so an inversion of both outputs passed, and the window measures of its eye and dip figures kept their old values when they failed. The bench now compares MAIN and POST with the bits sent at both TAPEN values, resets each window measure and counts a failed one, and prints the UIs and windows that it compared. Shown by reading the bench; ``signoff sim signoff/segboostdq.toml qmux --corner tt`` then gave 0 errors of 48 UIs for MAIN and POST at both TAPEN values.
+The qmux bench compared POST with the MAIN it had measured, so an inversion of both outputs passed, and the window measures of its eye and dip figures kept their old values when they failed. The bench now compares MAIN and POST with the bits sent at both TAPEN values, resets each window measure and counts a failed one, and prints the UIs and windows that it compared. Shown by reading the bench; ``signoff sim signoff/segboostdq.toml qmux --corner tt`` then gave 0 errors of 48 UIs for MAIN and POST at both TAPEN values, and the same run on a copy with the planted fault ``qmux_post_polarity`` gave 12 POST errors of 48 with TAPEN high, the UIs of slot 0.
 
 3.7 Lane run time over its budget
 ---------------------------------
