@@ -160,7 +160,7 @@ The neighbours were meant to carry the PRBS7 period rotated by 42 and 85 symbols
 3.6 qmux bench judged POST against MAIN
 ---------------------------------------
 
-The qmux bench compared POST with the MAIN it had measured, so an inversion of both outputs passed, and the window measures of its eye and dip figures kept their old values when they failed. The bench now compares MAIN and POST with the bits sent at both TAPEN values, resets each window measure and counts a failed one, and prints the UIs and windows that it compared. Shown by reading the bench; ``signoff sim signoff/segboostdq.toml qmux --corner tt`` then gave 0 errors of 48 UIs for MAIN and POST at both TAPEN values, and the same run on a copy with the planted fault ``qmux_post_polarity`` gave 12 POST errors of 48 with TAPEN high, the UIs of slot 0.
+The qmux bench compared POST with the MAIN it had measured, so an inversion of both outputs passed, and the window measures of its eye and dip figures kept their old values when they failed. The bench now compares MAIN and POST with the bits sent at both TAPEN values, resets each window measure and counts a failed one, and prints the UIs and windows that it compared. Shown by reading the bench; ``signoff sim signoff/segboostdq.toml qmux --corner tt`` then gave 0 errors of 48 UIs for MAIN and POST at both TAPEN values, and the same run on a copy with the planted fault ``qmux_post_polarity`` gave 12 POST errors of 48 with TAPEN high, the UIs of slot 0. A copy of the bench with an inverter ahead of both predrivers gave 48 errors of 48 for MAIN and for POST at both TAPEN values.
 
 3.7 Lane run time over its budget
 ---------------------------------
