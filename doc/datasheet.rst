@@ -88,7 +88,7 @@ The lower two eyes are the small ones. Level 0 spreads from 407 to 463 mV at the
 .. image:: eye_tt.png
    :alt: Far-pad eye at tt over 127 symbols
 
-The lane deck was shortened from 12.74 ns to 10.36 ns, its operating point is solved with KLU, and its strobe starts from its mean level (section 6). The table below compares the two decks at tt on the same cells and codes. The eyes moved by less than 0.3 mV, and the widths, the errors and the energy did not change. CPU time depends on the load of the machine, and the shorter run shared its 8 cores with up to eight other ngspice runs.
+The lane deck was shortened from 12.74 ns to 10.36 ns, its operating point is solved with KLU, and its strobe starts from its mean level (section 6). The table below compares the two decks at tt on the same cells and codes. The eyes moved by less than 0.3 mV, and the widths, the errors and the energy did not change. CPU time depends on the load of the machine, and the shorter run shared its 8 cores with up to seven other ngspice runs.
 
 .. list-table::
    :header-rows: 1

@@ -165,4 +165,4 @@ The qmux bench compared POST with the MAIN it had measured, so an inversion of b
 3.7 Lane run time over its budget
 ---------------------------------
 
-The shortened lane took 1,138 CPU s of ngspice at tt. The lane bench has 22 CPU minutes a corner (segboostdq architecture, section 8), of which block runs and training leave about 14 minutes (840 s) for the transistor lane. With a 1 ps step, the 127 counted symbols (7.94 ns) alone cost about 830 s at the rate of this run, so a shorter record cannot meet that share. The run shared its 8 cores with up to eight other ngspice runs, which raises CPU time. Shown by ``signoff sim signoff/segboostdq.toml lane --corner tt``, schematic.
+The shortened lane took 1,138 CPU s of ngspice at tt. The lane bench has 22 CPU minutes a corner (segboostdq architecture, section 8), of which block runs and training leave about 14 minutes (840 s) for the transistor lane. With a 1 ps step, the 127 counted symbols (7.94 ns) alone cost about 830 s at the rate of this run, so a shorter record cannot meet that share. The run shared its 8 cores with up to seven other ngspice runs, which raises CPU time. Shown by ``signoff sim signoff/segboostdq.toml lane --corner tt``, schematic.
