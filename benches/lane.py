@@ -2,12 +2,16 @@
 # ------------------------------------------------------------------------------
 # lane.py  transistor lane: PRBS7 through pads and channel
 # ------------------------------------------------------------------------------
-"""Run the whole lane at one corner and compare the slicer decisions.
+"""Train the lane on the model at one corner, run the transistor lane with
+the codes the controller found, and compare its slicer decisions.
 
 Sign-off calls this as a command bench with every leaf cell in `cell`; the
-corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST. It
-prints bit_errors, bits_compared, the far-pad eyes and energy_pj_per_bit.
-The waveform file is removed after the figures unless SEGBOOSTDQ_KEEP_WAVES=1.
+corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST. The
+blocks are characterized at the corner, the RTL trains on the model built
+from them, and the transistor lane runs with the trained codes. It prints
+bit_errors, bits_compared, the far-pad eyes, energy_pj_per_bit and the
+model's error on the middle eye. The waveform file is removed after the
+figures unless SEGBOOSTDQ_KEEP_WAVES=1.
 """
 
 import argparse
@@ -19,12 +23,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from segboostdq import codes as codebook  # noqa: E402
-from segboostdq import lanedeck, spice, waveform  # noqa: E402
+from segboostdq import lanedeck, spice, training, waveform  # noqa: E402
+from segboostdq.model import characterize, lanemodel  # noqa: E402
 
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--codes", default=str(ROOT / "codes" / "lane_tt.toml"))
+    parser.add_argument("--codes", help="a code file in place of training, for design work")
     args = parser.parse_args()
 
     header = os.environ.get("SIGNOFF_HEADER")
@@ -36,7 +41,19 @@ def main():
               file=sys.stderr)
         return 2
     vdd = float(vdd_text)
-    codes = codebook.load(args.codes)
+    folder_path = pathlib.Path(folder)
+
+    # codes: the controller's training on the model of this corner
+    model_set = None
+    try:
+        if args.codes:
+            codes = codebook.load(args.codes)
+        else:
+            model_set, codes = trained_codes(header, netlist, folder_path)
+    except (characterize.CharacterizationError, spice.SpiceError, training.TrainingError,
+            codebook.CodeError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     symbols, _ = lanedeck.sent_symbols()
     stop_ps = lanedeck.stop_time_ps(symbols)
     data_file = "lane.dat"
@@ -70,7 +87,45 @@ def main():
     print(f"energy_pj_per_bit = {pj:.4f}")
     print(f"far_pad_t0_ps = {t0 * 1e12:.2f}")
     print(f"ngspice_cpu_s = {cpu_s:.0f}")
+    for key in ("count_pu", "count_pd", "post_count", "term_count"):
+        print(f"code_{key} = {codes[key]}")
+    for index, value in enumerate(codes["cm_c"]):
+        print(f"code_cm_c{index} = {value}")
+    for index, value in enumerate(codes["phase"]):
+        print(f"code_phase{index} = {value}")
+
+    # model against transistors on the middle eye, same pattern and codes
+    if model_set is not None:
+        model_mv, counted = lanemodel.lane_middle_eye_mv(model_set, codes)
+        print(f"model_eye1_height_mv = {model_mv:.2f}")
+        print(f"model_symbols = {counted}")
+        try:
+            print(f"model_error_pct = {lanemodel.model_error_pct(model_mv, heights[1]):.1f}")
+        except lanemodel.LaneModelError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 1
     return 0
+
+
+def trained_codes(header, netlist, folder):
+    """Block runs at the corner, the model set, and the RTL's training on it."""
+    corner = characterize.Corner(
+        header, netlist, folder / "blocks", os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"],
+        name=os.environ.get("SIGNOFF_CORNER", ""), process=os.environ.get("SIGNOFF_PROCESS", ""),
+        rscale=os.environ.get("SIGNOFF_RSCALE", "1"), cscale=os.environ.get("SIGNOFF_CSCALE", "1"))
+    model_set = characterize.characterize(corner, "benches/lane.py")
+    print(f"block_runs = {len(corner.cpu_s)}")
+    print(f"block_runs_cpu_s = {sum(corner.cpu_s.values()):.0f}")
+
+    trained = training.train(model_set, corner.temp_c, seed=1, workdir=folder / "train")
+    print(f"train_done = {int(bool(trained['train_done']))}")
+    print(f"train_cal_fail = {int(bool(trained['cal_fail']))}")
+    print(f"train_words = {trained['words']}")
+    if not trained["train_done"] or trained["cal_fail"]:
+        raise training.TrainingError(f"training did not finish cleanly at step {trained['fail_step']}")
+    codes = {key: trained[key] for key in codebook.KEYS}
+    codebook.check(codes)
+    return model_set, codes
 
 
 if __name__ == "__main__":
