@@ -32,6 +32,8 @@ FINE_STEP   = 4
 PERIOD      = 250e-12
 READ_AFTER  = 150e-12
 MAX_STEP    = "2p"
+FAST_STEP   = "1.5p"    # ff edges stop the transient at 2 ps
+METHOD      = "trap"
 
 
 # ------------------------------------------------------------------------------
@@ -50,13 +52,17 @@ def code_nets(code, bits, high="VDDQ"):
     return [high if (code >> bit) & 1 else "VSS" for bit in range(bits)]
 
 
-def deck(header, netlist, seeded, codes, vdd, half_range, steps, title, record_file):
+def deck(header, netlist, seeded, codes, vdd, half_range, steps, title, record_file, max_step=MAX_STEP,
+         method=METHOD):
     text = offset.expand_includes(netlist)
     delay_ports = offset.subckt_ports(text, "phase_dly")
     trims = [port for port in delay_ports if port.startswith("T")]
     if delay_ports != ["VDD", "VSS", "A", *trims, "Y"] or not trims:
         raise offset.OffsetError(f"phase_dly ports {delay_ports} are not VDD VSS A T0.. Y")
-    delay_code = code_nets(2 ** (len(trims) - 1), len(trims), "VDD")
+    # Code 0, because a conducting load switch of phase_dly stops the
+    # transient at a 2 ps step at ff_cold. The output buffer that shapes the
+    # slicers' clock edge is the same at every code.
+    delay_code = code_nets(0, len(trims), "VDD")
     target = TARGET * vdd
     half = vdd / 2
     groups = (len(SEEDS) + PER_PHASE - 1) // PER_PHASE
@@ -68,15 +74,15 @@ def deck(header, netlist, seeded, codes, vdd, half_range, steps, title, record_f
         f".include {ROOT / 'spice' / 'bench_drivers.sp'}",
         # A shunt of 1 Tohm on every node lets the operating point converge
         # where the slicers' tails float with the clock low.
-        ".option klu rshunt=1e12",
+        f".option klu rshunt=1e12 method={method}",
         *seeded,
         "VDD    VDD    0 {vdd}",
         "VDDQ   VDDQ   0 {vdd}",
         "VBENCH VBENCH 0 {vdd}",
         "VSS    VSS    0 0",
-        "VCK cksrc 0 PULSE(0 {vdd} 92p 15p 15p 110p 250p)",
+        "VCK cksrc 0 PULSE(0 {vdd} 12p 15p 15p 110p 250p)",
     ]
-    # one strobe buffer and one mid-range phase_dly per three slicers, as in the lane
+    # one strobe buffer and one phase_dly per three slicers, as in the lane
     for group in range(groups):
         lines.append(f"XCKB{group} VBENCH VSS cksrc ckin{group} bench_buf")
         lines.append(f"XDLY{group} VDD VSS ckin{group} {' '.join(delay_code)} ck{group} phase_dly")
@@ -99,6 +105,12 @@ def deck(header, netlist, seeded, codes, vdd, half_range, steps, title, record_f
             f"RDUM{extra} dsrc{extra} dinp{extra} 25",
             f"XDUM{extra} VDD VSS ck{group} dinp{extra} dinp{extra} dop{extra} don{extra} strongarm",
         ]
+    # Each slicer's SR latch is bistable and its tail floats with the clock
+    # low; these hints let the operating point converge at every corner.
+    for seed in SEEDS:
+        lines.append(f".nodeset v(op{seed})=0 v(on{seed})={vdd:g} v(xsa{seed}.tail)={half:g}")
+    for extra in range(groups * PER_PHASE - len(SEEDS)):
+        lines.append(f".nodeset v(dop{extra})=0 v(don{extra})={vdd:g} v(xdum{extra}.tail)={half:g}")
     saves = ["v(ck0)"] + [f"v(op{seed}) v(on{seed})" for seed in SEEDS]
     lines.append(".save " + " ".join(saves))
 
@@ -112,7 +124,7 @@ def deck(header, netlist, seeded, codes, vdd, half_range, steps, title, record_f
                     f"let hi{seed} = {target + half_range:.6f}",
                     f"let mid{seed} = {target:.6f}"]
     control += [f"stop when v(ck0) > {half:.6f}",
-                f"tran {MAX_STEP} {tstop:.4e}",
+                f"tran {max_step} {tstop:.4e}",
                 "delete all",
                 "let tedge = time[length(time) - 1]",
                 f"echo \"edge = $&tedge\" >> {record_file}"]
@@ -153,13 +165,14 @@ def check_stops(log, steps):
     return edge
 
 
-def search(header, netlist, seeded, codes, vdd, half_range, steps, folder, name):
+def search(header, netlist, seeded, codes, vdd, half_range, steps, folder, name, max_step=MAX_STEP,
+           method=METHOD):
     # ngspice's progress lines can split echoed lines in its log, so the
     # records go to a file of their own
     record_file = pathlib.Path(folder) / f"{name}.rec"
     if record_file.exists():
         record_file.unlink()
-    text = deck(header, netlist, seeded, codes, vdd, half_range, steps, name, record_file.name)
+    text = deck(header, netlist, seeded, codes, vdd, half_range, steps, name, record_file.name, max_step, method)
     spice.run(text, folder, name, timeout_s=900, done_marker="slicer_sar_done")
     log = record_file.read_text()
     edge = check_stops(log, steps)
@@ -171,7 +184,9 @@ def search(header, netlist, seeded, codes, vdd, half_range, steps, folder, name)
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.parse_args()
+    parser.add_argument("--max-step", default=None, help="transient step limit, for accuracy checks")
+    parser.add_argument("--method", default=METHOD, choices=["gear", "trap"], help="integration method")
+    args = parser.parse_args()
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     folder = os.environ.get("SIGNOFF_DIR")
@@ -181,6 +196,8 @@ def main():
               file=sys.stderr)
         return 2
     vdd = float(vdd_text)
+    if args.max_step is None:
+        args.max_step = FAST_STEP if os.environ.get("SIGNOFF_PROCESS") == "ff" else MAX_STEP
     target = TARGET * vdd
     lsb = dac_lsb(vdd)
     start = nominal_code(vdd)
@@ -198,10 +215,10 @@ def main():
         cpu_before = spice.child_cpu_seconds()
         untrimmed, count_a, ones_a, edge_a = search(
             header, netlist, seeded, {seed: start for seed in SEEDS}, vdd,
-            COARSE_MV * 1e-3, COARSE_STEP, folder, "untrimmed")
+            COARSE_MV * 1e-3, COARSE_STEP, folder, "untrimmed", args.max_step, args.method)
         codes = {seed: offset.trim_code(start, untrimmed[seed], target, lsb) for seed in SEEDS}
         trimmed, count_b, ones_b, edge_b = search(
-            header, netlist, seeded, codes, vdd, FINE_MV * 1e-3, FINE_STEP, folder, "trimmed")
+            header, netlist, seeded, codes, vdd, FINE_MV * 1e-3, FINE_STEP, folder, "trimmed", args.max_step, args.method)
         cpu_s = spice.child_cpu_seconds() - cpu_before
 
         before = [(untrimmed[seed] - target) * 1e3 for seed in SEEDS]
@@ -229,6 +246,7 @@ def main():
     print(f"untrimmed_offset_max_mv = {max(abs(value) for value in before):.2f}")
     print(f"residual_worst_seed = {SEEDS[worst_index]}")
     print(f"residual_offset_mv = {abs(worst_mv):.2f}")
+    print(f"step_limit_ps = {float(args.max_step.rstrip('p')):g}")
     print(f"ngspice_cpu_s = {cpu_s:.0f}")
     return 0
 

@@ -216,6 +216,7 @@ def main():
     print(f"zq_step_mv = {abs(pu_values[pu_count] - pu_values[pu_count - 1]) * 1e3:.2f}")
     print(f"replica_pd_count = {pd_count}")
     print(f"zqpd_at_count_mv = {pd_values[pd_count] * 1e3:.2f}")
+    print(f"zqpd_step_mv = {abs(pd_values[pd_count] - pd_values[pd_count - 1]) * 1e3:.2f}")
     print(f"pu_count_error = {abs(pu_count - driver_up)}")
     print(f"pd_count_error = {abs(pd_count - driver_down)}")
     print(f"cal_decisions = {total}")

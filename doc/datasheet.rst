@@ -255,6 +255,14 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - VDD VSS A T0..T5 Y
      - 38 + 10 C
      - Fourteen inverters, eight of them with binary switched capacitor loads on stages of opposite polarity.
+   * - zq_replica
+     - VDDQ VSS EN U0..U5 D0..D5 ZQ ZQPD
+     - 78 + 18 R
+     - Binary 1:4 copy of the slices: two pull-up copies under U (count_pu), one to ZQ against RZQ and one to ZQPD, and pull-down legs under D (count_pd) on ZQPD. Separate U and D ports and a second node replace the plan's PDMODE (section 7).
+   * - cal_swap
+     - VDD VSS SEL PDSEL SWAP PAD ZQ ZQPD VREF INP INN
+     - 34 + 2 C
+     - Select decode and LVT transmission gates; PDSEL picks ZQPD over ZQ, which the plan's single SEL could not.
 
 5 Codes
 =======
@@ -326,7 +334,71 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
    * - strongarm
      - one slicer against a vref_dac reference at +-2 and +-10 mV
      - decisions_correct
+   * - zq
+     - ``benches/zq.py``: unit slices, zq_replica count sweeps against RZQ and against the pull-up, and the cal path on known inputs (review findings 3, 8, 9)
+     - pu_count_error, pd_count_error, counts_swept, cal_decisions_correct
+   * - slicer
+     - ``benches/slicer.py``: 20 seeded slicers with their own seeded vref_dac, clocked through phase_dly, untrimmed and trimmed searches (section 8)
+     - residual_offset_mv, offset_sigma_mv, seeds, trimmed_decisions
 
 The measurement code of the lane (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal eyes in both orders, and missing or garbled waveform files, which must fail. The planted fault ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion; sign-off plants it in a copy and requires the qmux row to fail.
 
-Mismatch is not simulated in the lane. The slicer bench with 20 fixed seeds, the driver bench, the model bench, the logic and its flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.
+Mismatch is not simulated in the lane, only in the slicer bench. The driver bench, the model bench, the logic and its flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.
+
+7 Calibration path
+==================
+
+The ZQ replica, ``zq_replica``, is a binary copy of the driver's slice count at 1:4 scale. Leg k holds 2^k/4 unit slices of sst_slice: its pull-up switch has 4 x 2^k pmos_rvt fins in series with 7200/2^k ohm, and its pull-down switch 3 x 2^k nmos_rvt fins with the same resistor. A count N therefore gives four times the driver's impedance at the same count, and the count that balances the external RZQ of 200 ohm at VDDQ/2 is the count that gives 50 ohm in the driver, at 3 to 5 mV per count at ZQ.
+
+The replica has two nodes. At ZQ a pull-up copy under count_pu meets RZQ, and the controller steps count_pu until ZQ crosses VDDQ/2. At ZQPD a second pull-up copy, which shares the count_pu gates, meets the pull-down legs under count_pd, so the pull-down is calibrated against the calibrated pull-up (segboostdq architecture, section 6, step 1). Both counts sit on their own ports, so no mode switch stands in the measured path and both nodes are settled whenever the cal comparator reads them. A reference code away from VDDQ/2 on the ZQPD reading offsets the pull-down target, as design-review finding 9 requires. EN low turns every leg off, because the two nodes draw about 3.5 mA from VDDQ (2.5 mW) while enabled. The table below lists the ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Port
+     - Function
+   * - VDDQ, VSS
+     - Driver supply and ground
+   * - EN
+     - High enables the replica; low turns every leg off
+   * - U0..U5
+     - count_pu, binary; both pull-up copies
+   * - D0..D5
+     - count_pd, binary; pull-down legs on ZQPD
+   * - ZQ
+     - Pull-up copy against the external RZQ (200 ohm to VSS)
+   * - ZQPD
+     - Second pull-up copy against the pull-down legs
+
+The cal comparator path, ``spice/cal_path.sp``, is a strongarm behind ``cal_swap``, with its own vref_dac as reference. cal_swap selects the reading and can exchange the comparator's inputs, so that every reading can be taken twice and the two trip codes averaged. The reference passes through an always-on gate of the same size as the select gates, so both comparator inputs pass two equal gates, and each input is held by 20 fF against the comparator's kickback (section 3.1 of the failures). The table below gives the controls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 18 46
+
+   * - SEL
+     - PDSEL
+     - SWAP
+     - Comparator inputs
+   * - low
+     - any
+     - low
+     - INP = PAD, INN = VREF
+   * - high
+     - low
+     - low
+     - INP = ZQ, INN = VREF
+   * - high
+     - high
+     - low
+     - INP = ZQPD, INN = VREF
+   * - any
+     - any
+     - high
+     - INP and INN exchanged, so OUTP is high when the reading is below VREF
+
+The controller's cal_sel therefore takes two bits (SEL and PDSEL) instead of one.
+
+The zq bench (``benches/zq.py``) holds one unit slice's pad at VDDQ/2 in each direction. The driver's impedance at count N is the unit's resistance over N, because the enabled slices are identical and in parallel at DC, and the bench takes the count nearest 50 ohm. It sweeps count_pu over 16 to 63 with one operating point a count and takes the count whose ZQ lies nearest VDDQ/2, then holds that count and sweeps count_pd on ZQPD. The cal path then runs twelve decisions with a 1 GHz cal clock: each of PAD, ZQ and ZQPD is read 4 mV above and 4 mV below the ideal voltage of code 85 (near VDDQ/2), with SWAP low and high, while the two other inputs sit on the opposite side, so that a wrong selection gives a wrong decision. The table below gives the results from the schematic, run by ``signoff sim signoff/segboostdq.toml zq --corner CORNER``.
+

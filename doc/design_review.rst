@@ -34,7 +34,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - A ten-slice ZQ replica balances only near tt; at ss the driver is left near 60 ohm.
      - misses zout rows
      - binary 1:4 replica of the driver's slice count against 200 ohm.
-     - driver bench zout rows (not built yet)
+     - zq bench, replica count against the driver's 50 ohm count at every corner (built); driver bench zout rows (not built yet)
    * - 4
      - With TAPEN low, POST carried MAIN into an inverting predriver, so post slices fought the main slices.
      - blocks level trim
@@ -59,7 +59,7 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
      - The cal comparator has no known input for its own trim, and level 3 sits at the ladder's top code.
      - misses level_ratio, zout
      - cal_swap exchanges the comparator inputs and readings are averaged; level 3 is taken as VDDQ.
-     - logic bench case with a 20 mV comparator offset (not built yet)
+     - zq bench, cal path decisions on known inputs with SWAP low and high (built); logic bench case with a 20 mV comparator offset (not built yet)
    * - 9
      - The current stage's output resistance at level 0 puts the level-0 impedance 7 % low.
      - misses zout_low
@@ -100,8 +100,8 @@ A second reading of the plan against the specification gave four more cases. Eac
      - still open, listed: the model must take the strobe and transmit path delays at 0 and 100 C, and the refresh windows must track the phase codes.
    * - 14
      - The ZQ replica has one code and PDMODE, so pull-up and pull-down can never be on with their own counts, and the pull-down step cannot find its count.
-     - zq_replica is not built. The rule is in its description on the pending list: a second replica node where a pull-up copy under count_pu meets pull-down legs under count_pd, with a cal_swap input to select it and controller outputs for the selects.
-     - not built yet, listed
+     - zq_replica has a second node, ZQPD, where a pull-up copy under count_pu meets pull-down legs under count_pd, with both counts on their own ports; cal_swap selects ZQPD with PDSEL. The zq bench finds the pull-down count on ZQPD within one count of the driver's 50 ohm pull-down count at every corner.
+     - fixed in the cells; the controller must drive PDSEL (cal_sel of two bits)
    * - 15
      - Nothing makes the four sampling phases take consecutive symbols: with per-phase alignment two phases can sample the same symbol and both show zero errors.
      - The transistor lane compares all twelve slicers against one sent sequence with one latency common to the lane (``segboostdq/decisions.py``); a test moves one phase by one UI and shows errors. The phase codes of the nominal set keep every phase within half a UI of the first one's shift.

@@ -113,3 +113,31 @@ The leaf cells went through these failures before their first netlists were kept
    * - phase_dly
      - Duty cycle of 84 % at ss_hot with all loads on one polarity.
      - Loads on stages of opposite polarity in pairs.
+
+3 Calibration path and slicer bench
+===================================
+
+3.1 Cal comparator decided by SWAP alone
+----------------------------------------
+
+The first cal path run at tt gave 6 of 12 correct decisions with the reading 15 mV above or below the reference: OUTP followed SWAP whatever the inputs. The inputs were right at the comparator (364 and 349 mV in a probe run), but near VDDQ/2 the input pair is weak, and the comparator's kickback moved the two inputs unequally, because the reading passed two transmission gates into a few femtofarads while the reference passed one gate from its 2 pF. cal_swap now takes the reference through an always-on gate of the same size, so both inputs see two equal gates, and holds each comparator input with 20 fF. The same run then gave 12 of 12, and 12 of 12 at 4 mV. Shown by ``signoff sim signoff/segboostdq.toml zq --corner tt`` (schematic) and a probe copy of its cal deck.
+
+3.2 Slicer transient stopped at a 3 ps step
+-------------------------------------------
+
+The first slicer deck (20 seeded slicers, their references, seven phase_dly) stopped at 293 ps with ``Timestep too small`` at a switched load node of phase_dly, with a 3 ps and a 5 ps step limit, with trapezoidal and with gear integration. A 2 ps limit ran through at tt, ss_hot and ss_cold, but at ff_cold trapezoidal integration stopped the same way at 239 ps. Gear integration at 2 ps, and trapezoidal at 1.5 ps, ran through at ff_cold, and the bench now uses gear at 2 ps at every corner. A 1 ps limit costs 59 CPU seconds per simulated nanosecond against 35 at 2 ps. Shown by private copies of the untrimmed deck at tt and ff_cold, and by ``signoff sim signoff/segboostdq.toml slicer --corner ff_cold`` (schematic).
+
+3.3 A ramp search did not fit the CPU budget
+--------------------------------------------
+
+A cost run of the 20 slicers at 1 ps took 74 CPU seconds for 1 ns, so a ramp of 1 mV a cycle over 80 mV (20 ns) would have cost about 25 CPU minutes a corner against the budget of 2. The bench instead moves each slicer's input by successive approximation inside one transient: the control script pauses 150 ps after each clock edge, reads every slicer and sets its next input, so each decision halves the interval. Six decisions find the untrimmed trip point to 1.5 mV and four more check the trimmed one to 0.75 mV, 112 CPU seconds in all at tt. Shown by a private cost deck at tt and ``signoff sim signoff/segboostdq.toml slicer --corner tt`` (schematic).
+
+3.4 Operating point of the trimmed slicer deck
+----------------------------------------------
+
+The check run at the trimmed codes stopped in its operating point at tt: dynamic gmin, true gmin and source stepping all failed, with singular nodes at the slicers' tail drains, which float while the clock is low. The untrimmed deck had converged by gmin stepping. Both decks now carry ``rshunt=1e12``, 1 Tohm from every node to ground (0.7 pA at most), and both converge by gmin stepping. Raising ``itl1`` or ``gmin`` did not help. Shown by ``signoff sim signoff/segboostdq.toml slicer --corner tt`` and op-only copies of the trimmed deck (schematic).
+
+3.5 Records split in the ngspice log
+------------------------------------
+
+In the first slicer run the decision record of one slicer step was missing, because ngspice's progress lines had cut the echoed line in the log (``ord seed=20 step=3``). The bench failed on the missing step as it should. The records now go to a file of their own by echo redirection. Shown by the first untrimmed run at tt.
