@@ -402,3 +402,211 @@ The controller's cal_sel therefore takes two bits (SEL and PDSEL) instead of one
 
 The zq bench (``benches/zq.py``) holds one unit slice's pad at VDDQ/2 in each direction. The driver's impedance at count N is the unit's resistance over N, because the enabled slices are identical and in parallel at DC, and the bench takes the count nearest 50 ohm. It sweeps count_pu over 16 to 63 with one operating point a count and takes the count whose ZQ lies nearest VDDQ/2, then holds that count and sweeps count_pd on ZQPD. The cal path then runs twelve decisions with a 1 GHz cal clock: each of PAD, ZQ and ZQPD is read 4 mV above and 4 mV below the ideal voltage of code 85 (near VDDQ/2), with SWAP low and high, while the two other inputs sit on the opposite side, so that a wrong selection gives a wrong decision. The table below gives the results from the schematic, run by ``signoff sim signoff/segboostdq.toml zq --corner CORNER``.
 
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Unit slice at VDDQ/2, pull-up and pull-down
+     - 2353, 2333 ohm
+     - 2956, 2846 ohm
+     - 2792, 2737 ohm
+     - 1921, 1935 ohm
+   * - Driver count nearest 50 ohm, pull-up (ohm)
+     - 47 (50.07)
+     - 59 (50.11)
+     - 56 (49.85)
+     - 38 (50.56)
+   * - Driver count nearest 50 ohm, pull-down (ohm)
+     - 47 (49.63)
+     - 57 (49.93)
+     - 55 (49.77)
+     - 39 (49.62)
+   * - Replica pull-up count at ZQ; ZQ there, step a count
+     - 47; 349.8, 3.82 mV
+     - 59; 332.1, 2.92 mV
+     - 56; 333.0, 3.06 mV
+     - 38; 365.5, 4.94 mV
+   * - Replica pull-down count at ZQPD; ZQPD there, step a count
+     - 47; 348.4, 3.88 mV
+     - 57; 331.9, 3.10 mV
+     - 55; 332.2, 3.18 mV
+     - 38; 368.9, 5.00 mV
+   * - Count error, pull-up and pull-down (row at most 1)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 1
+   * - Cal path decisions correct (row at least 12)
+     - 12 of 12
+     - 12 of 12
+     - 12 of 12
+     - 12 of 12
+   * - ngspice CPU time
+     - 32 s
+     - 23 s
+     - 34 s
+     - 40 s
+
+Both replica nodes cross VDDQ/2 at the driver's own 50 ohm count at every corner, except the pull-down at ff_cold, which lands one count low: there the pull-up count leaves the replica 1.1 % above 200 ohm, and the pull-down follows it, as it is meant to. One count moves ZQ by 2.9 to 5.0 mV, above the 2 mV step of the cal reference, so the loop can resolve every count. The counts run up to 59 of 63 at ss_hot. Mismatch is not applied in this bench, so the cal comparator's own offset, which swap averaging cancels, is not exercised here.
+
+8 Slicer offset
+===============
+
+The slicer bench (``benches/slicer.py``) measures the offset of 20 slicers with mismatch, before and after trim, on transistors. Seeds 1 to 20 each draw a threshold shift for every FinFET of one strongarm and of its own vref_dac (51 devices, 1,020 in all) with a sigma of 15 mV / sqrt(nfin), in netlist order, and set it as the instance parameter ``delvtrand`` of the BSIM-CMG model. A two-device deck showed that ngspice takes the parameter on an OSDI instance: +50 mV raised the drain current of a 2-fin nmos_lvt at 0.35 V gate bias from 12.8 to 21.7 uA, so a positive value lowers the threshold. The sign does not matter for a symmetric draw.
+
+Each seeded slicer reads its input through 25 ohm and 200 fF, like the pad, against its own seeded reference, and its OUTP drives a bench buffer as in the lane. The slicers are clocked at 4 GHz as in the lane: a bench buffer and a phase_dly drive each group of three, and the last group carries a plain slicer as its third load. phase_dly runs at code 0, because a conducting load switch stopped the transient at ff_cold (failures, section 3.2), and its output buffer, which shapes the slicers' clock edge, is the same at every code. The bench reads phase_dly's ports from the built netlist, so it runs with six or seven trim bits. The trip target is 0.72 VDDQ (504 mV at tt), near the middle reference, and the nominal code is 160.
+
+Each search is one transient in which the control script pauses 150 ps after every clock edge of the slicers, reads OUTP and OUTN of each slicer, and sets that slicer's next input by successive approximation. The first run, at code 160, takes five decisions over +-32 mV (2 mV resolution). Each seed's code then moves by the rounded difference between the target and its trip point, in steps of 0.75 VDDQ / 256. The second run, at the trimmed codes, takes four decisions over +-6 mV (0.75 mV resolution), and the residual offset is its trip point less the target. The trip point is placed between the highest input decided low and the lowest decided high (``segboostdq/offset.py``); a record that does not cross, or has complementary outputs missing, fails the bench. Each code set has its own operating point, because the reference takes about 60 ns (30 kohm, 2 pF) to settle. The step limit is 2 ps, and 1.5 ps at ff_cold, where 2 ps stopped the transient.
+
+The table below gives the results from the schematic, run by ``signoff sim signoff/segboostdq.toml slicer --corner CORNER``. ngspice adds no noise, so each trip point is deterministic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Seeds; seeded FinFETs
+     - 20; 1020
+     - 20; 1020
+     - 20; 1020
+     - 20; 1020
+   * - Target (0.72 VDDQ)
+     - 504.0 mV
+     - 478.8 mV
+     - 478.8 mV
+     - 529.2 mV
+   * - Untrimmed offset sigma (row at least 2 mV)
+     - 9.64 mV
+     - 9.78 mV
+     - 9.46 mV
+     - 9.82 mV
+   * - Untrimmed offset mean; largest
+     - 2.50; 21.00 mV
+     - 2.30; 21.00 mV
+     - 2.00; 21.00 mV
+     - 3.00; 21.00 mV
+   * - Residual offset after trim, worst seed (row at most 5 mV)
+     - 1.88 mV (seed 9)
+     - 1.88 mV (seed 2)
+     - 1.88 mV (seed 1)
+     - 2.62 mV (seed 18)
+   * - Decisions untrimmed, high
+     - 100, 44
+     - 100, 46
+     - 100, 47
+     - 100, 43
+   * - Decisions trimmed, high
+     - 80, 43
+     - 80, 41
+     - 80, 44
+     - 80, 42
+   * - Step limit; first slicer clock edge
+     - 2 ps; 108 ps
+     - 2 ps; 140 ps
+     - 2 ps; 130 ps
+     - 1.5 ps; 89 ps
+   * - ngspice CPU time (budget 120 s)
+     - 92 s
+     - 97 s
+     - 89 s
+     - 116 s
+
+The untrimmed spread includes the reference's own mismatch, which the trim absorbs together with the slicer's. The untrimmed mean of 2 to 3 mV is the reference's error at code 160 against its ideal transfer, common to every seed. The residual is limited by the reference step (2.05 mV at tt) and the 2 mV resolution of the first search, and the check run measures it to 0.75 mV. The table below gives each seed at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Seed
+     - Untrimmed offset at code 160
+     - Trimmed code
+     - Residual offset
+   * - 1
+     - +3.00 mV
+     - 159
+     - +1.13 mV
+   * - 2
+     - +9.00 mV
+     - 156
+     - -0.38 mV
+   * - 3
+     - +19.00 mV
+     - 151
+     - +0.38 mV
+   * - 4
+     - +5.00 mV
+     - 158
+     - +0.38 mV
+   * - 5
+     - +7.00 mV
+     - 157
+     - +1.13 mV
+   * - 6
+     - -17.00 mV
+     - 168
+     - -1.13 mV
+   * - 7
+     - -3.00 mV
+     - 161
+     - -0.38 mV
+   * - 8
+     - -5.00 mV
+     - 162
+     - +0.38 mV
+   * - 9
+     - -7.00 mV
+     - 163
+     - -1.88 mV
+   * - 10
+     - -3.00 mV
+     - 161
+     - +0.38 mV
+   * - 11
+     - -5.00 mV
+     - 162
+     - -1.88 mV
+   * - 12
+     - -1.00 mV
+     - 160
+     - -0.38 mV
+   * - 13
+     - +21.00 mV
+     - 150
+     - +0.38 mV
+   * - 14
+     - -1.00 mV
+     - 160
+     - -1.13 mV
+   * - 15
+     - +11.00 mV
+     - 155
+     - +1.13 mV
+   * - 16
+     - +3.00 mV
+     - 159
+     - +0.38 mV
+   * - 17
+     - -5.00 mV
+     - 162
+     - +0.38 mV
+   * - 18
+     - +19.00 mV
+     - 151
+     - -0.38 mV
+   * - 19
+     - -1.00 mV
+     - 160
+     - -1.13 mV
+   * - 20
+     - +1.00 mV
+     - 160
+     - +1.87 mV

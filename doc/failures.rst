@@ -125,17 +125,17 @@ The first cal path run at tt gave 6 of 12 correct decisions with the reading 15 
 3.2 Slicer transient stopped at a 3 ps step
 -------------------------------------------
 
-The first slicer deck (20 seeded slicers, their references, seven phase_dly) stopped at 293 ps with ``Timestep too small`` at a switched load node of phase_dly, with a 3 ps and a 5 ps step limit, with trapezoidal and with gear integration. A 2 ps limit ran through at tt, ss_hot and ss_cold, but at ff_cold trapezoidal integration stopped the same way at 239 ps. Gear integration at 2 ps, and trapezoidal at 1.5 ps, ran through at ff_cold, and the bench now uses gear at 2 ps at every corner. A 1 ps limit costs 59 CPU seconds per simulated nanosecond against 35 at 2 ps. Shown by private copies of the untrimmed deck at tt and ff_cold, and by ``signoff sim signoff/segboostdq.toml slicer --corner ff_cold`` (schematic).
+The first slicer deck (20 seeded slicers, their references, seven phase_dly at mid-range code) stopped at 293 ps with ``Timestep too small`` at a switched load node of phase_dly, with a 3 ps and a 5 ps step limit, with trapezoidal and with gear integration. A 2 ps limit ran through at tt, ss_hot and ss_cold, but at ff_cold the transient stopped the same way at 239 ps, and with gear integration at 1.235 ns. With phase_dly at code 0, so that no load switch conducts, a 2 ps limit still stopped at ff_cold (438 ps, at phase_dly's last inner node), while 1.5 ps ran through. The bench now runs phase_dly at code 0, with a 2 ps limit and a 1.5 ps limit at the fast process. A 1 ps limit would cost 59 CPU seconds per simulated nanosecond against 35 at 2 ps. Shown by private copies of the untrimmed deck at tt and ff_cold, and by ``signoff sim signoff/segboostdq.toml slicer --corner ff_cold`` (schematic).
 
 3.3 A ramp search did not fit the CPU budget
 --------------------------------------------
 
-A cost run of the 20 slicers at 1 ps took 74 CPU seconds for 1 ns, so a ramp of 1 mV a cycle over 80 mV (20 ns) would have cost about 25 CPU minutes a corner against the budget of 2. The bench instead moves each slicer's input by successive approximation inside one transient: the control script pauses 150 ps after each clock edge, reads every slicer and sets its next input, so each decision halves the interval. Six decisions find the untrimmed trip point to 1.5 mV and four more check the trimmed one to 0.75 mV, 112 CPU seconds in all at tt. Shown by a private cost deck at tt and ``signoff sim signoff/segboostdq.toml slicer --corner tt`` (schematic).
+A cost run of the 20 slicers at 1 ps took 74 CPU seconds for 1 ns, so a ramp of 1 mV a cycle over 80 mV (20 ns) would have cost about 25 CPU minutes a corner against the budget of 2. The bench instead moves each slicer's input by successive approximation inside one transient: the control script pauses 150 ps after each clock edge, reads every slicer and sets its next input, so each decision halves the interval. Five decisions find the untrimmed trip point to 2 mV and four more check the trimmed one to 0.75 mV, 89 to 116 CPU seconds a corner. Shown by a private cost deck at tt and ``signoff sim signoff/segboostdq.toml slicer --corner tt`` (schematic).
 
 3.4 Operating point of the trimmed slicer deck
 ----------------------------------------------
 
-The check run at the trimmed codes stopped in its operating point at tt: dynamic gmin, true gmin and source stepping all failed, with singular nodes at the slicers' tail drains, which float while the clock is low. The untrimmed deck had converged by gmin stepping. Both decks now carry ``rshunt=1e12``, 1 Tohm from every node to ground (0.7 pA at most), and both converge by gmin stepping. Raising ``itl1`` or ``gmin`` did not help. Shown by ``signoff sim signoff/segboostdq.toml slicer --corner tt`` and op-only copies of the trimmed deck (schematic).
+The check run at the trimmed codes stopped in its operating point at tt: dynamic gmin, true gmin and source stepping all failed, with singular nodes at the slicers' tail drains, which float while the clock is low. The untrimmed deck had converged by gmin stepping. Both decks now carry ``rshunt=1e12``, 1 Tohm from every node to ground (0.7 pA at most). Raising ``itl1`` or ``gmin`` did not help. At ff_cold the trimmed deck failed again in the same way; without KLU it converged after 2,323 iterations (47 CPU seconds). Node hints for each slicer's SR latch outputs, which are bistable, and for its tail made it converge by gmin stepping with KLU, and both decks carry them at every corner. Shown by ``signoff sim signoff/segboostdq.toml slicer`` at tt and ff_cold and op-only copies of the trimmed deck (schematic).
 
 3.5 Records split in the ngspice log
 ------------------------------------
