@@ -371,7 +371,7 @@ The replica has two nodes. At ZQ a pull-up copy under count_pu meets RZQ, and th
    * - ZQPD
      - Second pull-up copy against the pull-down legs
 
-The cal comparator path, ``spice/cal_path.sp``, is a strongarm behind ``cal_swap``, with its own vref_dac as reference. cal_swap selects the reading and can exchange the comparator's inputs, so that every reading can be taken twice and the two trip codes averaged. The reference passes through an always-on gate of the same size as the select gates, so both comparator inputs pass two equal gates, and each input is held by 20 fF against the comparator's kickback (section 3.1 of the failures). The table below gives the controls.
+The cal comparator path, ``spice/cal_path.sp``, is a strongarm behind ``cal_swap``, with its own vref_dac as reference. cal_swap selects the reading and can exchange the comparator's inputs, so that every reading can be taken twice and the two trip codes averaged. The reference passes through an always-on gate of the same size as the select gates, so both comparator inputs pass two equal gates, and each input is held by 20 fF against the comparator's kickback (Failures, section 3.1). The table below gives the controls.
 
 .. list-table::
    :header-rows: 1
@@ -459,9 +459,9 @@ Both replica nodes cross VDDQ/2 at the driver's own 50 ohm count at every corner
 
 The slicer bench (``benches/slicer.py``) measures the offset of 20 slicers with mismatch, before and after trim, on transistors. Seeds 1 to 20 each draw a threshold shift for every FinFET of one strongarm and of its own vref_dac (51 devices, 1,020 in all) with a sigma of 15 mV / sqrt(nfin), in netlist order, and set it as the instance parameter ``delvtrand`` of the BSIM-CMG model. A two-device deck showed that ngspice takes the parameter on an OSDI instance: +50 mV raised the drain current of a 2-fin nmos_lvt at 0.35 V gate bias from 12.8 to 21.7 uA, so a positive value lowers the threshold. The sign does not matter for a symmetric draw.
 
-Each seeded slicer reads its input through 25 ohm and 200 fF, like the pad, against its own seeded reference, and its OUTP drives a bench buffer as in the lane. The slicers are clocked at 4 GHz as in the lane: a bench buffer and a phase_dly drive each group of three, and the last group carries a plain slicer as its third load. phase_dly runs at code 0, because a conducting load switch stopped the transient at ff_cold (failures, section 3.2), and its output buffer, which shapes the slicers' clock edge, is the same at every code. The bench reads phase_dly's ports from the built netlist, so it runs with six or seven trim bits. The trip target is 0.72 VDDQ (504 mV at tt), near the middle reference, and the nominal code is 160.
+Each seeded slicer reads its input through 25 ohm and 200 fF, like the pad, against its own seeded reference, and its OUTP drives a bench buffer as in the lane. The slicers are clocked at 4 GHz as in the lane: a bench buffer and a phase_dly drive each group of three, and the last group carries a plain slicer as its third load. phase_dly runs at code 0, so that none of its load switches conducts (Failures, section 3.2), and its output buffer, which shapes the slicers' clock edge, is the same at every code. The bench reads phase_dly's ports from the built netlist, so it runs with six or seven trim bits. The trip target is 0.72 VDDQ (504 mV at tt), near the middle reference, and the nominal code is 160.
 
-Each search is one transient in which the control script pauses 150 ps after every clock edge of the slicers, reads OUTP and OUTN of each slicer, and sets that slicer's next input by successive approximation. The first run, at code 160, takes five decisions over +-32 mV (2 mV resolution). Each seed's code then moves by the rounded difference between the target and its trip point, in steps of 0.75 VDDQ / 256. The second run, at the trimmed codes, takes four decisions over +-6 mV (0.75 mV resolution), and the residual offset is its trip point less the target. The trip point is placed between the highest input decided low and the lowest decided high (``segboostdq/offset.py``); a record that does not cross, or has complementary outputs missing, fails the bench. Each code set has its own operating point, because the reference takes about 60 ns (30 kohm, 2 pF) to settle. The step limit is 2 ps, and 1.5 ps at ff_cold, where 2 ps stopped the transient.
+Each search is one transient in which the control script pauses 150 ps after every clock edge of the slicers, reads OUTP and OUTN of each slicer, and sets that slicer's next input by successive approximation. The first run, at code 160, takes five decisions over +-32 mV (2 mV resolution). Each seed's code then moves by the rounded difference between the target and its trip point, in steps of 0.75 VDDQ / 256. The second run, at the trimmed codes, takes four decisions over +-6 mV (0.75 mV resolution), and the residual offset is its trip point less the target. The trip point is placed between the highest input decided low and the lowest decided high (``segboostdq/offset.py``); a record that does not cross, or whose outputs are not complementary, fails the bench. Each code set has its own operating point, because the reference takes about 60 ns (30 kohm, 2 pF) to settle. The step limit is 2 ps, and 1.5 ps at ff_cold, where 2 ps stopped the transient.
 
 The table below gives the results from the schematic, run by ``signoff sim signoff/segboostdq.toml slicer --corner CORNER``. ngspice adds no noise, so each trip point is deterministic.
 
@@ -519,6 +519,8 @@ The table below gives the results from the schematic, run by ``signoff sim signo
      - 97 s
      - 89 s
      - 116 s
+
+A private run of the same bench at tt with a 1 ps limit (``--max-step 1p``, 161 CPU seconds): every untrimmed decision and every trimmed code came out the same, and two of the 20 residuals moved by one 0.75 mV bin (seed 11 from -1.88 to -1.13 mV, seed 19 from -1.13 to -1.88 mV), so the worst residual stayed at 1.88 mV.
 
 The untrimmed spread includes the reference's own mismatch, which the trim absorbs together with the slicer's. The untrimmed mean of 2 to 3 mV is the reference's error at code 160 against its ideal transfer, common to every seed. The residual is limited by the reference step (2.05 mV at tt) and the 2 mV resolution of the first search, and the check run measures it to 0.75 mV. The table below gives each seed at tt.
 
