@@ -348,7 +348,7 @@ Mismatch is not simulated in the lane, only in the slicer bench. The driver benc
 7 Calibration path
 ==================
 
-The ZQ replica, ``zq_replica``, is a binary copy of the driver's slice count at 1:4 scale. Leg k holds 2^k/4 unit slices of sst_slice: its pull-up switch has 4 x 2^k pmos_rvt fins in series with 7200/2^k ohm, and its pull-down switch 3 x 2^k nmos_rvt fins with the same resistor. A count N therefore gives four times the driver's impedance at the same count, and the count that balances the external RZQ of 200 ohm at VDDQ/2 is the count that gives 50 ohm in the driver, at 3 to 5 mV per count at ZQ.
+The ZQ replica, ``zq_replica``, is a binary copy of the driver's slice count at 1:4 scale. Leg k holds 2^k/4 unit slices of sst_slice: its pull-up switch has 4 x 2^k pmos_rvt fins in series with 7200/2^k ohm, and its pull-down switch 3 x 2^k nmos_rvt fins with the same resistor. A count N therefore gives four times the driver's impedance at the same count, and the count that balances the external RZQ of 200 ohm at VDDQ/2 is the count that gives 50 ohm in the driver, at 2.9 to 4.9 mV per count at ZQ.
 
 The replica has two nodes. At ZQ a pull-up copy under count_pu meets RZQ, and the controller steps count_pu until ZQ crosses VDDQ/2. At ZQPD a second pull-up copy, which shares the count_pu gates, meets the pull-down legs under count_pd, so the pull-down is calibrated against the calibrated pull-up (segboostdq architecture, section 6, step 1). Both counts sit on their own ports, so no mode switch stands in the measured path and both nodes are settled whenever the cal comparator reads them. A reference code away from VDDQ/2 on the ZQPD reading offsets the pull-down target, as design-review finding 9 requires. EN low turns every leg off, because the two nodes draw about 3.5 mA from VDDQ (2.5 mW) while enabled. The table below lists the ports.
 
@@ -452,7 +452,7 @@ The zq bench (``benches/zq.py``) holds one unit slice's pad at VDDQ/2 in each di
      - 34 s
      - 40 s
 
-Both replica nodes cross VDDQ/2 at the driver's own 50 ohm count at every corner, except the pull-down at ff_cold, which lands one count low: there the pull-up count leaves the replica 1.1 % above 200 ohm, and the pull-down follows it, as it is meant to. One count moves ZQ by 2.9 to 5.0 mV, above the 2 mV step of the cal reference, so the loop can resolve every count. The counts run up to 59 of 63 at ss_hot. Mismatch is not applied in this bench, so the cal comparator's own offset, which swap averaging cancels, is not exercised here.
+At tt the unit slices give 50.07 ohm pull-up and 49.63 ohm pull-down at 47 slices, as the whole tx_driver did in the DC run of the code script (50.1 and 49.6 ohm). Both replica nodes cross VDDQ/2 at the driver's own 50 ohm count at every corner, except the pull-down at ff_cold, which lands one count low: there the pull-up count leaves the replica 1.1 % above 200 ohm, and the pull-down follows it, as it is meant to. One count moves ZQ by 2.9 to 5.0 mV, above the 2 mV step of the cal reference, so the loop can resolve every count. The counts run up to 59 of 63 at ss_hot. Mismatch is not applied in this bench, so the cal comparator's own offset, which swap averaging cancels, is not exercised here.
 
 8 Slicer offset
 ===============
