@@ -283,6 +283,14 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - VDD VSS A T0..T5 Y
      - 38 + 10 C
      - Fourteen inverters, eight of them with binary switched capacitor loads on stages of opposite polarity.
+   * - zq_replica
+     - VDDQ VSS EN U0..U5 D0..D5 ZQ ZQPD
+     - 78 + 18 R
+     - Binary 1:4 copy of the slices: two pull-up copies under U (count_pu), one to ZQ against RZQ and one to ZQPD, and pull-down legs under D (count_pd) on ZQPD. Separate U and D ports and a second node replace the plan's PDMODE (section 7).
+   * - cal_swap
+     - VDD VSS SEL PDSEL SWAP PAD ZQ ZQPD VREF INP INN
+     - 34 + 2 C
+     - Select decode and LVT transmission gates; PDSEL picks ZQPD over ZQ, which the plan's single SEL could not.
 
 5 Codes
 =======
@@ -354,6 +362,12 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
    * - strongarm
      - one slicer against a vref_dac reference at +-2 and +-10 mV
      - decisions_correct
+   * - zq
+     - ``benches/zq.py``: unit slices, zq_replica count sweeps against RZQ and against the pull-up, and the cal path on known inputs (review findings 3, 8, 9)
+     - pu_count_error, pd_count_error, counts_swept, cal_decisions_correct
+   * - slicer
+     - ``benches/slicer.py``: 20 seeded slicers with their own seeded vref_dac, clocked through phase_dly, untrimmed and trimmed searches (section 8)
+     - residual_offset_mv, offset_sigma_mv, seeds, trimmed_decisions
 
 The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in leaves 24 symbols of history ahead of the counted period, because the step response of the channel between its pads still lacks 2.7 % of its final value after 24 UI. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node and takes about 45 CPU s with KLU.
 
@@ -362,8 +376,7 @@ The measurement code of the lane (``segboostdq/``) has its own tests in ``tests/
 Mismatch is not simulated in the lane. The slicer bench with 20 fixed seeds, the driver bench, the model bench, the logic and its flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.
 
 7 Byte controller
-=================
-
+==========
 The byte controller ``dq_byte_ctrl`` trains and tracks the eight lanes of a byte. It is synthesisable SystemVerilog in ``rtl/``, one module a file: the sequencer ``train_seq``, the loops ``zq_loop``, ``level_loop``, ``offset_search``, ``symbol_offset``, ``phase_search`` and ``vref_search``, the cal comparator reading ``cal_reading``, the PRBS7 source ``prbs_gen`` and checker ``prbs_check``, the serialiser ``ser_gearbox`` and the register block ``regs``. Every lane has its own loops, so the lanes train at the same time. The word clock ``clk_word`` runs at 1 GHz and carries 16 symbols a lane. ``clk_ser`` at 2 GHz comes from the same source with its rising edges on those of ``clk_word``, and the serialiser hands each lane's word to the ser2 stages as two beats of eight symbols, oldest first.
 
 7.1 Ports
@@ -638,3 +651,273 @@ idle_req in traffic turns the current stages off and keeps every code. Refresh w
 ---------------
 
 The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. The sets used here are hand-typed stand-ins on the model branch, not characterization runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
+=======
+Mismatch is not simulated in the lane, only in the slicer bench. The driver bench, the model bench, the logic and its flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.
+
+7 Calibration path
+==================
+
+The ZQ replica, ``zq_replica``, is a binary copy of the driver's slice count at 1:4 scale. Leg k holds 2^k/4 unit slices of sst_slice: its pull-up switch has 4 x 2^k pmos_rvt fins in series with 7200/2^k ohm, and its pull-down switch 3 x 2^k nmos_rvt fins with the same resistor. A count N therefore gives four times the driver's impedance at the same count, and the count that balances the external RZQ of 200 ohm at VDDQ/2 is the count that gives 50 ohm in the driver, at 2.9 to 4.9 mV per count at ZQ.
+
+The replica has two nodes. At ZQ a pull-up copy under count_pu meets RZQ, and the controller steps count_pu until ZQ crosses VDDQ/2. At ZQPD a second pull-up copy, which shares the count_pu gates, meets the pull-down legs under count_pd, so the pull-down is calibrated against the calibrated pull-up (segboostdq architecture, section 6, step 1). Both counts sit on their own ports, so no mode switch stands in the measured path and both nodes are settled whenever the cal comparator reads them. A reference code away from VDDQ/2 on the ZQPD reading offsets the pull-down target, as design-review finding 9 requires. EN low turns every leg off, because the two nodes draw about 3.5 mA from VDDQ (2.5 mW) while enabled. The table below lists the ports.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Port
+     - Function
+   * - VDDQ, VSS
+     - Driver supply and ground
+   * - EN
+     - High enables the replica; low turns every leg off
+   * - U0..U5
+     - count_pu, binary; both pull-up copies
+   * - D0..D5
+     - count_pd, binary; pull-down legs on ZQPD
+   * - ZQ
+     - Pull-up copy against the external RZQ (200 ohm to VSS)
+   * - ZQPD
+     - Second pull-up copy against the pull-down legs
+
+The cal comparator path, ``spice/cal_path.sp``, is a strongarm behind ``cal_swap``, with its own vref_dac as reference. cal_swap selects the reading and can exchange the comparator's inputs, so that every reading can be taken twice and the two trip codes averaged. The reference passes through an always-on gate of the same size as the select gates, so both comparator inputs pass two equal gates, and each input is held by 20 fF against the comparator's kickback (Failures, section 3.1). The table below gives the controls.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 18 18 46
+
+   * - SEL
+     - PDSEL
+     - SWAP
+     - Comparator inputs
+   * - low
+     - any
+     - low
+     - INP = PAD, INN = VREF
+   * - high
+     - low
+     - low
+     - INP = ZQ, INN = VREF
+   * - high
+     - high
+     - low
+     - INP = ZQPD, INN = VREF
+   * - any
+     - any
+     - high
+     - INP and INN exchanged, so OUTP is high when the reading is below VREF
+
+The controller's cal_sel therefore takes two bits (SEL and PDSEL) instead of one.
+
+The zq bench (``benches/zq.py``) holds one unit slice's pad at VDDQ/2 in each direction. The driver's impedance at count N is the unit's resistance over N, because the enabled slices are identical and in parallel at DC, and the bench takes the count nearest 50 ohm. It sweeps count_pu over 16 to 63 with one operating point a count and takes the count whose ZQ lies nearest VDDQ/2, then holds that count and sweeps count_pd on ZQPD. The cal path then runs twelve decisions with a 1 GHz cal clock: each of PAD, ZQ and ZQPD is read 4 mV above and 4 mV below the ideal voltage of code 85 (near VDDQ/2), with SWAP low and high, while the two other inputs sit on the opposite side, so that a wrong selection gives a wrong decision. The table below gives the results from the schematic, run by ``signoff sim signoff/segboostdq.toml zq --corner CORNER``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 16 18
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Unit slice at VDDQ/2, pull-up and pull-down
+     - 2353, 2333 ohm
+     - 2956, 2846 ohm
+     - 2792, 2737 ohm
+     - 1921, 1935 ohm
+   * - Driver count nearest 50 ohm, pull-up (ohm)
+     - 47 (50.07)
+     - 59 (50.11)
+     - 56 (49.85)
+     - 38 (50.56)
+   * - Driver count nearest 50 ohm, pull-down (ohm)
+     - 47 (49.63)
+     - 57 (49.93)
+     - 55 (49.77)
+     - 39 (49.62)
+   * - Replica pull-up count at ZQ; ZQ there, step a count
+     - 47; 349.8, 3.82 mV
+     - 59; 332.1, 2.92 mV
+     - 56; 333.0, 3.06 mV
+     - 38; 365.5, 4.94 mV
+   * - Replica pull-down count at ZQPD; ZQPD there, step a count
+     - 47; 348.4, 3.88 mV
+     - 57; 331.9, 3.10 mV
+     - 55; 332.2, 3.18 mV
+     - 38; 368.9, 5.00 mV
+   * - Count error, pull-up and pull-down (row at most 1)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 1
+   * - Cal path decisions correct (row at least 12)
+     - 12 of 12
+     - 12 of 12
+     - 12 of 12
+     - 12 of 12
+   * - ngspice CPU time
+     - 32 s
+     - 23 s
+     - 34 s
+     - 40 s
+
+At tt the unit slices give 50.07 ohm pull-up and 49.63 ohm pull-down at 47 slices, as the whole tx_driver did in the DC run of the code script (50.1 and 49.6 ohm). Both replica nodes cross VDDQ/2 at the driver's own 50 ohm count at every corner, except the pull-down at ff_cold, which lands one count low: there the pull-up count leaves the replica 1.1 % above 200 ohm, and the pull-down follows it, as it is meant to. One count moves ZQ by 2.9 to 5.0 mV, above the 2 mV step of the cal reference, so the loop can resolve every count. The counts run up to 59 of 63 at ss_hot. Mismatch is not applied in this bench, so the cal comparator's own offset, which swap averaging cancels, is not exercised here.
+
+8 Slicer offset
+===============
+
+The slicer bench (``benches/slicer.py``) measures the offset of 20 slicers with mismatch, before and after trim, on transistors. Seeds 1 to 20 each draw a threshold shift for every FinFET of one strongarm and of its own vref_dac (51 devices, 1,020 in all) with a sigma of 15 mV / sqrt(nfin), in netlist order, and set it as the instance parameter ``delvtrand`` of the BSIM-CMG model. A two-device deck showed that ngspice takes the parameter on an OSDI instance: +50 mV raised the drain current of a 2-fin nmos_lvt at 0.35 V gate bias from 12.8 to 21.7 uA, so a positive value lowers the threshold. The sign does not matter for a symmetric draw.
+
+Each seeded slicer reads its input through 25 ohm and 200 fF, like the pad, against its own seeded reference, and its OUTP drives a bench buffer as in the lane. The slicers are clocked at 4 GHz as in the lane: a bench buffer and a phase_dly drive each group of three, and the last group carries a plain slicer as its third load. phase_dly runs at code 0, so that none of its load switches conducts (Failures, section 3.2), and its output buffer, which shapes the slicers' clock edge, is the same at every code. The bench reads phase_dly's ports from the built netlist, so it runs with six or seven trim bits. The trip target is 0.72 VDDQ (504 mV at tt), near the middle reference, and the nominal code is 160.
+
+Each search is one transient in which the control script pauses 150 ps after every clock edge of the slicers, reads OUTP and OUTN of each slicer, and sets that slicer's next input by successive approximation. The first run, at code 160, takes five decisions over +-32 mV (2 mV resolution). Each seed's code then moves by the rounded difference between the target and its trip point, in steps of 0.75 VDDQ / 256. The second run, at the trimmed codes, takes four decisions over +-6 mV (0.75 mV resolution), and the residual offset is its trip point less the target. The trip point is placed between the highest input decided low and the lowest decided high (``segboostdq/offset.py``); a record that does not cross, or whose outputs are not complementary, fails the bench. Each code set has its own operating point, because the reference takes about 60 ns (30 kohm, 2 pF) to settle. The step limit is 2 ps, and 1.5 ps at ff_cold, where 2 ps stopped the transient.
+
+The table below gives the results from the schematic, run by ``signoff sim signoff/segboostdq.toml slicer --corner CORNER``. ngspice adds no noise, so each trip point is deterministic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 32 17 17 17 17
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Seeds; seeded FinFETs
+     - 20; 1020
+     - 20; 1020
+     - 20; 1020
+     - 20; 1020
+   * - Target (0.72 VDDQ)
+     - 504.0 mV
+     - 478.8 mV
+     - 478.8 mV
+     - 529.2 mV
+   * - Untrimmed offset sigma (row at least 2 mV)
+     - 9.64 mV
+     - 9.78 mV
+     - 9.46 mV
+     - 9.82 mV
+   * - Untrimmed offset mean; largest
+     - 2.50; 21.00 mV
+     - 2.30; 21.00 mV
+     - 2.00; 21.00 mV
+     - 3.00; 21.00 mV
+   * - Residual offset after trim, worst seed (row at most 5 mV)
+     - 1.88 mV (seed 9)
+     - 1.88 mV (seed 2)
+     - 1.88 mV (seed 1)
+     - 2.62 mV (seed 18)
+   * - Decisions untrimmed, high
+     - 100, 44
+     - 100, 46
+     - 100, 47
+     - 100, 43
+   * - Decisions trimmed, high
+     - 80, 43
+     - 80, 41
+     - 80, 44
+     - 80, 42
+   * - Step limit; first slicer clock edge
+     - 2 ps; 108 ps
+     - 2 ps; 140 ps
+     - 2 ps; 130 ps
+     - 1.5 ps; 89 ps
+   * - ngspice CPU time (budget 120 s)
+     - 92 s
+     - 97 s
+     - 89 s
+     - 116 s
+
+A private run of the same bench at tt with a 1 ps limit (``--max-step 1p``, 161 CPU seconds): every untrimmed decision and every trimmed code came out the same, and two of the 20 residuals moved by one 0.75 mV bin (seed 11 from -1.88 to -1.13 mV, seed 19 from -1.13 to -1.88 mV), so the worst residual stayed at 1.88 mV.
+
+The untrimmed spread includes the reference's own mismatch, which the trim absorbs together with the slicer's. The untrimmed mean of 2 to 3 mV is the reference's error at code 160 against its ideal transfer, common to every seed. The residual is limited by the reference step (2.05 mV at tt) and the 2 mV resolution of the first search, and the check run measures it to 0.75 mV. The table below gives each seed at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - Seed
+     - Untrimmed offset at code 160
+     - Trimmed code
+     - Residual offset
+   * - 1
+     - +3.00 mV
+     - 159
+     - +1.13 mV
+   * - 2
+     - +9.00 mV
+     - 156
+     - -0.38 mV
+   * - 3
+     - +19.00 mV
+     - 151
+     - +0.38 mV
+   * - 4
+     - +5.00 mV
+     - 158
+     - +0.38 mV
+   * - 5
+     - +7.00 mV
+     - 157
+     - +1.13 mV
+   * - 6
+     - -17.00 mV
+     - 168
+     - -1.13 mV
+   * - 7
+     - -3.00 mV
+     - 161
+     - -0.38 mV
+   * - 8
+     - -5.00 mV
+     - 162
+     - +0.38 mV
+   * - 9
+     - -7.00 mV
+     - 163
+     - -1.88 mV
+   * - 10
+     - -3.00 mV
+     - 161
+     - +0.38 mV
+   * - 11
+     - -5.00 mV
+     - 162
+     - -1.88 mV
+   * - 12
+     - -1.00 mV
+     - 160
+     - -0.38 mV
+   * - 13
+     - +21.00 mV
+     - 150
+     - +0.38 mV
+   * - 14
+     - -1.00 mV
+     - 160
+     - -1.13 mV
+   * - 15
+     - +11.00 mV
+     - 155
+     - +1.13 mV
+   * - 16
+     - +3.00 mV
+     - 159
+     - +0.38 mV
+   * - 17
+     - -5.00 mV
+     - 162
+     - +0.38 mV
+   * - 18
+     - +19.00 mV
+     - 151
+     - -0.38 mV
+   * - 19
+     - -1.00 mV
+     - 160
+     - -1.13 mV
+   * - 20
+     - +1.00 mV
+     - 160
+     - +1.87 mV
