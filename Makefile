@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup cells lane test check codes benches channel-plot logic training-plot clean
+.PHONY: all setup cells lane test check codes benches crossed channel-plot logic training-plot clean
 
 all: cells
 
@@ -46,6 +46,9 @@ codes: cells
 # ------------------------------------------------------------------------------
 benches: cells
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+crossed: cells
+	$(PYTHON) tools/crossed.py -j 2 $(BENCHES)
 
 channel-plot: setup
 	$(PYTHON) benches/channel.py --plot
