@@ -1,127 +1,118 @@
-phase_dly bench: delay against code at 4 GHz
+phase_dly bench: delay, step and clock edge over all 128 codes at 4 GHz
 * ------------------------------------------------------------------------------
-* phase_dly.sp  delay, range and step of one phase_dly
+* phase_dly.sp  delay against code of one phase_dly under three slicers
 * ------------------------------------------------------------------------------
 
 .include spice/bench_drivers.sp
-
-.param b0=0 b1=0 b2=0 b3=0 b4=0 b5=0
 
 * ------------------------------------------------------------------------------
 * Supplies and clock
 * ------------------------------------------------------------------------------
 VDD     VDD     0   {vdd}
 VBENCH  VBENCH  0   {vdd}
-VHALF   HALF    0   {vdd/2}
 VCLK    CLK     0   pulse(0 {vdd} 0 20p 20p 105p 250p)
 XDRIVE  VBENCH  0   CLK  A  bench_buf
 
 * ------------------------------------------------------------------------------
-* Device under test
+* Device under test and its lane load
 * ------------------------------------------------------------------------------
-XDUT    VDD 0 A T0 T1 T2 T3 T4 T5 Y phase_dly
+* In the lane each phase_dly output is one net to three slicer clock pins and
+* nothing else, so the same three slicers load it here.
+XDUT    VDD 0 A T0 T1 T2 T3 T4 T5 T6 Y phase_dly
 
-* Three slicers, inputs held near a reference
 VINP    SLP     0   {vdd-0.15}
 VINN    SLN     0   {vdd-0.16}
 XSL0    VDD 0 Y SLP SLN SO0 SN0 strongarm
 XSL1    VDD 0 Y SLP SLN SO1 SN1 strongarm
 XSL2    VDD 0 Y SLP SLN SO2 SN2 strongarm
 
-* code bits
-VT0     T0      0   {vdd*b0}
-VT1     T1      0   {vdd*b1}
-VT2     T2      0   {vdd*b2}
-VT3     T3      0   {vdd*b3}
-VT4     T4      0   {vdd*b4}
-VT5     T5      0   {vdd*b5}
+* ------------------------------------------------------------------------------
+* Code ramp
+* ------------------------------------------------------------------------------
+* Code c is held from 230 ps + c x 500 ps for two clock periods. Its first
+* rising clock edge is launched 40 ps after the change and leaves Y before
+* the next change, so every timed edge sees one settled code. All bits move
+* on the same 10 ps edge, as a register output would.
+VT0     T0      0   pulse(0 {vdd} 720p   10p 10p 490p   1000p)
+VT1     T1      0   pulse(0 {vdd} 1220p  10p 10p 990p   2000p)
+VT2     T2      0   pulse(0 {vdd} 2220p  10p 10p 1990p  4000p)
+VT3     T3      0   pulse(0 {vdd} 4220p  10p 10p 3990p  8000p)
+VT4     T4      0   pulse(0 {vdd} 8220p  10p 10p 7990p  16000p)
+VT5     T5      0   pulse(0 {vdd} 16220p 10p 10p 15990p 32000p)
+VT6     T6      0   pulse(0 {vdd} 32220p 10p 10p 31990p 64000p)
 
-* ------------------------------------------------------------------------------
-* Sweep of all 64 codes
-* ------------------------------------------------------------------------------
+* The step limit stays at 1 ps: at 2 ps the run can stop at the first clock
+* fall with a time step too small.
 .control
 set num_threads=1
-let code = 0
+tran 1p 64.2n
+
+* ------------------------------------------------------------------------------
+* Delay of each code
+* ------------------------------------------------------------------------------
+* Rising edge 2c+2 of A is the one timed for code c. Y starts low and keeps
+* the polarity of A, so its rising edge 2c+2 belongs to the same clock edge;
+* a delay outside 0 to 460 ps means a lost or extra edge and is not counted.
+let half = v(VDD)[0]/2
+let low = v(VDD)[0]*0.1
+let high = v(VDD)[0]*0.9
+let delays = vector(128)*0 - 1
 let measured = 0
-let step_max = -1e6
-let step_min = 1e6
-let duty_max = 0
-let duty_min = 100
-let previous = -1
-let first = -1
-let last = -1
-setplot const
-let delays = vector(64)*0 - 1
-
-while code lt 64
-  let rest = code
-  let bit = rest - 2*floor(rest/2)
-  alterparam b0 = $&bit
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alterparam b1 = $&bit
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alterparam b2 = $&bit
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alterparam b3 = $&bit
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alterparam b4 = $&bit
-  let rest = floor(rest/2)
-  let bit = rest - 2*floor(rest/2)
-  alterparam b5 = $&bit
-  reset
-  tran 0.5p 1.1n
-
-  * The third edge is timed, after the switched loads have settled. The Y edge
-  * is counted from the start so that a delay beyond one period is kept.
+let edge_max = 0
+let edges = 0
+let code = 0
+while code lt 128
+  let n = 2*code + 2
   let t_in = -1
   let t_out = -1
-  let t_fall = -1
-  meas tran t_in when v(a)=v(half) rise=3
-  meas tran t_out when v(y)=v(half) rise=3
-  meas tran t_fall when v(y)=v(half) fall=3
-  if t_in gt 0 & t_out gt t_in & t_fall gt t_out
-    let delay = (t_out - t_in)*1e12
-    let duty = (t_fall - t_out)/250e-12*100
-    let const.delays[const.code] = delay
-    let const.measured = const.measured + 1
-    echo delay_code{$&const.code}_ps = $&delay
-    if duty gt const.duty_max
-      let const.duty_max = duty
-    end
-    if duty lt const.duty_min
-      let const.duty_min = duty
-    end
-    if const.previous ge 0
-      let step = delay - const.previous
-      if step gt const.step_max
-        let const.step_max = step
-      end
-      if step lt const.step_min
-        let const.step_min = step
-      end
-    end
-    let const.previous = delay
+  let t_low = -1
+  let t_high = -1
+  meas tran t_in when v(a)=$&half rise=$&n
+  meas tran t_out when v(y)=$&half rise=$&n
+  meas tran t_low when v(y)=$&low rise=$&n
+  meas tran t_high when v(y)=$&high rise=$&n
+  let delay = (t_out - t_in)*1e12
+  if t_in gt 0 & t_out gt t_in & delay lt 460
+    let delays[code] = delay
+    let measured = measured + 1
+    echo delay_code{$&code}_ps = $&delay
   else
-    echo code $&const.code not measured
-    let const.previous = -1
+    echo error: code $&code not measured
   end
-  setplot const
+  if t_low gt 0 & t_high gt t_low & t_high lt t_out + 100e-12
+    let edge = (t_high - t_low)*1e12
+    let edges = edges + 1
+    if edge gt edge_max
+      let edge_max = edge
+    end
+  end
   let code = code + 1
 end
 
-let delay_code0_ps = delays[0]
-let range_ps = delays[63] - delays[0]
+* ------------------------------------------------------------------------------
+* Figures, printed only from a complete sweep
+* ------------------------------------------------------------------------------
 echo codes_measured = $&measured
-echo delay_code0_ps = $&delay_code0_ps
-echo range_ps = $&range_ps
-echo step_max_ps = $&step_max
-echo step_min_ps = $&step_min
-echo duty_min_pct = $&duty_min
-echo duty_max_pct = $&duty_max
+echo edges_measured = $&edges
+if measured eq 128
+  let step = delays[1,127] - delays[0,126]
+  let step_min = vecmin(step)
+  let step_max = vecmax(step)
+  let range = delays[127] - delays[0]
+  let first = delays[0]
+  echo delay_min_ps = $&first
+  echo range_ps = $&range
+  echo step_min_ps = $&step_min
+  echo step_max_ps = $&step_max
+else
+  echo error: range and steps need all 128 codes
+end
+if edges eq 128
+  echo edge_ps = $&edge_max
+else
+  echo error: edge_ps needs the Y edge of all 128 codes
+end
+echo phase_dly_done
 .endc
 
 .end

@@ -6,23 +6,23 @@ strobe bench: forwarded strobe to four trimmed phases
 .include spice/bench_drivers.sp
 .include spice/channel.sp
 
-.param code0=32 code1=32 code2=32 code3=32
-
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
 VDD     VDD     0   {vdd}
 VBENCH  VBENCH  0   {vdd}
-VHALF   HALF    0   {vdd/2}
 
 * ------------------------------------------------------------------------------
 * Strobe source
 * ------------------------------------------------------------------------------
 * A POD-like bench driver: bench_buf edges into a wide inverter and 40 ohm, so
 * that each line leaves the source at about 50 ohm and swings from about
-* 0.35 V to VDD against the 50 ohm termination in strobe_rx.
-VCKT    CKT     0   pulse(0 {vdd} 0 20p 20p 105p 250p)
-VCKC    CKC     0   pulse({vdd} 0 0 20p 20p 105p 250p)
+* 0.35 V to VDD against the 50 ohm termination in strobe_rx. Both lines start
+* low, so the operating point sees no differential input and the AC-coupled
+* limiters in strobe_qgen start at the bias they keep in traffic; the true
+* line starts toggling at 100 ps and the complement at 225 ps.
+VCKT    CKT     0   pulse(0 {vdd} 100p 20p 20p 105p 250p)
+VCKC    CKC     0   pulse(0 {vdd} 225p 20p 20p 105p 250p)
 XBT1    VBENCH  0   CKT     PRET1   bench_buf
 XBT2    VBENCH  0   PRET1   PRET2   bench_buf_strong
 NPT     DRVT    PRET2   VBENCH  VBENCH  pmos_rvt nfin=600
@@ -47,10 +47,10 @@ CPADC2  WCKC_RX 0   200f
 XRX     VDD 0 WCKT_RX WCKC_RX STP STN strobe_rx
 XQGEN   VDD 0 STP STN P0 P1 P2 P3 strobe_qgen
 
-XDLY0   VDD 0 P0 A0_0 A0_1 A0_2 A0_3 A0_4 A0_5 CK0 phase_dly
-XDLY1   VDD 0 P1 A1_0 A1_1 A1_2 A1_3 A1_4 A1_5 CK1 phase_dly
-XDLY2   VDD 0 P2 A2_0 A2_1 A2_2 A2_3 A2_4 A2_5 CK2 phase_dly
-XDLY3   VDD 0 P3 A3_0 A3_1 A3_2 A3_3 A3_4 A3_5 CK3 phase_dly
+XDLY0   VDD 0 P0 A0_0 A0_1 A0_2 A0_3 A0_4 A0_5 A0_6 CK0 phase_dly
+XDLY1   VDD 0 P1 A1_0 A1_1 A1_2 A1_3 A1_4 A1_5 A1_6 CK1 phase_dly
+XDLY2   VDD 0 P2 A2_0 A2_1 A2_2 A2_3 A2_4 A2_5 A2_6 CK2 phase_dly
+XDLY3   VDD 0 P3 A3_0 A3_1 A3_2 A3_3 A3_4 A3_5 A3_6 CK3 phase_dly
 
 * Three slicers on each phase, inputs held near a reference
 VINP    SLP     0   {vdd-0.15}
@@ -69,83 +69,95 @@ XSL31   VDD 0 CK3 SLP SLN SO31 SN31 strongarm
 XSL32   VDD 0 CK3 SLP SLN SO32 SN32 strongarm
 
 * ------------------------------------------------------------------------------
-* Delay codes, bit k of code q on A q_k
+* Delay codes, bit k of phase q on A q_k, all phases at 64 to start
 * ------------------------------------------------------------------------------
-VA0_0   A0_0    0   {vdd*(floor(code0/1)-2*floor(code0/2))}
-VA0_1   A0_1    0   {vdd*(floor(code0/2)-2*floor(code0/4))}
-VA0_2   A0_2    0   {vdd*(floor(code0/4)-2*floor(code0/8))}
-VA0_3   A0_3    0   {vdd*(floor(code0/8)-2*floor(code0/16))}
-VA0_4   A0_4    0   {vdd*(floor(code0/16)-2*floor(code0/32))}
-VA0_5   A0_5    0   {vdd*(floor(code0/32)-2*floor(code0/64))}
-VA1_0   A1_0    0   {vdd*(floor(code1/1)-2*floor(code1/2))}
-VA1_1   A1_1    0   {vdd*(floor(code1/2)-2*floor(code1/4))}
-VA1_2   A1_2    0   {vdd*(floor(code1/4)-2*floor(code1/8))}
-VA1_3   A1_3    0   {vdd*(floor(code1/8)-2*floor(code1/16))}
-VA1_4   A1_4    0   {vdd*(floor(code1/16)-2*floor(code1/32))}
-VA1_5   A1_5    0   {vdd*(floor(code1/32)-2*floor(code1/64))}
-VA2_0   A2_0    0   {vdd*(floor(code2/1)-2*floor(code2/2))}
-VA2_1   A2_1    0   {vdd*(floor(code2/2)-2*floor(code2/4))}
-VA2_2   A2_2    0   {vdd*(floor(code2/4)-2*floor(code2/8))}
-VA2_3   A2_3    0   {vdd*(floor(code2/8)-2*floor(code2/16))}
-VA2_4   A2_4    0   {vdd*(floor(code2/16)-2*floor(code2/32))}
-VA2_5   A2_5    0   {vdd*(floor(code2/32)-2*floor(code2/64))}
-VA3_0   A3_0    0   {vdd*(floor(code3/1)-2*floor(code3/2))}
-VA3_1   A3_1    0   {vdd*(floor(code3/2)-2*floor(code3/4))}
-VA3_2   A3_2    0   {vdd*(floor(code3/4)-2*floor(code3/8))}
-VA3_3   A3_3    0   {vdd*(floor(code3/8)-2*floor(code3/16))}
-VA3_4   A3_4    0   {vdd*(floor(code3/16)-2*floor(code3/32))}
-VA3_5   A3_5    0   {vdd*(floor(code3/32)-2*floor(code3/64))}
+VA0_0   A0_0    0   0
+VA0_1   A0_1    0   0
+VA0_2   A0_2    0   0
+VA0_3   A0_3    0   0
+VA0_4   A0_4    0   0
+VA0_5   A0_5    0   0
+VA0_6   A0_6    0   {vdd}
+VA1_0   A1_0    0   0
+VA1_1   A1_1    0   0
+VA1_2   A1_2    0   0
+VA1_3   A1_3    0   0
+VA1_4   A1_4    0   0
+VA1_5   A1_5    0   0
+VA1_6   A1_6    0   {vdd}
+VA2_0   A2_0    0   0
+VA2_1   A2_1    0   0
+VA2_2   A2_2    0   0
+VA2_3   A2_3    0   0
+VA2_4   A2_4    0   0
+VA2_5   A2_5    0   0
+VA2_6   A2_6    0   {vdd}
+VA3_0   A3_0    0   0
+VA3_1   A3_1    0   0
+VA3_2   A3_2    0   0
+VA3_3   A3_3    0   0
+VA3_4   A3_4    0   0
+VA3_5   A3_5    0   0
+VA3_6   A3_6    0   {vdd}
 
 * ------------------------------------------------------------------------------
-* Runs: codes at 32, all at 40 for the step, trim, and one refinement
+* One transient in three segments: codes at 64, a first trim, a second trim
 * ------------------------------------------------------------------------------
+* Each segment ends with the rising edge of every phase in its last 250 ps.
+* A code change is made at a segment end, and the next segment's edges are
+* launched into phase_dly at least 40 ps after it, so no timed edge crosses a
+* change. Phase 0 stays at 64; each other phase q is moved to q x 62.5 ps
+* after it. The first trim assumes 1 ps a code; the second takes each phase's
+* own step from the first move.
 .control
 set num_threads=1
 let period = 250e-12
 let target = 62.5e-12
-setplot const
-let codes = vector(4)*0 + 32
+let ends = vector(3)
+let ends[0] = 2.25e-9
+let ends[1] = 2.95e-9
+let ends[2] = 3.65e-9
+let e0 = ends[0]
+let e2 = ends[2]
+stop when time ge $&e0
+tran 1p $&e2
+
+let half = v(VDD)[0]/2
+let codes = vector(4)*0 + 64
+let first_codes = codes
 let spacing = vector(4)
 let errors = vector(4)
 let edges = vector(4)
-let edges_ref = vector(4)
+let first_edges = vector(4)
+let offsets = vector(4)
+let first_offsets = vector(4)
+let steps = vector(4)*0 + 1e-12
 let counted = 0
-let run = 0
-let best_abs = vector(4)*0 + 1
-let best_codes = vector(4)*0 + 32
+let complete = 1
+let segment = 0
 
-while run lt 5
-  if run eq 1
-    let codes = vector(4)*0 + 40
-  end
-  let c0 = codes[0]
-  let c1 = codes[1]
-  let c2 = codes[2]
-  let c3 = codes[3]
-  alterparam code0 = $&c0
-  alterparam code1 = $&c1
-  alterparam code2 = $&c2
-  alterparam code3 = $&c3
-  reset
-  tran 0.5p 4.3n
-
-  * Rising edges after 3.5 ns, once the self-biased limiters have settled
+while segment lt 3
+  * Rising edges of the four phases in the last period of the segment
+  let stop_time = ends[segment]
+  let from = stop_time - period
   let t0 = -1
   let t1 = -1
   let t2 = -1
   let t3 = -1
-  meas tran t0 when v(ck0)=v(half) rise=1 td=3.5n
-  meas tran t1 when v(ck1)=v(half) rise=1 td=3.5n
-  meas tran t2 when v(ck2)=v(half) rise=1 td=3.5n
-  meas tran t3 when v(ck3)=v(half) rise=1 td=3.5n
-  let found = (t0 gt 0) + (t1 gt 0) + (t2 gt 0) + (t3 gt 0)
-  let const.counted = const.counted + found
-  let const.edges[0] = t0
-  let const.edges[1] = t1
-  let const.edges[2] = t2
-  let const.edges[3] = t3
-  echo run $&const.run found $&found edges $&const.edges
-  setplot const
+  meas tran t0 when v(ck0)=$&half rise=1 td=$&from
+  meas tran t1 when v(ck1)=$&half rise=1 td=$&from
+  meas tran t2 when v(ck2)=$&half rise=1 td=$&from
+  meas tran t3 when v(ck3)=$&half rise=1 td=$&from
+  let found = (t0 gt from) + (t1 gt from) + (t2 gt from) + (t3 gt from)
+  let counted = counted + found
+  if found lt 4
+    let complete = 0
+    echo error: segment $&segment found $&found of 4 phase edges
+  end
+  let edges[0] = t0
+  let edges[1] = t1
+  let edges[2] = t2
+  let edges[3] = t3
 
   * Spacing q is from phase q to phase q+1, wrapped into one period
   let q = 0
@@ -154,83 +166,99 @@ while run lt 5
     let gap = edges[next] - edges[q]
     let spacing[q] = gap - period*floor(gap/period)
     let errors[q] = spacing[q] - target
+    let offset = edges[q] - edges[0] - q*target
+    let offsets[q] = offset - period*floor((offset + period/2)/period)
     let q = q + 1
   end
-  echo run $&run errors $&errors codes $&codes
+  echo segment $&segment codes $&codes edges $&edges
 
-  * Best code of each phase so far, by its position against phase 0
-  if run ne 1
+  if segment eq 0
+    let before = spacing
+  end
+
+  * Each phase's own step from the first move, where it moved
+  if segment eq 1
     let q = 1
     while q lt 4
-      let offset = edges[q] - edges[0] - q*target
-      let offset = offset - period*floor((offset + period/2)/period)
-      if abs(offset) lt best_abs[q]
-        let best_abs[q] = abs(offset)
-        let best_codes[q] = codes[q]
+      let moved = codes[q] - first_codes[q]
+      if abs(moved) gt 0
+        let shift = offsets[q] - first_offsets[q]
+        let steps[q] = shift/moved
       end
       let q = q + 1
     end
   end
 
-  if run eq 0
-    let before = errors
-    let before_spacing = spacing
-    let edges_ref = edges
-    let before_edges = edges
-  end
-
-  * Step: the mean delay change from code 32 to 40, over eight codes
-  if run eq 1
-    let shift = edges - edges_ref
-    let shift = shift - period*floor((shift + period/2)/period)
-    let step = mean(shift)/8
-    let codes = vector(4)*0 + 32
-    let edges = before_edges
-  end
-
-  * Phase 0 stays put, every other phase moves to q x 62.5 ps after it
-  if run gt 0 & run lt 3
+  * Next codes from the offsets, kept within 0..127
+  if segment lt 2 & complete eq 1
+    let first_codes = codes
+    let first_offsets = offsets
     let q = 1
     while q lt 4
-      let offset = edges[q] - edges[0] - q*target
-      let offset = offset - period*floor((offset + period/2)/period)
-      let codes[q] = codes[q] - floor(offset/step + 0.5)
-      let codes[q] = codes[q]*(codes[q] ge 0)*(codes[q] le 63) + 63*(codes[q] gt 63)
+      let step = steps[q]
+      if step lt 0.2e-12
+        let step = 1e-12
+      end
+      let code = codes[q] - floor(offsets[q]/step + 0.5)
+      let codes[q] = code*(code ge 0)*(code le 127) + 127*(code gt 127)
+      let bit = 0
+      let rest = codes[q]
+      while bit lt 7
+        let level = (rest - 2*floor(rest/2))*v(VDD)[0]
+        alter va{$&q}_{$&bit} dc = $&level
+        let rest = floor(rest/2)
+        let bit = bit + 1
+      end
       let q = q + 1
     end
   end
-  * The last run takes the best code found for each phase
-  if run eq 3
-    let codes = best_codes
+
+  * A stop stays armed once met, so each segment arms the next one alone
+  if segment lt 2
+    let next_end = ends[segment + 1]
+    delete all
+    stop when time ge $&next_end
+    resume
   end
-  let run = run + 1
+  let segment = segment + 1
 end
 
-let errors_abs = abs(errors)
-let before_abs = abs(before)
-echo edges_counted = $&counted
-let s01 = before_spacing[0]*1e12
-let s12 = before_spacing[1]*1e12
-let s23 = before_spacing[2]*1e12
-let s30 = before_spacing[3]*1e12
-echo spacing01_ps = $&s01
-echo spacing12_ps = $&s12
-echo spacing23_ps = $&s23
-echo spacing30_ps = $&s30
-let value = vecmax(before_abs)*1e12
-echo spacing_error_max_ps = $&value
-let value = step*1e12
-echo step_ps = $&value
-let c0 = codes[0]
-let c1 = codes[1]
-let c2 = codes[2]
-let c3 = codes[3]
-echo trim_code0 = $&c0
-echo trim_code1 = $&c1
-echo trim_code2 = $&c2
-echo trim_code3 = $&c3
-let value = vecmax(errors_abs)*1e12
-echo trimmed_spacing_error_max_ps = $&value
+* ------------------------------------------------------------------------------
+* Figures, printed only when every edge was found
+* ------------------------------------------------------------------------------
+echo edges_measured = $&counted
+if complete eq 1
+  let value = before[0]*1e12
+  echo spacing01_ps = $&value
+  let value = before[1]*1e12
+  echo spacing12_ps = $&value
+  let value = before[2]*1e12
+  echo spacing23_ps = $&value
+  let value = before[3]*1e12
+  echo spacing30_ps = $&value
+  let value = vecmax(abs(before - target))*1e12
+  echo spacing_error_max_ps = $&value
+  let value = spacing[0]*1e12
+  echo trimmed_spacing01_ps = $&value
+  let value = spacing[1]*1e12
+  echo trimmed_spacing12_ps = $&value
+  let value = spacing[2]*1e12
+  echo trimmed_spacing23_ps = $&value
+  let value = spacing[3]*1e12
+  echo trimmed_spacing30_ps = $&value
+  let value = vecmax(abs(errors))*1e12
+  echo trimmed_spacing_error_max_ps = $&value
+  let c1 = codes[1]
+  let c2 = codes[2]
+  let c3 = codes[3]
+  echo trim_code0 = 64
+  echo trim_code1 = $&c1
+  echo trim_code2 = $&c2
+  echo trim_code3 = $&c3
+else
+  echo error: spacings need all twelve edges
+end
+echo strobe_done
 .endc
 
 .end

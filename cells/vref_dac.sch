@@ -240,42 +240,42 @@ C {res.sym} 1180 1300 0 0 {name=R8 value='80000*rscale' m=1}
 C {lab_pin.sym} 1180 1270 0 0 {name=l143 lab=LEG7}
 C {lab_pin.sym} 1180 1330 0 0 {name=l144 lab=VREF}
 T {2R leg, switch resistance adds about 1 kohm} 1220 1280 0 0 0.15 0.15 {}
-C {res.sym} 1540 1300 0 0 {name=R9 value='40000*rscale+500' m=1}
+C {res.sym} 1540 1300 0 0 {name=R9 value='40500*rscale' m=1}
 C {lab_pin.sym} 1540 1270 0 0 {name=l145 lab=NODE0}
 C {lab_pin.sym} 1540 1330 0 0 {name=l146 lab=NODE1}
-T {R plus half a switch, keeps the 2:1 ratio} 1580 1280 0 0 0.15 0.15 {}
-C {res.sym} 1900 1300 0 0 {name=R10 value='40000*rscale+500' m=1}
+T {R plus half a switch, so the ladder keeps 2:1} 1580 1280 0 0 0.15 0.15 {}
+C {res.sym} 1900 1300 0 0 {name=R10 value='40500*rscale' m=1}
 C {lab_pin.sym} 1900 1270 0 0 {name=l147 lab=NODE1}
 C {lab_pin.sym} 1900 1330 0 0 {name=l148 lab=NODE2}
-T {R plus half a switch, keeps the 2:1 ratio} 1940 1280 0 0 0.15 0.15 {}
-C {res.sym} 100 1500 0 0 {name=R11 value='40000*rscale+500' m=1}
+T {R plus half a switch, so the ladder keeps 2:1} 1940 1280 0 0 0.15 0.15 {}
+C {res.sym} 100 1500 0 0 {name=R11 value='40500*rscale' m=1}
 C {lab_pin.sym} 100 1470 0 0 {name=l149 lab=NODE2}
 C {lab_pin.sym} 100 1530 0 0 {name=l150 lab=NODE3}
-T {R plus half a switch, keeps the 2:1 ratio} 140 1480 0 0 0.15 0.15 {}
-C {res.sym} 460 1500 0 0 {name=R12 value='40000*rscale+500' m=1}
+T {R plus half a switch, so the ladder keeps 2:1} 140 1480 0 0 0.15 0.15 {}
+C {res.sym} 460 1500 0 0 {name=R12 value='40500*rscale' m=1}
 C {lab_pin.sym} 460 1470 0 0 {name=l151 lab=NODE3}
 C {lab_pin.sym} 460 1530 0 0 {name=l152 lab=NODE4}
-T {R plus half a switch, keeps the 2:1 ratio} 500 1480 0 0 0.15 0.15 {}
-C {res.sym} 820 1500 0 0 {name=R13 value='40000*rscale+500' m=1}
+T {R plus half a switch, so the ladder keeps 2:1} 500 1480 0 0 0.15 0.15 {}
+C {res.sym} 820 1500 0 0 {name=R13 value='40500*rscale' m=1}
 C {lab_pin.sym} 820 1470 0 0 {name=l153 lab=NODE4}
 C {lab_pin.sym} 820 1530 0 0 {name=l154 lab=NODE5}
-T {R plus half a switch, keeps the 2:1 ratio} 860 1480 0 0 0.15 0.15 {}
-C {res.sym} 1180 1500 0 0 {name=R14 value='40000*rscale+500' m=1}
+T {R plus half a switch, so the ladder keeps 2:1} 860 1480 0 0 0.15 0.15 {}
+C {res.sym} 1180 1500 0 0 {name=R14 value='40500*rscale' m=1}
 C {lab_pin.sym} 1180 1470 0 0 {name=l155 lab=NODE5}
 C {lab_pin.sym} 1180 1530 0 0 {name=l156 lab=NODE6}
-T {R plus half a switch, keeps the 2:1 ratio} 1220 1480 0 0 0.15 0.15 {}
-C {res.sym} 1540 1500 0 0 {name=R15 value='40000*rscale+500' m=1}
+T {R plus half a switch, so the ladder keeps 2:1} 1220 1480 0 0 0.15 0.15 {}
+C {res.sym} 1540 1500 0 0 {name=R15 value='40500*rscale' m=1}
 C {lab_pin.sym} 1540 1470 0 0 {name=l157 lab=NODE6}
 C {lab_pin.sym} 1540 1530 0 0 {name=l158 lab=VREF}
-T {R plus half a switch, keeps the 2:1 ratio} 1580 1480 0 0 0.15 0.15 {}
-C {res.sym} 1900 1500 0 0 {name=R16 value='80000*rscale+1000' m=1}
+T {R plus half a switch, so the ladder keeps 2:1} 1580 1480 0 0 0.15 0.15 {}
+C {res.sym} 1900 1500 0 0 {name=R16 value='81000*rscale' m=1}
 C {lab_pin.sym} 1900 1470 0 0 {name=l159 lab=NODE0}
 C {lab_pin.sym} 1900 1530 0 0 {name=l160 lab=VSS}
-T {termination 2R plus one switch} 1940 1480 0 0 0.15 0.15 {}
-C {res.sym} 100 1700 0 0 {name=R17 value='120000*rscale+1500' m=1}
+T {termination, 2R plus one switch} 1940 1480 0 0 0.15 0.15 {}
+C {res.sym} 100 1700 0 0 {name=R17 value='121500*rscale' m=1}
 C {lab_pin.sym} 100 1670 0 0 {name=l161 lab=VDDQ}
 C {lab_pin.sym} 100 1730 0 0 {name=l162 lab=VREF}
-T {3R to VDDQ: gain 3/4, offset VDDQ/4} 140 1680 0 0 0.15 0.15 {}
+T {3R plus 1.5 switches to VDDQ, gain 3/4 and offset VDDQ/4} 140 1680 0 0 0.15 0.15 {}
 C {capa.sym} 460 1700 0 0 {name=C1 value='2p*cscale' m=1}
 C {lab_pin.sym} 460 1670 0 0 {name=l163 lab=VREF}
 C {lab_pin.sym} 460 1730 0 0 {name=l164 lab=VSS}

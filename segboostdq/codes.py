@@ -36,8 +36,8 @@ def check(codes):
         raise CodeError("cm_p needs four codes within 0..63")
     if len(codes["vref"]) != 12 or any(not 0 <= c <= 255 for c in codes["vref"]):
         raise CodeError("vref needs twelve codes within 0..255")
-    if len(codes["phase"]) != 4 or any(not 0 <= c <= 63 for c in codes["phase"]):
-        raise CodeError("phase needs four codes within 0..63")
+    if len(codes["phase"]) != 4 or any(not 0 <= c <= 127 for c in codes["phase"]):
+        raise CodeError("phase needs four codes within 0..127")
 
 
 def slice_split(count, post_count):
@@ -105,6 +105,6 @@ def rx_nets(codes, high, low):
         for bit, value in enumerate(bits(code, 8)):
             nets[f"R{slicer}_{bit}"] = pick[value]
     for phase, code in enumerate(codes["phase"]):
-        for bit, value in enumerate(bits(code, 6)):
+        for bit, value in enumerate(bits(code, 7)):
             nets[f"D{phase}_{bit}"] = pick[value]
     return nets

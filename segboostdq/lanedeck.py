@@ -190,7 +190,7 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
     rx_ports = ["vdd_ip", "vddq_ip", "0", "rxpad", "WCKT", "WCKC"]
     rx_ports += [rx_nets[f"TN{b}"] for b in range(6)]
     rx_ports += [rx_nets[f"R{s}_{b}"] for s in range(12) for b in range(8)]
-    rx_ports += [rx_nets[f"D{q}_{b}"] for q in range(4) for b in range(6)]
+    rx_ports += [rx_nets[f"D{q}_{b}"] for q in range(4) for b in range(7)]
     rx_ports += [f"s{s}" for s in range(12)] + [f"cks{q}" for q in range(4)]
     lines += ["* lane", wrap("xtx", tx_ports + ["tx_lane"]),
               f"Ctxpad txpad 0 {PAD_FF}f",

@@ -10,8 +10,8 @@
 + R5_4 R5_5 R5_6 R5_7 R6_0 R6_1 R6_2 R6_3 R6_4 R6_5 R6_6 R6_7 R7_0 R7_1 R7_2 R7_3 R7_4 R7_5 R7_6
 + R7_7 R8_0 R8_1 R8_2 R8_3 R8_4 R8_5 R8_6 R8_7 R9_0 R9_1 R9_2 R9_3 R9_4 R9_5 R9_6 R9_7 R10_0 R10_1
 + R10_2 R10_3 R10_4 R10_5 R10_6 R10_7 R11_0 R11_1 R11_2 R11_3 R11_4 R11_5 R11_6 R11_7 D0_0 D0_1 D0_2
-+ D0_3 D0_4 D0_5 D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D3_0 D3_1 D3_2 D3_3
-+ D3_4 D3_5 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 CKS0 CKS1 CKS2 CKS3
++ D0_3 D0_4 D0_5 D0_6 D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6 D3_0
++ D3_1 D3_2 D3_3 D3_4 D3_5 D3_6 S0 S1 S2 S3 S4 S5 S6 S7 S8 S9 S10 S11 CKS0 CKS1 CKS2 CKS3
 
 * ------------------------------------------------------------------------------
 * Termination
@@ -24,10 +24,10 @@ xterm VDDQ VSS TN0 TN1 TN2 TN3 TN4 TN5 PAD rx_term
 xstrobe VDD VSS WCKT WCKC wck_p wck_n strobe_rx
 xqgen   VDD VSS wck_p wck_n ph0 ph1 ph2 ph3 strobe_qgen
 
-xdly0 VDD VSS ph0 D0_0 D0_1 D0_2 D0_3 D0_4 D0_5 CKS0 phase_dly
-xdly1 VDD VSS ph1 D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 CKS1 phase_dly
-xdly2 VDD VSS ph2 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 CKS2 phase_dly
-xdly3 VDD VSS ph3 D3_0 D3_1 D3_2 D3_3 D3_4 D3_5 CKS3 phase_dly
+xdly0 VDD VSS ph0 D0_0 D0_1 D0_2 D0_3 D0_4 D0_5 D0_6 CKS0 phase_dly
+xdly1 VDD VSS ph1 D1_0 D1_1 D1_2 D1_3 D1_4 D1_5 D1_6 CKS1 phase_dly
+xdly2 VDD VSS ph2 D2_0 D2_1 D2_2 D2_3 D2_4 D2_5 D2_6 CKS2 phase_dly
+xdly3 VDD VSS ph3 D3_0 D3_1 D3_2 D3_3 D3_4 D3_5 D3_6 CKS3 phase_dly
 
 * ------------------------------------------------------------------------------
 * References and slicers

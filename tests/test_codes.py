@@ -60,12 +60,22 @@ def test_rx_nets_are_binary_lsb_first():
     nets = codes.rx_nets(good(), "hi", "lo")
     assert [nets[f"TN{b}"] for b in range(6)] == ["hi", "hi", "hi", "hi", "lo", "hi"]
     assert [nets[f"R1_{b}"] for b in range(8)] == ["lo", "hi", "hi", "lo", "hi", "lo", "lo", "hi"]
-    assert [nets[f"D3_{b}"] for b in range(6)] == ["hi", "lo", "lo", "lo", "lo", "hi"]
+    assert [nets[f"D3_{b}"] for b in range(7)] == ["hi", "lo", "lo", "lo", "lo", "hi", "lo"]
+    assert "D3_7" not in nets
+
+
+def test_phase_codes_use_seven_bits():
+    nets = codes.rx_nets(dict(good(), phase=[127, 64, 0, 100]), "hi", "lo")
+    assert [nets[f"D0_{b}"] for b in range(7)] == ["hi"] * 7
+    assert [nets[f"D1_{b}"] for b in range(7)] == ["lo"] * 6 + ["hi"]
+    assert [nets[f"D3_{b}"] for b in range(7)] == ["lo", "lo", "hi", "lo", "lo", "hi", "hi"]
+    codes.check(dict(good(), phase=[127, 64, 0, 100]))
 
 
 @pytest.mark.parametrize("key, value", [
     ("cm_c", [0, 0, 0]), ("cm_p", [0, 0, 0, -1]), ("vref", [256] * 12),
-    ("phase", [64, 0, 0, 0]), ("count_pu", 64), ("post_count", 16)])
+    ("phase", [128, 0, 0, 0]), ("phase", [0, 0, -1, 0]), ("phase", [64, 64, 64]),
+    ("count_pu", 64), ("post_count", 16)])
 def test_garbled_sets_are_refused(key, value):
     with pytest.raises(codes.CodeError):
         codes.check(dict(good(), **{key: value}))

@@ -50,7 +50,7 @@ def driver_ports(codes, buses, pad):
 def base_codes(**changes):
     codes = {"count_pu": 48, "count_pd": 48, "post_count": POST_COUNT, "term_count": 48,
              "tapen": 0, "cm_c": [0, 0, 0, 0], "cm_p": [0, 0, 0, 0],
-             "vref": [128] * 12, "phase": [32] * 4}
+             "vref": [128] * 12, "phase": [64] * 4}
     codes.update(changes)
     return codes
 
@@ -166,7 +166,7 @@ def phase_delays(codes_to_run):
     """Delay of one phase_dly against code, loaded by three slicers."""
     delays = {}
     for code in codes_to_run:
-        bits = " ".join("vdd_ip" if bit else "0" for bit in codebook.bits(code, 6))
+        bits = " ".join("vdd_ip" if bit else "0" for bit in codebook.bits(code, 7))
         text = "\n".join([
             f"segboostdq codes phase {code}", header(), includes("bench_drivers.sp"),
             "Vvdd vdd_ip 0 {vdd}", "Vbench VBENCH 0 {vdd}",
@@ -199,7 +199,7 @@ def phase_codes(codes, folder, reuse=False):
     centre = t0 + sum(eyes["phases"]) / 3
     ui = lanedeck.UI_PS * 1e-12
 
-    measured = phase_delays(list(range(0, 64, 4)) + [63])
+    measured = phase_delays(list(range(0, 128, 8)) + [127])
     keys = sorted(measured)
 
     def delay(code):
@@ -225,8 +225,8 @@ def phase_codes(codes, folder, reuse=False):
                 offset -= ui
             while offset - shift_first < -ui / 2:
                 offset += ui
-        wanted = delay(32) + offset
-        chosen.append(min(range(64), key=lambda code: abs(delay(code) - wanted)))
+        wanted = delay(64) + offset
+        chosen.append(min(range(128), key=lambda code: abs(delay(code) - wanted)))
     return chosen, eyes, measured
 
 
@@ -303,7 +303,7 @@ def main():
     codes["vref"] = ref_codes * 4
     notes.append("references from held levels (replaced below), mV: " + ", ".join(f"{r * 1e3:.1f}" for r in references))
 
-    codes["phase"] = codebook.load(args.out)["phase"] if pathlib.Path(args.out).exists() else [32] * 4
+    codes["phase"] = codebook.load(args.out)["phase"] if pathlib.Path(args.out).exists() else [64] * 4
     codebook.check(codes)
     write(pathlib.Path(args.out), codes, notes)
     print(f"wrote the DC codes to {args.out}")
@@ -314,7 +314,7 @@ def main():
 
 
 def phase_step(args, codes, notes):
-    codes["phase"] = [32] * 4
+    codes["phase"] = [64] * 4
     chosen, eyes, measured = phase_codes(codes, WORK / "lane", reuse=args.reuse_lane)
     codes["phase"] = chosen
 
