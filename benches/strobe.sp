@@ -6,6 +6,11 @@ strobe bench: forwarded strobe to four trimmed phases
 .include spice/bench_drivers.sp
 .include spice/channel.sp
 
+* With no differential input the limiters sit at their trip points, and the
+* operating point at ff_cold failed without a 1 Gohm shunt on every node,
+* which draws under 1 nA.
+.option rshunt=1e9
+
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------

@@ -124,7 +124,7 @@ The lane also runs at the other corners with the tt codes, since the codes of ea
      - 0.330 pJ/bit
      - 1,743 s The block benches' figures at every corner are in the report of ``signoff run`` (``build/signoff/segboostdq/report.json``).
 
-The block benches give the figures below at each corner (``signoff run`` on the block benches, schematic). Their rows are in section 6.
+The block benches give the figures below at each corner (``signoff run`` on the block benches, schematic). The strongarm, phase_dly and strobe rows come from ``signoff sim signoff/segboostdq.toml BENCH --corner CORNER`` on the schematic, one run each, and the CPU row gives each run's ngspice user and system seconds. Their rows are in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -186,7 +186,9 @@ The block benches give the figures below at each corner (``signoff run`` on the 
      - 4.54, 1.86 ps
      - 2.73, 0.65 ps
 
-The current stage's output resistance at level 0 is 270 to 355 ohm at full scale, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly is not monotonic at tt and ff_cold under its slicer loads, a listed miss.
+The current stage's output resistance at level 0 is 270 to 355 ohm at full scale, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly meets its rows at every corner. Its range is 123.1 ps at ff_cold against 100 ps, its largest step 1.35 ps at ss_hot against 2.5 ps, its smallest step 0.75 ps, and the clock edge at the slicer pins is 11.7 ps at ss_hot against 15 ps (the 6-bit cell gave 52 ps in the lane). The slicer aperture was not measured. The delay itself is long, 112 to 192 ps at code 0 and 174 to 273 ps at code 64, and at code 64 it moves by 25.3 ps from ss_cold to ss_hot, about 22 codes that phase tracking in refresh windows must follow, against the 11 ps of drift that the plan's 100 ps of range assumes. The code lines carry the varactors' channel charge on every clock edge, so they must be driven by stiff static outputs (the lane ties them to the supplies). A code change couples into the delay nodes and can disturb edges in flight, so a phase code should change only while that phase's decisions are not counted.
+
+strobe_rx is band-limited at 1.6 to 2.8 GHz instead of the plan's 6 GHz. That keeps its third harmonic below -22 dB, but leaves 51 mV of differential output at ss_hot.
 
 The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak (``python3 benches/channel.py``). Its description is in ``doc/channel.rst``.
 
@@ -238,7 +240,7 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
    * - vref_dac
      - VDDQ VSS B0..B7 VREF
      - 50
-     - R-2R of 40 kohm units from VSS to VDDQ with a 3R resistor to VDDQ, which places code 0 at VDDQ/4. 50 devices against the plan's 40, because each of the eight non-inverting switches takes four transistors; 34 devices would invert the code.
+     - R-2R of 40.5 kohm units (40 kohm plus half a switch, all scaled by rscale) from VSS to VDDQ with a 3R resistor to VDDQ, which places code 0 at VDDQ/4. 50 devices against the plan's 40, because each of the eight non-inverting switches takes four transistors; 34 devices would invert the code.
    * - strongarm
      - VDD VSS CK INP INN OUTP OUTN
      - 19
@@ -246,15 +248,15 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
    * - strobe_rx
      - VDD VSS WCKT WCKC OUTP OUTN
      - 9 + 15 R + 8 C
-     - POD termination split 25 + 25 ohm with the gate on the tap, two degenerated stages, four poles near 7 GHz. The -3 dB bandwidth is 1.6 to 2.8 GHz against the plan's 6 GHz; the third harmonic at 4 GHz stays below -22 dB at every corner run.
+     - POD termination split 25 + 25 ohm with the gate on the tap, two degenerated stages, four poles near 7 GHz. The -3 dB bandwidth is 1.6 to 2.8 GHz against the plan's 6 GHz. The third harmonic at 4 GHz stays below -22 dB at every corner run, and the differential output at 4 GHz is 51 mV at ss_hot.
    * - strobe_qgen
      - VDD VSS INP INN P0 P1 P2 P3
      - 32 + 8 R + 8 C
      - RC and CR arms (4 kohm, 10 fF) on each input, AC-coupled into self-biased four-inverter limiters.
    * - phase_dly
-     - VDD VSS A T0..T5 Y
-     - 38 + 10 C
-     - Fourteen inverters, eight of them with binary switched capacitor loads on stages of opposite polarity.
+     - VDD VSS A T0..T6 Y
+     - 70 + 46 R
+     - Input inverter, eight 5P/4N lvt inverters loaded by PMOS slvt varactors with their channel on the code lines, and a 3P/2N, 7P/5N, 15P/12N lvt buffer for the three slicer clock pins. A unit is 5 fins on each node of a pair (one rising, one falling node); bits 2 to 6 put 2^(k-2) units on each of the four pairs, bit 1 one unit on pairs 0 and 3, bit 0 one unit on pair 2, so each code step adds one unit in net. Each varactor's drain is strapped to its code line by 1 ohm (Failures, section 3.5).
 
 5 Codes
 =======
@@ -287,8 +289,8 @@ The transistor lane runs with a nominal code set for tt, ``codes/lane_tt.toml``,
      - 143, 168, 199 on every phase
      - Thresholds of the far-pad eyes in a PRBS run at mid-range phase codes (468, 519 and 582 mV), through the DC transfer of vref_dac.
    * - phase
-     - 20, 20, 20, 20
-     - Eye centre in the same run against each phase's rising edge, moved by phase_dly's delay against code (17 codes run, about 2.2 ps a code).
+     - 20, 20, 20, 20 (6-bit cell)
+     - Eye centre in the same run against each phase's rising edge, moved by the former 6-bit phase_dly's delay against code (about 2.2 ps a code). These codes do not fit the 7-bit cell, which takes 1.04 ps a code and 143 ps at code 0 at tt. The script now runs every eighth code and code 127 of the new cell and must be run again with ``--phase-only``.
 
 6 Verification
 ==============
@@ -318,13 +320,13 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - cm_boost step per code at level 0, full scale at 0.245 V, output resistance (findings 9, 11)
      - step_max_mv, full_scale_ma
    * - phase_dly
-     - phase_dly over all 64 codes, loaded by three slicers (finding 7)
-     - range_ps, step_min_ps
+     - phase_dly loaded by three slicers, all 128 codes in one transient at 4 GHz, each code held for two clock periods (findings 7 and 15)
+     - range_ps, step_min_ps, step_max_ps, edge_ps, codes_measured, edges_measured
    * - strobe
-     - strobe trace, strobe_rx, strobe_qgen and four phase_dly with their slicers; spacings before and after per-phase trim (finding 1)
-     - trimmed_spacing_error_max_ps
+     - strobe trace, strobe_rx, strobe_qgen and four phase_dly with their slicers; spacings at code 64 and after two per-phase trims, in three segments of one transient (finding 1)
+     - trimmed_spacing_error_max_ps, edges_measured
    * - strongarm
-     - one slicer against a vref_dac reference at +-2 and +-10 mV
+     - three slicers clocked through phase_dly at code 64, one of them against a vref_dac reference at +-2 and +-10 mV, the others against the end codes
      - decisions_correct
 
 The measurement code of the lane (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal eyes in both orders, and missing or garbled waveform files, which must fail. The planted fault ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion; sign-off plants it in a copy and requires the qmux row to fail.

@@ -53,8 +53,8 @@ The plan was reviewed before design work by reviewers who had no part in it. Eac
    * - 7
      - A 32-step strobe delay cannot give 2 ps steps at ss_hot and one UI of range at ff_cold.
      - misses prbs at ff_cold
-     - 64 steps per phase, range at least 80 ps at ff_cold.
-     - phase_dly bench (built; range met, monotonicity a listed miss)
+     - 64 steps per phase, range at least 80 ps at ff_cold; since the first lane, 128 steps, at least 100 ps at ff_cold, at most 2.5 ps a step at ss_hot, and a buffer for the slicer clock pins.
+     - phase_dly bench over all 128 codes under three slicers (built; range, step, monotonicity and clock edge met at the four corners)
    * - 8
      - The cal comparator has no known input for its own trim, and level 3 sits at the ladder's top code.
      - misses level_ratio, zout
@@ -96,7 +96,7 @@ A second reading of the plan against the specification gave four more cases. Eac
      - Status
    * - 13
      - Sampling phase drifts with temperature but is neither tracked in refresh windows nor modelled, so a lane trained cold can fail hot after idle exit without retraining.
-     - phase_dly bench at ss_cold and ss_hot, with its slicer loads: the delay at code 0 moves from 80.9 to 89.5 ps and the range from 215 to 223 ps, so a trained code moves by about 9 ps or more over 0 to 100 C, far more than the 1 ps left in the timing budget. The case holds.
+     - phase_dly bench at ss_cold and ss_hot, with its slicer loads: for the 7-bit cell the delay at code 64 moves from 248.1 to 273.4 ps, so a trained code moves by about 25 ps (22 codes) over 0 to 100 C, far more than the 1 ps left in the timing budget (the 6-bit cell moved by about 9 ps at code 0). The case holds.
      - still open, listed: the model must take the strobe and transmit path delays at 0 and 100 C, and the refresh windows must track the phase codes.
    * - 14
      - The ZQ replica has one code and PDMODE, so pull-up and pull-down can never be on with their own counts, and the pull-down step cannot find its count.

@@ -113,3 +113,36 @@ The leaf cells went through these failures before their first netlists were kept
    * - phase_dly
      - Duty cycle of 84 % at ss_hot with all loads on one polarity.
      - Loads on stages of opposite polarity in pairs.
+
+3 Receive clock
+===============
+
+3.1 Switched-capacitor phase_dly under its slicers
+--------------------------------------------------
+
+The 6-bit phase_dly of section 2.3 drove the three slicer clock pins, about 60 fins, from a 3P/2N inverter. Its clock edge was 36 ps (10-90 %) at tt and 52 ps at ss_hot in the lane, which set a slicer aperture of 7.4 to 8.9 ps at ss_hot against the plan's 5 ps, and the same load made it step back at a major code transition. A buffer per phase (5P/4N, then 15P/12N lvt) gave steps of +0.65 to 2.40 ps and 85.1 ps of range at ff_cold, too little range for a 7-bit code. The cell was redesigned (section 3.2 to 3.5). Shown by ``signoff run`` on the phase_dly bench and the lane at tt and ss_hot, schematic.
+
+3.2 Merged switched capacitors are not binary
+---------------------------------------------
+
+A 7-bit draft with NMOS-switched capacitors spread over eight nodes stepped by 6.93 ps from code 63 to 64 at ff_cold, against 0.9 ps on average. Every switched cell has its own floating bottom-plate net, and the wire load of that net and the switch junctions are fixed per cell rather than per unit, so the off-state load of a merged cell is not that of its units in parallel. Cells of one unit each gave a step of 0.72 ps there. Shown by a private sweep of that draft under three slicers at ff_cold.
+
+3.3 Step spread of capacitor loads over corners
+-----------------------------------------------
+
+With one-unit switched cells the average step was 0.88 ps at ff_cold for 112 ps of range and 2.3 ps at ss_hot, a ratio of 2.6, because the capacitors follow cscale (0.85 to 1.15) on top of the transistors' spread. That leaves no room for 100 ps at ff_cold within 2.5 ps a step at ss_hot. PMOS varactors with their channel on the code line, whose capacitance does not follow cscale, gave a ratio of 1.3. Shown by private sweeps of both drafts at ff_cold and ss_hot.
+
+3.4 Varactor weight depends on edge polarity
+--------------------------------------------
+
+With each unit on one node, a unit on a node that rises with the output edge added 1.03 ps at ff_cold and one on a falling node 0.45 to 0.7 ps, since the PMOS varactor holds its channel through the low half of the swing. Steps at codes 8k ran down to 0.36 ps. Each unit is now split into two halves on a rising and a falling node of one pair, and steps over all codes lie within 0.76 to 1.04 ps at ff_cold. Shown by a private full sweep at ff_cold and the phase_dly bench.
+
+3.5 Varactors tied at zero drain-source voltage
+-----------------------------------------------
+
+With drain and source on the same code net, the strobe bench at tt stopped at 112 ps with a time step too small at the code line of phase 3, and the phase_dly bench did so at a 2 ps step limit. A 1 ohm strap between drain and code line lets both run. The benches keep a 1 ps step limit, since the phase_dly bench still stopped at its first clock fall with 2 ps. Shown by the strobe bench at tt and the phase_dly bench at ff_cold, schematic.
+
+3.6 Strobe bench settling
+-------------------------
+
+The strobe bench drove the strobe differentially from the operating point, so the RC arms of strobe_qgen started from the saturated level of strobe_rx, and their AC-coupled limiters (400 kohm and 5 fF) settled over several nanoseconds: phases 1 and 3 gave no edge at all before 1.2 ns, and the bench waited 3.5 ns in each of its five runs, about 14 CPU minutes a corner. Both strobe lines now start low and toggle from 100 and 225 ps, so the operating point sees no differential input, and the phase offsets settle within 0.3 ps of their final value by 2 ns. The bench trims in three segments of one transient. Shown by a private run of the strobe bench at tt with edges timed every period.
