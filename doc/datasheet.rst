@@ -166,27 +166,62 @@ The block benches give the figures below at each corner (``signoff run`` on the 
      - 355 ohm
      - 290 ohm
    * - strongarm: decisions right of 16, CK to output at 2 mV
-     - 16, 24.6 ps
-     - 16, 34.0 ps
-     - 16, 32.5 ps
-     - 16, 18.9 ps
-   * - phase_dly: delay at code 0, range
-     - 64.8, 142.3 ps
-     - 89.5, 222.6 ps
-     - 80.9, 215.3 ps
-     - 50.9, 87.5 ps
+     - 16, 25.3 ps
+     - 16, 34.7 ps
+     - 16, 33.1 ps
+     - 16, 19.6 ps
+   * - strongarm: slicer clock edge through phase_dly (16 edges), reference kickback
+     - 8.4 ps, 0.10 mV
+     - 11.5 ps, 0.07 mV
+     - 9.5 ps, 0.07 mV
+     - 7.0 ps, 0.14 mV
+   * - phase_dly: codes and clock edges measured
+     - 128, 128
+     - 128, 128
+     - 128, 128
+     - 128, 128
+   * - phase_dly: delay at codes 0, 64 and 127
+     - 143.2, 210.2, 274.9 ps
+     - 192.1, 273.4, 350.7 ps
+     - 178.1, 248.1, 315.2 ps
+     - 111.7, 174.2, 234.9 ps
+   * - phase_dly: range
+     - 131.7 ps
+     - 158.6 ps
+     - 137.1 ps
+     - 123.1 ps
    * - phase_dly: smallest and largest step
-     - -0.02, 2.99 ps
-     - 0.09, 4.37 ps
-     - 0.77, 4.46 ps
-     - -0.90, 1.93 ps
-   * - strobe: largest spacing error before and after trim
-     - 0.45, 0.45 ps
-     - 5.17, 1.39 ps
-     - 4.54, 1.86 ps
-     - 2.73, 0.65 ps
+     - 0.85, 1.11 ps
+     - 1.09, 1.35 ps
+     - 0.93, 1.16 ps
+     - 0.75, 1.04 ps
+   * - phase_dly: slowest slicer clock edge, 10-90 %
+     - 8.6 ps
+     - 11.7 ps
+     - 9.5 ps
+     - 7.2 ps
+   * - strobe: spacings 0-1, 1-2, 2-3, 3-0 at code 64
+     - 62.5, 62.4, 62.9, 62.1 ps
+     - 66.5, 58.3, 68.1, 57.1 ps
+     - 66.5, 58.4, 67.3, 57.9 ps
+     - 59.8, 65.2, 59.9, 65.1 ps
+   * - strobe: spacings after trim
+     - 62.8, 62.2, 62.8, 62.2 ps
+     - 62.1, 62.9, 62.1, 62.9 ps
+     - 62.4, 62.6, 62.4, 62.6 ps
+     - 62.7, 62.3, 62.7, 62.3 ps
+   * - strobe: largest spacing error before and after trim (12 edges), trimmed codes of phases 1 to 3
+     - 0.42, 0.27 ps; 64, 64, 64
+     - 5.58, 0.43 ps; 60, 64, 60
+     - 4.76, 0.09 ps; 60, 64, 60
+     - 2.68, 0.23 ps; 67, 64, 67
+   * - CPU seconds: phase_dly, strobe, strongarm
+     - 299, 83, 39
+     - 220, 77, 38
+     - 261, 72, 40
+     - 231, 103, 49
 
-The current stage's output resistance at level 0 is 270 to 355 ohm at full scale, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly meets its rows at every corner. Its range is 123.1 ps at ff_cold against 100 ps, its largest step 1.35 ps at ss_hot against 2.5 ps, its smallest step 0.75 ps, and the clock edge at the slicer pins is 11.7 ps at ss_hot against 15 ps (the 6-bit cell gave 52 ps in the lane). The slicer aperture was not measured. The delay itself is long, 112 to 192 ps at code 0 and 174 to 273 ps at code 64, and at code 64 it moves by 25.3 ps from ss_cold to ss_hot, about 22 codes that phase tracking in refresh windows must follow, against the 11 ps of drift that the plan's 100 ps of range assumes. The code lines carry the varactors' channel charge on every clock edge, so they must be driven by stiff static outputs (the lane ties them to the supplies). A code change couples into the delay nodes and can disturb edges in flight, so a phase code should change only while that phase's decisions are not counted.
+The current stage's output resistance at level 0 is 270 to 355 ohm at full scale, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly meets its rows at every corner. Its range is 123.1 ps at ff_cold against 100 ps, its largest step 1.35 ps at ss_hot against 2.5 ps, its smallest step 0.75 ps, and the clock edge at the slicer pins is 11.7 ps at ss_hot against 15 ps (the 6-bit cell gave 52 ps in the lane). The slicer aperture was not measured. The delay itself is long, 112 to 192 ps at code 0 and 174 to 273 ps at code 64, and at code 64 it moves by 25.3 ps from ss_cold to ss_hot, about 22 codes that phase tracking in refresh windows must follow, against the 11 ps of drift that the plan's 100 ps of range assumes. The code lines carry the varactors' channel charge on every clock edge, so they must be driven by stiff static outputs (the lane ties them to the supplies). A code change couples into the delay nodes and can disturb edges in flight, so a phase code should change only while that phase's decisions are not counted. The phase_dly bench needs 64 ns of transient at a 1 ps step limit for its 128 codes, 220 to 300 CPU seconds a corner, which is more than the plan's CPU table allows all block benches together (16 minutes over four corners); the strobe bench takes 72 to 103 s and the strongarm bench 38 to 49 s.
 
 strobe_rx is band-limited at 1.6 to 2.8 GHz instead of the plan's 6 GHz. That keeps its third harmonic below -22 dB, but leaves 51 mV of differential output at ss_hot.
 

@@ -146,3 +146,8 @@ With drain and source on the same code net, the strobe bench at tt stopped at 11
 -------------------------
 
 The strobe bench drove the strobe differentially from the operating point, so the RC arms of strobe_qgen started from the saturated level of strobe_rx, and their AC-coupled limiters (400 kohm and 5 fF) settled over several nanoseconds: phases 1 and 3 gave no edge at all before 1.2 ns, and the bench waited 3.5 ns in each of its five runs, about 14 CPU minutes a corner. Both strobe lines now start low and toggle from 100 and 225 ps, so the operating point sees no differential input, and the phase offsets settle within 0.3 ps of their final value by 2 ns. The bench trims in three segments of one transient. Shown by a private run of the strobe bench at tt with edges timed every period.
+
+3.7 Strobe bench operating point at ff_cold
+-------------------------------------------
+
+With both strobe lines low at the start, the operating point of the strobe bench failed at ff_cold (time step too small at the initial time point, trouble in the bench driver), since every limiter of strobe_qgen then sits at its trip point. A 1 Gohm shunt on every node, as in the lane deck, lets it converge; it draws under 1 nA. Shown by the strobe bench at ff_cold, schematic.
