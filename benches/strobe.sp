@@ -133,7 +133,6 @@ let first_codes = codes
 let spacing = vector(4)
 let errors = vector(4)
 let edges = vector(4)
-let first_edges = vector(4)
 let offsets = vector(4)
 let first_offsets = vector(4)
 let steps = vector(4)*0 + 1e-12

@@ -57,7 +57,7 @@ From its own M and L pins, cm_boost takes 36 to 45 ps to the pad at tt, against 
 2.3 phase_dly not monotonic with slicer loads
 ---------------------------------------------
 
-With three StrongARM clock inputs as its load in place of a 1.45 fF capacitor, phase_dly steps back by 0.90 ps at one code at ff_cold and by 0.02 ps at tt, and its smallest step at ss_hot is 0.09 ps. The switched loads of adjacent bit groups interact more under the heavier, nonlinear load. The row stays as a listed miss until the load groups are regrouped. Shown by ``signoff run`` on the phase_dly bench at all four corners.
+With three StrongARM clock inputs as its load in place of a 1.45 fF capacitor, phase_dly steps back by 0.90 ps at one code at ff_cold and by 0.02 ps at tt, and its smallest step at ss_hot is 0.09 ps. The switched loads of adjacent bit groups interact more under the heavier, nonlinear load. The row stood as a listed miss until the 7-bit cell of section 3 replaced this one. Shown by ``signoff run`` on the phase_dly bench at all four corners.
 
 2.4 Block design iterations
 ---------------------------
