@@ -150,7 +150,7 @@ The lane also runs at the other corners with the tt codes, since the codes of ea
 
 The block benches' figures at every corner are in the report of ``signoff run`` (``build/signoff/segboostdq/report.json``).
 
-The block benches give the figures below at each corner (``signoff run`` on the block benches, schematic). Their rows are in section 6.
+The block benches give the figures below at each corner (``signoff run`` on the block benches, schematic). The strongarm, phase_dly and strobe rows come from ``signoff sim signoff/segboostdq.toml BENCH --corner CORNER`` on the schematic, one run each, and the CPU row gives each run's ngspice user and system seconds. Their rows are in section 6.
 
 .. list-table::
    :header-rows: 1
@@ -192,29 +192,67 @@ The block benches give the figures below at each corner (``signoff run`` on the 
      - 355 ohm
      - 290 ohm
    * - strongarm: decisions right of 16, CK to output at 2 mV
-     - 16, 24.6 ps
-     - 16, 34.0 ps
-     - 16, 32.5 ps
-     - 16, 18.9 ps
-   * - phase_dly: delay at code 0, range
-     - 64.8, 142.3 ps
-     - 89.5, 222.6 ps
-     - 80.9, 215.3 ps
-     - 50.9, 87.5 ps
+     - 16, 25.3 ps
+     - 16, 34.7 ps
+     - 16, 33.1 ps
+     - 16, 19.6 ps
+   * - strongarm: slicer clock edge through phase_dly (16 edges), reference kickback
+     - 8.4 ps, 0.10 mV
+     - 11.5 ps, 0.07 mV
+     - 9.5 ps, 0.07 mV
+     - 7.0 ps, 0.14 mV
+   * - phase_dly: codes and clock edges measured
+     - 128, 128
+     - 128, 128
+     - 128, 128
+     - 128, 128
+   * - phase_dly: delay at codes 0, 64 and 127
+     - 143.2, 210.2, 274.9 ps
+     - 192.1, 273.4, 350.7 ps
+     - 178.1, 248.1, 315.2 ps
+     - 111.7, 174.2, 234.9 ps
+   * - phase_dly: range
+     - 131.7 ps
+     - 158.6 ps
+     - 137.1 ps
+     - 123.1 ps
    * - phase_dly: smallest and largest step
-     - -0.02, 2.99 ps
-     - 0.09, 4.37 ps
-     - 0.77, 4.46 ps
-     - -0.90, 1.93 ps
-   * - strobe: largest spacing error before and after trim
-     - 0.45, 0.45 ps
-     - 5.17, 1.39 ps
-     - 4.54, 1.86 ps
-     - 2.73, 0.65 ps
+     - 0.85, 1.11 ps
+     - 1.09, 1.35 ps
+     - 0.93, 1.16 ps
+     - 0.75, 1.04 ps
+   * - phase_dly: slowest slicer clock edge, 10-90 %
+     - 8.6 ps
+     - 11.7 ps
+     - 9.5 ps
+     - 7.2 ps
+   * - strobe: spacings 0-1, 1-2, 2-3, 3-0 at code 64
+     - 62.5, 62.4, 62.9, 62.1 ps
+     - 66.5, 58.3, 68.1, 57.1 ps
+     - 66.5, 58.4, 67.3, 57.9 ps
+     - 59.8, 65.2, 59.9, 65.1 ps
+   * - strobe: spacings after trim
+     - 62.8, 62.2, 62.8, 62.2 ps
+     - 62.1, 62.9, 62.1, 62.9 ps
+     - 62.4, 62.6, 62.4, 62.6 ps
+     - 62.7, 62.3, 62.7, 62.3 ps
+   * - strobe: largest spacing error before and after trim (12 edges), trimmed codes of phases 1 to 3
+     - 0.42, 0.27 ps; 64, 64, 64
+     - 5.58, 0.43 ps; 60, 64, 60
+     - 4.76, 0.09 ps; 60, 64, 60
+     - 2.68, 0.23 ps; 67, 64, 67
+   * - CPU seconds: phase_dly, strobe, strongarm
+     - 299, 83, 39
+     - 220, 77, 38
+     - 261, 72, 40
+     - 231, 103, 49
 
 The qmux figures come from the earlier form of its bench, which judged POST against the MAIN it measured. The present bench compares MAIN and POST with the bits sent, and at tt it gives 0 errors of 48 UIs for both at both TAPEN values (``signoff sim signoff/segboostdq.toml qmux --corner tt``, schematic).
 
 The current stage's output resistance at level 0 is 270 to 355 ohm at full scale, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly is not monotonic at tt and ff_cold under its slicer loads, a listed miss.
+The current stage's output resistance at level 0 is 270 to 355 ohm at full scale, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly meets its rows at every corner. Its range is 123.1 ps at ff_cold against 100 ps, its largest step 1.35 ps at ss_hot against 2.5 ps, its smallest step 0.75 ps, and the clock edge at the slicer pins is 11.7 ps at ss_hot against 15 ps (the 6-bit cell gave 52 ps in the lane). The slicer aperture was not measured. The delay itself is long, 112 to 192 ps at code 0 and 174 to 273 ps at code 64, and at code 64 it moves by 25.3 ps from ss_cold to ss_hot, about 22 codes that phase tracking in refresh windows must follow, against the 11 ps of drift that the plan's 100 ps of range assumes. The code lines carry the varactors' channel charge on every clock edge, so they must be driven by stiff static outputs (the lane ties them to the supplies). A code change couples into the delay nodes and can disturb edges in flight, so a phase code should change only while that phase's decisions are not counted. The phase_dly bench needs 64 ns of transient at a 1 ps step limit for its 128 codes, 220 to 300 CPU seconds a corner, which is more than the plan's CPU table allows all block benches together (16 minutes over four corners); the strobe bench takes 72 to 103 s and the strongarm bench 38 to 49 s.
+
+strobe_rx is band-limited at 1.6 to 2.8 GHz instead of the plan's 6 GHz. That keeps its third harmonic below -22 dB, but leaves 51 mV of differential output at ss_hot.
 
 The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak (``python3 benches/channel.py``). Its description is in ``doc/channel.rst``.
 
@@ -267,6 +305,8 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - VDDQ VSS B0..B7 VREF
      - 32
      - R-2R of 40 kohm units from VSS to VDDQ with a 3R resistor to VDDQ, which places code 0 at VDDQ/4. 32 devices against the plan's 40, because each of the eight switches is two inverters, which keeps the code from being inverted.
+     - 50
+     - R-2R of 40.5 kohm units (40 kohm plus half a switch, all scaled by rscale) from VSS to VDDQ with a 3R resistor to VDDQ, which places code 0 at VDDQ/4. 50 devices against the plan's 40, because each of the eight non-inverting switches takes four transistors; 34 devices would invert the code.
    * - strongarm
      - VDD VSS CK INP INN OUTP OUTN
      - 19
@@ -274,7 +314,7 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
    * - strobe_rx
      - VDD VSS WCKT WCKC OUTP OUTN
      - 9 + 15 R + 8 C
-     - POD termination split 25 + 25 ohm with the gate on the tap, two degenerated stages, four poles near 7 GHz. The -3 dB bandwidth is 1.6 to 2.8 GHz against the plan's 6 GHz; the third harmonic at 4 GHz stays below -22 dB at every corner run.
+     - POD termination split 25 + 25 ohm with the gate on the tap, two degenerated stages, four poles near 7 GHz. The -3 dB bandwidth is 1.6 to 2.8 GHz against the plan's 6 GHz. The third harmonic at 4 GHz stays below -22 dB at every corner run, and the differential output at 4 GHz is 51 mV at ss_hot.
    * - strobe_qgen
      - VDD VSS INP INN P0 P1 P2 P3
      - 32 + 8 R + 8 C
@@ -291,6 +331,9 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - VDD VSS SEL PDSEL SWAP PAD ZQ ZQPD VREF INP INN
      - 34 + 2 C
      - Select decode and LVT transmission gates; PDSEL picks ZQPD over ZQ, which the plan's single SEL could not.
+     - VDD VSS A T0..T6 Y
+     - 70 + 46 R
+     - Input inverter, eight 5P/4N lvt inverters loaded by PMOS slvt varactors with their channel on the code lines, and a 3P/2N, 7P/5N, 15P/12N lvt buffer for the three slicer clock pins. A unit is 5 fins on each node of a pair (one rising, one falling node); bits 2 to 6 put 2^(k-2) units on each of the four pairs, bit 1 one unit on pairs 0 and 3, bit 0 one unit on pair 2, so each code step adds one unit in net. Each varactor's drain is strapped to its code line by 1 ohm (Failures, section 3.5).
 
 5 Codes
 =======
@@ -323,8 +366,8 @@ The transistor lane runs with a nominal code set for tt, ``codes/lane_tt.toml``,
      - 143, 168, 199 on every phase
      - Thresholds of the far-pad eyes in a PRBS run at mid-range phase codes (468, 519 and 582 mV), through the DC transfer of vref_dac.
    * - phase
-     - 20, 20, 20, 20
-     - Eye centre in the same run against each phase's rising edge, moved by phase_dly's delay against code (17 codes run, about 2.2 ps a code).
+     - 20, 20, 20, 20 (6-bit cell)
+     - Eye centre in the same run against each phase's rising edge, moved by the former 6-bit phase_dly's delay against code (about 2.2 ps a code). These codes do not fit the 7-bit cell, which takes 1.04 ps a code and 143 ps at code 0 at tt. The script now runs every eighth code and code 127 of the new cell and must be run again with ``--phase-only``.
 
 6 Verification
 ==============
@@ -354,13 +397,13 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - cm_boost step per code at level 0, full scale at 0.245 V, output resistance (findings 9, 11)
      - step_max_mv, full_scale_ma
    * - phase_dly
-     - phase_dly over all 64 codes, loaded by three slicers (finding 7)
-     - range_ps, step_min_ps
+     - phase_dly loaded by three slicers, all 128 codes in one transient at 4 GHz, each code held for two clock periods (findings 7 and 15)
+     - range_ps, step_min_ps, step_max_ps, edge_ps, codes_measured, edges_measured
    * - strobe
-     - strobe trace, strobe_rx, strobe_qgen and four phase_dly with their slicers; spacings before and after per-phase trim (finding 1)
-     - trimmed_spacing_error_max_ps
+     - strobe trace, strobe_rx, strobe_qgen and four phase_dly with their slicers; spacings at code 64 and after two per-phase trims, in three segments of one transient (finding 1)
+     - trimmed_spacing_error_max_ps, edges_measured
    * - strongarm
-     - one slicer against a vref_dac reference at +-2 and +-10 mV
+     - three slicers clocked through phase_dly at code 64, one of them against a vref_dac reference at +-2 and +-10 mV, the others against the end codes
      - decisions_correct
    * - zq
      - ``benches/zq.py``: unit slices, zq_replica count sweeps against RZQ and against the pull-up, and the cal path on known inputs (review findings 3, 8, 9)
