@@ -1,6 +1,6 @@
 cm_step
 * ------------------------------------------------------------------------------
-* cm_step.sp  current-stage step per code at level 0
+* cm_step.sp  current-stage step per branch code at level 0
 * ------------------------------------------------------------------------------
 
 .include spice/bench_drivers.sp
@@ -12,12 +12,9 @@ cm_step
 vdd     VDD     0  {vdd}
 vddq    VDDQ    0  {vdd}
 vbench  VBENCH  0  {vdd}
-* Exact 100 uA with 1 Mohm of output resistance: the block's full scale and
-* step are judged against this reference. The shunt on every node keeps the
-* operating point from failing at the fast corner.
-iref    VBENCH  IREF  100u
-rref    IREF    0     1meg
-.option rshunt=1e9
+* reference through the bench mirror, as in the lane
+xiref   VBENCH  0  IREF  bench_iref
+.option rshunt=1e9 klu
 ven     ENSRC   0  {vdd}
 xen     VBENCH  0  ENSRC  EN  bench_buf
 xbias   VDD  0  IREF  EN  VBN  VBP  cm_bias
@@ -26,79 +23,64 @@ xbias   VDD  0  IREF  EN  VBN  VBP  cm_bias
 * Symbol and codes
 * ------------------------------------------------------------------------------
 
-* level 0 held
+* level 0 held: every branch conducts
 vm  MSRC  0  0
 vl  LSRC  0  0
 xm  VBENCH  0  MSRC  M  bench_buf
 xl  VBENCH  0  LSRC  L  bench_buf
 
-* codes, C0 set by the sweep
-vc0_0  CS0_0  0  0
-xc0_0  VBENCH  0  CS0_0  C0_0  bench_buf
-vc0_1  CS0_1  0  0
-xc0_1  VBENCH  0  CS0_1  C0_1  bench_buf
-vc0_2  CS0_2  0  0
-xc0_2  VBENCH  0  CS0_2  C0_2  bench_buf
-vc0_3  CS0_3  0  0
-xc0_3  VBENCH  0  CS0_3  C0_3  bench_buf
-vc0_4  CS0_4  0  0
-xc0_4  VBENCH  0  CS0_4  C0_4  bench_buf
-vc0_5  CS0_5  0  0
-xc0_5  VBENCH  0  CS0_5  C0_5  bench_buf
-vc0_6  CS0_6  0  0
-xc0_6  VBENCH  0  CS0_6  C0_6  bench_buf
-vc1_0  CS1_0  0  0
-xc1_0  VBENCH  0  CS1_0  C1_0  bench_buf
-vc1_1  CS1_1  0  0
-xc1_1  VBENCH  0  CS1_1  C1_1  bench_buf
-vc1_2  CS1_2  0  0
-xc1_2  VBENCH  0  CS1_2  C1_2  bench_buf
-vc1_3  CS1_3  0  0
-xc1_3  VBENCH  0  CS1_3  C1_3  bench_buf
-vc1_4  CS1_4  0  0
-xc1_4  VBENCH  0  CS1_4  C1_4  bench_buf
-vc1_5  CS1_5  0  0
-xc1_5  VBENCH  0  CS1_5  C1_5  bench_buf
-vc1_6  CS1_6  0  0
-xc1_6  VBENCH  0  CS1_6  C1_6  bench_buf
-vc2_0  CS2_0  0  0
-xc2_0  VBENCH  0  CS2_0  C2_0  bench_buf
-vc2_1  CS2_1  0  0
-xc2_1  VBENCH  0  CS2_1  C2_1  bench_buf
-vc2_2  CS2_2  0  0
-xc2_2  VBENCH  0  CS2_2  C2_2  bench_buf
-vc2_3  CS2_3  0  0
-xc2_3  VBENCH  0  CS2_3  C2_3  bench_buf
-vc2_4  CS2_4  0  0
-xc2_4  VBENCH  0  CS2_4  C2_4  bench_buf
-vc2_5  CS2_5  0  0
-xc2_5  VBENCH  0  CS2_5  C2_5  bench_buf
-vc2_6  CS2_6  0  0
-xc2_6  VBENCH  0  CS2_6  C2_6  bench_buf
-vc3_0  CS3_0  0  0
-xc3_0  VBENCH  0  CS3_0  C3_0  bench_buf
-vc3_1  CS3_1  0  0
-xc3_1  VBENCH  0  CS3_1  C3_1  bench_buf
-vc3_2  CS3_2  0  0
-xc3_2  VBENCH  0  CS3_2  C3_2  bench_buf
-vc3_3  CS3_3  0  0
-xc3_3  VBENCH  0  CS3_3  C3_3  bench_buf
-vc3_4  CS3_4  0  0
-xc3_4  VBENCH  0  CS3_4  C3_4  bench_buf
-vc3_5  CS3_5  0  0
-xc3_5  VBENCH  0  CS3_5  C3_5  bench_buf
-vc3_6  CS3_6  0  0
-xc3_6  VBENCH  0  CS3_6  C3_6  bench_buf
+* branch codes, set by the sweeps
+vb0_0  BS0_0  0  0
+xb0_0  VBENCH  0  BS0_0  B0_0  bench_buf
+vb0_1  BS0_1  0  0
+xb0_1  VBENCH  0  BS0_1  B0_1  bench_buf
+vb0_2  BS0_2  0  0
+xb0_2  VBENCH  0  BS0_2  B0_2  bench_buf
+vb0_3  BS0_3  0  0
+xb0_3  VBENCH  0  BS0_3  B0_3  bench_buf
+vb0_4  BS0_4  0  0
+xb0_4  VBENCH  0  BS0_4  B0_4  bench_buf
+vb0_5  BS0_5  0  0
+xb0_5  VBENCH  0  BS0_5  B0_5  bench_buf
+vb0_6  BS0_6  0  0
+xb0_6  VBENCH  0  BS0_6  B0_6  bench_buf
+vb1_0  BS1_0  0  0
+xb1_0  VBENCH  0  BS1_0  B1_0  bench_buf
+vb1_1  BS1_1  0  0
+xb1_1  VBENCH  0  BS1_1  B1_1  bench_buf
+vb1_2  BS1_2  0  0
+xb1_2  VBENCH  0  BS1_2  B1_2  bench_buf
+vb1_3  BS1_3  0  0
+xb1_3  VBENCH  0  BS1_3  B1_3  bench_buf
+vb1_4  BS1_4  0  0
+xb1_4  VBENCH  0  BS1_4  B1_4  bench_buf
+vb1_5  BS1_5  0  0
+xb1_5  VBENCH  0  BS1_5  B1_5  bench_buf
+vb1_6  BS1_6  0  0
+xb1_6  VBENCH  0  BS1_6  B1_6  bench_buf
+vb2_0  BS2_0  0  0
+xb2_0  VBENCH  0  BS2_0  B2_0  bench_buf
+vb2_1  BS2_1  0  0
+xb2_1  VBENCH  0  BS2_1  B2_1  bench_buf
+vb2_2  BS2_2  0  0
+xb2_2  VBENCH  0  BS2_2  B2_2  bench_buf
+vb2_3  BS2_3  0  0
+xb2_3  VBENCH  0  BS2_3  B2_3  bench_buf
+vb2_4  BS2_4  0  0
+xb2_4  VBENCH  0  BS2_4  B2_4  bench_buf
+vb2_5  BS2_5  0  0
+xb2_5  VBENCH  0  BS2_5  B2_5  bench_buf
+vb2_6  BS2_6  0  0
+xb2_6  VBENCH  0  BS2_6  B2_6  bench_buf
 
 * ------------------------------------------------------------------------------
 * Current stage and pad
 * ------------------------------------------------------------------------------
 
 xboost  VDD  VDDQ  0  M  L  EN  VBN  VBP
-+ C0_0 C0_1 C0_2 C0_3 C0_4 C0_5 C0_6
-+ C1_0 C1_1 C1_2 C1_3 C1_4 C1_5 C1_6
-+ C2_0 C2_1 C2_2 C2_3 C2_4 C2_5 C2_6
-+ C3_0 C3_1 C3_2 C3_3 C3_4 C3_5 C3_6
++ B0_0 B0_1 B0_2 B0_3 B0_4 B0_5 B0_6
++ B1_0 B1_1 B1_2 B1_3 B1_4 B1_5 B1_6
++ B2_0 B2_1 B2_2 B2_3 B2_4 B2_5 B2_6
 + PAD  cm_boost
 
 * driver and termination equivalent
@@ -116,64 +98,255 @@ op
 let supply = v(VDD)
 set high = "$&supply"
 
-* C0 magnitude sweep
+* Branch 0 steps through all 64 sink codes. Branches 1 and 2 are the same
+* cell, so they take the codes on both sides of every carry, where a binary
+* stage makes its largest and smallest steps. A step is counted only
+* between adjacent codes.
 set swept = 0
 set step_min = 1e9
 set step_max = -1e9
+set next = -1
+
+* branch 0: codes 0 to 63
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let rest = $code
-  foreach bit 0 1 2 3 4 5
-    let drive = (rest - 2 * floor(rest / 2)) * $high
-    alter vc0_$bit dc = $&drive
-    let rest = floor(rest / 2)
-  end
-  destroy all
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb0_0 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb0_1 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb0_2 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb0_3 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb0_4 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb0_5 dc = $&drive
+  let rest = floor(rest / 2)
   op
   let level = v(PAD)
   if $code > 0
-    let step = ($previous - level) * 1000
-    set step_$code = "$&step"
-    if step < $step_min
-      set step_min = "$&step"
-    end
-    if step > $step_max
-      set step_max = "$&step"
+    if $code = $next
+      let step = ($previous - level) * 1000
+      if step < $step_min
+        set step_min = "$&step"
+      end
+      if step > $step_max
+        set step_max = "$&step"
+      end
+      let counter = $swept + 1
+      set swept = "$&counter"
     end
   end
+  let following = $code + 1
+  set next = "$&following"
   set previous = "$&level"
-  let counter = $swept + 1
-  set swept = "$&counter"
 end
+echo "branch0_code63_pad_v = $previous"
+alter vb0_0 dc = 0
+alter vb0_1 dc = 0
+alter vb0_2 dc = 0
+alter vb0_3 dc = 0
+alter vb0_4 dc = 0
+alter vb0_5 dc = 0
 
-echo "step_code1_mv = $step_1"
-echo "step_code32_mv = $step_32"
-echo "step_code63_mv = $step_63"
+* branch 1: codes 0 1 2 3 4 7 8 15 16 31 32 62 63
+foreach code 0 1 2 3 4 7 8 15 16 31 32 62 63
+  let rest = $code
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb1_0 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb1_1 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb1_2 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb1_3 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb1_4 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb1_5 dc = $&drive
+  let rest = floor(rest / 2)
+  op
+  let level = v(PAD)
+  if $code > 0
+    if $code = $next
+      let step = ($previous - level) * 1000
+      if step < $step_min
+        set step_min = "$&step"
+      end
+      if step > $step_max
+        set step_max = "$&step"
+      end
+      let counter = $swept + 1
+      set swept = "$&counter"
+    end
+  end
+  let following = $code + 1
+  set next = "$&following"
+  set previous = "$&level"
+end
+echo "branch1_code63_pad_v = $previous"
+alter vb1_0 dc = 0
+alter vb1_1 dc = 0
+alter vb1_2 dc = 0
+alter vb1_3 dc = 0
+alter vb1_4 dc = 0
+alter vb1_5 dc = 0
+
+* branch 2: codes 0 1 2 3 4 7 8 15 16 31 32 62 63
+foreach code 0 1 2 3 4 7 8 15 16 31 32 62 63
+  let rest = $code
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb2_0 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb2_1 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb2_2 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb2_3 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb2_4 dc = $&drive
+  let rest = floor(rest / 2)
+  let drive = (rest - 2 * floor(rest / 2)) * $high
+  alter vb2_5 dc = $&drive
+  let rest = floor(rest / 2)
+  op
+  let level = v(PAD)
+  if $code > 0
+    if $code = $next
+      let step = ($previous - level) * 1000
+      if step < $step_min
+        set step_min = "$&step"
+      end
+      if step > $step_max
+        set step_max = "$&step"
+      end
+      let counter = $swept + 1
+      set swept = "$&counter"
+    end
+  end
+  let following = $code + 1
+  set next = "$&following"
+  set previous = "$&level"
+end
+echo "branch2_code63_pad_v = $previous"
+alter vb2_0 dc = 0
+alter vb2_1 dc = 0
+alter vb2_2 dc = 0
+alter vb2_3 dc = 0
+alter vb2_4 dc = 0
+alter vb2_5 dc = 0
+
 echo "step_min_mv = $step_min"
 echo "step_max_mv = $step_max"
-echo "level0_code63_v = $previous"
-echo "codes_swept = $swept"
+echo "steps_measured = $swept"
 
-* full scale and output resistance, pad forced
+* full scale of each branch and output resistance, pad forced
 alter rlow 1e12
 alter rhigh 1e12
 alter rforce 0.1
 set forced = 0
+set full_min = 1e9
+
+alter vb0_0 dc = $high
+alter vb0_1 dc = $high
+alter vb0_2 dc = $high
+alter vb0_3 dc = $high
+alter vb0_4 dc = $high
+alter vb0_5 dc = $high
 foreach force 0.235 0.255 0.245
   alter vforce dc = $force
-  destroy all
   op
   let current = -i(vforce)
-  let pad = v(PAD)
   set current_$force = "$&current"
-  set pad_$force = "$&pad"
   let counter = $forced + 1
   set forced = "$&counter"
 end
-let full_scale_ma = $current_0.245 * 1000
-let rout_level0_ohm = ($pad_0.255 - $pad_0.235) / ($current_0.255 - $current_0.235)
-echo "full_scale_ma = $&full_scale_ma"
-echo "full_scale_pad_v = $pad_0.245"
-echo "rout_level0_ohm = $&rout_level0_ohm"
+let full_ma = $current_0.245 * 1000
+let rout_ohm = 0.02 / ($current_0.255 - $current_0.235)
+echo "branch0_full_scale_ma = $&full_ma"
+echo "branch0_rout_ohm = $&rout_ohm"
+if full_ma < $full_min
+  set full_min = "$&full_ma"
+end
+alter vb0_0 dc = 0
+alter vb0_1 dc = 0
+alter vb0_2 dc = 0
+alter vb0_3 dc = 0
+alter vb0_4 dc = 0
+alter vb0_5 dc = 0
+
+alter vb1_0 dc = $high
+alter vb1_1 dc = $high
+alter vb1_2 dc = $high
+alter vb1_3 dc = $high
+alter vb1_4 dc = $high
+alter vb1_5 dc = $high
+foreach force 0.235 0.255 0.245
+  alter vforce dc = $force
+  op
+  let current = -i(vforce)
+  set current_$force = "$&current"
+  let counter = $forced + 1
+  set forced = "$&counter"
+end
+let full_ma = $current_0.245 * 1000
+let rout_ohm = 0.02 / ($current_0.255 - $current_0.235)
+echo "branch1_full_scale_ma = $&full_ma"
+echo "branch1_rout_ohm = $&rout_ohm"
+if full_ma < $full_min
+  set full_min = "$&full_ma"
+end
+alter vb1_0 dc = 0
+alter vb1_1 dc = 0
+alter vb1_2 dc = 0
+alter vb1_3 dc = 0
+alter vb1_4 dc = 0
+alter vb1_5 dc = 0
+
+alter vb2_0 dc = $high
+alter vb2_1 dc = $high
+alter vb2_2 dc = $high
+alter vb2_3 dc = $high
+alter vb2_4 dc = $high
+alter vb2_5 dc = $high
+foreach force 0.235 0.255 0.245
+  alter vforce dc = $force
+  op
+  let current = -i(vforce)
+  set current_$force = "$&current"
+  let counter = $forced + 1
+  set forced = "$&counter"
+end
+let full_ma = $current_0.245 * 1000
+let rout_ohm = 0.02 / ($current_0.255 - $current_0.235)
+echo "branch2_full_scale_ma = $&full_ma"
+echo "branch2_rout_ohm = $&rout_ohm"
+if full_ma < $full_min
+  set full_min = "$&full_ma"
+end
+alter vb2_0 dc = 0
+alter vb2_1 dc = 0
+alter vb2_2 dc = 0
+alter vb2_3 dc = 0
+alter vb2_4 dc = 0
+alter vb2_5 dc = 0
+
+echo "full_scale_ma = $full_min"
 echo "forced_points = $forced"
 .endc
 

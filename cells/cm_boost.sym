@@ -7,10 +7,10 @@ template="name=x1"
 V {}
 S {}
 E {}
-B 4 -60 -10 60 730 {}
-T {@symname} -55 740 0 0 0.25 0.25 {}
+B 4 -60 -10 60 590 {}
+T {@symname} -55 600 0 0 0.25 0.25 {}
 T {@name} -55 -30 0 0 0.25 0.25 {}
-T {drawn by tools/draw_symbol.py} -55 755 0 0 0.12 0.12 {}
+T {drawn by tools/draw_symbol.py} -55 615 0 0 0.12 0.12 {}
 B 5 -82.5 7.5 -77.5 12.5 {name=VDD dir=inout}
 B 5 -82.5 27.5 -77.5 32.5 {name=VDDQ dir=inout}
 B 5 -82.5 47.5 -77.5 52.5 {name=VSS dir=inout}
@@ -19,34 +19,27 @@ B 5 -82.5 87.5 -77.5 92.5 {name=L dir=in}
 B 5 -82.5 107.5 -77.5 112.5 {name=EN dir=in}
 B 5 -82.5 127.5 -77.5 132.5 {name=VBN dir=in}
 B 5 -82.5 147.5 -77.5 152.5 {name=VBP dir=in}
-B 5 -82.5 167.5 -77.5 172.5 {name=C0_0 dir=in}
-B 5 -82.5 187.5 -77.5 192.5 {name=C0_1 dir=in}
-B 5 -82.5 207.5 -77.5 212.5 {name=C0_2 dir=in}
-B 5 -82.5 227.5 -77.5 232.5 {name=C0_3 dir=in}
-B 5 -82.5 247.5 -77.5 252.5 {name=C0_4 dir=in}
-B 5 -82.5 267.5 -77.5 272.5 {name=C0_5 dir=in}
-B 5 -82.5 287.5 -77.5 292.5 {name=C0_6 dir=in}
-B 5 -82.5 307.5 -77.5 312.5 {name=C1_0 dir=in}
-B 5 -82.5 327.5 -77.5 332.5 {name=C1_1 dir=in}
-B 5 -82.5 347.5 -77.5 352.5 {name=C1_2 dir=in}
-B 5 -82.5 367.5 -77.5 372.5 {name=C1_3 dir=in}
-B 5 -82.5 387.5 -77.5 392.5 {name=C1_4 dir=in}
-B 5 -82.5 407.5 -77.5 412.5 {name=C1_5 dir=in}
-B 5 -82.5 427.5 -77.5 432.5 {name=C1_6 dir=in}
-B 5 -82.5 447.5 -77.5 452.5 {name=C2_0 dir=in}
-B 5 -82.5 467.5 -77.5 472.5 {name=C2_1 dir=in}
-B 5 -82.5 487.5 -77.5 492.5 {name=C2_2 dir=in}
-B 5 -82.5 507.5 -77.5 512.5 {name=C2_3 dir=in}
-B 5 -82.5 527.5 -77.5 532.5 {name=C2_4 dir=in}
-B 5 -82.5 547.5 -77.5 552.5 {name=C2_5 dir=in}
-B 5 -82.5 567.5 -77.5 572.5 {name=C2_6 dir=in}
-B 5 -82.5 587.5 -77.5 592.5 {name=C3_0 dir=in}
-B 5 -82.5 607.5 -77.5 612.5 {name=C3_1 dir=in}
-B 5 -82.5 627.5 -77.5 632.5 {name=C3_2 dir=in}
-B 5 -82.5 647.5 -77.5 652.5 {name=C3_3 dir=in}
-B 5 -82.5 667.5 -77.5 672.5 {name=C3_4 dir=in}
-B 5 -82.5 687.5 -77.5 692.5 {name=C3_5 dir=in}
-B 5 -82.5 707.5 -77.5 712.5 {name=C3_6 dir=in}
+B 5 -82.5 167.5 -77.5 172.5 {name=B0_0 dir=in}
+B 5 -82.5 187.5 -77.5 192.5 {name=B0_1 dir=in}
+B 5 -82.5 207.5 -77.5 212.5 {name=B0_2 dir=in}
+B 5 -82.5 227.5 -77.5 232.5 {name=B0_3 dir=in}
+B 5 -82.5 247.5 -77.5 252.5 {name=B0_4 dir=in}
+B 5 -82.5 267.5 -77.5 272.5 {name=B0_5 dir=in}
+B 5 -82.5 287.5 -77.5 292.5 {name=B0_6 dir=in}
+B 5 -82.5 307.5 -77.5 312.5 {name=B1_0 dir=in}
+B 5 -82.5 327.5 -77.5 332.5 {name=B1_1 dir=in}
+B 5 -82.5 347.5 -77.5 352.5 {name=B1_2 dir=in}
+B 5 -82.5 367.5 -77.5 372.5 {name=B1_3 dir=in}
+B 5 -82.5 387.5 -77.5 392.5 {name=B1_4 dir=in}
+B 5 -82.5 407.5 -77.5 412.5 {name=B1_5 dir=in}
+B 5 -82.5 427.5 -77.5 432.5 {name=B1_6 dir=in}
+B 5 -82.5 447.5 -77.5 452.5 {name=B2_0 dir=in}
+B 5 -82.5 467.5 -77.5 472.5 {name=B2_1 dir=in}
+B 5 -82.5 487.5 -77.5 492.5 {name=B2_2 dir=in}
+B 5 -82.5 507.5 -77.5 512.5 {name=B2_3 dir=in}
+B 5 -82.5 527.5 -77.5 532.5 {name=B2_4 dir=in}
+B 5 -82.5 547.5 -77.5 552.5 {name=B2_5 dir=in}
+B 5 -82.5 567.5 -77.5 572.5 {name=B2_6 dir=in}
 B 5 77.5 7.5 82.5 12.5 {name=PAD dir=inout}
 L 4 -80 10 -60 10 {}
 T {VDD} -55 4 0 0 0.15 0.15 {}
@@ -65,60 +58,46 @@ T {VBN} -55 124 0 0 0.15 0.15 {}
 L 4 -80 150 -60 150 {}
 T {VBP} -55 144 0 0 0.15 0.15 {}
 L 4 -80 170 -60 170 {}
-T {C0_0} -55 164 0 0 0.15 0.15 {}
+T {B0_0} -55 164 0 0 0.15 0.15 {}
 L 4 -80 190 -60 190 {}
-T {C0_1} -55 184 0 0 0.15 0.15 {}
+T {B0_1} -55 184 0 0 0.15 0.15 {}
 L 4 -80 210 -60 210 {}
-T {C0_2} -55 204 0 0 0.15 0.15 {}
+T {B0_2} -55 204 0 0 0.15 0.15 {}
 L 4 -80 230 -60 230 {}
-T {C0_3} -55 224 0 0 0.15 0.15 {}
+T {B0_3} -55 224 0 0 0.15 0.15 {}
 L 4 -80 250 -60 250 {}
-T {C0_4} -55 244 0 0 0.15 0.15 {}
+T {B0_4} -55 244 0 0 0.15 0.15 {}
 L 4 -80 270 -60 270 {}
-T {C0_5} -55 264 0 0 0.15 0.15 {}
+T {B0_5} -55 264 0 0 0.15 0.15 {}
 L 4 -80 290 -60 290 {}
-T {C0_6} -55 284 0 0 0.15 0.15 {}
+T {B0_6} -55 284 0 0 0.15 0.15 {}
 L 4 -80 310 -60 310 {}
-T {C1_0} -55 304 0 0 0.15 0.15 {}
+T {B1_0} -55 304 0 0 0.15 0.15 {}
 L 4 -80 330 -60 330 {}
-T {C1_1} -55 324 0 0 0.15 0.15 {}
+T {B1_1} -55 324 0 0 0.15 0.15 {}
 L 4 -80 350 -60 350 {}
-T {C1_2} -55 344 0 0 0.15 0.15 {}
+T {B1_2} -55 344 0 0 0.15 0.15 {}
 L 4 -80 370 -60 370 {}
-T {C1_3} -55 364 0 0 0.15 0.15 {}
+T {B1_3} -55 364 0 0 0.15 0.15 {}
 L 4 -80 390 -60 390 {}
-T {C1_4} -55 384 0 0 0.15 0.15 {}
+T {B1_4} -55 384 0 0 0.15 0.15 {}
 L 4 -80 410 -60 410 {}
-T {C1_5} -55 404 0 0 0.15 0.15 {}
+T {B1_5} -55 404 0 0 0.15 0.15 {}
 L 4 -80 430 -60 430 {}
-T {C1_6} -55 424 0 0 0.15 0.15 {}
+T {B1_6} -55 424 0 0 0.15 0.15 {}
 L 4 -80 450 -60 450 {}
-T {C2_0} -55 444 0 0 0.15 0.15 {}
+T {B2_0} -55 444 0 0 0.15 0.15 {}
 L 4 -80 470 -60 470 {}
-T {C2_1} -55 464 0 0 0.15 0.15 {}
+T {B2_1} -55 464 0 0 0.15 0.15 {}
 L 4 -80 490 -60 490 {}
-T {C2_2} -55 484 0 0 0.15 0.15 {}
+T {B2_2} -55 484 0 0 0.15 0.15 {}
 L 4 -80 510 -60 510 {}
-T {C2_3} -55 504 0 0 0.15 0.15 {}
+T {B2_3} -55 504 0 0 0.15 0.15 {}
 L 4 -80 530 -60 530 {}
-T {C2_4} -55 524 0 0 0.15 0.15 {}
+T {B2_4} -55 524 0 0 0.15 0.15 {}
 L 4 -80 550 -60 550 {}
-T {C2_5} -55 544 0 0 0.15 0.15 {}
+T {B2_5} -55 544 0 0 0.15 0.15 {}
 L 4 -80 570 -60 570 {}
-T {C2_6} -55 564 0 0 0.15 0.15 {}
-L 4 -80 590 -60 590 {}
-T {C3_0} -55 584 0 0 0.15 0.15 {}
-L 4 -80 610 -60 610 {}
-T {C3_1} -55 604 0 0 0.15 0.15 {}
-L 4 -80 630 -60 630 {}
-T {C3_2} -55 624 0 0 0.15 0.15 {}
-L 4 -80 650 -60 650 {}
-T {C3_3} -55 644 0 0 0.15 0.15 {}
-L 4 -80 670 -60 670 {}
-T {C3_4} -55 664 0 0 0.15 0.15 {}
-L 4 -80 690 -60 690 {}
-T {C3_5} -55 684 0 0 0.15 0.15 {}
-L 4 -80 710 -60 710 {}
-T {C3_6} -55 704 0 0 0.15 0.15 {}
+T {B2_6} -55 564 0 0 0.15 0.15 {}
 L 4 80 10 60 10 {}
 T {PAD} 55 4 0 1 0.15 0.15 {}

@@ -34,6 +34,7 @@ def check(codes):
         raise CodeError("cm_c needs four codes within -63..63")
     if len(codes["cm_p"]) != 4 or any(not 0 <= c <= 63 for c in codes["cm_p"]):
         raise CodeError("cm_p needs four codes within 0..63")
+    branch_codes(codes["cm_c"])
     if len(codes["vref"]) != 12 or any(not 0 <= c <= 255 for c in codes["vref"]):
         raise CodeError("vref needs twelve codes within 0..255")
     if len(codes["phase"]) != 4 or any(not 0 <= c <= 63 for c in codes["phase"]):
@@ -78,6 +79,27 @@ def signed_bits(code):
     return bits(abs(code), 6) + [1 if code > 0 else 0]
 
 
+def branch_codes(levels):
+    """Branch codes B0, B1, B2 of the current stage from four level codes.
+
+    Branch k conducts for every symbol s <= k, so the current at level s is
+    the sum of the branches from s up: B2 = C2, B1 = C1 - C2, B0 = C0 - C1.
+    Level 3 carries no current.
+    """
+    if len(levels) != 4:
+        raise CodeError("branch codes need four level codes")
+    branches = [levels[0] - levels[1], levels[1] - levels[2], levels[2]]
+    for index, code in enumerate(branches):
+        if abs(code) > 63:
+            raise CodeError(f"branch {index} code {code} is outside -63..63")
+    return branches
+
+
+def post_branch_codes(levels):
+    """Post branch codes, sink only: a branch code that would push is held at zero."""
+    return [min(0, code) for code in branch_codes(levels)]
+
+
 def tx_nets(codes, high, low):
     """Static nets of tx_lane's code ports, each tied to high or low."""
     pick = {1: high, 0: low}
@@ -87,12 +109,13 @@ def tx_nets(codes, high, low):
         nets[f"ENPU{index}"] = pick[bit]
     for index, bit in enumerate(slice_enables(codes["count_pd"], codes["post_count"])):
         nets[f"ENPD{index}"] = pick[bit]
-    for level, code in enumerate(codes["cm_c"]):
+    for branch, code in enumerate(branch_codes(codes["cm_c"])):
         for bit, value in enumerate(signed_bits(code)):
-            nets[f"C{level}_{bit}"] = pick[value]
-    for level, code in enumerate(codes["cm_p"]):
-        for bit, value in enumerate(bits(code, 6) + [0]):
-            nets[f"P{level}_{bit}"] = pick[value]
+            nets[f"B{branch}_{bit}"] = pick[value]
+    post_levels = [-code for code in codes["cm_p"]]
+    for branch, code in enumerate(post_branch_codes(post_levels)):
+        for bit, value in enumerate(signed_bits(code)):
+            nets[f"PB{branch}_{bit}"] = pick[value]
     return nets
 
 

@@ -14,10 +14,9 @@
 + ENPD15 ENPD16 ENPD17 ENPD18 ENPD19 ENPD20 ENPD21 ENPD22 ENPD23 ENPD24 ENPD25 ENPD26 ENPD27 ENPD28
 + ENPD29 ENPD30 ENPD31 ENPD32 ENPD33 ENPD34 ENPD35 ENPD36 ENPD37 ENPD38 ENPD39 ENPD40 ENPD41 ENPD42
 + ENPD43 ENPD44 ENPD45 ENPD46 ENPD47 ENPD48 ENPD49 ENPD50 ENPD51 ENPD52 ENPD53 ENPD54 ENPD55 ENPD56
-+ ENPD57 ENPD58 ENPD59 ENPD60 ENPD61 ENPD62 C0_0 C0_1 C0_2 C0_3 C0_4 C0_5 C0_6 C1_0 C1_1 C1_2 C1_3
-+ C1_4 C1_5 C1_6 C2_0 C2_1 C2_2 C2_3 C2_4 C2_5 C2_6 C3_0 C3_1 C3_2 C3_3 C3_4 C3_5 C3_6 P0_0 P0_1
-+ P0_2 P0_3 P0_4 P0_5 P0_6 P1_0 P1_1 P1_2 P1_3 P1_4 P1_5 P1_6 P2_0 P2_1 P2_2 P2_3 P2_4 P2_5 P2_6
-+ P3_0 P3_1 P3_2 P3_3 P3_4 P3_5 P3_6 PAD
++ ENPD57 ENPD58 ENPD59 ENPD60 ENPD61 ENPD62 B0_0 B0_1 B0_2 B0_3 B0_4 B0_5 B0_6 B1_0 B1_1 B1_2 B1_3
++ B1_4 B1_5 B1_6 B2_0 B2_1 B2_2 B2_3 B2_4 B2_5 B2_6 PB0_0 PB0_1 PB0_2 PB0_3 PB0_4 PB0_5 PB0_6 PB1_0
++ PB1_1 PB1_2 PB1_3 PB1_4 PB1_5 PB1_6 PB2_0 PB2_1 PB2_2 PB2_3 PB2_4 PB2_5 PB2_6 PAD
 
 * ------------------------------------------------------------------------------
 * Clock buffers
@@ -55,17 +54,17 @@ xpre_pl VDD VSS post_l PL predrv
 * ------------------------------------------------------------------------------
 * Driver and current stage
 * ------------------------------------------------------------------------------
-xdriver VDD VDDQ VSS MM ML PM PL main_m main_l post_m post_l CMENM CMENP IREF ENPU0 ENPU1 ENPU2 ENPU3 ENPU4 ENPU5 ENPU6 ENPU7
-+ ENPU8 ENPU9 ENPU10 ENPU11 ENPU12 ENPU13 ENPU14 ENPU15 ENPU16 ENPU17 ENPU18 ENPU19 ENPU20 ENPU21
-+ ENPU22 ENPU23 ENPU24 ENPU25 ENPU26 ENPU27 ENPU28 ENPU29 ENPU30 ENPU31 ENPU32 ENPU33 ENPU34 ENPU35
-+ ENPU36 ENPU37 ENPU38 ENPU39 ENPU40 ENPU41 ENPU42 ENPU43 ENPU44 ENPU45 ENPU46 ENPU47 ENPU48 ENPU49
-+ ENPU50 ENPU51 ENPU52 ENPU53 ENPU54 ENPU55 ENPU56 ENPU57 ENPU58 ENPU59 ENPU60 ENPU61 ENPU62 ENPD0
-+ ENPD1 ENPD2 ENPD3 ENPD4 ENPD5 ENPD6 ENPD7 ENPD8 ENPD9 ENPD10 ENPD11 ENPD12 ENPD13 ENPD14 ENPD15
-+ ENPD16 ENPD17 ENPD18 ENPD19 ENPD20 ENPD21 ENPD22 ENPD23 ENPD24 ENPD25 ENPD26 ENPD27 ENPD28 ENPD29
-+ ENPD30 ENPD31 ENPD32 ENPD33 ENPD34 ENPD35 ENPD36 ENPD37 ENPD38 ENPD39 ENPD40 ENPD41 ENPD42 ENPD43
-+ ENPD44 ENPD45 ENPD46 ENPD47 ENPD48 ENPD49 ENPD50 ENPD51 ENPD52 ENPD53 ENPD54 ENPD55 ENPD56 ENPD57
-+ ENPD58 ENPD59 ENPD60 ENPD61 ENPD62 C0_0 C0_1 C0_2 C0_3 C0_4 C0_5 C0_6 C1_0 C1_1 C1_2 C1_3 C1_4
-+ C1_5 C1_6 C2_0 C2_1 C2_2 C2_3 C2_4 C2_5 C2_6 C3_0 C3_1 C3_2 C3_3 C3_4 C3_5 C3_6 P0_0 P0_1 P0_2
-+ P0_3 P0_4 P0_5 P0_6 P1_0 P1_1 P1_2 P1_3 P1_4 P1_5 P1_6 P2_0 P2_1 P2_2 P2_3 P2_4 P2_5 P2_6 P3_0
-+ P3_1 P3_2 P3_3 P3_4 P3_5 P3_6 PAD tx_driver
+xdriver VDD VDDQ VSS MM ML PM PL main_m main_l post_m post_l CMENM CMENP IREF ENPU0 ENPU1 ENPU2
++ ENPU3 ENPU4 ENPU5 ENPU6 ENPU7 ENPU8 ENPU9 ENPU10 ENPU11 ENPU12 ENPU13 ENPU14 ENPU15 ENPU16 ENPU17
++ ENPU18 ENPU19 ENPU20 ENPU21 ENPU22 ENPU23 ENPU24 ENPU25 ENPU26 ENPU27 ENPU28 ENPU29 ENPU30 ENPU31
++ ENPU32 ENPU33 ENPU34 ENPU35 ENPU36 ENPU37 ENPU38 ENPU39 ENPU40 ENPU41 ENPU42 ENPU43 ENPU44 ENPU45
++ ENPU46 ENPU47 ENPU48 ENPU49 ENPU50 ENPU51 ENPU52 ENPU53 ENPU54 ENPU55 ENPU56 ENPU57 ENPU58 ENPU59
++ ENPU60 ENPU61 ENPU62 ENPD0 ENPD1 ENPD2 ENPD3 ENPD4 ENPD5 ENPD6 ENPD7 ENPD8 ENPD9 ENPD10 ENPD11
++ ENPD12 ENPD13 ENPD14 ENPD15 ENPD16 ENPD17 ENPD18 ENPD19 ENPD20 ENPD21 ENPD22 ENPD23 ENPD24 ENPD25
++ ENPD26 ENPD27 ENPD28 ENPD29 ENPD30 ENPD31 ENPD32 ENPD33 ENPD34 ENPD35 ENPD36 ENPD37 ENPD38 ENPD39
++ ENPD40 ENPD41 ENPD42 ENPD43 ENPD44 ENPD45 ENPD46 ENPD47 ENPD48 ENPD49 ENPD50 ENPD51 ENPD52 ENPD53
++ ENPD54 ENPD55 ENPD56 ENPD57 ENPD58 ENPD59 ENPD60 ENPD61 ENPD62 B0_0 B0_1 B0_2 B0_3 B0_4 B0_5 B0_6
++ B1_0 B1_1 B1_2 B1_3 B1_4 B1_5 B1_6 B2_0 B2_1 B2_2 B2_3 B2_4 B2_5 B2_6 PB0_0 PB0_1 PB0_2 PB0_3
++ PB0_4 PB0_5 PB0_6 PB1_0 PB1_1 PB1_2 PB1_3 PB1_4 PB1_5 PB1_6 PB2_0 PB2_1 PB2_2 PB2_3 PB2_4 PB2_5
++ PB2_6 PAD tx_driver
 .ends tx_lane

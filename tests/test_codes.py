@@ -44,11 +44,47 @@ def test_signed_bits_put_sign_on_bit_six():
 
 def test_tx_nets_follow_the_codes():
     nets = codes.tx_nets(good(), "hi", "lo")
-    assert [nets[f"C0_{b}"] for b in range(7)] == ["hi", "lo", "lo", "hi", "hi", "lo", "lo"]
-    assert nets["C3_6"] == "hi"
-    assert all(nets[f"P{k}_6"] == "lo" for k in range(4))
+    # B0 = C0 - C1 = -7: sink of 7 LSB
+    assert [nets[f"B0_{b}"] for b in range(7)] == ["hi", "hi", "hi", "lo", "lo", "lo", "lo"]
+    # B2 = C2 = -9, B1 = C1 - C2 = -9
+    assert [nets[f"B2_{b}"] for b in range(7)] == ["hi", "lo", "lo", "hi", "lo", "lo", "lo"]
+    assert [nets[f"B1_{b}"] for b in range(7)] == ["hi", "lo", "lo", "hi", "lo", "lo", "lo"]
+    assert all(nets[f"PB{k}_6"] == "lo" for k in range(3))
     assert nets["ENPD43"] == "lo" and nets["ENPU43"] == "hi"
     assert nets["TAPEN"] == "hi" and nets["CMENP"] == "hi"
+    assert not any(name.startswith(("C0_", "P0_")) for name in nets)
+
+
+def test_branch_codes_sum_to_each_level():
+    levels = [-25, -18, -9, 0]
+    branches = codes.branch_codes(levels)
+    assert branches == [-7, -9, -9]
+    for symbol in range(3):
+        assert sum(branches[symbol:]) == levels[symbol]
+
+
+def test_branch_codes_keep_the_sign_of_each_difference():
+    assert codes.branch_codes([-10, -20, 5, 0]) == [10, -25, 5]
+    assert codes.branch_codes([5, -20, -10, 0]) == [25, -10, -10]
+
+
+def test_branch_code_beyond_six_bits_is_refused():
+    with pytest.raises(codes.CodeError):
+        codes.branch_codes([-63, 10, 0, 0])
+    with pytest.raises(codes.CodeError):
+        codes.branch_codes([0, 0, 0])
+    with pytest.raises(codes.CodeError):
+        codes.check(dict(good(), cm_c=[-60, 10, 0, 0]))
+
+
+def test_post_branches_never_push():
+    # post sinks 6, 4, 2, 0 give sink branches of 2 each
+    assert codes.post_branch_codes([-6, -4, -2, 0]) == [-2, -2, -2]
+    # a post sink that grows with the level would push: held at zero
+    assert codes.post_branch_codes([-2, -4, -6, 0]) == [0, 0, -6]
+    nets = codes.tx_nets(dict(good(), cm_p=[2, 4, 6, 0]), "hi", "lo")
+    assert [nets[f"PB0_{b}"] for b in range(7)] == ["lo"] * 7
+    assert [nets[f"PB2_{b}"] for b in range(7)] == ["lo", "hi", "hi", "lo", "lo", "lo", "lo"]
 
 
 def test_tapen_low_turns_the_post_stage_off():

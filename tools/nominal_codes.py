@@ -42,8 +42,8 @@ def driver_ports(codes, buses, pad):
     nets = codebook.tx_nets(codes, "vdd_ip", "0")
     ports = ["vdd_ip", "vddq_ip", "0", *buses, *buses, nets["CMENM"], nets["CMENP"], "IREF"]
     ports += [nets[f"ENPU{i}"] for i in range(63)] + [nets[f"ENPD{i}"] for i in range(63)]
-    ports += [nets[f"C{k}_{b}"] for k in range(4) for b in range(7)]
-    ports += [nets[f"P{k}_{b}"] for k in range(4) for b in range(7)]
+    ports += [nets[f"B{k}_{b}"] for k in range(3) for b in range(7)]
+    ports += [nets[f"PB{k}_{b}"] for k in range(3) for b in range(7)]
     return ports + [pad]
 
 
@@ -122,8 +122,15 @@ def held_levels(codes, symbol, tapen):
 
 
 def current_code(codes, level, target):
-    """Signed code whose held TX pad level is nearest the target (TAPEN low)."""
+    """Signed level code whose held TX pad level is nearest the target (TAPEN low).
+
+    The stage takes branch codes, B(k-1) = C(k-1) - C(k), so the search for
+    level k keeps C(k) within 63 codes of the level below it.
+    """
     low, high = -63, 63
+    if level > 0:
+        below = codes["cm_c"][level - 1]
+        low, high = max(low, below - 63), min(high, below + 63)
     measured = {}
 
     def pad(code):
@@ -183,7 +190,7 @@ def phase_delays(codes_to_run):
     return delays
 
 
-def phase_codes(codes, folder, reuse=False):
+def phase_codes(codes, folder):
     """Move each phase to the far-pad eye centre with the phase_dly characterization."""
     symbols, _ = lanedeck.sent_symbols()
     stop = lanedeck.stop_time_ps(symbols)
@@ -192,8 +199,7 @@ def phase_codes(codes, folder, reuse=False):
     (folder / "cells.spice").write_text(includes() + "\n")
     text, probes = lanedeck.deck(folder / "header.spice", folder / "cells.spice", codes, VDD,
                                  symbols, stop, "lane.dat")
-    if not (reuse and (folder / "lane.dat").exists()):
-        spice.run(text, folder, "lane", timeout_s=3600, done_marker="lane_transient_done")
+    spice.run(text, folder, "lane", timeout_s=3600, done_marker="lane_transient_done")
     data = waveform.read_wrdata(folder / "lane.dat", probes)
     eyes, _, _, _, t0 = lanedeck.measure(data, symbols, VDD)
     centre = t0 + sum(eyes["phases"]) / 3
@@ -261,18 +267,9 @@ def main():
     parser.add_argument("--out", default=str(ROOT / "codes" / "lane_tt.toml"))
     parser.add_argument("--skip-phase", action="store_true",
                         help="keep the phase codes of the existing file")
-    parser.add_argument("--phase-only", action="store_true",
-                        help="keep the DC codes of the existing file and find the phase codes")
-    parser.add_argument("--reuse-lane", action="store_true",
-                        help="take the lane waveforms of the last run at mid-range phase codes")
     args = parser.parse_args()
     WORK.mkdir(parents=True, exist_ok=True)
     notes = []
-    if args.phase_only:
-        codes = codebook.load(args.out)
-        notes = [line[2:] for line in pathlib.Path(args.out).read_text().splitlines()[4:]
-                 if line.startswith("# ") and not line.startswith(("# phase_dly", "# eyes at", "# references from the far-pad"))]
-        return phase_step(args, codes, notes)
 
     count_pu, trials_pu = slice_count("up")
     count_pd, trials_pd = slice_count("down")
@@ -315,7 +312,7 @@ def main():
 
 def phase_step(args, codes, notes):
     codes["phase"] = [32] * 4
-    chosen, eyes, measured = phase_codes(codes, WORK / "lane", reuse=args.reuse_lane)
+    chosen, eyes, measured = phase_codes(codes, WORK / "lane")
     codes["phase"] = chosen
 
     # The held levels leave the references 20 to 40 mV from the eye centres in

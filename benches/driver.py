@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# driver.py  transmit path: edge timing, level linearity, DC levels
+# ------------------------------------------------------------------------------
+"""Run the transmit path at one corner and print its linearity figures.
+
+Sign-off calls this as a command bench with the transmit cells in `cell`.
+A PRBS7 transient from the ser2 stages through the pad into the channel,
+far end terminated, gives the edge spread, the level error and the slot
+skew at the TX pad. DC decks on the code set give the swing, level ratio
+and output impedance.
+"""
+
+import argparse
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from segboostdq import codes as codebook  # noqa: E402
+from segboostdq import driverdeck, eye, lanedeck, linearity, spice, waveform  # noqa: E402
+
+
+def pad_timing(data, symbols):
+    """Symbol boundaries at the TX pad: eye alignment, then the mean edge."""
+    ui = lanedeck.UI_PS * 1e-12
+    time, pad = data["time"], data["v(txpad)"]
+    counted = symbols[driverdeck.LEAD_SYMBOLS:driverdeck.LEAD_SYMBOLS + driverdeck.COUNTED_SYMBOLS]
+    # The ser2 stages capture once in the operating point, so symbols leave
+    # up to 8 UI early: the latency is searched over 20 UI.
+    t_first = (lanedeck.FIRST_FRAME_PS + (driverdeck.LEAD_SYMBOLS - 12) * lanedeck.UI_PS) * 1e-12
+    t0 = eye.align(time, pad, counted, ui, t_first, t_first + 20 * ui)
+    eyes = eye.pam4_eye(time, pad, counted, t0, ui)
+    if min(eyes["heights"]) <= 0:
+        raise ValueError("the TX pad eye is closed, so its symbols cannot be placed")
+    boundary = t0 + sum(eyes["phases"]) / 3 - ui / 2
+    found = linearity.edges(time, pad, counted, boundary, ui)
+    boundary += float(np.mean([edge[3] for edge in found]))
+    return boundary, counted
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--codes", default=str(ROOT / "codes" / "lane_tt.toml"))
+    parser.add_argument("--skip-transient", action="store_true", help="DC decks only")
+    args = parser.parse_args()
+
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not (header and netlist and folder):
+        print("error: run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)", file=sys.stderr)
+        return 2
+    folder = pathlib.Path(folder)
+    codes = codebook.load(args.codes)
+    ui = lanedeck.UI_PS * 1e-12
+    lines = []
+    cpu_start = spice.child_cpu_seconds()
+    try:
+        # DC levels, post tap at zero
+        swing, levels = driverdeck.swing_mvpp(folder, header, netlist, codes)
+        ratio, steps = driverdeck.level_ratio(levels)
+        ohms = driverdeck.output_impedance(folder, header, netlist, dict(codes, tapen=0), levels)
+        lines += [f"swing_mvpp = {swing:.2f}",
+                  f"level_ratio = {ratio:.4f}",
+                  f"levels_held = {len(levels)}",
+                  *[f"level{k}_mv = {v * 1e3:.2f}" for k, v in enumerate(levels)],
+                  *[f"step{k}_mv = {v * 1e3:.2f}" for k, v in enumerate(steps)],
+                  f"zout_min_ohm = {min(ohms):.2f}",
+                  f"zout_max_ohm = {max(ohms):.2f}",
+                  f"zout_levels = {len(ohms)}",
+                  *[f"zout{k}_ohm = {v:.2f}" for k, v in enumerate(ohms)]]
+        cpu_dc = spice.child_cpu_seconds() - cpu_start
+
+        if not args.skip_transient:
+            symbols = driverdeck.sent_symbols()
+            stop_ps = driverdeck.stop_time_ps(symbols)
+            text, probes = driverdeck.transient(header, netlist, codes, symbols, stop_ps, "driver.dat")
+            spice.run(text, folder, "driver", timeout_s=1800, done_marker="driver_transient_done")
+            data = waveform.read_wrdata(folder / "driver.dat", probes)
+            boundary, counted = pad_timing(data, symbols)
+            found = linearity.edges(data["time"], data["v(txpad)"], counted, boundary, ui)
+            spread, classes, edge_count = linearity.edge_spread(found)
+            skew, slots, slot_edges = linearity.slot_skew(found)
+            level_timing, _, _ = linearity.edge_spread(linearity.without_slot_skew(found))
+            samples = np.interp(boundary + (np.arange(len(counted)) + 0.5) * ui,
+                                data["time"], data["v(txpad)"])
+            error, pairs, fitted, _ = linearity.level_error(samples, counted)
+            lines += [f"edge_spread_ps = {spread * 1e12:.2f}",
+                      f"edges_measured = {edge_count}",
+                      f"transition_classes = {len(classes)}",
+                      *[f"edge_{a}{b}_ps = {v * 1e12:+.2f}" for (a, b), v in sorted(classes.items())],
+                      f"edge_spread_slots_out_ps = {level_timing * 1e12:.2f}",
+                      f"slot_skew_ps = {skew * 1e12:.2f}",
+                      f"slot_edges = {slot_edges}",
+                      *[f"slot{q}_ps = {v * 1e12:+.2f}" for q, v in slots.items()],
+                      f"level_error_mv = {error * 1e3:.2f}",
+                      f"level_symbols = {fitted}",
+                      f"level_pairs = {len(pairs)}"]
+            (folder / "driver.dat").unlink()
+    except (spice.SpiceError, waveform.WaveformError, codebook.CodeError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    print(f"ngspice_dc_cpu_s = {cpu_dc:.0f}")
+    print(f"ngspice_cpu_s = {spice.child_cpu_seconds() - cpu_start:.0f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
