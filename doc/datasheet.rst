@@ -224,9 +224,9 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - 12 + 2 R
      - NAND and NOR gated pull-up (pmos_rvt 16 fins) and pull-down (nmos_rvt 12 fins), each with 1800 ohm. 12 devices against the plan's 8 to 10, the smallest static form with active-high enables.
    * - cm_boost
-     - VDD VDDQ VSS M L EN VBN VBP C0_0..C3_6 PAD
-     - 143
-     - Pass-tree level decoder, binary sinks (nmos_slvt 32 fins per unit under a 12-fin switch) and sources (pmos_slvt 16 fins under a 6-fin switch). Both instances take their symbols from the qmux outputs, ahead of the predrivers, because the decoder is one predriver slower than a slice.
+     - VDD VDDQ VSS M L EN VBN VBP B0_0..B0_6 B1_0..B1_6 B2_0..B2_6 PAD
+     - 392
+     - Three unary branches with static signed branch codes, described in section 4.1. Both instances take their symbols from the qmux outputs beside the predrivers.
    * - cm_bias
      - VDD VSS IREF EN VBN VBP
      - 10 + 2 C
@@ -255,6 +255,34 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - VDD VSS A T0..T5 Y
      - 38 + 10 C
      - Fourteen inverters, eight of them with binary switched capacitor loads on stages of opposite polarity.
+
+4.1 Current stage
+-----------------
+
+cm_boost is three branches switched by the thermometer of the symbol s = 2m + l: branch 2 conducts for s <= 2, branch 1 for s <= 1 and branch 0 for s = 0, so the current at level s is the sum of the branches from s up and level 3 carries none. Each branch holds a static signed code (sign on bit 6, a push when set, and six binary bits of 80 uA), so no code bit toggles in traffic and at most two branch selects move on any transition. The controller keeps the four level codes C0 to C3 and puts B2 = C2, B1 = C1 - C2 and B0 = C0 - C1 on the ports. On the post instance, which sinks only, a branch code that would push is held at zero.
+
+Every bit has a sink (nmos_slvt source of 32 fins at VBN under an 8-fin switch) and a push (pmos_slvt source of 16 fins at VBP under a 4-fin switch), with the fins scaled by the bit weight. The sources sit at constant gate bias and only their switches move. M and L each pass three inverters that repeat the first stages of predrv, so each qmux output sees two equal 5-fin inputs. The sink select of each branch is one gate from the third stage (NOR2, inverter, NAND2) and the push select one gate from the second, and a NOR2 or NAND3 per bit with the static code bit drives each switch. Every branch therefore has the same depth from M and L to the pad. The push path is one stage shorter than the sink path, because a push switch turns on with its gate low while a sink switch turns on with its gate high. Its timing against the slices has not been measured, and the nominal codes use sinks only.
+
+The table below gives the stage's figures at tt (schematic). The delay figures come from a private run in which one bench source drives a predriver with 48 slices and cm_boost, all branch codes at -20, with the pad held at 0.35 V, and compare the 50 % points of the pad currents for all twelve transitions.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Figure
+     - tt
+   * - Largest step of one code at level 0 (63 steps of branch 0, 8 carry steps each of branches 1 and 2)
+     - 2.17 mV
+   * - Full scale of each branch with 0.245 V across the cell
+     - 5.20 mA
+   * - Output resistance of one branch at full scale
+     - 292 ohm
+   * - VBN and VBP ripple under PRBS, branch codes -18, -20, +10 (7 windows)
+     - 0.91 mV, 0.12 mV
+   * - Branch current against slice current at 50 %, twelve transitions
+     - -2.0 to +2.4 ps (ff_cold -0.5 to +2.9 ps, ss_hot -4.6 to +1.8 ps)
+
+At ss_hot the slices' l-plane transitions lag their m-plane transitions by 3.5 ps, because the dummy capacitors of the lighter buses scale with cscale while the slice gates do not, and the current stage, whose M and L inputs are loaded alike, reads up to 4.6 ps early against them. The driver bench measures the whole transmit path at the TX pad (section 6). An edge is timed where the pad crosses the midpoint of its values at the centres of the two UIs it joins, the edge spread is the largest minus the smallest mean over the twelve transition classes, the slot skew the same over the four 4:1 slots, and the level error the largest mean residual over the pairs of present and previous symbol after a linear fit of the pad at mid-UI on the present and four past symbols. At tt it gave an edge spread of 10.26 ps over 30 edges in 12 classes, a slot skew of 5.79 ps and a level error of 3.08 mV over 36 symbols, against budgets of 3 ps, 2 ps and 3 mV. The slot skew follows the stack position of each slot's input in qmux's NAND4 output stage and dominates the edge spread, since each class holds only two or three edges. Both are listed in ``signoff/pending``.
 
 5 Codes
 =======
@@ -312,11 +340,14 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - qmux and predrivers under their bus load, TAPEN low and high (review finding 4)
      - post_vs_main_tapen0_errors, post_vs_main_tapen1_errors, post_vs_main_tapen1_uis
    * - cm_ripple
-     - cm_bias and cm_boost under 16 GBd PRBS at the pad (finding 6)
-     - vbn_ripple_mv, vbp_ripple_mv
+     - cm_bias and cm_boost under 16 GBd PRBS at the pad, sinks on branches 0 and 1 and a push on branch 2, reference through bench_iref (finding 6)
+     - vbn_ripple_mv, vbp_ripple_mv, ripple_windows
    * - cm_step
-     - cm_boost step per code at level 0, full scale at 0.245 V, output resistance (findings 9, 11)
-     - step_max_mv, full_scale_ma
+     - cm_boost at level 0: all 64 codes of branch 0 and the carry codes of branches 1 and 2, full scale of each branch at 0.245 V and its output resistance, reference through bench_iref (findings 9, 11)
+     - step_max_mv, full_scale_ma, steps_measured, forced_points
+   * - driver
+     - ``benches/driver.py``: held-symbol DC decks of tx_driver on a code set (swing and level ratio with TAPEN low and the far end on rx_term, output impedance at each level with the pad forced 5 mV either side), and a PRBS7 transient from the ser2 stages through the pad into the channel with the far end on rx_term, 40 counted symbols after 12 of lead-in
+     - swing_mvpp, level_ratio, zout_min_ohm, zout_max_ohm, edge_spread_ps, slot_skew_ps, level_error_mv and their counts
    * - phase_dly
      - phase_dly over all 64 codes, loaded by three slicers (finding 7)
      - range_ps, step_min_ps

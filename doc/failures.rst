@@ -113,3 +113,31 @@ The leaf cells went through these failures before their first netlists were kept
    * - phase_dly
      - Duty cycle of 84 % at ss_hot with all loads on one polarity.
      - Loads on stages of opposite polarity in pairs.
+
+3 Transmit linearity and the three-branch current stage
+=======================================================
+
+3.1 Current-stage sinks switched early
+--------------------------------------
+
+The first sizing of the three-branch cm_boost, with each per-bit NOR2 at a fan-out near 5, turned its sinks on 5.4 to 6.1 ps before the slices' pull-downs at tt on the transition from level 1 to level 0, and 3 to 4 ps early on the other falling transitions. The per-bit gates now drive their switches at a fan-out near 8, like a slice's NOR, and the select gates and the third input stage were made weaker. Every branch then moves within 2.4 ps of the slices at tt and 2.9 ps at ff_cold. Shown by a private delay run (predrv, 48 slices and cm_boost from one bench source, pad held at 0.35 V, pad currents compared at 50 % for all twelve transitions).
+
+3.2 Light buses late at the slow corner
+---------------------------------------
+
+In the same delay run at ss_hot, the slices switched 3.5 ps later on transitions that move only the l plane than on those that move only the m plane, against 1.8 ps at tt and 0.7 ps at ff_cold, so cm_boost appeared up to 4.6 ps early on those transitions. The dummy capacitors that give the ML, PM and PL buses the MM bus's load are scaled by cscale, which the slices' gate inputs are not. Not fixed: the dummies need to track the gate load (gate-only devices or a load cell), listed in ``signoff/pending`` under the edge spread.
+
+3.3 4:1 slots apart at the TX pad
+---------------------------------
+
+The driver bench at tt gave a slot skew of 5.79 ps over 30 edges, slot 3 latest and slot 0 earliest, in the order of the slot inputs down the four-high pull-down stack of qmux's MAIN and POST NAND4. The same skew, spread over the few edges of each transition class, gives an edge spread of 10.26 ps. Not fixed: the output stage needs inputs of equal stack position. Shown by ``signoff sim signoff/segboostdq.toml driver --corner tt``.
+
+3.4 Code steps read in a transient
+----------------------------------
+
+A first cm_step that stepped the branch codes through a transient, 100 ps a code, read steps from -55.8 to 30.2 mV: after a carry through all six bits the pad and the switched source nodes had not settled in 70 ps. The bench now solves an operating point for each code. Shown by ``signoff sim signoff/segboostdq.toml cm_step --corner tt``.
+
+3.5 Benches past their time
+---------------------------
+
+The driver bench with the whole PRBS7 period ran past sign-off's 20-minute limit at tt, and cm_ripple took 8.4 CPU minutes once the stage held 392 devices. The driver bench now counts a 40-symbol PRBS7 window that holds every transition at least twice and uses KLU (7.4 CPU minutes at tt, still above its 3-minute budget), and cm_ripple starts its traffic after 3 ns of level 0 instead of 20 ns, since the operating point already settles the bias (4.3 CPU minutes, same figures). Shown by ``signoff sim`` of both benches at tt.

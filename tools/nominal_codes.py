@@ -59,7 +59,7 @@ def run_op(name, body, names):
     text = "\n".join([
         f"segboostdq codes {name}", header(), body,
         "Vvdd  vdd_ip  0 {vdd}", "Vvddq vddq_ip 0 {vdd}",
-        "Iref  vdd_ip  IREF 100u", "Rref  IREF 0 1meg",
+        "Iref  vdd_ip  IREF 100u", "Rref  IREF 0 1meg", ".option klu",
         ".control", "op",
         *[f"echo {n} = $&{expr}" for n, expr in names.items()],
         "echo op_done", ".endc", ".end", ""])
