@@ -113,3 +113,41 @@ The leaf cells went through these failures before their first netlists were kept
    * - phase_dly
      - Duty cycle of 84 % at ss_hot with all loads on one polarity.
      - Loads on stages of opposite polarity in pairs.
+
+3 Lane model
+============
+
+3.1 One DC deck for every block took minutes
+--------------------------------------------
+
+The first DC deck of the characterization held 16 slices, rx_term, eight cm_boost instances and nine vref_dac instances. Its operating point failed dynamic and true gmin stepping and fell back to source stepping, and the deck took 179 CPU seconds at tt. The DC runs are now three small decks a temperature (slices with rx_term, one sinking cm_boost stepped through its codes by `alter`, one vref_dac stepped the same way), and a fourth for the push at full scale, 9 CPU seconds in all. Shown by the deck ``dc_0`` in a scratch folder at tt.
+
+3.2 Keepers of the level-code cm_boost fail gmin stepping
+---------------------------------------------------------
+
+Every operating point with today's cm_boost pushing fails gmin stepping, and source stepping then converges. The pass-tree decoder's cross-coupled keepers have two states. The project's run checker treats a failed stepping as fatal, so the model's runner accepts it only when every source stepping that follows completes and the done marker is printed. Shown by ``current_0`` and ``push_0`` of ``tools/model_sets.py`` at tt.
+
+3.3 A qmux started from its operating point spoils the pulse
+------------------------------------------------------------
+
+The first pulse run launched one UI of symbol 0 through a qmux on the bench clocks. Its latches resolve at random in the operating point, so MAIN started low and rose 100 ps into the run, and the far pad was still settling from that step when the pulse came: it drifted 6 mV over the pulse window and gave the pulse a DC sum of the wrong sign. A MAIN output that drove both M and L of cm_boost also gave a runt pulse that did not switch the slices. The pulses now come from steps driven by bench buffers, whose operating point is the settled symbol 3, and a separate launch run times the qmux (bench Q0 edge to MAIN, both edges) with each output carrying one predriver and one current-stage input as in the lane. Shown by ``pulse_0`` and ``launch_0`` at tt in a scratch folder.
+
+3.4 The return step started before the first had settled
+--------------------------------------------------------
+
+The rising step starts 1.5 ns after the falling one, when the far pad has moved 96 % of its way, so the rising step measured 5.7 % short at the end of its window against 3.9 % for the falling one. Spread over the 64-UI tail, that difference summed over a long alternating pattern to a peak-distortion eye of -178 mV. The falling step's ramped remainder is now taken out of the rising step, and from three UI after the main cursor both steps take their mean, because a linear channel settles both alike. The peak-distortion eyes at tt became -29, -22 and -24 mV. Shown by ``tools/model_sets.py tt`` runs before and after.
+
+3.5 cm_bias enable run stopped on the bench mirror
+--------------------------------------------------
+
+With EN low, cm_bias shorts IREF to VSS, and the bench's PMOS mirror then leaves its compliance. When EN rose the run stopped on a time step too small at IREF, with a 10 ps and a 5 ps step limit. The settling run takes an ideal 100 uA with 1 Mohm and 50 fF, as the block benches of the current stage do, and runs cm_bias alone at a 1 ps step (6 CPU seconds against 83 with cm_boost attached). Shown by the run ``bias`` at tt.
+
+3.6 Strobe delays wrapped between 0 and 100 C
+---------------------------------------------
+
+The strobe path's delay to each phase_dly input is found modulo one 250 ps strobe period. At tt it was 249.4 ps at 0 C and 5.1 ps at 100 C, the same edge 5.7 ps later, and the model interpolated between the two. In the model bench's first run the sampling instants then moved by about 4 UI between 0 and 100 C, so training at 0 C and exit from idle at 100 C gave 4879 errors in 7776 bits and the ramp 6437. The hot delays are now unwrapped about the cold ones. Shown by ``signoff sim signoff/segboostdq.toml model --corner tt``.
+
+3.7 The last time point written twice
+-------------------------------------
+
+The longer pulse run's ``wrdata`` file held its last time point twice, which the waveform reader rejects. The characterization drops rows that repeat the row before them exactly. Shown by ``pulse_0`` at tt.

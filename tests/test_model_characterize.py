@@ -156,3 +156,8 @@ def test_phase_codes_map_to_seven_bits():
     assert cell[0] == 0 and cell[-1] == 63 and model[-1] == 127
     cell, model = decks.phase_codes_for(7)
     assert cell == model and model[-1] == 127
+
+
+def test_unwrap_about_the_cold_delays():
+    assert ch.unwrap_about([5.1, 4.6, 249.0, 140.0], [249.4, 249.7, 249.2, 10.0]) == pytest.approx(
+        [255.1, 254.6, 249.0, 140.0 - 250.0])

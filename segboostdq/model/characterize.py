@@ -191,6 +191,18 @@ def strobe_delays(data, vdd, reference_ps):
     return delays
 
 
+def unwrap_about(delays, reference, period=decks.FRAME_PS):
+    """Each delay moved by whole periods to within half a period of its reference."""
+    result = []
+    for delay, ref in zip(delays, reference):
+        while delay - ref > period / 2:
+            delay -= period
+        while delay - ref < -period / 2:
+            delay += period
+        result.append(delay)
+    return result
+
+
 def settle_time_ns(time, volts, enable_s, share=SETTLE_SHARE):
     """Time from EN until the pad stays within share of its whole move."""
     time = np.asarray(time)
@@ -515,6 +527,10 @@ def characterize(corner, generator):
     launch = {t: corner.launch(t) for t in temps}
     shapes = corner.pulses(near, count, dc[near], launch[near][0], launch[near][1])
     strobe = {t: corner.strobe(t) for t in temps}
+
+    # each temperature's delays are found modulo one strobe period, so the hot
+    # ones are unwrapped about the cold ones before they are interpolated
+    strobe[temps[1]] = unwrap_about(strobe[temps[1]], strobe[temps[0]])
     phase = {t: corner.phase(t) for t in temps}
     bits = phase[temps[0]][1]
     _, model_codes = decks.phase_codes_for(bits)
