@@ -326,10 +326,13 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
    * - strongarm
      - one slicer against a vref_dac reference at +-2 and +-10 mV
      - decisions_correct
+   * - model
+     - ``benches/model.py``: the model's block runs at the corner (section 8.1), then the controller trained on the model at 0 C, idle while warming to 100 C, exit without retraining and traffic; training at 0 C again and a 0 to 100 C ramp over 32 refresh windows
+     - idle_exit_errors, ramp_level_ratio_min
 
 The measurement code of the lane (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal eyes in both orders, and missing or garbled waveform files, which must fail. The planted fault ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion; sign-off plants it in a copy and requires the qmux row to fail.
 
-Mismatch is not simulated in the lane. The slicer bench with 20 fixed seeds, the driver bench, the model bench, the logic and its flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.
+Mismatch is not simulated in the lane. The slicer bench with 20 fixed seeds, the driver bench and the logic's flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.
 
 7 Byte controller
 =================
@@ -608,3 +611,170 @@ idle_req in traffic turns the current stages off and keeps every code. Refresh w
 ---------------
 
 The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. The sets used here are hand-typed stand-ins on the model branch, not characterization runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
+
+8 Lane model
+============
+
+The lane model (``segboostdq/model/``) describes the lane as the byte controller and the lane bench see it. It is built at each corner from short ngspice block runs through the corner's header and the built cell netlists, and it is written as a model set (JSON). ``tools/model_sets.py`` writes the four committed sets ``segboostdq/model/sets/{tt,ss_hot,ss_cold,ff_cold}.json``, which the logic bench reads, and the ``model`` bench (``benches/model.py``) builds its own set at the corner it runs, with no file shared between benches. Every figure in this section comes from the model, built from schematic block runs.
+
+8.1 Block runs
+--------------
+
+The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. The CPU seconds are those of ngspice at tt in ``tools/model_sets.py`` on a shared machine.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 36 14
+
+   * - Run
+     - Circuit
+     - Gives
+     - CPU s at tt
+   * - slices, 0 and 100 C
+     - 8 sst_slice pulling up, 8 pulling down, rx_term at code 48, pad swept over 0 to VDDQ
+     - Unit pull-up, pull-down and termination resistance at VDDQ/2 and their slope against the pad voltage
+     - 0.6, 4.8
+   * - current, push, 0 and 100 C
+     - cm_bias and cm_boost at symbol 0, branch 0 at codes 8, 16, 32 and 63 sinking at 0.245 V, full scale swept from 0.02 to 0.42 V, full-scale push with 0.245 V of headroom; a second cm_boost with branch codes 8, 16 and 32 at each of the four symbols
+     - Current against code, Early voltage, headroom knee, push against sink, and which branches each symbol switches on
+     - 7.7, 7.6
+   * - dac, 0 and 100 C
+     - vref_dac at nine codes from 0 to 255
+     - DAC transfer
+     - 0.6
+   * - launch, 0 and 100 C
+     - Bench quarter-rate clocks through clkbuf into qmux, one UI of symbol 0 in slot 0; MAIN and POST each drive a predriver and one cm_boost input; 8 slices and cm_boost on a resistive pad
+     - Bench Q edge to MAIN for falling and rising symbols; bench Q edge to the TX pad, whose drift over temperature moves every sampling instant
+     - 14.5, 15.4
+   * - pulse, one temperature
+     - Symbol steps from 3 to 0 and back from bench buffers: 8 slices behind a predriver with the rest of the calibrated driver as its DC resistance, and cm_boost sinking code 32, each through spice/channel.sp to rx_term at the nominal count; one neighbour pulsed by one level
+     - Falling and rising far-pad steps of the SST and current-stage groups, FEXT pulse
+     - 33.3
+   * - strobe, 0 and 100 C
+     - Bench strobe through the strobe trace, strobe_rx and strobe_qgen into four phase_dly inputs
+     - Delay from the bench strobe edge to each phase_dly input
+     - 25.1
+   * - phase, 0 and 100 C
+     - phase_dly at five codes from 0 to full scale, loaded by three strongarm clock inputs
+     - Delay against code
+     - 22.7
+   * - bias
+     - cm_bias alone, EN rising, ideal 100 uA reference
+     - Settling of VBN and VBP to 0.2 % of their moves, which is 1 % of a square-law current near 0.1 V of overdrive
+     - 5.6
+   * - slicer
+     - strongarm against vref_dac at code 128, INP ramped by 16 mV over 24 clock edges
+     - Systematic slicer offset
+     - 8.4
+
+The characterization reads every port list from the built netlists. It drives cm_boost through its branch code ports (B0_0 to B2_6) or, on today's cell, through the level-code ports (C0_0 to C3_6) with C(s) the sum of the branches on at s, and it runs phase_dly through as many code bits as the cell has, mapping a 6-bit cell onto the 7-bit code by its upper six bits. Every run in this section was made on today's cells: the level-code cm_boost and the 6-bit phase_dly. zq_replica and cal_swap are not built, so the replica is taken as the unit slice at 1:4 against 200 ohm, and the cal path as an ideal swap.
+
+8.2 Equations
+-------------
+
+The settled TX pad is found by balancing the currents into it. Each enabled slice of a group pulls up or down as its group's data bit says, through a unit resistance R(V) = r (1 + k (V - VDDQ/2)) divided by the number of slices. The termination pulls towards VDDQ through the channel's 3 ohm. Each current-stage branch that the symbol switches on, as the branch map of the current run found, adds its code's current from the code table, scaled by 1 + (headroom - 0.245 V)/V_A and cut off linearly below the knee of headroom. The far pad divides the TX pad's distance from VDDQ between the termination and the channel. With TAPEN high the post slices and the post branches see the inverse of the previous symbol, and a post branch code that would push is held at zero.
+
+In traffic, each symbol's far-pad level is split into an SST part, indexed by the symbol and the post bus symbol, and a current-stage part. The two parts are exact for any held pair of symbols. The far pad is the level of the oldest symbol in the window plus each later change of level times the group's rising or falling step at the sampling delay. Each step is divided by the settled shift that the DC laws give for its run, and what the 1.5 ns window misses (3 to 6 %) is ramped in over the next 64 UI. From three UI after the main cursor both steps of a group take their mean. Each step starts at the qmux delay of its own edge, so the time axis begins at the bench Q edge of the launching slot. The two neighbours add their levels times the FEXT pulse.
+
+Phase q samples its slot at the strobe delay of phase q plus the phase_dly delay of its code, less the drift of the TX delay from the step run's temperature, plus one frame offset common to the four phases. A slicer decides 1 when the far pad plus its offset and noise is above its DAC reference. The cal comparator decides on the selected node against the cal DAC with its offset, and the swap exchanges its inputs, which inverts the offset's sign. After EN rises, the current stage's currents rise as 1 - exp(-t/tau), with tau the settling time over ln 100.
+
+Peak distortion is the worst case of the same sum over every symbol sequence, found by dynamic programming over pairs of symbols, with each neighbour's FEXT taken at its worst. The error-rate estimate adds a Gaussian tail for every sample of the 127-symbol pattern at each eye's centre, with the noise and the jitter times the local slope of the far pad. Gray mapping makes one symbol error one bit error.
+
+8.3 Assumed noise and jitter
+----------------------------
+
+ngspice's transient carries neither noise nor jitter, so the model assumes the values below. They are the model's own assumptions, not results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Quantity
+     - Value
+     - Applies to
+   * - Noise at the slicer input
+     - 0.5 mV rms
+     - Every slicer decision and the error-rate estimate
+   * - Sampling jitter
+     - 0.5 ps rms
+     - Every slicer decision and the error-rate estimate
+   * - Cal comparator noise
+     - 0.3 mV rms
+     - Every cal decision
+   * - Slicer offset spread
+     - 6.7 mV sigma
+     - Default offsets of the twelve slicers, drawn with a fixed seed per corner; 15 mV over the square root of the input pair's 10 fins, times the square root of 2
+
+8.4 Figures at the corners
+--------------------------
+
+The table below gives the model's figures at each corner with a code set found on the model in Python (slice counts nearest 50 ohm, current codes for a 420 mV outer swing with equal steps, references and phases at the centres of the pattern eyes, slicer offsets trimmed). The eyes are those of the 127-symbol PRBS7 pattern with both neighbours driven by the pattern rotated by 42 and 85 symbols. Model sets from ``tools/model_sets.py``, figures from ``benches/model.py``'s evaluation of them (model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Slice count nearest 50 ohm
+     - 46
+     - 58
+     - 55
+     - 39
+   * - Eye heights on the pattern (eyes 0, 1, 2)
+     - 24.8, 27.1, 23.8 mV
+     - -38.1, -8.8, 18.3 mV
+     - -29.1, -3.2, 19.1 mV
+     - 26.8, 24.8, 15.4 mV
+   * - Eye widths
+     - 0.27, 0.28, 0.47 UI
+     - 0, 0, 0.33 UI
+     - 0, 0, 0.39 UI
+     - 0.20, 0.31, 0.17 UI
+   * - Peak-distortion eyes, FEXT at its worst
+     - -29.3, -22.2, -24.5 mV
+     - -103, -66, -31 mV
+     - -87, -55, -27 mV
+     - -23.7, -27.0, -20.8 mV
+   * - Error-rate estimate, worst eye
+     - 1e-37
+     - 0.08 (closed)
+     - 0.08 (closed)
+     - 8e-6
+   * - Middle eye on the lane's pattern and alignment
+     - 27.0 mV
+     - -14.8 mV
+     - -8.0 mV
+     - 17.0 mV
+   * - Smallest eye with the codes held at 0 and at 100 C
+     - 23.5, 23.7 mV
+     - -33.7, -38.1 mV
+     - -29.1, -34.0 mV
+     - 15.4, 16.0 mV
+   * - Phase_dly range and largest step, 0 C (6-bit cell)
+     - 139 ps, 1.15 ps per 7-bit code
+     - 215 ps, 1.76 ps
+     - 215 ps, 1.76 ps
+     - 87 ps, 0.74 ps
+   * - Current-stage settling after EN
+     - 9.2 ns
+     - 12.4 ns
+     - 11.6 ns
+     - 7.0 ns
+   * - ngspice CPU seconds of the block runs
+     - 149
+     - 162
+     - 136
+     - 170
+
+The slow corners close the two lower eyes. In their step runs the rising and falling edges differ more, and the lower eyes carry the current stage's slower settling on top of it. The transistor lane with the tt codes also closed its eyes at both slow corners.
+
+8.5 Model against transistors
+-----------------------------
+
+``lanemodel.lane_middle_eye_mv(model_set, codes, temp_c=None, aggressors=True)`` returns the model's middle eye height in mV and the 127 symbols counted, on the lane's own pattern: the same 40 symbols of lead-in, the same neighbours rotated by 42 and 85 symbols and aligned as the lane drives them, and the codes of a lane code file (``cm_c`` and ``cm_p`` become branch codes as the controller forms them). The far pad is measured with the lane's own eye functions. ``lanemodel.model_error_pct(model_mv, lane_mv)`` gives the difference in percent of the lane's eye.
+
+With the nominal tt codes of section 5, the model gives eyes of 20.1, 26.8 and 28.5 mV, against 9.09, 12.16 and 24.0 mV from the transistor lane at tt (section 3): 120 % apart on the middle eye. The transistor lane was run on the first cells, whose current stage takes its symbols from the qmux outputs through a level decoder. The model carries the qmux's different delays for falling and rising symbols (67.1 and 51.6 ps at 0 C) and the different steps of falling and rising far pads, but not the skew among the four qmux slots, the decoder's delay that depends on the pair of levels, or the current stage's dependence on the symbol before the one it carries, which the plan names as the causes of the lane's small eyes. The lane at its new cells has not been run here.

@@ -151,3 +151,8 @@ The strobe path's delay to each phase_dly input is found modulo one 250 ps strob
 -------------------------------------
 
 The longer pulse run's ``wrdata`` file held its last time point twice, which the waveform reader rejects. The characterization drops rows that repeat the row before them exactly. Shown by ``pulse_0`` at tt.
+
+3.8 The Plant failed in the logic's training at the slow corners
+----------------------------------------------------------------
+
+The model bench's training stopped at ss_hot and ss_cold with no result: the Plant took the crosstalk pulse's slope from its cursors half a picosecond either side of the sampling instant, and where those two sets of cursors differed in number the subtraction failed. It now evaluates the pulse at both instants on one set of cursors, and a test sweeps every phase code. Shown by ``training.train`` on the ss_cold model set at 0 C (cocotb log of the scenario).

@@ -161,3 +161,18 @@ def test_phase_codes_map_to_seven_bits():
 def test_unwrap_about_the_cold_delays():
     assert ch.unwrap_about([5.1, 4.6, 249.0, 140.0], [249.4, 249.7, 249.2, 10.0]) == pytest.approx(
         [255.1, 254.6, 249.0, 140.0 - 250.0])
+
+
+def test_branch_map_decodes_the_thermometer_and_a_swap():
+    table = [0.64, 1.28, 2.56, 5.04]
+    lsb = 0.08e-3
+    thermometer = [56 * lsb, 48 * lsb, 32 * lsb, 0.0]
+    assert ch.branch_map(thermometer, table) == [[True, True, True], [False, True, True],
+                                                 [False, False, True], [False, False, False]]
+    swapped = [56 * lsb, 32 * lsb, 48 * lsb, 0.0]
+    assert ch.branch_map(swapped, table)[1] == [False, False, True]
+    assert ch.branch_map(swapped, table)[2] == [False, True, True]
+    with pytest.raises(ch.CharacterizationError):
+        ch.branch_map([44 * lsb, 48 * lsb, 32 * lsb, 0.0], table)
+    with pytest.raises(ch.CharacterizationError):
+        ch.branch_map([-56 * lsb, 48 * lsb, 32 * lsb, 0.0], table)

@@ -271,9 +271,6 @@ def test_branch_codes():
     assert levels.branch_codes([-25, -18, -9, 0]) == [-7, -9, -9]
     assert levels.post_branch_codes([6, 4, 2, 0]) == [2, 2, 2]
     assert levels.post_branch_codes([2, 4, 6, 0]) == [0, 0, 6]
-    assert levels.branches_on(0) == [True, True, True]
-    assert levels.branches_on(2) == [False, False, True]
-    assert levels.branches_on(3) == [False, False, False]
 
 
 def test_committed_tt_set_passes_prbs_at_its_reference_codes():
@@ -291,3 +288,35 @@ def test_committed_tt_set_passes_prbs_at_its_reference_codes():
     errors = {offset: sum(decided[n] != symbols[n - 16 + offset] for n in range(32, 300))
               for offset in range(-4, 5)}
     assert min(errors.values()) == 0
+
+
+def test_branch_map_sets_which_levels_carry_current():
+    model_set = ideal()
+    thermometer = lane(model_set, cm_b=[-10, -10, -10], cm_en=1)
+    thermometer.advance_ns(1000)
+    swapped_set = ideal()
+    swapped_set["current"]["branch_map"][1], swapped_set["current"]["branch_map"][2] = (
+        [False, False, True], [False, True, True])
+    swapped = lane(swapped_set, cm_b=[-10, -10, -10], cm_en=1)
+    swapped.advance_ns(1000)
+    bare = lane()
+    # level 1 carries two branches and level 2 one, or the other way round
+    shift = [thermometer.level_mv(s) - bare.level_mv(s) for s in range(4)]
+    shift_swapped = [swapped.level_mv(s) - bare.level_mv(s) for s in range(4)]
+    assert shift[1] == pytest.approx(2 * shift[2], rel=0.02)
+    assert shift_swapped[2] == pytest.approx(2 * shift_swapped[1], rel=0.02)
+    broken = ideal()
+    broken["current"]["branch_map"] = [[True, True, True]] * 3
+    with pytest.raises(modelset.ModelSetError):
+        Plant(broken)
+
+
+def test_samples_at_any_instant_of_a_sweep():
+    # every sampling instant over two UI, including those where the crosstalk
+    # pulse's cursors change in number between neighbouring instants
+    plant = lane(phase=[0] * 4)
+    symbols = prbs.symbols_from_bits(prbs.prbs7(254))
+    plant.rx_therm(symbols[:16])
+    for code in range(128):
+        plant.apply({"phase": [code] * 4})
+        assert len(plant.rx_therm(symbols[16:32])) == 48

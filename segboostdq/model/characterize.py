@@ -98,6 +98,22 @@ def launch_time(time, main, vdd, launch_ps):
     return launch_ps * 1e-12, delays[0], delays[1]
 
 
+def branch_map(currents, sink_ma):
+    """Branches switched on at each symbol, from the sink currents of the map
+    run (branch k at MAP_CODES[k]), decoded against the code table."""
+    lsb = float(np.interp(decks.MAP_CODES[0], decks.CURRENT_CODES, sink_ma)) * 1e-3 / decks.MAP_CODES[0]
+    result = []
+    for current in currents:
+        units = current / lsb
+        if units < -decks.MAP_CODES[0] / 2:
+            raise CharacterizationError(f"the map run pushes {current * 1e3:.3f} mA where it should sink")
+        left = round(units / decks.MAP_CODES[0])
+        if not 0 <= left <= 7 or abs(units - left * decks.MAP_CODES[0]) > decks.MAP_CODES[0] * 0.4:
+            raise CharacterizationError(f"a map current of {current * 1e3:.3f} mA is no sum of branch codes")
+        result.append([bool(left >> k & 1) for k in range(3)])
+    return result
+
+
 def step_shifts(laws, vdd, slices, r_dc=3.0):
     """Settled far-pad shifts of the two step runs, from the DC laws.
 
@@ -343,6 +359,8 @@ class Corner:
         sink[f"i(vis{decks.CURRENT_CODES[-1]})"] = sink["i(vis)"]
         laws.update(current_laws(sink, 0.245))
         laws["sink_ma"] = [values[f"i_s{c}"] * 1e3 for c in decks.CURRENT_CODES]
+        mapped = spice.values(log, [f"i_map{s}" for s in range(4)])
+        laws["branch_map"] = branch_map([mapped[f"i_map{s}"] for s in range(4)], laws["sink_ma"])
         self.runs[name] = (f"operating points at {temp_c:g} C: cm_boost at symbol 0, branch 0 at codes "
                            f"{decks.CURRENT_CODES} sinking at 0.245 V, then the full-scale sink swept "
                            "from 0.02 to 0.42 V")
@@ -575,7 +593,7 @@ def characterize(corner, generator):
         "term": {"r_unit_ohm": [round(dc[t]["r_term"], 3) for t in temps]},
         "channel": {"r_dc_ohm": 3.0},
         "replica": {"scale": 4.0, "rzq_ohm": 200.0},
-        "current": {"codes": list(decks.CURRENT_CODES),
+        "current": {"codes": list(decks.CURRENT_CODES), "branch_map": dc[near]["branch_map"],
                     "sink_ma": [rounded(dc[t]["sink_ma"], 5) for t in temps],
                     "push_ma": [rounded(dc[t]["push_ma"], 5) for t in temps],
                     "sink_v": 0.245, "push_v": round(corner.vdd - 0.245, 4),

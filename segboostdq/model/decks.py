@@ -104,6 +104,7 @@ def preamble(title, header, netlist):
 
 DAC_CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
 CURRENT_CODES = [8, 16, 32, 63]
+MAP_CODES = [8, 16, 32]
 
 # Each DC deck stays small: with every block in one deck the operating point
 # fell back to source stepping and took minutes.
@@ -150,10 +151,21 @@ def current_deck(header, netlist, ports, vdd):
     nets.update(boost_nets(boost_ports, [0, 0, 0]))
     nets.update({f"{group}_{b}": f"code{b}" for b in range(6)})
     lines.append(instance("xbs", "cm_boost", boost_ports, nets))
+
+    # branch map: distinct binary weights on the three branches, so the
+    # current at each symbol tells which branches that symbol switches on
+    lines += ["Vmapm mapm 0 0", "Vmapl mapl 0 0", "Vim fsink pad_map 0"]
+    nets = {"VDD": "vdd_ip", "VDDQ": "vddq_ip", "VSS": "0", "M": "mapm", "L": "mapl",
+            "EN": "vdd_ip", "VBN": "VBN", "VBP": "VBP", "PAD": "pad_map"}
+    nets.update(boost_nets(boost_ports, [-MAP_CODES[0], -MAP_CODES[1], -MAP_CODES[2]]))
+    lines.append(instance("xmap", "cm_boost", boost_ports, nets))
     control = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
     for code in CURRENT_CODES:
         control += [f"alter vcode{b} = {vdd if (code >> b) & 1 else 0}" for b in range(6)]
         control += ["op", f"echo i_s{code} = $&i(vis)"]
+    for symbol in range(4):
+        control += [f"alter vmapm = {vdd if symbol >> 1 else 0}", f"alter vmapl = {vdd if symbol & 1 else 0}",
+                    "op", f"echo i_map{symbol} = $&i(vim)"]
     control += ["dc Vsink 0.02 0.42 0.02", "wrdata sink.dat i(vis)",
                 "echo current_done", ".endc", ".end", ""]
     return "\n".join(lines + [""] + control)

@@ -30,11 +30,6 @@ def slice_split(count, post_count):
     return {group: min(max(value, 0), SLICE_GROUPS[group]) for group, value in wanted.items()}
 
 
-def branches_on(symbol):
-    """Branches switched on by a symbol: 2 for s <= 2, 1 for s <= 1, 0 for s = 0."""
-    return [symbol == 0, symbol <= 1, symbol <= 2]
-
-
 def branch_codes(level_codes):
     """Branch codes B0, B1, B2 from level codes C0..C3 (level 3 carries none)."""
     c0, c1, c2 = level_codes[0], level_codes[1], level_codes[2]
@@ -69,6 +64,7 @@ class Laws:
         self.push_v = float(current["push_v"])
         self.v_early = float(current["v_early_v"])
         self.v_knee = float(current["v_knee_v"])
+        self.branch_map = [list(row) for row in current["branch_map"]]
         if min(self.r_pu, self.r_pd, self.r_term_unit) <= 0 or self.v_early <= 0 or self.v_knee <= 0:
             raise LevelError("model set holds a resistance or voltage that is not positive")
 
@@ -141,11 +137,11 @@ class Driver:
         if not self.cm_en:
             return 0.0
         if main:
-            for on, code in zip(branches_on(symbol), self.cm_b):
+            for on, code in zip(laws.branch_map[symbol], self.cm_b):
                 if on:
                     total += laws.branch_current(code, pad)
         if post and self.tapen:
-            for on, code in zip(branches_on(post_symbol), self.cm_pb):
+            for on, code in zip(laws.branch_map[post_symbol], self.cm_pb):
                 if on:
                     total += laws.branch_current(-code, pad)
         return factor * total

@@ -94,6 +94,11 @@ def check(model_set):
         table = _need(model_set, f"current.{key}", "numbers", 2)
         if any(len(row) != len(codes) for row in table):
             raise ModelSetError(f"current.{key} needs one row of {len(codes)} per temperature")
+    branch_map = _need(model_set, "current.branch_map")
+    if (not isinstance(branch_map, list) or len(branch_map) != 4
+            or any(not isinstance(row, list) or len(row) != 3 or any(not isinstance(v, bool) for v in row)
+                   for row in branch_map)):
+        raise ModelSetError("current.branch_map needs four rows of three true or false")
     for key in ("sink_v", "push_v", "v_early_v", "v_knee_v"):
         _need(model_set, f"current.{key}", "number")
     dac_codes = _need(model_set, "dac.codes", "numbers")

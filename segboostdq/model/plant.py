@@ -231,9 +231,8 @@ class Plant:
             weights = [step.at(times) for step in steps]
             slopes = [(step.at(times + 0.5) - step.at(times - 0.5)) for step in steps]
             k_fext, fext = self._fext.cursors(tau, ui)
-            fext_slope = self._fext.cursors(tau + 0.5, ui)[1] - self._fext.cursors(tau - 0.5, ui)[1]
-            if len(fext_slope) != len(fext):
-                fext_slope = np.zeros(len(fext))
+            fext_times = tau + (k_fext + np.arange(len(fext))) * ui
+            fext_slope = self._fext.at(fext_times + 0.5) - self._fext.at(fext_times - 0.5)
             self._weight_cache[key] = (ks, weights, slopes, k_fext, fext, fext_slope)
         return self._weight_cache[key]
 
@@ -291,7 +290,9 @@ class Plant:
         self.elapsed_ns += WORD_SYMBOLS * self.ui_ps / 1e3
 
         first = (self._words - 1 - LATENCY_WORDS) * WORD_SYMBOLS
-        taus = [self.sample_time_ps(slot % 4) for slot in range(WORD_SYMBOLS)]
+        phase_taus = [self.sample_time_ps(phase) for phase in range(4)]
+        taus = [phase_taus[slot % 4] for slot in range(WORD_SYMBOLS)]
+        references = [levels.dac_volts(self.model_set, code) for code in self.ports["vref"]]
         jitter = self._rng.normal(0.0, self.jitter_ps, WORD_SYMBOLS) if self.jitter_ps > 0 else None
         far = self.far_samples(first, WORD_SYMBOLS, taus, jitter)
 
@@ -300,7 +301,7 @@ class Plant:
             phase = slot % 4
             for k in range(3):
                 slicer = 3 * phase + k
-                reference = levels.dac_volts(self.model_set, self.ports["vref"][slicer])
+                reference = references[slicer]
                 noise = self._rng.normal(0.0, self.noise_mv) if self.noise_mv > 0 else 0.0
                 offset = (self.slicer_offset_mv[slicer] + noise) / 1e3
                 decisions.append(1 if far[slot] - reference + offset > 0 else 0)

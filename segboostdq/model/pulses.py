@@ -38,34 +38,10 @@ class Pulse:
         ks = np.arange(k_first, k_last + 1)
         return k_first, self.at(tau_ps + ks * ui_ps)
 
-    def peak_time(self):
-        return self.t0 + self.dt * int(np.argmax(np.abs(self.values)))
-
-    def dc_sum(self, ui_ps, tau_ps=None):
-        """Sum of the UI-spaced samples: 1 for a pulse normalized to its step."""
-        tau = self.peak_time() if tau_ps is None else tau_ps
-        return float(np.sum(self.cursors(tau, ui_ps)[1]))
-
 
 def from_set(model_set, group):
     pulses = model_set["pulses"]
     return Pulse(pulses[group], pulses["t0_ps"], pulses["dt_ps"])
-
-
-def pulse_from_step(time_ps, step, ui_ps, dt_ps, t_first_ps, t_last_ps):
-    """Pulse of one UI from a step response: s(t) - s(t - UI), resampled."""
-    time_ps = np.asarray(time_ps, dtype=float)
-    step = np.asarray(step, dtype=float)
-    if len(time_ps) != len(step) or len(time_ps) < 2:
-        raise PulseError("step response needs matching time and value arrays")
-    if np.any(np.diff(time_ps) <= 0):
-        raise PulseError("step response time must rise")
-    grid = np.arange(t_first_ps, t_last_ps + dt_ps / 2, dt_ps)
-    if grid[0] - ui_ps < time_ps[0] or grid[-1] > time_ps[-1]:
-        raise PulseError("step response does not cover the pulse window")
-    now = np.interp(grid, time_ps, step)
-    before = np.interp(grid - ui_ps, time_ps, step)
-    return grid, now - before
 
 
 class Step:

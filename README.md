@@ -24,7 +24,7 @@ The hierarchy above the leaf cells is hand-written SPICE: `spice/tx_driver.sp`, 
 
 ## Results
 
-The table below gives the figures of the transistor lane and its channel as they stand. Every lane figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout), run by `signoff sim signoff/segboostdq.toml lane --corner tt` with the nominal tt codes of `codes/lane_tt.toml`. No figure here comes from the model, which is not built yet. The full table over corners is in `doc/datasheet.rst`.
+The table below gives the figures of the transistor lane and its channel as they stand. Every lane figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout), run by `signoff sim signoff/segboostdq.toml lane --corner tt` with the nominal tt codes of `codes/lane_tt.toml`. No figure here comes from the model, whose figures are in section 8 of the datasheet. The full table over corners is in `doc/datasheet.rst`.
 
 | Figure | Value | Specification | Source and run |
 |---|---|---|---|
