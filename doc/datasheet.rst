@@ -329,7 +329,7 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
 
 The measurement code of the lane (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal eyes in both orders, and missing or garbled waveform files, which must fail. The planted fault ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion; sign-off plants it in a copy and requires the qmux row to fail.
 
-Mismatch is not simulated in the lane. The slicer bench with 20 fixed seeds, the driver bench, the model bench, the logic and its flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.
+Mismatch is not simulated in the lane. The slicer bench with 20 fixed seeds, the driver bench, the model bench and the logic's flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons. The logic bench is described in section 7.5.
 
 7 Byte controller
 =================
@@ -598,7 +598,7 @@ A write of CTRL bit 0 starts training on every enabled lane. The steps run in th
 7.4 Refresh, idle and cal-fail
 ------------------------------
 
-In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, and one phase check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A sequence takes about 700 words at tt and completes even if the window closes first.
+In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, and one phase check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A sequence takes about 500 words at tt and completes even if the window closes first.
 
 A count may move 4 counts and a level code 8 codes from its trained value. A step that would go further, or a sixteenth window in a row that asks for a move in the same direction, freezes that loop and raises cal_fail; the codes then stay where they are. A phase code that would leave 0 to 127, or a phase whose present code fails in an outward search, raises cal_fail as well.
 
@@ -608,3 +608,89 @@ idle_req in traffic turns the current stages off and keeps every code. Refresh w
 ---------------
 
 The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. The sets used here are hand-typed stand-ins on the model branch, not characterization runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
+
+The table below gives the cases and their results in the run ``make logic`` (13 cases, 12 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 28 36 12
+
+   * - Case
+     - Model set and condition
+     - Checked
+     - Result
+   * - training_tt, _ss_hot, _ss_cold, _ff_cold
+     - each corner's set at its temperature
+     - training from reset, then 256 words (12,288 decisions) of traffic
+     - pass, 0 errors each
+   * - cal_offset_plus_20mv, _minus_20mv
+     - tt, cal comparator offset of +20 and -20 mV
+     - as training, with counts within one and settled levels within 2 mV of the run without offset
+     - pass, levels within 0.9 mV
+   * - slicer_offsets_3sigma_a, _b
+     - tt, slicer offsets of +3 and -3 sigma (20.1 mV) alternating, and the opposite pattern
+     - as training
+     - pass
+   * - phase_one_ui
+     - tt, strobe of phase 2 one UI (62.5 ps) late
+     - as training; step 3a must find one offset for all phases
+     - pass, phases 120, 116, 63, 120 at offset 47
+   * - refresh_idle
+     - tt, trained at 25 C, idle at 65 C with three refresh windows, C0 written 2 codes up in idle
+     - no code moves in idle; after exit the first window leaves C0 alone and the second steps it back by one; 128 words of traffic after three windows with no error
+     - pass, exit in 93 words
+   * - rzq_open
+     - tt, RZQ opened after training, eight refresh windows
+     - cal_fail raised; counts within 4 of their trained values and unchanged after the flag
+     - pass, flagged in window 6 at 43 counts (trained 47)
+   * - ramp_0_100c
+     - tt, trained at 0 C, 28 refresh windows while the Plant moves to 100 C, 24 words between windows
+     - no cal_fail, level ratio at least 0.95 in every window, no decision error between windows
+     - fail: ratio 0.976 or more, but 9 errors in 14,784 decisions
+   * - bad_writes
+     - no Plant
+     - 19 refused writes of section 7.2 leave their register, set the flag and the address
+     - pass
+
+The ramp case fails on decision errors, not on the controller's loops: the phase codes follow the eye from 69, 67, 67, 69 to 53, 55, 53, 53 and the levels keep their ratio, but the stand-in sets leave about 4 mV between the trained references and the eye's edges (Failures, section 3.7). It stays listed as a miss.
+
+The codes that training found at the four corners are given below, from the same run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 18 14 42
+
+   * - Corner
+     - count_pu, count_pd
+     - cm_c
+     - cm_p
+     - phase, symbol offset
+   * - tt
+     - 47, 46
+     - -27, -17, -9, 0
+     - 7, 5, 3, 0
+     - 67, 64, 61, 64 at 48
+   * - ss_hot
+     - 58, 57
+     - -27, -17, -9, 0
+     - 6, 4, 2, 0
+     - 65, 66, 65, 64 at 48
+   * - ss_cold
+     - 54, 54
+     - -27, -17, -9, 0
+     - 6, 4, 2, 0
+     - 66, 65, 65, 64 at 48
+   * - ff_cold
+     - 40, 40
+     - -25, -14, -9, 0
+     - 8, 5, 3, 0
+     - 58, 58, 57, 60 at 48
+
+The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 13 cases and 19 outputs checked over 64 words by the reset test. One run takes 330 to 470 CPU seconds on this machine, of which the Plant's receive path takes about 12.7 ms a word, and one training about 24 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0; with it, refresh_idle and rzq_open fail (a C2 step freezes the level loop and raises cal_fail before RZQ opens) and the ramp's level ratio falls to 0.940, so the logic bench row fails. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 3.8.
+
+.. figure:: training_trace.png
+   :width: 90 %
+
+   Codes of lane 0 against the word during training on the tt model set at 25 C, seed 1, drawn by ``make training-plot`` from ``training.train``; RTL in Icarus with the stand-in Plant.
+
+Other benches call ``segboostdq.training.train(model_set, temp_c, seed, workdir)`` for the code set of lane 0 at their own corner, with the keys of ``codes/lane_tt.toml`` (phase codes of seven bits), the trace, train_done and cal_fail. ``training.idle_exit`` and ``training.ramp`` run the model bench's scenarios after the same training.

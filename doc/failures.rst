@@ -113,3 +113,48 @@ The leaf cells went through these failures before their first netlists were kept
    * - phase_dly
      - Duty cycle of 84 % at ss_hot with all loads on one polarity.
      - Loads on stages of opposite polarity in pairs.
+
+3 Byte controller
+=================
+
+The entries below were met while building ``dq_byte_ctrl`` and its logic bench. Runs named "scratch" were made outside the project with the scenario given, on the stand-in model sets.
+
+3.1 Icarus at 23 ms a word
+--------------------------
+
+The first RTL ran at 23 ms of Icarus time for each 1 ns word, so one training would have taken minutes of RTL time alone. The PRBS generator was a chain of 34 XOR assigns, whose intermediate changes rippled through the error counters several times a word, and the counters summed through functions called on every word. The generator now gives each bit as the parity of the state under a fixed mask, and the counters are plain sums of four bits. Eight lanes then run at 1.1 ms a word. Shown by a 2,000-word Icarus run of the testbench without cocotb (scratch).
+
+3.2 Temporaries of clocked blocks without a reset value
+-------------------------------------------------------
+
+Yosys (read_slang, proc) warned "asynchronous load value missing" for 40 temporaries declared inside the clocked blocks of the loops, and Icarus does not accept ``automatic`` on them. They are declared at module scope and given a value in the reset branch. ``proc; check`` then reports no warning, no problem and no latch.
+
+3.3 Cal decision inverted twice
+-------------------------------
+
+The first training at tt stopped in the pull-up ZQ step at count 0 with cal_fail. The reading inverted cal_cmp when the inputs were swapped, but the Plant already gives a 1 for a node above the reference in both swap states, with the offset's sign swapped. cal_reading takes cal_cmp as it comes, and the port table says so. If the cal_swap cell exchanges only the comparator inputs, the inversion belongs in the cell's output path. Shown by ``training.train`` at tt (scratch).
+
+3.4 Symbol offsets below the receive latency
+--------------------------------------------
+
+The symbol offset step found no offset where all four phases had an eye, because it tried offsets 16 to 21 symbols while the receive latency is 48 symbols: one word in the Plant and two in the serialiser, the beat rebuild of the testbench and the checker's input register. SYMBOL_FIRST is now 46 with four offsets, and all four corners train at offset 48. Shown by ``training.train`` at tt (scratch).
+
+3.5 Phase tracking on the last passing codes
+--------------------------------------------
+
+With the tracking probes on the first and last passing codes of the step-9 sweep, six refresh windows at a constant 25 C moved phase codes by up to four codes from their trained values, and one decision error followed the first window. Those codes pass 16 samples by construction, so their probes fail at random. The probes now sit one code inside each end of the span. In the same run the codes then moved by up to three codes and the one error remained, which is the narrow eye of section 3.7. Scratch runs of six windows after training at tt.
+
+3.6 Cal comparator offset judged on codes
+-----------------------------------------
+
+The +20 mV cal-offset case first failed on C2 = -7 against -9 in the run without offset. The pull-down count had landed one count away (47 against 46) and the level codes followed it, while the settled levels stayed within 0.9 mV of the run without offset. The case now compares the settled levels (within 2 mV) and the counts (within one), which is what swap averaging must hold. Logic bench, case cal_offset_plus_20mv.
+
+3.7 Decision errors in traffic on the stand-in sets
+---------------------------------------------------
+
+One run of the logic bench gave 6 errors in 12,288 decisions after training at ss_cold, and the final run gave 9 errors in 14,784 decisions during the 0 to 100 C ramp at tt, while the level ratio stays at 0.976 or more. A sweep of the Plant with the trained codes (scratch) shows vertical margins of about two reference codes (4 mV) on several slicers at every temperature of the ramp and an error floor of about one in 80 samples on some slicers at ss_cold, so the stand-in sets' eyes are near closed at these noise and crosstalk figures. The references are not re-centred in refresh windows. The ramp case stays a listed miss until the characterized model sets land.
+
+3.8 Controller area
+-------------------
+
+``yosys -p "read_slang rtl/*.sv; synth -top dq_byte_ctrl -flatten"`` gives 153,356 generic cells with 15,187 flip-flops and no latch, about ten times the 15,000 cells planned for the byte, because every lane has its own searches and counters. Not fixed: sharing the searches among the lanes, which then train in turn, is needed before the OpenROAD flow.

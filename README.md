@@ -51,7 +51,7 @@ make lane     # builds the cells and runs the transistor lane at tt: bit errors,
 make check    # builds the cells, runs the tests, then signoff run on every configuration in signoff/
 ```
 
-Both install the Python packages of `requirements.txt` first. `make benches CORNER=ss_hot` runs the block benches at one corner, `make codes` rewrites the nominal code set, and `make channel-plot` redraws the channel plot. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
+Both install the Python packages of `requirements.txt` first. `make benches CORNER=ss_hot` runs the block benches at one corner, `make codes` rewrites the nominal code set, and `make channel-plot` redraws the channel plot. `make logic` runs the byte controller's cocotb bench (Icarus) on the model sets, and `make training-plot` redraws its training trace. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
 
 ## Tools the project needs
 
