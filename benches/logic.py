@@ -97,6 +97,8 @@ def scenarios():
                             "actions": [{"kind": "train"},
                                         {"kind": "refresh", "windows": 28, "gap_words": 24,
                                          "temp_c": [0.0, 100.0], "levels": True}]}
+    cases["timeout"] = corner_spec("tt", [{"kind": "train", "limit_words": 2000}],
+                                   registers=[[A.TIMEOUT, 1]])
     cases["bad_writes"] = {"actions": [{"kind": "bad_writes", "writes": bad_writes()},
                                        {"kind": "write", "writes": [[A.lane_address(0, A.L_LEVEL + 4), 63]]},
                                        {"kind": "bad_writes", "writes": branch_writes()[1:]}]}
@@ -233,6 +235,16 @@ def judge(name, result, reference):
             problems.append(f"{errors} traffic errors in {decisions} decisions over the ramp")
         if any(flagged):
             problems.append("cal_fail raised during the ramp")
+
+    elif name == "timeout":
+        # A time-out of 256 words ends the pull-up search, which needs about 650
+        train = result["actions"][0]
+        status = train["status"]
+        notes.append(f"status {status:#010x} after {train['words']} words")
+        if not train["cal_fail"] or train["train_done"]:
+            problems.append(f"train_done {train['train_done']}, cal_fail {train['cal_fail']}")
+        if not status & (1 << 12) or train["fail_step"] != "zq_pu":
+            problems.append(f"time-out flag {(status >> 12) & 1}, failing step {train['fail_step']}")
 
     elif name == "bad_writes":
         writes = result["actions"][0]["writes"] + result["actions"][2]["writes"]
