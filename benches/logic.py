@@ -97,6 +97,11 @@ def scenarios():
                             "actions": [{"kind": "train"},
                                         {"kind": "refresh", "windows": 28, "gap_words": 24,
                                          "temp_c": [0.0, 100.0], "levels": True}]}
+    cases["decision_streak"] = corner_spec("tt", [
+        {"kind": "train"},
+        {"kind": "set", "values": {"rzq_open": True}},
+        {"kind": "refresh", "windows": 17, "gap_words": 4, "hold": [A.L_COUNT_PU, A.L_COUNT_PD]},
+    ])
     cases["timeout"] = corner_spec("tt", [{"kind": "train", "limit_words": 2000}],
                                    registers=[[A.TIMEOUT, 1]])
     cases["bad_writes"] = {"actions": [{"kind": "bad_writes", "writes": bad_writes()},
@@ -235,6 +240,16 @@ def judge(name, result, reference):
             problems.append(f"{errors} traffic errors in {decisions} decisions over the ramp")
         if any(flagged):
             problems.append("cal_fail raised during the ramp")
+
+    elif name == "decision_streak":
+        # Counts put back before every window: only the sixteenth same move of the
+        # pull-up may freeze it, and the pull-down, whose node follows the pull-up, stays put
+        windows = result["actions"][2]["windows"]
+        flagged = [w["cal_fail"] for w in windows]
+        frozen = [w["lane_status"] & 3 for w in windows]
+        notes.append(f"cal_fail by window {flagged}, frozen counts by window {frozen}")
+        if flagged[:15] != [0] * 15 or flagged[15] != 1 or not frozen[15] & 1:
+            problems.append("the sixteenth window of the same move did not freeze the pull-up count")
 
     elif name == "timeout":
         # A time-out of 256 words ends the pull-up search, which needs about 650

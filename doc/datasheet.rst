@@ -609,7 +609,7 @@ idle_req in traffic turns the current stages off and keeps every code. Refresh w
 
 The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. The sets used here are hand-typed stand-ins on the model branch, not characterization runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
 
-The table below gives the cases and their results in the run ``signoff sim signoff/segboostdq.toml logic`` (14 cases, 13 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
+The table below gives the cases and their results in the run ``signoff sim signoff/segboostdq.toml logic`` (15 cases, 14 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
 
 .. list-table::
    :header-rows: 1
@@ -647,6 +647,10 @@ The table below gives the cases and their results in the run ``signoff sim signo
      - tt, trained at 0 C, 28 refresh windows while the Plant moves to 100 C, 24 words between windows
      - no cal_fail, level ratio at least 0.95 in every window, no decision error between windows
      - fail: ratio 0.976 or more, but 9 errors in 14,784 decisions
+   * - decision_streak
+     - tt, RZQ opened after training, both counts written back to their trained values before each of 17 windows
+     - the pull-up asks for the same move in every window and is frozen with cal_fail in window 16, not before
+     - pass
    * - timeout
      - tt, TIMEOUT of one unit (256 words)
      - the pull-up search overruns: cal_fail and the time-out flag raised, failing step 1, train_done low
@@ -690,7 +694,7 @@ The codes that training found at the four corners are given below, from the same
      - 8, 5, 3, 0
      - 58, 58, 57, 60 at 48
 
-The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 14 cases and 19 outputs checked over 64 words by the reset test. One run takes 330 to 470 CPU seconds on this machine, of which the Plant's receive path takes about 12.7 ms a word, and one training about 24 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0; with it, refresh_idle and rzq_open fail (a C2 step freezes the level loop and raises cal_fail before RZQ opens) and the ramp's level ratio falls to 0.940, so the logic bench row fails. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 3.8.
+The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 15 cases and 19 outputs checked over 64 words by the reset test. One run takes 330 to 470 CPU seconds on this machine, of which the Plant's receive path takes about 12.7 ms a word, and one training about 24 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0; with it, refresh_idle and rzq_open fail (a C2 step freezes the level loop and raises cal_fail before RZQ opens) and the ramp's level ratio falls to 0.940, so the logic bench row fails. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 3.8.
 
 .. figure:: training_trace.png
    :width: 90 %

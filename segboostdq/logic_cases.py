@@ -9,7 +9,7 @@ import os
 import cocotb
 
 from .harness import (Bench, CTRL, LANE_ENABLE, STATUS, BAD_ADDRESS, STEPS, decode_static,
-                      lane_address, level_codes, signed32, L_ERRORS, L_LEVEL, STATIC_BITS)
+                      lane_address, level_codes, signed32, L_ERRORS, L_STATUS, STATIC_BITS)
 from .model import modelset
 from .model.plant import Plant
 
@@ -125,7 +125,12 @@ async def act_refresh(bench, action):
     gap = int(action.get("gap_words", 16))
     ramp = action.get("temp_c")
     records = []
+    lane = min(bench.plants)
+    held = {offset: await bench.read(lane_address(lane, offset)) for offset in action.get("hold", [])}
     for index in range(count):
+        # Codes put back by the bus before each window, so their loop asks for the same move again
+        for offset, value in held.items():
+            await bench.write(lane_address(lane, offset), value)
         if ramp:
             temp = ramp[0] + (ramp[1] - ramp[0]) * index / max(count - 1, 1)
             for plant in bench.plants.values():
@@ -138,6 +143,7 @@ async def act_refresh(bench, action):
             counted += int(bench.dut.sequencer.traffic.value)
         record = snapshot(bench)
         record["decisions"] = 48 * counted
+        record["lane_status"] = await bench.read(lane_address(lane, L_STATUS))
         record["served"] = served
         record["errors"] = {str(lane): await bench.read(lane_address(lane, L_ERRORS)) - errors_before[lane]
                             for lane in bench.plants}
