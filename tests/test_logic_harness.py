@@ -99,3 +99,43 @@ def test_missing_rtl_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(training, "RTL", tmp_path)
     with pytest.raises(training.TrainingError):
         training.sources()
+
+
+# ------------------------------------------------------------------------------
+# Case judgement
+# ------------------------------------------------------------------------------
+
+def training_result():
+    import json
+    return json.loads((ROOT / "tests" / "cases" / "logic_training_tt.json").read_text())
+
+
+def test_training_case_passes_and_fails():
+    bench = load_bench()
+    good = training_result()
+    assert bench.check_training(good, "tt") == []
+
+    errors = training_result()
+    errors["actions"][1]["errors"]["0"] = 1
+    assert bench.check_training(errors, "tt")
+
+    unfinished = training_result()
+    unfinished["actions"][0]["train_done"] = 0
+    assert bench.check_training(unfinished, "tt")
+
+    # a level 0 raised by 10 mV shrinks the swing and the first step
+    low_swing = training_result()
+    low_swing["actions"][0]["lanes"]["0"]["levels_mv"][0] += 10.0
+    assert bench.check_training(low_swing, "tt")
+
+    short = training_result()
+    short["actions"][1]["words"] = 10
+    assert bench.check_training(short, "tt")
+
+
+def test_training_case_garbled_result_fails():
+    bench = load_bench()
+    garbled = training_result()
+    del garbled["actions"][0]["lanes"]
+    with pytest.raises(KeyError):
+        bench.judge("training_tt", garbled, None)
