@@ -84,11 +84,15 @@ def scenarios():
     cases["slicer_offsets_3sigma_a"] = corner_spec("tt", trained(), slicer_offset_mv=slicer_pattern(1))
     cases["slicer_offsets_3sigma_b"] = corner_spec("tt", trained(), slicer_offset_mv=slicer_pattern(-1))
     cases["phase_one_ui"] = corner_spec("tt", trained(), strobe_shift_ps=[2, 62.5])
+    jitter = modelset.load_corner("tt")["noise"]["jitter_rms_ps"]
     cases["refresh_idle_rzq"] = corner_spec("tt", trained() + [
         {"kind": "set", "values": {"temperature_c": 65.0}},
         {"kind": "idle", "windows": 3, "idle_words": 100, "bumps": [[A.L_LEVEL, 2]]},
         {"kind": "refresh", "windows": 3, "gap_words": 8},
         {"kind": "traffic", "words": TRAFFIC_WORDS},
+        {"kind": "set", "values": {"jitter_ps": 5.0}},
+        {"kind": "refresh", "windows": 2, "gap_words": 30},
+        {"kind": "set", "values": {"jitter_ps": jitter}},
         {"kind": "set", "values": {"rzq_open": True}},
         {"kind": "refresh", "windows": 8, "gap_words": 4},
     ])
@@ -183,7 +187,7 @@ def judge(name, result, reference):
     elif name == "refresh_idle_rzq":
         problems += check_training(result)
         actions = result["actions"]
-        idle, after, traffic, windows = actions[3], actions[4], actions[5], actions[7]["windows"]
+        idle, after, traffic, windows = actions[3], actions[4], actions[5], actions[10]["windows"]
         before, inside = idle["before"]["lanes"]["0"], idle["inside"]["lanes"]["0"]
         if not idle["entered"] or not idle["back"]:
             problems.append("idle was not entered or not left")
@@ -204,6 +208,22 @@ def judge(name, result, reference):
                      f"{bumped} after a write of C0 + 2, then {first} and {second} in the first two windows")
 
         judged.append(("refresh_idle", problems, notes))
+
+        # Jitter of 5 ps narrows every eye about its centre: both inner probes fail
+        # in the next window, which must search outward instead of giving up
+        problems, notes = [], []
+        wide = actions[7]
+        lengths = [wide["windows"][0]["word"] - wide["first_word"],
+                   wide["windows"][1]["word"] - wide["windows"][0]["word"]]
+        start = after["windows"][-1]["lanes"]["0"]["phase"]
+        moved = [abs(a - b) for a, b in zip(wide["windows"][0]["lanes"]["0"]["phase"], start)]
+        notes.append(f"windows of {lengths[0]} and {lengths[1]} words with 5 ps jitter, phases "
+                     f"{start} to {wide['windows'][0]['lanes']['0']['phase']}")
+        if lengths[0] < lengths[1] + 22:
+            problems.append("no outward search in the first window after the eyes narrowed")
+        if any(w["cal_fail"] for w in wide["windows"]) or max(moved) > 4:
+            problems.append(f"outward search lost a phase or moved it by {max(moved)} codes")
+        judged.append(("phase_outward", problems, notes))
 
         # RZQ open: cal-fail raised, then the counts stay where they froze
         problems, notes = [], []

@@ -609,7 +609,7 @@ idle_req in traffic turns the current stages off and keeps every code. Refresh w
 
 The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. The sets used here are hand-typed stand-ins on the model branch, not characterization runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
 
-The table below gives the cases and their results in the run ``signoff sim signoff/segboostdq.toml logic`` (15 cases, 14 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
+The table below gives the cases and their results in the run ``signoff sim signoff/segboostdq.toml logic`` (16 cases, 15 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
 
 .. list-table::
    :header-rows: 1
@@ -639,8 +639,12 @@ The table below gives the cases and their results in the run ``signoff sim signo
      - tt, trained at 25 C, idle at 65 C with three refresh windows, C0 written 2 codes up in idle
      - no code moves in idle; after exit the first window leaves C0 alone and the second steps it back by one; 128 words of traffic after three windows with no error
      - pass, exit in 93 words
+   * - phase_outward
+     - tt, the same run, Plant jitter raised from 0.5 to 5 ps rms before two refresh windows
+     - both inner probes fail, so the first window searches outward (at least two probes longer than the next window); no cal_fail and no phase moved by more than 4 codes
+     - pass, 635 against 546 words
    * - rzq_open
-     - tt, RZQ opened after training, eight refresh windows
+     - tt, the same run, RZQ opened after the windows above, eight refresh windows
      - cal_fail raised; counts within 4 of their trained values and unchanged after the flag
      - pass, flagged in window 6 at 43 counts (trained 47)
    * - ramp_0_100c
@@ -694,7 +698,7 @@ The codes that training found at the four corners are given below, from the same
      - 8, 5, 3, 0
      - 58, 58, 57, 60 at 48
 
-The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 15 cases and 19 outputs checked over 64 words by the reset test. Four runs took 330 to 520 CPU seconds on this machine (520 in the run above), of which the Plant's receive path takes about 12.7 ms a word, and one training about 24 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0; with it, refresh_idle and rzq_open fail (a C2 step freezes the level loop and raises cal_fail before RZQ opens) and the ramp's level ratio falls to 0.940, so the logic bench row fails. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 3.8.
+The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 16 cases and 19 outputs checked over 64 words by the reset test. Four runs took 330 to 520 CPU seconds on this machine (520 in the run above), of which the Plant's receive path takes about 12.7 ms a word, and one training about 24 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0; with it, refresh_idle and rzq_open fail (a C2 step freezes the level loop and raises cal_fail before RZQ opens) and the ramp's level ratio falls to 0.940, so the logic bench row fails. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 3.8.
 
 .. figure:: training_trace.png
    :width: 90 %

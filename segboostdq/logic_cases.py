@@ -125,6 +125,7 @@ async def act_refresh(bench, action):
     gap = int(action.get("gap_words", 16))
     ramp = action.get("temp_c")
     records = []
+    first_word = bench.words
     lane = min(bench.plants)
     held = {offset: await bench.read(lane_address(lane, offset)) for offset in action.get("hold", [])}
     for index in range(count):
@@ -151,7 +152,7 @@ async def act_refresh(bench, action):
             for lane, plant in bench.plants.items():
                 record["lanes"][str(lane)]["levels_mv"] = held_levels(plant, lane_ports(bench, lane))
         records.append(record)
-    return {"windows": records}
+    return {"windows": records, "first_word": first_word}
 
 
 async def act_idle(bench, action):
