@@ -544,7 +544,7 @@ A bad write is refused as a whole: the register keeps its value, STATUS bit 31 i
 7.3 Training
 ------------
 
-A write of CTRL bit 0 starts training on every enabled lane. The steps run in the order of the table below, each on all enabled lanes together, and each with its own time-out. A failing step or a time-out raises cal_fail, records the step in STATUS and stops training. After the closing check train_done is raised and the lanes send PRBS7 in traffic, counting decision errors in their ERRORS registers.
+After reset the controller waits in step 0 with the current stages off and the codes at their reset values. A write of CTRL bit 0 starts training on every enabled lane. The steps run in the order of the table below, each on all enabled lanes together, and each must end within TIMEOUT x 256 words. A step fails when a count ends at 0 or 63, the levels do not settle in 48 passes, a trip code ends at 0 or 255, no symbol offset gives all four phases an eye, a phase or a reference has no error-free code, or the closing check sees an error. A failing step or a time-out raises cal_fail, records the step in STATUS and stops training. After the closing check train_done is raised and the lanes send PRBS7 in traffic, counting decision errors in their ERRORS registers.
 
 .. list-table::
    :header-rows: 1
@@ -698,7 +698,7 @@ The codes that training found at the four corners are given below, from the same
      - 8, 5, 3, 0
      - 58, 58, 57, 60 at 48
 
-The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 16 cases and 19 outputs checked over 64 words by the reset test. Four runs took 330 to 520 CPU seconds on this machine (520 in the run above), of which the Plant's receive path takes about 12.7 ms a word, and one training about 24 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0; with it, refresh_idle and rzq_open fail (a C2 step freezes the level loop and raises cal_fail before RZQ opens) and the ramp's level ratio falls to 0.940, so the logic bench row fails. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 3.8.
+The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 16 cases and 19 outputs checked over 64 words by the reset test. Five runs took 330 to 520 CPU seconds on this machine (420 in the run above), of which the Plant's receive path takes about 12.7 ms a word, and one training about 24 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0; with it, refresh_idle and rzq_open fail (a C2 step freezes the level loop and raises cal_fail before RZQ opens) and the ramp's level ratio falls to 0.940, so the logic bench row fails. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 3.8.
 
 .. figure:: training_trace.png
    :width: 90 %

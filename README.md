@@ -55,7 +55,7 @@ Both install the Python packages of `requirements.txt` first. `make benches CORN
 
 ## Tools the project needs
 
-The machine provides these, and the project does not install them: ngspice 45 with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/segboostdq.toml` judges every row of the specification at the corners of `signoff/segboostdq.limits.toml`, which is an exact copy of the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
+The machine provides these, and the project does not install them: ngspice 45 with OSDI, xschem, Icarus Verilog 13 (for the byte controller's bench), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/segboostdq.toml` judges every row of the specification at the corners of `signoff/segboostdq.limits.toml`, which is an exact copy of the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
 ## Documents
 
