@@ -95,14 +95,18 @@ def _train_result(result):
 # Runner
 # ------------------------------------------------------------------------------
 
-def train(model_set: dict, temp_c: float, seed: int = 1, workdir=None) -> dict:
-    """Training from reset; the code set of lane 0 with its trace and flags."""
-    spec = _spec(model_set, temp_c, seed, [{"kind": "train"}])
+def train(model_set: dict, temp_c: float, seed: int = 1, workdir=None, registers=()) -> dict:
+    """Training from reset; the code set of lane 0 with its trace and flags.
+
+    registers holds (address, value) writes made before training starts, for
+    example a wider symbol offset window (harness.SYMBOL_FIRST, SYMBOL_COUNT).
+    """
+    spec = _spec(model_set, temp_c, seed, [{"kind": "train"}], registers=[list(r) for r in registers])
     return _train_result(simulate(spec, _workdir(workdir, "train")))
 
 
 def idle_exit(model_set: dict, temp_c: float, seed: int = 1, workdir=None, idle_windows=3,
-              idle_words=200, traffic_words=256, temp_in_idle=None) -> dict:
+              idle_words=200, traffic_words=256, temp_in_idle=None, registers=()) -> dict:
     """Training, traffic, idle with refresh windows, exit and traffic again.
 
     temp_in_idle moves the plant to another temperature on entry to idle.
@@ -113,7 +117,8 @@ def idle_exit(model_set: dict, temp_c: float, seed: int = 1, workdir=None, idle_
         actions.append({"kind": "set", "values": {"temperature_c": float(temp_in_idle)}})
     actions += [{"kind": "idle", "windows": idle_windows, "idle_words": idle_words},
                 {"kind": "traffic", "words": traffic_words}]
-    result = simulate(_spec(model_set, temp_c, seed, actions), _workdir(workdir, "idle"))
+    result = simulate(_spec(model_set, temp_c, seed, actions, registers=[list(r) for r in registers]),
+                      _workdir(workdir, "idle"))
     codes = _train_result(result)
     after = result["actions"][-1]
     return {"codes": codes, "idle": result["actions"][-2], "errors": after["errors"]["0"],
@@ -121,7 +126,7 @@ def idle_exit(model_set: dict, temp_c: float, seed: int = 1, workdir=None, idle_
 
 
 def ramp(model_set: dict, temp_from: float = 0.0, temp_to: float = 100.0, seed: int = 1,
-         workdir=None, windows=32, gap_words=24) -> dict:
+         workdir=None, windows=32, gap_words=24, registers=()) -> dict:
     """Training at temp_from, then refresh windows while the temperature moves to temp_to.
 
     Each window record holds the temperature, the codes of lane 0, the held
@@ -130,5 +135,6 @@ def ramp(model_set: dict, temp_from: float = 0.0, temp_to: float = 100.0, seed: 
     actions = [{"kind": "train"},
                {"kind": "refresh", "windows": windows, "gap_words": gap_words,
                 "temp_c": [float(temp_from), float(temp_to)], "levels": True}]
-    result = simulate(_spec(model_set, temp_from, seed, actions), _workdir(workdir, "ramp"))
+    result = simulate(_spec(model_set, temp_from, seed, actions, registers=[list(r) for r in registers]),
+                      _workdir(workdir, "ramp"))
     return {"codes": _train_result(result), "windows": result["actions"][1]["windows"]}
