@@ -114,47 +114,85 @@ The leaf cells went through these failures before their first netlists were kept
      - Duty cycle of 84 % at ss_hot with all loads on one polarity.
      - Loads on stages of opposite polarity in pairs.
 
-3 Byte controller
+3 Lane model
+============
+
+3.1 One DC deck for every block took minutes
+--------------------------------------------
+
+The first DC deck of the characterization held 16 slices, rx_term, eight cm_boost instances and nine vref_dac instances. Its operating point failed dynamic and true gmin stepping and fell back to source stepping, and the deck took 179 CPU seconds at tt. The DC runs are now three small decks a temperature (slices with rx_term, one sinking cm_boost stepped through its codes by `alter`, one vref_dac stepped the same way), and a fourth for the push at full scale, 9 CPU seconds in all. Shown by the deck ``dc_0`` in a scratch folder at tt.
+
+3.2 Keepers of the level-code cm_boost fail gmin stepping
+---------------------------------------------------------
+
+Every operating point with today's cm_boost pushing fails gmin stepping, and source stepping then converges. The pass-tree decoder's cross-coupled keepers have two states. The project's run checker treats a failed stepping as fatal, so the model's runner accepts it only when every source stepping that follows completes and the done marker is printed. Shown by ``current_0`` and ``push_0`` of ``tools/model_sets.py`` at tt.
+
+3.3 A qmux started from its operating point spoils the pulse
+------------------------------------------------------------
+
+The first pulse run launched one UI of symbol 0 through a qmux on the bench clocks. Its latches resolve at random in the operating point, so MAIN started low and rose 100 ps into the run, and the far pad was still settling from that step when the pulse came: it drifted 6 mV over the pulse window and gave the pulse a DC sum of the wrong sign. A MAIN output that drove both M and L of cm_boost also gave a runt pulse that did not switch the slices. The pulses now come from steps driven by bench buffers, whose operating point is the settled symbol 3, and a separate launch run times the qmux (bench Q0 edge to MAIN, both edges) with each output carrying one predriver and one current-stage input as in the lane. Shown by ``pulse_0`` and ``launch_0`` at tt in a scratch folder.
+
+3.4 The return step started before the first had settled
+--------------------------------------------------------
+
+The rising step starts 1.5 ns after the falling one, when the far pad has moved 96 % of its way, so the rising step measured 5.7 % short at the end of its window against 3.9 % for the falling one. Spread over the 64-UI tail, that difference summed over a long alternating pattern to a peak-distortion eye of -178 mV. The falling step's ramped remainder is now taken out of the rising step, and from three UI after the main cursor both steps take their mean, because a linear channel settles both alike. The peak-distortion eyes at tt became -29, -22 and -24 mV. Shown by ``tools/model_sets.py tt`` runs before and after.
+
+3.5 cm_bias enable run stopped on the bench mirror
+--------------------------------------------------
+
+With EN low, cm_bias shorts IREF to VSS, and the bench's PMOS mirror then leaves its compliance. When EN rose the run stopped on a time step too small at IREF, with a 10 ps and a 5 ps step limit. The settling run takes an ideal 100 uA with 1 Mohm and 50 fF, as the block benches of the current stage do, and runs cm_bias alone at a 1 ps step (6 CPU seconds against 83 with cm_boost attached). Shown by the run ``bias`` at tt.
+
+3.6 Strobe delays wrapped between 0 and 100 C
+---------------------------------------------
+
+The strobe path's delay to each phase_dly input is found modulo one 250 ps strobe period. At tt it was 249.4 ps at 0 C and 5.1 ps at 100 C, the same edge 5.7 ps later, and the model interpolated between the two. In the model bench's first run the sampling instants then moved by about 4 UI between 0 and 100 C, so training at 0 C and exit from idle at 100 C gave 4879 errors in 7776 bits and the ramp 6437. The hot delays are now unwrapped about the cold ones. Shown by ``signoff sim signoff/segboostdq.toml model --corner tt``.
+
+3.7 The last time point written twice
+-------------------------------------
+
+The longer pulse run's ``wrdata`` file held its last time point twice, which the waveform reader rejects. The characterization drops rows that repeat the row before them exactly. Shown by ``pulse_0`` at tt.
+
+4 Byte controller
 =================
 
 The entries below were met while building ``dq_byte_ctrl`` and its logic bench. Runs named "scratch" were made outside the project with the scenario given, on the stand-in model sets.
 
-3.1 Icarus at 23 ms a word
+4.1 Icarus at 23 ms a word
 --------------------------
 
 The first RTL ran at 23 ms of Icarus time for each 1 ns word, so one training would have taken minutes of RTL time alone. The PRBS generator was a chain of 34 XOR assigns, whose intermediate changes rippled through the error counters several times a word, and the counters summed through functions called on every word. The generator now gives each bit as the parity of the state under a fixed mask, and the counters are plain sums of four bits. Eight lanes then run at 1.1 ms a word. Shown by a 2,000-word Icarus run of the testbench without cocotb (scratch).
 
-3.2 Temporaries of clocked blocks without a reset value
+4.2 Temporaries of clocked blocks without a reset value
 -------------------------------------------------------
 
 Yosys (read_slang, proc) warned "asynchronous load value missing" for 40 temporaries declared inside the clocked blocks of the loops, and Icarus does not accept ``automatic`` on them. They are declared at module scope and given a value in the reset branch. ``proc; check`` then reports no warning, no problem and no latch.
 
-3.3 Cal decision inverted twice
+4.3 Cal decision inverted twice
 -------------------------------
 
 The first training at tt stopped in the pull-up ZQ step at count 0 with cal_fail. The reading inverted cal_cmp when the inputs were swapped, but the Plant already gives a 1 for a node above the reference in both swap states, with the offset's sign swapped. cal_reading takes cal_cmp as it comes, and the port table says so. If the cal_swap cell exchanges only the comparator inputs, the inversion belongs in the cell's output path. Shown by ``training.train`` at tt (scratch).
 
-3.4 Symbol offsets below the receive latency
+4.4 Symbol offsets below the receive latency
 --------------------------------------------
 
 The symbol offset step found no offset where all four phases had an eye, because it tried offsets 16 to 21 symbols while the receive latency is 48 symbols: one word in the Plant and two in the serialiser, the beat rebuild of the testbench and the checker's input register. SYMBOL_FIRST is now 46 with four offsets, and all four corners train at offset 48. Shown by ``training.train`` at tt (scratch).
 
-3.5 Phase tracking on the last passing codes
+4.5 Phase tracking on the last passing codes
 --------------------------------------------
 
-With the tracking probes on the first and last passing codes of the step-9 sweep, six refresh windows at a constant 25 C moved phase codes by up to four codes from their trained values, and one decision error followed the first window. Those codes pass 16 samples by construction, so their probes fail at random. The probes now sit one code inside each end of the span. In the same run the codes then moved by up to three codes and the one error remained, which is the narrow eye of section 3.7. Scratch runs of six windows after training at tt.
+With the tracking probes on the first and last passing codes of the step-9 sweep, six refresh windows at a constant 25 C moved phase codes by up to four codes from their trained values, and one decision error followed the first window. Those codes pass 16 samples by construction, so their probes fail at random. The probes now sit one code inside each end of the span. In the same run the codes then moved by up to three codes and the one error remained, which is the narrow eye of section 4.7. Scratch runs of six windows after training at tt.
 
-3.6 Cal comparator offset judged on codes
+4.6 Cal comparator offset judged on codes
 -----------------------------------------
 
 The +20 mV cal-offset case first failed on C2 = -7 against -9 in the run without offset. The pull-down count had landed one count away (47 against 46) and the level codes followed it, while the settled levels stayed within 0.9 mV of the run without offset. The case now compares the settled levels (within 2 mV) and the counts (within one), which is what swap averaging must hold. Logic bench, case cal_offset_plus_20mv.
 
-3.7 Decision errors in traffic on the stand-in sets
+4.7 Decision errors in traffic on the stand-in sets
 ---------------------------------------------------
 
 One run of the logic bench gave 6 errors in 12,288 decisions after training at ss_cold, and the final run gave 9 errors in 14,784 decisions during the 0 to 100 C ramp at tt, while the level ratio stays at 0.976 or more. A sweep of the Plant with the trained codes (scratch) shows vertical margins of about two reference codes (4 mV) on several slicers at every temperature of the ramp and an error floor of about one in 80 samples on some slicers at ss_cold, so the stand-in sets' eyes are near closed at these noise and crosstalk figures. The references are not re-centred in refresh windows. The ramp case stays a listed miss until the characterized model sets land.
 
-3.8 Controller area
+4.8 Controller area
 -------------------
 
 ``yosys -p "read_slang rtl/*.sv; synth -top dq_byte_ctrl -flatten"`` gives 153,356 generic cells with 15,187 flip-flops and no latch, about ten times the 15,000 cells planned for the byte, because every lane has its own searches and counters. Synthesised alone, the modules of one lane take 16,400 cells (vref_search 5,277, phase_search 3,527, offset_search 2,421, level_loop 2,042, prbs_check 1,414, zq_loop 856, symbol_offset 673, the rest 227), and regs takes 18,839 cells with 1,575 flip-flops for the codes of eight lanes. Not fixed: sharing the searches among the lanes, which then train in turn, would leave about 46,000 cells with a checker per lane, so the register block and the checkers must shrink as well before the OpenROAD flow.
