@@ -18,7 +18,9 @@ from segboostdq.model import modelset                          # noqa: E402
 
 TRAFFIC_WORDS = 128
 CORNER_TRAFFIC_WORDS = 256
-LEVEL_MATCH_MV = 2.0
+# Two runs may settle one count apart inside the half-count dead band, and a
+# reading adds half a step more
+LEVEL_MATCH_LSB = 1.5
 WORKERS = 2
 
 
@@ -87,8 +89,8 @@ def scenarios():
     jitter = modelset.load_corner("tt")["noise"]["jitter_rms_ps"]
     cases["refresh_idle_rzq"] = corner_spec("tt", trained() + [
         {"kind": "set", "values": {"temperature_c": 65.0}},
-        {"kind": "idle", "windows": 3, "idle_words": 100, "bumps": [[A.L_LEVEL, 2]]},
-        {"kind": "refresh", "windows": 3, "gap_words": 8},
+        {"kind": "idle", "windows": 3, "idle_words": 100, "bumps": [[A.L_LEVEL, 4]]},
+        {"kind": "refresh", "windows": 5, "gap_words": 8},
         {"kind": "traffic", "words": TRAFFIC_WORDS},
         {"kind": "set", "values": {"jitter_ps": 5.0}},
         {"kind": "refresh", "windows": 2, "gap_words": 30},
@@ -170,7 +172,8 @@ def judge(name, result, reference):
         problems += check_training(result)
         codes = result["actions"][0]["lanes"]["0"]
         notes.append(codes_line(codes))
-        # Swap averaging must leave the settled levels where the run without offset put them
+        # Swap averaging must leave the settled levels where the run without offset put
+        # them; an offset left in the readings would move them by 10 steps
         if reference is None:
             problems.append("no tt training to compare with")
         else:
@@ -179,7 +182,7 @@ def judge(name, result, reference):
                     problems.append(f"{key} {codes[key]} against {reference[key]} without offset")
             for level in range(3):
                 shift = codes["levels_mv"][level] - reference["levels_mv"][level]
-                if abs(shift) > LEVEL_MATCH_MV:
+                if abs(shift) > LEVEL_MATCH_LSB * dac_lsb_mv("tt"):
                     problems.append(f"level {level} {shift:+.1f} mV from the run without offset")
             notes.append("levels " + ", ".join(f"{v:.1f}" for v in codes["levels_mv"]) + " mV against "
                          + ", ".join(f"{v:.1f}" for v in reference["levels_mv"]))
@@ -196,16 +199,18 @@ def judge(name, result, reference):
                             f"{inside['cm_c']} {inside['phase']}")
         bumped = idle["bumped"]["lanes"]["0"]["cm_c"]
         first, second = (w["lanes"]["0"]["cm_c"] for w in after["windows"][:2])
-        if bumped[0] != inside["cm_c"][0] + 2:
+        # The plant does not change between the first two windows after exit, so a
+        # step in the second shows one was due in the first, which must only read
+        if bumped[0] != inside["cm_c"][0] + 4:
             problems.append(f"C0 write in idle not taken: {inside['cm_c']} to {bumped}")
         if first != bumped:
             problems.append(f"first window after idle stepped the levels: {bumped} to {first}")
-        if second[0] != bumped[0] - 1:
-            problems.append(f"second window after idle did not step C0 back by one: {first} to {second}")
+        if second == first or second[0] != bumped[0] - 1:
+            problems.append(f"second window after idle did not step C0 toward its target: {first} to {second}")
         if traffic["errors"]["0"] != 0 or traffic["cal_fail"]:
             problems.append(f"{traffic['errors']['0']} errors after idle exit, cal_fail {traffic['cal_fail']}")
         notes.append(f"idle exit took {idle['exit_words']} words; levels {inside['cm_c']} in idle, "
-                     f"{bumped} after a write of C0 + 2, then {first} and {second} in the first two windows")
+                     f"{bumped} after a write of C0 + 4, then {first} and {second} in the first two windows")
 
         judged.append(("refresh_idle", problems, notes))
 
