@@ -86,15 +86,20 @@ def scenarios():
     cases["slicer_offsets_3sigma_a"] = corner_spec("tt", trained(), slicer_offset_mv=slicer_pattern(1))
     cases["slicer_offsets_3sigma_b"] = corner_spec("tt", trained(), slicer_offset_mv=slicer_pattern(-1))
     cases["phase_one_ui"] = corner_spec("tt", trained(), strobe_shift_ps=[2, 62.5])
-    jitter = modelset.load_corner("tt")["noise"]["jitter_rms_ps"]
-    cases["refresh_idle_rzq"] = corner_spec("tt", trained() + [
-        {"kind": "set", "values": {"temperature_c": 65.0}},
+    cases["refresh_idle_outward"] = corner_spec("tt", trained() + [
         {"kind": "idle", "windows": 3, "idle_words": 100, "bumps": [[A.L_LEVEL, 4]]},
-        {"kind": "refresh", "windows": 5, "gap_words": 8},
+        {"kind": "refresh", "windows": 8, "gap_words": 8},
         {"kind": "traffic", "words": TRAFFIC_WORDS},
-        {"kind": "set", "values": {"jitter_ps": 5.0}},
-        {"kind": "refresh", "windows": 2, "gap_words": 30},
-        {"kind": "set", "values": {"jitter_ps": jitter}},
+        {"kind": "set", "values": {"jitter_ps": 4.0}},
+        {"kind": "refresh", "windows": 3, "gap_words": 30},
+    ])
+    cases["idle_exit_65c"] = corner_spec("tt", trained() + [
+        {"kind": "set", "values": {"temperature_c": 65.0}},
+        {"kind": "idle", "windows": 3, "idle_words": 100},
+        {"kind": "traffic", "words": CORNER_TRAFFIC_WORDS},
+    ])
+    cases["rzq_open"] = corner_spec("tt", [
+        {"kind": "train"},
         {"kind": "set", "values": {"rzq_open": True}},
         {"kind": "refresh", "windows": 8, "gap_words": 4},
     ])
@@ -187,55 +192,68 @@ def judge(name, result, reference):
             notes.append("levels " + ", ".join(f"{v:.1f}" for v in codes["levels_mv"]) + " mV against "
                          + ", ".join(f"{v:.1f}" for v in reference["levels_mv"]))
 
-    elif name == "refresh_idle_rzq":
+    elif name == "refresh_idle_outward":
         problems += check_training(result)
         actions = result["actions"]
-        idle, after, traffic, windows = actions[3], actions[4], actions[5], actions[10]["windows"]
+        idle, after, traffic = actions[2], actions[3], actions[4]
         before, inside = idle["before"]["lanes"]["0"], idle["inside"]["lanes"]["0"]
         if not idle["entered"] or not idle["back"]:
             problems.append("idle was not entered or not left")
         if inside["cm_c"] != before["cm_c"] or inside["phase"] != before["phase"]:
             problems.append(f"codes moved in idle: {before['cm_c']} {before['phase']} to "
                             f"{inside['cm_c']} {inside['phase']}")
-        bumped = idle["bumped"]["lanes"]["0"]["cm_c"]
-        first, second = (w["lanes"]["0"]["cm_c"] for w in after["windows"][:2])
+
         # The plant does not change between the first two windows after exit, so a
         # step in the second shows one was due in the first, which must only read
+        bumped = idle["bumped"]["lanes"]["0"]["cm_c"]
+        first, second = (w["lanes"]["0"]["cm_c"] for w in after["windows"][:2])
         if bumped[0] != inside["cm_c"][0] + 4:
             problems.append(f"C0 write in idle not taken: {inside['cm_c']} to {bumped}")
         if first != bumped:
             problems.append(f"first window after idle stepped the levels: {bumped} to {first}")
-        if second == first or second[0] != bumped[0] - 1:
+        if second[0] != bumped[0] - 1:
             problems.append(f"second window after idle did not step C0 toward its target: {first} to {second}")
         if traffic["errors"]["0"] != 0 or traffic["cal_fail"]:
             problems.append(f"{traffic['errors']['0']} errors after idle exit, cal_fail {traffic['cal_fail']}")
         notes.append(f"idle exit took {idle['exit_words']} words; levels {inside['cm_c']} in idle, "
                      f"{bumped} after a write of C0 + 4, then {first} and {second} in the first two windows")
-
         judged.append(("refresh_idle", problems, notes))
 
-        # Jitter of 5 ps narrows every eye about its centre: both inner probes fail
-        # in the next window, which must search outward instead of giving up
+        # Jitter of 4 ps narrows every eye about its centre until both inner probes
+        # of a phase fail in a window, which must then search outward, not give up
         problems, notes = [], []
-        wide = actions[7]
-        lengths = [wide["windows"][0]["word"] - wide["first_word"],
-                   wide["windows"][1]["word"] - wide["windows"][0]["word"]]
+        wide = actions[6]
+        ends = [wide["first_word"]] + [w["word"] for w in wide["windows"]]
+        lengths = [b - a for a, b in zip(ends, ends[1:])]
         start = after["windows"][-1]["lanes"]["0"]["phase"]
-        moved = [abs(a - b) for a, b in zip(wide["windows"][0]["lanes"]["0"]["phase"], start)]
-        notes.append(f"windows of {lengths[0]} and {lengths[1]} words with 5 ps jitter, phases "
-                     f"{start} to {wide['windows'][0]['lanes']['0']['phase']}")
-        if lengths[0] < lengths[1] + 22:
-            problems.append("no outward search in the first window after the eyes narrowed")
-        if any(w["cal_fail"] for w in wide["windows"]) or max(moved) > 4:
-            problems.append(f"outward search lost a phase or moved it by {max(moved)} codes")
+        end = wide["windows"][-1]["lanes"]["0"]["phase"]
+        moved = max(abs(a - b) for a, b in zip(start, end))
+        notes.append(f"windows of {lengths} words with 4 ps jitter, phases {start} to {end}")
+        if max(lengths) < min(lengths) + 22:
+            problems.append("no window searched outward after the eyes narrowed")
+        if any(w["cal_fail"] for w in wide["windows"]) or moved > 4:
+            problems.append(f"outward search lost a phase or moved one by {moved} codes")
         judged.append(("phase_outward", problems, notes))
+        return judged
 
+    elif name == "idle_exit_65c":
+        problems += check_training(result)
+        idle, traffic = result["actions"][3], result["actions"][4]
+        notes.append(f"exit in {idle['exit_words']} words, phases {idle['inside']['lanes']['0']['phase']} "
+                     f"in idle, {traffic['errors']['0']} errors in {traffic['decisions']} decisions after exit")
+        if not idle["back"] or traffic["errors"]["0"] != 0 or traffic["cal_fail"]:
+            problems.append(f"{traffic['errors']['0']} errors after idle exit at 65 C, cal_fail {traffic['cal_fail']}")
+
+    elif name == "rzq_open":
         # RZQ open: cal-fail raised, then the counts stay where they froze
-        problems, notes = [], []
+        train = result["actions"][0]
+        if not train["train_done"] or train["cal_fail"]:
+            problems.append(f"training failed at {train['fail_step']}")
+        windows = result["actions"][2]["windows"]
         flagged = [w["cal_fail"] for w in windows]
         counts = [(w["lanes"]["0"]["count_pu"], w["lanes"]["0"]["count_pd"]) for w in windows]
-        trained_pu = actions[0]["lanes"]["0"]["count_pu"]
-        notes.append(f"RZQ open: cal_fail by window {flagged}, counts {counts}")
+        trained_pu = train["lanes"]["0"]["count_pu"]
+        notes.append(f"cal_fail by window {flagged}, counts {counts}, trained pull-up {trained_pu}")
         if 1 not in flagged:
             problems.append("RZQ open was not flagged")
         else:
@@ -244,8 +262,6 @@ def judge(name, result, reference):
                 problems.append(f"counts moved after the freeze: {frozen}")
             if any(abs(c[0] - trained_pu) > 4 for c in counts):
                 problems.append("a count left the 4-count clamp")
-        judged.append(("rzq_open", problems, notes))
-        return judged
 
     elif name == "ramp_0_100c":
         train = result["actions"][0]

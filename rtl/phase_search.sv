@@ -42,6 +42,7 @@ module phase_search (
     logic [27:0] run_low;
     logic [27:0] centre;
     logic        lost;
+    logic [19:0] lost_windows;      // windows in a row whose centre failed, 5 bits a phase
 
     // Tracking probes one code inside each end of the error-free span
     logic [27:0] inner_low;
@@ -106,6 +107,7 @@ module phase_search (
             run_low     <= '0;
             centre      <= '0;
             lost        <= 1'b0;
+            lost_windows <= '0;
             meas_start  <= 1'b0;
             phase_we    <= '0;
             phase_wd    <= '0;
@@ -233,6 +235,8 @@ module phase_search (
                             end
                         end else if (!low_passed[p] && !passed[p])
                             both_failed[p] = 1'b1;
+                        if (low_passed[p] || passed[p])
+                            lost_windows[5*p +: 5] <= '0;
                     end
                     centre   <= next_centre;
                     lost     <= saturated;
@@ -250,15 +254,21 @@ module phase_search (
                     end
                 end
 
-                // Outward search: the centre must pass, then each edge is walked to
+                // Outward search from a passing centre. A failing centre keeps its code for
+                // the next window, and cal-fail follows only after 16 such windows in a row,
+                // so one noisy probe does not end tracking.
                 WALK_CENTRE: begin : walk_centre
                     probe = phase_wd;
                     keep  = '0;
                     for (int p = 0; p < 4; p++)
                         if (walking[p]) begin
-                            if (!passed[p])
-                                lost <= 1'b1;
-                            else begin
+                            if (!passed[p]) begin
+                                if (lost_windows[5*p +: 5] >= 5'd15)
+                                    lost <= 1'b1;
+                                if (lost_windows[5*p +: 5] != 5'd16)
+                                    lost_windows[5*p +: 5] <= lost_windows[5*p +: 5] + 5'd1;
+                            end else begin
+                                lost_windows[5*p +: 5] <= '0;
                                 edge_low[7*p +: 7]  <= centre[7*p +: 7];
                                 edge_high[7*p +: 7] <= centre[7*p +: 7];
                                 if (centre[7*p +: 7] != 7'd0) begin
