@@ -664,7 +664,7 @@ The table below gives the cases and their results in the run ``signoff sim signo
      - 19 refused writes of section 7.2 leave their register, set the flag and the address
      - pass
 
-The ramp case fails on decision errors, not on the controller's loops: the phase codes follow the eye from 69, 67, 67, 69 to 53, 55, 53, 53 and the levels keep their ratio, but the stand-in sets leave about 4 mV between the trained references and the eye's edges (Failures, section 3.7). It stays listed as a miss.
+The ramp case fails on decision errors, not on the controller's loops: the phase codes follow the eye from 69, 67, 67, 69 to 53, 55, 53, 53 and the levels keep their ratio, but the stand-in sets leave about 4 mV between the trained references and the eye's edges (Failures, section 4.7). It stays listed as a miss.
 
 The codes that training found at the four corners are given below, from the same run.
 
@@ -698,7 +698,7 @@ The codes that training found at the four corners are given below, from the same
      - 8, 5, 3, 0
      - 58, 58, 57, 60 at 48
 
-The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 16 cases and 19 outputs checked over 64 words by the reset test. Five runs took 330 to 520 CPU seconds on this machine (420 in the run above), of which the Plant's receive path takes about 12.7 ms a word, and one training about 24 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0; with it, refresh_idle and rzq_open fail (a C2 step freezes the level loop and raises cal_fail before RZQ opens) and the ramp's level ratio falls to 0.940, so the logic bench row fails. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 3.8.
+The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 16 cases and 19 outputs checked over 64 words by the reset test. Five runs took 330 to 520 CPU seconds on this machine (420 in the run above), of which the Plant's receive path takes about 12.7 ms a word, and one training about 24 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0; with it, refresh_idle and rzq_open fail (a C2 step freezes the level loop and raises cal_fail before RZQ opens) and the ramp's level ratio falls to 0.940, so the logic bench row fails. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 4.8.
 
 .. figure:: training_trace.png
    :width: 90 %
