@@ -473,7 +473,7 @@ The register block decodes byte addresses on 32-bit registers. The table below l
      - Words of one error count (16 samples a slicer); the closing check counts four times as many
    * - 0x028, 0x02C
      - SYMBOL_FIRST, SYMBOL_COUNT
-     - 46, 7
+     - 46, 4
      - 0 to 126, 1 to 8
      - Symbol offsets tried by step 3a, in symbols of receive latency
    * - 0x030

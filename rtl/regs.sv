@@ -194,7 +194,7 @@ module regs (
             rx_settle         <= 4'd3;
             check_words       <= 6'd4;
             symbol_first      <= 7'd46;
-            symbol_candidates <= 4'd7;
+            symbol_candidates <= 4'd4;
             vref_span         <= 6'd16;
             phase_span        <= 6'd16;
             exit_settle       <= 16'd64;
