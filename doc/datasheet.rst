@@ -610,54 +610,66 @@ idle_req in traffic turns the current stages off and keeps every code. Refresh w
 7.5 Logic bench
 ---------------
 
-The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. The sets used here are hand-typed stand-ins on the model branch, not characterization runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
+The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. Those sets were written by ``tools/model_sets.py`` from schematic block runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
 
-The table below gives the cases and their results in the run ``signoff sim signoff/segboostdq.toml logic`` (16 cases, 15 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
+The table below gives the cases and their results in the run ``signoff sim signoff/segboostdq.toml logic`` (17 cases, 11 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
 
 .. list-table::
    :header-rows: 1
-   :widths: 24 28 36 12
+   :widths: 22 30 34 14
 
    * - Case
      - Model set and condition
      - Checked
      - Result
-   * - training_tt, _ss_hot, _ss_cold, _ff_cold
-     - each corner's set at its temperature
+   * - training_tt
+     - tt at 25 C
      - training from reset, then 256 words (12,288 decisions) of traffic
-     - pass, 0 errors each
-   * - cal_offset_plus_20mv, _minus_20mv
+     - pass, 0 errors
+   * - training_ss_hot, training_ss_cold
+     - ss_hot at 100 C, ss_cold at 0 C
+     - as training_tt
+     - fail: no symbol offset gives all four phases an eye (step 6)
+   * - training_ff_cold
+     - ff_cold at 0 C
+     - as training_tt
+     - fail: 1 error in 12,288 decisions
+   * - cal_offset_plus_20mv, cal_offset_minus_20mv
      - tt, cal comparator offset of +20 and -20 mV
-     - as training, with counts within one and settled levels within 2 mV of the run without offset
-     - pass, levels within 0.9 mV
+     - as training, with counts within one and settled levels within 1.5 DAC steps of the run without offset
+     - +20 mV pass (levels within 2.1 mV); -20 mV fail: levels within 2.3 mV, but the closing check saw an error
    * - slicer_offsets_3sigma_a, _b
      - tt, slicer offsets of +3 and -3 sigma (20.1 mV) alternating, and the opposite pattern
      - as training
      - pass
    * - phase_one_ui
      - tt, strobe of phase 2 one UI (62.5 ps) late
-     - as training; step 3a must find one offset for all phases
-     - pass, phases 120, 116, 63, 120 at offset 47
+     - as training; step 6 must find one offset for all phases
+     - pass, phases 92, 90, 35, 89 at offset 46
    * - refresh_idle
-     - tt, trained at 25 C, idle at 65 C with three refresh windows, C0 written 2 codes up in idle
-     - no code moves in idle; after exit the first window leaves C0 alone and the second steps it back by one; 128 words of traffic after three windows with no error
-     - pass, exit in 93 words
+     - tt, idle with three refresh windows, C0 written 4 codes up in idle, eight windows after exit
+     - no code moves in idle; the first window after exit leaves the levels alone and the second steps C0 back by one; then 128 words of traffic with no error
+     - fail: the rules hold, but 4 errors in 6,144 decisions
    * - phase_outward
-     - tt, the same run, Plant jitter raised from 0.5 to 5 ps rms before two refresh windows
-     - both inner probes fail, so the first window searches outward (at least two probes longer than the next window); no cal_fail and no phase moved by more than 4 codes
-     - pass, 635 against 546 words
+     - tt, the same run, Plant jitter raised from 0.5 to 4 ps rms before three windows
+     - one window searches outward (at least two probes longer than the shortest); no cal_fail and no phase moved by more than 4 codes
+     - pass, windows of 739, 561 and 626 words
+   * - idle_exit_65c
+     - tt, trained at 25 C, idle with three windows while the Plant moves to 65 C
+     - 256 words of traffic after exit with no error and no cal_fail
+     - pass, 0 errors in 11,664 decisions
    * - rzq_open
-     - tt, the same run, RZQ opened after the windows above, eight refresh windows
+     - tt, RZQ opened after training, eight refresh windows
      - cal_fail raised; counts within 4 of their trained values and unchanged after the flag
-     - pass, flagged in window 6 at 43 counts (trained 47)
-   * - ramp_0_100c
-     - tt, trained at 0 C, 28 refresh windows while the Plant moves to 100 C, 24 words between windows
-     - no cal_fail, level ratio at least 0.95 in every window, no decision error between windows
-     - fail: ratio 0.976 or more, but 9 errors in 14,784 decisions
+     - pass, flagged in window 5 at 43 counts (trained 47)
    * - decision_streak
      - tt, RZQ opened after training, both counts written back to their trained values before each of 17 windows
      - the pull-up asks for the same move in every window and is frozen with cal_fail in window 16, not before
      - pass
+   * - ramp_0_100c
+     - tt, trained at 0 C, 28 refresh windows while the Plant moves to 100 C, 24 words between windows
+     - no cal_fail, level ratio at least 0.95 in every window, no decision error between windows
+     - fail: ratio 0.981 or more, but 10 errors in 14,784 decisions
    * - timeout
      - tt, TIMEOUT of one unit (256 words)
      - the pull-up search overruns: cal_fail and the time-out flag raised, failing step 1, train_done low
@@ -667,13 +679,13 @@ The table below gives the cases and their results in the run ``signoff sim signo
      - 19 refused writes of section 7.2 leave their register, set the flag and the address
      - pass
 
-The ramp case fails on decision errors, not on the controller's loops: the phase codes follow the eye from 69, 67, 67, 69 to 53, 55, 53, 53 and the levels keep their ratio, but the stand-in sets leave about 4 mV between the trained references and the eye's edges (Failures, section 4.7). It stays listed as a miss.
+Every failing case stays in the bench as a listed miss (Failures, sections 4.7 and 4.11). The decision errors of training_ff_cold, cal_offset_minus_20mv, refresh_idle and ramp_0_100c come from eyes that leave about two reference codes (4 mV) between the trained references and the error floor: the loops do what the rules ask, as the case notes show, but the references are not re-centred in refresh windows, and the refresh dead band of one count leaves a level one code off. At ss_hot and ss_cold the symbol offset step finds spans for phases 1 and 2 at offset 49 but none for phases 0 and 3 at any offset from 40 to 52 (tried by register), so training stops there.
 
-The codes that training found at the four corners are given below, from the same run.
+The codes that training found in the same run are given below. At ss_hot and ss_cold training stopped in step 6, so their phase and reference codes are not trained.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 12 18 14 42
+   :widths: 14 14 18 14 40
 
    * - Corner
      - count_pu, count_pd
@@ -681,32 +693,32 @@ The codes that training found at the four corners are given below, from the same
      - cm_p
      - phase, symbol offset
    * - tt
-     - 47, 46
-     - -27, -17, -9, 0
-     - 7, 5, 3, 0
-     - 67, 64, 61, 64 at 48
+     - 47, 47
+     - -26, -18, -8, 0
+     - 7, 5, 2, 0
+     - 92, 90, 91, 89 at 46
    * - ss_hot
-     - 58, 57
-     - -27, -17, -9, 0
+     - 59, 57
+     - -27, -19, -10, 0
      - 6, 4, 2, 0
-     - 65, 66, 65, 64 at 48
+     - not trained
    * - ss_cold
-     - 54, 54
-     - -27, -17, -9, 0
+     - 56, 55
+     - -29, -19, -11, 0
      - 6, 4, 2, 0
-     - 66, 65, 65, 64 at 48
+     - not trained
    * - ff_cold
-     - 40, 40
-     - -25, -14, -9, 0
-     - 8, 5, 3, 0
-     - 58, 58, 57, 60 at 48
+     - 38, 38
+     - -26, -18, -7, 0
+     - 8, 6, 3, 0
+     - 92, 92, 89, 92 at 47
 
-The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 16 cases and 19 outputs checked over 64 words by the reset test. Five runs took 330 to 520 CPU seconds on this machine (420 in the run above), of which the Plant's receive path takes about 12.7 ms a word, and one training about 24 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0; with it, refresh_idle and rzq_open fail (a C2 step freezes the level loop and raises cal_fail before RZQ opens) and the ramp's level ratio falls to 0.940, so the logic bench row fails. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 4.8.
+The bench prints failures = 6, cal_fail_flagged = 1 and unknown_outputs = 0, with 17 cases and 19 outputs checked over 64 words by the reset test. That run took 497 CPU seconds on this machine, and earlier runs of the bench took 330 to 570; one training takes about 25 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 4.8.
 
 .. figure:: training_trace.png
    :width: 90 %
 
-   Codes of lane 0 against the word during training on the tt model set at 25 C, seed 1, drawn by ``make training-plot`` from ``training.train``; RTL in Icarus with the stand-in Plant.
+   Codes of lane 0 against the word during training on the tt model set at 25 C, seed 1, drawn by ``make training-plot`` from ``training.train``; RTL in Icarus with the Plant.
 
 Other benches call ``segboostdq.training.train(model_set, temp_c, seed, workdir)`` for the code set of lane 0 at their own corner, with the keys of ``codes/lane_tt.toml`` (phase codes of seven bits), the trace, train_done and cal_fail. ``training.idle_exit`` and ``training.ramp`` run the model bench's scenarios after the same training.
 

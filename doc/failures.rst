@@ -160,7 +160,7 @@ The model bench's training stopped at ss_hot and ss_cold with no result: the Pla
 4 Byte controller
 =================
 
-The entries below were met while building ``dq_byte_ctrl`` and its logic bench. Runs named "scratch" were made outside the project with the scenario given, on the stand-in model sets.
+The entries below were met while building ``dq_byte_ctrl`` and its logic bench. Runs named "scratch" were made outside the project with the scenario given, on the stand-in model sets unless the entry names the characterized ones.
 
 4.1 Icarus at 23 ms a word
 --------------------------
@@ -180,7 +180,7 @@ The first training at tt stopped in the pull-up ZQ step at count 0 with cal_fail
 4.4 Symbol offsets below the receive latency
 --------------------------------------------
 
-The symbol offset step found no offset where all four phases had an eye, because it tried offsets 16 to 21 symbols while the receive latency is 48 symbols: one word in the Plant and two in the serialiser, the beat rebuild of the testbench and the checker's input register. SYMBOL_FIRST is now 46 with four offsets, and all four corners train at offset 48. Shown by ``training.train`` at tt (scratch).
+The symbol offset step found no offset where all four phases had an eye, because it tried offsets 16 to 21 symbols while the receive latency is 48 symbols: one word in the Plant and two in the serialiser, the beat rebuild of the testbench and the checker's input register. SYMBOL_FIRST is now 46 with four offsets, and all four corners of the stand-in sets trained at offset 48 (46 at tt and 47 at ff_cold on the characterized sets). Shown by ``training.train`` at tt (scratch).
 
 4.5 Phase tracking on the last passing codes
 --------------------------------------------
@@ -192,10 +192,10 @@ With the tracking probes on the first and last passing codes of the step-9 sweep
 
 The +20 mV cal-offset case first failed on C2 = -7 against -9 in the run without offset. The pull-down count had landed one count away (47 against 46) and the level codes followed it, while the settled levels stayed within 0.9 mV of the run without offset. The case now compares the settled levels and the counts (within one), which is what swap averaging must hold. On the characterized sets the two runs settled one code apart on level 0 (2.2 mV), which the half-count dead band allows, so the levels are matched within 1.5 DAC steps (3.1 mV at tt); an offset left in the readings would move them by about ten steps. Logic bench, case cal_offset_plus_20mv, stand-in and characterized tt sets.
 
-4.7 Decision errors in traffic on the stand-in sets
----------------------------------------------------
+4.7 Decision errors in traffic on narrow eyes
+---------------------------------------------
 
-One run of the logic bench gave 6 errors in 12,288 decisions after training at ss_cold, and the final run gave 9 errors in 14,784 decisions during the 0 to 100 C ramp at tt, while the level ratio stays at 0.976 or more. A sweep of the Plant with the trained codes (scratch) shows vertical margins of about two reference codes (4 mV) on several slicers at every temperature of the ramp and an error floor of about one in 80 samples on some slicers at ss_cold, so the stand-in sets' eyes are near closed at these noise and crosstalk figures. The references are not re-centred in refresh windows. The ramp case stays a listed miss until the characterized model sets land.
+On the stand-in sets, one run of the logic bench gave 6 errors in 12,288 decisions after training at ss_cold, and the 0 to 100 C ramp at tt gave 9 errors in 14,784 decisions while the level ratio stayed at 0.976 or more. A sweep of the Plant with the trained codes (scratch) showed vertical margins of about two reference codes (4 mV) on several slicers at every temperature of the ramp. On the characterized sets the last run gives 1 error in 12,288 decisions after training at ff_cold, an error in the closing check with a -20 mV cal offset, 4 errors in 6,144 decisions after the refresh-in-idle case and 10 errors in 14,784 decisions over the ramp, while every loop rule of those cases holds. The references are not re-centred in refresh windows, and the refresh dead band of one count can leave a level one code from its trained value (C2 ended at -7 against -8 in the refresh-in-idle case). These cases stay listed misses. Logic bench, cases training_ff_cold, cal_offset_minus_20mv, refresh_idle and ramp_0_100c.
 
 4.8 Controller area
 -------------------
@@ -205,10 +205,14 @@ One run of the logic bench gave 6 errors in 12,288 decisions after training at s
 4.9 Plant stops on the characterized sets
 -----------------------------------------
 
-With the model sets from block runs, training at ss_hot, ss_cold and ff_cold stops in the Plant during the phase sweeps: ``Plant._weights`` subtracts the crosstalk cursors at tau + 0.5 ps and tau - 0.5 ps, which can differ in length by one (92 against 91), and numpy raises ``ValueError``. The bench counts each such run as a failed case. The fix belongs to the Plant. Logic bench, cases training_ss_hot, training_ss_cold and training_ff_cold.
+With the first model sets from block runs, training at ss_hot, ss_cold and ff_cold stopped in the Plant during the phase sweeps: ``Plant._weights`` subtracted the crosstalk cursors at tau + 0.5 ps and tau - 0.5 ps, which can differ in length by one (92 against 91), and numpy raised ``ValueError``. The bench counted each such run as a failed case. The Plant was fixed on the model side (section 3.8), and the runs now end normally. Logic bench, cases training_ss_hot, training_ss_cold and training_ff_cold.
 
 4.10 Refresh-in-idle case on the characterized sets
 ---------------------------------------------------
 
-On the characterized tt set the level codes drift between 25 and 65 C, so a C0 written two codes up in idle was no longer two codes from its target, and the second window after exit stepped C1 instead. The case now writes C0 four codes up, requires the second window to step C0 back by one, and lets five windows pass before counting traffic. Logic bench, case refresh_idle.
+On the characterized tt set, a 40 C rise in idle together with a C0 written two codes up let the level codes drift, so the second window after exit stepped C1 instead of C0, and the chained outward-search and RZQ checks that followed in the same run were spoiled by its cal_fail. The idle case now stays at 25 C and writes C0 four codes up, the 40 C rise has its own case (idle_exit_65c, which passes), and the outward search and RZQ cases run on their own. An outward search whose centre failed one noisy probe raised cal_fail at once; a failing centre now keeps its code for the next window, and cal_fail follows after 16 such windows in a row. Logic bench, cases refresh_idle, phase_outward and rzq_open.
 
+4.11 No symbol offset at the slow corners
+-----------------------------------------
+
+On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. Not resolved: whether phases 0 and 3 have an open middle eye at all at the slow corners is a question for the model and the strobe path. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).
