@@ -679,7 +679,7 @@ The table below gives the cases and their results in the run ``signoff sim signo
      - 19 refused writes of section 7.2 leave their register, set the flag and the address
      - pass
 
-Every failing case stays in the bench as a listed miss (Failures, sections 4.7 and 4.11). The decision errors of training_ff_cold, cal_offset_minus_20mv, refresh_idle and ramp_0_100c come from eyes that leave about two reference codes (4 mV) between the trained references and the error floor: the loops do what the rules ask, as the case notes show, but the references are not re-centred in refresh windows, and the refresh dead band of one count leaves a level one code off. At ss_hot and ss_cold the symbol offset step finds spans for phases 1 and 2 at offset 49 but none for phases 0 and 3 at any offset from 40 to 52 (tried by register), so training stops there.
+Every failing case stays in the bench as a listed miss (Failures, sections 4.7 and 4.11). The decision errors of training_ff_cold, cal_offset_minus_20mv, refresh_idle and ramp_0_100c come from eyes that leave about two reference codes (4 mV) between the trained references and the error floor: the loops do what the rules ask, as the case notes show, but the references are not re-centred in refresh windows, and the refresh dead band of one count leaves a level one code off. At ss_hot and ss_cold the symbol offset step finds no offset from 40 to 52 (tried by register) where all four phases have an error-free span, because the middle references from the DC step sit about 36 mV below the traffic eye there, and training stops.
 
 The codes that training found in the same run are given below. At ss_hot and ss_cold training stopped in step 6, so their phase and reference codes are not trained.
 

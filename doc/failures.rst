@@ -215,4 +215,4 @@ On the characterized tt set, a 40 C rise in idle together with a C0 written two 
 4.11 No symbol offset at the slow corners
 -----------------------------------------
 
-On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. Not resolved: whether phases 0 and 3 have an open middle eye at all at the slow corners is a question for the model and the strobe path. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).
+On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. A sweep of the Plant at ss_hot with the codes of the failed run (scratch) shows the cause: with the middle references from the DC step, the middle slicers make 7 to 19 errors in 72 samples at every phase code, and the fewest errors (0 to 2 in 72) come with the middle references about 18 codes (36 mV) higher. The held levels 1 and 2 do not straddle the traffic eye symmetrically at that corner, so the middle reference from DC, which the plan trusts, is too far off for step 6 to see an eye. Not resolved: step 6 would need to search the middle reference together with the phase, and even then the middle eye at ss_hot is barely open on this model. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).
