@@ -450,7 +450,7 @@ The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once i
 
 The measurement code of the lane (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal eyes in both orders, and missing or garbled waveform files, which must fail. The planted fault ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion; sign-off plants it in a copy and requires the qmux row to fail.
 
-Mismatch is not simulated in the lane. The slicer bench with 20 fixed seeds, the driver bench and the logic's flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.
+Mismatch is not simulated in the lane. The slicer bench with 20 fixed seeds, the driver bench and the logic's flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons. The logic bench is described in section 7.5.
 
 7 Byte controller
 ==========
@@ -664,7 +664,7 @@ A bad write is refused as a whole: the register keeps its value, STATUS bit 31 i
 7.3 Training
 ------------
 
-A write of CTRL bit 0 starts training on every enabled lane. The steps run in the order of the table below, each on all enabled lanes together, and each with its own time-out. A failing step or a time-out raises cal_fail, records the step in STATUS and stops training. After the closing check train_done is raised and the lanes send PRBS7 in traffic, counting decision errors in their ERRORS registers.
+After reset the controller waits in step 0 with the current stages off and the codes at their reset values. A write of CTRL bit 0 starts training on every enabled lane. The steps run in the order of the table below, each on all enabled lanes together, and each must end within TIMEOUT x 256 words. A step fails when a count ends at 0 or 63, the levels do not settle in 48 passes, a trip code ends at 0 or 255, no symbol offset gives all four phases an eye, a phase or a reference has no error-free code, or the closing check sees an error. A failing step or a time-out raises cal_fail, records the step in STATUS and stops training. After the closing check train_done is raised and the lanes send PRBS7 in traffic, counting decision errors in their ERRORS registers.
 
 .. list-table::
    :header-rows: 1
@@ -718,7 +718,7 @@ A write of CTRL bit 0 starts training on every enabled lane. The steps run in th
 7.4 Refresh, idle and cal-fail
 ------------------------------
 
-In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, and one phase check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A sequence takes about 700 words at tt and completes even if the window closes first.
+In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, and one phase check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A sequence takes about 500 words at tt and completes even if the window closes first.
 
 A count may move 4 counts and a level code 8 codes from its trained value. A step that would go further, or a sixteenth window in a row that asks for a move in the same direction, freezes that loop and raises cal_fail; the codes then stay where they are. A phase code that would leave 0 to 127, or a phase whose present code fails in an outward search, raises cal_fail as well.
 
@@ -731,8 +731,7 @@ The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in I
 Mismatch is not simulated in the lane, only in the slicer bench. The driver bench, the model bench, the logic and its flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.
 
 7 Calibration path
-==================
-
+===========
 The ZQ replica, ``zq_replica``, is a binary copy of the driver's slice count at 1:4 scale. Leg k holds 2^k/4 unit slices of sst_slice: its pull-up switch has 4 x 2^k pmos_rvt fins in series with 7200/2^k ohm, and its pull-down switch 3 x 2^k nmos_rvt fins with the same resistor. A count N therefore gives four times the driver's impedance at the same count, and the count that balances the external RZQ of 200 ohm at VDDQ/2 is the count that gives 50 ohm in the driver, at 2.9 to 4.9 mV per count at ZQ.
 
 The replica has two nodes. At ZQ a pull-up copy under count_pu meets RZQ, and the controller steps count_pu until ZQ crosses VDDQ/2. At ZQPD a second pull-up copy, which shares the count_pu gates, meets the pull-down legs under count_pd, so the pull-down is calibrated against the calibrated pull-up (segboostdq architecture, section 6, step 1). Both counts sit on their own ports, so no mode switch stands in the measured path and both nodes are settled whenever the cal comparator reads them. A reference code away from VDDQ/2 on the ZQPD reading offsets the pull-down target, as design-review finding 9 requires. EN low turns every leg off, because the two nodes draw about 3.5 mA from VDDQ (2.5 mW) while enabled. The table below lists the ports.
@@ -791,6 +790,118 @@ The zq bench (``benches/zq.py``) holds one unit slice's pad at VDDQ/2 in each di
    :header-rows: 1
    :widths: 34 16 16 16 18
 =======
+=======
+The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. Those sets were written by ``tools/model_sets.py`` from schematic block runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
+
+The table below gives the cases and their results in the run ``signoff sim signoff/segboostdq.toml logic`` (17 cases, 11 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 34 14
+
+   * - Case
+     - Model set and condition
+     - Checked
+     - Result
+   * - training_tt
+     - tt at 25 C
+     - training from reset, then 256 words (12,288 decisions) of traffic
+     - pass, 0 errors
+   * - training_ss_hot, training_ss_cold
+     - ss_hot at 100 C, ss_cold at 0 C
+     - as training_tt
+     - fail: no symbol offset gives all four phases an eye (step 6)
+   * - training_ff_cold
+     - ff_cold at 0 C
+     - as training_tt
+     - fail: 1 error in 12,288 decisions
+   * - cal_offset_plus_20mv, cal_offset_minus_20mv
+     - tt, cal comparator offset of +20 and -20 mV
+     - as training, with counts within one and settled levels within 1.5 DAC steps of the run without offset
+     - +20 mV pass (levels within 2.1 mV); -20 mV fail: levels within 2.3 mV, but the closing check saw an error
+   * - slicer_offsets_3sigma_a, _b
+     - tt, slicer offsets of +3 and -3 sigma (20.1 mV) alternating, and the opposite pattern
+     - as training
+     - pass
+   * - phase_one_ui
+     - tt, strobe of phase 2 one UI (62.5 ps) late
+     - as training; step 6 must find one offset for all phases
+     - pass, phases 92, 90, 35, 89 at offset 46
+   * - refresh_idle
+     - tt, idle with three refresh windows, C0 written 4 codes up in idle, eight windows after exit
+     - no code moves in idle; the first window after exit leaves the levels alone and the second steps C0 back by one; then 128 words of traffic with no error
+     - fail: the rules hold, but 4 errors in 6,144 decisions
+   * - phase_outward
+     - tt, the same run, Plant jitter raised from 0.5 to 4 ps rms before three windows
+     - one window searches outward (at least two probes longer than the shortest); no cal_fail and no phase moved by more than 4 codes
+     - pass, windows of 739, 561 and 626 words
+   * - idle_exit_65c
+     - tt, trained at 25 C, idle with three windows while the Plant moves to 65 C
+     - 256 words of traffic after exit with no error and no cal_fail
+     - pass, 0 errors in 11,664 decisions
+   * - rzq_open
+     - tt, RZQ opened after training, eight refresh windows
+     - cal_fail raised; counts within 4 of their trained values and unchanged after the flag
+     - pass, flagged in window 5 at 43 counts (trained 47)
+   * - decision_streak
+     - tt, RZQ opened after training, both counts written back to their trained values before each of 17 windows
+     - the pull-up asks for the same move in every window and is frozen with cal_fail in window 16, not before
+     - pass
+   * - ramp_0_100c
+     - tt, trained at 0 C, 28 refresh windows while the Plant moves to 100 C, 24 words between windows
+     - no cal_fail, level ratio at least 0.95 in every window, no decision error between windows
+     - fail: ratio 0.981 or more, but 10 errors in 14,784 decisions
+   * - timeout
+     - tt, TIMEOUT of one unit (256 words)
+     - the pull-up search overruns: cal_fail and the time-out flag raised, failing step 1, train_done low
+     - pass
+   * - bad_writes
+     - no Plant
+     - 19 refused writes of section 7.2 leave their register, set the flag and the address
+     - pass
+
+Every failing case stays in the bench as a listed miss (Failures, sections 4.7 and 4.11). The decision errors of training_ff_cold, cal_offset_minus_20mv, refresh_idle and ramp_0_100c come from eyes that leave about two reference codes (4 mV) between the trained references and the error floor: the loops do what the rules ask, as the case notes show, but the references are not re-centred in refresh windows, and the refresh dead band of one count leaves a level one code off. At ss_hot and ss_cold the symbol offset step finds no offset from 40 to 52 (tried by register) where all four phases have an error-free span, because the middle references from the DC step sit about 36 mV below the traffic eye there, and training stops.
+
+The codes that training found in the same run are given below. At ss_hot and ss_cold training stopped in step 6, so their phase and reference codes are not trained.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 14 40
+
+   * - Corner
+     - count_pu, count_pd
+     - cm_c
+     - cm_p
+     - phase, symbol offset
+   * - tt
+     - 47, 47
+     - -26, -18, -8, 0
+     - 7, 5, 2, 0
+     - 92, 90, 91, 89 at 46
+   * - ss_hot
+     - 59, 57
+     - -27, -19, -10, 0
+     - 6, 4, 2, 0
+     - not trained
+   * - ss_cold
+     - 56, 55
+     - -29, -19, -11, 0
+     - 6, 4, 2, 0
+     - not trained
+   * - ff_cold
+     - 38, 38
+     - -26, -18, -7, 0
+     - 8, 6, 3, 0
+     - 92, 92, 89, 92 at 47
+
+The bench prints failures = 6, cal_fail_flagged = 1 and unknown_outputs = 0, with 17 cases and 19 outputs checked over 64 words by the reset test. That run took 497 CPU seconds on this machine, and earlier runs of the bench took 330 to 570; one training takes about 25 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 4.8.
+
+.. figure:: training_trace.png
+   :width: 90 %
+
+   Codes of lane 0 against the word during training on the tt model set at 25 C, seed 1, drawn by ``make training-plot`` from ``training.train``; RTL in Icarus with the Plant.
+
+Other benches call ``segboostdq.training.train(model_set, temp_c, seed, workdir)`` for the code set of lane 0 at their own corner, with the keys of ``codes/lane_tt.toml`` (phase codes of seven bits), the trace, train_done and cal_fail. ``training.idle_exit`` and ``training.ramp`` run the model bench's scenarios after the same training.
 
 8 Lane model
 ============

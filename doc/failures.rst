@@ -299,3 +299,63 @@ The longer pulse run's ``wrdata`` file held its last time point twice, which the
 ----------------------------------------------------------------
 
 The model bench's training stopped at ss_hot and ss_cold with no result: the Plant took the crosstalk pulse's slope from its cursors half a picosecond either side of the sampling instant, and where those two sets of cursors differed in number the subtraction failed. It now evaluates the pulse at both instants on one set of cursors, and a test sweeps every phase code. Shown by ``training.train`` on the ss_cold model set at 0 C (cocotb log of the scenario).
+
+4 Byte controller
+=================
+
+The entries below were met while building ``dq_byte_ctrl`` and its logic bench. Runs named "scratch" were made outside the project with the scenario given, on the stand-in model sets unless the entry names the characterized ones.
+
+4.1 Icarus at 23 ms a word
+--------------------------
+
+The first RTL ran at 23 ms of Icarus time for each 1 ns word, so one training would have taken minutes of RTL time alone. The PRBS generator was a chain of 34 XOR assigns, whose intermediate changes rippled through the error counters several times a word, and the counters summed through functions called on every word. The generator now gives each bit as the parity of the state under a fixed mask, and the counters are plain sums of four bits. Eight lanes then run at 1.1 ms a word. Shown by a 2,000-word Icarus run of the testbench without cocotb (scratch).
+
+4.2 Temporaries of clocked blocks without a reset value
+-------------------------------------------------------
+
+Yosys (read_slang, proc) warned "asynchronous load value missing" for 40 temporaries declared inside the clocked blocks of the loops, and Icarus does not accept ``automatic`` on them. They are declared at module scope and given a value in the reset branch. ``proc; check`` then reports no warning, no problem and no latch.
+
+4.3 Cal decision inverted twice
+-------------------------------
+
+The first training at tt stopped in the pull-up ZQ step at count 0 with cal_fail. The reading inverted cal_cmp when the inputs were swapped, but the Plant already gives a 1 for a node above the reference in both swap states, with the offset's sign swapped. cal_reading takes cal_cmp as it comes, and the port table says so. If the cal_swap cell exchanges only the comparator inputs, the inversion belongs in the cell's output path. Shown by ``training.train`` at tt (scratch).
+
+4.4 Symbol offsets below the receive latency
+--------------------------------------------
+
+The symbol offset step found no offset where all four phases had an eye, because it tried offsets 16 to 21 symbols while the receive latency is 48 symbols: one word in the Plant and two in the serialiser, the beat rebuild of the testbench and the checker's input register. SYMBOL_FIRST is now 46 with four offsets, and all four corners of the stand-in sets trained at offset 48 (46 at tt and 47 at ff_cold on the characterized sets). Shown by ``training.train`` at tt (scratch).
+
+4.5 Phase tracking on the last passing codes
+--------------------------------------------
+
+With the tracking probes on the first and last passing codes of the step-9 sweep, six refresh windows at a constant 25 C moved phase codes by up to four codes from their trained values, and one decision error followed the first window. Those codes pass 16 samples by construction, so their probes fail at random. The probes now sit one code inside each end of the span. In the same run the codes then moved by up to three codes and the one error remained, which is the narrow eye of section 4.7. Scratch runs of six windows after training at tt.
+
+4.6 Cal comparator offset judged on codes
+-----------------------------------------
+
+The +20 mV cal-offset case first failed on C2 = -7 against -9 in the run without offset. The pull-down count had landed one count away (47 against 46) and the level codes followed it, while the settled levels stayed within 0.9 mV of the run without offset. The case now compares the settled levels and the counts (within one), which is what swap averaging must hold. On the characterized sets the two runs settled one code apart on level 0 (2.2 mV), which the half-count dead band allows, so the levels are matched within 1.5 DAC steps (3.1 mV at tt); an offset left in the readings would move them by about ten steps. Logic bench, case cal_offset_plus_20mv, stand-in and characterized tt sets.
+
+4.7 Decision errors in traffic on narrow eyes
+---------------------------------------------
+
+On the stand-in sets, one run of the logic bench gave 6 errors in 12,288 decisions after training at ss_cold, and the 0 to 100 C ramp at tt gave 9 errors in 14,784 decisions while the level ratio stayed at 0.976 or more. A sweep of the Plant with the trained codes (scratch) showed vertical margins of about two reference codes (4 mV) on several slicers at every temperature of the ramp. On the characterized sets the last run gives 1 error in 12,288 decisions after training at ff_cold, an error in the closing check with a -20 mV cal offset, 4 errors in 6,144 decisions after the refresh-in-idle case and 10 errors in 14,784 decisions over the ramp, while every loop rule of those cases holds. The references are not re-centred in refresh windows, and the refresh dead band of one count can leave a level one code from its trained value (C2 ended at -7 against -8 in the refresh-in-idle case). These cases stay listed misses. Logic bench, cases training_ff_cold, cal_offset_minus_20mv, refresh_idle and ramp_0_100c.
+
+4.8 Controller area
+-------------------
+
+``yosys -p "read_slang rtl/*.sv; synth -top dq_byte_ctrl -flatten"`` gives 153,356 generic cells with 15,187 flip-flops and no latch, about ten times the 15,000 cells planned for the byte, because every lane has its own searches and counters. Synthesised alone, the modules of one lane take 16,400 cells (vref_search 5,277, phase_search 3,527, offset_search 2,421, level_loop 2,042, prbs_check 1,414, zq_loop 856, symbol_offset 673, the rest 227), and regs takes 18,839 cells with 1,575 flip-flops for the codes of eight lanes. Not fixed: sharing the searches among the lanes, which then train in turn, would leave about 46,000 cells with a checker per lane, so the register block and the checkers must shrink as well before the OpenROAD flow.
+
+4.9 Plant stops on the characterized sets
+-----------------------------------------
+
+With the first model sets from block runs, training at ss_hot, ss_cold and ff_cold stopped in the Plant during the phase sweeps: ``Plant._weights`` subtracted the crosstalk cursors at tau + 0.5 ps and tau - 0.5 ps, which can differ in length by one (92 against 91), and numpy raised ``ValueError``. The bench counted each such run as a failed case. The Plant was fixed on the model side (section 3.8), and the runs now end normally. Logic bench, cases training_ss_hot, training_ss_cold and training_ff_cold.
+
+4.10 Refresh-in-idle case on the characterized sets
+---------------------------------------------------
+
+On the characterized tt set, a 40 C rise in idle together with a C0 written two codes up let the level codes drift, so the second window after exit stepped C1 instead of C0, and the chained outward-search and RZQ checks that followed in the same run were spoiled by its cal_fail. The idle case now stays at 25 C and writes C0 four codes up, the 40 C rise has its own case (idle_exit_65c, which passes), and the outward search and RZQ cases run on their own. An outward search whose centre failed one noisy probe raised cal_fail at once; a failing centre now keeps its code for the next window, and cal_fail follows after 16 such windows in a row. Logic bench, cases refresh_idle, phase_outward and rzq_open.
+
+4.11 No symbol offset at the slow corners
+-----------------------------------------
+
+On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. A sweep of the Plant at ss_hot with the codes of the failed run (scratch) shows the cause: with the middle references from the DC step, the middle slicers make 7 to 19 errors in 72 samples at every phase code, and the fewest errors (0 to 2 in 72) come with the middle references about 18 codes (36 mV) higher. The held levels 1 and 2 do not straddle the traffic eye symmetrically at that corner, so the middle reference from DC, which the plan trusts, is too far off for step 6 to see an eye. Not resolved: step 6 would need to search the middle reference together with the phase, and even then the middle eye at ss_hot is barely open on this model. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).

@@ -51,11 +51,11 @@ make lane     # builds the cells and runs the transistor lane at tt: bit errors,
 make check    # builds the cells, runs the tests, then signoff run on every configuration in signoff/
 ```
 
-Both install the Python packages of `requirements.txt` first. `make benches CORNER=ss_hot` runs the block benches at one corner, `make codes` rewrites the nominal code set, and `make channel-plot` redraws the channel plot. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
+Both install the Python packages of `requirements.txt` first. `make benches CORNER=ss_hot` runs the block benches at one corner, `make codes` rewrites the nominal code set, and `make channel-plot` redraws the channel plot. `make logic` runs the byte controller's cocotb bench (Icarus) on the model sets, and `make training-plot` redraws its training trace. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
 
 ## Tools the project needs
 
-The machine provides these, and the project does not install them: ngspice 45 with OSDI, xschem, the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/segboostdq.toml` judges every row of the specification at the corners of `signoff/segboostdq.limits.toml`, which is an exact copy of the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
+The machine provides these, and the project does not install them: ngspice 45 with OSDI, xschem, Icarus Verilog 13 (for the byte controller's bench), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/segboostdq.toml` judges every row of the specification at the corners of `signoff/segboostdq.limits.toml`, which is an exact copy of the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
 ## Documents
 
