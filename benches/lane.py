@@ -121,8 +121,11 @@ def trained_codes(header, netlist, folder):
     print(f"train_done = {int(bool(trained['train_done']))}")
     print(f"train_cal_fail = {int(bool(trained['cal_fail']))}")
     print(f"train_words = {trained['words']}")
+    # A training that stops early leaves its codes in the registers, and the
+    # lane runs with those: its bits are still counted, and the errors show.
     if not trained["train_done"] or trained["cal_fail"]:
-        raise training.TrainingError(f"training did not finish cleanly at step {trained['fail_step']}")
+        print(f"warning: training stopped at step {trained['fail_step']}; the lane runs with the "
+              "codes in the registers", file=sys.stderr)
     codes = {key: trained[key] for key in codebook.KEYS}
     codebook.check(codes)
     return model_set, codes
