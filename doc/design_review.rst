@@ -81,32 +81,111 @@ Before design work, the plan was checked for cases in which it fails. Each findi
      - clamps of 4 counts and 8 codes; freeze and raise cal-fail.
      - logic bench case (not built yet)
 
-2 Cases from a second reading
+2 Findings on the changed plan
+==============================
+
+The first transistor lane showed two faults in the plan itself: the current stage chose one of four binary codes per symbol through a decoder, and each phase_dly drove three slicer clocks directly. The plan changed cm_boost to unary branches with static codes, gave phase_dly seven bits and an output buffer, and added the symbol-offset step, phase tracking and a CPU budget. The changed plan was checked again against the specification. The table below gives each finding with the test or run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 12 26 18
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (status)
+   * - 13
+     - The CPU caps summed to more than CI can afford on two cores once the fault reruns are counted, and branch subtractors in the cell would add hundreds of devices.
+     - CI misses its time on 2 cores
+     - branch codes formed in the controller's register block and put on the ports; one CPU budget for every run, corner and fault rerun
+     - datasheet CPU table from the CI run (built); the total is over budget and listed
+   * - 14
+     - References from held levels with TAPEN high follow the FFE's DC gain, not its main cursor, so the outer references miss the eye centres and phase centring finds no error-free span.
+     - blocks training at ss_hot
+     - only the middle reference comes from DC; phases are centred on the middle slicer, references on PRBS, then phases again on all slicers
+     - logic bench cases training_tt, training_ss_hot, training_ss_cold, training_ff_cold on the characterized model sets (built; both slow corners still fail in the symbol-offset step, listed); lane at every corner with trained codes (built)
+   * - 15
+     - At ff_cold 64 steps leave 22.5 ps beyond one UI, so drift pins the code or wraps a 6-bit increment.
+     - misses idle_exit and prbs at ff
+     - offset with centres nearest mid-range; 7-bit phase code, at least 100 ps at ff_cold and at most 2.5 ps a step at ss_hot; codes saturate and raise cal-fail
+     - phase_dly bench rows phase_range, phase_step_max, phase_monotonic, phase_codes (built, met at the four corners); logic bench ramp_0_100c (built, listed miss); model bench idle_exit (built)
+   * - 16
+     - Phase tracking in idle windows runs with the current stage off, so both edge checks fail and the rule has no side to move to.
+     - misses idle_exit
+     - no phase check while the stage is off; after exit, settle, then check each phase once; when both checks fail, search outward
+     - logic bench cases refresh_idle, refresh_idle_outward and idle_exit_65c (built); model bench idle_exit (built)
+   * - 17
+     - A level ratio of 0.95 leaves 7 mV on a 140 mV step, and a one-count dead band with reading error uses most of it.
+     - misses level_ratio
+     - level loop equalizes steps with swap-averaged readings and a half-count dead band
+     - driver bench level_ratio at every corner (built); model bench ramp_level_ratio (built)
+   * - 18
+     - At ff_cold with a 45 ohm driver the level-2 code can go negative, so the sink-only post branch would have to push.
+     - small eye error at ff
+     - post branch codes that would push are held at zero, in the register block and in the code package alike
+     - tests of the branch-code rule (built); lane model_agreement at ff_cold (built)
+
+3 Cases from a second reading
 =============================
 
-A second reading of the plan against the specification gave four more cases. Each was checked with the shortest simulation that shows it, where the part exists. The table below gives the case, what was run, and where it stands.
+A second reading of the plan against the specification gave four more cases. Each was checked with the shortest simulation that shows it. The table below gives the case, what was run, and where it stands.
 
 .. list-table::
    :header-rows: 1
    :widths: 4 34 36 26
 
-   * - No.
-     - Case
+   * - Case
+     - Failing case
      - Run and finding
      - Status
-   * - 13
+   * - A
      - Sampling phase drifts with temperature but is neither tracked in refresh windows nor modelled, so a lane trained cold can fail hot after idle exit without retraining.
-     - phase_dly bench at ss_cold and ss_hot, with its slicer loads: for the 7-bit cell the delay at code 64 moves from 248.1 to 273.4 ps, so a trained code moves by about 25 ps (22 codes) over 0 to 100 C, far more than the 1 ps left in the timing budget (the 6-bit cell moved by about 9 ps at code 0). The case holds.
-     - still open, listed: the model must take the strobe and transmit path delays at 0 and 100 C, and the refresh windows must track the phase codes.
-   * - 14
+     - phase_dly bench at ss_cold and ss_hot with its slicer loads: the 7-bit cell's delay at code 64 moves from 248.1 to 273.4 ps, about 22 codes over 0 to 100 C. The model now takes the transmit, strobe and phase delays at 0 and 100 C from block runs, and the controller tracks each phase code in refresh windows.
+     - built: model bench idle_exit, logic bench cases ramp_0_100c and idle_exit_65c
+   * - B
      - The ZQ replica has one code and PDMODE, so pull-up and pull-down can never be on with their own counts, and the pull-down step cannot find its count.
-     - zq_replica has a second node, ZQPD, where a pull-up copy under count_pu meets pull-down legs under count_pd, with both counts on their own ports; cal_swap selects ZQPD with PDSEL. The zq bench finds the pull-down count on ZQPD within one count of the driver's 50 ohm pull-down count at every corner.
-     - fixed in the cells; the controller must drive PDSEL (cal_sel of two bits)
-   * - 15
+     - zq_replica has a second node, ZQPD, where a pull-up copy under count_pu meets pull-down legs under count_pd, each count on its own ports; cal_swap selects ZQPD with PDSEL. The zq bench finds the pull-down count on ZQPD within one count of the driver's 50 ohm pull-down count at every corner.
+     - built: zq bench rows zq_pull_up_count and zq_pull_down_count, met at the four corners
+   * - C
      - Nothing makes the four sampling phases take consecutive symbols: with per-phase alignment two phases can sample the same symbol and both show zero errors.
-     - The transistor lane compares all twelve slicers against one sent sequence with one latency common to the lane (``segboostdq/decisions.py``); a test moves one phase by one UI and shows errors. The phase codes of the nominal set keep every phase within half a UI of the first one's shift.
-     - fixed in the lane comparison; the training step that searches one common offset is not built yet, listed
-   * - 16
-     - Slicer references are set on held levels with the FFE off, so they sit far from the equalized eye centres, and held level 3 is at the top of the DAC range.
-     - Held levels at the far pad at tt: with TAPEN low they are about 133 mV apart (0.30 to 0.70 V); with TAPEN high and the post current on they are 392, 461, 530 and 601 mV, about 70 mV apart, and level 3 sits well inside the DAC range. The case holds for the plan.
-     - fixed in the nominal code set (references from TAPEN high); the training logic is not built yet, listed
+     - The transistor lane compares all twelve slicers against one sent sequence with one latency common to the lane; a test moves one phase by one UI and shows errors. The controller's symbol-offset step keeps one offset for the four phases and checks every later step against that one sequence.
+     - built: logic bench case phase_one_ui; lane comparison and its test
+   * - D
+     - Slicer references set on held levels with the FFE off sit far from the equalized eye centres, and held level 3 is at the top of the DAC range.
+     - Held far-pad levels at tt are about 133 mV apart with TAPEN low and about 70 mV apart with TAPEN high and the post current on, with level 3 inside the DAC range. The offset step runs with TAPEN high and the post current on, and only its middle reference is kept.
+     - built: logic bench training cases; the slow corners' miss is listed under finding 14
+
+4 Repairs after the first lane
+==============================
+
+The netlists and runs of the first lane were read against the plan. The table below gives each repair with the run that showed the fault and the test or run that now covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Fault and the run that showed it
+     - Repair
+     - Covered by (status)
+   * - R1
+     - Transmit linearity (lane at tt and ss_hot): rising transitions crossed 50 % about 17 to 22 ps before falling ones, because cm_boost took its symbols off the qmux outputs, and its binary decoder took 36 to 45 ps and did not settle within one UI.
+     - cm_boost rebuilt as three unary branches with static branch codes and equal depth to the pad, fed from its own buffers; post instance sink only
+     - driver bench rows driver_edge_spread, driver_level_error and driver_slot_skew at every corner (built; listed where missed); cm_step and cm_ripple rows (built)
+   * - R2
+     - Slicer clocks (lane at tt and ss_hot): each phase_dly output inverter drove three slicer clock pins, giving 36 to 52 ps edges and steps backwards.
+     - phase_dly with seven bits and a clock buffer for its three slicers
+     - phase_dly bench rows phase_edge, phase_step_max, phase_monotonic (built, met); strongarm bench clocked through phase_dly (built)
+   * - R3
+     - Benches that could not fail: cm_ripple never switched a push source, phase_dly and strobe printed figures from failed measures, qmux judged POST against the measured MAIN, the code script reused an older run, an E source fed the strongarm bench, cm_step and cm_ripple took an ideal reference, vref_dac had resistors outside rscale, and the run helper fell back to a fixed kit path.
+     - each bench prints the count it measured and compares with what was sent; bench parts only; the reuse path removed; every resistor scaled; a missing PDK_ROOT fails
+     - count rows of each bench (built); tests of the run checks, the lane measurement and the narrowest-eye pick (built)
+   * - R4
+     - Documents gave a wrong run length, device count and full-scale figure, and named runs as private.
+     - figures corrected from the runs that made them
+     - datasheet and failure notes (built)
+   * - R5
+     - CPU: CI took 270 CPU minutes against the 200 budgeted.
+     - KLU, a shorter lead-in and tail, a cheaper strobe bench
+     - datasheet CPU table from the CI run (built; the total is listed where it is over)
