@@ -29,12 +29,12 @@ Before design work, the plan was checked for cases in which it fails. Each findi
      - Strobe centring with nominal references before offset trim: a slicer beyond half the eye at every delay code stops training.
      - blocks training
      - DC offset step on held levels before phase centring, reference centring on PRBS after it.
-     - logic bench case with offsets of 3 sigma (not built yet)
+     - logic bench cases slicer_offsets_3sigma_a and slicer_offsets_3sigma_b (built)
    * - 3
      - A ten-slice ZQ replica balances only near tt; at ss the driver is left near 60 ohm.
      - misses zout rows
      - binary 1:4 replica of the driver's slice count against 200 ohm.
-     - zq bench, replica count against the driver's 50 ohm count at every corner (built); driver bench zout rows (not built yet)
+     - zq bench, replica count against the driver's 50 ohm count at every corner (built); driver bench zout rows at every corner (built)
    * - 4
      - With TAPEN low, POST carried MAIN into an inverting predriver, so post slices fought the main slices.
      - blocks level trim
@@ -44,7 +44,7 @@ Before design work, the plan was checked for cases in which it fails. Each findi
      - A current stage that follows only the main symbol leaves 110 mV of swing unequalized.
      - misses eye and agreement
      - second cm_boost on the post buses, sinking w(abs(C0) - abs(C(s-1))).
-     - lane eye rows (built); model agreement (not built yet)
+     - lane eye rows (built); lane model_agreement (built)
    * - 6
      - Gate-switched current cells charge their gates from VBN every symbol, so traffic levels sag.
      - misses agreement, eye
@@ -59,17 +59,17 @@ Before design work, the plan was checked for cases in which it fails. Each findi
      - The cal comparator has no known input for its own trim, and level 3 sits at the ladder's top code.
      - misses level_ratio, zout
      - cal_swap exchanges the comparator inputs and readings are averaged; level 3 is taken as VDDQ.
-     - zq bench, cal path decisions on known inputs with SWAP low and high (built); logic bench case with a 20 mV comparator offset (not built yet)
+     - zq bench, cal path decisions on known inputs with SWAP low and high (built); logic bench cases cal_offset_plus_20mv and cal_offset_minus_20mv (built; the minus case is a listed miss)
    * - 9
      - The current stage's output resistance at level 0 puts the level-0 impedance 7 % low.
      - misses zout_low
      - output resistance taken from the block run and offset in the pull-down ZQ target.
-     - cm_step bench prints it (built); driver bench zout_low (not built yet)
+     - cm_step bench prints it (built); driver bench zout_low at every corner (built)
    * - 10
      - Refresh-window level steps in idle walk C0 to full scale.
      - misses idle_exit
      - no level step while the stage is off; the first window after exit only measures.
-     - model bench, logic bench case (not built yet)
+     - model bench idle_exit; logic bench case refresh_idle (built; listed miss)
    * - 11
      - A 150 uA step is 3.8 mV at the pad, so the level loop toggles and settles one code off.
      - misses level_ratio
@@ -79,7 +79,7 @@ Before design work, the plan was checked for cases in which it fails. Each findi
      - Refresh steps have no clamp: an RZQ that opens walks the pull-up count to 0.
      - blocks the lane in that error
      - clamps of 4 counts and 8 codes; freeze and raise cal-fail.
-     - logic bench case (not built yet)
+     - logic bench case rzq_open (built)
 
 2 Findings on the changed plan
 ==============================
