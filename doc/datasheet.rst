@@ -620,7 +620,7 @@ The lane model (``segboostdq/model/``) describes the lane as the byte controller
 8.1 Block runs
 --------------
 
-The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. The CPU seconds are those of ngspice at tt in ``tools/model_sets.py`` on a shared machine.
+The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. The CPU seconds are those of ngspice at tt in ``tools/model_sets.py`` on a machine shared with other runs, 173 s in all.
 
 .. list-table::
    :header-rows: 1
@@ -633,39 +633,39 @@ The table below lists the block runs of one corner. Runs marked 0 and 100 C are 
    * - slices, 0 and 100 C
      - 8 sst_slice pulling up, 8 pulling down, rx_term at code 48, pad swept over 0 to VDDQ
      - Unit pull-up, pull-down and termination resistance at VDDQ/2 and their slope against the pad voltage
-     - 0.6, 4.8
+     - 0.6, 3.0
    * - current, push, 0 and 100 C
      - cm_bias and cm_boost at symbol 0, branch 0 at codes 8, 16, 32 and 63 sinking at 0.245 V, full scale swept from 0.02 to 0.42 V, full-scale push with 0.245 V of headroom; a second cm_boost with branch codes 8, 16 and 32 at each of the four symbols
      - Current against code, Early voltage, headroom knee, push against sink, and which branches each symbol switches on
-     - 7.7, 7.6
+     - 14.2, 14.0
    * - dac, 0 and 100 C
      - vref_dac at nine codes from 0 to 255
      - DAC transfer
-     - 0.6
+     - 0.4, 0.2
    * - launch, 0 and 100 C
      - Bench quarter-rate clocks through clkbuf into qmux, one UI of symbol 0 in slot 0; MAIN and POST each drive a predriver and one cm_boost input; 8 slices and cm_boost on a resistive pad
      - Bench Q edge to MAIN for falling and rising symbols; bench Q edge to the TX pad, whose drift over temperature moves every sampling instant
-     - 14.5, 15.4
+     - 20.5, 18.3
    * - pulse, one temperature
      - Symbol steps from 3 to 0 and back from bench buffers: 8 slices behind a predriver with the rest of the calibrated driver as its DC resistance, and cm_boost sinking code 32, each through spice/channel.sp to rx_term at the nominal count; one neighbour pulsed by one level
      - Falling and rising far-pad steps of the SST and current-stage groups, FEXT pulse
-     - 33.3
+     - 38.5
    * - strobe, 0 and 100 C
      - Bench strobe through the strobe trace, strobe_rx and strobe_qgen into four phase_dly inputs
      - Delay from the bench strobe edge to each phase_dly input
-     - 25.1
+     - 11.0, 12.0
    * - phase, 0 and 100 C
      - phase_dly at five codes from 0 to full scale, loaded by three strongarm clock inputs
      - Delay against code
-     - 22.7
+     - 12.0, 11.6
    * - bias
      - cm_bias alone, EN rising, ideal 100 uA reference
      - Settling of VBN and VBP to 0.2 % of their moves, which is 1 % of a square-law current near 0.1 V of overdrive
-     - 5.6
+     - 7.1
    * - slicer
      - strongarm against vref_dac at code 128, INP ramped by 16 mV over 24 clock edges
      - Systematic slicer offset
-     - 8.4
+     - 9.4
 
 The characterization reads every port list from the built netlists. It drives cm_boost through its branch code ports (B0_0 to B2_6) or, on today's cell, through the level-code ports (C0_0 to C3_6) with C(s) the sum of the branches on at s, and it runs phase_dly through as many code bits as the cell has, mapping a 6-bit cell onto the 7-bit code by its upper six bits. Every run in this section was made on today's cells: the level-code cm_boost and the 6-bit phase_dly. zq_replica and cal_swap are not built, so the replica is taken as the unit slice at 1:4 against 200 ohm, and the cal path as an ideal swap.
 
@@ -765,10 +765,10 @@ The table below gives the model's figures at each corner with a code set found o
      - 11.6 ns
      - 7.0 ns
    * - ngspice CPU seconds of the block runs
-     - 149
-     - 162
-     - 136
-     - 170
+     - 173
+     - 130
+     - 118
+     - 163
 
 The slow corners close the two lower eyes. In their step runs the rising and falling edges differ more, and the lower eyes carry the current stage's slower settling on top of it. The transistor lane with the tt codes also closed its eyes at both slow corners.
 
