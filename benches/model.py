@@ -108,27 +108,25 @@ def level_ratio(levels_mv):
 
 def run_training(training, model_set, folder):
     """Idle at 0 C, warm to 100 C in idle, exit without retraining and check
-    traffic; then train at 0 C and ramp to 100 C over refresh windows. The
-    ramp runs even when the idle case cannot be judged, and the bench then
-    still fails."""
+    traffic; then train at 0 C and ramp to 100 C over refresh windows."""
     before = resource_seconds()
-    failed = False
     idle = training.idle_exit(model_set, 0.0, seed=1, workdir=folder / "idle", temp_in_idle=100.0)
     codes = idle["codes"]
     print(f"train_words = {codes['words']}")
     if not codes["train_done"] or codes["cal_fail"]:
+        # The ramp would train the same way first, and its refresh windows
+        # then run into their time-outs for many CPU minutes.
         print(f"error: training at 0 C did not finish cleanly (train_done {codes['train_done']}, "
-              f"cal_fail {codes['cal_fail']}, step {codes['fail_step']}), so idle exit is not judged",
-              file=sys.stderr)
-        failed = True
-    elif idle["words"] <= 0:
+              f"cal_fail {codes['cal_fail']}, step {codes['fail_step']}), so neither idle exit nor "
+              "the ramp is judged", file=sys.stderr)
+        return 1
+    if idle["words"] <= 0:
         print("error: no traffic words were checked after idle exit", file=sys.stderr)
-        failed = True
-    else:
-        print(f"idle_exit_errors = {idle['errors']}")
-        print(f"idle_exit_bits = {32 * idle['words']}")
-        print(f"idle_exit_decisions = {idle['decisions']}")
-        print(f"idle_exit_cal_fail = {int(bool(idle['cal_fail']))}")
+        return 1
+    print(f"idle_exit_errors = {idle['errors']}")
+    print(f"idle_exit_bits = {32 * idle['words']}")
+    print(f"idle_exit_decisions = {idle['decisions']}")
+    print(f"idle_exit_cal_fail = {int(bool(idle['cal_fail']))}")
 
     ramp = training.ramp(model_set, 0.0, 100.0, seed=1, workdir=folder / "ramp")
     windows = ramp["windows"]
@@ -144,7 +142,7 @@ def run_training(training, model_set, folder):
     print(f"ramp_errors = {sum(w['errors']['0'] for w in windows)}")
     print(f"ramp_train_done = {int(bool(ramp['codes']['train_done']))}")
     print(f"training_cpu_s = {resource_seconds() - before:.0f}")
-    return 1 if failed else 0
+    return 0
 
 
 def resource_seconds():

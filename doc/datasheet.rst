@@ -778,3 +778,45 @@ The slow corners close the two lower eyes. In their step runs the rising and fal
 ``lanemodel.lane_middle_eye_mv(model_set, codes, temp_c=None, aggressors=True)`` returns the model's middle eye height in mV and the 127 symbols counted, on the lane's own pattern: the same 40 symbols of lead-in, the same neighbours rotated by 42 and 85 symbols and aligned as the lane drives them, and the codes of a lane code file (``cm_c`` and ``cm_p`` become branch codes as the controller forms them). The far pad is measured with the lane's own eye functions. ``lanemodel.model_error_pct(model_mv, lane_mv)`` gives the difference in percent of the lane's eye.
 
 With the nominal tt codes of section 5, the model gives eyes of 20.1, 26.8 and 28.5 mV, against 9.09, 12.16 and 24.0 mV from the transistor lane at tt (section 3): 120 % apart on the middle eye. The transistor lane was run on the first cells, whose current stage takes its symbols from the qmux outputs through a level decoder. The model carries the qmux's different delays for falling and rising symbols (67.1 and 51.6 ps at 0 C) and the different steps of falling and rising far pads, but not the skew among the four qmux slots, the decoder's delay that depends on the pair of levels, or the current stage's dependence on the symbol before the one it carries, which the plan names as the causes of the lane's small eyes. The lane at its new cells has not been run here.
+
+8.6 Model bench
+---------------
+
+The ``model`` bench builds its own model set at the corner, then runs the byte controller's RTL on the model through ``segboostdq/training.py``: training at 0 C, 64 words of traffic, idle with three refresh windows while the lane warms to 100 C, exit without retraining and 256 words of checked traffic; then training at 0 C again and a ramp to 100 C over 32 refresh windows with traffic between them. The level ratio of each window is taken on the held TX levels with TAPEN low. The table below gives its figures (``signoff sim signoff/segboostdq.toml model --corner CORNER``, model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Training at 0 C
+     - done in 7,756 words
+     - cal-fail at the symbol offset step
+     - cal-fail at the symbol offset step
+     - done in 6,934 words
+   * - Errors after idle exit (bits checked)
+     - 48 (7,776)
+     - not judged
+     - not judged
+     - 214 (7,776), cal-fail raised after exit
+   * - Lowest level ratio over the ramp (windows)
+     - 0.982 (32)
+     - not judged
+     - not judged
+     - 0.987 (32)
+   * - Traffic errors over the ramp
+     - 8
+     - not run
+     - not run
+     - 33
+   * - CPU seconds: block runs and whole bench
+     - 133, 227
+     - 155, 319
+     - 180, 320
+     - 216, 335
+
+Idle exit is not error-free on the model. At tt, with the codes held, the lane's sampling instants move by 7.5 ps from 0 to 100 C and the far-pad references by 3 to 6 mV, against eyes about 0.3 UI wide and 29 to 35 mV high. Refresh windows do not run the level loop while the stage is off, the first window after exit only measures, and the references are not tracked. The slow corners do not train, because the model's two lower eyes are closed with today's cells (section 8.4), so the bench stops there and neither row is judged. The CPU time is over the plan's 3 minutes a corner at every corner.
