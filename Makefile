@@ -12,7 +12,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup cells lane test check codes benches channel-plot logic training-plot clean
+.PHONY: all setup cells lane test check codes model-sets benches channel-plot logic training-plot clean
 
 all: cells
 
@@ -39,6 +39,9 @@ lane: cells
 
 codes: cells
 	$(PYTHON) tools/nominal_codes.py
+
+model-sets: cells
+	$(PYTHON) tools/model_sets.py
 
 # ------------------------------------------------------------------------------
 # Block benches and plots

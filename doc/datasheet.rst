@@ -615,7 +615,7 @@ The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in I
 8 Lane model
 ============
 
-The lane model (``segboostdq/model/``) describes the lane as the byte controller and the lane bench see it. It is built at each corner from short ngspice block runs through the corner's header and the built cell netlists, and it is written as a model set (JSON). ``tools/model_sets.py`` writes the four committed sets ``segboostdq/model/sets/{tt,ss_hot,ss_cold,ff_cold}.json``, which the logic bench reads, and the ``model`` bench (``benches/model.py``) builds its own set at the corner it runs, with no file shared between benches. Every figure in this section comes from the model, built from schematic block runs.
+The lane model (``segboostdq/model/``) describes the lane as the byte controller and the lane bench see it. It is built at each corner from short ngspice block runs through the corner's header and the built cell netlists, and it is written as a model set (JSON). ``tools/model_sets.py`` (``make model-sets``) writes the four committed sets ``segboostdq/model/sets/{tt,ss_hot,ss_cold,ff_cold}.json``, which the logic bench reads, and the ``model`` bench (``benches/model.py``) builds its own set at the corner it runs, with no file shared between benches. Every figure in this section comes from the model, built from schematic block runs.
 
 8.1 Block runs
 --------------
@@ -769,6 +769,51 @@ The table below gives the model's figures at each corner with a code set found o
      - 130
      - 118
      - 163
+
+The voltage and timing budget at tt follows, for each eye on the pattern with the same codes (model). The noise allowance is 2 x 7.03 sigma of the assumed noise, the width a bit error rate of 1e-12 needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Item at tt
+     - Eye 0
+     - Eye 1
+     - Eye 2
+   * - Spacing of the mean levels at the eye centre
+     - 58.8 mV
+     - 59.8 mV
+     - 63.6 mV
+   * - ISI on the pattern, neighbours quiet
+     - -29.2 mV
+     - -27.3 mV
+     - -29.9 mV
+   * - FEXT from both neighbours on the pattern
+     - -4.8 mV
+     - -5.5 mV
+     - -10.0 mV
+   * - Eye on the pattern
+     - 24.8 mV
+     - 27.1 mV
+     - 23.8 mV
+   * - Noise allowance
+     - -7.0 mV
+     - -7.0 mV
+     - -7.0 mV
+   * - Left against the specification's 16 mV
+     - 1.8 mV
+     - 4.1 mV
+     - 0.8 mV
+   * - Eye width
+     - 16.6 ps
+     - 17.6 ps
+     - 29.3 ps
+   * - Phase code step, jitter allowance (2 x 7.03 x 0.5 ps), drift of the sampling instant over 0 to 100 C with codes held
+     - 1.2, 7.0, 7.3 ps
+     - 1.2, 7.0, 7.3 ps
+     - 1.2, 7.0, 7.3 ps
+
+The drift of 6.4 to 7.3 ps between 0 and 100 C takes almost half of the two lower eyes' width, which is why the phase codes must be tracked in refresh windows.
 
 The slow corners close the two lower eyes. In their step runs the rising and falling edges differ more, and the lower eyes carry the current stage's slower settling on top of it. The transistor lane with the tt codes also closed its eyes at both slow corners.
 
