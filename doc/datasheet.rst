@@ -817,6 +817,8 @@ The drift of 6.4 to 7.3 ps between 0 and 100 C takes almost half of the two lowe
 
 The slow corners close the two lower eyes. In their step runs the rising and falling edges differ more, and the lower eyes carry the current stage's slower settling on top of it. The transistor lane with the tt codes also closed its eyes at both slow corners.
 
+A scratch characterization at tt on the next cells, the three-branch cm_boost with static branch codes (392 devices) and the 7-bit phase_dly with its output buffer, ran through the same decks unchanged: the branch map came out as the thermometer, MAIN's falling and rising delays 49.8 and 47.0 ps at 0 C (67.1 and 51.6 ps with today's qmux loads), phase_dly 140 to 266 ps over its 128 codes at 0 C, and the model's eyes on the pattern at its own codes 37.8, 31.1 and 33.8 mV with 0.48 to 0.55 UI (model, not a committed set). Its block runs took 374 CPU seconds, because the larger cm_boost makes the current and launch runs slower.
+
 8.5 Model against transistors
 -----------------------------
 
