@@ -112,14 +112,17 @@ def run_training(training, model_set, folder):
     before = resource_seconds()
     idle = training.idle_exit(model_set, 0.0, seed=1, workdir=folder / "idle", temp_in_idle=100.0)
     codes = idle["codes"]
+    print(f"train_words = {codes['words']}")
     if not codes["train_done"] or codes["cal_fail"]:
+        # The ramp would train the same way first, and its refresh windows
+        # then run into their time-outs for many CPU minutes.
         print(f"error: training at 0 C did not finish cleanly (train_done {codes['train_done']}, "
-              f"cal_fail {codes['cal_fail']}, step {codes['fail_step']})", file=sys.stderr)
+              f"cal_fail {codes['cal_fail']}, step {codes['fail_step']}), so neither idle exit nor "
+              "the ramp is judged", file=sys.stderr)
         return 1
     if idle["words"] <= 0:
         print("error: no traffic words were checked after idle exit", file=sys.stderr)
         return 1
-    print(f"train_words = {codes['words']}")
     print(f"idle_exit_errors = {idle['errors']}")
     print(f"idle_exit_bits = {32 * idle['words']}")
     print(f"idle_exit_decisions = {idle['decisions']}")
@@ -137,6 +140,7 @@ def run_training(training, model_set, folder):
     print(f"ramp_temp_first_c = {min(temps):.1f}")
     print(f"ramp_temp_last_c = {max(temps):.1f}")
     print(f"ramp_errors = {sum(w['errors']['0'] for w in windows)}")
+    print(f"ramp_train_done = {int(bool(ramp['codes']['train_done']))}")
     print(f"training_cpu_s = {resource_seconds() - before:.0f}")
     return 0
 

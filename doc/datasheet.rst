@@ -906,12 +906,12 @@ Other benches call ``segboostdq.training.train(model_set, temp_c, seed, workdir)
 8 Lane model
 ============
 
-The lane model (``segboostdq/model/``) describes the lane as the byte controller and the lane bench see it. It is built at each corner from short ngspice block runs through the corner's header and the built cell netlists, and it is written as a model set (JSON). ``tools/model_sets.py`` writes the four committed sets ``segboostdq/model/sets/{tt,ss_hot,ss_cold,ff_cold}.json``, which the logic bench reads, and the ``model`` bench (``benches/model.py``) builds its own set at the corner it runs, with no file shared between benches. Every figure in this section comes from the model, built from schematic block runs.
+The lane model (``segboostdq/model/``) describes the lane as the byte controller and the lane bench see it. It is built at each corner from short ngspice block runs through the corner's header and the built cell netlists, and it is written as a model set (JSON). ``tools/model_sets.py`` (``make model-sets``) writes the four committed sets ``segboostdq/model/sets/{tt,ss_hot,ss_cold,ff_cold}.json``, which the logic bench reads, and the ``model`` bench (``benches/model.py``) builds its own set at the corner it runs, with no file shared between benches. Every figure in this section comes from the model, built from schematic block runs.
 
 8.1 Block runs
 --------------
 
-The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. The CPU seconds are those of ngspice at tt in ``tools/model_sets.py`` on a shared machine.
+The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. The CPU seconds are those of ngspice at tt in ``tools/model_sets.py`` on a machine shared with other runs, 173 s in all.
 
 .. list-table::
    :header-rows: 1
@@ -924,39 +924,39 @@ The table below lists the block runs of one corner. Runs marked 0 and 100 C are 
    * - slices, 0 and 100 C
      - 8 sst_slice pulling up, 8 pulling down, rx_term at code 48, pad swept over 0 to VDDQ
      - Unit pull-up, pull-down and termination resistance at VDDQ/2 and their slope against the pad voltage
-     - 0.6, 4.8
+     - 0.6, 3.0
    * - current, push, 0 and 100 C
      - cm_bias and cm_boost at symbol 0, branch 0 at codes 8, 16, 32 and 63 sinking at 0.245 V, full scale swept from 0.02 to 0.42 V, full-scale push with 0.245 V of headroom; a second cm_boost with branch codes 8, 16 and 32 at each of the four symbols
      - Current against code, Early voltage, headroom knee, push against sink, and which branches each symbol switches on
-     - 7.7, 7.6
+     - 14.2, 14.0
    * - dac, 0 and 100 C
      - vref_dac at nine codes from 0 to 255
      - DAC transfer
-     - 0.6
+     - 0.4, 0.2
    * - launch, 0 and 100 C
      - Bench quarter-rate clocks through clkbuf into qmux, one UI of symbol 0 in slot 0; MAIN and POST each drive a predriver and one cm_boost input; 8 slices and cm_boost on a resistive pad
      - Bench Q edge to MAIN for falling and rising symbols; bench Q edge to the TX pad, whose drift over temperature moves every sampling instant
-     - 14.5, 15.4
+     - 20.5, 18.3
    * - pulse, one temperature
      - Symbol steps from 3 to 0 and back from bench buffers: 8 slices behind a predriver with the rest of the calibrated driver as its DC resistance, and cm_boost sinking code 32, each through spice/channel.sp to rx_term at the nominal count; one neighbour pulsed by one level
      - Falling and rising far-pad steps of the SST and current-stage groups, FEXT pulse
-     - 33.3
+     - 38.5
    * - strobe, 0 and 100 C
      - Bench strobe through the strobe trace, strobe_rx and strobe_qgen into four phase_dly inputs
      - Delay from the bench strobe edge to each phase_dly input
-     - 25.1
+     - 11.0, 12.0
    * - phase, 0 and 100 C
      - phase_dly at five codes from 0 to full scale, loaded by three strongarm clock inputs
      - Delay against code
-     - 22.7
+     - 12.0, 11.6
    * - bias
      - cm_bias alone, EN rising, ideal 100 uA reference
      - Settling of VBN and VBP to 0.2 % of their moves, which is 1 % of a square-law current near 0.1 V of overdrive
-     - 5.6
+     - 7.1
    * - slicer
      - strongarm against vref_dac at code 128, INP ramped by 16 mV over 24 clock edges
      - Systematic slicer offset
-     - 8.4
+     - 9.4
 
 The characterization reads every port list from the built netlists. It drives cm_boost through its branch code ports (B0_0 to B2_6) or, on today's cell, through the level-code ports (C0_0 to C3_6) with C(s) the sum of the branches on at s, and it runs phase_dly through as many code bits as the cell has, mapping a 6-bit cell onto the 7-bit code by its upper six bits. Every run in this section was made on today's cells: the level-code cm_boost and the 6-bit phase_dly. zq_replica and cal_swap are not built, so the replica is taken as the unit slice at 1:4 against 200 ohm, and the cal path as an ideal swap.
 
@@ -1257,12 +1257,59 @@ The untrimmed spread includes the reference's own mismatch, which the trim absor
      - 11.6 ns
      - 7.0 ns
    * - ngspice CPU seconds of the block runs
-     - 149
-     - 162
-     - 136
-     - 170
+     - 173
+     - 130
+     - 118
+     - 163
+
+The voltage and timing budget at tt follows, for each eye on the pattern with the same codes (model). The noise allowance is 2 x 7.03 sigma of the assumed noise, the width a bit error rate of 1e-12 needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Item at tt
+     - Eye 0
+     - Eye 1
+     - Eye 2
+   * - Spacing of the mean levels at the eye centre
+     - 58.8 mV
+     - 59.8 mV
+     - 63.6 mV
+   * - ISI on the pattern, neighbours quiet
+     - -29.2 mV
+     - -27.3 mV
+     - -29.9 mV
+   * - FEXT from both neighbours on the pattern
+     - -4.8 mV
+     - -5.5 mV
+     - -10.0 mV
+   * - Eye on the pattern
+     - 24.8 mV
+     - 27.1 mV
+     - 23.8 mV
+   * - Noise allowance
+     - -7.0 mV
+     - -7.0 mV
+     - -7.0 mV
+   * - Left against the specification's 16 mV
+     - 1.8 mV
+     - 4.1 mV
+     - 0.8 mV
+   * - Eye width
+     - 16.6 ps
+     - 17.6 ps
+     - 29.3 ps
+   * - Phase code step, jitter allowance (2 x 7.03 x 0.5 ps), drift of the sampling instant over 0 to 100 C with codes held
+     - 1.2, 7.0, 7.3 ps
+     - 1.2, 7.0, 7.3 ps
+     - 1.2, 7.0, 7.3 ps
+
+The drift of 6.4 to 7.3 ps between 0 and 100 C takes almost half of the two lower eyes' width, which is why the phase codes must be tracked in refresh windows.
 
 The slow corners close the two lower eyes. In their step runs the rising and falling edges differ more, and the lower eyes carry the current stage's slower settling on top of it. The transistor lane with the tt codes also closed its eyes at both slow corners.
+
+A scratch characterization at tt on the next cells, the three-branch cm_boost with static branch codes (392 devices) and the 7-bit phase_dly with its output buffer, ran through the same decks unchanged: the branch map came out as the thermometer, MAIN's falling and rising delays 49.8 and 47.0 ps at 0 C (67.1 and 51.6 ps with today's qmux loads), phase_dly 140 to 266 ps over its 128 codes at 0 C, and the model's eyes on the pattern at its own codes 37.8, 31.1 and 33.8 mV with 0.48 to 0.55 UI (model, not a committed set). Its block runs took 374 CPU seconds, because the larger cm_boost makes the current and launch runs slower.
 
 8.5 Model against transistors
 -----------------------------
@@ -1270,3 +1317,45 @@ The slow corners close the two lower eyes. In their step runs the rising and fal
 ``lanemodel.lane_middle_eye_mv(model_set, codes, temp_c=None, aggressors=True)`` returns the model's middle eye height in mV and the 127 symbols counted, on the lane's own pattern: the same 40 symbols of lead-in, the same neighbours rotated by 42 and 85 symbols and aligned as the lane drives them, and the codes of a lane code file (``cm_c`` and ``cm_p`` become branch codes as the controller forms them). The far pad is measured with the lane's own eye functions. ``lanemodel.model_error_pct(model_mv, lane_mv)`` gives the difference in percent of the lane's eye.
 
 With the nominal tt codes of section 5, the model gives eyes of 20.1, 26.8 and 28.5 mV, against 9.09, 12.16 and 24.0 mV from the transistor lane at tt (section 3): 120 % apart on the middle eye. The transistor lane was run on the first cells, whose current stage takes its symbols from the qmux outputs through a level decoder. The model carries the qmux's different delays for falling and rising symbols (67.1 and 51.6 ps at 0 C) and the different steps of falling and rising far pads, but not the skew among the four qmux slots, the decoder's delay that depends on the pair of levels, or the current stage's dependence on the symbol before the one it carries, which the plan names as the causes of the lane's small eyes. The lane at its new cells has not been run here.
+
+8.6 Model bench
+---------------
+
+The ``model`` bench builds its own model set at the corner, then runs the byte controller's RTL on the model through ``segboostdq/training.py``: training at 0 C, 64 words of traffic, idle with three refresh windows while the lane warms to 100 C, exit without retraining and 256 words of checked traffic; then training at 0 C again and a ramp to 100 C over 32 refresh windows with traffic between them. The level ratio of each window is taken on the held TX levels with TAPEN low. The table below gives its figures (``signoff sim signoff/segboostdq.toml model --corner CORNER``, model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Training at 0 C
+     - done in 7,756 words
+     - cal-fail at the symbol offset step
+     - cal-fail at the symbol offset step
+     - done in 6,934 words
+   * - Errors after idle exit (bits checked)
+     - 48 (7,776)
+     - not judged
+     - not judged
+     - 214 (7,776), cal-fail raised after exit
+   * - Lowest level ratio over the ramp (windows)
+     - 0.982 (32)
+     - not judged
+     - not judged
+     - 0.987 (32)
+   * - Traffic errors over the ramp
+     - 8
+     - not run
+     - not run
+     - 33
+   * - CPU seconds: block runs and whole bench
+     - 133, 227
+     - 155, 319
+     - 180, 320
+     - 216, 335
+
+Idle exit is not error-free on the model. At tt, with the codes held, the lane's sampling instants move by 7.5 ps from 0 to 100 C and the far-pad references by 3 to 6 mV, against eyes about 0.3 UI wide and 29 to 35 mV high. Refresh windows do not run the level loop while the stage is off, the first window after exit only measures, and the references are not tracked. The slow corners do not train, because the model's two lower eyes are closed with today's cells (section 8.4), so the bench stops there and neither row is judged. The CPU time is over the plan's 3 minutes a corner at every corner.

@@ -301,8 +301,7 @@ The longer pulse run's ``wrdata`` file held its last time point twice, which the
 The model bench's training stopped at ss_hot and ss_cold with no result: the Plant took the crosstalk pulse's slope from its cursors half a picosecond either side of the sampling instant, and where those two sets of cursors differed in number the subtraction failed. It now evaluates the pulse at both instants on one set of cursors, and a test sweeps every phase code. Shown by ``training.train`` on the ss_cold model set at 0 C (cocotb log of the scenario).
 
 4 Byte controller
-=================
-
+==========
 The entries below were met while building ``dq_byte_ctrl`` and its logic bench. Runs named "scratch" were made outside the project with the scenario given, on the stand-in model sets unless the entry names the characterized ones.
 
 4.1 Icarus at 23 ms a word
@@ -359,3 +358,8 @@ On the characterized tt set, a 40 C rise in idle together with a C0 written two 
 -----------------------------------------
 
 On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. A sweep of the Plant at ss_hot with the codes of the failed run (scratch) shows the cause: with the middle references from the DC step, the middle slicers make 7 to 19 errors in 72 samples at every phase code, and the fewest errors (0 to 2 in 72) come with the middle references about 18 codes (36 mV) higher. The held levels 1 and 2 do not straddle the traffic eye symmetrically at that corner, so the middle reference from DC, which the plan trusts, is too far off for step 6 to see an eye. Not resolved: step 6 would need to search the middle reference together with the phase, and even then the middle eye at ss_hot is barely open on this model. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).
+=======
+3.9 A ramp after failed training ran for minutes
+------------------------------------------------
+
+With the bench set to run the ramp even when training at 0 C had stopped with cal-fail, the ramp at ss_hot trained the same way and then sat in its refresh windows' time-outs; it was stopped after 735 s of the bench. The bench now stops after a failed training and reports that neither case is judged. Shown by ``signoff sim signoff/segboostdq.toml model --corner ss_hot``.
