@@ -49,7 +49,10 @@ def main():
         if args.codes:
             codes = codebook.load(args.codes)
         else:
-            model_set, codes = trained_codes(header, netlist, folder_path)
+            model_set, codes, trained = training.bench_codes(folder_path, "benches/lane.py")
+            if not trained["train_done"] or trained["cal_fail"]:
+                print(f"warning: training stopped at step {trained['fail_step']}; the lane runs with "
+                      "the codes in the registers", file=sys.stderr)
     except (characterize.CharacterizationError, spice.SpiceError, training.TrainingError,
             codebook.CodeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -105,30 +108,6 @@ def main():
             print(f"error: {error}", file=sys.stderr)
             return 1
     return 0
-
-
-def trained_codes(header, netlist, folder):
-    """Block runs at the corner, the model set, and the RTL's training on it."""
-    corner = characterize.Corner(
-        header, netlist, folder / "blocks", os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"],
-        name=os.environ.get("SIGNOFF_CORNER", ""), process=os.environ.get("SIGNOFF_PROCESS", ""),
-        rscale=os.environ.get("SIGNOFF_RSCALE", "1"), cscale=os.environ.get("SIGNOFF_CSCALE", "1"))
-    model_set = characterize.characterize(corner, "benches/lane.py")
-    print(f"block_runs = {len(corner.cpu_s)}")
-    print(f"block_runs_cpu_s = {sum(corner.cpu_s.values()):.0f}")
-
-    trained = training.train(model_set, corner.temp_c, seed=1, workdir=folder / "train")
-    print(f"train_done = {int(bool(trained['train_done']))}")
-    print(f"train_cal_fail = {int(bool(trained['cal_fail']))}")
-    print(f"train_words = {trained['words']}")
-    # A training that stops early leaves its codes in the registers, and the
-    # lane runs with those: its bits are still counted, and the errors show.
-    if not trained["train_done"] or trained["cal_fail"]:
-        print(f"warning: training stopped at step {trained['fail_step']}; the lane runs with the "
-              "codes in the registers", file=sys.stderr)
-    codes = {key: trained[key] for key in codebook.KEYS}
-    codebook.check(codes)
-    return model_set, codes
 
 
 if __name__ == "__main__":

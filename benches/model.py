@@ -70,10 +70,11 @@ def main():
     if not (header and netlist and folder):
         print("error: run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)", file=sys.stderr)
         return 2
-    corner = characterize.Corner(
-        header, netlist, folder, os.environ["SIGNOFF_VDD"], os.environ["SIGNOFF_TEMP"],
-        name=os.environ.get("SIGNOFF_CORNER", ""), process=os.environ.get("SIGNOFF_PROCESS", ""),
-        rscale=os.environ.get("SIGNOFF_RSCALE", "1"), cscale=os.environ.get("SIGNOFF_CSCALE", "1"))
+    try:
+        corner = characterize.Corner.from_environment(folder)
+    except characterize.CharacterizationError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
     try:
         model_set = characterize.characterize(corner, "benches/model.py")
     except (characterize.CharacterizationError, spice.SpiceError, ValueError) as error:

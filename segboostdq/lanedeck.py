@@ -32,11 +32,8 @@ EYE_WINDOW_UI = 12          # far-pad latency search, from 4 UI ahead of the fir
 # before the counted period, against a channel whose step response still
 # lacks 2.7 % of its final value after 24 UI.
 
-# Neighbour patterns by symbol of the counted period: the PRBS7 period under
-# the first rotation, then under the second from the given symbol on. These
-# are the patterns of the first lane runs, whose 191-symbol record wrapped
-# at those symbols, kept so that the lane figures stay comparable.
-AGGRESSORS = ((42, 109, 105), (85, 66, 21))
+# Neighbours carry the PRBS7 period rotated by these many symbols.
+AGGRESSOR_SHIFTS = (42, 85)
 
 
 def sent_symbols():
@@ -94,16 +91,11 @@ def stream_bits(symbols, total_captures):
     return streams
 
 
-def aggressor_symbols(total, pattern):
-    """Symbols of one neighbour by deck index, for a record of total symbols."""
+def aggressor_symbols(total, shift):
+    """Symbols of one neighbour by deck index: the PRBS7 period rotated by
+    shift, aligned so that deck index LEAD_SYMBOLS starts the rotation."""
     period = prbs.symbols_from_bits(prbs.prbs7(254))
-    first_rotation, switch, second_rotation = pattern
-    symbols = []
-    for index in range(total):
-        position = index - LEAD_SYMBOLS
-        rotation = first_rotation if position < switch else second_rotation
-        symbols.append(period[(position + rotation) % 127])
-    return symbols
+    return [period[(index - LEAD_SYMBOLS + shift) % 127] for index in range(total)]
 
 
 def aggressor_points(symbols, vdd, swing):
@@ -218,9 +210,9 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
     # aggressors
     swing = 0.42
     lines.append("* neighbours: PRBS7 at the victim's swing, 50 ohm sources, POD far ends")
-    for index, pattern in enumerate(AGGRESSORS):
+    for index, shift in enumerate(AGGRESSOR_SHIFTS):
         tag = "ab"[index]
-        neighbour = aggressor_symbols(len(symbols), pattern)
+        neighbour = aggressor_symbols(len(symbols), shift)
         lines.append(pwl(aggressor_points(neighbour, vdd, swing), f"Vagg{tag}", f"agg{tag}src"))
         lines.append(f"Ragg{tag}_tx agg{tag}src agg{tag}_tx 50")
         lines.append(f"Cagg{tag}_tx agg{tag}_tx 0 {PAD_FF}f")

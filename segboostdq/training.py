@@ -15,14 +15,14 @@ import os
 import pathlib
 import tempfile
 
+from . import codes as codebook
 from .model import modelset
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TESTBENCH = ROOT / "benches" / "logic_tb" / "tb_dq_byte_ctrl.sv"
 TOPLEVEL = "tb_dq_byte_ctrl"
-CODE_KEYS = ("count_pu", "count_pd", "post_count", "term_count", "tapen",
-             "cm_c", "cm_p", "vref", "phase")
+CODE_KEYS = codebook.KEYS
 
 
 class TrainingError(Exception):
@@ -138,3 +138,31 @@ def ramp(model_set: dict, temp_from: float = 0.0, temp_to: float = 100.0, seed: 
     result = simulate(_spec(model_set, temp_from, seed, actions, registers=[list(r) for r in registers]),
                       _workdir(workdir, "ramp"))
     return {"codes": _train_result(result), "windows": result["actions"][1]["windows"]}
+
+
+# ------------------------------------------------------------------------------
+# Codes for a transistor bench
+# ------------------------------------------------------------------------------
+
+def bench_codes(folder, generator, report=print):
+    """Block runs at the sign-off corner, the model set, and training on it.
+
+    A training that stops early leaves its codes in the registers, and the
+    bench runs with those, so that its figures still show what they give.
+    Returns the model set, the code set and the training result.
+    """
+    from .model import characterize
+
+    corner = characterize.Corner.from_environment(pathlib.Path(folder) / "blocks")
+    model_set = characterize.characterize(corner, generator)
+    report(f"block_runs = {len(corner.cpu_s)}")
+    report(f"block_runs_cpu_s = {sum(corner.cpu_s.values()):.0f}")
+
+    trained = train(model_set, corner.temp_c, seed=1, workdir=pathlib.Path(folder) / "train")
+    report(f"train_done = {int(bool(trained['train_done']))}")
+    report(f"train_cal_fail = {int(bool(trained['cal_fail']))}")
+    report(f"train_words = {trained['words']}")
+    codes = {key: trained[key] for key in codebook.KEYS}
+    codebook.check(codes)
+    return model_set, codes, trained
+

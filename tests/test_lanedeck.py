@@ -152,12 +152,13 @@ def test_record_covers_the_eye_search_and_the_last_decision():
     assert stop - last_symbol_out >= 8 * UI
 
 
-def test_neighbours_switch_rotation_once():
+def test_neighbours_are_prbs7_rotations():
     period = prbs.symbols_from_bits(prbs.prbs7(254))
-    neighbour = lanedeck.aggressor_symbols(lanedeck.LEAD_SYMBOLS + 127, (42, 109, 105))
-    counted = neighbour[lanedeck.LEAD_SYMBOLS:]
-    assert counted[:109] == [period[(n + 42) % 127] for n in range(109)]
-    assert counted[109:] == [period[(n + 105) % 127] for n in range(109, 127)]
+    for shift in lanedeck.AGGRESSOR_SHIFTS:
+        neighbour = lanedeck.aggressor_symbols(lanedeck.LEAD_SYMBOLS + 127, shift)
+        counted = neighbour[lanedeck.LEAD_SYMBOLS:]
+        assert counted == [period[(n + shift) % 127] for n in range(127)]
+    assert lanedeck.aggressor_symbols(3, 42) != lanedeck.aggressor_symbols(3, 85)
 
 
 def test_strobe_starts_from_its_mean_level():

@@ -321,6 +321,19 @@ class Corner:
         self.cpu_s = {}
         self.runs = {}
 
+    @classmethod
+    def from_environment(cls, folder):
+        """The corner that sign-off sets for a command bench."""
+        env = os.environ
+        missing = [name for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_TEMP")
+                   if not env.get(name)]
+        if missing:
+            raise CharacterizationError(f"run under signoff: {', '.join(missing)} not set")
+        return cls(env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], folder, env["SIGNOFF_VDD"],
+                   env["SIGNOFF_TEMP"], name=env.get("SIGNOFF_CORNER", ""),
+                   process=env.get("SIGNOFF_PROCESS", ""), rscale=env.get("SIGNOFF_RSCALE", "1"),
+                   cscale=env.get("SIGNOFF_CSCALE", "1"))
+
     def header(self, temp_c):
         path = self.folder / f"header_{temp_c:g}.spice"
         self.folder.mkdir(parents=True, exist_ok=True)

@@ -6,18 +6,17 @@ import math
 
 import numpy as np
 
-from .. import eye, prbs
+from .. import eye, lanedeck, prbs
 from . import levels
 from .modelset import at_temp
 from .plant import Plant
 
 STEPS = 64
-LANE_LEAD = 40
-LANE_TAIL = 24
-LANE_SHIFTS = (42, 85)
+LANE_LEAD = lanedeck.LEAD_SYMBOLS
+LANE_SHIFTS = lanedeck.AGGRESSOR_SHIFTS
 # The lane's ser2 stages capture once in the operating point, so each victim
 # symbol leaves 8 symbols ahead of the neighbour symbol of the same index.
-LANE_VICTIM_AHEAD = 8
+LANE_VICTIM_AHEAD = lanedeck.EARLY_SYMBOLS
 Q_1E12 = 7.034
 
 
@@ -135,19 +134,17 @@ def prbs7_pattern():
 
 def lane_symbols():
     """The lane's sent sequence: lead, 127 counted symbols, tail."""
-    period = prbs7_pattern()
-    total = LANE_LEAD + 127 + LANE_TAIL
-    start = (-LANE_LEAD) % 127
-    return [period[(start + n) % 127] for n in range(total)]
+    return lanedeck.sent_symbols()[0]
 
 
 def lane_aggressors(symbols):
-    """Neighbour sequences as the lane drives them, aligned with the victim."""
+    """Neighbour sequences as the lane drives them, aligned with the victim:
+    victim symbol n is on the line with neighbour symbol n - LANE_VICTIM_AHEAD."""
+    total = len(symbols) + LANE_VICTIM_AHEAD
     result = []
     for shift in LANE_SHIFTS:
-        rotated = symbols[shift:] + symbols[:shift]
-        aligned = [rotated[(n - LANE_VICTIM_AHEAD) % len(rotated)] for n in range(len(symbols))]
-        result.append(aligned)
+        neighbour = lanedeck.aggressor_symbols(total, shift)
+        result.append([neighbour[(n - LANE_VICTIM_AHEAD) % total] for n in range(len(symbols))])
     return result
 
 
