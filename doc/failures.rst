@@ -141,3 +141,8 @@ A first cm_step that stepped the branch codes through a transient, 100 ps a code
 ---------------------------
 
 The driver bench with the whole PRBS7 period ran past sign-off's 20-minute limit at tt, and cm_ripple took 8.4 CPU minutes once the stage held 392 devices. The driver bench now counts a 40-symbol PRBS7 window that holds every transition at least twice and uses KLU (7.4 CPU minutes at tt, still above its 3-minute budget), and cm_ripple starts its traffic after 3 ns of level 0 instead of 20 ns, since the operating point already settles the bias (4.3 CPU minutes, same figures). Shown by ``signoff sim`` of both benches at tt.
+
+3.6 Operating point with a push code
+------------------------------------
+
+The level search of ``tools/nominal_codes.py`` at tt stopped on its held-symbol deck for level 2 with C2 = +17 (branch 2 pushing 17 codes, branch 1 sinking 36): gmin stepping, source stepping and the transient operating point all failed, with and without KLU, with singular-matrix warnings at nodes of the disabled post instance. The deck with sink codes converges, and so does cm_ripple with a push of 10 codes on branch 2. Not resolved; the code search now covers sinks only, which holds at tt because every level below 3 lies under the SST driver's own level. Shown by the code script's run ``held_s2_t0_-26_-19_17_0`` at tt.

@@ -125,9 +125,12 @@ def current_code(codes, level, target):
     """Signed level code whose held TX pad level is nearest the target (TAPEN low).
 
     The stage takes branch codes, B(k-1) = C(k-1) - C(k), so the search for
-    level k keeps C(k) within 63 codes of the level below it.
+    level k keeps C(k) within 63 codes of the level below it. It searches
+    sinks only: at tt every level below 3 lies under the SST driver's own
+    level, and the held deck's operating point failed with a push of 17 codes
+    on branch 2.
     """
-    low, high = -63, 63
+    low, high = -63, 0
     if level > 0:
         below = codes["cm_c"][level - 1]
         low, high = max(low, below - 63), min(high, below + 63)
