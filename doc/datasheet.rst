@@ -284,6 +284,8 @@ The table below gives the stage's figures at tt (schematic). The delay figures c
 
 At ss_hot the slices' l-plane transitions lag their m-plane transitions by 3.5 ps, because the dummy capacitors of the lighter buses scale with cscale while the slice gates do not, and the current stage, whose M and L inputs are loaded alike, reads up to 4.6 ps early against them. The driver bench measures the whole transmit path at the TX pad (section 6). An edge is timed where the pad crosses the midpoint of its values at the centres of the two UIs it joins, the edge spread is the largest minus the smallest mean over the twelve transition classes, the slot skew the same over the four 4:1 slots, and the level error the largest mean residual over the pairs of present and previous symbol after a linear fit of the pad at mid-UI on the present and four past symbols. At tt it gave an edge spread of 10.26 ps over 30 edges in 12 classes, a slot skew of 5.79 ps and a level error of 3.08 mV over 36 symbols, against budgets of 3 ps, 2 ps and 3 mV. The slot skew follows the stack position of each slot's input in qmux's NAND4 output stage and dominates the edge spread, since each class holds only two or three edges. Both are listed in ``signoff/pending``.
 
+With the three-branch stage, the lane run of ``tools/nominal_codes.py`` at tt (mid-range phase codes, all twelve slicers, aggressors on, 127 counted symbols, schematic) gave far-pad eyes of 26.15, 30.89 and 32.74 mV and widths of 0.250, 0.484 and 0.359 UI, against 9.09, 12.16 and 23.95 mV and 0.125 UI for the smallest width with the first current stage, and 0.276 pJ/bit. That run samples at mid-range phase codes before the references are moved, so its 20 bit errors in 254 do not judge the lane. The lane with the regenerated codes of section 5 has not been run yet, so the figures of section 3 are still those of the first current stage.
+
 5 Codes
 =======
 
@@ -306,16 +308,16 @@ The transistor lane runs with a nominal code set for tt, ``codes/lane_tt.toml``,
      - 47
      - The pull-up count, as the replica and the termination share it.
    * - cm_c
-     - -25, -18, -9, 0
-     - Held symbols with TAPEN low and the far end terminated, codes bisected until the TX pad sits at 280, 420 and 560 mV below a level 3 of 700 mV (420 mV outer swing).
+     - -26, -19, -9, 0
+     - Held symbols with TAPEN low and the far end terminated, sink codes bisected until the TX pad sits at 279, 419 and 559 mV (targets 280, 420 and 560 mV below a level 3 of 700 mV, 420 mV outer swing). The stage takes the branch codes B0, B1, B2 = -7, -10, -9.
    * - cm_p
-     - 6, 4, 2, 0
-     - w (abs(C0) - abs(C(3-j))) for post symbol j, with w = 12/47.
+     - 7, 4, 2, 0
+     - w (abs(C0) - abs(C(3-j))) for post symbol j, with w = 12/47. The post branches take -3, -2, -2.
    * - vref
-     - 143, 168, 199 on every phase
-     - Thresholds of the far-pad eyes in a PRBS run at mid-range phase codes (468, 519 and 582 mV), through the DC transfer of vref_dac.
+     - 131, 159, 190 on every phase
+     - Thresholds of the far-pad eyes in a PRBS run at mid-range phase codes (443, 500 and 565 mV), through the DC transfer of vref_dac.
    * - phase
-     - 20, 20, 20, 20
+     - 38, 38, 38, 38
      - Eye centre in the same run against each phase's rising edge, moved by phase_dly's delay against code (17 codes run, about 2.2 ps a code).
 
 6 Verification

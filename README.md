@@ -36,7 +36,7 @@ The table below gives the figures of the transistor lane and its channel as they
 | Far-end crosstalk at 8 GHz, each neighbour | -30.000 dB | -31 to -29 dB | bench channel model, same run |
 | Transient pulse against FFT of S21 | 0.20 % | at most 5 % | bench channel model, same run |
 
-One transient run of the lane, about 2,800 FinFETs over 11.7 ns at a 1 ps step, takes 25 to 29 CPU minutes here (1,637 s of ngspice at tt). With the tt codes, the lane gave 24, 18 and 20 bit errors in 254 at ss_hot, ss_cold and ff_cold in `signoff run`, because the codes of each corner come from the controller's training, which is not built yet; at ff_cold the eyes are open (26.71 mV, 0.297 UI) and the errors come from the tt phase and reference codes. Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+One transient run of the lane, about 2,800 FinFETs over 11.7 ns at a 1 ps step, takes 25 to 29 CPU minutes here (1,637 s of ngspice at tt). With the tt codes, the lane gave 24, 18 and 20 bit errors in 254 at ss_hot, ss_cold and ff_cold in `signoff run`, because the codes of each corner come from the controller's training, which is not built yet; at ff_cold the eyes are open (26.71 mV, 0.297 UI) and the errors come from the tt phase and reference codes. The three-branch current stage of segboostdq architecture, section 3, replaced the first one's decoder: in the lane run of the code script at tt it gave far-pad eyes of 26.15, 30.89 and 32.74 mV (widths 0.250, 0.484, 0.359 UI) at mid-range phase codes, and the lane with the regenerated codes has not been run yet (see `doc/datasheet.rst`, section 4.1). Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
 
 ![Far-pad eye at tt](doc/eye_tt.png)
 
