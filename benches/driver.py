@@ -7,8 +7,9 @@
 Sign-off calls this as a command bench with the transmit cells in `cell`.
 A PRBS7 transient from the ser2 stages through the pad into the channel,
 far end terminated, gives the edge spread, the level error and the slot
-skew at the TX pad. DC decks on the code set give the swing, level ratio
-and output impedance.
+skew at the TX pad. DC decks give the swing, level ratio and output
+impedance with the codes that the controller's training on the model of
+this corner found.
 """
 
 import argparse
@@ -22,7 +23,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from segboostdq import codes as codebook  # noqa: E402
-from segboostdq import driverdeck, eye, lanedeck, linearity, spice, waveform  # noqa: E402
+from segboostdq import driverdeck, eye, lanedeck, linearity, spice, training, waveform  # noqa: E402
+from segboostdq.model import characterize  # noqa: E402
 
 
 def pad_timing(data, symbols):
@@ -45,7 +47,7 @@ def pad_timing(data, symbols):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--codes", default=str(ROOT / "codes" / "lane_tt.toml"))
+    parser.add_argument("--codes", help="a code file in place of training, for design work")
     parser.add_argument("--skip-transient", action="store_true", help="DC decks only")
     args = parser.parse_args()
 
@@ -56,7 +58,22 @@ def main():
         print("error: run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)", file=sys.stderr)
         return 2
     folder = pathlib.Path(folder)
-    codes = codebook.load(args.codes)
+    try:
+        if args.codes:
+            codes = codebook.load(args.codes)
+        else:
+            _, codes, trained = training.bench_codes(folder, "benches/driver.py")
+            if not trained["train_done"] or trained["cal_fail"]:
+                print(f"warning: training stopped at step {trained['fail_step']}; the driver runs "
+                      "with the codes in the registers", file=sys.stderr)
+    except (characterize.CharacterizationError, spice.SpiceError, training.TrainingError,
+            codebook.CodeError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    for key in ("count_pu", "count_pd", "post_count"):
+        print(f"code_{key} = {codes[key]}")
+    for index, value in enumerate(codes["cm_c"]):
+        print(f"code_cm_c{index} = {value}")
     ui = lanedeck.UI_PS * 1e-12
     lines = []
     cpu_start = spice.child_cpu_seconds()
