@@ -13,7 +13,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup cells lane test check codes model-sets benches crossed channel-plot logic training-plot clean
+.PHONY: all setup cells lane test check model-sets benches crossed channel-plot logic training-plot clean
 
 all: cells
 
@@ -37,9 +37,6 @@ build/cells/%.sp: cells/%.sch cells/%.sym tools/netlist.py
 # ------------------------------------------------------------------------------
 lane: cells
 	signoff sim $(CONFIG) lane --corner $(CORNER)
-
-codes: cells
-	$(PYTHON) tools/nominal_codes.py
 
 model-sets: cells
 	$(PYTHON) tools/model_sets.py
