@@ -110,7 +110,7 @@ def transient(header, netlist, codes, symbols, stop_ps, data_file):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {lanedeck.STEP_PS}p {stop_ps:.1f}p 0 {lanedeck.STEP_PS}p",
+        spice.tran(lanedeck.STEP_PS, stop_ps),
         f"wrdata {data_file} {' '.join(probes)}",
         "echo driver_transient_done",
         ".endc",

@@ -5,7 +5,7 @@
 import pathlib
 
 from . import codes as codebook
-from . import decisions, energy, eye, prbs
+from . import decisions, energy, eye, prbs, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -252,7 +252,7 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
-        f"tran {STEP_PS}p {stop_ps:.1f}p 0 {STEP_PS}p",
+        spice.tran(STEP_PS, stop_ps),
         f"wrdata {data_file} {' '.join(probes)}",
         "echo lane_transient_done",
         ".endc",

@@ -67,6 +67,15 @@ def corner_header(process, vdd, temp, rscale, cscale, seed=1):
     ])
 
 
+def tran(step_ps, stop_ps):
+    """A transient line whose stop time falls half a step past the grid.
+
+    ngspice 45 aborted a pulse run at ss_cold with "timestep too small"
+    exactly at a stop time on the step grid; half a step later it ends cleanly.
+    """
+    return f"tran {step_ps:g}p {stop_ps + 0.5 * step_ps:.1f}p 0 {step_ps:g}p"
+
+
 def child_cpu_seconds():
     usage = resource.getrusage(resource.RUSAGE_CHILDREN)
     return usage.ru_utime + usage.ru_stime

@@ -6,6 +6,7 @@ import pathlib
 import re
 
 from .. import codes as codebook
+from .. import spice
 from ..lanedeck import clock, pwl, wrap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
@@ -274,7 +275,7 @@ def pulse_deck(header, netlist, ports, vdd, slices, r_pu, r_pd, rise_ps, stop_ps
 
     probes = ["v(symm)", "v(txa)", "v(fara)", "v(txb)", "v(farb)", "v(farc)"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop_ps:.1f}p 0 1p",
+              spice.tran(1, stop_ps),
               f"wrdata {data_file} {' '.join(probes)}",
               "echo pulse_done", ".endc", ".end", ""]
     return "\n".join(lines), probes, {"step_v": step, "start_ps": start}
@@ -320,7 +321,7 @@ def launch_deck(header, netlist, ports, vdd, stop_ps, data_file):
     lines += ["Rtxup tx vddq_ip 60", "Rtxdn tx 0 300", f"Ctx tx 0 {2 * PAD_FF}f", ""]
     probes = ["v(main)", "v(tx)"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop_ps:.1f}p 0 1p",
+              spice.tran(1, stop_ps),
               f"wrdata {data_file} {' '.join(probes)}",
               "echo launch_done", ".endc", ".end", ""]
     return "\n".join(lines), probes, {"launch_ps": FIRST_PS + LAUNCH_FRAME * FRAME_PS}
@@ -371,7 +372,7 @@ def strobe_deck(header, netlist, ports, vdd, stop_ps, data_file):
         lines.append(f"Ccks{q} cks{q} 0 '6*cscale*1f'")
     probes = [f"v(ph{q})" for q in range(4)]
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop_ps:.1f}p 0 1p",
+              spice.tran(1, stop_ps),
               f"wrdata {data_file} {' '.join(probes)}",
               "echo strobe_done", ".endc", ".end", ""]
     return "\n".join(lines), probes
@@ -454,7 +455,7 @@ def slicer_deck(header, netlist, ports, vdd, ref_v, data_file, code=128, span_mv
               "Rin inp_src inp 25",
               "xs vdd_ip 0 ck inp ref outp outn strongarm",
               ".control", "set wr_singlescale", "set wr_vecnames",
-              f"tran 1p {stop:.1f}p 0 1p",
+              spice.tran(1, stop),
               f"wrdata {data_file} v(ck) v(outp) v(outn) v(inp) v(ref)",
               "echo slicer_done", ".endc", ".end", ""]
     return "\n".join(lines)
