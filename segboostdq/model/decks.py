@@ -404,7 +404,9 @@ def phase_deck(header, netlist, ports, vdd):
     for code in cell_codes:
         for b in range(bits):
             control.append(f"alter vt{b} = {vdd if (code >> b) & 1 else 0}")
-        control += ["tran 1p 0.62n",
+        # The 7-bit cell takes up to about 350 ps at ss_hot, so the second
+        # output edge can come after 0.62 ns.
+        control += ["tran 1p 0.9n",
                     f"meas tran d{code} trig v(clk) val={vdd / 2:.4f} rise=2 targ v(out) val={vdd / 2:.4f} rise=2",
                     f"echo delay{code} = $&d{code}"]
     control += ["echo phase_done", ".endc", ".end", ""]
