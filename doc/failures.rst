@@ -359,3 +359,17 @@ On the characterized tt set, a 40 C rise in idle together with a C0 written two 
 -----------------------------------------
 
 On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. A sweep of the Plant at ss_hot with the codes of the failed run (scratch) shows the cause: with the middle references from the DC step, the middle slicers make 7 to 19 errors in 72 samples at every phase code, and the fewest errors (0 to 2 in 72) come with the middle references about 18 codes (36 mV) higher. The held levels 1 and 2 do not straddle the traffic eye symmetrically at that corner, so the middle reference from DC, which the plan trusts, is too far off for step 6 to see an eye. Not resolved: step 6 would need to search the middle reference together with the phase, and even then the middle eye at ss_hot is barely open on this model. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).
+
+5 Lane run time
+===============
+
+5.1 Solver options on the lane deck
+-----------------------------------
+
+The transistor lane spends its time in the BSIM-CMG evaluations, at a step count fixed by the 1 ps limit. A copy of the lane deck at tt, stopped at 1.6 ns, took 287 CPU s with 1,785 time points, 6,158 transient iterations (3.45 a point, against a floor of 2) and 687 iterations for the operating point. The device load took 236 s of it, while factoring and solving the whole matrix took 11 s, so the channel ladder cannot account for more than about 4 %. None of the following options brought a usable gain, with 54 slicer decisions equal and the far pad within 0.01 mV in every case:
+
+- ``bypass=1`` left every iteration count and the CPU time unchanged, so the OSDI devices are not bypassed in this ngspice.
+- ``vntol=1e-5`` and ``abstol=1e-10`` cut the transient iterations by 3.2 % and 0.9 %, which is within the run-to-run spread of the CPU time (about 7 % on the shared machine).
+- ``noopiter`` saved 3 iterations of 687, since the first Newton attempt fails at once and dynamic gmin stepping does the work.
+
+The static devices (reference DACs, code-driven branches of cm_boost and phase_dly) cannot be skipped without changing the cells, so the lane stays near 1,100 CPU s at tt. Keeping only the probes with ``save`` gives the same waveform with a third of the memory.

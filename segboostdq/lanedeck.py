@@ -256,10 +256,14 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
 
     probes = ["v(rxpad)", "v(txpad)"] + [f"v(s{s})" for s in range(12)]
     probes += [f"v(cks{q})" for q in range(4)] + ["i(Vvdd)", "i(Vvddq)"]
+    # Only the probes are kept in memory. Saving every node vector made the
+    # 1.6 ns deck at tt three times larger (194 against 70 MB) and slower,
+    # with the same waveform.
     lines += [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save {' '.join(probes)}",
         f"tran {STEP_PS}p {stop_ps:.1f}p 0 {STEP_PS}p",
         f"wrdata {data_file} {' '.join(probes)}",
         "echo lane_transient_done",
