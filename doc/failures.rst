@@ -366,10 +366,11 @@ On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on t
 5.1 Solver options on the lane deck
 -----------------------------------
 
-The transistor lane spends its time in the BSIM-CMG evaluations, at a step count fixed by the 1 ps limit. A copy of the lane deck at tt, stopped at 1.6 ns, took 287 CPU s with 1,785 time points, 6,158 transient iterations (3.45 a point, against a floor of 2) and 687 iterations for the operating point. The device load took 236 s of it, while factoring and solving the whole matrix took 11 s, so the channel ladder cannot account for more than about 4 %. None of the following options brought a usable gain, with 54 slicer decisions equal and the far pad within 0.01 mV in every case:
+The transistor lane spends its time in the BSIM-CMG evaluations, at a step count fixed by the 1 ps limit. A copy of the lane deck at tt, stopped at 1.6 ns, took 265 to 287 CPU s in two runs, with 1,785 time points, 6,158 transient iterations (3.45 a point, against a floor of 2) and 687 iterations for the operating point. The device load took 236 s of it, while factoring and solving the whole matrix took 11 s, so the channel ladder cannot account for more than about 4 %. None of the following options brought a usable gain. The 54 slicer decisions stayed equal in every case:
 
 - ``bypass=1`` left every iteration count and the CPU time unchanged, so the OSDI devices are not bypassed in this ngspice.
-- ``vntol=1e-5`` and ``abstol=1e-10`` cut the transient iterations by 3.2 % and 0.9 %, which is within the run-to-run spread of the CPU time (about 7 % on the shared machine).
+- ``vntol=1e-5`` and ``abstol=1e-10`` cut the transient iterations by 3.2 % and 0.9 %, with the far pad within 0.01 mV, which is well inside the run-to-run spread of the CPU time (8 % between two runs of the same deck on the shared machine).
+- ``method=gear`` took 1.9 % more transient iterations and moved the far pad by 1.73 mV, more than the 0.3 mV allowed.
 - ``noopiter`` saved 3 iterations of 687, since the first Newton attempt fails at once and dynamic gmin stepping does the work.
 
-The static devices (reference DACs, code-driven branches of cm_boost and phase_dly) cannot be skipped without changing the cells, so the lane stays near 1,100 CPU s at tt. Keeping only the probes with ``save`` gives the same waveform with a third of the memory.
+The static devices (reference DACs, code-driven branches of cm_boost and phase_dly) cannot be skipped without changing the cells, so the lane stays near 1,100 CPU s at tt. Keeping only the probes with ``save`` gives the same waveform with 70 MB of memory instead of 194 MB, at no measurable change in CPU time (249 and 276 CPU s).

@@ -256,9 +256,9 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
 
     probes = ["v(rxpad)", "v(txpad)"] + [f"v(s{s})" for s in range(12)]
     probes += [f"v(cks{q})" for q in range(4)] + ["i(Vvdd)", "i(Vvddq)"]
-    # Only the probes are kept in memory. Saving every node vector made the
-    # 1.6 ns deck at tt three times larger (194 against 70 MB) and slower,
-    # with the same waveform.
+    # Only the probes are kept in memory. With every node vector saved, a
+    # 1.6 ns copy of the deck at tt grew to 194 MB against 70 MB, for the
+    # same waveform and CPU time, and the whole lane must fit a 2-core CI host.
     lines += [
         ".control",
         "set wr_singlescale",
