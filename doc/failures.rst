@@ -370,7 +370,7 @@ The transistor lane spends its time in the BSIM-CMG evaluations, at a step count
 
 - ``bypass=1`` left every iteration count and the CPU time unchanged, so the OSDI devices are not bypassed in this ngspice.
 - ``vntol=1e-5`` and ``abstol=1e-10`` cut the transient iterations by 3.2 % and 0.9 %, with the far pad within 0.01 mV, which is well inside the run-to-run spread of the CPU time (8 % between two runs of the same deck on the shared machine).
-- ``method=gear`` took 1.9 % more transient iterations and moved the far pad by 1.73 mV, more than the 0.3 mV allowed.
+- ``method=gear`` took 1.9 % more transient iterations and moved the far pad by 1.73 mV, beyond the 0.3 mV accepted for a faster deck.
 - ``noopiter`` saved 3 iterations of 687, since the first Newton attempt fails at once and dynamic gmin stepping does the work.
 
 The static devices (reference DACs, code-driven branches of cm_boost and phase_dly) cannot be skipped without changing the cells, so the lane stays near 1,100 CPU s at tt. Keeping only the probes with ``save`` gives the same waveform with 70 MB of memory instead of 194 MB, at no measurable change in CPU time (249 and 276 CPU s).
