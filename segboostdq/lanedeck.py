@@ -248,10 +248,14 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
 
     probes = ["v(rxpad)", "v(txpad)"] + [f"v(s{s})" for s in range(12)]
     probes += [f"v(cks{q})" for q in range(4)] + ["i(Vvdd)", "i(Vvddq)"]
+    # Only the probes are kept in memory. With every node vector saved, a
+    # 1.6 ns copy of the deck at tt grew to 194 MB against 70 MB, for the
+    # same waveform and CPU time, and the whole lane must fit a 2-core CI host.
     lines += [
         ".control",
         "set wr_singlescale",
         "set wr_vecnames",
+        f"save {' '.join(probes)}",
         spice.tran(STEP_PS, stop_ps),
         f"wrdata {data_file} {' '.join(probes)}",
         "echo lane_transient_done",
