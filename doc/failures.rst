@@ -146,3 +146,8 @@ The driver bench with the whole PRBS7 period ran past sign-off's 20-minute limit
 ------------------------------------
 
 The level search of ``tools/nominal_codes.py`` at tt stopped on its held-symbol deck for level 2 with C2 = +17 (branch 2 pushing 17 codes, branch 1 sinking 36): gmin stepping, source stepping and the transient operating point all failed, with and without KLU, with singular-matrix warnings at nodes of the disabled post instance. The deck with sink codes converges, and so does cm_ripple with a push of 10 codes on branch 2. Not resolved; the code search now covers sinks only, which holds at tt because every level below 3 lies under the SST driver's own level. Shown by the code script's run ``held_s2_t0_-26_-19_17_0`` at tt.
+
+3.7 Branch full scale at ss_cold
+--------------------------------
+
+With its reference through bench_iref, cm_step at ss_cold gave a full scale of 4.59 mA for each branch with 0.245 V across the cell, below the 4.8 mA of the plan (5.20 mA at tt). A private DC run of one branch with an exact 100 uA reference had given 4.88 mA at ss_cold with the same 8-fin switches per LSB, so the bench mirror's lower reference and the switch drop (about 60 mV at full scale, against 40 mV with the first stage's 12-fin switches) together take the margin. Not fixed in this run: wider switches or a smaller VBN diode in cm_bias must be checked at all four corners. Shown by ``signoff sim signoff/segboostdq.toml cm_step --corner ss_cold``.
