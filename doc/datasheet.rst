@@ -152,19 +152,19 @@ The block benches give the figures below at each corner (``signoff run`` on the 
      - not run
    * - cm_step: largest step of one code at level 0 (79 steps)
      - 2.17 mV
-     - not run
+     - 2.00 mV
      - 1.89 mV
-     - not run
+     - 2.41 mV
    * - cm_step: full scale of each branch at 0.245 V
      - 5.20 mA
-     - not run
+     - 4.79 mA (not met)
      - 4.59 mA (not met)
-     - not run
+     - 5.72 mA
    * - cm_step: output resistance of one branch at full scale
      - 292 ohm
-     - not run
+     - 239 ohm
      - 348 ohm
-     - not run
+     - 275 ohm
    * - strongarm: decisions right of 16, CK to output at 2 mV
      - 16, 24.6 ps
      - 16, 34.0 ps
@@ -186,7 +186,7 @@ The block benches give the figures below at each corner (``signoff run`` on the 
      - 4.54, 1.86 ps
      - 2.73, 0.65 ps
 
-The current-stage rows come from the three-branch cm_boost, run at tt and, for cm_step, at ss_cold so far. One branch's output resistance at full scale is 292 to 348 ohm, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly is not monotonic at tt and ff_cold under its slicer loads, a listed miss.
+The current-stage rows come from the three-branch cm_boost (cm_ripple at tt only so far). One branch's output resistance at full scale is 239 to 348 ohm, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly is not monotonic at tt and ff_cold under its slicer loads, a listed miss.
 
 The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak (``python3 benches/channel.py``). Its description is in ``doc/channel.rst``.
 

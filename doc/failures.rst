@@ -47,7 +47,7 @@ References set midway between held far-pad levels with TAPEN high and the post c
 2.1 Current stage full scale at ss_cold
 ---------------------------------------
 
-The cm_step bench at ss_cold gave a full scale of 4.75 mA with 0.245 V across the cell, below the 4.8 mA of the plan. The mirror chain of cm_bias loses a few percent at the slow, cold corner. The VBN diode was cut from 168 to 160 fins, which sets 80 uA in the 32-fin unit by ratio, and the full scale at ss_cold became 4.97 mA. Shown by ``signoff sim signoff/segboostdq.toml cm_step --corner ss_cold``.
+The cm_step bench at ss_cold gave a full scale of 4.75 mA with 0.245 V across the cell, below the 4.8 mA of the plan. The mirror chain of cm_bias loses a few percent at the slow, cold corner. The VBN diode was cut from 168 to 160 fins, which sets 80 uA in the 32-fin unit by ratio, and the full scale at ss_cold became 4.97 mA. Shown by ``signoff sim signoff/segboostdq.toml cm_step`` at ss_cold and ss_hot.
 
 2.2 Current stage late against the slices
 -----------------------------------------
@@ -150,4 +150,4 @@ The level search of ``tools/nominal_codes.py`` at tt stopped on its held-symbol 
 3.7 Branch full scale at ss_cold
 --------------------------------
 
-With its reference through bench_iref, cm_step at ss_cold gave a full scale of 4.59 mA for each branch with 0.245 V across the cell, below the 4.8 mA of the plan (5.20 mA at tt). A private DC run of one branch with an exact 100 uA reference had given 4.88 mA at ss_cold with the same 8-fin switches per LSB, so the bench mirror's lower reference and the switch drop (about 60 mV at full scale, against 40 mV with the first stage's 12-fin switches) together take the margin. Not fixed in this run: wider switches or a smaller VBN diode in cm_bias must be checked at all four corners. Shown by ``signoff sim signoff/segboostdq.toml cm_step --corner ss_cold``.
+With its reference through bench_iref, cm_step at ss_cold gave a full scale of 4.59 mA for each branch with 0.245 V across the cell, and 4.79 mA at ss_hot, below the 4.8 mA of the plan (5.20 mA at tt, 5.72 mA at ff_cold). A private DC run of one branch with an exact 100 uA reference had given 4.88 mA at ss_cold with the same 8-fin switches per LSB, so the bench mirror's lower reference and the switch drop (about 60 mV at full scale, against 40 mV with the first stage's 12-fin switches) together take the margin. Not fixed in this run: wider switches or a smaller VBN diode in cm_bias must be checked at all four corners. Shown by ``signoff sim signoff/segboostdq.toml cm_step`` at ss_cold and ss_hot.
