@@ -149,7 +149,7 @@ The block benches give the figures below at each corner (``signoff run`` on the 
      - 0.91, 0.12 mV
      - not run
      - not run
-     - not run
+     - 1.32, 0.18 mV
    * - cm_step: largest step of one code at level 0 (79 steps)
      - 2.17 mV
      - 2.00 mV
@@ -186,7 +186,7 @@ The block benches give the figures below at each corner (``signoff run`` on the 
      - 4.54, 1.86 ps
      - 2.73, 0.65 ps
 
-The current-stage rows come from the three-branch cm_boost (cm_ripple at tt only so far). One branch's output resistance at full scale is 239 to 348 ohm, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly is not monotonic at tt and ff_cold under its slicer loads, a listed miss.
+The current-stage rows come from the three-branch cm_boost (cm_ripple at tt and ff_cold only so far). One branch's output resistance at full scale is 239 to 348 ohm, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly is not monotonic at tt and ff_cold under its slicer loads, a listed miss.
 
 The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak (``python3 benches/channel.py``). Its description is in ``doc/channel.rst``.
 
