@@ -171,26 +171,26 @@ The block benches give the figures below at each corner (``signoff run`` on the 
      - 0.31 ps
      - 0.21 ps
      - 0.07 ps
-   * - cm_ripple: VBN ripple under PRBS
-     - 0.73 mV
-     - 0.51 mV
-     - 0.53 mV
-     - 1.02 mV
-   * - cm_step: largest step of one code at level 0
-     - 2.25 mV
-     - 2.14 mV
-     - 2.04 mV
-     - 2.43 mV
-   * - cm_step: full scale at 0.245 V
-     - 5.40 mA
-     - 5.16 mA
-     - 4.95 mA
-     - 5.78 mA
-   * - cm_step: output resistance at level 0, full scale
-     - 311 ohm
-     - 270 ohm
-     - 355 ohm
-     - 290 ohm
+   * - cm_ripple: VBN and VBP ripple under PRBS (7 windows)
+     - 0.91, 0.12 mV
+     - not run
+     - not run
+     - 1.32, 0.18 mV
+   * - cm_step: largest step of one code at level 0 (79 steps)
+     - 2.17 mV
+     - 2.00 mV
+     - 1.89 mV
+     - 2.41 mV
+   * - cm_step: full scale of each branch at 0.245 V
+     - 5.20 mA
+     - 4.79 mA (not met)
+     - 4.59 mA (not met)
+     - 5.72 mA
+   * - cm_step: output resistance of one branch at full scale
+     - 292 ohm
+     - 239 ohm
+     - 348 ohm
+     - 275 ohm
    * - strongarm: decisions right of 16, CK to output at 2 mV
      - 16, 25.3 ps
      - 16, 34.7 ps
@@ -253,6 +253,7 @@ The current stage's output resistance at level 0 is 270 to 355 ohm at full scale
 The current stage's output resistance at level 0 is 270 to 355 ohm at full scale, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly meets its rows at every corner. Its range is 123.1 ps at ff_cold against 100 ps, its largest step 1.35 ps at ss_hot against 2.5 ps, its smallest step 0.75 ps, and the clock edge at the slicer pins is 11.7 ps at ss_hot against 15 ps (the 6-bit cell gave 52 ps in the lane). The slicer aperture was not measured. The delay itself is long, 112 to 192 ps at code 0 and 174 to 273 ps at code 64, and at code 64 it moves by 25.3 ps from ss_cold to ss_hot, about 22 codes that phase tracking in refresh windows must follow, against the 11 ps of drift that the plan's 100 ps of range assumes. The code lines carry the varactors' channel charge on every clock edge, so they must be driven by stiff static outputs (the lane ties them to the supplies). A code change couples into the delay nodes and can disturb edges in flight, so a phase code should change only while that phase's decisions are not counted. The phase_dly bench needs 64 ns of transient at a 1 ps step limit for its 128 codes, 220 to 300 CPU seconds a corner, which is more than the plan's CPU table allows all block benches together (16 minutes over four corners); the strobe bench takes 72 to 103 s and the strongarm bench 38 to 49 s.
 
 strobe_rx is band-limited at 1.6 to 2.8 GHz instead of the plan's 6 GHz. That keeps its third harmonic below -22 dB, but leaves 51 mV of differential output at ss_hot.
+The current-stage rows come from the three-branch cm_boost (cm_ripple at tt and ff_cold only so far). One branch's output resistance at full scale is 239 to 348 ohm, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly is not monotonic at tt and ff_cold under its slicer loads, a listed miss.
 
 The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak (``python3 benches/channel.py``). Its description is in ``doc/channel.rst``.
 

@@ -48,6 +48,7 @@ References set midway between held far-pad levels with TAPEN high and the post c
 ---------------------------------------
 
 The cm_step bench at ss_cold gave a full scale of 4.75 mA with 0.245 V across the cell, below the 4.8 mA of the plan. The mirror chain of cm_bias loses a few percent at the slow, cold corner. The VBN diode was cut from 168 to 160 fins, which sets 80 uA in the 32-fin unit by ratio, and the full scale at ss_cold became 4.95 mA (4.954 mA, with a pad of 0.2445 V). Shown by ``signoff sim signoff/segboostdq.toml cm_step --corner ss_cold``, schematic, on the same cells as the lane run of 3.7.
+The cm_step bench at ss_cold gave a full scale of 4.75 mA with 0.245 V across the cell, below the 4.8 mA of the plan. The mirror chain of cm_bias loses a few percent at the slow, cold corner. The VBN diode was cut from 168 to 160 fins, which sets 80 uA in the 32-fin unit by ratio, and the full scale at ss_cold became 4.97 mA. Shown by ``signoff sim signoff/segboostdq.toml cm_step`` at ss_cold and ss_hot.
 
 2.2 Current stage late against the slices
 -----------------------------------------
@@ -367,7 +368,6 @@ With the bench set to run the ramp even when training at 0 C had stopped with ca
 ------------------------------------
 
 The level search of ``tools/nominal_codes.py`` at tt stopped on its held-symbol deck for level 2 with C2 = +17 (branch 2 pushing 17 codes, branch 1 sinking 36): gmin stepping, source stepping and the transient operating point all failed, with and without KLU, with singular-matrix warnings at nodes of the disabled post instance. The deck with sink codes converges, and so does cm_ripple with a push of 10 codes on branch 2. Not resolved; the code search now covers sinks only, which holds at tt because every level below 3 lies under the SST driver's own level. Shown by the code script's run ``held_s2_t0_-26_-19_17_0`` at tt.
-=======
 
 5 Lane run time
 ===============
@@ -383,3 +383,9 @@ The transistor lane spends its time in the BSIM-CMG evaluations, at a step count
 - ``noopiter`` saved 3 iterations of 687, since the first Newton attempt fails at once and dynamic gmin stepping does the work.
 
 The static devices (reference DACs, code-driven branches of cm_boost and phase_dly) cannot be skipped without changing the cells, so the lane stays near 1,100 CPU s at tt. Keeping only the probes with ``save`` gives the same waveform with 70 MB of memory instead of 194 MB, at no measurable change in CPU time (249 and 276 CPU s).
+=======
+
+3.7 Branch full scale at ss_cold
+--------------------------------
+
+With its reference through bench_iref, cm_step at ss_cold gave a full scale of 4.59 mA for each branch with 0.245 V across the cell, and 4.79 mA at ss_hot, below the 4.8 mA of the plan (5.20 mA at tt, 5.72 mA at ff_cold). A private DC run of one branch with an exact 100 uA reference had given 4.88 mA at ss_cold with the same 8-fin switches per LSB, so the bench mirror's lower reference and the switch drop (about 60 mV at full scale, against 40 mV with the first stage's 12-fin switches) together take the margin. Not fixed in this run: wider switches or a smaller VBN diode in cm_bias must be checked at all four corners. Shown by ``signoff sim signoff/segboostdq.toml cm_step`` at ss_cold and ss_hot.
