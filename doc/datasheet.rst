@@ -450,290 +450,12 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
 
 The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in leaves 24 symbols of history ahead of the counted period, because the step response of the channel between its pads still lacks 2.7 % of its final value after 24 UI. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node and takes about 45 CPU s with KLU.
    * - model
-     - ``benches/model.py``: the model's block runs at the corner (section 8.1), then the controller trained on the model at 0 C, idle while warming to 100 C, exit without retraining and traffic; training at 0 C again and a 0 to 100 C ramp over 32 refresh windows
+     - ``benches/model.py``: the model's block runs at the corner (section 10.1), then the controller trained on the model at 0 C, idle while warming to 100 C, exit without retraining and traffic; training at 0 C again and a 0 to 100 C ramp over 32 refresh windows
      - idle_exit_errors, ramp_level_ratio_min
 
 The measurement code of the lane (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal eyes in both orders, and missing or garbled waveform files, which must fail. The planted fault ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion; sign-off plants it in a copy and requires the qmux row to fail.
 
 Mismatch is not simulated in the lane. The slicer bench with 20 fixed seeds, the driver bench and the logic's flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons. The logic bench is described in section 7.5.
-
-7 Byte controller
-==========
-The byte controller ``dq_byte_ctrl`` trains and tracks the eight lanes of a byte. It is synthesisable SystemVerilog in ``rtl/``, one module a file: the sequencer ``train_seq``, the loops ``zq_loop``, ``level_loop``, ``offset_search``, ``symbol_offset``, ``phase_search`` and ``vref_search``, the cal comparator reading ``cal_reading``, the PRBS7 source ``prbs_gen`` and checker ``prbs_check``, the serialiser ``ser_gearbox`` and the register block ``regs``. Every lane has its own loops, so the lanes train at the same time. The word clock ``clk_word`` runs at 1 GHz and carries 16 symbols a lane. ``clk_ser`` at 2 GHz comes from the same source with its rising edges on those of ``clk_word``, and the serialiser hands each lane's word to the ser2 stages as two beats of eight symbols, oldest first.
-
-7.1 Ports
----------
-
-The table below gives the ports. A per-lane bus holds lane l at bits ``[W*l +: W]``. Within a lane, slicer k of phase p is slicer ``3p + k``, and the branch codes are B0, B1, B2 from the low bits up.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 22 16 14 48
-
-   * - Port
-     - Width
-     - Clock
-     - Meaning
-   * - clk_word, clk_ser
-     - 1, 1
-     -
-     - Word clock (1 GHz) and serialiser clock (2 GHz), rising edges aligned
-   * - rst_n
-     - 1
-     - async
-     - Reset, asserted asynchronously and released through two flops in each clock domain
-   * - psel, penable, pwrite, paddr, pwdata, prdata, pready
-     - APB, paddr 12, data 32
-     - clk_word
-     - Register block of section 7.2; pready is always high
-   * - refresh_window, idle_req
-     - 1, 1
-     - clk_word
-     - A rising refresh_window starts one refresh sequence; idle_req high turns the current stages off
-   * - tx_m, tx_l
-     - 8, 8 per lane
-     - clk_ser
-     - m and l planes of eight symbols a beat (s = 2m + l), bit 0 first
-   * - rx_therm
-     - 48 per lane
-     - clk_word
-     - Decisions of 16 symbols, bit 3n + k from slicer k of phase n mod 4
-   * - cal_cmp
-     - 1 per lane
-     - clk_word
-     - Cal comparator: 1 when the selected node is above the cal DAC in either swap state
-   * - count_pu, count_pd, post_count, tapen
-     - 6, 6, 4, 1 per lane
-     - static
-     - Slice counts, post share, tap enable
-   * - cm_b, cm_pb
-     - 3 x 7 per lane
-     - static
-     - Branch codes of the main and post current stages, magnitude in bits 0 to 5 and bit 6 set for a push
-   * - cm_en
-     - 1 per lane
-     - static
-     - Current stage enable, low in reset, ZQ training and idle
-   * - vref, phase
-     - 12 x 8, 4 x 7 per lane
-     - static
-     - Slicer reference and phase delay codes
-   * - cal_dac, cal_sel, cal_swap, cal_clk
-     - 8, 2, 1, 1 per lane
-     - static, cal_clk at clk_word / 2
-     - Cal DAC code, node select (0 TX pad, 1 ZQ pull-up node against RZQ, 2 ZQ pull-down node), input swap, comparator clock
-   * - cal_fail, train_done
-     - 1, 1
-     - clk_word
-     - Status of section 7.4
-
-Note that cal_sel is two bits wide, because the pull-down node is a third selection of the cal path.
-
-7.2 Registers
--------------
-
-The register block decodes byte addresses on 32-bit registers. The table below lists them with their reset values and the values a write may carry. Lane l's registers start at 0x400 + 0x80 l. Every code register reads back the code on the ports, and a write overrides it until a loop writes it again.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 12 18 10 14 46
-
-   * - Address
-     - Name
-     - Reset
-     - Accepted
-     - Meaning
-   * - 0x000
-     - CTRL
-     - 0
-     - 0 to 3
-     - Bit 0 starts training from step 1; bit 1 clears the bad-write flag and the traffic error counters. Reads 0.
-   * - 0x004
-     - STATUS
-     - 0
-     - read only
-     - Bits 3:0 step (table 7.3), 7:4 failing step, 8 train_done, 9 cal_fail, 10 traffic, 11 idle, 12 time-out, 14:13 refresh sub-step, 23:16 failing lanes, 31 bad write
-   * - 0x008
-     - LANE_ENABLE
-     - 0xFF
-     - 0 to 255
-     - Lanes that train and track
-   * - 0x00C
-     - SWING
-     - 205
-     - 16 to 250
-     - Outer swing target in cal DAC codes (420 mV at tt)
-   * - 0x010
-     - ZQ_TARGET
-     - 170
-     - 2 to 508
-     - ZQ node target as the sum of two trip codes (VDDQ/2)
-   * - 0x014
-     - ZQ_PD_OFFSET
-     - 0
-     - -32 to 31
-     - Offset of the pull-down target in the same units, set from the current stage's output resistance
-   * - 0x018
-     - POST_COUNT
-     - 12
-     - 0 to 15
-     - Post share in slices
-   * - 0x01C
-     - CAL_SETTLE
-     - 4
-     - 2 to 15
-     - Words between a cal path change and its decision
-   * - 0x020
-     - RX_SETTLE
-     - 3
-     - 2 to 15
-     - Words between a code change and an error count
-   * - 0x024
-     - CHECK_WORDS
-     - 4
-     - 1 to 63
-     - Words of one error count (16 samples a slicer); the closing check counts four times as many
-   * - 0x028, 0x02C
-     - SYMBOL_FIRST, SYMBOL_COUNT
-     - 46, 4
-     - 0 to 126, 1 to 8
-     - Symbol offsets tried by step 3a, in symbols of receive latency
-   * - 0x030
-     - VREF_SPAN
-     - 16
-     - 1 to 63
-     - Reference codes swept either side of the DC value in step 5
-   * - 0x034
-     - EXIT_SETTLE
-     - 64
-     - 1 to 65535
-     - Words from idle exit to the phase check, from cm_bias's settling
-   * - 0x038
-     - TIMEOUT
-     - 256
-     - 1 to 65535
-     - Time-out of every step in units of 256 words
-   * - 0x03C
-     - BAD_ADDRESS
-     - 0
-     - read only
-     - Address of the last refused write
-   * - 0x040
-     - PHASE_SPAN
-     - 16
-     - 1 to 63
-     - Phase codes swept either side of the present code in steps 4 and 6
-   * - lane + 0x00, 0x04
-     - COUNT_PU, COUNT_PD
-     - 48
-     - 0 to 63
-     - Slice counts
-   * - lane + 0x08 to 0x10
-     - LEVEL_C0 to C2
-     - 0
-     - -63 to 63
-     - Level codes; a value whose branch code against its neighbours would leave -63 to 63 is refused
-   * - lane + 0x14 to 0x1C
-     - POST_P0 to P2
-     - 0
-     - 0 to 63
-     - Post level codes (sinks)
-   * - lane + 0x20 to 0x4C
-     - VREF0 to VREF11
-     - 128
-     - 0 to 255
-     - Slicer references
-   * - lane + 0x50 to 0x5C
-     - PHASE0 to PHASE3
-     - 64
-     - 0 to 127
-     - Phase codes
-   * - lane + 0x60
-     - SYMBOL_OFFSET
-     - 46
-     - 0 to 126
-     - Symbol offset of the checker
-   * - lane + 0x64
-     - ERRORS
-     - 0
-     - read only
-     - Decision errors counted in traffic, saturating at 65535
-   * - lane + 0x68
-     - LANE_STATUS
-     - 0
-     - read only
-     - Bit 0 pull-up frozen, 1 pull-down frozen, 2 levels frozen, 4 lane failed
-
-A bad write is refused as a whole: the register keeps its value, STATUS bit 31 is set until a write of CTRL bit 1, and BAD_ADDRESS holds the address. A write is bad when its address is not word aligned, not mapped or read only, or when its value lies outside the accepted range, including a 32-bit value that would fit the register's width only by truncation. The bus sees no wait state and no error response.
-
-7.3 Training
-------------
-
-After reset the controller waits in step 0 with the current stages off and the codes at their reset values. A write of CTRL bit 0 starts training on every enabled lane. The steps run in the order of the table below, each on all enabled lanes together, and each must end within TIMEOUT x 256 words. A step fails when a count ends at 0 or 63, the levels do not settle in 48 passes, a trip code ends at 0 or 255, no symbol offset gives all four phases an eye, a phase or a reference has no error-free code, or the closing check sees an error. A failing step or a time-out raises cal_fail, records the step in STATUS and stops training. After the closing check train_done is raised and the lanes send PRBS7 in traffic, counting decision errors in their ERRORS registers.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 8 22 20 50
-
-   * - Step
-     - Name
-     - TAPEN, current stage
-     - Function
-   * - 1
-     - ZQ pull-up
-     - low, off
-     - Binary search of count_pu against RZQ, then the nearer of the found count and the next; every reading is the sum of the trip codes with and without swap, found by an 8-bit search of the cal DAC
-   * - 2
-     - ZQ pull-down
-     - low, off
-     - The same for count_pd against the calibrated pull-up, with the target moved by ZQ_PD_OFFSET
-   * - 3
-     - Levels
-     - low, on, post off
-     - Levels 0 to 2 held in turn and read; C0 is moved toward SWING below VDDQ and C1, C2 toward equal steps between level 0 and VDDQ, by an eighth of the error in thirds of a half code (at most 8 codes) until every error is within half a count; at most 48 passes
-   * - 4
-     - Post codes
-     - high, on
-     - P(j) = post_count (abs(C0) - abs(C(3-j))) / count_pd, rounded, by a sequential divider
-   * - 5
-     - Offsets
-     - high, on
-     - Each level held in turn; all twelve references searched for their trip codes by majority of 16 samples, each reference set midway between the trips on its two levels
-   * - 6
-     - Symbol offset (3a)
-     - high, on
-     - For each tried symbol offset, every fourth phase code over the whole range on the middle slicers; the offset whose four eye centres lie nearest code 64 is kept with those centres
-   * - 7
-     - Phases, middle slicers
-     - high, on
-     - Every code within PHASE_SPAN of the present one; the centre of the longest error-free run is kept
-   * - 8
-     - References
-     - high, on
-     - Every reference within VREF_SPAN of its DC value on PRBS; the centre of the longest error-free run is kept
-   * - 9
-     - Phases, all slicers
-     - high, on
-     - As step 7, a code passing only when all three slicers of its phase are error-free
-   * - 10
-     - Check
-     - high, on
-     - 16 words of PRBS7 with no decision error on any slicer
-
-7.4 Refresh, idle and cal-fail
-------------------------------
-
-In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, and one phase check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A sequence takes about 500 words at tt and completes even if the window closes first.
-
-A count may move 4 counts and a level code 8 codes from its trained value. A step that would go further, or a sixteenth window in a row that asks for a move in the same direction, freezes that loop and raises cal_fail; the codes then stay where they are. A phase code that would leave 0 to 127, or a phase whose present code fails in an outward search, raises cal_fail as well.
-
-idle_req in traffic turns the current stages off and keeps every code. Refresh windows in idle run the ZQ steps only, with no level step and no phase check. When idle_req falls, the stage is turned on, the controller waits EXIT_SETTLE words, checks each phase once by the rule above and returns to traffic. The first refresh window after idle exit reads the levels without stepping them.
-
-7.5 Logic bench
----------------
-
-The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. The sets used here are hand-typed stand-ins on the model branch, not characterization runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
-Mismatch is not simulated in the lane, only in the slicer bench. The driver bench, the model bench, the logic and its flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.
 
 7 Calibration path
 ===========
@@ -760,7 +482,7 @@ The replica has two nodes. At ZQ a pull-up copy under count_pu meets RZQ, and th
    * - ZQPD
      - Second pull-up copy against the pull-down legs
 
-The cal comparator path, ``spice/cal_path.sp``, is a strongarm behind ``cal_swap``, with its own vref_dac as reference. cal_swap selects the reading and can exchange the comparator's inputs, so that every reading can be taken twice and the two trip codes averaged. The reference passes through an always-on gate of the same size as the select gates, so both comparator inputs pass two equal gates, and each input is held by 20 fF against the comparator's kickback (Failures, section 3.1). The table below gives the controls.
+The cal comparator path, ``spice/cal_path.sp``, is a strongarm behind ``cal_swap``, with its own vref_dac as reference. cal_swap selects the reading and can exchange the comparator's inputs, so that every reading can be taken twice and the two trip codes averaged. The reference passes through an always-on gate of the same size as the select gates, so both comparator inputs pass two equal gates, and each input is held by 20 fF against the comparator's kickback (Failures, section 6.1). The table below gives the controls.
 
 .. list-table::
    :header-rows: 1
@@ -908,161 +630,11 @@ The bench prints failures = 6, cal_fail_flagged = 1 and unknown_outputs = 0, wit
 
 Other benches call ``segboostdq.training.train(model_set, temp_c, seed, workdir)`` for the code set of lane 0 at their own corner, with the keys of ``codes/lane_tt.toml`` (phase codes of seven bits), the trace, train_done and cal_fail. ``training.idle_exit`` and ``training.ramp`` run the model bench's scenarios after the same training.
 
-8 Lane model
-============
-
-The lane model (``segboostdq/model/``) describes the lane as the byte controller and the lane bench see it. It is built at each corner from short ngspice block runs through the corner's header and the built cell netlists, and it is written as a model set (JSON). ``tools/model_sets.py`` (``make model-sets``) writes the four committed sets ``segboostdq/model/sets/{tt,ss_hot,ss_cold,ff_cold}.json``, which the logic bench reads, and the ``model`` bench (``benches/model.py``) builds its own set at the corner it runs, with no file shared between benches. Every figure in this section comes from the model, built from schematic block runs.
-
-8.1 Block runs
---------------
-
-The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. The CPU seconds are those of ngspice at tt in ``tools/model_sets.py`` on a machine shared with other runs, 173 s in all.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 36 36 14
-
-   * - Run
-     - Circuit
-     - Gives
-     - CPU s at tt
-   * - slices, 0 and 100 C
-     - 8 sst_slice pulling up, 8 pulling down, rx_term at code 48, pad swept over 0 to VDDQ
-     - Unit pull-up, pull-down and termination resistance at VDDQ/2 and their slope against the pad voltage
-     - 0.6, 3.0
-   * - current, push, 0 and 100 C
-     - cm_bias and cm_boost at symbol 0, branch 0 at codes 8, 16, 32 and 63 sinking at 0.245 V, full scale swept from 0.02 to 0.42 V, full-scale push with 0.245 V of headroom; a second cm_boost with branch codes 8, 16 and 32 at each of the four symbols
-     - Current against code, Early voltage, headroom knee, push against sink, and which branches each symbol switches on
-     - 14.2, 14.0
-   * - dac, 0 and 100 C
-     - vref_dac at nine codes from 0 to 255
-     - DAC transfer
-     - 0.4, 0.2
-   * - launch, 0 and 100 C
-     - Bench quarter-rate clocks through clkbuf into qmux, one UI of symbol 0 in slot 0; MAIN and POST each drive a predriver and one cm_boost input; 8 slices and cm_boost on a resistive pad
-     - Bench Q edge to MAIN for falling and rising symbols; bench Q edge to the TX pad, whose drift over temperature moves every sampling instant
-     - 20.5, 18.3
-   * - pulse, one temperature
-     - Symbol steps from 3 to 0 and back from bench buffers: 8 slices behind a predriver with the rest of the calibrated driver as its DC resistance, and cm_boost sinking code 32, each through spice/channel.sp to rx_term at the nominal count; one neighbour pulsed by one level
-     - Falling and rising far-pad steps of the SST and current-stage groups, FEXT pulse
-     - 38.5
-   * - strobe, 0 and 100 C
-     - Bench strobe through the strobe trace, strobe_rx and strobe_qgen into four phase_dly inputs
-     - Delay from the bench strobe edge to each phase_dly input
-     - 11.0, 12.0
-   * - phase, 0 and 100 C
-     - phase_dly at five codes from 0 to full scale, loaded by three strongarm clock inputs
-     - Delay against code
-     - 12.0, 11.6
-   * - bias
-     - cm_bias alone, EN rising, ideal 100 uA reference
-     - Settling of VBN and VBP to 0.2 % of their moves, which is 1 % of a square-law current near 0.1 V of overdrive
-     - 7.1
-   * - slicer
-     - strongarm against vref_dac at code 128, INP ramped by 16 mV over 24 clock edges
-     - Systematic slicer offset
-     - 9.4
-
-The characterization reads every port list from the built netlists. It drives cm_boost through its branch code ports (B0_0 to B2_6) or, on today's cell, through the level-code ports (C0_0 to C3_6) with C(s) the sum of the branches on at s, and it runs phase_dly through as many code bits as the cell has, mapping a 6-bit cell onto the 7-bit code by its upper six bits. Every run in this section was made on today's cells: the level-code cm_boost and the 6-bit phase_dly. zq_replica and cal_swap are not built, so the replica is taken as the unit slice at 1:4 against 200 ohm, and the cal path as an ideal swap.
-
-8.2 Equations
--------------
-
-The settled TX pad is found by balancing the currents into it. Each enabled slice of a group pulls up or down as its group's data bit says, through a unit resistance R(V) = r (1 + k (V - VDDQ/2)) divided by the number of slices. The termination pulls towards VDDQ through the channel's 3 ohm. Each current-stage branch that the symbol switches on, as the branch map of the current run found, adds its code's current from the code table, scaled by 1 + (headroom - 0.245 V)/V_A and cut off linearly below the knee of headroom. The far pad divides the TX pad's distance from VDDQ between the termination and the channel. With TAPEN high the post slices and the post branches see the inverse of the previous symbol, and a post branch code that would push is held at zero.
-
-In traffic, each symbol's far-pad level is split into an SST part, indexed by the symbol and the post bus symbol, and a current-stage part. The two parts are exact for any held pair of symbols. The far pad is the level of the oldest symbol in the window plus each later change of level times the group's rising or falling step at the sampling delay. Each step is divided by the settled shift that the DC laws give for its run, and what the 1.5 ns window misses (3 to 6 %) is ramped in over the next 64 UI. From three UI after the main cursor both steps of a group take their mean. Each step starts at the qmux delay of its own edge, so the time axis begins at the bench Q edge of the launching slot. The two neighbours add their levels times the FEXT pulse.
-
-Phase q samples its slot at the strobe delay of phase q plus the phase_dly delay of its code, less the drift of the TX delay from the step run's temperature, plus one frame offset common to the four phases. A slicer decides 1 when the far pad plus its offset and noise is above its DAC reference. The cal comparator decides on the selected node against the cal DAC with its offset, and the swap exchanges its inputs, which inverts the offset's sign. After EN rises, the current stage's currents rise as 1 - exp(-t/tau), with tau the settling time over ln 100.
-
-Peak distortion is the worst case of the same sum over every symbol sequence, found by dynamic programming over pairs of symbols, with each neighbour's FEXT taken at its worst. The error-rate estimate adds a Gaussian tail for every sample of the 127-symbol pattern at each eye's centre, with the noise and the jitter times the local slope of the far pad. Gray mapping makes one symbol error one bit error.
-
-8.3 Assumed noise and jitter
-----------------------------
-
-ngspice's transient carries neither noise nor jitter, so the model assumes the values below. They are the model's own assumptions, not results.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 20 40
-
-   * - Quantity
-     - Value
-     - Applies to
-   * - Noise at the slicer input
-     - 0.5 mV rms
-     - Every slicer decision and the error-rate estimate
-   * - Sampling jitter
-     - 0.5 ps rms
-     - Every slicer decision and the error-rate estimate
-   * - Cal comparator noise
-     - 0.3 mV rms
-     - Every cal decision
-   * - Slicer offset spread
-     - 6.7 mV sigma
-     - Default offsets of the twelve slicers, drawn with a fixed seed per corner; 15 mV over the square root of the input pair's 10 fins, times the square root of 2
-
-8.4 Figures at the corners
---------------------------
-
-The table below gives the model's figures at each corner with a code set found on the model in Python (slice counts nearest 50 ohm, current codes for a 420 mV outer swing with equal steps, references and phases at the centres of the pattern eyes, slicer offsets trimmed). The eyes are those of the 127-symbol PRBS7 pattern with both neighbours driven by the pattern rotated by 42 and 85 symbols. Model sets from ``tools/model_sets.py``, figures from ``benches/model.py``'s evaluation of them (model).
-
-.. list-table::
-   :header-rows: 1
-   :widths: 36 16 16 16 16
-
-   * - Figure
-     - tt
-     - ss_hot
-     - ss_cold
-     - ff_cold
-   * - Unit slice at VDDQ/2, pull-up and pull-down
-     - 2353, 2333 ohm
-     - 2956, 2846 ohm
-     - 2792, 2737 ohm
-     - 1921, 1935 ohm
-   * - Driver count nearest 50 ohm, pull-up (ohm)
-     - 47 (50.07)
-     - 59 (50.11)
-     - 56 (49.85)
-     - 38 (50.56)
-   * - Driver count nearest 50 ohm, pull-down (ohm)
-     - 47 (49.63)
-     - 57 (49.93)
-     - 55 (49.77)
-     - 39 (49.62)
-   * - Replica pull-up count at ZQ; ZQ there, step a count
-     - 47; 349.8, 3.82 mV
-     - 59; 332.1, 2.92 mV
-     - 56; 333.0, 3.06 mV
-     - 38; 365.5, 4.94 mV
-   * - Replica pull-down count at ZQPD; ZQPD there, step a count
-     - 47; 348.4, 3.88 mV
-     - 57; 331.9, 3.10 mV
-     - 55; 332.2, 3.18 mV
-     - 38; 368.9, 5.00 mV
-   * - Count error, pull-up and pull-down (row at most 1)
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 1
-   * - Cal path decisions correct (row at least 12)
-     - 12 of 12
-     - 12 of 12
-     - 12 of 12
-     - 12 of 12
-   * - ngspice CPU time
-     - 32 s
-     - 23 s
-     - 34 s
-     - 40 s
-
-At tt the unit slices give 50.07 ohm pull-up and 49.63 ohm pull-down at 47 slices, as the whole tx_driver did in the DC run of the code script (50.1 and 49.6 ohm). Both replica nodes cross VDDQ/2 at the driver's own 50 ohm count at every corner, except the pull-down at ff_cold, which lands one count low: there the pull-up count leaves the replica 1.1 % above 200 ohm, and the pull-down follows it, as it is meant to. One count moves ZQ by 2.9 to 5.0 mV, above the 2 mV step of the cal reference, so the loop can resolve every count. The counts run up to 59 of 63 at ss_hot. Mismatch is not applied in this bench, so the cal comparator's own offset, which swap averaging cancels, is not exercised here.
-
 8 Slicer offset
 ========
 The slicer bench (``benches/slicer.py``) measures the offset of 20 slicers with mismatch, before and after trim, on transistors. Seeds 1 to 20 each draw a threshold shift for every FinFET of one strongarm and of its own vref_dac (51 devices, 1,020 in all) with a sigma of 15 mV / sqrt(nfin), in netlist order, and set it as the instance parameter ``delvtrand`` of the BSIM-CMG model. A two-device deck showed that ngspice takes the parameter on an OSDI instance: +50 mV raised the drain current of a 2-fin nmos_lvt at 0.35 V gate bias from 12.8 to 21.7 uA, so a positive value lowers the threshold. The sign does not matter for a symmetric draw.
 
-Each seeded slicer reads its input through 25 ohm and 200 fF, like the pad, against its own seeded reference, and its OUTP drives a bench buffer as in the lane. The slicers are clocked at 4 GHz as in the lane: a bench buffer and a phase_dly drive each group of three, and the last group carries a plain slicer as its third load. phase_dly runs at code 0, so that none of its load switches conducts (Failures, section 3.2), and its output buffer, which shapes the slicers' clock edge, is the same at every code. The bench reads phase_dly's ports from the built netlist, so it runs with six or seven trim bits. The trip target is 0.72 VDDQ (504 mV at tt), near the middle reference, and the nominal code is 160.
+Each seeded slicer reads its input through 25 ohm and 200 fF, like the pad, against its own seeded reference, and its OUTP drives a bench buffer as in the lane. The slicers are clocked at 4 GHz as in the lane: a bench buffer and a phase_dly drive each group of three, and the last group carries a plain slicer as its third load. phase_dly runs at code 0, so that none of its load switches conducts (Failures, section 6.2), and its output buffer, which shapes the slicers' clock edge, is the same at every code. The bench reads phase_dly's ports from the built netlist, so it runs with six or seven trim bits. The trip target is 0.72 VDDQ (504 mV at tt), near the middle reference, and the nominal code is 160.
 
 Each search is one transient in which the control script pauses 150 ps after every clock edge of the slicers, reads OUTP and OUTN of each slicer, and sets that slicer's next input by successive approximation. The first run, at code 160, takes five decisions over +-32 mV (2 mV resolution). Each seed's code then moves by the rounded difference between the target and its trip point, in steps of 0.75 VDDQ / 256. The second run, at the trimmed codes, takes four decisions over +-6 mV (0.75 mV resolution), and the residual offset is its trip point less the target. The trip point is placed between the highest input decided low and the lowest decided high (``segboostdq/offset.py``); a record that does not cross, or whose outputs are not complementary, fails the bench. Each code set has its own operating point, because the reference takes about 60 ns (30 kohm, 2 pF) to settle. The step limit is 2 ps, and 1.5 ps at ff_cold, where 2 ps stopped the transient.
 
@@ -1316,14 +888,442 @@ The slow corners close the two lower eyes. In their step runs the rising and fal
 
 A scratch characterization at tt on the next cells, the three-branch cm_boost with static branch codes (392 devices) and the 7-bit phase_dly with its output buffer, ran through the same decks unchanged: the branch map came out as the thermometer, MAIN's falling and rising delays 49.8 and 47.0 ps at 0 C (67.1 and 51.6 ps with today's qmux loads), phase_dly 140 to 266 ps over its 128 codes at 0 C, and the model's eyes on the pattern at its own codes 37.8, 31.1 and 33.8 mV with 0.48 to 0.55 UI (model, not a committed set). Its block runs took 374 CPU seconds, because the larger cm_boost makes the current and launch runs slower.
 
-8.5 Model against transistors
+9 Byte controller
+==========
+The byte controller ``dq_byte_ctrl`` trains and tracks the eight lanes of a byte. It is synthesisable SystemVerilog in ``rtl/``, one module a file: the sequencer ``train_seq``, the loops ``zq_loop``, ``level_loop``, ``offset_search``, ``symbol_offset``, ``phase_search`` and ``vref_search``, the cal comparator reading ``cal_reading``, the PRBS7 source ``prbs_gen`` and checker ``prbs_check``, the serialiser ``ser_gearbox`` and the register block ``regs``. Every lane has its own loops, so the lanes train at the same time. The word clock ``clk_word`` runs at 1 GHz and carries 16 symbols a lane. ``clk_ser`` at 2 GHz comes from the same source with its rising edges on those of ``clk_word``, and the serialiser hands each lane's word to the ser2 stages as two beats of eight symbols, oldest first.
+
+9.1 Ports
+---------
+
+The table below gives the ports. A per-lane bus holds lane l at bits ``[W*l +: W]``. Within a lane, slicer k of phase p is slicer ``3p + k``, and the branch codes are B0, B1, B2 from the low bits up.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 16 14 48
+
+   * - Port
+     - Width
+     - Clock
+     - Meaning
+   * - clk_word, clk_ser
+     - 1, 1
+     -
+     - Word clock (1 GHz) and serialiser clock (2 GHz), rising edges aligned
+   * - rst_n
+     - 1
+     - async
+     - Reset, asserted asynchronously and released through two flops in each clock domain
+   * - psel, penable, pwrite, paddr, pwdata, prdata, pready
+     - APB, paddr 12, data 32
+     - clk_word
+     - Register block of section 7.2; pready is always high
+   * - refresh_window, idle_req
+     - 1, 1
+     - clk_word
+     - A rising refresh_window starts one refresh sequence; idle_req high turns the current stages off
+   * - tx_m, tx_l
+     - 8, 8 per lane
+     - clk_ser
+     - m and l planes of eight symbols a beat (s = 2m + l), bit 0 first
+   * - rx_therm
+     - 48 per lane
+     - clk_word
+     - Decisions of 16 symbols, bit 3n + k from slicer k of phase n mod 4
+   * - cal_cmp
+     - 1 per lane
+     - clk_word
+     - Cal comparator: 1 when the selected node is above the cal DAC in either swap state
+   * - count_pu, count_pd, post_count, tapen
+     - 6, 6, 4, 1 per lane
+     - static
+     - Slice counts, post share, tap enable
+   * - cm_b, cm_pb
+     - 3 x 7 per lane
+     - static
+     - Branch codes of the main and post current stages, magnitude in bits 0 to 5 and bit 6 set for a push
+   * - cm_en
+     - 1 per lane
+     - static
+     - Current stage enable, low in reset, ZQ training and idle
+   * - vref, phase
+     - 12 x 8, 4 x 7 per lane
+     - static
+     - Slicer reference and phase delay codes
+   * - cal_dac, cal_sel, cal_swap, cal_clk
+     - 8, 2, 1, 1 per lane
+     - static, cal_clk at clk_word / 2
+     - Cal DAC code, node select (0 TX pad, 1 ZQ pull-up node against RZQ, 2 ZQ pull-down node), input swap, comparator clock
+   * - cal_fail, train_done
+     - 1, 1
+     - clk_word
+     - Status of section 7.4
+
+Note that cal_sel is two bits wide, because the pull-down node is a third selection of the cal path.
+
+9.2 Registers
+-------------
+
+The register block decodes byte addresses on 32-bit registers. The table below lists them with their reset values and the values a write may carry. Lane l's registers start at 0x400 + 0x80 l. Every code register reads back the code on the ports, and a write overrides it until a loop writes it again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 18 10 14 46
+
+   * - Address
+     - Name
+     - Reset
+     - Accepted
+     - Meaning
+   * - 0x000
+     - CTRL
+     - 0
+     - 0 to 3
+     - Bit 0 starts training from step 1; bit 1 clears the bad-write flag and the traffic error counters. Reads 0.
+   * - 0x004
+     - STATUS
+     - 0
+     - read only
+     - Bits 3:0 step (table 7.3), 7:4 failing step, 8 train_done, 9 cal_fail, 10 traffic, 11 idle, 12 time-out, 14:13 refresh sub-step, 23:16 failing lanes, 31 bad write
+   * - 0x008
+     - LANE_ENABLE
+     - 0xFF
+     - 0 to 255
+     - Lanes that train and track
+   * - 0x00C
+     - SWING
+     - 205
+     - 16 to 250
+     - Outer swing target in cal DAC codes (420 mV at tt)
+   * - 0x010
+     - ZQ_TARGET
+     - 170
+     - 2 to 508
+     - ZQ node target as the sum of two trip codes (VDDQ/2)
+   * - 0x014
+     - ZQ_PD_OFFSET
+     - 0
+     - -32 to 31
+     - Offset of the pull-down target in the same units, set from the current stage's output resistance
+   * - 0x018
+     - POST_COUNT
+     - 12
+     - 0 to 15
+     - Post share in slices
+   * - 0x01C
+     - CAL_SETTLE
+     - 4
+     - 2 to 15
+     - Words between a cal path change and its decision
+   * - 0x020
+     - RX_SETTLE
+     - 3
+     - 2 to 15
+     - Words between a code change and an error count
+   * - 0x024
+     - CHECK_WORDS
+     - 4
+     - 1 to 63
+     - Words of one error count (16 samples a slicer); the closing check counts four times as many
+   * - 0x028, 0x02C
+     - SYMBOL_FIRST, SYMBOL_COUNT
+     - 46, 4
+     - 0 to 126, 1 to 8
+     - Symbol offsets tried by step 3a, in symbols of receive latency
+   * - 0x030
+     - VREF_SPAN
+     - 16
+     - 1 to 63
+     - Reference codes swept either side of the DC value in step 5
+   * - 0x034
+     - EXIT_SETTLE
+     - 64
+     - 1 to 65535
+     - Words from idle exit to the phase check, from cm_bias's settling
+   * - 0x038
+     - TIMEOUT
+     - 256
+     - 1 to 65535
+     - Time-out of every step in units of 256 words
+   * - 0x03C
+     - BAD_ADDRESS
+     - 0
+     - read only
+     - Address of the last refused write
+   * - 0x040
+     - PHASE_SPAN
+     - 16
+     - 1 to 63
+     - Phase codes swept either side of the present code in steps 4 and 6
+   * - lane + 0x00, 0x04
+     - COUNT_PU, COUNT_PD
+     - 48
+     - 0 to 63
+     - Slice counts
+   * - lane + 0x08 to 0x10
+     - LEVEL_C0 to C2
+     - 0
+     - -63 to 63
+     - Level codes; a value whose branch code against its neighbours would leave -63 to 63 is refused
+   * - lane + 0x14 to 0x1C
+     - POST_P0 to P2
+     - 0
+     - 0 to 63
+     - Post level codes (sinks)
+   * - lane + 0x20 to 0x4C
+     - VREF0 to VREF11
+     - 128
+     - 0 to 255
+     - Slicer references
+   * - lane + 0x50 to 0x5C
+     - PHASE0 to PHASE3
+     - 64
+     - 0 to 127
+     - Phase codes
+   * - lane + 0x60
+     - SYMBOL_OFFSET
+     - 46
+     - 0 to 126
+     - Symbol offset of the checker
+   * - lane + 0x64
+     - ERRORS
+     - 0
+     - read only
+     - Decision errors counted in traffic, saturating at 65535
+   * - lane + 0x68
+     - LANE_STATUS
+     - 0
+     - read only
+     - Bit 0 pull-up frozen, 1 pull-down frozen, 2 levels frozen, 4 lane failed
+
+A bad write is refused as a whole: the register keeps its value, STATUS bit 31 is set until a write of CTRL bit 1, and BAD_ADDRESS holds the address. A write is bad when its address is not word aligned, not mapped or read only, or when its value lies outside the accepted range, including a 32-bit value that would fit the register's width only by truncation. The bus sees no wait state and no error response.
+
+9.3 Training
+------------
+
+After reset the controller waits in step 0 with the current stages off and the codes at their reset values. A write of CTRL bit 0 starts training on every enabled lane. The steps run in the order of the table below, each on all enabled lanes together, and each must end within TIMEOUT x 256 words. A step fails when a count ends at 0 or 63, the levels do not settle in 48 passes, a trip code ends at 0 or 255, no symbol offset gives all four phases an eye, a phase or a reference has no error-free code, or the closing check sees an error. A failing step or a time-out raises cal_fail, records the step in STATUS and stops training. After the closing check train_done is raised and the lanes send PRBS7 in traffic, counting decision errors in their ERRORS registers.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 22 20 50
+
+   * - Step
+     - Name
+     - TAPEN, current stage
+     - Function
+   * - 1
+     - ZQ pull-up
+     - low, off
+     - Binary search of count_pu against RZQ, then the nearer of the found count and the next; every reading is the sum of the trip codes with and without swap, found by an 8-bit search of the cal DAC
+   * - 2
+     - ZQ pull-down
+     - low, off
+     - The same for count_pd against the calibrated pull-up, with the target moved by ZQ_PD_OFFSET
+   * - 3
+     - Levels
+     - low, on, post off
+     - Levels 0 to 2 held in turn and read; C0 is moved toward SWING below VDDQ and C1, C2 toward equal steps between level 0 and VDDQ, by an eighth of the error in thirds of a half code (at most 8 codes) until every error is within half a count; at most 48 passes
+   * - 4
+     - Post codes
+     - high, on
+     - P(j) = post_count (abs(C0) - abs(C(3-j))) / count_pd, rounded, by a sequential divider
+   * - 5
+     - Offsets
+     - high, on
+     - Each level held in turn; all twelve references searched for their trip codes by majority of 16 samples, each reference set midway between the trips on its two levels
+   * - 6
+     - Symbol offset (3a)
+     - high, on
+     - For each tried symbol offset, every fourth phase code over the whole range on the middle slicers; the offset whose four eye centres lie nearest code 64 is kept with those centres
+   * - 7
+     - Phases, middle slicers
+     - high, on
+     - Every code within PHASE_SPAN of the present one; the centre of the longest error-free run is kept
+   * - 8
+     - References
+     - high, on
+     - Every reference within VREF_SPAN of its DC value on PRBS; the centre of the longest error-free run is kept
+   * - 9
+     - Phases, all slicers
+     - high, on
+     - As step 7, a code passing only when all three slicers of its phase are error-free
+   * - 10
+     - Check
+     - high, on
+     - 16 words of PRBS7 with no decision error on any slicer
+
+9.4 Refresh, idle and cal-fail
+------------------------------
+
+In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, and one phase check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A sequence takes about 500 words at tt and completes even if the window closes first.
+
+A count may move 4 counts and a level code 8 codes from its trained value. A step that would go further, or a sixteenth window in a row that asks for a move in the same direction, freezes that loop and raises cal_fail; the codes then stay where they are. A phase code that would leave 0 to 127, or a phase whose present code fails in an outward search, raises cal_fail as well.
+
+idle_req in traffic turns the current stages off and keeps every code. Refresh windows in idle run the ZQ steps only, with no level step and no phase check. When idle_req falls, the stage is turned on, the controller waits EXIT_SETTLE words, checks each phase once by the rule above and returns to traffic. The first refresh window after idle exit reads the levels without stepping them.
+
+9.5 Logic bench
+---------------
+
+The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. The sets used here are hand-typed stand-ins on the model branch, not characterization runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
+Mismatch is not simulated in the lane, only in the slicer bench. The driver bench, the model bench, the logic and its flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.
+
+10 Lane model
+============
+
+The lane model (``segboostdq/model/``) describes the lane as the byte controller and the lane bench see it. It is built at each corner from short ngspice block runs through the corner's header and the built cell netlists, and it is written as a model set (JSON). ``tools/model_sets.py`` (``make model-sets``) writes the four committed sets ``segboostdq/model/sets/{tt,ss_hot,ss_cold,ff_cold}.json``, which the logic bench reads, and the ``model`` bench (``benches/model.py``) builds its own set at the corner it runs, with no file shared between benches. Every figure in this section comes from the model, built from schematic block runs.
+
+10.1 Block runs
+--------------
+
+The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. The CPU seconds are those of ngspice at tt in ``tools/model_sets.py`` on a machine shared with other runs, 173 s in all.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 36 36 14
+
+   * - Run
+     - Circuit
+     - Gives
+     - CPU s at tt
+   * - slices, 0 and 100 C
+     - 8 sst_slice pulling up, 8 pulling down, rx_term at code 48, pad swept over 0 to VDDQ
+     - Unit pull-up, pull-down and termination resistance at VDDQ/2 and their slope against the pad voltage
+     - 0.6, 3.0
+   * - current, push, 0 and 100 C
+     - cm_bias and cm_boost at symbol 0, branch 0 at codes 8, 16, 32 and 63 sinking at 0.245 V, full scale swept from 0.02 to 0.42 V, full-scale push with 0.245 V of headroom; a second cm_boost with branch codes 8, 16 and 32 at each of the four symbols
+     - Current against code, Early voltage, headroom knee, push against sink, and which branches each symbol switches on
+     - 14.2, 14.0
+   * - dac, 0 and 100 C
+     - vref_dac at nine codes from 0 to 255
+     - DAC transfer
+     - 0.4, 0.2
+   * - launch, 0 and 100 C
+     - Bench quarter-rate clocks through clkbuf into qmux, one UI of symbol 0 in slot 0; MAIN and POST each drive a predriver and one cm_boost input; 8 slices and cm_boost on a resistive pad
+     - Bench Q edge to MAIN for falling and rising symbols; bench Q edge to the TX pad, whose drift over temperature moves every sampling instant
+     - 20.5, 18.3
+   * - pulse, one temperature
+     - Symbol steps from 3 to 0 and back from bench buffers: 8 slices behind a predriver with the rest of the calibrated driver as its DC resistance, and cm_boost sinking code 32, each through spice/channel.sp to rx_term at the nominal count; one neighbour pulsed by one level
+     - Falling and rising far-pad steps of the SST and current-stage groups, FEXT pulse
+     - 38.5
+   * - strobe, 0 and 100 C
+     - Bench strobe through the strobe trace, strobe_rx and strobe_qgen into four phase_dly inputs
+     - Delay from the bench strobe edge to each phase_dly input
+     - 11.0, 12.0
+   * - phase, 0 and 100 C
+     - phase_dly at five codes from 0 to full scale, loaded by three strongarm clock inputs
+     - Delay against code
+     - 12.0, 11.6
+   * - bias
+     - cm_bias alone, EN rising, ideal 100 uA reference
+     - Settling of VBN and VBP to 0.2 % of their moves, which is 1 % of a square-law current near 0.1 V of overdrive
+     - 7.1
+   * - slicer
+     - strongarm against vref_dac at code 128, INP ramped by 16 mV over 24 clock edges
+     - Systematic slicer offset
+     - 9.4
+
+The characterization reads every port list from the built netlists. It drives cm_boost through its branch code ports (B0_0 to B2_6) or, on today's cell, through the level-code ports (C0_0 to C3_6) with C(s) the sum of the branches on at s, and it runs phase_dly through as many code bits as the cell has, mapping a 6-bit cell onto the 7-bit code by its upper six bits. Every run in this section was made on today's cells: the level-code cm_boost and the 6-bit phase_dly. zq_replica and cal_swap are not built, so the replica is taken as the unit slice at 1:4 against 200 ohm, and the cal path as an ideal swap.
+
+10.2 Equations
+-------------
+
+The settled TX pad is found by balancing the currents into it. Each enabled slice of a group pulls up or down as its group's data bit says, through a unit resistance R(V) = r (1 + k (V - VDDQ/2)) divided by the number of slices. The termination pulls towards VDDQ through the channel's 3 ohm. Each current-stage branch that the symbol switches on, as the branch map of the current run found, adds its code's current from the code table, scaled by 1 + (headroom - 0.245 V)/V_A and cut off linearly below the knee of headroom. The far pad divides the TX pad's distance from VDDQ between the termination and the channel. With TAPEN high the post slices and the post branches see the inverse of the previous symbol, and a post branch code that would push is held at zero.
+
+In traffic, each symbol's far-pad level is split into an SST part, indexed by the symbol and the post bus symbol, and a current-stage part. The two parts are exact for any held pair of symbols. The far pad is the level of the oldest symbol in the window plus each later change of level times the group's rising or falling step at the sampling delay. Each step is divided by the settled shift that the DC laws give for its run, and what the 1.5 ns window misses (3 to 6 %) is ramped in over the next 64 UI. From three UI after the main cursor both steps of a group take their mean. Each step starts at the qmux delay of its own edge, so the time axis begins at the bench Q edge of the launching slot. The two neighbours add their levels times the FEXT pulse.
+
+Phase q samples its slot at the strobe delay of phase q plus the phase_dly delay of its code, less the drift of the TX delay from the step run's temperature, plus one frame offset common to the four phases. A slicer decides 1 when the far pad plus its offset and noise is above its DAC reference. The cal comparator decides on the selected node against the cal DAC with its offset, and the swap exchanges its inputs, which inverts the offset's sign. After EN rises, the current stage's currents rise as 1 - exp(-t/tau), with tau the settling time over ln 100.
+
+Peak distortion is the worst case of the same sum over every symbol sequence, found by dynamic programming over pairs of symbols, with each neighbour's FEXT taken at its worst. The error-rate estimate adds a Gaussian tail for every sample of the 127-symbol pattern at each eye's centre, with the noise and the jitter times the local slope of the far pad. Gray mapping makes one symbol error one bit error.
+
+10.3 Assumed noise and jitter
+----------------------------
+
+ngspice's transient carries neither noise nor jitter, so the model assumes the values below. They are the model's own assumptions, not results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Quantity
+     - Value
+     - Applies to
+   * - Noise at the slicer input
+     - 0.5 mV rms
+     - Every slicer decision and the error-rate estimate
+   * - Sampling jitter
+     - 0.5 ps rms
+     - Every slicer decision and the error-rate estimate
+   * - Cal comparator noise
+     - 0.3 mV rms
+     - Every cal decision
+   * - Slicer offset spread
+     - 6.7 mV sigma
+     - Default offsets of the twelve slicers, drawn with a fixed seed per corner; 15 mV over the square root of the input pair's 10 fins, times the square root of 2
+
+10.4 Figures at the corners
+--------------------------
+
+The table below gives the model's figures at each corner with a code set found on the model in Python (slice counts nearest 50 ohm, current codes for a 420 mV outer swing with equal steps, references and phases at the centres of the pattern eyes, slicer offsets trimmed). The eyes are those of the 127-symbol PRBS7 pattern with both neighbours driven by the pattern rotated by 42 and 85 symbols. Model sets from ``tools/model_sets.py``, figures from ``benches/model.py``'s evaluation of them (model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Unit slice at VDDQ/2, pull-up and pull-down
+     - 2353, 2333 ohm
+     - 2956, 2846 ohm
+     - 2792, 2737 ohm
+     - 1921, 1935 ohm
+   * - Driver count nearest 50 ohm, pull-up (ohm)
+     - 47 (50.07)
+     - 59 (50.11)
+     - 56 (49.85)
+     - 38 (50.56)
+   * - Driver count nearest 50 ohm, pull-down (ohm)
+     - 47 (49.63)
+     - 57 (49.93)
+     - 55 (49.77)
+     - 39 (49.62)
+   * - Replica pull-up count at ZQ; ZQ there, step a count
+     - 47; 349.8, 3.82 mV
+     - 59; 332.1, 2.92 mV
+     - 56; 333.0, 3.06 mV
+     - 38; 365.5, 4.94 mV
+   * - Replica pull-down count at ZQPD; ZQPD there, step a count
+     - 47; 348.4, 3.88 mV
+     - 57; 331.9, 3.10 mV
+     - 55; 332.2, 3.18 mV
+     - 38; 368.9, 5.00 mV
+   * - Count error, pull-up and pull-down (row at most 1)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 1
+   * - Cal path decisions correct (row at least 12)
+     - 12 of 12
+     - 12 of 12
+     - 12 of 12
+     - 12 of 12
+   * - ngspice CPU time
+     - 32 s
+     - 23 s
+     - 34 s
+     - 40 s
+
+At tt the unit slices give 50.07 ohm pull-up and 49.63 ohm pull-down at 47 slices, as the whole tx_driver did in the DC run of the code script (50.1 and 49.6 ohm). Both replica nodes cross VDDQ/2 at the driver's own 50 ohm count at every corner, except the pull-down at ff_cold, which lands one count low: there the pull-up count leaves the replica 1.1 % above 200 ohm, and the pull-down follows it, as it is meant to. One count moves ZQ by 2.9 to 5.0 mV, above the 2 mV step of the cal reference, so the loop can resolve every count. The counts run up to 59 of 63 at ss_hot. Mismatch is not applied in this bench, so the cal comparator's own offset, which swap averaging cancels, is not exercised here.
+
+10.5 Model against transistors
 -----------------------------
 
 ``lanemodel.lane_middle_eye_mv(model_set, codes, temp_c=None, aggressors=True)`` returns the model's middle eye height in mV and the 127 symbols counted, on the lane's own pattern: the same 40 symbols of lead-in, the same neighbours rotated by 42 and 85 symbols and aligned as the lane drives them, and the codes of a lane code file (``cm_c`` and ``cm_p`` become branch codes as the controller forms them). The far pad is measured with the lane's own eye functions. ``lanemodel.model_error_pct(model_mv, lane_mv)`` gives the difference in percent of the lane's eye.
 
 With the nominal tt codes of section 5, the model gives eyes of 20.1, 26.8 and 28.5 mV, against 9.09, 12.16 and 24.0 mV from the transistor lane at tt (section 3): 120 % apart on the middle eye. The transistor lane was run on the first cells, whose current stage takes its symbols from the qmux outputs through a level decoder. The model carries the qmux's different delays for falling and rising symbols (67.1 and 51.6 ps at 0 C) and the different steps of falling and rising far pads, but not the skew among the four qmux slots, the decoder's delay that depends on the pair of levels, or the current stage's dependence on the symbol before the one it carries, which the plan names as the causes of the lane's small eyes. The lane at its new cells has not been run here.
 
-8.6 Model bench
+10.6 Model bench
 ---------------
 
 The ``model`` bench builds its own model set at the corner, then runs the byte controller's RTL on the model through ``segboostdq/training.py``: training at 0 C, 64 words of traffic, idle with three refresh windows while the lane warms to 100 C, exit without retraining and 256 words of checked traffic; then training at 0 C again and a ramp to 100 C over 32 refresh windows with traffic between them. The level ratio of each window is taken on the held TX levels with TAPEN low. The table below gives its figures (``signoff sim signoff/segboostdq.toml model --corner CORNER``, model).
@@ -1363,4 +1363,4 @@ The ``model`` bench builds its own model set at the corner, then runs the byte c
      - 180, 320
      - 216, 335
 
-Idle exit is not error-free on the model. At tt, with the codes held, the lane's sampling instants move by 7.5 ps from 0 to 100 C and the far-pad references by 3 to 6 mV, against eyes about 0.3 UI wide and 29 to 35 mV high. Refresh windows do not run the level loop while the stage is off, the first window after exit only measures, and the references are not tracked. The slow corners do not train, because the model's two lower eyes are closed with today's cells (section 8.4), so the bench stops there and neither row is judged. The CPU time is over the plan's 3 minutes a corner at every corner.
+Idle exit is not error-free on the model. At tt, with the codes held, the lane's sampling instants move by 7.5 ps from 0 to 100 C and the far-pad references by 3 to 6 mV, against eyes about 0.3 UI wide and 29 to 35 mV high. Refresh windows do not run the level loop while the stage is off, the first window after exit only measures, and the references are not tracked. The slow corners do not train, because the model's two lower eyes are closed with today's cells (section 10.4), so the bench stops there and neither row is judged. The CPU time is over the plan's 3 minutes a corner at every corner.

@@ -41,8 +41,8 @@ The lane run of the code script at tt reported every eye closed by about 200 mV,
 
 References set midway between held far-pad levels with TAPEN high and the post current on (426, 495 and 565 mV at tt) lay 20 to 40 mV below the eye centres in traffic (468, 519 and 582 mV): the lowest reference sat on the mean of level 0. Held levels with the FFE on are much closer to the traffic levels than those with the FFE off, but the current stage and the channel still move the levels in traffic. The nominal code set now takes its references from the thresholds of the far-pad eyes of a PRBS run, which is what reference centring on PRBS does in training. Shown by the code script's lane run at tt.
 
-2 Circuits
-==========
+2 Circuits of the first lane
+============================
 
 2.1 Current stage full scale at ss_cold
 ---------------------------------------
@@ -58,7 +58,7 @@ From its own M and L pins, cm_boost takes 36 to 45 ps to the pad at tt, against 
 2.3 phase_dly not monotonic with slicer loads
 ---------------------------------------------
 
-With three StrongARM clock inputs as its load in place of a 1.45 fF capacitor, phase_dly steps back by 0.90 ps at one code at ff_cold and by 0.02 ps at tt, and its smallest step at ss_hot is 0.09 ps. The switched loads of adjacent bit groups interact more under the heavier, nonlinear load. The row stood as a listed miss until the 7-bit cell of section 3 replaced this one. Shown by ``signoff run`` on the phase_dly bench at all four corners.
+With three StrongARM clock inputs as its load in place of a 1.45 fF capacitor, phase_dly steps back by 0.90 ps at one code at ff_cold and by 0.02 ps at tt, and its smallest step at ss_hot is 0.09 ps. The switched loads of adjacent bit groups interact more under the heavier, nonlinear load. The row stood as a listed miss until the 7-bit cell of section 5 replaced this one. Shown by ``signoff run`` on the phase_dly bench at all four corners.
 
 2.4 Block design iterations
 ---------------------------
@@ -131,7 +131,9 @@ The leaf cells went through these failures before their first netlists were kept
      - Loads on stages of opposite polarity in pairs.
 
 3 Lane deck and benches
-=========3.1 Operating point without the node shunts
+=======================
+
+3.1 Operating point without the node shunts
 -------------------------------------------
 
 With KLU and without the 1 Gohm shunt on every node, the operating point of the lane failed at tt as well: dynamic gmin, true gmin and source stepping all failed after 17,540 iterations and 7.7 CPU minutes. The shunt stays. With it, KLU solves the operating point in 2,129 iterations and about 40 CPU s, against 2,272 iterations and 84 s with the default solver. Shown by the lane deck with ``op`` alone at tt, schematic.
@@ -165,214 +167,8 @@ The qmux bench compared POST with the MAIN it had measured, so an inversion of b
 ---------------------------------
 
 The shortened lane took 1,138 CPU s of ngspice at tt. The lane bench has 22 CPU minutes a corner (segboostdq architecture, section 8), of which block runs and training leave about 14 minutes (840 s) for the transistor lane. With a 1 ps step, the 127 counted symbols (7.94 ns) alone cost about 830 s at the rate of this run, so a shorter record cannot meet that share. The run shared its 8 cores with up to seven other ngspice runs, which raises CPU time. Shown by ``signoff sim signoff/segboostdq.toml lane --corner tt``, schematic.
-3 Calibration path and slicer bench
-============================
-3.1 Cal comparator decided by SWAP alone
-----------------------------------------
 
-The first cal path run at tt gave 6 of 12 correct decisions with the reading 15 mV above or below the reference: OUTP followed SWAP whatever the inputs. The inputs were right at the comparator (364 and 349 mV in a probe run), but near VDDQ/2 the input pair is weak, and the comparator's kickback moved the two inputs unequally, because the reading passed two transmission gates into a few femtofarads while the reference passed one gate from its 2 pF. cal_swap now takes the reference through an always-on gate of the same size, so both inputs see two equal gates, and holds each comparator input with 20 fF. The same run then gave 12 of 12, and 12 of 12 at 4 mV. Shown by ``signoff sim signoff/segboostdq.toml zq --corner tt`` (schematic) and a probe copy of its cal deck.
-
-3.2 Slicer transient stopped at a 3 ps step
--------------------------------------------
-
-The first slicer deck (20 seeded slicers, their references, seven phase_dly at mid-range code) stopped at 293 ps with ``Timestep too small`` at a switched load node of phase_dly, with a 3 ps and a 5 ps step limit, with trapezoidal and with gear integration. A 2 ps limit ran through at tt, ss_hot and ss_cold, but at ff_cold the transient stopped the same way at 239 ps, and with gear integration at 1.235 ns. With phase_dly at code 0, so that no load switch conducts, a 2 ps limit still stopped at ff_cold (438 ps, at phase_dly's last inner node), while 1.5 ps ran through. The bench now runs phase_dly at code 0, with a 2 ps limit and a 1.5 ps limit at the fast process. A 1 ps limit would cost 59 CPU seconds per simulated nanosecond against 35 at 2 ps. Shown by private copies of the untrimmed deck at tt and ff_cold, and by ``signoff sim signoff/segboostdq.toml slicer --corner ff_cold`` (schematic).
-
-3.3 A ramp search did not fit the CPU budget
---------------------------------------------
-
-A cost run of the 20 slicers at 1 ps took 74 CPU seconds for 1 ns, so a ramp of 1 mV a cycle over 80 mV (20 ns) would have cost about 25 CPU minutes a corner against the budget of 2. The bench instead moves each slicer's input by successive approximation inside one transient: the control script pauses 150 ps after each clock edge, reads every slicer and sets its next input, so each decision halves the interval. Five decisions find the untrimmed trip point to 2 mV and four more check the trimmed one to 0.75 mV, 89 to 116 CPU seconds a corner. Shown by a private cost deck at tt and ``signoff sim signoff/segboostdq.toml slicer --corner tt`` (schematic).
-
-3.4 Operating point of the trimmed slicer deck
-----------------------------------------------
-
-The check run at the trimmed codes stopped in its operating point at tt: dynamic gmin, true gmin and source stepping all failed, with singular nodes at the slicers' tail drains, which float while the clock is low. The untrimmed deck had converged by gmin stepping. Both decks now carry ``rshunt=1e12``, 1 Tohm from every node to ground (0.7 pA at most). Raising ``itl1`` or ``gmin`` did not help. At ff_cold the trimmed deck failed again in the same way; without KLU it converged after 2,323 iterations (47 CPU seconds). Node hints for each slicer's SR latch outputs, which are bistable, and for its tail made it converge by gmin stepping with KLU, and both decks carry them at every corner. Shown by ``signoff sim signoff/segboostdq.toml slicer`` at tt and ff_cold and op-only copies of the trimmed deck (schematic).
-
-3.5 Records split in the ngspice log
-------------------------------------
-
-In the first slicer run the decision record of one slicer step was missing, because ngspice's progress lines had cut the echoed line in the log (``ord seed=20 step=3``). The bench failed on the missing step as it should. The records now go to a file of their own by echo redirection. Shown by the first untrimmed run at tt.
-=======
-3 Receive clock
-===============
-
-3.1 Switched-capacitor phase_dly under its slicers
---------------------------------------------------
-
-The 6-bit phase_dly of section 2.3 drove the three slicer clock pins, about 60 fins, from a 3P/2N inverter. Its clock edge was 36 ps (10-90 %) at tt and 52 ps at ss_hot in the lane, which set a slicer aperture of 7.4 to 8.9 ps at ss_hot against the plan's 5 ps, and the same load made it step back at a major code transition. A buffer per phase (5P/4N, then 15P/12N lvt) gave steps of +0.65 to 2.40 ps and 85.1 ps of range at ff_cold, too little range for a 7-bit code. The cell was redesigned (section 3.2 to 3.5). Shown by ``signoff run`` on the phase_dly bench and the lane at tt and ss_hot, schematic.
-
-3.2 Merged switched capacitors are not binary
----------------------------------------------
-
-A 7-bit draft with NMOS-switched capacitors spread over eight nodes stepped by 6.93 ps from code 63 to 64 at ff_cold, against 0.9 ps on average. Every switched cell has its own floating bottom-plate net, and the wire load of that net and the switch junctions are fixed per cell rather than per unit, so the off-state load of a merged cell is not that of its units in parallel. Cells of one unit each gave a step of 0.72 ps there. Shown by a private sweep of that draft under three slicers at ff_cold.
-
-3.3 Step spread of capacitor loads over corners
------------------------------------------------
-
-With one-unit switched cells the average step was 0.88 ps at ff_cold for 112 ps of range and 2.3 ps at ss_hot, a ratio of 2.6, because the capacitors follow cscale (0.85 to 1.15) on top of the transistors' spread. That leaves no room for 100 ps at ff_cold within 2.5 ps a step at ss_hot. PMOS varactors with their channel on the code line, whose capacitance does not follow cscale, gave a ratio of 1.3. Shown by private sweeps of both drafts at ff_cold and ss_hot.
-
-3.4 Varactor weight depends on edge polarity
---------------------------------------------
-
-With each unit on one node, a unit on a node that rises with the output edge added 1.03 ps at ff_cold and one on a falling node 0.45 to 0.7 ps, since the PMOS varactor holds its channel through the low half of the swing. Steps at codes 8k ran down to 0.36 ps. Each unit is now split into two halves on a rising and a falling node of one pair, and steps over all codes lie within 0.76 to 1.04 ps at ff_cold. Shown by a private full sweep at ff_cold and the phase_dly bench.
-
-3.5 Varactors tied at zero drain-source voltage
------------------------------------------------
-
-With drain and source on the same code net, the strobe bench at tt stopped at 112 ps with a time step too small at the code line of phase 3, and the phase_dly bench did so at a 2 ps step limit. A 1 ohm strap between drain and code line lets both run. The benches keep a 1 ps step limit, since the phase_dly bench still stopped at its first clock fall with 2 ps. Shown by the strobe bench at tt and the phase_dly bench at ff_cold, schematic.
-
-3.6 Strobe bench settling
--------------------------
-
-The strobe bench drove the strobe differentially from the operating point, so the RC arms of strobe_qgen started from the saturated level of strobe_rx, and their AC-coupled limiters (400 kohm and 5 fF) settled over several nanoseconds: phases 1 and 3 gave no edge at all before 1.2 ns, and the bench waited 3.5 ns in each of its five runs, about 14 CPU minutes a corner. Both strobe lines now start low and toggle from 100 and 225 ps, so the operating point sees no differential input, and the phase offsets settle within 0.3 ps of their final value by 2 ns. The bench trims in three segments of one transient. Shown by a private run of the strobe bench at tt with edges timed every period.
-
-3.7 Strobe bench operating point at ff_cold
--------------------------------------------
-
-With both strobe lines low at the start, the operating point of the strobe bench failed at ff_cold (time step too small at the initial time point, trouble in the bench driver), since every limiter of strobe_qgen then sits at its trip point. A 1 Gohm shunt on every node, as in the lane deck, lets it converge; it draws under 1 nA. Shown by the strobe bench at ff_cold, schematic.
-=======
-3 Transmit linearity and the three-branch current stage
-=======================================================
-
-3.1 Current-stage sinks switched early
---------------------------------------
-
-The first sizing of the three-branch cm_boost, with each per-bit NOR2 at a fan-out near 5, turned its sinks on 5.4 to 6.1 ps before the slices' pull-downs at tt on the transition from level 1 to level 0, and 3 to 4 ps early on the other falling transitions. The per-bit gates now drive their switches at a fan-out near 8, like a slice's NOR, and the select gates and the third input stage were made weaker. Every branch then moves within 2.4 ps of the slices at tt and 2.9 ps at ff_cold. Shown by a private delay run (predrv, 48 slices and cm_boost from one bench source, pad held at 0.35 V, pad currents compared at 50 % for all twelve transitions).
-
-3.2 Light buses late at the slow corner
----------------------------------------
-
-In the same delay run at ss_hot, the slices switched 3.5 ps later on transitions that move only the l plane than on those that move only the m plane, against 1.8 ps at tt and 0.7 ps at ff_cold, so cm_boost appeared up to 4.6 ps early on those transitions. The dummy capacitors that give the ML, PM and PL buses the MM bus's load are scaled by cscale, which the slices' gate inputs are not. Not fixed: the dummies need to track the gate load (gate-only devices or a load cell), listed in ``signoff/pending`` under the edge spread.
-
-3.3 4:1 slots apart at the TX pad
----------------------------------
-
-The driver bench at tt gave a slot skew of 5.79 ps over 30 edges, slot 3 latest and slot 0 earliest, in the order of the slot inputs down the four-high pull-down stack of qmux's MAIN and POST NAND4. The same skew, spread over the few edges of each transition class, gives an edge spread of 10.26 ps. Not fixed: the output stage needs inputs of equal stack position. Shown by ``signoff sim signoff/segboostdq.toml driver --corner tt``.
-
-3.4 Code steps read in a transient
-----------------------------------
-
-A first cm_step that stepped the branch codes through a transient, 100 ps a code, read steps from -55.8 to 30.2 mV: after a carry through all six bits the pad and the switched source nodes had not settled in 70 ps. The bench now solves an operating point for each code. Shown by ``signoff sim signoff/segboostdq.toml cm_step --corner tt``.
-
-3.5 Benches past their time
----------------------------
-
-The driver bench with the whole PRBS7 period ran past sign-off's 20-minute limit at tt, and cm_ripple took 8.4 CPU minutes once the stage held 392 devices. The driver bench now counts a 40-symbol PRBS7 window that holds every transition at least twice and uses KLU (7.4 CPU minutes at tt, still above its 3-minute budget), and cm_ripple starts its traffic after 3 ns of level 0 instead of 20 ns, since the operating point already settles the bias (4.3 CPU minutes, same figures). Shown by ``signoff sim`` of both benches at tt.
-3 Lane model
-============
-
-3.1 One DC deck for every block took minutes
---------------------------------------------
-
-The first DC deck of the characterization held 16 slices, rx_term, eight cm_boost instances and nine vref_dac instances. Its operating point failed dynamic and true gmin stepping and fell back to source stepping, and the deck took 179 CPU seconds at tt. The DC runs are now three small decks a temperature (slices with rx_term, one sinking cm_boost stepped through its codes by `alter`, one vref_dac stepped the same way), and a fourth for the push at full scale, 9 CPU seconds in all. Shown by the deck ``dc_0`` in a scratch folder at tt.
-
-3.2 Keepers of the level-code cm_boost fail gmin stepping
----------------------------------------------------------
-
-Every operating point with today's cm_boost pushing fails gmin stepping, and source stepping then converges. The pass-tree decoder's cross-coupled keepers have two states. The project's run checker treats a failed stepping as fatal, so the model's runner accepts it only when every source stepping that follows completes and the done marker is printed. Shown by ``current_0`` and ``push_0`` of ``tools/model_sets.py`` at tt.
-
-3.3 A qmux started from its operating point spoils the pulse
-------------------------------------------------------------
-
-The first pulse run launched one UI of symbol 0 through a qmux on the bench clocks. Its latches resolve at random in the operating point, so MAIN started low and rose 100 ps into the run, and the far pad was still settling from that step when the pulse came: it drifted 6 mV over the pulse window and gave the pulse a DC sum of the wrong sign. A MAIN output that drove both M and L of cm_boost also gave a runt pulse that did not switch the slices. The pulses now come from steps driven by bench buffers, whose operating point is the settled symbol 3, and a separate launch run times the qmux (bench Q0 edge to MAIN, both edges) with each output carrying one predriver and one current-stage input as in the lane. Shown by ``pulse_0`` and ``launch_0`` at tt in a scratch folder.
-
-3.4 The return step started before the first had settled
---------------------------------------------------------
-
-The rising step starts 1.5 ns after the falling one, when the far pad has moved 96 % of its way, so the rising step measured 5.7 % short at the end of its window against 3.9 % for the falling one. Spread over the 64-UI tail, that difference summed over a long alternating pattern to a peak-distortion eye of -178 mV. The falling step's ramped remainder is now taken out of the rising step, and from three UI after the main cursor both steps take their mean, because a linear channel settles both alike. The peak-distortion eyes at tt became -29, -22 and -24 mV. Shown by ``tools/model_sets.py tt`` runs before and after.
-
-3.5 cm_bias enable run stopped on the bench mirror
---------------------------------------------------
-
-With EN low, cm_bias shorts IREF to VSS, and the bench's PMOS mirror then leaves its compliance. When EN rose the run stopped on a time step too small at IREF, with a 10 ps and a 5 ps step limit. The settling run takes an ideal 100 uA with 1 Mohm and 50 fF, as the block benches of the current stage do, and runs cm_bias alone at a 1 ps step (6 CPU seconds against 83 with cm_boost attached). Shown by the run ``bias`` at tt.
-
-3.6 Strobe delays wrapped between 0 and 100 C
----------------------------------------------
-
-The strobe path's delay to each phase_dly input is found modulo one 250 ps strobe period. At tt it was 249.4 ps at 0 C and 5.1 ps at 100 C, the same edge 5.7 ps later, and the model interpolated between the two. In the model bench's first run the sampling instants then moved by about 4 UI between 0 and 100 C, so training at 0 C and exit from idle at 100 C gave 4879 errors in 7776 bits and the ramp 6437. The hot delays are now unwrapped about the cold ones. Shown by ``signoff sim signoff/segboostdq.toml model --corner tt``.
-
-3.7 The last time point written twice
--------------------------------------
-
-The longer pulse run's ``wrdata`` file held its last time point twice, which the waveform reader rejects. The characterization drops rows that repeat the row before them exactly. Shown by ``pulse_0`` at tt.
-
-3.8 The Plant failed in the logic's training at the slow corners
-----------------------------------------------------------------
-
-The model bench's training stopped at ss_hot and ss_cold with no result: the Plant took the crosstalk pulse's slope from its cursors half a picosecond either side of the sampling instant, and where those two sets of cursors differed in number the subtraction failed. It now evaluates the pulse at both instants on one set of cursors, and a test sweeps every phase code. Shown by ``training.train`` on the ss_cold model set at 0 C (cocotb log of the scenario).
-
-4 Byte controller
-==========
-The entries below were met while building ``dq_byte_ctrl`` and its logic bench. Runs named "scratch" were made outside the project with the scenario given, on the stand-in model sets unless the entry names the characterized ones.
-
-4.1 Icarus at 23 ms a word
---------------------------
-
-The first RTL ran at 23 ms of Icarus time for each 1 ns word, so one training would have taken minutes of RTL time alone. The PRBS generator was a chain of 34 XOR assigns, whose intermediate changes rippled through the error counters several times a word, and the counters summed through functions called on every word. The generator now gives each bit as the parity of the state under a fixed mask, and the counters are plain sums of four bits. Eight lanes then run at 1.1 ms a word. Shown by a 2,000-word Icarus run of the testbench without cocotb (scratch).
-
-4.2 Temporaries of clocked blocks without a reset value
--------------------------------------------------------
-
-Yosys (read_slang, proc) warned "asynchronous load value missing" for 40 temporaries declared inside the clocked blocks of the loops, and Icarus does not accept ``automatic`` on them. They are declared at module scope and given a value in the reset branch. ``proc; check`` then reports no warning, no problem and no latch.
-
-4.3 Cal decision inverted twice
--------------------------------
-
-The first training at tt stopped in the pull-up ZQ step at count 0 with cal_fail. The reading inverted cal_cmp when the inputs were swapped, but the Plant already gives a 1 for a node above the reference in both swap states, with the offset's sign swapped. cal_reading takes cal_cmp as it comes, and the port table says so. If the cal_swap cell exchanges only the comparator inputs, the inversion belongs in the cell's output path. Shown by ``training.train`` at tt (scratch).
-
-4.4 Symbol offsets below the receive latency
---------------------------------------------
-
-The symbol offset step found no offset where all four phases had an eye, because it tried offsets 16 to 21 symbols while the receive latency is 48 symbols: one word in the Plant and two in the serialiser, the beat rebuild of the testbench and the checker's input register. SYMBOL_FIRST is now 46 with four offsets, and all four corners of the stand-in sets trained at offset 48 (46 at tt and 47 at ff_cold on the characterized sets). Shown by ``training.train`` at tt (scratch).
-
-4.5 Phase tracking on the last passing codes
---------------------------------------------
-
-With the tracking probes on the first and last passing codes of the step-9 sweep, six refresh windows at a constant 25 C moved phase codes by up to four codes from their trained values, and one decision error followed the first window. Those codes pass 16 samples by construction, so their probes fail at random. The probes now sit one code inside each end of the span. In the same run the codes then moved by up to three codes and the one error remained, which is the narrow eye of section 4.7. Scratch runs of six windows after training at tt.
-
-4.6 Cal comparator offset judged on codes
------------------------------------------
-
-The +20 mV cal-offset case first failed on C2 = -7 against -9 in the run without offset. The pull-down count had landed one count away (47 against 46) and the level codes followed it, while the settled levels stayed within 0.9 mV of the run without offset. The case now compares the settled levels and the counts (within one), which is what swap averaging must hold. On the characterized sets the two runs settled one code apart on level 0 (2.2 mV), which the half-count dead band allows, so the levels are matched within 1.5 DAC steps (3.1 mV at tt); an offset left in the readings would move them by about ten steps. Logic bench, case cal_offset_plus_20mv, stand-in and characterized tt sets.
-
-4.7 Decision errors in traffic on narrow eyes
----------------------------------------------
-
-On the stand-in sets, one run of the logic bench gave 6 errors in 12,288 decisions after training at ss_cold, and the 0 to 100 C ramp at tt gave 9 errors in 14,784 decisions while the level ratio stayed at 0.976 or more. A sweep of the Plant with the trained codes (scratch) showed vertical margins of about two reference codes (4 mV) on several slicers at every temperature of the ramp. On the characterized sets the last run gives 1 error in 12,288 decisions after training at ff_cold, an error in the closing check with a -20 mV cal offset, 4 errors in 6,144 decisions after the refresh-in-idle case and 10 errors in 14,784 decisions over the ramp, while every loop rule of those cases holds. The references are not re-centred in refresh windows, and the refresh dead band of one count can leave a level one code from its trained value (C2 ended at -7 against -8 in the refresh-in-idle case). These cases stay listed misses. Logic bench, cases training_ff_cold, cal_offset_minus_20mv, refresh_idle and ramp_0_100c.
-
-4.8 Controller area
--------------------
-
-``yosys -p "read_slang rtl/*.sv; synth -top dq_byte_ctrl -flatten"`` gives 153,356 generic cells with 15,187 flip-flops and no latch, about ten times the 15,000 cells planned for the byte, because every lane has its own searches and counters. Synthesised alone, the modules of one lane take 16,400 cells (vref_search 5,277, phase_search 3,527, offset_search 2,421, level_loop 2,042, prbs_check 1,414, zq_loop 856, symbol_offset 673, the rest 227), and regs takes 18,839 cells with 1,575 flip-flops for the codes of eight lanes. Not fixed: sharing the searches among the lanes, which then train in turn, would leave about 46,000 cells with a checker per lane, so the register block and the checkers must shrink as well before the OpenROAD flow.
-
-4.9 Plant stops on the characterized sets
------------------------------------------
-
-With the first model sets from block runs, training at ss_hot, ss_cold and ff_cold stopped in the Plant during the phase sweeps: ``Plant._weights`` subtracted the crosstalk cursors at tau + 0.5 ps and tau - 0.5 ps, which can differ in length by one (92 against 91), and numpy raised ``ValueError``. The bench counted each such run as a failed case. The Plant was fixed on the model side (section 3.8), and the runs now end normally. Logic bench, cases training_ss_hot, training_ss_cold and training_ff_cold.
-
-4.10 Refresh-in-idle case on the characterized sets
----------------------------------------------------
-
-On the characterized tt set, a 40 C rise in idle together with a C0 written two codes up let the level codes drift, so the second window after exit stepped C1 instead of C0, and the chained outward-search and RZQ checks that followed in the same run were spoiled by its cal_fail. The idle case now stays at 25 C and writes C0 four codes up, the 40 C rise has its own case (idle_exit_65c, which passes), and the outward search and RZQ cases run on their own. An outward search whose centre failed one noisy probe raised cal_fail at once; a failing centre now keeps its code for the next window, and cal_fail follows after 16 such windows in a row. Logic bench, cases refresh_idle, phase_outward and rzq_open.
-
-4.11 No symbol offset at the slow corners
------------------------------------------
-
-On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. A sweep of the Plant at ss_hot with the codes of the failed run (scratch) shows the cause: with the middle references from the DC step, the middle slicers make 7 to 19 errors in 72 samples at every phase code, and the fewest errors (0 to 2 in 72) come with the middle references about 18 codes (36 mV) higher. The held levels 1 and 2 do not straddle the traffic eye symmetrically at that corner, so the middle reference from DC, which the plan trusts, is too far off for step 6 to see an eye. Not resolved: step 6 would need to search the middle reference together with the phase, and even then the middle eye at ss_hot is barely open on this model. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).
-3.9 A ramp after failed training ran for minutes
-------------------------------------------------
-
-With the bench set to run the ramp even when training at 0 C had stopped with cal-fail, the ramp at ss_hot trained the same way and then sat in its refresh windows' time-outs; it was stopped after 735 s of the bench. The bench now stops after a failed training and reports that neither case is judged. Shown by ``signoff sim signoff/segboostdq.toml model --corner ss_hot``.
-=======
-
-3.6 Operating point with a push code
-------------------------------------
-
-The level search of ``tools/nominal_codes.py`` at tt stopped on its held-symbol deck for level 2 with C2 = +17 (branch 2 pushing 17 codes, branch 1 sinking 36): gmin stepping, source stepping and the transient operating point all failed, with and without KLU, with singular-matrix warnings at nodes of the disabled post instance. The deck with sink codes converges, and so does cm_ripple with a push of 10 codes on branch 2. Not resolved; the code search now covers sinks only, which holds at tt because every level below 3 lies under the SST driver's own level. Shown by the code script's run ``held_s2_t0_-26_-19_17_0`` at tt.
-
-5 Lane run time
-===============
-
-5.1 Solver options on the lane deck
+3.8 Solver options on the lane deck
 -----------------------------------
 
 The transistor lane spends its time in the BSIM-CMG evaluations, at a step count fixed by the 1 ps limit. A copy of the lane deck at tt, stopped at 1.6 ns, took 265 to 287 CPU s in two runs, with 1,785 time points, 6,158 transient iterations (3.45 a point, against a floor of 2) and 687 iterations for the operating point. The device load took 236 s of it, while factoring and solving the whole matrix took 11 s, so the channel ladder cannot account for more than about 4 %. None of the following options brought a usable gain. The 54 slicer decisions stayed equal in every case:
@@ -383,9 +179,215 @@ The transistor lane spends its time in the BSIM-CMG evaluations, at a step count
 - ``noopiter`` saved 3 iterations of 687, since the first Newton attempt fails at once and dynamic gmin stepping does the work.
 
 The static devices (reference DACs, code-driven branches of cm_boost and phase_dly) cannot be skipped without changing the cells, so the lane stays near 1,100 CPU s at tt. Keeping only the probes with ``save`` gives the same waveform with 70 MB of memory instead of 194 MB, at no measurable change in CPU time (249 and 276 CPU s).
-=======
 
-3.7 Branch full scale at ss_cold
+4 Transmit linearity and the three-branch current stage
+=======================================================
+
+4.1 Current-stage sinks switched early
+--------------------------------------
+
+The first sizing of the three-branch cm_boost, with each per-bit NOR2 at a fan-out near 5, turned its sinks on 5.4 to 6.1 ps before the slices' pull-downs at tt on the transition from level 1 to level 0, and 3 to 4 ps early on the other falling transitions. The per-bit gates now drive their switches at a fan-out near 8, like a slice's NOR, and the select gates and the third input stage were made weaker. Every branch then moves within 2.4 ps of the slices at tt and 2.9 ps at ff_cold. Shown by a private delay run (predrv, 48 slices and cm_boost from one bench source, pad held at 0.35 V, pad currents compared at 50 % for all twelve transitions).
+
+4.2 Light buses late at the slow corner
+---------------------------------------
+
+In the same delay run at ss_hot, the slices switched 3.5 ps later on transitions that move only the l plane than on those that move only the m plane, against 1.8 ps at tt and 0.7 ps at ff_cold, so cm_boost appeared up to 4.6 ps early on those transitions. The dummy capacitors that give the ML, PM and PL buses the MM bus's load are scaled by cscale, which the slices' gate inputs are not. Not fixed: the dummies need to track the gate load (gate-only devices or a load cell), listed in ``signoff/pending`` under the edge spread.
+
+4.3 4:1 slots apart at the TX pad
+---------------------------------
+
+The driver bench at tt gave a slot skew of 5.79 ps over 30 edges, slot 3 latest and slot 0 earliest, in the order of the slot inputs down the four-high pull-down stack of qmux's MAIN and POST NAND4. The same skew, spread over the few edges of each transition class, gives an edge spread of 10.26 ps. Not fixed: the output stage needs inputs of equal stack position. Shown by ``signoff sim signoff/segboostdq.toml driver --corner tt``.
+
+4.4 Code steps read in a transient
+----------------------------------
+
+A first cm_step that stepped the branch codes through a transient, 100 ps a code, read steps from -55.8 to 30.2 mV: after a carry through all six bits the pad and the switched source nodes had not settled in 70 ps. The bench now solves an operating point for each code. Shown by ``signoff sim signoff/segboostdq.toml cm_step --corner tt``.
+
+4.5 Benches past their time
+---------------------------
+
+The driver bench with the whole PRBS7 period ran past sign-off's 20-minute limit at tt, and cm_ripple took 8.4 CPU minutes once the stage held 392 devices. The driver bench now counts a 40-symbol PRBS7 window that holds every transition at least twice and uses KLU (7.4 CPU minutes at tt, still above its 3-minute budget), and cm_ripple starts its traffic after 3 ns of level 0 instead of 20 ns, since the operating point already settles the bias (4.3 CPU minutes, same figures). Shown by ``signoff sim`` of both benches at tt.
+
+4.6 Operating point with a push code
+------------------------------------
+
+The level search of ``tools/nominal_codes.py`` at tt stopped on its held-symbol deck for level 2 with C2 = +17 (branch 2 pushing 17 codes, branch 1 sinking 36): gmin stepping, source stepping and the transient operating point all failed, with and without KLU, with singular-matrix warnings at nodes of the disabled post instance. The deck with sink codes converges, and so does cm_ripple with a push of 10 codes on branch 2. Not resolved; the code search now covers sinks only, which holds at tt because every level below 3 lies under the SST driver's own level. Shown by the code script's run ``held_s2_t0_-26_-19_17_0`` at tt.
+
+4.7 Branch full scale at ss_cold
 --------------------------------
 
 With its reference through bench_iref, cm_step at ss_cold gave a full scale of 4.59 mA for each branch with 0.245 V across the cell, and 4.79 mA at ss_hot, below the 4.8 mA of the plan (5.20 mA at tt, 5.72 mA at ff_cold). A private DC run of one branch with an exact 100 uA reference had given 4.88 mA at ss_cold with the same 8-fin switches per LSB, so the bench mirror's lower reference and the switch drop (about 60 mV at full scale, against 40 mV with the first stage's 12-fin switches) together take the margin. Not fixed in this run: wider switches or a smaller VBN diode in cm_bias must be checked at all four corners. Shown by ``signoff sim signoff/segboostdq.toml cm_step`` at ss_cold and ss_hot.
+
+5 Receive clock
+===============
+
+5.1 Switched-capacitor phase_dly under its slicers
+--------------------------------------------------
+
+The 6-bit phase_dly of section 2.3 drove the three slicer clock pins, about 60 fins, from a 3P/2N inverter. Its clock edge was 36 ps (10-90 %) at tt and 52 ps at ss_hot in the lane, which set a slicer aperture of 7.4 to 8.9 ps at ss_hot against the plan's 5 ps, and the same load made it step back at a major code transition. A buffer per phase (5P/4N, then 15P/12N lvt) gave steps of +0.65 to 2.40 ps and 85.1 ps of range at ff_cold, too little range for a 7-bit code. The cell was redesigned (sections 5.2 to 5.5). Shown by ``signoff run`` on the phase_dly bench and the lane at tt and ss_hot, schematic.
+
+5.2 Merged switched capacitors are not binary
+---------------------------------------------
+
+A 7-bit draft with NMOS-switched capacitors spread over eight nodes stepped by 6.93 ps from code 63 to 64 at ff_cold, against 0.9 ps on average. Every switched cell has its own floating bottom-plate net, and the wire load of that net and the switch junctions are fixed per cell rather than per unit, so the off-state load of a merged cell is not that of its units in parallel. Cells of one unit each gave a step of 0.72 ps there. Shown by a private sweep of that draft under three slicers at ff_cold.
+
+5.3 Step spread of capacitor loads over corners
+-----------------------------------------------
+
+With one-unit switched cells the average step was 0.88 ps at ff_cold for 112 ps of range and 2.3 ps at ss_hot, a ratio of 2.6, because the capacitors follow cscale (0.85 to 1.15) on top of the transistors' spread. That leaves no room for 100 ps at ff_cold within 2.5 ps a step at ss_hot. PMOS varactors with their channel on the code line, whose capacitance does not follow cscale, gave a ratio of 1.3. Shown by private sweeps of both drafts at ff_cold and ss_hot.
+
+5.4 Varactor weight depends on edge polarity
+--------------------------------------------
+
+With each unit on one node, a unit on a node that rises with the output edge added 1.03 ps at ff_cold and one on a falling node 0.45 to 0.7 ps, since the PMOS varactor holds its channel through the low half of the swing. Steps at codes 8k ran down to 0.36 ps. Each unit is now split into two halves on a rising and a falling node of one pair, and steps over all codes lie within 0.76 to 1.04 ps at ff_cold. Shown by a private full sweep at ff_cold and the phase_dly bench.
+
+5.5 Varactors tied at zero drain-source voltage
+-----------------------------------------------
+
+With drain and source on the same code net, the strobe bench at tt stopped at 112 ps with a time step too small at the code line of phase 3, and the phase_dly bench did so at a 2 ps step limit. A 1 ohm strap between drain and code line lets both run. The benches keep a 1 ps step limit, since the phase_dly bench still stopped at its first clock fall with 2 ps. Shown by the strobe bench at tt and the phase_dly bench at ff_cold, schematic.
+
+5.6 Strobe bench settling
+-------------------------
+
+The strobe bench drove the strobe differentially from the operating point, so the RC arms of strobe_qgen started from the saturated level of strobe_rx, and their AC-coupled limiters (400 kohm and 5 fF) settled over several nanoseconds: phases 1 and 3 gave no edge at all before 1.2 ns, and the bench waited 3.5 ns in each of its five runs, about 14 CPU minutes a corner. Both strobe lines now start low and toggle from 100 and 225 ps, so the operating point sees no differential input, and the phase offsets settle within 0.3 ps of their final value by 2 ns. The bench trims in three segments of one transient. Shown by a private run of the strobe bench at tt with edges timed every period.
+
+5.7 Strobe bench operating point at ff_cold
+-------------------------------------------
+
+With both strobe lines low at the start, the operating point of the strobe bench failed at ff_cold (time step too small at the initial time point, trouble in the bench driver), since every limiter of strobe_qgen then sits at its trip point. A 1 Gohm shunt on every node, as in the lane deck, lets it converge; it draws under 1 nA. Shown by the strobe bench at ff_cold, schematic.
+
+6 Calibration path and slicer bench
+===================================
+
+6.1 Cal comparator decided by SWAP alone
+----------------------------------------
+
+The first cal path run at tt gave 6 of 12 correct decisions with the reading 15 mV above or below the reference: OUTP followed SWAP whatever the inputs. The inputs were right at the comparator (364 and 349 mV in a probe run), but near VDDQ/2 the input pair is weak, and the comparator's kickback moved the two inputs unequally, because the reading passed two transmission gates into a few femtofarads while the reference passed one gate from its 2 pF. cal_swap now takes the reference through an always-on gate of the same size, so both inputs see two equal gates, and holds each comparator input with 20 fF. The same run then gave 12 of 12, and 12 of 12 at 4 mV. Shown by ``signoff sim signoff/segboostdq.toml zq --corner tt`` (schematic) and a probe copy of its cal deck.
+
+6.2 Slicer transient stopped at a 3 ps step
+-------------------------------------------
+
+The first slicer deck (20 seeded slicers, their references, seven phase_dly at mid-range code) stopped at 293 ps with ``Timestep too small`` at a switched load node of phase_dly, with a 3 ps and a 5 ps step limit, with trapezoidal and with gear integration. A 2 ps limit ran through at tt, ss_hot and ss_cold, but at ff_cold the transient stopped the same way at 239 ps, and with gear integration at 1.235 ns. With phase_dly at code 0, so that no load switch conducts, a 2 ps limit still stopped at ff_cold (438 ps, at phase_dly's last inner node), while 1.5 ps ran through. The bench now runs phase_dly at code 0, with a 2 ps limit and a 1.5 ps limit at the fast process. A 1 ps limit would cost 59 CPU seconds per simulated nanosecond against 35 at 2 ps. Shown by private copies of the untrimmed deck at tt and ff_cold, and by ``signoff sim signoff/segboostdq.toml slicer --corner ff_cold`` (schematic).
+
+6.3 A ramp search did not fit the CPU budget
+--------------------------------------------
+
+A cost run of the 20 slicers at 1 ps took 74 CPU seconds for 1 ns, so a ramp of 1 mV a cycle over 80 mV (20 ns) would have cost about 25 CPU minutes a corner against the budget of 2. The bench instead moves each slicer's input by successive approximation inside one transient: the control script pauses 150 ps after each clock edge, reads every slicer and sets its next input, so each decision halves the interval. Five decisions find the untrimmed trip point to 2 mV and four more check the trimmed one to 0.75 mV, 89 to 116 CPU seconds a corner. Shown by a private cost deck at tt and ``signoff sim signoff/segboostdq.toml slicer --corner tt`` (schematic).
+
+6.4 Operating point of the trimmed slicer deck
+----------------------------------------------
+
+The check run at the trimmed codes stopped in its operating point at tt: dynamic gmin, true gmin and source stepping all failed, with singular nodes at the slicers' tail drains, which float while the clock is low. The untrimmed deck had converged by gmin stepping. Both decks now carry ``rshunt=1e12``, 1 Tohm from every node to ground (0.7 pA at most). Raising ``itl1`` or ``gmin`` did not help. At ff_cold the trimmed deck failed again in the same way; without KLU it converged after 2,323 iterations (47 CPU seconds). Node hints for each slicer's SR latch outputs, which are bistable, and for its tail made it converge by gmin stepping with KLU, and both decks carry them at every corner. Shown by ``signoff sim signoff/segboostdq.toml slicer`` at tt and ff_cold and op-only copies of the trimmed deck (schematic).
+
+6.5 Records split in the ngspice log
+------------------------------------
+
+In the first slicer run the decision record of one slicer step was missing, because ngspice's progress lines had cut the echoed line in the log (``ord seed=20 step=3``). The bench failed on the missing step as it should. The records now go to a file of their own by echo redirection. Shown by the first untrimmed run at tt.
+
+7 Lane model
+============
+
+7.1 One DC deck for every block took minutes
+--------------------------------------------
+
+The first DC deck of the characterization held 16 slices, rx_term, eight cm_boost instances and nine vref_dac instances. Its operating point failed dynamic and true gmin stepping and fell back to source stepping, and the deck took 179 CPU seconds at tt. The DC runs are now three small decks a temperature (slices with rx_term, one sinking cm_boost stepped through its codes by `alter`, one vref_dac stepped the same way), and a fourth for the push at full scale, 9 CPU seconds in all. Shown by the deck ``dc_0`` in a scratch folder at tt.
+
+7.2 Keepers of the level-code cm_boost fail gmin stepping
+---------------------------------------------------------
+
+Every operating point with today's cm_boost pushing fails gmin stepping, and source stepping then converges. The pass-tree decoder's cross-coupled keepers have two states. The project's run checker treats a failed stepping as fatal, so the model's runner accepts it only when every source stepping that follows completes and the done marker is printed. Shown by ``current_0`` and ``push_0`` of ``tools/model_sets.py`` at tt.
+
+7.3 A qmux started from its operating point spoils the pulse
+------------------------------------------------------------
+
+The first pulse run launched one UI of symbol 0 through a qmux on the bench clocks. Its latches resolve at random in the operating point, so MAIN started low and rose 100 ps into the run, and the far pad was still settling from that step when the pulse came: it drifted 6 mV over the pulse window and gave the pulse a DC sum of the wrong sign. A MAIN output that drove both M and L of cm_boost also gave a runt pulse that did not switch the slices. The pulses now come from steps driven by bench buffers, whose operating point is the settled symbol 3, and a separate launch run times the qmux (bench Q0 edge to MAIN, both edges) with each output carrying one predriver and one current-stage input as in the lane. Shown by ``pulse_0`` and ``launch_0`` at tt in a scratch folder.
+
+7.4 The return step started before the first had settled
+--------------------------------------------------------
+
+The rising step starts 1.5 ns after the falling one, when the far pad has moved 96 % of its way, so the rising step measured 5.7 % short at the end of its window against 3.9 % for the falling one. Spread over the 64-UI tail, that difference summed over a long alternating pattern to a peak-distortion eye of -178 mV. The falling step's ramped remainder is now taken out of the rising step, and from three UI after the main cursor both steps take their mean, because a linear channel settles both alike. The peak-distortion eyes at tt became -29, -22 and -24 mV. Shown by ``tools/model_sets.py tt`` runs before and after.
+
+7.5 cm_bias enable run stopped on the bench mirror
+--------------------------------------------------
+
+With EN low, cm_bias shorts IREF to VSS, and the bench's PMOS mirror then leaves its compliance. When EN rose the run stopped on a time step too small at IREF, with a 10 ps and a 5 ps step limit. The settling run takes an ideal 100 uA with 1 Mohm and 50 fF, as the block benches of the current stage do, and runs cm_bias alone at a 1 ps step (6 CPU seconds against 83 with cm_boost attached). Shown by the run ``bias`` at tt.
+
+7.6 Strobe delays wrapped between 0 and 100 C
+---------------------------------------------
+
+The strobe path's delay to each phase_dly input is found modulo one 250 ps strobe period. At tt it was 249.4 ps at 0 C and 5.1 ps at 100 C, the same edge 5.7 ps later, and the model interpolated between the two. In the model bench's first run the sampling instants then moved by about 4 UI between 0 and 100 C, so training at 0 C and exit from idle at 100 C gave 4879 errors in 7776 bits and the ramp 6437. The hot delays are now unwrapped about the cold ones. Shown by ``signoff sim signoff/segboostdq.toml model --corner tt``.
+
+7.7 The last time point written twice
+-------------------------------------
+
+The longer pulse run's ``wrdata`` file held its last time point twice, which the waveform reader rejects. The characterization drops rows that repeat the row before them exactly. Shown by ``pulse_0`` at tt.
+
+7.8 The Plant failed in the logic's training at the slow corners
+----------------------------------------------------------------
+
+The model bench's training stopped at ss_hot and ss_cold with no result: the Plant took the crosstalk pulse's slope from its cursors half a picosecond either side of the sampling instant, and where those two sets of cursors differed in number the subtraction failed. It now evaluates the pulse at both instants on one set of cursors, and a test sweeps every phase code. Shown by ``training.train`` on the ss_cold model set at 0 C (cocotb log of the scenario).
+
+The entries below were met while building ``dq_byte_ctrl`` and its logic bench. Runs named "scratch" were made outside the project with the scenario given, on the stand-in model sets unless the entry names the characterized ones.
+
+7.9 A ramp after failed training ran for minutes
+------------------------------------------------
+
+With the bench set to run the ramp even when training at 0 C had stopped with cal-fail, the ramp at ss_hot trained the same way and then sat in its refresh windows' time-outs; it was stopped after 735 s of the bench. The bench now stops after a failed training and reports that neither case is judged. Shown by ``signoff sim signoff/segboostdq.toml model --corner ss_hot``.
+
+8 Byte controller
+=================
+
+8.1 Icarus at 23 ms a word
+--------------------------
+
+The first RTL ran at 23 ms of Icarus time for each 1 ns word, so one training would have taken minutes of RTL time alone. The PRBS generator was a chain of 34 XOR assigns, whose intermediate changes rippled through the error counters several times a word, and the counters summed through functions called on every word. The generator now gives each bit as the parity of the state under a fixed mask, and the counters are plain sums of four bits. Eight lanes then run at 1.1 ms a word. Shown by a 2,000-word Icarus run of the testbench without cocotb (scratch).
+
+8.2 Temporaries of clocked blocks without a reset value
+-------------------------------------------------------
+
+Yosys (read_slang, proc) warned "asynchronous load value missing" for 40 temporaries declared inside the clocked blocks of the loops, and Icarus does not accept ``automatic`` on them. They are declared at module scope and given a value in the reset branch. ``proc; check`` then reports no warning, no problem and no latch.
+
+8.3 Cal decision inverted twice
+-------------------------------
+
+The first training at tt stopped in the pull-up ZQ step at count 0 with cal_fail. The reading inverted cal_cmp when the inputs were swapped, but the Plant already gives a 1 for a node above the reference in both swap states, with the offset's sign swapped. cal_reading takes cal_cmp as it comes, and the port table says so. If the cal_swap cell exchanges only the comparator inputs, the inversion belongs in the cell's output path. Shown by ``training.train`` at tt (scratch).
+
+8.4 Symbol offsets below the receive latency
+--------------------------------------------
+
+The symbol offset step found no offset where all four phases had an eye, because it tried offsets 16 to 21 symbols while the receive latency is 48 symbols: one word in the Plant and two in the serialiser, the beat rebuild of the testbench and the checker's input register. SYMBOL_FIRST is now 46 with four offsets, and all four corners of the stand-in sets trained at offset 48 (46 at tt and 47 at ff_cold on the characterized sets). Shown by ``training.train`` at tt (scratch).
+
+8.5 Phase tracking on the last passing codes
+--------------------------------------------
+
+With the tracking probes on the first and last passing codes of the step-9 sweep, six refresh windows at a constant 25 C moved phase codes by up to four codes from their trained values, and one decision error followed the first window. Those codes pass 16 samples by construction, so their probes fail at random. The probes now sit one code inside each end of the span. In the same run the codes then moved by up to three codes and the one error remained, which is the narrow eye of section 8.7. Scratch runs of six windows after training at tt.
+
+8.6 Cal comparator offset judged on codes
+-----------------------------------------
+
+The +20 mV cal-offset case first failed on C2 = -7 against -9 in the run without offset. The pull-down count had landed one count away (47 against 46) and the level codes followed it, while the settled levels stayed within 0.9 mV of the run without offset. The case now compares the settled levels and the counts (within one), which is what swap averaging must hold. On the characterized sets the two runs settled one code apart on level 0 (2.2 mV), which the half-count dead band allows, so the levels are matched within 1.5 DAC steps (3.1 mV at tt); an offset left in the readings would move them by about ten steps. Logic bench, case cal_offset_plus_20mv, stand-in and characterized tt sets.
+
+8.7 Decision errors in traffic on narrow eyes
+---------------------------------------------
+
+On the stand-in sets, one run of the logic bench gave 6 errors in 12,288 decisions after training at ss_cold, and the 0 to 100 C ramp at tt gave 9 errors in 14,784 decisions while the level ratio stayed at 0.976 or more. A sweep of the Plant with the trained codes (scratch) showed vertical margins of about two reference codes (4 mV) on several slicers at every temperature of the ramp. On the characterized sets the last run gives 1 error in 12,288 decisions after training at ff_cold, an error in the closing check with a -20 mV cal offset, 4 errors in 6,144 decisions after the refresh-in-idle case and 10 errors in 14,784 decisions over the ramp, while every loop rule of those cases holds. The references are not re-centred in refresh windows, and the refresh dead band of one count can leave a level one code from its trained value (C2 ended at -7 against -8 in the refresh-in-idle case). These cases stay listed misses. Logic bench, cases training_ff_cold, cal_offset_minus_20mv, refresh_idle and ramp_0_100c.
+
+8.8 Controller area
+-------------------
+
+``yosys -p "read_slang rtl/*.sv; synth -top dq_byte_ctrl -flatten"`` gives 153,356 generic cells with 15,187 flip-flops and no latch, about ten times the 15,000 cells planned for the byte, because every lane has its own searches and counters. Synthesised alone, the modules of one lane take 16,400 cells (vref_search 5,277, phase_search 3,527, offset_search 2,421, level_loop 2,042, prbs_check 1,414, zq_loop 856, symbol_offset 673, the rest 227), and regs takes 18,839 cells with 1,575 flip-flops for the codes of eight lanes. Not fixed: sharing the searches among the lanes, which then train in turn, would leave about 46,000 cells with a checker per lane, so the register block and the checkers must shrink as well before the OpenROAD flow.
+
+8.9 Plant stops on the characterized sets
+-----------------------------------------
+
+With the first model sets from block runs, training at ss_hot, ss_cold and ff_cold stopped in the Plant during the phase sweeps: ``Plant._weights`` subtracted the crosstalk cursors at tau + 0.5 ps and tau - 0.5 ps, which can differ in length by one (92 against 91), and numpy raised ``ValueError``. The bench counted each such run as a failed case. The Plant was fixed on the model side (section 7.8), and the runs now end normally. Logic bench, cases training_ss_hot, training_ss_cold and training_ff_cold.
+
+8.10 Refresh-in-idle case on the characterized sets
+---------------------------------------------------
+
+On the characterized tt set, a 40 C rise in idle together with a C0 written two codes up let the level codes drift, so the second window after exit stepped C1 instead of C0, and the chained outward-search and RZQ checks that followed in the same run were spoiled by its cal_fail. The idle case now stays at 25 C and writes C0 four codes up, the 40 C rise has its own case (idle_exit_65c, which passes), and the outward search and RZQ cases run on their own. An outward search whose centre failed one noisy probe raised cal_fail at once; a failing centre now keeps its code for the next window, and cal_fail follows after 16 such windows in a row. Logic bench, cases refresh_idle, phase_outward and rzq_open.
+
+8.11 No symbol offset at the slow corners
+-----------------------------------------
+
+On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. A sweep of the Plant at ss_hot with the codes of the failed run (scratch) shows the cause: with the middle references from the DC step, the middle slicers make 7 to 19 errors in 72 samples at every phase code, and the fewest errors (0 to 2 in 72) come with the middle references about 18 codes (36 mV) higher. The held levels 1 and 2 do not straddle the traffic eye symmetrically at that corner, so the middle reference from DC, which the plan trusts, is too far off for step 6 to see an eye. Not resolved: step 6 would need to search the middle reference together with the phase, and even then the middle eye at ss_hot is barely open on this model. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).
