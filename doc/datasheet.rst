@@ -366,41 +366,41 @@ At ss_hot the slices' l-plane transitions lag their m-plane transitions by 3.5 p
 
 With the three-branch stage, the lane run of ``tools/nominal_codes.py`` at tt (mid-range phase codes, all twelve slicers, aggressors on, 127 counted symbols, schematic) gave far-pad eyes of 26.15, 30.89 and 32.74 mV and widths of 0.250, 0.484 and 0.359 UI, against 9.09, 12.16 and 23.95 mV and 0.125 UI for the smallest width with the first current stage, and 0.276 pJ/bit. That run samples at mid-range phase codes before the references are moved, so its 20 bit errors in 254 do not judge the lane. The lane with the regenerated codes of section 5 has not been run yet, so the figures of section 3 are still those of the first current stage.
 
-5 Codes
-=======
+5 Codes and training
+====================
 
-The transistor lane runs with a nominal code set for tt, ``codes/lane_tt.toml``, written by ``tools/nominal_codes.py`` (``make codes``) from short runs of the schematic at tt. The byte controller will replace it with the codes that its training finds on the model. The table below gives each code and how it was found.
+Every code of the lane comes from the byte controller's training on the lane model of the corner (section 9.3). The lane, driver and model benches each run the block characterization of section 10.1 at their corner, build a model set from it, run ``dq_byte_ctrl`` in Icarus under cocotb on that model (``segboostdq/training.py``), and take lane 0's codes from its registers. Benches share no results, so each bench trains on its own. A training that stops early (cal-fail) leaves its codes in the registers, and the bench runs with those, so that its figures show what the stopped training gives. The table below lists the codes and the training step that sets each.
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 20 60
+   :widths: 20 18 62
 
    * - Code
-     - Value
-     - Found by
+     - Width
+     - Set by
    * - count_pu, count_pd
-     - 47, 47
-     - DC run of tx_driver with the pad forced to VDDQ/2: 50.1 ohm pull-up and 49.6 ohm pull-down at 47 slices.
+     - 6, 6
+     - ZQ with TAPEN low: the pull-up count against RZQ on the replica's ZQ node, then the pull-down count against the calibrated pull-up on its ZQPD node, each reading swap-averaged.
    * - post_count
-     - 12
-     - Post share of 25 %, split 8 and 4 between the planes.
+     - 4
+     - Register, 12 of 47 slices (25 %), split 8 and 4 between the planes.
    * - term_count
-     - 47
+     - 6
      - The pull-up count, as the replica and the termination share it.
    * - cm_c
-     - -26, -19, -9, 0
-     - Held symbols with TAPEN low and the far end terminated, sink codes bisected until the TX pad sits at 279, 419 and 559 mV (targets 280, 420 and 560 mV below a level 3 of 700 mV, 420 mV outer swing). The stage takes the branch codes B0, B1, B2 = -7, -10, -9.
+     - 4 x 7
+     - Levels with TAPEN low and the post stage off: the held levels are read with the cal comparator and the codes stepped until the outer swing meets its target and the three steps are equal. The stage takes the branch codes B2 = C2, B1 = C1 - C2, B0 = C0 - C1 (``segboostdq/codes.py`` and the register block form them alike).
    * - cm_p
-     - 7, 4, 2, 0
-     - w (abs(C0) - abs(C(3-j))) for post symbol j, with w = 12/47. The post branches take -3, -2, -2.
+     - 4 x 7
+     - w (abs(C0) - abs(C(s-1))) with w the post share; a post branch code that would push is held at zero.
    * - vref
-     - 131, 159, 190 on every phase
-     - Thresholds of the far-pad eyes in a PRBS run at mid-range phase codes (443, 500 and 565 mV), through the DC transfer of vref_dac.
+     - 12 x 8
+     - Middle references from held levels with TAPEN high and the post stage on; all references centred on PRBS after the phases.
    * - phase
-     - 20, 20, 20, 20 (6-bit cell)
-     - Eye centre in the same run against each phase's rising edge, moved by the former 6-bit phase_dly's delay against code (about 2.2 ps a code). These codes do not fit the 7-bit cell, which takes 1.04 ps a code and 143 ps at code 0 at tt. The script now runs every eighth code and code 127 of the new cell and must be run again with ``--phase-only``.
-     - 38, 38, 38, 38
-     - Eye centre in the same run against each phase's rising edge, moved by phase_dly's delay against code (17 codes run, about 2.2 ps a code).
+     - 4 x 7
+     - Symbol offset nearest mid-range on the middle slicers, phase centring on the middle slicer, then again on all three slicers of each phase.
+
+The codes that each corner's training found are given with the lane's figures in section 3.
 
 6 Verification
 ==============
@@ -415,8 +415,8 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - What it runs
      - Figures held to a row
    * - lane
-     - ``benches/lane.py``: the transistor lane with every leaf cell, pads, channel and aggressors, PRBS7 with 32 symbols of lead-in, 127 counted symbols and 10 behind them; slicer decisions of all twelve slicers against one sent sequence with one latency
-     - bit_errors, bits_compared, eye_height_mv, eye_width_ui, energy_pj_per_bit
+     - ``benches/lane.py``: block runs and training at the corner, then the transistor lane with every leaf cell, pads, channel and aggressors with the trained codes, PRBS7 with 32 symbols of lead-in, 127 counted symbols and 10 behind them; slicer decisions of all twelve slicers against one sent sequence with one latency; the model's middle eye on the same pattern and codes
+     - bit_errors, bits_compared, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_error_pct
    * - channel
      - ``benches/channel.py``: AC and pulse of the channel model, no corners
      - loss_8ghz_db, fext_8ghz_db, pulse_error_pct
@@ -430,7 +430,7 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - cm_boost at level 0: all 64 codes of branch 0 and the carry codes of branches 1 and 2, full scale of each branch at 0.245 V and its output resistance, reference through bench_iref (findings 9, 11)
      - step_max_mv, full_scale_ma, steps_measured, forced_points
    * - driver
-     - ``benches/driver.py``: held-symbol DC decks of tx_driver on a code set (swing and level ratio with TAPEN low and the far end on rx_term, output impedance at each level with the pad forced 5 mV either side), and a PRBS7 transient from the ser2 stages through the pad into the channel with the far end on rx_term, 40 counted symbols after 12 of lead-in
+     - ``benches/driver.py``: block runs and training at the corner, then held-symbol DC decks of tx_driver with the trained codes (swing and level ratio with TAPEN low and the far end on rx_term, output impedance at each level with the pad forced 5 mV either side), and a PRBS7 transient from the ser2 stages through the pad into the channel with the far end on rx_term, 40 counted symbols after 12 of lead-in
      - swing_mvpp, level_ratio, zout_min_ohm, zout_max_ohm, edge_spread_ps, slot_skew_ps, level_error_mv and their counts
    * - phase_dly
      - phase_dly loaded by three slicers, all 128 codes in one transient at 4 GHz, each code held for two clock periods (findings 7 and 15)
@@ -447,15 +447,18 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
    * - slicer
      - ``benches/slicer.py``: 20 seeded slicers with their own seeded vref_dac, clocked through phase_dly, untrimmed and trimmed searches (section 8)
      - residual_offset_mv, offset_sigma_mv, seeds, trimmed_decisions
-
-The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in leaves 24 symbols of history ahead of the counted period, because the step response of the channel between its pads still lacks 2.7 % of its final value after 24 UI. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node and takes about 45 CPU s with KLU.
    * - model
      - ``benches/model.py``: the model's block runs at the corner (section 10.1), then the controller trained on the model at 0 C, idle while warming to 100 C, exit without retraining and traffic; training at 0 C again and a 0 to 100 C ramp over 32 refresh windows
      - idle_exit_errors, ramp_level_ratio_min
+   * - logic
+     - ``benches/logic.py``: the byte controller in Icarus under cocotb with the Plant of each corner's model set, 17 cases, and a reset test that fails on any unknown output, no corners (section 9.5)
+     - failures, cal_fail_flagged, unknown_outputs
 
-The measurement code of the lane (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal eyes in both orders, and missing or garbled waveform files, which must fail. The planted fault ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion; sign-off plants it in a copy and requires the qmux row to fail.
+The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in leaves 24 symbols of history ahead of the counted period, because the step response of the channel between its pads still lacks 2.7 % of its final value after 24 UI. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node and takes about 45 CPU s with KLU.
 
-Mismatch is not simulated in the lane. The slicer bench with 20 fixed seeds, the driver bench and the logic's flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons. The logic bench is described in section 7.5.
+The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Two faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, and ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. A third, ``tests/faults/cm_boost_branch_select.patch`` (branch 1 and 2 selects swapped), is written for the model bench's ramp row and is not registered while that row is not met at every corner.
+
+Mismatch is simulated in the slicer bench only, with 20 fixed seeds. The OpenROAD flow of the controller is not built, and its rows stand in ``signoff/pending``.
 
 7 Calibration path
 ===========
@@ -587,7 +590,7 @@ The table below gives the cases and their results in the run ``signoff sim signo
      - 19 refused writes of section 7.2 leave their register, set the flag and the address
      - pass
 
-Every failing case stays in the bench as a listed miss (Failures, sections 4.7 and 4.11). The decision errors of training_ff_cold, cal_offset_minus_20mv, refresh_idle and ramp_0_100c come from eyes that leave about two reference codes (4 mV) between the trained references and the error floor: the loops do what the rules ask, as the case notes show, but the references are not re-centred in refresh windows, and the refresh dead band of one count leaves a level one code off. At ss_hot and ss_cold the symbol offset step finds no offset from 40 to 52 (tried by register) where all four phases have an error-free span, because the middle references from the DC step sit about 36 mV below the traffic eye there, and training stops.
+Every failing case stays in the bench as a listed miss (Failures, sections 8.7 and 8.11). The decision errors of training_ff_cold, cal_offset_minus_20mv, refresh_idle and ramp_0_100c come from eyes that leave about two reference codes (4 mV) between the trained references and the error floor: the loops do what the rules ask, as the case notes show, but the references are not re-centred in refresh windows, and the refresh dead band of one count leaves a level one code off. At ss_hot and ss_cold the symbol offset step finds no offset from 40 to 52 (tried by register) where all four phases have an error-free span, because the middle references from the DC step sit about 36 mV below the traffic eye there, and training stops.
 
 The codes that training found in the same run are given below. At ss_hot and ss_cold training stopped in step 6, so their phase and reference codes are not trained.
 
@@ -1364,3 +1367,9 @@ The ``model`` bench builds its own model set at the corner, then runs the byte c
      - 216, 335
 
 Idle exit is not error-free on the model. At tt, with the codes held, the lane's sampling instants move by 7.5 ps from 0 to 100 C and the far-pad references by 3 to 6 mV, against eyes about 0.3 UI wide and 29 to 35 mV high. Refresh windows do not run the level loop while the stage is off, the first window after exit only measures, and the references are not tracked. The slow corners do not train, because the model's two lower eyes are closed with today's cells (section 10.4), so the bench stops there and neither row is judged. The CPU time is over the plan's 3 minutes a corner at every corner.
+
+11 Crossed corners
+==================
+
+Beyond the four locked corners, the specification's ranges allow crossings that no locked corner covers: slow and cold at high supply (ss, 0 C, 0.735 V), fast and hot at low supply (ff, 100 C, 0.665 V), and passives against transistors (ss with rscale and cscale 0.85, ff with 1.15). ``make crossed`` runs every block bench once at each crossing through ``signoff sim --at`` and writes ``doc/crossed_corners.rst`` with every row and its status. It is a make target outside CI, and it has not been run on this release, so no crossed-corner figure is given here.
+
