@@ -180,6 +180,16 @@ The transistor lane spends its time in the BSIM-CMG evaluations, at a step count
 
 The static devices (reference DACs, code-driven branches of cm_boost and phase_dly) cannot be skipped without changing the cells, so the lane stays near 1,100 CPU s at tt. Keeping only the probes with ``save`` gives the same waveform with 70 MB of memory instead of 194 MB, at no measurable change in CPU time (249 and 276 CPU s).
 
+3.9 Transient stopped at its stop time
+--------------------------------------
+
+The model's pulse run at ss_cold, with the three-branch current stage, stopped with "timestep too small" exactly at its stop time of 3,100 ps, after every point before it had been written, so the model set of that corner could not be made. The same deck ending half a step later finished cleanly. Every transient of the model, lane and driver decks now ends half a step past the step grid (``segboostdq/spice.py``, ``tran``). Shown by ``python3 tools/model_sets.py ss_cold``, pulse run ``pulse_0``, schematic.
+
+3.10 Neighbours that were not PRBS7 rotations
+---------------------------------------------
+
+The neighbours' patterns of the first lane came from rotating the whole lane record, so they changed rotation inside the counted period (section 3.5), and the model built its neighbours from a 40-symbol lead-in of its own. Both now take the PRBS7 period rotated by 42 and 85 symbols from one function of the lane deck, so the transistor lane and the model see the same pattern. Found by reading the decks; the lane figures of section 3 of the datasheet come from runs with the plain rotations.
+
 4 Transmit linearity and the three-branch current stage
 =======================================================
 
@@ -333,6 +343,11 @@ The entries below were met while building ``dq_byte_ctrl`` and its logic bench. 
 ------------------------------------------------
 
 With the bench set to run the ramp even when training at 0 C had stopped with cal-fail, the ramp at ss_hot trained the same way and then sat in its refresh windows' time-outs; it was stopped after 735 s of the bench. The bench now stops after a failed training and reports that neither case is judged. Shown by ``signoff sim signoff/segboostdq.toml model --corner ss_hot``.
+
+7.10 Phase delay window too short for the 7-bit cell
+----------------------------------------------------
+
+The model's phase run at ss_hot and 100 C failed its measure at code 127, because the 7-bit phase_dly takes about 350 ps there and its second output edge came after the 0.62 ns window. The window is now 0.9 ns. Shown by ``python3 tools/model_sets.py ss_hot``, run ``phase_100``, schematic.
 
 8 Byte controller
 =================
