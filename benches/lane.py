@@ -60,10 +60,9 @@ def main():
     symbols, _ = lanedeck.sent_symbols()
     stop_ps = lanedeck.stop_time_ps(symbols)
     data_file = "lane.dat"
-    text, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file)
     try:
         cpu_before = spice.child_cpu_seconds()
-        spice.run(text, folder, "lane", done_marker="lane_transient_done")
+        probes, retries = run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder_path)
         cpu_s = spice.child_cpu_seconds() - cpu_before
         data = waveform.read_wrdata(pathlib.Path(folder) / data_file, probes)
         eyes, result, bubbles, pj, t0 = lanedeck.measure(data, symbols, vdd)
@@ -90,6 +89,7 @@ def main():
     print(f"energy_pj_per_bit = {pj:.4f}")
     print(f"far_pad_t0_ps = {t0 * 1e12:.2f}")
     print(f"ngspice_cpu_s = {cpu_s:.0f}")
+    print(f"operating_point_retries = {retries}")
     for key in ("count_pu", "count_pd", "post_count", "term_count"):
         print(f"code_{key} = {codes[key]}")
     for index, value in enumerate(codes["cm_c"]):
@@ -108,6 +108,28 @@ def main():
             print(f"error: {error}", file=sys.stderr)
             return 1
     return 0
+
+
+def run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder):
+    """The lane transient, with KLU first and the default solver if KLU's
+    operating point fails.
+
+    With the trained codes of ss_cold, KLU's operating point failed in gmin
+    and source stepping while the default solver found it, so a failed
+    operating point is run once more without KLU. Returns the probes and
+    the number of such retries.
+    """
+    text, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, "klu")
+    try:
+        spice.run(text, folder, "lane", timeout_s=5400, done_marker="lane_transient_done")
+        return probes, 0
+    except spice.SpiceError:
+        log = folder / "lane.log"
+        if not (log.is_file() and "operating point could not be simulated" in log.read_text()):
+            raise
+    text, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, "")
+    spice.run(text, folder, "lane", timeout_s=5400, done_marker="lane_transient_done")
+    return probes, 1
 
 
 if __name__ == "__main__":

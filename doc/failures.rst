@@ -190,6 +190,11 @@ The model's pulse run at ss_cold, with the three-branch current stage, stopped w
 
 The neighbours' patterns of the first lane came from rotating the whole lane record, so they changed rotation inside the counted period (section 3.5), and the model built its neighbours from a 40-symbol lead-in of its own. Both now take the PRBS7 period rotated by 42 and 85 symbols from one function of the lane deck, so the transistor lane and the model see the same pattern. Found by reading the decks; the lane figures of section 3 of the datasheet come from runs with the plain rotations.
 
+3.11 Operating point of the lane at ss_cold with trained codes
+--------------------------------------------------------------
+
+With the codes trained at ss_cold, the lane's operating point under KLU failed in dynamic gmin, true gmin and source stepping, with singular-matrix warnings at internal nodes of the main current stage's input chain, and the run stopped after two minutes. The same deck found its operating point in 196 CPU s with the default solver, while a stronger shunt (100 Mohm), more gmin and source steps, and longer iteration limits did not help under KLU. The lane bench now runs a deck whose operating point fails once more without KLU, and prints the number of such retries. Shown by ``bash .ci/run``, lane at ss_cold, schematic, and operating-point copies of its deck.
+
 4 Transmit linearity and the three-branch current stage
 =======================================================
 

@@ -142,7 +142,7 @@ def strobe_points(first_rise_ps, period_ps, high, low, stop_ps):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
+def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu"):
     half = 250.0
     capture_first = FIRST_FRAME_PS + 218.75 - SER2_DELAY_PS
     captures = int(stop_ps / 500.0) + 2
@@ -170,7 +170,7 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file):
         "* The operating point of the whole lane failed at tt, ss_cold and ff_cold",
         "* without a 1 Gohm shunt on every node, which draws under 1 nA. KLU",
         "* gives the same waveform for about 30 % less time.",
-        ".option rshunt=1e9 klu",
+        f".option rshunt=1e9 {solver}".rstrip(),
         "",
     ]
 
