@@ -11,13 +11,14 @@ import subprocess
 MODELS = {"tt": "7nm_TT.pm", "ss": "7nm_SS.pm", "ff": "7nm_FF.pm"}
 
 # Lines in an ngspice log that void a run even when it exits 0
+# A failed gmin stepping is not fatal: ngspice goes on to source stepping,
+# and an operating point that fails there too ends in the lines below.
 FATAL = [
     r"^Error",
     r"\berror\b.*:",
     r"simulation\(s\) aborted",
     r"doAnalyses: TRAN:  Timestep too small",
     r"Timestep too small",
-    r"gmin stepping failed",
     r"source stepping failed",
     r"no such vector",
     r"cannot open",

@@ -50,6 +50,21 @@ def test_exit_0_after_aborted_analysis_fails(tmp_path, monkeypatch, kit):
         spice.run(DECK, tmp_path / "run", "lane", done_marker="lane_transient_done")
 
 
+def test_operating_point_after_gmin_stepping_failed_passes(tmp_path, monkeypatch, kit):
+    log = ("Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+           "Note: Source stepping completed\nlane_transient_done")
+    use(monkeypatch, fake_ngspice(tmp_path / "bin", log))
+    assert "lane_transient_done" in spice.run(DECK, tmp_path / "run", "lane",
+                                               done_marker="lane_transient_done")
+
+
+def test_failed_source_stepping_fails(tmp_path, monkeypatch, kit):
+    log = "Warning: Dynamic gmin stepping failed\nWarning: source stepping failed\nlane_transient_done"
+    use(monkeypatch, fake_ngspice(tmp_path / "bin", log))
+    with pytest.raises(spice.SpiceError, match="source stepping failed"):
+        spice.run(DECK, tmp_path / "run", "lane", done_marker="lane_transient_done")
+
+
 def test_nonzero_exit_fails(tmp_path, monkeypatch, kit):
     use(monkeypatch, fake_ngspice(tmp_path / "bin", "lane_transient_done", code=1))
     with pytest.raises(spice.SpiceError, match="exit code 1"):
