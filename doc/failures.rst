@@ -195,6 +195,11 @@ The neighbours' patterns of the first lane came from rotating the whole lane rec
 
 With the codes trained at ss_cold, the lane's operating point under KLU failed in dynamic gmin, true gmin and source stepping, with singular-matrix warnings at internal nodes of the main current stage's input chain, and the run stopped after two minutes. The same deck found its operating point in 196 CPU s with the default solver, while a stronger shunt (100 Mohm), more gmin and source steps, and longer iteration limits did not help under KLU. The lane bench now runs a deck whose operating point fails once more without KLU, and prints the number of such retries. Shown by ``bash .ci/run``, lane at ss_cold, schematic, and operating-point copies of its deck.
 
+3.12 A failed gmin stepping taken as a failed run
+-------------------------------------------------
+
+The driver bench at ss_hot stopped on its transient deck with "Dynamic gmin stepping failed", although ngspice went on to source stepping, found the operating point and finished the transient. The run check of ``segboostdq/spice.py`` took every failed gmin stepping as fatal. It now takes a failed source stepping, an error line or a missing done marker as a failed run, and a failed gmin stepping alone as a step on the way. Shown by ``bash .ci/run``, driver bench at ss_hot, schematic.
+
 4 Transmit linearity and the three-branch current stage
 =======================================================
 
