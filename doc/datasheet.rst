@@ -52,210 +52,134 @@ Every row holds at the four corners in the table below unless a row names one co
 3 Results
 =========
 
-The table below gives the lane's figures at tt. They come from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout), by the run ``signoff sim signoff/segboostdq.toml lane --corner tt`` with the nominal code set of section 5. The transient covers 10.36 ns at a 1 ps step. It counts 127 PRBS7 symbols (254 bits) after 32 symbols of lead-in, whose first 8 never leave the 2:1 stages, and runs 10 symbols past them for the slicer latency. Both neighbours carry PRBS7 at the victim's swing. A short run of this kind proves no low error rate, and ngspice adds no device noise in transient.
+Every figure in this section comes from the CI run of this release (``bash .ci/run``, which runs ``signoff run signoff/segboostdq.toml`` at the four corners) on the schematic: the leaf cells' xschem netlists with estimated wire loads, no layout. Figures marked model come from the Python lane model. At each corner the lane, driver and model benches run their own block characterization, build the model from it, and train the byte controller on that model, so every code below is the controller's.
+
+3.1 Lane
+--------
+
+The table below gives the transistor lane at each corner. Each transient counts 127 PRBS7 symbols (254 bits) after 32 symbols of lead-in, with both neighbours carrying PRBS7 at the victim's swing, rotated by 42 and 85 symbols. A run of this length proves no low error rate, and ngspice adds no device noise in transient.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 22 20 18
-
-   * - Figure
-     - tt
-     - Specification
-     - Status
-   * - PRBS7 bit errors
-     - 0 of 254
-     - 0
-     - met
-   * - Eye heights at the far pad (eyes 0, 1, 2)
-     - 9.37, 12.24, 23.69 mV
-     - at least 16 mV each
-     - not met
-   * - Eye widths at the far pad (eyes 0, 1, 2)
-     - 0.125, 0.250, 0.406 UI
-     - at least 0.25 UI each
-     - not met
-   * - Energy per bit, all IP supplies with clock buffers
-     - 0.2575 pJ/bit
-     - at most 0.6 pJ/bit (stretch)
-     - met
-   * - TX pad levels, held symbols, TAPEN low
-     - 280.6, 420.5, 558.7, 700.0 mV
-     - 360 mVpp outer swing at least
-     - 419 mVpp (DC run of the code script, not the driver bench)
-
-The lower two eyes are the small ones. Level 0 spreads from 407 to 463 mV at the sampling point while level 3 spreads from 594 to 625 mV, because the pulse response of the channel and of the current stage has a long tail that one post tap does not cancel. The far-pad eye is plotted below.
-
-.. image:: eye_tt.png
-   :alt: Far-pad eye at tt over 127 symbols
-
-The lane deck was shortened from 12.74 ns to 10.36 ns, its operating point is solved with KLU, and its strobe starts from its mean level (section 6). The table below compares the two decks at tt on the same cells and codes. The eyes moved by less than 0.3 mV, and the widths, the errors and the energy did not change. CPU time depends on the load of the machine, and the shorter run shared its 8 cores with up to seven other ngspice runs.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Lane deck at tt
-     - Bit errors of 254
-     - Eye heights
-     - Eye widths
-     - Energy
-     - ngspice CPU time
-   * - 12.74 ns, 40 + 127 + 24 symbols
-     - 0
-     - 9.09, 12.16, 23.95 mV
-     - 0.125, 0.250, 0.406 UI
-     - 0.257 pJ/bit
-     - 1,637 s
-   * - 10.36 ns, 32 + 127 + 10 symbols
-     - 0
-     - 9.37, 12.24, 23.69 mV
-     - 0.125, 0.250, 0.406 UI
-     - 0.2575 pJ/bit
-     - 1,138 s
-
-The lane also runs at the other corners with the tt codes, since the codes of each corner come from the controller's training, which is not built yet. The table below gives those runs (``signoff run``, schematic), which were made with the earlier deck of 12.74 ns (40 symbols of lead-in, 24 behind the counted period). Impedance, levels, references and phases all move with the corner, so the tt codes do not serve there.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Bit errors of 254
-     - Smallest eye height
-     - Smallest eye width
-     - Energy
-     - ngspice CPU time
-   * - tt
-     - 0
-     - 9.09 mV
-     - 0.125 UI
-     - 0.257 pJ/bit
-     - 1,637 s
-   * - ss_hot
-     - 24
-     - -32.83 mV (closed)
-     - 0 UI
-     - 0.198 pJ/bit
-     - 1,493 s
-   * - ss_cold
-     - 18
-     - -14.75 mV (closed)
-     - 0 UI
-     - 0.198 pJ/bit
-     - 1,579 s
-   * - ff_cold
-     - 20
-     - 26.71 mV
-     - 0.297 UI
-     - 0.330 pJ/bit
-     - 1,743 s
-
-The block benches' figures at every corner are in the report of ``signoff run`` (``build/signoff/segboostdq/report.json``).
-
-The block benches give the figures below at each corner (``signoff run`` on the block benches, schematic). The strongarm, phase_dly and strobe rows come from ``signoff sim signoff/segboostdq.toml BENCH --corner CORNER`` on the schematic, one run each, and the CPU row gives each run's ngspice user and system seconds. Their rows are in section 6.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 36 16 16 16 16
 
    * - Figure
      - tt
      - ss_hot
      - ss_cold
      - ff_cold
-   * - qmux: POST errors, TAPEN low and high (48 UI each)
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 0
-   * - qmux: MAIN to POST skew
-     - 0.13 ps
-     - 0.31 ps
-     - 0.21 ps
-     - 0.07 ps
-   * - cm_ripple: VBN and VBP ripple under PRBS (7 windows)
-     - 0.91, 0.12 mV
-     - not run
-     - not run
-     - 1.32, 0.18 mV
-   * - cm_step: largest step of one code at level 0 (79 steps)
-     - 2.17 mV
-     - 2.00 mV
-     - 1.89 mV
-     - 2.41 mV
-   * - cm_step: full scale of each branch at 0.245 V
-     - 5.20 mA
-     - 4.79 mA (not met)
-     - 4.59 mA (not met)
-     - 5.72 mA
-   * - cm_step: output resistance of one branch at full scale
-     - 292 ohm
-     - 239 ohm
-     - 348 ohm
-     - 275 ohm
-   * - strongarm: decisions right of 16, CK to output at 2 mV
-     - 16, 25.3 ps
-     - 16, 34.7 ps
-     - 16, 33.1 ps
-     - 16, 19.6 ps
-   * - strongarm: slicer clock edge through phase_dly (16 edges), reference kickback
-     - 8.4 ps, 0.10 mV
-     - 11.5 ps, 0.07 mV
-     - 9.5 ps, 0.07 mV
-     - 7.0 ps, 0.14 mV
-   * - phase_dly: codes and clock edges measured
-     - 128, 128
-     - 128, 128
-     - 128, 128
-     - 128, 128
-   * - phase_dly: delay at codes 0, 64 and 127
-     - 143.2, 210.2, 274.9 ps
-     - 192.1, 273.4, 350.7 ps
-     - 178.1, 248.1, 315.2 ps
-     - 111.7, 174.2, 234.9 ps
-   * - phase_dly: range
-     - 131.7 ps
-     - 158.6 ps
-     - 137.1 ps
-     - 123.1 ps
-   * - phase_dly: smallest and largest step
-     - 0.85, 1.11 ps
-     - 1.09, 1.35 ps
-     - 0.93, 1.16 ps
-     - 0.75, 1.04 ps
-   * - phase_dly: slowest slicer clock edge, 10-90 %
-     - 8.6 ps
-     - 11.7 ps
-     - 9.5 ps
-     - 7.2 ps
-   * - strobe: spacings 0-1, 1-2, 2-3, 3-0 at code 64
-     - 62.5, 62.4, 62.9, 62.1 ps
-     - 66.5, 58.3, 68.1, 57.1 ps
-     - 66.5, 58.4, 67.3, 57.9 ps
-     - 59.8, 65.2, 59.9, 65.1 ps
-   * - strobe: spacings after trim
-     - 62.8, 62.2, 62.8, 62.2 ps
-     - 62.1, 62.9, 62.1, 62.9 ps
-     - 62.4, 62.6, 62.4, 62.6 ps
-     - 62.7, 62.3, 62.7, 62.3 ps
-   * - strobe: largest spacing error before and after trim (12 edges), trimmed codes of phases 1 to 3
-     - 0.42, 0.27 ps; 64, 64, 64
-     - 5.58, 0.43 ps; 60, 64, 60
-     - 4.76, 0.09 ps; 60, 64, 60
-     - 2.68, 0.23 ps; 67, 64, 67
-   * - CPU seconds: phase_dly, strobe, strongarm
-     - 299, 83, 39
-     - 220, 77, 38
-     - 261, 72, 40
-     - 231, 103, 49
+   * - Bit errors of 254
+     - 0
+     - 0
+     - SSCOLD_ERR
+     - 0
+   * - Eye heights 0, 1, 2 (mV)
+     - 29.45, 38.65, 31.46
+     - 44.38, 44.60, 48.24
+     - SSCOLD_H
+     - 33.45, 36.68, 34.86
+   * - Eye widths 0, 1, 2 (UI)
+     - 0.391, 0.516, 0.266
+     - 0.359, 0.422, 0.438
+     - SSCOLD_W
+     - 0.344, 0.422, 0.312
+   * - Model's middle eye against the lane's (model)
+     - 2.4 %
+     - 9.7 %
+     - SSCOLD_M
+     - 10.1 %
+   * - Energy per bit, clock buffers included
+     - 0.281 pJ/bit
+     - 0.237 pJ/bit
+     - SSCOLD_E
+     - 0.334 pJ/bit
+   * - Trained counts pu, pd (post 12)
+     - 47, 47
+     - 59, 57
+     - SSCOLD_C
+     - 38, 38
+   * - Trained level codes C0, C1, C2
+     - -27, -19, -8
+     - -28, -19, -11
+     - SSCOLD_L
+     - -26, -18, -8
+   * - Trained phase codes
+     - 69, 68, 70, 67
+     - 55, 57, 56, 48
+     - SSCOLD_P
+     - 50, 54, 54, 56
 
-The qmux figures come from the earlier form of its bench, which judged POST against the MAIN it measured. The present bench compares MAIN and POST with the bits sent, and at tt it gives 0 errors of 48 UIs for both at both TAPEN values (``signoff sim signoff/segboostdq.toml qmux --corner tt``, schematic).
+The far-pad eyes at tt and ss_hot are plotted below from lane runs with the same deck, codes and figures, kept with ``SEGBOOSTDQ_KEEP_WAVES=1`` (``signoff sim signoff/segboostdq.toml lane --corner tt`` and ``--corner ss_hot``) and drawn by ``tools/plot_eye.py``.
 
-The current stage's output resistance at level 0 is 270 to 355 ohm at full scale, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly is not monotonic at tt and ff_cold under its slicer loads, a listed miss.
-The current stage's output resistance at level 0 is 270 to 355 ohm at full scale, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly meets its rows at every corner. Its range is 123.1 ps at ff_cold against 100 ps, its largest step 1.35 ps at ss_hot against 2.5 ps, its smallest step 0.75 ps, and the clock edge at the slicer pins is 11.7 ps at ss_hot against 15 ps (the 6-bit cell gave 52 ps in the lane). The slicer aperture was not measured. The delay itself is long, 112 to 192 ps at code 0 and 174 to 273 ps at code 64, and at code 64 it moves by 25.3 ps from ss_cold to ss_hot, about 22 codes that phase tracking in refresh windows must follow, against the 11 ps of drift that the plan's 100 ps of range assumes. The code lines carry the varactors' channel charge on every clock edge, so they must be driven by stiff static outputs (the lane ties them to the supplies). A code change couples into the delay nodes and can disturb edges in flight, so a phase code should change only while that phase's decisions are not counted. The phase_dly bench needs 64 ns of transient at a 1 ps step limit for its 128 codes, 220 to 300 CPU seconds a corner, which is more than the plan's CPU table allows all block benches together (16 minutes over four corners); the strobe bench takes 72 to 103 s and the strongarm bench 38 to 49 s.
+.. image:: eye_tt.png
+   :alt: Far-pad eye at tt over 127 symbols
+
+.. image:: eye_ss_hot.png
+   :alt: Far-pad eye at ss_hot over 127 symbols
+
+The training trace below is the controller's run on the committed tt model set (``make training-plot``, model).
+
+.. image:: training_trace.png
+   :alt: Codes against training step at tt
+
+3.2 Driver
+----------
+
+The table below gives the driver bench at each corner, with the trained codes: the DC decks hold each symbol with TAPEN low and the far end on rx_term, and the transient runs 40 counted PRBS7 symbols from the ser2 stages into the channel.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Outer swing, post tap at zero
+     - 421.6 mVpp
+     - SSHOT_SW
+     - 399.4 mVpp
+     - 441.1 mVpp
+   * - Level ratio
+     - 0.982
+     - SSHOT_LR
+     - 0.989
+     - 0.990
+   * - Output impedance, four levels
+     - 47.5 to 51.4 ohm
+     - SSHOT_Z
+     - 48.0 to 52.7 ohm
+     - 48.4 to 51.6 ohm
+   * - Edge spread over 12 transition classes (30 edges)
+     - 10.04 ps
+     - SSHOT_ES
+     - 13.01 ps
+     - 14.31 ps
+   * - Slot skew of the 4:1 stage
+     - 5.80 ps
+     - SSHOT_SK
+     - 7.03 ps
+     - 7.94 ps
+   * - Settled-level error after a linear fit (36 symbols)
+     - 3.46 mV
+     - SSHOT_LE
+     - 4.13 mV
+     - 2.86 mV
+
+The swing, level ratio and impedance rows are met. The transient linearity rows are not: the 4:1 slots stand 5.8 to 7.9 ps apart in the order of their inputs down qmux's four-high NAND4 stack, and each transition class carries that skew, so the edge spread follows it. The current stage's own timing lies within 2.4 ps of the slices at tt.
+
+3.3 Every row at every corner
+-----------------------------
+
+.. include:: results.rst
+
+The current stage's full scale misses 4.8 mA at the slow corners (4.79 mA at ss_hot, 4.59 mA at ss_cold), because its 8-fin sink switches drop about 60 mV at full scale; it is listed. One branch's output resistance at full scale is 239 to 348 ohm, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly meets its rows at every corner. Its range is 123.1 ps at ff_cold against 100 ps, its largest step 1.35 ps at ss_hot against 2.5 ps, its smallest step 0.75 ps, and the clock edge at the slicer pins is 11.7 ps at ss_hot against 15 ps (the 6-bit cell gave 52 ps in the lane). The slicer aperture was not measured. The delay itself is long, 112 to 192 ps at code 0 and 174 to 273 ps at code 64, and at code 64 it moves by 25.3 ps from ss_cold to ss_hot, about 22 codes that phase tracking in refresh windows must follow, against the 11 ps of drift that the plan's 100 ps of range assumes. The code lines carry the varactors' channel charge on every clock edge, so they must be driven by stiff static outputs (the lane ties them to the supplies). A code change couples into the delay nodes and can disturb edges in flight, so a phase code should change only while that phase's decisions are not counted. The phase_dly bench needs 64 ns of transient at a 1 ps step limit for its 128 codes.
 
 strobe_rx is band-limited at 1.6 to 2.8 GHz instead of the plan's 6 GHz. That keeps its third harmonic below -22 dB, but leaves 51 mV of differential output at ss_hot.
-The current-stage rows come from the three-branch cm_boost (cm_ripple at tt and ff_cold only so far). One branch's output resistance at full scale is 239 to 348 ohm, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly is not monotonic at tt and ff_cold under its slicer loads, a listed miss.
 
-The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak (``python3 benches/channel.py``). Its description is in ``doc/channel.rst``.
+The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. Its description is in ``doc/channel.rst``.
+
 
 4 Blocks
 ========

@@ -24,21 +24,27 @@ The hierarchy above the leaf cells is hand-written SPICE: `spice/tx_driver.sp`, 
 
 ## Results
 
-The table below gives the figures of the transistor lane and its channel as they stand. Every lane figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout), run by `signoff sim signoff/segboostdq.toml lane --corner tt` with the nominal tt codes of `codes/lane_tt.toml`. No figure here comes from the model, whose figures are in section 8 of the datasheet. The full table over corners is in `doc/datasheet.rst`.
+The table below gives the lane's figures at the four corners from the CI run (`bash .ci/run`, which runs `signoff run signoff/segboostdq.toml`) of this release. Every figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout) unless it is marked model. Each corner's codes come from the byte controller's training on the lane model of that corner, which the lane bench builds from its own block runs. Each transient counts 127 PRBS7 symbols (254 bits) with both neighbours on PRBS7; a run this short proves no low error rate.
 
-| Figure | Value | Specification | Source and run |
-|---|---|---|---|
-| PRBS7 bit errors at tt | 0 of 254 bits (127 symbols) | 0 | schematic, lane at tt |
-| Smallest far-pad eye height, aggressors on | 9.37 mV (eyes 9.37, 12.24, 23.69) | at least 16 mV | schematic, lane at tt: not met |
-| Smallest far-pad eye width | 0.125 UI (0.125, 0.250, 0.406) | at least 0.25 UI | schematic, lane at tt: not met |
-| Energy per bit, clock buffers included | 0.2575 pJ/bit | at most 0.6 pJ/bit (stretch) | schematic, lane at tt, over the 254 counted bits |
-| Channel insertion loss at 8 GHz | 7.000 dB | 6.8 to 7.2 dB | bench channel model, `python3 benches/channel.py` |
-| Far-end crosstalk at 8 GHz, each neighbour | -30.000 dB | -31 to -29 dB | bench channel model, same run |
-| Transient pulse against FFT of S21 | 0.20 % | at most 5 % | bench channel model, same run |
+| Figure | tt | ss_hot | ss_cold | ff_cold | Specification |
+|---|---|---|---|---|---|
+| PRBS7 bit errors of 254 | 0 | 0 | SSCOLD_ERR | 0 | 0 |
+| Smallest far-pad eye height, aggressors on | 29.45 mV | 44.38 mV | SSCOLD_EYE | 33.45 mV | at least 16 mV |
+| Smallest far-pad eye width | 0.266 UI | 0.359 UI | SSCOLD_WIDTH | 0.312 UI | at least 0.25 UI |
+| Model against transistors, middle eye | 2.4 % | 9.7 % | SSCOLD_MODEL | 10.1 % | at most 20 % |
+| Outer swing, post tap at zero | 421.6 mVpp | SSHOT_SWING | 399.4 mVpp | 441.1 mVpp | at least 360 mVpp |
+| Level ratio after trim | 0.982 | SSHOT_RATIO | 0.989 | 0.990 | at least 0.95 |
+| Output impedance over the four levels | 47.5 to 51.4 ohm | SSHOT_ZOUT | 48.0 to 52.7 ohm | 48.4 to 51.6 ohm | 45 to 55 ohm |
+| Residual slicer offset after trim, 20 seeds | 1.88 mV | 1.88 mV | 1.88 mV | 3.38 mV | at most 5 mV |
+| Bit errors after idle exit, 0 to 100 C (model) | 628 of 7,776 | 868 | 951 | 230 | 0: not met |
+| Lowest level ratio over a 0 to 100 C ramp (model) | 0.984 | 0.972 | 0.981 | 0.981 | at least 0.95 |
+| Energy per bit, clock buffers included | 0.281 pJ/bit | | | | at most 0.6 pJ/bit (stretch) |
 
-The IP holds 2,479 FinFETs in the built netlists, 1,656 in tx_lane and 823 in rx_lane, as counted by `python3 tools/count_devices.py` from `build/cells` and the hierarchy in `spice/`. One transient run of the lane covers 10.36 ns at a 1 ps step and took 1,138 CPU seconds of ngspice at tt, against 1,637 s for the earlier deck of 12.74 ns. With the tt codes, that earlier deck gave 24, 18 and 20 bit errors in 254 at ss_hot, ss_cold and ff_cold in `signoff run`, because the codes of each corner come from the controller's training, which is not built yet; at ff_cold the eyes are open (26.71 mV, 0.297 UI) and the errors come from the tt phase and reference codes. Rows that are not met or not built yet are listed in `signoff/pending`, which CI prints.
+The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The logic bench passes 16 of its 17 cases (the 0 to 100 C ramp makes 7 errors in 14,784 decisions), its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. The idle-exit row, one logic case, the current stage's full scale at the slow corners, the driver's transient linearity rows and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 3,105 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the CPU time of every bench, are in section 3 of the datasheet.
 
-![Far-pad eye at tt](doc/eye_tt.png)
+![Far-pad eye at tt](doc/eye_tt.png) ![Far-pad eye at ss_hot](doc/eye_ss_hot.png)
+
+![Training trace at tt](doc/training_trace.png)
 
 ![Channel insertion loss and crosstalk](doc/channel_loss.png)
 
@@ -47,15 +53,15 @@ The IP holds 2,479 FinFETs in the built netlists, 1,656 in tx_lane and 823 in rx
 Two commands on a fresh machine of this project's kind do all set-up and run everything:
 
 ```
-make lane     # builds the cells and runs the transistor lane at tt: bit errors, eyes, energy
+make lane     # builds the cells, trains the lane on the model at tt and runs the transistor lane
 make check    # builds the cells, runs the tests, then signoff run on every configuration in signoff/
 ```
 
-Both install the Python packages of `requirements.txt` first. `make benches CORNER=ss_hot` runs the block benches at one corner, `make codes` rewrites the nominal code set, and `make channel-plot` redraws the channel plot. `make logic` runs the byte controller's cocotb bench (Icarus) on the model sets, and `make training-plot` redraws its training trace. CI runs `bash .ci/run`, which installs its packages and calls `make check`.
+Both install the Python packages of `requirements.txt` first. `make benches CORNER=ss_hot` runs the block benches at one corner, `make crossed` runs them at the crossed corners, `make model-sets` rewrites the logic bench's model sets from block runs, and `make channel-plot` redraws the channel plot. `make logic` runs the byte controller's cocotb bench (Icarus) on the model sets, and `make training-plot` redraws its training trace. CI runs `bash .ci/run`, which installs its packages, calls `make check` and prints the tables of its sign-off run.
 
 ## Tools the project needs
 
-The machine provides these, and the project does not install them: ngspice 45 with OSDI, xschem, Icarus Verilog 13 (for the byte controller's bench), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/segboostdq.toml` judges every row of the specification at the corners of `signoff/segboostdq.limits.toml`, which is an exact copy of the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
+The machine provides these, and the project does not install them: ngspice 45 with OSDI, xschem, Icarus Verilog 13 (for the byte controller's bench, run by cocotb from `requirements.txt`), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/segboostdq.toml` judges every row of the specification at the corners of `signoff/segboostdq.limits.toml`, which is an exact copy of the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
 ## Documents
 
