@@ -286,9 +286,9 @@ The table below gives the stage's figures at tt (schematic). The delay figures c
    * - Branch current against slice current at 50 %, twelve transitions
      - -2.0 to +2.4 ps (ff_cold -0.5 to +2.9 ps, ss_hot -4.6 to +1.8 ps)
 
-At ss_hot the slices' l-plane transitions lag their m-plane transitions by 3.5 ps, because the dummy capacitors of the lighter buses scale with cscale while the slice gates do not, and the current stage, whose M and L inputs are loaded alike, reads up to 4.6 ps early against them. The driver bench measures the whole transmit path at the TX pad (section 6). An edge is timed where the pad crosses the midpoint of its values at the centres of the two UIs it joins, the edge spread is the largest minus the smallest mean over the twelve transition classes, the slot skew the same over the four 4:1 slots, and the level error the largest mean residual over the pairs of present and previous symbol after a linear fit of the pad at mid-UI on the present and four past symbols. At tt it gave an edge spread of 10.26 ps over 30 edges in 12 classes, a slot skew of 5.79 ps and a level error of 3.08 mV over 36 symbols, against budgets of 3 ps, 2 ps and 3 mV. The slot skew follows the stack position of each slot's input in qmux's NAND4 output stage and dominates the edge spread, since each class holds only two or three edges. Both are listed in ``signoff/pending``.
+At ss_hot the slices' l-plane transitions lag their m-plane transitions by 3.5 ps, because the dummy capacitors of the lighter buses scale with cscale while the slice gates do not, and the current stage, whose M and L inputs are loaded alike, reads up to 4.6 ps early against them. The driver bench measures the whole transmit path at the TX pad (section 6). An edge is timed where the pad crosses the midpoint of its values at the centres of the two UIs it joins, the edge spread is the largest minus the smallest mean over the twelve transition classes, the slot skew the same over the four 4:1 slots, and the level error the largest mean residual over the pairs of present and previous symbol after a linear fit of the pad at mid-UI on the present and four past symbols. With the trained codes at tt it gives an edge spread of 10.04 ps over 30 edges in 12 classes, a slot skew of 5.80 ps and a level error of 3.46 mV over 36 symbols, against budgets of 3 ps, 2 ps and 3 mV (section 3.2). The slot skew follows the stack position of each slot's input in qmux's NAND4 output stage and dominates the edge spread, since each class holds only two or three edges. Both are listed in ``signoff/pending``.
 
-With the three-branch stage, the lane run of ``tools/nominal_codes.py`` at tt (mid-range phase codes, all twelve slicers, aggressors on, 127 counted symbols, schematic) gave far-pad eyes of 26.15, 30.89 and 32.74 mV and widths of 0.250, 0.484 and 0.359 UI, against 9.09, 12.16 and 23.95 mV and 0.125 UI for the smallest width with the first current stage, and 0.276 pJ/bit. That run samples at mid-range phase codes before the references are moved, so its 20 bit errors in 254 do not judge the lane. The lane with the regenerated codes of section 5 has not been run yet, so the figures of section 3 are still those of the first current stage.
+With the three-branch stage and trained codes, the lane's far-pad eyes at tt are 29.45, 38.65 and 31.46 mV, against 9.09, 12.16 and 23.95 mV with the first current stage and its nominal codes (section 3.1).
 
 5 Codes and training
 ====================
@@ -447,7 +447,7 @@ The zq bench (``benches/zq.py``) holds one unit slice's pad at VDDQ/2 in each di
 =======
 The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. Those sets were written by ``tools/model_sets.py`` from schematic block runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
 
-The table below gives the cases and their results in the run ``signoff sim signoff/segboostdq.toml logic`` (17 cases, 11 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
+The table below gives the cases and their results in the CI run of this release (``bash .ci/run``, logic bench, 17 cases, 16 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
 
 .. list-table::
    :header-rows: 1
@@ -464,15 +464,15 @@ The table below gives the cases and their results in the run ``signoff sim signo
    * - training_ss_hot, training_ss_cold
      - ss_hot at 100 C, ss_cold at 0 C
      - as training_tt
-     - fail: no symbol offset gives all four phases an eye (step 6)
+     - pass
    * - training_ff_cold
      - ff_cold at 0 C
      - as training_tt
-     - fail: 1 error in 12,288 decisions
+     - pass, 0 errors
    * - cal_offset_plus_20mv, cal_offset_minus_20mv
      - tt, cal comparator offset of +20 and -20 mV
      - as training, with counts within one and settled levels within 1.5 DAC steps of the run without offset
-     - +20 mV pass (levels within 2.1 mV); -20 mV fail: levels within 2.3 mV, but the closing check saw an error
+     - pass at +20 mV (levels within 0.1 mV) and -20 mV (levels within 2.3 mV)
    * - slicer_offsets_3sigma_a, _b
      - tt, slicer offsets of +3 and -3 sigma (20.1 mV) alternating, and the opposite pattern
      - as training
@@ -480,15 +480,15 @@ The table below gives the cases and their results in the run ``signoff sim signo
    * - phase_one_ui
      - tt, strobe of phase 2 one UI (62.5 ps) late
      - as training; step 6 must find one offset for all phases
-     - pass, phases 92, 90, 35, 89 at offset 46
+     - pass, phases 69, 68, 11, 67 at offset 49
    * - refresh_idle
      - tt, idle with three refresh windows, C0 written 4 codes up in idle, eight windows after exit
      - no code moves in idle; the first window after exit leaves the levels alone and the second steps C0 back by one; then 128 words of traffic with no error
-     - fail: the rules hold, but 4 errors in 6,144 decisions
+     - pass, C0 back from -23 to -24 in the second window after exit
    * - phase_outward
      - tt, the same run, Plant jitter raised from 0.5 to 4 ps rms before three windows
      - one window searches outward (at least two probes longer than the shortest); no cal_fail and no phase moved by more than 4 codes
-     - pass, windows of 739, 561 and 626 words
+     - pass, windows of 726, 546 and 546 words
    * - idle_exit_65c
      - tt, trained at 25 C, idle with three windows while the Plant moves to 65 C
      - 256 words of traffic after exit with no error and no cal_fail
@@ -504,7 +504,7 @@ The table below gives the cases and their results in the run ``signoff sim signo
    * - ramp_0_100c
      - tt, trained at 0 C, 28 refresh windows while the Plant moves to 100 C, 24 words between windows
      - no cal_fail, level ratio at least 0.95 in every window, no decision error between windows
-     - fail: ratio 0.981 or more, but 10 errors in 14,784 decisions
+     - fail: ratio 0.984 or more over 28 windows, but 7 errors in 14,784 decisions
    * - timeout
      - tt, TIMEOUT of one unit (256 words)
      - the pull-up search overruns: cal_fail and the time-out flag raised, failing step 1, train_done low
@@ -514,7 +514,7 @@ The table below gives the cases and their results in the run ``signoff sim signo
      - 19 refused writes of section 7.2 leave their register, set the flag and the address
      - pass
 
-Every failing case stays in the bench as a listed miss (Failures, sections 8.7 and 8.11). The decision errors of training_ff_cold, cal_offset_minus_20mv, refresh_idle and ramp_0_100c come from eyes that leave about two reference codes (4 mV) between the trained references and the error floor: the loops do what the rules ask, as the case notes show, but the references are not re-centred in refresh windows, and the refresh dead band of one count leaves a level one code off. At ss_hot and ss_cold the symbol offset step finds no offset from 40 to 52 (tried by register) where all four phases have an error-free span, because the middle references from the DC step sit about 36 mV below the traffic eye there, and training stops.
+The failing case stays in the bench as a listed miss (Failures, sections 8.7 and 8.11). Its decision errors come from eyes that leave about two reference codes (4 mV) between the trained references and the error floor while the temperature moves: the loops do what the rules ask, but the references are not re-centred in refresh windows. With the model sets characterized from the present cells, training passes at all four corners; on the sets of the first cells the slow corners found no symbol offset (Failures, section 8.11).
 
 The codes that training found in the same run are given below. At ss_hot and ss_cold training stopped in step 6, so their phase and reference codes are not trained.
 
@@ -548,14 +548,14 @@ The codes that training found in the same run are given below. At ss_hot and ss_
      - 8, 6, 3, 0
      - 92, 92, 89, 92 at 47
 
-The bench prints failures = 6, cal_fail_flagged = 1 and unknown_outputs = 0, with 17 cases and 19 outputs checked over 64 words by the reset test. That run took 497 CPU seconds on this machine, and earlier runs of the bench took 330 to 570; one training takes about 25 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 4.8.
+The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 17 cases and 19 outputs checked over 64 words by the reset test; one training takes about 25 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it on a copy; sign-off cannot show it while the ramp case fails without the fault. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
 
 .. figure:: training_trace.png
    :width: 90 %
 
    Codes of lane 0 against the word during training on the tt model set at 25 C, seed 1, drawn by ``make training-plot`` from ``training.train``; RTL in Icarus with the Plant.
 
-Other benches call ``segboostdq.training.train(model_set, temp_c, seed, workdir)`` for the code set of lane 0 at their own corner, with the keys of ``codes/lane_tt.toml`` (phase codes of seven bits), the trace, train_done and cal_fail. ``training.idle_exit`` and ``training.ramp`` run the model bench's scenarios after the same training.
+Other benches call ``segboostdq.training.train(model_set, temp_c, seed, workdir)`` for the code set of lane 0 at their own corner, with the keys of ``segboostdq/codes.py`` (phase codes of seven bits), the trace, train_done and cal_fail. ``training.idle_exit`` and ``training.ramp`` run the model bench's scenarios after the same training.
 
 8 Slicer offset
 ========
@@ -1090,8 +1090,7 @@ idle_req in traffic turns the current stages off and keeps every code. Refresh w
 9.5 Logic bench
 ---------------
 
-The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. The sets used here are hand-typed stand-ins on the model branch, not characterization runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
-Mismatch is not simulated in the lane, only in the slicer bench. The driver bench, the model bench, the logic and its flow are not built yet, and their rows stand in ``signoff/pending`` with their reasons.
+The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. The sets are written by ``tools/model_sets.py`` (``make model-sets``) from block runs of the present cells at each corner. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
 
 10 Lane model
 ============
@@ -1241,7 +1240,7 @@ The table below gives the model's figures at each corner with a code set found o
      - 34 s
      - 40 s
 
-At tt the unit slices give 50.07 ohm pull-up and 49.63 ohm pull-down at 47 slices, as the whole tx_driver did in the DC run of the code script (50.1 and 49.6 ohm). Both replica nodes cross VDDQ/2 at the driver's own 50 ohm count at every corner, except the pull-down at ff_cold, which lands one count low: there the pull-up count leaves the replica 1.1 % above 200 ohm, and the pull-down follows it, as it is meant to. One count moves ZQ by 2.9 to 5.0 mV, above the 2 mV step of the cal reference, so the loop can resolve every count. The counts run up to 59 of 63 at ss_hot. Mismatch is not applied in this bench, so the cal comparator's own offset, which swap averaging cancels, is not exercised here.
+At tt the unit slices give 50.07 ohm pull-up and 49.63 ohm pull-down at 47 slices, as the whole tx_driver did in an earlier DC run of it at tt (50.1 and 49.6 ohm). Both replica nodes cross VDDQ/2 at the driver's own 50 ohm count at every corner, except the pull-down at ff_cold, which lands one count low: there the pull-up count leaves the replica 1.1 % above 200 ohm, and the pull-down follows it, as it is meant to. One count moves ZQ by 2.9 to 5.0 mV, above the 2 mV step of the cal reference, so the loop can resolve every count. The counts run up to 59 of 63 at ss_hot. Mismatch is not applied in this bench, so the cal comparator's own offset, which swap averaging cancels, is not exercised here.
 
 10.5 Model against transistors
 -----------------------------
