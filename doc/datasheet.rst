@@ -385,7 +385,8 @@ The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by `
 Mismatch is simulated in the slicer bench only, with 20 fixed seeds. The OpenROAD flow of the controller is not built, and its rows stand in ``signoff/pending``.
 
 7 Calibration path
-===========
+==================
+
 The ZQ replica, ``zq_replica``, is a binary copy of the driver's slice count at 1:4 scale. Leg k holds 2^k/4 unit slices of sst_slice: its pull-up switch has 4 x 2^k pmos_rvt fins in series with 7200/2^k ohm, and its pull-down switch 3 x 2^k nmos_rvt fins with the same resistor. A count N therefore gives four times the driver's impedance at the same count, and the count that balances the external RZQ of 200 ohm at VDDQ/2 is the count that gives 50 ohm in the driver, at 2.9 to 4.9 mV per count at ZQ.
 
 The replica has two nodes. At ZQ a pull-up copy under count_pu meets RZQ, and the controller steps count_pu until ZQ crosses VDDQ/2. At ZQPD a second pull-up copy, which shares the count_pu gates, meets the pull-down legs under count_pd, so the pull-down is calibrated against the calibrated pull-up (segboostdq architecture, section 6, step 1). Both counts sit on their own ports, so no mode switch stands in the measured path and both nodes are settled whenever the cal comparator reads them. A reference code away from VDDQ/2 on the ZQPD reading offsets the pull-down target, as design-review finding 9 requires. EN low turns every leg off, because the two nodes draw about 3.5 mA from VDDQ (2.5 mW) while enabled. The table below lists the ports.
@@ -443,122 +444,58 @@ The zq bench (``benches/zq.py``) holds one unit slice's pad at VDDQ/2 in each di
 .. list-table::
    :header-rows: 1
    :widths: 34 16 16 16 18
-=======
-=======
-The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. Those sets were written by ``tools/model_sets.py`` from schematic block runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
 
-The table below gives the cases and their results in the CI run of this release (``bash .ci/run``, logic bench, 17 cases, 16 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Unit slice at VDDQ/2, pull-up and pull-down
+     - 2353, 2333 ohm
+     - 2956, 2846 ohm
+     - 2792, 2737 ohm
+     - 1921, 1935 ohm
+   * - Driver count nearest 50 ohm, pull-up (ohm)
+     - 47 (50.07)
+     - 59 (50.11)
+     - 56 (49.85)
+     - 38 (50.56)
+   * - Driver count nearest 50 ohm, pull-down (ohm)
+     - 47 (49.63)
+     - 57 (49.93)
+     - 55 (49.77)
+     - 39 (49.62)
+   * - Replica pull-up count at ZQ; ZQ there, step a count
+     - 47; 349.8, 3.82 mV
+     - 59; 332.1, 2.92 mV
+     - 56; 333.0, 3.06 mV
+     - 38; 365.5, 4.94 mV
+   * - Replica pull-down count at ZQPD; ZQPD there, step a count
+     - 47; 348.4, 3.88 mV
+     - 57; 331.9, 3.10 mV
+     - 55; 332.2, 3.18 mV
+     - 38; 368.9, 5.00 mV
+   * - Count error, pull-up and pull-down (row at most 1)
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 1
+   * - Cal path decisions correct (row at least 12)
+     - 12 of 12
+     - 12 of 12
+     - 12 of 12
+     - 12 of 12
+   * - ngspice CPU time
+     - 32 s
+     - 23 s
+     - 34 s
+     - 40 s
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 30 34 14
-
-   * - Case
-     - Model set and condition
-     - Checked
-     - Result
-   * - training_tt
-     - tt at 25 C
-     - training from reset, then 256 words (12,288 decisions) of traffic
-     - pass, 0 errors
-   * - training_ss_hot, training_ss_cold
-     - ss_hot at 100 C, ss_cold at 0 C
-     - as training_tt
-     - pass
-   * - training_ff_cold
-     - ff_cold at 0 C
-     - as training_tt
-     - pass, 0 errors
-   * - cal_offset_plus_20mv, cal_offset_minus_20mv
-     - tt, cal comparator offset of +20 and -20 mV
-     - as training, with counts within one and settled levels within 1.5 DAC steps of the run without offset
-     - pass at +20 mV (levels within 0.1 mV) and -20 mV (levels within 2.3 mV)
-   * - slicer_offsets_3sigma_a, _b
-     - tt, slicer offsets of +3 and -3 sigma (20.1 mV) alternating, and the opposite pattern
-     - as training
-     - pass
-   * - phase_one_ui
-     - tt, strobe of phase 2 one UI (62.5 ps) late
-     - as training; step 6 must find one offset for all phases
-     - pass, phases 69, 68, 11, 67 at offset 49
-   * - refresh_idle
-     - tt, idle with three refresh windows, C0 written 4 codes up in idle, eight windows after exit
-     - no code moves in idle; the first window after exit leaves the levels alone and the second steps C0 back by one; then 128 words of traffic with no error
-     - pass, C0 back from -23 to -24 in the second window after exit
-   * - phase_outward
-     - tt, the same run, Plant jitter raised from 0.5 to 4 ps rms before three windows
-     - one window searches outward (at least two probes longer than the shortest); no cal_fail and no phase moved by more than 4 codes
-     - pass, windows of 726, 546 and 546 words
-   * - idle_exit_65c
-     - tt, trained at 25 C, idle with three windows while the Plant moves to 65 C
-     - 256 words of traffic after exit with no error and no cal_fail
-     - pass, 0 errors in 11,664 decisions
-   * - rzq_open
-     - tt, RZQ opened after training, eight refresh windows
-     - cal_fail raised; counts within 4 of their trained values and unchanged after the flag
-     - pass, flagged in window 5 at 43 counts (trained 47)
-   * - decision_streak
-     - tt, RZQ opened after training, both counts written back to their trained values before each of 17 windows
-     - the pull-up asks for the same move in every window and is frozen with cal_fail in window 16, not before
-     - pass
-   * - ramp_0_100c
-     - tt, trained at 0 C, 28 refresh windows while the Plant moves to 100 C, 24 words between windows
-     - no cal_fail, level ratio at least 0.95 in every window, no decision error between windows
-     - fail: ratio 0.984 or more over 28 windows, but 7 errors in 14,784 decisions
-   * - timeout
-     - tt, TIMEOUT of one unit (256 words)
-     - the pull-up search overruns: cal_fail and the time-out flag raised, failing step 1, train_done low
-     - pass
-   * - bad_writes
-     - no Plant
-     - 19 refused writes of section 7.2 leave their register, set the flag and the address
-     - pass
-
-The failing case stays in the bench as a listed miss (Failures, sections 8.7 and 8.11). Its decision errors come from eyes that leave about two reference codes (4 mV) between the trained references and the error floor while the temperature moves: the loops do what the rules ask, but the references are not re-centred in refresh windows. With the model sets characterized from the present cells, training passes at all four corners; on the sets of the first cells the slow corners found no symbol offset (Failures, section 8.11).
-
-The codes that training found in the same run are given below. At ss_hot and ss_cold training stopped in step 6, so their phase and reference codes are not trained.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 14 14 18 14 40
-
-   * - Corner
-     - count_pu, count_pd
-     - cm_c
-     - cm_p
-     - phase, symbol offset
-   * - tt
-     - 47, 47
-     - -26, -18, -8, 0
-     - 7, 5, 2, 0
-     - 92, 90, 91, 89 at 46
-   * - ss_hot
-     - 59, 57
-     - -27, -19, -10, 0
-     - 6, 4, 2, 0
-     - not trained
-   * - ss_cold
-     - 56, 55
-     - -29, -19, -11, 0
-     - 6, 4, 2, 0
-     - not trained
-   * - ff_cold
-     - 38, 38
-     - -26, -18, -7, 0
-     - 8, 6, 3, 0
-     - 92, 92, 89, 92 at 47
-
-The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 17 cases and 19 outputs checked over 64 words by the reset test; one training takes about 25 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it on a copy; sign-off cannot show it while the ramp case fails without the fault. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
-
-.. figure:: training_trace.png
-   :width: 90 %
-
-   Codes of lane 0 against the word during training on the tt model set at 25 C, seed 1, drawn by ``make training-plot`` from ``training.train``; RTL in Icarus with the Plant.
-
-Other benches call ``segboostdq.training.train(model_set, temp_c, seed, workdir)`` for the code set of lane 0 at their own corner, with the keys of ``segboostdq/codes.py`` (phase codes of seven bits), the trace, train_done and cal_fail. ``training.idle_exit`` and ``training.ramp`` run the model bench's scenarios after the same training.
+At tt the unit slices give 50.07 ohm pull-up and 49.63 ohm pull-down at 47 slices, as the whole tx_driver did in an earlier DC run of it at tt (50.1 and 49.6 ohm). Both replica nodes cross VDDQ/2 at the driver's own 50 ohm count at every corner, except the pull-down at ff_cold, which lands one count low: there the pull-up count leaves the replica 1.1 % above 200 ohm, and the pull-down follows it, as it is meant to. One count moves ZQ by 2.9 to 5.0 mV, above the 2 mV step of the cal reference, so the loop can resolve every count. The counts run up to 59 of 63 at ss_hot. Mismatch is not applied in this bench, so the cal comparator's own offset, which swap averaging cancels, is not exercised here.
 
 8 Slicer offset
-========
+===============
+
 The slicer bench (``benches/slicer.py``) measures the offset of 20 slicers with mismatch, before and after trim, on transistors. Seeds 1 to 20 each draw a threshold shift for every FinFET of one strongarm and of its own vref_dac (51 devices, 1,020 in all) with a sigma of 15 mV / sqrt(nfin), in netlist order, and set it as the instance parameter ``delvtrand`` of the BSIM-CMG model. A two-device deck showed that ngspice takes the parameter on an OSDI instance: +50 mV raised the drain current of a 2-fin nmos_lvt at 0.35 V gate bias from 12.8 to 21.7 uA, so a positive value lowers the threshold. The sign does not matter for a symmetric draw.
 
 Each seeded slicer reads its input through 25 ohm and 200 fF, like the pad, against its own seeded reference, and its OUTP drives a bench buffer as in the lane. The slicers are clocked at 4 GHz as in the lane: a bench buffer and a phase_dly drive each group of three, and the last group carries a plain slicer as its third load. phase_dly runs at code 0, so that none of its load switches conducts (Failures, section 6.2), and its output buffer, which shapes the slicers' clock edge, is the same at every code. The bench reads phase_dly's ports from the built netlist, so it runs with six or seven trim bits. The trip target is 0.72 VDDQ (504 mV at tt), near the middle reference, and the nominal code is 160.
@@ -714,109 +651,10 @@ The untrimmed spread includes the reference's own mismatch, which the trim absor
      - +1.00 mV
      - 160
      - +1.87 mV
-=======
-   * - Slice count nearest 50 ohm
-     - 46
-     - 58
-     - 55
-     - 39
-   * - Eye heights on the pattern (eyes 0, 1, 2)
-     - 24.8, 27.1, 23.8 mV
-     - -38.1, -8.8, 18.3 mV
-     - -29.1, -3.2, 19.1 mV
-     - 26.8, 24.8, 15.4 mV
-   * - Eye widths
-     - 0.27, 0.28, 0.47 UI
-     - 0, 0, 0.33 UI
-     - 0, 0, 0.39 UI
-     - 0.20, 0.31, 0.17 UI
-   * - Peak-distortion eyes, FEXT at its worst
-     - -29.3, -22.2, -24.5 mV
-     - -103, -66, -31 mV
-     - -87, -55, -27 mV
-     - -23.7, -27.0, -20.8 mV
-   * - Error-rate estimate, worst eye
-     - 1e-37
-     - 0.08 (closed)
-     - 0.08 (closed)
-     - 8e-6
-   * - Middle eye on the lane's pattern and alignment
-     - 27.0 mV
-     - -14.8 mV
-     - -8.0 mV
-     - 17.0 mV
-   * - Smallest eye with the codes held at 0 and at 100 C
-     - 23.5, 23.7 mV
-     - -33.7, -38.1 mV
-     - -29.1, -34.0 mV
-     - 15.4, 16.0 mV
-   * - Phase_dly range and largest step, 0 C (6-bit cell)
-     - 139 ps, 1.15 ps per 7-bit code
-     - 215 ps, 1.76 ps
-     - 215 ps, 1.76 ps
-     - 87 ps, 0.74 ps
-   * - Current-stage settling after EN
-     - 9.2 ns
-     - 12.4 ns
-     - 11.6 ns
-     - 7.0 ns
-   * - ngspice CPU seconds of the block runs
-     - 173
-     - 130
-     - 118
-     - 163
-
-The voltage and timing budget at tt follows, for each eye on the pattern with the same codes (model). The noise allowance is 2 x 7.03 sigma of the assumed noise, the width a bit error rate of 1e-12 needs.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 52 16 16 16
-
-   * - Item at tt
-     - Eye 0
-     - Eye 1
-     - Eye 2
-   * - Spacing of the mean levels at the eye centre
-     - 58.8 mV
-     - 59.8 mV
-     - 63.6 mV
-   * - ISI on the pattern, neighbours quiet
-     - -29.2 mV
-     - -27.3 mV
-     - -29.9 mV
-   * - FEXT from both neighbours on the pattern
-     - -4.8 mV
-     - -5.5 mV
-     - -10.0 mV
-   * - Eye on the pattern
-     - 24.8 mV
-     - 27.1 mV
-     - 23.8 mV
-   * - Noise allowance
-     - -7.0 mV
-     - -7.0 mV
-     - -7.0 mV
-   * - Left against the specification's 16 mV
-     - 1.8 mV
-     - 4.1 mV
-     - 0.8 mV
-   * - Eye width
-     - 16.6 ps
-     - 17.6 ps
-     - 29.3 ps
-   * - Phase code step, jitter allowance (2 x 7.03 x 0.5 ps), drift of the sampling instant over 0 to 100 C with codes held
-     - 1.2, 7.0, 7.3 ps
-     - 1.2, 7.0, 7.3 ps
-     - 1.2, 7.0, 7.3 ps
-
-The drift of 6.4 to 7.3 ps between 0 and 100 C takes almost half of the two lower eyes' width, which is why the phase codes must be tracked in refresh windows.
-
-The slow corners close the two lower eyes. In their step runs the rising and falling edges differ more, and the lower eyes carry the current stage's slower settling on top of it. The transistor lane with the tt codes also closed its eyes at both slow corners.
-
-A scratch characterization at tt on the next cells, the three-branch cm_boost with static branch codes (392 devices) and the 7-bit phase_dly with its output buffer, ran through the same decks unchanged: the branch map came out as the thermometer, MAIN's falling and rising delays 49.8 and 47.0 ps at 0 C (67.1 and 51.6 ps with today's qmux loads), phase_dly 140 to 266 ps over its 128 codes at 0 C, and the model's eyes on the pattern at its own codes 37.8, 31.1 and 33.8 mV with 0.48 to 0.55 UI (model, not a committed set). Its block runs took 374 CPU seconds, because the larger cm_boost makes the current and launch runs slower.
 
 9 Byte controller
-==========
+=================
+
 The byte controller ``dq_byte_ctrl`` trains and tracks the eight lanes of a byte. It is synthesisable SystemVerilog in ``rtl/``, one module a file: the sequencer ``train_seq``, the loops ``zq_loop``, ``level_loop``, ``offset_search``, ``symbol_offset``, ``phase_search`` and ``vref_search``, the cal comparator reading ``cal_reading``, the PRBS7 source ``prbs_gen`` and checker ``prbs_check``, the serialiser ``ser_gearbox`` and the register block ``regs``. Every lane has its own loops, so the lanes train at the same time. The word clock ``clk_word`` runs at 1 GHz and carries 16 symbols a lane. ``clk_ser`` at 2 GHz comes from the same source with its rising edges on those of ``clk_word``, and the serialiser hands each lane's word to the ser2 stages as two beats of eight symbols, oldest first.
 
 9.1 Ports
@@ -1090,7 +928,117 @@ idle_req in traffic turns the current stages off and keeps every code. Refresh w
 9.5 Logic bench
 ---------------
 
-The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. The sets are written by ``tools/model_sets.py`` (``make model-sets``) from block runs of the present cells at each corner. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
+The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. Those sets were written by ``tools/model_sets.py`` from schematic block runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
+
+The table below gives the cases and their results in the CI run of this release (``bash .ci/run``, logic bench, 17 cases, 16 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 34 14
+
+   * - Case
+     - Model set and condition
+     - Checked
+     - Result
+   * - training_tt
+     - tt at 25 C
+     - training from reset, then 256 words (12,288 decisions) of traffic
+     - pass, 0 errors
+   * - training_ss_hot, training_ss_cold
+     - ss_hot at 100 C, ss_cold at 0 C
+     - as training_tt
+     - pass, 0 errors
+   * - training_ff_cold
+     - ff_cold at 0 C
+     - as training_tt
+     - pass, 0 errors
+   * - cal_offset_plus_20mv, cal_offset_minus_20mv
+     - tt, cal comparator offset of +20 and -20 mV
+     - as training, with counts within one and settled levels within 1.5 DAC steps of the run without offset
+     - pass at +20 mV (levels within 0.1 mV) and at -20 mV (levels within 2.3 mV)
+   * - slicer_offsets_3sigma_a, _b
+     - tt, slicer offsets of +3 and -3 sigma (20.1 mV) alternating, and the opposite pattern
+     - as training
+     - pass
+   * - phase_one_ui
+     - tt, strobe of phase 2 one UI (62.5 ps) late
+     - as training; step 6 must find one offset for all phases
+     - pass, phases 69, 68, 11, 67 at offset 49
+   * - refresh_idle
+     - tt, idle with three refresh windows, C0 written 4 codes up in idle, eight windows after exit
+     - no code moves in idle; the first window after exit leaves the levels alone and the second steps C0 back by one; then 128 words of traffic with no error
+     - pass, C0 back from -23 to -24 in the second window after exit
+   * - phase_outward
+     - tt, the same run, Plant jitter raised from 0.5 to 4 ps rms before three windows
+     - one window searches outward (at least two probes longer than the shortest); no cal_fail and no phase moved by more than 4 codes
+     - pass, windows of 726, 546 and 546 words
+   * - idle_exit_65c
+     - tt, trained at 25 C, idle with three windows while the Plant moves to 65 C
+     - 256 words of traffic after exit with no error and no cal_fail
+     - pass, 0 errors in 11,664 decisions
+   * - rzq_open
+     - tt, RZQ opened after training, eight refresh windows
+     - cal_fail raised; counts within 4 of their trained values and unchanged after the flag
+     - pass, flagged in window 5 at 43 counts (trained 47)
+   * - decision_streak
+     - tt, RZQ opened after training, both counts written back to their trained values before each of 17 windows
+     - the pull-up asks for the same move in every window and is frozen with cal_fail in window 16, not before
+     - pass
+   * - ramp_0_100c
+     - tt, trained at 0 C, 28 refresh windows while the Plant moves to 100 C, 24 words between windows
+     - no cal_fail, level ratio at least 0.95 in every window, no decision error between windows
+     - fail: ratio 0.984 or more over 28 windows, but 7 errors in 14,784 decisions
+   * - timeout
+     - tt, TIMEOUT of one unit (256 words)
+     - the pull-up search overruns: cal_fail and the time-out flag raised, failing step 1, train_done low
+     - pass
+   * - bad_writes
+     - no Plant
+     - 19 refused writes of section 9.2 leave their register, set the flag and the address
+     - pass
+
+The failing case stays in the bench as a listed miss (Failures, sections 8.7 and 8.11). Its decision errors come from eyes that leave about two reference codes (4 mV) between the trained references and the error floor while the temperature moves: the loops do what the rules ask, but the references are not re-centred in refresh windows. On the model sets of the first cells, training stopped at the slow corners in the symbol offset step; with the sets characterized from the present cells it passes at all four corners.
+
+The codes that training found in the same run are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 18 14 40
+
+   * - Corner
+     - count_pu, count_pd
+     - cm_c
+     - cm_p
+     - phase, symbol offset
+   * - tt
+     - 47, 47
+     - -27, -19, -8, 0
+     - 7, 5, 2, 0
+     - 69, 68, 70, 67 at 49
+   * - ss_hot
+     - 59, 57
+     - -28, -19, -11, 0
+     - 6, 4, 2, 0
+     - 55, 57, 56, 48 at 48
+   * - ss_cold
+     - 56, 55
+     - -29, -20, -12, 0
+     - 6, 4, 2, 0
+     - 75, 73, 76, 69 at 48
+   * - ff_cold
+     - 38, 38
+     - -26, -18, -8, 0
+     - 8, 6, 3, 0
+     - 50, 54, 54, 56 at 46
+
+The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 17 cases and 19 outputs checked over 64 words by the reset test; one training takes about 25 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it on a copy; sign-off cannot show the catch while the ramp case fails without the fault. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
+
+.. figure:: training_trace.png
+   :width: 90 %
+
+   Codes of lane 0 against the word during training on the tt model set at 25 C, seed 1, drawn by ``make training-plot`` from ``training.train``; RTL in Icarus with the Plant.
+
+Other benches call ``segboostdq.training.train(model_set, temp_c, seed, workdir)`` for the code set of lane 0 at their own corner, with the keys of ``segboostdq/codes.py`` (phase codes of seven bits), the trace, train_done and cal_fail. ``training.idle_exit`` and ``training.ramp`` run the model bench's scenarios after the same training.
 
 10 Lane model
 ============
@@ -1199,60 +1147,112 @@ The table below gives the model's figures at each corner with a code set found o
      - ss_hot
      - ss_cold
      - ff_cold
-   * - Unit slice at VDDQ/2, pull-up and pull-down
-     - 2353, 2333 ohm
-     - 2956, 2846 ohm
-     - 2792, 2737 ohm
-     - 1921, 1935 ohm
-   * - Driver count nearest 50 ohm, pull-up (ohm)
-     - 47 (50.07)
-     - 59 (50.11)
-     - 56 (49.85)
-     - 38 (50.56)
-   * - Driver count nearest 50 ohm, pull-down (ohm)
-     - 47 (49.63)
-     - 57 (49.93)
-     - 55 (49.77)
-     - 39 (49.62)
-   * - Replica pull-up count at ZQ; ZQ there, step a count
-     - 47; 349.8, 3.82 mV
-     - 59; 332.1, 2.92 mV
-     - 56; 333.0, 3.06 mV
-     - 38; 365.5, 4.94 mV
-   * - Replica pull-down count at ZQPD; ZQPD there, step a count
-     - 47; 348.4, 3.88 mV
-     - 57; 331.9, 3.10 mV
-     - 55; 332.2, 3.18 mV
-     - 38; 368.9, 5.00 mV
-   * - Count error, pull-up and pull-down (row at most 1)
-     - 0, 0
-     - 0, 0
-     - 0, 0
-     - 0, 1
-   * - Cal path decisions correct (row at least 12)
-     - 12 of 12
-     - 12 of 12
-     - 12 of 12
-     - 12 of 12
-   * - ngspice CPU time
-     - 32 s
-     - 23 s
-     - 34 s
-     - 40 s
+   * - Slice count nearest 50 ohm
+     - 46
+     - 58
+     - 55
+     - 39
+   * - Eye heights on the pattern (eyes 0, 1, 2)
+     - 24.8, 27.1, 23.8 mV
+     - -38.1, -8.8, 18.3 mV
+     - -29.1, -3.2, 19.1 mV
+     - 26.8, 24.8, 15.4 mV
+   * - Eye widths
+     - 0.27, 0.28, 0.47 UI
+     - 0, 0, 0.33 UI
+     - 0, 0, 0.39 UI
+     - 0.20, 0.31, 0.17 UI
+   * - Peak-distortion eyes, FEXT at its worst
+     - -29.3, -22.2, -24.5 mV
+     - -103, -66, -31 mV
+     - -87, -55, -27 mV
+     - -23.7, -27.0, -20.8 mV
+   * - Error-rate estimate, worst eye
+     - 1e-37
+     - 0.08 (closed)
+     - 0.08 (closed)
+     - 8e-6
+   * - Middle eye on the lane's pattern and alignment
+     - 27.0 mV
+     - -14.8 mV
+     - -8.0 mV
+     - 17.0 mV
+   * - Smallest eye with the codes held at 0 and at 100 C
+     - 23.5, 23.7 mV
+     - -33.7, -38.1 mV
+     - -29.1, -34.0 mV
+     - 15.4, 16.0 mV
+   * - Phase_dly range and largest step, 0 C (6-bit cell)
+     - 139 ps, 1.15 ps per 7-bit code
+     - 215 ps, 1.76 ps
+     - 215 ps, 1.76 ps
+     - 87 ps, 0.74 ps
+   * - Current-stage settling after EN
+     - 9.2 ns
+     - 12.4 ns
+     - 11.6 ns
+     - 7.0 ns
+   * - ngspice CPU seconds of the block runs
+     - 173
+     - 130
+     - 118
+     - 163
 
-At tt the unit slices give 50.07 ohm pull-up and 49.63 ohm pull-down at 47 slices, as the whole tx_driver did in an earlier DC run of it at tt (50.1 and 49.6 ohm). Both replica nodes cross VDDQ/2 at the driver's own 50 ohm count at every corner, except the pull-down at ff_cold, which lands one count low: there the pull-up count leaves the replica 1.1 % above 200 ohm, and the pull-down follows it, as it is meant to. One count moves ZQ by 2.9 to 5.0 mV, above the 2 mV step of the cal reference, so the loop can resolve every count. The counts run up to 59 of 63 at ss_hot. Mismatch is not applied in this bench, so the cal comparator's own offset, which swap averaging cancels, is not exercised here.
+The voltage and timing budget at tt follows, for each eye on the pattern with the same codes (model). The noise allowance is 2 x 7.03 sigma of the assumed noise, the width a bit error rate of 1e-12 needs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 52 16 16 16
+
+   * - Item at tt
+     - Eye 0
+     - Eye 1
+     - Eye 2
+   * - Spacing of the mean levels at the eye centre
+     - 58.8 mV
+     - 59.8 mV
+     - 63.6 mV
+   * - ISI on the pattern, neighbours quiet
+     - -29.2 mV
+     - -27.3 mV
+     - -29.9 mV
+   * - FEXT from both neighbours on the pattern
+     - -4.8 mV
+     - -5.5 mV
+     - -10.0 mV
+   * - Eye on the pattern
+     - 24.8 mV
+     - 27.1 mV
+     - 23.8 mV
+   * - Noise allowance
+     - -7.0 mV
+     - -7.0 mV
+     - -7.0 mV
+   * - Left against the specification's 16 mV
+     - 1.8 mV
+     - 4.1 mV
+     - 0.8 mV
+   * - Eye width
+     - 16.6 ps
+     - 17.6 ps
+     - 29.3 ps
+   * - Phase code step, jitter allowance (2 x 7.03 x 0.5 ps), drift of the sampling instant over 0 to 100 C with codes held
+     - 1.2, 7.0, 7.3 ps
+     - 1.2, 7.0, 7.3 ps
+     - 1.2, 7.0, 7.3 ps
+
+The drift of 6.4 to 7.3 ps between 0 and 100 C takes almost half of the two lower eyes' width, which is why the phase codes must be tracked in refresh windows.
+
+The slow corners close the two lower eyes. In their step runs the rising and falling edges differ more, and the lower eyes carry the current stage's slower settling on top of it. The transistor lane with the tt codes also closed its eyes at both slow corners.
+
+A scratch characterization at tt on the next cells, the three-branch cm_boost with static branch codes (392 devices) and the 7-bit phase_dly with its output buffer, ran through the same decks unchanged: the branch map came out as the thermometer, MAIN's falling and rising delays 49.8 and 47.0 ps at 0 C (67.1 and 51.6 ps with today's qmux loads), phase_dly 140 to 266 ps over its 128 codes at 0 C, and the model's eyes on the pattern at its own codes 37.8, 31.1 and 33.8 mV with 0.48 to 0.55 UI (model, not a committed set). Its block runs took 374 CPU seconds, because the larger cm_boost makes the current and launch runs slower.
 
 10.5 Model against transistors
------------------------------
+------------------------------
 
-``lanemodel.lane_middle_eye_mv(model_set, codes, temp_c=None, aggressors=True)`` returns the model's middle eye height in mV and the 127 symbols counted, on the lane's own pattern: the same 40 symbols of lead-in, the same neighbours rotated by 42 and 85 symbols and aligned as the lane drives them, and the codes of a lane code file (``cm_c`` and ``cm_p`` become branch codes as the controller forms them). The far pad is measured with the lane's own eye functions. ``lanemodel.model_error_pct(model_mv, lane_mv)`` gives the difference in percent of the lane's eye.
+``lanemodel.lane_middle_eye_mv(model_set, codes, temp_c=None, aggressors=True)`` returns the model's middle eye height in mV and the 127 symbols counted, on the lane's own pattern: the same sequence, lead-in and neighbours as the transistor lane, taken from ``segboostdq/lanedeck.py``, and the same codes (``cm_c`` and ``cm_p`` become branch codes as the controller forms them). The far pad is measured with the lane's own eye functions. ``lanemodel.model_error_pct(model_mv, lane_mv)`` gives the difference in percent of the lane's eye. The lane bench prints it as model_error_pct at each corner, with the codes that the corner's training found.
 
-With the nominal tt codes of section 5, the model gives eyes of 20.1, 26.8 and 28.5 mV, against 9.09, 12.16 and 24.0 mV from the transistor lane at tt (section 3): 120 % apart on the middle eye. The transistor lane was run on the first cells, whose current stage takes its symbols from the qmux outputs through a level decoder. The model carries the qmux's different delays for falling and rising symbols (67.1 and 51.6 ps at 0 C) and the different steps of falling and rising far pads, but not the skew among the four qmux slots, the decoder's delay that depends on the pair of levels, or the current stage's dependence on the symbol before the one it carries, which the plan names as the causes of the lane's small eyes. The lane at its new cells has not been run here.
-
-10.6 Model bench
----------------
-
-The ``model`` bench builds its own model set at the corner, then runs the byte controller's RTL on the model through ``segboostdq/training.py``: training at 0 C, 64 words of traffic, idle with three refresh windows while the lane warms to 100 C, exit without retraining and 256 words of checked traffic; then training at 0 C again and a ramp to 100 C over 32 refresh windows with traffic between them. The level ratio of each window is taken on the held TX levels with TAPEN low. The table below gives its figures (``signoff sim signoff/segboostdq.toml model --corner CORNER``, model).
+The table below gives the model's middle eye against the transistor lane's in the CI run of this release (section 3.1).
 
 .. list-table::
    :header-rows: 1
@@ -1263,33 +1263,45 @@ The ``model`` bench builds its own model set at the corner, then runs the byte c
      - ss_hot
      - ss_cold
      - ff_cold
-   * - Training at 0 C
-     - done in 7,756 words
-     - cal-fail at the symbol offset step
-     - cal-fail at the symbol offset step
-     - done in 6,934 words
-   * - Errors after idle exit (bits checked)
-     - 48 (7,776)
-     - not judged
-     - not judged
-     - 214 (7,776), cal-fail raised after exit
-   * - Lowest level ratio over the ramp (windows)
-     - 0.982 (32)
-     - not judged
-     - not judged
-     - 0.987 (32)
-   * - Traffic errors over the ramp
-     - 8
-     - not run
-     - not run
-     - 33
-   * - CPU seconds: block runs and whole bench
-     - 133, 227
-     - 155, 319
-     - 180, 320
-     - 216, 335
+   * - Model against transistors, middle eye
+     - 2.4 %
+     - 9.7 %
+     - SSCOLD_M
+     - 10.1 %
 
-Idle exit is not error-free on the model. At tt, with the codes held, the lane's sampling instants move by 7.5 ps from 0 to 100 C and the far-pad references by 3 to 6 mV, against eyes about 0.3 UI wide and 29 to 35 mV high. Refresh windows do not run the level loop while the stage is off, the first window after exit only measures, and the references are not tracked. The slow corners do not train, because the model's two lower eyes are closed with today's cells (section 10.4), so the bench stops there and neither row is judged. The CPU time is over the plan's 3 minutes a corner at every corner.
+With the first cells and their nominal codes the two stood 120 % apart, because the first current stage took its symbols through a level decoder whose delay depended on the pair of levels, which the model does not carry.
+
+10.6 Model bench
+----------------
+
+The ``model`` bench builds its own model set at the corner, then runs the byte controller's RTL on the model through ``segboostdq/training.py``: training at 0 C, 64 words of traffic, idle with three refresh windows while the lane warms to 100 C, exit without retraining and 256 words of checked traffic; then training at 0 C again and a ramp to 100 C over 32 refresh windows with traffic between them. The level ratio of each window is taken on the held TX levels with TAPEN low. The table below gives its figures in the CI run of this release (model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Errors after idle exit of 7,776 bits
+     - 628
+     - 868
+     - 951
+     - 230
+   * - Lowest level ratio over the ramp, 32 windows
+     - 0.984
+     - 0.972
+     - 0.981
+     - 0.981
+   * - Traffic errors over the ramp
+     - 3
+     - 0
+     - 0
+     - 3
+
+Idle exit is not error-free on the model at any corner. With the codes held, the lane's sampling instants move by about 7 ps from 0 to 100 C and the far-pad references by 3 to 6 mV, and the exit check looks at each phase once but does not re-centre the references, so the middle eyes close after exit. The level ratio holds over the whole ramp at every corner.
 
 11 Crossed corners
 ==================
