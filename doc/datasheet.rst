@@ -1237,7 +1237,7 @@ The voltage and timing budget at tt follows, for each eye on the pattern with th
      - 1.01, 7.0 ps
      - 1.01, 7.0 ps
 
-The drift of the sampling instant with codes held, about 7 ps between 0 and 100 C, takes a large share of the lower eyes' width, which is why the phase codes are tracked in refresh windows. The figures of this section come from the model benches of the CI run of this release, on the three-branch current stage and the 7-bit phase_dly.
+The drift of the sampling instant with codes held, about 7 ps between 0 and 100 C, takes a large share of the lower eyes' width, which is why the phase codes are tracked in refresh windows. The figures of this subsection come from the model benches of the CI run of this release, on the three-branch current stage and the 7-bit phase_dly.
 
 10.5 Model against transistors
 ------------------------------

@@ -59,7 +59,7 @@ Before design work, the plan was checked for cases in which it fails. Each findi
      - The cal comparator has no known input for its own trim, and level 3 sits at the ladder's top code.
      - misses level_ratio, zout
      - cal_swap exchanges the comparator inputs and readings are averaged; level 3 is taken as VDDQ.
-     - zq bench, cal path decisions on known inputs with SWAP low and high (built); logic bench cases cal_offset_plus_20mv and cal_offset_minus_20mv (built; the minus case is a listed miss)
+     - zq bench, cal path decisions on known inputs with SWAP low and high (built); logic bench cases cal_offset_plus_20mv and cal_offset_minus_20mv (built, pass)
    * - 9
      - The current stage's output resistance at level 0 puts the level-0 impedance 7 % low.
      - misses zout_low
@@ -69,7 +69,7 @@ Before design work, the plan was checked for cases in which it fails. Each findi
      - Refresh-window level steps in idle walk C0 to full scale.
      - misses idle_exit
      - no level step while the stage is off; the first window after exit only measures.
-     - model bench idle_exit; logic bench case refresh_idle (built; listed miss)
+     - logic bench case refresh_idle (built, pass); model bench idle_exit (built, a listed miss)
    * - 11
      - A 150 uA step is 3.8 mV at the pad, so the level loop toggles and settles one code off.
      - misses level_ratio
@@ -104,22 +104,22 @@ The first transistor lane showed two faults in the plan itself: the current stag
      - References from held levels with TAPEN high follow the FFE's DC gain, not its main cursor, so the outer references miss the eye centres and phase centring finds no error-free span.
      - blocks training at ss_hot
      - only the middle reference comes from DC; phases are centred on the middle slicer, references on PRBS, then phases again on all slicers
-     - logic bench cases training_tt, training_ss_hot, training_ss_cold, training_ff_cold on the characterized model sets (built; both slow corners still fail in the symbol-offset step, listed); lane at every corner with trained codes (built)
+     - logic bench cases training_tt, training_ss_hot, training_ss_cold, training_ff_cold on the characterized model sets (built, pass); lane at every corner with trained codes (built)
    * - 15
      - At ff_cold 64 steps leave 22.5 ps beyond one UI, so drift pins the code or wraps a 6-bit increment.
      - misses idle_exit and prbs at ff
      - offset with centres nearest mid-range; 7-bit phase code, at least 100 ps at ff_cold and at most 2.5 ps a step at ss_hot; codes saturate and raise cal-fail
-     - phase_dly bench rows phase_range, phase_step_max, phase_monotonic, phase_codes (built, met at the four corners); logic bench ramp_0_100c (built, listed miss); model bench idle_exit (built)
+     - phase_dly bench rows phase_range, phase_step_max, phase_monotonic, phase_codes (built, met at the four corners); logic bench ramp_0_100c (built, a listed miss); model bench idle_exit (built, a listed miss)
    * - 16
      - Phase tracking in idle windows runs with the current stage off, so both edge checks fail and the rule has no side to move to.
      - misses idle_exit
      - no phase check while the stage is off; after exit, settle, then check each phase once; when both checks fail, search outward
-     - logic bench cases refresh_idle, refresh_idle_outward and idle_exit_65c (built); model bench idle_exit (built)
+     - logic bench cases refresh_idle, phase_outward and idle_exit_65c (built, pass); model bench idle_exit (built, a listed miss)
    * - 17
      - A level ratio of 0.95 leaves 7 mV on a 140 mV step, and a one-count dead band with reading error uses most of it.
      - misses level_ratio
      - level loop equalizes steps with swap-averaged readings and a half-count dead band
-     - driver bench level_ratio at every corner (built); model bench ramp_level_ratio (built)
+     - driver bench level_ratio at every corner (built, met); model bench ramp_level_ratio (built, met)
    * - 18
      - At ff_cold with a 45 ohm driver the level-2 code can go negative, so the sink-only post branch would have to push.
      - small eye error at ff
@@ -142,7 +142,7 @@ A second reading of the plan against the specification gave four more cases. Eac
    * - A
      - Sampling phase drifts with temperature but is neither tracked in refresh windows nor modelled, so a lane trained cold can fail hot after idle exit without retraining.
      - phase_dly bench at ss_cold and ss_hot with its slicer loads: the 7-bit cell's delay at code 64 moves from 248.1 to 273.4 ps, about 22 codes over 0 to 100 C. The model now takes the transmit, strobe and phase delays at 0 and 100 C from block runs, and the controller tracks each phase code in refresh windows.
-     - built: model bench idle_exit, logic bench cases ramp_0_100c and idle_exit_65c
+     - built: model bench idle_exit and logic bench case ramp_0_100c (both listed misses), logic bench case idle_exit_65c (pass)
    * - B
      - The ZQ replica has one code and PDMODE, so pull-up and pull-down can never be on with their own counts, and the pull-down step cannot find its count.
      - zq_replica has a second node, ZQPD, where a pull-up copy under count_pu meets pull-down legs under count_pd, each count on its own ports; cal_swap selects ZQPD with PDSEL. The zq bench finds the pull-down count on ZQPD within one count of the driver's 50 ohm pull-down count at every corner.
@@ -154,7 +154,7 @@ A second reading of the plan against the specification gave four more cases. Eac
    * - D
      - Slicer references set on held levels with the FFE off sit far from the equalized eye centres, and held level 3 is at the top of the DAC range.
      - Held far-pad levels at tt are about 133 mV apart with TAPEN low and about 70 mV apart with TAPEN high and the post current on, with level 3 inside the DAC range. The offset step runs with TAPEN high and the post current on, and only its middle reference is kept.
-     - built: logic bench training cases; the slow corners' miss is listed under finding 14
+     - built: logic bench training cases, which pass at the four corners
 
 4 Repairs after the first lane
 ==============================
