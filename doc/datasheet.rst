@@ -71,45 +71,45 @@ The table below gives the transistor lane at each corner. Each transient counts 
    * - Bit errors of 254
      - 0
      - 0
-     - SSCOLD_ERR
+     - 0
      - 0
    * - Eye heights 0, 1, 2 (mV)
      - 29.45, 38.65, 31.46
      - 44.38, 44.60, 48.24
-     - SSCOLD_H
+     - 45.46, 49.67, 45.89
      - 33.45, 36.68, 34.86
    * - Eye widths 0, 1, 2 (UI)
      - 0.391, 0.516, 0.266
      - 0.359, 0.422, 0.438
-     - SSCOLD_W
+     - 0.344, 0.469, 0.422
      - 0.344, 0.422, 0.312
    * - Model's middle eye against the lane's (model)
      - 2.4 %
      - 9.7 %
-     - SSCOLD_M
+     - 0.1 %
      - 10.1 %
    * - Energy per bit, clock buffers included
      - 0.281 pJ/bit
      - 0.237 pJ/bit
-     - SSCOLD_E
+     - 0.234 pJ/bit
      - 0.334 pJ/bit
    * - Trained counts pu, pd (post 12)
      - 47, 47
      - 59, 57
-     - SSCOLD_C
+     - 56, 55
      - 38, 38
    * - Trained level codes C0, C1, C2
      - -27, -19, -8
      - -28, -19, -11
-     - SSCOLD_L
+     - -29, -20, -12
      - -26, -18, -8
    * - Trained phase codes
      - 69, 68, 70, 67
      - 55, 57, 56, 48
-     - SSCOLD_P
+     - 75, 73, 76, 69
      - 50, 54, 54, 56
 
-The far-pad eyes at tt and ss_hot are plotted below from lane runs with the same deck, codes and figures, kept with ``SEGBOOSTDQ_KEEP_WAVES=1`` (``signoff sim signoff/segboostdq.toml lane --corner tt`` and ``--corner ss_hot``) and drawn by ``tools/plot_eye.py``.
+At ss_cold KLU's operating point failed with the trained codes, and the lane ran with the default solver (operating_point_retries = 1). The far-pad eyes at tt and ss_hot are plotted below from lane runs with the same deck, codes and figures, kept with ``SEGBOOSTDQ_KEEP_WAVES=1`` (``signoff sim signoff/segboostdq.toml lane --corner tt`` and ``--corner ss_hot``) and drawn by ``tools/plot_eye.py``.
 
 .. image:: eye_tt.png
    :alt: Far-pad eye at tt over 127 symbols
@@ -138,32 +138,32 @@ The table below gives the driver bench at each corner, with the trained codes: t
      - ff_cold
    * - Outer swing, post tap at zero
      - 421.6 mVpp
-     - SSHOT_SW
+     - 400.4 mVpp
      - 399.4 mVpp
      - 441.1 mVpp
    * - Level ratio
      - 0.982
-     - SSHOT_LR
+     - 0.986
      - 0.989
      - 0.990
    * - Output impedance, four levels
      - 47.5 to 51.4 ohm
-     - SSHOT_Z
+     - 47.2 to 52.8 ohm
      - 48.0 to 52.7 ohm
      - 48.4 to 51.6 ohm
    * - Edge spread over 12 transition classes (30 edges)
      - 10.04 ps
-     - SSHOT_ES
+     - 15.04 ps
      - 13.01 ps
      - 14.31 ps
    * - Slot skew of the 4:1 stage
      - 5.80 ps
-     - SSHOT_SK
+     - 7.91 ps
      - 7.03 ps
      - 7.94 ps
    * - Settled-level error after a linear fit (36 symbols)
      - 3.46 mV
-     - SSHOT_LE
+     - 3.76 mV
      - 4.13 mV
      - 2.86 mV
 
@@ -381,6 +381,8 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
 The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in leaves 24 symbols of history ahead of the counted period, because the step response of the channel between its pads still lacks 2.7 % of its final value after 24 UI. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node and takes about 45 CPU s with KLU. Where KLU's operating point fails, as it did at ss_cold with the trained codes, the bench runs the deck once more with the default solver and prints operating_point_retries.
 
 The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Two faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, and ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. A third, ``tests/faults/cm_boost_branch_select.patch`` (branch 1 and 2 selects swapped), is written for the model bench's ramp row and is not registered while that row is not met at every corner.
+
+The CI run of this release (``bash .ci/run`` on a clean clone, 8 cores) took 2,874 s of wall time and 19,854 CPU seconds (331 CPU minutes, user and system time of ``/usr/bin/time``), of which the bench runs of section 3.3 take 19,290 s and the fault reruns most of the rest. The lane takes 1,870 to 2,590 s a corner (ss_cold runs its transient with the default solver after KLU's operating point failed), the driver bench 768 to 830 s and the model bench 456 to 509 s, each with about 300 s of block runs and training. That is over the plan's budget of 200 CPU minutes, so CI would not finish within its 120 minutes on a 2-core machine; the overrun is listed in ``signoff/pending``.
 
 Mismatch is simulated in the slicer bench only, with 20 fixed seeds. The OpenROAD flow of the controller is not built, and its rows stand in ``signoff/pending``.
 
@@ -1258,7 +1260,7 @@ The table below gives the model's middle eye against the transistor lane's in th
    * - Model against transistors, middle eye
      - 2.4 %
      - 9.7 %
-     - SSCOLD_M
+     - 0.1 %
      - 10.1 %
 
 With the first cells and their nominal codes the two stood 120 % apart, because the first current stage took its symbols through a level decoder whose delay depended on the pair of levels, which the model does not carry.

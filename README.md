@@ -28,14 +28,14 @@ The table below gives the lane's figures at the four corners from the CI run (`b
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Specification |
 |---|---|---|---|---|---|
-| PRBS7 bit errors of 254 | 0 | 0 | SSCOLD_ERR | 0 | 0 |
-| Smallest far-pad eye height, aggressors on | 29.45 mV | 44.38 mV | SSCOLD_EYE | 33.45 mV | at least 16 mV |
-| Smallest far-pad eye width | 0.266 UI | 0.359 UI | SSCOLD_WIDTH | 0.312 UI | at least 0.25 UI |
-| Model against transistors, middle eye | 2.4 % | 9.7 % | SSCOLD_MODEL | 10.1 % | at most 20 % |
-| Outer swing, post tap at zero | 421.6 mVpp | SSHOT_SWING | 399.4 mVpp | 441.1 mVpp | at least 360 mVpp |
-| Level ratio after trim | 0.982 | SSHOT_RATIO | 0.989 | 0.990 | at least 0.95 |
-| Output impedance over the four levels | 47.5 to 51.4 ohm | SSHOT_ZOUT | 48.0 to 52.7 ohm | 48.4 to 51.6 ohm | 45 to 55 ohm |
-| Residual slicer offset after trim, 20 seeds | 1.88 mV | 1.88 mV | 1.88 mV | 3.38 mV | at most 5 mV |
+| PRBS7 bit errors of 254 | 0 | 0 | 0 | 0 | 0 |
+| Smallest far-pad eye height, aggressors on | 29.45 mV | 44.38 mV | 45.46 mV | 33.45 mV | at least 16 mV |
+| Smallest far-pad eye width | 0.266 UI | 0.359 UI | 0.344 UI | 0.312 UI | at least 0.25 UI |
+| Model against transistors, middle eye | 2.4 % | 9.7 % | 0.1 % | 10.1 % | at most 20 % |
+| Outer swing, post tap at zero | 421.6 mVpp | 400.4 mVpp | 399.4 mVpp | 441.1 mVpp | at least 360 mVpp |
+| Level ratio after trim | 0.982 | 0.986 | 0.989 | 0.990 | at least 0.95 |
+| Output impedance over the four levels | 47.5 to 51.4 ohm | 47.2 to 52.8 ohm | 48.0 to 52.7 ohm | 48.4 to 51.6 ohm | 45 to 55 ohm |
+| Residual slicer offset after trim, 20 seeds | 1.88 mV | 1.88 mV | 2.62 mV | 3.38 mV | at most 5 mV |
 | Bit errors after idle exit, 0 to 100 C (model) | 628 of 7,776 | 868 | 951 | 230 | 0: not met |
 | Lowest level ratio over a 0 to 100 C ramp (model) | 0.984 | 0.972 | 0.981 | 0.981 | at least 0.95 |
 | Energy per bit, clock buffers included | 0.281 pJ/bit | | | | at most 0.6 pJ/bit (stretch) |
