@@ -111,7 +111,9 @@ def run_training(training, model_set, folder):
     """Idle at 0 C, warm to 100 C in idle, exit without retraining and check
     traffic; then train at 0 C and ramp to 100 C over refresh windows."""
     before = resource_seconds()
-    idle = training.idle_exit(model_set, 0.0, seed=1, workdir=folder / "idle", temp_in_idle=100.0)
+    build = folder / "sim_build"
+    idle = training.idle_exit(model_set, 0.0, seed=1, workdir=folder / "idle", temp_in_idle=100.0,
+                              build_dir=build)
     codes = idle["codes"]
     print(f"train_words = {codes['words']}")
     if not codes["train_done"] or codes["cal_fail"]:
@@ -129,7 +131,7 @@ def run_training(training, model_set, folder):
     print(f"idle_exit_decisions = {idle['decisions']}")
     print(f"idle_exit_cal_fail = {int(bool(idle['cal_fail']))}")
 
-    ramp = training.ramp(model_set, 0.0, 100.0, seed=1, workdir=folder / "ramp")
+    ramp = training.ramp(model_set, 0.0, 100.0, seed=1, workdir=folder / "ramp", build_dir=build)
     windows = ramp["windows"]
     ratios = [level_ratio(w["lanes"]["0"]["levels_mv"]) for w in windows if "levels_mv" in w["lanes"]["0"]]
     if not ratios:

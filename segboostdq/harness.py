@@ -247,8 +247,10 @@ class Bench:
                     plant.hold(held)
                     self._held[lane] = held
 
+                # A plant of the transmit part alone sends no decisions, so
+                # its run must stop before the first step that reads them.
                 queue = self._queue[lane]
-                if receive:
+                if receive and plant.receive:
                     while queue:
                         plant.rx_therm(queue.popleft())
                     rx_value |= pack_bits(plant.rx_therm(symbols)) << (48 * lane)

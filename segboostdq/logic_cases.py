@@ -75,16 +75,27 @@ def snapshot(bench):
 
 
 async def act_train(bench, action):
+    """Training from CTRL start, to traffic or, with last_step, until the
+    controller has left that step."""
     first = bench.words
+    last = STEPS.index(action["last_step"]) if action.get("last_step") else None
     await bench.write(CTRL, 1)
     await bench.tick(4)
-    finished = await bench.wait_for(
-        lambda: bench.step() in (TRAFFIC, 0), int(action.get("limit_words", TRAIN_LIMIT_WORDS)))
+    if last is None:
+        finished = await bench.wait_for(
+            lambda: bench.step() in (TRAFFIC, 0), int(action.get("limit_words", TRAIN_LIMIT_WORDS)))
+    else:
+        finished = await bench.wait_for(
+            lambda: bench.step() > last or bench.step() == 0, int(action.get("limit_words", TRAIN_LIMIT_WORDS)))
+    step = bench.step()
     status = await bench.read(STATUS)
+    failed = bool(status & 0x200)
     result = {"finished": finished, "words": bench.words - first, "status": status,
               "train_done": bench.flags()[0], "cal_fail": bench.flags()[1],
-              "fail_step": STEPS[(status >> 4) & 0xF] if status & 0x200 else None,
-              "lane_fail": (status >> 16) & 0xFF, "lanes": {}}
+              "fail_step": STEPS[(status >> 4) & 0xF] if failed else None,
+              "lane_fail": (status >> 16) & 0xFF, "lanes": {},
+              "steps_done": int(finished and step != 0 and not failed
+                                and (last is not None or bool(bench.flags()[0])))}
     for lane, plant in bench.plants.items():
         codes = await bench.lane_codes(lane)
         codes["levels_mv"] = held_levels(plant, lane_ports(bench, lane))

@@ -16,6 +16,7 @@ import pathlib
 import tempfile
 
 from . import codes as codebook
+from .harness import STEPS
 from .model import modelset
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -23,6 +24,8 @@ RTL = ROOT / "rtl"
 TESTBENCH = ROOT / "benches" / "logic_tb" / "tb_dq_byte_ctrl.sv"
 TOPLEVEL = "tb_dq_byte_ctrl"
 CODE_KEYS = codebook.KEYS
+TRANSMIT_LAST = "post"
+BENCH_STEPS = {"all": (("transmit", "receive"), None), "transmit": (("transmit",), TRANSMIT_LAST)}
 
 
 class TrainingError(Exception):
@@ -41,8 +44,11 @@ def sources():
     return files
 
 
-def simulate(spec, workdir, test="scenario"):
-    """Runs one cocotb test on the scenario spec and returns its result file."""
+def simulate(spec, workdir, test="scenario", build_dir=None):
+    """Runs one cocotb test on the scenario spec and returns its result file.
+
+    Runs that pass the same build_dir share one Icarus build: the runner
+    builds again only when a source is newer than it."""
     from cocotb_tools.runner import get_runner
 
     workdir = pathlib.Path(workdir).resolve()
@@ -55,7 +61,7 @@ def simulate(spec, workdir, test="scenario"):
     spec_path.write_text(json.dumps(spec))
 
     runner = get_runner("icarus")
-    build_dir = workdir / "sim_build"
+    build_dir = pathlib.Path(build_dir).resolve() if build_dir is not None else workdir / "sim_build"
     runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=build_dir,
                  timescale=("1ps", "1ps"), log_file=workdir / "build.log")
     python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
@@ -87,7 +93,7 @@ def _train_result(result):
     codes.update({"symbol_offset": lane["symbol_offset"], "levels_mv": lane["levels_mv"],
                   "trace": result["trace"], "train_done": trained["train_done"],
                   "cal_fail": trained["cal_fail"], "fail_step": trained["fail_step"],
-                  "words": trained["words"]})
+                  "words": trained["words"], "steps_done": trained["steps_done"]})
     return codes
 
 
@@ -95,18 +101,31 @@ def _train_result(result):
 # Runner
 # ------------------------------------------------------------------------------
 
-def train(model_set: dict, temp_c: float, seed: int = 1, workdir=None, registers=()) -> dict:
+def train(model_set: dict, temp_c: float, seed: int = 1, workdir=None, registers=(),
+          last_step=None, build_dir=None) -> dict:
     """Training from reset; the code set of lane 0 with its trace and flags.
 
     registers holds (address, value) writes made before training starts, for
     example a wider symbol offset window (harness.SYMBOL_FIRST, SYMBOL_COUNT).
+    With last_step the run stops once the controller has left that step, and
+    steps_done tells whether every step up to it finished without a failure.
     """
-    spec = _spec(model_set, temp_c, seed, [{"kind": "train"}], registers=[list(r) for r in registers])
-    return _train_result(simulate(spec, _workdir(workdir, "train")))
+    if last_step is not None and last_step not in STEPS[1:STEPS.index("traffic")]:
+        raise TrainingError(f"{last_step!r} is no training step")
+    if "receive" not in modelset.parts(model_set) and (
+            last_step is None or STEPS.index(last_step) > STEPS.index(TRANSMIT_LAST)):
+        raise TrainingError("a model set of the transmit part alone trains up to the "
+                            f"{TRANSMIT_LAST} step only")
+    action = {"kind": "train"}
+    if last_step is not None:
+        action["last_step"] = last_step
+    spec = _spec(model_set, temp_c, seed, [action], registers=[list(r) for r in registers])
+    return _train_result(simulate(spec, _workdir(workdir, "train"), build_dir=build_dir))
 
 
 def idle_exit(model_set: dict, temp_c: float, seed: int = 1, workdir=None, idle_windows=3,
-              idle_words=200, traffic_words=256, temp_in_idle=None, registers=()) -> dict:
+              idle_words=200, traffic_words=256, temp_in_idle=None, registers=(),
+              build_dir=None) -> dict:
     """Training, traffic, idle with refresh windows, exit and traffic again.
 
     temp_in_idle moves the plant to another temperature on entry to idle.
@@ -118,7 +137,7 @@ def idle_exit(model_set: dict, temp_c: float, seed: int = 1, workdir=None, idle_
     actions += [{"kind": "idle", "windows": idle_windows, "idle_words": idle_words},
                 {"kind": "traffic", "words": traffic_words}]
     result = simulate(_spec(model_set, temp_c, seed, actions, registers=[list(r) for r in registers]),
-                      _workdir(workdir, "idle"))
+                      _workdir(workdir, "idle"), build_dir=build_dir)
     codes = _train_result(result)
     after = result["actions"][-1]
     return {"codes": codes, "idle": result["actions"][-2], "errors": after["errors"]["0"],
@@ -126,7 +145,7 @@ def idle_exit(model_set: dict, temp_c: float, seed: int = 1, workdir=None, idle_
 
 
 def ramp(model_set: dict, temp_from: float = 0.0, temp_to: float = 100.0, seed: int = 1,
-         workdir=None, windows=32, gap_words=24, registers=()) -> dict:
+         workdir=None, windows=32, gap_words=24, registers=(), build_dir=None) -> dict:
     """Training at temp_from, then refresh windows while the temperature moves to temp_to.
 
     Each window record holds the temperature, the codes of lane 0, the held
@@ -136,7 +155,7 @@ def ramp(model_set: dict, temp_from: float = 0.0, temp_to: float = 100.0, seed: 
                {"kind": "refresh", "windows": windows, "gap_words": gap_words,
                 "temp_c": [float(temp_from), float(temp_to)], "levels": True}]
     result = simulate(_spec(model_set, temp_from, seed, actions, registers=[list(r) for r in registers]),
-                      _workdir(workdir, "ramp"))
+                      _workdir(workdir, "ramp"), build_dir=build_dir)
     return {"codes": _train_result(result), "windows": result["actions"][1]["windows"]}
 
 
@@ -144,25 +163,34 @@ def ramp(model_set: dict, temp_from: float = 0.0, temp_to: float = 100.0, seed: 
 # Codes for a transistor bench
 # ------------------------------------------------------------------------------
 
-def bench_codes(folder, generator, report=print):
-    """Block runs at the sign-off corner, the model set, and training on it.
+def bench_codes(folder, generator, report=print, steps="all"):
+    """Block runs at the sign-off corner and its temperature, the model set,
+    and training on it.
 
+    steps "all" trains to traffic. steps "transmit" runs ZQ, levels and the
+    post levels only, on a model set of the transmit part (DC laws and bias),
+    and its train_done then says that those steps finished.
     A training that stops early leaves its codes in the registers, and the
     bench runs with those, so that its figures still show what they give.
     Returns the model set, the code set and the training result.
     """
     from .model import characterize
 
+    if steps not in BENCH_STEPS:
+        raise TrainingError(f"steps must be one of {sorted(BENCH_STEPS)}, not {steps!r}")
+    parts, last_step = BENCH_STEPS[steps]
     corner = characterize.Corner.from_environment(pathlib.Path(folder) / "blocks")
-    model_set = characterize.characterize(corner, generator)
+    model_set = characterize.characterize(corner, generator, temps=(corner.temp_c,), parts=parts)
     report(f"block_runs = {len(corner.cpu_s)}")
     report(f"block_runs_cpu_s = {sum(corner.cpu_s.values()):.0f}")
 
-    trained = train(model_set, corner.temp_c, seed=1, workdir=pathlib.Path(folder) / "train")
+    trained = train(model_set, corner.temp_c, seed=1, workdir=pathlib.Path(folder) / "train",
+                    last_step=last_step)
+    if last_step is not None:
+        trained["train_done"] = trained["steps_done"]
     report(f"train_done = {int(bool(trained['train_done']))}")
     report(f"train_cal_fail = {int(bool(trained['cal_fail']))}")
     report(f"train_words = {trained['words']}")
     codes = {key: trained[key] for key in codebook.KEYS}
     codebook.check(codes)
     return model_set, codes, trained
-

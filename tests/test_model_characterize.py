@@ -176,3 +176,36 @@ def test_branch_map_decodes_the_thermometer_and_a_swap():
         ch.branch_map([44 * lsb, 48 * lsb, 32 * lsb, 0.0], table)
     with pytest.raises(ch.CharacterizationError):
         ch.branch_map([-56 * lsb, 48 * lsb, 32 * lsb, 0.0], table)
+
+
+def test_current_deck_steps_one_instance(tmp_path):
+    boost = ("VDD VDDQ VSS M L EN VBN VBP " + " ".join(f"B{k}_{b}" for k in range(3) for b in range(7))
+             + " PAD")
+    ports = {"cm_boost": boost.split(), "cm_bias": "VDD VSS IREF EN VBN VBP".split()}
+    text = decks.current_deck(tmp_path / "h.spice", tmp_path / "n.spice", ports, 0.7)
+    assert len([line for line in text.splitlines() if line.startswith("xbs ")]) == 1
+    assert "cm_boost" not in text.replace("xbs ", "").split("xbs")[0].split(".control")[1]
+    assert text.count("\nop\n") == 4 + 1 + len(decks.CURRENT_CODES)
+    control = text.split(".control")[1].splitlines()
+
+    def settings_before(echo):
+        at = control.index(echo) - 1
+        assert control[at] == "op"
+        found = {}
+        while control[at - 1].startswith("alter "):
+            at -= 1
+            found.setdefault(control[at].split()[1], float(control[at].split()[-1]))
+        return found
+
+    # code 8 on branch 0 sinks: magnitude bit 3 only, sign bit low, at 0.245 V
+    setting = settings_before("echo i_s8 = $&i(vis)")
+    assert [setting[f"vc_B0_{b}"] for b in range(7)] == [0, 0, 0, 0.7, 0, 0, 0]
+    assert setting["vsink"] == pytest.approx(0.245) and setting["vsym_m"] == 0
+    # full-scale push: sign bit high, pad 0.245 V below VDD
+    setting = settings_before("echo i_p63 = $&i(vis)")
+    assert [setting[f"vc_B0_{b}"] for b in range(7)] == [0.7] * 7
+    assert setting["vsink"] == pytest.approx(0.455)
+    # the map's symbol 2 drives M high and L low
+    setting = settings_before("echo i_map2 = $&i(vis)")
+    assert (setting["vsym_m"], setting["vsym_l"]) == (0.7, 0)
+    assert [setting[f"vc_B2_{b}"] for b in range(7)] == [0, 0, 0, 0, 0, 0.7, 0]

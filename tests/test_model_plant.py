@@ -320,3 +320,93 @@ def test_samples_at_any_instant_of_a_sweep():
     for code in range(128):
         plant.apply({"phase": [code] * 4})
         assert len(plant.rx_therm(symbols[16:32])) == 48
+
+
+# ------------------------------------------------------------------------------
+# Sets at one temperature and of the transmit part
+# ------------------------------------------------------------------------------
+
+def one_temperature(model_set, index):
+    """The rows of one temperature of a two-temperature set."""
+    single = copy.deepcopy(model_set)
+    temp = single["temps_c"][index]
+    single["temps_c"] = [temp]
+    single["corner"]["temp_c"] = temp
+    for part, key in (("slice", "r_pu_ohm"), ("slice", "r_pd_ohm"), ("slice", "slope_pu_per_v"),
+                      ("slice", "slope_pd_per_v"), ("term", "r_unit_ohm"), ("current", "sink_ma"),
+                      ("current", "push_ma"), ("timing", "phase_delay_ps"), ("timing", "strobe_ps"),
+                      ("timing", "tx_ps")):
+        single[part][key] = [single[part][key][index]]
+    return single
+
+
+def transmit_only(model_set):
+    part = copy.deepcopy(model_set)
+    for key in ("pulses", "timing", "slicer", "aggressors"):
+        del part[key]
+    part["parts"] = ["transmit"]
+    return part
+
+
+def test_one_temperature_set_answers_at_its_temperature_only():
+    model_set = ideal()
+    model_set["slice"]["r_pu_ohm"] = [2400.0, 2600.0]
+    hot = one_temperature(model_set, 1)
+    assert hot["temps_c"] == [100.0]
+    assert modelset.at_temp([2600.0], 100.0, [100.0]) == 2600.0
+    plant = Plant(hot)
+    assert plant.temperature_c == 100.0
+    assert levels.Laws(hot, 100.0).r_pu == 2600.0
+    assert levels.Laws(model_set, 100.0).r_pu == 2600.0
+    with pytest.raises(modelset.ModelSetError):
+        levels.Laws(hot, 0.0)
+    with pytest.raises(modelset.ModelSetError):
+        modelset.at_temp([2600.0], 25.0, [100.0])
+
+    # a one-temperature set at a temperature other than its corner's, or with two rows
+    wrong = copy.deepcopy(hot)
+    wrong["corner"]["temp_c"] = 25.0
+    with pytest.raises(modelset.ModelSetError):
+        Plant(wrong)
+    wrong = copy.deepcopy(hot)
+    wrong["slice"]["r_pd_ohm"] = [2500.0, 2500.0]
+    with pytest.raises(modelset.ModelSetError):
+        Plant(wrong)
+
+
+def test_one_temperature_set_gives_the_levels_of_its_row():
+    model_set = ideal()
+    model_set["slice"]["r_pu_ohm"] = [2400.0, 2600.0]
+    model_set["slice"]["r_pd_ohm"] = [2300.0, 2700.0]
+    for index, temp in enumerate(model_set["temps_c"]):
+        full = lane(model_set)
+        full.temperature_c = temp
+        single = lane(one_temperature(model_set, index))
+        assert [single.level_mv(s) for s in range(4)] == pytest.approx([full.level_mv(s) for s in range(4)])
+    cold, hot = lane(one_temperature(model_set, 0)), lane(one_temperature(model_set, 1))
+    assert hot.level_mv(0) != pytest.approx(cold.level_mv(0), abs=1.0)
+
+
+def test_transmit_set_has_levels_and_cal_path_but_no_receive_path():
+    part = transmit_only(ideal())
+    plant = lane(part, cm_b=[-10, -10, -10], cm_en=1)
+    reference = lane(cm_b=[-10, -10, -10], cm_en=1)
+    assert [plant.level_mv(s) for s in range(4)] == pytest.approx([reference.level_mv(s) for s in range(4)])
+    plant.apply({"cal_sel": 0, "cal_dac": 0})
+    plant.hold(0)
+    assert plant.cal_decision() in (0, 1)
+    with pytest.raises(modelset.ModelSetError):
+        plant.rx_therm([0] * 16)
+    with pytest.raises(modelset.ModelSetError):
+        plant.sample_time_ps(0)
+
+    # the receive part must be complete where it is claimed, and transmit is never left out
+    claimed = transmit_only(ideal())
+    claimed["parts"] = ["transmit", "receive"]
+    with pytest.raises(modelset.ModelSetError):
+        Plant(claimed)
+    for parts in (["receive"], [], ["transmit", "spare"], "transmit"):
+        broken = ideal()
+        broken["parts"] = parts
+        with pytest.raises(modelset.ModelSetError):
+            Plant(broken)

@@ -17,7 +17,7 @@ EDGE_PS = 15.0
 PAD_FF = 200.0
 CSLICE_D = "0.76f"
 SWITCHED_SLICES = 8
-LAUNCH_FRAME = 1
+LAUNCH_FRAME = 0
 PULSE_START_PS = 60.0
 PULSE_CODE = -32
 FORCE_POINTS = 11
@@ -137,55 +137,46 @@ def slices_deck(header, netlist, ports, vdd):
 
 
 def current_deck(header, netlist, ports, vdd):
-    """cm_boost sinking at symbol 0, branch 0 stepped through CURRENT_CODES
-    by its code sources, then the full-scale sink swept over its pad voltage."""
+    """One cm_boost at symbol 0, branch 0 stepped through CURRENT_CODES by
+    its code sources, the branch map, the full-scale push, and the full-scale
+    sink swept over its pad voltage.
+
+    Every operating point of this cell goes through gmin stepping, which
+    costs in proportion to the devices, so one instance takes every setting
+    in turn."""
     boost_ports = need(ports, "cm_boost")
     need(ports, "cm_bias")
-    group = "B0" if "B0_0" in boost_ports else "C0"
     lines = preamble("segboostdq model current", header, netlist)
     lines += ["xiref VBENCH 0 IREF bench_iref",
               "xbias vdd_ip 0 IREF vdd_ip VBN VBP cm_bias",
-              "Vsink fsink 0 0.245", "Vis fsink pad_s 0"]
-    lines += [f"Vcode{b} code{b} 0 0" for b in range(6)]
-    nets = {"VDD": "vdd_ip", "VDDQ": "vddq_ip", "VSS": "0", "M": "0", "L": "0",
+              "Vsink fsink 0 0.245", "Vis fsink pad_s 0", "Vsym_m sym_m 0 0", "Vsym_l sym_l 0 0"]
+    code_ports = sorted(boost_nets(boost_ports, [0, 0, 0]))
+    lines += [f"Vc_{port} c_{port} 0 0" for port in code_ports]
+    nets = {"VDD": "vdd_ip", "VDDQ": "vddq_ip", "VSS": "0", "M": "sym_m", "L": "sym_l",
             "EN": "vdd_ip", "VBN": "VBN", "VBP": "VBP", "PAD": "pad_s"}
-    nets.update(boost_nets(boost_ports, [0, 0, 0]))
-    nets.update({f"{group}_{b}": f"code{b}" for b in range(6)})
+    nets.update({port: f"c_{port}" for port in code_ports})
     lines.append(instance("xbs", "cm_boost", boost_ports, nets))
+
+    def setting(branch, symbol=0, pad=0.245):
+        bits = boost_nets(boost_ports, branch, high="1", low="0")
+        return ([f"alter vc_{port} = {vdd if bits[port] == '1' else 0}" for port in code_ports]
+                + [f"alter vsym_m = {vdd if symbol >> 1 else 0}", f"alter vsym_l = {vdd if symbol & 1 else 0}",
+                   f"alter vsink = {pad:.4f}"])
 
     # branch map: distinct binary weights on the three branches, so the
     # current at each symbol tells which branches that symbol switches on
-    lines += ["Vmapm mapm 0 0", "Vmapl mapl 0 0", "Vim fsink pad_map 0"]
-    nets = {"VDD": "vdd_ip", "VDDQ": "vddq_ip", "VSS": "0", "M": "mapm", "L": "mapl",
-            "EN": "vdd_ip", "VBN": "VBN", "VBP": "VBP", "PAD": "pad_map"}
-    nets.update(boost_nets(boost_ports, [-MAP_CODES[0], -MAP_CODES[1], -MAP_CODES[2]]))
-    lines.append(instance("xmap", "cm_boost", boost_ports, nets))
     control = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
-    for code in CURRENT_CODES:
-        control += [f"alter vcode{b} = {vdd if (code >> b) & 1 else 0}" for b in range(6)]
-        control += ["op", f"echo i_s{code} = $&i(vis)"]
     for symbol in range(4):
-        control += [f"alter vmapm = {vdd if symbol >> 1 else 0}", f"alter vmapl = {vdd if symbol & 1 else 0}",
-                    "op", f"echo i_map{symbol} = $&i(vim)"]
+        control += setting([-MAP_CODES[0], -MAP_CODES[1], -MAP_CODES[2]], symbol)
+        control += ["op", f"echo i_map{symbol} = $&i(vis)"]
+    control += setting([CURRENT_CODES[-1], 0, 0], pad=vdd - 0.245)
+    control += ["op", f"echo i_p{CURRENT_CODES[-1]} = $&i(vis)"]
+    for code in CURRENT_CODES:
+        control += setting([-code, 0, 0])
+        control += ["op", f"echo i_s{code} = $&i(vis)"]
     control += ["dc Vsink 0.02 0.42 0.02", "wrdata sink.dat i(vis)",
                 "echo current_done", ".endc", ".end", ""]
     return "\n".join(lines + [""] + control)
-
-
-def push_deck(header, netlist, ports, vdd):
-    """cm_boost pushing full scale at symbol 0 with 0.245 V of headroom."""
-    boost_ports = need(ports, "cm_boost")
-    lines = preamble("segboostdq model push", header, netlist)
-    lines += ["xiref VBENCH 0 IREF bench_iref",
-              "xbias vdd_ip 0 IREF vdd_ip VBN VBP cm_bias",
-              "Vpush fpush 0 {vdd-0.245}", "Vip fpush pad_p 0"]
-    nets = {"VDD": "vdd_ip", "VDDQ": "vddq_ip", "VSS": "0", "M": "0", "L": "0",
-            "EN": "vdd_ip", "VBN": "VBN", "VBP": "VBP", "PAD": "pad_p"}
-    nets.update(boost_nets(boost_ports, [CURRENT_CODES[-1], 0, 0]))
-    lines.append(instance("xbp", "cm_boost", boost_ports, nets))
-    lines += ["", ".control", "set noaskquit", "op",
-              f"echo i_p{CURRENT_CODES[-1]} = $&i(vip)", "echo push_done", ".endc", ".end", ""]
-    return "\n".join(lines)
 
 
 def dac_deck(header, netlist, ports, vdd):
@@ -295,7 +286,9 @@ def launch_deck(header, netlist, ports, vdd, stop_ps, data_file):
         lines.append(instance(f"xqclk{q}", "clkbuf", ports["clkbuf"],
                               {"VDD": "vdd_ip", "VSS": "0", "A": f"Q{q}b", "Y": f"q{q}"}))
 
-    # D0 low for one frame, so slot 0 of frame LAUNCH_FRAME carries a 0
+    # D0 low for one frame, so slot 0 of frame LAUNCH_FRAME carries a 0.
+    # The clocks run from t = 0, and the frame before the launch leaves the
+    # qmux latches settled: a second settling frame moved TX by 0.014 ps.
     change = FIRST_PS + 218.75 + (LAUNCH_FRAME - 1) * FRAME_PS
     points = [(0.0, "{vdd}"), (change, "{vdd}"), (change + EDGE_PS, "0"),
               (change + FRAME_PS, "0"), (change + FRAME_PS + EDGE_PS, "{vdd}")]

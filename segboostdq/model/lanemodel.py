@@ -314,7 +314,7 @@ def budget(plant, aggressors=True):
 def phase_step_ps(model_set, temp_c):
     """Largest delay step of one phase code and the range, from the table."""
     timing = model_set["timing"]
-    delays = at_temp(timing["phase_delay_ps"], temp_c)
+    delays = at_temp(timing["phase_delay_ps"], temp_c, model_set["temps_c"])
     codes = timing["phase_codes"]
     steps = np.diff(delays) / np.diff(codes)
     return float(np.max(steps)), float(delays[-1] - delays[0])

@@ -50,16 +50,17 @@ class Laws:
 
     def __init__(self, model_set, temp_c):
         self.vdd = float(model_set["corner"]["vdd"])
-        self.r_pu = at_temp(model_set["slice"]["r_pu_ohm"], temp_c)
-        self.r_pd = at_temp(model_set["slice"]["r_pd_ohm"], temp_c)
-        self.slope_pu = at_temp(model_set["slice"]["slope_pu_per_v"], temp_c)
-        self.slope_pd = at_temp(model_set["slice"]["slope_pd_per_v"], temp_c)
-        self.r_term_unit = at_temp(model_set["term"]["r_unit_ohm"], temp_c)
+        temps = model_set["temps_c"]
+        self.r_pu = at_temp(model_set["slice"]["r_pu_ohm"], temp_c, temps)
+        self.r_pd = at_temp(model_set["slice"]["r_pd_ohm"], temp_c, temps)
+        self.slope_pu = at_temp(model_set["slice"]["slope_pu_per_v"], temp_c, temps)
+        self.slope_pd = at_temp(model_set["slice"]["slope_pd_per_v"], temp_c, temps)
+        self.r_term_unit = at_temp(model_set["term"]["r_unit_ohm"], temp_c, temps)
         self.r_dc = float(model_set["channel"]["r_dc_ohm"])
         current = model_set["current"]
         self.codes = np.asarray(current["codes"], dtype=float)
-        self.sink_ma = at_temp(current["sink_ma"], temp_c)
-        self.push_ma = at_temp(current["push_ma"], temp_c)
+        self.sink_ma = at_temp(current["sink_ma"], temp_c, temps)
+        self.push_ma = at_temp(current["push_ma"], temp_c, temps)
         self.sink_v = float(current["sink_v"])
         self.push_v = float(current["push_v"])
         self.v_early = float(current["v_early_v"])

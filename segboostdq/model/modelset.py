@@ -13,6 +13,8 @@ SETS = pathlib.Path(__file__).resolve().parent / "sets"
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
 TEMPS_C = (0.0, 100.0)
 STEPS = ("sst_rise", "sst_fall", "cm_rise", "cm_fall")
+PARTS = ("transmit", "receive")
+TEMP_MATCH_C = 1e-6
 
 
 class ModelSetError(Exception):
@@ -69,6 +71,17 @@ def _need(model_set, dotted, kind=None, length=None):
     return value
 
 
+def parts(model_set):
+    """Parts a set holds: transmit (slices, termination, current stage, DAC,
+    bias) and receive (pulses, timing, slicer). A set without the key holds both."""
+    held = model_set.get("parts", list(PARTS))
+    if not isinstance(held, list) or not held or any(part not in PARTS for part in held):
+        raise ModelSetError(f"parts must be a list out of {list(PARTS)}, not {held!r}")
+    if "transmit" not in held:
+        raise ModelSetError("every model set holds the transmit part")
+    return held
+
+
 def check(model_set):
     if not isinstance(model_set, dict):
         raise ModelSetError("a model set is a JSON object")
@@ -78,20 +91,27 @@ def check(model_set):
     for key in ("vdd", "temp_c", "rscale", "cscale"):
         _need(model_set, f"corner.{key}", "number")
     _need(model_set, "ui_ps", "number")
-    if _need(model_set, "temps_c", "numbers", 2) != list(TEMPS_C):
-        raise ModelSetError(f"temps_c must be {list(TEMPS_C)}")
+
+    # Both temperatures, or the corner's own alone
+    temps = _need(model_set, "temps_c", "numbers")
+    if temps != list(TEMPS_C) and not (
+            len(temps) == 1 and abs(temps[0] - model_set["corner"]["temp_c"]) <= TEMP_MATCH_C):
+        raise ModelSetError(f"temps_c must be {list(TEMPS_C)} or the corner's temperature alone, "
+                            f"not {temps}")
+    count = len(temps)
+    held = parts(model_set)
 
     # DC parts, one value per temperature
     for key in ("r_pu_ohm", "r_pd_ohm", "slope_pu_per_v", "slope_pd_per_v"):
-        _need(model_set, f"slice.{key}", "numbers", 2)
-    _need(model_set, "term.r_unit_ohm", "numbers", 2)
+        _need(model_set, f"slice.{key}", "numbers", count)
+    _need(model_set, "term.r_unit_ohm", "numbers", count)
     for key in ("r_dc_ohm",):
         _need(model_set, f"channel.{key}", "number")
     for key in ("scale", "rzq_ohm"):
         _need(model_set, f"replica.{key}", "number")
     codes = _need(model_set, "current.codes", "numbers")
     for key in ("sink_ma", "push_ma"):
-        table = _need(model_set, f"current.{key}", "numbers", 2)
+        table = _need(model_set, f"current.{key}", "numbers", count)
         if any(len(row) != len(codes) for row in table):
             raise ModelSetError(f"current.{key} needs one row of {len(codes)} per temperature")
     branch_map = _need(model_set, "current.branch_map")
@@ -106,6 +126,11 @@ def check(model_set):
         raise ModelSetError("dac.v and dac.codes differ in length")
     if list(dac_codes) != sorted(dac_codes) or dac_codes[0] != 0 or dac_codes[-1] != 255:
         raise ModelSetError("dac.codes must rise from 0 to 255")
+    _need(model_set, "bias.settle_ns", "number")
+    for key in ("rms_mv", "jitter_rms_ps", "cal_rms_mv"):
+        _need(model_set, f"noise.{key}", "number")
+    if "receive" not in held:
+        return model_set
     _need(model_set, "slicer.seed_offsets_mv", "numbers", 12)
     _need(model_set, "slicer.sigma_mv", "number")
 
@@ -123,17 +148,14 @@ def check(model_set):
     phase_codes = _need(model_set, "timing.phase_codes", "numbers")
     if list(phase_codes) != sorted(phase_codes) or phase_codes[0] != 0 or phase_codes[-1] != 127:
         raise ModelSetError("timing.phase_codes must rise from 0 to 127")
-    delays = _need(model_set, "timing.phase_delay_ps", "numbers", 2)
+    delays = _need(model_set, "timing.phase_delay_ps", "numbers", count)
     if any(len(row) != len(phase_codes) for row in delays):
         raise ModelSetError("timing.phase_delay_ps needs one row per temperature, one value per code")
-    strobe = _need(model_set, "timing.strobe_ps", "numbers", 2)
+    strobe = _need(model_set, "timing.strobe_ps", "numbers", count)
     if any(len(row) != 4 for row in strobe):
         raise ModelSetError("timing.strobe_ps needs four phases per temperature")
-    _need(model_set, "timing.tx_ps", "numbers", 2)
+    _need(model_set, "timing.tx_ps", "numbers", count)
     _need(model_set, "timing.frame_offset_ps", "number")
-    _need(model_set, "bias.settle_ns", "number")
-    for key in ("rms_mv", "jitter_rms_ps", "cal_rms_mv"):
-        _need(model_set, f"noise.{key}", "number")
     _need(model_set, "aggressors.swing_v", "number")
     _need(model_set, "aggressors.shifts", "numbers", 2)
     return model_set
@@ -143,9 +165,17 @@ def check(model_set):
 # Temperature
 # ------------------------------------------------------------------------------
 
-def at_temp(pair, temp_c):
-    """Linear in temperature through the values at 0 and 100 C."""
-    low, high = np.asarray(pair[0], dtype=float), np.asarray(pair[1], dtype=float)
-    share = (float(temp_c) - TEMPS_C[0]) / (TEMPS_C[1] - TEMPS_C[0])
+def at_temp(rows, temp_c, temps=TEMPS_C):
+    """Linear in temperature through the rows at 0 and 100 C. A set made at
+    one temperature answers at that temperature only."""
+    if len(temps) != len(rows):
+        raise ModelSetError(f"{len(rows)} rows for the temperatures {list(temps)}")
+    if len(temps) == 1:
+        if abs(float(temp_c) - temps[0]) > TEMP_MATCH_C:
+            raise ModelSetError(f"the model set holds {temps[0]:g} C only, not {float(temp_c):g} C")
+        value = np.asarray(rows[0], dtype=float)
+        return float(value) if value.ndim == 0 else value
+    low, high = np.asarray(rows[0], dtype=float), np.asarray(rows[1], dtype=float)
+    share = (float(temp_c) - temps[0]) / (temps[1] - temps[0])
     value = low + share * (high - low)
     return float(value) if value.ndim == 0 else value

@@ -53,20 +53,24 @@ class Plant:
         self.temperature_c = float(model_set["corner"]["temp_c"])
         self.rzq_open = False
         self.cal_offset_mv = 0.0
-        self.slicer_offset_mv = [float(v) for v in model_set["slicer"]["seed_offsets_mv"]]
+        self.receive = "receive" in modelset.parts(model_set)
+        self.slicer_offset_mv = ([float(v) for v in model_set["slicer"]["seed_offsets_mv"]]
+                                 if self.receive else [0.0] * 12)
         self.noise_mv = float(model_set["noise"]["rms_mv"])
         self.jitter_ps = float(model_set["noise"]["jitter_rms_ps"])
         self.cal_noise_mv = float(model_set["noise"]["cal_rms_mv"])
         self.ui_ps = float(model_set["ui_ps"])
         self.elapsed_ns = 0.0
 
-        self._sst_rise, self._sst_fall = pulses.steps_from_set(model_set, "sst")
-        self._cm_rise, self._cm_fall = pulses.steps_from_set(model_set, "cm")
-        self._fext = pulses.from_set(model_set, "fext")
+        if self.receive:
+            self._sst_rise, self._sst_fall = pulses.steps_from_set(model_set, "sst")
+            self._cm_rise, self._cm_fall = pulses.steps_from_set(model_set, "cm")
+            self._fext = pulses.from_set(model_set, "fext")
+            self._aggressor_period = prbs.symbols_from_bits(prbs.prbs7(254))
+            self._aggressor_shifts = [int(s) for s in model_set["aggressors"]["shifts"]]
+            self._aggressor_swing = float(model_set["aggressors"]["swing_v"])
+            self._aggressor_table = -self._aggressor_swing * (3 - np.asarray(self._aggressor_period)) / 3
         self._settle_tau_ns = float(model_set["bias"]["settle_ns"]) / math.log(100.0)
-        self._aggressor_period = prbs.symbols_from_bits(prbs.prbs7(254))
-        self._aggressor_shifts = [int(s) for s in model_set["aggressors"]["shifts"]]
-        self._aggressor_swing = float(model_set["aggressors"]["swing_v"])
 
         self.ports = {key: (list(value) if isinstance(value, list) else value)
                       for key, value in RESET_PORTS.items()}
@@ -77,6 +81,8 @@ class Plant:
         self._cm_on_since_ns = None
         self._tables = {}
         self._weight_cache = {}
+        self._tau_cache = {}
+        self._reference_cache = {}
 
     # --------------------------------------------------------------------------
     # Ports
@@ -183,14 +189,22 @@ class Plant:
     # Receive path
     # --------------------------------------------------------------------------
 
+    def _need_receive(self):
+        if not self.receive:
+            raise modelset.ModelSetError("the model set holds the transmit part only, so the plant "
+                                         "has no receive path")
+
     def sample_time_ps(self, phase, temp_c=None, code=None):
         """Sampling instant of a phase on the pulse time axis (after launch)."""
+        self._need_receive()
         timing = self.model_set["timing"]
+        temps = self.model_set["temps_c"]
         temp = self.temperature_c if temp_c is None else temp_c
         code = self.ports["phase"][phase] if code is None else code
-        delay = float(np.interp(code, timing["phase_codes"], at_temp(timing["phase_delay_ps"], temp)))
-        strobe = at_temp(timing["strobe_ps"], temp)[phase]
-        tx_shift = at_temp(timing["tx_ps"], temp) - at_temp(timing["tx_ps"], self.model_set["pulses"]["temp_c"])
+        delay = float(np.interp(code, timing["phase_codes"], at_temp(timing["phase_delay_ps"], temp, temps)))
+        strobe = at_temp(timing["strobe_ps"], temp, temps)[phase]
+        tx_shift = (at_temp(timing["tx_ps"], temp, temps)
+                    - at_temp(timing["tx_ps"], self.model_set["pulses"]["temp_c"], temps))
         return strobe + delay - tx_shift + float(timing["frame_offset_ps"])
 
     def _far_tables(self):
@@ -204,17 +218,17 @@ class Plant:
             self._tables[key] = levels.far_tables(self._laws(), self._driver(), factor)
         return self._tables[key]
 
-    def _symbol(self, index):
-        position = index - self._first_index
-        if position < 0:
-            return REST_SYMBOL
-        if position >= len(self._history):
-            return self._history[-1]
-        return self._history[position]
+    def _symbols(self, indices):
+        positions = np.asarray(indices) - self._first_index
+        history = np.asarray(self._history)
+        inside = np.clip(positions, 0, len(history) - 1)
+        return np.where(positions < 0, REST_SYMBOL, history[inside])
 
-    def _aggressor_volts(self, which, index):
-        symbol = self._aggressor_period[(index + self._aggressor_shifts[which]) % 127]
-        return -self._aggressor_swing * (3 - symbol) / 3
+    def _aggressor_volts(self, indices):
+        """Sum of both aggressors at each slot."""
+        indices = np.asarray(indices)
+        return (self._aggressor_table[(indices + self._aggressor_shifts[0]) % 127]
+                + self._aggressor_table[(indices + self._aggressor_shifts[1]) % 127])
 
     def _weights(self, tau):
         """Step and crosstalk weights at one sampling instant, and their slopes
@@ -242,38 +256,46 @@ class Plant:
         Each symbol's level moves with the rising or the falling step of its
         group; symbols older than the steps count as settled. Jitter moves
         each sample along the local slope."""
+        self._need_receive()
         base, sst, cm_main, cm_post = self._far_tables()
         tapen = self.ports["tapen"]
         plans = [self._weights(tau) for tau in taus_ps]
         oldest = first_index - max(plan[0][-1] for plan in plans) - 2
         newest = first_index + count - 1 - min(min(plan[0][0], plan[3]) for plan in plans) + 1
         indices = np.arange(oldest, newest + 1)
-        symbols = np.array([self._symbol(j) for j in indices])
-        previous = np.array([self._symbol(j - 1) for j in indices])
+        symbols = self._symbols(indices)
+        previous = self._symbols(indices - 1)
         posts = 3 - previous if tapen else symbols
         a_sst = np.asarray(sst)[symbols, posts]
         a_cm = np.asarray(cm_main)[symbols] + np.asarray(cm_post)[posts]
-        aggressors = np.array([self._aggressor_volts(0, j) + self._aggressor_volts(1, j) for j in indices])
+        aggressors = self._aggressor_volts(indices)
 
-        values = np.full(count, base)
-        for slot in range(count):
-            ks, weights, slopes, k_fext, fext, fext_slope = plans[slot]
-            position = first_index + slot - oldest
-            here = position - ks
-            total, slope = 0.0, 0.0
+        # Slots that share a sampling instant are taken together
+        groups = {}
+        for slot, plan in enumerate(plans):
+            groups.setdefault(id(plan), (plan, []))[1].append(slot)
+        values = np.full(count, float(base))
+        slope = np.zeros(count)
+        for (ks, weights, slopes, k_fext, fext, fext_slope), slots in groups.values():
+            slots = np.asarray(slots)
+            position = first_index + slots - oldest
+            here = position[:, None] - ks[None, :]
+            total = np.zeros(len(slots))
+            moving = np.zeros(len(slots))
             for amplitudes, (rise, fall), (rise_slope, fall_slope) in (
                     (a_sst, (weights[0], weights[1]), (slopes[0], slopes[1])),
                     (a_cm, (weights[2], weights[3]), (slopes[2], slopes[3]))):
                 changes = amplitudes[here] - amplitudes[here - 1]
                 rising = changes > 0
-                total += amplitudes[here[-1] - 1] + float(np.dot(changes, np.where(rising, rise, fall)))
-                slope += float(np.dot(changes, np.where(rising, rise_slope, fall_slope)))
-            crosstalk = aggressors[position - (k_fext + np.arange(len(fext)))]
-            total += float(np.dot(fext, crosstalk))
-            slope += float(np.dot(fext_slope, crosstalk))
-            values[slot] += total
-            if jitter_ps is not None:
-                values[slot] += slope * jitter_ps[slot]
+                total += amplitudes[here[:, -1] - 1] + np.sum(changes * np.where(rising, rise, fall), axis=1)
+                moving += np.sum(changes * np.where(rising, rise_slope, fall_slope), axis=1)
+            crosstalk = aggressors[position[:, None] - (k_fext + np.arange(len(fext)))[None, :]]
+            total += crosstalk @ fext
+            moving += crosstalk @ fext_slope
+            values[slots] += total
+            slope[slots] = moving
+        if jitter_ps is not None:
+            values += slope * np.asarray(jitter_ps)
         return values
 
     def rx_therm(self, symbols: list) -> list:
@@ -290,19 +312,32 @@ class Plant:
         self.elapsed_ns += WORD_SYMBOLS * self.ui_ps / 1e3
 
         first = (self._words - 1 - LATENCY_WORDS) * WORD_SYMBOLS
-        phase_taus = [self.sample_time_ps(phase) for phase in range(4)]
-        taus = [phase_taus[slot % 4] for slot in range(WORD_SYMBOLS)]
-        references = [levels.dac_volts(self.model_set, code) for code in self.ports["vref"]]
+        taus = self._slot_taus()
+        references = self._references()
         jitter = self._rng.normal(0.0, self.jitter_ps, WORD_SYMBOLS) if self.jitter_ps > 0 else None
         far = self.far_samples(first, WORD_SYMBOLS, taus, jitter)
 
-        decisions = []
-        for slot in range(WORD_SYMBOLS):
-            phase = slot % 4
-            for k in range(3):
-                slicer = 3 * phase + k
-                reference = references[slicer]
-                noise = self._rng.normal(0.0, self.noise_mv) if self.noise_mv > 0 else 0.0
-                offset = (self.slicer_offset_mv[slicer] + noise) / 1e3
-                decisions.append(1 if far[slot] - reference + offset > 0 else 0)
-        return decisions
+        # slot-major, slicer k within: the order of the noise draws too
+        slicers = np.arange(3 * WORD_SYMBOLS) % 12
+        noise = (self._rng.normal(0.0, self.noise_mv, 3 * WORD_SYMBOLS) if self.noise_mv > 0
+                 else np.zeros(3 * WORD_SYMBOLS))
+        offsets = (np.asarray(self.slicer_offset_mv)[slicers] + noise) / 1e3
+        decided = np.repeat(far, 3) - references[slicers] + offsets > 0
+        return [int(d) for d in decided]
+
+    def _slot_taus(self):
+        key = (tuple(self.ports["phase"]), self.temperature_c)
+        if key not in self._tau_cache:
+            if len(self._tau_cache) > 1024:
+                self._tau_cache.clear()
+            phase_taus = [self.sample_time_ps(phase) for phase in range(4)]
+            self._tau_cache[key] = [phase_taus[slot % 4] for slot in range(WORD_SYMBOLS)]
+        return self._tau_cache[key]
+
+    def _references(self):
+        key = tuple(self.ports["vref"])
+        if key not in self._reference_cache:
+            if len(self._reference_cache) > 1024:
+                self._reference_cache.clear()
+            self._reference_cache[key] = np.array([levels.dac_volts(self.model_set, code) for code in key])
+        return self._reference_cache[key]
