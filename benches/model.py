@@ -83,6 +83,7 @@ def main():
     pathlib.Path(folder, "model_set.json").write_text(json.dumps(model_set, indent=1) + "\n")
     print(f"block_runs = {len(corner.cpu_s)}")
     print(f"block_runs_cpu_s = {sum(corner.cpu_s.values()):.0f}")
+    print(f"block_runs_default_solver = {len(corner.fallbacks)}")
 
     codes = lanemodel.reference_codes(model_set)
     print_figures(model_set, codes)

@@ -183,6 +183,7 @@ def bench_codes(folder, generator, report=print, steps="all"):
     model_set = characterize.characterize(corner, generator, temps=(corner.temp_c,), parts=parts)
     report(f"block_runs = {len(corner.cpu_s)}")
     report(f"block_runs_cpu_s = {sum(corner.cpu_s.values()):.0f}")
+    report(f"block_runs_default_solver = {len(corner.fallbacks)}")
 
     trained = train(model_set, corner.temp_c, seed=1, workdir=pathlib.Path(folder) / "train",
                     last_step=last_step)

@@ -320,6 +320,7 @@ class Corner:
         self.ports = decks.cell_ports(self.netlist)
         self.cpu_s = {}
         self.runs = {}
+        self.fallbacks = []
 
     @classmethod
     def from_environment(cls, folder):
@@ -342,7 +343,15 @@ class Corner:
 
     def run(self, name, text, marker):
         before = spice.child_cpu_seconds()
-        log = run_deck(text, self.folder / name, name, marker)
+        try:
+            log = run_deck(text, self.folder / name, name, marker)
+        except spice.SpiceError:
+            if decks.SOLVER not in text.splitlines():
+                raise
+            log_path = self.folder / name / f"{name}.log"
+            log_path.replace(log_path.with_name(f"{name}_klu.log"))
+            log = run_deck(text.replace(decks.SOLVER, decks.FALLBACK), self.folder / name, name, marker)
+            self.fallbacks.append(name)
         self.cpu_s[name] = spice.child_cpu_seconds() - before
         return log
 
@@ -627,6 +636,7 @@ def characterize(corner, generator, temps=modelset.TEMPS_C, parts=modelset.PARTS
         "parts": parts,
         "runs": dict(corner.runs),
         "cpu_s": {name: round(value, 1) for name, value in corner.cpu_s.items()},
+        "default_solver_runs": list(corner.fallbacks),
         "cells": {"cm_boost": "unary branches (B ports)" if "B0_0" in corner.ports["cm_boost"]
                   else "level codes (C ports)", **receive.get("cells", {})},
         "ui_ps": UI_PS,
