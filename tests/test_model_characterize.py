@@ -209,3 +209,19 @@ def test_current_deck_steps_one_instance(tmp_path):
     setting = settings_before("echo i_map2 = $&i(vis)")
     assert (setting["vsym_m"], setting["vsym_l"]) == (0.7, 0)
     assert [setting[f"vc_B2_{b}"] for b in range(7)] == [0, 0, 0, 0, 0, 0.7, 0]
+
+
+def test_phase_deck_runs_the_top_code_first_and_stops_the_rest_after_it(tmp_path):
+    ports = {"phase_dly": ["VDD", "VSS", "A", "Y"] + [f"T{b}" for b in range(7)],
+             "strongarm": "VDD VSS CK INP INN OUTP OUTN".split()}
+    text, codes = decks.phase_deck(tmp_path / "h.spice", tmp_path / "n.spice", ports, 0.7)
+    assert codes == [0, 32, 64, 96, 127]
+    control = text.split(".control")[1].splitlines()
+    runs = [line for line in control if line.startswith("tran ")]
+    assert runs == ["tran 1p 0.9n"] + ["tran 1p $stop_codes"] * 4
+    # the stop is set from the top code's delay before any other code runs
+    assert control.index('set stop_codes = "$&stop_top"') < control.index("tran 1p $stop_codes")
+    assert control.index("let stop_top = 0.35n + d127") > control.index("echo delay127 = $&d127")
+    # every code measured and printed once
+    for code in codes:
+        assert control.count(f"echo delay{code} = $&d{code}") == 1

@@ -410,3 +410,14 @@ def test_transmit_set_has_levels_and_cal_path_but_no_receive_path():
         broken["parts"] = parts
         with pytest.raises(modelset.ModelSetError):
             Plant(broken)
+
+
+def test_bisect_finds_the_crossing_or_an_end():
+    # a divider of 1 kohm up and 3 kohm down from 0.7 V sits at 0.525 V
+    def balance(node):
+        return (0.7 - node) / 1e3 - node / 3e3
+    assert levels.bisect(balance, 0.0, 0.7) == pytest.approx(0.525, abs=1e-12)
+    assert levels.bisect(balance, 0.0, 0.7, steps=4) == pytest.approx(0.525, abs=0.7 / 16)
+    # no crossing in the range: the end the node leans toward
+    assert levels.bisect(balance, 0.6, 0.7) == 0.6
+    assert levels.bisect(balance, 0.0, 0.3) == 0.3

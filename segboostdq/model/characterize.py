@@ -10,7 +10,7 @@ import re
 import numpy as np
 
 from .. import channel, spice, waveform
-from . import decks, modelset
+from . import decks, levels, modelset
 
 UI_PS = decks.UI_PS
 DT_PS = UI_PS / 16
@@ -125,14 +125,7 @@ def step_shifts(laws, vdd, slices, r_dc=3.0):
         return r * (1 + slope * (pad - vdd / 2))
 
     def solve(balance):
-        low, high = 0.0, vdd
-        for _ in range(60):
-            middle = (low + high) / 2
-            if balance(middle) > 0:
-                low = middle
-            else:
-                high = middle
-        return (low + high) / 2
+        return levels.bisect(balance, 0.0, vdd, steps=60)
 
     def far(tx):
         return vdd - (vdd - tx) * (laws["r_term"] / slices) / r_term

@@ -407,11 +407,12 @@ def phase_deck(header, netlist, ports, vdd):
     for code in [top] + cell_codes[:-1]:
         for b in range(bits):
             control.append(f"alter vt{b} = {vdd if (code >> b) & 1 else 0}")
-        control += ["tran 1p 0.9n" if code == top else "tran 1p $&stop_codes",
+        control += ["tran 1p 0.9n" if code == top else "tran 1p $stop_codes",
                     f"meas tran d{code} trig v(clk) val={vdd / 2:.4f} rise=2 targ v(out) val={vdd / 2:.4f} rise=2",
                     f"echo delay{code} = $&d{code}"]
+        # a vector lives in its run's plot, so the stop is kept as a variable
         if code == top:
-            control.append(f"let stop_codes = 0.35n + d{top}")
+            control += [f"let stop_top = 0.35n + d{top}", 'set stop_codes = "$&stop_top"']
     control += ["echo phase_done", ".endc", ".end", ""]
     return "\n".join(lines + [""] + control), cell_codes
 

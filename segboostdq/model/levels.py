@@ -45,6 +45,22 @@ def post_branch_codes(post_level_codes):
 # Device laws
 # ------------------------------------------------------------------------------
 
+def bisect(balance, low, high, steps=50):
+    """Where a current balance that falls with the node voltage crosses zero
+    in [low, high]; the end itself when it does not cross there."""
+    if balance(low) <= 0:
+        return low
+    if balance(high) >= 0:
+        return high
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if balance(middle) > 0:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
+
+
 class Laws:
     """Unit slice, termination and current-stage laws at one temperature."""
 
@@ -171,18 +187,8 @@ def _pad_current(laws, driver, symbol, post_symbol, pad, sst, main, post, factor
 
 def tx_level(laws, driver, symbol, post_symbol, sst=True, main=True, post=True, factor=1.0):
     """Settled TX pad voltage by bisection of the pad's current balance."""
-    low, high = -0.2, laws.vdd + 0.2
-    if _pad_current(laws, driver, symbol, post_symbol, low, sst, main, post, factor) < 0:
-        return low
-    if _pad_current(laws, driver, symbol, post_symbol, high, sst, main, post, factor) > 0:
-        return high
-    for _ in range(50):
-        middle = (low + high) / 2
-        if _pad_current(laws, driver, symbol, post_symbol, middle, sst, main, post, factor) > 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return bisect(lambda pad: _pad_current(laws, driver, symbol, post_symbol, pad, sst, main, post, factor),
+                  -0.2, laws.vdd + 0.2)
 
 
 def far_level(laws, driver, tx):
@@ -244,17 +250,7 @@ def zq_node(model_set, laws, count_pu, count_pd, select, rzq_open=False):
             raise LevelError(f"ZQ node select {select} is not 1 or 2")
         return up - down
 
-    if balance(high) >= 0:
-        return high
-    if balance(low) <= 0:
-        return low
-    for _ in range(50):
-        middle = (low + high) / 2
-        if balance(middle) > 0:
-            low = middle
-        else:
-            high = middle
-    return (low + high) / 2
+    return bisect(balance, low, high)
 
 
 def dac_volts(model_set, code):

@@ -82,6 +82,8 @@ class Plant:
         self._tables = {}
         self._weight_cache = {}
         self._tau_cache = {}
+        self._laws_cache = {}
+        self._level_cache = {}
         self._reference_cache = {}
 
     # --------------------------------------------------------------------------
@@ -143,21 +145,38 @@ class Plant:
         return 1.0 - math.exp(-(self.elapsed_ns - self._cm_on_since_ns) / self._settle_tau_ns)
 
     def _laws(self):
-        return levels.Laws(self.model_set, self.temperature_c)
+        key = self.temperature_c
+        if key not in self._laws_cache:
+            if len(self._laws_cache) > 256:
+                self._laws_cache.clear()
+            self._laws_cache[key] = levels.Laws(self.model_set, self.temperature_c)
+        return self._laws_cache[key]
+
+    def _tx_level(self, driver, symbol, post_symbol):
+        """Settled TX pad volts, kept for each setting: the cal loops ask
+        for the same level on many words."""
+        factor = self.bias_factor()
+        p = self.ports
+        key = (p["count_pu"], p["count_pd"], p["post_count"], p["tapen"], tuple(p["cm_b"]),
+               tuple(p["cm_pb"]), p["cm_en"], symbol, post_symbol, self.temperature_c, factor)
+        if key not in self._level_cache:
+            if len(self._level_cache) > 4096:
+                self._level_cache.clear()
+            self._level_cache[key] = levels.tx_level(self._laws(), driver, symbol, post_symbol,
+                                                     factor=factor)
+        return self._level_cache[key]
 
     def level_mv(self, symbol) -> float:
         symbol = _check_int("symbol", symbol, 0, 3)
         driver = self._driver()
         post_symbol = levels.held_post_symbol(driver, symbol)
-        return 1e3 * levels.tx_level(self._laws(), driver, symbol, post_symbol,
-                                     factor=self.bias_factor())
+        return 1e3 * self._tx_level(driver, symbol, post_symbol)
 
     def far_level_mv(self, symbol) -> float:
         symbol = _check_int("symbol", symbol, 0, 3)
         driver = self._driver()
         laws = self._laws()
-        tx = levels.tx_level(laws, driver, symbol, levels.held_post_symbol(driver, symbol),
-                             factor=self.bias_factor())
+        tx = self._tx_level(driver, symbol, levels.held_post_symbol(driver, symbol))
         return 1e3 * levels.far_level(laws, driver, tx)
 
     # --------------------------------------------------------------------------
