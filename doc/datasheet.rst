@@ -293,7 +293,7 @@ With the three-branch stage and trained codes, the lane's far-pad eyes at tt are
 5 Codes and training
 ====================
 
-Every code of the lane comes from the byte controller's training on the lane model of the corner (section 9.3). The lane, driver and model benches each run the block characterization of section 10.1 at their corner, build a model set from it, run ``dq_byte_ctrl`` in Icarus under cocotb on that model (``segboostdq/training.py``), and take lane 0's codes from its registers. Benches share no results, so each bench trains on its own. A training that stops early (cal-fail) leaves its codes in the registers, and the bench runs with those, so that its figures show what the stopped training gives. The table below lists the codes and the training step that sets each.
+Every code of the lane comes from the byte controller's training on the lane model of the corner (section 9.3). The lane, driver and model benches each run the block characterization of section 10.1 at their corner, build a model set from it, run ``dq_byte_ctrl`` in Icarus under cocotb on that model (``segboostdq/training.py``), and take lane 0's codes from its registers. Benches share no results, so each bench trains on its own. The lane and driver benches train at the corner's temperature only, so their block runs are made at that temperature alone, and their model sets hold that one temperature and refuse any other. Training that stops after the post levels (``bench_codes`` with steps ``transmit``) needs the transmit part of the model only: the slices, the termination, the current stage, the DAC and the bias settling. A training that stops early (cal-fail) leaves its codes in the registers, and the bench runs with those, so that its figures show what the stopped training gives. The table below lists the codes and the training step that sets each.
 
 .. list-table::
    :header-rows: 1
@@ -1050,7 +1050,7 @@ The lane model (``segboostdq/model/``) describes the lane as the byte controller
 10.1 Block runs
 --------------
 
-The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. The CPU seconds are those of ngspice at tt in ``tools/model_sets.py`` on a machine shared with other runs, 173 s in all.
+The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. A model set made for the lane or driver bench holds the corner's own temperature alone, with every run made there once (section 5). Every deck runs with KLU, and a deck that fails under KLU is run again with the default solver (``block_runs_default_solver`` counts those). The CPU seconds are those of ngspice in the model bench at tt (``signoff sim`` on a machine shared with other runs, schematic), 188 s in all.
 
 .. list-table::
    :header-rows: 1
@@ -1059,43 +1059,43 @@ The table below lists the block runs of one corner. Runs marked 0 and 100 C are 
    * - Run
      - Circuit
      - Gives
-     - CPU s at tt
+     - CPU s at tt, 0 and 100 C
    * - slices, 0 and 100 C
      - 8 sst_slice pulling up, 8 pulling down, rx_term at code 48, pad swept over 0 to VDDQ
      - Unit pull-up, pull-down and termination resistance at VDDQ/2 and their slope against the pad voltage
-     - 0.6, 3.0
-   * - current, push, 0 and 100 C
-     - cm_bias and cm_boost at symbol 0, branch 0 at codes 8, 16, 32 and 63 sinking at 0.245 V, full scale swept from 0.02 to 0.42 V, full-scale push with 0.245 V of headroom; a second cm_boost with branch codes 8, 16 and 32 at each of the four symbols
+     - 0.8, 0.4
+   * - current, 0 and 100 C
+     - cm_bias and one cm_boost whose code, symbol and pad sources are stepped between operating points: branch codes 8, 16 and 32 at each of the four symbols, full-scale push with 0.245 V of headroom, branch 0 at codes 8, 16, 32 and 63 sinking at 0.245 V, full scale swept from 0.02 to 0.42 V
      - Current against code, Early voltage, headroom knee, push against sink, and which branches each symbol switches on
-     - 14.2, 14.0
+     - 6.4, 6.1
    * - dac, 0 and 100 C
      - vref_dac at nine codes from 0 to 255
      - DAC transfer
-     - 0.4, 0.2
+     - 0.3, 0.4
    * - launch, 0 and 100 C
-     - Bench quarter-rate clocks through clkbuf into qmux, one UI of symbol 0 in slot 0; MAIN and POST each drive a predriver and one cm_boost input; 8 slices and cm_boost on a resistive pad
+     - Bench quarter-rate clocks through clkbuf into qmux, running from t = 0, one UI of symbol 0 in slot 0 of the second frame; MAIN and POST each drive a predriver and one cm_boost input; 8 slices and cm_boost on a resistive pad
      - Bench Q edge to MAIN for falling and rising symbols; bench Q edge to the TX pad, whose drift over temperature moves every sampling instant
-     - 20.5, 18.3
+     - 16.5, 14.8
    * - pulse, one temperature
      - Symbol steps from 3 to 0 and back from bench buffers: 8 slices behind a predriver with the rest of the calibrated driver as its DC resistance, and cm_boost sinking code 32, each through spice/channel.sp to rx_term at the nominal count; one neighbour pulsed by one level
      - Falling and rising far-pad steps of the SST and current-stage groups, FEXT pulse
-     - 38.5
+     - 47.4
    * - strobe, 0 and 100 C
      - Bench strobe through the strobe trace, strobe_rx and strobe_qgen into four phase_dly inputs
      - Delay from the bench strobe edge to each phase_dly input
-     - 11.0, 12.0
+     - 18.1, 23.1
    * - phase, 0 and 100 C
-     - phase_dly at five codes from 0 to full scale, loaded by three strongarm clock inputs
+     - phase_dly at five codes from 0 to full scale, loaded by three strongarm clock inputs; the top code runs first, and the others stop 0.35 ns plus its delay after the start
      - Delay against code
-     - 12.0, 11.6
+     - 18.0, 16.7
    * - bias
      - cm_bias alone, EN rising, ideal 100 uA reference
      - Settling of VBN and VBP to 0.2 % of their moves, which is 1 % of a square-law current near 0.1 V of overdrive
-     - 7.1
+     - 8.7
    * - slicer
      - strongarm against vref_dac at code 128, INP ramped by 16 mV over 24 clock edges
      - Systematic slicer offset
-     - 9.4
+     - 10.4
 
 The characterization reads every port list from the built netlists. It drives cm_boost through its branch code ports (B0_0 to B2_6) or, on today's cell, through the level-code ports (C0_0 to C3_6) with C(s) the sum of the branches on at s, and it runs phase_dly through as many code bits as the cell has, mapping a 6-bit cell onto the 7-bit code by its upper six bits. Every run in this section was made on today's cells: the level-code cm_boost and the 6-bit phase_dly. zq_replica and cal_swap are not built, so the replica is taken as the unit slice at 1:4 against 200 ohm, and the cal path as an ideal swap.
 
