@@ -200,8 +200,13 @@ def peak_distortion(plant, tau_ps, aggressors=True):
         p = 3 - previous if tapen else s
         return sst[s][p], cm_main[s] + cm_post[p]
 
+    # every step's weight at every k of the window, looked up in the search
+    ks = np.arange(first, last + 1)
+    weights = {id(step): dict(zip(ks.tolist(), step.at(tau_ps + ks * ui).tolist()))
+               for step in (plant._sst_rise, plant._sst_fall, plant._cm_rise, plant._cm_fall)}
+
     def weight(step, k):
-        return float(step.at(tau_ps + k * ui))
+        return weights[id(step)][k]
 
     def extreme(level, pick):
         # state (previous symbol, symbol) -> best value so far
