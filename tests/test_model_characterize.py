@@ -225,3 +225,15 @@ def test_phase_deck_runs_the_top_code_first_and_stops_the_rest_after_it(tmp_path
     # every code measured and printed once
     for code in codes:
         assert control.count(f"echo delay{code} = $&d{code}") == 1
+
+
+def test_fext_deck_is_the_channel_alone_over_its_window(tmp_path):
+    stop = decks.PULSE_START_PS + ch.PULSE_WINDOW_PS + 20
+    text, probes, info = decks.fext_deck(tmp_path / "h.spice", tmp_path / "n.spice", 0.7, stop, "fext.dat")
+    assert probes == ["v(farc)"] and info == {"step_v": 0.14, "start_ps": decks.PULSE_START_PS}
+    instances = [line.split()[0] for line in text.splitlines() if line[:1].lower() in ("x", "n")]
+    assert instances == ["xchc"]
+    assert "tran 1p 1580.5p 0 1p" in text
+    # the aggressor falls by two steps of 0.14 V for one UI, then returns
+    source = next(line for line in text.splitlines() if line.startswith("Vaggc"))
+    assert "0.4200" in source and source.count("0.7000") == 3

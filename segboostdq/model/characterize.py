@@ -403,10 +403,11 @@ class Corner:
         name = f"pulse_{temp_c:g}"
         rise_at = decks.PULSE_START_PS + PULSE_WINDOW_PS + 20
         stop = rise_at + PULSE_WINDOW_PS + 20
-        text, probes, info = decks.pulse_deck(self.header(temp_c), self.netlist, self.ports, self.vdd,
-                                              slices, laws["r_pu"], laws["r_pd"], rise_at, stop, "pulse.dat")
+        text, probes = decks.pulse_deck(self.header(temp_c), self.netlist, self.ports, self.vdd,
+                                        slices, laws["r_pu"], laws["r_pd"], rise_at, stop, "pulse.dat")
         self.run(name, text, "pulse_done")
         data = self.data(name, "pulse.dat", probes)
+        fext = self.fext(temp_c)
         time = data["time"]
         falls = waveform.crossings(time, data["v(symm)"], self.vdd / 2, "fall")
         rises = waveform.crossings(time, data["v(symm)"], self.vdd / 2, "rise")
@@ -448,14 +449,24 @@ class Corner:
             mean = (fall + rise) / 2
             result[f"{group}_fall"] = fall + mix * (mean - fall)
             result[f"{group}_rise"] = rise + mix * (mean - rise)
-        _, fext_raw, _, _ = _raw_pulse(time, data["v(farc)"], info["start_ps"] * 1e-12)
-        result["fext"] = np.concatenate([fext_raw / (-info["step_v"]), np.zeros(length - len(fext_raw))])
+        result["fext"] = np.concatenate([fext, np.zeros(length - len(fext))])
         self.runs[name] = (f"transient at {temp_c:g} C, 1 ps step: symbol steps from 3 to 0 and back from "
                            f"bench buffers into a predriver with {decks.SWITCHED_SLICES} slices (the rest of "
                            f"{slices} held as their DC resistance) and into cm_boost sinking branch code "
-                           f"{decks.PULSE_CODE}, each through the channel to rx_term at {slices}; a one-level "
-                           "one-UI neighbour pulse for FEXT")
+                           f"{decks.PULSE_CODE}, each through the channel to rx_term at {slices}")
         return result
+
+    def fext(self, temp_c):
+        """The crosstalk pulse per volt of the neighbour's step."""
+        name = f"fext_{temp_c:g}"
+        stop = decks.PULSE_START_PS + PULSE_WINDOW_PS + 20
+        text, probes, info = decks.fext_deck(self.header(temp_c), self.netlist, self.vdd, stop, "fext.dat")
+        self.run(name, text, "fext_done")
+        data = self.data(name, "fext.dat", probes)
+        _, fext_raw, _, _ = _raw_pulse(data["time"], data["v(farc)"], info["start_ps"] * 1e-12)
+        self.runs[name] = (f"transient at {temp_c:g} C, 1 ps step: a one-level one-UI neighbour pulse "
+                           "through the channel, victim held by 50 ohm at both ends")
+        return fext_raw / (-info["step_v"])
 
     def launch(self, temp_c):
         name = f"launch_{temp_c:g}"

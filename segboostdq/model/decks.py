@@ -205,14 +205,12 @@ def dac_deck(header, netlist, ports, vdd):
 
 def pulse_deck(header, netlist, ports, vdd, slices, r_pu, r_pd, rise_ps, stop_ps, data_file):
     """Symbol steps from 3 to 0 and back at rise_ps on two copies of the
-    channel, and a one-UI neighbour pulse on a third.
+    channel.
 
     A: SWITCHED_SLICES slices behind a predriver, the rest of the calibrated
        driver held up as its DC resistance.
     B: the current stage sinking PULSE_CODE on branch 0, the driver held down
        as its DC resistance.
-    C: one neighbour steps by one PAM4 level for one UI; the victim is held
-       by 50 ohm at both ends.
     Bench buffers drive the predriver and cm_boost, so the operating point is
     the settled symbol 3; a qmux started at its operating point does not
     settle (its latches resolve at random) and left a slow tail in the pulse.
@@ -253,13 +251,27 @@ def pulse_deck(header, netlist, ports, vdd, slices, r_pu, r_pd, rise_ps, stop_ps
     lines.append(f"Rrestb txb 0 {r_pd / slices:.4f}")
     lines += _line_and_term("b", ports, slices)
 
-    # C: crosstalk
+    probes = ["v(symm)", "v(txa)", "v(fara)", "v(txb)", "v(farb)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              spice.tran(1, stop_ps),
+              f"wrdata {data_file} {' '.join(probes)}",
+              "echo pulse_done", ".endc", ".end", ""]
+    return "\n".join(lines), probes
+
+
+def fext_deck(header, netlist, vdd, stop_ps, data_file):
+    """One neighbour steps by one PAM4 level for one UI through the channel;
+    the victim is held by 50 ohm at both ends. The deck holds no transistor,
+    so it runs apart from the step runs and only as long as its window."""
+    lines = preamble("segboostdq model fext", header, netlist)
+    lines.insert(4, f".include {ROOT / 'spice' / 'channel.sp'}")
+    lines += ["Vtt VTT 0 {vdd}", ""]
+    start = PULSE_START_PS
     step = 0.14
     agg = [(0.0, f"{vdd:.4f}"), (start - EDGE_PS / 2, f"{vdd:.4f}"),
            (start + EDGE_PS / 2, f"{vdd - 2 * step:.4f}"),
            (start + UI_PS - EDGE_PS / 2, f"{vdd - 2 * step:.4f}"),
            (start + UI_PS + EDGE_PS / 2, f"{vdd:.4f}")]
-    lines.append("* C: one neighbour pulses by one level, victim held by 50 ohm")
     lines.append(pwl(agg, "Vaggc", "aggcsrc"))
     lines += ["Raggc aggcsrc aggc_tx 50", f"Caggc aggc_tx 0 {PAD_FF}f",
               "Rvicc_tx txc VTT 50", f"Ctxc txc 0 {PAD_FF}f",
@@ -268,12 +280,11 @@ def pulse_deck(header, netlist, ports, vdd, slices, r_pu, r_pd, rise_ps, stop_ps
               "Rvicc_rx farc VTT 50", f"Cfarc farc 0 {PAD_FF}f",
               "Raggc_rx aggc_rx VTT 50", f"Caggc_rx aggc_rx 0 {PAD_FF}f",
               "Rothc_rx othc_rx VTT 50", f"Cothc_rx othc_rx 0 {PAD_FF}f", ""]
-
-    probes = ["v(symm)", "v(txa)", "v(fara)", "v(txb)", "v(farb)", "v(farc)"]
+    probes = ["v(farc)"]
     lines += [".control", "set wr_singlescale", "set wr_vecnames",
               spice.tran(1, stop_ps),
               f"wrdata {data_file} {' '.join(probes)}",
-              "echo pulse_done", ".endc", ".end", ""]
+              "echo fext_done", ".endc", ".end", ""]
     return "\n".join(lines), probes, {"step_v": step, "start_ps": start}
 
 
