@@ -1050,7 +1050,7 @@ The lane model (``segboostdq/model/``) describes the lane as the byte controller
 10.1 Block runs
 --------------
 
-The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. A model set made for the lane or driver bench holds the corner's own temperature alone, with every run made there once (section 5). Every deck runs with KLU, and a deck that fails under KLU is run again with the default solver (``block_runs_default_solver`` counts those). The CPU seconds are those of ngspice in the model bench at tt (``signoff sim`` on a machine shared with other runs, schematic), 188 s in all.
+The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. A model set made for the lane or driver bench holds the corner's own temperature alone, with every run made there once (section 5). Every deck runs with KLU, and a deck that fails under KLU is run again with the default solver (``block_runs_default_solver`` counts those). The CPU seconds are those of ngspice in the model bench at tt (``signoff sim`` on a machine shared with other runs, schematic), 188 s in all, except those of the pulse and fext runs, which come from a scratch run at tt after the FEXT pulse left the pulse deck.
 
 .. list-table::
    :header-rows: 1
@@ -1077,9 +1077,13 @@ The table below lists the block runs of one corner. Runs marked 0 and 100 C are 
      - Bench Q edge to MAIN for falling and rising symbols; bench Q edge to the TX pad, whose drift over temperature moves every sampling instant
      - 16.5, 14.8
    * - pulse, one temperature
-     - Symbol steps from 3 to 0 and back from bench buffers: 8 slices behind a predriver with the rest of the calibrated driver as its DC resistance, and cm_boost sinking code 32, each through spice/channel.sp to rx_term at the nominal count; one neighbour pulsed by one level
-     - Falling and rising far-pad steps of the SST and current-stage groups, FEXT pulse
-     - 47.4
+     - Symbol steps from 3 to 0 and back from bench buffers: 8 slices behind a predriver with the rest of the calibrated driver as its DC resistance, and cm_boost sinking code 32, each through spice/channel.sp to rx_term at the nominal count
+     - Falling and rising far-pad steps of the SST and current-stage groups
+     - 44.2
+   * - fext, with the pulse run
+     - One neighbour pulsed by one level for one UI through spice/channel.sp, the victim held by 50 ohm at both ends, over the 1.5 ns window only
+     - FEXT pulse
+     - 0.3
    * - strobe, 0 and 100 C
      - Bench strobe through the strobe trace, strobe_rx and strobe_qgen into four phase_dly inputs
      - Delay from the bench strobe edge to each phase_dly input
