@@ -87,15 +87,20 @@ async def act_train(bench, action):
     else:
         finished = await bench.wait_for(
             lambda: bench.step() > last or bench.step() == 0, int(action.get("limit_words", TRAIN_LIMIT_WORDS)))
+    # With last_step the controller goes on into the next step while the
+    # codes are read back, so the flags are taken as the run stops.
     step = bench.step()
+    done, fail = bench.flags()
     status = await bench.read(STATUS)
+    if last is None:
+        done, fail = bench.flags()
     failed = bool(status & 0x200)
     result = {"finished": finished, "words": bench.words - first, "status": status,
-              "train_done": bench.flags()[0], "cal_fail": bench.flags()[1],
+              "train_done": done, "cal_fail": fail,
               "fail_step": STEPS[(status >> 4) & 0xF] if failed else None,
               "lane_fail": (status >> 16) & 0xFF, "lanes": {},
-              "steps_done": int(finished and step != 0 and not failed
-                                and (last is not None or bool(bench.flags()[0])))}
+              "steps_done": int(finished and step != 0 and not failed and not fail
+                                and (last is not None or bool(done)))}
     for lane, plant in bench.plants.items():
         codes = await bench.lane_codes(lane)
         codes["levels_mv"] = held_levels(plant, lane_ports(bench, lane))

@@ -169,7 +169,9 @@ def bench_codes(folder, generator, report=print, steps="all"):
 
     steps "all" trains to traffic. steps "transmit" runs ZQ, levels and the
     post levels only, on a model set of the transmit part (DC laws and bias),
-    and its train_done then says that those steps finished.
+    and its train_done then says that those steps finished. Its vref and
+    phase codes are whatever the registers held when the run stopped, so
+    they are not to be used.
     A training that stops early leaves its codes in the registers, and the
     bench runs with those, so that its figures still show what they give.
     Returns the model set, the code set and the training result.
