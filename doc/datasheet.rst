@@ -1050,7 +1050,7 @@ The lane model (``segboostdq/model/``) describes the lane as the byte controller
 10.1 Block runs
 --------------
 
-The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. A model set made for the lane or driver bench holds the corner's own temperature alone, with every run made there once (section 5). Every deck runs with KLU, and a deck that fails under KLU is run again with the default solver (``block_runs_default_solver`` counts those). The CPU seconds are those of ngspice in the model bench at tt (``signoff sim`` on a machine shared with other runs, schematic), 188 s in all, except those of the pulse and fext runs, which come from a scratch run at tt after the FEXT pulse left the pulse deck.
+The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. A model set made for the lane or driver bench holds the corner's own temperature alone, with every run made there once (section 5). Every deck runs with KLU, and a deck that fails under KLU is run again with the default solver (``block_runs_default_solver`` counts those). The CPU seconds are those of ngspice in the model bench at tt (``signoff sim`` on a machine shared with other runs, schematic), 190 s in all.
 
 .. list-table::
    :header-rows: 1
@@ -1063,43 +1063,43 @@ The table below lists the block runs of one corner. Runs marked 0 and 100 C are 
    * - slices, 0 and 100 C
      - 8 sst_slice pulling up, 8 pulling down, rx_term at code 48, pad swept over 0 to VDDQ
      - Unit pull-up, pull-down and termination resistance at VDDQ/2 and their slope against the pad voltage
-     - 0.8, 0.4
+     - 0.5, 0.7
    * - current, 0 and 100 C
      - cm_bias and one cm_boost whose code, symbol and pad sources are stepped between operating points: branch codes 8, 16 and 32 at each of the four symbols, full-scale push with 0.245 V of headroom, branch 0 at codes 8, 16, 32 and 63 sinking at 0.245 V, full scale swept from 0.02 to 0.42 V
      - Current against code, Early voltage, headroom knee, push against sink, and which branches each symbol switches on
-     - 6.4, 6.1
+     - 4.9, 6.4
    * - dac, 0 and 100 C
      - vref_dac at nine codes from 0 to 255
      - DAC transfer
-     - 0.3, 0.4
+     - 0.4, 0.3
    * - launch, 0 and 100 C
      - Bench quarter-rate clocks through clkbuf into qmux, running from t = 0, one UI of symbol 0 in slot 0 of the second frame; MAIN and POST each drive a predriver and one cm_boost input; 8 slices and cm_boost on a resistive pad
      - Bench Q edge to MAIN for falling and rising symbols; bench Q edge to the TX pad, whose drift over temperature moves every sampling instant
-     - 16.5, 14.8
+     - 14.9, 19.2
    * - pulse, one temperature
      - Symbol steps from 3 to 0 and back from bench buffers: 8 slices behind a predriver with the rest of the calibrated driver as its DC resistance, and cm_boost sinking code 32, each through spice/channel.sp to rx_term at the nominal count
      - Falling and rising far-pad steps of the SST and current-stage groups
-     - 44.2
+     - 45.6
    * - fext, with the pulse run
      - One neighbour pulsed by one level for one UI through spice/channel.sp, the victim held by 50 ohm at both ends, over the 1.5 ns window only
      - FEXT pulse
-     - 0.3
+     - 0.4
    * - strobe, 0 and 100 C
      - Bench strobe through the strobe trace, strobe_rx and strobe_qgen into four phase_dly inputs
      - Delay from the bench strobe edge to each phase_dly input
-     - 18.1, 23.1
+     - 23.7, 21.8
    * - phase, 0 and 100 C
      - phase_dly at five codes from 0 to full scale, loaded by three strongarm clock inputs; the top code runs first, and the others stop 0.35 ns plus its delay after the start
      - Delay against code
-     - 18.0, 16.7
+     - 16.8, 15.6
    * - bias
      - cm_bias alone, EN rising, ideal 100 uA reference
      - Settling of VBN and VBP to 0.2 % of their moves, which is 1 % of a square-law current near 0.1 V of overdrive
-     - 8.7
+     - 8.4
    * - slicer
      - strongarm against vref_dac at code 128, INP ramped by 16 mV over 24 clock edges
      - Systematic slicer offset
-     - 10.4
+     - 10.7
 
 The characterization reads every port list from the built netlists. It drives cm_boost through its branch code ports (B0_0 to B2_6) or, on today's cell, through the level-code ports (C0_0 to C3_6) with C(s) the sum of the branches on at s, and it runs phase_dly through as many code bits as the cell has, mapping a 6-bit cell onto the 7-bit code by its upper six bits. Every run in this section was made on today's cells: the level-code cm_boost and the 6-bit phase_dly. zq_replica and cal_swap are not built, so the replica is taken as the unit slice at 1:4 against 200 ohm, and the cal path as an ideal swap.
 
