@@ -2,6 +2,8 @@
 # test_model_characterize.py  parsers of the model's block runs
 # ------------------------------------------------------------------------------
 
+import pathlib
+
 import numpy as np
 import pytest
 
@@ -237,3 +239,35 @@ def test_fext_deck_is_the_channel_alone_over_its_window(tmp_path):
     # the aggressor falls by two steps of 0.14 V for one UI, then returns
     source = next(line for line in text.splitlines() if line.startswith("Vaggc"))
     assert "0.4200" in source and source.count("0.7000") == 3
+
+
+def test_a_deck_that_fails_under_klu_runs_again_with_the_default_solver(tmp_path, monkeypatch):
+    from segboostdq import spice
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 25\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    corner = ch.Corner(header, netlist, tmp_path, 0.7, 25.0)
+    decks_run = []
+
+    def fake_run(text, folder, name, marker, timeout_s=1800):
+        decks_run.append(text)
+        (pathlib.Path(folder) / name).mkdir(parents=True, exist_ok=True)
+        (pathlib.Path(folder) / f"{name}.log").write_text("log\n")
+        if decks.SOLVER in text.splitlines() or text.startswith("broken"):
+            raise spice.SpiceError("operating point failed")
+        return "done\n"
+
+    monkeypatch.setattr(ch, "run_deck", fake_run)
+    deck = "\n".join(["title", decks.SOLVER, ".end"])
+    assert corner.run("slices_25", deck, "done") == "done\n"
+    assert corner.fallbacks == ["slices_25"]
+    assert decks_run[1].splitlines() == ["title", decks.FALLBACK, ".end"]
+    assert (tmp_path / "slices_25" / "slices_25_klu.log").exists()
+
+    # a deck that fails with both solvers, or without KLU to begin with, fails
+    for name, solver in (("dac_25", decks.SOLVER), ("bias", decks.FALLBACK)):
+        with pytest.raises(spice.SpiceError):
+            corner.run(name, "\n".join(["broken", solver, ".end"]), "done")
+    assert corner.fallbacks == ["slices_25"]
+    assert len(decks_run) == 2 + 2 + 1
