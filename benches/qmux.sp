@@ -37,17 +37,20 @@ XQCLK3 VDD 0 QBUF3 Q3 clkbuf
 
 * Stream q carries bit 4n+q in word n, so MAIN reads the PRBS7 in order. Every
 * word changes 31 ps ahead of the Q0 edge that opens its slot 0 at the qmux pins.
-VD0 DSRC0 0 PWL(0p 0 929.5p 0 944.5p {vdd} 1179.5p {vdd} 1194.5p 0 1429.5p 0 1444.5p {vdd} 1929.5p {vdd} 1944.5p 0 2429.5p 0 2444.5p {vdd} 3179.5p {vdd} 3194.5p 0 3429.5p 0 3444.5p {vdd} 3679.5p {vdd} 3694.5p 0 3929.5p 0 3944.5p {vdd})
-VD1 DSRC1 0 PWL(0p 0 929.5p 0 944.5p {vdd} 1179.5p {vdd} 1194.5p 0 1679.5p 0 1694.5p {vdd} 1929.5p {vdd} 1944.5p 0 2429.5p 0 2444.5p {vdd} 2929.5p {vdd} 2944.5p 0 3179.5p 0 3194.5p {vdd} 3679.5p {vdd} 3694.5p 0 3929.5p 0 3944.5p {vdd})
-VD2 DSRC2 0 PWL(0p 0 429.5p 0 444.5p {vdd} 679.5p {vdd} 694.5p 0 1179.5p 0 1194.5p {vdd} 1429.5p {vdd} 1444.5p 0 1679.5p 0 1694.5p {vdd} 2429.5p {vdd} 2444.5p 0 2679.5p 0 2694.5p {vdd} 3429.5p {vdd} 3444.5p 0 3929.5p 0 3944.5p {vdd})
-VD3 DSRC3 0 PWL(0p 0 1679.5p 0 1694.5p {vdd} 1929.5p {vdd} 1944.5p 0 3179.5p 0 3194.5p {vdd} 3679.5p {vdd} 3694.5p 0)
+* Words 1 to 15 are sent again as words 15 to 29, with TAPEN high, so both
+* TAPEN values see the same bits after the same history.
+VD0 DSRC0 0 PWL(0p 0 929.5p 0 944.5p {vdd} 1179.5p {vdd} 1194.5p 0 1429.5p 0 1444.5p {vdd} 1929.5p {vdd} 1944.5p 0 2429.5p 0 2444.5p {vdd} 3179.5p {vdd} 3194.5p 0 3429.5p 0 3444.5p {vdd} 3679.5p {vdd} 3694.5p 0 4429.5p 0 4444.5p {vdd} 4679.5p {vdd} 4694.5p 0 4929.5p 0 4944.5p {vdd} 5429.5p {vdd} 5444.5p 0 5929.5p 0 5944.5p {vdd} 6679.5p {vdd} 6694.5p 0 6929.5p 0 6944.5p {vdd} 7179.5p {vdd} 7194.5p 0 7429.5p 0 7444.5p {vdd})
+VD1 DSRC1 0 PWL(0p 0 929.5p 0 944.5p {vdd} 1179.5p {vdd} 1194.5p 0 1679.5p 0 1694.5p {vdd} 1929.5p {vdd} 1944.5p 0 2429.5p 0 2444.5p {vdd} 2929.5p {vdd} 2944.5p 0 3179.5p 0 3194.5p {vdd} 3679.5p {vdd} 3694.5p 0 4429.5p 0 4444.5p {vdd} 4679.5p {vdd} 4694.5p 0 5179.5p 0 5194.5p {vdd} 5429.5p {vdd} 5444.5p 0 5929.5p 0 5944.5p {vdd} 6429.5p {vdd} 6444.5p 0 6679.5p 0 6694.5p {vdd} 7179.5p {vdd} 7194.5p 0 7429.5p 0 7444.5p {vdd})
+VD2 DSRC2 0 PWL(0p 0 429.5p 0 444.5p {vdd} 679.5p {vdd} 694.5p 0 1179.5p 0 1194.5p {vdd} 1429.5p {vdd} 1444.5p 0 1679.5p 0 1694.5p {vdd} 2429.5p {vdd} 2444.5p 0 2679.5p 0 2694.5p {vdd} 3429.5p {vdd} 3444.5p 0 3929.5p 0 3944.5p {vdd} 4179.5p {vdd} 4194.5p 0 4679.5p 0 4694.5p {vdd} 4929.5p {vdd} 4944.5p 0 5179.5p 0 5194.5p {vdd} 5929.5p {vdd} 5944.5p 0 6179.5p 0 6194.5p {vdd} 6929.5p {vdd} 6944.5p 0 7429.5p 0 7444.5p {vdd})
+VD3 DSRC3 0 PWL(0p 0 1679.5p 0 1694.5p {vdd} 1929.5p {vdd} 1944.5p 0 3179.5p 0 3194.5p {vdd} 3679.5p {vdd} 3694.5p 0 5179.5p 0 5194.5p {vdd} 5429.5p {vdd} 5444.5p 0 6679.5p 0 6694.5p {vdd} 7179.5p {vdd} 7194.5p 0)
 
 XDBUF0 VBENCH 0 DSRC0 D0 bench_buf
 XDBUF1 VBENCH 0 DSRC1 D1 bench_buf
 XDBUF2 VBENCH 0 DSRC2 D2 bench_buf
 XDBUF3 VBENCH 0 DSRC3 D3 bench_buf
 
-VTAPEN TSRC 0 DC 0
+* TAPEN rises in word 14, after the last window of the first pass
+VTAPEN TSRC 0 PWL(0p 0 3900p 0 3915p {vdd})
 XTBUF  VBENCH 0 TSRC TAPEN bench_buf
 
 * ------------------------------------------------------------------------------
@@ -73,25 +76,27 @@ CPOST POST_BUS 0 '14.6f + 5f*cscale'
 * Measurements
 * ------------------------------------------------------------------------------
 
+* KLU gives the same waveform as the default solver for less CPU
+.option klu
+
 .control
 set num_threads=1
+tran 0.5p 7.4n 0 1p
+
+let vsup = v(vdd)[0]
+let vhalf = vsup / 2
+let ui = 62.5p
+compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0
+
+* Pass 0 with TAPEN low, pass 1 with TAPEN high
 let run = 0
 while run lt 2
-  if run = 1
-    alter vtapen dc = $vsupply
-  end
-  tran 0.5p 4n 0 1p
 
-  let vsup = v(vdd)[0]
-  set vsupply = "$&vsup"
-  let vhalf = vsup / 2
-  let ui = 62.5p
-  compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0
-
-  * slot grid from the Q0 edge that opens word 0
+  * slot grid from the Q0 edge that opens word 0 of the pass
   let failures = 0
   let tq0 = -1
-  meas tran tq0 when v(q0)=$&vhalf rise=1
+  let opening = 1 + 14*run
+  meas tran tq0 when v(q0)=$&vhalf rise=$&opening
   if tq0 lt -0.5
     let failures = failures + 1
   end

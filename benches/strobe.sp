@@ -8,8 +8,9 @@ strobe bench: forwarded strobe to four trimmed phases
 
 * With no differential input the limiters sit at their trip points, and the
 * operating point at ff_cold failed without a 1 Gohm shunt on every node,
-* which draws under 1 nA.
-.option rshunt=1e9
+* which draws under 1 nA. KLU gives the same edges as the default solver
+* for a fifth less CPU.
+.option rshunt=1e9 klu
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -25,9 +26,9 @@ VBENCH  VBENCH  0   {vdd}
 * 0.35 V to VDD against the 50 ohm termination in strobe_rx. Both lines start
 * low, so the operating point sees no differential input and the AC-coupled
 * limiters in strobe_qgen start at the bias they keep in traffic; the true
-* line starts toggling at 100 ps and the complement at 225 ps.
-VCKT    CKT     0   pulse(0 {vdd} 100p 20p 20p 105p 250p)
-VCKC    CKC     0   pulse(0 {vdd} 225p 20p 20p 105p 250p)
+* line starts toggling at once and the complement 125 ps later.
+VCKT    CKT     0   pulse(0 {vdd} 0p   20p 20p 105p 250p)
+VCKC    CKC     0   pulse(0 {vdd} 125p 20p 20p 105p 250p)
 XBT1    VBENCH  0   CKT     PRET1   bench_buf
 XBT2    VBENCH  0   PRET1   PRET2   bench_buf_strong
 NPT     DRVT    PRET2   VBENCH  VBENCH  pmos_rvt nfin=600
@@ -119,9 +120,9 @@ set num_threads=1
 let period = 250e-12
 let target = 62.5e-12
 let ends = vector(3)
-let ends[0] = 2.25e-9
-let ends[1] = 2.95e-9
-let ends[2] = 3.65e-9
+let ends[0] = 2.15e-9
+let ends[1] = 2.85e-9
+let ends[2] = 3.55e-9
 let e0 = ends[0]
 let e2 = ends[2]
 stop when time ge $&e0
