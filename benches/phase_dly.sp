@@ -41,10 +41,8 @@ VT4     T4      0   pulse(0 {vdd} 8220p  10p 10p 7990p  16000p)
 VT5     T5      0   pulse(0 {vdd} 16220p 10p 10p 15990p 32000p)
 VT6     T6      0   pulse(0 {vdd} 32220p 10p 10p 31990p 64000p)
 
-* KLU gives the same waveform as the default solver for about a third less
-* CPU. The step limit stays at 1 ps: at 2 ps the run can stop at the first
-* clock fall with a time step too small.
-.option klu
+* The step limit stays at 1 ps: at 2 ps the run can stop at the first clock
+* fall with a time step too small.
 .control
 set num_threads=1
 tran 1p 64.2n

@@ -76,9 +76,6 @@ CPOST POST_BUS 0 '14.6f + 5f*cscale'
 * Measurements
 * ------------------------------------------------------------------------------
 
-* KLU gives the same waveform as the default solver for less CPU
-.option klu
-
 .control
 set num_threads=1
 tran 0.5p 7.4n 0 1p

@@ -8,9 +8,8 @@ strobe bench: forwarded strobe to four trimmed phases
 
 * With no differential input the limiters sit at their trip points, and the
 * operating point at ff_cold failed without a 1 Gohm shunt on every node,
-* which draws under 1 nA. KLU gives the same edges as the default solver
-* for a fifth less CPU.
-.option rshunt=1e9 klu
+* which draws under 1 nA.
+.option rshunt=1e9
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -24,9 +23,9 @@ VBENCH  VBENCH  0   {vdd}
 * A POD-like bench driver: bench_buf edges into a wide inverter and 40 ohm, so
 * that each line leaves the source at about 50 ohm and swings from about
 * 0.35 V to VDD against the 50 ohm termination in strobe_rx. Both lines start
-* low, so the operating point sees no differential input and the AC-coupled
-* limiters in strobe_qgen start at the bias they keep in traffic; the true
-* line starts toggling at once and the complement 125 ps later.
+* high at the POD idle level, so the operating point sees no differential
+* input. The true line starts toggling at once and the complement 125 ps
+* later.
 VCKT    CKT     0   pulse(0 {vdd} 0p   20p 20p 105p 250p)
 VCKC    CKC     0   pulse(0 {vdd} 125p 20p 20p 105p 250p)
 XBT1    VBENCH  0   CKT     PRET1   bench_buf
@@ -115,6 +114,11 @@ VA3_6   A3_6    0   {vdd}
 * change. Phase 0 stays at 64; each other phase q is moved to q x 62.5 ps
 * after it. The first trim assumes 1 ps a code; the second takes each phase's
 * own step from the first move.
+*
+* The first segment is mostly lead-in. Once the lines leave the idle level,
+* the spacings settle with a time constant of about 250 ps. At tt they are
+* still 0.2 ps from their final values at its end, so a shorter lead-in would
+* trim on unsettled offsets.
 .control
 set num_threads=1
 let period = 250e-12
