@@ -23,11 +23,11 @@ VBENCH  VBENCH  0   {vdd}
 * A POD-like bench driver: bench_buf edges into a wide inverter and 40 ohm, so
 * that each line leaves the source at about 50 ohm and swings from about
 * 0.35 V to VDD against the 50 ohm termination in strobe_rx. Both lines start
-* low, so the operating point sees no differential input and the AC-coupled
-* limiters in strobe_qgen start at the bias they keep in traffic; the true
-* line starts toggling at 100 ps and the complement at 225 ps.
-VCKT    CKT     0   pulse(0 {vdd} 100p 20p 20p 105p 250p)
-VCKC    CKC     0   pulse(0 {vdd} 225p 20p 20p 105p 250p)
+* high at the POD idle level, so the operating point sees no differential
+* input. The true line starts toggling at once and the complement 125 ps
+* later.
+VCKT    CKT     0   pulse(0 {vdd} 0p   20p 20p 105p 250p)
+VCKC    CKC     0   pulse(0 {vdd} 125p 20p 20p 105p 250p)
 XBT1    VBENCH  0   CKT     PRET1   bench_buf
 XBT2    VBENCH  0   PRET1   PRET2   bench_buf_strong
 NPT     DRVT    PRET2   VBENCH  VBENCH  pmos_rvt nfin=600
@@ -114,14 +114,19 @@ VA3_6   A3_6    0   {vdd}
 * change. Phase 0 stays at 64; each other phase q is moved to q x 62.5 ps
 * after it. The first trim assumes 1 ps a code; the second takes each phase's
 * own step from the first move.
+*
+* The first segment is mostly lead-in. Once the lines leave the idle level,
+* the spacings settle with a time constant of about 250 ps. At tt they are
+* still 0.2 ps from their final values at its end, so a shorter lead-in would
+* trim on unsettled offsets.
 .control
 set num_threads=1
 let period = 250e-12
 let target = 62.5e-12
 let ends = vector(3)
-let ends[0] = 2.25e-9
-let ends[1] = 2.95e-9
-let ends[2] = 3.65e-9
+let ends[0] = 2.15e-9
+let ends[1] = 2.85e-9
+let ends[2] = 3.55e-9
 let e0 = ends[0]
 let e2 = ends[2]
 stop when time ge $&e0
