@@ -14,7 +14,10 @@ vddq    VDDQ    0  {vdd}
 vbench  VBENCH  0  {vdd}
 * reference through the bench mirror, as in the lane
 xiref   VBENCH  0  IREF  bench_iref
-.option rshunt=1e9 klu
+* Every operating point of this deck ends in gmin stepping, because the first
+* Newton pass meets a singular matrix, so the direct pass is skipped and gmin
+* falls by a factor of 100 a step.
+.option rshunt=1e9 klu noopiter gminfactor=100
 ven     ENSRC   0  {vdd}
 xen     VBENCH  0  ENSRC  EN  bench_buf
 xbias   VDD  0  IREF  EN  VBN  VBP  cm_bias
@@ -29,49 +32,30 @@ vl  LSRC  0  0
 xm  VBENCH  0  MSRC  M  bench_buf
 xl  VBENCH  0  LSRC  L  bench_buf
 
-* branch codes, set by the sweeps
-vb0_0  BS0_0  0  0
-xb0_0  VBENCH  0  BS0_0  B0_0  bench_buf
-vb0_1  BS0_1  0  0
-xb0_1  VBENCH  0  BS0_1  B0_1  bench_buf
-vb0_2  BS0_2  0  0
-xb0_2  VBENCH  0  BS0_2  B0_2  bench_buf
-vb0_3  BS0_3  0  0
-xb0_3  VBENCH  0  BS0_3  B0_3  bench_buf
-vb0_4  BS0_4  0  0
-xb0_4  VBENCH  0  BS0_4  B0_4  bench_buf
-vb0_5  BS0_5  0  0
-xb0_5  VBENCH  0  BS0_5  B0_5  bench_buf
-vb0_6  BS0_6  0  0
-xb0_6  VBENCH  0  BS0_6  B0_6  bench_buf
-vb1_0  BS1_0  0  0
-xb1_0  VBENCH  0  BS1_0  B1_0  bench_buf
-vb1_1  BS1_1  0  0
-xb1_1  VBENCH  0  BS1_1  B1_1  bench_buf
-vb1_2  BS1_2  0  0
-xb1_2  VBENCH  0  BS1_2  B1_2  bench_buf
-vb1_3  BS1_3  0  0
-xb1_3  VBENCH  0  BS1_3  B1_3  bench_buf
-vb1_4  BS1_4  0  0
-xb1_4  VBENCH  0  BS1_4  B1_4  bench_buf
-vb1_5  BS1_5  0  0
-xb1_5  VBENCH  0  BS1_5  B1_5  bench_buf
-vb1_6  BS1_6  0  0
-xb1_6  VBENCH  0  BS1_6  B1_6  bench_buf
-vb2_0  BS2_0  0  0
-xb2_0  VBENCH  0  BS2_0  B2_0  bench_buf
-vb2_1  BS2_1  0  0
-xb2_1  VBENCH  0  BS2_1  B2_1  bench_buf
-vb2_2  BS2_2  0  0
-xb2_2  VBENCH  0  BS2_2  B2_2  bench_buf
-vb2_3  BS2_3  0  0
-xb2_3  VBENCH  0  BS2_3  B2_3  bench_buf
-vb2_4  BS2_4  0  0
-xb2_4  VBENCH  0  BS2_4  B2_4  bench_buf
-vb2_5  BS2_5  0  0
-xb2_5  VBENCH  0  BS2_5  B2_5  bench_buf
-vb2_6  BS2_6  0  0
-xb2_6  VBENCH  0  BS2_6  B2_6  bench_buf
+* Branch codes, set by the sweeps. Static codes go straight to the pins, as
+* the lane ties them, because a buffer adds devices to every operating point
+* and nothing at DC.
+vb0_0  B0_0  0  0
+vb0_1  B0_1  0  0
+vb0_2  B0_2  0  0
+vb0_3  B0_3  0  0
+vb0_4  B0_4  0  0
+vb0_5  B0_5  0  0
+vb0_6  B0_6  0  0
+vb1_0  B1_0  0  0
+vb1_1  B1_1  0  0
+vb1_2  B1_2  0  0
+vb1_3  B1_3  0  0
+vb1_4  B1_4  0  0
+vb1_5  B1_5  0  0
+vb1_6  B1_6  0  0
+vb2_0  B2_0  0  0
+vb2_1  B2_1  0  0
+vb2_2  B2_2  0  0
+vb2_3  B2_3  0  0
+vb2_4  B2_4  0  0
+vb2_5  B2_5  0  0
+vb2_6  B2_6  0  0
 
 * ------------------------------------------------------------------------------
 * Current stage and pad
@@ -94,9 +78,12 @@ vforce  FORCE  0     0.245
 
 .control
 set noaskquit
+* every code at zero, the first point of all three branches
 op
 let supply = v(VDD)
 set high = "$&supply"
+let level = v(PAD)
+set zero = "$&level"
 
 * Branch 0 steps through all 64 sink codes. Branches 1 and 2 are the same
 * cell, so they take the codes on both sides of every carry, where a binary
@@ -105,10 +92,11 @@ set high = "$&supply"
 set swept = 0
 set step_min = 1e9
 set step_max = -1e9
-set next = -1
 
 * branch 0: codes 0 to 63
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
+set previous = $zero
+set next = 1
+foreach code 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let rest = $code
   let drive = (rest - 2 * floor(rest / 2)) * $high
   alter vb0_0 dc = $&drive
@@ -130,18 +118,16 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let rest = floor(rest / 2)
   op
   let level = v(PAD)
-  if $code > 0
-    if $code = $next
-      let step = ($previous - level) * 1000
-      if step < $step_min
-        set step_min = "$&step"
-      end
-      if step > $step_max
-        set step_max = "$&step"
-      end
-      let counter = $swept + 1
-      set swept = "$&counter"
+  if $code = $next
+    let step = ($previous - level) * 1000
+    if step < $step_min
+      set step_min = "$&step"
     end
+    if step > $step_max
+      set step_max = "$&step"
+    end
+    let counter = $swept + 1
+    set swept = "$&counter"
   end
   let following = $code + 1
   set next = "$&following"
@@ -156,7 +142,9 @@ alter vb0_4 dc = 0
 alter vb0_5 dc = 0
 
 * branch 1: codes 0 1 2 3 4 7 8 15 16 31 32 62 63
-foreach code 0 1 2 3 4 7 8 15 16 31 32 62 63
+set previous = $zero
+set next = 1
+foreach code 1 2 3 4 7 8 15 16 31 32 62 63
   let rest = $code
   let drive = (rest - 2 * floor(rest / 2)) * $high
   alter vb1_0 dc = $&drive
@@ -178,18 +166,16 @@ foreach code 0 1 2 3 4 7 8 15 16 31 32 62 63
   let rest = floor(rest / 2)
   op
   let level = v(PAD)
-  if $code > 0
-    if $code = $next
-      let step = ($previous - level) * 1000
-      if step < $step_min
-        set step_min = "$&step"
-      end
-      if step > $step_max
-        set step_max = "$&step"
-      end
-      let counter = $swept + 1
-      set swept = "$&counter"
+  if $code = $next
+    let step = ($previous - level) * 1000
+    if step < $step_min
+      set step_min = "$&step"
     end
+    if step > $step_max
+      set step_max = "$&step"
+    end
+    let counter = $swept + 1
+    set swept = "$&counter"
   end
   let following = $code + 1
   set next = "$&following"
@@ -204,7 +190,9 @@ alter vb1_4 dc = 0
 alter vb1_5 dc = 0
 
 * branch 2: codes 0 1 2 3 4 7 8 15 16 31 32 62 63
-foreach code 0 1 2 3 4 7 8 15 16 31 32 62 63
+set previous = $zero
+set next = 1
+foreach code 1 2 3 4 7 8 15 16 31 32 62 63
   let rest = $code
   let drive = (rest - 2 * floor(rest / 2)) * $high
   alter vb2_0 dc = $&drive
@@ -226,18 +214,16 @@ foreach code 0 1 2 3 4 7 8 15 16 31 32 62 63
   let rest = floor(rest / 2)
   op
   let level = v(PAD)
-  if $code > 0
-    if $code = $next
-      let step = ($previous - level) * 1000
-      if step < $step_min
-        set step_min = "$&step"
-      end
-      if step > $step_max
-        set step_max = "$&step"
-      end
-      let counter = $swept + 1
-      set swept = "$&counter"
+  if $code = $next
+    let step = ($previous - level) * 1000
+    if step < $step_min
+      set step_min = "$&step"
     end
+    if step > $step_max
+      set step_max = "$&step"
+    end
+    let counter = $swept + 1
+    set swept = "$&counter"
   end
   let following = $code + 1
   set next = "$&following"
