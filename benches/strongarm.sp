@@ -17,6 +17,7 @@ VDDQ   VDDQ   0  {vdd}
 VBENCH VBENCH 0  {vdd}
 VSS    VSS    0  0
 VHIGH  HIGH   0  {vdd}
+.option klu
 
 * ------------------------------------------------------------------------------
 * Clock path of one phase: 4 GHz source, phase_dly at mid code, three slicers
@@ -79,7 +80,8 @@ echo vref_code0_v = $&code0
 echo vref_code255_v = $&code255
 alterparam vmid = $&middle
 reset
-tran 1p 4.55n
+* the last decision is read 150 ps after clock rise 16, at 4.35 ns at ss_hot
+tran 1p 4.45n
 
 * ------------------------------------------------------------------------------
 * Decisions, 150 ps after each clock rise
