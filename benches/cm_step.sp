@@ -15,9 +15,8 @@ vbench  VBENCH  0  {vdd}
 * reference through the bench mirror, as in the lane
 xiref   VBENCH  0  IREF  bench_iref
 * Every operating point of this deck ends in gmin stepping, because the first
-* Newton pass meets a singular matrix, so the direct pass is skipped and gmin
-* falls by a factor of 100 a step.
-.option rshunt=1e9 klu noopiter gminfactor=100
+* Newton pass meets a singular matrix, so the direct pass is skipped.
+.option rshunt=1e9 klu noopiter
 ven     ENSRC   0  {vdd}
 xen     VBENCH  0  ENSRC  EN  bench_buf
 xbias   VDD  0  IREF  EN  VBN  VBP  cm_bias

@@ -74,8 +74,8 @@ def deck(header, netlist, seeded, codes, vdd, half_range, steps, title, record_f
         f".include {ROOT / 'spice' / 'bench_drivers.sp'}",
         # A shunt of 1 Tohm on every node lets the operating point converge
         # where the slicers' tails float with the clock low. The operating
-        # point always ends in gmin stepping, which takes about a quarter
-        # fewer iterations with gmin falling by 100 a step.
+        # point always ends in gmin stepping, which takes 11 to 39 % fewer
+        # iterations over the corners with gmin falling by 100 a step.
         f".option klu rshunt=1e12 gminfactor=100 method={method}",
         *seeded,
         "VDD    VDD    0 {vdd}",

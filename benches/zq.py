@@ -46,9 +46,8 @@ def sweep_deck(header, netlist, vdd, pu_count, sweep, record_file):
     lines = common(header, netlist, f"{sweep} sweep")
     lines += [
         "* The direct Newton pass fails here even with 1,000 iterations, so every",
-        "* point ends in gmin stepping. The pass is skipped, and gmin falls by a",
-        "* factor of 100 a step.",
-        ".option noopiter gminfactor=100",
+        "* point ends in gmin stepping, and the pass is skipped.",
+        ".option noopiter",
         "* one unit slice each way, pad held at VDDQ/2",
         "XUP VDDQ VSS VDDQ VDDQ VSS padu sst_slice",
         "VPADU padu 0 {vdd/2}",

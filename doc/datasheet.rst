@@ -348,10 +348,10 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - qmux and predrivers under their bus load, TAPEN low and high, MAIN and POST against the bits sent (finding 4)
      - main_tapen0_errors, main_tapen1_errors, post_tapen0_errors, post_tapen1_errors, post_tapen0_uis, post_tapen1_uis
    * - cm_ripple
-     - cm_bias and cm_boost under 16 GBd PRBS at the pad, sinks on branches 0 and 1 and a push on branch 2, reference through bench_iref (finding 6)
+     - cm_bias and cm_boost under 16 GBd PRBS at the pad, sinks on branches 0 and 1 and a push on branch 2, reference through bench_iref; one PRBS7 period measured after 0.5 ns of level 0 and 80 symbols of warm-up (finding 6)
      - vbn_ripple_mv, vbp_ripple_mv, ripple_windows
    * - cm_step
-     - cm_boost at level 0: all 64 codes of branch 0 and the carry codes of branches 1 and 2, full scale of each branch at 0.245 V and its output resistance, reference through bench_iref (findings 9, 11)
+     - cm_boost at level 0, one operating point a code: all 64 codes of branch 0 and the carry codes of branches 1 and 2, full scale of each branch at 0.245 V and its output resistance, reference through bench_iref (findings 9, 11)
      - step_max_mv, full_scale_ma, steps_measured, forced_points
    * - driver
      - ``benches/driver.py``: block runs and training at the corner, then held-symbol DC decks of tx_driver with the trained codes (swing and level ratio with TAPEN low and the far end on rx_term, output impedance at each level with the pad forced 5 mV either side), and a PRBS7 transient from the ser2 stages through the pad into the channel with the far end on rx_term, 40 counted symbols after 12 of lead-in
@@ -383,6 +383,43 @@ The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once i
 The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Two faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, and ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. A third, ``tests/faults/cm_boost_branch_select.patch`` (branch 1 and 2 selects swapped), is written for the model bench's ramp row and is not registered while that row is not met at every corner.
 
 The CI run of this release (``bash .ci/run`` on a clean clone, 8 cores) took 2,874 s of wall time and 19,854 CPU seconds (331 CPU minutes, user and system time of ``/usr/bin/time``), of which the bench runs of section 3.3 take 19,290 s and the fault reruns most of the rest. The lane takes 1,870 to 2,590 s a corner (ss_cold runs its transient with the default solver after KLU's operating point failed), the driver bench 768 to 830 s and the model bench 456 to 509 s, each with about 300 s of block runs and training. That is over the plan's budget of 200 CPU minutes, so CI would not finish within its 120 minutes on a 2-core machine; the overrun is listed in ``signoff/pending``.
+
+After that run the cm_ripple, cm_step, strongarm, zq and slicer benches were shortened without changing what their rows hold (Failures, sections 9.1 and 9.2). cm_ripple simulates 13.5 ns instead of 19.4 ns, cm_step solves 97 operating points instead of 99, both tie their static codes to the rails as the lane does, the strongarm bench uses KLU and stops 100 ps earlier, and the zq sweeps and the slicer bench's operating points take fewer gmin steps. The table below gives their CPU seconds before and after at tt and after at ss_hot (user and system time of ``/usr/bin/time`` around ``signoff sim signoff/segboostdq.toml BENCH --corner CORNER -j 1``, schematic), with the seconds that the CI run recorded for each bench at ss_hot. cm_ripple's tt figure before is that of its deck run by ngspice alone. The machine was shared with other runs, which moved the CPU time of one deck by up to 15 % between two runs, so the strongarm and slicer figures show no change beyond that spread: the strongarm bench takes 4 % fewer iterations, and the slicer bench's two operating points about 280 fewer each. Every row's figure came out the same at both corners, except cm_ripple's ripple, which moved by less than 0.001 mV, and its level-0 shift in traffic, which moved by 0.0014 mV at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Bench
+     - tt, before
+     - tt, after
+     - ss_hot, CI run
+     - ss_hot, after
+   * - cm_ripple
+     - 330
+     - 166
+     - 376
+     - 174
+   * - cm_step
+     - 158
+     - 137
+     - 156
+     - 108
+   * - strongarm
+     - 55
+     - 41
+     - 54
+     - 45
+   * - zq
+     - 43
+     - 31
+     - 31
+     - 26
+   * - slicer
+     - 115
+     - 119
+     - 128
+     - 134
 
 Mismatch is simulated in the slicer bench only, with 20 fixed seeds. The OpenROAD flow of the controller is not built, and its rows stand in ``signoff/pending``.
 

@@ -416,3 +416,16 @@ On the characterized tt set, a 40 C rise in idle together with a C0 written two 
 -----------------------------------------
 
 On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. A sweep of the Plant at ss_hot with the codes of the failed run (scratch) shows the cause: with the middle references from the DC step, the middle slicers make 7 to 19 errors in 72 samples at every phase code, and the fewest errors (0 to 2 in 72) come with the middle references about 18 codes (36 mV) higher. The held levels 1 and 2 do not straddle the traffic eye symmetrically at that corner, so the middle reference from DC, which the plan trusts, is too far off for step 6 to see an eye. Not resolved: step 6 would need to search the middle reference together with the phase, and even then the middle eye at ss_hot is barely open on this model. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).
+
+9 Block bench run time
+======================
+
+9.1 Block benches over their CPU budget
+---------------------------------------
+
+In the CI run of this release, cm_ripple took about 380 CPU s a corner, cm_step 150 to 207, the strongarm bench about 55 and the zq bench 31 to 48, so these four alone needed about 45 CPU minutes for four corners against 16 for all block benches (segboostdq architecture, section 8). A copy of the cm_ripple deck at tt with ``rusage`` took 329 CPU s for 20,453 accepted time points over 19.4 ns, 2.9 iterations a point, of which 299 s were device loads. Its first PRBS7 period only served as warm-up: the ripple of the windows that start 51 or more symbols into the traffic came out within 0.001 mV of the same windows one period later, and the held level 0 read the same over 0.2 to 0.5 ns as over 1.5 to 2.9 ns. The bench now holds level 0 for 0.5 ns and runs 80 symbols of warm-up ahead of the measured period, whose 127 symbols, 7 windows and 31 level-0 symbols are unchanged, and the branch codes are tied to the rails as in the lane. It gives 0.912 and 0.123 mV of ripple at tt, as before, in 166 CPU s. The strongarm bench now uses KLU and stops 100 ps after its last read, which takes 4 % fewer iterations (15,037 against 15,718 at tt), while its 16 decisions still need 4.4 ns at a 1 ps step. Shown by ``signoff sim signoff/segboostdq.toml BENCH --corner tt -j 1`` before and after, schematic.
+
+9.2 Operating points that always end in gmin stepping
+-----------------------------------------------------
+
+Every operating point of cm_step, of the zq sweeps and of the slicer bench ended in dynamic gmin stepping, which starts again from zero each time, so a deck of many operating points pays for each one in full. In cm_step the first Newton pass meets a singular matrix (at internal nodes of cm_boost's devices and at VBN) and fails at once. In the zq sweeps the direct pass did not converge even with 1,000 iterations. A DC sweep with two code bits as its sources did not help, because ngspice went through gmin stepping at every point of it, and classic gmin stepping failed and fell back to source stepping. Skipping the direct pass (``noopiter``) cut the iterations of the zq pull-up sweep from 18,271 to 13,325 at tt, 7,185 to 2,744 at ss_hot, 10,738 to 2,891 at ss_cold and 12,605 to 7,832 at ff_cold, and those of cm_step by 1 %. Letting gmin fall by 100 a step (``gminfactor=100``) cut the slicer bench's operating point from 1,073 to 790 iterations at tt, 621 to 554 at ss_hot and 1,391 to 855 at ss_cold, but it cost cm_step 15 % more iterations at ss_hot and the zq sweep 78 % more at ss_hot, so only the slicer bench uses it. Every pad level, ZQ reading and slicer decision came out the same. cm_step now also drives its codes straight into the pins and solves code 0 once for all three branches, which leaves 97 operating points at about 1.1 CPU s each. Shown by copies of the cm_step deck (8 codes), of the zq pull-up sweep and of the slicer bench's untrimmed operating point at the corners named, with ``rusage``.
