@@ -428,4 +428,4 @@ In the CI run of this release, cm_ripple took about 380 CPU s a corner, cm_step 
 9.2 Operating points that always end in gmin stepping
 -----------------------------------------------------
 
-Every operating point of cm_step, of the zq sweeps and of the slicer bench ended in dynamic gmin stepping, which starts again from zero each time, so a deck of many operating points pays for each one in full. In cm_step the first Newton pass meets a singular matrix (at internal nodes of cm_boost's devices and at VBN) and fails at once. In the zq sweeps the direct pass did not converge even with 1,000 iterations. A DC sweep with two code bits as its sources did not help, because ngspice went through gmin stepping at every point of it, and classic gmin stepping failed and fell back to source stepping. Skipping the direct pass (``noopiter``) cut the iterations of the zq pull-up sweep from 18,271 to 13,325 at tt, 7,185 to 2,744 at ss_hot, 10,738 to 2,891 at ss_cold and 12,605 to 7,832 at ff_cold, and those of cm_step by 1 %. Letting gmin fall by 100 a step (``gminfactor=100``) cut the slicer bench's operating point from 1,073 to 790 iterations at tt, 621 to 554 at ss_hot and 1,391 to 855 at ss_cold, but it cost cm_step 15 % more iterations at ss_hot and the zq sweep 78 % more at ss_hot, so only the slicer bench uses it. Every pad level, ZQ reading and slicer decision came out the same. cm_step now also drives its codes straight into the pins and solves code 0 once for all three branches, which leaves 97 operating points at about 1.1 CPU s each. Shown by copies of the cm_step deck (8 codes), of the zq pull-up sweep and of the slicer bench's untrimmed operating point at the corners named, with ``rusage``.
+Every operating point of cm_step, of the zq sweeps and of the slicer bench ended in dynamic gmin stepping, which starts again from zero each time, so a deck of many operating points pays for each one in full. In cm_step the first Newton pass meets a singular matrix (at internal nodes of cm_boost's devices and at VBN) and fails at once. In the zq sweeps the direct pass did not converge even with 1,000 iterations. A DC sweep with two code bits as its sources did not help, because ngspice went through gmin stepping at every point of it, and classic gmin stepping failed and fell back to source stepping. Skipping the direct pass (``noopiter``) cut the iterations of the zq pull-up sweep from 18,271 to 13,325 at tt, 7,185 to 2,744 at ss_hot, 10,738 to 2,891 at ss_cold and 12,605 to 7,832 at ff_cold, and those of cm_step by 1 %. Letting gmin fall by 100 a step (``gminfactor=100``) cut the slicer bench's operating point from 1,073 to 790 iterations at tt, 621 to 554 at ss_hot and 1,391 to 855 at ss_cold, but it cost cm_step 15 % more iterations at ss_hot and the zq sweep 78 % more at ss_hot, so only the slicer bench uses it. Every pad level, ZQ reading and slicer decision came out the same. cm_step now also drives its codes straight into the pins and solves code 0 once for all three branches, which leaves 97 operating points at 1.1 to 1.4 CPU s each. Shown by copies of the cm_step deck (8 codes), of the zq pull-up sweep and of the slicer bench's untrimmed operating point at the corners named, with ``rusage``.
