@@ -348,10 +348,10 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - qmux and predrivers under their bus load, MAIN and POST against the bits sent, in one transient that sends the same PRBS7 words with TAPEN low and then high (finding 4)
      - main_tapen0_errors, main_tapen1_errors, post_tapen0_errors, post_tapen1_errors, post_tapen0_uis, post_tapen1_uis
    * - cm_ripple
-     - cm_bias and cm_boost under 16 GBd PRBS at the pad, sinks on branches 0 and 1 and a push on branch 2, reference through bench_iref (finding 6)
+     - cm_bias and cm_boost under 16 GBd PRBS at the pad, sinks on branches 0 and 1 and a push on branch 2, reference through bench_iref; one PRBS7 period measured after 0.5 ns of level 0 and 80 symbols of warm-up (finding 6)
      - vbn_ripple_mv, vbp_ripple_mv, ripple_windows
    * - cm_step
-     - cm_boost at level 0: all 64 codes of branch 0 and the carry codes of branches 1 and 2, full scale of each branch at 0.245 V and its output resistance, reference through bench_iref (findings 9, 11)
+     - cm_boost at level 0, one operating point a code: all 64 codes of branch 0 and the carry codes of branches 1 and 2, full scale of each branch at 0.245 V and its output resistance, reference through bench_iref (findings 9, 11)
      - step_max_mv, full_scale_ma, steps_measured, forced_points
    * - driver
      - ``benches/driver.py``: block runs and training at the corner, then held-symbol DC decks of tx_driver with the trained codes (swing and level ratio with TAPEN low and the far end on rx_term, output impedance at each level with the pad forced 5 mV either side), and a PRBS7 transient from the ser2 stages through the pad into the channel with the far end on rx_term, 40 counted symbols after 12 of lead-in
@@ -385,6 +385,42 @@ The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by `
 The CI run of this release (``bash .ci/run`` on a clean clone, 8 cores) took 2,874 s of wall time and 19,854 CPU seconds (331 CPU minutes, user and system time of ``/usr/bin/time``), of which the bench runs of section 3.3 take 19,290 s and the fault reruns most of the rest. The lane takes 1,870 to 2,590 s a corner (ss_cold runs its transient with the default solver after KLU's operating point failed), the driver bench 768 to 830 s and the model bench 456 to 509 s, each with about 300 s of block runs and training. That is over the plan's budget of 200 CPU minutes, so CI would not finish within its 120 minutes on a 2-core machine; the overrun is listed in ``signoff/pending``.
 
 The phase_dly, strobe and qmux benches spend about 90 % of their CPU time evaluating devices at the 1 ps step limit, with 3.1 to 3.3 Newton iterations a time point, so their cost follows the number of devices and the simulated time. KLU gave no measurable gain on them, because factoring and solving take about 5 % of the time. The phase_dly bench needs its 64.2 ns because every code is held for two clock periods. Its delay reaches 351 ps at ss_hot, more than one period, and no code change may meet a timed edge in flight. The strobe bench keeps a lead-in of 2.15 ns, because the phase spacings settle with a time constant of about 250 ps after the lines leave the idle level. The qmux bench sends both TAPEN values in one transient of 7.4 ns, the same PRBS7 words twice, in place of two runs of 4 ns with their own operating points. It prints the same figures as before, except q_to_main_tapen1_ps, which moved by 0.03 ps at tt and 0.06 ps at ss_hot with the time grid. CPU times on this machine vary with its load by up to half, and the same 2 ns of the phase_dly deck took 6.6 to 10.0 CPU s in six runs.
+After that run the cm_ripple, cm_step, strongarm, zq and slicer benches were shortened without changing what their rows hold (Failures, sections 10.1 and 10.2). cm_ripple simulates 13.5 ns instead of 19.4 ns, cm_step solves 97 operating points instead of 99, both tie their static codes to the rails as the lane does, the strongarm bench uses KLU and stops 100 ps earlier, and the zq sweeps and the slicer bench's operating points take fewer gmin steps. The table below gives their CPU seconds before and after at tt and after at ss_hot (user and system time of ``/usr/bin/time`` around ``signoff sim signoff/segboostdq.toml BENCH --corner CORNER -j 1``, schematic), with the seconds that the CI run recorded for each bench at ss_hot. cm_ripple's tt figure before is that of its deck run by ngspice alone. The machine was shared with other runs, which moved the CPU time of one deck by up to 15 % between two runs, so the strongarm and slicer figures show no change beyond that spread: the strongarm bench takes 4 % fewer iterations, and the slicer bench's two operating points about 280 fewer each. Every row's figure came out the same at both corners, except cm_ripple's ripple, which moved by less than 0.001 mV, and its level-0 shift in traffic, which moved by 0.0014 mV at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Bench
+     - tt, before
+     - tt, after
+     - ss_hot, CI run
+     - ss_hot, after
+   * - cm_ripple
+     - 330
+     - 166
+     - 376
+     - 174
+   * - cm_step
+     - 158
+     - 137
+     - 156
+     - 108
+   * - strongarm
+     - 55
+     - 41
+     - 54
+     - 45
+   * - zq
+     - 43
+     - 31
+     - 31
+     - 26
+   * - slicer
+     - 115
+     - 119
+     - 128
+     - 134
 
 Mismatch is simulated in the slicer bench only, with 20 fixed seeds. The OpenROAD flow of the controller is not built, and its rows stand in ``signoff/pending``.
 
