@@ -418,12 +418,13 @@ On the characterized tt set, a 40 C rise in idle together with a C0 written two 
 On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. A sweep of the Plant at ss_hot with the codes of the failed run (scratch) shows the cause: with the middle references from the DC step, the middle slicers make 7 to 19 errors in 72 samples at every phase code, and the fewest errors (0 to 2 in 72) come with the middle references about 18 codes (36 mV) higher. The held levels 1 and 2 do not straddle the traffic eye symmetrically at that corner, so the middle reference from DC, which the plan trusts, is too far off for step 6 to see an eye. Not resolved: step 6 would need to search the middle reference together with the phase, and even then the middle eye at ss_hot is barely open on this model. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).
 
 9 Block run cost
-=========
+================
+
 9.1 Phase run stop lost between transients
 ------------------------------------------
 
 The phase run ran its top code first and stopped each other code at 0.35 ns plus the top code's delay, taken from a vector made with ``let`` after the first transient. The vector belonged to that transient's plot, so the second ``tran`` found no such variable, ran no analysis, and the later measures printed the first code's delay again. The log's error lines failed the run, so no figure came from it. The stop is now copied into a control variable (``set``) before the next transient, and every code gives its own delay again (139.9 to 266.5 ps at tt, 0 C, as before the change). Model bench, tt, run ``phase_0``, schematic.
-=======
+
 10 Block bench run time
 =======================
 
