@@ -22,6 +22,8 @@ CORNER_TRAFFIC_WORDS = 256
 # reading adds half a step more
 LEVEL_MATCH_LSB = 1.5
 WORKERS = 2
+EXIT_ROUNDS = 0x044
+EXIT_UNSETTLED = 1 << 30
 
 
 # ------------------------------------------------------------------------------
@@ -64,6 +66,8 @@ def bad_writes():
         [A.CAL_SETTLE, 1, None],
         [A.SYMBOL_COUNT, 9, None],
         [A.TIMEOUT, 0, None],
+        [EXIT_ROUNDS, 0, None],
+        [EXIT_ROUNDS, 64, None],
         [A.STATUS, 1, None],
         [A.CTRL, 4, None],
         [0x3FC, 1, None],
@@ -98,6 +102,12 @@ def scenarios():
         {"kind": "idle", "windows": 3, "idle_words": 100},
         {"kind": "traffic", "words": CORNER_TRAFFIC_WORDS},
     ])
+    cases["idle_exit_0_100c"] = {"model_set": modelset.load_corner("ss_cold"), "temp_c": 0.0, "seed": 1,
+                                 "lanes": [0], "actions": [
+                                     {"kind": "train"}, {"kind": "traffic", "words": TRAFFIC_WORDS},
+                                     {"kind": "set", "values": {"temperature_c": 100.0}},
+                                     {"kind": "idle", "windows": 3, "idle_words": 200},
+                                     {"kind": "traffic", "words": CORNER_TRAFFIC_WORDS}]}
     cases["rzq_open"] = corner_spec("tt", [
         {"kind": "train"},
         {"kind": "set", "values": {"rzq_open": True}},
@@ -236,13 +246,15 @@ def judge(name, result, reference):
         judged.append(("phase_outward", problems, notes))
         return judged
 
-    elif name == "idle_exit_65c":
-        problems += check_training(result)
+    elif name in ("idle_exit_65c", "idle_exit_0_100c"):
+        problems += check_training(result, "ss_cold" if name == "idle_exit_0_100c" else "tt")
         idle, traffic = result["actions"][3], result["actions"][4]
+        unsettled = int(bool(idle["status"] & EXIT_UNSETTLED))
         notes.append(f"exit in {idle['exit_words']} words, phases {idle['inside']['lanes']['0']['phase']} "
-                     f"in idle, {traffic['errors']['0']} errors in {traffic['decisions']} decisions after exit")
+                     f"in idle, {traffic['errors']['0']} errors in {traffic['decisions']} decisions after exit, "
+                     f"exit unsettled {unsettled}")
         if not idle["back"] or traffic["errors"]["0"] != 0 or traffic["cal_fail"]:
-            problems.append(f"{traffic['errors']['0']} errors after idle exit at 65 C, cal_fail {traffic['cal_fail']}")
+            problems.append(f"{traffic['errors']['0']} errors after idle exit, cal_fail {traffic['cal_fail']}")
 
     elif name == "rzq_open":
         # RZQ open: cal-fail raised, then the counts stay where they froze

@@ -83,6 +83,7 @@ module dq_byte_ctrl (
     logic [5:0]   vref_span;
     logic [5:0]   phase_span;
     logic [15:0]  exit_settle;
+    logic [5:0]   exit_rounds;
     logic [15:0]  timeout;
 
     logic [7:0]   pu_we, pd_we, post_we, offset_we;
@@ -107,7 +108,9 @@ module dq_byte_ctrl (
     logic [1:0] zq_mode, level_mode, phase_mode;
     logic [7:0] zq_done, level_done, offset_done, symbol_done, phase_done, vref_done, check_done;
     logic [7:0] zq_fail, level_fail, offset_fail, symbol_fail, phase_fail, vref_fail, check_fail;
-    logic       lane_tapen, lane_cm_en, traffic;
+    logic [7:0] phase_centred, vref_centred;
+    logic       vref_track;
+    logic       lane_tapen, lane_cm_en, traffic, long_checks, exit_unsettled;
 
     regs registers (
         .clk               (clk_word),
@@ -120,6 +123,7 @@ module dq_byte_ctrl (
         .prdata            (prdata),
         .pready            (pready),
         .status            (status),
+        .exit_unsettled    (exit_unsettled),
         .lane_fail         (lane_fail),
         .lane_frozen       (lane_frozen),
         .traffic_errors    (traffic_errors),
@@ -139,6 +143,7 @@ module dq_byte_ctrl (
         .vref_span         (vref_span),
         .phase_span        (phase_span),
         .exit_settle       (exit_settle),
+        .exit_rounds       (exit_rounds),
         .timeout           (timeout),
         .pu_we             (pu_we),
         .pd_we             (pd_we),
@@ -172,6 +177,7 @@ module dq_byte_ctrl (
         .lane_enable    (lane_enable),
         .timeout        (timeout),
         .exit_settle    (exit_settle),
+        .exit_rounds    (exit_rounds),
         .zq_done        (zq_done),     .zq_fail     (zq_fail),
         .level_done     (level_done),  .level_fail  (level_fail),
         .offset_done    (offset_done), .offset_fail (offset_fail),
@@ -179,6 +185,8 @@ module dq_byte_ctrl (
         .phase_done     (phase_done),  .phase_fail  (phase_fail),
         .vref_done      (vref_done),   .vref_fail   (vref_fail),
         .check_done     (check_done),  .check_fail  (check_fail),
+        .phase_centred  (phase_centred),
+        .vref_centred   (vref_centred),
         .zq_start       (zq_start),
         .zq_mode        (zq_mode),
         .level_start    (level_start),
@@ -188,12 +196,15 @@ module dq_byte_ctrl (
         .phase_start    (phase_start),
         .phase_mode     (phase_mode),
         .vref_start     (vref_start),
+        .vref_track     (vref_track),
         .check_start    (check_start),
         .tapen          (lane_tapen),
         .cm_en          (lane_cm_en),
         .traffic        (traffic),
+        .long_checks    (long_checks),
         .train_done     (train_done),
         .cal_fail       (cal_fail),
+        .exit_unsettled (exit_unsettled),
         .lane_fail      (lane_fail),
         .status         (status)
     );
@@ -246,6 +257,7 @@ module dq_byte_ctrl (
         logic [1:0]  level_symbol, offset_symbol;
         logic [1:0]  zq_frozen;
         logic        level_frozen;
+        logic        vref_frozen;
         logic [26:0] level_readings;
 
         logic        offset_meas, phase_meas, vref_meas;
@@ -334,7 +346,7 @@ module dq_byte_ctrl (
             .readings     (level_readings)
         );
 
-        assign lane_frozen[4*l +: 4] = {1'b0, level_frozen, zq_frozen[1], zq_frozen[0]};
+        assign lane_frozen[4*l +: 4] = {vref_frozen, level_frozen, zq_frozen[1], zq_frozen[0]};
 
         // Receive checks
         assign meas_start = offset_meas | phase_meas | vref_meas | check_start[l];
@@ -354,7 +366,7 @@ module dq_byte_ctrl (
             .lag_target     (symbol_offset_code[7*l +: 7]),
             .expect_zero    (offset_hold),
             .start          (meas_start),
-            .long_window    (check_start[l] | final_check),
+            .long_window    (check_start[l] | final_check | long_checks),
             .settle_words   (rx_settle),
             .window_words   (check_words),
             .traffic_enable (traffic),
@@ -400,6 +412,7 @@ module dq_byte_ctrl (
             .edge_low    (edge_low),
             .edge_high   (edge_high),
             .found       (found),
+            .centred     (phase_centred[l]),
             .done        (phase_done[l]),
             .fail        (phase_fail[l])
         );
@@ -428,6 +441,7 @@ module dq_byte_ctrl (
             .clk        (clk_word),
             .rst_n      (rst_word_n),
             .start      (vref_start[l]),
+            .track      (vref_track),
             .span       (vref_span),
             .vref_codes (vref[96*l +: 96]),
             .meas_start (vref_meas),
@@ -435,6 +449,8 @@ module dq_byte_ctrl (
             .counts     (counts),
             .vref_we    (centre_vref_we),
             .vref_wd    (centre_vref_wd),
+            .centred    (vref_centred[l]),
+            .frozen     (vref_frozen),
             .done       (vref_done[l]),
             .fail       (vref_fail[l])
         );

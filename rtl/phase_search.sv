@@ -6,7 +6,7 @@ module phase_search (
     input  logic        clk,
     input  logic        rst_n,
     input  logic        start,
-    input  logic [1:0]  mode,          // 0 sweep on middle slicers, 1 sweep on all, 2 track
+    input  logic [1:0]  mode,          // 0 sweep on middle slicers, 1 sweep on all, 2 track, 3 exit
     input  logic        coarse,        // every fourth code over the whole range
     input  logic [5:0]  span,          // otherwise every code within span of the present one
     input  logic [27:0] phase_codes,
@@ -18,13 +18,15 @@ module phase_search (
     output logic [27:0] edge_low,      // first passing code of each span
     output logic [27:0] edge_high,     // last passing code of each span
     output logic [3:0]  found,
+    output logic        centred,       // both inner codes of every phase passed
     output logic        done,
     output logic        fail
 );
 
     localparam logic [3:0] IDLE = 4'd0, PROBE = 4'd1, SWEEP = 4'd2, CHECK_LOW = 4'd3,
                            CHECK_HIGH = 4'd4, CENTRE = 4'd5, WALK_CENTRE = 4'd6,
-                           WALK_DOWN = 4'd7, WALK_UP = 4'd8, WALK_TURN = 4'd9, WALK_END = 4'd10;
+                           WALK_DOWN = 4'd7, WALK_UP = 4'd8, WALK_TURN = 4'd9, WALK_END = 4'd10,
+                           HUNT = 4'd11;
 
     logic [3:0]  state;
     logic [3:0]  after_probe;
@@ -43,6 +45,14 @@ module phase_search (
     logic [27:0] centre;
     logic        lost;
     logic [19:0] lost_windows;      // windows in a row whose centre failed, 5 bits a phase
+
+    // Exit search for a passing code when the centre itself fails
+    logic        hunt_enable;
+    logic        hunted;
+    logic [3:0]  hunting;
+    logic [3:0]  centre_passed;
+    logic [5:0]  hunt_distance;
+    logic        hunt_high;
 
     // Tracking probes one code inside each end of the error-free span
     logic [27:0] inner_low;
@@ -65,6 +75,22 @@ module phase_search (
         return 7'(({1'b0, low} + {1'b0, high}) >> 1);
     endfunction
 
+    // Codes distance away from each centre on one side, the other side at a range end
+    function automatic logic [27:0] hunt_codes(input logic [27:0] centres, input logic [3:0] mask,
+                                               input logic [5:0] distance, input logic high);
+        logic [7:0] below, above;
+        hunt_codes = centres;
+        for (int p = 0; p < 4; p++)
+            if (mask[p]) begin
+                below = {1'b0, centres[7*p +: 7]} - {2'b0, distance};
+                above = {1'b0, centres[7*p +: 7]} + {2'b0, distance};
+                if (high)
+                    hunt_codes[7*p +: 7] = (above <= 8'd127) ? above[6:0] : below[6:0];
+                else
+                    hunt_codes[7*p +: 7] = below[7] ? above[6:0] : below[6:0];
+            end
+    endfunction
+
     // Working values of the sequential block
     logic [27:0]        window_low;
     logic [7:0]         next_index;
@@ -77,6 +103,8 @@ module phase_search (
     logic               saturated;
     logic [3:0]         keep;
     logic [27:0]        probe;
+    logic [3:0]         left;
+    logic [5:0]         next_distance;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -91,6 +119,8 @@ module phase_search (
             saturated   = '0;
             keep        = '0;
             probe       = '0;
+            left        = '0;
+            next_distance = '0;
             state       <= IDLE;
             after_probe <= IDLE;
             waiting     <= 1'b0;
@@ -108,6 +138,13 @@ module phase_search (
             centre      <= '0;
             lost        <= 1'b0;
             lost_windows <= '0;
+            hunt_enable <= 1'b0;
+            hunted      <= 1'b0;
+            hunting     <= '0;
+            centre_passed <= '0;
+            hunt_distance <= '0;
+            hunt_high   <= 1'b0;
+            centred     <= 1'b0;
             meas_start  <= 1'b0;
             phase_we    <= '0;
             phase_wd    <= '0;
@@ -128,7 +165,11 @@ module phase_search (
                         all_slicers <= (mode != 2'd0);
                         stride_four <= coarse;
                         lost        <= 1'b0;
-                        if (mode == 2'd2) begin
+                        centred     <= 1'b0;
+                        hunt_enable <= (mode == 2'd3);
+                        hunted      <= 1'b0;
+                        hunting     <= '0;
+                        if (mode[1]) begin
                             centre   <= phase_codes;
                             phase_we <= '1;
                             phase_wd <= inner_low;
@@ -217,7 +258,11 @@ module phase_search (
                     both_failed = '0;
                     saturated   = 1'b0;
                     for (int p = 0; p < 4; p++) begin
-                        if (!low_passed[p] && passed[p]) begin
+                        if (hunt_enable) begin
+                            // Exit: any failing inner code finds both edges again
+                            if (!low_passed[p] || !passed[p])
+                                both_failed[p] = 1'b1;
+                        end else if (!low_passed[p] && passed[p]) begin
                             if (centre[7*p +: 7] == 7'd127 || edge_high[7*p +: 7] == 7'd127)
                                 saturated = 1'b1;
                             else begin
@@ -240,6 +285,7 @@ module phase_search (
                     end
                     centre   <= next_centre;
                     lost     <= saturated;
+                    centred  <= (low_passed & passed) == 4'hf;
                     walking  <= both_failed;
                     phase_we <= '1;
                     phase_wd <= next_centre;
@@ -254,35 +300,78 @@ module phase_search (
                     end
                 end
 
-                // Outward search from a passing centre. A failing centre keeps its code for
-                // the next window, and cal-fail follows only after 16 such windows in a row,
-                // so one noisy probe does not end tracking.
+                // Outward search from a passing centre. In a refresh window a failing centre
+                // keeps its code for the next window, and cal-fail follows only after 16 such
+                // windows in a row, so one noisy probe does not end tracking. On idle exit the
+                // eye may have moved past the centre, so codes on both sides are tried first.
                 WALK_CENTRE: begin : walk_centre
                     probe = phase_wd;
                     keep  = '0;
-                    for (int p = 0; p < 4; p++)
-                        if (walking[p]) begin
-                            if (!passed[p]) begin
-                                if (lost_windows[5*p +: 5] >= 5'd15)
-                                    lost <= 1'b1;
-                                if (lost_windows[5*p +: 5] != 5'd16)
-                                    lost_windows[5*p +: 5] <= lost_windows[5*p +: 5] + 5'd1;
-                            end else begin
-                                lost_windows[5*p +: 5] <= '0;
-                                edge_low[7*p +: 7]  <= centre[7*p +: 7];
-                                edge_high[7*p +: 7] <= centre[7*p +: 7];
-                                if (centre[7*p +: 7] != 7'd0) begin
-                                    keep[p] = 1'b1;
-                                    probe[7*p +: 7] = centre[7*p +: 7] - 7'd1;
+                    if (hunt_enable && !hunted && (walking & ~passed) != 4'd0) begin
+                        hunted        <= 1'b1;
+                        hunting       <= walking & ~passed;
+                        centre_passed <= walking & passed;
+                        hunt_distance <= 6'd1;
+                        hunt_high     <= 1'b0;
+                        phase_we      <= '1;
+                        phase_wd      <= hunt_codes(centre, walking & ~passed, 6'd1, 1'b0);
+                        after_probe   <= HUNT;
+                        state         <= PROBE;
+                    end else begin
+                        for (int p = 0; p < 4; p++)
+                            if (walking[p]) begin
+                                if (!passed[p]) begin
+                                    if (hunted || lost_windows[5*p +: 5] >= 5'd15)
+                                        lost <= 1'b1;
+                                    if (lost_windows[5*p +: 5] != 5'd16)
+                                        lost_windows[5*p +: 5] <= lost_windows[5*p +: 5] + 5'd1;
+                                end else begin
+                                    lost_windows[5*p +: 5] <= '0;
+                                    edge_low[7*p +: 7]  <= centre[7*p +: 7];
+                                    edge_high[7*p +: 7] <= centre[7*p +: 7];
+                                    if (centre[7*p +: 7] != 7'd0) begin
+                                        keep[p] = 1'b1;
+                                        probe[7*p +: 7] = centre[7*p +: 7] - 7'd1;
+                                    end
                                 end
                             end
+                        walking  <= walking & passed;
+                        active   <= keep;
+                        phase_we <= '1;
+                        phase_wd <= probe;
+                        after_probe <= WALK_DOWN;
+                        state    <= (keep != 4'd0) ? PROBE : WALK_TURN;
+                    end
+                end
+
+                // Codes one step further out each probe, below then above the centre.
+                // A passing code becomes the centre that the walk starts from.
+                HUNT: begin : hunt
+                    next_centre = centre;
+                    left        = hunting;
+                    for (int p = 0; p < 4; p++)
+                        if (hunting[p] && passed[p]) begin
+                            next_centre[7*p +: 7] = phase_wd[7*p +: 7];
+                            left[p] = 1'b0;
                         end
-                    walking  <= walking & passed;
-                    active   <= keep;
-                    phase_we <= '1;
-                    phase_wd <= probe;
-                    after_probe <= WALK_DOWN;
-                    state    <= (keep != 4'd0) ? PROBE : WALK_TURN;
+                    centre_passed <= centre_passed | (hunting & ~left);
+                    next_distance = hunt_high ? hunt_distance + 6'd1 : hunt_distance;
+                    centre <= next_centre;
+                    if (left == 4'd0 || next_distance > span || next_distance == 6'd0) begin
+                        hunting  <= '0;
+                        passed   <= centre_passed | (hunting & ~left);
+                        phase_we <= '1;
+                        phase_wd <= next_centre;
+                        state    <= WALK_CENTRE;
+                    end else begin
+                        hunting       <= left;
+                        hunt_distance <= next_distance;
+                        hunt_high     <= !hunt_high;
+                        phase_we      <= '1;
+                        phase_wd      <= hunt_codes(next_centre, left, next_distance, !hunt_high);
+                        after_probe   <= HUNT;
+                        state         <= PROBE;
+                    end
                 end
 
                 WALK_DOWN, WALK_UP: begin : walk

@@ -17,8 +17,9 @@ module regs (
 
     // Status
     input  logic [15:0]  status,
+    input  logic         exit_unsettled,
     input  logic [7:0]   lane_fail,
-    input  logic [31:0]  lane_frozen,       // pull-up, pull-down, levels, phases per lane
+    input  logic [31:0]  lane_frozen,       // pull-up, pull-down, levels, references per lane
     input  logic [127:0] traffic_errors,
     input  logic         tapen,
 
@@ -38,6 +39,7 @@ module regs (
     output logic [5:0]   vref_span,
     output logic [5:0]   phase_span,
     output logic [15:0]  exit_settle,
+    output logic [5:0]   exit_rounds,
     output logic [15:0]  timeout,
 
     // Loop writes
@@ -75,7 +77,7 @@ module regs (
                            POST_COUNT  = 10'h018, CAL_SETTLE = 10'h01c, RX_SETTLE   = 10'h020,
                            CHECK_WORDS = 10'h024, SYM_FIRST  = 10'h028, SYM_COUNT   = 10'h02c,
                            VREF_SPAN   = 10'h030, EXIT_SETTLE = 10'h034, TIMEOUT    = 10'h038,
-                           BAD_ADDRESS = 10'h03c, PHASE_SPAN = 10'h040;
+                           BAD_ADDRESS = 10'h03c, PHASE_SPAN = 10'h040, EXIT_ROUNDS = 10'h044;
 
     localparam logic [6:0] L_COUNT_PU = 7'h00, L_COUNT_PD = 7'h04, L_LEVEL = 7'h08, L_POST = 7'h14,
                            L_VREF = 7'h20, L_PHASE = 7'h50, L_OFFSET = 7'h60, L_ERRORS = 7'h64,
@@ -153,6 +155,7 @@ module regs (
                 VREF_SPAN:    accept = in_range(pwdata, 1, 63);
                 PHASE_SPAN:   accept = in_range(pwdata, 1, 63);
                 EXIT_SETTLE:  accept = in_range(pwdata, 1, 65535);
+                EXIT_ROUNDS:  accept = in_range(pwdata, 1, 63);
                 TIMEOUT:      accept = in_range(pwdata, 1, 65535);
                 default:      accept = 1'b0;
             endcase
@@ -198,6 +201,7 @@ module regs (
             vref_span         <= 6'd16;
             phase_span        <= 6'd16;
             exit_settle       <= 16'd64;
+            exit_rounds       <= 6'd8;
             timeout           <= 16'd256;
             count_pu          <= {8{6'd48}};
             count_pd          <= {8{6'd48}};
@@ -232,6 +236,7 @@ module regs (
                         VREF_SPAN:    vref_span         <= pwdata[5:0];
                         PHASE_SPAN:   phase_span        <= pwdata[5:0];
                         EXIT_SETTLE:  exit_settle       <= pwdata[15:0];
+                        EXIT_ROUNDS:  exit_rounds       <= pwdata[5:0];
                         TIMEOUT:      timeout           <= pwdata[15:0];
                         default: ;
                     endcase
@@ -286,7 +291,7 @@ module regs (
         if (psel && !pwrite && paddr[1:0] == 2'b00) begin
             if (!lane_space && paddr[11:10] == 2'b00)
                 case (paddr[9:0])
-                    STATUS:       prdata = {bad_write, 7'd0, lane_fail, status};
+                    STATUS:       prdata = {bad_write, exit_unsettled, 6'd0, lane_fail, status};
                     LANE_ENABLE:  prdata = {24'd0, lane_enable};
                     SWING:        prdata = {24'd0, swing_target};
                     ZQ_TARGET:    prdata = {23'd0, zq_target};
@@ -300,6 +305,7 @@ module regs (
                     VREF_SPAN:    prdata = {26'd0, vref_span};
                     PHASE_SPAN:   prdata = {26'd0, phase_span};
                     EXIT_SETTLE:  prdata = {16'd0, exit_settle};
+                    EXIT_ROUNDS:  prdata = {26'd0, exit_rounds};
                     TIMEOUT:      prdata = {16'd0, timeout};
                     BAD_ADDRESS:  prdata = {20'd0, bad_address};
                     default:      prdata = '0;

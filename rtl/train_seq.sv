@@ -11,6 +11,7 @@ module train_seq (
     input  logic [7:0]  lane_enable,
     input  logic [15:0] timeout,        // 256-cycle units
     input  logic [15:0] exit_settle,    // cycles
+    input  logic [5:0]  exit_rounds,    // re-centring checks on idle exit, each for phases and references
 
     // Loops of each lane: done and fail pulses
     input  logic [7:0]  zq_done,     input logic [7:0] zq_fail,
@@ -20,6 +21,8 @@ module train_seq (
     input  logic [7:0]  phase_done,  input logic [7:0] phase_fail,
     input  logic [7:0]  vref_done,   input logic [7:0] vref_fail,
     input  logic [7:0]  check_done,  input logic [7:0] check_fail,
+    input  logic [7:0]  phase_centred,
+    input  logic [7:0]  vref_centred,
 
     output logic [7:0]  zq_start,
     output logic [1:0]  zq_mode,
@@ -30,13 +33,16 @@ module train_seq (
     output logic [7:0]  phase_start,
     output logic [1:0]  phase_mode,
     output logic [7:0]  vref_start,
+    output logic        vref_track,
     output logic [7:0]  check_start,
 
     output logic        tapen,
     output logic        cm_en,
     output logic        traffic,
+    output logic        long_checks,
     output logic        train_done,
     output logic        cal_fail,
+    output logic        exit_unsettled,     // an idle exit ran out of rounds
     output logic [7:0]  lane_fail,
     output logic [15:0] status
 );
@@ -50,7 +56,7 @@ module train_seq (
                            VREF = 4'd8,        PHASE_ALL = 4'd9, CHECK = 4'd10,     TRAFFIC = 4'd11,
                            REFRESH = 4'd12,    IDLE = 4'd13,     EXIT_SETTLE = 4'd14, EXIT_CHECK = 4'd15;
 
-    localparam logic [2:0] R_PU = 3'd0, R_PD = 3'd1, R_LEVEL = 3'd2, R_POST = 3'd3, R_PHASE = 3'd4;
+    localparam logic [2:0] R_PU = 3'd0, R_PD = 3'd1, R_LEVEL = 3'd2, R_POST = 3'd3, R_RECEIVE = 3'd4;
 
     localparam int TRAFFIC_SETTLE = 16;
 
@@ -68,6 +74,8 @@ module train_seq (
     logic        after_idle;
     logic        level_stepped;
     logic        timed_out;
+    logic        receive_part;      // receive checks of a window or an exit: 0 phases, 1 references
+    logic [5:0]  rounds_left;
 
     // Done and fail of the loop that serves the present step
     logic [7:0] step_done;
@@ -81,15 +89,19 @@ module train_seq (
             LEVELS, POST:         begin step_done = level_done;  step_fail = level_fail;  end
             OFFSETS:              begin step_done = offset_done; step_fail = offset_fail; end
             SYMBOL:               begin step_done = symbol_done; step_fail = symbol_fail; end
-            PHASE_MID, PHASE_ALL,
-            EXIT_CHECK:           begin step_done = phase_done;  step_fail = phase_fail;  end
+            PHASE_MID, PHASE_ALL: begin step_done = phase_done;  step_fail = phase_fail;  end
             VREF:                 begin step_done = vref_done;   step_fail = vref_fail;   end
+            EXIT_CHECK:
+                if (receive_part) begin step_done = vref_done;  step_fail = vref_fail;  end
+                else              begin step_done = phase_done; step_fail = phase_fail; end
             CHECK:                begin step_done = check_done;  step_fail = check_fail;  end
             REFRESH:
                 case (sub_step)
                     R_PU, R_PD:      begin step_done = zq_done;    step_fail = zq_fail;    end
                     R_LEVEL, R_POST: begin step_done = level_done; step_fail = level_fail; end
-                    default:         begin step_done = phase_done; step_fail = phase_fail; end
+                    default:
+                        if (receive_part) begin step_done = vref_done;  step_fail = vref_fail;  end
+                        else              begin step_done = phase_done; step_fail = phase_fail; end
                 endcase
             default: ;
         endcase
@@ -104,6 +116,7 @@ module train_seq (
         phase_start  = '0;
         check_start  = '0;
         vref_start   = '0;
+        vref_track   = 1'b0;
         zq_mode      = 2'd0;
         level_mode   = 2'd0;
         phase_mode   = 2'd0;
@@ -118,7 +131,16 @@ module train_seq (
             VREF:      vref_start = {8{kick}} & lane_enable;
             PHASE_ALL: begin phase_start = {8{kick}} & lane_enable; phase_mode = 2'd1; end
             CHECK:     check_start = {8{kick}} & lane_enable;
-            EXIT_CHECK: begin phase_start = {8{kick}} & lane_enable; phase_mode = 2'd2; end
+            EXIT_CHECK:
+                // The first reference round on exit is a sweep, since the references may
+                // have moved further than one tracking step
+                if (receive_part) begin
+                    vref_start = {8{kick}} & lane_enable;
+                    vref_track = (rounds_left != exit_rounds);
+                end else begin
+                    phase_start = {8{kick}} & lane_enable;
+                    phase_mode  = 2'd3;
+                end
             REFRESH:
                 case (sub_step)
                     R_PU:    begin zq_start = {8{kick}} & lane_enable; zq_mode = 2'd2; end
@@ -126,7 +148,9 @@ module train_seq (
                     R_LEVEL: begin level_start = {8{kick}} & lane_enable;
                                    level_mode = after_idle ? 2'd2 : 2'd1; end
                     R_POST:  begin level_start = {8{kick}} & lane_enable; level_mode = 2'd3; end
-                    default: begin phase_start = {8{kick}} & lane_enable; phase_mode = 2'd2; end
+                    default:
+                        if (receive_part) begin vref_start = {8{kick}} & lane_enable; vref_track = 1'b1; end
+                        else              begin phase_start = {8{kick}} & lane_enable; phase_mode = 2'd2; end
                 endcase
             default: ;
         endcase
@@ -142,6 +166,7 @@ module train_seq (
         cm_en = !(step == WAIT_START || step == ZQ_PU || step == ZQ_PD || step == IDLE ||
                   (step == REFRESH && idle_mode));
         traffic = (step == TRAFFIC) && (traffic_wait == 5'd0);
+        long_checks = (step == EXIT_CHECK);
     end
 
     assign status = {1'b0, sub_step, timed_out, idle_mode, step == TRAFFIC, cal_fail, train_done,
@@ -159,6 +184,7 @@ module train_seq (
     logic               finished;
     logic               failed;
     logic               expired;
+    logic               settled;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -166,6 +192,7 @@ module train_seq (
             finished    = '0;
             failed      = '0;
             expired     = '0;
+            settled     = '0;
             step            <= WAIT_START;
             fail_step       <= '0;
             sub_step        <= '0;
@@ -180,6 +207,9 @@ module train_seq (
             after_idle      <= 1'b0;
             level_stepped   <= 1'b0;
             timed_out       <= 1'b0;
+            receive_part    <= 1'b0;
+            rounds_left     <= '0;
+            exit_unsettled  <= 1'b0;
             train_done      <= 1'b0;
             cal_fail        <= 1'b0;
             lane_fail       <= '0;
@@ -218,6 +248,8 @@ module train_seq (
                 idle_mode       <= 1'b0;
                 after_idle      <= 1'b0;
                 refresh_pending <= 1'b0;
+                receive_part    <= 1'b0;
+                exit_unsettled  <= 1'b0;
             end else if (expired && step != WAIT_START && step != TRAFFIC && step != IDLE) begin
                 // A step that overruns its time-out raises cal-fail; training stops there
                 cal_fail  <= 1'b1;
@@ -225,6 +257,7 @@ module train_seq (
                 timed_out <= 1'b1;
                 if (step == REFRESH || step == EXIT_SETTLE || step == EXIT_CHECK) begin
                     step         <= idle_mode ? IDLE : TRAFFIC;
+                    receive_part <= 1'b0;
                     traffic_wait <= 5'(TRAFFIC_SETTLE);
                 end else
                     step <= WAIT_START;
@@ -268,20 +301,40 @@ module train_seq (
                             settle_count <= exit_settle;
                         end
 
-                    // Stage on again: wait for the bias to settle, then check each phase once
+                    // Stage on again: wait for the bias to settle, then re-centre the phases
+                    // and then the references before traffic
                     EXIT_SETTLE:
                         if (settle_count <= 16'd1) begin
-                            step       <= EXIT_CHECK;
-                            kick       <= 1'b1;
-                            idle_mode  <= 1'b0;
-                            after_idle <= 1'b1;
+                            step         <= EXIT_CHECK;
+                            kick         <= 1'b1;
+                            idle_mode    <= 1'b0;
+                            after_idle   <= 1'b1;
+                            receive_part <= 1'b0;
+                            rounds_left  <= exit_rounds;
                         end else
                             settle_count <= settle_count - 16'd1;
 
+                    // Each check repeats until every code passed on both sides or the
+                    // rounds run out; a part left unsettled is shown in the status
                     EXIT_CHECK:
                         if (finished) begin
-                            step         <= TRAFFIC;
-                            traffic_wait <= 5'(TRAFFIC_SETTLE);
+                            settled = ((receive_part ? vref_centred : phase_centred) & lane_enable) == lane_enable;
+                            kick    <= 1'b1;
+                            if (!settled && rounds_left > 6'd1)
+                                rounds_left <= rounds_left - 6'd1;
+                            else begin
+                                if (!settled)
+                                    exit_unsettled <= 1'b1;
+                                if (!receive_part) begin
+                                    receive_part <= 1'b1;
+                                    rounds_left  <= exit_rounds;
+                                end else begin
+                                    receive_part <= 1'b0;
+                                    kick         <= 1'b0;
+                                    step         <= TRAFFIC;
+                                    traffic_wait <= 5'(TRAFFIC_SETTLE);
+                                end
+                            end
                         end
 
                     // One step of each loop per window; no level step or phase check in idle
@@ -298,14 +351,18 @@ module train_seq (
                                         sub_step <= R_LEVEL;
                                 R_LEVEL: begin
                                     after_idle <= 1'b0;
-                                    sub_step   <= after_idle ? R_PHASE : R_POST;
+                                    sub_step   <= after_idle ? R_RECEIVE : R_POST;
                                 end
-                                R_POST: sub_step <= R_PHASE;
-                                default: begin
-                                    step         <= TRAFFIC;
-                                    kick         <= 1'b0;
-                                    traffic_wait <= 5'(TRAFFIC_SETTLE);
-                                end
+                                R_POST: sub_step <= R_RECEIVE;
+                                default:
+                                    if (!receive_part)
+                                        receive_part <= 1'b1;
+                                    else begin
+                                        receive_part <= 1'b0;
+                                        step         <= TRAFFIC;
+                                        kick         <= 1'b0;
+                                        traffic_wait <= 5'(TRAFFIC_SETTLE);
+                                    end
                             endcase
                         end
 

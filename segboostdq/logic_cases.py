@@ -179,7 +179,8 @@ async def act_idle(bench, action):
     bench.tb.idle_req.value = 0
     first = bench.words
     back = await bench.wait_for(lambda: bench.step() == TRAFFIC, STEP_LIMIT_WORDS)
-    return {"entered": entered, "back": back, "exit_words": bench.words - first,
+    exit_words = bench.words - first
+    return {"entered": entered, "back": back, "exit_words": exit_words, "status": await bench.read(STATUS),
             "before": before, "inside": inside, "bumped": bumped, "windows": windows}
 
 
