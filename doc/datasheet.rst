@@ -750,7 +750,7 @@ The register block decodes byte addresses on 32-bit registers. The table below l
      - STATUS
      - 0
      - read only
-     - Bits 3:0 step (table 7.3), 7:4 failing step, 8 train_done, 9 cal_fail, 10 traffic, 11 idle, 12 time-out, 14:13 refresh sub-step, 23:16 failing lanes, 31 bad write
+     - Bits 3:0 step (table 7.3), 7:4 failing step, 8 train_done, 9 cal_fail, 10 traffic, 11 idle, 12 time-out, 14:13 refresh sub-step, 23:16 failing lanes, 30 last idle exit ran out of rounds, 31 bad write
    * - 0x008
      - LANE_ENABLE
      - 0xFF
@@ -821,6 +821,11 @@ The register block decodes byte addresses on 32-bit registers. The table below l
      - 16
      - 1 to 63
      - Phase codes swept either side of the present code in steps 4 and 6
+   * - 0x044
+     - EXIT_ROUNDS
+     - 8
+     - 1 to 63
+     - Checks on idle exit for the phases, and again for the references, before traffic
    * - lane + 0x00, 0x04
      - COUNT_PU, COUNT_PD
      - 48
@@ -860,7 +865,7 @@ The register block decodes byte addresses on 32-bit registers. The table below l
      - LANE_STATUS
      - 0
      - read only
-     - Bit 0 pull-up frozen, 1 pull-down frozen, 2 levels frozen, 4 lane failed
+     - Bit 0 pull-up frozen, 1 pull-down frozen, 2 levels frozen, 3 a reference frozen, 4 lane failed
 
 A bad write is refused as a whole: the register keeps its value, STATUS bit 31 is set until a write of CTRL bit 1, and BAD_ADDRESS holds the address. A write is bad when its address is not word aligned, not mapped or read only, or when its value lies outside the accepted range, including a 32-bit value that would fit the register's width only by truncation. The bus sees no wait state and no error response.
 
@@ -921,11 +926,11 @@ After reset the controller waits in step 0 with the current stages off and the c
 9.4 Refresh, idle and cal-fail
 ------------------------------
 
-In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, and one phase check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A sequence takes about 500 words at tt and completes even if the window closes first.
+In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, one phase check and one reference check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A reference check probes every slicer one code inside each end of the span that step 5 found, in the same way, and moves the reference and its span one code toward the side that still passes. When both probes fail, the span is narrowed by one code at each end. The phase and reference checks of a window, like steps 5 and 6, count errors over four times CHECK_WORDS, because shorter windows pass codes outside the eye often enough to offset the tracked centre. A sequence takes about 500 words at tt and completes even if the window closes first.
 
-A count may move 4 counts and a level code 8 codes from its trained value. A step that would go further, or a sixteenth window in a row that asks for a move in the same direction, freezes that loop and raises cal_fail; the codes then stay where they are. A phase code that would leave 0 to 127, or a phase whose present code fails in an outward search, raises cal_fail as well.
+A count may move 4 counts and a level code 8 codes from its trained value. A step that would go further, or a sixteenth window in a row that asks for a move in the same direction, freezes that loop and raises cal_fail; the codes then stay where they are. A phase code that would leave 0 to 127, or a phase whose present code fails in an outward search, raises cal_fail as well. A reference may move 8 codes from the value that step 5 or the last idle exit set. A step beyond that, or a sixteenth window in a row in which both probes fail on a span already narrowed to the reference itself, freezes that reference and raises cal_fail, and LANE_STATUS bit 3 shows it.
 
-idle_req in traffic turns the current stages off and keeps every code. Refresh windows in idle run the ZQ steps only, with no level step and no phase check. When idle_req falls, the stage is turned on, the controller waits EXIT_SETTLE words, checks each phase once by the rule above and returns to traffic. The first refresh window after idle exit reads the levels without stepping them.
+idle_req in traffic turns the current stages off and keeps every code. Refresh windows in idle run the ZQ steps only, with no level step and no phase check. When idle_req falls, the stage is turned on and the controller waits EXIT_SETTLE words. It then re-centres the phases. A phase whose inner probes do not both pass finds both ends of its span again by walking out from its code, and a code that fails itself first tries the codes on either side, one step further each probe, up to PHASE_SPAN away. The references are then swept as in step 5 and checked as in a refresh window. Each check repeats until every inner probe passes or EXIT_ROUNDS checks have run, and STATUS bit 30 is set when a check ran out of rounds. Every probe of the exit counts over four times CHECK_WORDS. Traffic resumes after the references. The first refresh window after idle exit reads the levels without stepping them.
 
 9.5 Logic bench
 ---------------

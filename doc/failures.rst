@@ -416,3 +416,10 @@ On the characterized tt set, a 40 C rise in idle together with a C0 written two 
 -----------------------------------------
 
 On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. A sweep of the Plant at ss_hot with the codes of the failed run (scratch) shows the cause: with the middle references from the DC step, the middle slicers make 7 to 19 errors in 72 samples at every phase code, and the fewest errors (0 to 2 in 72) come with the middle references about 18 codes (36 mV) higher. The held levels 1 and 2 do not straddle the traffic eye symmetrically at that corner, so the middle reference from DC, which the plan trusts, is too far off for step 6 to see an eye. Not resolved: step 6 would need to search the middle reference together with the phase, and even then the middle eye at ss_hot is barely open on this model. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).
+
+8.12 Idle exit after warming from 0 to 100 C
+--------------------------------------------
+
+Training at 0 C, idle while the Plant warmed to 100 C and exit without retraining gave 951 errors in 11,664 decisions on the committed ss_cold set, with an exit that checked each phase once. A sweep of the Plant with the trained codes (scratch) showed the cause. The error-free span of every phase moved from codes 61 to 84 at 0 C to 43 to 67 at 100 C, so the trained centres lay up to ten codes beyond the new upper edge and both inner probes and the centre failed, while the references kept 8 to 13 codes of margin on either side. The exit now re-centres before traffic. A phase whose inner probes do not both pass finds both edges again from its centre, and a failing centre first tries the codes on either side, up to PHASE_SPAN away. The references are then swept around their present codes and tracked, and both checks repeat until every inner code passes or EXIT_ROUNDS runs out.
+
+Three attempts led there, each a ``training.idle_exit`` run on the committed sets (scratch). Repeated one-step tracking with the search on both sides left 3 errors at ss_cold, because phases that failed on one side only moved one code a round and ran out of rounds eight codes short of the centre. Walking to both edges on any failing probe gave no error at ss_cold but 14 at tt, where a 16-sample probe passed phase 0 at code 68, outside its 46 to 62 span. With the exit's probes on windows four times as long, the four corners gave no error in 11,760 decisions each, with exits of 2,167 to 4,033 words.

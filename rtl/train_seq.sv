@@ -166,7 +166,7 @@ module train_seq (
         cm_en = !(step == WAIT_START || step == ZQ_PU || step == ZQ_PD || step == IDLE ||
                   (step == REFRESH && idle_mode));
         traffic = (step == TRAFFIC) && (traffic_wait == 5'd0);
-        long_checks = (step == EXIT_CHECK);
+        long_checks = (step == VREF || step == PHASE_ALL || step == EXIT_CHECK || step == REFRESH);
     end
 
     assign status = {1'b0, sub_step, timed_out, idle_mode, step == TRAFFIC, cal_fail, train_done,
