@@ -937,7 +937,7 @@ idle_req in traffic turns the current stages off and keeps every code. Refresh w
 
 The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. Those sets were written by ``tools/model_sets.py`` from schematic block runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
 
-The table below gives the cases and their results in the CI run of this release (``bash .ci/run``, logic bench, 17 cases, 16 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
+The table below gives the cases and their results in a run of the logic bench alone (``signoff sim signoff/segboostdq.toml logic``, 18 cases, 17 pass), made after the reference tracking and the idle-exit re-centring were added. A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
 
 .. list-table::
    :header-rows: 1
@@ -978,11 +978,15 @@ The table below gives the cases and their results in the CI run of this release 
    * - phase_outward
      - tt, the same run, Plant jitter raised from 0.5 to 4 ps rms before three windows
      - one window searches outward (at least two probes longer than the shortest); no cal_fail and no phase moved by more than 4 codes
-     - pass, windows of 726, 546 and 546 words
+     - pass, windows of 616, 822 and 620 words
    * - idle_exit_65c
      - tt, trained at 25 C, idle with three windows while the Plant moves to 65 C
      - 256 words of traffic after exit with no error and no cal_fail
-     - pass, 0 errors in 11,664 decisions
+     - pass, 0 errors in 11,760 decisions, exit in 3,199 words
+   * - idle_exit_0_100c
+     - ss_cold, trained at 0 C, idle with three windows while the Plant moves to 100 C
+     - as idle_exit_65c
+     - pass, 0 errors in 11,760 decisions, exit in 2,092 words
    * - rzq_open
      - tt, RZQ opened after training, eight refresh windows
      - cal_fail raised; counts within 4 of their trained values and unchanged after the flag
@@ -994,17 +998,17 @@ The table below gives the cases and their results in the CI run of this release 
    * - ramp_0_100c
      - tt, trained at 0 C, 28 refresh windows while the Plant moves to 100 C, 24 words between windows
      - no cal_fail, level ratio at least 0.95 in every window, no decision error between windows
-     - fail: ratio 0.984 or more over 28 windows, but 7 errors in 14,784 decisions
+     - fail: ratio 0.966 or more over 28 windows, but 1 error in 14,784 decisions
    * - timeout
      - tt, TIMEOUT of one unit (256 words)
      - the pull-up search overruns: cal_fail and the time-out flag raised, failing step 1, train_done low
      - pass
    * - bad_writes
      - no Plant
-     - 19 refused writes of section 9.2 leave their register, set the flag and the address
+     - 21 refused writes of section 9.2 leave their register, set the flag and the address
      - pass
 
-The failing case stays in the bench as a listed miss (Failures, sections 8.7 and 8.11). Its decision errors come from eyes that leave about two reference codes (4 mV) between the trained references and the error floor while the temperature moves: the loops do what the rules ask, but the references are not re-centred in refresh windows. On the model sets of the first cells, training stopped at the slow corners in the symbol offset step; with the sets characterized from the present cells it passes at all four corners.
+The failing case stays in the bench as a listed miss (Failures, sections 8.7 and 8.13). Its one error falls in the window at 52 C. The Plant's aggressors meet the data at another alignment after each refresh window, and at the worst of the 127 alignments the lower eye of phase 2 is closed by 1.4 mV with that window's codes, which the probes, seeing one alignment a window, cannot centre on. On the model sets of the first cells, training stopped at the slow corners in the symbol offset step; with the sets characterized from the present cells it passes at all four corners.
 
 The codes that training found in the same run are given below.
 
@@ -1021,24 +1025,24 @@ The codes that training found in the same run are given below.
      - 47, 47
      - -27, -19, -8, 0
      - 7, 5, 2, 0
-     - 69, 68, 70, 67 at 49
+     - 69, 69, 70, 67 at 49
    * - ss_hot
      - 59, 57
      - -28, -19, -11, 0
      - 6, 4, 2, 0
-     - 55, 57, 56, 48 at 48
+     - 55, 56, 56, 49 at 48
    * - ss_cold
      - 56, 55
      - -29, -20, -12, 0
      - 6, 4, 2, 0
-     - 75, 73, 76, 69 at 48
+     - 73, 73, 74, 69 at 48
    * - ff_cold
      - 38, 38
      - -26, -18, -8, 0
      - 8, 6, 3, 0
-     - 50, 54, 54, 56 at 46
+     - 53, 55, 53, 56 at 46
 
-The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 17 cases and 19 outputs checked over 64 words by the reset test; one training takes about 25 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it on a copy; sign-off cannot show the catch while the ramp case fails without the fault. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
+The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 18 cases and 19 outputs checked over 64 words by the reset test. It took 694 CPU seconds (6.6 minutes on two workers), and one training takes about 25 CPU seconds. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it on a copy; sign-off cannot show the catch while the ramp case fails without the fault. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
 
 .. figure:: training_trace.png
    :width: 90 %

@@ -423,3 +423,10 @@ On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on t
 Training at 0 C, idle while the Plant warmed to 100 C and exit without retraining gave 951 errors in 11,664 decisions on the committed ss_cold set, with an exit that checked each phase once. A sweep of the Plant with the trained codes (scratch) showed the cause. The error-free span of every phase moved from codes 61 to 84 at 0 C to 43 to 67 at 100 C, so the trained centres lay up to ten codes beyond the new upper edge and both inner probes and the centre failed, while the references kept 8 to 13 codes of margin on either side. The exit now re-centres before traffic. A phase whose inner probes do not both pass finds both edges again from its centre, and a failing centre first tries the codes on either side, up to PHASE_SPAN away. The references are then swept around their present codes and tracked, and both checks repeat until every inner code passes or EXIT_ROUNDS runs out.
 
 Three attempts led there, each a ``training.idle_exit`` run on the committed sets (scratch). Repeated one-step tracking with the search on both sides left 3 errors at ss_cold, because phases that failed on one side only moved one code a round and ran out of rounds eight codes short of the centre. Walking to both edges on any failing probe gave no error at ss_cold but 14 at tt, where a 16-sample probe passed phase 0 at code 68, outside its 46 to 62 span. With the exit's probes on windows four times as long, the four corners gave no error in 11,760 decisions each, with exits of 2,167 to 4,033 words.
+
+8.13 Ramp errors with reference tracking
+----------------------------------------
+
+With references tracked in refresh windows on probes of CHECK_WORDS (16 samples a slicer), the 0 to 100 C ramp at tt gave 2 errors in 14,784 decisions, against 7 before, and the phase codes trailed the eye. At 22 C a sweep of the Plant with that window's codes (scratch, 96 samples a code) put three phases 4 to 5 codes above the centre of their error-free spans, because spans measured on 16 samples reach past the edges of longer runs and a probe one code inside them keeps passing until the eye has moved by that excess. In the same run the outward-search case stopped searching, since 4 to 10 ps of jitter rarely failed both 16-sample probes in one window. Steps 5 and 6 and every tracking probe now count over four times CHECK_WORDS. The outward search runs again (one window of 822 words against 616 and 620) and the ramp gives 1 error in 14,784 decisions, in the window at 52 C. Logic bench, 18 cases, 17 pass.
+
+With the codes of that window the Plant makes no error in 12,000 samples a slicer, and its smallest margin at one alignment of data and aggressors is 4.7 mV (scratch, noise and jitter off). The bench's Plant advances its aggressors through the words of a refresh window that it does not receive, so each window meets the data at another alignment. Over all 127 alignments the smallest margin of slicer 6 (phase 2, lower eye) is -1.4 mV, with its reference 2.5 codes above the centre of its span and phase 2 two codes late. The probes see one alignment per window, so they cannot centre on the worst one. Not resolved.

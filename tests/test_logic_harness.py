@@ -139,3 +139,29 @@ def test_training_case_garbled_result_fails():
     del garbled["actions"][0]["lanes"]
     with pytest.raises(KeyError):
         bench.judge("training_tt", garbled, None)
+
+
+def idle_exit_result(errors=0, cal_fail=0, back=True):
+    trained = training_result()
+    idle = {"back": back, "exit_words": 2000, "status": (1 << 30) | 0x50B,
+            "inside": {"lanes": {"0": {"phase": [69, 68, 70, 67]}}}}
+    after = {"words": 245, "decisions": 11760, "errors": {"0": errors}, "cal_fail": cal_fail}
+    return {"actions": trained["actions"][:2] + [{"kind": "set"}, idle, after]}
+
+
+def test_idle_exit_case_passes_and_fails():
+    bench = load_bench()
+    (case, problems, notes), = bench.judge("idle_exit_65c", idle_exit_result(), None)
+    assert case == "idle_exit_65c" and problems == []
+    assert "exit unsettled 1" in notes[0]
+    assert bench.judge("idle_exit_65c", idle_exit_result(errors=1), None)[0][1]
+    assert bench.judge("idle_exit_65c", idle_exit_result(cal_fail=1), None)[0][1]
+    assert bench.judge("idle_exit_65c", idle_exit_result(back=False), None)[0][1]
+
+
+def test_idle_exit_case_garbled_result_fails():
+    bench = load_bench()
+    garbled = idle_exit_result()
+    del garbled["actions"][3]["status"]
+    with pytest.raises(KeyError):
+        bench.judge("idle_exit_65c", garbled, None)
