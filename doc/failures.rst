@@ -400,7 +400,7 @@ On the stand-in sets, one run of the logic bench gave 6 errors in 12,288 decisio
 8.8 Controller area
 -------------------
 
-``yosys -p "read_slang rtl/*.sv; synth -top dq_byte_ctrl -flatten"`` gives 153,356 generic cells with 15,187 flip-flops and no latch, about ten times the 15,000 cells planned for the byte, because every lane has its own searches and counters. Synthesised alone, the modules of one lane take 16,400 cells (vref_search 5,277, phase_search 3,527, offset_search 2,421, level_loop 2,042, prbs_check 1,414, zq_loop 856, symbol_offset 673, the rest 227), and regs takes 18,839 cells with 1,575 flip-flops for the codes of eight lanes. Not fixed: sharing the searches among the lanes, which then train in turn, would leave about 46,000 cells with a checker per lane, so the register block and the checkers must shrink as well before the OpenROAD flow.
+``yosys -p "read_slang rtl/*.sv; synth -top dq_byte_ctrl -flatten"`` gives 153,356 generic cells with 15,187 flip-flops and no latch, about ten times the 15,000 cells planned for the byte, because every lane has its own searches and counters. Synthesised alone, the modules of one lane take 16,400 cells (vref_search 5,277, phase_search 3,527, offset_search 2,421, level_loop 2,042, prbs_check 1,414, zq_loop 856, symbol_offset 673, the rest 227), and regs takes 18,839 cells with 1,575 flip-flops for the codes of eight lanes. Not fixed: sharing the searches among the lanes, which then train in turn, would leave about 46,000 cells with a checker per lane, so the register block and the checkers must shrink as well before the OpenROAD flow. With the reference tracking and the idle-exit search added (sections 8.12 and 8.13), the same command gives 208,830 cells with 17,841 flip-flops and no latch, most of the growth being the tracking state of the 96 references.
 
 8.9 Plant stops on the characterized sets
 -----------------------------------------
