@@ -1248,7 +1248,7 @@ The voltage and timing budget at tt follows, for each eye on the pattern with th
      - 1.01, 7.0 ps
      - 1.01, 7.0 ps
 
-The drift of the sampling instant with codes held, about 7 ps between 0 and 100 C, takes a large share of the lower eyes' width, which is why the phase codes are tracked in refresh windows. The figures of this subsection come from the model benches of the CI run of this release, on the three-branch current stage and the 7-bit phase_dly.
+The drift of the sampling instant with codes held, 15 to 23 ps between 0 and 100 C over the phase codes in use (the model's timing tables at the four corners), takes a large share of the lower eyes' width, which is why the phase codes are tracked in refresh windows. The figures of this subsection come from the model benches of the CI run of this release, on the three-branch current stage and the 7-bit phase_dly.
 
 10.5 Model against transistors
 ------------------------------
@@ -1277,7 +1277,7 @@ With the first cells and their nominal codes the two stood 120 % apart, because 
 10.6 Model bench
 ----------------
 
-The ``model`` bench builds its own model set at the corner, then runs the byte controller's RTL on the model through ``segboostdq/training.py``: training at 0 C, 64 words of traffic, idle with three refresh windows while the lane warms to 100 C, exit without retraining and 256 words of checked traffic; then training at 0 C again and a ramp to 100 C over 32 refresh windows with traffic between them. The level ratio of each window is taken on the held TX levels with TAPEN low. The table below gives its figures in the CI run of this release (model).
+The ``model`` bench builds its own model set at the corner, then runs the byte controller's RTL on the model through ``segboostdq/training.py``: training at 0 C, 64 words of traffic, idle with three refresh windows while the lane warms to 100 C, exit without retraining and 256 words of checked traffic; then training at 0 C again and a ramp to 100 C over 32 refresh windows with traffic between them. The level ratio of each window is taken on the held TX levels with TAPEN low. The table below gives its figures in runs of the model bench alone at each corner (``signoff sim signoff/segboostdq.toml model --corner CORNER``, model), made after the reference tracking and the idle-exit re-centring were added.
 
 .. list-table::
    :header-rows: 1
@@ -1288,23 +1288,28 @@ The ``model`` bench builds its own model set at the corner, then runs the byte c
      - ss_hot
      - ss_cold
      - ff_cold
-   * - Errors after idle exit of 7,776 bits
-     - 628
-     - 868
-     - 951
-     - 230
+   * - Errors after idle exit of 7,840 bits
+     - 0
+     - 0
+     - 0
+     - 0
    * - Lowest level ratio over the ramp, 32 windows
-     - 0.984
-     - 0.972
-     - 0.981
-     - 0.981
+     - 0.980
+     - 0.974
+     - 0.983
+     - 0.985
    * - Traffic errors over the ramp
-     - 3
+     - 1
      - 0
      - 0
-     - 3
+     - 0
+   * - Bench CPU time
+     - 524 s
+     - 469 s
+     - 443 s
+     - 519 s
 
-Idle exit is not error-free on the model at any corner. With the codes held, the lane's sampling instants move by about 7 ps from 0 to 100 C and the far-pad references by 3 to 6 mV, and the exit check looks at each phase once but does not re-centre the references, so the middle eyes close after exit. The level ratio holds over the whole ramp at every corner.
+Idle exit is error-free on the model at every corner. With the codes held from 0 C, every phase's error-free span lies about 17 codes earlier at 100 C, so the trained codes fall outside it, and the exit re-centring of section 9.4 finds the spans again before traffic (2,092 to 4,207 words in the logic bench). Without it, the same runs gave 628, 868, 951 and 230 errors in 7,776 bits. The level ratio holds over the whole ramp at every corner. The single ramp error at tt is not a row of this bench; its cause is given in Failures, section 8.13.
 
 11 Crossed corners
 ==================

@@ -24,7 +24,7 @@ The hierarchy above the leaf cells is hand-written SPICE: `spice/tx_driver.sp`, 
 
 ## Results
 
-The table below gives the lane's figures at the four corners from the CI run (`bash .ci/run`, which runs `signoff run signoff/segboostdq.toml`) of this release. Every figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout) unless it is marked model. Each corner's codes come from the byte controller's training on the lane model of that corner, which the lane bench builds from its own block runs. Each transient counts 127 PRBS7 symbols (254 bits) with both neighbours on PRBS7; a run this short proves no low error rate.
+The table below gives the lane's figures at the four corners from the CI run (`bash .ci/run`, which runs `signoff run signoff/segboostdq.toml`) of this release. Every figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout) unless it is marked model. The two model rows come from later runs of the model bench alone at each corner (`signoff sim signoff/segboostdq.toml model --corner CORNER`), made after the controller gained reference tracking and the idle-exit re-centring. Each corner's codes come from the byte controller's training on the lane model of that corner, which the lane bench builds from its own block runs. Each transient counts 127 PRBS7 symbols (254 bits) with both neighbours on PRBS7; a run this short proves no low error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Specification |
 |---|---|---|---|---|---|
@@ -36,11 +36,11 @@ The table below gives the lane's figures at the four corners from the CI run (`b
 | Level ratio after trim | 0.982 | 0.986 | 0.989 | 0.990 | at least 0.95 |
 | Output impedance over the four levels | 47.5 to 51.4 ohm | 47.2 to 52.8 ohm | 48.0 to 52.7 ohm | 48.4 to 51.6 ohm | 45 to 55 ohm |
 | Residual slicer offset after trim, 20 seeds | 1.88 mV | 1.88 mV | 2.62 mV | 3.38 mV | at most 5 mV |
-| Bit errors after idle exit, 0 to 100 C (model) | 628 of 7,776 | 868 | 951 | 230 | 0: not met |
-| Lowest level ratio over a 0 to 100 C ramp (model) | 0.984 | 0.972 | 0.981 | 0.981 | at least 0.95 |
+| Bit errors after idle exit, 0 to 100 C (model) | 0 of 7,840 | 0 | 0 | 0 | 0 |
+| Lowest level ratio over a 0 to 100 C ramp (model) | 0.980 | 0.974 | 0.983 | 0.985 | at least 0.95 |
 | Energy per bit, clock buffers included | 0.281 pJ/bit | | | | at most 0.6 pJ/bit (stretch) |
 
-The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The logic bench passes 16 of its 17 cases (the 0 to 100 C ramp makes 7 errors in 14,784 decisions), its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. The idle-exit row, one logic case, the current stage's full scale at the slow corners, the driver's transient linearity rows and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 3,105 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the CPU time of every bench, are in section 3 of the datasheet.
+The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The logic bench passes 17 of its 18 cases (the 0 to 100 C ramp makes 1 error in 14,784 decisions), its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. One logic case, the current stage's full scale at the slow corners, the driver's transient linearity rows and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 3,105 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the CPU time of every bench, are in section 3 of the datasheet.
 
 ![Far-pad eye at tt](doc/eye_tt.png) ![Far-pad eye at ss_hot](doc/eye_ss_hot.png)
 
