@@ -788,7 +788,7 @@ The register block decodes byte addresses on 32-bit registers. The table below l
      - STATUS
      - 0
      - read only
-     - Bits 3:0 step (table 7.3), 7:4 failing step, 8 train_done, 9 cal_fail, 10 traffic, 11 idle, 12 time-out, 14:13 refresh sub-step, 23:16 failing lanes, 31 bad write
+     - Bits 3:0 step (table 7.3), 7:4 failing step, 8 train_done, 9 cal_fail, 10 traffic, 11 idle, 12 time-out, 14:13 refresh sub-step, 23:16 failing lanes, 30 last idle exit ran out of rounds, 31 bad write
    * - 0x008
      - LANE_ENABLE
      - 0xFF
@@ -859,6 +859,11 @@ The register block decodes byte addresses on 32-bit registers. The table below l
      - 16
      - 1 to 63
      - Phase codes swept either side of the present code in steps 4 and 6
+   * - 0x044
+     - EXIT_ROUNDS
+     - 8
+     - 1 to 63
+     - Checks on idle exit for the phases, and again for the references, before traffic
    * - lane + 0x00, 0x04
      - COUNT_PU, COUNT_PD
      - 48
@@ -898,7 +903,7 @@ The register block decodes byte addresses on 32-bit registers. The table below l
      - LANE_STATUS
      - 0
      - read only
-     - Bit 0 pull-up frozen, 1 pull-down frozen, 2 levels frozen, 4 lane failed
+     - Bit 0 pull-up frozen, 1 pull-down frozen, 2 levels frozen, 3 a reference frozen, 4 lane failed
 
 A bad write is refused as a whole: the register keeps its value, STATUS bit 31 is set until a write of CTRL bit 1, and BAD_ADDRESS holds the address. A write is bad when its address is not word aligned, not mapped or read only, or when its value lies outside the accepted range, including a 32-bit value that would fit the register's width only by truncation. The bus sees no wait state and no error response.
 
@@ -959,18 +964,18 @@ After reset the controller waits in step 0 with the current stages off and the c
 9.4 Refresh, idle and cal-fail
 ------------------------------
 
-In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, and one phase check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A sequence takes about 500 words at tt and completes even if the window closes first.
+In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, one phase check and one reference check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A reference check probes every slicer one code inside each end of the span that step 5 found, in the same way, and moves the reference and its span one code toward the side that still passes. When both probes fail, the span is narrowed by one code at each end. The phase and reference checks of a window, like steps 5 and 6, count errors over four times CHECK_WORDS, because shorter windows pass codes outside the eye often enough to offset the tracked centre. A sequence takes about 500 words at tt and completes even if the window closes first.
 
-A count may move 4 counts and a level code 8 codes from its trained value. A step that would go further, or a sixteenth window in a row that asks for a move in the same direction, freezes that loop and raises cal_fail; the codes then stay where they are. A phase code that would leave 0 to 127, or a phase whose present code fails in an outward search, raises cal_fail as well.
+A count may move 4 counts and a level code 8 codes from its trained value. A step that would go further, or a sixteenth window in a row that asks for a move in the same direction, freezes that loop and raises cal_fail; the codes then stay where they are. A phase code that would leave 0 to 127, or a phase whose present code fails in an outward search, raises cal_fail as well. A reference may move 8 codes from the value that step 5 or the last idle exit set. A step beyond that, or a sixteenth window in a row in which both probes fail on a span already narrowed to the reference itself, freezes that reference and raises cal_fail, and LANE_STATUS bit 3 shows it.
 
-idle_req in traffic turns the current stages off and keeps every code. Refresh windows in idle run the ZQ steps only, with no level step and no phase check. When idle_req falls, the stage is turned on, the controller waits EXIT_SETTLE words, checks each phase once by the rule above and returns to traffic. The first refresh window after idle exit reads the levels without stepping them.
+idle_req in traffic turns the current stages off and keeps every code. Refresh windows in idle run the ZQ steps only, with no level step and no phase check. When idle_req falls, the stage is turned on and the controller waits EXIT_SETTLE words. It then re-centres the phases. A phase whose inner probes do not both pass finds both ends of its span again by walking out from its code, and a code that fails itself first tries the codes on either side, one step further each probe, up to PHASE_SPAN away. The references are then swept as in step 5 and checked as in a refresh window. Each check repeats until every inner probe passes or EXIT_ROUNDS checks have run, and STATUS bit 30 is set when a check ran out of rounds. Every probe of the exit counts over four times CHECK_WORDS. Traffic resumes after the references. The first refresh window after idle exit reads the levels without stepping them.
 
 9.5 Logic bench
 ---------------
 
 The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. Those sets were written by ``tools/model_sets.py`` from schematic block runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
 
-The table below gives the cases and their results in the CI run of this release (``bash .ci/run``, logic bench, 17 cases, 16 pass). A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
+The table below gives the cases and their results in a run of the logic bench alone (``signoff sim signoff/segboostdq.toml logic``, 18 cases, 17 pass), made after the reference tracking and the idle-exit re-centring were added. A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
 
 .. list-table::
    :header-rows: 1
@@ -1011,11 +1016,15 @@ The table below gives the cases and their results in the CI run of this release 
    * - phase_outward
      - tt, the same run, Plant jitter raised from 0.5 to 4 ps rms before three windows
      - one window searches outward (at least two probes longer than the shortest); no cal_fail and no phase moved by more than 4 codes
-     - pass, windows of 726, 546 and 546 words
+     - pass, windows of 616, 822 and 620 words
    * - idle_exit_65c
      - tt, trained at 25 C, idle with three windows while the Plant moves to 65 C
      - 256 words of traffic after exit with no error and no cal_fail
-     - pass, 0 errors in 11,664 decisions
+     - pass, 0 errors in 11,760 decisions, exit in 3,199 words
+   * - idle_exit_0_100c
+     - ss_cold, trained at 0 C, idle with three windows while the Plant moves to 100 C
+     - as idle_exit_65c
+     - pass, 0 errors in 11,760 decisions, exit in 2,092 words
    * - rzq_open
      - tt, RZQ opened after training, eight refresh windows
      - cal_fail raised; counts within 4 of their trained values and unchanged after the flag
@@ -1027,17 +1036,17 @@ The table below gives the cases and their results in the CI run of this release 
    * - ramp_0_100c
      - tt, trained at 0 C, 28 refresh windows while the Plant moves to 100 C, 24 words between windows
      - no cal_fail, level ratio at least 0.95 in every window, no decision error between windows
-     - fail: ratio 0.984 or more over 28 windows, but 7 errors in 14,784 decisions
+     - fail: ratio 0.966 or more over 28 windows, but 1 error in 14,784 decisions
    * - timeout
      - tt, TIMEOUT of one unit (256 words)
      - the pull-up search overruns: cal_fail and the time-out flag raised, failing step 1, train_done low
      - pass
    * - bad_writes
      - no Plant
-     - 19 refused writes of section 9.2 leave their register, set the flag and the address
+     - 21 refused writes of section 9.2 leave their register, set the flag and the address
      - pass
 
-The failing case stays in the bench as a listed miss (Failures, sections 8.7 and 8.11). Its decision errors come from eyes that leave about two reference codes (4 mV) between the trained references and the error floor while the temperature moves: the loops do what the rules ask, but the references are not re-centred in refresh windows. On the model sets of the first cells, training stopped at the slow corners in the symbol offset step; with the sets characterized from the present cells it passes at all four corners.
+The failing case stays in the bench as a listed miss (Failures, sections 8.7 and 8.13). Its one error falls in the window at 52 C. The Plant's aggressors meet the data at another alignment after each refresh window, and at the worst of the 127 alignments the lower eye of phase 2 is closed by 1.4 mV with that window's codes, which the probes, seeing one alignment a window, cannot centre on. On the model sets of the first cells, training stopped at the slow corners in the symbol offset step; with the sets characterized from the present cells it passes at all four corners.
 
 The codes that training found in the same run are given below.
 
@@ -1054,24 +1063,24 @@ The codes that training found in the same run are given below.
      - 47, 47
      - -27, -19, -8, 0
      - 7, 5, 2, 0
-     - 69, 68, 70, 67 at 49
+     - 69, 69, 70, 67 at 49
    * - ss_hot
      - 59, 57
      - -28, -19, -11, 0
      - 6, 4, 2, 0
-     - 55, 57, 56, 48 at 48
+     - 55, 56, 56, 49 at 48
    * - ss_cold
      - 56, 55
      - -29, -20, -12, 0
      - 6, 4, 2, 0
-     - 75, 73, 76, 69 at 48
+     - 73, 73, 74, 69 at 48
    * - ff_cold
      - 38, 38
      - -26, -18, -8, 0
      - 8, 6, 3, 0
-     - 50, 54, 54, 56 at 46
+     - 53, 55, 53, 56 at 46
 
-The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 17 cases and 19 outputs checked over 64 words by the reset test; one training takes about 25 CPU seconds at about 7,000 words. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it on a copy; sign-off cannot show the catch while the ramp case fails without the fault. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
+The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 18 cases and 19 outputs checked over 64 words by the reset test. It took 694 CPU seconds (6.6 minutes on two workers), and one training takes about 25 CPU seconds. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it on a copy; sign-off cannot show the catch while the ramp case fails without the fault. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
 
 .. figure:: training_trace.png
    :width: 90 %
@@ -1281,7 +1290,7 @@ The voltage and timing budget at tt follows, for each eye on the pattern with th
      - 1.01, 7.0 ps
      - 1.01, 7.0 ps
 
-The drift of the sampling instant with codes held, about 7 ps between 0 and 100 C, takes a large share of the lower eyes' width, which is why the phase codes are tracked in refresh windows. The figures of this subsection come from the model benches of the CI run of this release, on the three-branch current stage and the 7-bit phase_dly.
+The drift of the sampling instant with codes held, 15 to 23 ps between 0 and 100 C over the phase codes in use (the model's timing tables at the four corners), takes a large share of the lower eyes' width, which is why the phase codes are tracked in refresh windows. The figures of this subsection come from the model benches of the CI run of this release, on the three-branch current stage and the 7-bit phase_dly.
 
 10.5 Model against transistors
 ------------------------------
@@ -1310,7 +1319,7 @@ With the first cells and their nominal codes the two stood 120 % apart, because 
 10.6 Model bench
 ----------------
 
-The ``model`` bench builds its own model set at the corner, then runs the byte controller's RTL on the model through ``segboostdq/training.py``: training at 0 C, 64 words of traffic, idle with three refresh windows while the lane warms to 100 C, exit without retraining and 256 words of checked traffic; then training at 0 C again and a ramp to 100 C over 32 refresh windows with traffic between them. The level ratio of each window is taken on the held TX levels with TAPEN low. The table below gives its figures in the CI run of this release (model).
+The ``model`` bench builds its own model set at the corner, then runs the byte controller's RTL on the model through ``segboostdq/training.py``: training at 0 C, 64 words of traffic, idle with three refresh windows while the lane warms to 100 C, exit without retraining and 256 words of checked traffic; then training at 0 C again and a ramp to 100 C over 32 refresh windows with traffic between them. The level ratio of each window is taken on the held TX levels with TAPEN low. The table below gives its figures in runs of the model bench alone at each corner (``signoff sim signoff/segboostdq.toml model --corner CORNER``, model), made after the reference tracking and the idle-exit re-centring were added.
 
 .. list-table::
    :header-rows: 1
@@ -1321,23 +1330,28 @@ The ``model`` bench builds its own model set at the corner, then runs the byte c
      - ss_hot
      - ss_cold
      - ff_cold
-   * - Errors after idle exit of 7,776 bits
-     - 628
-     - 868
-     - 951
-     - 230
+   * - Errors after idle exit of 7,840 bits
+     - 0
+     - 0
+     - 0
+     - 0
    * - Lowest level ratio over the ramp, 32 windows
-     - 0.984
-     - 0.972
-     - 0.981
-     - 0.981
+     - 0.980
+     - 0.974
+     - 0.983
+     - 0.985
    * - Traffic errors over the ramp
-     - 3
+     - 1
      - 0
      - 0
-     - 3
+     - 0
+   * - Bench CPU time
+     - 524 s
+     - 469 s
+     - 443 s
+     - 519 s
 
-Idle exit is not error-free on the model at any corner. With the codes held, the lane's sampling instants move by about 7 ps from 0 to 100 C and the far-pad references by 3 to 6 mV, and the exit check looks at each phase once but does not re-centre the references, so the middle eyes close after exit. The level ratio holds over the whole ramp at every corner.
+Idle exit is error-free on the model at every corner. With the codes held from 0 C, every phase's error-free span lies about 17 codes earlier at 100 C, so the trained codes fall outside it, and the exit re-centring of section 9.4 finds the spans again before traffic (2,092 to 4,207 words in the logic bench). Without it, the same runs gave 628, 868, 951 and 230 errors in 7,776 bits. The level ratio holds over the whole ramp at every corner. The single ramp error at tt is not a row of this bench; its cause is given in Failures, section 8.13.
 
 11 Crossed corners
 ==================

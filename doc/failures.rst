@@ -400,7 +400,7 @@ On the stand-in sets, one run of the logic bench gave 6 errors in 12,288 decisio
 8.8 Controller area
 -------------------
 
-``yosys -p "read_slang rtl/*.sv; synth -top dq_byte_ctrl -flatten"`` gives 153,356 generic cells with 15,187 flip-flops and no latch, about ten times the 15,000 cells planned for the byte, because every lane has its own searches and counters. Synthesised alone, the modules of one lane take 16,400 cells (vref_search 5,277, phase_search 3,527, offset_search 2,421, level_loop 2,042, prbs_check 1,414, zq_loop 856, symbol_offset 673, the rest 227), and regs takes 18,839 cells with 1,575 flip-flops for the codes of eight lanes. Not fixed: sharing the searches among the lanes, which then train in turn, would leave about 46,000 cells with a checker per lane, so the register block and the checkers must shrink as well before the OpenROAD flow.
+``yosys -p "read_slang rtl/*.sv; synth -top dq_byte_ctrl -flatten"`` gives 153,356 generic cells with 15,187 flip-flops and no latch, about ten times the 15,000 cells planned for the byte, because every lane has its own searches and counters. Synthesised alone, the modules of one lane take 16,400 cells (vref_search 5,277, phase_search 3,527, offset_search 2,421, level_loop 2,042, prbs_check 1,414, zq_loop 856, symbol_offset 673, the rest 227), and regs takes 18,839 cells with 1,575 flip-flops for the codes of eight lanes. Not fixed: sharing the searches among the lanes, which then train in turn, would leave about 46,000 cells with a checker per lane, so the register block and the checkers must shrink as well before the OpenROAD flow. With the reference tracking and the idle-exit search added (sections 8.12 and 8.13), the same command gives 208,830 cells with 17,841 flip-flops and no latch, most of the growth being the tracking state of the 96 references.
 
 8.9 Plant stops on the characterized sets
 -----------------------------------------
@@ -416,6 +416,20 @@ On the characterized tt set, a 40 C rise in idle together with a C0 written two 
 -----------------------------------------
 
 On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. A sweep of the Plant at ss_hot with the codes of the failed run (scratch) shows the cause: with the middle references from the DC step, the middle slicers make 7 to 19 errors in 72 samples at every phase code, and the fewest errors (0 to 2 in 72) come with the middle references about 18 codes (36 mV) higher. The held levels 1 and 2 do not straddle the traffic eye symmetrically at that corner, so the middle reference from DC, which the plan trusts, is too far off for step 6 to see an eye. Not resolved: step 6 would need to search the middle reference together with the phase, and even then the middle eye at ss_hot is barely open on this model. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).
+
+8.12 Idle exit after warming from 0 to 100 C
+--------------------------------------------
+
+Training at 0 C, idle while the Plant warmed to 100 C and exit without retraining gave 951 errors in 11,664 decisions on the committed ss_cold set, with an exit that checked each phase once. A sweep of the Plant with the trained codes (scratch) showed the cause. The error-free span of every phase moved from codes 61 to 84 at 0 C to 43 to 67 at 100 C, so the trained centres lay up to ten codes beyond the new upper edge and both inner probes and the centre failed, while the references kept 8 to 13 codes of margin on either side. The exit now re-centres before traffic. A phase whose inner probes do not both pass finds both edges again from its centre, and a failing centre first tries the codes on either side, up to PHASE_SPAN away. The references are then swept around their present codes and tracked, and both checks repeat until every inner code passes or EXIT_ROUNDS runs out.
+
+Three attempts led there, each a ``training.idle_exit`` run on the committed sets (scratch). Repeated one-step tracking with the search on both sides left 3 errors at ss_cold, because phases that failed on one side only moved one code a round and ran out of rounds eight codes short of the centre. Walking to both edges on any failing probe gave no error at ss_cold but 14 at tt, where a 16-sample probe passed phase 0 at code 68, outside its 46 to 62 span. With the exit's probes on windows four times as long, the four corners gave no error in 11,760 decisions each, with exits of 2,167 to 4,033 words.
+
+8.13 Ramp errors with reference tracking
+----------------------------------------
+
+With references tracked in refresh windows on probes of CHECK_WORDS (16 samples a slicer), the 0 to 100 C ramp at tt gave 2 errors in 14,784 decisions, against 7 before, and the phase codes trailed the eye. At 22 C a sweep of the Plant with that window's codes (scratch, 96 samples a code) put three phases 4 to 5 codes above the centre of their error-free spans, because spans measured on 16 samples reach past the edges of longer runs and a probe one code inside them keeps passing until the eye has moved by that excess. In the same run the outward-search case stopped searching, since 4 to 10 ps of jitter rarely failed both 16-sample probes in one window. Steps 5 and 6 and every tracking probe now count over four times CHECK_WORDS. The outward search runs again (one window of 822 words against 616 and 620) and the ramp gives 1 error in 14,784 decisions, in the window at 52 C. Logic bench, 18 cases, 17 pass.
+
+With the codes of that window the Plant makes no error in 12,000 samples a slicer, and its smallest margin at one alignment of data and aggressors is 4.7 mV (scratch, noise and jitter off). The bench's Plant advances its aggressors through the words of a refresh window that it does not receive, so each window meets the data at another alignment. Over all 127 alignments the smallest margin of slicer 6 (phase 2, lower eye) is -1.4 mV, with its reference 2.5 codes above the centre of its span and phase 2 two codes late. The probes see one alignment per window, so they cannot centre on the worst one. Not resolved.
 
 9 Block run cost
 ================
