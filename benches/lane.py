@@ -111,13 +111,14 @@ def main():
 
 
 def run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder):
-    """The lane transient, with KLU first and the default solver if KLU's
-    operating point fails.
+    """The lane transient with KLU, started from the default solver's
+    operating point where KLU's own fails.
 
     With the trained codes of ss_cold, KLU's operating point failed in gmin
-    and source stepping while the default solver found it, so a failed
-    operating point is run once more without KLU. Returns the probes and
-    the number of such retries.
+    stepping, source stepping and the transient ramp (110 CPU s) while the
+    default solver found it (170 CPU s). KLU then converged in one step
+    from that point as .nodeset. Returns the probes and the number of such
+    retries.
     """
     text, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, "klu")
     try:
@@ -127,8 +128,23 @@ def run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder):
         log = folder / "lane.log"
         if not (log.is_file() and "operating point could not be simulated" in log.read_text()):
             raise
-    text, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, "")
-    spice.run(text, folder, "lane", timeout_s=5400, done_marker="lane_transient_done")
+
+    # operating point with the default solver
+    node_file = folder / "lane_op.ic"
+    if node_file.exists():
+        node_file.unlink()
+    text, _ = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, "",
+                            node_file=node_file.name)
+    spice.run(text, folder, "lane_op", timeout_s=1800, done_marker="lane_op_done")
+    if not node_file.is_file():
+        raise spice.SpiceError(f"lane_op: no node file {node_file}")
+    nodeset_file = folder / "lane_nodeset.sp"
+    nodeset_file.write_text(lanedeck.nodesets(node_file.read_text()))
+
+    # KLU from that point
+    text, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, "klu",
+                                 nodeset_file=nodeset_file.name)
+    spice.run(text, folder, "lane_klu_nodeset", timeout_s=5400, done_marker="lane_transient_done")
     return probes, 1
 
 

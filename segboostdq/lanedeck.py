@@ -2,7 +2,9 @@
 # lanedeck.py  lane deck, stimuli and figures for the transistor lane
 # ------------------------------------------------------------------------------
 
+import math
 import pathlib
+import re
 
 from . import codes as codebook
 from . import decisions, energy, eye, prbs, spice
@@ -13,9 +15,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 # Pattern and timing
 # ------------------------------------------------------------------------------
 UI_PS = 62.5
-LEAD_SYMBOLS = 32           # ahead of the counted period: pipeline and channel memory
+LEAD_SYMBOLS = 24           # ahead of the counted period: pipeline and channel memory
 COUNTED_SYMBOLS = 127       # one PRBS7 period, 254 bits
-TAIL_SYMBOLS = 10           # behind it: slicer latency
+TAIL_SYMBOLS = 8            # behind it: far-pad delay and slicer latency
 EARLY_SYMBOLS = 8           # symbols that leave ahead of their frame, see below
 FIRST_FRAME_PS = 300.0      # first Q0 rising edge at the bench
 SER2_DELAY_PS = 19.0        # ser2 output after the Q edge it is aligned with, at tt
@@ -24,14 +26,26 @@ EDGE_PS = 15.0              # bench source edges before the bench buffers
 PAD_FF = 200.0              # pad and ESD capacitance at each end of every line
 DECISION_DELAY = 0.6        # read the SR latch this share of a clock period after CK rises
 STEP_PS = 1.0
-EYE_WINDOW_UI = 12          # far-pad latency search, from 4 UI ahead of the first symbol out
+EYE_WINDOW_UI = 11          # far-pad latency search, from 4 UI ahead of the first symbol out
 
 # The bench clocks run from t = 0, so the ser2 stages capture once in the
 # operating point and symbol n leaves at FIRST_FRAME_PS + (n - 8) UI. The
-# first 8 symbols never leave, and the lead-in leaves 24 symbols of history
-# before the counted period, against a channel whose step response still
-# lacks 2.7 % of its final value after 24 UI.
-
+# first 8 symbols never leave.
+#
+# The lead-in is a whole number of ser2 captures (8 symbols), so every
+# counted symbol keeps its 4:1 slot, its 2:1 half and its strobe phase. It
+# leaves 16 symbols of history. The channel's pulse lasts about 89 UI, so
+# no affordable lead-in reaches the periodic eye; on the lane model at all
+# four corners with their trained codes, the three eyes with 16 symbols of
+# history stay within 0.6 mV and 1/64 UI of those with 24, and within
+# 3.2 mV of the periodic eye; 12 symbols move them by up to 6 mV. The
+# first counted symbol leaves at 1.3 ns, after the strobe limiters have
+# come within 1 ps (1 ns). The references (2 pF behind about 40 kohm)
+# drift with slicer kickback over some 80 ns, which no lead-in covers.
+#
+# The tail covers the last counted symbol from the bench to its decision:
+# 4.5 UI to the far pad (ss_hot), one UI to its sampling edge and 2.4 UI to
+# the latch read, against 9 UI from its launch to the end of the run.
 # Neighbours carry the PRBS7 period rotated by these many symbols.
 AGGRESSOR_SHIFTS = (42, 85)
 
@@ -142,7 +156,14 @@ def strobe_points(first_rise_ps, period_ps, high, low, stop_ps):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu"):
+def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu", nodeset_file=None,
+         node_file=None):
+    """The lane deck and its probes.
+
+    With node_file it runs only the operating point and writes its node
+    voltages there (ngspice wrnodev). With nodeset_file it reads .nodeset
+    lines from that file ahead of the transient.
+    """
     half = 250.0
     capture_first = FIRST_FRAME_PS + 218.75 - SER2_DELAY_PS
     captures = int(stop_ps / 500.0) + 2
@@ -251,6 +272,11 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu")
     # Only the probes are kept in memory. With every node vector saved, a
     # 1.6 ns copy of the deck at tt grew to 194 MB against 70 MB, for the
     # same waveform and CPU time, and the whole lane must fit a 2-core CI host.
+    if node_file is not None:
+        lines += [".control", "op", f"wrnodev {node_file}", "echo lane_op_done", ".endc", ".end", ""]
+        return "\n".join(lines), probes
+    if nodeset_file is not None:
+        lines += [f".include {nodeset_file}", ""]
     lines += [
         ".control",
         "set wr_singlescale",
@@ -264,6 +290,25 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu")
         "",
     ]
     return "\n".join(lines), probes
+
+
+def nodesets(text):
+    """.nodeset lines from the .ic lines that ngspice's wrnodev writes."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", line, flags=re.IGNORECASE)
+        if not match:
+            raise ValueError(f"node file line {number} is not a node voltage: {line!r}")
+        volts = float(match.group(2))
+        if not math.isfinite(volts):
+            raise ValueError(f"node file line {number} holds {match.group(2)}")
+        lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise ValueError("the node file holds no node voltage")
+    return "\n".join(lines) + "\n"
 
 
 def wrap(first, tokens, width=100):
@@ -325,8 +370,8 @@ def eye_window():
     """First and last far-pad start of the counted period searched, in seconds.
 
     The first counted symbol leaves the bench at FIRST_FRAME_PS +
-    (LEAD_SYMBOLS - EARLY_SYMBOLS) UI and reaches the far pad about 270 ps
-    (4.3 UI) later at tt.
+    (LEAD_SYMBOLS - EARLY_SYMBOLS) UI and reaches the far pad 4.0 to 4.5 UI
+    later over the corners.
     """
     first = FIRST_FRAME_PS + (LEAD_SYMBOLS - EARLY_SYMBOLS - 4) * UI_PS
     return first * 1e-12, (first + EYE_WINDOW_UI * UI_PS) * 1e-12

@@ -146,10 +146,28 @@ def test_record_covers_the_eye_search_and_the_last_decision():
     stop = lanedeck.stop_time_ps(symbols) * 1e-12
     _, t_last = lanedeck.eye_window()
     assert t_last + lanedeck.COUNTED_SYMBOLS * UI < stop
-    last_symbol_out = (lanedeck.FIRST_FRAME_PS * 1e-12
-                       + (lanedeck.LEAD_SYMBOLS + lanedeck.COUNTED_SYMBOLS
-                          - lanedeck.EARLY_SYMBOLS) * UI)
-    assert stop - last_symbol_out >= 8 * UI
+    last_counted_out = (lanedeck.FIRST_FRAME_PS * 1e-12
+                        + (lanedeck.LEAD_SYMBOLS + lanedeck.COUNTED_SYMBOLS - 1
+                           - lanedeck.EARLY_SYMBOLS) * UI)
+
+    # 4.5 UI to the far pad, one UI to the sampling edge, then the latch read
+    needed = (4.5 + 1.0) * UI + lanedeck.DECISION_DELAY * 4 * UI
+    assert stop - last_counted_out >= needed
+    assert stop - last_counted_out < needed + 2 * UI
+
+
+def test_eye_search_holds_the_far_pad_at_every_corner():
+    t_first, t_last = lanedeck.eye_window()
+    first_counted_out = (lanedeck.FIRST_FRAME_PS
+                         + (lanedeck.LEAD_SYMBOLS - lanedeck.EARLY_SYMBOLS) * lanedeck.UI_PS) * 1e-12
+    for delay_ui in (4.0, 4.5):
+        assert t_first + UI < first_counted_out + delay_ui * UI < t_last - UI
+
+
+def test_lead_in_is_whole_ser2_captures():
+    # a counted symbol keeps its 4:1 slot, 2:1 half and strobe phase
+    assert lanedeck.LEAD_SYMBOLS % 8 == 0
+    assert lanedeck.LEAD_SYMBOLS - lanedeck.EARLY_SYMBOLS >= 16
 
 
 def test_neighbours_are_prbs7_rotations():
@@ -178,9 +196,7 @@ def subckt_ports(path, name):
 
 
 def test_rx_lane_call_matches_its_subcircuit():
-    codes = {"count_pu": 47, "count_pd": 47, "post_count": 12, "term_count": 47, "tapen": 1,
-             "cm_c": [-25, -18, -9, 0], "cm_p": [6, 4, 2, 0], "vref": [143, 168, 199] * 4,
-             "phase": [0, 127, 64, 1]}
+    codes = CODES
     symbols, _ = lanedeck.sent_symbols()
     text, _ = lanedeck.deck("header.spice", "cells.spice", codes, 0.7, symbols, 1000.0, "lane.dat")
     call = text[text.index("\nxrx ") + 1:].split("\n\n")[0].replace("\n+", " ").split()
@@ -190,3 +206,52 @@ def test_rx_lane_call_matches_its_subcircuit():
     phase_pins = [net for port, net in zip(ports, call[1:-1]) if port.startswith("D1_")]
     assert phase_pins == ["vdd_ip"] * 7
     assert [net for port, net in zip(ports, call[1:-1]) if port.startswith("D3_")] == ["vdd_ip"] + ["0"] * 6
+
+
+# ------------------------------------------------------------------------------
+# Operating point handed from the default solver to KLU
+# ------------------------------------------------------------------------------
+
+CODES = {"count_pu": 47, "count_pd": 47, "post_count": 12, "term_count": 47, "tapen": 1,
+         "cm_c": [-25, -18, -9, 0], "cm_p": [6, 4, 2, 0], "vref": [143, 168, 199] * 4,
+         "phase": [0, 127, 64, 1]}
+
+
+def test_nodesets_from_written_node_voltages():
+    text = ("* Intermediate Transient Solution\n* Circuit: segboostdq lane\n"
+            ".ic v(vdd_ip) = 0.665\n.ic v(xrx.vref1) = 4.9e-01\n\n.ic v(txpad) = -1.25e-03\n")
+    assert lanedeck.nodesets(text) == (".nodeset v(vdd_ip)=0.665\n.nodeset v(xrx.vref1)=4.9e-01\n"
+                                       ".nodeset v(txpad)=-1.25e-03\n")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "* only comments\n",
+    ".ic v(txpad) = 0.3\n.ic v(rxpad) 0.4\n",
+    ".ic v(txpad) = nan\n",
+    ".ic v(txpad) = 0.3x\n",
+    ".ic i(vvdd) = 0.3\n",
+])
+def test_nodesets_of_a_garbled_node_file_fail(text):
+    with pytest.raises(ValueError):
+        lanedeck.nodesets(text)
+
+
+def test_operating_point_deck_writes_nodes_and_runs_no_transient():
+    symbols, _ = lanedeck.sent_symbols()
+    text, _ = lanedeck.deck("header.spice", "cells.spice", CODES, 0.7, symbols, 1000.0, "lane.dat", "",
+                            node_file="lane_op.ic")
+    control = text[text.index(".control"):]
+    assert control.split("\n")[1:4] == ["op", "wrnodev lane_op.ic", "echo lane_op_done"]
+    assert "tran " not in control
+    assert ".option rshunt=1e9\n" in text
+
+
+def test_nodeset_deck_reads_the_nodes_ahead_of_the_klu_transient():
+    symbols, _ = lanedeck.sent_symbols()
+    text, _ = lanedeck.deck("header.spice", "cells.spice", CODES, 0.7, symbols, 1000.0, "lane.dat", "klu",
+                            nodeset_file="lane_nodeset.sp")
+    assert ".option rshunt=1e9 klu\n" in text
+    assert text.index(".include lane_nodeset.sp") < text.index(".control") < text.index("tran 1p")
+    plain, _ = lanedeck.deck("header.spice", "cells.spice", CODES, 0.7, symbols, 1000.0, "lane.dat")
+    assert "nodeset" not in plain
