@@ -378,7 +378,7 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - ``benches/logic.py``: the byte controller in Icarus under cocotb with the Plant of each corner's model set, 17 cases, and a reset test that fails on any unknown output, no corners (section 9.5)
      - failures, cal_fail_flagged, unknown_outputs
 
-The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in leaves 24 symbols of history ahead of the counted period, because the step response of the channel between its pads still lacks 2.7 % of its final value after 24 UI. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node and takes about 45 CPU s with KLU. Where KLU's operating point fails, as it did at ss_cold with the trained codes, the bench runs the deck once more with the default solver and prints operating_point_retries.
+The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in of 24 symbols is a whole number of 2:1 captures, so every counted symbol keeps its 4:1 slot, its 2:1 half and its strobe phase, and it leaves 16 symbols of history ahead of the counted period. The channel's pulse lasts about 89 UI, so no lead-in of practical length gives the eye of an endless PRBS7 pattern. On the committed model sets with the trained codes of the CI run, the three eyes with 16 symbols of history stay within 0.6 mV and 1/64 UI of those with 24 and within 3.2 mV of the periodic eyes at all four corners, while 12 to 15 symbols move them by up to 6 mV. The tail of 8 symbols carries the last counted symbol to the far pad (4.5 UI at ss_hot), to its sampling edge and through the latch read. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node and takes about 45 CPU s with KLU. Where KLU's operating point fails, as it does at ss_cold with the trained codes, the bench finds the point with the default solver (about 170 CPU s), writes its node voltages, starts the KLU transient from them as ``.nodeset`` and prints operating_point_retries = 1.
 
 The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Two faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, and ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. A third, ``tests/faults/cm_boost_branch_select.patch`` (branch 1 and 2 selects swapped), is written for the model bench's ramp row and is not registered while that row is not met at every corner.
 

@@ -416,3 +416,12 @@ On the characterized tt set, a 40 C rise in idle together with a C0 written two 
 -----------------------------------------
 
 On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. A sweep of the Plant at ss_hot with the codes of the failed run (scratch) shows the cause: with the middle references from the DC step, the middle slicers make 7 to 19 errors in 72 samples at every phase code, and the fewest errors (0 to 2 in 72) come with the middle references about 18 codes (36 mV) higher. The held levels 1 and 2 do not straddle the traffic eye symmetrically at that corner, so the middle reference from DC, which the plan trusts, is too far off for step 6 to see an eye. Not resolved: step 6 would need to search the middle reference together with the phase, and even then the middle eye at ss_hot is barely open on this model. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).
+
+
+9 Lane bench run time
+=====================
+
+9.1 KLU operating point at ss_cold
+----------------------------------
+
+With the trained codes of ss_cold, KLU's operating point of the lane deck failed in dynamic gmin stepping, true gmin stepping, source stepping and the transient ramp after 110 CPU s, and the bench then ran the whole transient with the default solver, about 30 % slower than KLU. The same ``op`` with ``itl1=500`` failed in the same way. The default solver finds the point in 168 CPU s, and KLU converges from its node voltages, written by ``wrnodev`` and read back as ``.nodeset``, in 4 CPU s including the parse. The bench now takes that route where KLU's operating point fails and keeps KLU for the transient. Lane deck of the CI run at ss_cold, schematic, ``op`` only (scratch).
