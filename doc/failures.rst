@@ -424,4 +424,4 @@ On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on t
 9.1 KLU operating point at ss_cold
 ----------------------------------
 
-With the trained codes of ss_cold, KLU's operating point of the lane deck failed in dynamic gmin stepping, true gmin stepping, source stepping and the transient ramp after 110 CPU s, and the bench then ran the whole transient with the default solver, about 30 % slower than KLU. The same ``op`` with ``itl1=500`` failed in the same way. The default solver finds the point in 168 CPU s, and KLU converges from its node voltages, written by ``wrnodev`` and read back as ``.nodeset``, in 4 CPU s including the parse. The bench now takes that route where KLU's operating point fails and keeps KLU for the transient. Lane deck of the CI run at ss_cold, schematic, ``op`` only (scratch).
+With the trained codes of ss_cold, KLU's operating point of the lane deck failed in dynamic gmin stepping, true gmin stepping, source stepping and the transient ramp after 110 CPU s, and the bench then ran the whole transient with the default solver, about 30 % slower than KLU. The same ``op`` with ``itl1=500`` failed in the same way. The default solver finds the point in 168 CPU s, and KLU converges from its node voltages, written by ``wrnodev`` and read back as ``.nodeset``, in 4 CPU s including the parse. The bench now takes that route where KLU's operating point fails and keeps KLU for the transient. Lane deck of the CI run at ss_cold, schematic, ``op`` only (scratch). With it and the shorter record, the lane bench at ss_cold (``signoff sim signoff/segboostdq.toml lane --corner ss_cold``, same trained codes) spent 1,682 CPU s in ngspice against 2,183 s in the CI run, with no bit error in 254 and eyes within 0.4 mV of that run.

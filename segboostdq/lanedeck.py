@@ -32,20 +32,19 @@ EYE_WINDOW_UI = 11          # far-pad latency search, from 4 UI ahead of the fir
 # operating point and symbol n leaves at FIRST_FRAME_PS + (n - 8) UI. The
 # first 8 symbols never leave.
 #
-# The lead-in is a whole number of ser2 captures (8 symbols), so every
-# counted symbol keeps its 4:1 slot, its 2:1 half and its strobe phase. It
-# leaves 16 symbols of history. The channel's pulse lasts about 89 UI, so
-# no affordable lead-in reaches the periodic eye; on the lane model at all
-# four corners with their trained codes, the three eyes with 16 symbols of
-# history stay within 0.6 mV and 1/64 UI of those with 24, and within
-# 3.2 mV of the periodic eye; 12 symbols move them by up to 6 mV. The
-# first counted symbol leaves at 1.3 ns, after the strobe limiters have
-# come within 1 ps (1 ns). The references (2 pF behind about 40 kohm)
-# drift with slicer kickback over some 80 ns, which no lead-in covers.
+# The lead-in is whole ser2 captures, so each counted symbol keeps its 4:1
+# slot, 2:1 half and strobe phase, and it leaves 16 symbols of history. The
+# channel's pulse lasts about 89 UI, so no affordable lead-in gives the
+# periodic eye. On the lane model at all four corners, 16 symbols of history
+# keep the eyes within 0.6 mV of 24 and within 3.2 mV of the periodic eye,
+# while 12 move them by up to 6 mV. The first counted symbol leaves at
+# 1.3 ns, after the strobe limiters have come within 1 ps (1 ns). The
+# references (2 pF behind about 40 kohm) drift with slicer kickback over
+# some 80 ns, which no lead-in covers.
 #
-# The tail covers the last counted symbol from the bench to its decision:
-# 4.5 UI to the far pad (ss_hot), one UI to its sampling edge and 2.4 UI to
-# the latch read, against 9 UI from its launch to the end of the run.
+# The last counted symbol needs 4.5 UI to the far pad (ss_hot), one UI to
+# its sampling edge and 2.4 UI to the latch read; the tail gives it 9 UI.
+
 # Neighbours carry the PRBS7 period rotated by these many symbols.
 AGGRESSOR_SHIFTS = (42, 85)
 
