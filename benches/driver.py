@@ -23,26 +23,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from segboostdq import codes as codebook  # noqa: E402
-from segboostdq import driverdeck, eye, lanedeck, linearity, spice, training, waveform  # noqa: E402
+from segboostdq import driverdeck, lanedeck, linearity, spice, training, waveform  # noqa: E402
 from segboostdq.model import characterize  # noqa: E402
-
-
-def pad_timing(data, symbols):
-    """Symbol boundaries at the TX pad: eye alignment, then the mean edge."""
-    ui = lanedeck.UI_PS * 1e-12
-    time, pad = data["time"], data["v(txpad)"]
-    counted = symbols[driverdeck.LEAD_SYMBOLS:driverdeck.LEAD_SYMBOLS + driverdeck.COUNTED_SYMBOLS]
-    # The ser2 stages capture once in the operating point, so symbols leave
-    # up to 8 UI early: the latency is searched over 20 UI.
-    t_first = (lanedeck.FIRST_FRAME_PS + (driverdeck.LEAD_SYMBOLS - 12) * lanedeck.UI_PS) * 1e-12
-    t0 = eye.align(time, pad, counted, ui, t_first, t_first + 20 * ui)
-    eyes = eye.pam4_eye(time, pad, counted, t0, ui)
-    if min(eyes["heights"]) <= 0:
-        raise ValueError("the TX pad eye is closed, so its symbols cannot be placed")
-    boundary = t0 + sum(eyes["phases"]) / 3 - ui / 2
-    found = linearity.edges(time, pad, counted, boundary, ui)
-    boundary += float(np.mean([edge[3] for edge in found]))
-    return boundary, counted
 
 
 def main():
@@ -95,11 +77,11 @@ def main():
 
         if not args.skip_transient:
             symbols = driverdeck.sent_symbols()
-            stop_ps = driverdeck.stop_time_ps(symbols)
-            text, probes = driverdeck.transient(header, netlist, codes, symbols, stop_ps, "driver.dat")
+            text, probes = driverdeck.transient(header, netlist, codes, symbols, driverdeck.stop_time_ps(),
+                                                "driver.dat")
             spice.run(text, folder, "driver", timeout_s=1800, done_marker="driver_transient_done")
             data = waveform.read_wrdata(folder / "driver.dat", probes)
-            boundary, counted = pad_timing(data, symbols)
+            boundary, counted = driverdeck.pad_timing(data["time"], data["v(txpad)"], symbols)
             found = linearity.edges(data["time"], data["v(txpad)"], counted, boundary, ui)
             spread, classes, edge_count = linearity.edge_spread(found)
             skew, slots, slot_edges = linearity.slot_skew(found)

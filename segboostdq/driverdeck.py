@@ -4,8 +4,10 @@
 
 import pathlib
 
+import numpy as np
+
 from . import codes as codebook
-from . import lanedeck, prbs, spice
+from . import eye, lanedeck, linearity, prbs, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -13,6 +15,7 @@ LEAD_SYMBOLS = 12           # pipeline latency and ISI history, a whole number o
 COUNTED_SYMBOLS = 40        # PRBS7 symbols 27 to 66: all twelve transitions, each at least twice
 COUNTED_FIRST = 27
 TAIL_SYMBOLS = 4
+LATENCY_UI = 4              # pad latency searched, from the bench edge of the first counted symbol
 ZOUT_STEP_V = 0.005         # pad forced this far either side of its held level
 
 
@@ -29,8 +32,41 @@ def sent_symbols():
     return [period[(start + n) % 127] for n in range(total)]
 
 
-def stop_time_ps(symbols):
-    return lanedeck.FIRST_FRAME_PS + (len(symbols) + 8) * lanedeck.UI_PS
+def first_departure_ps():
+    """Bench time of the Q edge that sends the first counted symbol.
+
+    Symbol n leaves at FIRST_FRAME_PS + (n - 8) UI, as in the lane deck, but
+    no symbol reaches the pad ahead of the counted ones. The pad steps from
+    its operating point at about 150 ps and then holds one level, and the far
+    end's reflection of that step has died out by about 520 ps at tt.
+    """
+    return lanedeck.FIRST_FRAME_PS + (LEAD_SYMBOLS - lanedeck.EARLY_SYMBOLS) * lanedeck.UI_PS
+
+
+def stop_time_ps():
+    """End of the latency search plus the counted symbols and one UI.
+
+    Nothing after that is measured. The pad latency at tt is about 1.5 UI.
+    """
+    return first_departure_ps() + (LATENCY_UI + COUNTED_SYMBOLS + 1) * lanedeck.UI_PS
+
+
+def pad_timing(time, pad, symbols):
+    """Symbol boundaries at the TX pad: eye alignment, then the mean edge.
+
+    Returns the start of the first counted symbol and the counted symbols.
+    """
+    ui = lanedeck.UI_PS * 1e-12
+    counted = symbols[LEAD_SYMBOLS:LEAD_SYMBOLS + COUNTED_SYMBOLS]
+    t_first = first_departure_ps() * 1e-12
+    t0 = eye.align(time, pad, counted, ui, t_first, t_first + LATENCY_UI * ui)
+    eyes = eye.pam4_eye(time, pad, counted, t0, ui)
+    if min(eyes["heights"]) <= 0:
+        raise ValueError("the TX pad eye is closed, so its symbols cannot be placed")
+    boundary = t0 + sum(eyes["phases"]) / 3 - ui / 2
+    found = linearity.edges(time, pad, counted, boundary, ui)
+    boundary += float(np.mean([edge[3] for edge in found]))
+    return boundary, counted
 
 
 def supplies():
@@ -105,7 +141,7 @@ def transient(header, netlist, codes, symbols, stop_ps, data_file):
     lines += ["* transmit path and channel", lanedeck.wrap("xtx", tx_ports + ["tx_lane"]),
               *far_end(codes), ""]
 
-    probes = ["v(txpad)", "v(rxpad)"]
+    probes = ["v(txpad)"]
     lines += [
         ".control",
         "set wr_singlescale",
@@ -124,37 +160,59 @@ def transient(header, netlist, codes, symbols, stop_ps, data_file):
 # DC decks on a code set
 # ------------------------------------------------------------------------------
 
-def _held_buses(symbol, tapen):
+BUS_SOURCES = ("Vheld_m", "Vheld_l", "Vheld_pm", "Vheld_pl")
+
+
+def held_bits(symbol, tapen):
+    """Main m, main l, post m and post l of one held symbol."""
     m, l = symbol // 2, symbol % 2
     post = (1 - m, 1 - l) if tapen else (m, l)
-    level = {1: "vdd_ip", 0: "0"}
-    return [level[m], level[l], level[post[0]], level[post[1]]]
+    return [m, l, post[0], post[1]]
 
 
-def _driver(codes, symbol, pad):
-    """tx_driver with every bus held at one symbol (main and current inputs alike)."""
+def _driver(codes, pad):
+    """tx_driver with its buses on bench sources, main and current inputs alike."""
     nets, ports = code_ports(codes)
-    buses = _held_buses(symbol, codes["tapen"])
-    return lanedeck.wrap("xdrv", ["vdd_ip", "vddq_ip", "0", *buses, *buses, *ports, pad, "tx_driver"])
+    buses = [source.lower() for source in BUS_SOURCES]
+    lines = [f"{source} {bus} 0 0" for source, bus in zip(BUS_SOURCES, buses)]
+    lines.append(lanedeck.wrap("xdrv", ["vdd_ip", "vddq_ip", "0", *buses, *buses, *ports, pad, "tx_driver"]))
+    return lines
 
 
-def _run(folder, name, header, netlist, body, names):
+def _hold(symbol, tapen):
+    """Control lines that set the bus sources to one symbol.
+
+    The high level is read from the supply source, so that the deck follows
+    the corner's vdd without a number written in.
+    """
+    return [f"alter {source} dc = {'supply' if bit else 0}"
+            for source, bit in zip(BUS_SOURCES, held_bits(symbol, tapen))]
+
+
+def _run(folder, name, header, netlist, body, control, keys):
+    """One deck of DC analyses; every key must be printed as 'key = value'."""
     text = "\n".join([
         f"segboostdq driver {name}", *includes(header, netlist), *supplies(), *body,
-        ".control", "op",
-        *[f"echo {key} = $&{expr}" for key, expr in names.items()],
-        "echo op_done", ".endc", ".end", ""])
+        ".control", "let supply = @vvdd[dc]", *control, "echo op_done", ".endc", ".end", ""])
     log = spice.run(text, folder, name, timeout_s=900, done_marker="op_done")
-    return spice.values(log, list(names))
+    return spice.values(log, keys)
+
+
+def _print(key, expression):
+    return [f"let {key} = {expression}", f"echo {key} = $&{key}"]
 
 
 def held_levels(folder, header, netlist, codes):
     """Settled TX pad of each symbol held, far end terminated."""
-    levels = []
+    control = []
     for symbol in range(4):
-        body = [_driver(codes, symbol, "txpad"), *far_end(codes)]
-        levels.append(_run(folder, f"held_{symbol}", header, netlist, body, {"tx": "v(txpad)"})["tx"])
-    return levels
+        # Drop the last analysis first, so that a failed one leaves no
+        # vector behind to be printed in its place.
+        control += ["destroy all", *_hold(symbol, codes["tapen"]), "op",
+                    *_print(f"level{symbol}", "v(txpad)")]
+    keys = [f"level{symbol}" for symbol in range(4)]
+    found = _run(folder, "held", header, netlist, [*_driver(codes, "txpad"), *far_end(codes)], control, keys)
+    return [found[key] for key in keys]
 
 
 def swing_mvpp(folder, header, netlist, codes):
@@ -175,17 +233,42 @@ def level_ratio(levels):
 
 
 def output_impedance(folder, header, netlist, codes, levels):
-    """Driver impedance at each held level, from the pad forced either side of it."""
+    """Driver impedance at each held level, from the pad forced either side of it.
+
+    Each level is one two-point sweep of the forcing source, so the second
+    point starts from the first and needs no operating point of its own.
+    """
+    if len(levels) != 4:
+        raise ValueError("four settled levels are needed")
+    control, keys = [], []
+    for symbol, level in enumerate(levels):
+        low, high = level - ZOUT_STEP_V, level + ZOUT_STEP_V
+        control += ["destroy all", *_hold(symbol, codes["tapen"]),
+                    f"dc Vforce {low:.6f} {high:.6f} {2 * ZOUT_STEP_V:.6f}",
+                    "let current = i(Vforce)", "let pad = v(txpad)",
+                    *_print(f"points{symbol}", "length(current)"),
+                    *_print(f"i{symbol}_low", "current[0]"), *_print(f"i{symbol}_high", "current[1]"),
+                    *_print(f"v{symbol}_low", "pad[0]"), *_print(f"v{symbol}_high", "pad[1]")]
+        keys += [f"{quantity}{symbol}{side}" for quantity in ("i", "v") for side in ("_low", "_high")]
+        keys.append(f"points{symbol}")
+    body = [*_driver(codes, "txpad"), "Vforce txpad 0 0"]
+    found = _run(folder, "zout", header, netlist, body, control, keys)
+    return impedances(found, levels)
+
+
+def impedances(found, levels):
+    """Ohms at each level from the printed sweep values."""
     ohms = []
     for symbol, level in enumerate(levels):
-        currents = []
-        for side, shift in (("low", -ZOUT_STEP_V), ("high", ZOUT_STEP_V)):
-            body = [_driver(codes, symbol, "txpad"), f"Vforce txpad 0 {level + shift:.6f}"]
-            found = _run(folder, f"zout_{symbol}_{side}", header, netlist, body, {"i": "i(Vforce)"})
-            currents.append(found["i"])
+        if found[f"points{symbol}"] != 2:
+            raise spice.SpiceError(f"the pad sweep at symbol {symbol} gave {found[f'points{symbol}']:g} points, not 2")
+        forced = (found[f"v{symbol}_low"], found[f"v{symbol}_high"])
+        if any(abs(value - target) > 1e-6 for value, target in
+               zip(forced, (level - ZOUT_STEP_V, level + ZOUT_STEP_V))):
+            raise spice.SpiceError(f"the pad at symbol {symbol} was not forced to its level +/- {ZOUT_STEP_V} V")
         # i(Vforce) flows from the pad into the source, so it falls as the pad rises
-        delta = currents[0] - currents[1]
+        delta = found[f"i{symbol}_low"] - found[f"i{symbol}_high"]
         if delta <= 0:
             raise spice.SpiceError(f"pad current does not rise with the pad at symbol {symbol}")
-        ohms.append(2 * ZOUT_STEP_V / delta)
+        ohms.append((forced[1] - forced[0]) / delta)
     return ohms

@@ -2,9 +2,10 @@
 # test_driverdeck.py  driver decks: level ratio and the counted window
 # ------------------------------------------------------------------------------
 
+import numpy as np
 import pytest
 
-from segboostdq import codes, driverdeck
+from segboostdq import codes, driverdeck, linearity
 
 
 def test_equal_steps_give_a_ratio_of_one():
@@ -36,9 +37,16 @@ def test_counted_window_holds_every_transition_twice():
     assert driverdeck.LEAD_SYMBOLS % 4 == 0
 
 
-def test_held_buses_follow_the_symbol_and_tap():
-    assert driverdeck._held_buses(2, 0) == ["vdd_ip", "0", "vdd_ip", "0"]
-    assert driverdeck._held_buses(2, 1) == ["vdd_ip", "0", "0", "vdd_ip"]
+def test_held_bits_follow_the_symbol_and_tap():
+    assert driverdeck.held_bits(2, 0) == [1, 0, 1, 0]
+    assert driverdeck.held_bits(2, 1) == [1, 0, 0, 1]
+    assert driverdeck.held_bits(1, 0) == [0, 1, 0, 1]
+
+
+def test_hold_sets_each_bus_source_once():
+    lines = driverdeck._hold(1, 0)
+    assert lines == ["alter Vheld_m dc = 0", "alter Vheld_l dc = supply",
+                     "alter Vheld_pm dc = 0", "alter Vheld_pl dc = supply"]
 
 
 def test_driver_ports_carry_the_branch_codes():
@@ -49,3 +57,54 @@ def test_driver_ports_carry_the_branch_codes():
     assert len(ports) == 3 + 126 + 42
     assert ports[3 + 126:3 + 126 + 7] == [nets[f"B0_{b}"] for b in range(7)]
     assert codes.branch_codes(code_set["cm_c"]) == [-7, -9, -9]
+
+
+# ------------------------------------------------------------------------------
+# Pad timing on a synthetic pad that ends at the stop time
+# ------------------------------------------------------------------------------
+
+UI = 62.5e-12
+LEVELS = (0.28, 0.42, 0.56, 0.70)
+
+
+def synthetic_pad(latency_ui, stop_ps, ramp=20e-12, step=0.5e-12):
+    """Sent symbols as settled levels joined by ramps, counted symbol 0 at the returned time."""
+    sent = driverdeck.sent_symbols()
+    first = driverdeck.first_departure_ps() * 1e-12 + latency_ui * UI
+    start = first - driverdeck.LEAD_SYMBOLS * UI
+    time = np.arange(0.0, stop_ps * 1e-12, step)
+    volts = np.full_like(time, LEVELS[sent[0]])
+    for n in range(1, len(sent)):
+        a, b = sent[n - 1], sent[n]
+        centre = start + n * UI
+        share = np.clip((time - centre) / ramp + 0.5, 0.0, 1.0)
+        inside = time >= centre - ramp / 2
+        volts[inside] = LEVELS[a] + share[inside] * (LEVELS[b] - LEVELS[a])
+    return time, volts, first
+
+
+@pytest.mark.parametrize("latency_ui", [0.3, 1.5, 3.4])
+def test_pad_timing_finds_the_first_counted_symbol(latency_ui):
+    time, volts, first = synthetic_pad(latency_ui, driverdeck.stop_time_ps())
+    boundary, counted = driverdeck.pad_timing(time, volts, driverdeck.sent_symbols())
+    assert boundary == pytest.approx(first, abs=0.2e-12)
+    assert counted == driverdeck.sent_symbols()[12:52]
+
+
+def test_stop_time_leaves_the_counted_edges_inside_the_run():
+    time, volts, first = synthetic_pad(3.4, driverdeck.stop_time_ps())
+    boundary, counted = driverdeck.pad_timing(time, volts, driverdeck.sent_symbols())
+    found = linearity.edges(time, volts, counted, boundary, UI)
+    assert len(found) == 30
+
+
+def test_latency_beyond_the_search_fails():
+    time, volts, _ = synthetic_pad(6.0, driverdeck.stop_time_ps() + 200)
+    with pytest.raises(ValueError):
+        driverdeck.pad_timing(time, volts, driverdeck.sent_symbols())
+
+
+def test_run_cut_short_fails():
+    time, volts, _ = synthetic_pad(1.5, driverdeck.stop_time_ps() - 400)
+    with pytest.raises(ValueError):
+        driverdeck.pad_timing(time, volts, driverdeck.sent_symbols())
