@@ -89,7 +89,9 @@ def main():
             samples = np.interp(boundary + (np.arange(len(counted)) + 0.5) * ui,
                                 data["time"], data["v(txpad)"])
             error, pairs, fitted, _ = linearity.level_error(samples, counted)
-            lines += [f"edge_spread_ps = {spread * 1e12:.2f}",
+            latency = boundary - driverdeck.first_departure_ps() * 1e-12
+            lines += [f"pad_latency_ps = {latency * 1e12:.2f}",
+                      f"edge_spread_ps = {spread * 1e12:.2f}",
                       f"edges_measured = {edge_count}",
                       f"transition_classes = {len(classes)}",
                       *[f"edge_{a}{b}_ps = {v * 1e12:+.2f}" for (a, b), v in sorted(classes.items())],

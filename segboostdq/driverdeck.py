@@ -15,7 +15,7 @@ LEAD_SYMBOLS = 12           # pipeline latency and ISI history, a whole number o
 COUNTED_SYMBOLS = 40        # PRBS7 symbols 27 to 66: all twelve transitions, each at least twice
 COUNTED_FIRST = 27
 TAIL_SYMBOLS = 4
-LATENCY_UI = 4              # pad latency searched, from the bench edge of the first counted symbol
+LATENCY_UI = 3              # pad latency searched, from the bench edge of the first counted symbol
 ZOUT_STEP_V = 0.005         # pad forced this far either side of its held level
 
 
@@ -46,7 +46,8 @@ def first_departure_ps():
 def stop_time_ps():
     """End of the latency search plus the counted symbols and one UI.
 
-    Nothing after that is measured. The pad latency at tt is about 1.5 UI.
+    Nothing after that is measured. The pad latency is 1.5 UI at tt and 1.8 UI
+    at ss_cold.
     """
     return first_departure_ps() + (LATENCY_UI + COUNTED_SYMBOLS + 1) * lanedeck.UI_PS
 

@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from segboostdq import codes, driverdeck, linearity
+from segboostdq import codes, driverdeck, linearity, spice
 
 
 def test_equal_steps_give_a_ratio_of_one():
@@ -83,7 +83,7 @@ def synthetic_pad(latency_ui, stop_ps, ramp=20e-12, step=0.5e-12):
     return time, volts, first
 
 
-@pytest.mark.parametrize("latency_ui", [0.3, 1.5, 3.4])
+@pytest.mark.parametrize("latency_ui", [0.3, 1.5, 2.8])
 def test_pad_timing_finds_the_first_counted_symbol(latency_ui):
     time, volts, first = synthetic_pad(latency_ui, driverdeck.stop_time_ps())
     boundary, counted = driverdeck.pad_timing(time, volts, driverdeck.sent_symbols())
@@ -92,14 +92,14 @@ def test_pad_timing_finds_the_first_counted_symbol(latency_ui):
 
 
 def test_stop_time_leaves_the_counted_edges_inside_the_run():
-    time, volts, first = synthetic_pad(3.4, driverdeck.stop_time_ps())
+    time, volts, first = synthetic_pad(2.8, driverdeck.stop_time_ps())
     boundary, counted = driverdeck.pad_timing(time, volts, driverdeck.sent_symbols())
     found = linearity.edges(time, volts, counted, boundary, UI)
     assert len(found) == 30
 
 
 def test_latency_beyond_the_search_fails():
-    time, volts, _ = synthetic_pad(6.0, driverdeck.stop_time_ps() + 200)
+    time, volts, _ = synthetic_pad(5.0, driverdeck.stop_time_ps() + 200)
     with pytest.raises(ValueError):
         driverdeck.pad_timing(time, volts, driverdeck.sent_symbols())
 
@@ -108,3 +108,44 @@ def test_run_cut_short_fails():
     time, volts, _ = synthetic_pad(1.5, driverdeck.stop_time_ps() - 400)
     with pytest.raises(ValueError):
         driverdeck.pad_timing(time, volts, driverdeck.sent_symbols())
+
+
+# ------------------------------------------------------------------------------
+# Output impedance from the printed sweep values
+# ------------------------------------------------------------------------------
+
+LEVELS_HELD = [0.28, 0.42, 0.56, 0.70]
+
+
+def sweep_values(ohms, points=2, offset=0.0):
+    found = {}
+    for symbol, (level, resistance) in enumerate(zip(LEVELS_HELD, ohms)):
+        step = driverdeck.ZOUT_STEP_V
+        found[f"points{symbol}"] = points
+        found[f"v{symbol}_low"] = level - step + offset
+        found[f"v{symbol}_high"] = level + step
+        found[f"i{symbol}_low"] = -0.004 + step / resistance
+        found[f"i{symbol}_high"] = -0.004 - step / resistance
+    return found
+
+
+def test_impedances_give_the_known_ohms():
+    ohms = driverdeck.impedances(sweep_values([50.0, 40.0, 55.0, 47.5]), LEVELS_HELD)
+    assert ohms == pytest.approx([50.0, 40.0, 55.0, 47.5], rel=1e-9)
+
+
+def test_impedance_with_the_current_sign_swapped_fails():
+    found = sweep_values([50.0] * 4)
+    found["i2_low"], found["i2_high"] = found["i2_high"], found["i2_low"]
+    with pytest.raises(spice.SpiceError):
+        driverdeck.impedances(found, LEVELS_HELD)
+
+
+def test_sweep_of_other_than_two_points_fails():
+    with pytest.raises(spice.SpiceError):
+        driverdeck.impedances(sweep_values([50.0] * 4, points=3), LEVELS_HELD)
+
+
+def test_pad_off_its_forced_value_fails():
+    with pytest.raises(spice.SpiceError):
+        driverdeck.impedances(sweep_values([50.0] * 4, offset=1e-4), LEVELS_HELD)
