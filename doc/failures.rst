@@ -416,3 +416,11 @@ On the characterized tt set, a 40 C rise in idle together with a C0 written two 
 -----------------------------------------
 
 On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on the middle slicers for phases 1 and 2 at offset 49 and none for phases 0 and 3, at every offset tried from 40 to 52 (offsets 46 to 49 in the bench, the rest through the SYMBOL_FIRST and SYMBOL_COUNT registers). At those corners the sampling instants lie 100 to 180 ps earlier than at tt over the phase range. Training stops with cal_fail in step 6. A sweep of the Plant at ss_hot with the codes of the failed run (scratch) shows the cause: with the middle references from the DC step, the middle slicers make 7 to 19 errors in 72 samples at every phase code, and the fewest errors (0 to 2 in 72) come with the middle references about 18 codes (36 mV) higher. The held levels 1 and 2 do not straddle the traffic eye symmetrically at that corner, so the middle reference from DC, which the plan trusts, is too far off for step 6 to see an eye. Not resolved: step 6 would need to search the middle reference together with the phase, and even then the middle eye at ss_hot is barely open on this model. Logic bench, cases training_ss_hot and training_ss_cold, and ``training.train`` with registers (scratch).
+
+9 Driver bench run time
+=======================
+
+9.1 Output impedance from a continued sweep
+-------------------------------------------
+
+To save four of the eight operating points of the output impedance, each level was run as a two-point DC sweep of the forcing source, so that the point 5 mV above the level started from the point 5 mV below it. The impedance came out 0.12 ohm low at tt, 0.17 ohm at ss_cold and 0.24 ohm at ss_hot on the lowest level, always in the same direction. ngspice converges a pad current near 8 mA only to about 8 uA, and the 0.2 mA difference between the two points carried the error. A transfer-function analysis at the forced level gives the resistance that the forcing source sees without that subtraction, matches the separate operating points to 0.01 ohm, and needs one operating point a level, so the bench now uses it. Shown by ``python3 benches/driver.py --codes`` with the CI codes at tt, ss_cold and ss_hot, schematic.

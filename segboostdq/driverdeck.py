@@ -16,7 +16,6 @@ COUNTED_SYMBOLS = 40        # PRBS7 symbols 27 to 66: all twelve transitions, ea
 COUNTED_FIRST = 27
 TAIL_SYMBOLS = 4
 LATENCY_UI = 3              # pad latency searched, from the bench edge of the first counted symbol
-ZOUT_STEP_V = 0.005         # pad forced this far either side of its held level
 
 
 def sent_symbols():
@@ -234,42 +233,35 @@ def level_ratio(levels):
 
 
 def output_impedance(folder, header, netlist, codes, levels):
-    """Driver impedance at each held level, from the pad forced either side of it.
+    """Driver impedance at each held level, with the pad forced to that level.
 
-    Each level is one two-point sweep of the forcing source, so the second
-    point starts from the first and needs no operating point of its own.
+    A transfer-function analysis gives the small-signal resistance that the
+    forcing source sees. The difference of two forced operating points 5 mV
+    apart gave the same ohms to 0.01, but it subtracts two currents near
+    8 mA that ngspice converges only to about 8 uA, and a sweep whose second
+    point started from the first moved the result by up to 0.24 ohm.
     """
     if len(levels) != 4:
         raise ValueError("four settled levels are needed")
     control, keys = [], []
     for symbol, level in enumerate(levels):
-        low, high = level - ZOUT_STEP_V, level + ZOUT_STEP_V
-        control += ["destroy all", *_hold(symbol, codes["tapen"]),
-                    f"dc Vforce {low:.6f} {high:.6f} {2 * ZOUT_STEP_V:.6f}",
-                    "let current = i(Vforce)", "let pad = v(txpad)",
-                    *_print(f"points{symbol}", "length(current)"),
-                    *_print(f"i{symbol}_low", "current[0]"), *_print(f"i{symbol}_high", "current[1]"),
-                    *_print(f"v{symbol}_low", "pad[0]"), *_print(f"v{symbol}_high", "pad[1]")]
-        keys += [f"{quantity}{symbol}{side}" for quantity in ("i", "v") for side in ("_low", "_high")]
-        keys.append(f"points{symbol}")
+        control += ["destroy all", *_hold(symbol, codes["tapen"]), f"alter Vforce dc = {level:.6f}",
+                    "tf v(txpad) Vforce", *_print(f"ohms{symbol}", "vforce#input_impedance"),
+                    *_print(f"forced{symbol}", "@vforce[dc]")]
+        keys += [f"ohms{symbol}", f"forced{symbol}"]
     body = [*_driver(codes, "txpad"), "Vforce txpad 0 0"]
     found = _run(folder, "zout", header, netlist, body, control, keys)
     return impedances(found, levels)
 
 
 def impedances(found, levels):
-    """Ohms at each level from the printed sweep values."""
+    """Ohms at each level from the printed values, checked against the levels forced."""
     ohms = []
     for symbol, level in enumerate(levels):
-        if found[f"points{symbol}"] != 2:
-            raise spice.SpiceError(f"the pad sweep at symbol {symbol} gave {found[f'points{symbol}']:g} points, not 2")
-        forced = (found[f"v{symbol}_low"], found[f"v{symbol}_high"])
-        if any(abs(value - target) > 1e-6 for value, target in
-               zip(forced, (level - ZOUT_STEP_V, level + ZOUT_STEP_V))):
-            raise spice.SpiceError(f"the pad at symbol {symbol} was not forced to its level +/- {ZOUT_STEP_V} V")
-        # i(Vforce) flows from the pad into the source, so it falls as the pad rises
-        delta = found[f"i{symbol}_low"] - found[f"i{symbol}_high"]
-        if delta <= 0:
-            raise spice.SpiceError(f"pad current does not rise with the pad at symbol {symbol}")
-        ohms.append((forced[1] - forced[0]) / delta)
+        if abs(found[f"forced{symbol}"] - level) > 1e-6:
+            raise spice.SpiceError(f"the pad at symbol {symbol} was not forced to its level")
+        value = found[f"ohms{symbol}"]
+        if not 0 < value < 1e4:
+            raise spice.SpiceError(f"output impedance of {value:g} ohm at symbol {symbol}")
+        ohms.append(value)
     return ohms

@@ -117,35 +117,32 @@ def test_run_cut_short_fails():
 LEVELS_HELD = [0.28, 0.42, 0.56, 0.70]
 
 
-def sweep_values(ohms, points=2, offset=0.0):
+def printed(ohms, offset=0.0):
     found = {}
     for symbol, (level, resistance) in enumerate(zip(LEVELS_HELD, ohms)):
-        step = driverdeck.ZOUT_STEP_V
-        found[f"points{symbol}"] = points
-        found[f"v{symbol}_low"] = level - step + offset
-        found[f"v{symbol}_high"] = level + step
-        found[f"i{symbol}_low"] = -0.004 + step / resistance
-        found[f"i{symbol}_high"] = -0.004 - step / resistance
+        found[f"forced{symbol}"] = level + offset
+        found[f"ohms{symbol}"] = resistance
     return found
 
 
-def test_impedances_give_the_known_ohms():
-    ohms = driverdeck.impedances(sweep_values([50.0, 40.0, 55.0, 47.5]), LEVELS_HELD)
-    assert ohms == pytest.approx([50.0, 40.0, 55.0, 47.5], rel=1e-9)
+def test_impedances_keep_the_order_of_the_levels():
+    assert driverdeck.impedances(printed([50.0, 40.0, 55.0, 47.5]), LEVELS_HELD) == [50.0, 40.0, 55.0, 47.5]
+    assert driverdeck.impedances(printed([47.5, 55.0, 40.0, 50.0]), LEVELS_HELD) == [47.5, 55.0, 40.0, 50.0]
 
 
-def test_impedance_with_the_current_sign_swapped_fails():
-    found = sweep_values([50.0] * 4)
-    found["i2_low"], found["i2_high"] = found["i2_high"], found["i2_low"]
+@pytest.mark.parametrize("value", [-50.0, 0.0, float("nan"), 1e6])
+def test_impossible_impedance_fails(value):
     with pytest.raises(spice.SpiceError):
+        driverdeck.impedances(printed([50.0, value, 50.0, 50.0]), LEVELS_HELD)
+
+
+def test_pad_off_its_level_fails():
+    with pytest.raises(spice.SpiceError):
+        driverdeck.impedances(printed([50.0] * 4, offset=1e-4), LEVELS_HELD)
+
+
+def test_missing_value_fails():
+    found = printed([50.0] * 4)
+    del found["ohms3"]
+    with pytest.raises(KeyError):
         driverdeck.impedances(found, LEVELS_HELD)
-
-
-def test_sweep_of_other_than_two_points_fails():
-    with pytest.raises(spice.SpiceError):
-        driverdeck.impedances(sweep_values([50.0] * 4, points=3), LEVELS_HELD)
-
-
-def test_pad_off_its_forced_value_fails():
-    with pytest.raises(spice.SpiceError):
-        driverdeck.impedances(sweep_values([50.0] * 4, offset=1e-4), LEVELS_HELD)
