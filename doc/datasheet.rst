@@ -380,7 +380,7 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
 
 The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in leaves 24 symbols of history ahead of the counted period, because the step response of the channel between its pads still lacks 2.7 % of its final value after 24 UI. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node and takes about 45 CPU s with KLU. Where KLU's operating point fails, as it did at ss_cold with the trained codes, the bench runs the deck once more with the default solver and prints operating_point_retries.
 
-The driver deck uses the lane deck's clocks and streams, but no symbol reaches its TX pad ahead of the counted ones. The pad steps from its operating point at about 150 ps and then holds one level, and the far end's reflection of that step has died out by about 520 ps, so the first counted symbol arrives at 642 ps at tt on a settled pad. Its latency behind the bench Q edge is 92 ps at tt and 113 ps at ss_cold, and it is searched over 3 UI. The transient stops one UI after the counted symbols, at 3,300 ps, which takes 3,676 time points at tt against 4,788 for the former stop at 4,300 ps, with the same figures. The held levels run as four operating points in one deck. The output impedance runs as a transfer-function analysis at each level in a second deck, with the pad forced to the level, and gives the small-signal resistance that the forcing source sees. It matches the former difference of two operating points 5 mV either side of the level to 0.01 ohm at tt and ss_hot, but needs four operating points instead of eight. A two-point sweep in place of the two operating points, whose second point starts from the first, moved the impedance by up to 0.24 ohm, because ngspice converges a pad current near 8 mA only to about 8 uA. With the codes of the CI run at tt, the DC decks took 31 CPU s and the transient 346 CPU s on a loaded 8-core machine, against 33 and 438 s in the CI run (``python3 benches/driver.py --codes``, schematic).
+The driver deck uses the lane deck's clocks and streams, but no symbol reaches its TX pad ahead of the counted ones. The pad steps from its operating point at about 150 ps and then holds one level, and the far end's reflection of that step has died out by about 520 ps, so the first counted symbol arrives at 642 ps at tt on a settled pad. Its latency behind the bench Q edge is 92 ps at tt and 113 ps at ss_cold, and it is searched over 3 UI. The transient stops one UI after the counted symbols, at 3,300 ps, which takes 3,676 time points at tt against 4,788 for the former stop at 4,300 ps, with the same figures. The held levels run as four operating points in one deck. The output impedance runs as a transfer-function analysis at each level in a second deck, with the pad forced to the level, and gives the small-signal resistance that the forcing source sees. It matches the former difference of two operating points 5 mV either side of the level to 0.01 ohm at tt and ss_hot, but needs four operating points instead of eight. A two-point sweep in place of the two operating points, whose second point starts from the first, moved the impedance by up to 0.24 ohm, because ngspice converges a pad current near 8 mA only to about 8 uA. With the codes of the CI run at tt, the transient deck took 345 CPU s (12,227 Newton iterations) against 400 CPU s (15,777) for the former stop, run one after the other on this machine, and the DC decks about 26 CPU s against 35 (``python3 benches/driver.py --codes``, schematic). The part cut off was mostly the quiet pad after the last symbol, whose iterations cost less CPU than those in traffic.
 
 The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Two faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, and ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. A third, ``tests/faults/cm_boost_branch_select.patch`` (branch 1 and 2 selects swapped), is written for the model bench's ramp row and is not registered while that row is not met at every corner.
 
