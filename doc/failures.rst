@@ -459,3 +459,10 @@ Every operating point of cm_step, of the zq sweeps and of the slicer bench ended
 -----------------------------------
 
 With the trained codes of ss_cold, KLU's operating point of the lane deck failed in dynamic gmin stepping, true gmin stepping, source stepping and the transient ramp after 110 CPU s, and the bench then ran the whole transient with the default solver, about 30 % slower than KLU. The same ``op`` with ``itl1=500`` failed in the same way. The default solver finds the point in 168 CPU s, and KLU converges from its node voltages, written by ``wrnodev`` and read back as ``.nodeset``, in 4 CPU s including the parse. The bench now takes that route where KLU's operating point fails and keeps KLU for the transient. Lane deck of the CI run at ss_cold, schematic, ``op`` only (scratch). With it and the shorter record, the lane bench at ss_cold (``signoff sim signoff/segboostdq.toml lane --corner ss_cold``, same trained codes) spent 1,682 CPU s in ngspice against 2,183 s in the CI run, with no bit error in 254 and eyes within 0.4 mV of that run.
+12 Driver bench run time
+========================
+
+12.1 Output impedance from a continued sweep
+--------------------------------------------
+
+To save four of the eight operating points of the output impedance, each level was run as a two-point DC sweep of the forcing source, so that the point 5 mV above the level started from the point 5 mV below it. The impedance came out 0.12 ohm low at tt, 0.17 ohm at ss_cold and 0.24 ohm at ss_hot on the lowest level, always in the same direction. ngspice converges a pad current near 8 mA only to about 8 uA, and the 0.2 mA difference between the two points carried the error. A transfer-function analysis at the forced level gives the resistance that the forcing source sees without that subtraction, matches the separate operating points to 0.01 ohm, and needs one operating point a level, so the bench now uses it. Shown by ``python3 benches/driver.py --codes`` with the CI codes at tt, ss_cold and ss_hot, schematic.
