@@ -5,10 +5,12 @@
 PYTHON  ?= python3
 CONFIG  := signoff/segboostdq.toml
 CORNER  ?= tt
+JOBS    ?= 2
 CELLS   := clkbuf ser2 qmux predrv sst_slice cm_boost cm_bias \
            rx_term vref_dac strongarm strobe_rx strobe_qgen phase_dly \
            zq_replica cal_swap
 BENCHES := qmux cm_ripple cm_step phase_dly strobe strongarm zq
+CROSSED := $(BENCHES) driver
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
@@ -48,7 +50,7 @@ benches: cells
 	@for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
 
 crossed: cells
-	$(PYTHON) tools/crossed.py -j 2 $(BENCHES)
+	$(PYTHON) tools/crossed.py -j $(JOBS) $(CROSSED)
 
 channel-plot: setup
 	$(PYTHON) benches/channel.py --plot
