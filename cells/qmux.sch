@@ -486,6 +486,30 @@ C {lab_pin.sym} 1980 2500 0 0 {name=l310 lab=MAIN_SLOT3}
 C {lab_pin.sym} 2020 2530 0 0 {name=l311 lab=VDD}
 C {lab_pin.sym} 2020 2500 0 0 {name=l312 lab=VDD}
 T {3 fins lvt: drives the predrv input} 2060 2480 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 0 2700 0 0 {name=N79 model=nmos_lvt nfin=5}
+C {lab_pin.sym} 20 2670 0 0 {name=l313 lab=MAIN}
+C {lab_pin.sym} -20 2700 0 0 {name=l314 lab=MAIN_SLOT0}
+C {lab_pin.sym} 20 2730 0 0 {name=l315 lab=MAIN_OR0}
+C {lab_pin.sym} 20 2700 0 0 {name=l316 lab=VSS}
+T {5 fins lvt: four-stack balanced to the pull-up} 60 2680 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 400 2700 0 0 {name=N80 model=nmos_lvt nfin=5}
+C {lab_pin.sym} 420 2670 0 0 {name=l317 lab=MAIN_OR0}
+C {lab_pin.sym} 380 2700 0 0 {name=l318 lab=MAIN_SLOT1}
+C {lab_pin.sym} 420 2730 0 0 {name=l319 lab=MAIN_OR1}
+C {lab_pin.sym} 420 2700 0 0 {name=l320 lab=VSS}
+T {5 fins lvt: four-stack balanced to the pull-up} 460 2680 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 800 2700 0 0 {name=N81 model=nmos_lvt nfin=5}
+C {lab_pin.sym} 820 2670 0 0 {name=l321 lab=MAIN_OR1}
+C {lab_pin.sym} 780 2700 0 0 {name=l322 lab=MAIN_SLOT2}
+C {lab_pin.sym} 820 2730 0 0 {name=l323 lab=MAIN_OR2}
+C {lab_pin.sym} 820 2700 0 0 {name=l324 lab=VSS}
+T {5 fins lvt: four-stack balanced to the pull-up} 860 2680 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1200 2700 0 0 {name=N82 model=nmos_lvt nfin=5}
+C {lab_pin.sym} 1220 2670 0 0 {name=l325 lab=MAIN_OR2}
+C {lab_pin.sym} 1180 2700 0 0 {name=l326 lab=MAIN_SLOT3}
+C {lab_pin.sym} 1220 2730 0 0 {name=l327 lab=VSS}
+C {lab_pin.sym} 1220 2700 0 0 {name=l328 lab=VSS}
+T {5 fins lvt: four-stack balanced to the pull-up} 1260 2680 0 0 0.15 0.15 {}
 C {asap7/pfet.sym} 1600 2700 0 0 {name=N83 model=pmos_lvt nfin=2}
 C {lab_pin.sym} 1620 2670 0 0 {name=l329 lab=POST_SLOT0}
 C {lab_pin.sym} 1580 2700 0 0 {name=l330 lab=Q0}
@@ -654,195 +678,27 @@ C {lab_pin.sym} 380 3700 0 0 {name=l438 lab=POST_SLOT3}
 C {lab_pin.sym} 420 3730 0 0 {name=l439 lab=VDD}
 C {lab_pin.sym} 420 3700 0 0 {name=l440 lab=VDD}
 T {3 fins lvt: drives the predrv input} 460 3680 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 3900 0 0 {name=N79 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 20 3870 0 0 {name=l457 lab=MAIN}
-C {lab_pin.sym} -20 3900 0 0 {name=l458 lab=MAIN_SLOT0}
-C {lab_pin.sym} 20 3930 0 0 {name=l459 lab=MAIN_OR0_0}
-C {lab_pin.sym} 20 3900 0 0 {name=l460 lab=VSS}
-T {1 fin slvt: slot 0 at depth 0 of stack 0, each slot once at every depth} 60 3880 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 400 3900 0 0 {name=N80 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 420 3870 0 0 {name=l461 lab=MAIN_OR0_0}
-C {lab_pin.sym} 380 3900 0 0 {name=l462 lab=MAIN_SLOT1}
-C {lab_pin.sym} 420 3930 0 0 {name=l463 lab=MAIN_OR0_1}
-C {lab_pin.sym} 420 3900 0 0 {name=l464 lab=VSS}
-T {1 fin slvt: slot 1 at depth 1 of stack 0, each slot once at every depth} 460 3880 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 800 3900 0 0 {name=N81 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 820 3870 0 0 {name=l465 lab=MAIN_OR0_1}
-C {lab_pin.sym} 780 3900 0 0 {name=l466 lab=MAIN_SLOT2}
-C {lab_pin.sym} 820 3930 0 0 {name=l467 lab=MAIN_OR0_2}
-C {lab_pin.sym} 820 3900 0 0 {name=l468 lab=VSS}
-T {1 fin slvt: slot 2 at depth 2 of stack 0, each slot once at every depth} 860 3880 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1200 3900 0 0 {name=N82 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 1220 3870 0 0 {name=l469 lab=MAIN_OR0_2}
-C {lab_pin.sym} 1180 3900 0 0 {name=l470 lab=MAIN_SLOT3}
-C {lab_pin.sym} 1220 3930 0 0 {name=l471 lab=VSS}
-C {lab_pin.sym} 1220 3900 0 0 {name=l472 lab=VSS}
-T {1 fin slvt: slot 3 at depth 3 of stack 0, each slot once at every depth} 1260 3880 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1600 3900 0 0 {name=N115 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 1620 3870 0 0 {name=l473 lab=MAIN}
-C {lab_pin.sym} 1580 3900 0 0 {name=l474 lab=MAIN_SLOT1}
-C {lab_pin.sym} 1620 3930 0 0 {name=l475 lab=MAIN_OR1_0}
-C {lab_pin.sym} 1620 3900 0 0 {name=l476 lab=VSS}
-T {1 fin slvt: slot 1 at depth 0 of stack 1, each slot once at every depth} 1660 3880 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2000 3900 0 0 {name=N116 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 2020 3870 0 0 {name=l477 lab=MAIN_OR1_0}
-C {lab_pin.sym} 1980 3900 0 0 {name=l478 lab=MAIN_SLOT2}
-C {lab_pin.sym} 2020 3930 0 0 {name=l479 lab=MAIN_OR1_1}
-C {lab_pin.sym} 2020 3900 0 0 {name=l480 lab=VSS}
-T {1 fin slvt: slot 2 at depth 1 of stack 1, each slot once at every depth} 2060 3880 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 4100 0 0 {name=N117 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 20 4070 0 0 {name=l481 lab=MAIN_OR1_1}
-C {lab_pin.sym} -20 4100 0 0 {name=l482 lab=MAIN_SLOT3}
-C {lab_pin.sym} 20 4130 0 0 {name=l483 lab=MAIN_OR1_2}
-C {lab_pin.sym} 20 4100 0 0 {name=l484 lab=VSS}
-T {1 fin slvt: slot 3 at depth 2 of stack 1, each slot once at every depth} 60 4080 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 400 4100 0 0 {name=N118 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 420 4070 0 0 {name=l485 lab=MAIN_OR1_2}
-C {lab_pin.sym} 380 4100 0 0 {name=l486 lab=MAIN_SLOT0}
-C {lab_pin.sym} 420 4130 0 0 {name=l487 lab=VSS}
-C {lab_pin.sym} 420 4100 0 0 {name=l488 lab=VSS}
-T {1 fin slvt: slot 0 at depth 3 of stack 1, each slot once at every depth} 460 4080 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 800 4100 0 0 {name=N119 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 820 4070 0 0 {name=l489 lab=MAIN}
-C {lab_pin.sym} 780 4100 0 0 {name=l490 lab=MAIN_SLOT2}
-C {lab_pin.sym} 820 4130 0 0 {name=l491 lab=MAIN_OR2_0}
-C {lab_pin.sym} 820 4100 0 0 {name=l492 lab=VSS}
-T {1 fin slvt: slot 2 at depth 0 of stack 2, each slot once at every depth} 860 4080 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1200 4100 0 0 {name=N120 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 1220 4070 0 0 {name=l493 lab=MAIN_OR2_0}
-C {lab_pin.sym} 1180 4100 0 0 {name=l494 lab=MAIN_SLOT3}
-C {lab_pin.sym} 1220 4130 0 0 {name=l495 lab=MAIN_OR2_1}
-C {lab_pin.sym} 1220 4100 0 0 {name=l496 lab=VSS}
-T {1 fin slvt: slot 3 at depth 1 of stack 2, each slot once at every depth} 1260 4080 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1600 4100 0 0 {name=N121 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 1620 4070 0 0 {name=l497 lab=MAIN_OR2_1}
-C {lab_pin.sym} 1580 4100 0 0 {name=l498 lab=MAIN_SLOT0}
-C {lab_pin.sym} 1620 4130 0 0 {name=l499 lab=MAIN_OR2_2}
-C {lab_pin.sym} 1620 4100 0 0 {name=l500 lab=VSS}
-T {1 fin slvt: slot 0 at depth 2 of stack 2, each slot once at every depth} 1660 4080 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2000 4100 0 0 {name=N122 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 2020 4070 0 0 {name=l501 lab=MAIN_OR2_2}
-C {lab_pin.sym} 1980 4100 0 0 {name=l502 lab=MAIN_SLOT1}
-C {lab_pin.sym} 2020 4130 0 0 {name=l503 lab=VSS}
-C {lab_pin.sym} 2020 4100 0 0 {name=l504 lab=VSS}
-T {1 fin slvt: slot 1 at depth 3 of stack 2, each slot once at every depth} 2060 4080 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 4300 0 0 {name=N123 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 20 4270 0 0 {name=l505 lab=MAIN}
-C {lab_pin.sym} -20 4300 0 0 {name=l506 lab=MAIN_SLOT3}
-C {lab_pin.sym} 20 4330 0 0 {name=l507 lab=MAIN_OR3_0}
-C {lab_pin.sym} 20 4300 0 0 {name=l508 lab=VSS}
-T {1 fin slvt: slot 3 at depth 0 of stack 3, each slot once at every depth} 60 4280 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 400 4300 0 0 {name=N124 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 420 4270 0 0 {name=l509 lab=MAIN_OR3_0}
-C {lab_pin.sym} 380 4300 0 0 {name=l510 lab=MAIN_SLOT0}
-C {lab_pin.sym} 420 4330 0 0 {name=l511 lab=MAIN_OR3_1}
-C {lab_pin.sym} 420 4300 0 0 {name=l512 lab=VSS}
-T {1 fin slvt: slot 0 at depth 1 of stack 3, each slot once at every depth} 460 4280 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 800 4300 0 0 {name=N125 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 820 4270 0 0 {name=l513 lab=MAIN_OR3_1}
-C {lab_pin.sym} 780 4300 0 0 {name=l514 lab=MAIN_SLOT1}
-C {lab_pin.sym} 820 4330 0 0 {name=l515 lab=MAIN_OR3_2}
-C {lab_pin.sym} 820 4300 0 0 {name=l516 lab=VSS}
-T {1 fin slvt: slot 1 at depth 2 of stack 3, each slot once at every depth} 860 4280 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1200 4300 0 0 {name=N126 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 1220 4270 0 0 {name=l517 lab=MAIN_OR3_2}
-C {lab_pin.sym} 1180 4300 0 0 {name=l518 lab=MAIN_SLOT2}
-C {lab_pin.sym} 1220 4330 0 0 {name=l519 lab=VSS}
-C {lab_pin.sym} 1220 4300 0 0 {name=l520 lab=VSS}
-T {1 fin slvt: slot 2 at depth 3 of stack 3, each slot once at every depth} 1260 4280 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1600 4300 0 0 {name=N111 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 1620 4270 0 0 {name=l521 lab=POST}
-C {lab_pin.sym} 1580 4300 0 0 {name=l522 lab=POST_SLOT0}
-C {lab_pin.sym} 1620 4330 0 0 {name=l523 lab=POST_OR0_0}
-C {lab_pin.sym} 1620 4300 0 0 {name=l524 lab=VSS}
-T {1 fin slvt: slot 0 at depth 0 of stack 0, each slot once at every depth} 1660 4280 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2000 4300 0 0 {name=N112 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 2020 4270 0 0 {name=l525 lab=POST_OR0_0}
-C {lab_pin.sym} 1980 4300 0 0 {name=l526 lab=POST_SLOT1}
-C {lab_pin.sym} 2020 4330 0 0 {name=l527 lab=POST_OR0_1}
-C {lab_pin.sym} 2020 4300 0 0 {name=l528 lab=VSS}
-T {1 fin slvt: slot 1 at depth 1 of stack 0, each slot once at every depth} 2060 4280 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 4500 0 0 {name=N113 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 20 4470 0 0 {name=l529 lab=POST_OR0_1}
-C {lab_pin.sym} -20 4500 0 0 {name=l530 lab=POST_SLOT2}
-C {lab_pin.sym} 20 4530 0 0 {name=l531 lab=POST_OR0_2}
-C {lab_pin.sym} 20 4500 0 0 {name=l532 lab=VSS}
-T {1 fin slvt: slot 2 at depth 2 of stack 0, each slot once at every depth} 60 4480 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 400 4500 0 0 {name=N114 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 420 4470 0 0 {name=l533 lab=POST_OR0_2}
-C {lab_pin.sym} 380 4500 0 0 {name=l534 lab=POST_SLOT3}
-C {lab_pin.sym} 420 4530 0 0 {name=l535 lab=VSS}
-C {lab_pin.sym} 420 4500 0 0 {name=l536 lab=VSS}
-T {1 fin slvt: slot 3 at depth 3 of stack 0, each slot once at every depth} 460 4480 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 800 4500 0 0 {name=N127 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 820 4470 0 0 {name=l537 lab=POST}
-C {lab_pin.sym} 780 4500 0 0 {name=l538 lab=POST_SLOT1}
-C {lab_pin.sym} 820 4530 0 0 {name=l539 lab=POST_OR1_0}
-C {lab_pin.sym} 820 4500 0 0 {name=l540 lab=VSS}
-T {1 fin slvt: slot 1 at depth 0 of stack 1, each slot once at every depth} 860 4480 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1200 4500 0 0 {name=N128 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 1220 4470 0 0 {name=l541 lab=POST_OR1_0}
-C {lab_pin.sym} 1180 4500 0 0 {name=l542 lab=POST_SLOT2}
-C {lab_pin.sym} 1220 4530 0 0 {name=l543 lab=POST_OR1_1}
-C {lab_pin.sym} 1220 4500 0 0 {name=l544 lab=VSS}
-T {1 fin slvt: slot 2 at depth 1 of stack 1, each slot once at every depth} 1260 4480 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1600 4500 0 0 {name=N129 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 1620 4470 0 0 {name=l545 lab=POST_OR1_1}
-C {lab_pin.sym} 1580 4500 0 0 {name=l546 lab=POST_SLOT3}
-C {lab_pin.sym} 1620 4530 0 0 {name=l547 lab=POST_OR1_2}
-C {lab_pin.sym} 1620 4500 0 0 {name=l548 lab=VSS}
-T {1 fin slvt: slot 3 at depth 2 of stack 1, each slot once at every depth} 1660 4480 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2000 4500 0 0 {name=N130 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 2020 4470 0 0 {name=l549 lab=POST_OR1_2}
-C {lab_pin.sym} 1980 4500 0 0 {name=l550 lab=POST_SLOT0}
-C {lab_pin.sym} 2020 4530 0 0 {name=l551 lab=VSS}
-C {lab_pin.sym} 2020 4500 0 0 {name=l552 lab=VSS}
-T {1 fin slvt: slot 0 at depth 3 of stack 1, each slot once at every depth} 2060 4480 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 4700 0 0 {name=N131 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 20 4670 0 0 {name=l553 lab=POST}
-C {lab_pin.sym} -20 4700 0 0 {name=l554 lab=POST_SLOT2}
-C {lab_pin.sym} 20 4730 0 0 {name=l555 lab=POST_OR2_0}
-C {lab_pin.sym} 20 4700 0 0 {name=l556 lab=VSS}
-T {1 fin slvt: slot 2 at depth 0 of stack 2, each slot once at every depth} 60 4680 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 400 4700 0 0 {name=N132 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 420 4670 0 0 {name=l557 lab=POST_OR2_0}
-C {lab_pin.sym} 380 4700 0 0 {name=l558 lab=POST_SLOT3}
-C {lab_pin.sym} 420 4730 0 0 {name=l559 lab=POST_OR2_1}
-C {lab_pin.sym} 420 4700 0 0 {name=l560 lab=VSS}
-T {1 fin slvt: slot 3 at depth 1 of stack 2, each slot once at every depth} 460 4680 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 800 4700 0 0 {name=N133 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 820 4670 0 0 {name=l561 lab=POST_OR2_1}
-C {lab_pin.sym} 780 4700 0 0 {name=l562 lab=POST_SLOT0}
-C {lab_pin.sym} 820 4730 0 0 {name=l563 lab=POST_OR2_2}
-C {lab_pin.sym} 820 4700 0 0 {name=l564 lab=VSS}
-T {1 fin slvt: slot 0 at depth 2 of stack 2, each slot once at every depth} 860 4680 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1200 4700 0 0 {name=N134 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 1220 4670 0 0 {name=l565 lab=POST_OR2_2}
-C {lab_pin.sym} 1180 4700 0 0 {name=l566 lab=POST_SLOT1}
-C {lab_pin.sym} 1220 4730 0 0 {name=l567 lab=VSS}
-C {lab_pin.sym} 1220 4700 0 0 {name=l568 lab=VSS}
-T {1 fin slvt: slot 1 at depth 3 of stack 2, each slot once at every depth} 1260 4680 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1600 4700 0 0 {name=N135 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 1620 4670 0 0 {name=l569 lab=POST}
-C {lab_pin.sym} 1580 4700 0 0 {name=l570 lab=POST_SLOT3}
-C {lab_pin.sym} 1620 4730 0 0 {name=l571 lab=POST_OR3_0}
-C {lab_pin.sym} 1620 4700 0 0 {name=l572 lab=VSS}
-T {1 fin slvt: slot 3 at depth 0 of stack 3, each slot once at every depth} 1660 4680 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2000 4700 0 0 {name=N136 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 2020 4670 0 0 {name=l573 lab=POST_OR3_0}
-C {lab_pin.sym} 1980 4700 0 0 {name=l574 lab=POST_SLOT0}
-C {lab_pin.sym} 2020 4730 0 0 {name=l575 lab=POST_OR3_1}
-C {lab_pin.sym} 2020 4700 0 0 {name=l576 lab=VSS}
-T {1 fin slvt: slot 0 at depth 1 of stack 3, each slot once at every depth} 2060 4680 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 0 4900 0 0 {name=N137 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 20 4870 0 0 {name=l577 lab=POST_OR3_1}
-C {lab_pin.sym} -20 4900 0 0 {name=l578 lab=POST_SLOT1}
-C {lab_pin.sym} 20 4930 0 0 {name=l579 lab=POST_OR3_2}
-C {lab_pin.sym} 20 4900 0 0 {name=l580 lab=VSS}
-T {1 fin slvt: slot 1 at depth 2 of stack 3, each slot once at every depth} 60 4880 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 400 4900 0 0 {name=N138 model=nmos_slvt nfin=1}
-C {lab_pin.sym} 420 4870 0 0 {name=l581 lab=POST_OR3_2}
-C {lab_pin.sym} 380 4900 0 0 {name=l582 lab=POST_SLOT2}
-C {lab_pin.sym} 420 4930 0 0 {name=l583 lab=VSS}
-C {lab_pin.sym} 420 4900 0 0 {name=l584 lab=VSS}
-T {1 fin slvt: slot 2 at depth 3 of stack 3, each slot once at every depth} 460 4880 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 800 3700 0 0 {name=N111 model=nmos_lvt nfin=5}
+C {lab_pin.sym} 820 3670 0 0 {name=l441 lab=POST}
+C {lab_pin.sym} 780 3700 0 0 {name=l442 lab=POST_SLOT0}
+C {lab_pin.sym} 820 3730 0 0 {name=l443 lab=POST_OR0}
+C {lab_pin.sym} 820 3700 0 0 {name=l444 lab=VSS}
+T {5 fins lvt: four-stack balanced to the pull-up} 860 3680 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1200 3700 0 0 {name=N112 model=nmos_lvt nfin=5}
+C {lab_pin.sym} 1220 3670 0 0 {name=l445 lab=POST_OR0}
+C {lab_pin.sym} 1180 3700 0 0 {name=l446 lab=POST_SLOT1}
+C {lab_pin.sym} 1220 3730 0 0 {name=l447 lab=POST_OR1}
+C {lab_pin.sym} 1220 3700 0 0 {name=l448 lab=VSS}
+T {5 fins lvt: four-stack balanced to the pull-up} 1260 3680 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1600 3700 0 0 {name=N113 model=nmos_lvt nfin=5}
+C {lab_pin.sym} 1620 3670 0 0 {name=l449 lab=POST_OR1}
+C {lab_pin.sym} 1580 3700 0 0 {name=l450 lab=POST_SLOT2}
+C {lab_pin.sym} 1620 3730 0 0 {name=l451 lab=POST_OR2}
+C {lab_pin.sym} 1620 3700 0 0 {name=l452 lab=VSS}
+T {5 fins lvt: four-stack balanced to the pull-up} 1660 3680 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 2000 3700 0 0 {name=N114 model=nmos_lvt nfin=5}
+C {lab_pin.sym} 2020 3670 0 0 {name=l453 lab=POST_OR2}
+C {lab_pin.sym} 1980 3700 0 0 {name=l454 lab=POST_SLOT3}
+C {lab_pin.sym} 2020 3730 0 0 {name=l455 lab=VSS}
+C {lab_pin.sym} 2020 3700 0 0 {name=l456 lab=VSS}
+T {5 fins lvt: four-stack balanced to the pull-up} 2060 3680 0 0 0.15 0.15 {}

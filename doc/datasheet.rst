@@ -167,14 +167,14 @@ The table below gives the driver bench at each corner, with the trained codes: t
      - 4.13 mV
      - 2.86 mV
 
-The swing, level ratio and impedance rows are met. The transient linearity rows are not. In the run above, the 4:1 slots stood 5.8 to 7.9 ps apart in the order of their inputs down qmux's four-high NAND4 stack. The stack now holds every slot at every depth, and the driver bench at tt then gave a slot skew of 4.79 ps, an edge spread of 10.01 ps and a level error of 3.36 mV (other corners not rerun). The rising transitions at the TX pad lead the falling ones by about 5 ps, and the slot means carry that split through the mix of edges in each slot. The current stage's own timing lies within 2.4 ps of the slices at tt.
+The swing, level ratio and impedance rows are met. The transient linearity rows are not: the 4:1 slots stand 5.8 to 7.9 ps apart in the order of their inputs down qmux's four-high NAND4 stack, and each transition class carries that skew, so the edge spread follows it. The current stage's own timing lies within 2.4 ps of the slices at tt.
 
 3.3 Every row at every corner
 -----------------------------
 
 .. include:: results.rst
 
-The current stage's full scale missed 4.8 mA at the slow corners in that run (4.79 mA at ss_hot, 4.59 mA at ss_cold). With 12-fin sink switches it gives 4.92 mA at ss_hot and 5.79 mA at ff_cold, and 4.67 mA at ss_cold, which is listed. At ss_cold the bias chain sets 4 % less than 80 uA per LSB even with the source's drain at the diode's voltage, so wider switches cannot close the gap. One branch's output resistance at full scale is 239 to 348 ohm, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly meets its rows at every corner. Its range is 123.1 ps at ff_cold against 100 ps, its largest step 1.35 ps at ss_hot against 2.5 ps, its smallest step 0.75 ps, and the clock edge at the slicer pins is 11.7 ps at ss_hot against 15 ps (the 6-bit cell gave 52 ps in the lane). The slicer aperture was not measured. The delay itself is long, 112 to 192 ps at code 0 and 174 to 273 ps at code 64, and at code 64 it moves by 25.3 ps from ss_cold to ss_hot, about 22 codes that phase tracking in refresh windows must follow, against the 11 ps of drift that the plan's 100 ps of range assumes. The code lines carry the varactors' channel charge on every clock edge, so they must be driven by stiff static outputs (the lane ties them to the supplies). A code change couples into the delay nodes and can disturb edges in flight, so a phase code should change only while that phase's decisions are not counted. The phase_dly bench needs 64 ns of transient at a 1 ps step limit for its 128 codes.
+The current stage's full scale misses 4.8 mA at the slow corners (4.79 mA at ss_hot, 4.59 mA at ss_cold), because its 8-fin sink switches drop about 60 mV at full scale; it is listed. One branch's output resistance at full scale is 239 to 348 ohm, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly meets its rows at every corner. Its range is 123.1 ps at ff_cold against 100 ps, its largest step 1.35 ps at ss_hot against 2.5 ps, its smallest step 0.75 ps, and the clock edge at the slicer pins is 11.7 ps at ss_hot against 15 ps (the 6-bit cell gave 52 ps in the lane). The slicer aperture was not measured. The delay itself is long, 112 to 192 ps at code 0 and 174 to 273 ps at code 64, and at code 64 it moves by 25.3 ps from ss_cold to ss_hot, about 22 codes that phase tracking in refresh windows must follow, against the 11 ps of drift that the plan's 100 ps of range assumes. The code lines carry the varactors' channel charge on every clock edge, so they must be driven by stiff static outputs (the lane ties them to the supplies). A code change couples into the delay nodes and can disturb edges in flight, so a phase code should change only while that phase's decisions are not counted. The phase_dly bench needs 64 ns of transient at a 1 ps step limit for its 128 codes.
 
 strobe_rx is band-limited at 1.6 to 2.8 GHz instead of the plan's 6 GHz. That keeps its third harmonic below -22 dB, but leaves 51 mV of differential output at ss_hot.
 
@@ -204,8 +204,8 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - C2MOS latches with clocked keepers and a clocked-inverter selector. The DB re-latch is transparent while CK is high and closes on its fall, because the input latches are open while CK is low.
    * - qmux
      - VDD VSS Q0 Q1 Q2 Q3 TAPEN D0 D1 D2 D3 MAIN POST
-     - 138
-     - Four transmission-gate latches (stream q open while Q(q+2) is high), a TAPEN select per slot, NAND3 and NAND4 selectors with equal paths for MAIN and POST. Each NAND4 pull-down is four 1-fin stacks with slot q at depth (q - j) mod 4 of stack j, so every slot sees the same stack.
+     - 114
+     - Four transmission-gate latches (stream q open while Q(q+2) is high), a TAPEN select per slot, NAND3 and NAND4 selectors with equal paths for MAIN and POST.
    * - predrv
      - VDD VSS A Y
      - 8
@@ -265,9 +265,9 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
 
 cm_boost is three branches switched by the thermometer of the symbol s = 2m + l: branch 2 conducts for s <= 2, branch 1 for s <= 1 and branch 0 for s = 0, so the current at level s is the sum of the branches from s up and level 3 carries none. Each branch holds a static signed code (sign on bit 6, a push when set, and six binary bits of 80 uA), so no code bit toggles in traffic and at most two branch selects move on any transition. The controller keeps the four level codes C0 to C3 and puts B2 = C2, B1 = C1 - C2 and B0 = C0 - C1 on the ports. On the post instance, which sinks only, a branch code that would push is held at zero.
 
-Every bit has a sink (nmos_slvt source of 32 fins at VBN under a 12-fin switch) and a push (pmos_slvt source of 16 fins at VBP under a 4-fin switch), with the fins scaled by the bit weight. The sources sit at constant gate bias and only their switches move. M and L each pass three inverters, the first of them predrv's first stage, so each qmux output sees two equal 5-fin inputs. The sink select of each branch is one gate from the third stage (NOR2, inverter, NAND2) and the push select one gate from the second, and a NOR2 or NAND3 per bit with the static code bit drives each switch. Every branch therefore has the same depth from M and L to the pad. The push path is one stage shorter than the sink path, because a push switch turns on with its gate low while a sink switch turns on with its gate high. Its timing against the slices has not been measured, and the nominal codes use sinks only.
+Every bit has a sink (nmos_slvt source of 32 fins at VBN under an 8-fin switch) and a push (pmos_slvt source of 16 fins at VBP under a 4-fin switch), with the fins scaled by the bit weight. The sources sit at constant gate bias and only their switches move. M and L each pass three inverters that repeat the first stages of predrv, so each qmux output sees two equal 5-fin inputs. The sink select of each branch is one gate from the third stage (NOR2, inverter, NAND2) and the push select one gate from the second, and a NOR2 or NAND3 per bit with the static code bit drives each switch. Every branch therefore has the same depth from M and L to the pad. The push path is one stage shorter than the sink path, because a push switch turns on with its gate low while a sink switch turns on with its gate high. Its timing against the slices has not been measured, and the nominal codes use sinks only.
 
-The table below gives the stage's figures at tt (schematic) with the 8-fin sink switches of the first sizing, which load the pad with 136 fF at level 0 with every branch at code 63 (181 fF with 12-fin switches). The delay figures come from a private run in which one bench source drives a predriver with 48 slices and cm_boost, all branch codes at -20, with the pad held at 0.35 V, and compare the 50 % points of the pad currents for all twelve transitions.
+The table below gives the stage's figures at tt (schematic). The delay figures come from a private run in which one bench source drives a predriver with 48 slices and cm_boost, all branch codes at -20, with the pad held at 0.35 V, and compare the 50 % points of the pad currents for all twelve transitions.
 
 .. list-table::
    :header-rows: 1
@@ -286,7 +286,7 @@ The table below gives the stage's figures at tt (schematic) with the 8-fin sink 
    * - Branch current against slice current at 50 %, twelve transitions
      - -2.0 to +2.4 ps (ff_cold -0.5 to +2.9 ps, ss_hot -4.6 to +1.8 ps)
 
-At ss_hot the slices' l-plane transitions lag their m-plane transitions by 3.5 ps, because the dummy capacitors of the lighter buses scale with cscale while the slice gates do not, and the current stage, whose M and L inputs are loaded alike, reads up to 4.6 ps early against them. The driver bench measures the whole transmit path at the TX pad (section 6). An edge is timed where the pad crosses the midpoint of its values at the centres of the two UIs it joins, the edge spread is the largest minus the smallest mean over the twelve transition classes, the slot skew the same over the four 4:1 slots, and the level error the largest mean residual over the pairs of present and previous symbol after a linear fit of the pad at mid-UI on the present and four past symbols. With the trained codes at tt it gives an edge spread of 10.01 ps over 30 edges in 12 classes, a slot skew of 4.79 ps and a level error of 3.36 mV over 36 symbols, against budgets of 3 ps, 2 ps and 3 mV (section 3.2). Rising transitions average 2.5 ps early and falling ones 2.5 ps late, and each slot's mean carries that split through its own mix of edges, since a qmux timing deck puts the four slots within 0.1 ps of each other. All three are listed in ``signoff/pending``.
+At ss_hot the slices' l-plane transitions lag their m-plane transitions by 3.5 ps, because the dummy capacitors of the lighter buses scale with cscale while the slice gates do not, and the current stage, whose M and L inputs are loaded alike, reads up to 4.6 ps early against them. The driver bench measures the whole transmit path at the TX pad (section 6). An edge is timed where the pad crosses the midpoint of its values at the centres of the two UIs it joins, the edge spread is the largest minus the smallest mean over the twelve transition classes, the slot skew the same over the four 4:1 slots, and the level error the largest mean residual over the pairs of present and previous symbol after a linear fit of the pad at mid-UI on the present and four past symbols. With the trained codes at tt it gives an edge spread of 10.04 ps over 30 edges in 12 classes, a slot skew of 5.80 ps and a level error of 3.46 mV over 36 symbols, against budgets of 3 ps, 2 ps and 3 mV (section 3.2). The slot skew follows the stack position of each slot's input in qmux's NAND4 output stage and dominates the edge spread, since each class holds only two or three edges. Both are listed in ``signoff/pending``.
 
 With the three-branch stage and trained codes, the lane's far-pad eyes at tt are 29.45, 38.65 and 31.46 mV, against 9.09, 12.16 and 23.95 mV with the first current stage and its nominal codes (section 3.1).
 
@@ -380,7 +380,7 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
 
 The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in leaves 24 symbols of history ahead of the counted period, because the step response of the channel between its pads still lacks 2.7 % of its final value after 24 UI. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node and takes about 45 CPU s with KLU. Where KLU's operating point fails, as it did at ss_cold with the trained codes, the bench runs the deck once more with the default solver and prints operating_point_retries.
 
-The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Two faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, and ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. A third, ``tests/faults/cm_boost_branch_select.patch``, swaps the selects of branches 1 and 2 and must fail the model bench's ramp row. At tt the model's reference code search on the faulty cell drove C1 - C2 to -65 codes, outside the branch code range, so the bench stopped and the row was not measured.
+The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Two faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, and ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. A third, ``tests/faults/cm_boost_branch_select.patch`` (branch 1 and 2 selects swapped), is written for the model bench's ramp row and is not registered while that row is not met at every corner.
 
 The CI run of this release (``bash .ci/run`` on a clean clone, 8 cores) took 2,874 s of wall time and 19,854 CPU seconds (331 CPU minutes, user and system time of ``/usr/bin/time``), of which the bench runs of section 3.3 take 19,290 s and the fault reruns most of the rest. The lane takes 1,870 to 2,590 s a corner (ss_cold runs its transient with the default solver after KLU's operating point failed), the driver bench 768 to 830 s and the model bench 456 to 509 s, each with about 300 s of block runs and training. That is over the plan's budget of 200 CPU minutes, so CI would not finish within its 120 minutes on a 2-core machine; the overrun is listed in ``signoff/pending``.
 

@@ -423,18 +423,28 @@ On the characterized ss_hot and ss_cold sets, step 6 finds error-free spans on t
 9.1 Slot order in qmux's output stack
 -------------------------------------
 
-A qmux timing deck at tt (the qmux bench's clocks, data and predriver loads, MAIN crossings timed against the Q0 edge of each slot) gave MAIN edges of 14.2, 15.9, 17.2 and 18.0 ps after the slot edge for slots 0 to 3 when MAIN rises, with the falling edges in the same order by the stack position of the slot that closes. A slot whose NMOS sits lower in the NAND4 stack must charge or discharge the internal nodes above it, about 1.3 ps a level. The pull-downs of MAIN and POST are now four stacks in parallel, in which slot q sits at depth (q - j) mod 4 of stack j, so the cell is unchanged under a shift of slot and clock phase by one. The same deck gave 16.9 to 17.0 ps for every slot rising and 17.3 ps falling with 1-fin nmos_slvt devices. 1-fin nmos_lvt made the falls 2.4 ps slower than the rises, and 2-fin nmos_lvt the rises 5 ps slower than the falls, so both were dropped.
+A qmux timing deck at tt (the qmux bench's clocks, data and predriver loads, MAIN crossings timed against the Q0 edge of each slot) gave MAIN edges of 14.2, 15.9, 17.2 and 18.0 ps after the slot edge for slots 0 to 3 when MAIN rises, with the falling edges in the same order by the stack position of the slot that closes. A slot whose NMOS sits lower in the NAND4 stack must charge or discharge the internal nodes above it, about 1.3 ps a level. An attempt built the pull-downs of MAIN and POST as four stacks in parallel, in which slot q sits at depth (q - j) mod 4 of stack j, so the cell is unchanged under a shift of slot and clock phase by one. The same deck gave 16.9 to 17.0 ps for every slot rising and 17.3 ps falling with 1-fin nmos_slvt devices. 1-fin nmos_lvt made the falls 2.4 ps slower than the rises, and 2-fin nmos_lvt the rises 5 ps slower than the falls, so both were dropped.
 
-The driver bench at tt then gave a slot skew of 4.79 ps over 30 edges (slot 1 latest, slot 0 earliest), against 5.80 ps before. The slot means no longer follow the stack order. They carry the spread of the transition classes, which is 9.25 ps with each slot's mean taken out, because each slot holds a different mix of the 30 edges. Shown by ``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic, trained codes.
+The driver bench at tt with that cell gave a slot skew of 4.79 ps over 30 edges (slot 1 latest, slot 0 earliest), against 5.80 ps before. The slot means no longer follow the stack order. They carry the spread of the transition classes, which is 9.25 ps with each slot's mean taken out, because each slot holds a different mix of the 30 edges. Shown by ``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic, trained codes. The cell was not kept, because of the lane run of 9.5.
 
 9.2 Wider sink switches for the full scale
 ------------------------------------------
 
 A DC deck of cm_step at ss_cold with branch 0 at code 63 and the pad at 0.245 V gave 4.59 mA with the 8-fin switches per LSB, and 4.67, 4.70 and 4.74 mA with 12, 16 and 24 fins. The switch is not what limits the full scale. With the pad swept so that the source's drain reaches the VBN diode's 259 mV, the branch gives 4.83 mA, 4 % under 63 x 80 uA, which the bench mirror and the mirrors of cm_bias take. Below that the source's output resistance (about 340 ohm for the whole branch) costs 3 mA/V. An attempt with 16-fin switches and 33-fin sources per LSB gave 4.85 mA at ss_cold, but cm_step at ff_cold then gave a largest code step of 2.52 mV against 2.5 mV, so it was not kept.
 
-A wider switch adds capacitance at the pad while it conducts. An AC deck of cm_boost at tt, all branches at code 63, gave 136 fF at level 0 (25.7 fF at level 3) with 8-fin switches, 181 fF with 12 and 224 fF with 16. The 12-fin switch is kept, with its select gates and the last two input stages scaled by 1.5, which keeps the switch gates within 0.4 ps of their old timing for bit 5 of every branch (delay deck at tt, M and L from bench buffers). cm_step then gives 4.92 mA at ss_hot, 4.67 mA at ss_cold and 5.79 mA at ff_cold, with a largest step of 2.43 mV at ff_cold. The driver bench at tt with the same codes gave an edge spread of 10.01 ps and a level error of 3.36 mV, against 9.76 ps and 3.17 mV with the 8-fin switches (driver.py with the codes of the tt training, scratch copy of the cells). The full scale at ss_cold needs a bias chain that meets 80 uA at the source's own drain voltage, which is outside cm_boost.
+A wider switch adds capacitance at the pad while it conducts. An AC deck of cm_boost at tt, all branches at code 63, gave 136 fF at level 0 (25.7 fF at level 3) with 8-fin switches, 181 fF with 12 and 224 fF with 16. A 12-fin switch was tried, with its select gates and the last two input stages scaled by 1.5, which keeps the switch gates within 0.4 ps of their old timing for bit 5 of every branch (delay deck at tt, M and L from bench buffers). cm_step then gives 4.92 mA at ss_hot, 4.67 mA at ss_cold and 5.79 mA at ff_cold, with a largest step of 2.43 mV at ff_cold. The driver bench at tt with the same codes gave an edge spread of 10.01 ps and a level error of 3.36 mV, against 9.76 ps and 3.17 mV with the 8-fin switches (driver.py with the codes of the tt training, scratch copy of the cells). The full scale at ss_cold needs a bias chain that meets 80 uA at the source's own drain voltage, which is outside cm_boost. The 12-fin switch was not kept, because of the lane run of 9.5.
 
 9.3 Rising and falling edges apart at the TX pad
 ------------------------------------------------
 
 With the slots balanced, the driver bench at tt shows the edge spread as a split between rising and falling transitions. Over the twelve classes the rising ones average 2.5 ps early and the falling ones 2.5 ps late, and 1 to 2 and 1 to 0 sit at -5.4 and +4.7 ps. Without that split the classes would still spread over about 5.3 ps, with 0 to 1 the latest rise and 1 to 2 the earliest. The current stage loads the pad with 136 fF at level 0 and 26 fF at level 3 (8-fin switches, every branch at code 63), so the pad's time constant depends on the level. Not fixed in this pass. Shown by ``signoff sim signoff/segboostdq.toml driver --corner tt``.
+
+9.4 Branch-select fault on the model bench
+------------------------------------------
+
+With ``tests/faults/cm_boost_branch_select.patch`` applied to a copy of the project, the model bench at tt characterized the faulty cell in its 17 block runs and then stopped in the model's reference code search, which drove branch code B1 = C1 - C2 to -65, outside -63..63. The ramp_level_ratio row was not measured and fails. Shown by ``signoff sim signoff/segboostdq.toml model --corner tt`` on the patched copy of the 12-fin cell. The fault is not registered, since the committed cell has 8-fin switches and the run has not been repeated on it.
+
+9.5 Lane at ss_hot with both changes
+------------------------------------
+
+The lane at ss_hot with the rotated qmux stacks and the 12-fin sink switches, trained on the model of that corner, gave far-pad eyes of 45.12, 47.51 and 48.48 mV and 0.391, 0.484 and 0.438 UI, against 44.38 mV and 0.359 UI for the smallest eye before, a model agreement of 5.6 % and 0.239 pJ/bit. It made 1 bit error in 254 bits compared, where the run before made none. The waveform was not kept, so the error was not traced to a slicer or to either change, and both cells were returned to their earlier sizing. Shown by ``signoff sim signoff/segboostdq.toml lane --corner ss_hot``, schematic, trained codes (1,970 CPU seconds, 1,494 of them in ngspice).

@@ -10,7 +10,6 @@ Run it after a sizing change, then `python3 tools/draw_symbol.py cm_boost` if
 the pins moved, and `make cells`.
 """
 
-import math
 import pathlib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -22,18 +21,18 @@ BRANCHES = 3
 # ------------------------------------------------------------------------------
 SINK_SOURCE = 32       # fins per LSB at VBN (cm_bias sets 2.5 uA a fin)
 PUSH_SOURCE = 16       # fins per LSB at VBP (5 uA a fin)
-SINK_SWITCH = 12       # fins per LSB, 50 mV at 63 LSB at ss_cold
+SINK_SWITCH = 8        # fins per LSB, about 60 mV at 63 LSB
 PUSH_SWITCH = 4        # fins per LSB, pushes are small corrections
 
-CHAIN = [(3, 2), (8, 5), (26, 18)]   # input chain, (pmos, nmos) fins; stage 1 as predrv's
-SINK_SELECT = {2: (51, 18), 1: (36, 24), 0: (30, 24)}
+CHAIN = [(3, 2), (6, 4), (16, 11)]   # input chain, (pmos, nmos) fins, as predrv's first stages
+SINK_SELECT = {2: (34, 12), 1: (24, 16), 0: (20, 16)}
 PUSH_SELECT = {2: (5, 8), 1: (5, 4), 0: (10, 4)}
 
 
 def sink_gate(bit):
     """NOR2 pull-up pair and pull-down, sized like a slice's NOR (FO8 rising)."""
     switch = SINK_SWITCH << bit
-    return max(1, round(switch / 6)), max(2, math.ceil(switch / 12))
+    return max(1, round(switch / 6)), max(1, round(switch / 12))
 
 
 def push_gate(bit):
