@@ -10,7 +10,7 @@ CELLS   := clkbuf ser2 qmux predrv sst_slice cm_boost cm_bias \
            rx_term vref_dac strongarm strobe_rx strobe_qgen phase_dly \
            zq_replica cal_swap
 BENCHES := qmux cm_ripple cm_step phase_dly strobe strongarm zq
-CROSSED := $(BENCHES) driver
+CROSSED := $(BENCHES) slicer driver
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp

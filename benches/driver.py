@@ -77,9 +77,15 @@ def main():
 
         if not args.skip_transient:
             symbols = driverdeck.sent_symbols()
-            text, probes = driverdeck.transient(header, netlist, codes, symbols, driverdeck.stop_time_ps(),
-                                                "driver.dat")
-            spice.run(text, folder, "driver", timeout_s=1800, done_marker="driver_transient_done")
+            stop_ps = driverdeck.stop_time_ps()
+
+            def build(solver, node_file, nodeset_file):
+                text, _ = driverdeck.transient(header, netlist, codes, symbols, stop_ps, "driver.dat",
+                                               solver, node_file, nodeset_file)
+                return text
+
+            _, probes = driverdeck.transient(header, netlist, codes, symbols, stop_ps, "driver.dat")
+            retries = spice.run_klu(build, folder, "driver", 1800, "driver_transient_done")
             data = waveform.read_wrdata(folder / "driver.dat", probes)
             boundary, counted = driverdeck.pad_timing(data["time"], data["v(txpad)"], symbols)
             found = linearity.edges(data["time"], data["v(txpad)"], counted, boundary, ui)
@@ -90,7 +96,8 @@ def main():
                                 data["time"], data["v(txpad)"])
             error, pairs, fitted, _ = linearity.level_error(samples, counted)
             latency = boundary - driverdeck.first_departure_ps() * 1e-12
-            lines += [f"pad_latency_ps = {latency * 1e12:.2f}",
+            lines += [f"operating_point_retries = {retries}",
+                      f"pad_latency_ps = {latency * 1e12:.2f}",
                       f"edge_spread_ps = {spread * 1e12:.2f}",
                       f"edges_measured = {edge_count}",
                       f"transition_classes = {len(classes)}",

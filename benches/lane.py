@@ -120,32 +120,15 @@ def run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder):
     from that point as .nodeset. Returns the probes and the number of such
     retries.
     """
-    text, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, "klu")
-    try:
-        spice.run(text, folder, "lane", timeout_s=5400, done_marker="lane_transient_done")
-        return probes, 0
-    except spice.SpiceError:
-        log = folder / "lane.log"
-        if not (log.is_file() and "operating point could not be simulated" in log.read_text()):
-            raise
+    def build(solver, node_file, nodeset_file):
+        text, _ = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver,
+                                node_file=node_file, nodeset_file=nodeset_file)
+        return text
 
-    # operating point with the default solver
-    node_file = folder / "lane_op.ic"
-    if node_file.exists():
-        node_file.unlink()
-    text, _ = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, "",
-                            node_file=node_file.name)
-    spice.run(text, folder, "lane_op", timeout_s=1800, done_marker="lane_op_done")
-    if not node_file.is_file():
-        raise spice.SpiceError(f"lane_op: no node file {node_file}")
-    nodeset_file = folder / "lane_nodeset.sp"
-    nodeset_file.write_text(lanedeck.nodesets(node_file.read_text()))
+    _, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, "klu")
+    retries = spice.run_klu(build, folder, "lane", 5400, "lane_transient_done")
+    return probes, retries
 
-    # KLU from that point
-    text, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, "klu",
-                                 nodeset_file=nodeset_file.name)
-    spice.run(text, folder, "lane_klu_nodeset", timeout_s=5400, done_marker="lane_transient_done")
-    return probes, 1
 
 
 if __name__ == "__main__":

@@ -69,11 +69,12 @@ def pad_timing(time, pad, symbols):
     return boundary, counted
 
 
-def supplies():
+def supplies(solver="klu"):
     # No node is named VDD: ngspice's parameter expansion rewrites a node
     # named like the parameter vdd on long subcircuit calls.
     return ["Vvdd   vdd_ip  0 {vdd}", "Vvddq  vddq_ip 0 {vdd}", "Vbench VBENCH  0 {vdd}",
-            "Vtt    VTT     0 {vdd}", "xiref VBENCH 0 IREF bench_iref", ".option rshunt=1e9 klu"]
+            "Vtt    VTT     0 {vdd}", "xiref VBENCH 0 IREF bench_iref",
+            f".option rshunt=1e9 {solver}".rstrip()]
 
 
 def far_end(codes, pad="rxpad"):
@@ -110,11 +111,12 @@ def includes(header, netlist):
 # PRBS transient of the transmit path
 # ------------------------------------------------------------------------------
 
-def transient(header, netlist, codes, symbols, stop_ps, data_file):
+def transient(header, netlist, codes, symbols, stop_ps, data_file, solver="klu", node_file=None,
+              nodeset_file=None):
     half = 250.0
     capture_first = lanedeck.FIRST_FRAME_PS + 218.75 - lanedeck.SER2_DELAY_PS
     captures = int(stop_ps / 500.0) + 2
-    lines = ["segboostdq driver transient", *includes(header, netlist), *supplies(), ""]
+    lines = ["segboostdq driver transient", *includes(header, netlist), *supplies(solver), ""]
 
     lines.append("* bench clocks")
     for q in range(4):
@@ -142,6 +144,11 @@ def transient(header, netlist, codes, symbols, stop_ps, data_file):
               *far_end(codes), ""]
 
     probes = ["v(txpad)"]
+    if node_file is not None:
+        lines += [".control", "op", f"wrnodev {node_file}", "echo driver_op_done", ".endc", ".end", ""]
+        return "\n".join(lines), probes
+    if nodeset_file is not None:
+        lines += [f".include {nodeset_file}", ""]
     lines += [
         ".control",
         "set wr_singlescale",

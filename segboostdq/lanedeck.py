@@ -2,7 +2,6 @@
 # lanedeck.py  lane deck, stimuli and figures for the transistor lane
 # ------------------------------------------------------------------------------
 
-import math
 import pathlib
 import re
 
@@ -289,25 +288,6 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu",
         "",
     ]
     return "\n".join(lines), probes
-
-
-def nodesets(text):
-    """.nodeset lines from the .ic lines that ngspice's wrnodev writes."""
-    lines = []
-    for number, line in enumerate(text.splitlines(), 1):
-        line = line.strip()
-        if not line or line.startswith("*"):
-            continue
-        match = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", line, flags=re.IGNORECASE)
-        if not match:
-            raise ValueError(f"node file line {number} is not a node voltage: {line!r}")
-        volts = float(match.group(2))
-        if not math.isfinite(volts):
-            raise ValueError(f"node file line {number} holds {match.group(2)}")
-        lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
-    if not lines:
-        raise ValueError("the node file holds no node voltage")
-    return "\n".join(lines) + "\n"
 
 
 def wrap(first, tokens, width=100):

@@ -2,6 +2,7 @@
 # spice.py  ngspice runs in a folder, with the log checked
 # ------------------------------------------------------------------------------
 
+import math
 import os
 import pathlib
 import re
@@ -112,6 +113,61 @@ def run(deck_text, folder, name, timeout_s=3600, done_marker=None):
     if done_marker is not None and done_marker not in text:
         raise SpiceError(f"{name}: the analysis did not finish ({done_marker!r} missing); see {log}")
     return text
+
+
+OP_FAILED = "operating point could not be simulated"
+
+
+def nodesets(text):
+    """.nodeset lines from the .ic lines that ngspice's wrnodev writes."""
+    lines = []
+    for number, line in enumerate(text.splitlines(), 1):
+        line = line.strip()
+        if not line or line.startswith("*"):
+            continue
+        match = re.fullmatch(r"\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)", line, flags=re.IGNORECASE)
+        if not match:
+            raise ValueError(f"node file line {number} is not a node voltage: {line!r}")
+        volts = float(match.group(2))
+        if not math.isfinite(volts):
+            raise ValueError(f"node file line {number} holds {match.group(2)}")
+        lines.append(f".nodeset v({match.group(1)})={match.group(2)}")
+    if not lines:
+        raise ValueError("the node file holds no node voltage")
+    return "\n".join(lines) + "\n"
+
+
+def run_klu(build, folder, name, timeout_s, done_marker):
+    """Run a transient deck with KLU, started from the default solver's
+    operating point where KLU's own fails.
+
+    build(solver, node_file, nodeset_file) returns the deck text: with
+    node_file an operating point only, written there by wrnodev and
+    followed by the echo NAME_op_done; with nodeset_file the transient
+    reading it as .nodeset. Returns the number of such restarts.
+    """
+    folder = pathlib.Path(folder)
+    try:
+        run(build("klu", None, None), folder, name, timeout_s, done_marker)
+        return 0
+    except SpiceError:
+        log = folder / f"{name}.log"
+        if not (log.is_file() and OP_FAILED in log.read_text()):
+            raise
+
+    # operating point with the default solver
+    node_file = folder / f"{name}_op.ic"
+    if node_file.exists():
+        node_file.unlink()
+    run(build("", node_file.name, None), folder, f"{name}_op", timeout_s, f"{name}_op_done")
+    if not node_file.is_file():
+        raise SpiceError(f"{name}_op: no node file {node_file}")
+    nodeset_file = folder / f"{name}_nodeset.sp"
+    nodeset_file.write_text(nodesets(node_file.read_text()))
+
+    # KLU from that point
+    run(build("klu", None, nodeset_file.name), folder, f"{name}_klu_nodeset", timeout_s, done_marker)
+    return 1
 
 
 def values(text, names):

@@ -146,3 +146,36 @@ def test_missing_value_fails():
     del found["ohms3"]
     with pytest.raises(KeyError):
         driverdeck.impedances(found, LEVELS_HELD)
+
+
+# ------------------------------------------------------------------------------
+# Transient restart from the default solver's operating point
+# ------------------------------------------------------------------------------
+
+CODE_SET = {"count_pu": 47, "count_pd": 47, "post_count": 12, "term_count": 47, "tapen": 1,
+            "cm_c": [-25, -18, -9, 0], "cm_p": [6, 4, 2, 0], "vref": [128] * 12, "phase": [32] * 4}
+
+
+def transient(**options):
+    text, _ = driverdeck.transient("header.spice", "cells.spice", CODE_SET, driverdeck.sent_symbols(),
+                                   driverdeck.stop_time_ps(), "driver.dat", **options)
+    return text
+
+
+def test_transient_runs_under_klu():
+    text = transient()
+    assert ".option rshunt=1e9 klu" in text
+    assert "wrnodev" not in text and ".include nodes.sp" not in text
+
+
+def test_operating_point_deck_writes_its_nodes_with_the_default_solver():
+    text = transient(solver="", node_file="driver_op.ic")
+    assert "klu" not in text
+    assert "wrnodev driver_op.ic" in text and "echo driver_op_done" in text
+    assert "tran " not in text
+
+
+def test_klu_restart_reads_the_nodes():
+    text = transient(nodeset_file="nodes.sp")
+    assert ".include nodes.sp" in text and ".option rshunt=1e9 klu" in text
+    assert "echo driver_transient_done" in text

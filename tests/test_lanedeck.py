@@ -5,7 +5,7 @@
 import numpy as np
 import pytest
 
-from segboostdq import lanedeck, prbs
+from segboostdq import lanedeck, prbs, spice
 
 
 def test_streams_serve_frames_in_order():
@@ -220,7 +220,7 @@ CODES = {"count_pu": 47, "count_pd": 47, "post_count": 12, "term_count": 47, "ta
 def test_nodesets_from_written_node_voltages():
     text = ("* Intermediate Transient Solution\n* Circuit: segboostdq lane\n"
             ".ic v(vdd_ip) = 0.665\n.ic v(xrx.vref1) = 4.9e-01\n\n.ic v(txpad) = -1.25e-03\n")
-    assert lanedeck.nodesets(text) == (".nodeset v(vdd_ip)=0.665\n.nodeset v(xrx.vref1)=4.9e-01\n"
+    assert spice.nodesets(text) == (".nodeset v(vdd_ip)=0.665\n.nodeset v(xrx.vref1)=4.9e-01\n"
                                        ".nodeset v(txpad)=-1.25e-03\n")
 
 
@@ -234,7 +234,7 @@ def test_nodesets_from_written_node_voltages():
 ])
 def test_nodesets_of_a_garbled_node_file_fail(text):
     with pytest.raises(ValueError):
-        lanedeck.nodesets(text)
+        spice.nodesets(text)
 
 
 def test_operating_point_deck_writes_nodes_and_runs_no_transient():

@@ -44,6 +44,9 @@ def run(bench, crossing):
         with open(values) as handle:
             rows = list(csv.DictReader(handle))
     status = {}
+    refused = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("SIGNOFF ERROR:")]
+    if refused and not rows:
+        status["(refused)"] = refused[0][len("SIGNOFF ERROR:"):].strip()
     for line in result.stdout.splitlines():
         if line.startswith("row "):
             name, _, rest = line[4:].partition(", ")
@@ -72,7 +75,10 @@ def table(results):
     lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Crossing",
               "     - Row", "     - Value", "     - Status"]
     for bench, crossing, code, rows, status in results:
-        if not rows:
+        if not rows and "(refused)" in status:
+            lines += [f"   * - {bench}", f"     - {crossing}", "     - (none)", "     - (none)",
+                      f"     - not run, refused by sign-off: {status['(refused)']}"]
+        elif not rows:
             lines += [f"   * - {bench}", f"     - {crossing}", "     - (none)", "     - (none)",
                       f"     - bench failed, exit {code}"]
         for row in rows:
@@ -93,7 +99,7 @@ def main():
     with concurrent.futures.ThreadPoolExecutor(args.j) as pool:
         results = list(pool.map(lambda job: run(*job), jobs))
     pathlib.Path(args.doc).write_text(table(results))
-    failed = [f"{bench} at {crossing}" for bench, crossing, code, rows, _ in results if code or not rows]
+    failed = [f"{bench} at {crossing}" for bench, crossing, code, rows, _ in results if not rows]
     for item in failed:
         print(f"failed: {item}", file=sys.stderr)
     return 1 if failed else 0
