@@ -53,7 +53,7 @@ def code_nets(code, bits, high="VDDQ"):
 
 
 def deck(header, netlist, seeded, codes, vdd, half_range, steps, title, record_file, max_step=MAX_STEP,
-         method=METHOD):
+         method=METHOD, solver="klu"):
     text = offset.expand_includes(netlist)
     delay_ports = offset.subckt_ports(text, "phase_dly")
     trims = [port for port in delay_ports if port.startswith("T")]
@@ -76,7 +76,7 @@ def deck(header, netlist, seeded, codes, vdd, half_range, steps, title, record_f
         # where the slicers' tails float with the clock low. The operating
         # point always ends in gmin stepping, which takes 11 to 39 % fewer
         # iterations over the corners with gmin falling by 100 a step.
-        f".option klu rshunt=1e12 gminfactor=100 method={method}",
+        " ".join(filter(None, [".option", solver, "rshunt=1e12 gminfactor=100", f"method={method}"])),
         *seeded,
         "VDD    VDD    0 {vdd}",
         "VDDQ   VDDQ   0 {vdd}",
@@ -175,13 +175,28 @@ def search(header, netlist, seeded, codes, vdd, half_range, steps, folder, name,
     if record_file.exists():
         record_file.unlink()
     text = deck(header, netlist, seeded, codes, vdd, half_range, steps, name, record_file.name, max_step, method)
-    spice.run(text, folder, name, timeout_s=900, done_marker="slicer_sar_done")
+    retries = 0
+    try:
+        spice.run(text, folder, name, timeout_s=900, done_marker="slicer_sar_done")
+    except spice.SpiceError:
+        run_log = pathlib.Path(folder) / f"{name}.log"
+        if not (run_log.is_file() and spice.OP_FAILED in run_log.read_text()):
+            raise
+
+        # KLU's operating point failed at ss, 0 C and 0.735 V where the
+        # default solver finds it, so the run is made again without KLU
+        if record_file.exists():
+            record_file.unlink()
+        text = deck(header, netlist, seeded, codes, vdd, half_range, steps, name, record_file.name, max_step,
+                    method, solver="")
+        spice.run(text, folder, f"{name}_default_solver", timeout_s=900, done_marker="slicer_sar_done")
+        retries = 1
     log = record_file.read_text()
     edge = check_stops(log, steps)
     records = offset.read_records(log, SEEDS, steps)
     trips = {seed: offset.trip_point(records[seed]) for seed in SEEDS}
     ones = sum(bit for seed in SEEDS for _, bit in records[seed])
-    return trips, len(SEEDS) * steps, ones, edge
+    return trips, len(SEEDS) * steps, ones, edge, retries
 
 
 def main():
@@ -215,11 +230,11 @@ def main():
                 devices += len(drawn)
 
         cpu_before = spice.child_cpu_seconds()
-        untrimmed, count_a, ones_a, edge_a = search(
+        untrimmed, count_a, ones_a, edge_a, retries_a = search(
             header, netlist, seeded, {seed: start for seed in SEEDS}, vdd,
             COARSE_MV * 1e-3, COARSE_STEP, folder, "untrimmed", args.max_step, args.method)
         codes = {seed: offset.trim_code(start, untrimmed[seed], target, lsb) for seed in SEEDS}
-        trimmed, count_b, ones_b, edge_b = search(
+        trimmed, count_b, ones_b, edge_b, retries_b = search(
             header, netlist, seeded, codes, vdd, FINE_MV * 1e-3, FINE_STEP, folder, "trimmed", args.max_step, args.method)
         cpu_s = spice.child_cpu_seconds() - cpu_before
 
@@ -235,6 +250,7 @@ def main():
         print(f"seed {seed:2d}: untrimmed {before[index]:+7.2f} mV at code {start}, "
               f"trimmed {after[index]:+6.2f} mV at code {codes[seed]}")
     print(f"seeds = {len(SEEDS)}")
+    print(f"operating_point_retries = {retries_a + retries_b}")
     print(f"seeded_finfets = {devices}")
     print(f"target_mv = {target * 1e3:.2f}")
     print(f"nominal_code = {start}")

@@ -38,20 +38,29 @@ def run(bench, crossing):
         command += ["--at", setting]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     (OUT / f"{bench}.{crossing}.log").write_text(result.stdout + result.stderr)
+    return collect(bench, crossing)
+
+
+def collect(bench, crossing):
+    """Rows and their status from the folder and log of one run."""
+    log = OUT / f"{bench}.{crossing}.log"
+    if not log.is_file():
+        raise FileNotFoundError(f"no run of {bench} at {crossing}: {log} is missing")
+    text = log.read_text()
     rows = []
-    values = folder / "spec" / "values.csv"
+    values = OUT / f"{bench}.{crossing}" / "spec" / "values.csv"
     if values.is_file():
         with open(values) as handle:
             rows = list(csv.DictReader(handle))
     status = {}
-    refused = [line for line in (result.stdout + result.stderr).splitlines() if line.startswith("SIGNOFF ERROR:")]
+    refused = [line for line in text.splitlines() if line.startswith("SIGNOFF ERROR:")]
     if refused and not rows:
         status["(refused)"] = refused[0][len("SIGNOFF ERROR:"):].strip()
-    for line in result.stdout.splitlines():
+    for line in text.splitlines():
         if line.startswith("row "):
             name, _, rest = line[4:].partition(", ")
             status[name] = rest.split(":")[0]
-    return bench, crossing, result.returncode, rows, status
+    return bench, crossing, rows, status
 
 
 def table(results):
@@ -74,13 +83,13 @@ def table(results):
         lines += [f"* ``{crossing}``: {text} (from the locked corner {corner})"]
     lines += ["", ".. list-table::", "   :header-rows: 1", "", "   * - Bench", "     - Crossing",
               "     - Row", "     - Value", "     - Status"]
-    for bench, crossing, code, rows, status in results:
+    for bench, crossing, rows, status in results:
         if not rows and "(refused)" in status:
             lines += [f"   * - {bench}", f"     - {crossing}", "     - (none)", "     - (none)",
                       f"     - not run, refused by sign-off: {status['(refused)']}"]
         elif not rows:
             lines += [f"   * - {bench}", f"     - {crossing}", "     - (none)", "     - (none)",
-                      f"     - bench failed, exit {code}"]
+                      f"     - bench failed, see build/crossed/{bench}.{crossing}.log"]
         for row in rows:
             lines += [f"   * - {bench}", f"     - {crossing}", f"     - {row['row']}",
                       f"     - {float(row['value']):.4g} {row['unit']}",
@@ -93,13 +102,18 @@ def main():
     parser.add_argument("benches", nargs="+")
     parser.add_argument("-j", type=int, default=2)
     parser.add_argument("--doc", default=str(ROOT / "doc" / "crossed_corners.rst"))
+    parser.add_argument("--table-only", action="store_true",
+                        help="write the table from the runs already in build/crossed")
     args = parser.parse_args()
     OUT.mkdir(parents=True, exist_ok=True)
     jobs = [(bench, crossing) for bench in args.benches for crossing in CROSSINGS]
-    with concurrent.futures.ThreadPoolExecutor(args.j) as pool:
-        results = list(pool.map(lambda job: run(*job), jobs))
+    if args.table_only:
+        results = [collect(*job) for job in jobs]
+    else:
+        with concurrent.futures.ThreadPoolExecutor(args.j) as pool:
+            results = list(pool.map(lambda job: run(*job), jobs))
     pathlib.Path(args.doc).write_text(table(results))
-    failed = [f"{bench} at {crossing}" for bench, crossing, code, rows, _ in results if not rows]
+    failed = [f"{bench} at {crossing}" for bench, crossing, rows, _ in results if not rows]
     for item in failed:
         print(f"failed: {item}", file=sys.stderr)
     return 1 if failed else 0
