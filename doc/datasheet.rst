@@ -1358,5 +1358,10 @@ Idle exit is error-free on the model at every corner. With the codes held from 0
 11 Crossed corners
 ==================
 
-Beyond the four locked corners, the specification's ranges allow crossings that no locked corner covers: slow and cold at high supply (ss, 0 C, 0.735 V), fast and hot at low supply (ff, 100 C, 0.665 V), and passives against transistors (ss with rscale and cscale 0.85, ff with 1.15). ``make crossed`` runs every block bench once at each crossing through ``signoff sim --at`` and writes ``doc/crossed_corners.rst`` with every row and its status. It is a make target outside CI, and it has not been run on this release, so no crossed-corner figure is given here.
+Beyond the four locked corners, the specification's ranges allow crossings that no locked corner covers: slow and cold at high supply (ss, 0 C, 0.735 V), fast and hot at low supply (ff, 100 C, 0.665 V), and passives against transistors (ss at 100 C and 0.665 V with rscale and cscale 0.85, ff at 0 C and 0.735 V with 1.15). ``make crossed`` runs the block benches, the slicer bench and the driver bench once at each crossing through ``signoff sim --at`` and writes ``doc/crossed_corners.rst`` with every row and its status. It is a make target outside CI. The figures below come from its runs on the cells of this release (schematic); every code of the driver and slicer benches was trained or trimmed at the crossing itself.
 
+At the two supply and temperature crossings every block row is met: qmux compares 48 UIs of MAIN and POST without error, the current stage's full scale is 4.99 mA at ss, 0 C and 0.735 V and 5.67 mA at ff, 100 C and 0.665 V with its largest step at 2.09 and 2.35 mV, phase_dly spans 128.3 and 149.1 ps with steps of at most 1.07 and 1.27 ps over 128 codes, the strobe's trimmed spacing error is 0.37 and 0.39 ps, the bias ripple is at most 1.06 mV, the ZQ counts are within one count of the driver's, and the slicers' residual offset after trim is 3.38 and 1.88 mV over 20 seeds. The driver meets swing, level ratio and output impedance there (441.2 and 397.8 mVpp, 0.985 and 0.985, 47.3 to 51.8 ohm), while its transient linearity rows miss as they do at the locked corners (Failures, section 13).
+
+Two benches stopped at ss, 0 C and 0.735 V on their first run, because KLU's operating point failed: the driver bench's transient and the slicer bench's untrimmed search. Both now restart where that happens, the driver from the default solver's operating point and the slicer bench with the default solver throughout (Failures, sections 14.1 and 14.2), and the table holds their runs after that change.
+
+At ss with fast passives the driver's output impedance reaches 56.13 ohm at level 1 against the specification's 55 ohm, with 46.16 ohm at level 3 (Failures, section 14.3). The case is listed in ``signoff/pending`` and is not mended in this release. The slicer and ZQ benches meet every row at both passives crossings. Sign-off refused the passives crossings of the six deck benches (qmux, cm_ripple, cm_step, phase_dly, strobe and strongarm), because it requires the deck's own text to use every parameter that a run sets, and these decks take rscale and cscale only through their cells' netlists. The driver bench stands in for the transmit cells there and the slicer bench for strongarm and vref_dac, while phase_dly and strobe have no run at those crossings. This is listed in ``signoff/pending`` with a reason that starts with "tool:".

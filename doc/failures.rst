@@ -497,3 +497,21 @@ With ``tests/faults/cm_boost_branch_select.patch`` applied to a copy of the proj
 -------------------------------------
 
 The lane at ss_hot with the rotated qmux stacks and the 12-fin sink switches, trained on the model of that corner, gave far-pad eyes of 45.12, 47.51 and 48.48 mV and 0.391, 0.484 and 0.438 UI, against 44.38 mV and 0.359 UI for the smallest eye before, a model agreement of 5.6 % and 0.239 pJ/bit. It made 1 bit error in 254 bits compared, where the run before made none. The waveform was not kept, so the error was not traced to a slicer or to either change, and both cells were returned to their earlier sizing. Shown by ``signoff sim signoff/segboostdq.toml lane --corner ss_hot``, schematic, trained codes (1,970 CPU seconds, 1,494 of them in ngspice).
+
+14 Crossed corners
+==================
+
+14.1 Driver transient at ss, 0 C and 0.735 V
+--------------------------------------------
+
+The driver bench's PRBS7 transient stopped at its operating point at ss, 0 C and 0.735 V: KLU's dynamic and true gmin stepping and source stepping all failed, and the bench exited with no figure. The DC decks of the same run had converged. The cause is the one met by the lane at ss_cold (section 11.1), and the fix is the same: where KLU's operating point fails, the default solver finds it, its node voltages are written with ``wrnodev`` and read back as ``.nodeset``, and the transient runs under KLU from there. Both benches now share that restart (``spice.run_klu``), and the driver prints how often it was needed (operating_point_retries). The rerun gave swing 441.2 mVpp, level ratio 0.985 and 48.3 to 51.8 ohm at that crossing. ``make crossed``, driver bench, crossing ss_cold_high, schematic.
+
+14.2 Slicer bench at ss, 0 C and 0.735 V
+----------------------------------------
+
+The slicer bench's untrimmed search failed in the same way at ss, 0 C and 0.735 V (``Transient op failed``, trouble at the clock buffer's inner node), with KLU and gmin falling by 100 a step, and also with the default gmin factor. The same deck without KLU converged (104 CPU s). Its control script runs many transients with the mismatch kept across them, so the bench reruns the whole search without KLU where KLU's operating point fails, and prints operating_point_retries. The rerun gave a residual offset of 3.38 mV and a sigma of 9.85 mV over 20 seeds at that crossing. ``make crossed`` and ``signoff sim signoff/segboostdq.toml slicer --corner ss_cold --at vdd=0.735``, schematic.
+
+14.3 Output impedance at ss with fast passives
+----------------------------------------------
+
+At ss, 100 C and 0.665 V with rscale and cscale at 0.85, the driver's output impedance spans 46.16 to 56.13 ohm over the four levels, against 45 to 55 ohm, with the codes trained at that crossing. With 15 % less series resistance in every slice, the ZQ loop turns on fewer slices against the external reference (49 pull-up slices against 59 at ss_hot), each slice's transistors carry a larger share of its impedance, and the spread over the levels grows from at most 5.5 ohm at the locked corners to 10 ohm, with levels 1 and 2 highest (56.13 and 54.35 ohm). Not mended in this release; the case is listed in ``signoff/pending``. ``make crossed``, driver bench, crossing ss_rc_fast, schematic.

@@ -74,9 +74,10 @@ def table(results):
         "Block rows at the crossed corners",
         "=================================",
         "",
-        "Each block bench was run once with ``make crossed`` at the crossings below, outside CI. "
-        "Every figure comes from the schematic. A row that is not met, or a bench that failed, "
-        "is listed as such.",
+        "Each bench of ``make crossed`` was run at the crossings below, outside CI, and the table gives "
+        "the last run of each at each crossing. "
+        "Every figure comes from the schematic. A row that is not met, a bench that failed, or "
+        "a run that sign-off refused, is listed as such.",
         "",
     ]
     for crossing, (corner, _, text) in CROSSINGS.items():
