@@ -9,6 +9,8 @@ import pytest
 
 from segboostdq import spice
 
+from fake_spice import FakeRun
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
 lane_bench = importlib.util.module_from_spec(spec)
@@ -21,27 +23,9 @@ OP_FAILED = "Error: The operating point could not be simulated successfully.\n"
 NODES = "* Intermediate Transient Solution\n.ic v(txpad) = 0.5\n.ic v(rxpad) = 0.6\n"
 
 
-class FakeSpice:
-    """Stands in for spice.run: each call takes the next outcome, writes its
-    log, and for the operating-point deck writes the node file."""
-
-    def __init__(self, outcomes):
-        self.outcomes = list(outcomes)
-        self.calls = []
-
-    def __call__(self, text, folder, name, timeout_s=3600, done_marker=None):
-        self.calls.append((name, text))
-        outcome = self.outcomes.pop(0)
-        (folder / f"{name}.log").write_text(outcome.get("log", ""))
-        if "nodes" in outcome:
-            (folder / "lane_op.ic").write_text(outcome["nodes"])
-        if outcome.get("fail"):
-            raise spice.SpiceError(f"{name}: failed")
-        return outcome.get("log", "")
-
-
 def run(tmp_path, monkeypatch, outcomes):
-    fake = FakeSpice(outcomes)
+    fake = FakeRun([dict(outcome, files={"lane_op.ic": outcome["nodes"]}) if "nodes" in outcome else outcome
+                    for outcome in outcomes])
     monkeypatch.setattr(lane_bench.spice, "run", fake)
     symbols = [0, 1, 2, 3] * 10
     result = lane_bench.run_lane("header.spice", "cells.spice", CODES, 0.7, symbols, 1000.0,

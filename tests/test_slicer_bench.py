@@ -9,6 +9,8 @@ import pytest
 
 from segboostdq import spice
 
+from fake_spice import FakeRun
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 spec = importlib.util.spec_from_file_location("slicer_bench", ROOT / "benches" / "slicer.py")
 slicer_bench = importlib.util.module_from_spec(spec)
@@ -17,25 +19,8 @@ spec.loader.exec_module(slicer_bench)
 OP_FAILED = "Error: The operating point could not be simulated successfully.\n"
 
 
-class FakeRun:
-    """Stands in for spice.run: each call takes the next outcome and writes its log."""
-
-    def __init__(self, outcomes):
-        self.outcomes = list(outcomes)
-        self.calls = []
-
-    def __call__(self, text, folder, name, timeout_s=3600, done_marker=None):
-        self.calls.append((name, text))
-        outcome = self.outcomes.pop(0)
-        (folder / f"{name}.log").write_text(outcome.get("log", ""))
-        if outcome.get("fail"):
-            raise spice.SpiceError(f"{name}: failed")
-        (folder / "check.rec").write_text("records")
-        return ""
-
-
 def search(tmp_path, monkeypatch, outcomes):
-    fake = FakeRun(outcomes)
+    fake = FakeRun(outcomes, files={"check.rec": "records"})
     monkeypatch.setattr(slicer_bench.spice, "run", fake)
     monkeypatch.setattr(slicer_bench, "deck", lambda *args, solver="klu", **kwargs: f".option {solver}")
     monkeypatch.setattr(slicer_bench, "check_stops", lambda log, steps: 1e-9)
