@@ -57,7 +57,7 @@ Every figure in this section comes from the CI run of this release (``bash .ci/r
 3.1 Lane
 --------
 
-The table below gives the transistor lane at each corner. Each transient counts 127 PRBS7 symbols (254 bits) after 32 symbols of lead-in, with both neighbours carrying PRBS7 at the victim's swing, rotated by 42 and 85 symbols. A run of this length proves no low error rate, and ngspice adds no device noise in transient.
+The table below gives the transistor lane at each corner. Each transient counts 127 PRBS7 symbols (254 bits) after 24 symbols of lead-in, with both neighbours carrying PRBS7 at the victim's swing, rotated by 42 and 85 symbols. A run of this length proves no low error rate, and ngspice adds no device noise in transient.
 
 .. list-table::
    :header-rows: 1
@@ -74,23 +74,23 @@ The table below gives the transistor lane at each corner. Each transient counts 
      - 0
      - 0
    * - Eye heights 0, 1, 2 (mV)
-     - 29.45, 38.65, 31.46
-     - 44.38, 44.60, 48.24
-     - 45.46, 49.67, 45.89
-     - 33.45, 36.68, 34.86
+     - 29.45, 38.78, 31.35
+     - 44.61, 44.41, 48.11
+     - 45.67, 49.50, 45.57
+     - 32.93, 36.82, 36.30
    * - Eye widths 0, 1, 2 (UI)
      - 0.391, 0.516, 0.266
      - 0.359, 0.422, 0.438
      - 0.344, 0.469, 0.422
      - 0.344, 0.422, 0.312
    * - Model's middle eye against the lane's (model)
-     - 2.4 %
-     - 9.7 %
-     - 0.1 %
-     - 10.1 %
+     - 2.2 %
+     - 9.3 %
+     - 1.1 %
+     - 10.6 %
    * - Energy per bit, clock buffers included
      - 0.281 pJ/bit
-     - 0.237 pJ/bit
+     - 0.236 pJ/bit
      - 0.234 pJ/bit
      - 0.334 pJ/bit
    * - Trained counts pu, pd (post 12)
@@ -104,12 +104,12 @@ The table below gives the transistor lane at each corner. Each transient counts 
      - -29, -20, -12
      - -26, -18, -8
    * - Trained phase codes
-     - 69, 68, 70, 67
-     - 55, 57, 56, 48
-     - 75, 73, 76, 69
-     - 50, 54, 54, 56
+     - 68, 67, 68, 66
+     - 55, 56, 56, 49
+     - 73, 73, 74, 69
+     - 53, 55, 53, 56
 
-At ss_cold KLU's operating point failed with the trained codes, and the lane ran with the default solver (operating_point_retries = 1). The far-pad eyes at tt and ss_hot are plotted below from lane runs with the same deck, codes and figures, kept with ``SEGBOOSTDQ_KEEP_WAVES=1`` (``signoff sim signoff/segboostdq.toml lane --corner tt`` and ``--corner ss_hot``) and drawn by ``tools/plot_eye.py``.
+At ss_cold KLU's operating point failed with the trained codes, so the default solver found it and the transient ran under KLU from its node voltages (operating_point_retries = 1). The far-pad eyes at tt and ss_hot are plotted below from lane runs of the earlier deck with 32 symbols of lead-in and the codes of that release (their eyes lie within 0.2 mV of the table at both corners), kept with ``SEGBOOSTDQ_KEEP_WAVES=1`` (``signoff sim signoff/segboostdq.toml lane --corner tt`` and ``--corner ss_hot``) and drawn by ``tools/plot_eye.py``.
 
 .. image:: eye_tt.png
    :alt: Far-pad eye at tt over 127 symbols
@@ -167,7 +167,7 @@ The table below gives the driver bench at each corner, with the trained codes: t
      - 4.13 mV
      - 2.86 mV
 
-The swing, level ratio and impedance rows are met. The transient linearity rows are not: the 4:1 slots stand 5.8 to 7.9 ps apart in the order of their inputs down qmux's four-high NAND4 stack, and each transition class carries that skew, so the edge spread follows it. The current stage's own timing lies within 2.4 ps of the slices at tt.
+The swing, level ratio and impedance rows are met. The transient linearity rows are not: the 4:1 slots stand 5.8 to 7.9 ps apart in the order of their inputs down qmux's four-high NAND4 stack, and each transition class carries that skew, so the edge spread follows it. The current stage's own timing lies within 2.4 ps of the slices at tt. A trial qmux with every slot at every stack depth brought the slot skew at tt only to 4.8 ps, because rising transitions reach the pad about 2.5 ps early and falling ones 2.5 ps late, so the rise and fall split must be mended first (Failures, section 13).
 
 3.3 Every row at every corner
 -----------------------------
@@ -375,54 +375,19 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - ``benches/model.py``: the model's block runs at the corner (section 10.1), then the controller trained on the model at 0 C, idle while warming to 100 C, exit without retraining and traffic; training at 0 C again and a 0 to 100 C ramp over 32 refresh windows
      - idle_exit_errors, ramp_level_ratio_min
    * - logic
-     - ``benches/logic.py``: the byte controller in Icarus under cocotb with the Plant of each corner's model set, 17 cases, and a reset test that fails on any unknown output, no corners (section 9.5)
+     - ``benches/logic.py``: the byte controller in Icarus under cocotb with the Plant of each corner's model set, 18 cases, and a reset test that fails on any unknown output, no corners (section 9.5)
      - failures, cal_fail_flagged, unknown_outputs
 
 The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in of 24 symbols is a whole number of 2:1 captures, so every counted symbol keeps its 4:1 slot, its 2:1 half and its strobe phase, and it leaves 16 symbols of history ahead of the counted period. The channel's pulse lasts about 89 UI, so no lead-in of practical length gives the eye of an endless PRBS7 pattern. On the committed model sets with the trained codes of the CI run, the three eyes with 16 symbols of history stay within 0.6 mV and 1/64 UI of those with 24 and within 3.2 mV of the periodic eyes at all four corners, while 12 to 15 symbols move them by up to 6 mV. The tail of 8 symbols carries the last counted symbol to the far pad (4.5 UI at ss_hot), to its sampling edge and through the latch read. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node and takes about 45 CPU s with KLU. Where KLU's operating point fails, as it does at ss_cold with the trained codes, the bench finds the point with the default solver (about 170 CPU s), writes its node voltages, starts the KLU transient from them as ``.nodeset`` and prints operating_point_retries = 1.
 
 The driver deck uses the lane deck's clocks and streams, but no symbol reaches its TX pad ahead of the counted ones. The pad steps from its operating point at about 150 ps and then holds one level, and the far end's reflection of that step has died out by about 520 ps, so the first counted symbol arrives at 642 ps at tt on a settled pad. Its latency behind the bench Q edge is 92 ps at tt and 113 ps at ss_cold, and it is searched over 3 UI. The transient stops one UI after the counted symbols, at 3,300 ps, which takes 3,676 time points at tt against 4,788 for the former stop at 4,300 ps, with the same figures. The held levels run as four operating points in one deck. The output impedance runs as a transfer-function analysis at each level in a second deck, with the pad forced to the level, and gives the small-signal resistance that the forcing source sees. It matches the former difference of two operating points 5 mV either side of the level to 0.01 ohm at tt and ss_hot, but needs four operating points instead of eight. A two-point sweep in place of the two operating points, whose second point starts from the first, moved the impedance by up to 0.24 ohm, because ngspice converges a pad current near 8 mA only to about 8 uA. With the codes of the CI run at tt, the transient deck took 345 CPU s (12,227 Newton iterations) against 400 CPU s (15,777) for the former stop, run one after the other on this machine, and the DC decks about 26 CPU s against 35 (``python3 benches/driver.py --codes``, schematic). The part cut off was mostly the quiet pad after the last symbol, whose iterations cost less CPU than those in traffic.
 
-The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Two faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, and ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. A third, ``tests/faults/cm_boost_branch_select.patch`` (branch 1 and 2 selects swapped), is written for the model bench's ramp row and is not registered while that row is not met at every corner.
+The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Two faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, and ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. A third, ``tests/faults/cm_boost_branch_select.patch`` (branch 1 and 2 selects swapped), is written for the model bench's ramp row and is not registered: on a copy with the patch the model bench stopped in the model's reference search, so the ramp row gave no figure instead of a moved one (Failures, section 13.4).
 
-The CI run of this release (``bash .ci/run`` on a clean clone, 8 cores) took 2,874 s of wall time and 19,854 CPU seconds (331 CPU minutes, user and system time of ``/usr/bin/time``), of which the bench runs of section 3.3 take 19,290 s and the fault reruns most of the rest. The lane takes 1,870 to 2,590 s a corner (ss_cold runs its transient with the default solver after KLU's operating point failed), the driver bench 768 to 830 s and the model bench 456 to 509 s, each with about 300 s of block runs and training. That is over the plan's budget of 200 CPU minutes, so CI would not finish within its 120 minutes on a 2-core machine; the overrun is listed in ``signoff/pending``.
+The CI run of this release (``bash .ci/run`` on a clean clone of 3450c86, 8 cores, eight runs at once) took 2,474 s of wall time and 16,053 CPU seconds (268 CPU minutes, user and system time of ``/usr/bin/time``). The run time of every bench at every corner is in the last table of section 3.3, and the qmux fault's reruns took 287 s more. The lane takes 1,859 to 2,148 s a corner, of which 1,471 to 1,742 s are the transistor transient and 142 to 145 s the block runs, the driver bench 495 to 548 s, the model bench 333 to 390 s, phase_dly 308 to 334 s and cm_ripple 233 to 262 s. Against the former CI run (331 CPU minutes), the lane's shorter lead-in and tail, its KLU start at ss_cold, block runs at the corner's temperature alone, the driver's transmit-only training and shorter transient, and the shortened block benches saved 63 CPU minutes. That is still over the plan's budget of 200 CPU minutes, so CI would not finish within its 120 minutes on a 2-core machine, and the overrun is listed in ``signoff/pending``. With eight runs at once each run takes 10 to 50 % more CPU time than alone on a lightly loaded machine (the lane at tt 1,967 s against 1,731 s, cm_ripple 262 s against 166 s), so the budget is judged on the CI figure.
 
 The phase_dly, strobe and qmux benches spend about 90 % of their CPU time evaluating devices at the 1 ps step limit, with 3.1 to 3.3 Newton iterations a time point, so their cost follows the number of devices and the simulated time. KLU gave no measurable gain on them, because factoring and solving take about 5 % of the time. The phase_dly bench needs its 64.2 ns because every code is held for two clock periods. Its delay reaches 351 ps at ss_hot, more than one period, and no code change may meet a timed edge in flight. The strobe bench keeps a lead-in of 2.15 ns, because the phase spacings settle with a time constant of about 250 ps after the lines leave the idle level. The qmux bench sends both TAPEN values in one transient of 7.4 ns, the same PRBS7 words twice, in place of two runs of 4 ns with their own operating points. It prints the same figures as before, except q_to_main_tapen1_ps, which moved by 0.03 ps at tt and 0.06 ps at ss_hot with the time grid. CPU times on this machine vary with its load by up to half, and the same 2 ns of the phase_dly deck took 6.6 to 10.0 CPU s in six runs.
-After that run the cm_ripple, cm_step, strongarm, zq and slicer benches were shortened without changing what their rows hold (Failures, sections 10.1 and 10.2). cm_ripple simulates 13.5 ns instead of 19.4 ns, cm_step solves 97 operating points instead of 99, both tie their static codes to the rails as the lane does, the strongarm bench uses KLU and stops 100 ps earlier, and the zq sweeps and the slicer bench's operating points take fewer gmin steps. The table below gives their CPU seconds before and after at tt and after at ss_hot (user and system time of ``/usr/bin/time`` around ``signoff sim signoff/segboostdq.toml BENCH --corner CORNER -j 1``, schematic), with the seconds that the CI run recorded for each bench at ss_hot. cm_ripple's tt figure before is that of its deck run by ngspice alone. The machine was shared with other runs, which moved the CPU time of one deck by up to 15 % between two runs, so the strongarm and slicer figures show no change beyond that spread: the strongarm bench takes 4 % fewer iterations, and the slicer bench's two operating points about 280 fewer each. Every row's figure came out the same at both corners, except cm_ripple's ripple, which moved by less than 0.001 mV, and its level-0 shift in traffic, which moved by 0.0014 mV at tt.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 20 20 20 20
-
-   * - Bench
-     - tt, before
-     - tt, after
-     - ss_hot, CI run
-     - ss_hot, after
-   * - cm_ripple
-     - 330
-     - 166
-     - 376
-     - 174
-   * - cm_step
-     - 158
-     - 137
-     - 156
-     - 108
-   * - strongarm
-     - 55
-     - 41
-     - 54
-     - 45
-   * - zq
-     - 43
-     - 31
-     - 31
-     - 26
-   * - slicer
-     - 115
-     - 119
-     - 128
-     - 134
+The cm_ripple, cm_step, strongarm, zq and slicer benches were shortened without changing what their rows hold (Failures, sections 10.1 and 10.2). cm_ripple simulates 13.5 ns instead of 19.4 ns, cm_step solves 97 operating points instead of 99, both tie their static codes to the rails as the lane does, the strongarm bench uses KLU and stops 100 ps earlier, and the zq sweeps and the slicer bench's operating points take fewer gmin steps. Every row's figure came out the same at tt and ss_hot in runs of ``signoff sim`` before and after, except cm_ripple's ripple, which moved by less than 0.001 mV, and its level-0 shift in traffic, which moved by 0.0014 mV at tt.
 
 Mismatch is simulated in the slicer bench only, with 20 fixed seeds. The OpenROAD flow of the controller is not built, and its rows stand in ``signoff/pending``.
 
@@ -1082,7 +1047,7 @@ The codes that training found in the same run are given below.
      - 8, 6, 3, 0
      - 53, 55, 53, 56 at 46
 
-The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 18 cases and 19 outputs checked over 64 words by the reset test. It took 694 CPU seconds (6.6 minutes on two workers), and one training takes about 25 CPU seconds. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it on a copy; sign-off cannot show the catch while the ramp case fails without the fault. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
+The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 18 cases and 19 outputs checked over 64 words by the reset test. It took 382 s in the CI run of this release (bash .ci/run on a clean clone of 3450c86), about 21 s a case on average. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it on a copy; sign-off cannot show the catch while the ramp case fails without the fault. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
 
 .. figure:: training_trace.png
    :width: 90 %
@@ -1311,10 +1276,10 @@ The table below gives the model's middle eye against the transistor lane's in th
      - ss_cold
      - ff_cold
    * - Model against transistors, middle eye
-     - 2.4 %
-     - 9.7 %
-     - 0.1 %
-     - 10.1 %
+     - 2.2 %
+     - 9.3 %
+     - 1.1 %
+     - 10.6 %
 
 With the first cells and their nominal codes the two stood 120 % apart, because the first current stage took its symbols through a level decoder whose delay depended on the pair of levels, which the model does not carry.
 

@@ -24,14 +24,14 @@ The hierarchy above the leaf cells is hand-written SPICE: `spice/tx_driver.sp`, 
 
 ## Results
 
-The table below gives the lane's figures at the four corners from the CI run (`bash .ci/run`, which runs `signoff run signoff/segboostdq.toml`) of this release. Every figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout) unless it is marked model. The two model rows come from later runs of the model bench alone at each corner (`signoff sim signoff/segboostdq.toml model --corner CORNER`), made after the controller gained reference tracking and the idle-exit re-centring. Each corner's codes come from the byte controller's training on the lane model of that corner, which the lane bench builds from its own block runs. Each transient counts 127 PRBS7 symbols (254 bits) with both neighbours on PRBS7; a run this short proves no low error rate.
+The table below gives the lane's figures at the four corners from the CI run (`bash .ci/run`, which runs `signoff run signoff/segboostdq.toml`) of this release. Every figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout) unless it is marked model. Each corner's codes come from the byte controller's training on the lane model of that corner, which the lane bench builds from its own block runs. Each transient counts 127 PRBS7 symbols (254 bits) with both neighbours on PRBS7; a run this short proves no low error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Specification |
 |---|---|---|---|---|---|
 | PRBS7 bit errors of 254 | 0 | 0 | 0 | 0 | 0 |
-| Smallest far-pad eye height, aggressors on | 29.45 mV | 44.38 mV | 45.46 mV | 33.45 mV | at least 16 mV |
+| Smallest far-pad eye height, aggressors on | 29.45 mV | 44.41 mV | 45.57 mV | 32.93 mV | at least 16 mV |
 | Smallest far-pad eye width | 0.266 UI | 0.359 UI | 0.344 UI | 0.312 UI | at least 0.25 UI |
-| Model against transistors, middle eye | 2.4 % | 9.7 % | 0.1 % | 10.1 % | at most 20 % |
+| Model against transistors, middle eye | 2.2 % | 9.3 % | 1.1 % | 10.6 % | at most 20 % |
 | Outer swing, post tap at zero | 421.6 mVpp | 400.4 mVpp | 399.4 mVpp | 441.1 mVpp | at least 360 mVpp |
 | Level ratio after trim | 0.982 | 0.986 | 0.989 | 0.990 | at least 0.95 |
 | Output impedance over the four levels | 47.5 to 51.4 ohm | 47.2 to 52.8 ohm | 48.0 to 52.7 ohm | 48.4 to 51.6 ohm | 45 to 55 ohm |
