@@ -13,7 +13,6 @@ this corner found.
 """
 
 import argparse
-import os
 import pathlib
 import sys
 
@@ -33,13 +32,11 @@ def main():
     parser.add_argument("--skip-transient", action="store_true", help="DC decks only")
     args = parser.parse_args()
 
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and folder):
-        print("error: run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)", file=sys.stderr)
+    try:
+        header, netlist, folder, _ = spice.signoff_environment()
+    except spice.SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
-    folder = pathlib.Path(folder)
     try:
         if args.codes:
             codes = codebook.load(args.codes)

@@ -32,15 +32,11 @@ def main():
     parser.add_argument("--codes", help="a code file in place of training, for design work")
     args = parser.parse_args()
 
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd_text = os.environ.get("SIGNOFF_VDD")
-    if not (header and netlist and folder and vdd_text):
-        print("error: run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD)",
-              file=sys.stderr)
+    try:
+        header, netlist, folder, vdd = spice.signoff_environment()
+    except spice.SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
-    vdd = float(vdd_text)
     folder_path = pathlib.Path(folder)
 
     # codes: the controller's training on the model of this corner

@@ -11,7 +11,6 @@ corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST.
 
 import json
 import math
-import os
 import pathlib
 import resource
 import sys
@@ -64,11 +63,10 @@ def print_figures(model_set, codes):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    if not (header and netlist and folder):
-        print("error: run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR)", file=sys.stderr)
+    try:
+        header, netlist, folder, _ = spice.signoff_environment()
+    except spice.SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
     try:
         corner = characterize.Corner.from_environment(folder)

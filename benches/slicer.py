@@ -179,8 +179,7 @@ def search(header, netlist, seeded, codes, vdd, half_range, steps, folder, name,
     try:
         spice.run(text, folder, name, timeout_s=900, done_marker="slicer_sar_done")
     except spice.SpiceError:
-        run_log = pathlib.Path(folder) / f"{name}.log"
-        if not (run_log.is_file() and spice.OP_FAILED in run_log.read_text()):
+        if not spice.operating_point_failed(folder, name):
             raise
 
         # KLU's operating point failed at ss, 0 C and 0.735 V where the
@@ -204,15 +203,11 @@ def main():
     parser.add_argument("--max-step", default=None, help="transient step limit, for accuracy checks")
     parser.add_argument("--method", default=METHOD, choices=["gear", "trap"], help="integration method")
     args = parser.parse_args()
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd_text = os.environ.get("SIGNOFF_VDD")
-    if not (header and netlist and folder and vdd_text):
-        print("error: run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD)",
-              file=sys.stderr)
+    try:
+        header, netlist, folder, vdd = spice.signoff_environment()
+    except spice.SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
-    vdd = float(vdd_text)
     if args.max_step is None:
         args.max_step = FAST_STEP if os.environ.get("SIGNOFF_PROCESS") == "ff" else MAX_STEP
     target = TARGET * vdd

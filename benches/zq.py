@@ -8,7 +8,6 @@ Sign-off calls this as a command bench with sst_slice, zq_replica,
 cal_swap, strongarm and vref_dac in `cell`.
 """
 
-import os
 import pathlib
 import sys
 
@@ -179,15 +178,11 @@ def cal_path(header, netlist, vdd, folder):
 
 
 def main():
-    header = os.environ.get("SIGNOFF_HEADER")
-    netlist = os.environ.get("SIGNOFF_NETLIST")
-    folder = os.environ.get("SIGNOFF_DIR")
-    vdd_text = os.environ.get("SIGNOFF_VDD")
-    if not (header and netlist and folder and vdd_text):
-        print("error: run under signoff (SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_VDD)",
-              file=sys.stderr)
+    try:
+        header, netlist, folder, vdd = spice.signoff_environment()
+    except spice.SpiceError as error:
+        print(f"error: {error}", file=sys.stderr)
         return 2
-    vdd = float(vdd_text)
     try:
         cpu_before = spice.child_cpu_seconds()
         pu_values, currents = sweep(header, netlist, vdd, folder, 0, "pu")

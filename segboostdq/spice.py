@@ -116,6 +116,26 @@ def run(deck_text, folder, name, timeout_s=3600, done_marker=None):
 
 
 OP_FAILED = "operating point could not be simulated"
+ENVIRONMENT = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD")
+
+
+def signoff_environment():
+    """Header, netlist, run folder and supply of a command bench run by signoff."""
+    values = [os.environ.get(name) for name in ENVIRONMENT]
+    if not all(values):
+        raise SpiceError(f"run under signoff ({', '.join(ENVIRONMENT)})")
+    header, netlist, folder, vdd_text = values
+    try:
+        vdd = float(vdd_text)
+    except ValueError as error:
+        raise SpiceError(f"SIGNOFF_VDD is not a number: {vdd_text!r}") from error
+    return header, netlist, pathlib.Path(folder), vdd
+
+
+def operating_point_failed(folder, name):
+    """True when the log of run NAME says its operating point failed."""
+    log = pathlib.Path(folder) / f"{name}.log"
+    return log.is_file() and OP_FAILED in log.read_text()
 
 
 def nodesets(text):
@@ -151,8 +171,7 @@ def run_klu(build, folder, name, timeout_s, done_marker):
         run(build("klu", None, None), folder, name, timeout_s, done_marker)
         return 0
     except SpiceError:
-        log = folder / f"{name}.log"
-        if not (log.is_file() and OP_FAILED in log.read_text()):
+        if not operating_point_failed(folder, name):
             raise
 
     # operating point with the default solver

@@ -91,3 +91,37 @@ def test_values_need_every_name():
         spice.values("gain = 2.5\n", ["gain", "phase"])
     with pytest.raises(spice.SpiceError):
         spice.values("gain = nan?\n", ["gain"])
+
+
+# ------------------------------------------------------------------------------
+# Signoff environment of a command bench
+# ------------------------------------------------------------------------------
+
+def signoff_env(monkeypatch, **values):
+    base = {"SIGNOFF_HEADER": "h.spice", "SIGNOFF_NETLIST": "n.spice", "SIGNOFF_DIR": "/tmp/run",
+            "SIGNOFF_VDD": "0.665"}
+    base.update(values)
+    for name, value in base.items():
+        if value is None:
+            monkeypatch.delenv(name, raising=False)
+        else:
+            monkeypatch.setenv(name, value)
+
+
+def test_signoff_environment_reads_every_setting(monkeypatch):
+    signoff_env(monkeypatch)
+    header, netlist, folder, vdd = spice.signoff_environment()
+    assert (header, netlist, str(folder), vdd) == ("h.spice", "n.spice", "/tmp/run", 0.665)
+
+
+@pytest.mark.parametrize("name", ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_VDD"])
+def test_signoff_environment_without_a_setting_fails(monkeypatch, name):
+    signoff_env(monkeypatch, **{name: None})
+    with pytest.raises(spice.SpiceError):
+        spice.signoff_environment()
+
+
+def test_signoff_environment_with_a_garbled_supply_fails(monkeypatch):
+    signoff_env(monkeypatch, SIGNOFF_VDD="0.7V")
+    with pytest.raises(spice.SpiceError):
+        spice.signoff_environment()
