@@ -54,7 +54,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     symbols, _ = lanedeck.sent_symbols()
-    stop_ps = lanedeck.stop_time_ps(symbols)
+    stop_ps = lanedeck.stop_time_ps()
     data_file = "lane.dat"
     try:
         cpu_before = spice.child_cpu_seconds()

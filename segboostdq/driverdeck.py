@@ -35,9 +35,10 @@ def first_departure_ps():
     """Bench time of the Q edge that sends the first counted symbol.
 
     Symbol n leaves at FIRST_FRAME_PS + (n - 8) UI, as in the lane deck, but
-    no symbol reaches the pad ahead of the counted ones. The pad steps from
-    its operating point at about 150 ps and then holds one level, and the far
-    end's reflection of that step has died out by about 520 ps at tt.
+    no symbol reaches the pad ahead of the counted ones. The Q0 edge at t = 0
+    steps the pad from its operating point at about 100 ps, after which it
+    holds one level, and the far end's reflection of that step has died out
+    some 370 ps later at tt, 120 ps ahead of the first counted symbol.
     """
     return lanedeck.FIRST_FRAME_PS + (LEAD_SYMBOLS - lanedeck.EARLY_SYMBOLS) * lanedeck.UI_PS
 
@@ -45,8 +46,9 @@ def first_departure_ps():
 def stop_time_ps():
     """End of the latency search plus the counted symbols and one UI.
 
-    Nothing after that is measured. The pad latency is 1.5 UI at tt and 1.8 UI
-    at ss_cold.
+    Nothing after that is measured. The edge search needs one UI past the
+    counted symbols at any latency that the search accepts. The pad latency
+    is 1.5 UI at tt and 1.8 UI at ss_cold.
     """
     return first_departure_ps() + (LATENCY_UI + COUNTED_SYMBOLS + 1) * lanedeck.UI_PS
 
@@ -155,6 +157,7 @@ def transient(header, netlist, codes, symbols, stop_ps, data_file, solver="klu",
         "set wr_vecnames",
         spice.tran(lanedeck.STEP_PS, stop_ps),
         f"wrdata {data_file} {' '.join(probes)}",
+        "rusage all",
         "echo driver_transient_done",
         ".endc",
         ".end",

@@ -16,9 +16,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 UI_PS = 62.5
 LEAD_SYMBOLS = 24           # ahead of the counted period: pipeline and channel memory
 COUNTED_SYMBOLS = 127       # one PRBS7 period, 254 bits
-TAIL_SYMBOLS = 8            # behind it: far-pad delay and slicer latency
+TAIL_SYMBOLS = 8            # behind it in the streams; the run stops earlier
 EARLY_SYMBOLS = 8           # symbols that leave ahead of their frame, see below
-FIRST_FRAME_PS = 300.0      # first Q0 rising edge at the bench
+FIRST_FRAME_PS = 250.0      # second Q0 rising edge at the bench, the first at t = 0
 SER2_DELAY_PS = 19.0        # ser2 output after the Q edge it is aligned with, at tt
 WCK_DELAY_PS = 0.0          # forwarded strobe against Q0 at the bench
 EDGE_PS = 15.0              # bench source edges before the bench buffers
@@ -26,10 +26,17 @@ PAD_FF = 200.0              # pad and ESD capacitance at each end of every line
 DECISION_DELAY = 0.6        # read the SR latch this share of a clock period after CK rises
 STEP_PS = 1.0
 EYE_WINDOW_UI = 11          # far-pad latency search, from 4 UI ahead of the first symbol out
+FAR_PAD_UI = 4.5            # latest bench-to-far-pad delay over the corners (ss_hot)
 
 # The bench clocks run from t = 0, so the ser2 stages capture once in the
 # operating point and symbol n leaves at FIRST_FRAME_PS + (n - 8) UI. The
-# first 8 symbols never leave.
+# first 8 symbols never leave. FIRST_FRAME_PS is the shortest start that
+# keeps both the stream changes after t = 0 and one Q period ahead of the
+# first frame: the Q0 edge at t = 0 moves the TX pad from its operating
+# point to a level that it then holds, and that step has 1.25 ns to settle
+# ahead of the counted period, as it had with the first frame at 300 ps.
+# With the first frame in the first Q period it would have 1.0 ns, and a
+# driver deck on those terms differed by up to 8 mV at its counted edges.
 #
 # The lead-in is whole ser2 captures, so each counted symbol keeps its 4:1
 # slot, 2:1 half and strobe phase, and it leaves 16 symbols of history. The
@@ -37,12 +44,14 @@ EYE_WINDOW_UI = 11          # far-pad latency search, from 4 UI ahead of the fir
 # periodic eye. On the lane model at all four corners, 16 symbols of history
 # keep the eyes within 0.6 mV of 24 and within 3.2 mV of the periodic eye,
 # while 12 move them by up to 6 mV. The first counted symbol leaves at
-# 1.3 ns, after the strobe limiters have come within 1 ps (1 ns). The
+# 1.25 ns, after the strobe limiters have come within 1 ps (1 ns). The
 # references (2 pF behind about 40 kohm) drift with slicer kickback over
 # some 80 ns, which no lead-in covers.
 #
-# The last counted symbol needs 4.5 UI to the far pad (ss_hot), one UI to
-# its sampling edge and 2.4 UI to the latch read; the tail gives it 9 UI.
+# The run stops when both the eye search and the last counted decision are
+# done. The last counted symbol needs FAR_PAD_UI to the far pad, up to one
+# UI to its sampling edge and 2.4 UI to the latch read; half a UI is kept
+# beyond that, which puts the stop 8.4 UI after it leaves.
 
 # Neighbours carry the PRBS7 period rotated by these many symbols.
 AGGRESSOR_SHIFTS = (42, 85)
@@ -282,6 +291,7 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu",
         f"save {' '.join(probes)}",
         spice.tran(STEP_PS, stop_ps),
         f"wrdata {data_file} {' '.join(probes)}",
+        "rusage all",
         "echo lane_transient_done",
         ".endc",
         ".end",
@@ -356,6 +366,10 @@ def eye_window():
     return first * 1e-12, (first + EYE_WINDOW_UI * UI_PS) * 1e-12
 
 
-def stop_time_ps(symbols):
-    """End of the run, when the last symbol of the record leaves the bench."""
-    return FIRST_FRAME_PS + (len(symbols) - EARLY_SYMBOLS) * UI_PS
+def stop_time_ps():
+    """End of the run: the last far-pad sample of the eye search or the
+    last counted decision, whichever comes later."""
+    eye_end = eye_window()[1] * 1e12 + COUNTED_SYMBOLS * UI_PS
+    last_out = FIRST_FRAME_PS + (LEAD_SYMBOLS + COUNTED_SYMBOLS - 1 - EARLY_SYMBOLS) * UI_PS
+    decision = last_out + (FAR_PAD_UI + 1.0 + DECISION_DELAY * 4 + 0.5) * UI_PS
+    return max(eye_end, decision)

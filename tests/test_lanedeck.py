@@ -59,7 +59,7 @@ def synthetic_record():
     level and one bubble, and 1 mA from VDD and 2 mA from VDDQ.
     """
     symbols, _ = lanedeck.sent_symbols()
-    stop = lanedeck.stop_time_ps(symbols) * 1e-12
+    stop = lanedeck.stop_time_ps() * 1e-12
     time = np.arange(int(round(stop * 1e12)) + 1) * 1e-12
     t0 = (lanedeck.FIRST_FRAME_PS * 1e-12
           + (lanedeck.LEAD_SYMBOLS - lanedeck.EARLY_SYMBOLS + LATE_UI) * UI)
@@ -143,7 +143,7 @@ def test_measure_of_a_record_cut_short_fails():
 
 def test_record_covers_the_eye_search_and_the_last_decision():
     symbols, _ = lanedeck.sent_symbols()
-    stop = lanedeck.stop_time_ps(symbols) * 1e-12
+    stop = lanedeck.stop_time_ps() * 1e-12
     _, t_last = lanedeck.eye_window()
     assert t_last + lanedeck.COUNTED_SYMBOLS * UI < stop
     last_counted_out = (lanedeck.FIRST_FRAME_PS * 1e-12
