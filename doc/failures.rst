@@ -515,3 +515,56 @@ The slicer bench's untrimmed search failed in the same way at ss, 0 C and 0.735 
 ----------------------------------------------
 
 At ss, 100 C and 0.665 V with rscale and cscale at 0.85, the driver's output impedance spans 46.16 to 56.13 ohm over the four levels, against 45 to 55 ohm, with the codes trained at that crossing. With 15 % less series resistance in every slice, the ZQ loop turns on fewer slices against the external reference (49 pull-up slices against 59 at ss_hot), each slice's transistors carry a larger share of its impedance, and the spread over the levels grows from at most 5.5 ohm at the locked corners to 10 ohm, with levels 1 and 2 highest (56.13 and 54.35 ohm). Not mended in this release; the case is listed in ``signoff/pending``. ``make crossed``, driver bench, crossing ss_rc_fast, schematic.
+
+15 Lane and driver run length
+=============================
+
+15.1 First frame inside the first Q period
+------------------------------------------
+
+The bench clocks run from t = 0, and the first Q0 edge moves the TX pad from its operating point (370 mV at tt with the trained codes of the CI run) to about 610 mV, a level that it holds until the first frame reaches it. With the first frame at 62.5 ps instead of 300 ps, everything from the first frame on ran 237.5 ps earlier, but the step then came 250 ps ahead of the driver deck's first counted symbol instead of 500 ps. The far end's reflection and the channel's tail moved the TX pad by up to 8.3 mV at the counted edges and by 1.1 to 2.9 mV on the levels, so that cut was not kept. With the first frame at 250 ps the first Q0 edge falls at t = 0 and the step keeps its 500 ps ahead of the driver's counted symbols (1.25 ns in the lane). The TX and far pads then matched the deck with the first frame at 300 ps, shifted by 50 ps, within 0.002 mV. Driver transient deck at tt with the codes of the CI run, stopped at 1.3 ns, schematic (scratch).
+
+15.2 Time points after source corners
+-------------------------------------
+
+The lane transient at tt of the CI run wrote 10,833 time points for 9,738 ps, 11 % more than one a ps. After every corner of a PULSE or PWL source, ngspice takes its next step at a tenth of the one before and doubles it back to 1 ps, which adds about three time points a corner. The Q clocks, the strobe and the neighbours put their corners at the same instants, the start and the end of an edge every 62.5 ps, and the 2:1 clocks and the streams add two every 250 ps, so the deck has 2.5 such instants a UI. In a small deck with the same sources, ``.option minbreak`` of 20 to 70 ps left the 2,200 time points of 2 ns unchanged, because each source sets its next corner only when it reaches the one before. The corners belong to the edges of the bench clocks and streams, which cannot lose them without changing their timing, so the deck keeps them.
+
+15.3 Lane at ss_hot with the shorter run
+----------------------------------------
+
+With the first frame at 250 ps and the stop 8.4 UI after the last counted symbol leaves, the lane transient is 9,650 ps long against 9,738 ps. At ss_hot with the trained codes, which were the same as those of the CI run, the lane made no bit error in 254 bits as before. The table below gives its figures against the CI run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - CI run
+     - Shorter run
+   * - eye0_height_mv, eye1_height_mv, eye2_height_mv
+     - 44.61, 44.41, 48.11
+     - 44.62, 44.42, 48.27
+   * - eye0_width_ui, eye1_width_ui, eye2_width_ui
+     - 0.359, 0.422, 0.438
+     - 0.359, 0.422, 0.438
+   * - energy_pj_per_bit
+     - 0.2363
+     - 0.2363
+   * - model_error_pct
+     - 9.3
+     - 9.3
+   * - far_pad_t0_ps
+     - 1581.25
+     - 1531.20
+   * - time points
+     - 10,833
+     - 10,736
+   * - ngspice_cpu_s
+     - 1,457
+     - 1,418
+
+The far pad runs 50 ps earlier, as the deck does. The eyes differ by at most 0.16 mV. The far pad sees the same history, so the difference can only come from the strobe's first half period, which now starts high where it started low, from 50 ps less settling of the references and bias ahead of the traffic, and from the time grid. latency_symbols moved from -6 to -9, because the slicers now take three decisions fewer ahead of the counted period; it is an index into the decisions, not a delay. The whole bench took 1,570 CPU s (user and system time of ``signoff sim``): 1,418 s in the transient, of which 22 s in its operating point, 126 s in the block runs and the rest in training. The CI run's figure is from eight runs at once, so part of the 39 s is load. ``signoff sim signoff/segboostdq.toml lane --corner ss_hot``, schematic.
+
+15.4 Lane bench time outside the transient
+------------------------------------------
+
+The per-bench seconds in the results of a CI run are wall time, from the first to the last file of the run folder, not CPU time. In the CI run of b46816b the lane at tt took 1,823 s that way: 148 s of block runs, 44 s of training, 1,630 s of transient for 1,554 CPU s of ngspice, and 1 s for the figures. Run alone at tt, the parts outside the transient took 116 CPU s of block runs, 24 s of training (the Icarus build of the controller 0.6 s, the cocotb run with the Plant the rest) and 2 s in the bench's own Python, and every part used exactly as much CPU time as wall time, so no BLAS or OpenMP thread spins in numpy's calls. No thread setting was added. Shown by the lane bench's steps run from a script at tt with the cells of the CI run, ``/usr/bin/time -v``.
