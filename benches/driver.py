@@ -83,6 +83,8 @@ def main():
 
             _, probes = driverdeck.transient(header, netlist, codes, symbols, stop_ps, "driver.dat")
             retries = spice.run_klu(build, folder, "driver", 1800, "driver_transient_done")
+            log = folder / ("driver.log" if retries == 0 else "driver_klu_nodeset.log")
+            points = lanedeck.time_points(log.read_text())
             data = waveform.read_wrdata(folder / "driver.dat", probes)
             boundary, counted = driverdeck.pad_timing(data["time"], data["v(txpad)"], symbols)
             found = linearity.edges(data["time"], data["v(txpad)"], counted, boundary, ui)
@@ -94,6 +96,8 @@ def main():
             error, pairs, fitted, _ = linearity.level_error(samples, counted)
             latency = boundary - driverdeck.first_departure_ps() * 1e-12
             lines += [f"operating_point_retries = {retries}",
+                      f"transient_ps = {stop_ps:.1f}",
+                      f"time_points = {points}",
                       f"pad_latency_ps = {latency * 1e12:.2f}",
                       f"edge_spread_ps = {spread * 1e12:.2f}",
                       f"edges_measured = {edge_count}",
@@ -107,7 +111,7 @@ def main():
                       f"level_symbols = {fitted}",
                       f"level_pairs = {len(pairs)}"]
             (folder / "driver.dat").unlink()
-    except (spice.SpiceError, waveform.WaveformError, codebook.CodeError, ValueError) as error:
+    except (spice.SpiceError, waveform.WaveformError, codebook.CodeError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     for line in lines:

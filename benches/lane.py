@@ -60,9 +60,11 @@ def main():
         cpu_before = spice.child_cpu_seconds()
         probes, retries = run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder_path)
         cpu_s = spice.child_cpu_seconds() - cpu_before
+        log = folder_path / ("lane.log" if retries == 0 else "lane_klu_nodeset.log")
+        points = lanedeck.time_points(log.read_text())
         data = waveform.read_wrdata(pathlib.Path(folder) / data_file, probes)
         eyes, result, bubbles, pj, t0 = lanedeck.measure(data, symbols, vdd)
-    except (spice.SpiceError, waveform.WaveformError, ValueError) as error:
+    except (spice.SpiceError, waveform.WaveformError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     finally:
@@ -85,6 +87,8 @@ def main():
     print(f"energy_pj_per_bit = {pj:.4f}")
     print(f"far_pad_t0_ps = {t0 * 1e12:.2f}")
     print(f"ngspice_cpu_s = {cpu_s:.0f}")
+    print(f"transient_ps = {stop_ps:.1f}")
+    print(f"time_points = {points}")
     print(f"operating_point_retries = {retries}")
     for key in ("count_pu", "count_pd", "post_count", "term_count"):
         print(f"code_{key} = {codes[key]}")

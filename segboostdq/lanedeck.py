@@ -300,6 +300,14 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu",
     return "\n".join(lines), probes
 
 
+def time_points(log_text):
+    """Accepted time points of the transient, from the rusage lines of its log."""
+    found = re.findall(r"^Accepted timepoints\s*=\s*(\S+)\s*$", log_text, flags=re.MULTILINE)
+    if len(found) != 1 or not found[0].isdigit():
+        raise ValueError(f"the log holds no single count of accepted time points ({found})")
+    return int(found[0])
+
+
 def wrap(first, tokens, width=100):
     lines, current = [], first
     for token in tokens:

@@ -255,3 +255,28 @@ def test_nodeset_deck_reads_the_nodes_ahead_of_the_klu_transient():
     assert text.index(".include lane_nodeset.sp") < text.index(".control") < text.index("tran 1p")
     plain, _ = lanedeck.deck("header.spice", "cells.spice", CODES, 0.7, symbols, 1000.0, "lane.dat")
     assert "nodeset" not in plain
+
+
+# ------------------------------------------------------------------------------
+# Time points from the rusage lines of a log
+# ------------------------------------------------------------------------------
+
+RUSAGE = ("Transient iterations = 34592\nTransient timepoints = 10736\n"
+          "Accepted timepoints = 10736\nRejected timepoints = 0\n")
+
+
+def test_time_points_of_a_log():
+    assert lanedeck.time_points("No. of Data Rows : 10736\n" + RUSAGE) == 10736
+    assert lanedeck.time_points(RUSAGE.replace("10736\nRej", "3676\nRej")) == 3676
+
+
+def test_log_without_time_points_fails():
+    with pytest.raises(ValueError):
+        lanedeck.time_points("Transient timepoints = 10736\nRejected timepoints = 0\n")
+
+
+def test_garbled_or_repeated_time_points_fail():
+    with pytest.raises(ValueError):
+        lanedeck.time_points(RUSAGE.replace("Accepted timepoints = 10736", "Accepted timepoints = 1.07e4"))
+    with pytest.raises(ValueError):
+        lanedeck.time_points(RUSAGE + RUSAGE)
