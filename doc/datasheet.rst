@@ -380,7 +380,7 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
 
 The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in of 24 symbols is a whole number of 2:1 captures, so every counted symbol keeps its 4:1 slot, its 2:1 half and its strobe phase, and it leaves 16 symbols of history ahead of the counted period. The channel's pulse lasts about 89 UI, so no lead-in of practical length gives the eye of an endless PRBS7 pattern. On the committed model sets with the trained codes of the CI run, the three eyes with 16 symbols of history stay within 0.6 mV and 1/64 UI of those with 24 and within 3.2 mV of the periodic eyes at all four corners, while 12 to 15 symbols move them by up to 6 mV. The first frame leaves at 250 ps, one Q period after t = 0. The Q0 edge at t = 0 moves the TX pad from its operating point to a level that it holds until the first frame reaches it, and that step has 1.25 ns to settle ahead of the counted period, as it had when the first frame left at 300 ps. The run stops 8.4 UI after the last counted symbol leaves, which carries it to the far pad (4.5 UI at ss_hot), to its sampling edge and through the latch read with half a UI to spare, and also covers the last sample of the eye search. The transient is 9.65 ns long, against 9.74 ns with the first frame at 300 ps and a stop when the last tail symbol left. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node and takes about 45 CPU s with KLU. Where KLU's operating point fails, as it does at ss_cold with the trained codes, the bench finds the point with the default solver (about 170 CPU s), writes its node voltages, starts the KLU transient from them as ``.nodeset`` and prints operating_point_retries = 1.
 
-The driver deck uses the lane deck's clocks and streams, but no symbol reaches its TX pad ahead of the counted ones. The Q0 edge at t = 0 steps the pad from its operating point at about 100 ps, after which it holds one level, and the far end's reflection of that step has died out by about 470 ps, so the first counted symbol arrives at 592 ps at tt on a settled pad. A first frame inside the first Q period would leave the step only 250 ps to settle, which moved the counted edges by up to 8 mV (Failures, section 15.1). Its latency behind the bench Q edge is 92 ps at tt and 113 ps at ss_cold, and it is searched over 3 UI. The transient stops one UI after the counted symbols, at 3,250 ps (3,300 ps with the first frame at 300 ps), which takes 3,676 time points at tt against 4,788 for the former stop at 4,300 ps, with the same figures. The held levels run as four operating points in one deck. The output impedance runs as a transfer-function analysis at each level in a second deck, with the pad forced to the level, and gives the small-signal resistance that the forcing source sees. It matches the former difference of two operating points 5 mV either side of the level to 0.01 ohm at tt and ss_hot, but needs four operating points instead of eight. A two-point sweep in place of the two operating points, whose second point starts from the first, moved the impedance by up to 0.24 ohm, because ngspice converges a pad current near 8 mA only to about 8 uA. With the codes of the CI run at tt, the transient deck took 345 CPU s (12,227 Newton iterations) against 400 CPU s (15,777) for the former stop, run one after the other on this machine, and the DC decks about 26 CPU s against 35 (``python3 benches/driver.py --codes``, schematic). The part cut off was mostly the quiet pad after the last symbol, whose iterations cost less CPU than those in traffic.
+The driver deck uses the lane deck's clocks and streams, but no symbol reaches its TX pad ahead of the counted ones. The Q0 edge at t = 0 steps the pad from its operating point at about 100 ps, after which it holds one level, and the far end's reflection of that step has died out by about 470 ps, so the first counted symbol arrives at 592 ps at tt on a settled pad. A first frame inside the first Q period would leave the step only 250 ps to settle, which moved the counted edges by up to 8 mV (Failures, section 15.1). Its latency behind the bench Q edge is 92 ps at tt and 113 ps at ss_cold, and it is searched over 3 UI. The transient stops one UI after the counted symbols, at 3,250 ps, which takes 3,623 time points at tt against 3,676 with the first frame at 300 ps and 4,788 for a stop at 4,300 ps, with the same figures. The held levels run as four operating points in one deck. The output impedance runs as a transfer-function analysis at each level in a second deck, with the pad forced to the level, and gives the small-signal resistance that the forcing source sees. It matches the former difference of two operating points 5 mV either side of the level to 0.01 ohm at tt and ss_hot, but needs four operating points instead of eight. A two-point sweep in place of the two operating points, whose second point starts from the first, moved the impedance by up to 0.24 ohm, because ngspice converges a pad current near 8 mA only to about 8 uA. With the codes of the CI run at tt, the transient deck took 345 CPU s (12,227 Newton iterations) against 400 CPU s (15,777) for the former stop, run one after the other on this machine, and the DC decks about 26 CPU s against 35 (``python3 benches/driver.py --codes``, schematic). The part cut off was mostly the quiet pad after the last symbol, whose iterations cost less CPU than those in traffic. With the first frame at 250 ps, the driver bench at tt printed the same figures to the last digit as the CI run of b46816b, with the same trained codes, and its transient deck took 350 CPU s (12,900 Newton iterations, 20 s of it in the operating point) against 376 s in that run (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic).
 
 The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Two faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, and ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. A third, ``tests/faults/cm_boost_branch_select.patch`` (branch 1 and 2 selects swapped), is written for the model bench's ramp row and is not registered: on a copy with the patch the model bench stopped in the model's reference search, so the ramp row gave no figure instead of a moved one (Failures, section 13.4).
 

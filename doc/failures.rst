@@ -527,7 +527,7 @@ The bench clocks run from t = 0, and the first Q0 edge moves the TX pad from its
 15.2 Time points after source corners
 -------------------------------------
 
-The lane transient at tt of the CI run wrote 10,833 time points for 9,738 ps, 11 % more than one a ps. After every corner of a PULSE or PWL source, ngspice takes its next step at a tenth of the one before and doubles it back to 1 ps, which adds about three time points a corner. The Q clocks, the strobe and the neighbours put their corners at the same instants, the start and the end of an edge every 62.5 ps, and the 2:1 clocks and the streams add two every 250 ps, so the deck has 2.5 such instants a UI. In a small deck with the same sources, ``.option minbreak`` of 20 to 70 ps left the 2,200 time points of 2 ns unchanged, because each source sets its next corner only when it reaches the one before. The corners belong to the edges of the bench clocks and streams, which cannot lose them without changing their timing, so the deck keeps them.
+The lane transient at tt of the CI run wrote 10,833 time points for 9,738 ps, 11 % more than one a ps. After every corner of a PULSE or PWL source, ngspice takes its next step at a tenth of the one before and doubles it back to 1 ps, which adds about three time points a corner. The Q clocks, the strobe and the neighbours put their corners at the same instants, the start and the end of an edge every 62.5 ps, and the 2:1 clocks and the streams add two every 250 ps, so the deck has 2.5 such instants a UI. In a small deck with the same sources, ``.option minbreak`` of 20 to 70 ps left the 2,200 time points of 2 ns unchanged, because each source sets its next corner only when it reaches the one before. The corners belong to the edges of the bench clocks and streams, which cannot lose them without changing their timing, so the deck keeps them. The 2:1 clocks would share the Q clocks' instants if the capture moved 12.25 ps earlier, which would save 2 of every 10 instants, but it would also move the ser2 outputs that far from the middle between two Q edges, so that was not tried. The lane at ss_hot of section 15.3 took 10,736 time points for 9,650 ps, and the lane and driver benches now print transient_ps and time_points.
 
 15.3 Lane at ss_hot with the shorter run
 ----------------------------------------

@@ -48,7 +48,7 @@ def stop_time_ps():
 
     Nothing after that is measured. The edge search needs one UI past the
     counted symbols at any latency that the search accepts. The pad latency
-    is 1.5 UI at tt and 1.8 UI at ss_cold.
+    is 1.5 UI at tt and 1.9 UI at ss_hot.
     """
     return first_departure_ps() + (LATENCY_UI + COUNTED_SYMBOLS + 1) * lanedeck.UI_PS
 
