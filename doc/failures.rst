@@ -522,7 +522,7 @@ At ss, 100 C and 0.665 V with rscale and cscale at 0.85, the driver's output imp
 15.1 First frame inside the first Q period
 ------------------------------------------
 
-The bench clocks run from t = 0, and the first Q0 edge moves the TX pad from its operating point (370 mV at tt with the trained codes of the CI run) to about 610 mV, a level that it holds until the first frame reaches it. With the first frame at 62.5 ps instead of 300 ps, everything from the first frame on ran 237.5 ps earlier, but the step then came 250 ps ahead of the driver deck's first counted symbol instead of 500 ps. The far end's reflection and the channel's tail moved the TX pad by up to 8.3 mV at the counted edges and by 1.1 to 2.9 mV on the levels, so that cut was not kept. With the first frame at 250 ps the first Q0 edge falls at t = 0 and the step keeps its 500 ps ahead of the driver's counted symbols (1.25 ns in the lane). The TX and far pads then matched the deck with the first frame at 300 ps, shifted by 50 ps, within 0.002 mV. Driver transient deck at tt with the codes of the CI run, stopped at 1.3 ns, schematic (scratch).
+The bench clocks run from t = 0, and the first Q0 edge moves the TX pad from its operating point (370 mV at tt with the trained codes of the CI run) to about 610 mV, a level that it holds until the first frame reaches it. With the first frame at 62.5 ps instead of 300 ps, everything from the first frame on ran 237.5 ps earlier, but the step then came 250 ps ahead of the driver deck's first counted symbol instead of 500 ps. The far end's reflection and the channel's tail moved the TX pad by up to 8.3 mV at the counted edges and by 1.1 to 2.9 mV on the levels, so that cut was not kept. With the first frame at 250 ps the first Q0 edge falls at t = 0 and the step keeps its 500 ps ahead of the driver's counted symbols (1.25 ns in the lane). The TX and far pads then matched the deck with the first frame at 300 ps, shifted by 50 ps, within 0.002 mV. Driver transient deck at tt with the codes of the CI run, stopped at 1.3 ns, schematic (scratch). The driver bench with the first frame at 250 ps then printed every figure of the CI run of b46816b unchanged at tt and ss_hot, with the same trained codes and 3,623 time points against 3,676 (``signoff sim signoff/segboostdq.toml driver --corner tt`` and ``--corner ss_hot``, schematic). For the lane, a first frame inside the first Q period would leave the step 1.0 ns instead of 1.25 ns to settle ahead of the counted period, and the 1 to 3 mV that it left on the driver's levels after 0.4 to 0.8 ns make a change of the far-pad eyes likely, so the lane was not run that way.
 
 15.2 Time points after source corners
 -------------------------------------
