@@ -522,12 +522,12 @@ At ss, 100 C and 0.665 V with rscale and cscale at 0.85, the driver's output imp
 15.1 First frame inside the first Q period
 ------------------------------------------
 
-The bench clocks run from t = 0, and the first Q0 edge moves the TX pad from its operating point (370 mV at tt with the trained codes of the CI run) to about 610 mV, a level that it holds until the first frame reaches it. With the first frame at 62.5 ps instead of 300 ps, everything from the first frame on ran 237.5 ps earlier, but the step then came 250 ps ahead of the driver deck's first counted symbol instead of 500 ps. The far end's reflection and the channel's tail moved the TX pad by up to 8.3 mV at the counted edges and by 1.1 to 2.9 mV on the levels, so that cut was not kept. With the first frame at 250 ps the first Q0 edge falls at t = 0 and the step keeps its 500 ps ahead of the driver's counted symbols (1.25 ns in the lane). The TX and far pads then matched the deck with the first frame at 300 ps, shifted by 50 ps, within 0.002 mV. Driver transient deck at tt with the codes of the CI run, stopped at 1.3 ns, schematic (scratch). The driver bench with the first frame at 250 ps then printed every figure of the CI run of b46816b unchanged at tt and ss_hot, with the same trained codes and 3,623 time points against 3,676 (``signoff sim signoff/segboostdq.toml driver --corner tt`` and ``--corner ss_hot``, schematic). For the lane, a first frame inside the first Q period would leave the step 1.0 ns instead of 1.25 ns to settle ahead of the counted period, and the 1 to 3 mV that it left on the driver's levels after 0.4 to 0.8 ns make a change of the far-pad eyes likely, so the lane was not run that way.
+The bench clocks run from t = 0, and the first Q0 edge moves the TX pad from its operating point (370 mV at tt with the trained codes of the CI run) to about 610 mV, a level that it holds until the first frame reaches it. With the first frame at 62.5 ps instead of 300 ps, everything from the first frame on ran 237.5 ps earlier, but the step then came 250 ps ahead of the driver deck's first counted symbol instead of 500 ps. The far end's reflection and the channel's tail moved the TX pad by up to 8.3 mV at the counted edges and by 1.1 to 2.9 mV on the levels, so that cut was not kept. With the first frame at 250 ps the first Q0 edge falls at t = 0 and the step keeps its 500 ps ahead of the driver's counted symbols (1.25 ns in the lane). The TX and far pads then matched the deck with the first frame at 300 ps, shifted by 50 ps, within 0.002 mV. Driver transient deck at tt with the codes of the CI run, stopped at 1.3 ns, schematic (scratch). The driver bench with the first frame at 250 ps then printed every figure of the CI run of b46816b unchanged at tt and ss_hot, with the same trained codes and 3,623 time points against 3,676 (``signoff sim signoff/segboostdq.toml driver --corner tt`` and ``--corner ss_hot``, schematic). For the lane, a first frame inside the first Q period would leave the step 1.0 ns instead of 1.25 ns to settle ahead of the counted period, and the 1.1 to 2.9 mV that it left on the driver's TX pad levels 0.4 to 1.0 ns after the step make a change of the far-pad eyes likely, so the lane was not run that way.
 
 15.2 Time points after source corners
 -------------------------------------
 
-The lane transient at tt of the CI run wrote 10,833 time points for 9,738 ps, 11 % more than one a ps. After every corner of a PULSE or PWL source, ngspice takes its next step at a tenth of the one before and doubles it back to 1 ps, which adds about three time points a corner. The Q clocks, the strobe and the neighbours put their corners at the same instants, the start and the end of an edge every 62.5 ps, and the 2:1 clocks and the streams add two every 250 ps, so the deck has 2.5 such instants a UI. In a small deck with the same sources, ``.option minbreak`` of 20 to 70 ps left the 2,200 time points of 2 ns unchanged, because each source sets its next corner only when it reaches the one before. The corners belong to the edges of the bench clocks and streams, which cannot lose them without changing their timing, so the deck keeps them. The 2:1 clocks would share the Q clocks' instants if the capture moved 12.25 ps earlier, which would save 2 of every 10 instants, but it would also move the ser2 outputs that far from the middle between two Q edges, so that was not tried. The lane at ss_hot of section 15.3 took 10,736 time points for 9,650 ps, and the lane and driver benches now print transient_ps and time_points.
+The lane transient at tt of the CI run wrote 10,833 time points for 9,738 ps, 11 % more than one a ps. After every corner of a PULSE or PWL source, ngspice takes its next step at a tenth of the one before and doubles it back to 1 ps, which adds about three time points a corner. The Q clocks, the strobe and the neighbours put their corners at the same instants, the start and the end of an edge every 62.5 ps, and the 2:1 clocks and the streams add two every 250 ps, so the deck has 2.5 such instants a UI. In a small deck with the same sources, ``.option minbreak`` of 20 to 70 ps left the 2,200 time points of 2 ns unchanged, because each source sets its next corner only when it reaches the one before. The corners belong to the edges of the bench clocks and streams, which cannot lose them without changing their timing, so the deck keeps them. The 2:1 clocks would share the Q clocks' instants if the capture moved 12.25 ps earlier, which would save 2 of every 10 instants, but it would also move the ser2 outputs that far from the middle between two Q edges, so that was not tried. The lane at ss_hot of section 15.3 took 10,736 time points for 9,650 ps, and the lane and driver benches now print transient_ps and time_points. Both decks save only their probes. The lane's TX pad is not measured, but it stays among them for tracing a failed run, since a saved vector costs no measurable CPU time (section 3.8).
 
 15.3 Lane at ss_hot with the shorter run
 ----------------------------------------
@@ -567,4 +567,4 @@ The far pad runs 50 ps earlier, as the deck does. The eyes differ by at most 0.1
 15.4 Lane bench time outside the transient
 ------------------------------------------
 
-The per-bench seconds in the results of a CI run are wall time, from the first to the last file of the run folder, not CPU time. In the CI run of b46816b the lane at tt took 1,823 s that way: 148 s of block runs, 44 s of training, 1,630 s of transient for 1,554 CPU s of ngspice, and 1 s for the figures. Run alone at tt, the parts outside the transient took 116 CPU s of block runs, 24 s of training (the Icarus build of the controller 0.6 s, the cocotb run with the Plant the rest) and 2 s in the bench's own Python, and every part used exactly as much CPU time as wall time, so no BLAS or OpenMP thread spins in numpy's calls. No thread setting was added. Shown by the lane bench's steps run from a script at tt with the cells of the CI run, ``/usr/bin/time -v``.
+The per-bench seconds in the results of a CI run are wall time, from the first to the last file of the run folder, not CPU time. In the CI run of b46816b the lane at tt took 1,823 s that way: 148 s of block runs, 44 s of training, 1,630 s of transient for 1,554 CPU s of ngspice, and 1 s for the figures. Run alone at tt, the parts outside the transient took 116 CPU s of block runs, 24 s of training (the Icarus build of the controller 0.6 s, the cocotb run with the Plant the rest) and 2 s in the bench's own Python, and every part used as much CPU time as wall time to within 1 %, so no BLAS or OpenMP thread spins in numpy's calls. No thread setting was added. Shown by the lane bench's steps run from a script at tt with the cells of the CI run, ``/usr/bin/time -v``.
