@@ -38,7 +38,7 @@ def first_departure_ps():
     no symbol reaches the pad ahead of the counted ones. The Q0 edge at t = 0
     steps the pad from its operating point at about 100 ps, after which it
     holds one level, and the far end's reflection of that step has died out
-    some 370 ps later at tt, 120 ps ahead of the first counted symbol.
+    some 370 ps later at tt, about 130 ps ahead of the first counted symbol.
     """
     return lanedeck.FIRST_FRAME_PS + (LEAD_SYMBOLS - lanedeck.EARLY_SYMBOLS) * lanedeck.UI_PS
 
