@@ -1,4 +1,4 @@
-phase_dly bench: delay, step and clock edge over all 128 codes at 4 GHz
+phase_dly bench: delay, step and clock edge over all 128 codes
 * ------------------------------------------------------------------------------
 * phase_dly.sp  delay against code of one phase_dly under three slicers
 * ------------------------------------------------------------------------------
@@ -10,7 +10,6 @@ phase_dly bench: delay, step and clock edge over all 128 codes at 4 GHz
 * ------------------------------------------------------------------------------
 VDD     VDD     0   {vdd}
 VBENCH  VBENCH  0   {vdd}
-VCLK    CLK     0   pulse(0 {vdd} 0 20p 20p 105p 250p)
 XDRIVE  VBENCH  0   CLK  A  bench_buf
 
 * ------------------------------------------------------------------------------
@@ -27,32 +26,115 @@ XSL1    VDD 0 Y SLP SLN SO1 SN1 strongarm
 XSL2    VDD 0 Y SLP SLN SO2 SN2 strongarm
 
 * ------------------------------------------------------------------------------
-* Code ramp
+* Code sweep
 * ------------------------------------------------------------------------------
-* Code c is held from 230 ps + c x 500 ps for two clock periods. Its first
-* rising clock edge is launched 40 ps after the change and leaves Y before
-* the next change, so every timed edge sees one settled code. All bits move
-* on the same 10 ps edge, as a register output would.
-VT0     T0      0   pulse(0 {vdd} 720p   10p 10p 490p   1000p)
-VT1     T1      0   pulse(0 {vdd} 1220p  10p 10p 990p   2000p)
-VT2     T2      0   pulse(0 {vdd} 2220p  10p 10p 1990p  4000p)
-VT3     T3      0   pulse(0 {vdd} 4220p  10p 10p 3990p  8000p)
-VT4     T4      0   pulse(0 {vdd} 8220p  10p 10p 7990p  16000p)
-VT5     T5      0   pulse(0 {vdd} 16220p 10p 10p 15990p 32000p)
-VT6     T6      0   pulse(0 {vdd} 32220p 10p 10p 31990p 64000p)
+* Each code is held for one clock edge pair: the clock idles high, falls, and
+* its rising edge 125 ps later, launched 40 ps after the change (A at half
+* swing), is the timed one. So every timed edge follows a 125 ps low pulse as
+* at 4 GHz in the lane. All bits move on the same 10 ps edge, as a register
+* output would. Two probe slots of 250 ps, at codes 0 and 127, come first. A
+* short run times them, and the sweep's slots then follow the corner's own
+* delay: slot j is the probes' change-to-Y time (to 90 %) interpolated at code
+* j plus 20 ps, and never under one 4 GHz period. This relies on the delay
+* rising nearly in a straight line with the code (within 0.7 ps at tt); a
+* timed edge that does not reach 90 % before the next change is not counted
+* and fails the rows.
+.param t0=1000p least=250p a=500p b=0 k=0
+.func start(c) {t0 + least*min(c,k) + (c - min(c,k))*a + b*(c*(c-1) - min(c,k)*(min(c,k)-1))/2}
+.include spice/phase_dly_stimulus.sp
 
 * The step limit stays at 1 ps: at 2 ps the run can stop at the first clock
 * fall with a time step too small.
 .control
 set num_threads=1
-tran 1p 64.2n
+
+* ------------------------------------------------------------------------------
+* Probes and slot schedule
+* ------------------------------------------------------------------------------
+tran 1p 1n
+let half = v(VDD)[0]/2
+let high = v(VDD)[0]*0.9
+let probe_low = -1
+let probe_high = -1
+meas tran probe_low when v(y)=$&high rise=1
+meas tran probe_high when v(y)=$&high rise=2
+let need_low = probe_low - 230e-12
+let need_high = probe_high - 480e-12
+if probe_low gt 250e-12 & probe_high gt 500e-12 & probe_high lt 1e-9
+  let margin = 20e-12
+  let least = 250e-12
+  let rate = (need_high - need_low)/127
+  let base = need_low + margin
+  if rate le 0
+    let rate = 0
+    let base = need_high + margin
+  end
+  let floored = 0
+  if base lt least
+    let floored = 128
+    if rate gt 0
+      let floored = ceil((least - base)/rate)
+    end
+    if floored gt 128
+      let floored = 128
+    end
+  end
+  alterparam a = $&base
+  alterparam b = $&rate
+  alterparam k = $&floored
+  set slot_a = "$&base"
+  set slot_b = "$&rate"
+  set slot_k = "$&floored"
+else
+  echo error: probe edges not found, codes 0 and 127 ($&probe_low, $&probe_high)
+  set slot_a = "500e-12"
+  set slot_b = "0"
+  set slot_k = "0"
+end
+
+* End of the sweep, start(128)
+let base = $slot_a
+let rate = $slot_b
+let floored = $slot_k
+let m = 128
+if floored lt 128
+  let m = floored
+end
+let stop = 1e-9 + 250e-12*m + (128 - m)*base + rate*(128*127 - m*(m - 1))/2
+set stop_time = "$&stop"
+
+reset
+tran 1p $stop_time
 
 * ------------------------------------------------------------------------------
 * Delay of each code
 * ------------------------------------------------------------------------------
-* Rising edge 2c+2 of A is the one timed for code c. Y starts low and keeps
-* the polarity of A, so its rising edge 2c+2 belongs to the same clock edge;
-* a delay outside 0 to 460 ps means a lost or extra edge and is not counted.
+* Rising edge c+3 of A is the one timed for code c, after the two probes. Y
+* starts high and keeps the polarity of A, so its rising edge c+3 belongs to
+* the same clock edge. An edge launched before its change or finished after
+* the next one means a lost or extra edge and is not counted.
+
+* Slot starts of codes 0 to 127 and the end of the sweep, as start(c)
+let base = $slot_a
+let rate = $slot_b
+let floored = $slot_k
+let changes = vector(129)
+let c = 0
+while c le 128
+  let m = c
+  if c gt floored
+    let m = floored
+  end
+  let changes[c] = 1e-9 + 250e-12*m + (c - m)*base + rate*(c*(c - 1) - m*(m - 1))/2
+  let c = c + 1
+end
+let slot_first = (changes[1] - changes[0])*1e12
+let slot_last = (changes[128] - changes[127])*1e12
+let sweep = (changes[128] - changes[0])*1e9
+echo slot_first_ps = $&slot_first
+echo slot_last_ps = $&slot_last
+echo sweep_ns = $&sweep
+
 let half = v(VDD)[0]/2
 let low = v(VDD)[0]*0.1
 let high = v(VDD)[0]*0.9
@@ -62,7 +144,9 @@ let edge_max = 0
 let edges = 0
 let code = 0
 while code lt 128
-  let n = 2*code + 2
+  let n = code + 3
+  let change = changes[code]
+  let next_change = changes[code + 1]
   let t_in = -1
   let t_out = -1
   let t_low = -1
@@ -72,14 +156,14 @@ while code lt 128
   meas tran t_low when v(y)=$&low rise=$&n
   meas tran t_high when v(y)=$&high rise=$&n
   let delay = (t_out - t_in)*1e12
-  if t_in gt 0 & t_out gt t_in & delay lt 460
+  if t_in gt change & t_out gt t_in & t_high gt t_out & t_high lt next_change
     let delays[code] = delay
     let measured = measured + 1
     echo delay_code{$&code}_ps = $&delay
   else
     echo error: code $&code not measured
   end
-  if t_low gt 0 & t_high gt t_low & t_high lt t_out + 100e-12
+  if t_low gt change & t_high gt t_low & t_high lt next_change
     let edge = (t_high - t_low)*1e12
     let edges = edges + 1
     if edge gt edge_max
