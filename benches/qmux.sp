@@ -37,40 +37,45 @@ XQCLK3 VDD 0 QBUF3 Q3 clkbuf
 
 * Stream q carries bit 4n+q in word n, so MAIN reads the PRBS7 in order. Every
 * word changes 31 ps ahead of the Q0 edge that opens its slot 0 at the qmux pins.
-* Words 1 to 15 are sent again as words 15 to 29, with TAPEN high, so both
-* TAPEN values see the same bits after the same history.
-VD0 DSRC0 0 PWL(0p 0 929.5p 0 944.5p {vdd} 1179.5p {vdd} 1194.5p 0 1429.5p 0 1444.5p {vdd} 1929.5p {vdd} 1944.5p 0 2429.5p 0 2444.5p {vdd} 3179.5p {vdd} 3194.5p 0 3429.5p 0 3444.5p {vdd} 3679.5p {vdd} 3694.5p 0 4429.5p 0 4444.5p {vdd} 4679.5p {vdd} 4694.5p 0 4929.5p 0 4944.5p {vdd} 5429.5p {vdd} 5444.5p 0 5929.5p 0 5944.5p {vdd} 6679.5p {vdd} 6694.5p 0 6929.5p 0 6944.5p {vdd} 7179.5p {vdd} 7194.5p 0 7429.5p 0 7444.5p {vdd})
-VD1 DSRC1 0 PWL(0p 0 929.5p 0 944.5p {vdd} 1179.5p {vdd} 1194.5p 0 1679.5p 0 1694.5p {vdd} 1929.5p {vdd} 1944.5p 0 2429.5p 0 2444.5p {vdd} 2929.5p {vdd} 2944.5p 0 3179.5p 0 3194.5p {vdd} 3679.5p {vdd} 3694.5p 0 4429.5p 0 4444.5p {vdd} 4679.5p {vdd} 4694.5p 0 5179.5p 0 5194.5p {vdd} 5429.5p {vdd} 5444.5p 0 5929.5p 0 5944.5p {vdd} 6429.5p {vdd} 6444.5p 0 6679.5p 0 6694.5p {vdd} 7179.5p {vdd} 7194.5p 0 7429.5p 0 7444.5p {vdd})
-VD2 DSRC2 0 PWL(0p 0 429.5p 0 444.5p {vdd} 679.5p {vdd} 694.5p 0 1179.5p 0 1194.5p {vdd} 1429.5p {vdd} 1444.5p 0 1679.5p 0 1694.5p {vdd} 2429.5p {vdd} 2444.5p 0 2679.5p 0 2694.5p {vdd} 3429.5p {vdd} 3444.5p 0 3929.5p 0 3944.5p {vdd} 4179.5p {vdd} 4194.5p 0 4679.5p 0 4694.5p {vdd} 4929.5p {vdd} 4944.5p 0 5179.5p 0 5194.5p {vdd} 5929.5p {vdd} 5944.5p 0 6179.5p 0 6194.5p {vdd} 6929.5p {vdd} 6944.5p 0 7429.5p 0 7444.5p {vdd})
-VD3 DSRC3 0 PWL(0p 0 1679.5p 0 1694.5p {vdd} 1929.5p {vdd} 1944.5p 0 3179.5p 0 3194.5p {vdd} 3679.5p {vdd} 3694.5p 0 5179.5p 0 5194.5p {vdd} 5429.5p {vdd} 5444.5p 0 6679.5p 0 6694.5p {vdd} 7179.5p {vdd} 7194.5p 0)
+* Both qmux cells take the same words, one with TAPEN low and one with TAPEN
+* high, so both TAPEN values see the same bits after the same history in one
+* pass of 15 words.
+VD0 DSRC0 0 PWL(0p 0 929.5p 0 944.5p {vdd} 1179.5p {vdd} 1194.5p 0 1429.5p 0 1444.5p {vdd} 1929.5p {vdd} 1944.5p 0 2429.5p 0 2444.5p {vdd} 3179.5p {vdd} 3194.5p 0 3429.5p 0 3444.5p {vdd} 3679.5p {vdd} 3694.5p 0)
+VD1 DSRC1 0 PWL(0p 0 929.5p 0 944.5p {vdd} 1179.5p {vdd} 1194.5p 0 1679.5p 0 1694.5p {vdd} 1929.5p {vdd} 1944.5p 0 2429.5p 0 2444.5p {vdd} 2929.5p {vdd} 2944.5p 0 3179.5p 0 3194.5p {vdd} 3679.5p {vdd} 3694.5p 0)
+VD2 DSRC2 0 PWL(0p 0 429.5p 0 444.5p {vdd} 679.5p {vdd} 694.5p 0 1179.5p 0 1194.5p {vdd} 1429.5p {vdd} 1444.5p 0 1679.5p 0 1694.5p {vdd} 2429.5p {vdd} 2444.5p 0 2679.5p 0 2694.5p {vdd} 3429.5p {vdd} 3444.5p 0)
+VD3 DSRC3 0 PWL(0p 0 1679.5p 0 1694.5p {vdd} 1929.5p {vdd} 1944.5p 0 3179.5p 0 3194.5p {vdd} 3679.5p {vdd} 3694.5p 0)
 
 XDBUF0 VBENCH 0 DSRC0 D0 bench_buf
 XDBUF1 VBENCH 0 DSRC1 D1 bench_buf
 XDBUF2 VBENCH 0 DSRC2 D2 bench_buf
 XDBUF3 VBENCH 0 DSRC3 D3 bench_buf
-
-* TAPEN rises in word 14, after the last window of the first pass
-VTAPEN TSRC 0 PWL(0p 0 3900p 0 3915p {vdd})
-XTBUF  VBENCH 0 TSRC TAPEN bench_buf
+XDBUF4 VBENCH 0 DSRC0 E0 bench_buf
+XDBUF5 VBENCH 0 DSRC1 E1 bench_buf
+XDBUF6 VBENCH 0 DSRC2 E2 bench_buf
+XDBUF7 VBENCH 0 DSRC3 E3 bench_buf
 
 * ------------------------------------------------------------------------------
 * Device under test and loads
 * ------------------------------------------------------------------------------
 
-XDUT  VDD 0 Q0 Q1 Q2 Q3 TAPEN D0 D1 D2 D3 MAIN POST qmux
+* Each clkbuf drives two qmux cells in the lane, one for each plane. Here the
+* second one takes the same data with TAPEN high, so that one pass times both
+* TAPEN values. TAPEN is a static setting, tied to a rail as in the lane.
+XDUT  VDD 0 Q0 Q1 Q2 Q3 0   D0 D1 D2 D3 MAIN POST qmux
+XPAIR VDD 0 Q0 Q1 Q2 Q3 VDD E0 E1 E2 E3 MAIN_PAIR POST_PAIR qmux
 
-* Each clkbuf drives two qmux cells in the lane, so a second qmux with idle
-* data stands in for the other plane.
-XPAIR VDD 0 Q0 Q1 Q2 Q3 0 0 0 0 0 MAIN_PAIR POST_PAIR qmux
-
-XPREMAIN VDD 0 MAIN MAIN_BUS predrv
-XPREPOST VDD 0 POST POST_BUS predrv
+XPREMAIN  VDD 0 MAIN      MAIN_BUS      predrv
+XPREPOST  VDD 0 POST      POST_BUS      predrv
+XPREMAIN2 VDD 0 MAIN_PAIR MAIN_BUS_PAIR predrv
+XPREPOST2 VDD 0 POST_PAIR POST_BUS_PAIR predrv
 
 * Bus load as a capacitor: 32 slice D inputs and one cm_boost input taken as
 * 8 fins of gate each, 264 fins at 0.055 fF a fin (14.6 fF, measured at tt on
 * a switching 4P/4N inverter), and 0.15 fF of wire for each of the 33 inputs.
-CMAIN MAIN_BUS 0 '14.6f + 5f*cscale'
-CPOST POST_BUS 0 '14.6f + 5f*cscale'
+CMAIN  MAIN_BUS      0 '14.6f + 5f*cscale'
+CPOST  POST_BUS      0 '14.6f + 5f*cscale'
+CMAIN2 MAIN_BUS_PAIR 0 '14.6f + 5f*cscale'
+CPOST2 POST_BUS_PAIR 0 '14.6f + 5f*cscale'
 
 * ------------------------------------------------------------------------------
 * Measurements
@@ -78,22 +83,30 @@ CPOST POST_BUS 0 '14.6f + 5f*cscale'
 
 .control
 set num_threads=1
-tran 0.5p 7.4n 0 1p
+tran 0.5p 3.9n 0 1p
 
 let vsup = v(vdd)[0]
 let vhalf = vsup / 2
 let ui = 62.5p
 compose bits values 0 0 0 0 0 0 1 0 0 0 0 0 1 1 0 0 0 0 1 0 1 0 0 0 1 1 1 1 0 0 1 0 0 0 1 0 1 1 0 0 1 1 1 0 1 0 1 0 0 1 1 1 1 1 0 1 0 0 0 0 1 1 1 0
 
-* Pass 0 with TAPEN low, pass 1 with TAPEN high
+* Run 0 reads the qmux with TAPEN low, run 1 the one with TAPEN high
 let run = 0
 while run lt 2
+  if run = 0
+    set main = main
+    set main_bus = main_bus
+    set post_bus = post_bus
+  else
+    set main = main_pair
+    set main_bus = main_bus_pair
+    set post_bus = post_bus_pair
+  end
 
-  * slot grid from the Q0 edge that opens word 0 of the pass
+  * slot grid from the Q0 edge that opens word 0
   let failures = 0
   let tq0 = -1
-  let opening = 1 + 14*run
-  meas tran tq0 when v(q0)=$&vhalf rise=$&opening
+  meas tran tq0 when v(q0)=$&vhalf rise=1
   if tq0 lt -0.5
     let failures = failures + 1
   end
@@ -112,8 +125,8 @@ while run lt 2
   let tslot = tq0 + found * ui
   let tmain = 0
   let tbus = 0
-  meas tran tmain when v(main)=$&vhalf cross=1 td=$&tslot
-  meas tran tbus when v(main_bus)=$&vhalf cross=1 td=$&tmain
+  meas tran tmain when v($main)=$&vhalf cross=1 td=$&tslot
+  meas tran tbus when v($main_bus)=$&vhalf cross=1 td=$&tmain
   let qmux_delay = tmain - tslot
   let predrv_delay = tbus - tmain
   let delay = tbus - tslot
@@ -131,8 +144,8 @@ while run lt 2
     let tsample = tq0 + g * ui + delay + ui / 2
     let vm = -1
     let vp = -1
-    meas tran vm find v(main_bus) at=$&tsample
-    meas tran vp find v(post_bus) at=$&tsample
+    meas tran vm find v($main_bus) at=$&tsample
+    meas tran vp find v($post_bus) at=$&tsample
     if (vm lt -0.5) or (vp lt -0.5)
       let failures = failures + 1
     end
@@ -143,7 +156,7 @@ while run lt 2
     let window_min = -1
     let window_max = -1
     if bits[g] = 1
-      meas tran window_min min v(main_bus) from=$&from to=$&to
+      meas tran window_min min v($main_bus) from=$&from to=$&to
       if window_min lt -0.5
         let failures = failures + 1
       end
@@ -151,7 +164,7 @@ while run lt 2
         let high_min = window_min
       end
     else
-      meas tran window_max max v(main_bus) from=$&from to=$&to
+      meas tran window_max max v($main_bus) from=$&from to=$&to
       if window_max lt -0.5
         let failures = failures + 1
       end
@@ -189,13 +202,13 @@ while run lt 2
       let window_min = -1
       let window_max = -1
       if bits[g] = 1
-        meas tran window_min min v(main_bus) from=$&from to=$&to
+        meas tran window_min min v($main_bus) from=$&from to=$&to
         let excursion = vsup - window_min
         if window_min lt -0.5
           let failures = failures + 1
         end
       else
-        meas tran window_max max v(main_bus) from=$&from to=$&to
+        meas tran window_max max v($main_bus) from=$&from to=$&to
         let excursion = window_max
         if window_max lt -0.5
           let failures = failures + 1
@@ -225,8 +238,8 @@ while run lt 2
       let tstart = tq0 + g * ui + delay - ui / 2
       let tm = 0
       let tp = 0
-      meas tran tm when v(main_bus)=$&vhalf cross=1 td=$&tstart
-      meas tran tp when v(post_bus)=$&vhalf cross=1 td=$&tstart
+      meas tran tm when v($main_bus)=$&vhalf cross=1 td=$&tstart
+      meas tran tp when v($post_bus)=$&vhalf cross=1 td=$&tstart
       if (tm gt tstart) and (tm lt tstart + ui) and (tp gt tstart) and (tp lt tstart + ui)
         let edges = edges + 1
         if abs(tp - tm) gt skew
