@@ -24,8 +24,9 @@ xbias   VDD  0  IREF  EN  VBN  VBP  cm_bias
 * ------------------------------------------------------------------------------
 
 * The bias settles within 51 symbols of traffic at tt (window ripple within
-* 0.001 mV of the next period's), so 80 symbols of warm-up precede the
-* measured period.
+* 0.001 mV of the next period's), so 57 symbols of warm-up, the first count
+* above 51 that starts on a step from level 0 to 3, precede the measured
+* period.
 .include spice/ripple_stimulus.sp
 xm  VBENCH  0  MSRC  M  bench_buf
 xl  VBENCH  0  LSRC  L  bench_buf
@@ -48,7 +49,7 @@ rlow    PAD  0     50
 rhigh   PAD  VDDQ  50
 cpad    PAD  0     200f
 
-.tran 1p 13.5n
+.tran 1p 12.06n
 
 .control
 set noaskquit
@@ -62,7 +63,7 @@ meas tran held avg v(PAD) from=0.1n to=0.45n
 let vbn_worst = 0
 let vbp_worst = 0
 let windows = 0
-foreach start 5.5 6.6339 7.7679 8.9018 10.0357 11.1696 12.3036
+foreach start 4.0625 5.1964 6.3304 7.4643 8.5982 9.7321 10.8661
   let from = $start * 1e-9
   let to = from + 1.1339e-09
   let ppn = -1
@@ -94,7 +95,7 @@ let stage_delay_ps = delay * 1e12
 let level0_sum = 0
 let level0_count = 0
 foreach index 0 1 2 4 5 7 8 11 14 16 19 28 29 32 35 45 54 56 64 65 67 68 71 74 79 87 92 95 97 109 112
-  let from = 5.5e-09 + ($index + 0.35) * 6.2500e-11 + delay
+  let from = 4.0625e-09 + ($index + 0.35) * 6.2500e-11 + delay
   let to = from + 1.8750e-11
   let lvl = -1
   meas tran lvl avg v(PAD) from=$&from to=$&to

@@ -17,7 +17,7 @@ OUTPUT = ROOT / "spice" / "ripple_stimulus.sp"
 UI_PS    = 62.5
 EDGE_PS  = 10.0
 START_PS = 500.0     # level 0 held before the first symbol
-WARM_UP  = 80        # symbols ahead of the measured period
+WARM_UP  = 57        # symbols ahead of the measured period
 PAIRS    = 6         # time-value pairs a line
 
 
