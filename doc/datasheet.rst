@@ -345,10 +345,10 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - ``benches/channel.py``: AC and pulse of the channel model, no corners
      - loss_8ghz_db, fext_8ghz_db, pulse_error_pct
    * - qmux
-     - qmux and predrivers under their bus load, MAIN and POST against the bits sent, in one transient that sends the same PRBS7 words with TAPEN low and then high (finding 4)
+     - two qmux cells on the same clock buffers, each with its predrivers under their bus load, one with TAPEN low and one with TAPEN high, both fed the same PRBS7 words in one transient; MAIN and POST against the bits sent (finding 4)
      - main_tapen0_errors, main_tapen1_errors, post_tapen0_errors, post_tapen1_errors, post_tapen0_uis, post_tapen1_uis
    * - cm_ripple
-     - cm_bias and cm_boost under 16 GBd PRBS at the pad, sinks on branches 0 and 1 and a push on branch 2, reference through bench_iref; one PRBS7 period measured after 0.5 ns of level 0 and 80 symbols of warm-up (finding 6)
+     - cm_bias and cm_boost under 16 GBd PRBS at the pad, sinks on branches 0 and 1 and a push on branch 2, reference through bench_iref; one PRBS7 period measured after 0.5 ns of level 0 and 57 symbols of warm-up (finding 6)
      - vbn_ripple_mv, vbp_ripple_mv, ripple_windows
    * - cm_step
      - cm_boost at level 0, one operating point a code: all 64 codes of branch 0 and the carry codes of branches 1 and 2, full scale of each branch at 0.245 V and its output resistance, reference through bench_iref (findings 9, 11)
@@ -357,7 +357,7 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - ``benches/driver.py``: block runs and training at the corner, then held-symbol DC decks of tx_driver with the trained codes (swing and level ratio with TAPEN low and the far end on rx_term, output impedance at each level from a transfer-function analysis with the pad forced to that level), and a PRBS7 transient from the ser2 stages through the pad into the channel with the far end on rx_term, 40 counted symbols after 12 of lead-in, stopped one UI after the counted symbols
      - swing_mvpp, level_ratio, zout_min_ohm, zout_max_ohm, edge_spread_ps, slot_skew_ps, level_error_mv and their counts
    * - phase_dly
-     - phase_dly loaded by three slicers, all 128 codes in one transient at 4 GHz, each code held for two clock periods (findings 7 and 15)
+     - phase_dly loaded by three slicers, all 128 codes in one transient, each code held for one 4 GHz clock pulse in a slot sized from the corner's own delays at codes 0 and 127 (findings 7 and 15)
      - range_ps, step_min_ps, step_max_ps, edge_ps, codes_measured, edges_measured
    * - strobe
      - strobe trace, strobe_rx, strobe_qgen and four phase_dly with their slicers; spacings at code 64 and after two per-phase trims, in three segments of one transient (finding 1)
@@ -386,8 +386,8 @@ The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by `
 
 The CI run of this release (``bash .ci/run`` on a clean clone of 3450c86, 8 cores, eight runs at once) took 2,474 s of wall time and 16,053 CPU seconds (268 CPU minutes, user and system time of ``/usr/bin/time``). The run time of every bench at every corner is in the last table of section 3.3, and the qmux fault's reruns took 287 s more. The lane takes 1,859 to 2,148 s a corner, of which 1,471 to 1,742 s are the transistor transient and 142 to 145 s the block runs, the driver bench 495 to 548 s, the model bench 333 to 390 s, phase_dly 308 to 334 s and cm_ripple 233 to 262 s. Against the former CI run (331 CPU minutes), the lane's shorter lead-in and tail, its KLU start at ss_cold, block runs at the corner's temperature alone, the driver's transmit-only training and shorter transient, and the shortened block benches saved 63 CPU minutes. That is still over the plan's budget of 200 CPU minutes, so CI would not finish within its 120 minutes on a 2-core machine, and the overrun is listed in ``signoff/pending``. With eight runs at once each run takes 10 to 50 % more CPU time than alone on a lightly loaded machine (the lane at tt 1,967 s against 1,731 s, cm_ripple 262 s against 166 s), so the budget is judged on the CI figure.
 
-The phase_dly, strobe and qmux benches spend about 90 % of their CPU time evaluating devices at the 1 ps step limit, with 3.1 to 3.3 Newton iterations a time point, so their cost follows the number of devices and the simulated time. KLU gave no measurable gain on them, because factoring and solving take about 5 % of the time. The phase_dly bench needs its 64.2 ns because every code is held for two clock periods. Its delay reaches 351 ps at ss_hot, more than one period, and no code change may meet a timed edge in flight. The strobe bench keeps a lead-in of 2.15 ns, because the phase spacings settle with a time constant of about 250 ps after the lines leave the idle level. The qmux bench sends both TAPEN values in one transient of 7.4 ns, the same PRBS7 words twice, in place of two runs of 4 ns with their own operating points. It prints the same figures as before, except q_to_main_tapen1_ps, which moved by 0.03 ps at tt and 0.06 ps at ss_hot with the time grid. CPU times on this machine vary with its load by up to half, and the same 2 ns of the phase_dly deck took 6.6 to 10.0 CPU s in six runs.
-The cm_ripple, cm_step, strongarm, zq and slicer benches were shortened without changing what their rows hold (Failures, sections 10.1 and 10.2). cm_ripple simulates 13.5 ns instead of 19.4 ns, cm_step solves 97 operating points instead of 99, both tie their static codes to the rails as the lane does, the strongarm bench uses KLU and stops 100 ps earlier, and the zq sweeps and the slicer bench's operating points take fewer gmin steps. Every row's figure came out the same at tt and ss_hot in runs of ``signoff sim`` before and after, except cm_ripple's ripple, which moved by less than 0.001 mV, and its level-0 shift in traffic, which moved by 0.0014 mV at tt.
+The phase_dly, strobe and qmux benches spend about 90 % of their CPU time evaluating devices at the 1 ps step limit, with 3.1 to 3.3 Newton iterations a time point, so their cost follows the number of devices and the simulated time. KLU gave no measurable gain on them, because factoring and solving take about 5 % of the time. The phase_dly bench holds each code for one slot sized from the corner's own delays at codes 0 and 127, which a 1 ns run times ahead of the sweep, so the sweep takes 35.8 ns at tt and 43.5 ns at ss_hot instead of 64 ns. Each timed edge follows a 125 ps low pulse, as at 4 GHz, and every code's delay stayed within 0.44 ps of the former bench, which held each code for two clock periods, at tt and ss_hot (Failures, section 15.1). The strobe bench keeps a lead-in of 2.15 ns, because the phase spacings settle with a time constant of about 250 ps after the lines leave the idle level. The qmux bench times both TAPEN values in one pass of 3.9 ns on the two qmux cells that share the clock buffers, one with TAPEN low and one with TAPEN high, both fed the same PRBS7 words. Its counts are unchanged, and the qmux delay grew by 0.23 to 0.28 ps because the second cell now switches (Failures, section 15.2). CPU times on this machine vary with its load by up to half, and the same 2 ns of the phase_dly deck took 6.6 to 10.0 CPU s in six runs.
+The cm_ripple, cm_step, strongarm, zq and slicer benches were shortened without changing what their rows hold (Failures, sections 10.1 and 10.2). cm_ripple simulates 12.06 ns instead of 19.4 ns with 57 symbols of warm-up (Failures, section 15.3), cm_step solves 97 operating points instead of 99, both tie their static codes to the rails as the lane does, the strongarm bench uses KLU and stops 100 ps earlier, and the zq sweeps and the slicer bench's operating points take fewer gmin steps. Every row's figure came out the same at tt and ss_hot in runs of ``signoff sim`` before and after, except cm_ripple's ripple, which moved by less than 0.001 mV, and its level-0 shift in traffic, which moved by 0.0014 mV at tt.
 
 Mismatch is simulated in the slicer bench only, with 20 fixed seeds. The OpenROAD flow of the controller is not built, and its rows stand in ``signoff/pending``.
 

@@ -515,3 +515,30 @@ The slicer bench's untrimmed search failed in the same way at ss, 0 C and 0.735 
 ----------------------------------------------
 
 At ss, 100 C and 0.665 V with rscale and cscale at 0.85, the driver's output impedance spans 46.16 to 56.13 ohm over the four levels, against 45 to 55 ohm, with the codes trained at that crossing. With 15 % less series resistance in every slice, the ZQ loop turns on fewer slices against the external reference (49 pull-up slices against 59 at ss_hot), each slice's transistors carry a larger share of its impedance, and the spread over the levels grows from at most 5.5 ohm at the locked corners to 10 ohm, with levels 1 and 2 highest (56.13 and 54.35 ohm). Not mended in this release; the case is listed in ``signoff/pending``. ``make crossed``, driver bench, crossing ss_rc_fast, schematic.
+
+15 Block bench run time, second pass
+====================================
+
+15.1 phase_dly codes held for two clock periods
+-----------------------------------------------
+
+The phase_dly bench held each of its 128 codes for two 4 GHz periods (64.2 ns), because the delay reaches 351 ps at ss_hot and no code may change while a timed edge is in flight. At tt code 127 is through Y (90 %) 317 ps after its change and code 0 after about 190 ps, and at ss_hot code 127 after 396 ps. The bench now runs two probe slots at codes 0 and 127 in a 1 ns transient, takes each one's time from the change to Y at 90 %, and sizes slot j of the sweep as the straight line between them at code j plus 20 ps, never under 250 ps. The delay lies within 0.7 ps of that line at tt. A timed edge that is not through Y before the next change is not counted, so a short slot fails the rows instead of moving a figure. The sweep takes 35.8 ns at tt and 43.5 ns at ss_hot.
+
+A first version held the clock low between slots and timed the rising edge of a 125 ps high pulse. The delays at ss_hot then came out up to 2.8 ps longer at the top codes, with the smallest step down from 1.09 to 0.42 ps, because a timed edge that follows a long low phase sees the cell's inner nodes more fully settled than at 4 GHz. The clock now idles high and each slot has one 125 ps low pulse ending in the timed rising edge, as at 4 GHz in the lane. Every code's delay then agrees with the two-period bench within -0.07 to +0.23 ps at tt and -0.44 to +0.02 ps at ss_hot. Shown by ``signoff sim signoff/segboostdq.toml phase_dly --corner C`` at tt and ss_hot before and after, schematic.
+
+15.2 qmux bench sent its words twice
+------------------------------------
+
+The qmux bench sent the same 15 PRBS7 words twice in 7.4 ns, first with TAPEN low and then high, while a second qmux with idle data stood in for the other plane's load on the clock buffers. That second cell now takes the same words with TAPEN high, with its own predrivers and bus loads, and the first keeps TAPEN low, so both values are timed in one pass of 3.9 ns. Each count (48 UIs, 49 eye windows, 24 dip windows, 24 and 12 skew edges) is unchanged. The clock buffers now drive two switching cells instead of one, and the qmux delay grew by 0.23 ps at tt and 0.26 ps at ss_cold. The planted fault on slot 0's POST data is in both cells, so it still fails the row with TAPEN high. Shown by ``signoff sim signoff/segboostdq.toml qmux --corner C`` at tt and ss_cold before and after, schematic.
+
+15.3 cm_ripple warm-up
+----------------------
+
+The bias settles within 51 symbols of traffic at tt (section 10.1), while the bench ran 80 symbols of warm-up. It now runs 57, the first count over 51 whose first symbol steps from level 0 to level 3, and simulates 12.06 ns instead of 13.5 ns. The VBN ripple moved by 0.001 mV and the level-0 shift in traffic by 0.0006 mV at tt. Shown by ``signoff sim signoff/segboostdq.toml cm_ripple --corner C`` at tt and ss_cold before and after, schematic.
+
+15.4 Attempts not kept
+----------------------
+
+The strobe bench was driven from ideal 50 ohm sources that start from the lines' mean level, as the lane deck does, with its first trim at 1.5 ns instead of 2.15 ns. At tt the untrimmed spacings then erred by up to 3.7 ps against 0.42 ps, and the trimmed error rose from 0.27 to 1.39 ps, so the phases had not settled by 1.5 ns with this bench's wider line swing, or the new source moved them, and the two causes were not separated. The bench keeps its driver and lead-in. ``signoff sim signoff/segboostdq.toml strobe --corner tt`` on a copy of the deck, schematic.
+
+cm_step's 97 operating points each end in dynamic gmin stepping, after singular matrices at VBN, PAD and internal drain nodes of cm_boost's devices. A copy of the deck with seven of its operating points took 2,022 Newton iterations as it stands, 2,239 with ``gshunt=1e-12`` and the direct Newton pass, and 1,959 with ``gshunt=1e-9``, which moved the pad by up to 0.5 uV. Without KLU and with ``gshunt=1e-12``, the first point failed dynamic and true gmin stepping and went on to source stepping, and the run was stopped. None of these was kept. Copies of the cm_step deck at tt, schematic, ``rusage``.
