@@ -529,7 +529,7 @@ A first version held the clock low between slots and timed the rising edge of a 
 15.2 qmux bench sent its words twice
 ------------------------------------
 
-The qmux bench sent the same 15 PRBS7 words twice in 7.4 ns, first with TAPEN low and then high, while a second qmux with idle data stood in for the other plane's load on the clock buffers. That second cell now takes the same words with TAPEN high, with its own predrivers and bus loads, and the first keeps TAPEN low, so both values are timed in one pass of 3.9 ns. Each count (48 UIs, 49 eye windows, 24 dip windows, 24 and 12 skew edges) is unchanged. The clock buffers now drive two switching cells instead of one, and the qmux delay grew by 0.23 ps at tt and 0.26 ps at ss_cold. The planted fault on slot 0's POST data is in both cells, so it still fails the row with TAPEN high. Shown by ``signoff sim signoff/segboostdq.toml qmux --corner C`` at tt and ss_cold before and after, schematic.
+The qmux bench sent the same 15 PRBS7 words twice in 7.4 ns, first with TAPEN low and then high, while a second qmux with idle data stood in for the other plane's load on the clock buffers. That second cell now takes the same words with TAPEN high, with its own predrivers and bus loads, and the first keeps TAPEN low, so both values are timed in one pass of 3.9 ns. Each count (48 UIs, 49 eye windows, 24 dip windows, 24 and 12 skew edges) is unchanged. The clock buffers now drive two switching cells instead of one, and the qmux delay grew by 0.23 ps at tt and 0.26 ps at ss_cold. On a copy with the planted fault ``qmux_post_polarity`` the bench at tt gave 12 POST errors of 48 with TAPEN high, as before, and none with TAPEN low. Shown by ``signoff sim signoff/segboostdq.toml qmux --corner C`` at tt and ss_cold before and after, schematic.
 
 15.3 cm_ripple warm-up
 ----------------------
