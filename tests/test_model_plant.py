@@ -204,6 +204,50 @@ def test_late_phase_samples_the_next_symbol():
             assert got[word][3 * slot:3 * slot + 3] == thermometer(flat_sent[index + 1])
 
 
+def reference_sample(plant, index, tau):
+    """One far-pad sample summed cursor by cursor from the step shapes."""
+    from segboostdq.model import pulses
+    base, sst, cm_main, cm_post = plant._far_tables()
+    tapen = plant.ports["tapen"]
+
+    def symbol(j):
+        return int(plant._symbols([j])[0])
+
+    def post(j):
+        return 3 - symbol(j - 1) if tapen else symbol(j)
+
+    ui = plant.ui_ps
+    value = base
+    value += pulses.edge_sum(lambda j: sst[symbol(j), post(j)], index, tau, ui,
+                             plant._sst_rise, plant._sst_fall)
+    value += pulses.edge_sum(lambda j: cm_main[symbol(j)] + cm_post[post(j)], index, tau, ui,
+                             plant._cm_rise, plant._cm_fall)
+    k_first, fext = plant._fext.cursors(tau, ui)
+    for k, weight in enumerate(fext):
+        value += float(plant._aggressor_volts([index - k_first - k])[0]) * weight
+    return value
+
+
+@pytest.mark.parametrize("tapen", [0, 1])
+def test_word_samples_match_a_cursor_by_cursor_sum(tapen):
+    # four phases far apart, so the slots of one word meet different cursors
+    model_set = modelset.load_corner("tt")
+    plant = lane(model_set, tapen=tapen, cm_b=[-20, -12, -6], cm_pb=[4, 2, 1], cm_en=1,
+                 phase=[0, 40, 90, 127])
+    plant.advance_ns(1000)
+    symbols = prbs.symbols_from_bits(prbs.prbs7(254)) * 2
+    for word in range(12):
+        plant.rx_therm(symbols[16 * word:16 * word + 16])
+    first = (plant._words - 2) * 16
+    taus = plant._slot_taus()
+    got = plant.far_samples(first, 16, taus)
+    expected = [reference_sample(plant, first + slot, taus[slot]) for slot in range(16)]
+    assert got == pytest.approx(expected, abs=1e-9)
+    assert max(expected) - min(expected) > 0.05
+    with pytest.raises(ValueError):
+        plant.far_samples(first, 16, taus[:15])
+
+
 def test_slicer_offset_moves_the_trip_with_its_sign():
     plant = lane(phase=[31] * 4)
     set_references(plant)

@@ -85,6 +85,9 @@ class Plant:
         self._laws_cache = {}
         self._level_cache = {}
         self._reference_cache = {}
+        self._plan_cache = {}
+        self._driver_ports = None
+        self._driver_key = None
 
     # --------------------------------------------------------------------------
     # Ports
@@ -228,9 +231,12 @@ class Plant:
 
     def _far_tables(self):
         factor = round(self.bias_factor(), 4)
-        key = (tuple(sorted((k, tuple(v) if isinstance(v, list) else v) for k, v in self.ports.items()
-                            if k not in ("vref", "phase", "cal_dac", "cal_sel", "cal_swap"))),
-               round(self.temperature_c, 3), factor)
+        if self._driver_ports is not self.ports:
+            self._driver_key = tuple(sorted((k, tuple(v) if isinstance(v, list) else v)
+                                            for k, v in self.ports.items()
+                                            if k not in ("vref", "phase", "cal_dac", "cal_sel", "cal_swap")))
+            self._driver_ports = self.ports
+        key = (self._driver_key, round(self.temperature_c, 3), factor)
         if key not in self._tables:
             if len(self._tables) > 256:
                 self._tables.clear()
@@ -269,6 +275,59 @@ class Plant:
             self._weight_cache[key] = (ks, weights, slopes, k_fext, fext, fext_slope)
         return self._weight_cache[key]
 
+    def _sample_plan(self, count, taus_ps):
+        """Weights of every slot of a word on one cursor range, cached by the
+        slots' sampling instants.
+
+        Slots at different instants meet different cursors. Each slot's rows
+        run over the union of them: a cursor newer than a step's span weighs
+        0, an older one 1, so the sum telescopes to the same level."""
+        key = (count, tuple(taus_ps))
+        plan = self._plan_cache.get(key)
+        if plan is not None:
+            return plan
+        if len(self._plan_cache) > 1024:
+            self._plan_cache.clear()
+        rows = {tau: self._weights(tau) for tau in taus_ps}
+        k_first = min(row[0][0] for row in rows.values())
+        k_last = max(row[0][-1] for row in rows.values())
+        f_first = min(row[3] for row in rows.values())
+        f_last = max(row[3] + len(row[4]) - 1 for row in rows.values())
+        ks = np.arange(k_first, k_last + 1)
+        f_ks = np.arange(f_first, f_last + 1)
+        padded = {}
+        for tau, (row_ks, weights, slopes, k_fext, fext, fext_slope) in rows.items():
+            newer, older = row_ks[0] - k_first, k_last - row_ks[-1]
+            step_rows = [np.pad(w, (newer, older), constant_values=(0.0, 1.0)) for w in weights]
+            slope_rows = [np.pad(w, (newer, older)) for w in slopes]
+            place = (k_fext - f_first, f_last - (k_fext + len(fext) - 1))
+            padded[tau] = (step_rows, slope_rows, np.pad(fext, place), np.pad(fext_slope, place))
+        order = [padded[tau] for tau in taus_ps]
+        weights = np.array([[row[0][index] for row in order] for index in range(4)])
+        slopes = np.array([[row[1][index] for row in order] for index in range(4)])
+        fext = np.array([row[2] for row in order])
+        fext_slope = np.array([row[3] for row in order])
+
+        # Window of history from first_index - k_last - 2 on; sst and cm
+        # changes side by side, the cm half offset by the window's length
+        slots = np.arange(count)
+        length = count - 1 - min(k_first, f_first) + k_last + 3
+        change_at = slots[:, None] - ks[None, :] + k_last + 1
+        plan = {
+            "k_last": k_last, "length": length,
+            "settled_at": slots + 1,
+            "change_at": np.concatenate([change_at, change_at + length - 1], axis=1),
+            "rise": np.concatenate([weights[0], weights[2]], axis=1),
+            "fall": np.concatenate([weights[1], weights[3]], axis=1),
+            "rise_slope": np.concatenate([slopes[0], slopes[2]], axis=1),
+            "fall_slope": np.concatenate([slopes[1], slopes[3]], axis=1),
+            "aggressor_at": slots[:, None] - f_ks[None, :] + f_last,
+            "aggressors": self._aggressor_volts(np.arange(-f_last, 127 + count - f_first)),
+            "fext": fext, "fext_slope": fext_slope,
+        }
+        self._plan_cache[key] = plan
+        return plan
+
     def far_samples(self, first_index, count, taus_ps, jitter_ps=None):
         """Far-pad voltage at slots first_index.. sampled tau after each launch.
 
@@ -276,43 +335,26 @@ class Plant:
         group; symbols older than the steps count as settled. Jitter moves
         each sample along the local slope."""
         self._need_receive()
+        if len(taus_ps) != count:
+            raise ValueError(f"{count} slots need {count} sampling instants, got {len(taus_ps)}")
         base, sst, cm_main, cm_post = self._far_tables()
-        tapen = self.ports["tapen"]
-        plans = [self._weights(tau) for tau in taus_ps]
-        oldest = first_index - max(plan[0][-1] for plan in plans) - 2
-        newest = first_index + count - 1 - min(min(plan[0][0], plan[3]) for plan in plans) + 1
-        indices = np.arange(oldest, newest + 1)
-        symbols = self._symbols(indices)
-        previous = self._symbols(indices - 1)
-        posts = 3 - previous if tapen else symbols
-        a_sst = np.asarray(sst)[symbols, posts]
-        a_cm = np.asarray(cm_main)[symbols] + np.asarray(cm_post)[posts]
-        aggressors = self._aggressor_volts(indices)
+        plan = self._sample_plan(count, taus_ps)
+        oldest = first_index - plan["k_last"] - 2
+        symbols = self._symbols(np.arange(oldest - 1, oldest + plan["length"]))
+        present, previous = symbols[1:], symbols[:-1]
+        posts = 3 - previous if self.ports["tapen"] else present
+        a_sst = sst[present, posts]
+        a_cm = cm_main[present] + cm_post[posts]
 
-        # Slots that share a sampling instant are taken together
-        groups = {}
-        for slot, plan in enumerate(plans):
-            groups.setdefault(id(plan), (plan, []))[1].append(slot)
-        values = np.full(count, float(base))
-        slope = np.zeros(count)
-        for (ks, weights, slopes, k_fext, fext, fext_slope), slots in groups.values():
-            slots = np.asarray(slots)
-            position = first_index + slots - oldest
-            here = position[:, None] - ks[None, :]
-            total = np.zeros(len(slots))
-            moving = np.zeros(len(slots))
-            for amplitudes, (rise, fall), (rise_slope, fall_slope) in (
-                    (a_sst, (weights[0], weights[1]), (slopes[0], slopes[1])),
-                    (a_cm, (weights[2], weights[3]), (slopes[2], slopes[3]))):
-                changes = amplitudes[here] - amplitudes[here - 1]
-                rising = changes > 0
-                total += amplitudes[here[:, -1] - 1] + np.sum(changes * np.where(rising, rise, fall), axis=1)
-                moving += np.sum(changes * np.where(rising, rise_slope, fall_slope), axis=1)
-            crosstalk = aggressors[position[:, None] - (k_fext + np.arange(len(fext)))[None, :]]
-            total += crosstalk @ fext
-            moving += crosstalk @ fext_slope
-            values[slots] += total
-            slope[slots] = moving
+        changes = np.concatenate([np.diff(a_sst), np.diff(a_cm)])[plan["change_at"]]
+        rising = changes > 0
+        settled = a_sst[plan["settled_at"]] + a_cm[plan["settled_at"]]
+        values = base + settled + np.sum(changes * np.where(rising, plan["rise"], plan["fall"]), axis=1)
+        slope = np.sum(changes * np.where(rising, plan["rise_slope"], plan["fall_slope"]), axis=1)
+
+        crosstalk = plan["aggressors"][first_index % 127 + plan["aggressor_at"]]
+        values += np.sum(crosstalk * plan["fext"], axis=1)
+        slope += np.sum(crosstalk * plan["fext_slope"], axis=1)
         if jitter_ps is not None:
             values += slope * np.asarray(jitter_ps)
         return values
@@ -342,7 +384,7 @@ class Plant:
                  else np.zeros(3 * WORD_SYMBOLS))
         offsets = (np.asarray(self.slicer_offset_mv)[slicers] + noise) / 1e3
         decided = np.repeat(far, 3) - references[slicers] + offsets > 0
-        return [int(d) for d in decided]
+        return decided.astype(int).tolist()
 
     def _slot_taus(self):
         key = (tuple(self.ports["phase"]), self.temperature_c)
