@@ -8,7 +8,6 @@ import json
 import os
 import pathlib
 import sys
-import time
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -21,7 +20,7 @@ CORNER_TRAFFIC_WORDS = 256
 # Two runs may settle one count apart inside the half-count dead band, and a
 # reading adds half a step more
 LEVEL_MATCH_LSB = 1.5
-WORKERS = 2
+WORKERS = int(os.environ.get("SEGBOOSTDQ_LOGIC_WORKERS", "2"))
 EXIT_ROUNDS = 0x044
 EXIT_UNSETTLED = 1 << 30
 
@@ -330,14 +329,44 @@ def judge(name, result, reference):
 # Runs
 # ------------------------------------------------------------------------------
 
-def run_case(name, spec, folder):
-    start = time.process_time()
+def shared_runs(cases):
+    """Cases grouped by everything but their actions, each group with the
+    actions that all its cases begin with.
+
+    A group runs its shared actions once and each case's own actions from
+    there (training.simulate_branches), which gives each case the result
+    of its own run."""
+    groups = {}
+    for name, spec in cases.items():
+        rest = {key: value for key, value in spec.items() if key != "actions"}
+        key = json.dumps(rest, sort_keys=True)
+        groups.setdefault(key, []).append(name)
+    runs = []
+    for names in groups.values():
+        lists = [cases[name].get("actions", []) for name in names]
+        shared = 0
+        while (len(names) > 1 and all(len(actions) > shared for actions in lists)
+               and all(actions[shared] == lists[0][shared] for actions in lists)):
+            shared += 1
+        if shared == 0:
+            runs += [([name], 0) for name in names]
+        else:
+            runs.append((names, shared))
+    return runs
+
+
+def run_cases(names, shared, cases, folder, build):
+    """One simulation for the cases in names; (name, result, error) for each."""
     try:
-        result = training.simulate(spec, folder / name)
-        error = None
+        if shared == 0:
+            results = [training.simulate(cases[names[0]], folder / names[0], build_dir=build)]
+        else:
+            spec = dict(cases[names[0]], actions=cases[names[0]]["actions"][:shared])
+            branches = [cases[name]["actions"][shared:] for name in names]
+            results = training.simulate_branches(spec, branches, folder / names[0], build_dir=build)
+        return [(name, result, None) for name, result in zip(names, results)]
     except Exception as exc:                                    # a crash is a failed case
-        result, error = None, f"{type(exc).__name__}: {exc}"
-    return name, result, error, time.process_time() - start
+        return [(name, None, f"{type(exc).__name__}: {exc}") for name in names]
 
 
 def main():
@@ -351,12 +380,17 @@ def main():
             print(f"no case {', '.join(unknown)}", file=sys.stderr)
             return 2
         cases = {name: cases[name] for name in only}
+    # One Icarus build for every run, made before they start side by side
+    build = folder / "sim_build"
+    training.build(build, folder)
     results = {}
+    runs = shared_runs(cases)
     with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
-        jobs = [pool.submit(run_case, name, spec, folder) for name, spec in cases.items()]
+        jobs = [pool.submit(run_cases, names, shared, cases, folder, build) for names, shared in runs]
         for job in concurrent.futures.as_completed(jobs):
-            name, result, error, _ = job.result()
-            results[name] = (result, error)
+            for name, result, error in job.result():
+                results[name] = (result, error)
+    print(f"simulations = {len(runs) + 1}")
 
     reference = None
     tt = results.get("training_tt", (None, None))[0]
@@ -387,7 +421,8 @@ def main():
 
     # Reset test: every output known on every word after reset
     try:
-        reset = training.simulate({"words": 64, "reset_words": 8}, folder / "reset", test="reset_outputs")
+        reset = training.simulate({"words": 64, "reset_words": 8}, folder / "reset", test="reset_outputs",
+                                  build_dir=build)
         unknown = len(reset["unknown"])
         print(f"reset test: {reset['outputs']} outputs ({reset['bits']} bit samples) over "
               f"{reset['words']} words, unknown {reset['unknown']}")

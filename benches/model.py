@@ -110,14 +110,13 @@ def run_training(training, model_set, folder):
     """Idle at 0 C, warm to 100 C in idle, exit without retraining and check
     traffic; then train at 0 C and ramp to 100 C over refresh windows."""
     before = resource_seconds()
-    build = folder / "sim_build"
-    idle = training.idle_exit(model_set, 0.0, seed=1, workdir=folder / "idle", temp_in_idle=100.0,
-                              build_dir=build)
+    idle, ramp = training.idle_exit_and_ramp(model_set, 0.0, 100.0, seed=1, workdir=folder / "training",
+                                             build_dir=folder / "sim_build")
     codes = idle["codes"]
     print(f"train_words = {codes['words']}")
     if not codes["train_done"] or codes["cal_fail"]:
-        # The ramp would train the same way first, and its refresh windows
-        # then run into their time-outs for many CPU minutes.
+        # The ramp has trained the same way, and its refresh windows ran
+        # into their time-outs, so neither is judged.
         print(f"error: training at 0 C did not finish cleanly (train_done {codes['train_done']}, "
               f"cal_fail {codes['cal_fail']}, step {codes['fail_step']}), so neither idle exit nor "
               "the ramp is judged", file=sys.stderr)
@@ -130,7 +129,6 @@ def run_training(training, model_set, folder):
     print(f"idle_exit_decisions = {idle['decisions']}")
     print(f"idle_exit_cal_fail = {int(bool(idle['cal_fail']))}")
 
-    ramp = training.ramp(model_set, 0.0, 100.0, seed=1, workdir=folder / "ramp", build_dir=build)
     windows = ramp["windows"]
     ratios = [level_ratio(w["lanes"]["0"]["levels_mv"]) for w in windows if "levels_mv" in w["lanes"]["0"]]
     if not ratios:

@@ -5,6 +5,8 @@
 import copy
 import json
 import os
+import sys
+import traceback
 
 import cocotb
 
@@ -255,12 +257,55 @@ async def scenario(dut):
     for address, value in spec.get("registers", []):
         await bench.write(address, value)
 
-    results = []
-    for action in spec.get("actions", []):
-        results.append({"kind": action["kind"], **await ACTIONS[action["kind"]](bench, action)})
+    results = await run_actions(bench, spec.get("actions", []))
+    branches = spec.get("branches", [])
+    if not branches:
+        write_result(spec["result"], bench, results)
+        return
 
+    # Every branch but the last runs in a copy of this simulator made by
+    # fork, while this one waits, so that the shared actions run once.
+    for index, branch in enumerate(branches):
+        last = index == len(branches) - 1
+        if not last:
+            sys.stdout.flush()
+            sys.stderr.flush()
+            child = os.fork()
+            if child:
+                _, status = os.waitpid(child, 0)
+                code = os.waitstatus_to_exitcode(status)
+                if code != 0:
+                    raise RuntimeError(f"branch {index} of the scenario exited with {code}")
+                continue
+        try:
+            if branch.get("after_clean_training") and not trained_cleanly(results):
+                write_result(branch["result"], bench, results, skipped=True)
+            else:
+                write_result(branch["result"], bench, results + await run_actions(bench, branch["actions"]))
+        except BaseException:
+            if last:
+                raise
+            traceback.print_exc()
+            sys.stderr.flush()
+            os._exit(1)
+        if not last:
+            sys.stdout.flush()
+            os._exit(0)
+
+
+async def run_actions(bench, actions):
+    return [{"kind": action["kind"], **await ACTIONS[action["kind"]](bench, action)} for action in actions]
+
+
+def trained_cleanly(results):
+    return any(r["kind"] == "train" and r["train_done"] and not r["cal_fail"] for r in results)
+
+
+def write_result(path, bench, results, skipped=False):
     output = {"actions": results, "words": bench.words, "trace": bench.trace}
-    with open(spec["result"], "w") as handle:
+    if skipped:
+        output["skipped"] = True
+    with open(path, "w") as handle:
         json.dump(output, handle)
 
 

@@ -49,29 +49,68 @@ def simulate(spec, workdir, test="scenario", build_dir=None):
 
     Runs that pass the same build_dir share one Icarus build: the runner
     builds again only when a source is newer than it."""
-    from cocotb_tools.runner import get_runner
-
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     result_path = workdir / "result.json"
     if result_path.exists():
         result_path.unlink()
-    spec = dict(spec, result=str(result_path))
+    _run(dict(spec, result=str(result_path)), workdir, test, build_dir)
+    if not result_path.is_file():
+        raise TrainingError(f"the {test} run wrote no result; see {workdir / 'sim.log'}")
+    return json.loads(result_path.read_text())
+
+
+def simulate_branches(spec, branches, workdir, build_dir=None, after_clean_training=None):
+    """Runs the actions of spec once, then each list of actions in branches
+    from the state they left, and returns one result for each branch.
+
+    Each result is what simulate() returns for the spec with the shared
+    actions followed by that branch's own. A branch flagged in
+    after_clean_training runs only if a shared training finished without
+    cal_fail, and its result holds "skipped" otherwise."""
+    if not branches:
+        raise TrainingError("simulate_branches needs at least one branch")
+    flags = list(after_clean_training or [False] * len(branches))
+    if len(flags) != len(branches):
+        raise TrainingError("after_clean_training needs one flag for each branch")
+    workdir = pathlib.Path(workdir).resolve()
+    workdir.mkdir(parents=True, exist_ok=True)
+    paths = [workdir / f"result_{index}.json" for index in range(len(branches))]
+    for path in paths:
+        if path.exists():
+            path.unlink()
+    branch_specs = [{"actions": list(actions), "result": str(path), "after_clean_training": bool(flag)}
+                    for actions, path, flag in zip(branches, paths, flags)]
+    _run(dict(spec, result=str(workdir / "result.json"), branches=branch_specs), workdir, "scenario", build_dir)
+    missing = [path.name for path in paths if not path.is_file()]
+    if missing:
+        raise TrainingError(f"the scenario wrote no {', '.join(missing)}; see {workdir / 'sim.log'}")
+    return [json.loads(path.read_text()) for path in paths]
+
+
+def build(build_dir, log_dir):
+    """Icarus build of the bench; skipped when no source is newer than it."""
+    from cocotb_tools.runner import get_runner
+
+    log_dir = pathlib.Path(log_dir)
+    log_dir.mkdir(parents=True, exist_ok=True)
+    runner = get_runner("icarus")
+    runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=pathlib.Path(build_dir).resolve(),
+                 timescale=("1ps", "1ps"), log_file=log_dir / "build.log")
+    return runner
+
+
+def _run(spec, workdir, test, build_dir):
     spec_path = workdir / "scenario.json"
     spec_path.write_text(json.dumps(spec))
 
-    runner = get_runner("icarus")
     build_dir = pathlib.Path(build_dir).resolve() if build_dir is not None else workdir / "sim_build"
-    runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=build_dir,
-                 timescale=("1ps", "1ps"), log_file=workdir / "build.log")
+    runner = build(build_dir, workdir)
     python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     runner.test(test_module="segboostdq.logic_cases", testcase=test, hdl_toplevel=TOPLEVEL,
                 build_dir=build_dir, test_dir=workdir, results_xml=str(workdir / "results.xml"),
                 extra_env={"SEGBOOSTDQ_SCENARIO": str(spec_path), "PYTHONPATH": python_path},
                 log_file=workdir / "sim.log")
-    if not result_path.is_file():
-        raise TrainingError(f"the {test} run wrote no result; see {workdir / 'sim.log'}")
-    return json.loads(result_path.read_text())
 
 
 def _workdir(workdir, name):
@@ -123,6 +162,29 @@ def train(model_set: dict, temp_c: float, seed: int = 1, workdir=None, registers
     return _train_result(simulate(spec, _workdir(workdir, "train"), build_dir=build_dir))
 
 
+def _idle_actions(idle_windows, idle_words, traffic_words, temp_in_idle):
+    actions = [{"kind": "traffic", "words": 64}]
+    if temp_in_idle is not None:
+        actions.append({"kind": "set", "values": {"temperature_c": float(temp_in_idle)}})
+    return actions + [{"kind": "idle", "windows": idle_windows, "idle_words": idle_words},
+                      {"kind": "traffic", "words": traffic_words}]
+
+
+def _idle_result(result):
+    after = result["actions"][-1]
+    return {"codes": _train_result(result), "idle": result["actions"][-2], "errors": after["errors"]["0"],
+            "decisions": after["decisions"], "words": after["words"], "cal_fail": after["cal_fail"]}
+
+
+def _ramp_actions(temp_from, temp_to, windows, gap_words):
+    return [{"kind": "refresh", "windows": windows, "gap_words": gap_words,
+             "temp_c": [float(temp_from), float(temp_to)], "levels": True}]
+
+
+def _ramp_result(result):
+    return {"codes": _train_result(result), "windows": result["actions"][1]["windows"]}
+
+
 def idle_exit(model_set: dict, temp_c: float, seed: int = 1, workdir=None, idle_windows=3,
               idle_words=200, traffic_words=256, temp_in_idle=None, registers=(),
               build_dir=None) -> dict:
@@ -131,17 +193,10 @@ def idle_exit(model_set: dict, temp_c: float, seed: int = 1, workdir=None, idle_
     temp_in_idle moves the plant to another temperature on entry to idle.
     Returns the codes, the idle record and the traffic errors after exit.
     """
-    actions = [{"kind": "train"}, {"kind": "traffic", "words": 64}]
-    if temp_in_idle is not None:
-        actions.append({"kind": "set", "values": {"temperature_c": float(temp_in_idle)}})
-    actions += [{"kind": "idle", "windows": idle_windows, "idle_words": idle_words},
-                {"kind": "traffic", "words": traffic_words}]
+    actions = [{"kind": "train"}] + _idle_actions(idle_windows, idle_words, traffic_words, temp_in_idle)
     result = simulate(_spec(model_set, temp_c, seed, actions, registers=[list(r) for r in registers]),
                       _workdir(workdir, "idle"), build_dir=build_dir)
-    codes = _train_result(result)
-    after = result["actions"][-1]
-    return {"codes": codes, "idle": result["actions"][-2], "errors": after["errors"]["0"],
-            "decisions": after["decisions"], "words": after["words"], "cal_fail": after["cal_fail"]}
+    return _idle_result(result)
 
 
 def ramp(model_set: dict, temp_from: float = 0.0, temp_to: float = 100.0, seed: int = 1,
@@ -151,12 +206,26 @@ def ramp(model_set: dict, temp_from: float = 0.0, temp_to: float = 100.0, seed: 
     Each window record holds the temperature, the codes of lane 0, the held
     levels with TAPEN low and the traffic errors since the window before.
     """
-    actions = [{"kind": "train"},
-               {"kind": "refresh", "windows": windows, "gap_words": gap_words,
-                "temp_c": [float(temp_from), float(temp_to)], "levels": True}]
+    actions = [{"kind": "train"}] + _ramp_actions(temp_from, temp_to, windows, gap_words)
     result = simulate(_spec(model_set, temp_from, seed, actions, registers=[list(r) for r in registers]),
                       _workdir(workdir, "ramp"), build_dir=build_dir)
-    return {"codes": _train_result(result), "windows": result["actions"][1]["windows"]}
+    return _ramp_result(result)
+
+
+def idle_exit_and_ramp(model_set: dict, temp_c: float = 0.0, temp_to: float = 100.0, seed: int = 1,
+                       workdir=None, build_dir=None) -> tuple:
+    """idle_exit() with temp_in_idle at temp_to and ramp() from temp_c to
+    temp_to, on one training: both start from reset alike, so the training
+    runs once and each scenario goes on from its end.
+
+    The ramp runs only after a clean training, because its refresh windows
+    would otherwise run into their time-outs; it is None then."""
+    spec = _spec(model_set, temp_c, seed, [{"kind": "train"}], registers=[])
+    idle, ramped = simulate_branches(spec, [_idle_actions(3, 200, 256, temp_to),
+                                            _ramp_actions(temp_c, temp_to, 32, 24)],
+                                     _workdir(workdir, "idle_ramp"), build_dir=build_dir,
+                                     after_clean_training=[False, True])
+    return _idle_result(idle), (None if ramped.get("skipped") else _ramp_result(ramped))
 
 
 # ------------------------------------------------------------------------------

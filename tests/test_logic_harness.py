@@ -165,3 +165,56 @@ def test_idle_exit_case_garbled_result_fails():
     del garbled["actions"][3]["status"]
     with pytest.raises(KeyError):
         bench.judge("idle_exit_65c", garbled, None)
+
+
+# ------------------------------------------------------------------------------
+# Shared runs
+# ------------------------------------------------------------------------------
+
+def test_cases_share_a_run_only_on_equal_specs_and_a_common_start():
+    bench = load_bench()
+    train, traffic = {"kind": "train"}, {"kind": "traffic", "words": 8}
+    cases = {
+        "a": {"temp_c": 25.0, "actions": [train, traffic]},
+        "b": {"temp_c": 25.0, "actions": [train, {"kind": "wait", "words": 4}]},
+        "c": {"temp_c": 0.0, "actions": [train, traffic]},
+        "d": {"temp_c": 25.0, "actions": [train, traffic], "registers": [[0x38, 1]]},
+        "e": {"temp_c": 25.0, "actions": [{"kind": "wait", "words": 4}]},
+        "f": {"temp_c": 0.0, "actions": [train, traffic, traffic]},
+    }
+    runs = bench.shared_runs(cases)
+    # a, b and e start differently, so each runs alone
+    assert sorted(runs) == [(["a"], 0), (["b"], 0), (["c", "f"], 2), (["d"], 0), (["e"], 0)]
+    cases["e"]["actions"] = [train]
+    assert (["a", "b", "e"], 1) in bench.shared_runs(cases)
+
+
+def test_trained_cleanly_needs_done_without_cal_fail():
+    from segboostdq import logic_cases
+    assert logic_cases.trained_cleanly([{"kind": "train", "train_done": 1, "cal_fail": 0}])
+    assert not logic_cases.trained_cleanly([{"kind": "train", "train_done": 0, "cal_fail": 0}])
+    assert not logic_cases.trained_cleanly([{"kind": "train", "train_done": 1, "cal_fail": 1}])
+    assert not logic_cases.trained_cleanly([{"kind": "traffic", "words": 8}])
+
+
+def test_branches_return_in_order_and_a_missing_one_fails(tmp_path, monkeypatch):
+    import json
+    written = {}
+
+    def fake_run(spec, workdir, test, build_dir):
+        written.update(spec)
+        for index, branch in enumerate(spec["branches"]):
+            if index != 1 or "drop" not in spec:
+                pathlib.Path(branch["result"]).write_text(json.dumps({"branch": index}))
+
+    monkeypatch.setattr(training, "_run", fake_run)
+    results = training.simulate_branches({"actions": []}, [[], [{"kind": "wait"}]], tmp_path,
+                                         after_clean_training=[False, True])
+    assert results == [{"branch": 0}, {"branch": 1}]
+    assert [b["after_clean_training"] for b in written["branches"]] == [False, True]
+    with pytest.raises(training.TrainingError):
+        training.simulate_branches({"actions": [], "drop": 1}, [[], []], tmp_path)
+    with pytest.raises(training.TrainingError):
+        training.simulate_branches({"actions": []}, [], tmp_path)
+    with pytest.raises(training.TrainingError):
+        training.simulate_branches({"actions": []}, [[]], tmp_path, after_clean_training=[True, True])

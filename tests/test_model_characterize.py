@@ -213,6 +213,23 @@ def test_current_deck_steps_one_instance(tmp_path):
     assert [setting[f"vc_B2_{b}"] for b in range(7)] == [0, 0, 0, 0, 0, 0.7, 0]
 
 
+def test_current_deck_without_shape_keeps_the_code_table_alone(tmp_path):
+    boost = ("VDD VDDQ VSS M L EN VBN VBP " + " ".join(f"B{k}_{b}" for k in range(3) for b in range(7))
+             + " PAD")
+    ports = {"cm_boost": boost.split(), "cm_bias": "VDD VSS IREF EN VBN VBP".split()}
+    full = decks.current_deck(tmp_path / "h.spice", tmp_path / "n.spice", ports, 0.7)
+    text = decks.current_deck(tmp_path / "h.spice", tmp_path / "n.spice", ports, 0.7, shape=False)
+    assert text.count("\nop\n") == 1 + len(decks.CURRENT_CODES)
+    assert "i_map" not in text and "dc Vsink" not in text and "sink.dat" not in text
+    for code in decks.CURRENT_CODES:
+        assert f"echo i_s{code} = $&i(vis)" in text
+    # the settings of the points kept are those of the full deck
+    kept = [line for line in text.split(".control")[1].splitlines() if line.startswith(("alter", "echo i_"))]
+    assert kept == [line for line in full.split(".control")[1].splitlines()
+                    if line.startswith(("alter", "echo i_"))][-len(kept):]
+    assert "echo current_done" in text
+
+
 def test_phase_deck_runs_the_top_code_first_and_stops_the_rest_after_it(tmp_path):
     ports = {"phase_dly": ["VDD", "VSS", "A", "Y"] + [f"T{b}" for b in range(7)],
              "strongarm": "VDD VSS CK INP INN OUTP OUTN".split()}

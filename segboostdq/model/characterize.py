@@ -358,7 +358,10 @@ class Corner:
 
     # --------------------------------------------------------------------------
 
-    def dc(self, temp_c):
+    def dc(self, temp_c, shape=True):
+        """DC laws at one temperature. The model takes the sink's Early
+        voltage, knee and branch map at one temperature alone, so without
+        shape the current run leaves out the map and the pad sweep."""
         header = self.header(temp_c)
         name = f"slices_{temp_c:g}"
         self.run(name, decks.slices_deck(header, self.netlist, self.ports, self.vdd), "slices_done")
@@ -369,14 +372,16 @@ class Corner:
 
         name = f"current_{temp_c:g}"
         full = decks.CURRENT_CODES[-1]
-        log = self.run(name, decks.current_deck(header, self.netlist, self.ports, self.vdd), "current_done")
+        log = self.run(name, decks.current_deck(header, self.netlist, self.ports, self.vdd, shape=shape),
+                       "current_done")
         values = spice.values(log, [f"i_s{c}" for c in decks.CURRENT_CODES] + [f"i_p{full}"])
-        sink = self.data(name, "sink.dat", ["i(vis)"], sweep=True)
-        sink[f"i(vis{full})"] = sink["i(vis)"]
-        laws.update(current_laws(sink, 0.245))
         laws["sink_ma"] = [values[f"i_s{c}"] * 1e3 for c in decks.CURRENT_CODES]
-        mapped = spice.values(log, [f"i_map{s}" for s in range(4)])
-        laws["branch_map"] = branch_map([mapped[f"i_map{s}"] for s in range(4)], laws["sink_ma"])
+        if shape:
+            sink = self.data(name, "sink.dat", ["i(vis)"], sweep=True)
+            sink[f"i(vis{full})"] = sink["i(vis)"]
+            laws.update(current_laws(sink, 0.245))
+            mapped = spice.values(log, [f"i_map{s}" for s in range(4)])
+            laws["branch_map"] = branch_map([mapped[f"i_map{s}"] for s in range(4)], laws["sink_ma"])
 
         # Push is run at full scale only and scaled by the sink's code table.
         push_full = -values[f"i_p{full}"] * 1e3
@@ -384,8 +389,10 @@ class Corner:
         if min(laws["sink_ma"]) <= 0 or push_full <= 0:
             raise CharacterizationError(f"{name}: a current-stage code gives no current")
         self.runs[name] = (f"operating points at {temp_c:g} C: cm_boost at symbol 0, branch 0 at codes "
-                           f"{decks.CURRENT_CODES} sinking at 0.245 V, the branch map, code {full} pushing "
-                           "with 0.245 V of headroom, then the full-scale sink swept from 0.02 to 0.42 V")
+                           f"{decks.CURRENT_CODES} sinking at 0.245 V"
+                           + (", the branch map" if shape else "")
+                           + f", code {full} pushing with 0.245 V of headroom"
+                           + (", then the full-scale sink swept from 0.02 to 0.42 V" if shape else ""))
 
         name = f"dac_{temp_c:g}"
         log = self.run(name, decks.dac_deck(header, self.netlist, self.ports, self.vdd), "dac_done")
@@ -624,7 +631,7 @@ def characterize(corner, generator, temps=modelset.TEMPS_C, parts=modelset.PARTS
     if "transmit" not in parts or any(part not in modelset.PARTS for part in parts):
         raise CharacterizationError(f"parts must hold transmit, out of {list(modelset.PARTS)}")
     near = min(temps, key=lambda t: abs(t - corner.temp_c))
-    dc = {t: corner.dc(t) for t in temps}
+    dc = {t: corner.dc(t, shape=t == near) for t in temps}
     count = nominal_count(0.5 * (dc[near]["r_pu"] + dc[near]["r_pd"]))
     dac_v = modelset.at_temp([dc[t]["dac"] for t in temps], corner.temp_c, temps)
     receive = receive_runs(corner, temps, near, count, dc, dac_v) if "receive" in parts else {}

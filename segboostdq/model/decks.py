@@ -141,10 +141,10 @@ def slices_deck(header, netlist, ports, vdd):
     return "\n".join(lines)
 
 
-def current_deck(header, netlist, ports, vdd):
+def current_deck(header, netlist, ports, vdd, shape=True):
     """One cm_boost at symbol 0, branch 0 stepped through CURRENT_CODES by
-    its code sources, the branch map, the full-scale push, and the full-scale
-    sink swept over its pad voltage.
+    its code sources, the full-scale push, and with shape the branch map
+    and the full-scale sink swept over its pad voltage.
 
     Every operating point of this cell goes through gmin stepping, which
     costs in proportion to the devices, so one instance takes every setting
@@ -171,7 +171,7 @@ def current_deck(header, netlist, ports, vdd):
     # branch map: distinct binary weights on the three branches, so the
     # current at each symbol tells which branches that symbol switches on
     control = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames"]
-    for symbol in range(4):
+    for symbol in range(4 if shape else 0):
         control += setting([-MAP_CODES[0], -MAP_CODES[1], -MAP_CODES[2]], symbol)
         control += ["op", f"echo i_map{symbol} = $&i(vis)"]
     control += setting([CURRENT_CODES[-1], 0, 0], pad=vdd - 0.245)
@@ -179,8 +179,9 @@ def current_deck(header, netlist, ports, vdd):
     for code in CURRENT_CODES:
         control += setting([-code, 0, 0])
         control += ["op", f"echo i_s{code} = $&i(vis)"]
-    control += ["dc Vsink 0.02 0.42 0.02", "wrdata sink.dat i(vis)",
-                "echo current_done", ".endc", ".end", ""]
+    if shape:
+        control += ["dc Vsink 0.02 0.42 0.02", "wrdata sink.dat i(vis)"]
+    control += ["echo current_done", ".endc", ".end", ""]
     return "\n".join(lines + [""] + control)
 
 
