@@ -1054,7 +1054,7 @@ The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, wit
 
    Codes of lane 0 against the word during training on the tt model set at 25 C, seed 1, drawn by ``make training-plot`` from ``training.train``; RTL in Icarus with the Plant.
 
-Other benches call ``segboostdq.training.train(model_set, temp_c, seed, workdir)`` for the code set of lane 0 at their own corner, with the keys of ``segboostdq/codes.py`` (phase codes of seven bits), the trace, train_done and cal_fail. ``training.idle_exit`` and ``training.ramp`` run the model bench's scenarios after the same training.
+Other benches call ``segboostdq.training.train(model_set, temp_c, seed, workdir)`` for the code set of lane 0 at their own corner, with the keys of ``segboostdq/codes.py`` (phase codes of seven bits), the trace, train_done and cal_fail. ``training.idle_exit`` and ``training.ramp`` run the model bench's scenarios after the same training, and ``training.idle_exit_and_ramp`` runs both on one training, each going on from a copy of the simulator made at its end (``fork``), with the same result as two runs.
 
 10 Lane model
 ============
@@ -1079,8 +1079,8 @@ The table below lists the block runs of one corner. Runs marked 0 and 100 C are 
      - Unit pull-up, pull-down and termination resistance at VDDQ/2 and their slope against the pad voltage
      - 0.5, 0.7
    * - current, 0 and 100 C
-     - cm_bias and one cm_boost whose code, symbol and pad sources are stepped between operating points: branch codes 8, 16 and 32 at each of the four symbols, full-scale push with 0.245 V of headroom, branch 0 at codes 8, 16, 32 and 63 sinking at 0.245 V, full scale swept from 0.02 to 0.42 V
-     - Current against code, Early voltage, headroom knee, push against sink, and which branches each symbol switches on
+     - cm_bias and one cm_boost whose code, symbol and pad sources are stepped between operating points: full-scale push with 0.245 V of headroom and branch 0 at codes 8, 16, 32 and 63 sinking at 0.245 V at both temperatures; at the step runs' temperature only, branch codes 8, 16 and 32 at each of the four symbols and the full scale swept from 0.02 to 0.42 V
+     - Current against code and push against sink at both temperatures; Early voltage, headroom knee and which branches each symbol switches on at one
      - 4.9, 6.4
    * - dac, 0 and 100 C
      - vref_dac at nine codes from 0 to 255

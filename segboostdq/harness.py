@@ -119,6 +119,11 @@ class Bench:
         self._last_codes = None
         self._task = None
         self._queue = {lane: collections.deque() for lane in self.plants}
+        self._written = None
+
+        # Looked up once: a lookup through the hierarchy costs more than the
+        # read itself, and the step is read twice a word
+        self._step_signal = self.dut.sequencer.step
 
     # --------------------------------------------------------------------------
     # Clock and reset
@@ -140,6 +145,7 @@ class Bench:
         tb.idle_req.value = 0
         tb.rx_therm.value = 0
         tb.cal_cmp.value = 0
+        self._written = None
         await self.tick(cycles)
         tb.rst_n.value = 1
         await self.tick(4)
@@ -201,7 +207,7 @@ class Bench:
     # --------------------------------------------------------------------------
 
     def step(self):
-        return int(self.dut.sequencer.step.value)
+        return int(self._step_signal.value)
 
     def flags(self):
         return int(self.tb.train_done.value), int(self.tb.cal_fail.value)
@@ -219,17 +225,20 @@ class Bench:
 
     async def _loop(self):
         tb = self.tb
+        tick = tb.bench_tick
+        sub_step = self.dut.sequencer.sub_step
+        lanes_static, sent_words = tb.lanes_static, tb.sent_words
         while True:
-            await RisingEdge(tb.bench_tick)
+            await RisingEdge(tick)
             self.words += 1
             if self.schedule is not None:
                 self.schedule(self)
             step = self.step()
             receive = step not in QUIET_STEPS and not (
-                step == REFRESH and int(self.dut.sequencer.sub_step.value) != REFRESH_PHASE)
+                step == REFRESH and int(sub_step.value) != REFRESH_PHASE)
 
-            static = int(tb.lanes_static.value)
-            sent = int(tb.sent_words.value)
+            static = int(lanes_static.value)
+            sent = int(sent_words.value)
             rx_value = 0
             cmp_value = 0
             for lane, plant in self.plants.items():
@@ -268,8 +277,11 @@ class Bench:
                     self._cal_key[lane] = key
                 cmp_value |= self._cal[lane] << lane
 
-            tb.rx_therm.value = rx_value
-            tb.cal_cmp.value = cmp_value
+            # A write that leaves both inputs as they are is skipped
+            if (rx_value, cmp_value) != self._written:
+                tb.rx_therm.value = rx_value
+                tb.cal_cmp.value = cmp_value
+                self._written = (rx_value, cmp_value)
 
     def _record(self, step, ports):
         codes = {
