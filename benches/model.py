@@ -129,6 +129,9 @@ def run_training(training, model_set, folder):
     print(f"idle_exit_decisions = {idle['decisions']}")
     print(f"idle_exit_cal_fail = {int(bool(idle['cal_fail']))}")
 
+    if ramp is None:
+        print("error: the ramp did not run after a clean training", file=sys.stderr)
+        return 1
     windows = ramp["windows"]
     ratios = [level_ratio(w["lanes"]["0"]["levels_mv"]) for w in windows if "levels_mv" in w["lanes"]["0"]]
     if not ratios:

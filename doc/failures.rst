@@ -515,3 +515,16 @@ The slicer bench's untrimmed search failed in the same way at ss, 0 C and 0.735 
 ----------------------------------------------
 
 At ss, 100 C and 0.665 V with rscale and cscale at 0.85, the driver's output impedance spans 46.16 to 56.13 ohm over the four levels, against 45 to 55 ohm, with the codes trained at that crossing. With 15 % less series resistance in every slice, the ZQ loop turns on fewer slices against the external reference (49 pull-up slices against 59 at ss_hot), each slice's transistors carry a larger share of its impedance, and the spread over the levels grows from at most 5.5 ohm at the locked corners to 10 ohm, with levels 1 and 2 highest (56.13 and 54.35 ohm). Not mended in this release; the case is listed in ``signoff/pending``. ``make crossed``, driver bench, crossing ss_rc_fast, schematic.
+
+15 Model and logic bench run time
+=================================
+
+15.1 Training on the model over its CPU budget
+----------------------------------------------
+
+The model bench took 344 CPU s at tt in the CI run against the plan's 3 CPU minutes, 133 s of them in training, idle exit and the ramp on Icarus, and the logic bench took 382 CPU s. A profile of the idle-exit scenario at tt (13,612 words, cProfile and ``time.process_time`` inside the cocotb process, model set of the model bench) split its 34 CPU s into about 20 s of Icarus for the eight lanes of RTL (15.5 s for the same words with no Python loop at all, 1.1 ms a word), 10.3 s in the Plant's receive path (1.36 ms for each of 7,587 received words) and about 3 s of cocotb and the harness. Three parts of that were waste. The Plant ran some 30 array operations on small arrays for each of the four sampling instants of a word. It now keeps one plan for each set of sampling instants, with every slot's step and crosstalk weights on one cursor range, and reads a word with one set of array operations (0.32 ms a word in a steady pattern, 0.62 ms in training). Both scenarios of the model bench trained the same way from reset before going their own ways, and in the logic bench five cases at tt and two on the ss_cold set trained the same way, each in its own run with its own Icarus build. A run now trains once and each scenario goes on in a copy of the simulator made by ``fork`` at the end of the shared actions, which leaves 36,100 simulated words of 45,470 in the model bench and 13 simulations of 17 in the logic bench, all with one build. The harness looked up the step register through the hierarchy on every word and wrote the receive inputs even when they did not change. Every printed figure came out the same, and every scenario's result file (codes, trace, windows and errors) equals that of its separate run. Model bench at tt and ss_hot and logic bench, before and after (``signoff sim signoff/segboostdq.toml model --corner tt``, schematic block runs, and ``logic``).
+
+15.2 Block runs of the model
+----------------------------
+
+Of the 16 block runs only the current run held a point that no model equation reads: the model takes the sink's Early voltage, headroom knee and branch map from the temperature of the step runs alone, but the run at the other temperature made the four map operating points and the 21-point sweep as well. That run now makes the push and the four sink codes only, 3.6 against 8.0 CPU s at tt. Every other run feeds the model at its length: the launch run's TX minimum, the strobe run's fifth frame, the pulse run's two 1.5 ns windows, the five phase codes and the slicer's 24 edges. The model sets of the bench at tt and ss_hot are the same before and after in every number but the run notes and CPU seconds. Model bench at tt and ss_hot, schematic.
