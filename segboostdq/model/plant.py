@@ -297,16 +297,21 @@ class Plant:
         f_ks = np.arange(f_first, f_last + 1)
         padded = {}
         for tau, (row_ks, weights, slopes, k_fext, fext, fext_slope) in rows.items():
-            newer, older = row_ks[0] - k_first, k_last - row_ks[-1]
-            step_rows = [np.pad(w, (newer, older), constant_values=(0.0, 1.0)) for w in weights]
-            slope_rows = [np.pad(w, (newer, older)) for w in slopes]
-            place = (k_fext - f_first, f_last - (k_fext + len(fext) - 1))
-            padded[tau] = (step_rows, slope_rows, np.pad(fext, place), np.pad(fext_slope, place))
-        order = [padded[tau] for tau in taus_ps]
-        weights = np.array([[row[0][index] for row in order] for index in range(4)])
-        slopes = np.array([[row[1][index] for row in order] for index in range(4)])
-        fext = np.array([row[2] for row in order])
-        fext_slope = np.array([row[3] for row in order])
+            first, stop = row_ks[0] - k_first, row_ks[-1] - k_first + 1
+            step_rows = np.zeros((4, len(ks)))
+            step_rows[:, stop:] = 1.0
+            step_rows[:, first:stop] = weights
+            slope_rows = np.zeros((4, len(ks)))
+            slope_rows[:, first:stop] = slopes
+            fext_rows = np.zeros((2, len(f_ks)))
+            first = k_fext - f_first
+            fext_rows[0, first:first + len(fext)] = fext
+            fext_rows[1, first:first + len(fext_slope)] = fext_slope
+            padded[tau] = (step_rows, slope_rows, fext_rows)
+        weights = np.stack([padded[tau][0] for tau in taus_ps], axis=1)
+        slopes = np.stack([padded[tau][1] for tau in taus_ps], axis=1)
+        fext = np.array([padded[tau][2][0] for tau in taus_ps])
+        fext_slope = np.array([padded[tau][2][1] for tau in taus_ps])
 
         # Window of history from first_index - k_last - 2 on; sst and cm
         # changes side by side, the cm half offset by the window's length
