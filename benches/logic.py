@@ -20,6 +20,7 @@ CORNER_TRAFFIC_WORDS = 256
 # Two runs may settle one count apart inside the half-count dead band, and a
 # reading adds half a step more
 LEVEL_MATCH_LSB = 1.5
+# Simulations side by side; SEGBOOSTDQ_LOGIC_WORKERS=1 runs one at a time
 WORKERS = int(os.environ.get("SEGBOOSTDQ_LOGIC_WORKERS", "2"))
 EXIT_ROUNDS = 0x044
 EXIT_UNSETTLED = 1 << 30
