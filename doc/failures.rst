@@ -522,7 +522,7 @@ At ss, 100 C and 0.665 V with rscale and cscale at 0.85, the driver's output imp
 15.1 Training on the model over its CPU budget
 ----------------------------------------------
 
-The model bench took 344 CPU s at tt in the CI run against the plan's 3 CPU minutes, 133 s of them in training, idle exit and the ramp on Icarus, and the logic bench took 382 CPU s. A profile of the idle-exit scenario at tt (13,612 words, cProfile and ``time.process_time`` inside the cocotb process, model set of the model bench) split its 34 CPU s into about 20 s of Icarus for the eight lanes of RTL (15.5 s for the same words with no Python loop at all, 1.1 ms a word), 10.3 s in the Plant's receive path (1.36 ms for each of 7,587 received words) and about 3 s of cocotb and the harness. Three parts of that were waste. The Plant ran some 30 array operations on small arrays for each of the four sampling instants of a word. It now keeps one plan for each set of sampling instants, with every slot's step and crosstalk weights on one cursor range, and reads a word with one set of array operations (0.32 ms a word in a steady pattern, 0.62 ms in training). Both scenarios of the model bench trained the same way from reset before going their own ways, and in the logic bench five cases at tt and two on the ss_cold set trained the same way, each in its own run with its own Icarus build. A run now trains once and each scenario goes on in a copy of the simulator made by ``fork`` at the end of the shared actions, while the first copy waits. That leaves about 36,100 simulated words of 45,470 in the model bench, and 13 simulations of 18 with one Icarus build in the logic bench. The harness looked up the step register through the hierarchy on every word and wrote the receive inputs even when they did not change. Every printed figure came out the same, and every scenario's result file (codes, trace, windows and errors) equals that of its separate run. Each run shared the machine with about six others, which moved the block runs of the same bench between 147 and 207 CPU s at tt, so the old and the new training were also run in turn on the model bench's set at tt: 139 and 146 CPU s before, 95 and 101 s after. Inside the model bench training took 77 and 93 s at tt and 67 s at ss_hot, against 96 and 123 s and 92 s before, and the logic bench with one worker took 352 CPU s against 460 s. Model bench at tt and ss_hot and logic bench, before and after (``signoff sim signoff/segboostdq.toml model --corner tt``, schematic block runs, and ``logic``).
+The model bench took 344 CPU s at tt in the CI run against the plan's 3 CPU minutes, 133 s of them in training, idle exit and the ramp on Icarus, and the logic bench took 382 CPU s. A profile of the idle-exit scenario at tt (13,612 words, cProfile and ``time.process_time`` inside the cocotb process, model set of the model bench) split its 34 CPU s into about 20 s of Icarus for the eight lanes of RTL (15.5 s for the same words with no Python loop at all, 1.1 ms a word), 10.3 s in the Plant's receive path (1.36 ms for each of 7,587 received words) and about 3 s of cocotb and the harness. Three parts of that were waste. The Plant ran some 30 array operations on small arrays for each of the four sampling instants of a word. It now keeps one plan for each set of sampling instants, with every slot's step and crosstalk weights on one cursor range, and reads a word with one set of array operations (0.32 ms a word in a steady pattern, 0.62 ms in training). Both scenarios of the model bench trained the same way from reset before going their own ways, and in the logic bench five cases at tt and two on the ss_cold set trained the same way, each in its own run with its own Icarus build. A run now trains once and each scenario goes on in a copy of the simulator made by ``fork`` at the end of the shared actions, while the first copy waits. That leaves about 36,100 simulated words of 45,470 in the model bench, and 13 simulations of 18 with one Icarus build in the logic bench. The harness looked up the step register through the hierarchy on every word and wrote the receive inputs even when they did not change. Every printed figure came out the same, and every scenario's result file (codes, trace, windows and errors) equals that of its separate run. Each run shared the machine with about six others, which moved the block runs of the same bench between 147 and 207 CPU s at tt, so the old and the new training were also run in turn on the model bench's set at tt: 139 and 146 CPU s before, 95 and 101 s after. Inside the model bench training took 77 to 94 s in three runs at tt and 67 s at ss_hot, against 96 and 123 s and 92 s before, and the logic bench with one worker took 352 and 400 CPU s in two runs against 460 s. Model bench at tt and ss_hot and logic bench, before and after (``signoff sim signoff/segboostdq.toml model --corner tt``, schematic block runs, and ``logic``).
 
 15.2 Block runs of the model
 ----------------------------
