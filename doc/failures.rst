@@ -594,3 +594,15 @@ The bias settles within 51 symbols of traffic at tt (section 10.1), while the be
 The strobe bench was driven from ideal 50 ohm sources that start from the lines' mean level, as the lane deck does, with its first trim at 1.5 ns instead of 2.15 ns. At tt the untrimmed spacings then erred by up to 3.7 ps against 0.42 ps, and the trimmed error rose from 0.27 to 1.39 ps, so the phases had not settled by 1.5 ns with this bench's wider line swing, or the new source moved them, and the two causes were not separated. The bench keeps its driver and lead-in. ``signoff sim signoff/segboostdq.toml strobe --corner tt`` on a copy of the deck, schematic.
 
 cm_step's 97 operating points each end in dynamic gmin stepping, after singular matrices at VBN, PAD and internal drain nodes of cm_boost's devices. A copy of the deck with seven of its operating points took 2,022 Newton iterations as it stands, 2,239 with ``gshunt=1e-12`` and the direct Newton pass, and 1,959 with ``gshunt=1e-9``, which moved the pad by up to 0.5 uV. Without KLU and with ``gshunt=1e-12``, the first point failed dynamic and true gmin stepping and went on to source stepping, and the run was stopped. None of these was kept. Copies of the cm_step deck at tt, schematic, ``rusage``.
+17 Model and logic bench run time
+=================================
+
+17.1 Training on the model over its CPU budget
+----------------------------------------------
+
+The model bench took 344 CPU s at tt in the CI run against the plan's 3 CPU minutes, 133 s of them in training, idle exit and the ramp on Icarus, and the logic bench took 382 CPU s. A profile of the idle-exit scenario at tt (13,612 words, cProfile and ``time.process_time`` inside the cocotb process, model set of the model bench) split its 34 CPU s into about 20 s of Icarus for the eight lanes of RTL (15.5 s for the same words with no Python loop at all, 1.1 ms a word), 10.3 s in the Plant's receive path (1.36 ms for each of 7,587 received words) and about 3 s of cocotb and the harness. Three parts of that were waste. The Plant ran some 30 array operations on small arrays for each of the four sampling instants of a word. It now keeps one plan for each set of sampling instants, with every slot's step and crosstalk weights on one cursor range, and reads a word with one set of array operations (0.32 ms a word in a steady pattern, 0.62 ms in training). Both scenarios of the model bench trained the same way from reset before going their own ways, and in the logic bench five cases at tt and two on the ss_cold set trained the same way, each in its own run with its own Icarus build. A run now trains once and each scenario goes on in a copy of the simulator made by ``fork`` at the end of the shared actions, while the first copy waits. That leaves about 36,100 simulated words of 45,470 in the model bench, and 13 simulations of 18 with one Icarus build in the logic bench. The harness looked up the step register through the hierarchy on every word and wrote the receive inputs even when they did not change. Every printed figure came out the same, and every scenario's result file (codes, trace, windows and errors) equals that of its separate run. Each run shared the machine with about six others, which moved the block runs of the same bench between 147 and 207 CPU s at tt, so the old and the new training were also run in turn on the model bench's set at tt: 139 and 146 CPU s before, 95 and 101 s after. Inside the model bench training took 77 to 94 s in three runs at tt and 67 s at ss_hot, against 96 and 123 s and 92 s before, and the logic bench with one worker took 352 and 400 CPU s in two runs against 460 s. Model bench at tt and ss_hot and logic bench, before and after (``signoff sim signoff/segboostdq.toml model --corner tt``, schematic block runs, and ``logic``).
+
+17.2 Block runs of the model
+----------------------------
+
+Of the 16 block runs only the current run held a point that no model equation reads: the model takes the sink's Early voltage, headroom knee and branch map from the temperature of the step runs alone, but the run at the other temperature made the four map operating points and the 21-point sweep as well. That run now makes the push and the four sink codes only, 3.6 against 8.0 CPU s at tt. Every other run feeds the model at its length: the launch run's TX minimum, the strobe run's fifth frame, the pulse run's two 1.5 ns windows, the five phase codes and the slicer's 24 edges. The model sets of the bench at tt and ss_hot are the same before and after in every number but the run notes and CPU seconds. Model bench at tt and ss_hot, schematic.
