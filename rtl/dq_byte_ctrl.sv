@@ -110,7 +110,7 @@ module dq_byte_ctrl (
     logic [7:0] zq_fail, level_fail, offset_fail, symbol_fail, phase_fail, vref_fail, check_fail;
     logic [7:0] phase_centred, vref_centred;
     logic       vref_track;
-    logic       lane_tapen, lane_cm_en, traffic, long_checks, exit_unsettled;
+    logic       lane_tapen, lane_cm_en, traffic, long_checks, period_checks, exit_unsettled;
 
     regs registers (
         .clk               (clk_word),
@@ -202,6 +202,7 @@ module dq_byte_ctrl (
         .cm_en          (lane_cm_en),
         .traffic        (traffic),
         .long_checks    (long_checks),
+        .period_checks  (period_checks),
         .train_done     (train_done),
         .cal_fail       (cal_fail),
         .exit_unsettled (exit_unsettled),
@@ -367,6 +368,7 @@ module dq_byte_ctrl (
             .expect_zero    (offset_hold),
             .start          (meas_start),
             .long_window    (check_start[l] | final_check | long_checks),
+            .period_window  (period_checks),
             .settle_words   (rx_settle),
             .window_words   (check_words),
             .traffic_enable (traffic),

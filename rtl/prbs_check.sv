@@ -10,6 +10,7 @@ module prbs_check (
     input  logic        expect_zero,    // count ones instead of errors
     input  logic        start,
     input  logic        long_window,    // four times the window
+    input  logic        period_window,  // eight times, every PRBS7 position on every slicer
     input  logic [3:0]  settle_words,
     input  logic [5:0]  window_words,
     input  logic        traffic_enable,
@@ -92,7 +93,7 @@ module prbs_check (
     localparam logic [1:0] WAIT_IDLE = 2'd0, WAIT_SETTLE = 2'd1, WAIT_COUNT = 2'd2;
 
     logic [1:0] mode;
-    logic [7:0] timer;
+    logic [8:0] timer;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -104,22 +105,23 @@ module prbs_check (
             done <= 1'b0;
             if (start) begin
                 mode  <= WAIT_SETTLE;
-                timer <= {4'd0, settle_words};
+                timer <= {5'd0, settle_words};
             end else begin
                 case (mode)
                     WAIT_SETTLE:
-                        if (timer == 8'd0) begin
+                        if (timer == 9'd0) begin
                             mode   <= WAIT_COUNT;
                             counts <= '0;
-                            timer  <= long_window ? {window_words, 2'b00} : {2'b00, window_words};
+                            timer  <= period_window ? {window_words, 3'b000}
+                                    : long_window ? {1'b0, window_words, 2'b00} : {3'b000, window_words};
                         end else
-                            timer <= timer - 8'd1;
+                            timer <= timer - 9'd1;
                     WAIT_COUNT:
-                        if (timer == 8'd0) begin
+                        if (timer == 9'd0) begin
                             mode <= WAIT_IDLE;
                             done <= 1'b1;
                         end else begin
-                            timer <= timer - 8'd1;
+                            timer <= timer - 9'd1;
                             for (int s = 0; s < 12; s++)
                                 counts[8*s +: 8] <= (counts[8*s +: 8] > 8'd251) ? 8'd255
                                                   : counts[8*s +: 8] + {5'b0, word_counts[3*s +: 3]};

@@ -40,6 +40,7 @@ module train_seq (
     output logic        cm_en,
     output logic        traffic,
     output logic        long_checks,
+    output logic        period_checks,      // tracking probes over whole PRBS7 periods
     output logic        train_done,
     output logic        cal_fail,
     output logic        exit_unsettled,     // an idle exit ran out of rounds
@@ -167,6 +168,7 @@ module train_seq (
                   (step == REFRESH && idle_mode));
         traffic = (step == TRAFFIC) && (traffic_wait == 5'd0);
         long_checks = (step == VREF || step == PHASE_ALL || step == EXIT_CHECK || step == REFRESH);
+        period_checks = (step == REFRESH);
     end
 
     assign status = {1'b0, sub_step, timed_out, idle_mode, step == TRAFFIC, cal_fail, train_done,
