@@ -108,7 +108,7 @@ module dq_byte_ctrl (
     logic [1:0] zq_mode, level_mode, phase_mode;
     logic [7:0] zq_done, level_done, offset_done, symbol_done, phase_done, vref_done, check_done;
     logic [7:0] zq_fail, level_fail, offset_fail, symbol_fail, phase_fail, vref_fail, check_fail;
-    logic [7:0] phase_centred, vref_centred;
+    logic [7:0] phase_centred, vref_centred, phase_moved, vref_moved;
     logic       vref_track;
     logic       lane_tapen, lane_cm_en, traffic, long_checks, period_checks, exit_unsettled;
 
@@ -187,6 +187,8 @@ module dq_byte_ctrl (
         .check_done     (check_done),  .check_fail  (check_fail),
         .phase_centred  (phase_centred),
         .vref_centred   (vref_centred),
+        .phase_moved    (phase_moved),
+        .vref_moved     (vref_moved),
         .zq_start       (zq_start),
         .zq_mode        (zq_mode),
         .level_start    (level_start),
@@ -415,6 +417,7 @@ module dq_byte_ctrl (
             .edge_high   (edge_high),
             .found       (found),
             .centred     (phase_centred[l]),
+            .moved       (phase_moved[l]),
             .done        (phase_done[l]),
             .fail        (phase_fail[l])
         );
@@ -452,6 +455,7 @@ module dq_byte_ctrl (
             .vref_we    (centre_vref_we),
             .vref_wd    (centre_vref_wd),
             .centred    (vref_centred[l]),
+            .moved      (vref_moved[l]),
             .frozen     (vref_frozen),
             .done       (vref_done[l]),
             .fail       (vref_fail[l])

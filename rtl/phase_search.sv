@@ -19,6 +19,7 @@ module phase_search (
     output logic [27:0] edge_high,     // last passing code of each span
     output logic [3:0]  found,
     output logic        centred,       // both inner codes of every phase passed
+    output logic        moved,         // a phase stepped toward its passing side
     output logic        done,
     output logic        fail
 );
@@ -101,6 +102,7 @@ module phase_search (
     logic [27:0]        next_centre;
     logic [3:0]         both_failed;
     logic               saturated;
+    logic               stepped;
     logic [3:0]         keep;
     logic [27:0]        probe;
     logic [3:0]         left;
@@ -117,6 +119,7 @@ module phase_search (
             next_centre = '0;
             both_failed = '0;
             saturated   = '0;
+            stepped     = '0;
             keep        = '0;
             probe       = '0;
             left        = '0;
@@ -145,6 +148,7 @@ module phase_search (
             hunt_distance <= '0;
             hunt_high   <= 1'b0;
             centred     <= 1'b0;
+            moved       <= 1'b0;
             meas_start  <= 1'b0;
             phase_we    <= '0;
             phase_wd    <= '0;
@@ -166,6 +170,7 @@ module phase_search (
                         stride_four <= coarse;
                         lost        <= 1'b0;
                         centred     <= 1'b0;
+                        moved       <= 1'b0;
                         hunt_enable <= (mode == 2'd3);
                         hunted      <= 1'b0;
                         hunting     <= '0;
@@ -257,6 +262,7 @@ module phase_search (
                     next_centre = centre;
                     both_failed = '0;
                     saturated   = 1'b0;
+                    stepped     = 1'b0;
                     for (int p = 0; p < 4; p++) begin
                         if (hunt_enable) begin
                             // Exit: any failing inner code finds both edges again
@@ -267,6 +273,7 @@ module phase_search (
                                 saturated = 1'b1;
                             else begin
                                 next_centre[7*p +: 7] = centre[7*p +: 7] + 7'd1;
+                                stepped = 1'b1;
                                 edge_low[7*p +: 7]    <= edge_low[7*p +: 7] + 7'd1;
                                 edge_high[7*p +: 7]   <= edge_high[7*p +: 7] + 7'd1;
                             end
@@ -275,6 +282,7 @@ module phase_search (
                                 saturated = 1'b1;
                             else begin
                                 next_centre[7*p +: 7] = centre[7*p +: 7] - 7'd1;
+                                stepped = 1'b1;
                                 edge_low[7*p +: 7]    <= edge_low[7*p +: 7] - 7'd1;
                                 edge_high[7*p +: 7]   <= edge_high[7*p +: 7] - 7'd1;
                             end
@@ -285,6 +293,7 @@ module phase_search (
                     end
                     centre   <= next_centre;
                     lost     <= saturated;
+                    moved    <= stepped;
                     centred  <= (low_passed & passed) == 4'hf;
                     walking  <= both_failed;
                     phase_we <= '1;

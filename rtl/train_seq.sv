@@ -23,6 +23,8 @@ module train_seq (
     input  logic [7:0]  check_done,  input logic [7:0] check_fail,
     input  logic [7:0]  phase_centred,
     input  logic [7:0]  vref_centred,
+    input  logic [7:0]  phase_moved,
+    input  logic [7:0]  vref_moved,
 
     output logic [7:0]  zq_start,
     output logic [1:0]  zq_mode,
@@ -60,6 +62,9 @@ module train_seq (
     localparam logic [2:0] R_PU = 3'd0, R_PD = 3'd1, R_LEVEL = 3'd2, R_POST = 3'd3, R_RECEIVE = 3'd4;
 
     localparam int TRAFFIC_SETTLE = 16;
+
+    // Tracking checks of a refresh window repeat while a code still steps
+    localparam logic [5:0] REFRESH_ROUNDS = 6'd4;
 
     logic [3:0]  step;
     logic [3:0]  fail_step;
@@ -187,6 +192,7 @@ module train_seq (
     logic               failed;
     logic               expired;
     logic               settled;
+    logic               stepping;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -195,6 +201,7 @@ module train_seq (
             failed      = '0;
             expired     = '0;
             settled     = '0;
+            stepping    = '0;
             step            <= WAIT_START;
             fail_step       <= '0;
             sub_step        <= '0;
@@ -284,9 +291,10 @@ module train_seq (
                     TRAFFIC:
                         if (refresh_pending || refresh_edge) begin
                             refresh_pending <= 1'b0;
-                            step     <= REFRESH;
-                            sub_step <= R_PU;
-                            kick     <= 1'b1;
+                            step        <= REFRESH;
+                            sub_step    <= R_PU;
+                            kick        <= 1'b1;
+                            rounds_left <= REFRESH_ROUNDS;
                         end else if (idle_req) begin
                             step      <= IDLE;
                             idle_mode <= 1'b1;
@@ -356,15 +364,20 @@ module train_seq (
                                     sub_step   <= after_idle ? R_RECEIVE : R_POST;
                                 end
                                 R_POST: sub_step <= R_RECEIVE;
-                                default:
-                                    if (!receive_part)
+                                default: begin
+                                    stepping = ((receive_part ? vref_moved : phase_moved) & lane_enable) != 8'd0;
+                                    if (stepping && rounds_left > 6'd1)
+                                        rounds_left <= rounds_left - 6'd1;
+                                    else if (!receive_part) begin
                                         receive_part <= 1'b1;
-                                    else begin
+                                        rounds_left  <= REFRESH_ROUNDS;
+                                    end else begin
                                         receive_part <= 1'b0;
                                         step         <= TRAFFIC;
                                         kick         <= 1'b0;
                                         traffic_wait <= 5'(TRAFFIC_SETTLE);
                                     end
+                                end
                             endcase
                         end
 

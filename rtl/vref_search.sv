@@ -15,6 +15,7 @@ module vref_search (
     output logic [11:0] vref_we,
     output logic [95:0] vref_wd,
     output logic        centred,        // both inner codes of every slicer passed
+    output logic        moved,          // a reference stepped toward its passing side
     output logic        frozen,         // a reference reached its clamp
     output logic        done,
     output logic        fail
@@ -71,6 +72,7 @@ module vref_search (
     logic [95:0]        next_base;
     logic signed [4:0]  shift;
     logic [11:0]        slicer_pass;
+    logic               stepped;
 
     always_ff @(posedge clk or negedge rst_n)
         if (!rst_n) begin
@@ -82,6 +84,7 @@ module vref_search (
             next_base   = '0;
             shift       = '0;
             slicer_pass = '0;
+            stepped     = '0;
             margin_low   <= '0;
             margin_high  <= '0;
             drift        <= '0;
@@ -91,6 +94,7 @@ module vref_search (
             track_high   <= 1'b0;
             low_passed   <= '0;
             centred      <= 1'b0;
+            moved        <= 1'b0;
             frozen       <= 1'b0;
             finishing  <= 1'b0;
             busy       <= 1'b0;
@@ -138,6 +142,7 @@ module vref_search (
                 track_high <= 1'b0;
                 waiting    <= 1'b0;
                 centred    <= 1'b0;
+                moved      <= 1'b0;
                 base       <= vref_codes;
                 vref_we    <= '1;
                 for (int s = 0; s < 12; s++)
@@ -159,6 +164,7 @@ module vref_search (
                     end else begin
                         // Step toward the side that passed; both failing narrows the span
                         next_base = base;
+                        stepped   = 1'b0;
                         for (int s = 0; s < 12; s++) begin : decide
                             shift = $signed(drift[5*s +: 5]);
                             if (held[s])
@@ -170,6 +176,7 @@ module vref_search (
                                     fail    <= 1'b1;
                                 end else begin
                                     next_base[8*s +: 8] = base[8*s +: 8] + 8'd1;
+                                    stepped = 1'b1;
                                     drift[5*s +: 5] <= 5'(shift + 5'sd1);
                                 end
                             end else if (low_passed[s] && !slicer_pass[s]) begin
@@ -179,6 +186,7 @@ module vref_search (
                                     fail    <= 1'b1;
                                 end else begin
                                     next_base[8*s +: 8] = base[8*s +: 8] - 8'd1;
+                                    stepped = 1'b1;
                                     drift[5*s +: 5] <= 5'(shift - 5'sd1);
                                 end
                             end else if (!low_passed[s] && !slicer_pass[s]) begin
@@ -196,6 +204,7 @@ module vref_search (
                                 lost_windows[5*s +: 5] <= '0;
                         end
                         tracking <= 1'b0;
+                        moved    <= stepped;
                         centred  <= ((low_passed & slicer_pass) | held) == 12'hfff;
                         done     <= 1'b1;
                         vref_we  <= '1;
@@ -205,6 +214,7 @@ module vref_search (
             end else if (start) begin
                 busy    <= 1'b1;
                 centred <= 1'b0;
+                moved   <= 1'b0;
                 waiting <= 1'b0;
                 base    <= vref_codes;
                 offset  <= -$signed({2'b00, span});
