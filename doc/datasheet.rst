@@ -795,7 +795,7 @@ The register block decodes byte addresses on 32-bit registers. The table below l
      - CHECK_WORDS
      - 4
      - 1 to 63
-     - Words of one error count (16 samples a slicer); the closing check counts four times as many
+     - Words of one error count (16 samples a slicer); the closing check counts four times as many, refresh probes eight times
    * - 0x028, 0x02C
      - SYMBOL_FIRST, SYMBOL_COUNT
      - 46, 4
@@ -931,7 +931,7 @@ After reset the controller waits in step 0 with the current stages off and the c
 9.4 Refresh, idle and cal-fail
 ------------------------------
 
-In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, one phase check and one reference check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A reference check probes every slicer one code inside each end of the span that step 5 found, in the same way, and moves the reference and its span one code toward the side that still passes. When both probes fail, the span is narrowed by one code at each end. The phase and reference checks of a window, like steps 5 and 6, count errors over four times CHECK_WORDS, because shorter windows pass codes outside the eye often enough to offset the tracked centre. A sequence takes about 500 words at tt and completes even if the window closes first.
+In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, one phase check and one reference check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A reference check probes every slicer one code inside each end of the span that step 5 found, in the same way, and moves the reference and its span one code toward the side that still passes. When both probes fail, the span is narrowed by one code at each end. The phase check runs again while a phase still steps, and so does the reference check while a reference still steps, up to four rounds each in one window, so a code that the aggressors' new alignment has left near an edge is brought back inside in the same window rather than one code a window. Every probe of a refresh window counts errors over eight times CHECK_WORDS (32 words at the default). Each slicer then sees 128 samples, which cover every position of the 127-symbol PRBS7 period, because the four phases step through the period four symbols at a time. Shorter probes can miss the one data pattern that fails at an edge. A sequence takes 760 to 2,800 words at tt in the ramp case and completes even if the window closes first.
 
 A count may move 4 counts and a level code 8 codes from its trained value. A step that would go further, or a sixteenth window in a row that asks for a move in the same direction, freezes that loop and raises cal_fail; the codes then stay where they are. A phase code that would leave 0 to 127, or a phase whose present code fails in an outward search, raises cal_fail as well. A reference may move 8 codes from the value that step 5 or the last idle exit set. A step beyond that, or a sixteenth window in a row in which both probes fail on a span already narrowed to the reference itself, freezes that reference and raises cal_fail, and LANE_STATUS bit 3 shows it.
 
@@ -942,7 +942,7 @@ idle_req in traffic turns the current stages off and keeps every code. Refresh w
 
 The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. Those sets were written by ``tools/model_sets.py`` from schematic block runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
 
-The table below gives the cases and their results in a run of the logic bench alone (``signoff sim signoff/segboostdq.toml logic``, 18 cases, 17 pass), made after the reference tracking and the idle-exit re-centring were added. A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
+The table below gives the cases and their results in a run of the logic bench alone (``signoff sim signoff/segboostdq.toml logic``, 18 cases, 18 pass), made after the refresh probes were lengthened to the PRBS7 period. A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
 
 .. list-table::
    :header-rows: 1
@@ -983,7 +983,7 @@ The table below gives the cases and their results in a run of the logic bench al
    * - phase_outward
      - tt, the same run, Plant jitter raised from 0.5 to 4 ps rms before three windows
      - one window searches outward (at least two probes longer than the shortest); no cal_fail and no phase moved by more than 4 codes
-     - pass, windows of 616, 822 and 620 words
+     - pass, windows of 1,174, 1,014 and 1,014 words
    * - idle_exit_65c
      - tt, trained at 25 C, idle with three windows while the Plant moves to 65 C
      - 256 words of traffic after exit with no error and no cal_fail
@@ -1003,7 +1003,7 @@ The table below gives the cases and their results in a run of the logic bench al
    * - ramp_0_100c
      - tt, trained at 0 C, 28 refresh windows while the Plant moves to 100 C, 24 words between windows
      - no cal_fail, level ratio at least 0.95 in every window, no decision error between windows
-     - fail: ratio 0.966 or more over 28 windows, but 1 error in 14,784 decisions
+     - pass, ratio 0.984 or more over 28 windows, 0 errors in 14,784 decisions
    * - timeout
      - tt, TIMEOUT of one unit (256 words)
      - the pull-up search overruns: cal_fail and the time-out flag raised, failing step 1, train_done low
@@ -1013,7 +1013,7 @@ The table below gives the cases and their results in a run of the logic bench al
      - 21 refused writes of section 9.2 leave their register, set the flag and the address
      - pass
 
-The failing case stays in the bench as a listed miss (Failures, sections 8.7 and 8.13). Its one error falls in the window at 52 C. The Plant's aggressors meet the data at another alignment after each refresh window, and at the worst of the 127 alignments the lower eye of phase 2 is closed by 1.4 mV with that window's codes, which the probes, seeing one alignment a window, cannot centre on. On the model sets of the first cells, training stopped at the slow corners in the symbol offset step; with the sets characterized from the present cells it passes at all four corners.
+The ramp case made one error in the window at 52 C until the refresh probes covered the whole PRBS7 period and the checks were repeated while a code still stepped (Failures, sections 8.13 and 15.1). On the model sets of the first cells, training stopped at the slow corners in the symbol offset step; with the sets characterized from the present cells it passes at all four corners.
 
 The codes that training found in the same run are given below.
 
@@ -1047,7 +1047,7 @@ The codes that training found in the same run are given below.
      - 8, 6, 3, 0
      - 53, 55, 53, 56 at 46
 
-The bench prints failures = 1, cal_fail_flagged = 1 and unknown_outputs = 0, with 18 cases and 19 outputs checked over 64 words by the reset test. It took 382 s in the CI run of this release (bash .ci/run on a clean clone of 3450c86), about 21 s a case on average. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it on a copy; sign-off cannot show the catch while the ramp case fails without the fault. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
+The bench prints failures = 0, cal_fail_flagged = 1 and unknown_outputs = 0, with 18 cases and 19 outputs checked over 64 words by the reset test. It took 382 s in the CI run of 3450c86 (bash .ci/run on a clean clone) and 625 CPU s run alone with the longer refresh probes, about 35 s a case on average. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
 
 .. figure:: training_trace.png
    :width: 90 %
@@ -1286,7 +1286,7 @@ With the first cells and their nominal codes the two stood 120 % apart, because 
 10.6 Model bench
 ----------------
 
-The ``model`` bench builds its own model set at the corner, then runs the byte controller's RTL on the model through ``segboostdq/training.py``: training at 0 C, 64 words of traffic, idle with three refresh windows while the lane warms to 100 C, exit without retraining and 256 words of checked traffic; then training at 0 C again and a ramp to 100 C over 32 refresh windows with traffic between them. The level ratio of each window is taken on the held TX levels with TAPEN low. The table below gives its figures in runs of the model bench alone at each corner (``signoff sim signoff/segboostdq.toml model --corner CORNER``, model), made after the reference tracking and the idle-exit re-centring were added.
+The ``model`` bench builds its own model set at the corner, then runs the byte controller's RTL on the model through ``segboostdq/training.py``: training at 0 C, 64 words of traffic, idle with three refresh windows while the lane warms to 100 C, exit without retraining and 256 words of checked traffic; then training at 0 C again and a ramp to 100 C over 32 refresh windows with traffic between them. The level ratio of each window is taken on the held TX levels with TAPEN low. The table below gives its figures in runs of the model bench alone at each corner (``signoff sim signoff/segboostdq.toml model --corner CORNER``, model), made after the reference tracking and the idle-exit re-centring were added. The tt column comes from a later run, made after the refresh probes were lengthened to the PRBS7 period and repeated while a code still steps.
 
 .. list-table::
    :header-rows: 1
@@ -1303,22 +1303,22 @@ The ``model`` bench builds its own model set at the corner, then runs the byte c
      - 0
      - 0
    * - Lowest level ratio over the ramp, 32 windows
-     - 0.980
+     - 0.984
      - 0.974
      - 0.983
      - 0.985
    * - Traffic errors over the ramp
-     - 1
+     - 0
      - 0
      - 0
      - 0
    * - Bench CPU time
-     - 524 s
+     - 304 s
      - 469 s
      - 443 s
      - 519 s
 
-Idle exit is error-free on the model at every corner. With the codes held from 0 C, every phase's error-free span lies about 17 codes earlier at 100 C, so the trained codes fall outside it, and the exit re-centring of section 9.4 finds the spans again before traffic (2,092 to 4,207 words in the logic bench). Without it, the same runs gave 628, 868, 951 and 230 errors in 7,776 bits. The level ratio holds over the whole ramp at every corner. The single ramp error at tt is not a row of this bench; its cause is given in Failures, section 8.13.
+Idle exit is error-free on the model at every corner. With the codes held from 0 C, every phase's error-free span lies about 17 codes earlier at 100 C, so the trained codes fall outside it, and the exit re-centring of section 9.4 finds the spans again before traffic (2,092 to 4,207 words in the logic bench). Without it, the same runs gave 628, 868, 951 and 230 errors in 7,776 bits. The level ratio holds over the whole ramp at every corner. The ramp at tt made one error before the refresh probes covered the PRBS7 period and none after (Failures, section 15.1); the ramp's errors are not a row of this bench.
 
 11 Crossed corners
 ==================

@@ -109,7 +109,7 @@ The first transistor lane showed two faults in the plan itself: the current stag
      - At ff_cold 64 steps leave 22.5 ps beyond one UI, so drift pins the code or wraps a 6-bit increment.
      - misses idle_exit and prbs at ff
      - offset with centres nearest mid-range; 7-bit phase code, at least 100 ps at ff_cold and at most 2.5 ps a step at ss_hot; codes saturate and raise cal-fail
-     - phase_dly bench rows phase_range, phase_step_max, phase_monotonic, phase_codes (built, met at the four corners); logic bench ramp_0_100c (built, a listed miss); model bench idle_exit (built, met at the four corners)
+     - phase_dly bench rows phase_range, phase_step_max, phase_monotonic, phase_codes (built, met at the four corners); logic bench ramp_0_100c (built, pass); model bench idle_exit (built, met at the four corners)
    * - 16
      - Phase tracking in idle windows runs with the current stage off, so both edge checks fail and the rule has no side to move to.
      - misses idle_exit
@@ -142,7 +142,7 @@ A second reading of the plan against the specification gave four more cases. Eac
    * - A
      - Sampling phase drifts with temperature but is neither tracked in refresh windows nor modelled, so a lane trained cold can fail hot after idle exit without retraining.
      - phase_dly bench at ss_cold and ss_hot with its slicer loads: the 7-bit cell's delay at code 64 moves from 248.1 to 273.4 ps, about 22 codes over 0 to 100 C. The model now takes the transmit, strobe and phase delays at 0 and 100 C from block runs, the controller tracks each phase code and each reference in refresh windows, and on idle exit it finds the edges of every phase and reference again before traffic.
-     - built: model bench idle_exit (met at the four corners), logic bench cases idle_exit_65c and idle_exit_0_100c (pass), logic bench case ramp_0_100c (a listed miss, 1 error in 14,784 decisions)
+     - built: model bench idle_exit (met at the four corners), logic bench cases idle_exit_65c and idle_exit_0_100c (pass), logic bench case ramp_0_100c (pass, 0 errors in 14,784 decisions)
    * - B
      - The ZQ replica has one code and PDMODE, so pull-up and pull-down can never be on with their own counts, and the pull-down step cannot find its count.
      - zq_replica has a second node, ZQPD, where a pull-up copy under count_pu meets pull-down legs under count_pd, each count on its own ports; cal_swap selects ZQPD with PDSEL. The zq bench finds the pull-down count on ZQPD within one count of the driver's 50 ohm pull-down count at every corner.
