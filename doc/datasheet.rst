@@ -1047,7 +1047,7 @@ The codes that training found in the same run are given below.
      - 8, 6, 3, 0
      - 53, 55, 53, 56 at 46
 
-The bench prints failures = 0, cal_fail_flagged = 1 and unknown_outputs = 0, with 18 cases and 19 outputs checked over 64 words by the reset test. It took 382 s in the CI run of 3450c86 (bash .ci/run on a clean clone) and 625 CPU s run alone with the longer refresh probes, about 35 s a case on average. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, rzq_open and decision_streak fail (a C1 or C2 step freezes the level loop and raises cal_fail before the counts are judged), so the logic bench catches it. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
+The bench prints failures = 0, cal_fail_flagged = 1 and unknown_outputs = 0, with 18 cases and 19 outputs checked over 64 words by the reset test. It took 382 s in the CI run of 3450c86 (bash .ci/run on a clean clone) and 625 CPU s run alone with the longer refresh probes, about 35 s a case on average. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, five cases fail (refresh_idle, phase_outward, rzq_open, ramp_0_100c and decision_streak), because a C1 or C2 step freezes the level loop and raises cal_fail early, and cal_fail_flagged falls to 0 (``signoff sim signoff/segboostdq.toml logic`` on the patched copy), while the same bench without the patch passes every case. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
 
 .. figure:: training_trace.png
    :width: 90 %

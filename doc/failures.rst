@@ -429,7 +429,7 @@ Three attempts led there, each a ``training.idle_exit`` run on the committed set
 
 With references tracked in refresh windows on probes of CHECK_WORDS (16 samples a slicer), the 0 to 100 C ramp at tt gave 2 errors in 14,784 decisions, against 7 before, and the phase codes trailed the eye. At 22 C a sweep of the Plant with that window's codes (scratch, 96 samples a code) put three phases 4 to 5 codes above the centre of their error-free spans, because spans measured on 16 samples reach past the edges of longer runs and a probe one code inside them keeps passing until the eye has moved by that excess. In the same run the outward-search case stopped searching, since 4 to 10 ps of jitter rarely failed both 16-sample probes in one window. Steps 5 and 6 and every tracking probe now count over four times CHECK_WORDS. The outward search runs again (one window of 822 words against 616 and 620) and the ramp gives 1 error in 14,784 decisions, in the window at 52 C. Logic bench, 18 cases, 17 pass.
 
-With the codes of that window the Plant makes no error in 12,000 samples a slicer, and its smallest margin at one alignment of data and aggressors is 4.7 mV (scratch, noise and jitter off). The bench's Plant advances its aggressors through the words of a refresh window that it does not receive, so each window meets the data at another alignment. Over all 127 alignments the smallest margin of slicer 6 (phase 2, lower eye) is -1.4 mV, with its reference 2.5 codes above the centre of its span and phase 2 two codes late. The probes see one alignment per window, so they cannot centre on the worst one. Not resolved.
+With the codes of that window the Plant makes no error in 12,000 samples a slicer, and its smallest margin at one alignment of data and aggressors is 4.7 mV (scratch, noise and jitter off). The bench's Plant advances its aggressors through the words of a refresh window that it does not receive, so each window meets the data at another alignment. Over all 127 alignments the smallest margin of slicer 6 (phase 2, lower eye) is -1.4 mV, with its reference 2.5 codes above the centre of its span and phase 2 two codes late. The probes see one alignment per window, so they cannot centre on the worst one. Section 15.1 gives the cause that the replay showed later, and its fix.
 
 9 Block run cost
 ================
