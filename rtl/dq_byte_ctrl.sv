@@ -109,7 +109,7 @@ module dq_byte_ctrl (
     logic [7:0] zq_done, level_done, offset_done, symbol_done, phase_done, vref_done, check_done;
     logic [7:0] zq_fail, level_fail, offset_fail, symbol_fail, phase_fail, vref_fail, check_fail;
     logic [7:0] phase_centred, vref_centred, phase_moved, vref_moved;
-    logic       vref_track;
+    logic       vref_track, repeat_round;
     logic       lane_tapen, lane_cm_en, traffic, long_checks, period_checks, exit_unsettled;
 
     regs registers (
@@ -199,6 +199,7 @@ module dq_byte_ctrl (
         .phase_mode     (phase_mode),
         .vref_start     (vref_start),
         .vref_track     (vref_track),
+        .repeat_round   (repeat_round),
         .check_start    (check_start),
         .tapen          (lane_tapen),
         .cm_en          (lane_cm_en),
@@ -407,6 +408,7 @@ module dq_byte_ctrl (
             .mode        (sweep_start ? 2'd0 : phase_mode),
             .coarse      (sweep_start),
             .span        (phase_span),
+            .repeat_round(repeat_round),
             .phase_codes (phase[28*l +: 28]),
             .meas_start  (phase_meas),
             .meas_done   (meas_done),
@@ -447,6 +449,7 @@ module dq_byte_ctrl (
             .rst_n      (rst_word_n),
             .start      (vref_start[l]),
             .track      (vref_track),
+            .repeat_round(repeat_round),
             .span       (vref_span),
             .vref_codes (vref[96*l +: 96]),
             .meas_start (vref_meas),

@@ -9,6 +9,7 @@ module phase_search (
     input  logic [1:0]  mode,          // 0 sweep on middle slicers, 1 sweep on all, 2 track, 3 exit
     input  logic        coarse,        // every fourth code over the whole range
     input  logic [5:0]  span,          // otherwise every code within span of the present one
+    input  logic        repeat_round,  // a later round of the same window, which counts no lost window
     input  logic [27:0] phase_codes,
     output logic        meas_start,
     input  logic        meas_done,
@@ -332,7 +333,7 @@ module phase_search (
                                 if (!passed[p]) begin
                                     if (hunted || lost_windows[5*p +: 5] >= 5'd15)
                                         lost <= 1'b1;
-                                    if (lost_windows[5*p +: 5] != 5'd16)
+                                    if (lost_windows[5*p +: 5] != 5'd16 && !repeat_round)
                                         lost_windows[5*p +: 5] <= lost_windows[5*p +: 5] + 5'd1;
                                 end else begin
                                     lost_windows[5*p +: 5] <= '0;

@@ -36,6 +36,7 @@ module train_seq (
     output logic [1:0]  phase_mode,
     output logic [7:0]  vref_start,
     output logic        vref_track,
+    output logic        repeat_round,       // a later tracking round of a refresh window
     output logic [7:0]  check_start,
 
     output logic        tapen,
@@ -174,6 +175,7 @@ module train_seq (
         traffic = (step == TRAFFIC) && (traffic_wait == 5'd0);
         long_checks = (step == VREF || step == PHASE_ALL || step == EXIT_CHECK || step == REFRESH);
         period_checks = (step == REFRESH);
+        repeat_round  = (step == REFRESH) && (rounds_left != REFRESH_ROUNDS);
     end
 
     assign status = {1'b0, sub_step, timed_out, idle_mode, step == TRAFFIC, cal_fail, train_done,

@@ -7,6 +7,7 @@ module vref_search (
     input  logic        rst_n,
     input  logic        start,
     input  logic        track,          // one step inside each edge instead of a sweep
+    input  logic        repeat_round,   // a later round of the same window: steps only
     input  logic [5:0]  span,
     input  logic [95:0] vref_codes,
     output logic        meas_start,
@@ -189,7 +190,7 @@ module vref_search (
                                     stepped = 1'b1;
                                     drift[5*s +: 5] <= 5'(shift - 5'sd1);
                                 end
-                            end else if (!low_passed[s] && !slicer_pass[s]) begin
+                            end else if (!low_passed[s] && !slicer_pass[s] && !repeat_round) begin
                                 if (margin_low[6*s +: 6] > 6'd1 && margin_high[6*s +: 6] > 6'd1) begin
                                     margin_low[6*s +: 6]  <= margin_low[6*s +: 6] - 6'd1;
                                     margin_high[6*s +: 6] <= margin_high[6*s +: 6] - 6'd1;
