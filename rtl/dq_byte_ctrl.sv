@@ -108,7 +108,7 @@ module dq_byte_ctrl (
     logic [1:0] zq_mode, level_mode, phase_mode;
     logic [7:0] zq_done, level_done, offset_done, symbol_done, phase_done, vref_done, check_done;
     logic [7:0] zq_fail, level_fail, offset_fail, symbol_fail, phase_fail, vref_fail, check_fail;
-    logic [7:0] phase_centred, vref_centred, phase_moved, vref_moved;
+    logic [7:0] phase_centred, vref_centred, vref_moved;
     logic       vref_track, repeat_round;
     logic       lane_tapen, lane_cm_en, traffic, long_checks, period_checks, exit_unsettled;
 
@@ -187,7 +187,6 @@ module dq_byte_ctrl (
         .check_done     (check_done),  .check_fail  (check_fail),
         .phase_centred  (phase_centred),
         .vref_centred   (vref_centred),
-        .phase_moved    (phase_moved),
         .vref_moved     (vref_moved),
         .zq_start       (zq_start),
         .zq_mode        (zq_mode),
@@ -408,7 +407,6 @@ module dq_byte_ctrl (
             .mode        (sweep_start ? 2'd0 : phase_mode),
             .coarse      (sweep_start),
             .span        (phase_span),
-            .repeat_round(repeat_round),
             .phase_codes (phase[28*l +: 28]),
             .meas_start  (phase_meas),
             .meas_done   (meas_done),
@@ -419,7 +417,6 @@ module dq_byte_ctrl (
             .edge_high   (edge_high),
             .found       (found),
             .centred     (phase_centred[l]),
-            .moved       (phase_moved[l]),
             .done        (phase_done[l]),
             .fail        (phase_fail[l])
         );

@@ -9,7 +9,6 @@ module phase_search (
     input  logic [1:0]  mode,          // 0 sweep on middle slicers, 1 sweep on all, 2 track, 3 exit
     input  logic        coarse,        // every fourth code over the whole range
     input  logic [5:0]  span,          // otherwise every code within span of the present one
-    input  logic        repeat_round,  // a later round of the same window, which counts no lost window
     input  logic [27:0] phase_codes,
     output logic        meas_start,
     input  logic        meas_done,
@@ -20,7 +19,6 @@ module phase_search (
     output logic [27:0] edge_high,     // last passing code of each span
     output logic [3:0]  found,
     output logic        centred,       // both inner codes of every phase passed
-    output logic        moved,         // a phase stepped toward its passing side
     output logic        done,
     output logic        fail
 );
@@ -103,7 +101,6 @@ module phase_search (
     logic [27:0]        next_centre;
     logic [3:0]         both_failed;
     logic               saturated;
-    logic               stepped;
     logic [3:0]         keep;
     logic [27:0]        probe;
     logic [3:0]         left;
@@ -120,7 +117,6 @@ module phase_search (
             next_centre = '0;
             both_failed = '0;
             saturated   = '0;
-            stepped     = '0;
             keep        = '0;
             probe       = '0;
             left        = '0;
@@ -149,7 +145,6 @@ module phase_search (
             hunt_distance <= '0;
             hunt_high   <= 1'b0;
             centred     <= 1'b0;
-            moved       <= 1'b0;
             meas_start  <= 1'b0;
             phase_we    <= '0;
             phase_wd    <= '0;
@@ -171,7 +166,6 @@ module phase_search (
                         stride_four <= coarse;
                         lost        <= 1'b0;
                         centred     <= 1'b0;
-                        moved       <= 1'b0;
                         hunt_enable <= (mode == 2'd3);
                         hunted      <= 1'b0;
                         hunting     <= '0;
@@ -263,7 +257,6 @@ module phase_search (
                     next_centre = centre;
                     both_failed = '0;
                     saturated   = 1'b0;
-                    stepped     = 1'b0;
                     for (int p = 0; p < 4; p++) begin
                         if (hunt_enable) begin
                             // Exit: any failing inner code finds both edges again
@@ -274,7 +267,6 @@ module phase_search (
                                 saturated = 1'b1;
                             else begin
                                 next_centre[7*p +: 7] = centre[7*p +: 7] + 7'd1;
-                                stepped = 1'b1;
                                 edge_low[7*p +: 7]    <= edge_low[7*p +: 7] + 7'd1;
                                 edge_high[7*p +: 7]   <= edge_high[7*p +: 7] + 7'd1;
                             end
@@ -283,7 +275,6 @@ module phase_search (
                                 saturated = 1'b1;
                             else begin
                                 next_centre[7*p +: 7] = centre[7*p +: 7] - 7'd1;
-                                stepped = 1'b1;
                                 edge_low[7*p +: 7]    <= edge_low[7*p +: 7] - 7'd1;
                                 edge_high[7*p +: 7]   <= edge_high[7*p +: 7] - 7'd1;
                             end
@@ -294,7 +285,6 @@ module phase_search (
                     end
                     centre   <= next_centre;
                     lost     <= saturated;
-                    moved    <= stepped;
                     centred  <= (low_passed & passed) == 4'hf;
                     walking  <= both_failed;
                     phase_we <= '1;
@@ -333,7 +323,7 @@ module phase_search (
                                 if (!passed[p]) begin
                                     if (hunted || lost_windows[5*p +: 5] >= 5'd15)
                                         lost <= 1'b1;
-                                    if (lost_windows[5*p +: 5] != 5'd16 && !repeat_round)
+                                    if (lost_windows[5*p +: 5] != 5'd16)
                                         lost_windows[5*p +: 5] <= lost_windows[5*p +: 5] + 5'd1;
                                 end else begin
                                     lost_windows[5*p +: 5] <= '0;

@@ -23,7 +23,6 @@ module train_seq (
     input  logic [7:0]  check_done,  input logic [7:0] check_fail,
     input  logic [7:0]  phase_centred,
     input  logic [7:0]  vref_centred,
-    input  logic [7:0]  phase_moved,
     input  logic [7:0]  vref_moved,
 
     output logic [7:0]  zq_start,
@@ -36,7 +35,7 @@ module train_seq (
     output logic [1:0]  phase_mode,
     output logic [7:0]  vref_start,
     output logic        vref_track,
-    output logic        repeat_round,       // a later tracking round of a refresh window
+    output logic        repeat_round,       // a later reference round of a refresh window
     output logic [7:0]  check_start,
 
     output logic        tapen,
@@ -64,7 +63,7 @@ module train_seq (
 
     localparam int TRAFFIC_SETTLE = 16;
 
-    // Tracking checks of a refresh window repeat while a code still steps
+    // The reference check of a refresh window repeats while a reference still steps
     localparam logic [5:0] REFRESH_ROUNDS = 6'd4;
 
     logic [3:0]  step;
@@ -175,7 +174,7 @@ module train_seq (
         traffic = (step == TRAFFIC) && (traffic_wait == 5'd0);
         long_checks = (step == VREF || step == PHASE_ALL || step == EXIT_CHECK || step == REFRESH);
         period_checks = (step == REFRESH);
-        repeat_round  = (step == REFRESH) && (rounds_left != REFRESH_ROUNDS);
+        repeat_round  = (step == REFRESH) && receive_part && (rounds_left != REFRESH_ROUNDS);
     end
 
     assign status = {1'b0, sub_step, timed_out, idle_mode, step == TRAFFIC, cal_fail, train_done,
@@ -367,13 +366,13 @@ module train_seq (
                                 end
                                 R_POST: sub_step <= R_RECEIVE;
                                 default: begin
-                                    stepping = ((receive_part ? vref_moved : phase_moved) & lane_enable) != 8'd0;
-                                    if (stepping && rounds_left > 6'd1)
-                                        rounds_left <= rounds_left - 6'd1;
-                                    else if (!receive_part) begin
+                                    stepping = (vref_moved & lane_enable) != 8'd0;
+                                    if (!receive_part) begin
                                         receive_part <= 1'b1;
                                         rounds_left  <= REFRESH_ROUNDS;
-                                    end else begin
+                                    end else if (stepping && rounds_left > 6'd1)
+                                        rounds_left <= rounds_left - 6'd1;
+                                    else begin
                                         receive_part <= 1'b0;
                                         step         <= TRAFFIC;
                                         kick         <= 1'b0;

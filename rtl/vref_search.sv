@@ -7,7 +7,7 @@ module vref_search (
     input  logic        rst_n,
     input  logic        start,
     input  logic        track,          // one step inside each edge instead of a sweep
-    input  logic        repeat_round,   // a later round of the same window: steps only
+    input  logic        repeat_round,   // a later round of the same window, one-sided steps only
     input  logic [5:0]  span,
     input  logic [95:0] vref_codes,
     output logic        meas_start,
