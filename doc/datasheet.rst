@@ -931,7 +931,7 @@ After reset the controller waits in step 0 with the current stages off and the c
 9.4 Refresh, idle and cal-fail
 ------------------------------
 
-In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, one phase check and one reference check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A reference check probes every slicer one code inside each end of the span that step 5 found, in the same way, and moves the reference and its span one code toward the side that still passes. When both probes fail, the span is narrowed by one code at each end. The phase check runs again while a phase still steps, and so does the reference check while a reference still steps, up to four rounds each in one window, so a code that the aggressors' new alignment has left near an edge is brought back inside in the same window rather than one code a window. Every probe of a refresh window counts errors over eight times CHECK_WORDS (32 words at the default). Each slicer then sees 128 samples, which cover every position of the 127-symbol PRBS7 period, because the four phases step through the period four symbols at a time. Shorter probes can miss the one data pattern that fails at an edge. A sequence takes 760 to 2,800 words at tt in the ramp case and completes even if the window closes first.
+In traffic, each rising edge of refresh_window runs one refresh sequence on every enabled lane: one ZQ step for each count, one level step (TAPEN low while the levels are read), the post codes, one phase check and one reference check. A count moves by one when its reading is more than one count's reading step away from its target, and a level code moves by one when its error exceeds one count. A phase check probes each phase one code inside each end of its error-free span and moves the code and the span one code toward the side that still passes; when both probes fail, it searches outward from the present code for both ends and takes their centre. A reference check probes every slicer one code inside each end of the span that step 5 found, in the same way, and moves the reference and its span one code toward the side that still passes. When both probes fail, the span is narrowed by one code at each end. The reference check runs again while a reference still steps, up to four rounds in one window, so a reference that the aggressors' new alignment has left near an edge is brought back inside in the same window rather than one code a window. In a later round a reference whose probes both fail is left alone, so a span is narrowed and a lost window counted once a window. The phase check runs once, because repeated one-sided steps under jitter walk a phase away from its centre. Every probe of a refresh window counts errors over eight times CHECK_WORDS (32 words at the default). Each slicer then sees 128 samples, which cover every position of the 127-symbol PRBS7 period, because the four phases step through the period four symbols at a time. Shorter probes can miss the one data pattern that fails at an edge. In the ramp case at tt a sequence and the 24 words of traffic after it take 678 to 1,787 words. A sequence completes even if the window closes first.
 
 A count may move 4 counts and a level code 8 codes from its trained value. A step that would go further, or a sixteenth window in a row that asks for a move in the same direction, freezes that loop and raises cal_fail; the codes then stay where they are. A phase code that would leave 0 to 127, or a phase whose present code fails in an outward search, raises cal_fail as well. A reference may move 8 codes from the value that step 5 or the last idle exit set. A step beyond that, or a sixteenth window in a row in which both probes fail on a span already narrowed to the reference itself, freezes that reference and raises cal_fail, and LANE_STATUS bit 3 shows it.
 
@@ -983,7 +983,7 @@ The table below gives the cases and their results in a run of the logic bench al
    * - phase_outward
      - tt, the same run, Plant jitter raised from 0.5 to 4 ps rms before three windows
      - one window searches outward (at least two probes longer than the shortest); no cal_fail and no phase moved by more than 4 codes
-     - pass, windows of 1,174, 1,014 and 1,014 words
+     - pass, windows of 969, 930 and 1,752 words
    * - idle_exit_65c
      - tt, trained at 25 C, idle with three windows while the Plant moves to 65 C
      - 256 words of traffic after exit with no error and no cal_fail
@@ -1047,7 +1047,7 @@ The codes that training found in the same run are given below.
      - 8, 6, 3, 0
      - 53, 55, 53, 56 at 46
 
-The bench prints failures = 0, cal_fail_flagged = 1 and unknown_outputs = 0, with 18 cases and 19 outputs checked over 64 words by the reset test. It took 382 s in the CI run of 3450c86 (bash .ci/run on a clean clone) and 625 CPU s run alone with the longer refresh probes, about 35 s a case on average. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, five cases fail (refresh_idle, phase_outward, rzq_open, ramp_0_100c and decision_streak), because a C1 or C2 step freezes the level loop and raises cal_fail early, and cal_fail_flagged falls to 0 (``signoff sim signoff/segboostdq.toml logic`` on the patched copy), while the same bench without the patch passes every case. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
+The bench prints failures = 0, cal_fail_flagged = 1 and unknown_outputs = 0, with 18 cases and 19 outputs checked over 64 words by the reset test. It took 382 s in the CI run of 3450c86 (bash .ci/run on a clean clone) and 693 CPU s run alone with the longer refresh probes, about 38 s a case on average. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, five cases fail (refresh_idle, phase_outward, rzq_open, ramp_0_100c and decision_streak), because a C1 or C2 step freezes the level loop and raises cal_fail early, and cal_fail_flagged falls to 0 (``signoff sim signoff/segboostdq.toml logic`` on the patched copy), while the same bench without the patch passes every case. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
 
 .. figure:: training_trace.png
    :width: 90 %

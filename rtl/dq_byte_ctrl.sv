@@ -446,7 +446,7 @@ module dq_byte_ctrl (
             .rst_n      (rst_word_n),
             .start      (vref_start[l]),
             .track      (vref_track),
-            .repeat_round(repeat_round),
+            .repeat_round (repeat_round),
             .span       (vref_span),
             .vref_codes (vref[96*l +: 96]),
             .meas_start (vref_meas),
