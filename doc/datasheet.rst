@@ -1313,7 +1313,7 @@ The ``model`` bench builds its own model set at the corner, then runs the byte c
      - 0
      - 0
    * - Bench CPU time
-     - 304 s
+     - 395 s
      - 469 s
      - 443 s
      - 519 s

@@ -526,4 +526,4 @@ The explanation of section 8.13 did not hold. The probes of a refresh window and
 
 Every probe of a refresh window now counts over eight times CHECK_WORDS, 128 samples a slicer, which cover the whole period. Training and idle exit keep their windows, so the first training gives the same codes at all four corners. The ramp then made no error, with at least 1.3 mV of noise-free margin on every slicer at each window's alignment, but the same case with Plant seed 4 made 1 error in the window at 41 C. There the lower edge of slicer 5 had moved up by 7 codes at the new alignment, and one step a window left its reference a code below that edge. The reference check of a window now repeats while a reference still steps, up to four rounds. In a later round a reference whose probes both fail is left alone, so a span is narrowed and a lost window counted once a window, as before. Repeating the phase check as well was tried and dropped, because with 4 ps of jitter the repeated one-sided steps walked phase 3 five codes from its centre and phase_outward failed (logic bench, 17 of 18). The ramp then makes no error at seeds 1 to 4 (14,784 decisions each), the smallest margin is 1.9 mV at seed 1 and 2.5 mV at seed 4 (from -0.4 mV), and a window with its 24 words of traffic takes 678 to 1,787 words against 610 to 1,241 before. Over all 127 alignments the final codes still leave some slicers up to 5.2 mV short, so they fit the alignment that the window probed, and a change of alignment between windows is only followed in the next window. Logic bench, 18 cases, 18 pass (``signoff sim signoff/segboostdq.toml logic``), and ramp_0_100c with seeds 2 to 4 on a scratch copy of the bench.
 
-The model bench's ramp at tt gives no error either (ramp_errors 0, ramp_level_ratio_min 0.984, idle exit without error). The same Yosys command as in section 8.8 gives 209,619 cells with 17,865 flip-flops and no latch, 789 cells and 24 flip-flops more than before (one timer bit and two step flags a lane).
+The model bench's ramp at tt gives no error either (ramp_errors 0, ramp_level_ratio_min 0.984, idle exit without error). The same Yosys command as in section 8.8 gives 210,101 cells with 17,857 flip-flops and no latch, 1,271 cells and 16 flip-flops more than before (one timer bit and one step flag a lane).
