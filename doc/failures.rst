@@ -429,7 +429,7 @@ Three attempts led there, each a ``training.idle_exit`` run on the committed set
 
 With references tracked in refresh windows on probes of CHECK_WORDS (16 samples a slicer), the 0 to 100 C ramp at tt gave 2 errors in 14,784 decisions, against 7 before, and the phase codes trailed the eye. At 22 C a sweep of the Plant with that window's codes (scratch, 96 samples a code) put three phases 4 to 5 codes above the centre of their error-free spans, because spans measured on 16 samples reach past the edges of longer runs and a probe one code inside them keeps passing until the eye has moved by that excess. In the same run the outward-search case stopped searching, since 4 to 10 ps of jitter rarely failed both 16-sample probes in one window. Steps 5 and 6 and every tracking probe now count over four times CHECK_WORDS. The outward search runs again (one window of 822 words against 616 and 620) and the ramp gives 1 error in 14,784 decisions, in the window at 52 C. Logic bench, 18 cases, 17 pass.
 
-With the codes of that window the Plant makes no error in 12,000 samples a slicer, and its smallest margin at one alignment of data and aggressors is 4.7 mV (scratch, noise and jitter off). The bench's Plant advances its aggressors through the words of a refresh window that it does not receive, so each window meets the data at another alignment. Over all 127 alignments the smallest margin of slicer 6 (phase 2, lower eye) is -1.4 mV, with its reference 2.5 codes above the centre of its span and phase 2 two codes late. The probes see one alignment per window, so they cannot centre on the worst one. Not resolved.
+With the codes of that window the Plant makes no error in 12,000 samples a slicer, and its smallest margin at one alignment of data and aggressors is 4.7 mV (scratch, noise and jitter off). The bench's Plant advances its aggressors through the words of a refresh window that it does not receive, so each window meets the data at another alignment. Over all 127 alignments the smallest margin of slicer 6 (phase 2, lower eye) is -1.4 mV, with its reference 2.5 codes above the centre of its span and phase 2 two codes late. The probes see one alignment per window, so they cannot centre on the worst one. Section 18.1 gives the cause that the replay showed later, and its fix.
 
 9 Block run cost
 ================
@@ -606,3 +606,14 @@ The model bench took 344 CPU s at tt in the CI run against the plan's 3 CPU minu
 ----------------------------
 
 Of the 16 block runs only the current run held a point that no model equation reads: the model takes the sink's Early voltage, headroom knee and branch map from the temperature of the step runs alone, but the run at the other temperature made the four map operating points and the 21-point sweep as well. That run now makes the push and the four sink codes only, 3.6 against 8.0 CPU s at tt. Every other run feeds the model at its length: the launch run's TX minimum, the strobe run's fifth frame, the pulse run's two 1.5 ns windows, the five phase codes and the slicer's 24 edges. The model sets of the bench at tt and ss_hot are the same before and after in every number but the run notes and CPU seconds. Model bench at tt and ss_hot, schematic.
+18 Ramp tracking, third attempt
+===============================
+
+18.1 Refresh probes that covered half of the PRBS7 period
+---------------------------------------------------------
+
+The explanation of section 8.13 did not hold. The probes of a refresh window and the traffic after it meet the Plant's aggressors at one alignment, because the Plant receives every word from the window's phase check on. A replay of the Plant with the codes, temperature and data history of each window of the ramp, noise and jitter off, gave the cause (scratch, all 127 alignments of the aggressors). In the window at 52 C, slicer 6 failed at exactly one of the 127 positions of the PRBS7 period, at that window's own alignment, by 2.1 mV. Its reference (125) lay two codes above its error-free span of 116 to 123, and phase 2 (code 67) three codes past its span of 55 to 64. A probe over four times CHECK_WORDS gives a slicer 64 samples, half of the positions that its phase sees, so both inner probes had passed without meeting the failing pattern.
+
+Every probe of a refresh window now counts over eight times CHECK_WORDS, 128 samples a slicer, which cover the whole period. Training and idle exit keep their windows, so the first training gives the same codes at all four corners. The ramp then made no error, with at least 1.3 mV of noise-free margin on every slicer at each window's alignment, but the same case with Plant seed 4 made 1 error in the window at 41 C. There the lower edge of slicer 5 had moved up by 7 codes at the new alignment, and one step a window left its reference a code below that edge. The reference check of a window now repeats while a reference still steps, up to four rounds. In a later round a reference whose probes both fail is left alone, so a span is narrowed and a lost window counted once a window, as before. Repeating the phase check as well was tried and dropped, because with 4 ps of jitter the repeated one-sided steps walked phase 3 five codes from its centre and phase_outward failed (logic bench, 17 of 18). The ramp then makes no error at seeds 1 to 4 (14,784 decisions each), the smallest margin is 1.9 mV at seed 1 and 2.5 mV at seed 4 (from -0.4 mV), and a window with its 24 words of traffic takes 678 to 1,787 words against 610 to 1,241 before. Over all 127 alignments the final codes still leave some slicers up to 5.2 mV short, so they fit the alignment that the window probed, and a change of alignment between windows is only followed in the next window. Logic bench, 18 cases, 18 pass (``signoff sim signoff/segboostdq.toml logic``), and ramp_0_100c with seeds 2 to 4 on a scratch copy of the bench.
+
+The model bench's ramp at tt gives no error either (ramp_errors 0, ramp_level_ratio_min 0.984, idle exit without error). The same Yosys command as in section 8.8 gives 210,101 cells with 17,857 flip-flops and no latch, 1,271 cells and 16 flip-flops more than before (one timer bit and one step flag a lane).

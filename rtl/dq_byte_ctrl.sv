@@ -108,9 +108,9 @@ module dq_byte_ctrl (
     logic [1:0] zq_mode, level_mode, phase_mode;
     logic [7:0] zq_done, level_done, offset_done, symbol_done, phase_done, vref_done, check_done;
     logic [7:0] zq_fail, level_fail, offset_fail, symbol_fail, phase_fail, vref_fail, check_fail;
-    logic [7:0] phase_centred, vref_centred;
-    logic       vref_track;
-    logic       lane_tapen, lane_cm_en, traffic, long_checks, exit_unsettled;
+    logic [7:0] phase_centred, vref_centred, vref_moved;
+    logic       vref_track, repeat_round;
+    logic       lane_tapen, lane_cm_en, traffic, long_checks, period_checks, exit_unsettled;
 
     regs registers (
         .clk               (clk_word),
@@ -187,6 +187,7 @@ module dq_byte_ctrl (
         .check_done     (check_done),  .check_fail  (check_fail),
         .phase_centred  (phase_centred),
         .vref_centred   (vref_centred),
+        .vref_moved     (vref_moved),
         .zq_start       (zq_start),
         .zq_mode        (zq_mode),
         .level_start    (level_start),
@@ -197,11 +198,13 @@ module dq_byte_ctrl (
         .phase_mode     (phase_mode),
         .vref_start     (vref_start),
         .vref_track     (vref_track),
+        .repeat_round   (repeat_round),
         .check_start    (check_start),
         .tapen          (lane_tapen),
         .cm_en          (lane_cm_en),
         .traffic        (traffic),
         .long_checks    (long_checks),
+        .period_checks  (period_checks),
         .train_done     (train_done),
         .cal_fail       (cal_fail),
         .exit_unsettled (exit_unsettled),
@@ -367,6 +370,7 @@ module dq_byte_ctrl (
             .expect_zero    (offset_hold),
             .start          (meas_start),
             .long_window    (check_start[l] | final_check | long_checks),
+            .period_window  (period_checks),
             .settle_words   (rx_settle),
             .window_words   (check_words),
             .traffic_enable (traffic),
@@ -442,6 +446,7 @@ module dq_byte_ctrl (
             .rst_n      (rst_word_n),
             .start      (vref_start[l]),
             .track      (vref_track),
+            .repeat_round (repeat_round),
             .span       (vref_span),
             .vref_codes (vref[96*l +: 96]),
             .meas_start (vref_meas),
@@ -450,6 +455,7 @@ module dq_byte_ctrl (
             .vref_we    (centre_vref_we),
             .vref_wd    (centre_vref_wd),
             .centred    (vref_centred[l]),
+            .moved      (vref_moved[l]),
             .frozen     (vref_frozen),
             .done       (vref_done[l]),
             .fail       (vref_fail[l])
