@@ -10,8 +10,11 @@
 * The dummy capacitors give the three lighter buses the main m bus's gate
 * load, so that all four predrivers see one load and keep the same delay.
 
-* D input of one sst_slice: charge of a full-swing edge at tt over vdd
-.param cslice_d = 0.76f
+* D input of one sst_slice: charge of a full-swing edge at tt over vdd.
+* An enabled slice takes 0.54 fF and a disabled one 0.34 fF, because only
+* an enabled slice's gate nodes swing against D. 0.48 fF matches the main m
+* bus's mix of both at the trained counts of tt, ss_hot and ff_cold to 0.7 fF.
+.param cslice_d = 0.48f
 
 .subckt tx_driver VDD VDDQ VSS MM ML PM PL CMM CML CPM CPL CMENM CMENP IREF ENPU0 ENPU1 ENPU2 ENPU3
 + ENPU4 ENPU5 ENPU6 ENPU7 ENPU8 ENPU9 ENPU10 ENPU11 ENPU12 ENPU13 ENPU14 ENPU15 ENPU16 ENPU17 ENPU18
