@@ -515,3 +515,48 @@ The slicer bench's untrimmed search failed in the same way at ss, 0 C and 0.735 
 ----------------------------------------------
 
 At ss, 100 C and 0.665 V with rscale and cscale at 0.85, the driver's output impedance spans 46.16 to 56.13 ohm over the four levels, against 45 to 55 ohm, with the codes trained at that crossing. With 15 % less series resistance in every slice, the ZQ loop turns on fewer slices against the external reference (49 pull-up slices against 59 at ss_hot), each slice's transistors carry a larger share of its impedance, and the spread over the levels grows from at most 5.5 ohm at the locked corners to 10 ohm, with levels 1 and 2 highest (56.13 and 54.35 ohm). Not mended in this release; the case is listed in ``signoff/pending``. ``make crossed``, driver bench, crossing ss_rc_fast, schematic.
+
+15 Transmit edges, third pass
+=============================
+
+15.1 No rise and fall split in the slices
+-----------------------------------------
+
+The driver bench at tt reads rising transitions about 2.5 ps early and falling ones 2.5 ps late (section 13.3), so the slice's gate logic was timed first. In a copy of the driver transient at tt (codes of the CI run, probes on slice 0 of the main m bus and slice 32 of the main l bus), the gate nodes cross 50 % at the following times after the bus. With the bus rising, GPU falls after 8.8 ps (pull-up on through the NAND stack) and GPD falls after 14.6 ps (pull-down off through its 1-fin NMOS). With the bus falling, GPD rises after 7.4 ps (pull-down on through the NOR stack) and GPU rises after 20.4 ps (pull-up off through its 1-fin PMOS). The predriver takes 24.7 ps rising and 25.1 ps falling from the qmux output. The two turn-on edges lie within 1.4 ps of each other and only the turn-off edges differ, and the pad does not show it: 0 to 3 crossed 19.5 and 20.1 ps after the buses and 3 to 0 crossed 19.8 ps.
+
+A unit deck confirmed this. Two predrivers driven from bench buffers carry 31 and 16 enabled slices (main l with 16 dummy loads as in tx_driver), the pad sits on 50 ohm to VDDQ and 200 fF, and the 40 counted PRBS7 symbols of the driver bench are sent at 16 GBd. Its rising classes average 0.1 ps early and its falling ones 0.1 ps late. The driver bench at tt with every current-stage code at zero gave nearly the same classes as with the trained codes (spread 10.60 ps against 10.04, ``python3 benches/driver.py --codes`` with the codes of the CI run), so the current stage does not make the split either. The slice and predriver sizes were therefore kept.
+
+The bench's class means hold two or three edges each and carry the slot skew of qmux: the three 2 to 3 edges all fall in slot 0, the earliest slot. With each class corrected by the mean of its edges' slots, the rising classes at tt average 1.1 ps early and the falling ones 1.1 ps late, and the largest terms are 1 to 0 (+5.7 ps, two edges, one of them the first counted edge) and 1 to 2 (-3.4 ps). These two move in opposite directions when the l plane lags the m plane, which section 15.2 takes up.
+
+15.2 Bus dummies heavier than the slices they stand for
+-------------------------------------------------------
+
+The dummy capacitors of the main l, post m and post l buses stood for 0.76 fF a missing slice. A slice's D takes 0.54 fF over a full-swing edge when enabled and 0.34 fF when disabled, because only an enabled slice's gate nodes swing against D (tt, pad held at 0.49 V, charge integrated at D). The main l bus therefore carried 3.5 fF too much, post m 4.8 fF and post l 5.9 fF, and in the copy of the driver transient the gate nodes of the l plane switched 1.2 to 1.7 ps after those of the m plane, while the two qmux outputs switched within 0.4 ps of each other. In the unit deck the l bus lagged by 1.1 ps and spread the twelve classes over 4.81 ps, with 1 to 0 at +2.1 ps, 0 to 1 at +1.6, 1 to 2 at -2.0 and 2 to 1 at -2.7. With 0.50 fF a dummy slice the same deck spread them over 2.14 ps. cslice_d is now 0.48 fF, which matches the main m bus's mix of enabled and disabled slices at the trained counts of tt, ss_hot and ff_cold within 0.7 fF on the main l bus.
+
+The driver bench figures moved little, since the slot skew and the history of the few edges in each class dominate them. The table below compares the CI run with the driver bench on this change (``signoff sim signoff/segboostdq.toml driver --corner CORNER``, schematic, trained codes, the same codes as in the CI run at every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge spread (ps), CI run / change
+     - Slot skew (ps), CI run / change
+     - Level error (mV), CI run / change
+   * - tt
+     - 10.04 / 10.25
+     - 5.80 / 6.09
+     - 3.46 / 2.74
+   * - ss_hot
+     - 15.04 / 15.50
+     - 7.91 / 8.69
+     - 3.76 / 4.00
+   * - ss_cold
+     - 13.01 / 13.01
+     - 7.03 / 7.42
+     - 4.13 / 3.32
+   * - ff_cold
+     - 14.31 / 14.27
+     - 7.94 / 7.94
+     - 2.86 / 2.96
+
+Every figure counts 30 edges in 12 classes and 36 symbols. The spread with each slot's mean taken out went from 9.08 to 8.38 ps at tt, and the pad latency from 91.9 to 91.4 ps (``python3 benches/driver.py --codes`` with the codes of the CI run before the change). Swing, level ratio and output impedance did not move (47.26 to 52.77 ohm over the four corners). At ss_hot the slot-corrected classes still put 1 to 0 at +8.0 ps and 1 to 2 at -5.7 ps. The slot skew is qmux's (section 13.1), and the edge spread will not reach 3 ps while it stands. The model's pulse deck still loads its predriver buses with 0.76 fF a slice, 7 to 9 fF more than the slices of tx_driver, which puts its slice pulses an estimated 2 ps late.
