@@ -526,7 +526,7 @@ The driver bench at tt reads rising transitions about 2.5 ps early and falling o
 
 A unit deck confirmed this. Two predrivers driven from bench buffers carry 31 and 16 enabled slices (main l with 16 dummy loads as in tx_driver), the pad sits on 50 ohm to VDDQ and 200 fF, and the 40 counted PRBS7 symbols of the driver bench are sent at 16 GBd. Its rising classes average 0.1 ps early and its falling ones 0.1 ps late. The driver bench at tt with every current-stage code at zero gave nearly the same classes as with the trained codes (spread 10.60 ps against 10.04, ``python3 benches/driver.py --codes`` with the codes of the CI run), so the current stage does not make the split either. The slice and predriver sizes were therefore kept.
 
-The bench's class means hold two or three edges each and carry the slot skew of qmux: the three 2 to 3 edges all fall in slot 0, the earliest slot. With each class corrected by the mean of its edges' slots, the rising classes at tt average 1.1 ps early and the falling ones 1.1 ps late, and the largest terms are 1 to 0 (+5.7 ps, two edges, one of them the first counted edge) and 1 to 2 (-3.4 ps). These two move in opposite directions when the l plane lags the m plane, which section 15.2 takes up.
+The bench's class means hold two or three edges each and carry the slot skew of qmux: the three 2 to 3 edges all fall in slot 0, the earliest slot. With each class corrected by the mean of its edges' slots, the rising classes at tt average 1.1 ps early and the falling ones 1.1 ps late, and the largest terms are 1 to 0 (+5.7 ps over two edges, section 15.3) and 1 to 2 (-3.4 ps). These two move in opposite directions when the l plane lags the m plane, which section 15.2 takes up.
 
 15.2 Bus dummies heavier than the slices they stand for
 -------------------------------------------------------
@@ -560,3 +560,10 @@ The driver bench figures moved little, since the slot skew and the history of th
      - 2.86 / 2.96
 
 Every figure counts 30 edges in 12 classes and 36 symbols. The spread with each slot's mean taken out went from 9.08 to 8.38 ps at tt, and the pad latency from 91.9 to 91.4 ps (``python3 benches/driver.py --codes`` with the codes of the CI run before the change). Swing, level ratio and output impedance did not move (47.26 to 52.77 ohm over the four corners). At ss_hot the slot-corrected classes still put 1 to 0 at +8.0 ps and 1 to 2 at -5.7 ps. The slot skew is qmux's (section 13.1), and the edge spread will not reach 3 ps while it stands. The model's pulse deck still loads its predriver buses with 0.76 fF a slice, 7 to 9 fF more than the slices of tx_driver, which puts its slice pulses an estimated 2 ps late.
+
+The lane at ss_hot with this change made no bit error in 254 bits and gave eyes of 45.62, 44.13 and 47.26 mV and 0.359, 0.406 and 0.438 UI, against 44.61, 44.41 and 48.11 mV and 0.359, 0.422 and 0.438 UI in the CI run, with a model agreement of 8.7 % and 0.235 pJ/bit. The smallest eye is 0.28 mV lower than before. Shown by ``signoff sim signoff/segboostdq.toml lane --corner ss_hot``, schematic, trained codes (1,703 CPU seconds, 1,512 of them in ngspice).
+
+15.3 Small pad steps behind large ones
+--------------------------------------
+
+A copy of the driver bench at tt that kept its edges (codes of the CI run, bus dummies at 0.48 fF) shows which edges set the spread. With the post tap on, the pad moves by only 53 to 66 mV on three of the 30 edges (1 to 0 at symbols 1 and 8, 2 to 3 at symbol 4), against 140 mV for a level step, because the post tap takes back part of the symbol before. Each follows a large step (3 to 1 of 294 mV before symbol 8), whose settling still moves the pad while the small step crosses its midpoint. The 1 to 0 edge at symbol 8 crosses 7.4 ps after the mean of all edges and the 2 to 3 edge at symbol 4 crosses 8.8 ps before it, and these two alone span 16 ps. With two or three edges to a class, such edges move their class means by several picoseconds, whatever the slices do. Scratch run of ``python3 benches/driver.py --codes`` with the edge list printed.
