@@ -617,3 +617,55 @@ The explanation of section 8.13 did not hold. The probes of a refresh window and
 Every probe of a refresh window now counts over eight times CHECK_WORDS, 128 samples a slicer, which cover the whole period. Training and idle exit keep their windows, so the first training gives the same codes at all four corners. The ramp then made no error, with at least 1.3 mV of noise-free margin on every slicer at each window's alignment, but the same case with Plant seed 4 made 1 error in the window at 41 C. There the lower edge of slicer 5 had moved up by 7 codes at the new alignment, and one step a window left its reference a code below that edge. The reference check of a window now repeats while a reference still steps, up to four rounds. In a later round a reference whose probes both fail is left alone, so a span is narrowed and a lost window counted once a window, as before. Repeating the phase check as well was tried and dropped, because with 4 ps of jitter the repeated one-sided steps walked phase 3 five codes from its centre and phase_outward failed (logic bench, 17 of 18). The ramp then makes no error at seeds 1 to 4 (14,784 decisions each), the smallest margin is 1.9 mV at seed 1 and 2.5 mV at seed 4 (from -0.4 mV), and a window with its 24 words of traffic takes 678 to 1,787 words against 610 to 1,241 before. Over all 127 alignments the final codes still leave some slicers up to 5.2 mV short, so they fit the alignment that the window probed, and a change of alignment between windows is only followed in the next window. Logic bench, 18 cases, 18 pass (``signoff sim signoff/segboostdq.toml logic``), and ramp_0_100c with seeds 2 to 4 on a scratch copy of the bench.
 
 The model bench's ramp at tt gives no error either (ramp_errors 0, ramp_level_ratio_min 0.984, idle exit without error). The same Yosys command as in section 8.8 gives 210,101 cells with 17,857 flip-flops and no latch, 1,271 cells and 16 flip-flops more than before (one timer bit and one step flag a lane).
+
+19 Transmit edges, third pass
+=============================
+
+19.1 No rise and fall split in the slices
+-----------------------------------------
+
+The driver bench at tt reads rising transitions about 2.5 ps early and falling ones 2.5 ps late (section 13.3), so the slice's gate logic was timed first. In a copy of the driver transient at tt (codes of the CI run, probes on slice 0 of the main m bus and slice 32 of the main l bus), the gate nodes cross 50 % at the following times after the bus. With the bus rising, GPU falls after 8.8 ps (pull-up on through the NAND stack) and GPD falls after 14.6 ps (pull-down off through its 1-fin NMOS). With the bus falling, GPD rises after 7.4 ps (pull-down on through the NOR stack) and GPU rises after 20.4 ps (pull-up off through its 1-fin PMOS). The predriver takes 24.7 ps rising and 25.1 ps falling from the qmux output. The two turn-on edges lie within 1.4 ps of each other and only the turn-off edges differ, and the pad does not show it: 0 to 3 crossed 19.5 and 20.1 ps after the buses and 3 to 0 crossed 19.8 ps.
+
+A unit deck confirmed this. Two predrivers driven from bench buffers carry 31 and 16 enabled slices (main l with 16 dummy loads as in tx_driver), the pad sits on 50 ohm to VDDQ and 200 fF, and the 40 counted PRBS7 symbols of the driver bench are sent at 16 GBd. Its rising classes average 0.1 ps early and its falling ones 0.1 ps late. The driver bench at tt with every current-stage code at zero gave nearly the same classes as with the trained codes (spread 10.60 ps against 10.04, ``python3 benches/driver.py --codes`` with the codes of the CI run), so the current stage does not make the split either. The slice and predriver sizes were therefore kept.
+
+The bench's class means hold two or three edges each and carry the slot skew of qmux: the three 2 to 3 edges all fall in slot 0, the earliest slot. With each class corrected by the mean of its edges' slots, the rising classes at tt average 1.1 ps early and the falling ones 1.1 ps late, and the largest terms are 1 to 0 (+5.7 ps over two edges, section 19.3) and 1 to 2 (-3.4 ps). These two move in opposite directions when the l plane lags the m plane, which section 19.2 takes up.
+
+19.2 Bus dummies heavier than the slices they stand for
+-------------------------------------------------------
+
+The dummy capacitors of the main l, post m and post l buses stood for 0.76 fF a missing slice. A slice's D takes 0.54 fF over a full-swing edge when enabled and 0.34 fF when disabled, because only an enabled slice's gate nodes swing against D (tt, pad held at 0.49 V, charge integrated at D). The main l bus therefore carried 3.5 fF too much, post m 4.8 fF and post l 5.9 fF, and in the copy of the driver transient the gate nodes of the l plane switched 1.2 to 1.7 ps after those of the m plane, while the two qmux outputs switched within 0.4 ps of each other. In the unit deck the l bus lagged by 1.1 ps and spread the twelve classes over 4.81 ps, with 1 to 0 at +2.1 ps, 0 to 1 at +1.6, 1 to 2 at -2.0 and 2 to 1 at -2.7. With 0.50 fF a dummy slice the same deck spread them over 2.14 ps. cslice_d is now 0.48 fF, which matches the main m bus's mix of enabled and disabled slices at the trained counts of tt, ss_hot and ff_cold within 0.7 fF on the main l bus.
+
+The driver bench figures moved little, since the slot skew and the history of the few edges in each class dominate them. The table below compares the CI run with the driver bench on this change (``signoff sim signoff/segboostdq.toml driver --corner CORNER``, schematic, trained codes, the same codes as in the CI run at every corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Edge spread (ps), CI run / change
+     - Slot skew (ps), CI run / change
+     - Level error (mV), CI run / change
+   * - tt
+     - 10.04 / 10.25
+     - 5.80 / 6.09
+     - 3.46 / 2.74
+   * - ss_hot
+     - 15.04 / 15.50
+     - 7.91 / 8.69
+     - 3.76 / 4.00
+   * - ss_cold
+     - 13.01 / 13.01
+     - 7.03 / 7.42
+     - 4.13 / 3.32
+   * - ff_cold
+     - 14.31 / 14.27
+     - 7.94 / 7.94
+     - 2.86 / 2.96
+
+Every figure counts 30 edges in 12 classes and 36 symbols. The spread with each slot's mean taken out went from 9.08 to 8.38 ps at tt, and the pad latency from 91.9 to 91.4 ps (``python3 benches/driver.py --codes`` with the codes of the CI run before the change). Swing, level ratio and output impedance did not move (47.26 to 52.77 ohm over the four corners). At ss_hot the slot-corrected classes still put 1 to 0 at +8.0 ps and 1 to 2 at -5.7 ps. The slot skew is qmux's (section 13.1), and the edge spread will not reach 3 ps while it stands. The model's pulse deck still loads its predriver buses with 0.76 fF a slice, 7 to 9 fF more than the slices of tx_driver, which puts its slice pulses an estimated 2 ps late.
+
+The lane at ss_hot with this change made no bit error in 254 bits and gave eyes of 45.62, 44.13 and 47.26 mV and 0.359, 0.406 and 0.438 UI, against 44.61, 44.41 and 48.11 mV and 0.359, 0.422 and 0.438 UI in the CI run, with a model agreement of 8.7 % and 0.235 pJ/bit. The smallest eye is 0.28 mV lower than before. Shown by ``signoff sim signoff/segboostdq.toml lane --corner ss_hot``, schematic, trained codes (1,703 CPU seconds, 1,512 of them in ngspice).
+
+19.3 Small pad steps behind large ones
+--------------------------------------
+
+A copy of the driver bench at tt that kept its edges (codes of the CI run, bus dummies at 0.48 fF) shows which edges set the spread. With the post tap on, the pad moves by only 53 to 66 mV on three of the 30 edges (1 to 0 at symbols 1 and 8, 2 to 3 at symbol 4), against 140 mV for a level step, because the post tap takes back part of the symbol before. Each follows a large step (3 to 1 of 294 mV before symbol 8), whose settling still moves the pad while the small step crosses its midpoint. The 1 to 0 edge at symbol 8 crosses 7.4 ps after the mean of all edges and the 2 to 3 edge at symbol 4 crosses 8.8 ps before it, and these two alone span 16 ps. With two or three edges to a class, such edges move their class means by several picoseconds, whatever the slices do. Scratch run of ``python3 benches/driver.py --codes`` with the edge list printed.
