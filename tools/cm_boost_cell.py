@@ -4,10 +4,10 @@
 # ------------------------------------------------------------------------------
 """Write cells/cm_boost.sch, the three-branch current stage.
 
-The cell is regular (three branches of six binary bits, each with a sink and
-a push), so its schematic is drawn from the table below rather than by hand.
-Run it after a sizing change, then `python3 tools/draw_symbol.py cm_boost` if
-the pins moved, and `make cells`.
+The cell is regular (three branches of six binary bits), so its schematic is
+drawn from the table below rather than by hand. Run it after a sizing change,
+then `python3 tools/draw_symbol.py cm_boost` if the pins moved, and
+`make cells`.
 """
 
 import pathlib
@@ -15,29 +15,26 @@ import pathlib
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 BITS = 6
 BRANCHES = 3
+FULL = (1 << BITS) - 1
 
 # ------------------------------------------------------------------------------
 # Sizes
 # ------------------------------------------------------------------------------
 SINK_SOURCE = 32       # fins per LSB at VBN (cm_bias sets 2.5 uA a fin)
 PUSH_SOURCE = 16       # fins per LSB at VBP (5 uA a fin)
-SINK_SWITCH = 8        # fins per LSB, about 60 mV at 63 LSB
+SINK_SWITCH = 8        # fins per LSB of the branch switch, about 60 mV at 63 LSB
 PUSH_SWITCH = 4        # fins per LSB, pushes are small corrections
+SINK_PASS = 32          # fins per LSB of the static VBN pass
+PUSH_CODE = 8          # fins per LSB of the static push code switch
 
 CHAIN = [(3, 2), (6, 4), (16, 11)]   # input chain, (pmos, nmos) fins, as predrv's first stages
 SINK_SELECT = {2: (34, 12), 1: (24, 16), 0: (20, 16)}
 PUSH_SELECT = {2: (5, 8), 1: (5, 4), 0: (10, 4)}
 
-
-def sink_gate(bit):
-    """NOR2 pull-up pair and pull-down, sized like a slice's NOR (FO8 rising)."""
-    switch = SINK_SWITCH << bit
-    return max(1, round(switch / 6)), max(1, round(switch / 12))
-
-
-def push_gate(bit):
-    switch = PUSH_SWITCH << bit
-    return max(1, round(switch / 8)), max(1, round(switch / 6))
+# branch gates: the sums of the per-bit NOR2 and NAND3 of the 18-device bit,
+# so the selects see the same load and the switch the same fan-out
+SINK_GATE = (84, 42)
+PUSH_GATE = (32, 42)
 
 
 # ------------------------------------------------------------------------------
@@ -100,67 +97,64 @@ def devices():
     nmos("SEL0", "M2", "VSS", n, f"{n} fins: NOR2 pull-down")
     nmos("SEL0", "L2", "VSS", n, f"{n} fins: NOR2 pull-down")
 
-    # static enables
+    # static enable
     pmos("ENB", "EN", "VDD", 1, "1 fin: static")
     nmos("ENB", "EN", "VSS", 1, "1 fin: static", model="nmos_rvt")
+
     for k in range(BRANCHES):
         sign = f"B{k}_6"
-        pmos(f"PUSHB{k}", sign, "VDD", 1, "1 fin: static sign inverter", model="pmos_rvt")
-        nmos(f"PUSHB{k}", sign, "VSS", 1, "1 fin: static", model="nmos_rvt")
-        # SINKEN = EN and not push
-        pmos(f"SINKENX{k}", "ENB", "VDD", 1, "1 fin: static NOR2", model="pmos_rvt")
-        pmos(f"SINKEN{k}", sign, f"SINKENX{k}", 1, "1 fin: static NOR2", model="pmos_rvt")
-        nmos(f"SINKEN{k}", "ENB", "VSS", 1, "1 fin: static", model="nmos_rvt")
-        nmos(f"SINKEN{k}", sign, "VSS", 1, "1 fin: static", model="nmos_rvt")
-        # PUSHEN = EN and push
-        pmos(f"PUSHENX{k}", "ENB", "VDD", 1, "1 fin: static NOR2", model="pmos_rvt")
-        pmos(f"PUSHEN{k}", f"PUSHB{k}", f"PUSHENX{k}", 1, "1 fin: static NOR2", model="pmos_rvt")
-        nmos(f"PUSHEN{k}", "ENB", "VSS", 1, "1 fin: static", model="nmos_rvt")
-        nmos(f"PUSHEN{k}", f"PUSHB{k}", "VSS", 1, "1 fin: static", model="nmos_rvt")
 
-    # branches
-    for k in range(BRANCHES):
+        # sink switch gate: NOR3 of the select, ENB and the sign (high = push)
+        p, n = SINK_GATE
+        pmos(f"GNX{k}", "ENB", "VDD", 2 * p, f"{2 * p} fins: static, twice the data device so the stack of three rises like a NOR2")
+        pmos(f"GNY{k}", sign, f"GNX{k}", 2 * p, f"{2 * p} fins: static, same")
+        pmos(f"GN{k}", f"SELB{k}", f"GNY{k}", p, f"{p} fins: data next to the output, FO8 like a slice's NOR")
+        nmos(f"GN{k}", f"SELB{k}", "VSS", n, f"{n} fins: turns {SINK_SWITCH * FULL} switch fins off")
+        nmos(f"GN{k}", "ENB", "VSS", 1, "1 fin: holds a disabled branch off", model="nmos_rvt")
+        nmos(f"GN{k}", sign, "VSS", 1, "1 fin: holds a push-signed branch's sink off", model="nmos_rvt")
+
+        # push switch gate: NAND3 of the select, EN and the sign
+        p, n = PUSH_GATE
+        pmos(f"GP{k}", f"SEL{k}", "VDD", p, f"{p} fins: turns {PUSH_SWITCH * FULL} push fins off")
+        pmos(f"GP{k}", "EN", "VDD", 1, "1 fin: holds a disabled branch off", model="pmos_rvt")
+        pmos(f"GP{k}", sign, "VDD", 1, "1 fin: holds a sink-signed branch's push off", model="pmos_rvt")
+        nmos(f"GP{k}", f"SEL{k}", f"GPX{k}", n, f"{n} fins: data at the output end of the stack")
+        nmos(f"GPX{k}", "EN", f"GPY{k}", 2 * n, f"{2 * n} fins: static, wide so the stack stays fast")
+        nmos(f"GPY{k}", sign, "VSS", 2 * n, f"{2 * n} fins: static, same")
+
+        # branch switches, the only devices at the pad
+        fins = SINK_SWITCH * FULL
+        nmos("PAD", f"GN{k}", f"SX{k}", fins,
+             f"{fins} fins: sink switch of the branch, about 60 mV at full scale", model="nmos_slvt")
+        fins = PUSH_SWITCH * FULL
+        pmos("PAD", f"GP{k}", f"PX{k}", fins,
+             f"{fins} fins: push switch of the branch, corrections only", model="pmos_slvt", body="VDDQ")
+
+        # per bit: static code selection under the branch switches
         for j in range(BITS):
             code = f"B{k}_{j}"
             tag = f"{k}{j}"
             weight = 1 << j
 
-            # sink bit off unless the code bit is set and the sign is sink
-            pmos(f"SOFF{tag}", code, "VDD", 1, "1 fin: static NAND2", model="pmos_rvt")
-            pmos(f"SOFF{tag}", f"SINKEN{k}", "VDD", 1, "1 fin: static NAND2", model="pmos_rvt")
-            nmos(f"SOFF{tag}", code, f"SOFFX{tag}", 1, "1 fin: static", model="nmos_rvt")
-            nmos(f"SOFFX{tag}", f"SINKEN{k}", "VSS", 1, "1 fin: static", model="nmos_rvt")
+            pmos(f"BN{tag}", code, "VDD", 1, "1 fin: static bit inverter", model="pmos_rvt")
+            nmos(f"BN{tag}", code, "VSS", 1, "1 fin: static", model="nmos_rvt")
 
-            # sink switch gate: NOR2 of the branch select and the static bit
-            p, n = sink_gate(j)
-            pmos(f"GNX{tag}", f"SOFF{tag}", "VDD", p,
-                 f"{p} fins: static side of the stack, always on when enabled")
-            pmos(f"GN{tag}", f"SELB{k}", f"GNX{tag}", p,
-                 f"{p} fins: data next to the output, FO8 like a slice's NOR")
-            nmos(f"GN{tag}", f"SELB{k}", "VSS", n, f"{n} fins: turns {SINK_SWITCH * weight} switch fins off")
-            nmos(f"GN{tag}", f"SOFF{tag}", "VSS", 1, "1 fin: holds a disabled bit off")
-
-            # push switch gate: NAND3 of the branch select, the bit and the sign
-            p, n = push_gate(j)
-            pmos(f"GP{tag}", f"SEL{k}", "VDD", p, f"{p} fins: turns {PUSH_SWITCH * weight} push fins off")
-            pmos(f"GP{tag}", code, "VDD", 1, "1 fin: holds a disabled bit off", model="pmos_rvt")
-            pmos(f"GP{tag}", f"PUSHEN{k}", "VDD", 1, "1 fin: holds a sink-signed bit off", model="pmos_rvt")
-            nmos(f"GP{tag}", f"SEL{k}", f"GPX{tag}", n, f"{n} fins: data at the output end of the stack")
-            nmos(f"GPX{tag}", code, f"GPY{tag}", 2 * n, f"{2 * n} fins: static, wide so the stack stays fast")
-            nmos(f"GPY{tag}", f"PUSHEN{k}", "VSS", 2 * n, f"{2 * n} fins: static, same")
-
-            # sink and push cells
-            fins = SINK_SWITCH * weight
-            nmos("PAD", f"GN{tag}", f"SX{tag}", fins,
-                 f"{fins} fins: sink switch, about 60 mV at full scale", model="nmos_slvt")
+            # The sink bit is selected at the source's gate, which is VBN or
+            # VSS, because a code switch in the drain path adds its channel
+            # to the pad at level 0 and takes the headroom of the full scale.
+            fins = SINK_PASS * weight
+            nmos(f"SG{tag}", code, "VBN", fins,
+                 f"{fins} fins: static pass from VBN, keeps the gate quiet when the branch node jumps", model="nmos_slvt")
+            nmos(f"SG{tag}", f"BN{tag}", "VSS", 1, "1 fin: holds a cleared bit's source off", model="nmos_rvt")
             fins = SINK_SOURCE * weight
-            nmos(f"SX{tag}", "VBN", "VSS", fins,
+            nmos(f"SX{k}", f"SG{tag}", "VSS", fins,
                  f"{fins} fins: {weight} x 80 uA at constant VBN", model="nmos_slvt")
-            fins = PUSH_SWITCH * weight
-            pmos("PAD", f"GP{tag}", f"PX{tag}", fins,
-                 f"{fins} fins: push switch, corrections only", model="pmos_slvt", body="VDDQ")
+
+            fins = PUSH_CODE * weight
+            pmos(f"PX{k}", f"BN{tag}", f"PC{tag}", fins,
+                 f"{fins} fins: push code switch, drain side", model="pmos_slvt", body="VDDQ")
             fins = PUSH_SOURCE * weight
-            pmos(f"PX{tag}", "VBP", "VDDQ", fins,
+            pmos(f"PC{tag}", "VBP", "VDDQ", fins,
                  f"{fins} fins: {weight} x 80 uA at constant VBP", model="pmos_slvt", body="VDDQ")
     return rows
 
@@ -182,6 +176,11 @@ def schematic():
         "G {}", "K {}", "V {}", "S {}", "E {}",
         "T {cm_boost: three-branch push-pull current stage at the pad} -200 -260 0 0 0.3 0.3 {}",
         "T {drawn by tools/cm_boost_cell.py} -200 -230 0 0 0.2 0.2 {}",
+        "T {One sink and one push switch a branch are the only dynamic devices at the pad. "
+        "The static code picks each sink source by its gate (VBN through a wide pass, or VSS), "
+        "since a code switch in series with the source put its channel on the pad at level 0 "
+        "and cost 0.12 mA of full scale at ss_cold. The push keeps a drain-side code switch.} "
+        "-200 -400 0 0 0.2 0.2 {}",
     ]
     for index, (name, kind) in enumerate(pins(), start=1):
         lines.append(f"C {{{kind}.sym}} -200 {-200 + 20 * (index - 1)} 0 0 {{name=p{index} lab={name}}}")
