@@ -1,0 +1,95 @@
+# ------------------------------------------------------------------------------
+# test_cm_boost_cell.py  device table of the current stage
+# ------------------------------------------------------------------------------
+
+import importlib.util
+import pathlib
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+SPEC = importlib.util.spec_from_file_location("cm_boost_cell", ROOT / "tools" / "cm_boost_cell.py")
+cell = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(cell)
+
+ANALOG = {"PAD", "VBN", "VBP"}
+
+
+def rows():
+    return cell.devices()
+
+
+def logic_levels(inputs):
+    """Switch-level values of the logic nets for one set of inputs."""
+    known = {"VDD": 1, "VDDQ": 1, "VSS": 0, **inputs}
+    logic = [r for r in rows()
+             if not ({r[2], r[4]} & ANALOG) and not r[2].startswith(("SX", "PX", "PC"))]
+    for _ in range(20):
+        links = {}
+        for model, _, drain, gate, source, _, _ in logic:
+            if gate not in known:
+                continue
+            on = known[gate] == 1 if model.startswith("nmos") else known[gate] == 0
+            if on:
+                links.setdefault(drain, set()).add(source)
+                links.setdefault(source, set()).add(drain)
+        changed = False
+        for rail in ("VDD", "VSS"):
+            stack, seen = [rail], {rail}
+            while stack:
+                for net in links.get(stack.pop(), ()):
+                    if net not in seen:
+                        seen.add(net)
+                        stack.append(net)
+            for net in seen - {rail, "VDDQ"}:
+                if net not in inputs and known.get(net) != known[rail]:
+                    known[net] = known[rail]
+                    changed = True
+        if not changed:
+            return known
+    raise AssertionError("logic did not settle")
+
+
+def test_device_count_and_pad_devices():
+    table = rows()
+    assert len(table) == 206
+    at_pad = [r for r in table if "PAD" in (r[2], r[4])]
+    assert sorted((r[0], r[1]) for r in at_pad) == [("nmos_slvt", 504)] * 3 + [("pmos_slvt", 252)] * 3
+
+
+def test_sources_sit_at_their_bias():
+    table = rows()
+    for k in range(3):
+        sinks = [r for r in table if r[2] == f"SX{k}" and r[4] == "VSS"]
+        pushes = [r for r in table if r[2].startswith(f"PC{k}") and r[3] == "VBP"]
+        assert sum(r[1] for r in sinks) == 32 * 63
+        assert sum(r[1] for r in pushes) == 16 * 63
+        for j, source in enumerate(sorted(sinks, key=lambda r: r[1])):
+            assert source[3] == f"SG{k}{j}" and source[1] == 32 << j
+            passes = [r for r in table if r[2] == f"SG{k}{j}" and r[4] == "VBN"]
+            assert [(r[3], r[1]) for r in passes] == [(f"B{k}_{j}", 32 << j)]
+
+
+@pytest.mark.parametrize("symbol", range(4))
+@pytest.mark.parametrize("sign", [0, 1])
+def test_branch_gates_follow_the_thermometer(symbol, sign):
+    inputs = {"M": symbol >> 1, "L": symbol & 1, "EN": 1}
+    for k in range(3):
+        inputs.update({f"B{k}_{j}": (0b101101 >> j) & 1 for j in range(6)})
+        inputs[f"B{k}_6"] = sign
+    nets = logic_levels(inputs)
+    for k in range(3):
+        on = symbol <= k
+        assert nets[f"GN{k}"] == int(on and sign == 0)
+        assert nets[f"GP{k}"] == int(not (on and sign == 1))
+        for j in range(6):
+            assert nets[f"BN{k}{j}"] == 1 - inputs[f"B{k}_{j}"]
+
+
+def test_disabled_stage_holds_every_switch_off():
+    inputs = {"M": 0, "L": 0, "EN": 0}
+    for k in range(3):
+        inputs.update({f"B{k}_{j}": 1 for j in range(7)})
+    nets = logic_levels(inputs)
+    assert [nets[f"GN{k}"] for k in range(3)] == [0, 0, 0]
+    assert [nets[f"GP{k}"] for k in range(3)] == [1, 1, 1]
