@@ -52,22 +52,25 @@ def logic_levels(inputs):
 
 def test_device_count_and_pad_devices():
     table = rows()
-    assert len(table) == 206
+    assert len(table) == 257
     at_pad = [r for r in table if "PAD" in (r[2], r[4])]
-    assert sorted((r[0], r[1]) for r in at_pad) == [("nmos_slvt", 504)] * 3 + [("pmos_slvt", 252)] * 3
+    sinks = sorted(r[1] for r in at_pad if r[0] == "nmos_slvt")
+    pushes = [r[1] for r in at_pad if r[0] == "pmos_slvt"]
+    assert sinks == sorted([8 << j for j in range(6)] * 3)
+    assert pushes == [252] * 3
+    assert len(at_pad) == 21
 
 
 def test_sources_sit_at_their_bias():
     table = rows()
     for k in range(3):
-        sinks = [r for r in table if r[2] == f"SX{k}" and r[4] == "VSS"]
-        pushes = [r for r in table if r[2].startswith(f"PC{k}") and r[3] == "VBP"]
-        assert sum(r[1] for r in sinks) == 32 * 63
-        assert sum(r[1] for r in pushes) == 16 * 63
-        for j, source in enumerate(sorted(sinks, key=lambda r: r[1])):
-            assert source[3] == f"SG{k}{j}" and source[1] == 32 << j
-            passes = [r for r in table if r[2] == f"SG{k}{j}" and r[4] == "VBN"]
-            assert [(r[3], r[1]) for r in passes] == [(f"B{k}_{j}", 32 << j)]
+        for j in range(6):
+            sink = [r for r in table if r[2] == f"SX{k}{j}" and r[4] == "VSS"]
+            push = [r for r in table if r[2] == f"PC{k}{j}" and r[4] == "VDDQ"]
+            assert [(r[3], r[1]) for r in sink] == [("VBN", 32 << j)]
+            assert [(r[3], r[1]) for r in push] == [("VBP", 16 << j)]
+            code = [r for r in table if r[2] == f"PX{k}" and r[4] == f"PC{k}{j}"]
+            assert [(r[3], r[1]) for r in code] == [(f"BN{k}{j}", 8 << j)]
 
 
 @pytest.mark.parametrize("symbol", range(4))
@@ -80,10 +83,11 @@ def test_branch_gates_follow_the_thermometer(symbol, sign):
     nets = logic_levels(inputs)
     for k in range(3):
         on = symbol <= k
-        assert nets[f"GN{k}"] == int(on and sign == 0)
         assert nets[f"GP{k}"] == int(not (on and sign == 1))
         for j in range(6):
-            assert nets[f"BN{k}{j}"] == 1 - inputs[f"B{k}_{j}"]
+            bit = inputs[f"B{k}_{j}"]
+            assert nets[f"BN{k}{j}"] == 1 - bit
+            assert nets[f"GN{k}{j}"] == int(on and sign == 0 and bit == 1)
 
 
 def test_disabled_stage_holds_every_switch_off():
@@ -91,5 +95,5 @@ def test_disabled_stage_holds_every_switch_off():
     for k in range(3):
         inputs.update({f"B{k}_{j}": 1 for j in range(7)})
     nets = logic_levels(inputs)
-    assert [nets[f"GN{k}"] for k in range(3)] == [0, 0, 0]
+    assert [nets[f"GN{k}{j}"] for k in range(3) for j in range(6)] == [0] * 18
     assert [nets[f"GP{k}"] for k in range(3)] == [1, 1, 1]

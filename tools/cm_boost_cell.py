@@ -22,19 +22,21 @@ FULL = (1 << BITS) - 1
 # ------------------------------------------------------------------------------
 SINK_SOURCE = 32       # fins per LSB at VBN (cm_bias sets 2.5 uA a fin)
 PUSH_SOURCE = 16       # fins per LSB at VBP (5 uA a fin)
-SINK_SWITCH = 8        # fins per LSB of the branch switch, about 60 mV at 63 LSB
-PUSH_SWITCH = 4        # fins per LSB, pushes are small corrections
-SINK_PASS = 32          # fins per LSB of the static VBN pass
+SINK_SWITCH = 8        # fins per LSB, about 60 mV at 63 LSB
+PUSH_SWITCH = 4        # fins per LSB of the branch push switch, corrections only
 PUSH_CODE = 8          # fins per LSB of the static push code switch
 
 CHAIN = [(3, 2), (6, 4), (16, 11)]   # input chain, (pmos, nmos) fins, as predrv's first stages
 SINK_SELECT = {2: (34, 12), 1: (24, 16), 0: (20, 16)}
 PUSH_SELECT = {2: (5, 8), 1: (5, 4), 0: (10, 4)}
+PUSH_GATE = (32, 42)   # the per-bit NAND3 sizes of the earlier cell, summed
+STATIC_STACK = 4       # static series device against the data devices it serves
 
-# branch gates: the sums of the per-bit NOR2 and NAND3 of the 18-device bit,
-# so the selects see the same load and the switch the same fan-out
-SINK_GATE = (84, 42)
-PUSH_GATE = (32, 42)
+
+def sink_gate(bit):
+    """NOR2 pull-up pair and pull-down, sized like a slice's NOR (FO8 rising)."""
+    switch = SINK_SWITCH << bit
+    return max(1, round(switch / 6)), max(1, round(switch / 12))
 
 
 # ------------------------------------------------------------------------------
@@ -67,20 +69,41 @@ def devices():
     pmos("VDD", "L2", "VDD", p, f"{p} fins: dummy gate, L2 load equals M2")
     nmos("VSS", "L2", "VSS", n, f"{n} fins: dummy gate, L2 load equals M2")
 
-    # sink selects from the inverted symbol (stage 4): high turns a branch off
+    # static enables: a branch sinks when EN is high and its sign is low
+    pmos("ENB", "EN", "VDD", 1, "1 fin: static")
+    nmos("ENB", "EN", "VSS", 1, "1 fin: static", model="nmos_rvt")
+    for k in range(BRANCHES):
+        sign = f"B{k}_6"
+        pmos(f"SINKENX{k}", "ENB", "VDD", 1, "1 fin: static NOR2", model="pmos_rvt")
+        pmos(f"SINKEN{k}", sign, f"SINKENX{k}", 1, "1 fin: static NOR2", model="pmos_rvt")
+        nmos(f"SINKEN{k}", "ENB", "VSS", 1, "1 fin: static", model="nmos_rvt")
+        nmos(f"SINKEN{k}", sign, "VSS", 1, "1 fin: static", model="nmos_rvt")
+
+    # Sink selects from the inverted symbol (stage 4): high turns a branch
+    # off. The sink enable is folded in here, once a branch, so that each
+    # bit needs only its code bit beside the select.
     p, n = SINK_SELECT[2]
-    pmos("SELB2X", "M3", "VDD", p, f"{p} fins: NOR2 series pull-up, branch 2 off at s = 3")
+    wide = STATIC_STACK * 2 * n
+    pmos("SELB2X", "M3", "VDD", p, f"{p} fins: OAI21 series pull-up, branch 2 off at s = 3")
     pmos("SELB2", "L3", "SELB2X", p, f"{p} fins: same stack")
-    nmos("SELB2", "M3", "VSS", n, f"{n} fins: NOR2 pull-down")
-    nmos("SELB2", "L3", "VSS", n, f"{n} fins: NOR2 pull-down")
+    pmos("SELB2", "SINKEN2", "VDD", 1, "1 fin: holds a branch off that does not sink", model="pmos_rvt")
+    nmos("SELB2", "M3", "SELB2Y", n, f"{n} fins: OAI21 pull-down")
+    nmos("SELB2", "L3", "SELB2Y", n, f"{n} fins: OAI21 pull-down")
+    nmos("SELB2Y", "SINKEN2", "VSS", wide, f"{wide} fins: static, wide so the fall stays a NOR2's")
     p, n = SINK_SELECT[1]
-    pmos("SELB1", "M3", "VDD", p, f"{p} fins: inverter, branch 1 off at s >= 2")
-    nmos("SELB1", "M3", "VSS", n, f"{n} fins: matches the NOR2 and NAND2 edges")
+    wide = STATIC_STACK * n
+    pmos("SELB1", "M3", "VDD", p, f"{p} fins: NAND2, branch 1 off at s >= 2")
+    pmos("SELB1", "SINKEN1", "VDD", 1, "1 fin: holds a branch off that does not sink", model="pmos_rvt")
+    nmos("SELB1", "M3", "SELB1X", n, f"{n} fins: matches the OAI21 and NAND3 edges")
+    nmos("SELB1X", "SINKEN1", "VSS", wide, f"{wide} fins: static, wide so the fall stays an inverter's")
     p, n = SINK_SELECT[0]
-    pmos("SELB0", "M3", "VDD", p, f"{p} fins: NAND2 pull-up, branch 0 off at s >= 1")
-    pmos("SELB0", "L3", "VDD", p, f"{p} fins: NAND2 pull-up")
-    nmos("SELB0", "M3", "SELB0X", n, f"{n} fins: NAND2 series pull-down")
-    nmos("SELB0X", "L3", "VSS", n, f"{n} fins: same stack")
+    wide = STATIC_STACK * n
+    pmos("SELB0", "M3", "VDD", p, f"{p} fins: NAND3 pull-up, branch 0 off at s >= 1")
+    pmos("SELB0", "L3", "VDD", p, f"{p} fins: NAND3 pull-up")
+    pmos("SELB0", "SINKEN0", "VDD", 1, "1 fin: holds a branch off that does not sink", model="pmos_rvt")
+    nmos("SELB0", "M3", "SELB0X", n, f"{n} fins: NAND3 series pull-down")
+    nmos("SELB0X", "L3", "SELB0Y", n, f"{n} fins: same stack")
+    nmos("SELB0Y", "SINKEN0", "VSS", wide, f"{wide} fins: static, wide so the fall stays a NAND2's")
 
     # push selects from the true symbol (stage 3): high turns a branch on
     p, n = PUSH_SELECT[2]
@@ -97,40 +120,22 @@ def devices():
     nmos("SEL0", "M2", "VSS", n, f"{n} fins: NOR2 pull-down")
     nmos("SEL0", "L2", "VSS", n, f"{n} fins: NOR2 pull-down")
 
-    # static enable
-    pmos("ENB", "EN", "VDD", 1, "1 fin: static")
-    nmos("ENB", "EN", "VSS", 1, "1 fin: static", model="nmos_rvt")
-
     for k in range(BRANCHES):
         sign = f"B{k}_6"
 
-        # sink switch gate: NOR3 of the select, ENB and the sign (high = push)
-        p, n = SINK_GATE
-        pmos(f"GNX{k}", "ENB", "VDD", 2 * p, f"{2 * p} fins: static, twice the data device so the stack of three rises like a NOR2")
-        pmos(f"GNY{k}", sign, f"GNX{k}", 2 * p, f"{2 * p} fins: static, same")
-        pmos(f"GN{k}", f"SELB{k}", f"GNY{k}", p, f"{p} fins: data next to the output, FO8 like a slice's NOR")
-        nmos(f"GN{k}", f"SELB{k}", "VSS", n, f"{n} fins: turns {SINK_SWITCH * FULL} switch fins off")
-        nmos(f"GN{k}", "ENB", "VSS", 1, "1 fin: holds a disabled branch off", model="nmos_rvt")
-        nmos(f"GN{k}", sign, "VSS", 1, "1 fin: holds a push-signed branch's sink off", model="nmos_rvt")
-
-        # push switch gate: NAND3 of the select, EN and the sign
+        # Pushes are small corrections and never used by the post instance,
+        # so a branch has one push switch over drain-side code switches.
         p, n = PUSH_GATE
         pmos(f"GP{k}", f"SEL{k}", "VDD", p, f"{p} fins: turns {PUSH_SWITCH * FULL} push fins off")
         pmos(f"GP{k}", "EN", "VDD", 1, "1 fin: holds a disabled branch off", model="pmos_rvt")
-        pmos(f"GP{k}", sign, "VDD", 1, "1 fin: holds a sink-signed branch's push off", model="pmos_rvt")
+        pmos(f"GP{k}", sign, "VDD", 1, "1 fin: holds a sink-signed branch off", model="pmos_rvt")
         nmos(f"GP{k}", f"SEL{k}", f"GPX{k}", n, f"{n} fins: data at the output end of the stack")
         nmos(f"GPX{k}", "EN", f"GPY{k}", 2 * n, f"{2 * n} fins: static, wide so the stack stays fast")
         nmos(f"GPY{k}", sign, "VSS", 2 * n, f"{2 * n} fins: static, same")
-
-        # branch switches, the only devices at the pad
-        fins = SINK_SWITCH * FULL
-        nmos("PAD", f"GN{k}", f"SX{k}", fins,
-             f"{fins} fins: sink switch of the branch, about 60 mV at full scale", model="nmos_slvt")
         fins = PUSH_SWITCH * FULL
-        pmos("PAD", f"GP{k}", f"PX{k}", fins,
-             f"{fins} fins: push switch of the branch, corrections only", model="pmos_slvt", body="VDDQ")
+        pmos("PAD", f"GP{k}", f"PX{k}", fins, f"{fins} fins: push switch of the branch",
+             model="pmos_slvt", body="VDDQ")
 
-        # per bit: static code selection under the branch switches
         for j in range(BITS):
             code = f"B{k}_{j}"
             tag = f"{k}{j}"
@@ -139,20 +144,26 @@ def devices():
             pmos(f"BN{tag}", code, "VDD", 1, "1 fin: static bit inverter", model="pmos_rvt")
             nmos(f"BN{tag}", code, "VSS", 1, "1 fin: static", model="nmos_rvt")
 
-            # The sink bit is selected at the source's gate, which is VBN or
-            # VSS, because a code switch in the drain path adds its channel
-            # to the pad at level 0 and takes the headroom of the full scale.
-            fins = SINK_PASS * weight
-            nmos(f"SG{tag}", code, "VBN", fins,
-                 f"{fins} fins: static pass from VBN, keeps the gate quiet when the branch node jumps", model="nmos_slvt")
-            nmos(f"SG{tag}", f"BN{tag}", "VSS", 1, "1 fin: holds a cleared bit's source off", model="nmos_rvt")
+            # A sink switch per bit: only set bits load the pad and move
+            # their gates, so the pad capacitance and the gate kick scale
+            # with the code as the current does.
+            p, n = sink_gate(j)
+            pmos(f"GNX{tag}", f"BN{tag}", "VDD", p,
+                 f"{p} fins: static side of the stack, always on for a set bit")
+            pmos(f"GN{tag}", f"SELB{k}", f"GNX{tag}", p,
+                 f"{p} fins: data next to the output, FO8 like a slice's NOR")
+            nmos(f"GN{tag}", f"SELB{k}", "VSS", n, f"{n} fins: turns {SINK_SWITCH * weight} switch fins off")
+            nmos(f"GN{tag}", f"BN{tag}", "VSS", 1, "1 fin: holds a cleared bit off", model="nmos_rvt")
+            fins = SINK_SWITCH * weight
+            nmos("PAD", f"GN{tag}", f"SX{tag}", fins,
+                 f"{fins} fins: sink switch, about 60 mV at full scale", model="nmos_slvt")
             fins = SINK_SOURCE * weight
-            nmos(f"SX{k}", f"SG{tag}", "VSS", fins,
+            nmos(f"SX{tag}", "VBN", "VSS", fins,
                  f"{fins} fins: {weight} x 80 uA at constant VBN", model="nmos_slvt")
 
             fins = PUSH_CODE * weight
-            pmos(f"PX{k}", f"BN{tag}", f"PC{tag}", fins,
-                 f"{fins} fins: push code switch, drain side", model="pmos_slvt", body="VDDQ")
+            pmos(f"PX{k}", f"BN{tag}", f"PC{tag}", fins, f"{fins} fins: static push code switch, drain side",
+                 model="pmos_slvt", body="VDDQ")
             fins = PUSH_SOURCE * weight
             pmos(f"PC{tag}", "VBP", "VDDQ", fins,
                  f"{fins} fins: {weight} x 80 uA at constant VBP", model="pmos_slvt", body="VDDQ")
@@ -176,10 +187,10 @@ def schematic():
         "G {}", "K {}", "V {}", "S {}", "E {}",
         "T {cm_boost: three-branch push-pull current stage at the pad} -200 -260 0 0 0.3 0.3 {}",
         "T {drawn by tools/cm_boost_cell.py} -200 -230 0 0 0.2 0.2 {}",
-        "T {One sink and one push switch a branch are the only dynamic devices at the pad. "
-        "The static code picks each sink source by its gate (VBN through a wide pass, or VSS), "
-        "since a code switch in series with the source put its channel on the pad at level 0 "
-        "and cost 0.12 mA of full scale at ss_cold. The push keeps a drain-side code switch.} "
+        "T {Sinks keep a switch per bit, because one switch a branch put all 504 of its fins on the pad "
+        "at levels 0 to 2 whatever the code (181 fF against 81 fF at code 20), and the pad then settled "
+        "by level. The sink enable is folded into the selects and the push has one switch a branch "
+        "over static code switches, which leaves 10 devices a bit.} "
         "-200 -400 0 0 0.2 0.2 {}",
     ]
     for index, (name, kind) in enumerate(pins(), start=1):
