@@ -265,7 +265,7 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
 
 cm_boost is three branches switched by the thermometer of the symbol s = 2m + l: branch 2 conducts for s <= 2, branch 1 for s <= 1 and branch 0 for s = 0, so the current at level s is the sum of the branches from s up and level 3 carries none. Each branch holds a static signed code (sign on bit 6, a push when set, and six binary bits of 80 uA), so no code bit toggles in traffic and at most two branch selects move on any transition. The controller keeps the four level codes C0 to C3 and puts B2 = C2, B1 = C1 - C2 and B0 = C0 - C1 on the ports. On the post instance, which sinks only, a branch code that would push is held at zero.
 
-Every bit has a sink (nmos_slvt source of 32 fins at VBN under an 8-fin switch) and a push (pmos_slvt source of 16 fins at VBP under a 4-fin switch), with the fins scaled by the bit weight. The sources sit at constant gate bias and only their switches move. M and L each pass three inverters that repeat the first stages of predrv, so each qmux output sees two equal 5-fin inputs. The sink select of each branch is one gate from the third stage (NOR2, inverter, NAND2) and the push select one gate from the second, and a NOR2 or NAND3 per bit with the static code bit drives each switch. Every branch therefore has the same depth from M and L to the pad. The push path is one stage shorter than the sink path, because a push switch turns on with its gate low while a sink switch turns on with its gate high. Its timing against the slices has not been measured, and the nominal codes use sinks only.
+Every bit has a sink, an nmos_slvt source of 32 fins at VBN under an 8-fin switch, with the fins scaled by the bit weight. Each branch has one push switch of 252 pmos_slvt fins, and under it every bit has a pmos_slvt source of 16 fins at VBP behind a static code switch of 8 fins, both scaled by the bit weight. The sources sit at constant gate bias and only the switches move. M and L each pass three inverters that repeat the first stages of predrv, so each qmux output sees two equal 5-fin inputs. The sink select of each branch is one gate from the third stage (OAI21, NAND2, NAND3, each with the branch's static sink enable) and the push select one gate from the second. A NOR2 per bit of the sink select and the inverted code bit drives each sink switch, so only set bits load the pad, and a NAND3 per branch of the push select, EN and the sign drives the push switch. Every branch therefore has the same depth from M and L to the pad. The push path is one stage shorter than the sink path, because a push switch turns on with its gate low while a sink switch turns on with its gate high. Its timing against the slices has not been measured, and the nominal codes use sinks only.
 
 The table below gives the stage's figures at tt (schematic). The delay figures come from a private run in which one bench source drives a predriver with 48 slices and cm_boost, all branch codes at -20, with the pad held at 0.35 V, and compare the 50 % points of the pad currents for all twelve transitions.
 

@@ -515,3 +515,16 @@ The slicer bench's untrimmed search failed in the same way at ss, 0 C and 0.735 
 ----------------------------------------------
 
 At ss, 100 C and 0.665 V with rscale and cscale at 0.85, the driver's output impedance spans 46.16 to 56.13 ohm over the four levels, against 45 to 55 ohm, with the codes trained at that crossing. With 15 % less series resistance in every slice, the ZQ loop turns on fewer slices against the external reference (49 pull-up slices against 59 at ss_hot), each slice's transistors carry a larger share of its impedance, and the spread over the levels grows from at most 5.5 ohm at the locked corners to 10 ohm, with levels 1 and 2 highest (56.13 and 54.35 ohm). Not mended in this release; the case is listed in ``signoff/pending``. ``make crossed``, driver bench, crossing ss_rc_fast, schematic.
+
+15 Current stage with fewer devices
+===================================
+
+15.1 Series code switches under one switch a branch
+---------------------------------------------------
+
+A first cut of the smaller cm_boost gave each branch one sink and one push switch at the pad, with the sign and EN folded into their gates, and put a static code switch (nmos gated by the bit, 16 fins a LSB) between the sink switch's shared node and each bit's source (188 devices). cm_step at ss_cold gave a full scale of 4.47 mA against 4.59 mA with the switch per bit, because the code switch's drop comes off a source that is already below its saturation voltage. Code switches of 32 and 64 fins a LSB gave 4.53 and 4.56 mA. An AC deck of cm_boost at tt (cm_bias through bench_iref, pad forced at 0.245 V, every branch at the same sink code, pad capacitance at 1 GHz) gave 214 fF at level 0 with code 20 on every branch, against 81 fF for the 392-device cell, because every set bit's code switch adds its channel to the pad. The drain-side code switch was kept for the pushes only.
+
+15.2 One sink switch a branch loads the pad at every code
+---------------------------------------------------------
+
+With the sink bits chosen at the source gate instead (VBN through a static nmos pass or VSS through a 1-fin pull-down, 206 devices), cm_step at ss_cold gave 4.58 mA and the same AC deck gave 278 fF at level 0 with code 63, as before, but 181 fF with code 20 against 81 fF. The branch switch has 504 fins that conduct at levels 0 to 2 whatever the code, so the pad's capacitance and time constant depend on the level while the current they serve is only the code's. The driver bench at tt gave a level error of 13.13 mV over 36 symbols, an edge spread of 15.95 ps over 30 edges and a slot skew of 9.07 ps, against 3.46 mV, 10.04 ps and 5.80 ps (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic, trained codes, branch codes -8, -10 and -8). A transient deck of cm_boost alone (bench buffers on M and L, 64 random symbols, the same codes, pad on 25 ohm and 200 fF) showed the pad still 3.8 mV from its settled value at mid-UI against 0.9 mV for the 392-device cell. A pass of 2 fins a LSB from VBN also let the source gates follow the branch node, which raised the level-0 capacitance to 526 fF at code 63. The sinks again have a switch a bit, each driven by a NOR2 of its branch select and the inverted code bit, and the sink enable of each branch now sits in its select gate. The pushes keep one switch a branch. With 257 devices the same decks give 81 fF at code 20, 278 fF at code 63 and 0.9 mV at mid-UI, and the driver bench at tt gives 3.43 mV, 10.52 ps and 5.81 ps.
