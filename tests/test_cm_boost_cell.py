@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import importlib.util
+import subprocess
 import pathlib
 
 import pytest
@@ -97,3 +98,18 @@ def test_disabled_stage_holds_every_switch_off():
     nets = logic_levels(inputs)
     assert [nets[f"GN{k}{j}"] for k in range(3) for j in range(6)] == [0] * 18
     assert [nets[f"GP{k}"] for k in range(3)] == [1, 1, 1]
+
+
+def test_branch_select_fault_applies_and_swaps_only_the_selects(tmp_path):
+    (tmp_path / "cells").mkdir()
+    clean = (ROOT / "cells" / "cm_boost.sch").read_text()
+    (tmp_path / "cells" / "cm_boost.sch").write_text(clean)
+    patch = ROOT / "tests" / "faults" / "cm_boost_branch_select.patch"
+    subprocess.run(["git", "apply", str(patch)], cwd=tmp_path, check=True)
+    faulty = (tmp_path / "cells" / "cm_boost.sch").read_text()
+    swap = {"SELB1": "SELB2", "SELB2": "SELB1", "SEL1": "SEL2", "SEL2": "SEL1"}
+    changed = [(a, b) for a, b in zip(clean.splitlines(), faulty.splitlines()) if a != b]
+    assert len(changed) == 12
+    for before, after in changed:
+        net = before.rsplit("lab=", 1)[1].rstrip("}")
+        assert after == before.replace(f"lab={net}}}", f"lab={swap[net]}}}")
