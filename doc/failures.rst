@@ -527,4 +527,4 @@ A first cut of the smaller cm_boost gave each branch one sink and one push switc
 15.2 One sink switch a branch loads the pad at every code
 ---------------------------------------------------------
 
-With the sink bits chosen at the source gate instead (VBN through a static nmos pass or VSS through a 1-fin pull-down, 206 devices), cm_step at ss_cold gave 4.58 mA and the same AC deck gave 278 fF at level 0 with code 63, as before, but 181 fF with code 20 against 81 fF. The branch switch has 504 fins that conduct at levels 0 to 2 whatever the code, so the pad's capacitance and time constant depend on the level while the current they serve is only the code's. The driver bench at tt gave a level error of 13.13 mV over 36 symbols, an edge spread of 15.95 ps over 30 edges and a slot skew of 9.07 ps, against 3.46 mV, 10.04 ps and 5.80 ps (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic, trained codes, branch codes -8, -10 and -8). A transient deck of cm_boost alone (bench buffers on M and L, 64 random symbols, the same codes, pad on 25 ohm and 200 fF) showed the pad still 3.8 mV from its settled value at mid-UI against 0.9 mV for the 392-device cell. A pass of 2 fins a LSB from VBN also let the source gates follow the branch node, which raised the level-0 capacitance to 526 fF at code 63. The sinks again have a switch a bit, each driven by a NOR2 of its branch select and the inverted code bit, and the sink enable of each branch now sits in its select gate. The pushes keep one switch a branch. With 257 devices the same decks give 81 fF at code 20, 278 fF at code 63 and 0.9 mV at mid-UI, and the driver bench at tt gives 3.43 mV, 10.52 ps and 5.81 ps.
+With the sink bits chosen at the source gate instead (VBN through a static nmos pass or VSS through a 1-fin pull-down, 206 devices), cm_step at ss_cold gave 4.58 mA and the same AC deck gave 278 fF at level 0 with code 63, as before, but 181 fF with code 20 against 81 fF. The branch switch has 504 fins that conduct at levels 0 to 2 whatever the code, so the pad's capacitance and time constant depend on the level while the current they serve is only the code's. The driver bench at tt gave a level error of 13.13 mV over 36 symbols, an edge spread of 15.95 ps over 30 edges and a slot skew of 9.07 ps, against 3.46 mV, 10.04 ps and 5.80 ps (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic, trained codes, branch codes -8, -10 and -8). A transient deck of cm_boost alone (bench buffers on M and L, 64 random symbols, the same codes, pad on 25 ohm and 200 fF) spread the mid-UI samples of one level over 3.8 mV, against 0.9 mV for the 392-device cell. A pass of 2 fins a LSB from VBN also let the source gates follow the branch node, which raised the level-0 capacitance to 526 fF at code 63. The sinks again have a switch a bit, each driven by a NOR2 of its branch select and the inverted code bit, and the sink enable of each branch now sits in its select gate. The pushes keep one switch a branch. With 257 devices the same decks give 81 fF at code 20, 278 fF at code 63 and a mid-UI spread of 0.9 mV, and the driver bench at tt gives 3.43 mV, 10.52 ps and 5.81 ps.

@@ -125,13 +125,16 @@ def devices():
 
         # Pushes are small corrections and never used by the post instance,
         # so a branch has one push switch over drain-side code switches.
+        # The sign sits at the output end of the NAND3: with the data input
+        # there, the stack's floating nodes pulled a sink-signed branch's
+        # gate down to 0.38 V at every select edge and the push switch leaked.
         p, n = PUSH_GATE
         pmos(f"GP{k}", f"SEL{k}", "VDD", p, f"{p} fins: turns {PUSH_SWITCH * FULL} push fins off")
-        pmos(f"GP{k}", "EN", "VDD", 1, "1 fin: holds a disabled branch off", model="pmos_rvt")
-        pmos(f"GP{k}", sign, "VDD", 1, "1 fin: holds a sink-signed branch off", model="pmos_rvt")
-        nmos(f"GP{k}", f"SEL{k}", f"GPX{k}", n, f"{n} fins: data at the output end of the stack")
-        nmos(f"GPX{k}", "EN", f"GPY{k}", 2 * n, f"{2 * n} fins: static, wide so the stack stays fast")
-        nmos(f"GPY{k}", sign, "VSS", 2 * n, f"{2 * n} fins: static, same")
+        pmos(f"GP{k}", "EN", "VDD", 4, "4 fins: holds a disabled branch off")
+        pmos(f"GP{k}", sign, "VDD", 4, "4 fins: holds a sink-signed branch off against the pad")
+        nmos(f"GP{k}", sign, f"GPX{k}", 2 * n, f"{2 * n} fins: static, wide so the stack stays fast")
+        nmos(f"GPX{k}", "EN", f"GPY{k}", 2 * n, f"{2 * n} fins: static, same")
+        nmos(f"GPY{k}", f"SEL{k}", "VSS", n, f"{n} fins: data at the rail end of the stack")
         fins = PUSH_SWITCH * FULL
         pmos("PAD", f"GP{k}", f"PX{k}", fins, f"{fins} fins: push switch of the branch",
              model="pmos_slvt", body="VDDQ")
