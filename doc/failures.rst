@@ -528,3 +528,13 @@ A first cut of the smaller cm_boost gave each branch one sink and one push switc
 ---------------------------------------------------------
 
 With the sink bits chosen at the source gate instead (VBN through a static nmos pass or VSS through a 1-fin pull-down, 206 devices), cm_step at ss_cold gave 4.58 mA and the same AC deck gave 278 fF at level 0 with code 63, as before, but 181 fF with code 20 against 81 fF. The branch switch has 504 fins that conduct at levels 0 to 2 whatever the code, so the pad's capacitance and time constant depend on the level while the current they serve is only the code's. The driver bench at tt gave a level error of 13.13 mV over 36 symbols, an edge spread of 15.95 ps over 30 edges and a slot skew of 9.07 ps, against 3.46 mV, 10.04 ps and 5.80 ps (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic, trained codes, branch codes -8, -10 and -8). A transient deck of cm_boost alone (bench buffers on M and L, 64 random symbols, the same codes, pad on 25 ohm and 200 fF) spread the mid-UI samples of one level over 3.8 mV, against 0.9 mV for the 392-device cell. A pass of 2 fins a LSB from VBN also let the source gates follow the branch node, which raised the level-0 capacitance to 526 fF at code 63. The sinks again have a switch a bit, each driven by a NOR2 of its branch select and the inverted code bit, and the sink enable of each branch now sits in its select gate. The pushes keep one switch a branch. With 257 devices the same decks give 81 fF at code 20, 278 fF at code 63 and a mid-UI spread of 0.9 mV, and the driver bench at tt gives 3.43 mV, 10.52 ps and 5.81 ps.
+
+15.3 Push gate pulled down by its own stack
+-------------------------------------------
+
+The lane at ss_hot with the 257-device cell made no error in 254 bits, but its smallest far-pad eye was 40.95 mV and 0.344 UI, against 44.61 mV and 0.359 UI in the CI run with the same trained level codes (``signoff sim signoff/segboostdq.toml lane --corner ss_hot``, schematic). A transient deck of cm_boost alone at tt, with the pad driven through 25 ohm by a PAM4 source of the driver's swing and the stage's current read at the pad pin, gave 2.161 mA at level 0 with a spread of 0.37 mA at 40 ps into the UI, against 2.244 mA and 0.06 mA for the 392-device cell (branch codes -9, -8, -11). The push gate of each branch is a NAND3 whose data input sat at the output end, above the static EN and sign devices. With the sign low, the stack's inner nodes leak towards VSS while the select is low and take charge from the gate at every rising select, and one 1-fin pull-up held 252 fins of push switch, so the gate of branch 0 fell to 0.38 V and the push switch conducted in traffic. The sign device now sits at the output end, so a sink-signed branch's gate never sees the inner nodes, and EN and the sign hold the gate through 4 fins each. The same deck then gives 2.235 mA with a spread of 0.05 mA, and the gate stays above 0.62 V.
+
+15.4 Branch-select fault on the smaller cell
+--------------------------------------------
+
+With ``tests/faults/cm_boost_branch_select.patch`` rebased on the 257-device cell and applied to a copy of the project, the model bench at tt characterized the faulty cell and stopped in the model's reference code search with branch code B1 at -66, outside -63..63, so ramp_level_ratio was not measured and fails. The same bench without the patch gave 0.9821. Both runs used the cell before the push-gate change of section 15.3, which leaves the select gates and the patch as they are. Shown by ``signoff sim signoff/segboostdq.toml model --corner tt``, schematic. The fault is still not registered.
