@@ -29,7 +29,7 @@ PUSH_CODE = 8          # fins per LSB of the static push code switch
 CHAIN = [(3, 2), (6, 4), (16, 11)]   # input chain, (pmos, nmos) fins, as predrv's first stages
 SINK_SELECT = {2: (34, 12), 1: (24, 16), 0: (20, 16)}
 PUSH_SELECT = {2: (5, 8), 1: (5, 4), 0: (10, 4)}
-PUSH_GATE = (32, 42)   # the per-bit NAND3 sizes of the earlier cell, summed
+PUSH_GATE = (32, 42)   # the per-bit NAND3 sizes of the 392-device cell, summed
 STATIC_STACK = 4       # static series device against the data devices it serves
 
 
