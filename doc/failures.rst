@@ -543,3 +543,5 @@ With ``tests/faults/cm_boost_branch_select.patch`` rebased on the 257-device cel
 --------------------------------
 
 cm_ripple, whose branch 2 pushes 10 codes, reads the level-0 pad 0.63 mV away from its held value in traffic at tt with the 257-device cell, against 0.02 mV with the 392-device cell (``signoff sim signoff/segboostdq.toml cm_ripple --corner tt``, schematic, level0_traffic_shift_mv; 0.53 mV before the change of section 15.3). The push switch of a branch shares one node with every push code switch under it. That node rises to VDDQ while the branch is off and falls to the pad's level when it turns on, and the charge it gives the pad depends on how long the branch was off. VBP ripple rose from 0.12 to 0.15 mV. The trained codes sink only, so the lane and driver runs do not see it. Not mended; a push switch per bit would remove the shared node.
+
+With both changes the lane at ss_hot made no error in 254 bits, with far-pad eyes of 44.20, 44.18 and 48.05 mV and 0.359, 0.422 and 0.438 UI, against 44.61, 44.41 and 48.11 mV and the same widths in the CI run, and a model agreement of 6.9 % (``signoff sim signoff/segboostdq.toml lane --corner ss_hot``, schematic, the same trained level codes, 1,463 CPU s).
