@@ -532,7 +532,7 @@ With the sink bits chosen at the source gate instead (VBN through a static nmos 
 15.3 Push gate pulled down by its own stack
 -------------------------------------------
 
-The lane at ss_hot with the 257-device cell made no error in 254 bits, but its far-pad eye between levels 0 and 1 was 40.95 mV and 0.344 UI, against 44.61 mV and 0.359 UI in the CI run with the same trained level codes (``signoff sim signoff/segboostdq.toml lane --corner ss_hot``, schematic). A transient deck of cm_boost alone at tt, with the pad driven through 25 ohm by a PAM4 source of the driver's swing and the stage's current read at the pad pin, gave 2.161 mA at level 0 with a spread of 0.37 mA at 40 ps into the UI, against 2.244 mA and 0.06 mA for the 392-device cell (branch codes -9, -8, -11). The push gate of each branch is a NAND3 whose data input sat at the output end, above the static EN and sign devices. With the sign low, the stack's inner nodes leak towards VSS while the select is low and take charge from the gate at every rising select, and one 1-fin pull-up held 252 fins of push switch, so the gate of branch 0 fell to 0.38 V and the push switch conducted in traffic. The sign device now sits at the output end, so a sink-signed branch's gate never sees the inner nodes, and EN and the sign hold the gate through 4 fins each. The same deck then gives 2.235 mA with a spread of 0.05 mA, and the gate stays above 0.62 V.
+The lane at ss_hot with the 257-device cell made no error in 254 bits, but its far-pad eye between levels 0 and 1 was 40.95 mV and 0.344 UI, against 44.61 mV and 0.359 UI in the CI run with the same trained level codes (``signoff sim signoff/segboostdq.toml lane --corner ss_hot``, schematic). A transient deck of cm_boost alone at tt, with the pad driven through 25 ohm by a PAM4 source of the driver's swing and the stage's current read at the pad pin, gave 2.161 mA at level 0 with a spread of 0.37 mA at 40 ps into the UI, against 2.244 mA and 0.06 mA for the 392-device cell (branch codes -9, -8, -11). The push gate of each branch is a NAND3 whose data input sat at the output end, above the static EN and sign devices. With the sign low, the stack's inner nodes leak towards VSS while the select is low and take charge from the gate at every rising select, and one 1-fin pull-up held 252 fins of push switch, so the gate of branch 0 fell to 0.38 V and the push switch conducted in traffic. The sign device now sits at the output end, so a sink-signed branch's gate never sees the inner nodes, and EN and the sign hold the gate through 4 fins each. The same deck then gives 2.235 mA with a spread of 0.05 mA, and the gate stays above 0.62 V. The driver bench at tt then gives a level error of 3.42 mV, an edge spread of 10.41 ps and a slot skew of 5.82 ps, with the same swing (421.6 mVpp), level ratio (0.9824) and trained codes as the CI run.
 
 With both changes the lane at ss_hot made no error in 254 bits, with far-pad eyes of 44.20, 44.18 and 48.05 mV and 0.359, 0.422 and 0.438 UI, against 44.61, 44.41 and 48.11 mV and the same widths in the CI run, and a model agreement of 6.9 % (``signoff sim signoff/segboostdq.toml lane --corner ss_hot``, schematic, the same trained level codes, 1,463 CPU s).
 
