@@ -669,3 +669,33 @@ The lane at ss_hot with this change made no bit error in 254 bits and gave eyes 
 --------------------------------------
 
 A copy of the driver bench at tt that kept its edges (codes of the CI run, bus dummies at 0.48 fF) shows which edges set the spread. With the post tap on, the pad moves by only 53 to 66 mV on three of the 30 edges (1 to 0 at symbols 1 and 8, 2 to 3 at symbol 4), against 140 mV for a level step, because the post tap takes back part of the symbol before. Each follows a large step (3 to 1 of 294 mV before symbol 8), whose settling still moves the pad while the small step crosses its midpoint. The 1 to 0 edge at symbol 8 crosses 7.4 ps after the mean of all edges and the 2 to 3 edge at symbol 4 crosses 8.8 ps before it, and these two alone span 16 ps. With two or three edges to a class, such edges move their class means by several picoseconds, whatever the slices do. Scratch run of ``python3 benches/driver.py --codes`` with the edge list printed.
+
+20 Current stage with fewer devices
+===================================
+
+20.1 Series code switches under one switch a branch
+---------------------------------------------------
+
+A first cut of the smaller cm_boost gave each branch one sink and one push switch at the pad, with the sign and EN folded into their gates, and put a static code switch (nmos gated by the bit, 16 fins a LSB) between the sink switch's shared node and each bit's source (188 devices). cm_step at ss_cold gave a full scale of 4.47 mA against 4.59 mA with the switch per bit, because the code switch's drop comes off a source that is already below its saturation voltage. Code switches of 32 and 64 fins a LSB gave 4.53 and 4.56 mA. An AC deck of cm_boost at tt (cm_bias through bench_iref, pad forced at 0.245 V, every branch at the same sink code, pad capacitance at 1 GHz) gave 214 fF at level 0 with code 20 on every branch, against 81 fF for the 392-device cell, because every set bit's code switch adds its channel to the pad. The drain-side code switch was kept for the pushes only.
+
+20.2 One sink switch a branch loads the pad at every code
+---------------------------------------------------------
+
+With the sink bits chosen at the source gate instead (VBN through a static nmos pass or VSS through a 1-fin pull-down, 206 devices), cm_step at ss_cold gave 4.58 mA and the same AC deck gave 278 fF at level 0 with code 63, as before, but 181 fF with code 20 against 81 fF. The branch switch has 504 fins that conduct at levels 0 to 2 whatever the code, so the pad's capacitance and time constant depend on the level while the current they serve is only the code's. The driver bench at tt gave a level error of 13.13 mV over 36 symbols, an edge spread of 15.95 ps over 30 edges and a slot skew of 9.07 ps, against 3.46 mV, 10.04 ps and 5.80 ps (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic, trained codes, branch codes -8, -10 and -8). A transient deck of cm_boost alone (bench buffers on M and L, 64 random symbols, the same codes, pad on 25 ohm and 200 fF) spread the mid-UI samples of one level over 3.8 mV, against 0.9 mV for the 392-device cell. A pass of 2 fins a LSB from VBN also let the source gates follow the branch node, which raised the level-0 capacitance to 526 fF at code 63. The sinks again have a switch a bit, each driven by a NOR2 of its branch select and the inverted code bit, and the sink enable of each branch now sits in its select gate. The pushes keep one switch a branch. With 257 devices the same decks give 81 fF at code 20, 278 fF at code 63 and a mid-UI spread of 0.9 mV, and the driver bench at tt gives 3.43 mV, 10.52 ps and 5.81 ps.
+
+20.3 Push gate pulled down by its own stack
+-------------------------------------------
+
+The lane at ss_hot with the 257-device cell made no error in 254 bits, but its far-pad eye between levels 0 and 1 was 40.95 mV and 0.344 UI, against 44.61 mV and 0.359 UI in the CI run with the same trained level codes (``signoff sim signoff/segboostdq.toml lane --corner ss_hot``, schematic). A transient deck of cm_boost alone at tt, with the pad driven through 25 ohm by a PAM4 source of the driver's swing and the stage's current read at the pad pin, gave 2.161 mA at level 0 with a spread of 0.37 mA at 40 ps into the UI, against 2.244 mA and 0.06 mA for the 392-device cell (branch codes -9, -8, -11). The push gate of each branch is a NAND3 whose data input sat at the output end, above the static EN and sign devices. With the sign low, the stack's inner nodes leak towards VSS while the select is low and take charge from the gate at every rising select, and one 1-fin pull-up held 252 fins of push switch, so the gate of branch 0 fell to 0.38 V and the push switch conducted in traffic. The sign device now sits at the output end, so a sink-signed branch's gate never sees the inner nodes, and EN and the sign hold the gate through 4 fins each. The same deck then gives 2.235 mA with a spread of 0.05 mA, and the gate stays above 0.62 V. The driver bench at tt then gives a level error of 3.42 mV, an edge spread of 10.41 ps and a slot skew of 5.82 ps, with the same swing (421.6 mVpp), level ratio (0.9824) and trained codes as the CI run.
+
+With both changes the lane at ss_hot made no error in 254 bits, with far-pad eyes of 44.20, 44.18 and 48.05 mV and 0.359, 0.422 and 0.438 UI, against 44.61, 44.41 and 48.11 mV and the same widths in the CI run, and a model agreement of 6.9 % (``signoff sim signoff/segboostdq.toml lane --corner ss_hot``, schematic, the same trained level codes, 1,463 CPU s).
+
+20.4 Branch-select fault on the smaller cell
+--------------------------------------------
+
+With ``tests/faults/cm_boost_branch_select.patch`` rebased on the 257-device cell and applied to a copy of the project, the model bench at tt characterized the faulty cell and stopped in the model's reference code search with branch code B1 at -66, outside -63..63, so ramp_level_ratio was not measured and fails. The same bench without the patch gave 0.9821. Both runs used the cell before the push-gate change of section 20.3, which leaves the select gates and the patch as they are. Shown by ``signoff sim signoff/segboostdq.toml model --corner tt``, schematic. The fault is still not registered.
+
+20.5 Push level shift in traffic
+--------------------------------
+
+cm_ripple, whose branch 2 pushes 10 codes, reads the level-0 pad 0.63 mV away from its held value in traffic at tt with the 257-device cell, and 1.25 mV at ss_hot, against 0.02 mV at tt with the 392-device cell (``signoff sim signoff/segboostdq.toml cm_ripple``, schematic, level0_traffic_shift_mv; 0.53 mV at tt before the change of section 20.3). The push switch of a branch shares one node with every push code switch under it. That node rises to VDDQ while the branch is off and falls to the pad's level when it turns on, and the charge it gives the pad depends on how long the branch was off. VBP ripple rose from 0.12 to 0.15 mV. The trained codes sink only, so the lane and driver runs do not see it. Not mended; a push switch per bit would remove the shared node.
