@@ -216,7 +216,7 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - NAND and NOR gated pull-up (pmos_rvt 16 fins) and pull-down (nmos_rvt 12 fins), each with 1800 ohm. 12 devices against the plan's 8 to 10, the smallest static form with active-high enables.
    * - cm_boost
      - VDD VDDQ VSS M L EN VBN VBP B0_0..B0_6 B1_0..B1_6 B2_0..B2_6 PAD
-     - 392
+     - 257
      - Three unary branches with static signed branch codes, described in section 4.1. Both instances take their symbols from the qmux outputs beside the predrivers.
    * - cm_bias
      - VDD VSS IREF EN VBN VBP
@@ -230,8 +230,6 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - VDDQ VSS B0..B7 VREF
      - 32
      - R-2R of 40 kohm units from VSS to VDDQ with a 3R resistor to VDDQ, which places code 0 at VDDQ/4. 32 devices against the plan's 40, because each of the eight switches is two inverters, which keeps the code from being inverted.
-     - 50
-     - R-2R of 40.5 kohm units (40 kohm plus half a switch, all scaled by rscale) from VSS to VDDQ with a 3R resistor to VDDQ, which places code 0 at VDDQ/4. 50 devices against the plan's 40, because each of the eight non-inverting switches takes four transistors; 34 devices would invert the code.
    * - strongarm
      - VDD VSS CK INP INN OUTP OUTN
      - 19

@@ -2,16 +2,15 @@
 # test_cm_boost_cell.py  device table of the current stage
 # ------------------------------------------------------------------------------
 
-import importlib.util
 import subprocess
 import pathlib
 
 import pytest
 
+import scripts
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-SPEC = importlib.util.spec_from_file_location("cm_boost_cell", ROOT / "tools" / "cm_boost_cell.py")
-cell = importlib.util.module_from_spec(SPEC)
-SPEC.loader.exec_module(cell)
+cell = scripts.load("tools/cm_boost_cell.py", "cm_boost_cell")
 
 ANALOG = {"PAD", "VBN", "VBP"}
 

@@ -2,19 +2,15 @@
 # test_lane_bench.py  lane bench solver fallback
 # ------------------------------------------------------------------------------
 
-import importlib.util
-import pathlib
 
 import pytest
 
 from segboostdq import spice
 
 from fake_spice import FakeRun
+import scripts
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("lane_bench", ROOT / "benches" / "lane.py")
-lane_bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(lane_bench)
+lane_bench = scripts.load("benches/lane.py", "lane_bench")
 
 CODES = {"count_pu": 47, "count_pd": 47, "post_count": 12, "term_count": 47, "tapen": 1,
          "cm_c": [-25, -18, -9, 0], "cm_p": [6, 4, 2, 0], "vref": [143, 168, 199] * 4,

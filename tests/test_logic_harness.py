@@ -2,21 +2,18 @@
 # test_logic_harness.py  port decoding of the logic bench
 # ------------------------------------------------------------------------------
 
-import importlib.util
 import pathlib
 
 import pytest
 
 from segboostdq import harness, training
+import scripts
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("logic_bench", ROOT / "benches" / "logic.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("benches/logic.py", "logic_bench")
 
 
 def packed(**fields):

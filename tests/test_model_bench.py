@@ -2,17 +2,12 @@
 # test_model_bench.py  training figures of the model bench
 # ------------------------------------------------------------------------------
 
-import importlib.util
-import pathlib
+import scripts
 
-ROOT = pathlib.Path(__file__).resolve().parents[1]
 
 
 def load_bench():
-    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+    return scripts.load("benches/model.py", "model_bench")
 
 
 class FakeTraining:

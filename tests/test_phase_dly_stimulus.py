@@ -2,17 +2,17 @@
 # test_phase_dly_stimulus.py  phase_dly code sweep sources against the deck
 # ------------------------------------------------------------------------------
 
-import importlib.util
 import pathlib
 import re
 
 import pytest
 
+from segboostdq.pwl import level_at
+import scripts
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-spec = importlib.util.spec_from_file_location("phase_dly_stimulus", ROOT / "tools" / "phase_dly_stimulus.py")
-stimulus = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(stimulus)
+stimulus = scripts.load("tools/phase_dly_stimulus.py", "phase_dly_stimulus")
 
 DECK = (ROOT / "benches" / "phase_dly.sp").read_text()
 
@@ -36,14 +36,6 @@ def corners_of(text, name, schedule):
     tokens = re.findall(r"\{[^}]*\}|[^\s+]+", body)
     return [(seconds(tokens[index], schedule), 1 if tokens[index + 1] == "{vdd}" else 0)
             for index in range(0, len(tokens), 2)]
-
-
-def level_at(corners, time):
-    level = corners[0][1]
-    for corner_time, value in corners:
-        if corner_time <= time:
-            level = value
-    return level
 
 
 def code_at(text, time, schedule):

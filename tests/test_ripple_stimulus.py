@@ -2,17 +2,17 @@
 # test_ripple_stimulus.py  cm_ripple sources against PRBS7 and the deck
 # ------------------------------------------------------------------------------
 
-import importlib.util
 import pathlib
 import re
 
 import pytest
 
+from segboostdq.pwl import level_at
+import scripts
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-spec = importlib.util.spec_from_file_location("ripple_stimulus", ROOT / "tools" / "ripple_stimulus.py")
-ripple_stimulus = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(ripple_stimulus)
+ripple_stimulus = scripts.load("tools/ripple_stimulus.py", "ripple_stimulus")
 
 DECK = (ROOT / "benches" / "cm_ripple.sp").read_text()
 
@@ -27,14 +27,6 @@ def corners_of(text, name):
         seconds = float(time[:-1]) * 1e-12 if time.endswith("p") else float(time)
         corners.append((seconds, 1 if tokens[index + 1] == "{vdd}" else 0))
     return corners
-
-
-def level_at(corners, time):
-    level = corners[0][1]
-    for corner_time, value in corners:
-        if corner_time <= time:
-            level = value
-    return level
 
 
 # ------------------------------------------------------------------------------

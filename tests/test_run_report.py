@@ -2,19 +2,18 @@
 # test_run_report.py  results and run-time tables of a sign-off run
 # ------------------------------------------------------------------------------
 
-import importlib.util
 import os
 import pathlib
 import time
 
 import pytest
 
+import scripts
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
-spec = importlib.util.spec_from_file_location("run_report", ROOT / "tools" / "run_report.py")
-run_report = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(run_report)
+run_report = scripts.load("tools/run_report.py", "run_report")
 
 
 def test_values_by_row_and_corner():

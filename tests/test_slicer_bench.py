@@ -2,19 +2,15 @@
 # test_slicer_bench.py  slicer bench solver fallback
 # ------------------------------------------------------------------------------
 
-import importlib.util
-import pathlib
 
 import pytest
 
 from segboostdq import spice
 
 from fake_spice import FakeRun
+import scripts
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-spec = importlib.util.spec_from_file_location("slicer_bench", ROOT / "benches" / "slicer.py")
-slicer_bench = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(slicer_bench)
+slicer_bench = scripts.load("benches/slicer.py", "slicer_bench")
 
 OP_FAILED = "Error: The operating point could not be simulated successfully.\n"
 

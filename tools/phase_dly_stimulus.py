@@ -9,6 +9,10 @@ import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from segboostdq import pwl  # noqa: E402
+
 OUTPUT = ROOT / "spice" / "phase_dly_stimulus.sp"
 
 BITS      = 7
@@ -79,15 +83,6 @@ def bit_points(bit):
     return points
 
 
-def source(name, node, points):
-    lines = [f"{name} {node} 0 pwl("]
-    for first in range(0, len(points), PAIRS):
-        chunk = points[first:first + PAIRS]
-        lines.append("+ " + "  ".join(f"{time} {value}" for time, value in chunk))
-    lines.append("+ )")
-    return lines
-
-
 def netlist():
     header = [
         "* " + "-" * 78,
@@ -99,9 +94,9 @@ def netlist():
         "* its fall.",
         "",
     ]
-    lines = header + source("VCLK", "CLK", clock_points())
+    lines = header + pwl.source_lines("VCLK", "CLK", clock_points(), PAIRS)
     for bit in range(BITS):
-        lines += source(f"VT{bit}", f"T{bit}", bit_points(bit))
+        lines += pwl.source_lines(f"VT{bit}", f"T{bit}", bit_points(bit), PAIRS)
     return "\n".join(lines + [""])
 
 

@@ -10,7 +10,7 @@ import sys
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from segboostdq import prbs  # noqa: E402
+from segboostdq import prbs, pwl  # noqa: E402
 
 OUTPUT = ROOT / "spice" / "ripple_stimulus.sp"
 
@@ -64,15 +64,6 @@ def points(plane):
     return corners
 
 
-def source(name, node, corners):
-    lines = [f"{name} {node} 0 pwl("]
-    for first in range(0, len(corners), PAIRS):
-        chunk = corners[first:first + PAIRS]
-        lines.append("+ " + "  ".join(f"{time} {value}" for time, value in chunk))
-    lines.append("+ )")
-    return lines
-
-
 def netlist(warm_up=WARM_UP):
     symbols = sequence(warm_up)
     if symbols[0] != 3:
@@ -87,7 +78,8 @@ def netlist(warm_up=WARM_UP):
         f"* PRBS7 period from {start:g} ps, Gray mapped, {UI_PS:g} ps a symbol.",
         "",
     ]
-    return "\n".join(header + source("vm", "MSRC", points(m)) + source("vl", "LSRC", points(l)) + [""])
+    sources = pwl.source_lines("vm", "MSRC", points(m), PAIRS) + pwl.source_lines("vl", "LSRC", points(l), PAIRS)
+    return "\n".join(header + sources + [""])
 
 
 def main():

@@ -40,7 +40,7 @@ The table below gives the lane's figures at the four corners from the CI run (`b
 | Lowest level ratio over a 0 to 100 C ramp (model) | 0.980 | 0.974 | 0.983 | 0.985 | at least 0.95 |
 | Energy per bit, clock buffers included | 0.281 pJ/bit | | | | at most 0.6 pJ/bit (stretch) |
 
-The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The logic bench passes its 18 cases, its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. The current stage's full scale at the slow corners, the driver's transient linearity rows and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 3,105 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the CPU time of every bench, are in section 3 of the datasheet.
+The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The logic bench passes its 18 cases, its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. The current stage's full scale at the slow corners, the driver's transient linearity rows and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 2,835 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the CPU time of every bench, are in section 3 of the datasheet.
 
 ![Far-pad eye at tt](doc/eye_tt.png) ![Far-pad eye at ss_hot](doc/eye_ss_hot.png)
 
