@@ -693,7 +693,7 @@ With both changes the lane at ss_hot made no error in 254 bits, with far-pad eye
 20.4 Branch-select fault on the smaller cell
 --------------------------------------------
 
-With ``tests/faults/cm_boost_branch_select.patch`` rebased on the 257-device cell and applied to a copy of the project, the model bench at tt characterized the faulty cell and stopped in the model's reference code search with branch code B1 at -66, outside -63..63, so ramp_level_ratio was not measured and fails. The same bench without the patch gave 0.9821. Both runs used the cell before the push-gate change of section 20.3, which leaves the select gates and the patch as they are. Shown by ``signoff sim signoff/segboostdq.toml model --corner tt``, schematic. The fault is still not registered.
+With ``tests/faults/cm_boost_branch_select.patch`` rebased on the 257-device cell and applied to a copy of the project, the model bench at tt characterized the faulty cell and stopped in the model's reference code search with branch code B1 at -66, outside -63..63, so ramp_level_ratio was not measured and fails. The same bench without the patch gave 0.9821. Both runs used the cell before the push-gate change of section 20.3, which leaves the select gates and the patch as they are. Shown by ``signoff sim signoff/segboostdq.toml model --corner tt``, schematic. On the final cell, with the model sets and bus dummies of this release, the patched copy stopped in the same way with B1 at -66 after 156 CPU s of block runs (same command, schematic). The fault is now registered for the ramp row.
 
 20.5 Push level shift in traffic
 --------------------------------
