@@ -9,6 +9,11 @@ qmux block bench: MAIN and POST against TAPEN through predrv
 * Supplies
 * ------------------------------------------------------------------------------
 
+* The operating point of the two cells with a POST input that repeats its
+* latch (the planted fault) failed at ss_cold without a 1 Gohm shunt on every
+* node, which draws under 1 nA.
+.option rshunt=1e9
+
 VVDD    VDD    0 {vdd}
 VBENCH  VBENCH 0 {vdd}
 

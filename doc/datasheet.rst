@@ -380,7 +380,7 @@ The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once i
 
 The driver deck uses the lane deck's clocks and streams, but no symbol reaches its TX pad ahead of the counted ones. The Q0 edge at t = 0 steps the pad from its operating point at about 100 ps, after which it holds one level, and the far end's reflection of that step has died out by about 470 ps, so the first counted symbol arrives at 592 ps at tt on a settled pad. A first frame inside the first Q period would leave the step only 250 ps to settle, which moved the counted edges by up to 8 mV (Failures, section 15.1). Its latency behind the bench Q edge is 92 ps at tt and 113 ps at ss_cold, and it is searched over 3 UI. The transient stops one UI after the counted symbols, at 3,250 ps, which takes 3,623 time points at tt against 3,676 with the first frame at 300 ps and 4,788 for a stop at 4,300 ps, with the same figures. The held levels run as four operating points in one deck. The output impedance runs as a transfer-function analysis at each level in a second deck, with the pad forced to the level, and gives the small-signal resistance that the forcing source sees. It matches the former difference of two operating points 5 mV either side of the level to 0.01 ohm at tt and ss_hot, but needs four operating points instead of eight. A two-point sweep in place of the two operating points, whose second point starts from the first, moved the impedance by up to 0.24 ohm, because ngspice converges a pad current near 8 mA only to about 8 uA. With the codes of the CI run at tt, the transient deck took 345 CPU s (12,227 Newton iterations) against 400 CPU s (15,777) for the former stop, run one after the other on this machine, and the DC decks about 26 CPU s against 35 (``python3 benches/driver.py --codes``, schematic). The part cut off was mostly the quiet pad after the last symbol, whose iterations cost less CPU than those in traffic. With the first frame at 250 ps, the driver bench at tt printed the same figures to the last digit as the CI run of b46816b, with the same trained codes, and its transient deck took 350 CPU s (12,900 Newton iterations, 20 s of it in the operating point) against 376 s in that run (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic).
 
-The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Three faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench, and ``tests/faults/cm_boost_branch_select.patch`` exchanges the select outputs of cm_boost's branches 1 and 2 and must fail the model bench's ramp row. With the branch selects exchanged, the model characterizes the faulty cell, and its level codes then need a branch code B1 of -66, outside the port's range of -63 to 63, so the model bench stops before the ramp and the row has no figure (Failures, section 20.4).
+The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Two faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, and ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. A third, ``tests/faults/cm_boost_branch_select.patch``, exchanges the select outputs of cm_boost's branches 1 and 2 and is written for the model bench's ramp row, but it is not registered. With it the controller's training on the faulty model raises cal-fail at the level step, so the model bench judges neither idle exit nor the ramp and the row has no figure, which sign-off does not count as a catch (Failures, section 20.4).
 
 The CI run of this release (``bash .ci/run`` on a clean clone of 3450c86, 8 cores, eight runs at once) took 2,474 s of wall time and 16,053 CPU seconds (268 CPU minutes, user and system time of ``/usr/bin/time``). The run time of every bench at every corner is in the last table of section 3.3, and the qmux fault's reruns took 287 s more. The lane takes 1,859 to 2,148 s a corner, of which 1,471 to 1,742 s are the transistor transient and 142 to 145 s the block runs, the driver bench 495 to 548 s, the model bench 333 to 390 s, phase_dly 308 to 334 s and cm_ripple 233 to 262 s. Against the former CI run (331 CPU minutes), the lane's shorter lead-in and tail, its KLU start at ss_cold, block runs at the corner's temperature alone, the driver's transmit-only training and shorter transient, and the shortened block benches saved 63 CPU minutes. That is still over the plan's budget of 200 CPU minutes, so CI would not finish within its 120 minutes on a 2-core machine, and the overrun is listed in ``signoff/pending``. With eight runs at once each run takes 10 to 50 % more CPU time than alone on a lightly loaded machine (the lane at tt 1,967 s against 1,731 s, cm_ripple 262 s against 166 s), so the budget is judged on the CI figure.
 

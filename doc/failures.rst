@@ -594,6 +594,11 @@ The bias settles within 51 symbols of traffic at tt (section 10.1), while the be
 The strobe bench was driven from ideal 50 ohm sources that start from the lines' mean level, as the lane deck does, with its first trim at 1.5 ns instead of 2.15 ns. At tt the untrimmed spacings then erred by up to 3.7 ps against 0.42 ps, and the trimmed error rose from 0.27 to 1.39 ps, so the phases had not settled by 1.5 ns with this bench's wider line swing, or the new source moved them, and the two causes were not separated. The bench keeps its driver and lead-in. ``signoff sim signoff/segboostdq.toml strobe --corner tt`` on a copy of the deck, schematic.
 
 cm_step's 97 operating points each end in dynamic gmin stepping, after singular matrices at VBN, PAD and internal drain nodes of cm_boost's devices. A copy of the deck with seven of its operating points took 2,022 Newton iterations as it stands, 2,239 with ``gshunt=1e-12`` and the direct Newton pass, and 1,959 with ``gshunt=1e-9``, which moved the pad by up to 0.5 uV. Without KLU and with ``gshunt=1e-12``, the first point failed dynamic and true gmin stepping and went on to source stepping, and the run was stopped. None of these was kept. Copies of the cm_step deck at tt, schematic, ``rusage``.
+16.5 qmux fault without an operating point
+-----------------------------------------
+
+In the CI run of 31f7635 the planted qmux fault was not counted as caught. With the POST input of slot 0 taken from the latch without its inversion, the one-pass bench's two qmux cells found no operating point at ss_cold (gmin and source stepping failed), so that corner gave no figure, and a fault check needs every corner's figure. The other three corners gave 12 POST errors in 48 UI with TAPEN high. The bench now puts a 1 Gohm shunt on every node, as the lane deck does. With it the patched copy found its operating point at ss_cold and gave 12 errors in 48 UI at all four corners, and the bench without the fault gave the same counts as before, its delays within 0.015 ps (``signoff sim signoff/segboostdq.toml qmux --corner C``, schematic, on a patched copy and on the project).
+
 17 Model and logic bench run time
 =================================
 
@@ -693,7 +698,7 @@ With both changes the lane at ss_hot made no error in 254 bits, with far-pad eye
 20.4 Branch-select fault on the smaller cell
 --------------------------------------------
 
-With ``tests/faults/cm_boost_branch_select.patch`` rebased on the 257-device cell and applied to a copy of the project, the model bench at tt characterized the faulty cell and stopped in the model's reference code search with branch code B1 at -66, outside -63..63, so ramp_level_ratio was not measured and fails. The same bench without the patch gave 0.9821. Both runs used the cell before the push-gate change of section 20.3, which leaves the select gates and the patch as they are. Shown by ``signoff sim signoff/segboostdq.toml model --corner tt``, schematic. On the final cell, with the model sets and bus dummies of this release, the patched copy stopped in the same way with B1 at -66 after 156 CPU s of block runs (same command, schematic). The fault is now registered for the ramp row.
+With ``tests/faults/cm_boost_branch_select.patch`` rebased on the 257-device cell and applied to a copy of the project, the model bench at tt characterized the faulty cell and stopped in the model's reference code search with branch code B1 at -66, outside -63..63, so ramp_level_ratio was not measured and fails. The same bench without the patch gave 0.9821. Both runs used the cell before the push-gate change of section 20.3, which leaves the select gates and the patch as they are. Shown by ``signoff sim signoff/segboostdq.toml model --corner tt``, schematic. On the final cell, with the model sets and bus dummies of this release, the patched copy stopped in the same way with B1 at -66 after 156 CPU s of block runs (same command, schematic). Registered for the ramp row, the fault failed sign-off's fault check in the CI run of 31f7635, because the bench gave no ramp figure at any corner and a missing figure is not a row that moved from pass to fail. The model's reference search now keeps each level code within the range that holds the branch code below it on the ports (lanemodel.code_bounds, with a test). With that search the patched copy at tt reached the controller's training, which raised cal-fail at the level step (train_done 0), so the bench again judged neither idle exit nor the ramp. The fault stays unregistered and listed in signoff/pending.
 
 20.5 Push level shift in traffic
 --------------------------------

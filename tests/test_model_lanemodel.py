@@ -99,3 +99,10 @@ def test_edge_sum_takes_each_edge_its_own_step():
     assert pulses.edge_sum(amplitude, 2, 62.5, 62.5, rise, fall) == pytest.approx(0.5, abs=1e-9)
     # with the steps swapped the fall is complete and the sample is back at 0
     assert pulses.edge_sum(amplitude, 2, 62.5, 62.5, fall, rise) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_code_bounds_keep_the_branch_code_on_the_ports():
+    assert lanemodel.code_bounds([-40, 0, 0, 0], 0) == (-63, 63)
+    assert lanemodel.code_bounds([-40, 0, 0, 0], 1) == (-63, 23)
+    assert lanemodel.code_bounds([-40, 30, 0, 0], 2) == (-33, 63)
+    assert lanemodel.code_bounds([40, -30, 0, 0], 1) == (-23, 63)

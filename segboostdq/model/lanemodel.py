@@ -329,6 +329,15 @@ def phase_step_ps(model_set, temp_c):
 # Reference code search on the model
 # ------------------------------------------------------------------------------
 
+def code_bounds(cm_c, symbol):
+    """Range of level code `symbol` that keeps the branch code below it on the
+    ports (-63..63), the lower levels' codes being chosen already."""
+    low, high = -63, 63
+    if symbol > 0:
+        low, high = max(low, cm_c[symbol - 1] - 63), min(high, cm_c[symbol - 1] + 63)
+    return low, high
+
+
 def reference_codes(model_set, swing_v=0.420, post_count=12, temp_c=None):
     """A code set found on the model in Python: the slice count nearest 50 ohm,
     current codes for equal steps and the outer swing, references and phases
@@ -350,7 +359,7 @@ def reference_codes(model_set, swing_v=0.420, post_count=12, temp_c=None):
     top = settled_plant(model_set, codes, plant.temperature_c).level_mv(3)
     for symbol in range(3):
         target = top - swing_v * 1e3 * (3 - symbol) / 3
-        low, high = -63, 63
+        low, high = code_bounds(codes["cm_c"], symbol)
         while high - low > 1:
             middle = (low + high) // 2
             trial = list(codes["cm_c"])
