@@ -74,25 +74,25 @@ The table below gives the transistor lane at each corner. Each transient counts 
      - 0
      - 0
    * - Eye heights 0, 1, 2 (mV)
-     - 29.45, 38.78, 31.35
-     - 44.61, 44.41, 48.11
-     - 45.67, 49.50, 45.57
-     - 32.93, 36.82, 36.30
+     - 29.93, 36.87, 31.99
+     - 44.56, 43.53, 47.69
+     - 46.32, 48.00, 44.66
+     - 34.36, 37.03, 37.79
    * - Eye widths 0, 1, 2 (UI)
-     - 0.391, 0.516, 0.266
-     - 0.359, 0.422, 0.438
-     - 0.344, 0.469, 0.422
+     - 0.406, 0.516, 0.250
+     - 0.359, 0.406, 0.422
+     - 0.344, 0.453, 0.422
      - 0.344, 0.422, 0.312
    * - Model's middle eye against the lane's (model)
-     - 2.2 %
-     - 9.3 %
-     - 1.1 %
-     - 10.6 %
+     - 11.7 %
+     - 2.5 %
+     - 6.1 %
+     - 7.5 %
    * - Energy per bit, clock buffers included
-     - 0.281 pJ/bit
-     - 0.236 pJ/bit
-     - 0.234 pJ/bit
-     - 0.334 pJ/bit
+     - 0.280 pJ/bit
+     - 0.235 pJ/bit
+     - 0.233 pJ/bit
+     - 0.333 pJ/bit
    * - Trained counts pu, pd (post 12)
      - 47, 47
      - 59, 57
@@ -104,12 +104,12 @@ The table below gives the transistor lane at each corner. Each transient counts 
      - -29, -20, -12
      - -26, -18, -8
    * - Trained phase codes
-     - 68, 67, 68, 66
-     - 55, 56, 56, 49
-     - 73, 73, 74, 69
-     - 53, 55, 53, 56
+     - 66, 66, 66, 60
+     - 53, 53, 54, 47
+     - 70, 70, 72, 66
+     - 51, 54, 51, 55
 
-At ss_cold KLU's operating point failed with the trained codes, so the default solver found it and the transient ran under KLU from its node voltages (operating_point_retries = 1). The far-pad eyes at tt and ss_hot are plotted below from lane runs of the earlier deck with 32 symbols of lead-in and the codes of that release (their eyes lie within 0.2 mV of the table at both corners), kept with ``SEGBOOSTDQ_KEEP_WAVES=1`` (``signoff sim signoff/segboostdq.toml lane --corner tt`` and ``--corner ss_hot``) and drawn by ``tools/plot_eye.py``.
+KLU found the lane's operating point at every corner with the trained codes (operating_point_retries = 0). The smallest eye width at tt, 0.250 UI of eye 2, meets the limit of 0.25 UI with no margin at the eye search's step of 1/64 UI. The far-pad eyes at tt and ss_hot are plotted below from lane runs of this release with the same trained codes, kept with ``SEGBOOSTDQ_KEEP_WAVES=1`` (``signoff sim signoff/segboostdq.toml lane --corner tt`` and ``--corner ss_hot``, schematic) and drawn by ``tools/plot_eye.py``.
 
 .. image:: eye_tt.png
    :alt: Far-pad eye at tt over 127 symbols
@@ -148,33 +148,33 @@ The table below gives the driver bench at each corner, with the trained codes: t
      - 0.990
    * - Output impedance, four levels
      - 47.5 to 51.4 ohm
-     - 47.2 to 52.8 ohm
+     - 47.3 to 52.8 ohm
      - 48.0 to 52.7 ohm
      - 48.4 to 51.6 ohm
    * - Edge spread over 12 transition classes (30 edges)
-     - 10.04 ps
-     - 15.04 ps
-     - 13.01 ps
-     - 14.31 ps
+     - 10.59 ps
+     - 15.56 ps
+     - 13.25 ps
+     - 14.35 ps
    * - Slot skew of the 4:1 stage
-     - 5.80 ps
-     - 7.91 ps
-     - 7.03 ps
-     - 7.94 ps
+     - 6.10 ps
+     - 8.73 ps
+     - 7.43 ps
+     - 8.00 ps
    * - Settled-level error after a linear fit (36 symbols)
-     - 3.46 mV
-     - 3.76 mV
-     - 4.13 mV
-     - 2.86 mV
+     - 2.71 mV
+     - 3.93 mV
+     - 3.31 mV
+     - 2.93 mV
 
-The swing, level ratio and impedance rows are met. The transient linearity rows are not: the 4:1 slots stand 5.8 to 7.9 ps apart in the order of their inputs down qmux's four-high NAND4 stack, and each transition class carries that skew, so the edge spread follows it. The current stage's own timing lies within 2.4 ps of the slices at tt. A trial qmux with every slot at every stack depth brought the slot skew at tt only to 4.8 ps, because rising transitions reach the pad about 2.5 ps early and falling ones 2.5 ps late, so the rise and fall split must be mended first (Failures, section 13).
+The swing, level ratio and impedance rows are met, and the settled-level error is met at tt and ff_cold. The edge spread and slot skew are not met at any corner, and the level error misses at ss_hot and ss_cold. The 4:1 slots stand 6.1 to 8.7 ps apart in the order of their inputs down qmux's four-high NAND4 stack, and each transition class, which holds only two or three edges, carries the skew of its slots, so the edge spread follows it. The rise and fall split once blamed for the rest is not in the slices or the predrivers: their turn-on edges lie within 1.4 ps, and a unit deck of predrivers and slices spreads the classes over 2.1 ps once the bus dummies match a slice's real D load (0.48 fF, Failures, sections 19.1 and 19.2). The largest remaining terms are small pad steps right behind large ones with the post tap on (Failures, section 19.3). A qmux with every slot at every stack depth brought the slot skew at tt to 4.8 ps, but the lane at ss_hot with it made one error, so it was not kept (Failures, section 13).
 
 3.3 Every row at every corner
 -----------------------------
 
 .. include:: results.rst
 
-The current stage's full scale misses 4.8 mA at the slow corners (4.79 mA at ss_hot, 4.59 mA at ss_cold), because its 8-fin sink switches drop about 60 mV at full scale; it is listed. One branch's output resistance at full scale is 239 to 348 ohm, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly meets its rows at every corner. Its range is 123.1 ps at ff_cold against 100 ps, its largest step 1.35 ps at ss_hot against 2.5 ps, its smallest step 0.75 ps, and the clock edge at the slicer pins is 11.7 ps at ss_hot against 15 ps (the 6-bit cell gave 52 ps in the lane). The slicer aperture was not measured. The delay itself is long, 112 to 192 ps at code 0 and 174 to 273 ps at code 64, and at code 64 it moves by 25.3 ps from ss_cold to ss_hot, about 22 codes that phase tracking in refresh windows must follow, against the 11 ps of drift that the plan's 100 ps of range assumes. The code lines carry the varactors' channel charge on every clock edge, so they must be driven by stiff static outputs (the lane ties them to the supplies). A code change couples into the delay nodes and can disturb edges in flight, so a phase code should change only while that phase's decisions are not counted. The phase_dly bench needs 64 ns of transient at a 1 ps step limit for its 128 codes.
+The current stage's full scale misses 4.8 mA at the slow corners (4.79 mA at ss_hot, 4.59 mA at ss_cold), because its sink switches of 8 fins a LSB drop about 60 mV at full scale; it is listed. One branch's output resistance at full scale is 239 to 348 ohm, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly meets its rows at every corner. Its range is 123.0 ps at ff_cold against 100 ps, its largest step 1.35 ps at ss_hot against 2.5 ps, its smallest step 0.73 ps, and the clock edge at the slicer pins is 11.7 ps at ss_hot against 15 ps (the 6-bit cell gave 52 ps in the lane). The slicer aperture was not measured. The delay itself is long, 112 to 192 ps at code 0 and 174 to 273 ps at code 64, and at code 64 it moves by 25.3 ps from ss_cold to ss_hot, about 22 codes that phase tracking in refresh windows must follow, against the 11 ps of drift that the plan's 100 ps of range assumes. The code lines carry the varactors' channel charge on every clock edge, so they must be driven by stiff static outputs (the lane ties them to the supplies). A code change couples into the delay nodes and can disturb edges in flight, so a phase code should change only while that phase's decisions are not counted. The phase_dly bench gives each of its 128 codes one slot sized from the corner's own delays, 35.8 ns of transient at tt and 43.5 ns at ss_hot at a 1 ps step limit.
 
 strobe_rx is band-limited at 1.6 to 2.8 GHz instead of the plan's 6 GHz. That keeps its third harmonic below -22 dB, but leaves 51 mV of differential output at ss_hot.
 
@@ -382,7 +382,7 @@ The driver deck uses the lane deck's clocks and streams, but no symbol reaches i
 
 The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Two faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, and ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. A third, ``tests/faults/cm_boost_branch_select.patch``, exchanges the select outputs of cm_boost's branches 1 and 2 and is written for the model bench's ramp row, but it is not registered. With it the controller's training on the faulty model raises cal-fail at the level step, so the model bench judges neither idle exit nor the ramp and the row has no figure, which sign-off does not count as a catch (Failures, section 20.4).
 
-The CI run of this release (``bash .ci/run`` on a clean clone of 3450c86, 8 cores, eight runs at once) took 2,474 s of wall time and 16,053 CPU seconds (268 CPU minutes, user and system time of ``/usr/bin/time``). The run time of every bench at every corner is in the last table of section 3.3, and the qmux fault's reruns took 287 s more. The lane takes 1,859 to 2,148 s a corner, of which 1,471 to 1,742 s are the transistor transient and 142 to 145 s the block runs, the driver bench 495 to 548 s, the model bench 333 to 390 s, phase_dly 308 to 334 s and cm_ripple 233 to 262 s. Against the former CI run (331 CPU minutes), the lane's shorter lead-in and tail, its KLU start at ss_cold, block runs at the corner's temperature alone, the driver's transmit-only training and shorter transient, and the shortened block benches saved 63 CPU minutes. That is still over the plan's budget of 200 CPU minutes, so CI would not finish within its 120 minutes on a 2-core machine, and the overrun is listed in ``signoff/pending``. With eight runs at once each run takes 10 to 50 % more CPU time than alone on a lightly loaded machine (the lane at tt 1,967 s against 1,731 s, cm_ripple 262 s against 166 s), so the budget is judged on the CI figure.
+The CI run of this release (``bash .ci/run`` on a clean clone of e3915c4, 8 cores, eight runs at once, empty HOME) took 1,594 s of wall time and 10,589 CPU seconds (176 CPU minutes, user and system time of ``/usr/bin/time``), within the plan's budget of 200 CPU minutes but over the project's own limit of 150. The last table of section 3.3 gives each bench run's span from its first to its last file. Sign-off starts one run a core, so for the single-process benches the span is close to their CPU time, while the logic bench runs two simulations side by side and takes about twice its span. The two fault reruns took 200 s more. The lane takes 1,228 to 1,367 s a corner, of which 1,095 to 1,231 CPU s are the transistor transient and 91 to 96 CPU s the block runs, against the plan's 22 CPU minutes (1,320 s) a corner. The driver bench takes 309 to 351 s against 3 minutes, the model bench 193 to 241 s against 3 minutes, the slicer bench 109 to 151 s against 2 minutes, and the block benches with zq 2,039 s over four corners against 16 minutes. Against the CI run of b46816b (270 CPU minutes) the current stage with 257 devices instead of 392 (the lane holds 2,835 FinFETs instead of 3,105), the shorter lane and driver runs, the phase_dly slots sized from each corner's delays, qmux in one pass on two cells, the shorter cm_ripple warm-up, one shared training for idle exit and the ramp and a faster Plant saved 94 CPU minutes. With eight runs at once each run takes 10 to 50 % more CPU time than alone on a lightly loaded machine, so the budget is judged on the CI figure. The rows still over their share of the budget are listed in ``signoff/pending``.
 
 The phase_dly, strobe and qmux benches spend about 90 % of their CPU time evaluating devices at the 1 ps step limit, with 3.1 to 3.3 Newton iterations a time point, so their cost follows the number of devices and the simulated time. KLU gave no measurable gain on them, because factoring and solving take about 5 % of the time. The phase_dly bench holds each code for one slot sized from the corner's own delays at codes 0 and 127, which a 1 ns run times ahead of the sweep, so the sweep takes 35.8 ns at tt and 43.5 ns at ss_hot instead of 64 ns. Each timed edge follows a 125 ps low pulse, as at 4 GHz, and every code's delay stayed within 0.44 ps of the former bench, which held each code for two clock periods, at tt and ss_hot (Failures, section 16.1). The strobe bench keeps a lead-in of 2.15 ns, because the phase spacings settle with a time constant of about 250 ps after the lines leave the idle level. The qmux bench times both TAPEN values in one pass of 3.9 ns on the two qmux cells that share the clock buffers, one with TAPEN low and one with TAPEN high, both fed the same PRBS7 words. Its counts are unchanged, and the qmux delay grew by 0.23 to 0.28 ps because the second cell now switches (Failures, section 16.2). CPU times on this machine vary with its load by up to half, and the same 2 ns of the phase_dly deck took 6.6 to 10.0 CPU s in six runs.
 The cm_ripple, cm_step, strongarm, zq and slicer benches were shortened without changing what their rows hold (Failures, sections 10.1 and 10.2). cm_ripple simulates 12.06 ns instead of 19.4 ns with 57 symbols of warm-up (Failures, section 16.3), cm_step solves 97 operating points instead of 99, both tie their static codes to the rails as the lane does, the strongarm bench uses KLU and stops 100 ps earlier, and the zq sweeps and the slicer bench's operating points take fewer gmin steps. Every row's figure came out the same at tt and ss_hot in runs of ``signoff sim`` before and after, except cm_ripple's ripple, which moved by less than 0.001 mV, and its level-0 shift in traffic, which moved by 0.0014 mV at tt.

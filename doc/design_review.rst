@@ -187,5 +187,5 @@ The netlists and runs of the first lane were read against the plan. The table be
      - datasheet and failure notes (built)
    * - R5
      - CPU: CI took 270 CPU minutes against the 200 budgeted.
-     - KLU, a lead-in of 24 and a tail of 8 symbols, KLU started from the default solver's operating point, block runs at the corner's temperature, transmit-only training for the driver, shorter block benches
-     - datasheet CPU table from the CI run (built); CI took 268 CPU minutes, over the budget and listed in the pending list
+     - KLU, a lead-in of 24 and a tail of 8 symbols, KLU started from the default solver's operating point, block runs at the corner's temperature, transmit-only training for the driver, shorter block benches, a current stage of 257 devices instead of 392, one shared training on the model
+     - datasheet CPU table from the CI run (built); CI took 176 CPU minutes, within the 200 budgeted; the lane, driver, model and block benches each still exceed their own share and are listed in the pending list
