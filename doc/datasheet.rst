@@ -1284,7 +1284,7 @@ With the first cells and their nominal codes the two stood 120 % apart, because 
 10.6 Model bench
 ----------------
 
-The ``model`` bench builds its own model set at the corner, then runs the byte controller's RTL on the model through ``segboostdq/training.py``: training at 0 C, 64 words of traffic, idle with three refresh windows while the lane warms to 100 C, exit without retraining and 256 words of checked traffic; then training at 0 C again and a ramp to 100 C over 32 refresh windows with traffic between them. The level ratio of each window is taken on the held TX levels with TAPEN low. The table below gives its figures in runs of the model bench alone at each corner (``signoff sim signoff/segboostdq.toml model --corner CORNER``, model), made after the reference tracking and the idle-exit re-centring were added. The tt column comes from a later run, made after the refresh probes were lengthened to the PRBS7 period and repeated while a code still steps.
+The ``model`` bench builds its own model set at the corner, then runs the byte controller's RTL on the model through ``segboostdq/training.py``: one training at 0 C, after which the simulation is forked. One branch runs 64 words of traffic, idle with three refresh windows while the lane warms to 100 C, exit without retraining and 256 words of checked traffic; the other ramps to 100 C over 32 refresh windows with traffic between them. The level ratio of each window is taken on the held TX levels with TAPEN low. The table below gives its figures in the CI run of this release (``bash .ci/run`` on a clean clone of e3915c4, model).
 
 .. list-table::
    :header-rows: 1
@@ -1301,30 +1301,30 @@ The ``model`` bench builds its own model set at the corner, then runs the byte c
      - 0
      - 0
    * - Lowest level ratio over the ramp, 32 windows
-     - 0.984
-     - 0.974
+     - 0.982
+     - 0.982
      - 0.983
-     - 0.985
+     - 0.979
    * - Traffic errors over the ramp
      - 0
      - 0
      - 0
      - 0
-   * - Bench CPU time
-     - 395 s
-     - 469 s
-     - 443 s
-     - 519 s
+   * - Bench run time (span of the run)
+     - 241 s
+     - 193 s
+     - 207 s
+     - 227 s
 
 Idle exit is error-free on the model at every corner. With the codes held from 0 C, every phase's error-free span lies about 17 codes earlier at 100 C, so the trained codes fall outside it, and the exit re-centring of section 9.4 finds the spans again before traffic (2,092 to 4,207 words in the logic bench). Without it, the same runs gave 628, 868, 951 and 230 errors in 7,776 bits. The level ratio holds over the whole ramp at every corner. The ramp at tt made one error before the refresh probes covered the PRBS7 period and none after (Failures, section 18.1); the ramp's errors are not a row of this bench.
 
 11 Crossed corners
 ==================
 
-Beyond the four locked corners, the specification's ranges allow crossings that no locked corner covers: slow and cold at high supply (ss, 0 C, 0.735 V), fast and hot at low supply (ff, 100 C, 0.665 V), and passives against transistors (ss at 100 C and 0.665 V with rscale and cscale 0.85, ff at 0 C and 0.735 V with 1.15). ``make crossed`` runs the block benches, the slicer bench and the driver bench once at each crossing through ``signoff sim --at`` and writes ``doc/crossed_corners.rst`` with every row and its status. It is a make target outside CI. The figures below come from its runs on the cells of this release (schematic); every code of the driver and slicer benches was trained or trimmed at the crossing itself.
+Beyond the four locked corners, the specification's ranges allow crossings that no locked corner covers: slow and cold at high supply (ss, 0 C, 0.735 V), fast and hot at low supply (ff, 100 C, 0.665 V), and passives against transistors (ss at 100 C and 0.665 V with rscale and cscale 0.85, ff at 0 C and 0.735 V with 1.15). ``make crossed`` runs the block benches, the slicer bench and the driver bench once at each crossing through ``signoff sim --at`` and writes ``doc/crossed_corners.rst`` with every row and its status. It is a make target outside CI. The figures below come from its runs on the cells of this release, with the 257-device current stage and the matched bus dummies (schematic, runs made after the CI run of e3915c4); every code of the driver and slicer benches was trained or trimmed at the crossing itself.
 
-At the two supply and temperature crossings every block row is met: qmux compares 48 UIs of MAIN and POST without error, the current stage's full scale is 4.99 mA at ss, 0 C and 0.735 V and 5.67 mA at ff, 100 C and 0.665 V with its largest step at 2.09 and 2.35 mV, phase_dly spans 128.3 and 149.1 ps with steps of at most 1.07 and 1.27 ps over 128 codes, the strobe's trimmed spacing error is 0.37 and 0.39 ps, the bias ripple is at most 1.06 mV, the ZQ counts are within one count of the driver's, and the slicers' residual offset after trim is 3.38 and 1.88 mV over 20 seeds. The driver meets swing, level ratio and output impedance there (441.2 and 397.8 mVpp, 0.985 and 0.985, 47.3 to 51.8 ohm), while its transient linearity rows miss as they do at the locked corners (Failures, section 13).
+At the two supply and temperature crossings every block row is met: qmux compares 48 UIs of MAIN and POST without error, the current stage's full scale is 4.99 mA at ss, 0 C and 0.735 V and 5.67 mA at ff, 100 C and 0.665 V with its largest step at 2.09 and 2.34 mV, phase_dly spans 128.0 and 148.8 ps with steps of at most 1.10 and 1.32 ps over 128 codes, the strobe's trimmed spacing error is 0.37 and 0.39 ps, the bias ripple is at most 1.06 mV, the ZQ counts are within one count of the driver's, and the slicers' residual offset after trim is 3.38 and 1.88 mV over 20 seeds. The driver meets swing, level ratio and output impedance there (441.2 and 397.8 mVpp, 0.985 and 0.985, 47.3 to 51.8 ohm), while its edge spread and slot skew miss as they do at the locked corners (11.3 and 11.5 ps, 6.5 and 6.0 ps) and its level error is met (2.93 and 2.65 mV; Failures, sections 13 and 19).
 
 Two benches stopped at ss, 0 C and 0.735 V on their first run, because KLU's operating point failed: the driver bench's transient and the slicer bench's untrimmed search. Both now restart where that happens, the driver from the default solver's operating point and the slicer bench with the default solver throughout (Failures, sections 14.1 and 14.2), and the table holds their runs after that change.
 
-At ss with fast passives the driver's output impedance reaches 56.13 ohm at level 1 against the specification's 55 ohm, with 46.16 ohm at level 3 (Failures, section 14.3). The case is listed in ``signoff/pending`` and is not mended in this release. The slicer and ZQ benches meet every row at both passives crossings. Sign-off refused the passives crossings of the six deck benches (qmux, cm_ripple, cm_step, phase_dly, strobe and strongarm), because it requires the deck's own text to use every parameter that a run sets, and these decks take rscale and cscale only through their cells' netlists. The driver bench stands in for the transmit cells there and the slicer bench for strongarm and vref_dac, while phase_dly and strobe have no run at those crossings. This is listed in ``signoff/pending`` with a reason that starts with "tool:".
+At ss with fast passives the driver's output impedance reaches 56.13 ohm at level 1 against the specification's 55 ohm, with 46.20 ohm at level 3 (Failures, section 14.3), and its level error is 4.70 mV; at ff with slow passives the level error is 4.22 mV against 3 mV. The case is listed in ``signoff/pending`` and is not mended in this release. The slicer and ZQ benches meet every row at both passives crossings. Sign-off refused the passives crossings of the six deck benches (qmux, cm_ripple, cm_step, phase_dly, strobe and strongarm), because it requires the deck's own text to use every parameter that a run sets, and these decks take rscale and cscale only through their cells' netlists. The driver bench stands in for the transmit cells there and the slicer bench for strongarm and vref_dac, while phase_dly and strobe have no run at those crossings. This is listed in ``signoff/pending`` with a reason that starts with "tool:".
