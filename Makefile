@@ -6,9 +6,9 @@ PYTHON  ?= python3
 CONFIG  := signoff/segboostdq.toml
 CORNER  ?= tt
 JOBS    ?= 2
-CELLS   := clkbuf ser2 qmux predrv sst_slice cm_boost cm_bias \
+CELLS   := clkbuf ser2 qmux predrv sst_slice cm_sel cm_bit cm_bias \
            rx_term vref_dac strongarm strobe_rx strobe_qgen phase_dly \
-           zq_replica cal_swap
+           zq_leg cal_swap
 BENCHES := qmux cm_ripple cm_step phase_dly strobe strongarm zq
 CROSSED := $(BENCHES) slicer driver
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))

@@ -4,6 +4,7 @@ cm_ripple
 * ------------------------------------------------------------------------------
 
 .include spice/bench_drivers.sp
+.include spice/cm_boost.sp
 
 * ------------------------------------------------------------------------------
 * Supplies and bias

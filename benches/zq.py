@@ -4,8 +4,8 @@
 # ------------------------------------------------------------------------------
 """Replica crossings against the driver's 50 ohm counts, and the cal path.
 
-Sign-off calls this as a command bench with sst_slice, zq_replica,
-cal_swap, strongarm and vref_dac in `cell`.
+Sign-off calls this as a command bench with sst_slice, zq_leg, cal_swap,
+strongarm and vref_dac in `cell`; zq_replica is the level above zq_leg.
 """
 
 import pathlib
@@ -32,6 +32,7 @@ def bits(count, high, width=LEGS):
 
 def common(header, netlist, title):
     return [f"segboostdq zq bench, {title}", f".include {header}", f".include {netlist}",
+            f".include {ROOT / 'spice' / 'zq_replica.sp'}",
             f".include {ROOT / 'spice' / 'bench_drivers.sp'}",
             "VDD    VDD    0 {vdd}", "VDDQ   VDDQ   0 {vdd}", "VBENCH VBENCH 0 {vdd}", "VSS VSS 0 0"]
 

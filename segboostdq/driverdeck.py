@@ -105,6 +105,7 @@ def includes(header, netlist):
     return [f".include {header}", f".include {netlist}",
             f".include {ROOT / 'spice' / 'bench_drivers.sp'}",
             f".include {ROOT / 'spice' / 'channel.sp'}",
+            f".include {ROOT / 'spice' / 'cm_boost.sp'}",
             f".include {ROOT / 'spice' / 'tx_driver.sp'}",
             f".include {ROOT / 'spice' / 'tx_lane.sp'}"]
 

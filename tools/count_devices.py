@@ -69,7 +69,7 @@ def main():
     if not leaves:
         print("error: no netlists in build/cells; run make cells", file=sys.stderr)
         return 1
-    hierarchy = [ROOT / "spice" / name for name in ("tx_driver.sp", "tx_lane.sp", "rx_lane.sp")]
+    hierarchy = [ROOT / "spice" / name for name in ("cm_boost.sp", "tx_driver.sp", "tx_lane.sp", "rx_lane.sp")]
     found = subcircuits(leaves + hierarchy)
 
     counts = {}

@@ -6,7 +6,9 @@
 
 Pins keep the schematic's order, which is the subcircuit's port order.
 Inputs and supplies go on the left, outputs and inouts other than supplies
-on the right. The symbol carries a line saying that it was drawn here.
+on the right. Parameters in the template of the schematic's K block (a
+unit cell's weight) are passed on to the instance. The symbol carries a
+line saying that it was drawn here.
 """
 
 import pathlib
@@ -27,17 +29,25 @@ def schematic_pins(path):
     return pins
 
 
-def draw(cell, pins):
+def schematic_parameters(path):
+    match = re.search(r'^K \{.*?template="([^"]*)"', path.read_text(), flags=re.MULTILINE | re.DOTALL)
+    if not match:
+        return []
+    return [word for word in match.group(1).split() if "=" in word and not word.startswith("name=")]
+
+
+def draw(cell, pins, parameters=()):
     left = [p for p in pins if p[1] == "ipin" or p[0] in SUPPLIES]
     right = [p for p in pins if p not in left]
     rows = max(len(left), len(right), 1)
     height = (rows + 1) * PITCH
+    passed = "".join(f" {word.split('=')[0]}=@{word.split('=')[0]}" for word in parameters)
     lines = [
         "v {xschem version=3.4.6 file_version=1.2}",
         "G {}",
         'K {type=subcircuit',
-        'format="@name @pinlist @symname"',
-        'template="name=x1"',
+        f'format="@name @pinlist @symname{passed}"',
+        f'template="{" ".join(["name=x1", *parameters])}"',
         "}",
         "V {}",
         "S {}",
@@ -68,11 +78,12 @@ def draw(cell, pins):
 
 def main():
     for cell in sys.argv[1:]:
-        pins = schematic_pins(ROOT / "cells" / f"{cell}.sch")
+        schematic = ROOT / "cells" / f"{cell}.sch"
+        pins = schematic_pins(schematic)
         if not pins:
             print(f"error: {cell}: schematic has no pins", file=sys.stderr)
             return 1
-        (ROOT / "cells" / f"{cell}.sym").write_text(draw(cell, pins))
+        (ROOT / "cells" / f"{cell}.sym").write_text(draw(cell, pins, schematic_parameters(schematic)))
         print(f"drew {cell}.sym")
     return 0
 

@@ -16,7 +16,7 @@ sys.path.insert(0, str(ROOT))
 from segboostdq import spice  # noqa: E402
 from segboostdq.model import characterize, modelset  # noqa: E402
 
-CELLS = ["clkbuf", "qmux", "predrv", "sst_slice", "cm_boost", "cm_bias", "rx_term",
+CELLS = ["clkbuf", "qmux", "predrv", "sst_slice", "cm_sel", "cm_bit", "cm_bias", "rx_term",
          "vref_dac", "strongarm", "strobe_rx", "strobe_qgen", "phase_dly"]
 WORK = ROOT / "build" / "model_sets"
 

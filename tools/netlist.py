@@ -7,7 +7,9 @@
 Each cell's schematic cells/NAME.sch is netlisted by xschem into
 build/xschem/NAME.spice. The top-level subcircuit that xschem writes as a
 comment is turned into a plain .subckt, and every net other than the supplies
-gets 0.15 fF times cscale to VSS. The result is build/cells/NAME.sp.
+gets 0.15 fF times cscale to VSS. Parameters of the symbol's template (a
+unit cell's weight) become the subcircuit's parameters with their default.
+The result is build/cells/NAME.sp.
 """
 
 import argparse
@@ -40,6 +42,13 @@ def symbol_pins(symbol_path):
     return pins
 
 
+def symbol_parameters(symbol_path):
+    match = re.search(r'^K \{.*?template="([^"]*)"', symbol_path.read_text(), flags=re.MULTILINE | re.DOTALL)
+    if not match:
+        return []
+    return [word for word in match.group(1).split() if "=" in word and not word.startswith("name=")]
+
+
 def run_xschem(cell, out_dir):
     home = pathlib.Path(os.environ.get("HOME") or tempfile.mkdtemp())
     (home / ".xschem").mkdir(parents=True, exist_ok=True)
@@ -62,7 +71,7 @@ def run_xschem(cell, out_dir):
     return target.read_text()
 
 
-def convert(cell, text, pins):
+def convert(cell, text, pins, parameters=()):
     body, ports, closed, in_header = [], None, False, False
     for line in text.splitlines():
         if in_header and line.startswith("*+"):
@@ -118,7 +127,7 @@ def convert(cell, text, pins):
              for index, net in enumerate(nets) if net not in SUPPLIES]
     lines = [
         f"* {cell}: netlisted from cells/{cell}.sch by tools/netlist.py (generated)",
-        f".subckt {cell} {' '.join(ports)}",
+        f".subckt {cell} {' '.join([*ports, *parameters])}",
         *body,
         "* wire loads",
         *loads,
@@ -138,9 +147,10 @@ def main():
     failed = 0
     for cell in args.cells:
         try:
-            pins = symbol_pins(ROOT / "cells" / f"{cell}.sym")
+            symbol = ROOT / "cells" / f"{cell}.sym"
+            pins = symbol_pins(symbol)
             text = run_xschem(cell, ROOT / "build" / "xschem")
-            (out / f"{cell}.sp").write_text(convert(cell, text, pins))
+            (out / f"{cell}.sp").write_text(convert(cell, text, pins, symbol_parameters(symbol)))
             print(f"netlisted {cell}")
         except (NetlistError, OSError, subprocess.SubprocessError) as error:
             print(f"error: {error}", file=sys.stderr)

@@ -32,21 +32,26 @@ class DeckError(Exception):
     pass
 
 
+# cm_boost is a level of placed leaf cells
+LEVELS = [ROOT / "spice" / "cm_boost.sp"]
+
+
 # ------------------------------------------------------------------------------
 # Cells and ports
 # ------------------------------------------------------------------------------
 
 def cell_ports(netlist_path):
-    """Port lists of every subcircuit in the cell files that a netlist includes."""
+    """Port lists of every subcircuit in the cell files that a netlist includes,
+    and in the levels above the leaf cells that every deck includes."""
     text = pathlib.Path(netlist_path).read_text()
     files = re.findall(r'^\s*\.include\s+"?([^"\s]+)"?', text, flags=re.MULTILINE | re.IGNORECASE)
-    sources = [text] + [pathlib.Path(name).read_text() for name in files if pathlib.Path(name).exists()]
+    sources = [text] + [pathlib.Path(name).read_text() for name in [*files, *LEVELS] if pathlib.Path(name).exists()]
     ports = {}
     for source in sources:
         joined = re.sub(r"\n\*?\+", " ", source)
         for match in re.finditer(r"^\*{0,2}\.subckt\s+(\S+)\s+([^\n]*)", joined,
                                  flags=re.MULTILINE | re.IGNORECASE):
-            ports[match.group(1).lower()] = match.group(2).split()
+            ports[match.group(1).lower()] = [word for word in match.group(2).split() if "=" not in word]
     return ports
 
 
@@ -99,6 +104,7 @@ def header_at(header_text, temp_c):
 
 def preamble(title, header, netlist):
     return [title, f".include {header}", f".include {netlist}",
+            *[f".include {level}" for level in LEVELS],
             f".include {ROOT / 'spice' / 'bench_drivers.sp'}",
             "Vvdd   vdd_ip  0 {vdd}", "Vvddq  vddq_ip 0 {vdd}", "Vbench VBENCH  0 {vdd}",
             SOLVER, ""]

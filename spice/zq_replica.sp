@@ -1,0 +1,15 @@
+* ------------------------------------------------------------------------------
+* zq_replica.sp  1:4 binary copy of the driver slices for ZQ
+* ------------------------------------------------------------------------------
+* Leg k is zq_leg at weight 2^k, 2^k quarter slices. ZQ meets RZQ under the
+* pull-up count U; ZQPD is a pull-up copy under U against the pull-down
+* legs under D.
+
+.subckt zq_replica VDDQ VSS EN U0 U1 U2 U3 U4 U5 D0 D1 D2 D3 D4 D5 ZQ ZQPD
+xleg0 VDDQ VSS EN U0 D0 ZQ ZQPD zq_leg weight=1
+xleg1 VDDQ VSS EN U1 D1 ZQ ZQPD zq_leg weight=2
+xleg2 VDDQ VSS EN U2 D2 ZQ ZQPD zq_leg weight=4
+xleg3 VDDQ VSS EN U3 D3 ZQ ZQPD zq_leg weight=8
+xleg4 VDDQ VSS EN U4 D4 ZQ ZQPD zq_leg weight=16
+xleg5 VDDQ VSS EN U5 D5 ZQ ZQPD zq_leg weight=32
+.ends zq_replica
