@@ -184,7 +184,7 @@ The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end cro
 4 Blocks
 ========
 
-Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted by ``tools/netlist.py``, which adds the wire load. The levels above are hand-written SPICE: ``spice/tx_driver.sp`` (slices, both current stages, bias), ``spice/tx_lane.sp`` (clock buffers, 2:1 and 4:1 stages, predrivers, driver) and ``spice/rx_lane.sp`` (termination, strobe path, references, slicers). The table below lists the cells as built, with their device counts and where they depart from the plan's first sizing targets.
+Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted by ``tools/netlist.py``, which adds the wire load. A regular array is a unit cell placed with its weight. The levels above are hand-written SPICE: ``spice/cm_boost.sp`` (cm_sel and 18 cm_bit), ``spice/zq_replica.sp`` (six zq_leg), ``spice/tx_driver.sp`` (slices, both current stages, bias), ``spice/tx_lane.sp`` (clock buffers, 2:1 and 4:1 stages, predrivers, driver) and ``spice/rx_lane.sp`` (termination, strobe path, references, slicers). The table below lists the cells as built, with their device counts and where they depart from the plan's first sizing targets.
 
 .. list-table::
    :header-rows: 1
@@ -214,10 +214,14 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - VDDQ VSS D ENPU ENPD PAD
      - 12 + 2 R
      - NAND and NOR gated pull-up (pmos_rvt 16 fins) and pull-down (nmos_rvt 12 fins), each with 1800 ohm. 12 devices against the plan's 8 to 10, the smallest static form with active-high enables.
-   * - cm_boost
-     - VDD VDDQ VSS M L EN VBN VBP B0_0..B0_6 B1_0..B1_6 B2_0..B2_6 PAD
-     - 257
-     - Three unary branches with static signed branch codes, described in section 4.1. Both instances take their symbols from the qmux outputs beside the predrivers.
+   * - cm_sel
+     - VDD VDDQ VSS M L EN B0_6 B1_6 B2_6 SELB0..SELB2 PX0..PX2 PAD
+     - 77
+     - Input chains, branch selects and the push switch of each branch of cm_boost, described in section 4.1. Both cm_boost instances take their symbols from the qmux outputs beside the predrivers.
+   * - cm_bit
+     - VDD VDDQ VSS VBN VBP SELB B PX PAD
+     - 10
+     - One code bit of a cm_boost branch, placed with its weight (1 to 32): bit inverter, sink NOR2, sink switch and source, push code switch and source. cm_boost (``spice/cm_boost.sp``) is cm_sel and six cm_bit a branch, 257 devices.
    * - cm_bias
      - VDD VSS IREF EN VBN VBP
      - 10 + 2 C
@@ -246,10 +250,10 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - VDD VSS A T0..T5 Y
      - 38 + 10 C
      - Fourteen inverters, eight of them with binary switched capacitor loads on stages of opposite polarity.
-   * - zq_replica
-     - VDDQ VSS EN U0..U5 D0..D5 ZQ ZQPD
-     - 78 + 18 R
-     - Binary 1:4 copy of the slices: two pull-up copies under U (count_pu), one to ZQ against RZQ and one to ZQPD, and pull-down legs under D (count_pd) on ZQPD. Separate U and D ports and a second node replace the plan's PDMODE (section 7).
+   * - zq_leg
+     - VDDQ VSS EN U D ZQ ZQPD
+     - 13 + 3 R
+     - One leg of zq_replica (``spice/zq_replica.sp``, 78 devices and 18 R), placed with its weight 2^k in quarter slices. The replica is a binary 1:4 copy of the slices: two pull-up copies under U (count_pu), one to ZQ against RZQ and one to ZQPD, and pull-down legs under D (count_pd) on ZQPD. Separate U and D ports and a second node replace the plan's PDMODE (section 7).
    * - cal_swap
      - VDD VSS SEL PDSEL SWAP PAD ZQ ZQPD VREF INP INN
      - 34 + 2 C

@@ -704,3 +704,16 @@ With ``tests/faults/cm_boost_branch_select.patch`` rebased on the 257-device cel
 --------------------------------
 
 cm_ripple, whose branch 2 pushes 10 codes, reads the level-0 pad 0.63 mV away from its held value in traffic at tt with the 257-device cell, and 1.25 mV at ss_hot, against 0.02 mV at tt with the 392-device cell (``signoff sim signoff/segboostdq.toml cm_ripple``, schematic, level0_traffic_shift_mv; 0.53 mV at tt before the change of section 20.3). The push switch of a branch shares one node with every push code switch under it. That node rises to VDDQ while the branch is off and falls to the pad's level when it turns on, and the charge it gives the pad depends on how long the branch was off. VBP ripple rose from 0.12 to 0.15 mV. The trained codes sink only, so the lane and driver runs do not see it. Not mended; a push switch per bit would remove the shared node.
+
+21 Drawn current stage and ZQ replica
+=====================================
+
+21.1 A weight as m= on a subcircuit is lost
+-------------------------------------------
+
+A scratch deck at tt with nmos_slvt at 0.5 V gate and 0.3 V drain gave 1.59529 mA for eight copies of 8 fins, 1.59529 mA for one device of 8 fins with m=8 and 1.59528 mA for one device of 64 fins, but 0.19941 mA for a subcircuit of one 8-fin device placed with m=8. ngspice passes m into the subcircuit's devices only for its own device types, so the expanded FinFET line carries no m. cm_bit and zq_leg therefore take their weight as a subcircuit parameter, with each size written as fins a LSB times the weight, and no instance in the project uses m. Shown by ``ngspice -b`` on the scratch deck with the OSDI models.
+
+21.2 Wire loads of a split array
+--------------------------------
+
+With cm_boost split into cm_sel and 18 cm_bit, and every leaf loading every net it touches, the flattened cell carried 36.45 fF of wire load against 23.25 fF drawn flat: 2.85 fF on PAD instead of 0.15 fF, 2.70 fF on VBN and VBP, and 1.05 fF on each SELB and PX net. cm_ripple at tt moved its stage delay from 51.34 to 52.23 ps, its level-0 traffic shift from 0.64 to 0.69 mV, and its VBN and VBP ripple from 0.9139 and 0.1471 mV to 0.9130 and 0.1460 mV, over the same 7 windows and 31 level-0 symbols. cm_step and zq did not move. A cell placed with a weight now loads its inner nets only, and the SPICE level that places it loads once each net that no other leaf loads. The flattened cells then carry the same load on every net as before (23.25 fF for cm_boost, 9.45 fF for zq_replica), and cm_ripple gives 51.336 ps, 0.6369 mV, 0.9139 mV and 0.1471 mV again. Shown by ``python3 tools/netlist_compare.py`` against the netlists of 3b4ec5d and ``signoff sim signoff/segboostdq.toml cm_ripple --corner tt``, schematic.

@@ -35,4 +35,27 @@ xbit2_2 VDD VDDQ VSS VBN VBP SELB2 B2_2 PX2 PAD cm_bit weight=4
 xbit2_3 VDD VDDQ VSS VBN VBP SELB2 B2_3 PX2 PAD cm_bit weight=8
 xbit2_4 VDD VDDQ VSS VBN VBP SELB2 B2_4 PX2 PAD cm_bit weight=16
 xbit2_5 VDD VDDQ VSS VBN VBP SELB2 B2_5 PX2 PAD cm_bit weight=32
+
+* Wire loads of the nets that only the bits reach, one each as in a leaf cell.
+* cm_bit loads its inner nets alone, and cm_sel loads SELB, PX and PAD.
+Cwire_vbn  VBN  VSS {0.15f*cscale}
+Cwire_vbp  VBP  VSS {0.15f*cscale}
+Cwire_b0_0 B0_0 VSS {0.15f*cscale}
+Cwire_b0_1 B0_1 VSS {0.15f*cscale}
+Cwire_b0_2 B0_2 VSS {0.15f*cscale}
+Cwire_b0_3 B0_3 VSS {0.15f*cscale}
+Cwire_b0_4 B0_4 VSS {0.15f*cscale}
+Cwire_b0_5 B0_5 VSS {0.15f*cscale}
+Cwire_b1_0 B1_0 VSS {0.15f*cscale}
+Cwire_b1_1 B1_1 VSS {0.15f*cscale}
+Cwire_b1_2 B1_2 VSS {0.15f*cscale}
+Cwire_b1_3 B1_3 VSS {0.15f*cscale}
+Cwire_b1_4 B1_4 VSS {0.15f*cscale}
+Cwire_b1_5 B1_5 VSS {0.15f*cscale}
+Cwire_b2_0 B2_0 VSS {0.15f*cscale}
+Cwire_b2_1 B2_1 VSS {0.15f*cscale}
+Cwire_b2_2 B2_2 VSS {0.15f*cscale}
+Cwire_b2_3 B2_3 VSS {0.15f*cscale}
+Cwire_b2_4 B2_4 VSS {0.15f*cscale}
+Cwire_b2_5 B2_5 VSS {0.15f*cscale}
 .ends cm_boost

@@ -12,4 +12,21 @@ xleg2 VDDQ VSS EN U2 D2 ZQ ZQPD zq_leg weight=4
 xleg3 VDDQ VSS EN U3 D3 ZQ ZQPD zq_leg weight=8
 xleg4 VDDQ VSS EN U4 D4 ZQ ZQPD zq_leg weight=16
 xleg5 VDDQ VSS EN U5 D5 ZQ ZQPD zq_leg weight=32
+
+* wire loads of the joined nets, one each as in a leaf cell
+Cwire_en   EN   VSS {0.15f*cscale}
+Cwire_u0   U0   VSS {0.15f*cscale}
+Cwire_u1   U1   VSS {0.15f*cscale}
+Cwire_u2   U2   VSS {0.15f*cscale}
+Cwire_u3   U3   VSS {0.15f*cscale}
+Cwire_u4   U4   VSS {0.15f*cscale}
+Cwire_u5   U5   VSS {0.15f*cscale}
+Cwire_d0   D0   VSS {0.15f*cscale}
+Cwire_d1   D1   VSS {0.15f*cscale}
+Cwire_d2   D2   VSS {0.15f*cscale}
+Cwire_d3   D3   VSS {0.15f*cscale}
+Cwire_d4   D4   VSS {0.15f*cscale}
+Cwire_d5   D5   VSS {0.15f*cscale}
+Cwire_zq   ZQ   VSS {0.15f*cscale}
+Cwire_zqpd ZQPD VSS {0.15f*cscale}
 .ends zq_replica

@@ -34,8 +34,13 @@ def rows(paths):
 
 
 @pytest.fixture(scope="module")
-def drawn(tmp_path_factory):
-    return rows(build(ROOT, tmp_path_factory.mktemp("cells")))
+def paths(tmp_path_factory):
+    return build(ROOT, tmp_path_factory.mktemp("cells"))
+
+
+@pytest.fixture(scope="module")
+def drawn(paths):
+    return rows(paths)
 
 
 @pytest.fixture(scope="module")
@@ -152,3 +157,11 @@ def test_branch_select_fault_moves_branches_1_and_2(faulty, symbol):
     nets = logic_levels(faulty, symbol_inputs(symbol, 0))
     conducting = [k for k in range(3) if nets[f"xbit{k}_0/GN"] == 1]
     assert conducting == {0: [0, 1, 2], 1: [1, 2], 2: [1], 3: []}[symbol]
+
+
+def test_every_net_carries_one_wire_load(paths):
+    devices, wires = compare_tool.flatten("cm_boost", compare_tool.read_subcircuits(paths))
+    nets = {n for _, ends in devices for n in ends} - {"VDD", "VDDQ", "VSS"}
+    assert len(nets) == 155
+    assert {n: round(wires[n][0] * 1e15, 6) for n in nets} == {n: 0.15 for n in nets}
+    assert set(wires) == nets

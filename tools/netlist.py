@@ -7,9 +7,12 @@
 Each cell's schematic cells/NAME.sch is netlisted by xschem into
 build/xschem/NAME.spice. The top-level subcircuit that xschem writes as a
 comment is turned into a plain .subckt, and every net other than the supplies
-gets 0.15 fF times cscale to VSS. Parameters of the symbol's template (a
-unit cell's weight) become the subcircuit's parameters with their default.
-The result is build/cells/NAME.sp.
+gets 0.15 fF times cscale to VSS. The result is build/cells/NAME.sp.
+
+A unit cell placed with its weight has parameters in its symbol's template,
+which become the subcircuit's parameters with their defaults. Such a cell
+loads its inner nets only: the level that places it loads each net it joins
+once, so the nets keep the load they had when the array was drawn flat.
 """
 
 import argparse
@@ -123,8 +126,9 @@ def convert(cell, text, pins, parameters=()):
     if not body:
         raise NetlistError(f"{cell}: no devices")
 
+    unloaded = SUPPLIES | (set(ports) if parameters else set())
     loads = [f"Cwire_{index} {net} VSS {WIRE_LOAD}"
-             for index, net in enumerate(nets) if net not in SUPPLIES]
+             for index, net in enumerate(nets) if net not in unloaded]
     lines = [
         f"* {cell}: netlisted from cells/{cell}.sch by tools/netlist.py (generated)",
         f".subckt {cell} {' '.join([*ports, *parameters])}",
