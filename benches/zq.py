@@ -5,7 +5,7 @@
 """Replica crossings against the driver's 50 ohm counts, and the cal path.
 
 Sign-off calls this as a command bench with sst_slice, zq_leg, cal_swap,
-strongarm and vref_dac in `cell`; zq_replica is the level above zq_leg.
+strongarm and vref_dac in `cell`. zq_replica is the level above zq_leg.
 """
 
 import pathlib

@@ -4,8 +4,8 @@
 * Branch k conducts for symbols s = 2m + l up to k, so the current at level s
 * is the sum of the branches from s up. Each branch holds a static signed
 * code: six binary bits of 80 uA and the sign on bit 6, a push when set.
-* A bit is cm_bit at its binary weight; cm_sel holds the input chains, the
-* selects and one push switch a branch.
+* Each bit is a cm_bit at its binary weight. cm_sel holds the input chains,
+* the selects and one push switch a branch.
 
 .subckt cm_boost VDD VDDQ VSS M L EN VBN VBP B0_0 B0_1 B0_2 B0_3 B0_4 B0_5 B0_6 B1_0 B1_1 B1_2
 + B1_3 B1_4 B1_5 B1_6 B2_0 B2_1 B2_2 B2_3 B2_4 B2_5 B2_6 PAD

@@ -1,9 +1,9 @@
 * ------------------------------------------------------------------------------
 * zq_replica.sp  1:4 binary copy of the driver slices for ZQ
 * ------------------------------------------------------------------------------
-* Leg k is zq_leg at weight 2^k, 2^k quarter slices. ZQ meets RZQ under the
-* pull-up count U; ZQPD is a pull-up copy under U against the pull-down
-* legs under D.
+* Leg k is zq_leg at weight 2^k, which is 2^k quarter slices. At ZQ the
+* pull-ups under the count U meet RZQ. At ZQPD a second copy of them meets
+* the pull-down legs under the count D.
 
 .subckt zq_replica VDDQ VSS EN U0 U1 U2 U3 U4 U5 D0 D1 D2 D3 D4 D5 ZQ ZQPD
 xleg0 VDDQ VSS EN U0 D0 ZQ ZQPD zq_leg weight=1
