@@ -716,4 +716,4 @@ A scratch deck at tt with nmos_slvt at 0.5 V gate and 0.3 V drain gave 1.59529 m
 21.2 Wire loads of a split array
 --------------------------------
 
-With cm_boost split into cm_sel and 18 cm_bit, and every leaf loading every net it touches, the flattened cell carried 36.45 fF of wire load against 23.25 fF drawn flat: 2.85 fF on PAD instead of 0.15 fF, 2.70 fF on VBN and VBP, and 1.05 fF on each SELB and PX net. cm_ripple at tt moved its stage delay from 51.34 to 52.23 ps, its level-0 traffic shift from 0.64 to 0.69 mV, and its VBN and VBP ripple from 0.9139 and 0.1471 mV to 0.9130 and 0.1460 mV, over the same 7 windows and 31 level-0 symbols. cm_step and zq did not move. A cell placed with a weight now loads its inner nets only, and the SPICE level that places it loads once each net that no other leaf loads. The flattened cells then carry the same load on every net as before (23.25 fF for cm_boost, 9.45 fF for zq_replica), and cm_ripple gives 51.336 ps, 0.6369 mV, 0.9139 mV and 0.1471 mV again. cm_step, zq, and the driver, model and lane benches at tt then print the same figures as on 3b4ec5d (lane: 254 bits without error, eye 29.93 mV and 0.25 UI, 10,736 time points). Shown by ``python3 tools/netlist_compare.py`` against the netlists of 3b4ec5d and ``signoff sim signoff/segboostdq.toml BENCH --corner tt`` on both trees, schematic.
+With cm_boost split into cm_sel and 18 cm_bit, and every leaf loading every net it touches, the flattened cell carried 36.45 fF of wire load against 23.25 fF drawn flat: 2.85 fF on PAD instead of 0.15 fF, 2.70 fF on VBN and VBP, and 1.05 fF on each SELB and PX net. cm_ripple at tt moved its stage delay from 51.34 to 52.23 ps, its level-0 traffic shift from 0.64 to 0.69 mV, and its VBN and VBP ripple from 0.9139 and 0.1471 mV to 0.9130 and 0.1460 mV, over the same 7 windows and 31 level-0 symbols. cm_step and zq did not move. A cell placed with a weight now loads its inner nets only, and the SPICE level that places it loads once each net that no other leaf loads. The flattened cells then carry the same load on every net as before (23.25 fF for cm_boost, 9.45 fF for zq_replica), and cm_ripple gives 51.336 ps, 0.6369 mV, 0.9139 mV and 0.1471 mV again. cm_step, zq, and the driver, model and lane benches at tt then print the same figures as on 3b4ec5d (lane: 254 bits without error, eye 29.93 mV and 0.25 UI, 10,736 time points). Shown by ``python3 tools/netlist_compare.py`` against the netlists of 3b4ec5d and ``signoff sim signoff/segboostdq.toml cm_ripple --corner tt`` (and cm_step, zq, driver, model, lane) on both trees, schematic.
