@@ -45,10 +45,7 @@ def main():
         if args.codes:
             codes = codebook.load(args.codes)
         else:
-            model_set, codes, trained = training.bench_codes(folder_path, "benches/lane.py")
-            if not trained["train_done"] or trained["cal_fail"]:
-                print(f"warning: training stopped at step {trained['fail_step']}; the lane runs with "
-                      "the codes in the registers", file=sys.stderr)
+            model_set, codes, _ = training.bench_codes(folder_path, "benches/lane.py")
     except (characterize.CharacterizationError, spice.SpiceError, training.TrainingError,
             codebook.CodeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)

@@ -108,42 +108,50 @@ def level_ratio(levels_mv):
 
 def run_training(training, model_set, folder):
     """Idle at 0 C, warm to 100 C in idle, exit without retraining and check
-    traffic; then train at 0 C and ramp to 100 C over refresh windows."""
+    traffic; then train at 0 C and ramp to 100 C over refresh windows.
+
+    A training that ends in cal-fail is a result. The controller then stops
+    and takes no idle request, so idle exit is not measured, and the ramp
+    holds the codes it left over the temperatures with no window served."""
     before = resource_seconds()
     idle, ramp = training.idle_exit_and_ramp(model_set, 0.0, 100.0, seed=1, workdir=folder / "training",
                                              build_dir=folder / "sim_build")
-    codes = idle["codes"]
-    print(f"train_words = {codes['words']}")
-    if not codes["train_done"] or codes["cal_fail"]:
-        # The ramp has trained the same way, and its refresh windows ran
-        # into their time-outs, so neither is judged.
-        print(f"error: training at 0 C did not finish cleanly (train_done {codes['train_done']}, "
-              f"cal_fail {codes['cal_fail']}, step {codes['fail_step']}), so neither idle exit nor "
-              "the ramp is judged", file=sys.stderr)
-        return 1
-    if idle["words"] <= 0:
-        print("error: no traffic words were checked after idle exit", file=sys.stderr)
-        return 1
-    print(f"idle_exit_errors = {idle['errors']}")
-    print(f"idle_exit_bits = {32 * idle['words']}")
-    print(f"idle_exit_decisions = {idle['decisions']}")
-    print(f"idle_exit_cal_fail = {int(bool(idle['cal_fail']))}")
+    codes = ramp["codes"]
+    cal_fail = training.report_training(codes)
 
-    if ramp is None:
-        print("error: the ramp did not run after a clean training", file=sys.stderr)
-        return 1
+    if idle is None:
+        if not cal_fail:
+            print("error: idle exit did not run after a clean training", file=sys.stderr)
+            return 1
+        print(f"note: the controller stopped at step {codes['fail_step']}, so idle exit is not "
+              "measured", file=sys.stderr)
+        print("idle_exit_bits = 0")
+    else:
+        if idle["words"] <= 0:
+            print("error: no traffic words were checked after idle exit", file=sys.stderr)
+            return 1
+        print(f"idle_exit_errors = {idle['errors']}")
+        print(f"idle_exit_bits = {32 * idle['words']}")
+        print(f"idle_exit_decisions = {idle['decisions']}")
+        print(f"idle_exit_cal_fail = {int(bool(idle['cal_fail']))}")
+
     windows = ramp["windows"]
     ratios = [level_ratio(w["lanes"]["0"]["levels_mv"]) for w in windows if "levels_mv" in w["lanes"]["0"]]
     if not ratios:
         print("error: the ramp returned no held levels", file=sys.stderr)
         return 1
     temps = [w["lanes"]["0"]["temp_c"] for w in windows]
+    served = sum(1 for w in windows if w["served"])
+    decisions = sum(w["decisions"] for w in windows)
     print(f"ramp_level_ratio_min = {min(ratios):.4f}")
     print(f"ramp_windows = {len(ratios)}")
+    print(f"ramp_windows_served = {served}")
     print(f"ramp_temp_first_c = {min(temps):.1f}")
     print(f"ramp_temp_last_c = {max(temps):.1f}")
-    print(f"ramp_errors = {sum(w['errors']['0'] for w in windows)}")
-    print(f"ramp_train_done = {int(bool(ramp['codes']['train_done']))}")
+    print(f"ramp_decisions = {decisions}")
+    if decisions > 0:
+        print(f"ramp_errors = {sum(w['errors']['0'] for w in windows)}")
+    print(f"ramp_train_done = {int(bool(codes['train_done']))}")
     print(f"training_cpu_s = {resource_seconds() - before:.0f}")
     return 0
 

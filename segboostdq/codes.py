@@ -95,6 +95,19 @@ def branch_codes(levels):
     return branches
 
 
+def port_levels(levels):
+    """Level codes as the controller's ports drive them.
+
+    The registers hold level codes of -63..63, whose branch differences can
+    reach 126; the ports hold each branch code within -63..63, so the codes
+    rebuilt from those branches are the ones the current stage sees.
+    """
+    if len(levels) != 4:
+        raise CodeError("branch codes need four level codes")
+    held = [max(-63, min(63, code)) for code in (levels[0] - levels[1], levels[1] - levels[2], levels[2])]
+    return [held[0] + held[1] + held[2], held[1] + held[2], held[2], 0]
+
+
 def post_branch_codes(levels):
     """Post branch codes, sink only: a branch code that would push is held at zero."""
     return [min(0, code) for code in branch_codes(levels)]

@@ -15,7 +15,7 @@ from .harness import (Bench, CTRL, LANE_ENABLE, STATUS, BAD_ADDRESS, STEPS, deco
 from .model import modelset
 from .model.plant import Plant
 
-TRAFFIC, IDLE = STEPS.index("traffic"), STEPS.index("idle")
+WAIT_START, TRAFFIC, IDLE = STEPS.index("wait_start"), STEPS.index("traffic"), STEPS.index("idle")
 TRAIN_LIMIT_WORDS = 60000
 STEP_LIMIT_WORDS = 20000
 
@@ -154,7 +154,12 @@ async def act_refresh(bench, action):
             temp = ramp[0] + (ramp[1] - ramp[0]) * index / max(count - 1, 1)
             for plant in bench.plants.values():
                 plant.temperature_c = temp
-        served = await window(bench, STEP_LIMIT_WORDS)
+        # A controller stopped by a failed training serves no window, so the
+        # codes it left are held over the ramp rather than waiting each window out
+        if bench.step() == WAIT_START:
+            served = False
+        else:
+            served = await window(bench, STEP_LIMIT_WORDS)
         errors_before = {lane: await bench.read(lane_address(lane, L_ERRORS)) for lane in bench.plants}
         counted = 0
         for _ in range(gap):

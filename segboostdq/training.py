@@ -13,6 +13,7 @@ side by side.
 import json
 import os
 import pathlib
+import sys
 import tempfile
 
 from . import codes as codebook
@@ -218,21 +219,50 @@ def idle_exit_and_ramp(model_set: dict, temp_c: float = 0.0, temp_to: float = 10
     temp_to, on one training: both start from reset alike, so the training
     runs once and each scenario goes on from its end.
 
-    The ramp runs only after a clean training, because its refresh windows
-    would otherwise run into their time-outs; it is None then."""
+    A controller that stopped with cal-fail takes no idle request, so idle
+    exit runs only after a clean training and is None otherwise. The ramp
+    always runs, and after a failed training it holds the codes left over
+    the temperatures, with no window served."""
     spec = _spec(model_set, temp_c, seed, [{"kind": "train"}], registers=[])
     idle, ramped = simulate_branches(spec, [_idle_actions(3, 200, 256, temp_to),
                                             _ramp_actions(temp_c, temp_to, 32, 24)],
                                      _workdir(workdir, "idle_ramp"), build_dir=build_dir,
-                                     after_clean_training=[False, True])
-    return _idle_result(idle), (None if ramped.get("skipped") else _ramp_result(ramped))
+                                     after_clean_training=[True, False])
+    return (None if idle.get("skipped") else _idle_result(idle)), _ramp_result(ramped)
 
 
 # ------------------------------------------------------------------------------
-# Codes for a transistor bench
+# Codes for a bench
 # ------------------------------------------------------------------------------
 
-def bench_codes(folder, generator, report=print, steps="all"):
+def report_training(trained, report=print, warn=None) -> bool:
+    """Prints the flags and words of a training and returns its cal-fail.
+
+    A training that the controller ended with cal-fail is a result: the
+    bench goes on with the codes left in the registers and says so. A run
+    that ended with neither train_done nor cal-fail gave no result and
+    raises TrainingError."""
+    done, failed = bool(trained["train_done"]), bool(trained["cal_fail"])
+    if not done and not failed:
+        raise TrainingError(f"training ended after {trained['words']} words with neither train_done "
+                            "nor cal-fail")
+    report(f"train_done = {int(done)}")
+    report(f"train_cal_fail = {int(failed)}")
+    report(f"train_words = {trained['words']}")
+    if failed:
+        _warn(warn, f"warning: the controller raised cal-fail at step {trained['fail_step']}; "
+                    "the bench goes on with the codes it left in the registers")
+    return failed
+
+
+def _warn(warn, message):
+    if warn is None:
+        print(message, file=sys.stderr)
+    else:
+        warn(message)
+
+
+def bench_codes(folder, generator, report=print, steps="all", warn=None):
     """Block runs at the sign-off corner and its temperature, the model set,
     and training on it.
 
@@ -241,9 +271,10 @@ def bench_codes(folder, generator, report=print, steps="all"):
     and its train_done then says that those steps finished. Its vref and
     phase codes are whatever the registers held when the run stopped, so
     they are not to be used.
-    A training that stops early leaves its codes in the registers, and the
-    bench runs with those, so that its figures still show what they give.
-    Returns the model set, the code set and the training result.
+    A training that ends in cal-fail leaves its codes in the registers, and
+    the bench runs with those, so that its figures still show what they
+    give (report_training). Returns the model set, the code set and the
+    training result.
     """
     from .model import characterize
 
@@ -260,9 +291,13 @@ def bench_codes(folder, generator, report=print, steps="all"):
                     last_step=last_step)
     if last_step is not None:
         trained["train_done"] = trained["steps_done"]
-    report(f"train_done = {int(bool(trained['train_done']))}")
-    report(f"train_cal_fail = {int(bool(trained['cal_fail']))}")
-    report(f"train_words = {trained['words']}")
-    codes = {key: trained[key] for key in codebook.KEYS}
+    report_training(trained, report, warn)
+    codes = {key: trained[key] for key in codebook.KEYS if key in trained}
+    if "cm_c" in codes:
+        driven = codebook.port_levels(codes["cm_c"])
+        if driven != list(codes["cm_c"]):
+            _warn(warn, f"note: the level codes left, {codes['cm_c'][:3]}, put a branch code outside "
+                        f"-63..63; the ports hold it there, so the bench runs with {driven[:3]}")
+            codes["cm_c"] = driven
     codebook.check(codes)
     return model_set, codes, trained

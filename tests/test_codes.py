@@ -77,6 +77,18 @@ def test_branch_code_beyond_six_bits_is_refused():
         codes.check(dict(good(), cm_c=[-60, 10, 0, 0]))
 
 
+def test_port_levels_hold_each_branch_as_the_ports_do():
+    # in range: unchanged
+    assert codes.port_levels([-25, -18, -9, 0]) == [-25, -18, -9, 0]
+    # B1 = 126 and B0 = -7 become 63 and -7
+    assert codes.port_levels([56, 63, -63, 0]) == [-7, 0, -63, 0]
+    # B0 = -126 and B1 = 126 in the other order
+    assert codes.port_levels([-63, 63, -63, 0]) == [-63, 0, -63, 0]
+    assert codes.branch_codes(codes.port_levels([-63, 63, -63, 0])) == [-63, 63, -63]
+    with pytest.raises(codes.CodeError):
+        codes.port_levels([56, 63, -63])
+
+
 def test_post_branches_never_push():
     # post sinks 6, 4, 2, 0 give sink branches of 2 each
     assert codes.post_branch_codes([-6, -4, -2, 0]) == [-2, -2, -2]

@@ -215,3 +215,84 @@ def test_branches_return_in_order_and_a_missing_one_fails(tmp_path, monkeypatch)
         training.simulate_branches({"actions": []}, [], tmp_path)
     with pytest.raises(training.TrainingError):
         training.simulate_branches({"actions": []}, [[]], tmp_path, after_clean_training=[True, True])
+
+
+class Signal:
+    def __init__(self, value=0):
+        self.value = value
+        self.writes = []
+
+    def __setattr__(self, name, value):
+        if name == "value" and hasattr(self, "writes"):
+            self.writes.append(value)
+        object.__setattr__(self, name, value)
+
+
+class RampPlant:
+    temperature_c = 0.0
+
+
+class RampBench:
+    """A controller that sits in one step: 0 after a failed training, 11 in traffic."""
+
+    def __init__(self, step):
+        from types import SimpleNamespace
+        self._step = step
+        self.words = 0
+        self.plants = {0: RampPlant()}
+        self.tb = SimpleNamespace(refresh_window=Signal(), lanes_static=Signal())
+        self.dut = SimpleNamespace(sequencer=SimpleNamespace(traffic=Signal(int(step == 11))))
+
+    def step(self):
+        return self._step
+
+    def flags(self):
+        return (0, 1) if self._step == 0 else (1, 0)
+
+    async def tick(self, count=1):
+        self.words += count
+
+    async def read(self, address):
+        return 0
+
+    async def write(self, address, value):
+        pass
+
+    async def wait_for(self, condition, limit_words):
+        await self.tick()
+        return condition()
+
+
+def run_ramp(monkeypatch, step):
+    import asyncio
+    from segboostdq import logic_cases
+
+    ports = {"count_pu": 47, "count_pd": 46, "cm_b": [-7, -9, -9], "vref": [128] * 12, "phase": [64] * 4}
+    monkeypatch.setattr(logic_cases, "lane_ports", lambda bench, lane: ports)
+    # levels that follow the plant's temperature, so each window shows its own
+    monkeypatch.setattr(logic_cases, "held_levels",
+                        lambda plant, found: [280.0, 420.0 + plant.temperature_c / 10, 560.0, 700.0])
+    bench = RampBench(step)
+    action = {"kind": "refresh", "windows": 3, "gap_words": 24, "temp_c": [0.0, 100.0], "levels": True}
+    return bench, asyncio.run(logic_cases.act_refresh(bench, action))
+
+
+def test_ramp_after_failed_training_holds_the_codes_left(monkeypatch):
+    bench, result = run_ramp(monkeypatch, 0)
+    windows = result["windows"]
+    assert [w["served"] for w in windows] == [False] * 3
+    assert bench.tb.refresh_window.writes == []
+    # only the gaps, no window waited out to its limit
+    assert bench.words == 3 * 24
+    assert [w["lanes"]["0"]["temp_c"] for w in windows] == [0.0, 50.0, 100.0]
+    assert [w["lanes"]["0"]["levels_mv"][1] for w in windows] == [420.0, 425.0, 430.0]
+    assert [w["lanes"]["0"]["cm_c"] for w in windows] == [[-25, -18, -9]] * 3
+    assert all(w["cal_fail"] == 1 and w["decisions"] == 0 for w in windows)
+
+
+def test_ramp_in_traffic_serves_every_window(monkeypatch):
+    bench, result = run_ramp(monkeypatch, 11)
+    windows = result["windows"]
+    assert [w["served"] for w in windows] == [True] * 3
+    assert bench.tb.refresh_window.writes == [1, 0] * 3
+    assert all(w["decisions"] == 48 * 24 for w in windows)

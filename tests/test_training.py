@@ -40,3 +40,87 @@ def test_bench_steps_name_their_parts():
     assert training.BENCH_STEPS["all"][1] is None
     with pytest.raises(training.TrainingError):
         training.bench_codes(pathlib.Path("/nonexistent"), "test", steps="receive")
+
+
+# ------------------------------------------------------------------------------
+# A training that ends in cal-fail
+# ------------------------------------------------------------------------------
+
+CODES = {"count_pu": 47, "count_pd": 46, "post_count": 12, "term_count": 47, "tapen": 1,
+         "cm_c": [-25, -18, -9, 0], "cm_p": [6, 4, 2, 0], "vref": [128] * 12, "phase": [64] * 4}
+
+
+def trained(train_done, cal_fail, **codes):
+    return dict(CODES, **codes, words=5321, train_done=train_done, cal_fail=cal_fail,
+                fail_step="levels" if cal_fail else None, steps_done=train_done)
+
+
+def test_report_training_prints_the_flags():
+    lines, warnings = [], []
+    assert not training.report_training(trained(1, 0), lines.append, warnings.append)
+    assert lines == ["train_done = 1", "train_cal_fail = 0", "train_words = 5321"]
+    assert warnings == []
+
+    lines = []
+    assert training.report_training(trained(0, 1), lines.append, warnings.append)
+    assert lines == ["train_done = 0", "train_cal_fail = 1", "train_words = 5321"]
+    assert len(warnings) == 1 and "step levels" in warnings[0]
+
+
+def test_report_training_without_either_flag_fails():
+    lines = []
+    with pytest.raises(training.TrainingError):
+        training.report_training(trained(0, 0), lines.append, lines.append)
+    assert lines == []
+
+
+class FakeCorner:
+    temp_c = 25.0
+    cpu_s = {"pulse": 3.0, "levels": 4.0}
+    fallbacks = []
+
+
+def bench_codes_with(monkeypatch, result):
+    from segboostdq.model import characterize
+
+    monkeypatch.setattr(characterize.Corner, "from_environment", staticmethod(lambda folder: FakeCorner()))
+    monkeypatch.setattr(characterize, "characterize", lambda corner, generator, temps, parts: {"parts": parts})
+    monkeypatch.setattr(training, "train", lambda *args, **kwargs: dict(result))
+    lines, warnings = [], []
+    outcome = training.bench_codes(pathlib.Path("/nonexistent"), "test", lines.append, warn=warnings.append)
+    return outcome, lines, warnings
+
+
+def test_bench_codes_go_on_with_the_codes_left_after_cal_fail(monkeypatch):
+    # level codes left where the level loop stopped
+    (_, codes, result), lines, warnings = bench_codes_with(monkeypatch, trained(0, 1, cm_c=[-40, -40, -2, 0]))
+    assert codes["cm_c"] == [-40, -40, -2, 0] and codes["vref"] == [128] * 12
+    assert "train_cal_fail = 1" in lines and "train_done = 0" in lines
+    assert "block_runs = 2" in lines
+    assert len(warnings) == 1 and result["fail_step"] == "levels"
+
+    (_, codes, _), lines, warnings = bench_codes_with(monkeypatch, trained(1, 0))
+    assert "train_cal_fail = 0" in lines and warnings == []
+    assert codes["cm_c"] == CODES["cm_c"]
+
+
+def test_bench_codes_take_the_branch_codes_the_ports_drive(monkeypatch):
+    # C1 - C2 = 126 leaves the ports at B = (-7, 63, -63)
+    (_, codes, _), lines, warnings = bench_codes_with(monkeypatch, trained(0, 1, cm_c=[56, 63, -63, 0]))
+    assert codes["cm_c"] == [-7, 0, -63, 0]
+    assert len(warnings) == 2 and "[-7, 0, -63]" in warnings[1]
+
+
+def test_bench_codes_fail_on_a_training_without_result_or_bad_codes(monkeypatch):
+    from segboostdq import codes as codebook
+
+    with pytest.raises(training.TrainingError):
+        bench_codes_with(monkeypatch, trained(0, 0))
+    with pytest.raises(codebook.CodeError):
+        bench_codes_with(monkeypatch, trained(0, 1, count_pu=70))
+    with pytest.raises(codebook.CodeError):
+        bench_codes_with(monkeypatch, trained(0, 1, cm_c=[-25, -18, -9]))
+    broken = trained(0, 1)
+    del broken["phase"]
+    with pytest.raises(codebook.CodeError):
+        bench_codes_with(monkeypatch, broken)
