@@ -704,3 +704,53 @@ With ``tests/faults/cm_boost_branch_select.patch`` rebased on the 257-device cel
 --------------------------------
 
 cm_ripple, whose branch 2 pushes 10 codes, reads the level-0 pad 0.63 mV away from its held value in traffic at tt with the 257-device cell, and 1.25 mV at ss_hot, against 0.02 mV at tt with the 392-device cell (``signoff sim signoff/segboostdq.toml cm_ripple``, schematic, level0_traffic_shift_mv; 0.53 mV at tt before the change of section 20.3). The push switch of a branch shares one node with every push code switch under it. That node rises to VDDQ while the branch is off and falls to the pad's level when it turns on, and the charge it gives the pad depends on how long the branch was off. VBP ripple rose from 0.12 to 0.15 mV. The trained codes sink only, so the lane and driver runs do not see it. Not mended; a push switch per bit would remove the shared node.
+
+21 Current-stage fault and trainings that end in cal-fail
+==========================================================
+
+21.1 Benches that stopped at a cal-fail
+---------------------------------------
+
+With the branch-select fault of section 20.4 the controller raised cal-fail at the level step on the faulty model, and the model bench then stopped with an error, so it printed neither the idle-exit nor the ramp figure and the fault moved no row. The lane and driver benches went on after a cal-fail but each handled it on its own, and they would have refused the codes that the fault leaves. At tt the level loop ran C2 to -63 and left the level codes at 56, 63 and -63, so C1 - C2 is 126, outside -63..63, while the controller's ports hold each branch code within that range and drive branch codes of -7, 63 and -63.
+
+A training that ends in cal-fail is now a result. One routine of the training module prints train_done, train_cal_fail and train_words for the lane, driver and model benches, warns with the step that failed, and fails only a run that ended with neither train_done nor cal-fail. The transistor benches take the level codes that the ports drive (-7, 0 and -63 for the codes above). A controller stopped by a failed training takes no idle request and serves no refresh window, so the model bench does not measure idle exit then (idle_exit_bits = 0 and no idle_exit_errors, so that row has no figure), and its ramp holds the codes left while the plant goes from 0 to 100 C, without waiting out each window. The bench prints ramp_windows_served beside ramp_windows, and ramp_decisions, with ramp_errors only when traffic was counted. A simulation that writes no result, a missing or garbled code and a ramp without held levels still fail the bench. Tests in ``tests/`` cover each of these cases, with fakes of the training and of the controller.
+
+21.2 The fault registered on a model row at tt
+----------------------------------------------
+
+The patch relabels the drains of the two branch-select gates of cm_boost, and keeps every input of those gates and every device that reads the selects. The sink gate of branch 2 (N32 to N35, inputs L3, M3 and SINKEN2) now drives SELB1, and the sink gate of branch 1 (N37 to N39, inputs M3 and SINKEN1) drives SELB2. The push gate of branch 2 (N47 to N49, inputs M2 and L2) drives SEL1, and the push inverter of branch 1 (N51, N52, input M2) drives SEL2. Branch 1 then conducts for symbols 0 to 2 and branch 2 for symbols 0 and 1, so level 2 carries B1 = C1 - C2 instead of C2. The level loop, which sets level 2 through C2, ran that code to the end of its range and raised cal-fail at every corner.
+
+The fault is registered for the project row ramp_level_ratio_typical, which holds model.ramp_level_ratio_min at 0.95 or more at tt alone, so that its rerun is one model bench. A second project row, model_train_cal_fail, holds model.train_cal_fail at 0 at every corner. Three planted faults are now registered (qmux_post_polarity, logic_level_clamp and cm_boost_branch_select), and the flow's fault is not built yet.
+
+The table below gives the model bench with and without the patch at each corner (``signoff sim signoff/segboostdq.toml model --corner CORNER``, schematic block runs, the patched cell on a copy of the project). Every clean run trained without cal-fail, met idle exit with 0 errors in 7,840 bits and made no error in 16,896 ramp decisions over 32 served windows. Every faulty run raised cal-fail at the level step after 14,493 words, served none of the 32 windows, and gave no idle-exit figure. The CPU seconds are user and system time of the whole bench on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp level ratio, clean / faulty
+     - Level codes left by the faulty training
+     - Training words, clean
+     - CPU s, clean / faulty
+   * - tt
+     - 0.9821 / 0.5015
+     - 56, 63, -63
+     - 9,370
+     - 288 / 198
+   * - ss_hot
+     - 0.9821 / 0.5655
+     - 57, 63, -63
+     - 7,726
+     - 283 / 228
+   * - ss_cold
+     - 0.9825 / 0.5399
+     - 58, 63, -63
+     - 7,726
+     - 310 / 236
+   * - ff_cold
+     - 0.9786 / 0.0974
+     - -9, 4, 63
+     - 8,000
+     - 322 / 240
+
+At ff_cold C2 went to +63 instead of -63, and level 2 ended 14 mV above level 1 at 0 C (454.8 against 440.5 mV), so the smallest step is a tenth of the mean. Block runs took 164 to 202 CPU s of each run, training and its scenarios 85 to 116 s clean and 24 to 32 s faulty.
