@@ -97,14 +97,19 @@ def main():
     # model against transistors on the middle eye, same pattern and codes
     if model_set is not None:
         model_mv, counted = lanemodel.lane_middle_eye_mv(model_set, codes)
-        print(f"model_eye1_height_mv = {model_mv:.2f}")
-        print(f"model_symbols = {counted}")
-        try:
-            print(f"model_error_pct = {lanemodel.model_error_pct(model_mv, heights[1]):.1f}")
-        except lanemodel.LaneModelError as error:
-            print(f"error: {error}", file=sys.stderr)
-            return 1
+        print_model_agreement(model_mv, counted, heights[1])
     return 0
+
+
+def print_model_agreement(model_mv, counted, lane_mv):
+    print(f"model_eye1_height_mv = {model_mv:.2f}")
+    print(f"model_symbols = {counted}")
+    try:
+        print(f"model_error_pct = {lanemodel.model_error_pct(model_mv, lane_mv):.1f}")
+    except lanemodel.LaneModelError as error:
+        # A closed eye, as the codes of a failed training may give, leaves the
+        # agreement undefined: its row then has no figure, and the others stand
+        print(f"note: {error}", file=sys.stderr)
 
 
 def run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder):

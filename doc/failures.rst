@@ -753,4 +753,4 @@ The table below gives the model bench with and without the patch at each corner 
      - 8,000
      - 322 / 240
 
-At ff_cold C2 went to +63 instead of -63, and level 2 ended 14 mV above level 1 at 0 C (454.8 against 440.5 mV), so the smallest step is a tenth of the mean. Block runs took 164 to 202 CPU s of each run, training and its scenarios 85 to 116 s clean and 24 to 32 s faulty.
+At ff_cold C2 went to +63 instead of -63, and level 2 ended 14 mV above level 1 at 0 C (454.8 against 440.5 mV), so the smallest step is a tenth of the mean. Block runs took 164 to 202 CPU s of each run, training and its scenarios 85 to 116 s clean and 24 to 32 s faulty. Both runs at tt were repeated on the committed change, the faulty one on a fresh copy patched from it, and gave the same figures in 325 and 229 CPU s, with sign-off reporting ramp_level_ratio_typical met at 0.9821 and missed at 0.5015.

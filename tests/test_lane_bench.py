@@ -74,3 +74,18 @@ def test_failed_klu_run_from_the_nodes_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError):
         run(tmp_path, monkeypatch, [{"log": OP_FAILED, "fail": True}, {"nodes": NODES},
                                     {"log": OP_FAILED, "fail": True}])
+
+
+def test_model_agreement_known_answer(capsys):
+    lane_bench.print_model_agreement(45.0, 127, 50.0)
+    out = capsys.readouterr().out
+    assert "model_error_pct = 10.0" in out and "model_symbols = 127" in out
+    lane_bench.print_model_agreement(50.0, 127, 45.0)
+    assert "model_error_pct = 11.1" in capsys.readouterr().out
+
+
+def test_closed_lane_eye_leaves_the_agreement_without_a_figure(capsys):
+    lane_bench.print_model_agreement(12.0, 127, -3.5)
+    captured = capsys.readouterr()
+    assert "model_eye1_height_mv = 12.00" in captured.out
+    assert "model_error_pct" not in captured.out and "closed" in captured.err
