@@ -711,7 +711,7 @@ cm_ripple, whose branch 2 pushes 10 codes, reads the level-0 pad 0.63 mV away fr
 21.1 Benches that stopped at a cal-fail
 ---------------------------------------
 
-With the branch-select fault of section 20.4 the controller raised cal-fail at the level step on the faulty model, and the model bench then stopped with an error, so it printed neither the idle-exit nor the ramp figure and the fault moved no row. The lane and driver benches went on after a cal-fail but each handled it on its own, and they would have refused the codes that the fault leaves. At tt the level loop ran C2 to -63 and left the level codes at 56, 63 and -63, so C1 - C2 is 126, outside -63..63, while the controller's ports hold each branch code within that range and drive branch codes of -7, 63 and -63.
+With the branch-select fault of section 20.4 the controller raised cal-fail at the level step on the faulty model, and the model bench then stopped with an error, so it printed neither the idle-exit nor the ramp figure and the fault moved no row. The lane and driver benches went on after a cal-fail but each handled it on its own, and they refused level codes whose differences leave -63..63, which is what the fault leaves. In the model bench at tt the level loop ran C2 to -63 and left the level codes at 56, 63 and -63, so C1 - C2 is 126, outside -63..63, while the controller's ports hold each branch code within that range and drive branch codes of -7, 63 and -63.
 
 A training that ends in cal-fail is now a result. One routine of the training module prints train_done, train_cal_fail and train_words for the lane, driver and model benches, warns with the step that failed, and fails only a run that ended with neither train_done nor cal-fail. The transistor benches take the level codes that the ports drive (-7, 0 and -63 for the codes above). A controller stopped by a failed training takes no idle request and serves no refresh window, so the model bench does not measure idle exit then (idle_exit_bits = 0 and no idle_exit_errors, so that row has no figure), and its ramp holds the codes left while the plant goes from 0 to 100 C, without waiting out each window. The bench prints ramp_windows_served beside ramp_windows, and ramp_decisions, with ramp_errors only when traffic was counted. A simulation that writes no result, a missing or garbled code and a ramp without held levels still fail the bench. Tests in ``tests/`` cover each of these cases, with fakes of the training and of the controller. The lane bench now leaves model_error_pct out with a note when the transistor eye between levels 1 and 2 is closed, as the codes of a failed training may leave it, instead of failing the run and losing its other figures.
 
@@ -724,7 +724,7 @@ The patch relabels the drains of the two branch-select gates of cm_boost, and ke
 
 The fault is registered for the project row ramp_level_ratio_typical, which holds model.ramp_level_ratio_min at 0.95 or more at tt alone, so that its rerun is one model bench. A second project row, model_train_cal_fail, holds model.train_cal_fail at 0 at every corner. Three planted faults are now registered (qmux_post_polarity, logic_level_clamp and cm_boost_branch_select), and the flow's fault is not built yet.
 
-The table below gives the model bench with and without the patch at each corner (``signoff sim signoff/segboostdq.toml model --corner CORNER``, schematic block runs, the patched cell on a copy of the project). Every clean run trained without cal-fail, met idle exit with 0 errors in 7,840 bits and made no error in 16,896 ramp decisions over 32 served windows. Every faulty run raised cal-fail at the level step after 14,493 words, served none of the 32 windows, and gave no idle-exit figure. The CPU seconds are user and system time of the whole bench on a machine shared with other runs.
+The table below gives the model bench with and without the patch at each corner (``signoff sim signoff/segboostdq.toml model --corner CORNER``, schematic block runs, the patched cell on a copy of the project). Every clean run trained without cal-fail, met idle exit with 0 errors in 7,840 bits and made no error in 16,896 ramp decisions over 32 served windows. Every faulty run raised cal-fail at the level step after 14,493 words, served none of the 32 windows, and gave no idle-exit figure, and its level ratio is that of the codes left, held from 0 to 100 C. The CPU seconds are user and system time of the whole bench on a machine shared with other runs.
 
 .. list-table::
    :header-rows: 1
