@@ -715,7 +715,7 @@ With the branch-select fault of section 20.4 the controller raised cal-fail at t
 
 A training that ends in cal-fail is now a result. One routine of the training module prints train_done, train_cal_fail and train_words for the lane, driver and model benches, warns with the step that failed, and fails only a run that ended with neither train_done nor cal-fail. The transistor benches take the level codes that the ports drive (-7, 0 and -63 for the codes above). A controller stopped by a failed training takes no idle request and serves no refresh window, so the model bench does not measure idle exit then (idle_exit_bits = 0 and no idle_exit_errors, so that row has no figure), and its ramp holds the codes left while the plant goes from 0 to 100 C, without waiting out each window. The bench prints ramp_windows_served beside ramp_windows, and ramp_decisions, with ramp_errors only when traffic was counted. A simulation that writes no result, a missing or garbled code and a ramp without held levels still fail the bench. Tests in ``tests/`` cover each of these cases, with fakes of the training and of the controller. The lane bench now leaves model_error_pct out with a note when the transistor eye between levels 1 and 2 is closed, as the codes of a failed training may leave it, instead of failing the run and losing its other figures.
 
-The driver bench at tt on the patched copy went on in the same way. Its transmit training at 25 C raised cal-fail at the level step with level codes of -4, 8 and 63, and the bench printed every figure with them, among them train_cal_fail = 1, a level ratio of 0.8489 against 0.95, a smallest output impedance of 37.30 ohm against 45 and a level error of 20.80 mV over 36 symbols (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic, 402 CPU s).
+The driver bench at tt on the patched copy went on in the same way. Its transmit training at 25 C raised cal-fail at the level step with level codes of -4, 8 and 63, and the bench printed every figure with them, among them train_cal_fail = 1, a level ratio of 0.8489 against 0.95, a smallest output impedance of 37.30 ohm against 45 and a level error of 20.80 mV over 36 symbols (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic, 402 CPU s). The lane bench at tt on the patched copy trained to the same cal-fail and codes, ran the transistor lane with them and with the phase and reference codes still at their reset values (64 and 128), and gave 96 bit errors in 254 bits, 64 symbol errors, far-pad eyes of 26.77, 54.42 and 20.79 mV and train_cal_fail = 1, with a model error of 163.2 % on the middle eye (model -34.38 mV) (``signoff sim signoff/segboostdq.toml lane --corner tt``, schematic, 1,594 CPU s, 1,430 of them in ngspice).
 
 21.2 The fault registered on a model row at tt
 ----------------------------------------------
