@@ -717,3 +717,55 @@ A scratch deck at tt with nmos_slvt at 0.5 V gate and 0.3 V drain gave 1.59529 m
 --------------------------------
 
 With cm_boost split into cm_sel and 18 cm_bit, and every leaf loading every net it touches, the flattened cell carried 36.45 fF of wire load against 23.25 fF drawn flat: 2.85 fF on PAD instead of 0.15 fF, 2.70 fF on VBN and VBP, and 1.05 fF on each SELB and PX net. cm_ripple at tt moved its stage delay from 51.34 to 52.23 ps, its level-0 traffic shift from 0.64 to 0.69 mV, and its VBN and VBP ripple from 0.9139 and 0.1471 mV to 0.9130 and 0.1460 mV, over the same 7 windows and 31 level-0 symbols. cm_step and zq did not move. A cell placed with a weight now loads its inner nets only, and the SPICE level that places it loads once each net that no other leaf loads. The flattened cells then carry the same load on every net as before (23.25 fF for cm_boost, 9.45 fF for zq_replica), and cm_ripple gives 51.336 ps, 0.6369 mV, 0.9139 mV and 0.1471 mV again. cm_step, zq, and the driver, model and lane benches at tt then print the same figures as on 3b4ec5d (lane: 254 bits without error, eye 29.93 mV and 0.25 UI, 10,736 time points). Shown by ``python3 tools/netlist_compare.py`` against the netlists of 3b4ec5d and ``signoff sim signoff/segboostdq.toml cm_ripple --corner tt`` (and cm_step, zq, driver, model, lane) on both trees, schematic.
+
+22 Current-stage fault and trainings that end in cal-fail
+==========================================================
+
+22.1 Benches that stopped at a cal-fail
+---------------------------------------
+
+With the branch-select fault of section 20.4 the controller raised cal-fail at the level step on the faulty model, and the model bench then stopped with an error, so it printed neither the idle-exit nor the ramp figure and the fault moved no row. The lane and driver benches went on after a cal-fail but each handled it on its own, and they refused level codes whose differences leave -63..63, which is what the fault leaves. In the model bench at tt the level loop ran C2 to -63 and left the level codes at 56, 63 and -63, so C1 - C2 is 126, outside -63..63, while the controller's ports hold each branch code within that range and drive branch codes of -7, 63 and -63.
+
+A training that ends in cal-fail is now a result. One routine of the training module prints train_done, train_cal_fail and train_words for the lane, driver and model benches, warns with the step that failed, and fails only a run that ended with neither train_done nor cal-fail. The transistor benches take the level codes that the ports drive (-7, 0 and -63 for the codes above). A controller stopped by a failed training takes no idle request and serves no refresh window, so the model bench does not measure idle exit then (idle_exit_bits = 0 and no idle_exit_errors, so that row has no figure), and its ramp holds the codes left while the plant goes from 0 to 100 C, without waiting out each window. The bench prints ramp_windows_served beside ramp_windows, and ramp_decisions, with ramp_errors only when traffic was counted. A simulation that writes no result, a missing or garbled code and a ramp without held levels still fail the bench. Tests in ``tests/`` cover each of these cases, with fakes of the training and of the controller. The lane bench now leaves model_error_pct out with a note when the transistor eye between levels 1 and 2 is closed, as the codes of a failed training may leave it, instead of failing the run and losing its other figures.
+
+The driver bench at tt on the patched copy went on in the same way. Its transmit training at 25 C raised cal-fail at the level step with level codes of -4, 8 and 63, and the bench printed every figure with them, among them train_cal_fail = 1, a level ratio of 0.8489 against 0.95, a smallest output impedance of 37.30 ohm against 45 and a level error of 20.80 mV over 36 symbols (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic, 402 CPU s). The lane bench at tt on the patched copy trained to the same cal-fail and codes, ran the transistor lane with them and with the phase and reference codes still at their reset values (64 and 128), and gave 96 bit errors in 254 bits, 64 symbol errors, far-pad eyes of 26.77, 54.42 and 20.79 mV and train_cal_fail = 1, with a model error of 163.2 % on the middle eye (model -34.38 mV) (``signoff sim signoff/segboostdq.toml lane --corner tt``, schematic, 1,594 CPU s, 1,430 of them in ngspice).
+
+22.2 The fault registered on a model row at tt
+----------------------------------------------
+
+The patch relabels the drains of the two branch-select gates of cm_boost, and keeps every input of those gates and every device that reads the selects. The sink gate of branch 2 (N32 to N35, inputs L3, M3 and SINKEN2) now drives SELB1, and the sink gate of branch 1 (N37 to N39, inputs M3 and SINKEN1) drives SELB2. The push gate of branch 2 (N47 to N49, inputs M2 and L2) drives SEL1, and the push inverter of branch 1 (N51, N52, input M2) drives SEL2. Branch 1 then conducts for symbols 0 to 2 and branch 2 for symbols 0 and 1, so level 2 carries B1 = C1 - C2 instead of C2. The level loop, which sets level 2 through C2, ran that code to the end of its range and raised cal-fail at every corner.
+
+The fault is registered for the project row ramp_level_ratio_typical, which holds model.ramp_level_ratio_min at 0.95 or more at tt alone, so that its rerun is one model bench. A second project row, model_train_cal_fail, holds model.train_cal_fail at 0 at every corner. Three planted faults are now registered (qmux_post_polarity, logic_level_clamp and cm_boost_branch_select), and the flow's fault is not built yet.
+
+The table below gives the model bench with and without the patch at each corner (``signoff sim signoff/segboostdq.toml model --corner CORNER``, schematic block runs, the patched cell on a copy of the project). Every clean run trained without cal-fail, met idle exit with 0 errors in 7,840 bits and made no error in 16,896 ramp decisions over 32 served windows. Every faulty run raised cal-fail at the level step after 14,493 words, served none of the 32 windows, and gave no idle-exit figure, and its level ratio is that of the codes left, held from 0 to 100 C. The CPU seconds are user and system time of the whole bench on a machine shared with other runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp level ratio, clean / faulty
+     - Level codes left by the faulty training
+     - Training words, clean
+     - CPU s, clean / faulty
+   * - tt
+     - 0.9821 / 0.5015
+     - 56, 63, -63
+     - 9,370
+     - 288 / 198
+   * - ss_hot
+     - 0.9821 / 0.5655
+     - 57, 63, -63
+     - 7,726
+     - 283 / 228
+   * - ss_cold
+     - 0.9825 / 0.5399
+     - 58, 63, -63
+     - 7,726
+     - 310 / 236
+   * - ff_cold
+     - 0.9786 / 0.0974
+     - -9, 4, 63
+     - 8,000
+     - 322 / 240
+
+At ff_cold C2 went to +63 instead of -63, and level 2 ended 14 mV above level 1 at 0 C (454.8 against 440.5 mV), so the smallest step is a tenth of the mean. Block runs took 164 to 202 CPU s of each run, training and its scenarios 85 to 116 s clean and 24 to 32 s faulty. Both runs at tt were repeated on the committed change, the faulty one on a fresh copy patched from it, and gave the same figures in 325 and 229 CPU s, with sign-off reporting ramp_level_ratio_typical met at 0.9821 and missed at 0.5015.
