@@ -2,12 +2,7 @@
 # ------------------------------------------------------------------------------
 # slicer.py  slicer offset over 20 mismatch seeds, trimmed by code
 # ------------------------------------------------------------------------------
-"""Untrimmed and trimmed offset of 20 seeded slicers with their references.
-
-Sign-off calls this as a command bench with strongarm, vref_dac and
-phase_dly in `cell`. Prints residual_offset_mv, offset_sigma_mv, seeds and
-the decision counts of both runs.
-"""
+"""Untrimmed and trimmed offset of 20 seeded slicers."""
 
 import argparse
 import os

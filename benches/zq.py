@@ -2,11 +2,7 @@
 # ------------------------------------------------------------------------------
 # zq.py  ZQ replica counts against the driver, cal path decisions
 # ------------------------------------------------------------------------------
-"""Replica crossings against the driver's 50 ohm counts, and the cal path.
-
-Sign-off calls this as a command bench with sst_slice, zq_leg, cal_swap,
-strongarm and vref_dac in `cell`. zq_replica is the level above zq_leg.
-"""
+"""Replica counts against the driver's 50 ohm counts, and the cal path."""
 
 import pathlib
 import sys

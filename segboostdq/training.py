@@ -2,13 +2,7 @@
 # training.py  byte controller training on the lane model
 # ------------------------------------------------------------------------------
 
-"""Runs dq_byte_ctrl in Icarus under cocotb with a Plant on lane 0.
-
-train() returns the code set of lane 0; idle_exit() and ramp() run the
-scenarios of the model bench after the same training. Every call builds
-the RTL in its own work folder, so benches at different corners can run
-side by side.
-"""
+"""Training of dq_byte_ctrl on the lane model, under cocotb."""
 
 import json
 import os

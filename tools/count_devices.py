@@ -2,12 +2,7 @@
 # ------------------------------------------------------------------------------
 # count_devices.py  FinFETs of the IP in the built netlists
 # ------------------------------------------------------------------------------
-"""Count the FinFET instances of tx_lane and rx_lane.
-
-Leaf cells are read from build/cells (make cells), the levels above from
-spice/. A device is an instance whose name starts with N; an instance
-starting with X is expanded by its subcircuit, which must be found.
-"""
+"""Count the FinFET instances of tx_lane and rx_lane."""
 
 import argparse
 import pathlib

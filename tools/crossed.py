@@ -2,13 +2,7 @@
 # ------------------------------------------------------------------------------
 # crossed.py  block benches at the crossed corners
 # ------------------------------------------------------------------------------
-"""Run each block bench once at the crossings that the specification's ranges
-allow but the locked corners do not, and write doc/crossed_corners.rst.
-
-A crossing is a locked corner with its supply, temperature or passive scale
-moved by `signoff sim --at`. Each run's rows are judged by sign-off against
-the project's limits; the table keeps every row with its status.
-"""
+"""Block, slicer and driver benches at the crossed corners."""
 
 import argparse
 import concurrent.futures

@@ -2,14 +2,7 @@
 # ------------------------------------------------------------------------------
 # draw_symbol.py  box symbol for a leaf cell from its schematic pins
 # ------------------------------------------------------------------------------
-"""Write cells/NAME.sym from the pins of cells/NAME.sch.
-
-Pins keep the schematic's order, which is the subcircuit's port order.
-Inputs and supplies go on the left, outputs and inouts other than supplies
-on the right. Parameters in the template of the schematic's K block (a
-unit cell's weight) are passed on to the instance. The symbol carries a
-line saying that it was drawn here.
-"""
+"""Write cells/NAME.sym from the pins of cells/NAME.sch."""
 
 import pathlib
 import re

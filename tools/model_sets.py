@@ -2,8 +2,7 @@
 # ------------------------------------------------------------------------------
 # model_sets.py  model sets of the four corners from block runs
 # ------------------------------------------------------------------------------
-"""Characterize the blocks at each corner of the limits file and write the
-model sets that the logic bench reads (segboostdq/model/sets/CORNER.json)."""
+"""Write the logic bench's model sets from block runs at every corner."""
 
 import argparse
 import pathlib

@@ -2,18 +2,7 @@
 # ------------------------------------------------------------------------------
 # netlist.py  xschem leaf cells to SPICE subcircuits with wire loads
 # ------------------------------------------------------------------------------
-"""Netlist every leaf cell with xschem and add the estimated wire load.
-
-Each cell's schematic cells/NAME.sch is netlisted by xschem into
-build/xschem/NAME.spice. The top-level subcircuit that xschem writes as a
-comment is turned into a plain .subckt, and every net other than the supplies
-gets 0.15 fF times cscale to VSS. The result is build/cells/NAME.sp.
-
-A unit cell placed with its weight has parameters in its symbol's template,
-which become the subcircuit's parameters with their defaults. Such a cell
-loads its inner nets only: the level that places it loads each net it joins
-once, so the nets keep the load they had when the array was drawn flat.
-"""
+"""Netlist the leaf cells with xschem and add wire loads."""
 
 import argparse
 import os
@@ -126,6 +115,8 @@ def convert(cell, text, pins, parameters=()):
     if not body:
         raise NetlistError(f"{cell}: no devices")
 
+    # A unit cell placed with its weight loads its inner nets only. The level
+    # that places it loads each net it joins once, as the flat drawing did.
     unloaded = SUPPLIES | (set(ports) if parameters else set())
     loads = [f"Cwire_{index} {net} VSS {WIRE_LOAD}"
              for index, net in enumerate(nets) if net not in unloaded]

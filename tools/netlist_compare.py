@@ -2,10 +2,7 @@
 # ------------------------------------------------------------------------------
 # netlist_compare.py  flattened devices of two netlists, net by net
 # ------------------------------------------------------------------------------
-"""Flatten one subcircuit from two sets of netlists and compare them device
-by device: kind, model, fins, connections up to the renaming of inner nets,
-resistor and capacitor values. Wire loads (Cwire_*) are summed per net and
-listed where they differ; they do not fail the comparison."""
+"""Compare two netlists of one subcircuit device by device."""
 
 import argparse
 import collections

@@ -2,14 +2,7 @@
 # ------------------------------------------------------------------------------
 # run_report.py  figures and run times of a sign-off run
 # ------------------------------------------------------------------------------
-"""Write the results and CPU tables of a finished `signoff run` as
-reStructuredText: every row at every corner from spec/values.csv, and the
-time of every bench run from its folder.
-
-A run's time is the span from its command line file to the last file it
-wrote. Sign-off starts one run a core, so this is its CPU time to within the
-machine's load.
-"""
+"""Results and CPU tables of a finished sign-off run."""
 
 import argparse
 import collections
@@ -45,7 +38,10 @@ def read_values(path):
 
 
 def run_seconds(folder):
-    """Seconds from the command line file to the last file written."""
+    """Seconds from the command line file to the last file written.
+
+    Sign-off starts one run a core, so the span is the run's CPU time to
+    within the machine's load."""
     files = [p for p in folder.rglob("*") if p.is_file()]
     starts = [p.stat().st_mtime for p in files if p.name.endswith(".cmd") or p.name == "run.sp"]
     if not starts or not files:

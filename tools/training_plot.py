@@ -3,11 +3,7 @@
 # training_plot.py  codes of lane 0 against training step
 # ------------------------------------------------------------------------------
 
-"""Trains lane 0 on the tt model set and draws doc/training_trace.png.
-
-The figure is generated; rerun `make training-plot` after a change to the
-RTL or the model set.
-"""
+"""Draw doc/training_trace.png from a training on the tt model set."""
 
 import pathlib
 import sys
