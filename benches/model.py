@@ -19,7 +19,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from segboostdq import spice  # noqa: E402
-from segboostdq.model import characterize, lanemodel  # noqa: E402
+from segboostdq.model import characterize, lanemodel, noise  # noqa: E402
 
 
 def print_figures(model_set, codes):
@@ -39,6 +39,8 @@ def print_figures(model_set, codes):
     print(f"bias_settle_ns = {model_set['bias']['settle_ns']:.2f}")
     print(f"slicer_offset_mv = {model_set['slicer']['offset_mv']:.2f}")
     print(f"slicer_sigma_assumed_mv = {model_set['slicer']['sigma_mv']:.2f}")
+    for line in noise.report_lines(model_set["noise"]):
+        print(line)
 
     # reference codes at the corner, then held over temperature
     plant = lanemodel.settled_plant(model_set, codes)

@@ -10,7 +10,7 @@ import re
 import numpy as np
 
 from .. import channel, spice, waveform
-from . import decks, levels, modelset
+from . import decks, levels, modelset, noise
 
 UI_PS = decks.UI_PS
 DT_PS = UI_PS / 16
@@ -19,7 +19,9 @@ TAIL_UI = 64
 BLEND_UI = 3
 BIAS_SHARE = 0.002
 
-# Assumed noise and jitter: ngspice's transient carries neither
+# Assumed noise and jitter of a set without the receive part, which gives
+# no error rate; a set with it takes both from the noise runs. The cal
+# comparator's noise stays assumed.
 NOISE_MV     = 0.5
 JITTER_PS    = 0.5
 CAL_NOISE_MV = 0.3
@@ -616,6 +618,17 @@ def receive_runs(corner, temps, near, count, dc, dac_v):
     }
 
 
+def receive_noise(corner, count, laws, dac_v):
+    """Noise and jitter runs at the corner's temperature, with the driver's
+    calibrated resistance behind the channel and the middle reference."""
+    r_drv = 0.5 * (laws["r_pu"] + laws["r_pd"]) / count
+    ref_v = float(np.interp(128, decks.DAC_CODES, dac_v))
+    try:
+        return noise.characterize(corner, count, r_drv, laws["r_term"], ref_v)
+    except noise.NoiseError as error:
+        raise CharacterizationError(f"noise runs: {error}") from error
+
+
 def rounded(values, digits=6):
     return [round(float(v), digits) for v in values]
 
@@ -636,6 +649,8 @@ def characterize(corner, generator, temps=modelset.TEMPS_C, parts=modelset.PARTS
     dac_v = modelset.at_temp([dc[t]["dac"] for t in temps], corner.temp_c, temps)
     receive = receive_runs(corner, temps, near, count, dc, dac_v) if "receive" in parts else {}
     settle = corner.bias()
+    noise_figures = receive_noise(corner, count, dc[near], dac_v) if "receive" in parts else {
+        "rms_mv": NOISE_MV, "jitter_rms_ps": JITTER_PS, "assumed": True}
 
     model_set = {
         "format": modelset.FORMAT,
@@ -667,7 +682,7 @@ def characterize(corner, generator, temps=modelset.TEMPS_C, parts=modelset.PARTS
         "dac": {"codes": list(decks.DAC_CODES), "v": rounded(dac_v)},
         **{key: value for key, value in receive.items() if key != "cells"},
         "bias": {"settle_ns": round(settle, 3)},
-        "noise": {"rms_mv": NOISE_MV, "jitter_rms_ps": JITTER_PS, "cal_rms_mv": CAL_NOISE_MV},
+        "noise": {**noise_figures, "cal_rms_mv": CAL_NOISE_MV},
     }
     modelset.check(model_set)
     return model_set
