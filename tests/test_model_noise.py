@@ -214,3 +214,26 @@ def test_noise_decks_keep_the_default_solver(tmp_path):
     devices, fins = noise.device_deck("h.sp", netlist, VDD, ["nmos_lvt", "pmos_lvt"], ["a.dat", "b.dat"])
     # the second analysis writes the plot noise3, not the first one's again
     assert "setplot noise1" in devices and "setplot noise3" in devices
+
+
+# ------------------------------------------------------------------------------
+# The Plant's noise
+# ------------------------------------------------------------------------------
+
+def test_plant_draws_its_own_noise_entry():
+    import json
+
+    from segboostdq.model import characterize
+    from segboostdq.model.plant import Plant
+
+    model_set = json.loads((CASES / "model_set_ideal.json").read_text())
+    model_set["noise"].update({"rms_mv": 1.5, "jitter_rms_ps": 2.1})
+    plant = Plant(model_set)
+    assert (plant.noise_mv, plant.jitter_ps) == (1.5, 2.1)
+    model_set["noise"].update(characterize.plant_figures(model_set["noise"], "assumed"))
+    plant = Plant(model_set)
+    assert (plant.noise_mv, plant.jitter_ps) == (characterize.NOISE_MV, characterize.JITTER_PS)
+    model_set["noise"].update(characterize.plant_figures(model_set["noise"], "derived"))
+    assert Plant(model_set).jitter_ps == 2.1
+    with pytest.raises(characterize.CharacterizationError):
+        characterize.plant_figures(model_set["noise"], "quiet")
