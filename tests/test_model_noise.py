@@ -192,6 +192,9 @@ def test_report_lines_carry_their_counts():
     assert float(lines["jitter_limiter_slope_mv_per_ps_min"]) == 0.32
     assumed = noise.report_lines({"rms_mv": 0.5, "jitter_rms_ps": 0.5, "assumed": True})
     assert all("assumed" in line for line in assumed)
+    plant = dict(line.split(" = ") for line in noise.report_lines(
+        dict(figures, plant_rms_mv=0.5, plant_jitter_rms_ps=0.75)))
+    assert plant["plant_jitter_rms_ps"] == "0.750" and plant["jitter_rms_ps"] == "2.000"
 
 
 # ------------------------------------------------------------------------------

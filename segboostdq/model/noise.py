@@ -11,8 +11,6 @@ import numpy as np
 from .. import spice, waveform
 from . import decks
 
-BOLTZMANN = 1.380649e-23
-
 # KLU breaks .noise, so these decks keep the default solver
 SOLVER = decks.FALLBACK
 
@@ -66,7 +64,7 @@ def integrate_density(freq, density, window_s=None, f_low=F_LOW_HZ, f_high=F_HIG
         if window_s <= 0:
             raise NoiseError("the integration window must be positive")
         power = power * np.sinc(grid * window_s) ** 2
-    return float(math.sqrt(np.trapezoid(power, grid)))
+    return float(math.sqrt(np.sum((power[1:] + power[:-1]) * np.diff(grid)) / 2))
 
 
 def crossing_slopes(time, values, level, edge, half_window_s=3e-12):
