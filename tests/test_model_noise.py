@@ -110,6 +110,11 @@ def test_chain_edges_trace_back_from_the_last_ck_rise():
     assert [edge for _, edge, _, _ in traced] == ["rise", "fall", "rise"]
     assert [at * 1e12 for at, _, _, _ in traced] == pytest.approx([605, 635, 665], abs=0.1)
 
+    # CK swinging to 0.72 V has its mid-swing above VDD/2, and its rise still counts
+    data["ck"] = data["ck"] * 0.72 / VDD
+    traced = noise.chain_edges(time, data, ["a", "b", "ck"], "ck", VDD)
+    assert [edge for _, edge, _, _ in traced] == ["rise", "fall", "rise"]
+
 
 def test_stage_jitter_known_answer():
     # 4 fins of 1 pA per root hertz and 20 uA each over a 10 ps window

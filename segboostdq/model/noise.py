@@ -26,6 +26,7 @@ DIFF_DROP_V = 0.1
 SENSE_OHM = 1.0
 
 EDGE_START_SHARE = 0.1
+CK_MARGIN_S = 5e-12
 CK_LOADS = 3
 
 
@@ -139,7 +140,10 @@ def chain_edges(time, data, probes, ck_probe, vdd):
     rises = waveform.crossings(time, data[ck_probe], vdd / 2, "rise")
     if len(rises) == 0:
         raise NoiseError("CK never rises")
-    before = float(rises[-1]) + 1e-15
+
+    # CK's own mid-swing may lie a little above VDD/2, so its rise is looked
+    # for a few picoseconds past the VDD/2 crossing
+    before = float(rises[-1]) + CK_MARGIN_S
     result = []
     for probe in reversed(probes):
         edge = node_edge(time, data[probe], before)
