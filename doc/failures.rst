@@ -729,3 +729,8 @@ With the Plant drawing the derived figures, the model bench at tt made 15 errors
 -----------------------------------------------
 
 The first edges run stopped after three strobe periods and took each node's swing over the two periods before its edge, which reached back into the start, where the AC-coupled limiter inputs had not settled. The first limiter stage's edge window came out 48.6 ps at tt against 34.1 ps over one settled period. The run now lasts four periods and each node's swing is taken from one period before its edge to half a period after, so that it also holds the whole of the last CK edge. Model bench and scratch run at tt, schematic.
+
+21.5 The last CK rise was missed by its own mid-swing
+-----------------------------------------------------
+
+The edges run traces the chain back from CK's last rise at VDD/2, but it times each node at the middle of its own swing. CK's swing ends a little above VDD, so its mid-swing lay above VDD/2 and was crossed after the time looked at, and the trace took CK's fall before it: the last stage was timed on the wrong edge and pulled by the wrong device. It was found in the phase_dly check of the datasheet's section 10.3. CK's rise is now looked for 5 ps past its VDD/2 crossing, with a test on a CK that swings to 0.72 V, and the model sets were made again. Scratch runs at tt, schematic.
