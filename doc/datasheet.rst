@@ -1142,19 +1142,19 @@ ngspice's transient carries neither noise nor jitter, so the model takes both fr
    * - noise_pad
      - ``.noise`` of the RX pad against the slicer's reference: the channel behind the calibrated driver's DC resistance, which holds the pad at the middle reference, both neighbours terminated, 200 fF pads, rx_term at the nominal count, the twelve strongarm inputs with CK low, vref_dac at code 128
      - Noise of the termination and receive path at the slicer input
-     - 1.1
+     - 1.3
    * - noise_slicer
      - ``.noise`` of the strongarm's input pair and tail, copied from the cell, CK high, inputs at the reference, drains held 0.1 V below VDD through noiseless sense resistors, referred to INP; one decision of the whole cell
      - The strongarm's input-referred noise density and its integration time
-     - 0.4
+     - 0.3
    * - noise_strobe
      - ``.noise`` of the strobe trace, strobe_rx and strobe_qgen at their operating point, at each of the four limiter inputs
      - Noise of the linear strobe path
-     - 0.7
+     - 0.8
    * - noise_edges
      - Transient of the bench strobe through strobe_rx and strobe_qgen into phase 0's phase_dly at its middle code and three strongarm CK pins, 1.3 ns
      - Slope of each limiter input and the edge of each of the 16 inverter outputs from the limiter input to CK
-     - 12.3
+     - 11.5
    * - noise_devices
      - ``.noise`` of nmos_lvt and pmos_lvt of 4 fins, fully on with the drain at VDD/2
      - Drain current and its noise density per fin
@@ -1195,36 +1195,36 @@ The jitter of each phase has a linear part and a switching part, added in power,
      - 4.8 ps
    * - sigma_t, worst phase
      - 2.10 ps
-     - 3.91 ps
-     - 2.53 ps
-     - 1.90 ps
+     - 3.93 ps
+     - 2.54 ps
+     - 1.92 ps
    * - Linear part, worst phase
      - 2.08 ps
-     - 3.89 ps
-     - 2.51 ps
-     - 1.89 ps
+     - 3.91 ps
+     - 2.52 ps
+     - 1.91 ps
    * - Switching part, 16 stages
      - 0.26 ps
      - 0.40 ps
      - 0.31 ps
-     - 0.19 ps
+     - 0.20 ps
    * - Noise at the limiter inputs
      - 0.66 to 0.69 mV
      - 0.70 to 0.76 mV
-     - 0.62 to 0.66 mV
-     - 0.62 to 0.63 mV
+     - 0.63 to 0.67 mV
+     - 0.61 to 0.63 mV
    * - Slope of the limiter inputs
      - 0.32 to 0.38 mV/ps
      - 0.18 to 0.25 mV/ps
      - 0.25 to 0.35 mV/ps
-     - 0.33 to 0.43 mV/ps
+     - 0.32 to 0.43 mV/ps
    * - CPU seconds of the five runs
-     - 14.5
-     - 10.3
-     - 11.4
-     - 11.2
+     - 13.9
+     - 11.1
+     - 11.6
+     - 9.9
 
-The model bench prints these figures beside their counts (61 noise points, four phases, 17 edges). At tt and ss_hot it gave the same sigma_v and sigma_t as the table, and an error-rate estimate of the worst eye of 1e-6.2 and 1e-4.8, against 1e-57 and 1e-80 with the assumed values; its five noise runs took 14.1 and 9.1 CPU s of its 199 and 194 s of block runs, and its idle exit and ramp rows were met with the Plant's assumed values (``signoff sim signoff/segboostdq.toml model --corner tt`` and ``--corner ss_hot``, schematic block runs, model).
+The model bench prints these figures beside their counts (61 noise points, four phases, 17 edges). At tt and ss_hot it gave the same sigma_v and sigma_t as the table, and an error-rate estimate of the worst eye of 1e-6.2 and 1e-4.8, against 1e-57 and 1e-80 with the assumed values; its five noise runs took 13.7 and 11.7 CPU s of its 213 and 211 s of block runs, and its idle exit and ramp rows were met with the Plant's assumed values (``signoff sim signoff/segboostdq.toml model --corner tt`` and ``--corner ss_hot``, schematic block runs, model).
 
 The strongarm gives nearly all of sigma_v. The limiter inputs of strobe_qgen give nearly all of sigma_t: the RC-CR network's sine reaches them through 5 fF coupling capacitors as about 26 mVpp at tt, so their slope is small against their noise (Failures, section 21.3). The cal comparator's noise is still the model's assumption of 0.3 mV rms, and the slicers' default offsets are drawn with the assumed spread of 6.7 mV (15 mV over the square root of the input pair's 10 fins, times the square root of 2). A model set of the transmit part alone, as the driver bench makes, keeps the assumed 0.5 mV and 0.5 ps, marks them assumed and gives no error rate. The logic bench's case ``refresh_idle_outward`` sets its own 4 ps of jitter as a stress and keeps it.
 

@@ -721,7 +721,7 @@ The first device and strobe noise decks ran one ``noise`` analysis per output an
 21.3 The limiter inputs of strobe_qgen set the sampling jitter
 --------------------------------------------------------------
 
-With noise and jitter from the block runs, sigma_t is 2.10 ps at tt and 3.91 ps at ss_hot, against the 0.5 ps that the model assumed, and nearly all of it comes from the four limiter inputs of strobe_qgen. The RC-CR network's sine reaches each limiter through a 5 fF coupling capacitor into a self-biased inverter, whose input capacitance its own gain of about 14 multiplies, so the input swings about 26 mVpp at tt, with a slope of 0.32 to 0.38 mV/ps at its crossing (0.18 to 0.25 mV/ps at ss_hot), against 0.66 to 0.76 mV rms of noise there. The same noise over slope taken one node later, at the first inverter's output (8.6 mV over 4.57 mV/ps), gives 1.88 ps for phase 0 at tt against 1.84 ps at its input. The model bench's error-rate estimate of the worst eye is now 1e-6.2 at tt and 1e-4.8 at ss_hot, against about 1e-57 and 1e-80 with the assumed values.
+With noise and jitter from the block runs, sigma_t is 2.10 ps at tt and 3.93 ps at ss_hot, against the 0.5 ps that the model assumed, and nearly all of it comes from the four limiter inputs of strobe_qgen. The RC-CR network's sine reaches each limiter through a 5 fF coupling capacitor into a self-biased inverter, whose input capacitance its own gain of about 14 multiplies, so the input swings about 26 mVpp at tt, with a slope of 0.32 to 0.38 mV/ps at its crossing (0.18 to 0.25 mV/ps at ss_hot), against 0.66 to 0.76 mV rms of noise there. The same noise over slope taken one node later, at the first inverter's output (8.6 mV over 4.57 mV/ps), gives 1.88 ps for phase 0 at tt against 1.84 ps at its input. The model bench's error-rate estimate of the worst eye is now 1e-6.2 at tt and 1e-4.8 at ss_hot, against about 1e-57 and 1e-80 with the assumed values.
 
 With the Plant drawing the derived figures, the model bench at tt made 15 errors in 7,840 bits after idle exit, against none before, and missed its idle_exit row (``signoff sim signoff/segboostdq.toml model --corner tt``, schematic block runs, model); at ss_hot it made none. The training and idle exit of that bench's model set, rerun with one figure at a time, made no error with 1.5 mV and 0.5 ps and 3 errors with 0.5 mV and 2.1 ps, so the jitter causes them. The logic bench on model sets regenerated with the derived figures failed 2 of its 18 cases: cal_offset_minus_20mv made 1 error in 6,144 decisions after training, and ramp_0_100c 113 traffic errors in 14,784 decisions over the ramp, while the other 16 cases passed, cal_fail_flagged was 1 and no output was unknown (``signoff sim signoff/segboostdq.toml logic``). The Plant therefore keeps the assumed 0.5 mV and 0.5 ps (``PLANT_NOISE`` in ``segboostdq/model/characterize.py``), and the model sets carry both. With that, the logic bench on the regenerated sets passed all 18 cases, and the model bench met its rows at tt and ss_hot. Not mended in this part: a larger coupling capacitor or a differential first limiter stage would raise the slope at the limiter input, after which the Plant can take the derived figures.
 
