@@ -1162,7 +1162,7 @@ ngspice's transient carries neither noise nor jitter, so the model takes both fr
 
 The strongarm integrates its input from CK's half swing until the common mode of its latch nodes has fallen to 70 % of VDD, where the cross-coupled PMOS begin to conduct. The pad's noise and the strongarm's input-referred noise are both taken through that window as an integrate-and-dump, ``|H(f)|^2 = sinc^2(pi f T)``, and added in power to give sigma_v. A seeded transient at tt checked this window: a ``trrandom`` source of the input pair's input-referred white density (5.5 nV per root hertz, 1 ps samples) on INP of one strongarm gave 294 decisions at -1.5, 0 and +1.5 mV, whose probit fit has a sigma of 1.56 +- 0.17 mV against 1.49 mV from the window (93 CPU s, a scratch run outside the bench).
 
-The jitter of each phase has a linear part and a switching part, added in power, and sigma_t is the worst of the four phases. The linear part is the noise at the phase's limiter input, taken through the window of the first limiter stage's edge (from 10 % of its swing to its mid-swing), over the limiter input's slope at its mid-swing. Each of the 16 inverter outputs from there to the slicers' CK pins adds the noise charge that its pulling device gathers over its own edge window, over that device's current: sigma^2 = S tau / (2 n I^2) for n fins of one-sided current noise density S and current I a fin, which is the node's noise voltage over its slope with the node's capacitance cancelled. A seeded ``trrandom`` transient of these stages was tried and was too slow for the bench (Failures, section 21.1). As a check at tt, phase_dly alone behind a bench clock, with seeded sources of both devices' noise on its 12 inverter outputs at ten times their size, moved 15 CK edges by 0.39 +- 0.07 ps rms (scaled back) against the same deck without them, where the per-stage sum gives 0.27 ps for the same sources (160 CPU s, scratch runs outside the bench). The switching part may thus be low by about half, which moves sigma_t by under 1 % at every corner. The table below gives the figures of ``tools/model_sets.py`` at the four corners (schematic block runs, model).
+The jitter of each phase has a linear part and a switching part, added in power, and sigma_t is the worst of the four phases. The linear part is the noise at the phase's limiter input, taken through the window of the first limiter stage's edge (from 10 % of its swing to its mid-swing), over the limiter input's slope at its mid-swing. Each of the 16 inverter outputs from there to the slicers' CK pins adds the noise charge that its pulling device gathers over its own edge window, over that device's current: sigma^2 = S tau / (2 n I^2) for n fins of one-sided current noise density S and current I a fin, which is the node's noise voltage over its slope with the node's capacitance cancelled. A seeded ``trrandom`` transient of these stages was tried and was too slow for the bench (Failures, section 21.1). As a check at tt, phase_dly alone behind a bench clock, with seeded sources of both devices' noise on its 12 inverter outputs at ten times their size, moved 15 CK edges by 0.39 +- 0.07 ps rms (scaled back) against the same deck without them, where the per-stage sum gives 0.27 ps for the same sources (160 CPU s, scratch runs outside the bench). The per-stage sum may thus be about a third low, which would move sigma_t by under 1 % at every corner. The table below gives the figures of ``tools/model_sets.py`` at the four corners (schematic block runs, model).
 
 .. list-table::
    :header-rows: 1

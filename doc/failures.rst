@@ -711,7 +711,7 @@ cm_ripple, whose branch 2 pushes 10 codes, reads the level-0 pad 0.63 mV away fr
 21.1 Seeded noise transient of the clock path too slow for the bench
 --------------------------------------------------------------------
 
-The first jitter run put a seeded ``trrandom`` current source on every inverter output of a copy of strobe_qgen and phase_dly, sized from the device noise at an inverter's crossing and run at ten times that size so that the edge shifts would stand clear of the crossing interpolation, and measured the spread of the CK edges about a smooth trend. Four strobe periods at tt took 154 s and 31,000 time points for 2 ns, because the sources' 1 ps samples held the step far below 1 ps, against a budget of under 20 CPU s for all the noise runs of a corner. The switching stages are now taken one by one from the noise charge that each stage's pulling device gathers over its measured edge window, over that device's current (datasheet, section 10.3), and the five noise runs take 11 to 14 CPU s a corner. Scratch run at tt, schematic.
+The first jitter run put a seeded ``trrandom`` current source on every inverter output of a copy of strobe_qgen and phase_dly, sized from the device noise at an inverter's crossing and run at ten times that size so that the edge shifts would stand clear of the crossing interpolation, and measured the spread of the CK edges about a smooth trend. Four strobe periods at tt took 154 s and 31,000 time points for 2 ns, because the sources' 1 ps samples held the step far below 1 ps, against a budget of under 20 CPU s for all the noise runs of a corner. The switching stages are now taken one by one from the noise charge that each stage's pulling device gathers over its measured edge window, over that device's current (datasheet, section 10.3), and the five noise runs take 10 to 14 CPU s a corner. Scratch run at tt, schematic.
 
 21.2 Every noise analysis of a deck wrote the first one's spectrum
 ------------------------------------------------------------------
