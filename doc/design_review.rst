@@ -189,3 +189,53 @@ The netlists and runs of the first lane were read against the plan. The table be
      - CPU: CI took 270 CPU minutes against the 200 budgeted.
      - KLU, a lead-in of 24 and a tail of 8 symbols, KLU started from the default solver's operating point, block runs at the corner's temperature, transmit-only training for the driver, shorter block benches, a current stage of 257 devices instead of 392, one shared training on the model
      - datasheet CPU table from the CI run (built); CI took 176 CPU minutes, within the 200 budgeted; the lane, driver, model and block benches each still exceed their own share and are listed in the pending list
+
+5 Findings on the trained lane
+==============================
+
+The trained lane was read as a design review: its netlists, its runs at the four corners, a clean-clone CI run and a synthesis of the controller. A second reading of the changed plan added findings 23 to 25. The table below gives each finding with the test or run that covers it and whether that test is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 30 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by (status)
+   * - 19
+     - The controller gives every lane its own searches and keeps every slicer's search state in flip-flops (210,101 generic cells, 17,857 flip-flops), so the stock flow cannot run inside CI's time.
+     - one training engine with a lane pointer serves the lanes in turn, and the twelve slicers' counts are taken one at a time; at most 15,000 ASAP7 cells and 4,000 flip-flops
+     - mapped cell and flip-flop counts from a make target, then the flow's synthesis report (not built; pending row logic_area)
+   * - 20
+     - Every case of the logic bench enables lane 0 alone, and all eight lanes send one PRBS in step while the lane bench rotates its neighbours by 42 and 85 symbols.
+     - a logic case trains all eight lanes with their own offsets, and one lane's RZQ opens while the others track; lane k's PRBS7 is rotated by 42 k symbols
+     - logic bench eight-lane cases (not built)
+   * - 21
+     - The smallest far-pad eye at tt was 0.250 UI wide, because qmux merged its slots in NAND4 pull-down stacks and the slots reached the pad 6.1 to 8.7 ps apart.
+     - the 4:1 output gives every slot the same path; a project row holds 0.30 UI at every corner; the model takes each slot's delay from a block run
+     - lane row eye_width_margin, driver rows driver_slot_skew and driver_edge_spread (built; see the results for where they stand)
+   * - 22
+     - The current-stage fault made the controller raise cal-fail at the level step, and the model bench then stopped without figures.
+     - a training that ends in cal-fail is a result: the model, lane and driver benches go on with the codes left and print train_cal_fail beside every figure
+     - fault cm_boost_branch_select caught by the project row ramp_level_ratio_typical at tt; row model_train_cal_fail at every corner (built)
+   * - 23
+     - The CPU table did not add up and kept the lane, driver and block benches over their shares, so CI with the flow and every fault would miss 120 minutes on two cores.
+     - a budget of 185 CPU minutes with each run beside its measured maximum; the lane transient profiled first and cut where the profile points
+     - the datasheet's CPU table and profile from the CI run, and CI's own time (built)
+   * - 24
+     - A register block that reads and overrides all 1,344 code bits of the byte over APB does not fit 15,000 cells, and the branch-code bits were counted nowhere.
+     - register block paged by lane; branch codes held per lane and written by one shared subtractor and scaler
+     - mapped counts per module before the engine is written (not built)
+   * - 25
+     - At 2.5 ps a step a phase's error-free span can hold three codes, so the tracker's inner probe is the code itself.
+     - phase_dly at most 2.0 ps a step at ss_hot; cal-fail for a span under five codes
+     - phase_dly row phase_step_max at 2.0 ps (built); logic bench case with a narrow span (not built)
+   * - 26
+     - Three leaf schematics (cm_boost, zq_replica, cal_swap) were written by programs rather than drawn.
+     - drawn by hand, the regular parts as unit cells (cm_bit, zq_leg) placed with their weights in SPICE levels; the writers removed
+     - tools/netlist_compare.py, flattened device lists equal to the old cells'; cm_step, cm_ripple and zq figures unchanged at tt (built)
+   * - 27
+     - The stock flow on one lane's vref_search alone took 83 CPU minutes and ended 143 ps short of setup, so a flow fault that reruns the whole flow would not fit CI.
+     - the flow at 25 CPU minutes on a timing-clean byte at low density; the flow fault is a slip that the flow stops on early
+     - flow bench CPU in the datasheet, flow fault caught by flow_routing (not built)
