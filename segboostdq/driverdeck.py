@@ -7,7 +7,7 @@ import pathlib
 import numpy as np
 
 from . import codes as codebook
-from . import eye, lanedeck, linearity, prbs, spice
+from . import eye, lanedeck, linearity, prbs, slicebank, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -101,12 +101,13 @@ def code_ports(codes):
     return nets, ports
 
 
-def includes(header, netlist):
+def includes(header, netlist, codes, merged=False):
     return [f".include {header}", f".include {netlist}",
             f".include {ROOT / 'spice' / 'bench_drivers.sp'}",
             f".include {ROOT / 'spice' / 'channel.sp'}",
             f".include {ROOT / 'spice' / 'tx_driver.sp'}",
-            f".include {ROOT / 'spice' / 'tx_lane.sp'}"]
+            f".include {ROOT / 'spice' / 'tx_lane.sp'}",
+            "", "* slices of this code set", slicebank.bank_for_deck(codes, netlist, merged)]
 
 
 # ------------------------------------------------------------------------------
@@ -115,10 +116,13 @@ def includes(header, netlist):
 
 def transient(header, netlist, codes, symbols, stop_ps, data_file, solver="klu", node_file=None,
               nodeset_file=None):
+    """PRBS transient of the transmit path, or with node_file its operating
+    point alone, with the slices placed as in the lane deck."""
     half = 250.0
     capture_first = lanedeck.FIRST_FRAME_PS + 218.75 - lanedeck.SER2_DELAY_PS
     captures = int(stop_ps / 500.0) + 2
-    lines = ["segboostdq driver transient", *includes(header, netlist), *supplies(solver), ""]
+    lines = ["segboostdq driver transient", *includes(header, netlist, codes, merged=node_file is None),
+             *supplies(solver), ""]
 
     lines.append("* bench clocks")
     for q in range(4):
@@ -199,10 +203,10 @@ def _hold(symbol, tapen):
             for source, bit in zip(BUS_SOURCES, held_bits(symbol, tapen))]
 
 
-def _run(folder, name, header, netlist, body, control, keys):
+def _run(folder, name, header, netlist, codes, body, control, keys):
     """One deck of DC analyses; every key must be printed as 'key = value'."""
     text = "\n".join([
-        f"segboostdq driver {name}", *includes(header, netlist), *supplies(), *body,
+        f"segboostdq driver {name}", *includes(header, netlist, codes), *supplies(), *body,
         ".control", "let supply = @vvdd[dc]", *control, "echo op_done", ".endc", ".end", ""])
     log = spice.run(text, folder, name, timeout_s=900, done_marker="op_done")
     return spice.values(log, keys)
@@ -221,7 +225,8 @@ def held_levels(folder, header, netlist, codes):
         control += ["destroy all", *_hold(symbol, codes["tapen"]), "op",
                     *_print(f"level{symbol}", "v(txpad)")]
     keys = [f"level{symbol}" for symbol in range(4)]
-    found = _run(folder, "held", header, netlist, [*_driver(codes, "txpad"), *far_end(codes)], control, keys)
+    found = _run(folder, "held", header, netlist, codes, [*_driver(codes, "txpad"), *far_end(codes)], control,
+                 keys)
     return [found[key] for key in keys]
 
 
@@ -260,7 +265,7 @@ def output_impedance(folder, header, netlist, codes, levels):
                     *_print(f"forced{symbol}", "@vforce[dc]")]
         keys += [f"ohms{symbol}", f"forced{symbol}"]
     body = [*_driver(codes, "txpad"), "Vforce txpad 0 0"]
-    found = _run(folder, "zout", header, netlist, body, control, keys)
+    found = _run(folder, "zout", header, netlist, codes, body, control, keys)
     return impedances(found, levels)
 
 

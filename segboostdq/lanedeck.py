@@ -6,7 +6,7 @@ import pathlib
 import re
 
 from . import codes as codebook
-from . import decisions, energy, eye, prbs, spice
+from . import decisions, energy, eye, prbs, slicebank, spice
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -170,6 +170,14 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu",
     With node_file it runs only the operating point and writes its node
     voltages there (ngspice wrnodev). With nodeset_file it reads .nodeset
     lines from that file ahead of the transient.
+
+    The transient places the driver's slices as one weighted unit per bus
+    group and enable state, and the operating point places each slice on
+    its own. With the merged slices neither KLU nor the default solver found
+    the operating point of the trained driver at tt, while each slice on its
+    own converges as before. Each merged unit bears the name of its first
+    slice, so it takes that slice's node voltages, and ngspice passes over
+    the .nodeset lines of the slices that the transient does not place.
     """
     half = 250.0
     capture_first = FIRST_FRAME_PS + 218.75 - SER2_DELAY_PS
@@ -184,6 +192,8 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu",
         f".include {ROOT / 'spice' / 'tx_lane.sp'}",
         f".include {ROOT / 'spice' / 'rx_lane.sp'}",
         "",
+        "* slices of this code set",
+        slicebank.bank_for_deck(codes, netlist, merged=node_file is None),
         "* supplies: IP on vdd_ip and vddq_ip, bench parts on VBENCH",
         "* No node is named VDD here: on long subcircuit calls ngspice's parameter",
         "* expansion rewrites a node named like the parameter vdd into its value.",

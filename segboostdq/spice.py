@@ -158,35 +158,38 @@ def nodesets(text):
 
 
 def run_klu(build, folder, name, timeout_s, done_marker):
-    """Run a transient deck with KLU, started from the default solver's
-    operating point where KLU's own fails.
+    """Run a transient deck with KLU from an operating point found on its own deck.
 
     build(solver, node_file, nodeset_file) returns the deck text: with
     node_file an operating point only, written there by wrnodev and
     followed by the echo NAME_op_done; with nodeset_file the transient
-    reading it as .nodeset. Returns the number of such restarts.
+    reading it as .nodeset. The operating point runs with KLU, and with the
+    default solver where KLU's fails. The transient then runs as NAME, or
+    as NAME_klu_nodeset after such a restart. Returns the number of restarts.
     """
     folder = pathlib.Path(folder)
-    try:
-        run(build("klu", None, None), folder, name, timeout_s, done_marker)
-        return 0
-    except SpiceError:
-        if not operating_point_failed(folder, name):
-            raise
-
-    # operating point with the default solver
     node_file = folder / f"{name}_op.ic"
     if node_file.exists():
         node_file.unlink()
-    run(build("", node_file.name, None), folder, f"{name}_op", timeout_s, f"{name}_op_done")
+    retries = 0
+    try:
+        run(build("klu", node_file.name, None), folder, f"{name}_op_klu", timeout_s, f"{name}_op_done")
+    except SpiceError:
+        if not operating_point_failed(folder, f"{name}_op_klu"):
+            raise
+        retries = 1
+        if node_file.exists():
+            node_file.unlink()
+        run(build("", node_file.name, None), folder, f"{name}_op", timeout_s, f"{name}_op_done")
     if not node_file.is_file():
-        raise SpiceError(f"{name}_op: no node file {node_file}")
+        raise SpiceError(f"{name}: the operating point wrote no node file {node_file}")
     nodeset_file = folder / f"{name}_nodeset.sp"
     nodeset_file.write_text(nodesets(node_file.read_text()))
 
     # KLU from that point
-    run(build("klu", None, nodeset_file.name), folder, f"{name}_klu_nodeset", timeout_s, done_marker)
-    return 1
+    run(build("klu", None, nodeset_file.name), folder, name if retries == 0 else f"{name}_klu_nodeset",
+        timeout_s, done_marker)
+    return retries
 
 
 def values(text, names):

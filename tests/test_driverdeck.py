@@ -2,10 +2,14 @@
 # test_driverdeck.py  driver decks: level ratio and the counted window
 # ------------------------------------------------------------------------------
 
+import pathlib
+
 import numpy as np
 import pytest
 
 from segboostdq import codes, driverdeck, linearity, spice
+
+CELLS = pathlib.Path(__file__).parent / "cases" / "slice_cells.spice"
 
 
 def test_equal_steps_give_a_ratio_of_one():
@@ -157,7 +161,7 @@ CODE_SET = {"count_pu": 47, "count_pd": 47, "post_count": 12, "term_count": 47, 
 
 
 def transient(**options):
-    text, _ = driverdeck.transient("header.spice", "cells.spice", CODE_SET, driverdeck.sent_symbols(),
+    text, _ = driverdeck.transient("header.spice", CELLS, CODE_SET, driverdeck.sent_symbols(),
                                    driverdeck.stop_time_ps(), "driver.dat", **options)
     return text
 

@@ -2,6 +2,7 @@
 # test_lane_bench.py  lane bench solver fallback
 # ------------------------------------------------------------------------------
 
+import pathlib
 
 import pytest
 
@@ -9,6 +10,8 @@ from segboostdq import spice
 
 from fake_spice import FakeRun
 import scripts
+
+CELLS = pathlib.Path(__file__).parent / "cases" / "slice_cells.spice"
 
 lane_bench = scripts.load("benches/lane.py", "lane_bench")
 
@@ -24,17 +27,28 @@ def run(tmp_path, monkeypatch, outcomes):
                     for outcome in outcomes])
     monkeypatch.setattr(lane_bench.spice, "run", fake)
     symbols = [0, 1, 2, 3] * 10
-    result = lane_bench.run_lane("header.spice", "cells.spice", CODES, 0.7, symbols, 1000.0,
+    result = lane_bench.run_lane("header.spice", CELLS, CODES, 0.7, symbols, 1000.0,
                                  "lane.dat", tmp_path)
     return result, fake
 
 
-def test_klu_run_that_converges_takes_no_retry(tmp_path, monkeypatch):
-    (probes, retries), fake = run(tmp_path, monkeypatch, [{}])
+def test_klu_operating_point_that_converges_takes_no_retry(tmp_path, monkeypatch):
+    (probes, retries), fake = run(tmp_path, monkeypatch, [{"nodes": NODES}, {}])
     assert retries == 0
-    assert [name for name, _ in fake.calls] == ["lane"]
+    assert [name for name, _ in fake.calls] == ["lane_op_klu", "lane"]
     assert ".option rshunt=1e9 klu" in fake.calls[0][1]
+    assert "wrnodev lane_op.ic" in fake.calls[0][1]
+    assert ".option rshunt=1e9 klu" in fake.calls[1][1]
+    assert ".include lane_nodeset.sp" in fake.calls[1][1]
     assert "v(rxpad)" in probes
+
+
+def test_operating_point_places_every_slice_and_the_transient_the_merged_bank(tmp_path, monkeypatch):
+    _, fake = run(tmp_path, monkeypatch, [{"nodes": NODES}, {}])
+    op_units = [line for line in fake.calls[0][1].splitlines() if line.startswith("xmain_m_")]
+    tran_units = [line for line in fake.calls[1][1].splitlines() if line.startswith("xmain_m_")]
+    assert len(op_units) == 32 and all(line.endswith("weight=1") for line in op_units)
+    assert [line.split()[-1] for line in tran_units] == ["weight=23", "weight=9"]
 
 
 def test_failed_klu_operating_point_restarts_klu_from_default_solver_nodes(tmp_path, monkeypatch):
@@ -42,7 +56,7 @@ def test_failed_klu_operating_point_restarts_klu_from_default_solver_nodes(tmp_p
                                                     {"nodes": NODES}, {}])
     assert retries == 1
     names = [name for name, _ in fake.calls]
-    assert names == ["lane", "lane_op", "lane_klu_nodeset"]
+    assert names == ["lane_op_klu", "lane_op", "lane_klu_nodeset"]
     assert ".option rshunt=1e9\n" in fake.calls[1][1]
     assert "wrnodev lane_op.ic" in fake.calls[1][1]
     assert ".option rshunt=1e9 klu" in fake.calls[2][1]
@@ -62,6 +76,8 @@ def test_failed_default_solver_operating_point_fails(tmp_path, monkeypatch):
 
 def test_missing_node_file_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError):
+        run(tmp_path, monkeypatch, [{}])
+    with pytest.raises(spice.SpiceError):
         run(tmp_path, monkeypatch, [{"log": OP_FAILED, "fail": True}, {}])
 
 
@@ -71,6 +87,8 @@ def test_garbled_node_file_fails(tmp_path, monkeypatch):
 
 
 def test_failed_klu_run_from_the_nodes_fails(tmp_path, monkeypatch):
+    with pytest.raises(spice.SpiceError):
+        run(tmp_path, monkeypatch, [{"nodes": NODES}, {"log": OP_FAILED, "fail": True}])
     with pytest.raises(spice.SpiceError):
         run(tmp_path, monkeypatch, [{"log": OP_FAILED, "fail": True}, {"nodes": NODES},
                                     {"log": OP_FAILED, "fail": True}])

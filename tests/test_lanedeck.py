@@ -2,10 +2,14 @@
 # test_lanedeck.py  lane stimuli, record length and figures
 # ------------------------------------------------------------------------------
 
+import pathlib
+
 import numpy as np
 import pytest
 
 from segboostdq import lanedeck, prbs, spice
+
+CELLS = pathlib.Path(__file__).parent / "cases" / "slice_cells.spice"
 
 
 def test_streams_serve_frames_in_order():
@@ -198,7 +202,7 @@ def subckt_ports(path, name):
 def test_rx_lane_call_matches_its_subcircuit():
     codes = CODES
     symbols, _ = lanedeck.sent_symbols()
-    text, _ = lanedeck.deck("header.spice", "cells.spice", codes, 0.7, symbols, 1000.0, "lane.dat")
+    text, _ = lanedeck.deck("header.spice", CELLS, codes, 0.7, symbols, 1000.0, "lane.dat")
     call = text[text.index("\nxrx ") + 1:].split("\n\n")[0].replace("\n+", " ").split()
     ports = subckt_ports(lanedeck.ROOT / "spice" / "rx_lane.sp", "rx_lane")
     assert call[-1] == "rx_lane"
@@ -239,7 +243,7 @@ def test_nodesets_of_a_garbled_node_file_fail(text):
 
 def test_operating_point_deck_writes_nodes_and_runs_no_transient():
     symbols, _ = lanedeck.sent_symbols()
-    text, _ = lanedeck.deck("header.spice", "cells.spice", CODES, 0.7, symbols, 1000.0, "lane.dat", "",
+    text, _ = lanedeck.deck("header.spice", CELLS, CODES, 0.7, symbols, 1000.0, "lane.dat", "",
                             node_file="lane_op.ic")
     control = text[text.index(".control"):]
     assert control.split("\n")[1:4] == ["op", "wrnodev lane_op.ic", "echo lane_op_done"]
@@ -249,11 +253,11 @@ def test_operating_point_deck_writes_nodes_and_runs_no_transient():
 
 def test_nodeset_deck_reads_the_nodes_ahead_of_the_klu_transient():
     symbols, _ = lanedeck.sent_symbols()
-    text, _ = lanedeck.deck("header.spice", "cells.spice", CODES, 0.7, symbols, 1000.0, "lane.dat", "klu",
+    text, _ = lanedeck.deck("header.spice", CELLS, CODES, 0.7, symbols, 1000.0, "lane.dat", "klu",
                             nodeset_file="lane_nodeset.sp")
     assert ".option rshunt=1e9 klu\n" in text
     assert text.index(".include lane_nodeset.sp") < text.index(".control") < text.index("tran 1p")
-    plain, _ = lanedeck.deck("header.spice", "cells.spice", CODES, 0.7, symbols, 1000.0, "lane.dat")
+    plain, _ = lanedeck.deck("header.spice", CELLS, CODES, 0.7, symbols, 1000.0, "lane.dat")
     assert "nodeset" not in plain
 
 

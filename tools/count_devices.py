@@ -6,7 +6,9 @@
 
 Leaf cells are read from build/cells (make cells), the levels above from
 spice/. A device is an instance whose name starts with N; an instance
-starting with X is expanded by its subcircuit, which must be found.
+starting with X is expanded by its subcircuit, which must be found. The
+slice bank, which each deck writes from its codes, counts as the 63 slices
+it stands for.
 """
 
 import argparse
@@ -14,6 +16,10 @@ import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from segboostdq import codes as codebook  # noqa: E402
+from segboostdq import slicebank  # noqa: E402
 TOPS = ("tx_lane", "rx_lane")
 
 
@@ -71,6 +77,7 @@ def main():
         return 1
     hierarchy = [ROOT / "spice" / name for name in ("tx_driver.sp", "tx_lane.sp", "rx_lane.sp")]
     found = subcircuits(leaves + hierarchy)
+    found[slicebank.BANK] = {"devices": 0, "children": [slicebank.CELL] * codebook.SLICES}
 
     counts = {}
     try:
