@@ -29,10 +29,14 @@ build/.setup: requirements.txt
 	mkdir -p build
 	touch $@
 
-cells: setup $(CELLS:%=build/cells/%.sp)
+cells: setup $(CELLS:%=build/cells/%.sp) build/units.sp
 
 build/cells/%.sp: cells/%.sch cells/%.sym tools/netlist.py
 	$(PYTHON) tools/netlist.py $*
+
+# weighted copies for the equal slicer loads of the phase_dly and strobe benches
+build/units.sp: build/cells/strongarm.sp tools/unit_cells.py segboostdq/slicebank.py
+	$(PYTHON) tools/unit_cells.py strongarm
 
 # ------------------------------------------------------------------------------
 # Lane at one corner

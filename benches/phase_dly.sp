@@ -21,9 +21,12 @@ XDUT    VDD 0 A T0 T1 T2 T3 T4 T5 T6 Y phase_dly
 
 VINP    SLP     0   {vdd-0.15}
 VINN    SLN     0   {vdd-0.16}
-XSL0    VDD 0 Y SLP SLN SO0 SN0 strongarm
-XSL1    VDD 0 Y SLP SLN SO1 SN1 strongarm
-XSL2    VDD 0 Y SLP SLN SO2 SN2 strongarm
+* The three slicers see the same clock and inputs, so one unit of weight 3
+* stands for them (build/units.sp, written by make cells). ngspice passes a
+* weight on the subcircuit call to its resistors and capacitors but not to
+* its FinFETs, so the unit carries the weight on every element.
+.include build/units.sp
+XSL     VDD 0 Y SLP SLN SO SN strongarm_unit weight=3
 
 * ------------------------------------------------------------------------------
 * Code sweep

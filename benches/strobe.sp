@@ -60,18 +60,13 @@ XDLY3   VDD 0 P3 A3_0 A3_1 A3_2 A3_3 A3_4 A3_5 A3_6 CK3 phase_dly
 * Three slicers on each phase, inputs held near a reference
 VINP    SLP     0   {vdd-0.15}
 VINN    SLN     0   {vdd-0.16}
-XSL00   VDD 0 CK0 SLP SLN SO00 SN00 strongarm
-XSL01   VDD 0 CK0 SLP SLN SO01 SN01 strongarm
-XSL02   VDD 0 CK0 SLP SLN SO02 SN02 strongarm
-XSL10   VDD 0 CK1 SLP SLN SO10 SN10 strongarm
-XSL11   VDD 0 CK1 SLP SLN SO11 SN11 strongarm
-XSL12   VDD 0 CK1 SLP SLN SO12 SN12 strongarm
-XSL20   VDD 0 CK2 SLP SLN SO20 SN20 strongarm
-XSL21   VDD 0 CK2 SLP SLN SO21 SN21 strongarm
-XSL22   VDD 0 CK2 SLP SLN SO22 SN22 strongarm
-XSL30   VDD 0 CK3 SLP SLN SO30 SN30 strongarm
-XSL31   VDD 0 CK3 SLP SLN SO31 SN31 strongarm
-XSL32   VDD 0 CK3 SLP SLN SO32 SN32 strongarm
+* The three slicers of a phase see the same clock and inputs, so one unit of
+* weight 3 stands for them (build/units.sp, as in the phase_dly bench).
+.include build/units.sp
+XSL0    VDD 0 CK0 SLP SLN SO0 SN0 strongarm_unit weight=3
+XSL1    VDD 0 CK1 SLP SLN SO1 SN1 strongarm_unit weight=3
+XSL2    VDD 0 CK2 SLP SLN SO2 SN2 strongarm_unit weight=3
+XSL3    VDD 0 CK3 SLP SLN SO3 SN3 strongarm_unit weight=3
 
 * ------------------------------------------------------------------------------
 * Delay codes, bit k of phase q on A q_k, all phases at 64 to start
