@@ -389,6 +389,58 @@ The cm_ripple, cm_step, strongarm, zq and slicer benches were shortened without 
 
 Mismatch is simulated in the slicer bench only, with 20 fixed seeds. The OpenROAD flow of the controller is not built, and its rows stand in ``signoff/pending``.
 
+6.1 Lane transient profile
+--------------------------
+
+The lane transient at tt, before the slices were merged, took 1,444 CPU s of ngspice for 10,736 accepted time points over 9,650 ps, with no time point rejected. It made 37,703 Newton iterations in the transient (3.5 a time point) and 824 in the operating point, on 8,877 circuit equations (``signoff sim signoff/segboostdq.toml lane --corner tt``, schematic, trained counts 47 and 47 with post 12, on a machine shared with other runs, ``rusage all``). ngspice's timers put 91 % of the analysis in loading the matrix, 3.5 % in factoring it, 1 % in solving and 3 % in truncation error control. The load is device evaluation. The FEXT deck, which holds the DQ trace and no transistor, took 0.44 CPU s for 1,600 time points, so the channel costs well under 1 ms of the 134 ms that the whole lane takes a time point. ngspice evaluates every FinFET at every iteration whether it switches or not, and the ``bypass`` option changes nothing for the OSDI models, so each block's share of device evaluation is its share of the 2,973 FinFETs that the deck evaluates. The table below gives those shares (``tools/count_devices.py`` and the lane deck's bench parts).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 30 20 20
+
+   * - Block
+     - Instances x FinFETs
+     - FinFETs
+     - Share
+   * - sst_slice
+     - 63 x 12
+     - 756
+     - 25 %
+   * - cm_boost
+     - 2 x 257
+     - 514
+     - 17 %
+   * - vref_dac
+     - 12 x 32
+     - 384
+     - 13 %
+   * - ser2
+     - 8 x 40
+     - 320
+     - 11 %
+   * - phase_dly
+     - 4 x 70
+     - 280
+     - 9 %
+   * - strongarm
+     - 12 x 19
+     - 228
+     - 8 %
+   * - qmux
+     - 2 x 114
+     - 228
+     - 8 %
+   * - bench buffers and reference
+     - 34 x 4 and 1 x 2
+     - 138
+     - 5 %
+   * - strobe_qgen, predrv, clkbuf, rx_term, cm_bias, strobe_rx
+     - 1 x 32, 4 x 8, 6 x 4, 1 x 18, 1 x 10, 1 x 9
+     - 125
+     - 4 %
+
+Slices of one bus group whose enables are tied alike are the same circuit, so the lane and driver transients now place each such class as one unit slice with that weight, 8 to 12 units for the 63 slices, and find their operating point on the slices one by one (Failures, section 21). The lane deck at tt then evaluates 2,313 FinFETs on 7,172 equations, and the same run took 1,156 CPU s of ngspice for the same 10,736 time points and 37,699 iterations, with every figure the same. The cost fell by 20 % where the FinFETs fell by 22 %.
+
 7 Calibration path
 ==================
 

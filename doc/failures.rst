@@ -704,3 +704,53 @@ With ``tests/faults/cm_boost_branch_select.patch`` rebased on the 257-device cel
 --------------------------------
 
 cm_ripple, whose branch 2 pushes 10 codes, reads the level-0 pad 0.63 mV away from its held value in traffic at tt with the 257-device cell, and 1.25 mV at ss_hot, against 0.02 mV at tt with the 392-device cell (``signoff sim signoff/segboostdq.toml cm_ripple``, schematic, level0_traffic_shift_mv; 0.53 mV at tt before the change of section 20.3). The push switch of a branch shares one node with every push code switch under it. That node rises to VDDQ while the branch is off and falls to the pad's level when it turns on, and the charge it gives the pad depends on how long the branch was off. VBP ripple rose from 0.12 to 0.15 mV. The trained codes sink only, so the lane and driver runs do not see it. Not mended; a push switch per bit would remove the shared node.
+
+21 Run time, equal cells placed by weight
+=========================================
+
+21.1 A weight on a subcircuit call leaves its FinFETs single
+------------------------------------------------------------
+
+To place equal slices as one unit slice with a weight, a scratch deck at tt drove ten slices on one pad (five with both enables set, three with the pull-up alone, two with neither, D from bench buffers, the pad on 50 ohm to 0.35 V and 300 fF) and compared them with three instances of sst_slice carrying m = 5, 3 and 2. ngspice 45 passed the multiplier to the cell's resistors and capacitors but not to its OSDI FinFETs, which kept m = 1 (``show`` of the instance), so the pad moved by up to 24 mV and D by 190 mV against the ten slices. A FinFET line takes m itself: one line with m = 5 drew five times the drain current of one. The deck builders now write a copy of the netlisted cell, sst_slice_unit, that carries m = {weight} on every element (``segboostdq/slicebank.py``). With it the three weighted units matched the ten slices within 4.9 uV on the pad, 14 uV on D and 0.23 uA of supply current, with the same 932 time points and 2,148 iterations. Any unit cell drawn in a schematic and placed with a weight meets the same limit, since the netlist then carries the weight on the subcircuit call.
+
+21.2 No operating point with the slices merged
+----------------------------------------------
+
+With the trained codes of tt (47 and 47, post 12) the driver transient places 8 units for the 63 slices. Its operating point with KLU failed in dynamic and true gmin stepping, source stepping and the transient ramp after 39 CPU s, and with the default solver it failed in the same steps after 656 CPU s, while the same deck with every slice on its own converges with KLU in 728 iterations. Each unit bears the name of its class's first slice, so the transient can read that slice's node voltages from the operating point of the unmerged deck as ``.nodeset``, and ngspice passes over the lines of the slices that it does not place. From there KLU converged in 7 iterations, and 1.5 ns of the transient gave the same 1,673 time points and 5,556 iterations as the deck with 63 slices, the TX pad within 35 uV (4.6 uV rms) and the VDDQ current within 3.9 uA of its 2.4 to 11.2 mA, for 99 CPU s against about 125 s (scratch copies of the driver deck at tt with the CI codes, run side by side). The lane and driver benches now find the operating point on the slices one by one, with KLU and, where that fails, with the default solver, and start the merged transient from it. operating_point_retries still counts the default solver's runs. The driver's DC decks keep the slices one by one.
+
+21.3 Lane and driver with the slices merged
+-------------------------------------------
+
+The table below gives the benches before and after the change, run here with ``signoff sim signoff/segboostdq.toml BENCH --corner C`` (schematic) on a machine shared with other runs at a load of 6 to 10 on 8 cores. CPU is the user and system time of ``signoff sim``, with ngspice's share in brackets. Where no run before the change was made here, the figures are compared with the CI run of e3915c4, whose trained codes came out the same.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Bench, corner
+     - Before
+     - After
+   * - lane, tt
+     - 1,603 CPU s (1,444); 0 errors in 254 bits, eyes 29.93, 36.87, 31.99 mV and 0.406, 0.516, 0.250 UI, 0.2802 pJ/bit, model 11.7 %, 10,736 time points, 37,703 iterations
+     - 1,318 CPU s (1,156); every figure the same, 10,736 time points, 37,699 iterations
+   * - lane, ss_cold
+     - CI run: 0 errors, eyes 46.32, 48.00, 44.66 mV and 0.344, 0.453, 0.422 UI, model 6.1 %
+     - 1,319 CPU s (1,160); 0 errors, eyes 46.33, 48.00, 44.66 mV, widths and model the same, retries 0 as in the CI run
+   * - driver, tt
+     - 357 CPU s (330 with 19 of DC decks); edge spread 10.59 ps, slot skew 6.10 ps, level error 2.71 mV, swing 421.56 mVpp, level ratio 0.9824, 47.51 to 51.42 ohm
+     - 292 CPU s (262 with 21 of DC decks); every figure the same, four class means within 0.01 ps
+   * - driver, ss_cold
+     - CI run: 13.25 ps, 7.43 ps, 3.31 mV, 399.4 mVpp, 0.9886, 48.04 to 52.73 ohm
+     - 257 CPU s (227 with 18 of DC decks); every figure the same
+
+Both lane runs made their block runs with the model's slices merged as in section 21.4, and trained to the same codes as without.
+
+21.4 Slices merged in the model's block runs
+--------------------------------------------
+
+The slices, pulse and launch runs of the model place 8 equal slices side by side. Placed as one weighted unit each (one unit a side in the slices run), the pulse run's operating point at tt needed source stepping, 630 iterations and 3.1 CPU s against 191 iterations and 1.2 s, and the block runs of the model bench at tt took 189 against 200 CPU s. The model moved by up to 0.1 ohm, 0.1 ps and 0.01 mV, within the solver's tolerance, but the controller's ramp then ended with a level ratio of 0.9839 against 0.9821 (``signoff sim signoff/segboostdq.toml model --corner tt``, schematic, both). A figure that moves is not kept for 11 CPU s, so the model's block runs keep their slices one by one.
+
+21.5 Slicer loads of the phase_dly and strobe benches
+-----------------------------------------------------
+
+The phase_dly bench loads its cell with three slicers, and the strobe bench each of its four phases with three, all on the same clock and the same held inputs, so the three of a clock are the same circuit. A deck bench has no Python to write a weighted copy, so ``make cells`` now writes ``build/units.sp`` with strongarm_unit, the netlisted strongarm with its weight on every element (``tools/unit_cells.py``, section 21.1), and both benches place one unit of weight 3 for each clock. ``make cells`` rebuilds the copy whenever the netlisted strongarm changes, so it follows the schematic. Run side by side at tt, the phase_dly bench took 131 against 187 CPU s, with its 128 code delays within 0.01 ps of the bench with three slicers (range 131.469 against 131.479 ps, every other row figure the same), and the strobe bench took 81 against 108 CPU s with every printed figure the same (trimmed spacing error 0.273 ps over 12 edges). ``signoff sim signoff/segboostdq.toml BENCH --corner tt``, schematic.

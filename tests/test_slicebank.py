@@ -116,3 +116,12 @@ def test_bank_for_a_deck_without_the_cell_fails():
     with pytest.raises(slicebank.BankError):
         slicebank.bank_for_deck(BASE, CASES / "slicer_cell.sp")
 
+
+
+@pytest.mark.parametrize("deck, clocks", [("phase_dly.sp", ["Y"]), ("strobe.sp", ["CK0", "CK1", "CK2", "CK3"])])
+def test_block_bench_places_three_equal_slicers_a_clock_as_one_unit(deck, clocks):
+    text = (CASES.parent.parent / "benches" / deck).read_text()
+    calls = [line.split() for line in text.splitlines() if line.startswith("XSL")]
+    assert ".include build/units.sp" in text
+    assert [call[3] for call in calls] == clocks
+    assert all(call[-2:] == ["strongarm_unit", "weight=3"] and len(call) == 10 for call in calls)
