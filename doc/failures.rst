@@ -736,14 +736,20 @@ The table below gives the benches before and after the change, run here with ``s
    * - lane, ss_cold
      - CI run: 0 errors, eyes 46.32, 48.00, 44.66 mV and 0.344, 0.453, 0.422 UI, model 6.1 %
      - 1,319 CPU s (1,160); 0 errors, eyes 46.33, 48.00, 44.66 mV, widths and model the same, retries 0 as in the CI run
+   * - lane, ss_hot
+     - CI run: 0 errors, eyes 44.56, 43.53, 47.69 mV and 0.359, 0.406, 0.422 UI, model 2.5 %, 0.235 pJ/bit
+     - 1,252 CPU s (1,112); 0 errors, eyes 44.56, 43.54, 47.70 mV, widths, model and energy the same
    * - driver, tt
      - 357 CPU s (330 with 19 of DC decks); edge spread 10.59 ps, slot skew 6.10 ps, level error 2.71 mV, swing 421.56 mVpp, level ratio 0.9824, 47.51 to 51.42 ohm
      - 292 CPU s (262 with 21 of DC decks); every figure the same, four class means within 0.01 ps
    * - driver, ss_cold
      - CI run: 13.25 ps, 7.43 ps, 3.31 mV, 399.4 mVpp, 0.9886, 48.04 to 52.73 ohm
      - 257 CPU s (227 with 18 of DC decks); every figure the same
+   * - driver, ss_hot
+     - CI run: 15.56 ps, 8.73 ps, 3.93 mV, 400.4 mVpp, 0.9864, 47.31 to 52.78 ohm
+     - 337 CPU s; every figure the same
 
-Both lane runs made their block runs with the model's slices merged as in section 21.4, and trained to the same codes as without.
+The lane runs made their block runs with the model's slices merged as in section 21.4, and trained to the same codes as without. At ss_hot the operating point of the driver deck with the slices one by one needs source stepping, 3,178 iterations and 76 CPU s as an operating point alone and 3,290 iterations and 84 CPU s at the start of a transient, as before the change, so finding it on its own deck costs no more than inside the transient.
 
 21.4 Slices merged in the model's block runs
 --------------------------------------------
