@@ -739,6 +739,9 @@ The table below gives the benches before and after the change, run here with ``s
    * - lane, ss_hot
      - CI run: 0 errors, eyes 44.56, 43.53, 47.69 mV and 0.359, 0.406, 0.422 UI, model 2.5 %, 0.235 pJ/bit
      - 1,252 CPU s (1,112); 0 errors, eyes 44.56, 43.54, 47.70 mV, widths, model and energy the same
+   * - lane, ff_cold
+     - CI run: 0 errors, eyes 34.36, 37.03, 37.79 mV and 0.344, 0.422, 0.312 UI, model 7.5 %, 0.333 pJ/bit
+     - 1,463 CPU s (1,297); every figure the same
    * - driver, tt
      - 357 CPU s (330 with 19 of DC decks); edge spread 10.59 ps, slot skew 6.10 ps, level error 2.71 mV, swing 421.56 mVpp, level ratio 0.9824, 47.51 to 51.42 ohm
      - 292 CPU s (262 with 21 of DC decks); every figure the same, four class means within 0.01 ps
@@ -748,6 +751,9 @@ The table below gives the benches before and after the change, run here with ``s
    * - driver, ss_hot
      - CI run: 15.56 ps, 8.73 ps, 3.93 mV, 400.4 mVpp, 0.9864, 47.31 to 52.78 ohm
      - 337 CPU s; every figure the same
+   * - driver, ff_cold
+     - CI run: 14.35 ps, 8.00 ps, 2.93 mV, 441.1 mVpp, 0.9899
+     - 302 CPU s (271 with 26 of DC decks); 14.36 ps, 7.99 ps, the rest the same
 
 The lane runs made their block runs with the model's slices merged as in section 21.4, and trained to the same codes as without. At ss_hot the operating point of the driver deck with the slices one by one needs source stepping, 3,178 iterations and 76 CPU s as an operating point alone and 3,290 iterations and 84 CPU s at the start of a transient, as before the change, so finding it on its own deck costs no more than inside the transient.
 
@@ -759,4 +765,4 @@ The slices, pulse and launch runs of the model place 8 equal slices side by side
 21.5 Slicer loads of the phase_dly and strobe benches
 -----------------------------------------------------
 
-The phase_dly bench loads its cell with three slicers, and the strobe bench each of its four phases with three, all on the same clock and the same held inputs, so the three of a clock are the same circuit. A deck bench has no Python to write a weighted copy, so ``make cells`` now writes ``build/units.sp`` with strongarm_unit, the netlisted strongarm with its weight on every element (``tools/unit_cells.py``, section 21.1), and both benches place one unit of weight 3 for each clock. ``make cells`` rebuilds the copy whenever the netlisted strongarm changes, so it follows the schematic. Run side by side at tt, the phase_dly bench took 131 against 187 CPU s, with its 128 code delays within 0.01 ps of the bench with three slicers (range 131.469 against 131.479 ps, every other row figure the same), and the strobe bench took 81 against 108 CPU s with every printed figure the same (trimmed spacing error 0.273 ps over 12 edges). ``signoff sim signoff/segboostdq.toml BENCH --corner tt``, schematic.
+The phase_dly bench loads its cell with three slicers, and the strobe bench each of its four phases with three, all on the same clock and the same held inputs, so the three of a clock are the same circuit. A deck bench has no Python to write a weighted copy, so ``make cells`` now writes ``build/units.sp`` with strongarm_unit, the netlisted strongarm with its weight on every element (``tools/unit_cells.py``, section 21.1), and both benches place one unit of weight 3 for each clock. ``make cells`` rebuilds the copy whenever the netlisted strongarm changes, so it follows the schematic. Run side by side at tt, the phase_dly bench took 131 against 187 CPU s, with its 128 code delays within 0.01 ps of the bench with three slicers (range 131.469 against 131.479 ps, every other row figure the same), and the strobe bench took 81 against 108 CPU s with every printed figure the same (trimmed spacing error 0.273 ps over 12 edges). ``signoff sim signoff/segboostdq.toml BENCH --corner tt``, schematic. At ss_hot, ss_cold and ff_cold the phase_dly bench took 157, 149 and 127 CPU s and gave every row figure of the CI run of e3915c4, and the strobe bench took 77, 80 and 95 CPU s at ss_hot, ss_cold and ff_cold with trimmed spacing errors of 0.426, 0.086 and 0.231 ps, as in that run.
