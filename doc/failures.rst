@@ -755,7 +755,7 @@ The table below gives the benches before and after the change, run here with ``s
      - CI run: 14.35 ps, 8.00 ps, 2.93 mV, 441.1 mVpp, 0.9899
      - 302 CPU s (271 with 26 of DC decks); 14.36 ps, 7.99 ps, the rest the same
 
-The lane runs made their block runs with the model's slices merged as in section 21.4, and trained to the same codes as without. At ss_hot the operating point of the driver deck with the slices one by one needs source stepping, 3,178 iterations and 76 CPU s as an operating point alone and 3,290 iterations and 84 CPU s at the start of a transient, as before the change, so finding it on its own deck costs no more than inside the transient.
+The lane runs at tt, ss_hot and ss_cold made their block runs with the model's slices merged as in section 21.4, and trained to the same codes as the runs without. At ss_hot the operating point of the driver deck with the slices one by one needs source stepping, 3,178 iterations and 76 CPU s as an operating point alone and 3,290 iterations and 84 CPU s at the start of a transient, as before the change, so finding it on its own deck costs no more than inside the transient.
 
 21.4 Slices merged in the model's block runs
 --------------------------------------------
