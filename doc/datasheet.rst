@@ -439,7 +439,7 @@ The lane transient at tt, before the slices were merged, took 1,444 CPU s of ngs
      - 125
      - 4 %
 
-Slices of one bus group whose enables are tied alike are the same circuit, so the lane and driver transients now place each such class as one unit slice with that weight, 8 to 12 units for the 63 slices, and find their operating point on the slices one by one (Failures, section 21). The lane deck at tt then evaluates 2,313 FinFETs on 7,172 equations, and the same run took 1,156 CPU s of ngspice for the same 10,736 time points and 37,699 iterations, with every figure the same. The cost fell by 20 % where the FinFETs fell by 22 %. The driver bench's transient merges its slices in the same way. The phase_dly and strobe benches place the three equal slicers of each clock as one strongarm unit of weight 3, which took them from 187 to 131 CPU s and from 108 to 81 CPU s at tt with the same figures (Failures, section 21.5).
+Slices of one bus group whose enables are tied alike are the same circuit, so the lane and driver transients now place each such class as one unit slice with that weight, 8 to 12 units for the 63 slices, and find their operating point on the slices one by one (Failures, section 21). The lane deck at tt then evaluates 2,313 FinFETs on 7,172 equations, and the same run took 1,156 CPU s of ngspice for the same 10,736 time points and 37,699 iterations, with every figure the same. The cost fell by 20 % where the FinFETs fell by 22 %, and a second pair of runs started side by side gave 1,506 and 1,207 CPU s of ngspice. The driver bench's transient merges its slices in the same way. The phase_dly and strobe benches place the three equal slicers of each clock as one strongarm unit of weight 3, which took them from 187 to 131 CPU s and from 108 to 81 CPU s at tt with the same figures (Failures, section 21.5).
 
 7 Calibration path
 ==================
