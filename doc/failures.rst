@@ -721,7 +721,7 @@ With the trained codes of tt (47 and 47, post 12) the driver transient places 8 
 21.3 Lane and driver with the slices merged
 -------------------------------------------
 
-The table below gives the benches before and after the change, run here with ``signoff sim signoff/segboostdq.toml BENCH --corner C`` (schematic) on a machine shared with other runs at a load of 6 to 10 on 8 cores. CPU is the user and system time of ``signoff sim``, with ngspice's share in brackets. Where no run before the change was made here, the figures are compared with the CI run of e3915c4, whose trained codes came out the same. A second pair of lane runs at tt, started together from clean copies of the project before and after the change, took 1,678 and 1,377 CPU s (ngspice 1,506 and 1,207) and printed the same figures.
+The table below gives the benches before and after the change, run here with ``signoff sim signoff/segboostdq.toml BENCH --corner C`` (schematic) on a machine shared with other runs at a load of 6 to 10 on 8 cores. CPU is the user and system time of ``signoff sim``, with ngspice's share in brackets. Where no run before the change was made here, the figures are compared with the CI run of e3915c4, whose trained codes came out the same. A second pair of lane runs at tt, started together from clean copies of the project before and after the change, took 1,678 and 1,377 CPU s (ngspice 1,506 and 1,207) and printed the same figures, and a pair of driver runs at tt took 392 and 287 CPU s (ngspice 363 and 258), with the same figures and the same four class means within 0.01 ps as in the table.
 
 .. list-table::
    :header-rows: 1
