@@ -799,3 +799,65 @@ The first edges run stopped after three strobe periods and took each node's swin
 -----------------------------------------------------
 
 The edges run traces the chain back from CK's last rise at VDD/2, but it times each node at the middle of its own swing. CK's swing ends a little above VDD, so its mid-swing lay above VDD/2 and was crossed after the time looked at, and the trace took CK's fall before it: the last stage was timed on the wrong edge and pulled by the wrong device. It was found in the phase_dly check of the datasheet's section 10.3. CK's rise is now looked for 5 ps past its VDD/2 crossing, with a test on a CK that swings to 0.72 V, and the model sets were made again. Scratch runs at tt, schematic.
+
+24 Run time, equal cells placed by weight
+=========================================
+
+24.1 A weight on a subcircuit call leaves its FinFETs single
+------------------------------------------------------------
+
+To place equal slices as one unit slice with a weight, a scratch deck at tt drove ten slices on one pad (five with both enables set, three with the pull-up alone, two with neither, D from bench buffers, the pad on 50 ohm to 0.35 V and 300 fF) and compared them with three instances of sst_slice carrying m = 5, 3 and 2. ngspice 45 passed the multiplier to the cell's resistors and capacitors but not to its OSDI FinFETs, which kept m = 1 (``show`` of the instance), so the pad moved by up to 24 mV and D by 190 mV against the ten slices. A FinFET line takes m itself: one line with m = 5 drew five times the drain current of one. The deck builders now write a copy of the netlisted cell, sst_slice_unit, that carries m = {weight} on every element (``segboostdq/slicebank.py``). With it the three weighted units matched the ten slices within 4.9 uV on the pad, 14 uV on D and 0.23 uA of supply current, with the same 932 time points and 2,148 iterations. Any unit cell drawn in a schematic and placed with a weight meets the same limit, since the netlist then carries the weight on the subcircuit call.
+
+24.2 No operating point with the slices merged
+----------------------------------------------
+
+With the trained codes of tt (47 and 47, post 12) the driver transient places 8 units for the 63 slices. Its operating point with KLU failed in dynamic and true gmin stepping, source stepping and the transient ramp after 39 CPU s, and with the default solver it failed in the same steps after 656 CPU s, while the same deck with every slice on its own converges with KLU in 728 iterations. Each unit bears the name of its class's first slice, so the transient can read that slice's node voltages from the operating point of the unmerged deck as ``.nodeset``, and ngspice passes over the lines of the slices that it does not place. From there KLU converged in 7 iterations, and 1.5 ns of the transient gave the same 1,673 time points and 5,556 iterations as the deck with 63 slices, the TX pad within 35 uV (4.6 uV rms) and the VDDQ current within 3.9 uA of its 2.4 to 11.2 mA, for 99 CPU s against about 125 s (scratch copies of the driver deck at tt with the CI codes, run side by side). The lane and driver benches now find the operating point on the slices one by one, with KLU and, where that fails, with the default solver, and start the merged transient from it. operating_point_retries still counts the default solver's runs. The driver's DC decks keep the slices one by one.
+
+24.3 Lane and driver with the slices merged
+-------------------------------------------
+
+The table below gives the benches before and after the change, run here with ``signoff sim signoff/segboostdq.toml BENCH --corner C`` (schematic) on a machine shared with other runs at a load of 6 to 10 on 8 cores. CPU is the user and system time of ``signoff sim``, with ngspice's share in brackets. Where no run before the change was made here, the figures are compared with the CI run of e3915c4, whose trained codes came out the same. A second pair of lane runs at tt, started together from clean copies of the project before and after the change, took 1,678 and 1,377 CPU s (ngspice 1,506 and 1,207) and printed the same figures, and a pair of driver runs at tt took 392 and 287 CPU s (ngspice 363 and 258), with the same figures and the same four class means within 0.01 ps as in the table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Bench, corner
+     - Before
+     - After
+   * - lane, tt
+     - 1,603 CPU s (1,444); 0 errors in 254 bits, eyes 29.93, 36.87, 31.99 mV and 0.406, 0.516, 0.250 UI, 0.2802 pJ/bit, model 11.7 %, 10,736 time points, 37,703 iterations
+     - 1,318 CPU s (1,156); every figure the same, 10,736 time points, 37,699 iterations
+   * - lane, ss_cold
+     - CI run: 0 errors, eyes 46.32, 48.00, 44.66 mV and 0.344, 0.453, 0.422 UI, model 6.1 %
+     - 1,319 CPU s (1,160); 0 errors, eyes 46.33, 48.00, 44.66 mV, widths and model the same, retries 0 as in the CI run
+   * - lane, ss_hot
+     - CI run: 0 errors, eyes 44.56, 43.53, 47.69 mV and 0.359, 0.406, 0.422 UI, model 2.5 %, 0.235 pJ/bit
+     - 1,252 CPU s (1,112); 0 errors, eyes 44.56, 43.54, 47.70 mV, widths, model and energy the same
+   * - lane, ff_cold
+     - CI run: 0 errors, eyes 34.36, 37.03, 37.79 mV and 0.344, 0.422, 0.312 UI, model 7.5 %, 0.333 pJ/bit
+     - 1,463 CPU s (1,297); every figure the same
+   * - driver, tt
+     - 357 CPU s (330 with 19 of DC decks); edge spread 10.59 ps, slot skew 6.10 ps, level error 2.71 mV, swing 421.56 mVpp, level ratio 0.9824, 47.51 to 51.42 ohm
+     - 292 CPU s (262 with 21 of DC decks); every figure the same, four class means within 0.01 ps
+   * - driver, ss_cold
+     - CI run: 13.25 ps, 7.43 ps, 3.31 mV, 399.4 mVpp, 0.9886, 48.04 to 52.73 ohm
+     - 257 CPU s (227 with 18 of DC decks); every figure the same
+   * - driver, ss_hot
+     - CI run: 15.56 ps, 8.73 ps, 3.93 mV, 400.4 mVpp, 0.9864, 47.31 to 52.78 ohm
+     - 337 CPU s; every figure the same
+   * - driver, ff_cold
+     - CI run: 14.35 ps, 8.00 ps, 2.93 mV, 441.1 mVpp, 0.9899
+     - 302 CPU s (271 with 26 of DC decks); 14.36 ps, 7.99 ps, the rest the same
+
+The lane runs at tt, ss_hot and ss_cold made their block runs with the model's slices merged as in section 24.4, and trained to the same codes as the runs without. At ss_hot the operating point of the driver deck with the slices one by one needs source stepping, 3,178 iterations and 76 CPU s as an operating point alone and 3,290 iterations and 84 CPU s at the start of a transient, as before the change, so finding it on its own deck costs no more than inside the transient.
+
+24.4 Slices merged in the model's block runs
+--------------------------------------------
+
+The slices, pulse and launch runs of the model place 8 equal slices side by side. Placed as one weighted unit each (one unit a side in the slices run), the pulse run's operating point at tt needed source stepping, 630 iterations and 3.1 CPU s against 191 iterations and 1.2 s, and the block runs of the model bench at tt took 189 against 200 CPU s. The model moved by up to 0.1 ohm, 0.1 ps and 0.01 mV, within the solver's tolerance, but the controller's ramp then ended with a level ratio of 0.9839 against 0.9821 (``signoff sim signoff/segboostdq.toml model --corner tt``, schematic, both). A figure that moves is not kept for 11 CPU s, so the model's block runs keep their slices one by one.
+
+24.5 Slicer loads of the phase_dly and strobe benches
+-----------------------------------------------------
+
+The phase_dly bench loads its cell with three slicers, and the strobe bench each of its four phases with three, all on the same clock and the same held inputs, so the three of a clock are the same circuit. A deck bench has no Python to write a weighted copy, so ``make cells`` now writes ``build/units.sp`` with strongarm_unit, the netlisted strongarm with its weight on every element (``tools/unit_cells.py``, section 24.1), and both benches place one unit of weight 3 for each clock. ``make cells`` rebuilds the copy whenever the netlisted strongarm changes, so it follows the schematic. Run side by side at tt, the phase_dly bench took 131 against 187 CPU s, with its 128 code delays within 0.01 ps of the bench with three slicers (range 131.469 against 131.479 ps, every other row figure the same), and the strobe bench took 81 against 108 CPU s with every printed figure the same (trimmed spacing error 0.273 ps over 12 edges). ``signoff sim signoff/segboostdq.toml BENCH --corner tt``, schematic. At ss_hot, ss_cold and ff_cold the phase_dly bench took 157, 149 and 127 CPU s and gave every row figure of the CI run of e3915c4, and the strobe bench took 77, 80 and 95 CPU s at ss_hot, ss_cold and ff_cold with trimmed spacing errors of 0.426, 0.086 and 0.231 ps, as in that run.

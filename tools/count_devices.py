@@ -9,6 +9,10 @@ import pathlib
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from segboostdq import codes as codebook  # noqa: E402
+from segboostdq import slicebank  # noqa: E402
 TOPS = ("tx_lane", "rx_lane")
 
 
@@ -66,6 +70,7 @@ def main():
         return 1
     hierarchy = [ROOT / "spice" / name for name in ("cm_boost.sp", "tx_driver.sp", "tx_lane.sp", "rx_lane.sp")]
     found = subcircuits(leaves + hierarchy)
+    found[slicebank.BANK] = {"devices": 0, "children": [slicebank.CELL] * codebook.SLICES}
 
     counts = {}
     try:
