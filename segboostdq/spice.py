@@ -158,13 +158,14 @@ def nodesets(text):
 
 
 def run_klu(build, folder, name, timeout_s, done_marker):
-    """Run a transient deck with KLU, started from the default solver's
-    operating point where KLU's own fails.
+    """Run a transient deck with KLU, started from an operating point found
+    alone (under KLU, else the default solver) where the transient's fails.
 
     build(solver, node_file, nodeset_file) returns the deck text: with
     node_file an operating point only, written there by wrnodev and
     followed by the echo NAME_op_done; with nodeset_file the transient
-    reading it as .nodeset. Returns the number of such restarts.
+    reading it as .nodeset. Returns 0 without a restart, 1 when KLU's
+    operating point served and 2 when the default solver's did.
     """
     folder = pathlib.Path(folder)
     try:
@@ -174,11 +175,21 @@ def run_klu(build, folder, name, timeout_s, done_marker):
         if not operating_point_failed(folder, name):
             raise
 
-    # operating point with the default solver
+    # An operating point alone under KLU found the point of the driver deck
+    # with qmux's clocked branches where the transient's own failed; the
+    # default solver is tried next.
     node_file = folder / f"{name}_op.ic"
-    if node_file.exists():
-        node_file.unlink()
-    run(build("", node_file.name, None), folder, f"{name}_op", timeout_s, f"{name}_op_done")
+    restarts = 1
+    for solver, run_name in (("klu", f"{name}_op_klu"), ("", f"{name}_op")):
+        if node_file.exists():
+            node_file.unlink()
+        try:
+            run(build(solver, node_file.name, None), folder, run_name, timeout_s, f"{name}_op_done")
+            break
+        except SpiceError:
+            if solver == "":
+                raise
+            restarts = 2
     if not node_file.is_file():
         raise SpiceError(f"{name}_op: no node file {node_file}")
     nodeset_file = folder / f"{name}_nodeset.sp"
@@ -186,7 +197,7 @@ def run_klu(build, folder, name, timeout_s, done_marker):
 
     # KLU from that point
     run(build("klu", None, nodeset_file.name), folder, f"{name}_klu_nodeset", timeout_s, done_marker)
-    return 1
+    return restarts
 
 
 def values(text, names):

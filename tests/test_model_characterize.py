@@ -288,3 +288,65 @@ def test_a_deck_that_fails_under_klu_runs_again_with_the_default_solver(tmp_path
             corner.run(name, "\n".join(["broken", solver, ".end"]), "done")
     assert corner.fallbacks == ["slices_25"]
     assert len(decks_run) == 2 + 2 + 1
+
+
+def _slot_waves(delays_ps, rise_extra_ps=0.0):
+    """Bench-like clocks and a MAIN bus whose slot q edges leave delays_ps[q]
+    after the slot's Q edge, rising ones rise_extra_ps later still."""
+    bits = decks.slot_bits()
+    first = 300.0
+    time = np.arange(0.0, first + len(bits) // 4 * 250.0 + 300.0, 0.25) * 1e-12
+    clocks = []
+    for q in range(4):
+        # each Q rises 12 ps after its bench edge, 30 ps ramps
+        phase = ((time * 1e12 - 12.0 - q * 62.5 - first) % 250.0)
+        clocks.append(VDD * np.clip(np.minimum(phase, 125.0 - phase + 30.0) / 30.0, 0.0, 1.0))
+    level = np.full(len(time), VDD * bits[0])
+    for n in range(1, len(bits)):
+        if bits[n] == bits[n - 1]:
+            continue
+        q, frame = n % 4, n // 4
+        cross = first + (frame - 1) * 250.0 + q * 62.5 + 12.0 + 15.0 + delays_ps[q] + rise_extra_ps * bits[n]
+        ramp = np.clip((time * 1e12 - cross) / 10.0 + 0.5, 0.0, 1.0)
+        level = np.where(time * 1e12 >= cross - 5.0, VDD * (bits[n - 1] + (bits[n] - bits[n - 1]) * ramp), level)
+    return time, clocks, level, bits, first
+
+
+def test_slot_delays_find_each_slot_against_its_clock():
+    time, clocks, bus, bits, first = _slot_waves([40.0, 43.0, 41.0, 46.0])
+    delays, counts = ch.slot_delays(time, clocks, bus, bits, VDD, first)
+    assert delays == pytest.approx([40.0, 43.0, 41.0, 46.0], abs=0.05)
+    assert sum(counts) == sum(1 for n in range(8, len(bits)) if bits[n] != bits[n - 1])
+    assert min(counts) >= 6
+
+
+def test_slot_delays_weigh_rise_and_fall_alike():
+    # rising edges 6 ps later: every slot moves by 3 ps whatever its mix
+    time, clocks, bus, bits, first = _slot_waves([40.0, 40.0, 40.0, 40.0], rise_extra_ps=6.0)
+    delays, _ = ch.slot_delays(time, clocks, bus, bits, VDD, first)
+    assert delays == pytest.approx([43.0] * 4, abs=0.05)
+
+
+def test_slot_delays_fail_on_a_missing_or_late_bus():
+    time, clocks, bus, bits, first = _slot_waves([40.0, 43.0, 41.0, 46.0])
+    with pytest.raises(ch.CharacterizationError):
+        ch.slot_delays(time, clocks, np.zeros(len(time)), bits, VDD, first)
+    late = np.concatenate([np.full(600, bus[0]), bus[:-600]])
+    with pytest.raises(ch.CharacterizationError):
+        ch.slot_delays(time, clocks, late, bits, VDD, first)
+
+
+def test_slot_deck_steps_every_stream_on_its_frames(tmp_path):
+    netlist = tmp_path / "cells.sp"
+    netlist.write_text(".subckt clkbuf VDD VSS A Y\n.ends\n.subckt predrv VDD VSS A Y\n.ends\n"
+                       ".subckt qmux VDD VSS Q0 Q1 Q2 Q3 TAPEN D0 D1 D2 D3 MAIN POST\n.ends\n")
+    text, probes, info = decks.slot_deck("h.spice", netlist, decks.cell_ports(netlist), VDD, "slots.dat")
+    bits = decks.slot_bits()
+    assert info["frames"] * 4 == len(bits)
+    for q in range(4):
+        line = next(line for line in text.splitlines() if line.startswith(f"Vd{q}src"))
+        changes = sum(1 for f in range(1, info["frames"]) if bits[4 * f + q] != bits[4 * (f - 1) + q])
+        # two points a change, one at t = 0
+        assert line.count("p ") == 1 + 2 * (info["frames"] - 1)
+        assert changes > 0
+    assert "v(mm)" in probes and "TAPEN" not in text.split("xqmux")[1].split("\n")[0]

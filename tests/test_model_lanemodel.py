@@ -106,3 +106,40 @@ def test_code_bounds_keep_the_branch_code_on_the_ports():
     assert lanemodel.code_bounds([-40, 0, 0, 0], 1) == (-63, 23)
     assert lanemodel.code_bounds([-40, 30, 0, 0], 2) == (-33, 63)
     assert lanemodel.code_bounds([40, -30, 0, 0], 1) == (-23, 63)
+
+
+def test_slot_delay_moves_only_its_own_symbols():
+    plant = lanemodel.settled_plant(ideal(), CODES)
+    symbols = [0] * 8 + [3] * 4 + [0] * 4
+    _, plain = lanemodel.far_waveform(plant, symbols)
+    model_set = ideal()
+    # two of the steps' 3.90625 ps samples
+    model_set["timing"]["slot_ps"] = [0.0, 7.8125, 0.0, 0.0]
+    late = lanemodel.settled_plant(model_set, CODES)
+    _, moved = lanemodel.far_waveform(late, symbols)
+    # symbol 8 (slot 0) rises as before; symbol 12 (slot 0) falls as before
+    assert max(abs(moved - plain)) < 1e-12
+    symbols = [0] * 9 + [3] * 4 + [0] * 3
+    _, plain = lanemodel.far_waveform(plant, symbols)
+    _, moved = lanemodel.far_waveform(late, symbols)
+    steps = lanemodel.STEPS
+    shift = int(round(7.8125 / (plant.ui_ps / steps)))
+    # slot 1 carries both edges, so the whole waveform moves by the slot's delay
+    assert moved[shift:] == pytest.approx(plain[:-shift], abs=1e-9)
+    assert max(abs(moved - plain)) > 0.05
+
+
+def test_slot_skew_narrows_the_pattern_eyes():
+    # steps that ramp over 31.25 ps, so that the eye edges are not exact ties
+    model_set = ideal()
+    dt = model_set["pulses"]["dt_ps"]
+    step = [min(1.0, max(0.0, (i * dt - 200.0) / 31.25)) for i in range(128)]
+    for name in ("sst_rise", "sst_fall", "cm_rise", "cm_fall"):
+        model_set["pulses"][name] = list(step)
+    counted = lanemodel.prbs7_pattern()
+    eyes, _ = lanemodel.pattern_eyes(lanemodel.settled_plant(model_set, CODES), counted, counted[-40:])
+    model_set["timing"]["slot_ps"] = [0.0, 0.0, 0.0, 12.5]
+    skewed, _ = lanemodel.pattern_eyes(lanemodel.settled_plant(model_set, CODES), counted, counted[-40:])
+    # 12.5 ps on one slot takes 0.2 UI off every eye, within one step of the search
+    for wide, narrow in zip(eyes["widths"], skewed["widths"]):
+        assert wide - narrow == pytest.approx(0.2, abs=1.5 / 64)

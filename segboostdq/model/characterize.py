@@ -185,6 +185,39 @@ def first_crossing_after(time, values, level, edge, after):
     return float(later[0])
 
 
+def slot_delays(time, clocks, bus, bits, vdd, first_frame_ps, lead_frames=decks.SLOT_LEAD_FRAMES):
+    """Delay from each slot's Q edge to the MAIN bus, per 4:1 slot.
+
+    bits[n] is MAIN in slot n % 4 of frame n // 4, and frame f opens on the
+    bench Q0 edge at first_frame_ps + (f - 1) frames. Each slot's delay is
+    the mean of its rising and its falling edges, so that the slot figure
+    does not depend on how many of each it holds. Returns the delays in ps
+    and the number of edges timed in each slot."""
+    time = np.asarray(time, dtype=float)
+    rises = {q: waveform.crossings(time, clocks[q], vdd / 2, "rise") for q in range(4)}
+    edges = {(q, edge): [] for q in range(4) for edge in ("rise", "fall")}
+    for n in range(4 * lead_frames, len(bits)):
+        if bits[n] == bits[n - 1]:
+            continue
+        q, frame = n % 4, n // 4
+        bench = (first_frame_ps + (frame - 1) * decks.FRAME_PS + q * UI_PS) * 1e-12
+        later = rises[q][rises[q] > bench]
+        if len(later) == 0 or later[0] - bench > UI_PS * 1e-12:
+            raise CharacterizationError(f"slot {q} of frame {frame}: no Q{q} edge within a UI of the bench's")
+        edge = "rise" if bits[n] else "fall"
+        crossing = first_crossing_after(time, bus, vdd / 2, edge, later[0])
+        delay = (crossing - later[0]) * 1e12
+        if not 0.0 < delay < 2 * UI_PS:
+            raise CharacterizationError(f"slot {q} of frame {frame}: MAIN bus {delay:.1f} ps after its Q edge")
+        edges[(q, edge)].append(delay)
+    empty = [f"{edge}s of slot {q}" for (q, edge), found in edges.items() if not found]
+    if empty:
+        raise CharacterizationError(f"no {', '.join(empty)} in the slot pattern")
+    delays = [0.5 * (np.mean(edges[(q, "rise")]) + np.mean(edges[(q, "fall")])) for q in range(4)]
+    counts = [len(edges[(q, "rise")]) + len(edges[(q, "fall")]) for q in range(4)]
+    return [float(d) for d in delays], counts
+
+
 def strobe_delays(data, vdd, reference_ps):
     """P_q edge after the bench strobe edge plus q UI, phases unwrapped about P0."""
     delays = []
@@ -492,6 +525,21 @@ class Corner:
                            "symbol 0) into a predriver with slices and into cm_boost, TX pad on a resistive load")
         return main_fall * 1e12, main_rise * 1e12, (tx_cross - launch) * 1e12
 
+    def slots(self, temp_c):
+        """Each 4:1 slot's delay to the MAIN bus against slot 0's, whose
+        delay the launch run gives the steps."""
+        name = f"slots_{temp_c:g}"
+        text, probes, info = decks.slot_deck(self.header(temp_c), self.netlist, self.ports, self.vdd,
+                                             "slots.dat")
+        self.run(name, text, "slots_done")
+        data = self.data(name, "slots.dat", probes)
+        delays, counts = slot_delays(data["time"], [data[f"v(q{q})"] for q in range(4)], data["v(mm)"],
+                                     decks.slot_bits(), self.vdd, info["first_frame_ps"])
+        self.runs[name] = (f"transient at {temp_c:g} C: bench Q edges through clkbuf, PRBS7 streams into "
+                           f"qmux, MAIN through a predriver into 32 slice inputs, {sum(counts)} edges timed "
+                           "from each slot's Q edge")
+        return [round(d - delays[0], 3) for d in delays], counts
+
     def strobe(self, temp_c):
         name = f"strobe_{temp_c:g}"
         stop = decks.FIRST_PS + 6 * decks.FRAME_PS
@@ -571,6 +619,7 @@ def receive_runs(corner, temps, near, count, dc, dac_v):
     part of a model set takes from them."""
     launch = {t: corner.launch(t) for t in temps}
     shapes = corner.pulses(near, count, dc[near], launch[near][0], launch[near][1])
+    slot_ps, slot_edges = corner.slots(near)
     strobe = {t: corner.strobe(t) for t in temps}
 
     # each temperature's delays are found modulo one strobe period, so the hot
@@ -611,7 +660,8 @@ def receive_runs(corner, temps, near, count, dc, dac_v):
                    "main_fall_ps": [round(launch[t][0], 3) for t in temps],
                    "main_rise_ps": [round(launch[t][1], 3) for t in temps],
                    "tx_ps": [round(launch[t][2], 3) for t in temps],
-                   "frame_offset_ps": frame_offset},
+                   "frame_offset_ps": frame_offset,
+                   "slot_ps": slot_ps, "slot_edges": slot_edges},
         "aggressors": {"swing_v": 0.42, "shifts": [42, 85]},
     }
 

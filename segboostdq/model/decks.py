@@ -6,8 +6,8 @@ import pathlib
 import re
 
 from .. import codes as codebook
-from .. import spice
-from ..lanedeck import clock, pwl, wrap
+from .. import prbs, spice
+from ..lanedeck import clock, pwl, stepped, wrap
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent.parent
 UI_PS = 62.5
@@ -335,6 +335,61 @@ def launch_deck(header, netlist, ports, vdd, stop_ps, data_file):
               f"wrdata {data_file} {' '.join(probes)}",
               "echo launch_done", ".endc", ".end", ""]
     return "\n".join(lines), probes, {"launch_ps": FIRST_PS + LAUNCH_FRAME * FRAME_PS}
+
+
+# PRBS7 bits 88 to 151 after two settling frames: the 64-bit window in which
+# every slot rises and falls at least three times, after several histories.
+SLOT_FRAMES = 16
+SLOT_LEAD_FRAMES = 2
+SLOT_FIRST_BIT = 88
+
+
+def slot_bits():
+    """MAIN bits of the slot deck, four a frame, slot q carrying bit 4 f + q."""
+    bits = prbs.prbs7(254)[SLOT_FIRST_BIT:SLOT_FIRST_BIT + 4 * SLOT_FRAMES]
+    return [1] * (4 * SLOT_LEAD_FRAMES) + list(bits)
+
+
+def slot_deck(header, netlist, ports, vdd, data_file):
+    """The four 4:1 slots through qmux and a predriver: each stream steps on
+    its own frames, as the ser2 stages drive them in the lane."""
+    for cell in ("clkbuf", "qmux", "predrv"):
+        need(ports, cell)
+    bits = slot_bits()
+    frames = len(bits) // 4
+    lines = preamble("segboostdq model slots", header, netlist)
+    lines += [f".param cslice_d = {CSLICE_D}", ""]
+    for q in range(4):
+        lines.append(clock(f"Vq{q}src", f"q{q}src", FIRST_PS + q * UI_PS, FRAME_PS))
+        lines.append(f"xqbuf{q} VBENCH 0 q{q}src Q{q}b bench_buf")
+        lines.append(instance(f"xqclk{q}", "clkbuf", ports["clkbuf"],
+                              {"VDD": "vdd_ip", "VSS": "0", "A": f"Q{q}b", "Y": f"q{q}"}))
+
+    # Stream q changes 31.25 ps ahead of the Q0 edge that opens the frame
+    # whose slot q it carries, as in the lane.
+    for q in range(4):
+        values = [bits[4 * f + q] for f in range(frames)]
+        first_change = FIRST_PS + 218.75 - FRAME_PS
+        lines.append(pwl(stepped(values, first_change, FRAME_PS, "{vdd}"), f"Vd{q}src", f"d{q}src"))
+        lines.append(f"xd{q}buf VBENCH 0 d{q}src d{q} bench_buf")
+    lines.append(instance("xqmux", "qmux", ports["qmux"],
+                          {"VDD": "vdd_ip", "VSS": "0", "Q0": "q0", "Q1": "q1", "Q2": "q2", "Q3": "q3",
+                           "TAPEN": "0", "D0": "d0", "D1": "d1", "D2": "d2", "D3": "d3",
+                           "MAIN": "main", "POST": "post"}))
+
+    # MAIN drives a predriver into a bus of 32 slice inputs, and the current
+    # stage's input, whose first inverter is the predriver's.
+    lines.append(instance("xpre", "predrv", ports["predrv"], {"VDD": "vdd_ip", "VSS": "0", "A": "main", "Y": "mm"}))
+    lines.append(instance("xcmin", "predrv", ports["predrv"], {"VDD": "vdd_ip", "VSS": "0", "A": "main", "Y": "cmm"}))
+    lines.append(instance("xprep", "predrv", ports["predrv"], {"VDD": "vdd_ip", "VSS": "0", "A": "post", "Y": "pm"}))
+    lines += ["Cbus mm 0 '32*cslice_d*cscale'", "Cbusp pm 0 '32*cslice_d*cscale'", ""]
+    stop = FIRST_PS + (frames - 1) * FRAME_PS + 3 * UI_PS
+    probes = ["v(q0)", "v(q1)", "v(q2)", "v(q3)", "v(mm)"]
+    lines += [".control", "set wr_singlescale", "set wr_vecnames",
+              spice.tran(1, stop),
+              f"wrdata {data_file} {' '.join(probes)}",
+              "echo slots_done", ".endc", ".end", ""]
+    return "\n".join(lines), probes, {"first_frame_ps": FIRST_PS, "frames": frames}
 
 
 def _line_and_term(tag, ports, slices):

@@ -56,6 +56,13 @@ def settled_plant(model_set, codes, temp_c=None):
 # Far-pad waveform of a pattern
 # ------------------------------------------------------------------------------
 
+def slot_offsets_ps(plant):
+    """Each 4:1 slot's launch against slot 0's, from the set's slot run; a
+    set made before that run holds none, and its slots leave together."""
+    timing = plant.model_set.get("timing", {})
+    return [float(v) for v in timing.get("slot_ps", [0.0, 0.0, 0.0, 0.0])]
+
+
 def far_waveform(plant, symbols, aggressors=None, steps=STEPS):
     """Far pad against time after the launch of symbol 0, steps per UI.
 
@@ -89,15 +96,23 @@ def far_waveform(plant, symbols, aggressors=None, steps=STEPS):
         return (amplitudes[0] + convolve_step(np.maximum(changes, 0.0), rise)
                 + convolve_step(np.minimum(changes, 0.0), fall))
 
+    # Symbol n leaves in 4:1 slot n % 4, each slot with its own delay
+    shifts = slot_offsets_ps(plant)
+
+    # Equal slots take one train, so that a set without a slot run gives
+    # the same sums to the last bit as before.
     def convolve_step(changes, step):
-        grid = np.arange(0.0, step.t_end + dt, dt)
-        kernel = step.at(grid)
-        train = np.zeros(length)
-        train[::steps] = changes
-        result = np.convolve(train, kernel)[:length]
-        # past the end of its samples a step stays at 1
-        settled = np.cumsum(train)[:max(0, length - len(kernel))]
-        result[len(kernel):] += settled
+        grid = np.arange(0.0, step.t_end + max(shifts) + dt, dt)
+        result = np.zeros(length)
+        groups = [(0, 1, shifts[0])] if len(set(shifts)) == 1 else [(q, 4, shift) for q, shift in enumerate(shifts)]
+        for slot, stride, shift in groups:
+            kernel = step.at(grid - shift)
+            train = np.zeros(length)
+            train[slot * steps::stride * steps] = changes[slot::stride]
+            result += np.convolve(train, kernel)[:length]
+            # past the end of its samples a step stays at 1
+            settled = np.cumsum(train)[:max(0, length - len(kernel))]
+            result[len(kernel):] += settled
         return result
 
     volts = (base + edges(a_sst, plant._sst_rise, plant._sst_fall)

@@ -156,6 +156,10 @@ def check(model_set):
         raise ModelSetError("timing.strobe_ps needs four phases per temperature")
     _need(model_set, "timing.tx_ps", "numbers", count)
     _need(model_set, "timing.frame_offset_ps", "number")
+    if "slot_ps" in model_set["timing"]:
+        slots = _need(model_set, "timing.slot_ps", "numbers", 4)
+        if slots[0] != 0:
+            raise ModelSetError("timing.slot_ps is taken against slot 0, so its first value must be 0")
     _need(model_set, "aggressors.swing_v", "number")
     _need(model_set, "aggressors.shifts", "numbers", 2)
     return model_set
