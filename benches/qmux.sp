@@ -21,10 +21,14 @@ VBENCH  VBENCH 0 {vdd}
 * Q phases, 4 GHz, one UI apart
 * ------------------------------------------------------------------------------
 
-VQ0 QSRC0 0 PULSE(0 {vdd} 200p    12p 12p 113p 250p)
-VQ1 QSRC1 0 PULSE(0 {vdd} 262.5p  12p 12p 113p 250p)
-VQ2 QSRC2 0 PULSE(0 {vdd} 325p    12p 12p 113p 250p)
-VQ3 QSRC3 0 PULSE(0 {vdd} 387.5p  12p 12p 113p 250p)
+* The clocks run from t = 0 with Q0 and Q3 high, so one slot pulse drives
+* each output node in the operating point. With all four low, as the bench
+* first started them, no branch drives MAIN_BAR or POST_BAR and the operating
+* point failed at ss_hot. Every edge from 75 ps on is where it was.
+VQ0 QSRC0 0 PULSE({vdd} 0 75p    12p 12p 113p 250p)
+VQ1 QSRC1 0 PULSE(0 {vdd} 12.5p  12p 12p 113p 250p)
+VQ2 QSRC2 0 PULSE(0 {vdd} 75p    12p 12p 113p 250p)
+VQ3 QSRC3 0 PULSE({vdd} 0 12.5p  12p 12p 113p 250p)
 
 XQBUF0 VBENCH 0 QSRC0 QBUF0 bench_buf
 XQBUF1 VBENCH 0 QSRC1 QBUF1 bench_buf
