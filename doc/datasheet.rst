@@ -204,8 +204,8 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - C2MOS latches with clocked keepers and a clocked-inverter selector. The DB re-latch is transparent while CK is high and closes on its fall, because the input latches are open while CK is low.
    * - qmux
      - VDD VSS Q0 Q1 Q2 Q3 TAPEN D0 D1 D2 D3 MAIN POST
-     - 114
-     - Four transmission-gate latches (stream q open while Q(q+2) is high), a TAPEN select per slot, NAND3 and NAND4 selectors with equal paths for MAIN and POST.
+     - 102
+     - Four transmission-gate latches (stream q open while Q(q+2) is high) and a TAPEN select per slot. MAIN and POST each have four equal clocked inverters on one node and an output inverter. Slot q's branch conducts while Q(q) and Q(q-1) are high, with the devices of its opening edge next to the node, its data in the middle and the devices of its closing edge at the rail, so every slot has the same path.
    * - predrv
      - VDD VSS A Y
      - 8
@@ -1092,6 +1092,10 @@ The table below lists the block runs of one corner. Runs marked 0 and 100 C are 
      - Symbol steps from 3 to 0 and back from bench buffers: 8 slices behind a predriver with the rest of the calibrated driver as its DC resistance, and cm_boost sinking code 32, each through spice/channel.sp to rx_term at the nominal count
      - Falling and rising far-pad steps of the SST and current-stage groups
      - 45.6
+   * - slots, with the pulse run
+     - Bench quarter-rate clocks through clkbuf into qmux, its four streams stepped with 64 PRBS7 bits as the ser2 stages step them; MAIN drives a predriver into 32 slice inputs and a second predriver for the current stage's input
+     - Each slot's delay from its Q edge to the bus, the mean of its rising and its falling edges, against slot 0's
+     - 39.5
    * - fext, with the pulse run
      - One neighbour pulsed by one level for one UI through spice/channel.sp, the victim held by 50 ohm at both ends, over the 1.5 ns window only
      - FEXT pulse
@@ -1120,7 +1124,7 @@ The characterization reads every port list from the built netlists. It drives cm
 
 The settled TX pad is found by balancing the currents into it. Each enabled slice of a group pulls up or down as its group's data bit says, through a unit resistance R(V) = r (1 + k (V - VDDQ/2)) divided by the number of slices. The termination pulls towards VDDQ through the channel's 3 ohm. Each current-stage branch that the symbol switches on, as the branch map of the current run found, adds its code's current from the code table, scaled by 1 + (headroom - 0.245 V)/V_A and cut off linearly below the knee of headroom. The far pad divides the TX pad's distance from VDDQ between the termination and the channel. With TAPEN high the post slices and the post branches see the inverse of the previous symbol, and a post branch code that would push is held at zero.
 
-In traffic, each symbol's far-pad level is split into an SST part, indexed by the symbol and the post bus symbol, and a current-stage part. The two parts are exact for any held pair of symbols. The far pad is the level of the oldest symbol in the window plus each later change of level times the group's rising or falling step at the sampling delay. Each step is divided by the settled shift that the DC laws give for its run, and what the 1.5 ns window misses (3 to 6 %) is ramped in over the next 64 UI. From three UI after the main cursor both steps of a group take their mean. Each step starts at the qmux delay of its own edge, so the time axis begins at the bench Q edge of the launching slot. The two neighbours add their levels times the FEXT pulse.
+In traffic, each symbol's far-pad level is split into an SST part, indexed by the symbol and the post bus symbol, and a current-stage part. The two parts are exact for any held pair of symbols. The far pad is the level of the oldest symbol in the window plus each later change of level times the group's rising or falling step at the sampling delay. Each step is divided by the settled shift that the DC laws give for its run, and what the 1.5 ns window misses (3 to 6 %) is ramped in over the next 64 UI. From three UI after the main cursor both steps of a group take their mean. Each step starts at the qmux delay of its own edge, so the time axis begins at the bench Q edge of the launching slot. In the pattern eyes, a symbol that leaves in 4:1 slot q moves its steps by that slot's delay against slot 0 from the slots run; the Plant that the training samples does not carry it. The two neighbours add their levels times the FEXT pulse.
 
 Phase q samples its slot at the strobe delay of phase q plus the phase_dly delay of its code, less the drift of the TX delay from the step run's temperature, plus one frame offset common to the four phases. A slicer decides 1 when the far pad plus its offset and noise is above its DAC reference. The cal comparator decides on the selected node against the cal DAC with its offset, and the swap exchanges its inputs, which inverts the offset's sign. After EN rises, the current stage's currents rise as 1 - exp(-t/tau), with tau the settling time over ln 100.
 

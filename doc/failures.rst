@@ -704,3 +704,79 @@ With ``tests/faults/cm_boost_branch_select.patch`` rebased on the 257-device cel
 --------------------------------
 
 cm_ripple, whose branch 2 pushes 10 codes, reads the level-0 pad 0.63 mV away from its held value in traffic at tt with the 257-device cell, and 1.25 mV at ss_hot, against 0.02 mV at tt with the 392-device cell (``signoff sim signoff/segboostdq.toml cm_ripple``, schematic, level0_traffic_shift_mv; 0.53 mV at tt before the change of section 20.3). The push switch of a branch shares one node with every push code switch under it. That node rises to VDDQ while the branch is off and falls to the pad's level when it turns on, and the charge it gives the pad depends on how long the branch was off. VBP ripple rose from 0.12 to 0.15 mV. The trained codes sink only, so the lane and driver runs do not see it. Not mended; a push switch per bit would remove the shared node.
+
+21 4:1 slot skew
+================
+
+21.1 What separates the slots on the way to the pad
+---------------------------------------------------
+
+A copy of the driver transient at tt (trained codes of this run, the same as the CI run's) with probes on the clock buffer outputs, the ser2 outputs, the four qmux outputs, the four predriver buses and the TX pad timed every edge against the Q edge that opens its slot. The table below gives what each stage adds with the NAND4 cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Finding
+   * - Clock buffers Q0..Q3
+     - Each Q rises within 0.53 to 0.66 ps of its complement's fall, and the four rises are 62.43 to 62.55 ps apart. Every clkbuf drives the same two qmux pins, so the clocks add at most 0.1 ps.
+   * - ser2 data against the retime latches
+     - The streams change 33.0 ps (at least 31.6 ps) before slot 0 opens, 94.6, 159.1 and 221.3 ps before slots 1 to 3. Latch 0 passes its data in 5 to 8 ps, so LATCH0 settles 28 ps (31 ps at ss_hot) ahead of slot 0.
+   * - qmux outputs
+     - Rising MAIN left 15.8, 17.5, 18.7 and 19.5 ps after the Q edge of slots 0 to 3, and falling edges in the order of the slot that closes, 2.6 to 4.0 ps apart over the slots; rising edges 0.9 to 1.5 ps ahead of falling ones.
+   * - Predrivers
+     - The same order, 2.7 to 5.2 ps apart over the slots, rising edges 1.4 to 2.2 ps ahead.
+   * - Current stage inputs
+     - CMM, CML, CPM and CPL are the four qmux outputs, each loaded by one predriver and one cm_boost input alike, so they add no skew between slots.
+   * - TX pad
+     - Rising edges +1.47 ps and falling +4.98 ps from the mean boundary (15 edges each), slot skew 6.10 ps over 30 edges.
+
+The slots therefore part in qmux's output stage. The pad adds a rise and fall split of its own of about 2 ps, which, with two or three edges a class and a different mix of rising and falling edges in each slot, shows as slot skew even when the slots leave together. Scratch copies of the driver transient and a qmux timing deck (the qmux bench's clocks, data and predrivers, one more predriver on each output for the current stage's input), schematic.
+
+21.2 Clocked branches with three-high stacks
+--------------------------------------------
+
+A first cell gave each slot a clocked inverter on a shared node, its pull-down Q(q), data, Q(q-1) from the node down and its pull-up Q(q+2), data, Q(q+1), followed by an inverter (102 devices). With the data device at the rail instead of the middle, slot 0 left 3.8 ps after slot 3 in the qmux timing deck, because the stack's inner nodes had not settled from the late LATCH0; in the middle it left within 1.4 ps of the others at the bus at tt and 1.6 ps at ss_hot. The driver bench gave a slot skew of 1.90 ps and an edge spread of 3.31 ps at tt, but 5.63 and 12.72 ps at ss_hot with a level error of 5.03 mV, against 8.73 ps, 15.56 ps and 3.93 mV for the NAND4 cell. At ss_hot a rising MAIN edge moved by up to 6.6 ps with the symbols three and four slots back, because the opposite start device is on during the slot and hangs an inner node that still holds an older symbol on the shared node. MAIN fell 3.6 ps after it rose at ss_hot, and a pull-up one fin wider turned that into 3.1 ps the other way. The operating point of the driver deck failed under KLU and under the default solver (gmin and source stepping and the transient ramp), and that of the lane deck too, where the NAND4 cell's converged in dynamic gmin stepping; the many inner nodes between two off devices are the difference. The cell was not kept. ``signoff sim signoff/segboostdq.toml driver --corner tt`` and ``--corner ss_hot``, qmux timing decks at tt and ss_hot, schematic.
+
+21.3 Slot pulses and two-high branches
+--------------------------------------
+
+qmux now forms one pulse a slot, high while Q(q) and Q(q-1) are high, from a NAND2 whose opening input Q(q) sits next to its output, and an inverter. MAIN and POST each have four clocked inverters on one node, the pulse device at the node and the data device at the rail, and an output inverter (110 devices). Every slot has the same gates, loads and stack positions, and each Q pin drives two NAND2 inputs and the latches, 22 fins a cell against 28 before. In the driver deck the operating point converges in dynamic gmin stepping under KLU. The qmux timing deck gives the spread of the slot means at the predriver bus below, with rising and falling edges pooled, and the mean rising edge against the mean falling one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slot spread (ps), NAND4 / pulses
+     - Rise minus fall (ps), NAND4 / pulses
+   * - tt
+     - 3.85 / 0.91
+     - -1.95 / +0.03
+   * - ss_hot
+     - 6.03 / 1.17
+     - -3.99 / -0.69
+   * - ss_cold
+     - not run / 1.19
+     - not run / -0.10
+   * - ff_cold
+     - not run / 0.74
+     - not run / +0.29
+
+A rising MAIN edge still moves by up to 2.6 ps at ss_hot with the symbol four slots back, the one its own branch sent last. The qmux bench passes at all four corners with 0 errors in 48 UIs for MAIN and POST at both TAPEN values. Its MAIN to POST skew with TAPEN high is 1.74 ps at tt, against 0.07 to 0.32 ps with the NAND4 cell, since the two see different histories. qmux timing decks at each corner, ``signoff sim signoff/segboostdq.toml qmux --corner C``, schematic.
+
+The pad's own split remains. With the pulse cell the driver transient at tt reads rising edges at +2.42 ps and falling ones at +4.20 ps (15 edges each), while the qmux outputs and the buses keep rise and fall within 0.2 to 1.2 ps. Two trims of qmux's output inverters were tried against it in copies of the driver transient at tt. A 3-fin pull-up put the rising bus edges 2.0 ps behind the falling ones and turned the pad's split to -1.72 ps, with an edge spread of 6.31 ps and a slot skew of 2.18 ps, and a 4-fin pull-down gave -1.41 ps, 5.70 ps and 2.21 ps, against 4.71 and 2.60 ps for the 4:3 inverter. Neither was kept, since each traded the slot figure for the class spread at tt alone, and the split at the other corners was not measured. Scratch copies of the driver transient at tt with the trained codes, schematic.
+
+21.4 qmux bench with stopped clocks
+-----------------------------------
+
+The qmux bench started its four Q phases low and raised them from 200 ps on, a state that the running clocks never give. No slot pulse was then high, no branch drove MAIN_BAR or POST_BAR, and the operating point failed at ss_hot in gmin stepping, source stepping and the transient ramp, so no figure came out. The clocks now run from t = 0 with Q0 and Q3 high, and every edge from 75 ps on is where it was. The bench then gives 0 errors in 48 UIs at ss_hot and the same delays at tt to 0.1 ps. A 1-fin keeper on each output node would have found the point too, but it slowed the falling MAIN edge by 6 ps at tt (2 ps with nmos_sram and pmos_sram keepers) and put rise and fall 2.5 to 5.4 ps apart, so the cell has none. The nodes float whenever the Q clocks stop, which the lane's clocks never do. ``signoff sim signoff/segboostdq.toml qmux --corner ss_hot`` before and after, scratch copies of the bench with the keepers, schematic.
+
+21.5 Operating point of the transmit decks
+------------------------------------------
+
+With either clocked cell the KLU transient of the driver deck at tt failed in its operating point, and so did the default solver's, which went through gmin and source stepping into the transient ramp and was stopped after 20 CPU minutes. An operating point alone under KLU found the same node voltages by source stepping (main_m and main_l at 1.2 uV, post_m and post_l at 0.69999 V, as the NAND4 cell's), so the restart in ``spice.run_klu`` now tries it before the default solver and prints 1 where it served and 2 where the default solver was needed. With the pulse cell the driver deck at tt converges in KLU's own operating point, while the lane deck at tt needed the default solver (operating_point_retries 2) and at ss_hot converged in KLU's source stepping. Driver and lane benches at tt and ss_hot, schematic.
+
+21.6 Slot delays in the model
+-----------------------------
+
+The model gave every symbol the launch delay of slot 0, so its pattern eyes could not see the slot skew. A slots run now times the four slots at the pulse run's temperature: bench clocks through clkbuf into qmux, whose streams step with PRBS7 bits 88 to 151 as the ser2 stages step them, and MAIN through a predriver into 32 slice inputs. Each slot's delay is the mean of its rising and falling edges from its own Q edge (at least three of each), and the set holds each slot's delay against slot 0 in ``timing.slot_ps``. In the pattern eyes a symbol that leaves in slot q moves its steps by that amount. With the pulse cell at tt the slots run gave 0, -0.13, -1.15 and -0.26 ps over 30 edges in 39.5 CPU s. The Plant that the controller trains on does not carry the slot delays yet. Lane bench at tt, schematic.

@@ -37,17 +37,29 @@ def test_klu_run_that_converges_takes_no_retry(tmp_path, monkeypatch):
     assert "v(rxpad)" in probes
 
 
-def test_failed_klu_operating_point_restarts_klu_from_default_solver_nodes(tmp_path, monkeypatch):
+def test_failed_klu_operating_point_restarts_klu_from_its_own_operating_point(tmp_path, monkeypatch):
     (_, retries), fake = run(tmp_path, monkeypatch, [{"log": OP_FAILED, "fail": True},
                                                     {"nodes": NODES}, {}])
     assert retries == 1
     names = [name for name, _ in fake.calls]
-    assert names == ["lane", "lane_op", "lane_klu_nodeset"]
-    assert ".option rshunt=1e9\n" in fake.calls[1][1]
+    assert names == ["lane", "lane_op_klu", "lane_klu_nodeset"]
+    assert ".option rshunt=1e9 klu\n" in fake.calls[1][1]
     assert "wrnodev lane_op.ic" in fake.calls[1][1]
     assert ".option rshunt=1e9 klu" in fake.calls[2][1]
     assert ".include lane_nodeset.sp" in fake.calls[2][1]
     assert (tmp_path / "lane_nodeset.sp").read_text() == ".nodeset v(txpad)=0.5\n.nodeset v(rxpad)=0.6\n"
+
+
+def test_failed_klu_operating_points_restart_klu_from_default_solver_nodes(tmp_path, monkeypatch):
+    (_, retries), fake = run(tmp_path, monkeypatch, [{"log": OP_FAILED, "fail": True},
+                                                    {"log": OP_FAILED, "fail": True},
+                                                    {"nodes": NODES}, {}])
+    assert retries == 2
+    names = [name for name, _ in fake.calls]
+    assert names == ["lane", "lane_op_klu", "lane_op", "lane_klu_nodeset"]
+    assert ".option rshunt=1e9\n" in fake.calls[2][1]
+    assert "wrnodev lane_op.ic" in fake.calls[2][1]
+    assert ".include lane_nodeset.sp" in fake.calls[3][1]
 
 
 def test_klu_failure_other_than_the_operating_point_fails(tmp_path, monkeypatch):
@@ -57,7 +69,7 @@ def test_klu_failure_other_than_the_operating_point_fails(tmp_path, monkeypatch)
 
 def test_failed_default_solver_operating_point_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError):
-        run(tmp_path, monkeypatch, [{"log": OP_FAILED, "fail": True}, {"fail": True}])
+        run(tmp_path, monkeypatch, [{"log": OP_FAILED, "fail": True}, {"fail": True}, {"fail": True}])
 
 
 def test_missing_node_file_fails(tmp_path, monkeypatch):
