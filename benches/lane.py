@@ -101,6 +101,8 @@ def main():
     if model_set is not None:
         model_mv, counted = lanemodel.lane_middle_eye_mv(model_set, codes)
         print(f"model_eye1_height_mv = {model_mv:.2f}")
+        for index, width in enumerate(lanemodel.lane_eye_widths(model_set, codes)):
+            print(f"model_eye{index}_width_ui = {width:.3f}")
         print(f"model_symbols = {counted}")
         try:
             print(f"model_error_pct = {lanemodel.model_error_pct(model_mv, heights[1]):.1f}")

@@ -143,3 +143,17 @@ def test_slot_skew_narrows_the_pattern_eyes():
     # 12.5 ps on one slot takes 0.2 UI off every eye, within one step of the search
     for wide, narrow in zip(eyes["widths"], skewed["widths"]):
         assert wide - narrow == pytest.approx(0.2, abs=1.5 / 64)
+
+
+def test_lane_eye_widths_follow_a_late_slot():
+    model_set = ideal()
+    dt = model_set["pulses"]["dt_ps"]
+    step = [min(1.0, max(0.0, (i * dt - 200.0) / 31.25)) for i in range(128)]
+    for name in ("sst_rise", "sst_fall", "cm_rise", "cm_fall"):
+        model_set["pulses"][name] = list(step)
+    even = lanemodel.lane_eye_widths(model_set, CODES)
+    assert len(even) == 3 and min(even) > 0.5
+    model_set["timing"]["slot_ps"] = [0.0, 6.25, 0.0, 0.0]
+    late = lanemodel.lane_eye_widths(model_set, CODES)
+    for wide, narrow in zip(even, late):
+        assert wide - narrow == pytest.approx(0.1, abs=1.5 / 64)

@@ -180,6 +180,17 @@ def lane_middle_eye_mv(model_set, codes, temp_c=None, aggressors=True):
     return eyes["heights"][1] * 1e3, len(counted)
 
 
+def lane_eye_widths(model_set, codes, temp_c=None):
+    """The model's three eye widths in UI on the lane's pattern, codes and
+    neighbours, each 4:1 slot at its own delay."""
+    plant = settled_plant(model_set, codes, temp_c)
+    symbols = lane_symbols()
+    sequences = lane_aggressors(symbols)
+    agg = [(a[:LANE_LEAD], a[LANE_LEAD:LANE_LEAD + 127]) for a in sequences]
+    eyes, _ = pattern_eyes(plant, symbols[LANE_LEAD:LANE_LEAD + 127], symbols[:LANE_LEAD], agg)
+    return list(eyes["widths"])
+
+
 def model_error_pct(model_mv, lane_mv):
     """Model against transistors on one eye height, in percent of the lane's."""
     if lane_mv <= 0:
