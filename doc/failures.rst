@@ -762,7 +762,7 @@ qmux now forms one pulse a slot, high while Q(q) and Q(q-1) are high, from a NAN
      - not run / 0.74
      - not run / +0.29
 
-A rising MAIN edge still moves by up to 2.6 ps at ss_hot with the symbol four slots back, the one its own branch sent last. The qmux bench passes at all four corners with 0 errors in 48 UIs for MAIN and POST at both TAPEN values. Its MAIN to POST skew with TAPEN high is 1.74 ps at tt, against 0.07 to 0.32 ps with the NAND4 cell, since the two see different histories. qmux timing decks at each corner, ``signoff sim signoff/segboostdq.toml qmux --corner C``, schematic.
+A rising MAIN edge still moves by up to 2.6 ps at ss_hot with the symbol four slots back, the one its own branch sent last. The qmux bench passes at all four corners with 0 errors in 48 UIs for MAIN and POST at both TAPEN values. Its MAIN to POST skew with TAPEN high (12 edges) is 1.74, 2.78, 2.39 and 1.17 ps at tt, ss_hot, ss_cold and ff_cold, against 0.07 to 0.32 ps with the NAND4 cell, since the two outputs see different histories. The pulse gate adds a stage, so the delay from the Q edge to MAIN is 20.6, 28.3, 26.0 and 16.3 ps, against 19.7 ps at ss_hot with the NAND4 cell; training takes the longer latency up in its phase codes. With ``tests/faults/qmux_post_polarity.patch`` made again on this cell, the bench on a patched copy gives 12 POST errors in 48 UIs with TAPEN high at tt and at ss_hot and none with TAPEN low. qmux timing decks at each corner, ``signoff sim signoff/segboostdq.toml qmux --corner C``, schematic.
 
 The pad's own split remains. With the pulse cell the driver transient at tt reads rising edges at +2.42 ps and falling ones at +4.20 ps (15 edges each), while the qmux outputs and the buses keep rise and fall within 0.2 to 1.2 ps. Two trims of qmux's output inverters were tried against it in copies of the driver transient at tt. A 3-fin pull-up put the rising bus edges 2.0 ps behind the falling ones and turned the pad's split to -1.72 ps, with an edge spread of 6.31 ps and a slot skew of 2.18 ps, and a 4-fin pull-down gave -1.41 ps, 5.70 ps and 2.21 ps, against 4.71 and 2.60 ps for the 4:3 inverter. Neither was kept, since each traded the slot figure for the class spread at tt alone, and the split at the other corners was not measured. Scratch copies of the driver transient at tt with the trained codes, schematic.
 
@@ -774,9 +774,73 @@ The qmux bench started its four Q phases low and raised them from 200 ps on, a s
 21.5 Operating point of the transmit decks
 ------------------------------------------
 
-With either clocked cell the KLU transient of the driver deck at tt failed in its operating point, and so did the default solver's, which went through gmin and source stepping into the transient ramp and was stopped after 20 CPU minutes. An operating point alone under KLU found the same node voltages by source stepping (main_m and main_l at 1.2 uV, post_m and post_l at 0.69999 V, as the NAND4 cell's), so the restart in ``spice.run_klu`` now tries it before the default solver and prints 1 where it served and 2 where the default solver was needed. With the pulse cell the driver deck at tt converges in KLU's own operating point, while the lane deck at tt needed the default solver (operating_point_retries 2) and at ss_hot converged in KLU's source stepping. Driver and lane benches at tt and ss_hot, schematic.
+With either clocked cell the KLU transient of the driver deck at tt failed in its operating point, and so did the default solver's, which went through gmin and source stepping into the transient ramp and was stopped after 20 CPU minutes. An operating point alone under KLU converged by source stepping, to the same logic levels on main_m, main_l, post_m and post_l as with the NAND4 cell, so the restart in ``spice.run_klu`` now tries it before the default solver and prints 1 where it served and 2 where the default solver was needed. With the pulse cell the driver deck at tt converges in KLU's own operating point, while the lane deck at tt needed the default solver (operating_point_retries 2) and at ss_hot converged in KLU's source stepping. Driver and lane benches at tt and ss_hot, schematic.
 
 21.6 Slot delays in the model
 -----------------------------
 
 The model gave every symbol the launch delay of slot 0, so its pattern eyes could not see the slot skew. A slots run now times the four slots at the pulse run's temperature: bench clocks through clkbuf into qmux, whose streams step with PRBS7 bits 88 to 151 as the ser2 stages step them, and MAIN through a predriver into 32 slice inputs. Each slot's delay is the mean of its rising and falling edges from its own Q edge (at least three of each), and the set holds each slot's delay against slot 0 in ``timing.slot_ps``. In the pattern eyes a symbol that leaves in slot q moves its steps by that amount. With the pulse cell at tt the slots run gave 0, -0.13, -1.15 and -0.26 ps over 30 edges in 39.5 CPU s. The Plant that the controller trains on does not carry the slot delays yet. Lane bench at tt, schematic.
+
+21.7 Transmit path and lane with the pulse cell
+-----------------------------------------------
+
+The table below gives the driver bench with the pulse cell against the NAND4 cell in the CI run of e3915c4 (``signoff sim signoff/segboostdq.toml driver --corner C``, schematic, trained codes). Every figure counts 30 edges in 12 classes and 36 symbols, and swing, level ratio and output impedance are met at every corner (399.4 to 441.1 mVpp, 0.982 to 0.990, 47.31 to 52.78 ohm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slot skew (ps), NAND4 / pulses
+     - Edge spread (ps), NAND4 / pulses
+     - Level error (mV), NAND4 / pulses
+     - ngspice CPU s, pulses
+   * - tt
+     - 6.10 / 2.60
+     - 10.59 / 4.71
+     - 2.71 / 3.01
+     - 350
+   * - ss_hot
+     - 8.73 / 5.04
+     - 15.56 / 10.48
+     - 3.93 / 5.42
+     - 375
+   * - ss_cold
+     - 7.43 / 4.58
+     - 13.25 / 7.91
+     - 3.31 / 2.97
+     - 444
+   * - ff_cold
+     - 8.00 / 2.72
+     - 14.35 / 9.73
+     - 2.93 / 3.85
+     - 482
+
+At the slow corners slot 0, which holds 6 rising edges and 1 falling one, reads 1.1 to 1.3 ps early and slot 1, with 1 rising and 8 falling, 3.5 to 3.7 ps late, while the qmux timing deck puts the slots within 1.2 ps at the bus. The slot figure there is the pad's level-dependent timing (9.46 ps of class spread at ss_hot with each slot's mean taken out) seen through each slot's mix of edges. The level error rose at tt, ss_hot and ff_cold and fell at ss_cold; its cause was not traced. The driver deck's operating point needed the default solver at ss_cold and ff_cold.
+
+The lane made no bit error in 254 bits at any corner. Its eyes are given below with those of the CI run of e3915c4 (``signoff sim signoff/segboostdq.toml lane --corner C``, schematic, codes trained on the model of each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eye widths 0, 1, 2 (UI), CI / pulses
+     - Eye heights 0, 1, 2 (mV), pulses
+     - Model's eye 1, energy, ngspice CPU s
+   * - tt
+     - 0.406, 0.516, 0.250 / 0.469, 0.516, 0.391
+     - 33.82, 37.77, 35.43
+     - 2.3 %, 0.2825 pJ/bit, 1,715
+   * - ss_hot
+     - 0.359, 0.406, 0.422 / 0.391, 0.453, 0.438
+     - 51.26, 47.22, 48.58
+     - 1.7 %, 0.2384 pJ/bit, 1,500
+   * - ss_cold
+     - 0.344, 0.453, 0.422 / 0.391, 0.469, 0.406
+     - 49.89, 52.25, 47.60
+     - 2.0 %, 0.2358 pJ/bit, 1,686
+   * - ff_cold
+     - 0.344, 0.422, 0.312 / 0.359, 0.422, 0.312
+     - 37.92, 36.82, 41.76
+     - 5.2 %, 0.3352 pJ/bit, 1,601
+
+The smallest eye is 0.391 UI at tt, ss_hot and ss_cold and 0.312 UI at ff_cold, so eye_width_margin (0.30 UI) is met at every corner. The lane's operating point needed the default solver at tt and ss_cold and converged under KLU at ss_hot and ff_cold; the ngspice CPU time includes those restarts. The block runs took 164 to 181 CPU s, the slots run among them. From each run's model set and trained codes, the model's pattern eyes with the slot delays are 0.484, 0.578 and 0.453 UI at tt, 0.375, 0.438 and 0.562 UI at ss_hot, 0.375, 0.500 and 0.547 UI at ss_cold and 0.328, 0.406 and 0.312 UI at ff_cold. The slot delays of this cell are within 1.1 ps, so they move the model's widths by at most 1/32 UI, and eye 2 at ss_cold stays 0.14 UI wider in the model than in the lane; that gap has another cause. Scratch evaluation of ``lanemodel.pattern_eyes`` on each run's set and codes, model.
