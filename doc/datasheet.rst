@@ -1095,7 +1095,7 @@ The table below lists the block runs of one corner. Runs marked 0 and 100 C are 
    * - slots, with the pulse run
      - Bench quarter-rate clocks through clkbuf into qmux, its four streams stepped with 64 PRBS7 bits as the ser2 stages step them; MAIN drives a predriver into 32 slice inputs and a second predriver for the current stage's input
      - Each slot's delay from its Q edge to the bus, the mean of its rising and its falling edges, against slot 0's
-     - 39.5
+     - 35.1
    * - fext, with the pulse run
      - One neighbour pulsed by one level for one UI through spice/channel.sp, the victim held by 50 ohm at both ends, over the 1.5 ns window only
      - FEXT pulse

@@ -779,7 +779,7 @@ With either clocked cell the KLU transient of the driver deck at tt failed in it
 21.6 Slot delays in the model
 -----------------------------
 
-The model gave every symbol the launch delay of slot 0, so its pattern eyes could not see the slot skew. A slots run now times the four slots at the pulse run's temperature: bench clocks through clkbuf into qmux, whose streams step with PRBS7 bits 88 to 151 as the ser2 stages step them, and MAIN through a predriver into 32 slice inputs. Each slot's delay is the mean of its rising and falling edges from its own Q edge (at least three of each), and the set holds each slot's delay against slot 0 in ``timing.slot_ps``. In the pattern eyes a symbol that leaves in slot q moves its steps by that amount. With the pulse cell at tt the slots run gave 0, -0.13, -1.15 and -0.26 ps over 30 edges in 39.5 CPU s. The Plant that the controller trains on does not carry the slot delays yet. Lane bench at tt, schematic.
+The model gave every symbol the launch delay of slot 0, so its pattern eyes could not see the slot skew. A slots run now times the four slots at the pulse run's temperature: bench clocks through clkbuf into qmux, whose streams step with PRBS7 bits 88 to 151 as the ser2 stages step them, and MAIN through a predriver into 32 slice inputs. Each slot's delay is the mean of its rising and falling edges from its own Q edge (at least three of each), and the set holds each slot's delay against slot 0 in ``timing.slot_ps``. In the pattern eyes a symbol that leaves in slot q moves its steps by that amount. With the pulse cell the slots run gave 0, +0.04, -0.40 and +0.32 ps at tt, 0, +0.03, -0.64 and +0.46 ps at ss_hot, 0, -0.05, -0.59 and +0.44 ps at ss_cold and 0, +0.01, -0.25 and +0.21 ps at ff_cold, each over 30 edges, in 35 to 42 CPU s. The Plant that the controller trains on does not carry the slot delays yet. Lane bench at each corner, schematic.
 
 21.7 Transmit path and lane with the pulse cell
 -----------------------------------------------
