@@ -721,7 +721,7 @@ A copy of the driver transient at tt (trained codes of this run, the same as the
    * - Clock buffers Q0..Q3
      - Each Q rises within 0.53 to 0.66 ps of its complement's fall, and the four rises are 62.43 to 62.55 ps apart. Every clkbuf drives the same two qmux pins, so the clocks add at most 0.1 ps.
    * - ser2 data against the retime latches
-     - The streams change 33.0 ps (at least 31.6 ps) before slot 0 opens, 94.6, 159.1 and 221.3 ps before slots 1 to 3. Latch 0 passes its data in 5 to 8 ps, so LATCH0 settles 28 ps (31 ps at ss_hot) ahead of slot 0.
+     - The streams change 33.0 ps (at least 31.6 ps) before slot 0 opens, 94.6, 159.1 and 221.3 ps before slots 1 to 3. Latch 0 passes its data in 5 to 8 ps, so LATCH0 crosses half the supply 28 ps (31 ps at ss_hot) ahead of slot 0.
    * - qmux outputs
      - Rising MAIN left 15.8, 17.5, 18.7 and 19.5 ps after the Q edge of slots 0 to 3, and falling edges in the order of the slot that closes, 2.6 to 4.0 ps apart over the slots; rising edges 0.9 to 1.5 ps ahead of falling ones.
    * - Predrivers
@@ -736,7 +736,7 @@ The slots therefore part in qmux's output stage. The pad adds a rise and fall sp
 21.2 Clocked branches with three-high stacks
 --------------------------------------------
 
-A first cell gave each slot a clocked inverter on a shared node, its pull-down Q(q), data, Q(q-1) from the node down and its pull-up Q(q+2), data, Q(q+1), followed by an inverter (102 devices). With the data device at the rail instead of the middle, slot 0 left 3.8 ps after slot 3 in the qmux timing deck, because the stack's inner nodes had not settled from the late LATCH0; in the middle it left within 1.4 ps of the others at the bus at tt and 1.6 ps at ss_hot. The driver bench gave a slot skew of 1.90 ps and an edge spread of 3.31 ps at tt, but 5.63 and 12.72 ps at ss_hot with a level error of 5.03 mV, against 8.73 ps, 15.56 ps and 3.93 mV for the NAND4 cell. At ss_hot a rising MAIN edge moved by up to 6.6 ps with the symbols three and four slots back, because the opposite start device is on during the slot and hangs an inner node that still holds an older symbol on the shared node. MAIN fell 3.6 ps after it rose at ss_hot, and a pull-up one fin wider turned that into 3.1 ps the other way. The operating point of the driver deck failed under KLU and under the default solver (gmin and source stepping and the transient ramp), and that of the lane deck too, where the NAND4 cell's converged in dynamic gmin stepping; the many inner nodes between two off devices are the difference. The cell was not kept. ``signoff sim signoff/segboostdq.toml driver --corner tt`` and ``--corner ss_hot``, qmux timing decks at tt and ss_hot, schematic.
+A first cell gave each slot a clocked inverter on a shared node, its pull-down Q(q), data, Q(q-1) from the node down and its pull-up Q(q+2), data, Q(q+1), followed by an inverter (102 devices). With the data device at the rail instead of the middle, slot 0 left 3.8 ps after slot 3 in the qmux timing deck, because the stack's inner nodes had not settled from the late LATCH0; in the middle it left within 1.4 ps of the others at the bus at tt and 1.6 ps at ss_hot. The driver bench gave a slot skew of 1.90 ps and an edge spread of 3.31 ps at tt, but 5.63 and 12.72 ps at ss_hot with a level error of 5.03 mV, against 8.73 ps, 15.56 ps and 3.93 mV for the NAND4 cell. At ss_hot a rising MAIN edge moved by up to 6.6 ps with the symbols three and four slots back, because the opposite start device is on during the slot and hangs an inner node that still holds an older symbol on the shared node. At ss_hot MAIN's falling edges came 3.6 ps later than its rising ones, and a pull-up one fin wider turned that into 3.1 ps the other way. The operating point of the driver deck failed under KLU and under the default solver (gmin and source stepping and the transient ramp), and that of the lane deck too, where the NAND4 cell's converged in dynamic gmin stepping. The two-high cell of section 21.3 converges in the driver deck, so the many inner nodes between two off devices are the likely cause. The cell was not kept. ``signoff sim signoff/segboostdq.toml driver --corner tt`` and ``--corner ss_hot``, qmux timing decks at tt and ss_hot, schematic.
 
 21.3 Slot pulses and two-high branches
 --------------------------------------
@@ -764,7 +764,7 @@ qmux now forms one pulse a slot, high while Q(q) and Q(q-1) are high, from a NAN
 
 A rising MAIN edge still moves by up to 2.6 ps at ss_hot with the symbol four slots back, the one its own branch sent last. The qmux bench passes at all four corners with 0 errors in 48 UIs for MAIN and POST at both TAPEN values. Its MAIN to POST skew with TAPEN high (12 edges) is 1.74, 2.78, 2.39 and 1.17 ps at tt, ss_hot, ss_cold and ff_cold, against 0.07 to 0.32 ps with the NAND4 cell, since the two outputs see different histories. The pulse gate adds a stage, so the delay from the Q edge to MAIN is 20.6, 28.3, 26.0 and 16.3 ps, against 19.7 ps at ss_hot with the NAND4 cell; training takes the longer latency up in its phase codes. With ``tests/faults/qmux_post_polarity.patch`` made again on this cell, the bench on a patched copy gives 12 POST errors in 48 UIs with TAPEN high at tt and at ss_hot and none with TAPEN low. qmux timing decks at each corner, ``signoff sim signoff/segboostdq.toml qmux --corner C``, schematic.
 
-The pad's own split remains. With the pulse cell the driver transient at tt reads rising edges at +2.42 ps and falling ones at +4.20 ps (15 edges each), while the qmux outputs and the buses keep rise and fall within 0.2 to 1.2 ps. Two trims of qmux's output inverters were tried against it in copies of the driver transient at tt. A 3-fin pull-up put the rising bus edges 2.0 ps behind the falling ones and turned the pad's split to -1.72 ps, with an edge spread of 6.31 ps and a slot skew of 2.18 ps, and a 4-fin pull-down gave -1.41 ps, 5.70 ps and 2.21 ps, against 4.71 and 2.60 ps for the 4:3 inverter. Neither was kept, since each traded the slot figure for the class spread at tt alone, and the split at the other corners was not measured. Scratch copies of the driver transient at tt with the trained codes, schematic.
+The pad's own split remains. With the pulse cell the driver transient at tt reads rising edges at +2.42 ps and falling ones at +4.20 ps (15 edges each), while the qmux outputs and the buses keep rise and fall within 0.2 to 1.2 ps. Two trims of qmux's output inverters were tried against it in copies of the driver transient at tt. A 3-fin pull-up put the rising bus edges 2.0 ps behind the falling ones and the pad's rising edges 1.72 ps behind its falling ones, with an edge spread of 6.31 ps and a slot skew of 2.18 ps. A 4-fin pull-down put them 1.41 ps behind, with 5.70 and 2.21 ps, against 1.78 ps ahead, 4.71 and 2.60 ps for the 4:3 inverter. Neither was kept, since each traded the slot figure for the class spread at tt alone, and the split at the other corners was not measured. Scratch copies of the driver transient at tt with the trained codes, schematic.
 
 21.4 qmux bench with stopped clocks
 -----------------------------------
