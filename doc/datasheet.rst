@@ -204,8 +204,8 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - C2MOS latches with clocked keepers and a clocked-inverter selector. The DB re-latch is transparent while CK is high and closes on its fall, because the input latches are open while CK is low.
    * - qmux
      - VDD VSS Q0 Q1 Q2 Q3 TAPEN D0 D1 D2 D3 MAIN POST
-     - 102
-     - Four transmission-gate latches (stream q open while Q(q+2) is high) and a TAPEN select per slot. MAIN and POST each have four equal clocked inverters on one node and an output inverter. Slot q's branch conducts while Q(q) and Q(q-1) are high, with the devices of its opening edge next to the node, its data in the middle and the devices of its closing edge at the rail, so every slot has the same path.
+     - 110
+     - Four transmission-gate latches (stream q open while Q(q+2) is high), a TAPEN select per slot, and a pulse per slot from a NAND2 of Q(q) and Q(q-1) and an inverter. MAIN and POST each have four equal clocked inverters on one node, the slot's pulse device at the node and its data device at the rail, and an output inverter, so every slot has the same path.
    * - predrv
      - VDD VSS A Y
      - 8
