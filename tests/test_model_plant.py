@@ -302,6 +302,17 @@ def test_missing_or_garbled_set_fails():
         modelset.load(CASES / "no_such_set.json")
 
 
+def test_slot_delays_of_a_set_need_four_against_slot_zero():
+    good = ideal()
+    good["timing"]["slot_ps"] = [0.0, 0.4, -0.6, 0.5]
+    Plant(good)
+    for slots in ([0.0, 0.4, -0.6], [0.3, 0.4, -0.6, 0.5], [0.0, 0.4, "x", 0.5]):
+        broken = ideal()
+        broken["timing"]["slot_ps"] = slots
+        with pytest.raises(modelset.ModelSetError):
+            Plant(broken)
+
+
 def test_committed_sets_load_and_open_an_eye():
     for corner in modelset.CORNERS:
         model_set = modelset.load_corner(corner)
