@@ -311,6 +311,11 @@ def launch_deck(header, netlist, ports, vdd, stop_ps, data_file):
               (change + FRAME_PS, "0"), (change + FRAME_PS + EDGE_PS, "{vdd}")]
     lines.append(pwl(points, "Vd0src", "d0src"))
     lines.append("xd0buf VBENCH 0 d0src d0 bench_buf")
+
+    # Every stream starts high with TAPEN low, so MAIN and POST start high.
+    # Without the hint the operating point with qmux's clocked branches
+    # failed at tt and 100 C under KLU and under the default solver.
+    lines.append(f".nodeset v(main)={vdd:g} v(post)={vdd:g}")
     lines.append(instance("xqmux", "qmux", ports["qmux"],
                           {"VDD": "vdd_ip", "VSS": "0", "Q0": "q0", "Q1": "q1", "Q2": "q2", "Q3": "q3",
                            "TAPEN": "0", "D0": "d0", "D1": "vdd_ip", "D2": "vdd_ip", "D3": "vdd_ip",
@@ -372,6 +377,9 @@ def slot_deck(header, netlist, ports, vdd, data_file):
         first_change = FIRST_PS + 218.75 - FRAME_PS
         lines.append(pwl(stepped(values, first_change, FRAME_PS, "{vdd}"), f"Vd{q}src", f"d{q}src"))
         lines.append(f"xd{q}buf VBENCH 0 d{q}src d{q} bench_buf")
+
+    # settling frames high, so MAIN and POST start high, as in the launch run
+    lines.append(f".nodeset v(main)={vdd:g} v(post)={vdd:g}")
     lines.append(instance("xqmux", "qmux", ports["qmux"],
                           {"VDD": "vdd_ip", "VSS": "0", "Q0": "q0", "Q1": "q1", "Q2": "q2", "Q3": "q3",
                            "TAPEN": "0", "D0": "d0", "D1": "d1", "D2": "d2", "D3": "d3",
