@@ -774,7 +774,7 @@ The qmux bench started its four Q phases low and raised them from 200 ps on, a s
 21.5 Operating point of the transmit decks
 ------------------------------------------
 
-With either clocked cell the KLU transient of the driver deck at tt failed in its operating point, and so did the default solver's, which went through gmin and source stepping into the transient ramp and was stopped after 20 CPU minutes. An operating point alone under KLU converged by source stepping, to the same logic levels on main_m, main_l, post_m and post_l as with the NAND4 cell, so the restart in ``spice.run_klu`` now tries it before the default solver and prints 1 where it served and 2 where the default solver was needed. With the pulse cell the driver deck at tt converges in KLU's own operating point, while the lane deck at tt needed the default solver (operating_point_retries 2) and at ss_hot converged in KLU's source stepping. The model bench at tt stopped in its launch run at 100 C, whose operating point failed under both solvers. Every stream of that run starts high with TAPEN low, so MAIN and POST start high, and with that as a ``.nodeset`` on the two outputs the default solver finds the point in dynamic gmin stepping; the launch and slots runs now carry it. Driver and lane benches at tt and ss_hot, model bench at tt, a copy of the launch deck at 100 C, schematic.
+With either clocked cell the KLU transient of the driver deck at tt failed in its operating point, and so did the default solver's, which went through gmin and source stepping into the transient ramp and was stopped after 20 CPU minutes. An operating point alone under KLU converged by source stepping, to the same logic levels on main_m, main_l, post_m and post_l as with the NAND4 cell, so the restart in ``spice.run_klu`` now tries it before the default solver and prints 1 where it served and 2 where the default solver was needed. With the pulse cell the driver deck at tt converges in KLU's own operating point, while the lane deck at tt needed the default solver (operating_point_retries 2) and at ss_hot converged in KLU's source stepping. The model bench at tt stopped in its launch run at 100 C, whose operating point failed under both solvers. Every stream of that run starts high with TAPEN low, so MAIN and POST start high, and with that as a ``.nodeset`` on the two outputs the default solver finds the point in dynamic gmin stepping; the launch and slots runs now carry it. The model bench at tt then gave no idle-exit error and a ramp level ratio of 0.9802, with 231 CPU s of block runs. Driver and lane benches at tt and ss_hot, model bench at tt, a copy of the launch deck at 100 C, schematic.
 
 21.6 Slot delays in the model
 -----------------------------
