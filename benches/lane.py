@@ -97,6 +97,8 @@ def main():
     # model against transistors on the middle eye, same pattern and codes
     if model_set is not None:
         model_mv, counted = lanemodel.lane_middle_eye_mv(model_set, codes)
+        for index, width in enumerate(lanemodel.lane_eye_widths(model_set, codes)):
+            print(f"model_eye{index}_width_ui = {width:.3f}")
         print_model_agreement(model_mv, counted, heights[1])
     return 0
 

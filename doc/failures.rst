@@ -739,37 +739,6 @@ The fault is registered for the project row ramp_level_ratio_typical, which hold
 
 The table below gives the model bench with and without the patch at each corner (``signoff sim signoff/segboostdq.toml model --corner CORNER``, schematic block runs, the patched cell on a copy of the project). Every clean run trained without cal-fail, met idle exit with 0 errors in 7,840 bits and made no error in 16,896 ramp decisions over 32 served windows. Every faulty run raised cal-fail at the level step after 14,493 words, served none of the 32 windows, and gave no idle-exit figure, and its level ratio is that of the codes left, held from 0 to 100 C. The CPU seconds are user and system time of the whole bench on a machine shared with other runs.
 
-.. list-table::
-   :header-rows: 1
-
-   * - Corner
-     - Ramp level ratio, clean / faulty
-     - Level codes left by the faulty training
-     - Training words, clean
-     - CPU s, clean / faulty
-   * - tt
-     - 0.9821 / 0.5015
-     - 56, 63, -63
-     - 9,370
-     - 288 / 198
-   * - ss_hot
-     - 0.9821 / 0.5655
-     - 57, 63, -63
-     - 7,726
-     - 283 / 228
-   * - ss_cold
-     - 0.9825 / 0.5399
-     - 58, 63, -63
-     - 7,726
-     - 310 / 236
-   * - ff_cold
-     - 0.9786 / 0.0974
-     - -9, 4, 63
-     - 8,000
-     - 322 / 240
-
-At ff_cold C2 went to +63 instead of -63, and level 2 ended 14 mV above level 1 at 0 C (454.8 against 440.5 mV), so the smallest step is a tenth of the mean. Block runs took 164 to 202 CPU s of each run, training and its scenarios 85 to 116 s clean and 24 to 32 s faulty. Both runs at tt were repeated on the committed change, the faulty one on a fresh copy patched from it, and gave the same figures in 325 and 229 CPU s, with sign-off reporting ramp_level_ratio_typical met at 0.9821 and missed at 0.5015.
-
 23 Noise and jitter of the receive path
 =======================================
 
@@ -861,3 +830,170 @@ The slices, pulse and launch runs of the model place 8 equal slices side by side
 -----------------------------------------------------
 
 The phase_dly bench loads its cell with three slicers, and the strobe bench each of its four phases with three, all on the same clock and the same held inputs, so the three of a clock are the same circuit. A deck bench has no Python to write a weighted copy, so ``make cells`` now writes ``build/units.sp`` with strongarm_unit, the netlisted strongarm with its weight on every element (``tools/unit_cells.py``, section 24.1), and both benches place one unit of weight 3 for each clock. ``make cells`` rebuilds the copy whenever the netlisted strongarm changes, so it follows the schematic. Run side by side at tt, the phase_dly bench took 131 against 187 CPU s, with its 128 code delays within 0.01 ps of the bench with three slicers (range 131.469 against 131.479 ps, every other row figure the same), and the strobe bench took 81 against 108 CPU s with every printed figure the same (trimmed spacing error 0.273 ps over 12 edges). ``signoff sim signoff/segboostdq.toml BENCH --corner tt``, schematic. At ss_hot, ss_cold and ff_cold the phase_dly bench took 157, 149 and 127 CPU s and gave every row figure of the CI run of e3915c4, and the strobe bench took 77, 80 and 95 CPU s at ss_hot, ss_cold and ff_cold with trimmed spacing errors of 0.426, 0.086 and 0.231 ps, as in that run.
+
+     - Slot spread (ps), NAND4 / pulses
+     - Rise minus fall (ps), NAND4 / pulses
+   * - tt
+     - 3.85 / 0.91
+     - -1.95 / +0.03
+   * - ss_hot
+     - 6.03 / 1.17
+     - -3.99 / -0.69
+   * - ss_cold
+     - not run / 1.19
+     - not run / -0.10
+   * - ff_cold
+     - not run / 0.74
+     - not run / +0.29
+
+A rising MAIN edge still moves by up to 2.6 ps at ss_hot with the symbol four slots back, the one its own branch sent last. The qmux bench passes at all four corners with 0 errors in 48 UIs for MAIN and POST at both TAPEN values. Its MAIN to POST skew with TAPEN high (12 edges) is 1.74, 2.78, 2.39 and 1.17 ps at tt, ss_hot, ss_cold and ff_cold, against 0.07 to 0.32 ps with the NAND4 cell, since the two outputs see different histories. The pulse gate adds a stage, so the delay from the Q edge to MAIN is 20.6, 28.3, 26.0 and 16.3 ps, against 19.7 ps at ss_hot with the NAND4 cell; training takes the longer latency up in its phase codes. With ``tests/faults/qmux_post_polarity.patch`` made again on this cell, the bench on a patched copy gives 12 POST errors in 48 UIs with TAPEN high at tt and at ss_hot and none with TAPEN low. qmux timing decks at each corner, ``signoff sim signoff/segboostdq.toml qmux --corner C``, schematic.
+
+The pad's own split remains. With the pulse cell the driver transient at tt reads rising edges at +2.42 ps and falling ones at +4.20 ps (15 edges each), while the qmux outputs and the buses keep rise and fall within 0.2 to 1.2 ps. Two trims of qmux's output inverters were tried against it in copies of the driver transient at tt. A 3-fin pull-up put the rising bus edges 2.0 ps behind the falling ones and the pad's rising edges 1.72 ps behind its falling ones, with an edge spread of 6.31 ps and a slot skew of 2.18 ps. A 4-fin pull-down put them 1.41 ps behind, with 5.70 and 2.21 ps, against 1.78 ps ahead, 4.71 and 2.60 ps for the 4:3 inverter. Neither was kept, since each traded the slot figure for the class spread at tt alone, and the split at the other corners was not measured. Scratch copies of the driver transient at tt with the trained codes, schematic.
+
+25 4:1 slot skew
+================
+
+25.1 What separates the slots on the way to the pad
+---------------------------------------------------
+
+A copy of the driver transient at tt (trained codes of this run, the same as the CI run's) with probes on the clock buffer outputs, the ser2 outputs, the four qmux outputs, the four predriver buses and the TX pad timed every edge against the Q edge that opens its slot. The table below gives what each stage adds with the NAND4 cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage
+     - Finding
+   * - Clock buffers Q0..Q3
+     - Each Q rises within 0.53 to 0.66 ps of its complement's fall, and the four rises are 62.43 to 62.55 ps apart. Every clkbuf drives the same two qmux pins, so the clocks add at most 0.1 ps.
+   * - ser2 data against the retime latches
+     - The streams change 33.0 ps (at least 31.6 ps) before slot 0 opens, 94.6, 159.1 and 221.3 ps before slots 1 to 3. Latch 0 passes its data in 5 to 8 ps, so LATCH0 crosses half the supply 28 ps (31 ps at ss_hot) ahead of slot 0.
+   * - qmux outputs
+     - Rising MAIN left 15.8, 17.5, 18.7 and 19.5 ps after the Q edge of slots 0 to 3, and falling edges in the order of the slot that closes, 2.6 to 4.0 ps apart over the slots; rising edges 0.9 to 1.5 ps ahead of falling ones.
+   * - Predrivers
+     - The same order, 2.7 to 5.2 ps apart over the slots, rising edges 1.4 to 2.2 ps ahead.
+   * - Current stage inputs
+     - CMM, CML, CPM and CPL are the four qmux outputs, each loaded by one predriver and one cm_boost input alike, so they add no skew between slots.
+   * - TX pad
+     - Rising edges +1.47 ps and falling +4.98 ps from the mean boundary (15 edges each), slot skew 6.10 ps over 30 edges.
+
+The slots therefore part in qmux's output stage. The pad adds a rise and fall split of its own of about 2 ps, which, with two or three edges a class and a different mix of rising and falling edges in each slot, shows as slot skew even when the slots leave together. Scratch copies of the driver transient and a qmux timing deck (the qmux bench's clocks, data and predrivers, one more predriver on each output for the current stage's input), schematic.
+
+25.2 Clocked branches with three-high stacks
+--------------------------------------------
+
+A first cell gave each slot a clocked inverter on a shared node, its pull-down Q(q), data, Q(q-1) from the node down and its pull-up Q(q+2), data, Q(q+1), followed by an inverter (102 devices). With the data device at the rail instead of the middle, slot 0 left 3.8 ps after slot 3 in the qmux timing deck, because the stack's inner nodes had not settled from the late LATCH0; in the middle it left within 1.4 ps of the others at the bus at tt and 1.6 ps at ss_hot. The driver bench gave a slot skew of 1.90 ps and an edge spread of 3.31 ps at tt, but 5.63 and 12.72 ps at ss_hot with a level error of 5.03 mV, against 8.73 ps, 15.56 ps and 3.93 mV for the NAND4 cell. At ss_hot a rising MAIN edge moved by up to 6.6 ps with the symbols three and four slots back, because the opposite start device is on during the slot and hangs an inner node that still holds an older symbol on the shared node. At ss_hot MAIN's falling edges came 3.6 ps later than its rising ones, and a pull-up one fin wider turned that into 3.1 ps the other way. The operating point of the driver deck failed under KLU and under the default solver (gmin and source stepping and the transient ramp), and that of the lane deck too, where the NAND4 cell's converged in dynamic gmin stepping. The two-high cell of section 25.3 converges in the driver deck, so the many inner nodes between two off devices are the likely cause. The cell was not kept. ``signoff sim signoff/segboostdq.toml driver --corner tt`` and ``--corner ss_hot``, qmux timing decks at tt and ss_hot, schematic.
+
+25.3 Slot pulses and two-high branches
+--------------------------------------
+
+qmux now forms one pulse a slot, high while Q(q) and Q(q-1) are high, from a NAND2 whose opening input Q(q) sits next to its output, and an inverter. MAIN and POST each have four clocked inverters on one node, the pulse device at the node and the data device at the rail, and an output inverter (110 devices). Every slot has the same gates, loads and stack positions, and each Q pin drives two NAND2 inputs and the latches, 22 fins a cell against 28 before. In the driver deck the operating point converges in dynamic gmin stepping under KLU. The qmux timing deck gives the spread of the slot means at the predriver bus below, with rising and falling edges pooled, and the mean rising edge against the mean falling one.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ramp level ratio, clean / faulty
+     - Level codes left by the faulty training
+     - Training words, clean
+     - CPU s, clean / faulty
+   * - tt
+     - 0.9821 / 0.5015
+     - 56, 63, -63
+     - 9,370
+     - 288 / 198
+   * - ss_hot
+     - 0.9821 / 0.5655
+     - 57, 63, -63
+     - 7,726
+     - 283 / 228
+   * - ss_cold
+     - 0.9825 / 0.5399
+     - 58, 63, -63
+     - 7,726
+     - 310 / 236
+   * - ff_cold
+     - 0.9786 / 0.0974
+     - -9, 4, 63
+     - 8,000
+     - 322 / 240
+
+At ff_cold C2 went to +63 instead of -63, and level 2 ended 14 mV above level 1 at 0 C (454.8 against 440.5 mV), so the smallest step is a tenth of the mean. Block runs took 164 to 202 CPU s of each run, training and its scenarios 85 to 116 s clean and 24 to 32 s faulty. Both runs at tt were repeated on the committed change, the faulty one on a fresh copy patched from it, and gave the same figures in 325 and 229 CPU s, with sign-off reporting ramp_level_ratio_typical met at 0.9821 and missed at 0.5015.
+
+25.4 qmux bench with stopped clocks
+-----------------------------------
+
+The qmux bench started its four Q phases low and raised them from 200 ps on, a state that the running clocks never give. No slot pulse was then high, no branch drove MAIN_BAR or POST_BAR, and the operating point failed at ss_hot in gmin stepping, source stepping and the transient ramp, so no figure came out. The clocks now run from t = 0 with Q0 and Q3 high, and every edge from 75 ps on is where it was. The bench then gives 0 errors in 48 UIs at ss_hot and the same delays at tt to 0.1 ps. A 1-fin keeper on each output node would have found the point too, but it slowed the falling MAIN edge by 6 ps at tt (2 ps with nmos_sram and pmos_sram keepers) and put rise and fall 2.5 to 5.4 ps apart, so the cell has none. The nodes float whenever the Q clocks stop, which the lane's clocks never do. ``signoff sim signoff/segboostdq.toml qmux --corner ss_hot`` before and after, scratch copies of the bench with the keepers, schematic.
+
+25.5 Operating point of the transmit decks
+------------------------------------------
+
+With either clocked cell the KLU transient of the driver deck at tt failed in its operating point, and so did the default solver's, which went through gmin and source stepping into the transient ramp and was stopped after 20 CPU minutes. An operating point alone under KLU converged by source stepping, to the same logic levels on main_m, main_l, post_m and post_l as with the NAND4 cell, so the restart in ``spice.run_klu`` now tries it before the default solver and prints 1 where it served and 2 where the default solver was needed. With the pulse cell the driver deck at tt converges in KLU's own operating point, while the lane deck at tt needed the default solver (operating_point_retries 2) and at ss_hot converged in KLU's source stepping. The model bench at tt stopped in its launch run at 100 C, whose operating point failed under both solvers. Every stream of that run starts high with TAPEN low, so MAIN and POST start high, and with that as a ``.nodeset`` on the two outputs the default solver finds the point in dynamic gmin stepping; the launch and slots runs now carry it. The model bench at tt then gave no idle-exit error and a ramp level ratio of 0.9802, with 231 CPU s of block runs. Driver and lane benches at tt and ss_hot, model bench at tt, a copy of the launch deck at 100 C, schematic.
+
+25.6 Slot delays in the model
+-----------------------------
+
+The model gave every symbol the launch delay of slot 0, so its pattern eyes could not see the slot skew. A slots run now times the four slots at the pulse run's temperature: bench clocks through clkbuf into qmux, whose streams step with PRBS7 bits 88 to 151 as the ser2 stages step them, and MAIN through a predriver into 32 slice inputs. Each slot's delay is the mean of its rising and falling edges from its own Q edge (at least three of each), and the set holds each slot's delay against slot 0 in ``timing.slot_ps``. In the pattern eyes a symbol that leaves in slot q moves its steps by that amount. With the pulse cell the slots run gave 0, +0.04, -0.40 and +0.32 ps at tt, 0, +0.03, -0.64 and +0.46 ps at ss_hot, 0, -0.05, -0.59 and +0.44 ps at ss_cold and 0, +0.01, -0.25 and +0.21 ps at ff_cold, each over 30 edges, in 35 to 42 CPU s. The Plant that the controller trains on does not carry the slot delays yet. Lane bench at each corner, schematic.
+
+25.7 Transmit path and lane with the pulse cell
+-----------------------------------------------
+
+The table below gives the driver bench with the pulse cell against the NAND4 cell in the CI run of e3915c4 (``signoff sim signoff/segboostdq.toml driver --corner C``, schematic, trained codes). Every figure counts 30 edges in 12 classes and 36 symbols, and swing, level ratio and output impedance are met at every corner (399.4 to 441.1 mVpp, 0.982 to 0.990, 47.31 to 52.78 ohm).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Slot skew (ps), NAND4 / pulses
+     - Edge spread (ps), NAND4 / pulses
+     - Level error (mV), NAND4 / pulses
+     - ngspice CPU s, pulses
+   * - tt
+     - 6.10 / 2.60
+     - 10.59 / 4.71
+     - 2.71 / 3.01
+     - 350
+   * - ss_hot
+     - 8.73 / 5.04
+     - 15.56 / 10.48
+     - 3.93 / 5.42
+     - 375
+   * - ss_cold
+     - 7.43 / 4.58
+     - 13.25 / 7.91
+     - 3.31 / 2.97
+     - 444
+   * - ff_cold
+     - 8.00 / 2.72
+     - 14.35 / 9.73
+     - 2.93 / 3.85
+     - 482
+
+At the slow corners slot 0, which holds 6 rising edges and 1 falling one, reads 1.1 to 1.3 ps early and slot 1, with 1 rising and 8 falling, 3.5 to 3.7 ps late, while the qmux timing deck puts the slots within 1.2 ps at the bus. The slot figure there is the pad's level-dependent timing (9.46 ps of class spread at ss_hot with each slot's mean taken out) seen through each slot's mix of edges. The level error rose at tt, ss_hot and ff_cold and fell at ss_cold; its cause was not traced. The driver deck's operating point needed the default solver at ss_cold and ff_cold.
+
+The lane made no bit error in 254 bits at any corner. Its eyes are given below with those of the CI run of e3915c4 (``signoff sim signoff/segboostdq.toml lane --corner C``, schematic, codes trained on the model of each corner).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Eye widths 0, 1, 2 (UI), CI / pulses
+     - Eye heights 0, 1, 2 (mV), pulses
+     - Model's eye 1, energy, ngspice CPU s
+   * - tt
+     - 0.406, 0.516, 0.250 / 0.469, 0.516, 0.391
+     - 33.82, 37.77, 35.43
+     - 2.3 %, 0.2825 pJ/bit, 1,715
+   * - ss_hot
+     - 0.359, 0.406, 0.422 / 0.391, 0.453, 0.438
+     - 51.26, 47.22, 48.58
+     - 1.7 %, 0.2384 pJ/bit, 1,500
+   * - ss_cold
+     - 0.344, 0.453, 0.422 / 0.391, 0.469, 0.406
+     - 49.89, 52.25, 47.60
+     - 2.0 %, 0.2358 pJ/bit, 1,686
+   * - ff_cold
+     - 0.344, 0.422, 0.312 / 0.359, 0.422, 0.312
+     - 37.92, 36.82, 41.76
+     - 5.2 %, 0.3352 pJ/bit, 1,601
+
+The smallest eye is 0.391 UI at tt, ss_hot and ss_cold and 0.312 UI at ff_cold, so eye_width_margin (0.30 UI) is met at every corner. The lane's operating point needed the default solver at tt and ss_cold and converged under KLU at ss_hot and ff_cold; the ngspice CPU time includes those restarts. The block runs took 164 to 181 CPU s, the slots run among them. From each run's model set and trained codes, the model's pattern eyes with the slot delays are 0.484, 0.578 and 0.453 UI at tt, 0.375, 0.438 and 0.562 UI at ss_hot, 0.375, 0.500 and 0.547 UI at ss_cold and 0.328, 0.406 and 0.312 UI at ff_cold. The slot delays of this cell are within 1.1 ps, so they move the model's widths by at most 1/32 UI, and eye 2 at ss_cold stays 0.14 UI wider in the model than in the lane; that gap has another cause. Scratch evaluation of ``lanemodel.pattern_eyes`` on each run's set and codes, model.
