@@ -176,7 +176,7 @@ The swing, level ratio and impedance rows are met, and the settled-level error i
 
 The current stage's full scale misses 4.8 mA at the slow corners (4.79 mA at ss_hot, 4.59 mA at ss_cold), because its sink switches of 8 fins a LSB drop about 60 mV at full scale; it is listed. One branch's output resistance at full scale is 239 to 348 ohm, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly meets its rows at every corner. Its range is 123.0 ps at ff_cold against 100 ps, its largest step 1.35 ps at ss_hot against 2.5 ps, its smallest step 0.73 ps, and the clock edge at the slicer pins is 11.7 ps at ss_hot against 15 ps (the 6-bit cell gave 52 ps in the lane). The slicer aperture was not measured. The delay itself is long, 112 to 192 ps at code 0 and 174 to 273 ps at code 64, and at code 64 it moves by 25.3 ps from ss_cold to ss_hot, about 22 codes that phase tracking in refresh windows must follow, against the 11 ps of drift that the plan's 100 ps of range assumes. The code lines carry the varactors' channel charge on every clock edge, so they must be driven by stiff static outputs (the lane ties them to the supplies). A code change couples into the delay nodes and can disturb edges in flight, so a phase code should change only while that phase's decisions are not counted. The phase_dly bench gives each of its 128 codes one slot sized from the corner's own delays, 35.8 ns of transient at tt and 43.5 ns at ss_hot at a 1 ps step limit.
 
-strobe_rx is band-limited at 1.6 to 2.8 GHz instead of the plan's 6 GHz. That keeps its third harmonic below -22 dB, but leaves 51 mV of differential output at ss_hot.
+strobe_rx has three lightly degenerated stages, so that the quadrature network gets a large sine. Its differential output at 4 GHz is 268 mVpp at ss_hot and 608 mVpp at ff_cold, and its third harmonic stays below -21 dB at every corner (scratch runs of the noise_edges deck, schematic). Its bandwidth was not measured again.
 
 The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. Its description is in ``doc/channel.rst``.
 
@@ -240,8 +240,8 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - NMOS input pair of 10 lvt fins, NAND SR latch.
    * - strobe_rx
      - VDD VSS WCKT WCKC OUTP OUTN
-     - 9 + 15 R + 8 C
-     - POD termination split 25 + 25 ohm with the gate on the tap, two degenerated stages, four poles near 7 GHz. The -3 dB bandwidth is 1.6 to 2.8 GHz against the plan's 6 GHz. The third harmonic at 4 GHz stays below -22 dB at every corner run, and the differential output at 4 GHz is 51 mV at ss_hot.
+     - 13 + 16 R + 8 C
+     - POD termination split 25 + 25 ohm with the gate on the tap behind 250 ohm and 84 fF, three stages with 100 ohm of degeneration and 8 fF on each output. The third harmonic at 4 GHz stays below -21 dB at every corner, and the differential output at 4 GHz is 268 mVpp at ss_hot.
    * - strobe_qgen
      - VDD VSS INP INN P0 P1 P2 P3
      - 32 + 8 R + 8 C

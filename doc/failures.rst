@@ -799,3 +799,16 @@ The first edges run stopped after three strobe periods and took each node's swin
 -----------------------------------------------------
 
 The edges run traces the chain back from CK's last rise at VDD/2, but it times each node at the middle of its own swing. CK's swing ends a little above VDD, so its mid-swing lay above VDD/2 and was crossed after the time looked at, and the trace took CK's fall before it: the last stage was timed on the wrong edge and pulled by the wrong device. It was found in the phase_dly check of the datasheet's section 10.3. CK's rise is now looked for 5 ps past its VDD/2 crossing, with a test on a CK that swings to 0.72 V, and the model sets were made again. Scratch runs at tt, schematic.
+
+24 Sampling-clock jitter of the strobe path
+===========================================
+
+24.1 The strobe, not the coupling capacitor, was small at the limiter inputs
+----------------------------------------------------------------------------
+
+Section 23.3 put the small slope at strobe_qgen's limiter inputs down to the 5 fF coupling capacitor against the limiter's input capacitance. A transient of the noise_edges deck at tt with the strobe path's nodes probed showed otherwise: strobe_rx's output swung 44 mVpp on each line, the RC-CR nodes 26 to 28 mVpp, and the limiter inputs behind the 5 fF capacitors 26 to 29 mVpp, so the coupling passed nearly all of the sine. strobe_rx, with 700 and 800 ohm of degeneration and four poles, gave less than its input at 4 GHz (127 mVpp at the pad, half of it at the gate tap). A ``.noise`` breakdown at one limiter input showed that its noise came from the quadrature network's own 4 kohm resistors (0.58 mV of the 1 MHz to 100 GHz total from the CR arm's resistor alone), strobe_rx's 500 ohm output resistors, and the first limiter inverter with its self-bias resistor. That noise does not fall with a larger coupling capacitor, and the RC and CR arms keep their 90 degrees under any equal load, so only a larger sine could raise the slope against it. Scratch runs at tt, schematic.
+
+24.2 Gain before the quadrature network
+---------------------------------------
+
+strobe_rx now has a third stage like its second, every stage has 100 ohm of degeneration, the pole capacitors are 8 fF, and the gate tap's 1 kohm and 21 fF are 250 ohm and 84 fF, which keep the pole near 7 GHz at a quarter of the noise. The output resistors R14 and R15 are the third stage's loads. The limiter inputs now swing about 134 mVpp at tt, and sigma_t is 0.66, 1.16, 0.78 and 0.75 ps at tt, ss_hot, ss_cold and ff_cold, against 2.10, 3.93, 2.54 and 1.92 ps (``tools/model_sets.py``, schematic block runs, model). The third harmonic at strobe_rx's output stays below -21 dB, and the supply current of strobe_rx and strobe_qgen rises from 4.36 to 4.80 mA at tt. Two other changes were run and dropped. A self-biased inverter amplifier at strobe_rx's output raised the swing fourfold, but its own wideband noise doubled the noise at the limiter inputs, and sigma_t at tt stayed at 1.8 to 2.1 ps. A quadrature network of 2 kohm and 20 fF, with or without 20 fF coupling capacitors, loaded strobe_rx so much that sigma_t at ss_hot rose from 1.24 to 1.32 and 1.38 ps. At ss_hot the lag arms stay the weakest, at 0.89 mV/ps against 1.30 mV/ps for the lead arms. In a run with a 300 ohm output resistor still in place, the lag resistor alone gave 0.50 mV of the 0.98 mV of noise at a lag arm's limiter input over 1 MHz to 100 GHz. Scratch runs of the five noise runs at each corner with edited netlists, schematic.
