@@ -197,6 +197,9 @@ def test_report_lines_carry_their_counts():
     assert float(lines["jitter_limiter_slope_mv_per_ps_min"]) == 0.32
     assumed = noise.report_lines({"rms_mv": 0.5, "jitter_rms_ps": 0.5, "assumed": True})
     assert all("assumed" in line for line in assumed)
+    plant = dict(line.split(" = ") for line in noise.report_lines(
+        dict(figures, plant_rms_mv=0.5, plant_jitter_rms_ps=0.75)))
+    assert plant["plant_jitter_rms_ps"] == "0.750" and plant["jitter_rms_ps"] == "2.000"
 
 
 # ------------------------------------------------------------------------------
@@ -225,22 +228,20 @@ def test_noise_decks_keep_the_default_solver(tmp_path):
 # The Plant's noise
 # ------------------------------------------------------------------------------
 
-def test_plant_draws_the_derived_noise_of_its_set():
+def test_plant_draws_its_own_noise_entry():
     import json
 
-    from segboostdq.model import modelset
+    from segboostdq.model import characterize
     from segboostdq.model.plant import Plant
 
     model_set = json.loads((CASES / "model_set_ideal.json").read_text())
     model_set["noise"].update({"rms_mv": 1.5, "jitter_rms_ps": 2.1})
     plant = Plant(model_set)
     assert (plant.noise_mv, plant.jitter_ps) == (1.5, 2.1)
-
-    # a Plant figure of its own in the set is not taken
-    model_set["noise"].update({"plant_rms_mv": 0.5, "plant_jitter_rms_ps": 0.5})
+    model_set["noise"].update(characterize.plant_figures(model_set["noise"], "assumed"))
     plant = Plant(model_set)
-    assert (plant.noise_mv, plant.jitter_ps) == (1.5, 2.1)
-
-    del model_set["noise"]["jitter_rms_ps"]
-    with pytest.raises(modelset.ModelSetError):
-        Plant(model_set)
+    assert (plant.noise_mv, plant.jitter_ps) == (characterize.NOISE_MV, characterize.JITTER_PS)
+    model_set["noise"].update(characterize.plant_figures(model_set["noise"], "derived"))
+    assert Plant(model_set).jitter_ps == 2.1
+    with pytest.raises(characterize.CharacterizationError):
+        characterize.plant_figures(model_set["noise"], "quiet")

@@ -591,10 +591,14 @@ def characterize(corner, count, r_drv, r_term, ref_v):
 
 def report_lines(figures):
     """Bench lines of a model set's noise entry, each figure beside its count."""
+    plant = []
+    if "plant_rms_mv" in figures:
+        plant = [f"plant_noise_rms_mv = {figures['plant_rms_mv']:.3f}",
+                 f"plant_jitter_rms_ps = {figures['plant_jitter_rms_ps']:.3f}"]
     if figures.get("assumed"):
         return [f"noise_rms_mv_assumed = {figures['rms_mv']:.3f}",
-                f"jitter_rms_ps_assumed = {figures['jitter_rms_ps']:.3f}"]
-    return [f"noise_rms_mv = {figures['rms_mv']:.3f}",
+                f"jitter_rms_ps_assumed = {figures['jitter_rms_ps']:.3f}"] + plant
+    return plant + [f"noise_rms_mv = {figures['rms_mv']:.3f}",
             f"noise_pad_mv = {figures['pad_mv']:.3f}",
             f"noise_slicer_mv = {figures['slicer_mv']:.3f}",
             f"noise_slicer_window_ps = {figures['integration_ps']:.2f}",

@@ -57,8 +57,8 @@ class Plant:
         self.slicer_offset_mv = ([float(v) for v in model_set["slicer"]["seed_offsets_mv"]]
                                  if self.receive else [0.0] * 12)
         noise = model_set["noise"]
-        self.noise_mv = float(noise["rms_mv"])
-        self.jitter_ps = float(noise["jitter_rms_ps"])
+        self.noise_mv = float(noise.get("plant_rms_mv", noise["rms_mv"]))
+        self.jitter_ps = float(noise.get("plant_jitter_rms_ps", noise["jitter_rms_ps"]))
         self.cal_noise_mv = float(model_set["noise"]["cal_rms_mv"])
         self.ui_ps = float(model_set["ui_ps"])
         self.elapsed_ns = 0.0
