@@ -1228,7 +1228,7 @@ The jitter of each phase has a linear part and a switching part, added in power,
      - 15.1
      - 11.7
 
-The model bench prints these figures beside their counts (61 noise points, four phases, 17 edges). At tt and ss_hot it gave the same sigma_v and sigma_t as the table, and an error-rate estimate of the worst eye of 1e-20.9 and 1e-15.7 (1e-6.2 and 1e-4.8 with the two-stage strobe_rx). With the Plant drawing these derived figures, it met its idle exit (no error in 7,840 bits), ramp and training rows at both corners, in 212 and 207 CPU s of block runs (``signoff sim signoff/segboostdq.toml model --corner tt`` and ``--corner ss_hot``, schematic block runs, model).
+The model bench prints these figures beside their counts (61 noise points, four phases, 17 edges). At tt and ss_hot it gave the same sigma_v and sigma_t as the table, and an error-rate estimate of the worst eye of 1e-20.9 and 1e-15.7 (1e-6.2 and 1e-4.8 with the two-stage strobe_rx). With the Plant drawing these derived figures, it met its idle exit (no error in 7,840 bits), ramp and training rows at both corners, in 212 and 207 CPU s of block runs, and with the assumed values, as committed, it met them as well (``signoff sim signoff/segboostdq.toml model --corner tt`` and ``--corner ss_hot``, schematic block runs, model).
 
 The strongarm gives nearly all of sigma_v. The limiter inputs of strobe_qgen still give most of sigma_t. strobe_rx's three stages bring the sine there to 152 to 176 mVpp at tt and 88 to 92 mVpp at ss_hot, and the lag arms at ss_hot, with the lowest slope, set the worst phase (Failures, section 24). The cal comparator's noise is still the model's assumption of 0.3 mV rms, and the slicers' default offsets are drawn with the assumed spread of 6.7 mV (15 mV over the square root of the input pair's 10 fins, times the square root of 2). A model set of the transmit part alone, as the driver bench makes, keeps the assumed 0.5 mV and 0.5 ps, marks them assumed and gives no error rate. The logic bench's case ``refresh_idle_outward`` sets its own 4 ps of jitter as a stress and keeps it.
 
