@@ -30,11 +30,11 @@ T {lower half} 960 40 0 0 0.15 0.15 {}
 C {res.sym} 1200 60 0 0 {name=R12 value='250*rscale' m=1}
 C {lab_pin.sym} 1200 30 0 0 {name=l9 lab=TAPT}
 C {lab_pin.sym} 1200 90 0 0 {name=l10 lab=GATET}
-T {250 ohm, a quarter of the noise density of 1 kohm} 1260 40 0 0 0.15 0.15 {}
+T {250 ohm, a quarter of the noise power of 1 kohm} 1260 40 0 0 0.15 0.15 {}
 C {capa.sym} 1500 60 0 0 {name=C5 value='84f*cscale' m=1}
 C {lab_pin.sym} 1500 30 0 0 {name=l11 lab=GATET}
 C {lab_pin.sym} 1500 90 0 0 {name=l12 lab=VSS}
-T {84 fF keeps the pole near 7 GHz at a quarter of the kT/C noise} 1560 40 0 0 0.15 0.15 {}
+T {84 fF, the same RC as 1 kohm and 21 fF} 1560 40 0 0 0.15 0.15 {}
 C {res.sym} 0 260 0 0 {name=R13 value='250*rscale' m=1}
 C {lab_pin.sym} 0 230 0 0 {name=l13 lab=TAPC}
 C {lab_pin.sym} 0 290 0 0 {name=l14 lab=GATEC}

@@ -241,7 +241,7 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
    * - strobe_rx
      - VDD VSS WCKT WCKC OUTP OUTN
      - 13 + 16 R + 8 C
-     - POD termination split 25 + 25 ohm with the gate on the tap behind 250 ohm and 84 fF, three stages with 100 ohm of degeneration and 8 fF on each output. The third harmonic at 4 GHz stays below -21 dB at every corner, and the differential output at 4 GHz is 268 mVpp at ss_hot.
+     - POD termination split 25 + 25 ohm with the gate on the tap behind 250 ohm and 84 fF (the RC of the former 1 kohm and 21 fF), three stages with 100 ohm of degeneration and 8 fF on each output. The third harmonic at 4 GHz stays below -21 dB at every corner, and the differential output at 4 GHz is 268 mVpp at ss_hot.
    * - strobe_qgen
      - VDD VSS INP INN P0 P1 P2 P3
      - 32 + 8 R + 8 C
