@@ -811,7 +811,7 @@ Section 23.3 put the small slope at strobe_qgen's limiter inputs down to the 5 f
 24.2 Gain before the quadrature network
 ---------------------------------------
 
-strobe_rx now has a third stage like its second, every stage has 100 ohm of degeneration, the pole capacitors are 8 fF, and the gate tap's 1 kohm and 21 fF are 250 ohm and 84 fF, the same RC at a quarter of the resistor's noise power. The output resistors R14 and R15 are the third stage's loads. The limiter inputs now swing 152 to 176 mVpp at tt and 88 to 92 mVpp at ss_hot, and sigma_t is 0.66, 1.16, 0.78 and 0.75 ps at tt, ss_hot, ss_cold and ff_cold, against 2.10, 3.93, 2.54 and 1.92 ps (``tools/model_sets.py``, schematic block runs, model). The third harmonic at strobe_rx's output stays below -21 dB, and the supply current of strobe_rx and strobe_qgen rises from 4.36 to 4.80 mA at tt. The strobe bench still meets its rows, but with less margin: the trimmed spacing error is 0.62, 1.17, 1.69 and 0.48 ps at tt, ss_hot, ss_cold and ff_cold against 2.3 ps, over 12 edges each, where the CI run of e3915c4 gave 0.27, 0.43, 0.09 and 0.23 ps, and the spacing before trim is up to 13.0 ps at ff_cold (``signoff sim signoff/segboostdq.toml strobe``, schematic, 113 CPU s at tt). Two other changes were run and dropped. A self-biased inverter amplifier at strobe_rx's output raised its swing four- to sixfold, but its own wideband noise doubled the noise at the limiter inputs, and sigma_t at tt stayed at 1.8 to 2.1 ps. A quadrature network of 2 kohm and 20 fF, with or without 20 fF coupling capacitors, loaded strobe_rx so much that sigma_t at ss_hot rose from 1.24 to 1.32 and 1.38 ps. At ss_hot the lag arms stay the weakest, at 0.89 mV/ps against 1.30 mV/ps for the lead arms. In a run with a 300 ohm output resistor still in place, the lag resistor alone gave 0.50 mV of the 0.98 mV of noise at a lag arm's limiter input over 1 MHz to 100 GHz. Scratch runs of the five noise runs at each corner with edited netlists, schematic.
+strobe_rx now has a third stage like its second, every stage has 100 ohm of degeneration, the pole capacitors are 8 fF, and the gate tap's 1 kohm and 21 fF are 250 ohm and 84 fF, the same RC at a quarter of the resistor's noise power. The output resistors R14 and R15 are the third stage's loads. The limiter inputs now swing 152 to 176 mVpp at tt and 88 to 92 mVpp at ss_hot, and sigma_t is 0.66, 1.16, 0.78 and 0.75 ps at tt, ss_hot, ss_cold and ff_cold, against 2.10, 3.93, 2.54 and 1.92 ps (``tools/model_sets.py``, schematic block runs, model). The third harmonic at strobe_rx's output stays below -21 dB, and the supply current of strobe_rx and strobe_qgen rises from 4.36 to 4.80 mA at tt. The strobe bench still meets its rows, but with less margin: the trimmed spacing error is 0.62, 1.17, 1.69 and 0.48 ps at tt, ss_hot, ss_cold and ff_cold against 2.3 ps, over 12 edges each, where the CI run of e3915c4 gave 0.27, 0.43, 0.09 and 0.23 ps, and the spacing error before trim is up to 13.0 ps at ff_cold (``signoff sim signoff/segboostdq.toml strobe``, schematic, 113 CPU s at tt). Two other changes were run and dropped. A self-biased inverter amplifier at strobe_rx's output raised its swing four- to sixfold, but its own wideband noise doubled the noise at the limiter inputs, and sigma_t at tt stayed at 1.8 to 2.1 ps. A quadrature network of 2 kohm and 20 fF, with or without 20 fF coupling capacitors, loaded strobe_rx so much that sigma_t at ss_hot rose from 1.24 to 1.32 and 1.38 ps. At ss_hot the lag arms stay the weakest, at 0.89 mV/ps against 1.30 mV/ps for the lead arms. In a run with a 300 ohm output resistor still in place, the lag resistor alone gave 0.50 mV of the 0.98 mV of noise at a lag arm's limiter input over 1 MHz to 100 GHz. Scratch runs of the five noise runs at each corner with edited netlists, schematic.
 
 24.3 The Plant on the derived figures still fails two logic cases
 -----------------------------------------------------------------
