@@ -997,3 +997,23 @@ The lane made no bit error in 254 bits at any corner. Its eyes are given below w
      - 5.2 %, 0.3352 pJ/bit, 1,601
 
 The smallest eye is 0.391 UI at tt, ss_hot and ss_cold and 0.312 UI at ff_cold, so eye_width_margin (0.30 UI) is met at every corner. The lane's operating point needed the default solver at tt and ss_cold and converged under KLU at ss_hot and ff_cold; the ngspice CPU time includes those restarts. The block runs took 164 to 181 CPU s, the slots run among them. From each run's model set and trained codes, the model's pattern eyes with the slot delays are 0.484, 0.578 and 0.453 UI at tt, 0.375, 0.438 and 0.562 UI at ss_hot, 0.375, 0.500 and 0.547 UI at ss_cold and 0.328, 0.406 and 0.312 UI at ff_cold. The slot delays of this cell are within 1.1 ps, so they move the model's widths by at most 1/32 UI, and eye 2 at ss_cold stays 0.14 UI wider in the model than in the lane; that gap has another cause. Scratch evaluation of ``lanemodel.pattern_eyes`` on each run's set and codes, model.
+
+The edges run traces the chain back from CK's last rise at VDD/2, but it times each node at the middle of its own swing. CK's swing ends a little above VDD, so its mid-swing lay above VDD/2 and was crossed after the time looked at, and the trace took CK's fall before it: the last stage was timed on the wrong edge and pulled by the wrong device. It was found in the phase_dly check of the datasheet's section 10.3. CK's rise is now looked for 5 ps past its VDD/2 crossing, with a test on a CK that swings to 0.72 V, and the model sets were made again. Scratch runs at tt, schematic.
+
+26 Sampling-clock jitter of the strobe path
+===========================================
+
+26.1 The strobe, not the coupling capacitor, was small at the limiter inputs
+----------------------------------------------------------------------------
+
+Section 23.3 put the small slope at strobe_qgen's limiter inputs down to the 5 fF coupling capacitor against the limiter's input capacitance. A transient of the noise_edges deck at tt with the strobe path's nodes probed showed otherwise: strobe_rx's output swung 44 mVpp on each line, the RC-CR nodes 26 to 28 mVpp, and the limiter inputs behind the 5 fF capacitors 26 to 29 mVpp, so the coupling passed nearly all of the sine. strobe_rx, with 700 and 800 ohm of degeneration and four poles, gave less than its input at 4 GHz (127 mVpp at the pad, half of it at the gate tap). A ``.noise`` breakdown at one limiter input showed that its noise came from the quadrature network's own 4 kohm resistors (0.58 mV of the 1 MHz to 100 GHz total from the CR arm's resistor alone), strobe_rx's 500 ohm output resistors, and the first limiter inverter with its self-bias resistor. That noise does not fall with a larger coupling capacitor, and the RC and CR arms keep their 90 degrees under any equal load, so only a larger sine could raise the slope against it. Scratch runs at tt, schematic.
+
+26.2 Gain before the quadrature network
+---------------------------------------
+
+strobe_rx now has a third stage like its second, every stage has 100 ohm of degeneration, the pole capacitors are 8 fF, and the gate tap's 1 kohm and 21 fF are 250 ohm and 84 fF, the same RC at a quarter of the resistor's noise power. The output resistors R14 and R15 are the third stage's loads. The limiter inputs now swing 152 to 176 mVpp at tt and 88 to 92 mVpp at ss_hot, and sigma_t is 0.66, 1.16, 0.78 and 0.75 ps at tt, ss_hot, ss_cold and ff_cold, against 2.10, 3.93, 2.54 and 1.92 ps (``tools/model_sets.py``, schematic block runs, model). The third harmonic at strobe_rx's output stays below -21 dB, and the supply current of strobe_rx and strobe_qgen rises from 4.36 to 4.80 mA at tt. The strobe bench still meets its rows, but with less margin: the trimmed spacing error is 0.62, 1.17, 1.69 and 0.48 ps at tt, ss_hot, ss_cold and ff_cold against 2.3 ps, over 12 edges each, where the CI run of e3915c4 gave 0.27, 0.43, 0.09 and 0.23 ps, and the spacing error before trim is up to 13.0 ps at ff_cold (``signoff sim signoff/segboostdq.toml strobe``, schematic, 113 CPU s at tt). Two other changes were run and dropped. A self-biased inverter amplifier at strobe_rx's output raised its swing four- to sixfold, but its own wideband noise doubled the noise at the limiter inputs, and sigma_t at tt stayed at 1.8 to 2.1 ps. A quadrature network of 2 kohm and 20 fF, with or without 20 fF coupling capacitors, loaded strobe_rx so much that sigma_t at ss_hot rose from 1.24 to 1.32 and 1.38 ps. At ss_hot the lag arms stay the weakest, at 0.89 mV/ps against 1.30 mV/ps for the lead arms. In a run with a 300 ohm output resistor still in place, the lag resistor alone gave 0.50 mV of the 0.98 mV of noise at a lag arm's limiter input over 1 MHz to 100 GHz. Scratch runs of the five noise runs at each corner with edited netlists, schematic.
+
+26.3 The Plant on the derived figures still fails two logic cases
+-----------------------------------------------------------------
+
+With the three-stage strobe_rx the Plant was given the derived figures of its set (1.50 mV and 0.66 ps at tt, 1.67 mV and 1.16 ps at ss_hot) with no assumed values left in the product. The model bench met every row at tt and ss_hot: no error in 7,840 bits after idle exit, ramp level ratio 0.984 and 0.974, no cal-fail in training (``signoff sim signoff/segboostdq.toml model --corner tt`` and ``--corner ss_hot``, schematic block runs, model, 330 and 308 CPU s). The logic bench on model sets regenerated that way failed 2 of its 18 cases (``signoff sim signoff/segboostdq.toml logic``, 431 CPU s). In refresh_idle_outward, the phase_outward check found that the windows under the case's 4 ps jitter stress kept their lengths (926 to 930 words), so no phase searched outward. In ramp_0_100c the traffic made 1 error in 14,784 decisions over the ramp, against 113 with the two-stage strobe_rx. Run with one derived figure at a time on scratch copies of those sets, the derived sigma_v with 0.5 ps passed all 18 cases, and the derived sigma_t with 0.5 mV failed refresh_idle_outward in the same way (windows of 926 to 930 words) while ramp_0_100c passed (376 and 370 CPU s). Why the case's 4 ps stress no longer forces an outward search once the Plant carries the derived jitter was not found in this part. The Plant therefore keeps the assumed 0.5 mV and 0.5 ps, and the model sets were made again with them. On those sets the logic bench passed all 18 cases (356 CPU s), and the model bench met its rows at tt and ss_hot (ramp level ratio 0.966 and 0.974, 301 and 254 CPU s).

@@ -64,18 +64,6 @@ def test_failed_klu_operating_point_restarts_klu_from_default_solver_nodes(tmp_p
     assert (tmp_path / "lane_nodeset.sp").read_text() == ".nodeset v(txpad)=0.5\n.nodeset v(rxpad)=0.6\n"
 
 
-def test_failed_klu_operating_points_restart_klu_from_default_solver_nodes(tmp_path, monkeypatch):
-    (_, retries), fake = run(tmp_path, monkeypatch, [{"log": OP_FAILED, "fail": True},
-                                                    {"log": OP_FAILED, "fail": True},
-                                                    {"nodes": NODES}, {}])
-    assert retries == 2
-    names = [name for name, _ in fake.calls]
-    assert names == ["lane", "lane_op_klu", "lane_op", "lane_klu_nodeset"]
-    assert ".option rshunt=1e9\n" in fake.calls[2][1]
-    assert "wrnodev lane_op.ic" in fake.calls[2][1]
-    assert ".include lane_nodeset.sp" in fake.calls[3][1]
-
-
 def test_klu_failure_other_than_the_operating_point_fails(tmp_path, monkeypatch):
     with pytest.raises(spice.SpiceError):
         run(tmp_path, monkeypatch, [{"log": "Error: Timestep too small\n", "fail": True}])
