@@ -2,15 +2,7 @@
 # ------------------------------------------------------------------------------
 # driver.py  transmit path: edge timing, level linearity, DC levels
 # ------------------------------------------------------------------------------
-"""Run the transmit path at one corner and print its linearity figures.
-
-Sign-off calls this as a command bench with the transmit cells in `cell`.
-A PRBS7 transient from the ser2 stages through the pad into the channel,
-far end terminated, gives the edge spread, the level error and the slot
-skew at the TX pad. DC decks give the swing, level ratio and output
-impedance with the codes that the controller's training on the model of
-this corner found.
-"""
+"""Transmit path at one corner: levels, impedance and edge timing at the TX pad."""
 
 import argparse
 import pathlib

@@ -2,17 +2,7 @@
 # ------------------------------------------------------------------------------
 # lane.py  transistor lane: PRBS7 through pads and channel
 # ------------------------------------------------------------------------------
-"""Train the lane on the model at one corner, run the transistor lane with
-the codes the controller found, and compare its slicer decisions.
-
-Sign-off calls this as a command bench with every leaf cell in `cell`; the
-corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST. The
-blocks are characterized at the corner, the RTL trains on the model built
-from them, and the transistor lane runs with the trained codes. It prints
-bit_errors, bits_compared, the far-pad eyes, energy_pj_per_bit and the
-model's error on the middle eye. The waveform file is removed after the
-figures unless SEGBOOSTDQ_KEEP_WAVES=1.
-"""
+"""Transistor lane at one corner with the codes trained on the model."""
 
 import argparse
 import os
@@ -65,6 +55,7 @@ def main():
         print(f"error: {error}", file=sys.stderr)
         return 1
     finally:
+        # waveforms are large; SEGBOOSTDQ_KEEP_WAVES=1 keeps them for the eye plot
         target = pathlib.Path(folder) / data_file
         if target.exists() and os.environ.get("SEGBOOSTDQ_KEEP_WAVES") != "1":
             target.unlink()

@@ -2,12 +2,7 @@
 # ------------------------------------------------------------------------------
 # model.py  lane model at one corner, with training
 # ------------------------------------------------------------------------------
-"""Characterize the blocks at one corner, build the lane model, and run the
-controller's training on it with idle exit and a 0 to 100 C ramp.
-
-Sign-off calls this as a command bench with every block in `cell`; the
-corner comes from $SIGNOFF_HEADER and the cells from $SIGNOFF_NETLIST.
-"""
+"""Lane model at one corner: training, idle exit and a 0 to 100 C ramp."""
 
 import json
 import math

@@ -69,6 +69,13 @@ def instance(name, cell, ports, nets):
     return wrap(name, [nets[port] for port in ports] + [cell])
 
 
+def qmux_started_high(ports, vdd, data):
+    nets = {"VDD": "vdd_ip", "VSS": "0", "Q0": "q0", "Q1": "q1", "Q2": "q2", "Q3": "q3", "TAPEN": "0",
+            "MAIN": "main", "POST": "post"}
+    nets.update({f"D{q}": net for q, net in enumerate(data)})
+    return [f".nodeset v(main)={vdd:g} v(post)={vdd:g}", instance("xqmux", "qmux", ports["qmux"], nets)]
+
+
 def boost_nets(ports, branch, high="vdd_ip", low="0"):
     """Code nets of cm_boost for branch codes B0..B2, on the unary-branch cell
     (B ports) or on the level-code cell (C ports, C(s) = sum of branches on)."""
@@ -321,11 +328,7 @@ def launch_deck(header, netlist, ports, vdd, stop_ps, data_file):
     # Every stream starts high with TAPEN low, so MAIN and POST start high.
     # Without the hint the operating point with qmux's clocked branches
     # failed at tt and 100 C under KLU and under the default solver.
-    lines.append(f".nodeset v(main)={vdd:g} v(post)={vdd:g}")
-    lines.append(instance("xqmux", "qmux", ports["qmux"],
-                          {"VDD": "vdd_ip", "VSS": "0", "Q0": "q0", "Q1": "q1", "Q2": "q2", "Q3": "q3",
-                           "TAPEN": "0", "D0": "d0", "D1": "vdd_ip", "D2": "vdd_ip", "D3": "vdd_ip",
-                           "MAIN": "main", "POST": "post"}))
+    lines += qmux_started_high(ports, vdd, ("d0", "vdd_ip", "vdd_ip", "vdd_ip"))
     lines.append(instance("xpre", "predrv", ports["predrv"], {"VDD": "vdd_ip", "VSS": "0", "A": "main", "Y": "mm"}))
     lines.append(instance("xprep", "predrv", ports["predrv"], {"VDD": "vdd_ip", "VSS": "0", "A": "post", "Y": "pm"}))
     lines.append(f"Cbus mm 0 '{32 - SWITCHED_SLICES}*cslice_d*cscale'")
@@ -385,11 +388,7 @@ def slot_deck(header, netlist, ports, vdd, data_file):
         lines.append(f"xd{q}buf VBENCH 0 d{q}src d{q} bench_buf")
 
     # settling frames high, so MAIN and POST start high, as in the launch run
-    lines.append(f".nodeset v(main)={vdd:g} v(post)={vdd:g}")
-    lines.append(instance("xqmux", "qmux", ports["qmux"],
-                          {"VDD": "vdd_ip", "VSS": "0", "Q0": "q0", "Q1": "q1", "Q2": "q2", "Q3": "q3",
-                           "TAPEN": "0", "D0": "d0", "D1": "d1", "D2": "d2", "D3": "d3",
-                           "MAIN": "main", "POST": "post"}))
+    lines += qmux_started_high(ports, vdd, ("d0", "d1", "d2", "d3"))
 
     # MAIN drives a predriver into a bus of 32 slice inputs, and the current
     # stage's input, whose first inverter is the predriver's.

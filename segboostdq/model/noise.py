@@ -380,6 +380,15 @@ def limiter_inputs(body):
     return inputs
 
 
+def strobe_cells(ports):
+    return [decks.instance("xstrobe", "strobe_rx", ports["strobe_rx"],
+                           {"VDD": "vdd_ip", "VSS": "0", "WCKT": "WCKT", "WCKC": "WCKC",
+                            "OUTP": "wck_p", "OUTN": "wck_n"}),
+            decks.instance("xqgen", "strobe_qgen", ports["strobe_qgen"],
+                           {"VDD": "vdd_ip", "VSS": "0", "INP": "wck_p", "INN": "wck_n",
+                            "P0": "ph0", "P1": "ph1", "P2": "ph2", "P3": "ph3"})]
+
+
 def strobe_deck(header, netlist, ports, vdd, data_files):
     """.noise of the linear strobe path at each limiter input: trace,
     strobe_rx and the RC-CR network of strobe_qgen at their operating point."""
@@ -388,12 +397,7 @@ def strobe_deck(header, netlist, ports, vdd, data_files):
     inputs = limiter_inputs(subcircuit(cell_text(netlist), "strobe_qgen"))
     lines = preamble("segboostdq model strobe noise", header, netlist, channel=True)
     lines += strobe_front(vdd, dc=True)
-    lines += [decks.instance("xstrobe", "strobe_rx", ports["strobe_rx"],
-                             {"VDD": "vdd_ip", "VSS": "0", "WCKT": "WCKT", "WCKC": "WCKC",
-                              "OUTP": "wck_p", "OUTN": "wck_n"}),
-              decks.instance("xqgen", "strobe_qgen", ports["strobe_qgen"],
-                             {"VDD": "vdd_ip", "VSS": "0", "INP": "wck_p", "INN": "wck_n",
-                              "P0": "ph0", "P1": "ph1", "P2": "ph2", "P3": "ph3"})]
+    lines += strobe_cells(ports)
     control = [".control", "set noaskquit", "set wr_singlescale", "set wr_vecnames", "op"]
     for q, node in enumerate(inputs):
         control += [f"echo bias{q} = $&v(xqgen.{node.lower()})"]
@@ -417,12 +421,7 @@ def edges_deck(header, netlist, ports, vdd, data_file, frames=4):
     lines = preamble("segboostdq model clock edges", header, netlist, channel=True)
     lines[-2] = decks.SOLVER
     lines += strobe_front(vdd)
-    lines += [decks.instance("xstrobe", "strobe_rx", ports["strobe_rx"],
-                             {"VDD": "vdd_ip", "VSS": "0", "WCKT": "WCKT", "WCKC": "WCKC",
-                              "OUTP": "wck_p", "OUTN": "wck_n"}),
-              decks.instance("xqgen", "strobe_qgen", ports["strobe_qgen"],
-                             {"VDD": "vdd_ip", "VSS": "0", "INP": "wck_p", "INN": "wck_n",
-                              "P0": "ph0", "P1": "ph1", "P2": "ph2", "P3": "ph3"})]
+    lines += strobe_cells(ports)
     middle = 1 << (bits - 1)
     nets = {"VDD": "vdd_ip", "VSS": "0", "A": "ph0", "Y": "cks"}
     nets.update({f"T{b}": ("vdd_ip" if (middle >> b) & 1 else "0") for b in range(bits)})
