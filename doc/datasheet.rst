@@ -176,7 +176,7 @@ The swing, level ratio and impedance rows are met, and the settled-level error i
 
 The current stage's full scale misses 4.8 mA at the slow corners (4.79 mA at ss_hot, 4.59 mA at ss_cold), because its sink switches of 8 fins a LSB drop about 60 mV at full scale; it is listed. One branch's output resistance at full scale is 239 to 348 ohm, lower than the plan's 0.7 kohm, so the pull-down ZQ offset must be taken from these figures. phase_dly meets its rows at every corner. Its range is 123.0 ps at ff_cold against 100 ps, its largest step 1.35 ps at ss_hot against 2.5 ps, its smallest step 0.73 ps, and the clock edge at the slicer pins is 11.7 ps at ss_hot against 15 ps (the 6-bit cell gave 52 ps in the lane). The slicer aperture was not measured. The delay itself is long, 112 to 192 ps at code 0 and 174 to 273 ps at code 64, and at code 64 it moves by 25.3 ps from ss_cold to ss_hot, about 22 codes that phase tracking in refresh windows must follow, against the 11 ps of drift that the plan's 100 ps of range assumes. The code lines carry the varactors' channel charge on every clock edge, so they must be driven by stiff static outputs (the lane ties them to the supplies). A code change couples into the delay nodes and can disturb edges in flight, so a phase code should change only while that phase's decisions are not counted. The phase_dly bench gives each of its 128 codes one slot sized from the corner's own delays, 35.8 ns of transient at tt and 43.5 ns at ss_hot at a 1 ps step limit.
 
-strobe_rx has three lightly degenerated stages, so that the quadrature network gets a large sine. Its differential output at 4 GHz is 268 mVpp at ss_hot and 608 mVpp at ff_cold, and its third harmonic stays below -21 dB at every corner (scratch runs of the noise_edges deck, schematic). Its bandwidth was not measured again.
+strobe_rx is band-limited at 1.6 to 2.8 GHz instead of the plan's 6 GHz. That keeps its third harmonic below -22 dB, but leaves 51 mV of differential output at ss_hot.
 
 The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. Its description is in ``doc/channel.rst``.
 
@@ -240,8 +240,8 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - NMOS input pair of 10 lvt fins, NAND SR latch.
    * - strobe_rx
      - VDD VSS WCKT WCKC OUTP OUTN
-     - 13 + 16 R + 8 C
-     - POD termination split 25 + 25 ohm with the gate on the tap behind 250 ohm and 84 fF (the RC of the former 1 kohm and 21 fF), three stages with 100 ohm of degeneration and 8 fF on each output. The third harmonic at 4 GHz stays below -21 dB at every corner, and the differential output at 4 GHz is 268 mVpp at ss_hot.
+     - 9 + 15 R + 8 C
+     - POD termination split 25 + 25 ohm with the gate on the tap, two degenerated stages, four poles near 7 GHz. The -3 dB bandwidth is 1.6 to 2.8 GHz against the plan's 6 GHz. The third harmonic at 4 GHz stays below -22 dB at every corner run, and the differential output at 4 GHz is 51 mV at ss_hot.
    * - strobe_qgen
      - VDD VSS INP INN P0 P1 P2 P3
      - 32 + 8 R + 8 C
@@ -1189,7 +1189,7 @@ Peak distortion is the worst case of the same sum over every symbol sequence, fo
 10.3 Noise and jitter
 ---------------------
 
-ngspice's transient carries neither noise nor jitter, so the model takes both from five further block runs at the corner's own temperature: the voltage noise at the slicer input (sigma_v) and the random jitter of the sampling clock (sigma_t). Every model set with the receive part carries them, and the error-rate estimate uses them. The Plant, on which the model, lane and logic benches run training and traffic, still draws the assumed 0.5 mV and 0.5 ps with fixed seeds (``plant_rms_mv`` and ``plant_jitter_rms_ps`` in the set), because with the derived figures two of the logic bench's 18 cases still fail, although the model bench meets its rows at tt and ss_hot (Failures, section 26.3). Setting ``PLANT_NOISE`` in ``segboostdq/model/characterize.py`` to ``derived`` hands the Plant the runs' figures. The runs are listed below with their CPU seconds in ``tools/model_sets.py`` at tt (schematic). The noise analyses run with the default solver, because KLU breaks ``.noise``, at 10 points a decade from 1 MHz to 1 THz (61 points); noise below 1 MHz is left to the offset calibration and the phase tracking.
+ngspice's transient carries neither noise nor jitter, so the model takes both from five further block runs at the corner's own temperature: the voltage noise at the slicer input (sigma_v) and the random jitter of the sampling clock (sigma_t). Every model set with the receive part carries them, and the error-rate estimate uses them. The Plant, on which the model, lane and logic benches run training and traffic, still draws the assumed 0.5 mV and 0.5 ps with fixed seeds (``plant_rms_mv`` and ``plant_jitter_rms_ps`` in the set), because with the derived figures the model bench's idle exit at tt and two of the logic bench's cases made traffic errors (Failures, section 23.3). Setting ``PLANT_NOISE`` in ``segboostdq/model/characterize.py`` to ``derived`` hands the Plant the runs' figures. The runs are listed below with their CPU seconds in ``tools/model_sets.py`` at tt (schematic). The noise analyses run with the default solver, because KLU breaks ``.noise``, at 10 points a decade from 1 MHz to 1 THz (61 points); noise below 1 MHz is left to the offset calibration and the phase tracking.
 
 .. list-table::
    :header-rows: 1
@@ -1202,7 +1202,7 @@ ngspice's transient carries neither noise nor jitter, so the model takes both fr
    * - noise_pad
      - ``.noise`` of the RX pad against the slicer's reference: the channel behind the calibrated driver's DC resistance, which holds the pad at the middle reference, both neighbours terminated, 200 fF pads, rx_term at the nominal count, the twelve strongarm inputs with CK low, vref_dac at code 128
      - Noise of the termination and receive path at the slicer input
-     - 1.0
+     - 1.3
    * - noise_slicer
      - ``.noise`` of the strongarm's input pair and tail, copied from the cell, CK high, inputs at the reference, drains held 0.1 V below VDD through noiseless sense resistors, referred to INP; one decision of the whole cell
      - The strongarm's input-referred noise density and its integration time
@@ -1210,11 +1210,11 @@ ngspice's transient carries neither noise nor jitter, so the model takes both fr
    * - noise_strobe
      - ``.noise`` of the strobe trace, strobe_rx and strobe_qgen at their operating point, at each of the four limiter inputs
      - Noise of the linear strobe path
-     - 0.5
+     - 0.8
    * - noise_edges
      - Transient of the bench strobe through strobe_rx and strobe_qgen into phase 0's phase_dly at its middle code and three strongarm CK pins, 1.3 ns
      - Slope of each limiter input and the edge of each of the 16 inverter outputs from the limiter input to CK
-     - 8.3
+     - 11.5
    * - noise_devices
      - ``.noise`` of nmos_lvt and pmos_lvt of 4 fins, fully on with the drain at VDD/2
      - Drain current and its noise density per fin
@@ -1254,39 +1254,39 @@ The jitter of each phase has a linear part and a switching part, added in power,
      - 9.3 ps
      - 4.8 ps
    * - sigma_t, worst phase
-     - 0.66 ps
-     - 1.16 ps
-     - 0.78 ps
-     - 0.75 ps
+     - 2.10 ps
+     - 3.93 ps
+     - 2.54 ps
+     - 1.92 ps
    * - Linear part, worst phase
-     - 0.61 ps
-     - 1.10 ps
-     - 0.73 ps
-     - 0.73 ps
+     - 2.08 ps
+     - 3.91 ps
+     - 2.52 ps
+     - 1.91 ps
    * - Switching part, 16 stages
-     - 0.23 ps
-     - 0.37 ps
-     - 0.28 ps
-     - 0.18 ps
+     - 0.26 ps
+     - 0.40 ps
+     - 0.31 ps
+     - 0.20 ps
    * - Noise at the limiter inputs
-     - 1.17 to 1.30 mV
-     - 0.98 to 1.11 mV
-     - 1.11 to 1.26 mV
-     - 1.23 to 1.24 mV
+     - 0.66 to 0.69 mV
+     - 0.70 to 0.76 mV
+     - 0.63 to 0.67 mV
+     - 0.61 to 0.63 mV
    * - Slope of the limiter inputs
-     - 1.99 to 2.11 mV/ps
-     - 0.89 to 1.30 mV/ps
-     - 1.51 to 2.19 mV/ps
-     - 1.69 to 2.56 mV/ps
+     - 0.32 to 0.38 mV/ps
+     - 0.18 to 0.25 mV/ps
+     - 0.25 to 0.35 mV/ps
+     - 0.32 to 0.43 mV/ps
    * - CPU seconds of the five runs
-     - 10.1
-     - 11.0
-     - 15.1
-     - 11.7
+     - 13.9
+     - 11.1
+     - 11.6
+     - 9.9
 
-The model bench prints these figures beside their counts (61 noise points, four phases, 17 edges). At tt and ss_hot it gave the same sigma_v and sigma_t as the table, and an error-rate estimate of the worst eye of 1e-20.9 and 1e-15.7 (1e-6.2 and 1e-4.8 with the two-stage strobe_rx). With the Plant drawing these derived figures, it met its idle exit (no error in 7,840 bits), ramp and training rows at both corners, in 212 and 207 CPU s of block runs, and with the assumed values, as committed, it met them as well (``signoff sim signoff/segboostdq.toml model --corner tt`` and ``--corner ss_hot``, schematic block runs, model).
+The model bench prints these figures beside their counts (61 noise points, four phases, 17 edges). At tt and ss_hot it gave the same sigma_v and sigma_t as the table, and an error-rate estimate of the worst eye of 1e-6.2 and 1e-4.8, against 1e-57 and 1e-80 with the assumed values; its five noise runs took 13.7 and 11.7 CPU s of its 213 and 211 s of block runs, and its idle exit and ramp rows were met with the Plant's assumed values (``signoff sim signoff/segboostdq.toml model --corner tt`` and ``--corner ss_hot``, schematic block runs, model).
 
-The strongarm gives nearly all of sigma_v. The limiter inputs of strobe_qgen still give most of sigma_t. strobe_rx's three stages bring the sine there to 152 to 176 mVpp at tt and 88 to 92 mVpp at ss_hot, and the lag arms at ss_hot, with the lowest slope, set the worst phase (Failures, section 26). The cal comparator's noise is still the model's assumption of 0.3 mV rms, and the slicers' default offsets are drawn with the assumed spread of 6.7 mV (15 mV over the square root of the input pair's 10 fins, times the square root of 2). A model set of the transmit part alone, as the driver bench makes, keeps the assumed 0.5 mV and 0.5 ps, marks them assumed and gives no error rate. The logic bench's case ``refresh_idle_outward`` sets its own 4 ps of jitter as a stress and keeps it.
+The strongarm gives nearly all of sigma_v. The limiter inputs of strobe_qgen give nearly all of sigma_t: the RC-CR network's sine reaches them through 5 fF coupling capacitors as about 26 mVpp at tt, so their slope is small against their noise (Failures, section 23.3). The cal comparator's noise is still the model's assumption of 0.3 mV rms, and the slicers' default offsets are drawn with the assumed spread of 6.7 mV (15 mV over the square root of the input pair's 10 fins, times the square root of 2). A model set of the transmit part alone, as the driver bench makes, keeps the assumed 0.5 mV and 0.5 ps, marks them assumed and gives no error rate. The logic bench's case ``refresh_idle_outward`` sets its own 4 ps of jitter as a stress and keeps it.
 
 10.4 Figures at the corners
 --------------------------

@@ -27,9 +27,9 @@ JITTER_PS    = 0.5
 CAL_NOISE_MV = 0.3
 
 # Noise and jitter that the Plant draws in training and traffic. With the
-# derived figures (1.5 mV and 0.66 ps at tt, 1.7 mV and 1.16 ps at ss_hot)
-# two logic bench cases still failed, so the Plant keeps the assumed
-# values; "derived" hands it the runs'.
+# derived jitter (2.1 ps at tt, 3.9 ps at ss_hot) the idle exit at tt made
+# 15 errors in 7,840 bits and two logic bench cases made traffic errors,
+# so the Plant keeps the assumed values; "derived" hands it the runs'.
 PLANT_NOISE = "assumed"
 SETTLE_SHARE = 0.01
 FIN_SIGMA_MV = 15.0
