@@ -342,7 +342,7 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - Figures held to a row
    * - lane
      - ``benches/lane.py``: block runs and training at the corner, then the transistor lane with every leaf cell, pads, channel and aggressors with the trained codes, PRBS7 with 24 symbols of lead-in and 127 counted symbols, stopped 8.4 UI after the last counted symbol leaves; slicer decisions of all twelve slicers against one sent sequence with one latency; the model's middle eye on the same pattern and codes
-     - bit_errors, bits_compared, eye_height_mv, eye_width_ui, energy_pj_per_bit, model_error_pct
+     - bit_errors, bits_compared, eye_height_mv, eye_width_ui (also against the project's 0.30 UI), energy_pj_per_bit, model_error_pct; train_cal_fail printed
    * - channel
      - ``benches/channel.py``: AC and pulse of the channel model, no corners
      - loss_8ghz_db, fext_8ghz_db, pulse_error_pct
@@ -375,7 +375,7 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - residual_offset_mv, offset_sigma_mv, seeds, trimmed_decisions
    * - model
      - ``benches/model.py``: the model's block runs at the corner (section 10.1), then the controller trained on the model at 0 C, idle while warming to 100 C, exit without retraining and traffic; training at 0 C again and a 0 to 100 C ramp over 32 refresh windows
-     - idle_exit_errors, ramp_level_ratio_min
+     - idle_exit_errors, ramp_level_ratio_min (also at tt alone, for the current-stage fault), train_cal_fail
    * - logic
      - ``benches/logic.py``: the byte controller in Icarus under cocotb with the Plant of each corner's model set, 18 cases, and a reset test that fails on any unknown output, no corners (section 9.5)
      - failures, cal_fail_flagged, unknown_outputs
@@ -384,7 +384,7 @@ The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once i
 
 The driver deck uses the lane deck's clocks and streams, but no symbol reaches its TX pad ahead of the counted ones. The Q0 edge at t = 0 steps the pad from its operating point at about 100 ps, after which it holds one level, and the far end's reflection of that step has died out by about 470 ps, so the first counted symbol arrives at 592 ps at tt on a settled pad. A first frame inside the first Q period would leave the step only 250 ps to settle, which moved the counted edges by up to 8 mV (Failures, section 15.1). Its latency behind the bench Q edge is 92 ps at tt and 113 ps at ss_cold, and it is searched over 3 UI. The transient stops one UI after the counted symbols, at 3,250 ps, which takes 3,623 time points at tt against 3,676 with the first frame at 300 ps and 4,788 for a stop at 4,300 ps, with the same figures. The held levels run as four operating points in one deck. The output impedance runs as a transfer-function analysis at each level in a second deck, with the pad forced to the level, and gives the small-signal resistance that the forcing source sees. It matches the former difference of two operating points 5 mV either side of the level to 0.01 ohm at tt and ss_hot, but needs four operating points instead of eight. A two-point sweep in place of the two operating points, whose second point starts from the first, moved the impedance by up to 0.24 ohm, because ngspice converges a pad current near 8 mA only to about 8 uA. With the codes of the CI run at tt, the transient deck took 345 CPU s (12,227 Newton iterations) against 400 CPU s (15,777) for the former stop, run one after the other on this machine, and the DC decks about 26 CPU s against 35 (``python3 benches/driver.py --codes``, schematic). The part cut off was mostly the quiet pad after the last symbol, whose iterations cost less CPU than those in traffic. With the first frame at 250 ps, the driver bench at tt printed the same figures to the last digit as the CI run of b46816b, with the same trained codes, and its transient deck took 350 CPU s (12,900 Newton iterations, 20 s of it in the operating point) against 376 s in that run (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic).
 
-The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Two faults are planted by sign-off in a copy of the project: ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row, and ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. A third, ``tests/faults/cm_boost_branch_select.patch``, exchanges the select outputs of cm_boost's branches 1 and 2 and is written for the model bench's ramp row, but it is not registered. With it the controller's training on the faulty model raises cal-fail at the level step, so the model bench judges neither idle exit nor the ramp and the row has no figure, which sign-off does not count as a catch (Failures, section 20.4).
+The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Three faults are planted by sign-off in a copy of the project. ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row qmux_post_tapen_high. ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. ``tests/faults/cm_boost_branch_select.patch`` exchanges the select outputs of cm_boost's branches 1 and 2 in cm_sel and must fail the project row ramp_level_ratio_typical, which holds the model bench's ramp level ratio at tt alone, so that its rerun is one model bench. On the faulty stage the controller raises cal-fail at the level step, and the model bench goes on with the codes that training left and prints train_cal_fail beside its figures. Run by hand on a patched copy, the fault moved the locked ramp row at every corner, from 0.9821, 0.9821, 0.9825 and 0.9786 to 0.5015, 0.5655, 0.5399 and 0.0974 at tt, ss_hot, ss_cold and ff_cold, and left idle exit without a figure, because a controller in cal-fail accepts no idle request (Failures, section 22.2).
 
 The CI run of this release (``bash .ci/run`` on a clean clone of e3915c4, 8 cores, eight runs at once, empty HOME) took 1,594 s of wall time and 10,589 CPU seconds (176 CPU minutes, user and system time of ``/usr/bin/time``), within the plan's budget of 200 CPU minutes but over the project's own limit of 150. The last table of section 3.3 gives each bench run's span from its first to its last file. Sign-off starts one run a core, so for the single-process benches the span is close to their CPU time, while the logic bench runs two simulations side by side and takes about twice its span. The two fault reruns took 200 s more. The lane takes 1,228 to 1,367 s a corner, of which 1,095 to 1,231 CPU s are the transistor transient and 91 to 96 CPU s the block runs, against the plan's 22 CPU minutes (1,320 s) a corner. The driver bench takes 309 to 351 s against 3 minutes, the model bench 193 to 241 s against 3 minutes, the slicer bench 109 to 151 s against 2 minutes, and the block benches with zq 2,039 s over four corners against 16 minutes. Against the CI run of b46816b (270 CPU minutes) the current stage with 257 devices instead of 392 (the lane holds 2,835 FinFETs instead of 3,105), the shorter lane and driver runs, the phase_dly slots sized from each corner's delays, qmux in one pass on two cells, the shorter cm_ripple warm-up, one shared training for idle exit and the ramp and a faster Plant saved 94 CPU minutes. With eight runs at once each run takes 10 to 50 % more CPU time than alone on a lightly loaded machine, so the budget is judged on the CI figure. The rows still over their share of the budget are listed in ``signoff/pending``.
 
@@ -1286,7 +1286,7 @@ The jitter of each phase has a linear part and a switching part, added in power,
 
 The model bench prints these figures beside their counts (61 noise points, four phases, 17 edges). At tt and ss_hot it gave the same sigma_v and sigma_t as the table, and an error-rate estimate of the worst eye of 1e-6.2 and 1e-4.8, against 1e-57 and 1e-80 with the assumed values; its five noise runs took 13.7 and 11.7 CPU s of its 213 and 211 s of block runs, and its idle exit and ramp rows were met with the Plant's assumed values (``signoff sim signoff/segboostdq.toml model --corner tt`` and ``--corner ss_hot``, schematic block runs, model).
 
-The strongarm gives nearly all of sigma_v. The limiter inputs of strobe_qgen give nearly all of sigma_t: the RC-CR network's sine reaches them through 5 fF coupling capacitors as about 26 mVpp at tt, so their slope is small against their noise (Failures, section 23.3). The cal comparator's noise is still the model's assumption of 0.3 mV rms, and the slicers' default offsets are drawn with the assumed spread of 6.7 mV (15 mV over the square root of the input pair's 10 fins, times the square root of 2). A model set of the transmit part alone, as the driver bench makes, keeps the assumed 0.5 mV and 0.5 ps, marks them assumed and gives no error rate. The logic bench's case ``refresh_idle_outward`` sets its own 4 ps of jitter as a stress and keeps it.
+The strongarm gives nearly all of sigma_v. The limiter inputs of strobe_qgen give nearly all of sigma_t. strobe_rx's gain at 4 GHz is below one, so the sine reaches them at only about 26 mVpp at tt, and their slope is small against their noise. A three-stage strobe_rx cut sigma_t to 0.66 to 1.16 ps, but the lane made slicer errors with it at three corners and it was taken back (Failures, sections 23.3 and 26). The cal comparator's noise is still the model's assumption of 0.3 mV rms, and the slicers' default offsets are drawn with the assumed spread of 6.7 mV (15 mV over the square root of the input pair's 10 fins, times the square root of 2). A model set of the transmit part alone, as the driver bench makes, keeps the assumed 0.5 mV and 0.5 ps, marks them assumed and gives no error rate. The logic bench's case ``refresh_idle_outward`` sets its own 4 ps of jitter as a stress and keeps it.
 
 10.4 Figures at the corners
 --------------------------

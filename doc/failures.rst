@@ -1017,3 +1017,8 @@ strobe_rx now has a third stage like its second, every stage has 100 ohm of dege
 -----------------------------------------------------------------
 
 With the three-stage strobe_rx the Plant was given the derived figures of its set (1.50 mV and 0.66 ps at tt, 1.67 mV and 1.16 ps at ss_hot) with no assumed values left in the product. The model bench met every row at tt and ss_hot: no error in 7,840 bits after idle exit, ramp level ratio 0.984 and 0.974, no cal-fail in training (``signoff sim signoff/segboostdq.toml model --corner tt`` and ``--corner ss_hot``, schematic block runs, model, 330 and 308 CPU s). The logic bench on model sets regenerated that way failed 2 of its 18 cases (``signoff sim signoff/segboostdq.toml logic``, 431 CPU s). In refresh_idle_outward, the phase_outward check found that the windows under the case's 4 ps jitter stress kept their lengths (926 to 930 words), so no phase searched outward. In ramp_0_100c the traffic made 1 error in 14,784 decisions over the ramp, against 113 with the two-stage strobe_rx. Run with one derived figure at a time on scratch copies of those sets, the derived sigma_v with 0.5 ps passed all 18 cases, and the derived sigma_t with 0.5 mV failed refresh_idle_outward in the same way (windows of 926 to 930 words) while ramp_0_100c passed (376 and 370 CPU s). Why the case's 4 ps stress no longer forces an outward search once the Plant carries the derived jitter was not found in this part. The Plant therefore keeps the assumed 0.5 mV and 0.5 ps, and the model sets were made again with them. On those sets the logic bench passed all 18 cases (356 CPU s), and the model bench met its rows at tt and ss_hot (ramp level ratio 0.966 and 0.974, 301 and 254 CPU s).
+
+26.4 Lane errors with the three-stage strobe_rx
+-----------------------------------------------
+
+With the three-stage strobe_rx, the slot-pulse qmux and the merged slices together, the clean-clone CI run of e2ae2f7 made 0, 7, 10 and 2 bit errors in 254 at tt, ss_hot, ss_cold and ff_cold. The far-pad eyes stayed open (47.8, 47.8 and 36.5 mV high, 0.406, 0.375 and 0.312 UI wide at the three failing corners), and every error was a whole symbol with no bubble, so the slicers sampled away from the eye centres that training had found on the model. The slot-pulse qmux and the merged slices had each given no error at all four corners before the new strobe_rx joined them, so strobe_rx was put back to its two stages. The cause was not traced: the new cell's strobe bench passed, so the model's strobe run and the lane differ in some way that the short strobe run does not show. The jitter figures of section 23 hold again.

@@ -20,7 +20,7 @@ segboostdq is one DQ bit of a GDDR6X-style DRAM controller PHY on ASAP7 (0.7 V F
                                                                      +--> strongarm x12 <-- vref_dac x12
 ```
 
-The hierarchy above the leaf cells is hand-written SPICE: `spice/tx_driver.sp`, `spice/tx_lane.sp` and `spice/rx_lane.sp`. The leaf cells are xschem schematics in `cells/`, netlisted by the build.
+The hierarchy above the leaf cells is hand-written SPICE: `spice/cm_boost.sp` (a select cell and 18 code bits placed with their binary weights), `spice/zq_replica.sp` (six replica legs), `spice/tx_driver.sp`, `spice/tx_lane.sp` and `spice/rx_lane.sp`. The leaf cells are xschem schematics in `cells/`, drawn by hand and netlisted by the build.
 
 ## Results
 
