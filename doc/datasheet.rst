@@ -74,25 +74,25 @@ The table below gives the transistor lane at each corner. Each transient counts 
      - 0
      - 0
    * - Eye heights 0, 1, 2 (mV)
-     - 29.93, 36.87, 31.99
-     - 44.56, 43.53, 47.69
-     - 46.32, 48.00, 44.66
-     - 34.36, 37.03, 37.79
+     - 33.82, 37.77, 35.43
+     - 51.12, 47.89, 49.55
+     - 49.89, 52.25, 47.60
+     - 37.92, 36.82, 41.76
    * - Eye widths 0, 1, 2 (UI)
-     - 0.406, 0.516, 0.250
-     - 0.359, 0.406, 0.422
-     - 0.344, 0.453, 0.422
-     - 0.344, 0.422, 0.312
+     - 0.469, 0.516, 0.391
+     - 0.406, 0.453, 0.406
+     - 0.391, 0.469, 0.406
+     - 0.359, 0.422, 0.312
    * - Model's middle eye against the lane's (model)
-     - 11.7 %
-     - 2.5 %
-     - 6.1 %
-     - 7.5 %
+     - 2.3 %
+     - 0.3 %
+     - 2.0 %
+     - 5.2 %
    * - Energy per bit, clock buffers included
-     - 0.280 pJ/bit
-     - 0.235 pJ/bit
-     - 0.233 pJ/bit
-     - 0.333 pJ/bit
+     - 0.283 pJ/bit
+     - 0.239 pJ/bit
+     - 0.236 pJ/bit
+     - 0.335 pJ/bit
    * - Trained counts pu, pd (post 12)
      - 47, 47
      - 59, 57
@@ -104,12 +104,12 @@ The table below gives the transistor lane at each corner. Each transient counts 
      - -29, -20, -12
      - -26, -18, -8
    * - Trained phase codes
-     - 66, 66, 66, 60
-     - 53, 53, 54, 47
+     - 67, 67, 66, 64
+     - 55, 56, 56, 49
      - 70, 70, 72, 66
-     - 51, 54, 51, 55
+     - 50, 54, 51, 55
 
-KLU found the lane's operating point at every corner with the trained codes (operating_point_retries = 0). The smallest eye width at tt, 0.250 UI of eye 2, meets the limit of 0.25 UI with no margin at the eye search's step of 1/64 UI. The far-pad eyes at tt and ss_hot are plotted below from lane runs of this release with the same trained codes, kept with ``SEGBOOSTDQ_KEEP_WAVES=1`` (``signoff sim signoff/segboostdq.toml lane --corner tt`` and ``--corner ss_hot``, schematic) and drawn by ``tools/plot_eye.py``.
+The smallest eye is 0.312 UI wide (eye 2 at ff_cold), so every eye meets the specification's 0.25 UI and the project's own row eye_width_margin of 0.30 UI at every corner. The release before gave 0.250 UI at tt, because qmux merged its four slots in NAND4 pull-down stacks. qmux now gives each slot one pulse and places four equal two-high clocked inverters on one node for MAIN and for POST, so every slot has the same path (section 4). The lane's operating point was found on the deck with every slice separate, under KLU at ss_hot and ff_cold and with the default solver at tt and ss_cold, where KLU's failed (operating_point_retries = 1), and the transient then ran with the merged slices under KLU from that point. The far-pad eyes at tt and ss_hot are plotted below from lane runs of this release with the same trained codes, kept with ``SEGBOOSTDQ_KEEP_WAVES=1`` (``signoff sim signoff/segboostdq.toml lane --corner tt`` and ``--corner ss_hot``, schematic) and drawn by ``tools/plot_eye.py``.
 
 .. image:: eye_tt.png
    :alt: Far-pad eye at tt over 127 symbols
@@ -152,22 +152,22 @@ The table below gives the driver bench at each corner, with the trained codes: t
      - 48.0 to 52.7 ohm
      - 48.4 to 51.6 ohm
    * - Edge spread over 12 transition classes (30 edges)
-     - 10.59 ps
-     - 15.56 ps
-     - 13.25 ps
-     - 14.35 ps
+     - 4.71 ps
+     - 10.48 ps
+     - 7.91 ps
+     - 9.73 ps
    * - Slot skew of the 4:1 stage
-     - 6.10 ps
-     - 8.73 ps
-     - 7.43 ps
-     - 8.00 ps
+     - 2.60 ps
+     - 5.04 ps
+     - 4.58 ps
+     - 2.71 ps
    * - Settled-level error after a linear fit (36 symbols)
-     - 2.71 mV
-     - 3.93 mV
-     - 3.31 mV
-     - 2.93 mV
+     - 3.01 mV
+     - 5.42 mV
+     - 2.97 mV
+     - 3.85 mV
 
-The swing, level ratio and impedance rows are met, and the settled-level error is met at tt and ff_cold. The edge spread and slot skew are not met at any corner, and the level error misses at ss_hot and ss_cold. The 4:1 slots stand 6.1 to 8.7 ps apart in the order of their inputs down qmux's four-high NAND4 stack, and each transition class, which holds only two or three edges, carries the skew of its slots, so the edge spread follows it. The rise and fall split once blamed for the rest is not in the slices or the predrivers: their turn-on edges lie within 1.4 ps, and a unit deck of predrivers and slices spreads the classes over 2.1 ps once the bus dummies match a slice's real D load (0.48 fF, Failures, sections 19.1 and 19.2). The largest remaining terms are small pad steps right behind large ones with the post tap on (Failures, section 19.3). A qmux with every slot at every stack depth brought the slot skew at tt to 4.8 ps, but the lane at ss_hot with it made one error, so it was not kept (Failures, section 13).
+The swing, level ratio and impedance rows are met at every corner. The edge spread, the slot skew and the settled-level error are not met, except the level error at ss_cold, and stand in the pending list. The slot-pulse qmux brought the slot skew from 6.10 to 8.73 ps down to 2.60 to 5.04 ps and the edge spread from 10.59 to 15.56 ps down to 4.71 to 10.48 ps. At qmux's own buses the four slots lie within 0.74 to 1.19 ps at every corner, so what is left of the slot skew is the pad's rise and fall split taken through each slot's own mix of edges, and what is left of the edge spread is level-dependent timing at the pad (Failures, section 25). The settled-level error rose from 2.71 to 3.01 mV at tt, from 3.93 to 5.42 mV at ss_hot and from 2.93 to 3.85 mV at ff_cold with the new cell, and the cause was not traced. MAIN and POST now switch 1.2 to 2.8 ps apart where they switched within 0.3 ps before, which is the first suspect.
 
 3.3 Every row at every corner
 -----------------------------
@@ -386,7 +386,54 @@ The driver deck uses the lane deck's clocks and streams, but no symbol reaches i
 
 The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Three faults are planted by sign-off in a copy of the project. ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row qmux_post_tapen_high. ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. ``tests/faults/cm_boost_branch_select.patch`` exchanges the select outputs of cm_boost's branches 1 and 2 in cm_sel and must fail the project row ramp_level_ratio_typical, which holds the model bench's ramp level ratio at tt alone, so that its rerun is one model bench. On the faulty stage the controller raises cal-fail at the level step, and the model bench goes on with the codes that training left and prints train_cal_fail beside its figures. Run by hand on a patched copy, the fault moved the locked ramp row at every corner, from 0.9821, 0.9821, 0.9825 and 0.9786 to 0.5015, 0.5655, 0.5399 and 0.0974 at tt, ss_hot, ss_cold and ff_cold, and left idle exit without a figure, because a controller in cal-fail accepts no idle request (Failures, section 22.2).
 
-The CI run of this release (``bash .ci/run`` on a clean clone of e3915c4, 8 cores, eight runs at once, empty HOME) took 1,594 s of wall time and 10,589 CPU seconds (176 CPU minutes, user and system time of ``/usr/bin/time``), within the plan's budget of 200 CPU minutes but over the project's own limit of 150. The last table of section 3.3 gives each bench run's span from its first to its last file. Sign-off starts one run a core, so for the single-process benches the span is close to their CPU time, while the logic bench runs two simulations side by side and takes about twice its span. The two fault reruns took 200 s more. The lane takes 1,228 to 1,367 s a corner, of which 1,095 to 1,231 CPU s are the transistor transient and 91 to 96 CPU s the block runs, against the plan's 22 CPU minutes (1,320 s) a corner. The driver bench takes 309 to 351 s against 3 minutes, the model bench 193 to 241 s against 3 minutes, the slicer bench 109 to 151 s against 2 minutes, and the block benches with zq 2,039 s over four corners against 16 minutes. Against the CI run of b46816b (270 CPU minutes) the current stage with 257 devices instead of 392 (the lane holds 2,835 FinFETs instead of 3,105), the shorter lane and driver runs, the phase_dly slots sized from each corner's delays, qmux in one pass on two cells, the shorter cm_ripple warm-up, one shared training for idle exit and the ramp and a faster Plant saved 94 CPU minutes. With eight runs at once each run takes 10 to 50 % more CPU time than alone on a lightly loaded machine, so the budget is judged on the CI figure. The rows still over their share of the budget are listed in ``signoff/pending``.
+The CI run of this release (``bash .ci/run`` on a clean clone of 6b7c910, 8 cores, eight runs at once, empty HOME) took 1,606 s of wall time and 10,585 CPU seconds (176 CPU minutes, user and system time of ``/usr/bin/time``) with the three registered faults. That is within the plan's 185 CPU minutes for the whole of CI, but over the 155 that leave the flow and its fault their 30, so the CPU rows stay in ``signoff/pending``. The last table of section 3.3 gives each bench run's span from its first to its last file. Sign-off starts one run a core, so for the single-process benches the span is close to their CPU time, while the logic bench runs two simulations side by side and takes about twice its span. The table below sets each run against its budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Run
+     - Budget, CPU s
+     - CI run of 6b7c910, s
+     - CI run of e3915c4, s
+   * - lane, four corners
+     - 4,560
+     - 5,178 (1,166 to 1,374 a corner)
+     - 5,182
+   * - driver, four corners
+     - 600
+     - 1,009 (228 to 299)
+     - 1,316
+   * - model, four corners
+     - 840
+     - 1,441 (327 to 388)
+     - 868
+   * - slicer, four corners
+     - 600
+     - 495 (106 to 165)
+     - 486
+   * - block benches, four corners
+     - 1,320
+     - 1,912
+     - 2,039
+   * - logic
+     - 480
+     - 280 (span; two simulations)
+     - 182 (span)
+   * - channel
+     - 6
+     - 4
+     - 4
+   * - fault reruns
+     - 900
+     - 203 (three)
+     - 200 (two)
+   * - whole of CI, user and system
+     - 9,300 (the plan's 185 minutes less the flow and its fault)
+     - 10,585
+     - 10,589
+
+The lane's transient got cheaper with the merged slices (944 to 1,137 CPU s of ngspice against 1,095 to 1,231), but its operating point is now found on the deck with every slice separate, and at tt and ss_cold with the default solver, because KLU's failed with the slot-pulse qmux. The model bench grew by its five noise runs and the 4:1 slot run.
 
 The phase_dly, strobe and qmux benches spend about 90 % of their CPU time evaluating devices at the 1 ps step limit, with 3.1 to 3.3 Newton iterations a time point, so their cost follows the number of devices and the simulated time. KLU gave no measurable gain on them, because factoring and solving take about 5 % of the time. The phase_dly bench holds each code for one slot sized from the corner's own delays at codes 0 and 127, which a 1 ns run times ahead of the sweep, so the sweep takes 35.8 ns at tt and 43.5 ns at ss_hot instead of 64 ns. Each timed edge follows a 125 ps low pulse, as at 4 GHz, and every code's delay stayed within 0.44 ps of the former bench, which held each code for two clock periods, at tt and ss_hot (Failures, section 16.1). The strobe bench keeps a lead-in of 2.15 ns, because the phase spacings settle with a time constant of about 250 ps after the lines leave the idle level. The qmux bench times both TAPEN values in one pass of 3.9 ns on the two qmux cells that share the clock buffers, one with TAPEN low and one with TAPEN high, both fed the same PRBS7 words. Its counts are unchanged, and the qmux delay grew by 0.23 to 0.28 ps because the second cell now switches (Failures, section 16.2). CPU times on this machine vary with its load by up to half, and the same 2 ns of the phase_dly deck took 6.6 to 10.0 CPU s in six runs.
 The cm_ripple, cm_step, strongarm, zq and slicer benches were shortened without changing what their rows hold (Failures, sections 10.1 and 10.2). cm_ripple simulates 12.06 ns instead of 19.4 ns with 57 symbols of warm-up (Failures, section 16.3), cm_step solves 97 operating points instead of 99, both tie their static codes to the rails as the lane does, the strongarm bench uses KLU and stops 100 ps earlier, and the zq sweeps and the slicer bench's operating points take fewer gmin steps. Every row's figure came out the same at tt and ss_hot in runs of ``signoff sim`` before and after, except cm_ripple's ripple, which moved by less than 0.001 mV, and its level-0 shift in traffic, which moved by 0.0014 mV at tt.

@@ -24,23 +24,23 @@ The hierarchy above the leaf cells is hand-written SPICE: `spice/cm_boost.sp` (a
 
 ## Results
 
-The table below gives the lane's figures at the four corners from the CI run (`bash .ci/run`, which runs `signoff run signoff/segboostdq.toml`) of this release. Every figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout) unless it is marked model. Each corner's codes come from the byte controller's training on the lane model of that corner, which the lane bench builds from its own block runs. Each transient counts 127 PRBS7 symbols (254 bits) with both neighbours on PRBS7; a run this short proves no low error rate.
+The table below gives the lane's figures at the four corners from the CI run of this release (`bash .ci/run` on a clean clone of 6b7c910, which runs `signoff run signoff/segboostdq.toml`). Every figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout) unless it is marked model. Each corner's codes come from the byte controller's training on the lane model of that corner, which the lane bench builds from its own block runs. Each transient counts 127 PRBS7 symbols (254 bits) with both neighbours on PRBS7; a run this short proves no low error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Specification |
 |---|---|---|---|---|---|
 | PRBS7 bit errors of 254 | 0 | 0 | 0 | 0 | 0 |
-| Smallest far-pad eye height, aggressors on | 29.93 mV | 43.53 mV | 44.66 mV | 34.36 mV | at least 16 mV |
-| Smallest far-pad eye width | 0.250 UI | 0.359 UI | 0.344 UI | 0.312 UI | at least 0.25 UI |
-| Model against transistors, middle eye | 11.7 % | 2.5 % | 6.1 % | 7.5 % | at most 20 % |
+| Smallest far-pad eye height, aggressors on | 33.82 mV | 47.89 mV | 47.60 mV | 36.82 mV | at least 16 mV |
+| Smallest far-pad eye width | 0.391 UI | 0.406 UI | 0.391 UI | 0.312 UI | at least 0.25 UI (project: 0.30) |
+| Model against transistors, middle eye | 2.3 % | 0.3 % | 2.0 % | 5.2 % | at most 20 % |
 | Outer swing, post tap at zero | 421.6 mVpp | 400.4 mVpp | 399.4 mVpp | 441.1 mVpp | at least 360 mVpp |
 | Level ratio after trim | 0.982 | 0.986 | 0.989 | 0.990 | at least 0.95 |
 | Output impedance over the four levels | 47.5 to 51.4 ohm | 47.3 to 52.8 ohm | 48.0 to 52.7 ohm | 48.4 to 51.6 ohm | 45 to 55 ohm |
 | Residual slicer offset after trim, 20 seeds | 1.88 mV | 1.88 mV | 2.62 mV | 3.38 mV | at most 5 mV |
 | Bit errors after idle exit, 0 to 100 C (model) | 0 of 7,840 | 0 | 0 | 0 | 0 |
-| Lowest level ratio over a 0 to 100 C ramp (model) | 0.982 | 0.982 | 0.983 | 0.979 | at least 0.95 |
-| Energy per bit, clock buffers included | 0.280 pJ/bit | | | | at most 0.6 pJ/bit (stretch) |
+| Lowest level ratio over a 0 to 100 C ramp (model) | 0.9802 | 0.9721 | 0.9825 | 0.9845 | at least 0.95 |
+| Energy per bit, clock buffers included | 0.2825 pJ/bit | | | | at most 0.6 pJ/bit (stretch) |
 
-The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The logic bench passes its 18 cases, its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. The current stage's full scale at the slow corners, the driver's transient linearity rows and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 2,835 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the run time of every bench, are in section 3 of the datasheet. CI takes 176 CPU minutes on 8 cores.
+The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The logic bench passes its 18 cases, its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. Three planted faults are caught: qmux's POST polarity, the logic's level clamp, and cm_boost's branch selects on the model's ramp row. The current stage's full scale at the slow corners, the driver's transient linearity rows, the CPU budget of CI and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 2,827 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the run time of every bench, are in section 3 of the datasheet. CI took 176 CPU minutes (1,606 s wall on 8 cores).
 
 ![Far-pad eye at tt](doc/eye_tt.png) ![Far-pad eye at ss_hot](doc/eye_ss_hot.png)
 
