@@ -1355,35 +1355,35 @@ The table below gives the model's figures at each corner in the CI run of this r
      - 55
      - 39
    * - Eye heights on the pattern (eyes 0, 1, 2)
-     - 37.8, 31.1, 33.8 mV
-     - 42.1, 46.1, 48.5 mV
-     - 55.0, 48.0, 51.1 mV
-     - 34.5, 33.6, 33.4 mV
+     - 38.2, 32.4, 34.7 mV
+     - 50.3, 52.0, 50.5 mV
+     - 55.2, 46.7, 50.7 mV
+     - 35.3, 35.3, 34.6 mV
    * - Eye widths
-     - 0.48, 0.50, 0.55 UI
-     - 0.33, 0.41, 0.50 UI
-     - 0.41, 0.41, 0.48 UI
-     - 0.28, 0.45, 0.33 UI
+     - 0.52, 0.55, 0.52 UI
+     - 0.38, 0.44, 0.47 UI
+     - 0.39, 0.42, 0.50 UI
+     - 0.30, 0.45, 0.31 UI
    * - Peak-distortion eyes, FEXT at its worst
-     - -22.4, -20.2, -22.3 mV
-     - -6.5, 3.9, 11.8 mV
-     - 7.2, 8.3, 10.4 mV
-     - 7.3, 6.3, 7.2 mV
-   * - Error-rate estimate, worst eye
-     - 1e-57
-     - 1e-80
-     - 1e-99
-     - 1e-24
+     - -17.0, -15.5, -18.7 mV
+     - 5.4, 12.5, 15.3 mV
+     - 5.9, 5.4, 7.1 mV
+     - 10.0, 9.6, 9.6 mV
+   * - Error-rate estimate, worst eye (derived noise and jitter)
+     - 1e-5.1
+     - 1e-5.1
+     - 1e-8.7
+     - 1e-5.3
    * - Middle eye on the lane's pattern and alignment
-     - 39.6 mV
-     - 44.9 mV
+     - 39.8 mV
      - 53.1 mV
-     - 32.8 mV
+     - 55.1 mV
+     - 33.7 mV
    * - Smallest eye with the codes held at 0 and at 100 C
-     - 30.7, 32.2 mV
-     - 42.0, 42.1 mV
-     - 48.0, 49.4 mV
-     - 33.4, 34.4 mV
+     - 32.0, 33.7 mV
+     - 48.7, 50.3 mV
+     - 46.7, 48.3 mV
+     - 34.6, 35.4 mV
    * - phase_dly range and largest step at 0 C
      - 127 ps, 1.01 ps
      - 137 ps, 1.10 ps
@@ -1395,12 +1395,12 @@ The table below gives the model's figures at each corner in the CI run of this r
      - 11.6 ns
      - 7.0 ns
    * - ngspice CPU seconds of the block runs
-     - 278
-     - 259
-     - 266
-     - 262
+     - 235
+     - 214
+     - 222
+     - 226
 
-The voltage and timing budget at tt follows, for each eye on the pattern with the same codes (model). The noise allowance is 2 x 7.03 sigma of the assumed noise, the width a bit error rate of 1e-12 needs.
+The budget below is from the model bench of the CI run of e3915c4, before the noise and jitter were derived, and uses the assumed noise. The voltage and timing budget at tt follows, for each eye on the pattern with the same codes (model). The noise allowance is 2 x 7.03 sigma of the assumed noise, the width a bit error rate of 1e-12 needs.
 
 .. list-table::
    :header-rows: 1
@@ -1439,7 +1439,7 @@ The voltage and timing budget at tt follows, for each eye on the pattern with th
      - 1.01, 7.0 ps
      - 1.01, 7.0 ps
 
-The drift of the sampling instant with codes held, 15 to 23 ps between 0 and 100 C over the phase codes in use (the model's timing tables at the four corners), takes a large share of the lower eyes' width, which is why the phase codes are tracked in refresh windows. The figures of this subsection come from the model benches of the CI run of this release, on the three-branch current stage and the 7-bit phase_dly.
+The drift of the sampling instant with codes held, 15 to 23 ps between 0 and 100 C over the phase codes in use (the model's timing tables at the four corners), takes a large share of the lower eyes' width, which is why the phase codes are tracked in refresh windows. The first table of this subsection comes from the model benches of the CI run of this release (6b7c910). Its error-rate estimates use the derived noise and jitter of section 10.3, and with a sampling jitter of 1.9 to 3.9 ps rms they come out at 1e-5.1 to 1e-8.7 for the worst eye, so the strobe path's slope must be raised before any low error rate is claimed (pending row plant_noise_assumed).
 
 10.5 Model against transistors
 ------------------------------
@@ -1458,10 +1458,10 @@ The table below gives the model's middle eye against the transistor lane's in th
      - ss_cold
      - ff_cold
    * - Model against transistors, middle eye
-     - 2.2 %
-     - 9.3 %
-     - 1.1 %
-     - 10.6 %
+     - 2.3 %
+     - 0.3 %
+     - 2.0 %
+     - 5.2 %
 
 With the first cells and their nominal codes the two stood 120 % apart, because the first current stage took its symbols through a level decoder whose delay depended on the pair of levels, which the model does not carry.
 
@@ -1485,20 +1485,20 @@ The ``model`` bench builds its own model set at the corner, then runs the byte c
      - 0
      - 0
    * - Lowest level ratio over the ramp, 32 windows
-     - 0.982
-     - 0.982
+     - 0.980
+     - 0.972
      - 0.983
-     - 0.979
+     - 0.985
    * - Traffic errors over the ramp
      - 0
      - 0
      - 0
      - 0
    * - Bench run time (span of the run)
-     - 241 s
-     - 193 s
-     - 207 s
-     - 227 s
+     - 388 s
+     - 327 s
+     - 351 s
+     - 375 s
 
 Idle exit is error-free on the model at every corner. With the codes held from 0 C, every phase's error-free span lies about 17 codes earlier at 100 C, so the trained codes fall outside it, and the exit re-centring of section 9.4 finds the spans again before traffic (2,092 to 4,207 words in the logic bench). Without it, the same runs gave 628, 868, 951 and 230 errors in 7,776 bits. The level ratio holds over the whole ramp at every corner. The ramp at tt made one error before the refresh probes covered the PRBS7 period and none after (Failures, section 18.1); the ramp's errors are not a row of this bench.
 
