@@ -129,13 +129,18 @@ def test_slot_delay_moves_only_its_own_symbols():
     assert max(abs(moved - plain)) > 0.05
 
 
-def test_slot_skew_narrows_the_pattern_eyes():
+def ramped_steps():
     # steps that ramp over 31.25 ps, so that the eye edges are not exact ties
     model_set = ideal()
     dt = model_set["pulses"]["dt_ps"]
     step = [min(1.0, max(0.0, (i * dt - 200.0) / 31.25)) for i in range(128)]
     for name in ("sst_rise", "sst_fall", "cm_rise", "cm_fall"):
         model_set["pulses"][name] = list(step)
+    return model_set
+
+
+def test_slot_skew_narrows_the_pattern_eyes():
+    model_set = ramped_steps()
     counted = lanemodel.prbs7_pattern()
     eyes, _ = lanemodel.pattern_eyes(lanemodel.settled_plant(model_set, CODES), counted, counted[-40:])
     model_set["timing"]["slot_ps"] = [0.0, 0.0, 0.0, 12.5]
@@ -146,11 +151,7 @@ def test_slot_skew_narrows_the_pattern_eyes():
 
 
 def test_lane_eye_widths_follow_a_late_slot():
-    model_set = ideal()
-    dt = model_set["pulses"]["dt_ps"]
-    step = [min(1.0, max(0.0, (i * dt - 200.0) / 31.25)) for i in range(128)]
-    for name in ("sst_rise", "sst_fall", "cm_rise", "cm_fall"):
-        model_set["pulses"][name] = list(step)
+    model_set = ramped_steps()
     even = lanemodel.lane_eye_widths(model_set, CODES)
     assert len(even) == 3 and min(even) > 0.5
     model_set["timing"]["slot_ps"] = [0.0, 6.25, 0.0, 0.0]
