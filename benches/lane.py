@@ -87,8 +87,9 @@ def main():
 
     # model against transistors on the middle eye, same pattern and codes
     if model_set is not None:
-        model_mv, counted = lanemodel.lane_middle_eye_mv(model_set, codes)
-        for index, width in enumerate(lanemodel.lane_eye_widths(model_set, codes)):
+        model_eyes, counted = lanemodel.lane_pattern_eyes(model_set, codes)
+        model_mv = model_eyes["heights"][1] * 1e3
+        for index, width in enumerate(model_eyes["widths"]):
             print(f"model_eye{index}_width_ui = {width:.3f}")
         print_model_agreement(model_mv, counted, heights[1])
     return 0

@@ -163,11 +163,10 @@ def lane_aggressors(symbols):
     return result
 
 
-def lane_middle_eye_mv(model_set, codes, temp_c=None, aggressors=True):
-    """The model's middle (inner) eye height on the lane's 127-symbol PRBS7
-    pattern and codes, measured as the lane measures its far pad.
-
-    Returns (height in mV, symbols counted)."""
+def lane_pattern_eyes(model_set, codes, temp_c=None, aggressors=True):
+    """The model's eyes on the lane's 127-symbol PRBS7 pattern, codes and
+    neighbours, measured as the lane measures its far pad, each 4:1 slot at
+    its own delay. Returns (eyes, symbols counted)."""
     plant = settled_plant(model_set, codes, temp_c)
     symbols = lane_symbols()
     counted = symbols[LANE_LEAD:LANE_LEAD + 127]
@@ -177,17 +176,18 @@ def lane_middle_eye_mv(model_set, codes, temp_c=None, aggressors=True):
         sequences = lane_aggressors(symbols)
         agg = [(a[:LANE_LEAD], a[LANE_LEAD:LANE_LEAD + 127]) for a in sequences]
     eyes, _ = pattern_eyes(plant, counted, lead, agg)
-    return eyes["heights"][1] * 1e3, len(counted)
+    return eyes, len(counted)
+
+
+def lane_middle_eye_mv(model_set, codes, temp_c=None, aggressors=True):
+    """The middle (inner) eye height in mV and the symbols counted."""
+    eyes, counted = lane_pattern_eyes(model_set, codes, temp_c, aggressors)
+    return eyes["heights"][1] * 1e3, counted
 
 
 def lane_eye_widths(model_set, codes, temp_c=None):
-    """The model's three eye widths in UI on the lane's pattern, codes and
-    neighbours, each 4:1 slot at its own delay."""
-    plant = settled_plant(model_set, codes, temp_c)
-    symbols = lane_symbols()
-    sequences = lane_aggressors(symbols)
-    agg = [(a[:LANE_LEAD], a[LANE_LEAD:LANE_LEAD + 127]) for a in sequences]
-    eyes, _ = pattern_eyes(plant, symbols[LANE_LEAD:LANE_LEAD + 127], symbols[:LANE_LEAD], agg)
+    """The three eye widths in UI, neighbours on."""
+    eyes, _ = lane_pattern_eyes(model_set, codes, temp_c)
     return list(eyes["widths"])
 
 
