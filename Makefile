@@ -15,7 +15,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup cells lane test check model-sets benches crossed channel-plot logic training-plot clean
+.PHONY: all setup cells lane test check model-sets benches crossed channel-plot logic training-plot \
+        bathtub margin-scan clean
 
 all: cells
 
@@ -58,6 +59,23 @@ crossed: cells
 
 channel-plot: setup
 	$(PYTHON) benches/channel.py --plot
+
+# ------------------------------------------------------------------------------
+# Margins: the model's error-rate estimate, the lane's far pad under a
+# software slicer
+# ------------------------------------------------------------------------------
+MARGIN_RUN = build/margin_scan/$(CORNER)
+
+bathtub: setup
+	$(PYTHON) tools/plot_bathtub.py
+
+# The plot is drawn even when a row of the lane fails, and the target then
+# returns the lane's status.
+margin-scan: cells
+	@commit=$$(git describe --always --dirty); status=0; \
+	SEGBOOSTDQ_KEEP_WAVES=1 signoff sim $(CONFIG) lane --corner $(CORNER) --out $(MARGIN_RUN) || status=$$?; \
+	$(PYTHON) tools/margin_scan.py $(MARGIN_RUN)/spec/lane/$(CORNER) --corner $(CORNER) --commit $$commit \
+	    && exit $$status
 
 # ------------------------------------------------------------------------------
 # Byte controller: cocotb bench on the model sets, training trace

@@ -42,7 +42,7 @@ The table below gives the lane's figures at the four corners from the CI run of 
 
 The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The logic bench passes its 18 cases, its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. Three planted faults are caught: qmux's POST polarity, the logic's level clamp, and cm_boost's branch selects on the model's ramp row. The model's error-rate estimate for the worst eye, with the noise and jitter derived from block runs (1.3 to 1.7 mV and 1.9 to 3.9 ps rms), is only 1e-5.1 at tt and ss_hot and 1e-8.7 at ss_cold (model), because the strobe reaches the phase generator's limiters with a small slope; the model's training still draws the assumed 0.5 mV and 0.5 ps, and this stands in `signoff/pending`. The current stage's full scale at the slow corners, the driver's transient linearity rows, the CPU budget of CI and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 2,827 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the run time of every bench, are in section 3 of the datasheet. CI took 176 CPU minutes (1,606 s wall on 8 cores).
 
-![Far-pad eye at tt](doc/eye_tt.png) ![Far-pad eye at ss_hot](doc/eye_ss_hot.png)
+![Far-pad eye at tt](doc/eye_tt.png) ![Far-pad eye at ss_hot](doc/eye_ss_hot.png) ![Error-rate estimate of the lane model at ss_hot and ss_cold](doc/bathtub.png)
 
 ![Training trace at tt](doc/training_trace.png)
 
@@ -57,7 +57,7 @@ make lane     # builds the cells, trains the lane on the model at tt and runs th
 make check    # builds the cells, runs the tests, then signoff run on every configuration in signoff/
 ```
 
-Both install the Python packages of `requirements.txt` first. `make benches CORNER=ss_hot` runs the block benches at one corner, `make crossed` runs them, the slicer bench and the driver bench at the crossed corners, `make model-sets` rewrites the logic bench's model sets from block runs, and `make channel-plot` redraws the channel plot. `make logic` runs the byte controller's cocotb bench (Icarus) on the model sets, and `make training-plot` redraws its training trace. CI runs `bash .ci/run`, which installs its packages, calls `make check` and prints the tables of its sign-off run.
+Both install the Python packages of `requirements.txt` first. `make benches CORNER=ss_hot` runs the block benches at one corner, `make crossed` runs them, the slicer bench and the driver bench at the crossed corners, `make model-sets` rewrites the logic bench's model sets from block runs, and `make channel-plot` redraws the channel plot. `make logic` runs the byte controller's cocotb bench (Icarus) on the model sets, and `make training-plot` redraws its training trace. `make bathtub` draws the model's error-rate estimate against sampling phase and reference at ss_hot and ss_cold from the committed model sets, and `make margin-scan CORNER=tt` runs the lane at one corner with its waveforms kept and draws the symbol errors of a software slicer on the far pad around the trained point. CI runs `bash .ci/run`, which installs its packages, calls `make check` and prints the tables of its sign-off run.
 
 ## Tools the project needs
 
