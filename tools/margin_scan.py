@@ -129,6 +129,7 @@ def main():
     figure.suptitle(f"Far-pad margin scan, lane run at {args.corner}, schematic, commit {args.commit}",
                     fontsize=8)
     figure.tight_layout()
+    figure.text(0.995, 0.005, "drawn by tools/margin_scan.py", ha="right", va="bottom", fontsize=5, color="0.5")
     figure.savefig(out, dpi=72)
     print(f"wrote {out}")
     return 0

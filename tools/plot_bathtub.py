@@ -77,8 +77,14 @@ def corner_figures(corner):
         print(f"{corner}_eye{e}_log10_ber_trained = {math.log10(max(centre[e], FLOOR)):.1f}")
         span = bathtub.open_span(REFERENCE_MV, reference[:, e], TARGET)
         print(f"{corner}_eye{e}_reference_span_1e-12 = {span_text(span, 'mV')}")
-    span = bathtub.open_span(PHASE_PS, phase.sum(axis=1), TARGET)
+        best = int(np.argmin(reference[:, e]))
+        print(f"{corner}_eye{e}_lowest_reference = {REFERENCE_MV[best]:+.1f} mV, "
+              f"log10 BER {math.log10(max(reference[best, e], FLOOR)):.1f}")
+    total = phase.sum(axis=1)
+    span = bathtub.open_span(PHASE_PS, total, TARGET)
     print(f"{corner}_phase_span_1e-12 = {span_text(span, 'ps')}")
+    best = int(np.argmin(total))
+    print(f"{corner}_lowest_phase = {PHASE_PS[best]:+.1f} ps, log10 BER {math.log10(max(total[best], FLOOR)):.1f}")
     print(f"{corner}_phase_offsets = {len(PHASE_PS)}")
     print(f"{corner}_reference_offsets = {len(REFERENCE_MV)}")
     return {"set": model_set, "noise_mv": noise_mv, "jitter_ps": jitter_ps, "phase": phase,
@@ -114,6 +120,7 @@ def draw(results, output):
     figure.suptitle("Error-rate estimate of the lane model, trained codes, lane pattern with neighbours",
                     fontsize=8)
     figure.tight_layout()
+    figure.text(0.995, 0.005, "drawn by tools/plot_bathtub.py", ha="right", va="bottom", fontsize=5, color="0.5")
     figure.savefig(output, dpi=72)
 
 
