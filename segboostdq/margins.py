@@ -94,19 +94,25 @@ def slice_pad(time, pad, edges, thresholds, phase_s=0.0, shifts_v=(0.0, 0.0, 0.0
     """Symbols and bubbles of a software slicer on the pad.
 
     Phase q samples the pad phase_s after each of its edges and compares it
-    with its three thresholds, each moved by its eye's shift; the symbol is
-    the count of thresholds exceeded, and a pattern other than a thermometer
-    code is a bubble. The symbols come in time order of the edges."""
+    with its three thresholds, each moved by its shift; the symbol is the
+    count of thresholds exceeded, and a pattern other than a thermometer
+    code is a bubble. phase_s is one shift or one a phase, shifts_v three
+    or three a phase. The symbols come in time order of the edges."""
     time = np.asarray(time, dtype=float)
     pad = np.asarray(pad, dtype=float)
-    thresholds = check_thresholds(thresholds) + np.asarray(shifts_v, dtype=float)[None, :]
+    try:
+        phase_s = np.broadcast_to(np.asarray(phase_s, dtype=float), (PHASES,))
+        shifts_v = np.broadcast_to(np.asarray(shifts_v, dtype=float), (PHASES, EYES))
+    except ValueError as error:
+        raise MarginError(f"shifts must be one a phase or three an eye: {error}") from error
+    thresholds = check_thresholds(thresholds) + shifts_v
     if time.ndim != 1 or time.shape != pad.shape or time.size < 2:
         raise MarginError("time and pad must be 1-D arrays of equal length")
     rows = []
     for q, found in enumerate(edges):
-        at = np.asarray(found, dtype=float) + phase_s
+        at = np.asarray(found, dtype=float) + phase_s[q]
         if at.size and (at.min() < time[0] or at.max() > time[-1]):
-            raise MarginError(f"phase {q} samples outside the waveform at a shift of {phase_s * 1e12:.1f} ps")
+            raise MarginError(f"phase {q} samples outside the waveform at a shift of {phase_s[q] * 1e12:.1f} ps")
         volts = np.interp(at, time, pad)
         above = volts[:, None] > thresholds[q][None, :]
         rows += [(float(t), tuple(int(b) for b in bits)) for t, bits in zip(found, above)]
@@ -161,15 +167,23 @@ class Scan:
                                   first=lanedeck.LEAD_SYMBOLS)
         return dict(found, bubbles=bubbles)
 
-    def phase_scan(self, shifts_s):
-        return [self.point(phase_s=s)["symbol_errors"] for s in shifts_s]
+    def phase_scan(self, shifts_s, phase_index=None):
+        """Symbol errors with one phase's instants moved, or all four's
+        with phase_index None."""
+        counts = []
+        for shift in shifts_s:
+            moved = [shift if phase_index in (None, q) else 0.0 for q in range(PHASES)]
+            counts.append(self.point(phase_s=moved)["symbol_errors"])
+        return counts
 
-    def threshold_scan(self, shifts_v, eye_index=None):
+    def threshold_scan(self, shifts_v, eye_index=None, phase_index=None):
         """Symbol errors with the thresholds of one eye moved, or of all
-        three with eye_index None."""
+        three with eye_index None, on one phase or on all four with
+        phase_index None."""
         counts = []
         for shift in shifts_v:
-            moved = [shift if eye_index in (None, e) else 0.0 for e in range(EYES)]
+            moved = [[shift if eye_index in (None, e) and phase_index in (None, q) else 0.0
+                      for e in range(EYES)] for q in range(PHASES)]
             counts.append(self.point(shifts_v=moved)["symbol_errors"])
         return counts
 

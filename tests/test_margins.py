@@ -67,6 +67,22 @@ def test_threshold_moved_past_a_level_errs_on_that_level():
     assert found.threshold_scan([0.055]) == [127 - counted.count(0)]
 
 
+def test_one_slicer_moved_errs_on_its_own_phase_only():
+    found = scan()
+    sent, _ = lanedeck.sent_symbols()
+    counted = sent[lanedeck.LEAD_SYMBOLS:lanedeck.LEAD_SYMBOLS + lanedeck.COUNTED_SYMBOLS]
+    # the lead is a multiple of four symbols, so counted symbol i falls to phase i % 4
+    assert lanedeck.LEAD_SYMBOLS % 4 == 0
+    for q in (0, 3):
+        twos = sum(1 for i, s in enumerate(counted) if s == 2 and i % 4 == q)
+        assert found.threshold_scan([0.055], 1, q) == [twos]
+    late = found.phase_scan([-40e-12, 40e-12], 2)
+    assert late[0] > 0 and late[1] > 0
+    assert max(late) <= 32
+    with pytest.raises(margins.MarginError):
+        found.point(phase_s=[0.0, 0.0])
+
+
 def test_pad_offset_moves_the_threshold_span():
     shifts = np.arange(-0.1, 0.1 + 1e-9, 0.01)
     counts = scan(offset_v=0.033).threshold_scan(shifts, 1)

@@ -23,6 +23,7 @@ from segboostdq.model import modelset  # noqa: E402
 
 PHASE_PS = np.arange(-40.0, 40.0 + 1e-9, 0.5)
 THRESHOLD_MV = np.arange(-60.0, 60.0 + 1e-9, 0.5)
+COARSE_MV = np.arange(-60.0, 60.0 + 1e-9, 1.0)
 COLOURS = ("tab:blue", "tab:orange", "tab:green")
 
 
@@ -106,8 +107,21 @@ def main():
         span = margins.zero_span(THRESHOLD_MV, by_eye[e])
         text = span_text(span, step_mv, "mV", (THRESHOLD_MV[0], THRESHOLD_MV[-1]), THRESHOLD_MV[1] - THRESHOLD_MV[0])
         print(f"eye{e}_threshold_zero_error_span = {text}")
+
+    # each phase's instants, and each slicer's reference, moved alone
+    limits_ps = (PHASE_PS[0], PHASE_PS[-1])
+    limits_mv = (THRESHOLD_MV[0], THRESHOLD_MV[-1])
     for q in range(margins.PHASES):
-        print(f"phase{q}_references_mv = {', '.join(f'{v * 1e3:.1f}' for v in thresholds[q])}")
+        span = margins.zero_span(PHASE_PS, scan.phase_scan(PHASE_PS * 1e-12, phase_index=q))
+        print(f"phase{q}_code = {codes['phase'][q]}")
+        print(f"phase{q}_zero_error_span = {span_text(span, step_ps, 'ps', limits_ps, PHASE_PS[1] - PHASE_PS[0])}")
+        for e in range(margins.EYES):
+            slicer = margins.EYES * q + e
+            counts = scan.threshold_scan(COARSE_MV * 1e-3, e, q)
+            span = margins.zero_span(COARSE_MV, counts)
+            print(f"slicer{slicer}_reference_mv = {thresholds[q][e] * 1e3:.1f} (code {codes['vref'][slicer]})")
+            print(f"slicer{slicer}_zero_error_span = "
+                  f"{span_text(span, step_mv, 'mV', limits_mv, COARSE_MV[1] - COARSE_MV[0])}")
 
     figure, axes = plt.subplots(1, 2, figsize=(7.0, 3.0), sharey=True)
     axes[0].plot(PHASE_PS, phase, color="black", linewidth=1.0, drawstyle="steps-mid")
