@@ -1022,3 +1022,16 @@ With the three-stage strobe_rx the Plant was given the derived figures of its se
 -----------------------------------------------
 
 With the three-stage strobe_rx, the slot-pulse qmux and the merged slices together, the clean-clone CI run of e2ae2f7 made 0, 7, 10 and 2 bit errors in 254 at tt, ss_hot, ss_cold and ff_cold. The far-pad eyes stayed open (47.8, 47.8 and 36.5 mV high, 0.406, 0.375 and 0.312 UI wide at the three failing corners), and every error was a whole symbol with no bubble, so the slicers sampled away from the eye centres that training had found on the model. The slot-pulse qmux and the merged slices had each given no error at all four corners before the new strobe_rx joined them, so strobe_rx was put back to its two stages. The cause was not traced: the new cell's strobe bench passed, so the model's strobe run and the lane differ in some way that the short strobe run does not show. The jitter figures of section 23 hold again.
+
+27 Margins of the lane
+======================
+
+27.1 The trained references carry the model's slicer offsets onto the transistors
+----------------------------------------------------------------------------------
+
+A software slicer on the far pad of the lane run at ss_hot made no error in 127 symbols at the trained instants and references, as the slicers themselves did (0 of 254 bits), but slicer 3 (phase 1, eye 0) made errors once its reference fell by 1 mV, and phase 1 once its instant came 1 ps earlier. Slicer 3's trained code 115 gives 390.2 mV, 12 to 16 mV below the eye-0 references of the other three phases. The training on the model trims each reference against the offset that the model set draws for that slicer (-16.5 mV for slicer 3 at ss_hot, 6.7 mV rms over the twelve), and the lane then runs those codes on transistor slicers that carry no offset, because ASAP7 has no mismatch models and the lane deck adds none. Each trained reference thus sits off its eye's middle by its slicer's drawn offset. At tt slicer 3's drawn offset is -8.8 mV, and its reference keeps 5 mV to the first error. Not fixed in this part. Lane runs at tt and ss_hot with ``SEGBOOSTDQ_KEEP_WAVES=1`` on aa90351, schematic, read by ``tools/margin_scan.py``.
+
+27.2 Eye 0's references sit low at the slow corners
+---------------------------------------------------
+
+On the model, the codes trained on the ss_hot and ss_cold sets place eye 0's references, less their drawn offsets, 8.7 and 5.4 mV below the middle of eye 0 (between its highest level-0 and lowest level-1 sample at the trained instants on the lane's pattern), while eyes 1 and 2 are within 2 mV of theirs. The error-rate estimate of eye 0 is then 1e-5.6 at ss_hot and 1e-6.4 at ss_cold, and it would fall to 1e-8.3 and 1e-10.4 with the references 9.5 and 10 mV higher (``make bathtub``, model sets of 6b7c910, model). The lane run at ss_hot agrees: the error-free spans of slicers 0, 6 and 9 have their middles 9 to 12 mV above their trained references, against 1 mV for slicer 0 at tt (schematic). The cause in the controller's reference search was not traced in this part.
