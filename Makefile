@@ -15,7 +15,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup cells lane test check model-sets benches crossed channel-plot logic training-plot clean
+.PHONY: all setup cells lane test check model-sets benches crossed channel-plot logic training-plot clean \
+        wireload wireload-cells wireload-runs wireload-report
 
 all: cells
 
@@ -67,6 +68,46 @@ logic: setup
 
 training-plot: setup
 	$(PYTHON) tools/training_plot.py
+
+# ------------------------------------------------------------------------------
+# Driver, current stage and pad at doubled wire loads (binds nothing)
+# ------------------------------------------------------------------------------
+WIRELOAD       := build/wireload
+WIRELOAD_CELLS := predrv sst_slice cm_sel cm_bit cm_bias
+NOMINAL        ?= build/signoff/segboostdq
+NOMINAL_LABEL  ?= the sign-off run in $(NOMINAL)
+WIRELOAD_LABEL := the wireload run of $(shell git rev-parse --short HEAD)
+WIRELOAD_SIM   := SEGBOOSTDQ_LEVELS=$(WIRELOAD)/spice signoff sim $(CONFIG) \
+                  -D cells=$(WIRELOAD)/cells -D decks=$(WIRELOAD)
+WIRELOAD_REPORT = $(PYTHON) tools/wireload.py report --config $(CONFIG) \
+                  --nominal $(NOMINAL) --nominal-label "$(NOMINAL_LABEL)" \
+                  --doubled $(WIRELOAD)/lane $(WIRELOAD)/blocks --label "$(WIRELOAD_LABEL)" \
+                  --time $(WIRELOAD)/time.txt --out doc/wireload.rst
+
+wireload: wireload-runs
+	$(WIRELOAD_REPORT)
+
+wireload-cells: cells
+	rm -rf $(WIRELOAD)
+	mkdir -p $(WIRELOAD)/cells
+	cp $(CELLS:%=build/cells/%.sp) $(WIRELOAD)/cells/
+	$(PYTHON) tools/netlist.py --wire-load 0.30f --out $(WIRELOAD)/cells $(WIRELOAD_CELLS)
+	$(PYTHON) tools/wireload.py level spice/cm_boost.sp $(WIRELOAD)/spice/cm_boost.sp
+	cp benches/cm_step.sp benches/cm_ripple.sp $(WIRELOAD)/
+
+# The lane takes two cores and the block benches one. A missed row is a
+# result here, so sim's exit code is not taken: the report fails on any
+# figure that a run did not print.
+wireload-runs: wireload-cells
+	/usr/bin/time -f "%U %S %e" -o $(WIRELOAD)/time.txt sh -c '\
+	  $(WIRELOAD_SIM) lane --corner tt,ss_hot -j 2 --out $(WIRELOAD)/lane \
+	    > $(WIRELOAD)/lane.log 2>&1 & \
+	  $(WIRELOAD_SIM) driver cm_step cm_ripple --corner tt,ss_hot,ss_cold,ff_cold -j 1 \
+	    --out $(WIRELOAD)/blocks > $(WIRELOAD)/blocks.log 2>&1; \
+	  wait; true'
+
+wireload-report:
+	$(WIRELOAD_REPORT)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

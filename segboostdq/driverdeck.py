@@ -105,9 +105,9 @@ def includes(header, netlist, codes, merged=False):
     return [f".include {header}", f".include {netlist}",
             f".include {ROOT / 'spice' / 'bench_drivers.sp'}",
             f".include {ROOT / 'spice' / 'channel.sp'}",
-            f".include {ROOT / 'spice' / 'cm_boost.sp'}",
-            f".include {ROOT / 'spice' / 'tx_driver.sp'}",
-            f".include {ROOT / 'spice' / 'tx_lane.sp'}",
+            f".include {spice.level('cm_boost.sp')}",
+            f".include {spice.level('tx_driver.sp')}",
+            f".include {spice.level('tx_lane.sp')}",
             "", "* slices of this code set", slicebank.bank_for_deck(codes, netlist, merged)]
 
 

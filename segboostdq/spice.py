@@ -33,6 +33,28 @@ class SpiceError(Exception):
     pass
 
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+
+def level(name):
+    """A level above the leaf cells, from spice/.
+
+    A folder named by SEGBOOSTDQ_LEVELS holds copies of some levels that
+    stand in for those of spice/, so that make wireload can run the benches
+    on its own netlists without touching CI's."""
+    folder = os.environ.get("SEGBOOSTDQ_LEVELS")
+    if folder:
+        if not pathlib.Path(folder).is_dir():
+            raise SpiceError(f"SEGBOOSTDQ_LEVELS names no folder: {folder}")
+        path = pathlib.Path(folder) / name
+        if path.is_file():
+            return path.resolve()
+    path = ROOT / "spice" / name
+    if not path.is_file():
+        raise SpiceError(f"no level {name} in spice/")
+    return path
+
+
 def kit():
     root = os.environ.get("PDK_ROOT")
     if not root:

@@ -63,7 +63,7 @@ def run_xschem(cell, out_dir):
     return target.read_text()
 
 
-def convert(cell, text, pins, parameters=()):
+def convert(cell, text, pins, parameters=(), wire_load=WIRE_LOAD):
     body, ports, closed, in_header = [], None, False, False
     for line in text.splitlines():
         if in_header and line.startswith("*+"):
@@ -118,7 +118,7 @@ def convert(cell, text, pins, parameters=()):
     # A unit cell placed with its weight loads its inner nets only. The level
     # that places it loads each net it joins once, as the flat drawing did.
     unloaded = SUPPLIES | (set(ports) if parameters else set())
-    loads = [f"Cwire_{index} {net} VSS {WIRE_LOAD}"
+    loads = [f"Cwire_{index} {net} VSS {wire_load}"
              for index, net in enumerate(nets) if net not in unloaded]
     lines = [
         f"* {cell}: netlisted from cells/{cell}.sch by tools/netlist.py (generated)",
@@ -136,7 +136,14 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("cells", nargs="+")
     parser.add_argument("--out", default=str(ROOT / "build" / "cells"))
+    parser.add_argument("--wire-load", help="capacitance on each local net in place of 0.15f, e.g. 0.30f")
     args = parser.parse_args()
+    wire_load = WIRE_LOAD
+    if args.wire_load is not None:
+        if not re.fullmatch(r"\d+(\.\d+)?f", args.wire_load):
+            print(f"error: --wire-load {args.wire_load!r} is not a capacitance in fF such as 0.30f", file=sys.stderr)
+            return 2
+        wire_load = f"{{{args.wire_load}*cscale}}"
     out = pathlib.Path(args.out)
     out.mkdir(parents=True, exist_ok=True)
     failed = 0
@@ -145,7 +152,7 @@ def main():
             symbol = ROOT / "cells" / f"{cell}.sym"
             pins = symbol_pins(symbol)
             text = run_xschem(cell, ROOT / "build" / "xschem")
-            (out / f"{cell}.sp").write_text(convert(cell, text, pins, symbol_parameters(symbol)))
+            (out / f"{cell}.sp").write_text(convert(cell, text, pins, symbol_parameters(symbol), wire_load))
             print(f"netlisted {cell}")
         except (NetlistError, OSError, subprocess.SubprocessError) as error:
             print(f"error: {error}", file=sys.stderr)

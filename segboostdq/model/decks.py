@@ -32,8 +32,9 @@ class DeckError(Exception):
     pass
 
 
-# cm_boost is a level of placed leaf cells
-LEVELS = [ROOT / "spice" / "cm_boost.sp"]
+def levels():
+    """cm_boost, a level of placed leaf cells."""
+    return [spice.level("cm_boost.sp")]
 
 
 # ------------------------------------------------------------------------------
@@ -45,7 +46,7 @@ def cell_ports(netlist_path):
     and in the levels above the leaf cells that every deck includes."""
     text = pathlib.Path(netlist_path).read_text()
     files = re.findall(r'^\s*\.include\s+"?([^"\s]+)"?', text, flags=re.MULTILINE | re.IGNORECASE)
-    sources = [text] + [pathlib.Path(name).read_text() for name in [*files, *LEVELS] if pathlib.Path(name).exists()]
+    sources = [text] + [pathlib.Path(name).read_text() for name in [*files, *levels()] if pathlib.Path(name).exists()]
     ports = {}
     for source in sources:
         joined = re.sub(r"\n\*?\+", " ", source)
@@ -111,7 +112,7 @@ def header_at(header_text, temp_c):
 
 def preamble(title, header, netlist):
     return [title, f".include {header}", f".include {netlist}",
-            *[f".include {level}" for level in LEVELS],
+            *[f".include {level}" for level in levels()],
             f".include {ROOT / 'spice' / 'bench_drivers.sp'}",
             "Vvdd   vdd_ip  0 {vdd}", "Vvddq  vddq_ip 0 {vdd}", "Vbench VBENCH  0 {vdd}",
             SOLVER, ""]
