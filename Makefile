@@ -76,13 +76,12 @@ WIRELOAD       := build/wireload
 WIRELOAD_CELLS := predrv sst_slice cm_sel cm_bit cm_bias
 NOMINAL        ?= build/signoff/segboostdq
 NOMINAL_LABEL  ?= the sign-off run in $(NOMINAL)
-WIRELOAD_LABEL := the wireload run of $(shell git rev-parse --short HEAD)
 WIRELOAD_SIM   := SEGBOOSTDQ_LEVELS=$(WIRELOAD)/spice signoff sim $(CONFIG) \
                   -D cells=$(WIRELOAD)/cells -D decks=$(WIRELOAD)
 WIRELOAD_REPORT = $(PYTHON) tools/wireload.py report --config $(CONFIG) \
                   --nominal $(NOMINAL) --nominal-label "$(NOMINAL_LABEL)" \
-                  --doubled $(WIRELOAD)/lane $(WIRELOAD)/blocks --label "$(WIRELOAD_LABEL)" \
-                  --time $(WIRELOAD)/time.txt --out doc/wireload.rst
+                  --doubled $(WIRELOAD)/lane $(WIRELOAD)/blocks --label "the wireload run of $$(cat $(WIRELOAD)/commit)" \
+                  --cells $(WIRELOAD_CELLS) --time $(WIRELOAD)/time.txt --out doc/wireload.rst
 
 wireload: wireload-runs
 	$(WIRELOAD_REPORT)
@@ -99,6 +98,7 @@ wireload-cells: cells
 # result here, so sim's exit code is not taken: the report fails on any
 # figure that a run did not print.
 wireload-runs: wireload-cells
+	git describe --always --dirty > $(WIRELOAD)/commit
 	/usr/bin/time -f "%U %S %e" -o $(WIRELOAD)/time.txt sh -c '\
 	  $(WIRELOAD_SIM) lane --corner tt,ss_hot -j 2 --out $(WIRELOAD)/lane \
 	    > $(WIRELOAD)/lane.log 2>&1 & \
