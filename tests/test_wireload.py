@@ -87,7 +87,7 @@ def test_rows_and_corners_of_the_driver_benches_only(tmp_path):
 
 def test_largest_moves_in_either_order(tmp_path):
     found = list(entries(tmp_path).values())
-    expected = [("eye_height", "ss_hot"), ("driver_edge_spread", "tt"), ("driver_edge_spread", "ss_cold")]
+    expected = [("eye_height", "ss_hot"), ("driver_edge_spread", "tt"), ("swing", "tt")]
     for order in (found, found[::-1]):
         assert [(entry["row"], entry["corner"]) for entry in wireload.largest_moves(order)] == expected
 

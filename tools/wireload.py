@@ -67,31 +67,34 @@ def write_level(source, target):
 # Rows and figures
 # ------------------------------------------------------------------------------
 
-def read_rows(config):
-    """Every [[spec]] row of a configuration and the files it includes."""
-    rows, pending, seen = [], [pathlib.Path(config)], set()
-    while pending:
-        path = pending.pop(0)
-        if path.resolve() in seen:
-            continue
-        seen.add(path.resolve())
-        try:
-            table = tomllib.loads(path.read_text())
-        except (OSError, tomllib.TOMLDecodeError) as error:
-            raise WireloadError(f"{path}: {error}") from error
-        included = table.get("include", [])
-        pending += [ROOT / name for name in ([included] if isinstance(included, str) else included)]
-        for spec in table.get("spec", []):
-            if "name" not in spec or "figure" not in spec or ("min" not in spec and "max" not in spec):
-                raise WireloadError(f"{path}: a row lacks its name, figure or limit: {spec}")
-            rows.append(spec)
+def read_rows(config, seen=None):
+    """Every [[spec]] row of a configuration, those of the files it includes first."""
+    path, seen = pathlib.Path(config), set() if seen is None else seen
+    if path.resolve() in seen:
+        return []
+    seen.add(path.resolve())
+    try:
+        table = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise WireloadError(f"{path}: {error}") from error
+    included = table.get("include", [])
+    rows = []
+    for name in [included] if isinstance(included, str) else included:
+        rows += read_rows(ROOT / name, seen)
+    for spec in table.get("spec", []):
+        if "name" not in spec or "figure" not in spec or ("min" not in spec and "max" not in spec):
+            raise WireloadError(f"{path}: a row lacks its name, figure or limit: {spec}")
+        rows.append(spec)
     if not rows:
         raise WireloadError(f"{config}: no rows")
     return rows
 
 
 def driver_rows(rows):
-    return [row for row in rows if row["figure"].split(".")[0] in BENCHES]
+    """The rows of BENCHES, bench by bench in its order."""
+    order = list(BENCHES)
+    found = [row for row in rows if row["figure"].split(".")[0] in BENCHES]
+    return sorted(found, key=lambda row: order.index(row["figure"].split(".")[0]))
 
 
 def is_count(row):
@@ -161,9 +164,16 @@ def compare(rows, nominal, doubled):
 
 
 def largest_moves(entries, count=3):
-    """Entries whose margin moved most, as a share of their limit."""
-    ranked = [entry for entry in entries if not entry["count"] and entry["change_pct"] is not None]
-    return sorted(ranked, key=lambda entry: abs(entry["change_pct"]), reverse=True)[:count]
+    """The rows whose margin moved most as a share of their limit, each at
+    the corner where it moved most."""
+    worst = {}
+    for entry in entries:
+        if entry["count"] or entry["change_pct"] is None:
+            continue
+        held = worst.get(entry["row"])
+        if held is None or abs(entry["change_pct"]) > abs(held["change_pct"]):
+            worst[entry["row"]] = entry
+    return sorted(worst.values(), key=lambda entry: abs(entry["change_pct"]), reverse=True)[:count]
 
 
 def read_time(path):
@@ -229,16 +239,17 @@ def document(entries, nominal_label, label, cells, cpu_s, wall_s, times):
         "",
         f"The simulations of {label} took {cpu_s / 60:.1f} CPU minutes (user and system time of both "
         f"signoff sim runs) and {wall_s / 60:.1f} minutes wall, with the lane on two cores and the "
-        "block benches on one. The table below gives the seconds of each run, from its command file "
-        "to its last file written.",
+        "block benches on one. The table below gives the wall seconds of each run, from its command "
+        "file to its last file written. The machine ran other jobs beside them, so these exceed the CPU time.",
         "",
         *run_report.times_table(times),
         "",
         "2 Largest moves",
         "---------------",
         "",
-        "The table below gives the three margins that moved most as a share of their limit. A margin is "
-        "the distance from the figure to its limit, positive where the row is met.",
+        "The table below gives the three rows whose margins moved most as a share of their limit, each at "
+        "the corner where it moved most. A margin is the distance from the figure to its limit, positive "
+        "where the row is met.",
         "",
         *list_table(["Row", "Corner", "Limit", "Margin, nominal", "Margin, doubled", "Change", "Change, share of limit"],
                     [[entry["row"], entry["corner"], f"{entry['limit']} {entry['unit']}".strip(),
