@@ -1022,3 +1022,11 @@ With the three-stage strobe_rx the Plant was given the derived figures of its se
 -----------------------------------------------
 
 With the three-stage strobe_rx, the slot-pulse qmux and the merged slices together, the clean-clone CI run of e2ae2f7 made 0, 7, 10 and 2 bit errors in 254 at tt, ss_hot, ss_cold and ff_cold. The far-pad eyes stayed open (47.8, 47.8 and 36.5 mV high, 0.406, 0.375 and 0.312 UI wide at the three failing corners), and every error was a whole symbol with no bubble, so the slicers sampled away from the eye centres that training had found on the model. The slot-pulse qmux and the merged slices had each given no error at all four corners before the new strobe_rx joined them, so strobe_rx was put back to its two stages. The cause was not traced: the new cell's strobe bench passed, so the model's strobe run and the lane differ in some way that the short strobe run does not show. The jitter figures of section 23 hold again.
+
+27 Driver at doubled wire loads
+===============================
+
+27.1 Edge timing and level error grow with the wire load
+--------------------------------------------------------
+
+In the wireload run of f73ff97 (``make wireload``, Driver margins at doubled wire loads), with 0.30 fF on every local net of predrv, sst_slice, cm_sel, cm_bit and cm_bias and on cm_boost's own nets, the driver's level error at ss_cold rose from 2.97 to 3.21 mV over 36 symbols against 3 mV, so that row is missed at all four corners at doubled loads. The edge spread grew by 2.39, 3.14, 3.88 and 0.75 ps at tt, ss_hot, ss_cold and ff_cold (to 7.10, 13.62, 11.79 and 10.48 ps over 30 edges in 12 classes) and the slot skew by 0.82 to 1.03 ps, two rows already missed at nominal loads. The swing, level ratio, output impedance, cm_step's figures and the trained ZQ and level codes did not move, since the added loads are capacitors. Scratch runs of the driver bench at doubled loads split the growth. The bus load dummies of tx_driver are sized for a slice's D input with 0.15 fF of wire load (``cslice_d``, 0.48 fF), so the main m bus with 32 slices gained 4.8 fF and the post l bus with 5 slices 0.75 fF. With ``cslice_d`` at 0.63 fF the edge spread fell to 6.17 and 12.69 ps at tt and ss_hot, and the level error at ss_hot from 6.30 to 5.65 mV. With cm_sel, cm_bit and cm_boost's own nets back at 0.15 fF as well, the spread was 5.73 and 12.74 ps, and with only the pad's own wire loads back at 0.15 fF (those of sst_slice and cm_sel, 9.75 fF at nominal loads against the pad's 200 fF) it was 6.14 ps at tt. The rest, about 1.5 ps at tt and 2.2 ps at ss_hot, comes with the slower inner nets of the slices and predrivers, which add 6 to 10 ps of pad latency and widen the level-dependent timing in the classes that were already furthest apart (2 to 1 and 2 to 3). Not mended, because the run binds nothing; drawn dummies would be sized for the drawn wire load. Scratch runs of ``signoff sim signoff/segboostdq.toml driver`` at tt and ss_hot with ``SEGBOOSTDQ_LEVELS`` and ``-D cells`` on edited copies of the doubled netlists, schematic, 224 to 248 CPU s of ngspice each.
