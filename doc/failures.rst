@@ -1035,3 +1035,11 @@ A software slicer on the far pad of the lane run at ss_hot made no error in 127 
 ---------------------------------------------------
 
 On the model, the codes trained on the ss_hot and ss_cold sets place eye 0's references, less their drawn offsets, 8.7 and 5.4 mV below the middle of eye 0 (between its highest level-0 and lowest level-1 sample at the trained instants on the lane's pattern), while eyes 1 and 2 are within 2 mV of theirs. The error-rate estimate of eye 0 is then 1e-5.6 at ss_hot and 1e-6.4 at ss_cold, and it would fall to 1e-8.3 and 1e-10.4 with the references 9.5 and 10 mV higher (``make bathtub``, model sets of 6b7c910, model). The lane run at ss_hot agrees: the error-free spans of slicers 0, 6 and 9 have their middles 9 to 12 mV above their trained references, against 1 mV for slicer 0 at tt (schematic). The cause in the controller's reference search was not traced in this part.
+
+28 Driver at doubled wire loads
+===============================
+
+28.1 Edge timing and level error grow with the wire load
+--------------------------------------------------------
+
+In the wireload run of f73ff97 (``make wireload``, Driver margins at doubled wire loads), with 0.30 fF on every local net of predrv, sst_slice, cm_sel, cm_bit and cm_bias and on cm_boost's own nets, the driver's level error at ss_cold rose from 2.97 to 3.21 mV over 36 symbols against 3 mV, so that row is missed at all four corners at doubled loads. The edge spread grew by 2.39, 3.14, 3.88 and 0.75 ps at tt, ss_hot, ss_cold and ff_cold (to 7.10, 13.62, 11.79 and 10.48 ps over 30 edges in 12 classes) and the slot skew by 0.82 to 1.03 ps, two rows already missed at nominal loads. The swing, level ratio, output impedance, cm_step's figures and the trained ZQ and level codes did not move, since the added loads are capacitors. Scratch runs of the driver bench at doubled loads split the growth. The bus load dummies of tx_driver are sized for a slice's D input with 0.15 fF of wire load (``cslice_d``, 0.48 fF), so the main m bus with 32 slices gained 4.8 fF and the post l bus with 5 slices 0.75 fF. With ``cslice_d`` at 0.63 fF the edge spread fell to 6.17 and 12.69 ps at tt and ss_hot, and the level error at ss_hot from 6.30 to 5.65 mV. With cm_sel, cm_bit and cm_boost's own nets back at 0.15 fF as well, the spread was 5.73 and 12.74 ps, and with only the pad's own wire loads back at 0.15 fF (those of sst_slice and cm_sel, 9.75 fF at nominal loads against the pad's 200 fF) it was 6.14 ps at tt. The rest, about 1.5 ps at tt and 2.2 ps at ss_hot, comes with the slower inner nets of the slices and predrivers, which add 6 to 10 ps of pad latency and widen the level-dependent timing in the classes that were already furthest apart (2 to 1 and 2 to 3). Not mended, because the run binds nothing; drawn dummies would be sized for the drawn wire load. Scratch runs of ``signoff sim signoff/segboostdq.toml driver`` at tt and ss_hot with ``SEGBOOSTDQ_LEVELS`` and ``-D cells`` on edited copies of the doubled netlists, schematic, 224 to 248 CPU s of ngspice each.
