@@ -15,7 +15,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 export TMPDIR := /tmp
 
-.PHONY: all setup cells lane test check model-sets benches crossed channel-plot logic training-plot clean
+.PHONY: all setup cells lane test check model-sets benches crossed channel-plot logic training-plot \
+        crosstalk-plot clean
 
 all: cells
 
@@ -67,6 +68,10 @@ logic: setup
 
 training-plot: setup
 	$(PYTHON) tools/training_plot.py
+
+# model eye against neighbour phase, on the committed model sets
+crosstalk-plot: setup
+	$(PYTHON) tools/crosstalk_phase.py
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

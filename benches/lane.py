@@ -14,7 +14,7 @@ sys.path.insert(0, str(ROOT))
 
 from segboostdq import codes as codebook  # noqa: E402
 from segboostdq import lanedeck, spice, training, waveform  # noqa: E402
-from segboostdq.model import characterize, lanemodel  # noqa: E402
+from segboostdq.model import characterize, lanemodel, modelset  # noqa: E402
 
 
 def main():
@@ -40,12 +40,19 @@ def main():
             codebook.CodeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
+    # neighbours in step at the TX pads, from the launch run of the corner
+    try:
+        tx_delay_ps = neighbour_timing(model_set)
+    except (modelset.ModelSetError, OSError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
     symbols, _ = lanedeck.sent_symbols()
     stop_ps = lanedeck.stop_time_ps()
     data_file = "lane.dat"
     try:
         cpu_before = spice.child_cpu_seconds()
-        probes, retries = run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder_path)
+        probes, retries = run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder_path,
+                                   tx_delay_ps)
         cpu_s = spice.child_cpu_seconds() - cpu_before
         log = folder_path / ("lane.log" if retries == 0 else "lane_klu_nodeset.log")
         points = lanedeck.time_points(log.read_text())
@@ -78,6 +85,7 @@ def main():
     print(f"transient_ps = {stop_ps:.1f}")
     print(f"time_points = {points}")
     print(f"operating_point_retries = {retries}")
+    print(f"neighbour_tx_delay_ps = {tx_delay_ps:.1f}")
     for key in ("count_pu", "count_pd", "post_count", "term_count"):
         print(f"code_{key} = {codes[key]}")
     for index, value in enumerate(codes["cm_c"]):
@@ -106,7 +114,20 @@ def print_model_agreement(model_mv, counted, lane_mv):
         print(f"note: {error}", file=sys.stderr)
 
 
-def run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder):
+def neighbour_timing(model_set):
+    """The victim's delay from the bench Q edge to its TX pad, which the
+    neighbours' launch follows: from this run's launch run, or with --codes
+    from the committed model set of the corner."""
+    if model_set is None:
+        corner = os.environ.get("SIGNOFF_CORNER", "")
+        if corner not in modelset.CORNERS:
+            raise ValueError(f"no committed model set for corner {corner!r}")
+        model_set = modelset.load_corner(corner)
+        print(f"note: the neighbours follow the TX delay of the committed {corner} model set", file=sys.stderr)
+    return lanemodel.tx_delay_ps(model_set, model_set["corner"]["temp_c"])
+
+
+def run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder, tx_delay_ps):
     """The lane transient with KLU, started from the default solver's
     operating point where KLU's own fails.
 
@@ -118,10 +139,11 @@ def run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder):
     """
     def build(solver, node_file, nodeset_file):
         text, _ = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver,
-                                node_file=node_file, nodeset_file=nodeset_file)
+                                node_file=node_file, nodeset_file=nodeset_file, tx_delay_ps=tx_delay_ps)
         return text
 
-    _, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, "klu")
+    _, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, "klu",
+                              tx_delay_ps=tx_delay_ps)
     retries = spice.run_klu(build, folder, "lane", 5400, "lane_transient_done")
     return probes, retries
 

@@ -56,6 +56,12 @@ FAR_PAD_UI = 4.5            # latest bench-to-far-pad delay over the corners (ss
 # Neighbours carry the PRBS7 period rotated by these many symbols.
 AGGRESSOR_SHIFTS = (42, 85)
 
+# A neighbour's TX end crosses half its move 5.2 ps after the middle of its
+# 15 ps source edge, through 50 ohm into the pad capacitance and the line:
+# one-UI neighbour pulse of the model's crosstalk deck, timed as the launch
+# run times the victim's TX pad. The parts are ideal, so no corner moves it.
+AGGRESSOR_PAD_PS = 5.2
+
 
 def sent_symbols():
     period = prbs.symbols_from_bits(prbs.prbs7(254))
@@ -119,18 +125,33 @@ def aggressor_symbols(total, shift):
     return [period[(index - LEAD_SYMBOLS + shift) % 127] for index in range(total)]
 
 
-def aggressor_points(symbols, vdd, swing):
-    """Thevenin source of a POD neighbour at the victim's swing through 50 ohm."""
-    points = []
-    for index, symbol in enumerate(symbols):
+def aggressor_edges_ps(total, tx_delay_ps):
+    """Middle of each neighbour symbol's source edge, by deck index.
+
+    Neighbour symbol n crosses its TX end when victim symbol n crosses the
+    victim's TX pad, tx_delay_ps after its bench Q edge, as identical drivers
+    in the byte would launch it. Symbols ahead of EARLY_SYMBOLS never leave,
+    as on the victim.
+    """
+    if not 0.0 < tx_delay_ps < 4 * UI_PS:
+        raise ValueError(f"a TX delay of {tx_delay_ps} ps is outside 0 to 4 UI")
+    lead = tx_delay_ps - AGGRESSOR_PAD_PS
+    return [FIRST_FRAME_PS + (index - EARLY_SYMBOLS) * UI_PS + lead for index in range(total)]
+
+
+def aggressor_points(symbols, vdd, swing, tx_delay_ps):
+    """Thevenin source of a POD neighbour at the victim's swing through 50 ohm,
+    in step with the victim at the TX pads."""
+    edges = aggressor_edges_ps(len(symbols), tx_delay_ps)
+
+    def source(symbol):
         pad = vdd - swing * (3 - symbol) / 3
-        source = 2 * pad - vdd
-        start = FIRST_FRAME_PS + index * UI_PS
-        if index == 0:
-            points.append((0.0, f"{source:.4f}"))
-        else:
-            points.append((start, points[-1][1]))
-            points.append((start + EDGE_PS, f"{source:.4f}"))
+        return f"{2 * pad - vdd:.4f}"
+
+    points = [(0.0, source(symbols[EARLY_SYMBOLS - 1]))]
+    for index in range(EARLY_SYMBOLS, len(symbols)):
+        points.append((edges[index] - EDGE_PS / 2, points[-1][1]))
+        points.append((edges[index] + EDGE_PS / 2, source(symbols[index])))
     return points
 
 
@@ -164,8 +185,11 @@ def strobe_points(first_rise_ps, period_ps, high, low, stop_ps):
 # ------------------------------------------------------------------------------
 
 def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu", nodeset_file=None,
-         node_file=None):
+         node_file=None, tx_delay_ps=None):
     """The lane deck and its probes.
+
+    tx_delay_ps, from the bench Q edge to the victim's TX pad in the
+    corner's launch run, sets the neighbours' launch.
 
     With node_file it runs only the operating point and writes its node
     voltages there (ngspice wrnodev). With nodeset_file it reads .nodeset
@@ -247,12 +271,15 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu",
               f"Cwckt_rx WCKT 0 {PAD_FF}f", f"Cwckc_rx WCKC 0 {PAD_FF}f", ""]
 
     # aggressors
+    if tx_delay_ps is None:
+        raise ValueError("the neighbours' launch needs the corner's TX delay")
     swing = 0.42
-    lines.append("* neighbours: PRBS7 at the victim's swing, 50 ohm sources, POD far ends")
+    lines.append("* neighbours: PRBS7 at the victim's swing, 50 ohm sources, POD far ends,")
+    lines.append(f"* in step with the victim at the TX pads ({tx_delay_ps:.1f} ps after its Q edges)")
     for index, shift in enumerate(AGGRESSOR_SHIFTS):
         tag = "ab"[index]
         neighbour = aggressor_symbols(len(symbols), shift)
-        lines.append(pwl(aggressor_points(neighbour, vdd, swing), f"Vagg{tag}", f"agg{tag}src"))
+        lines.append(pwl(aggressor_points(neighbour, vdd, swing, tx_delay_ps), f"Vagg{tag}", f"agg{tag}src"))
         lines.append(f"Ragg{tag}_tx agg{tag}src agg{tag}_tx 50")
         lines.append(f"Cagg{tag}_tx agg{tag}_tx 0 {PAD_FF}f")
         lines.append(f"Ragg{tag}_rx agg{tag}_rx VTT 50")

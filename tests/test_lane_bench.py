@@ -28,7 +28,7 @@ def run(tmp_path, monkeypatch, outcomes):
     monkeypatch.setattr(lane_bench.spice, "run", fake)
     symbols = [0, 1, 2, 3] * 10
     result = lane_bench.run_lane("header.spice", CELLS, CODES, 0.7, symbols, 1000.0,
-                                 "lane.dat", tmp_path)
+                                 "lane.dat", tmp_path, tx_delay_ps=100.0)
     return result, fake
 
 

@@ -183,6 +183,39 @@ def test_neighbours_are_prbs7_rotations():
     assert lanedeck.aggressor_symbols(3, 42) != lanedeck.aggressor_symbols(3, 85)
 
 
+
+def test_neighbours_cross_their_tx_ends_with_the_victim_symbol_of_their_index():
+    symbols = lanedeck.aggressor_symbols(60, 42)
+    tx = 103.5
+    edges = lanedeck.aggressor_edges_ps(60, tx)
+    for index in (lanedeck.EARLY_SYMBOLS, 30, 59):
+        victim_pad = lanedeck.FIRST_FRAME_PS + (index - lanedeck.EARLY_SYMBOLS) * lanedeck.UI_PS + tx
+        assert edges[index] + lanedeck.AGGRESSOR_PAD_PS == pytest.approx(victim_pad)
+    # a slower corner launches its neighbours later by its own delay
+    assert lanedeck.aggressor_edges_ps(60, tx + 20.0)[30] - edges[30] == pytest.approx(20.0)
+
+    points = lanedeck.aggressor_points(symbols, 0.7, 0.42, tx)
+    times = [t for t, _ in points]
+    assert times == sorted(times) and times[0] == 0.0
+    source = {0: "-0.1400", 1: "0.1400", 2: "0.4200", 3: "0.7000"}
+    # held at the symbol ahead of the first that leaves, then one edge a symbol
+    assert points[0][1] == source[symbols[lanedeck.EARLY_SYMBOLS - 1]]
+    middles = [(a[0] + b[0]) / 2 for a, b in zip(points[1::2], points[2::2])]
+    assert middles == pytest.approx(edges[lanedeck.EARLY_SYMBOLS:])
+    assert [b[1] for b in points[2::2]] == [source[s] for s in symbols[lanedeck.EARLY_SYMBOLS:]]
+
+
+@pytest.mark.parametrize("tx", [0.0, -5.0, 300.0])
+def test_neighbours_refuse_a_tx_delay_outside_four_ui(tx):
+    with pytest.raises(ValueError):
+        lanedeck.aggressor_edges_ps(60, tx)
+
+
+def test_deck_without_the_tx_delay_fails():
+    symbols, _ = lanedeck.sent_symbols()
+    with pytest.raises(ValueError):
+        lanedeck.deck("header.spice", CELLS, CODES, 0.7, symbols, 1000.0, "lane.dat")
+
 def test_strobe_starts_from_its_mean_level():
     points = lanedeck.strobe_points(300.0, 250.0, 0.7, 0.35, 1000.0)
     assert points[0] == (0.0, "0.5250")
@@ -202,7 +235,7 @@ def subckt_ports(path, name):
 def test_rx_lane_call_matches_its_subcircuit():
     codes = CODES
     symbols, _ = lanedeck.sent_symbols()
-    text, _ = lanedeck.deck("header.spice", CELLS, codes, 0.7, symbols, 1000.0, "lane.dat")
+    text, _ = lanedeck.deck("header.spice", CELLS, codes, 0.7, symbols, 1000.0, "lane.dat", tx_delay_ps=100.0)
     call = text[text.index("\nxrx ") + 1:].split("\n\n")[0].replace("\n+", " ").split()
     ports = subckt_ports(lanedeck.ROOT / "spice" / "rx_lane.sp", "rx_lane")
     assert call[-1] == "rx_lane"
@@ -244,7 +277,7 @@ def test_nodesets_of_a_garbled_node_file_fail(text):
 def test_operating_point_deck_writes_nodes_and_runs_no_transient():
     symbols, _ = lanedeck.sent_symbols()
     text, _ = lanedeck.deck("header.spice", CELLS, CODES, 0.7, symbols, 1000.0, "lane.dat", "",
-                            node_file="lane_op.ic")
+                            node_file="lane_op.ic", tx_delay_ps=100.0)
     control = text[text.index(".control"):]
     assert control.split("\n")[1:4] == ["op", "wrnodev lane_op.ic", "echo lane_op_done"]
     assert "tran " not in control
@@ -254,10 +287,10 @@ def test_operating_point_deck_writes_nodes_and_runs_no_transient():
 def test_nodeset_deck_reads_the_nodes_ahead_of_the_klu_transient():
     symbols, _ = lanedeck.sent_symbols()
     text, _ = lanedeck.deck("header.spice", CELLS, CODES, 0.7, symbols, 1000.0, "lane.dat", "klu",
-                            nodeset_file="lane_nodeset.sp")
+                            nodeset_file="lane_nodeset.sp", tx_delay_ps=100.0)
     assert ".option rshunt=1e9 klu\n" in text
     assert text.index(".include lane_nodeset.sp") < text.index(".control") < text.index("tran 1p")
-    plain, _ = lanedeck.deck("header.spice", CELLS, CODES, 0.7, symbols, 1000.0, "lane.dat")
+    plain, _ = lanedeck.deck("header.spice", CELLS, CODES, 0.7, symbols, 1000.0, "lane.dat", tx_delay_ps=100.0)
     assert "nodeset" not in plain
 
 

@@ -158,3 +158,75 @@ def test_lane_eye_widths_follow_a_late_slot():
     late = lanemodel.lane_eye_widths(model_set, CODES)
     for wide, narrow in zip(even, late):
         assert wide - narrow == pytest.approx(0.1, abs=1.5 / 64)
+
+
+# ------------------------------------------------------------------------------
+# Neighbour phase
+# ------------------------------------------------------------------------------
+
+def with_crosstalk():
+    # a triangular crosstalk pulse from 200 to 300 ps, 0.05 at 250 ps
+    model_set = ideal()
+    dt = model_set["pulses"]["dt_ps"]
+    model_set["pulses"]["fext"] = [max(0.0, 0.05 * (1 - abs(i * dt - 250.0) / 50.0)) for i in range(128)]
+    return model_set
+
+
+def crosstalk(plant, symbols, neighbour, aggressor_ps):
+    _, quiet = lanemodel.far_waveform(plant, symbols)
+    _, loud = lanemodel.far_waveform(plant, symbols, [neighbour], aggressor_ps=aggressor_ps)
+    return loud - quiet
+
+
+NEIGHBOUR = [3, 3, 0, 3, 1, 3, 3, 2, 0, 3, 3, 3, 3, 3, 3, 3]
+VICTIM = [3, 0, 1, 2] * 4
+
+
+def test_unshifted_crosstalk_is_the_pulse_train():
+    plant = lanemodel.settled_plant(with_crosstalk(), CODES)
+    time, _ = lanemodel.far_waveform(plant, VICTIM)
+    expected = sum(-0.42 * (3 - s) / 3 * plant._fext.at(time * 1e12 - n * 62.5) for n, s in enumerate(NEIGHBOUR))
+    assert crosstalk(plant, VICTIM, NEIGHBOUR, 0.0) == pytest.approx(expected, abs=1e-12)
+    # symbol 2's pulse (-0.42 V) peaks at -21 mV, 250 ps after its launch
+    assert crosstalk(plant, VICTIM, NEIGHBOUR, 0.0)[int(round((2 * 62.5 + 250.0) / (62.5 / 64)))] == \
+        pytest.approx(-0.021, abs=1e-6)
+
+
+def test_a_later_neighbour_moves_its_crosstalk_later():
+    plant = lanemodel.settled_plant(with_crosstalk(), CODES)
+    plain = crosstalk(plant, VICTIM, NEIGHBOUR, 0.0)
+    # 8 of the model's 0.977 ps steps, two of the pulse's samples
+    late = crosstalk(plant, VICTIM, NEIGHBOUR, 7.8125)
+    early = crosstalk(plant, VICTIM, NEIGHBOUR, -7.8125)
+    assert late[8:] == pytest.approx(plain[:-8], abs=1e-12)
+    assert early[:-8] == pytest.approx(plain[8:], abs=1e-12)
+    assert max(abs(late - plain)) > 1e-3
+
+
+def test_a_whole_ui_of_phase_is_one_symbol_of_index():
+    plant = lanemodel.settled_plant(with_crosstalk(), CODES)
+    later_index = [3] + NEIGHBOUR[:-1]
+    earlier_index = NEIGHBOUR[1:] + [3]
+    assert crosstalk(plant, VICTIM, NEIGHBOUR, 62.5) == pytest.approx(
+        crosstalk(plant, VICTIM, later_index, 0.0), abs=1e-12)
+    assert crosstalk(plant, VICTIM, NEIGHBOUR, -62.5) == pytest.approx(
+        crosstalk(plant, VICTIM, earlier_index, 0.0), abs=1e-12)
+    assert crosstalk(plant, VICTIM, NEIGHBOUR, 62.5 + 7.8125) == pytest.approx(
+        crosstalk(plant, VICTIM, later_index, 7.8125), abs=1e-12)
+
+
+def test_lane_neighbours_leave_with_the_victim_symbol_of_their_index():
+    symbols = lanemodel.lane_symbols()
+    for neighbour, shift in zip(lanemodel.lane_aggressors(symbols), (42, 85)):
+        counted = neighbour[lanemodel.LANE_LEAD:lanemodel.LANE_LEAD + 127]
+        assert counted == lanemodel.prbs7_pattern()[shift:] + lanemodel.prbs7_pattern()[:shift]
+
+
+def test_lane_neighbours_follow_the_tx_delay_of_the_steps_temperature():
+    model_set = ideal()
+    model_set["timing"]["tx_ps"] = [100.0, 120.0]
+    assert lanemodel.tx_delay_ps(model_set) == pytest.approx(105.0)
+    assert lanemodel.tx_delay_ps(model_set, 100.0) == pytest.approx(120.0)
+    assert lanemodel.lane_aggressor_ps(model_set) == pytest.approx(105.0 - 5.2)
+    assert lanemodel.lane_aggressor_ps(model_set, -10.0) == pytest.approx(95.0 - 5.2)
+

@@ -14,9 +14,6 @@ from .plant import Plant
 STEPS = 64
 LANE_LEAD = lanedeck.LEAD_SYMBOLS
 LANE_SHIFTS = lanedeck.AGGRESSOR_SHIFTS
-# The lane's ser2 stages capture once in the operating point, so each victim
-# symbol leaves 8 symbols ahead of the neighbour symbol of the same index.
-LANE_VICTIM_AHEAD = lanedeck.EARLY_SYMBOLS
 Q_1E12 = 7.034
 
 
@@ -63,11 +60,13 @@ def slot_offsets_ps(plant):
     return [float(v) for v in timing.get("slot_ps", [0.0, 0.0, 0.0, 0.0])]
 
 
-def far_waveform(plant, symbols, aggressors=None, steps=STEPS):
+def far_waveform(plant, symbols, aggressors=None, steps=STEPS, aggressor_ps=0.0):
     """Far pad against time after the launch of symbol 0, steps per UI.
 
     aggressors: sequences aligned with symbols (index n sent with victim n),
-    or None for quiet neighbours."""
+    or None for quiet neighbours. aggressor_ps delays the neighbours' source
+    edges after the victim's bench Q edges; at 0 the crosstalk pulse of
+    neighbour symbol n starts at the launch of victim symbol n."""
     symbols = [int(s) for s in symbols]
     if any(s not in (0, 1, 2, 3) for s in symbols) or len(symbols) < 2:
         raise LaneModelError("a pattern needs at least two symbols 0 to 3")
@@ -84,11 +83,15 @@ def far_waveform(plant, symbols, aggressors=None, steps=STEPS):
     length = count * steps
     time = np.arange(length) * dt
 
-    def convolve(amplitudes, shape):
-        grid = np.arange(0.0, shape.t_end + dt, dt)
-        kernel = shape.at(grid)
+    def convolve(amplitudes, shape, delay_ps=0.0):
+        # whole UIs move the train, the rest moves the pulse
+        whole = int(np.floor(delay_ps / ui))
+        grid = np.arange(0.0, shape.t_end + ui + dt, dt)
+        kernel = shape.at(grid - (delay_ps - whole * ui))
         train = np.zeros(length)
-        train[::steps] = amplitudes
+        kept = amplitudes[max(0, -whole):max(0, count - max(0, whole))]
+        first = max(0, whole)
+        train[first * steps:(first + len(kept)) * steps:steps] = kept
         return np.convolve(train, kernel)[:length]
 
     def edges(amplitudes, rise, fall):
@@ -123,11 +126,11 @@ def far_waveform(plant, symbols, aggressors=None, steps=STEPS):
             if len(sequence) != count:
                 raise LaneModelError("an aggressor sequence differs in length from the pattern")
             amplitudes = np.array([-swing * (3 - int(s)) / 3 for s in sequence])
-            volts = volts + convolve(amplitudes, plant._fext)
+            volts = volts + convolve(amplitudes, plant._fext, aggressor_ps)
     return time * 1e-12, volts
 
 
-def pattern_eyes(plant, counted, lead, aggressors=None, steps=STEPS):
+def pattern_eyes(plant, counted, lead, aggressors=None, steps=STEPS, aggressor_ps=0.0):
     """Eyes of the counted symbols, with lead symbols of history ahead of them
     and the pulse's own length behind them."""
     tail = int(math.ceil(plant._sst_fall.t_end / plant.ui_ps)) + 1
@@ -135,7 +138,7 @@ def pattern_eyes(plant, counted, lead, aggressors=None, steps=STEPS):
     agg = None
     if aggressors is not None:
         agg = [list(a_lead) + list(a_counted) + list(a_counted[:tail]) for a_lead, a_counted in aggressors]
-    time, volts = far_waveform(plant, symbols, agg, steps)
+    time, volts = far_waveform(plant, symbols, agg, steps, aggressor_ps)
     ui = plant.ui_ps * 1e-12
     peak = main_cursor_ps(plant) * 1e-12
     first = len(lead) * ui + peak - ui
@@ -154,19 +157,28 @@ def lane_symbols():
 
 def lane_aggressors(symbols):
     """Neighbour sequences as the lane drives them, aligned with the victim:
-    victim symbol n is on the line with neighbour symbol n - LANE_VICTIM_AHEAD."""
-    total = len(symbols) + LANE_VICTIM_AHEAD
-    result = []
-    for shift in LANE_SHIFTS:
-        neighbour = lanedeck.aggressor_symbols(total, shift)
-        result.append([neighbour[(n - LANE_VICTIM_AHEAD) % total] for n in range(len(symbols))])
-    return result
+    neighbour symbol n leaves with victim symbol n."""
+    return [lanedeck.aggressor_symbols(len(symbols), shift) for shift in LANE_SHIFTS]
 
 
-def lane_pattern_eyes(model_set, codes, temp_c=None, aggressors=True):
+def tx_delay_ps(model_set, temp_c=None):
+    """Bench Q edge to the TX pad from the set's launch runs, at temp_c or
+    at the temperature of the set's steps."""
+    temp = model_set["pulses"]["temp_c"] if temp_c is None else temp_c
+    return float(at_temp(model_set["timing"]["tx_ps"], temp, model_set["temps_c"]))
+
+
+def lane_aggressor_ps(model_set, phase_ps=0.0):
+    """The neighbours' source edges after the victim's bench Q edges, as the
+    lane launches them: in step at the TX pads, then phase_ps later."""
+    return tx_delay_ps(model_set) - lanedeck.AGGRESSOR_PAD_PS + phase_ps
+
+
+def lane_pattern_eyes(model_set, codes, temp_c=None, aggressors=True, phase_ps=0.0):
     """The model's eyes on the lane's 127-symbol PRBS7 pattern, codes and
     neighbours, measured as the lane measures its far pad, each 4:1 slot at
-    its own delay. Returns (eyes, symbols counted)."""
+    its own delay. phase_ps moves the neighbours after their TX-pad timing.
+    Returns (eyes, symbols counted)."""
     plant = settled_plant(model_set, codes, temp_c)
     symbols = lane_symbols()
     counted = symbols[LANE_LEAD:LANE_LEAD + 127]
@@ -175,7 +187,7 @@ def lane_pattern_eyes(model_set, codes, temp_c=None, aggressors=True):
     if aggressors:
         sequences = lane_aggressors(symbols)
         agg = [(a[:LANE_LEAD], a[LANE_LEAD:LANE_LEAD + 127]) for a in sequences]
-    eyes, _ = pattern_eyes(plant, counted, lead, agg)
+    eyes, _ = pattern_eyes(plant, counted, lead, agg, aggressor_ps=lane_aggressor_ps(model_set, phase_ps))
     return eyes, len(counted)
 
 
