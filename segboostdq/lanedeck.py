@@ -57,9 +57,10 @@ FAR_PAD_UI = 4.5            # latest bench-to-far-pad delay over the corners (ss
 AGGRESSOR_SHIFTS = (42, 85)
 
 # A neighbour's TX end crosses half its move 5.2 ps after the middle of its
-# 15 ps source edge, through 50 ohm into the pad capacitance and the line:
-# one-UI neighbour pulse of the model's crosstalk deck, timed as the launch
-# run times the victim's TX pad. The parts are ideal, so no corner moves it.
+# 15 ps source edge, about the RC of 50 ohm against the line's 49 ohm and
+# the 200 fF pad. That is the one-UI pulse of the model's crosstalk deck in
+# a scratch run at tt with the TX end probed, timed as the launch run times
+# the victim's TX pad. The parts are ideal, so no corner moves it.
 AGGRESSOR_PAD_PS = 5.2
 
 

@@ -205,6 +205,12 @@ def test_neighbours_cross_their_tx_ends_with_the_victim_symbol_of_their_index():
     assert [b[1] for b in points[2::2]] == [source[s] for s in symbols[lanedeck.EARLY_SYMBOLS:]]
 
 
+
+def test_neighbour_pad_delay_is_about_its_source_rc():
+    # 50 ohm in parallel with the line's 48.8 ohm, into the 200 fF pad
+    rc_ps = 50.0 * 48.8 / (50.0 + 48.8) * lanedeck.PAD_FF * 1e-3
+    assert lanedeck.AGGRESSOR_PAD_PS == pytest.approx(rc_ps, rel=0.15)
+
 @pytest.mark.parametrize("tx", [0.0, -5.0, 300.0])
 def test_neighbours_refuse_a_tx_delay_outside_four_ui(tx):
     with pytest.raises(ValueError):
