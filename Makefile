@@ -16,7 +16,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
 .PHONY: all setup cells lane test check model-sets benches crossed channel-plot logic training-plot \
-        bathtub margin-scan wireload wireload-cells wireload-runs wireload-report clean
+        bathtub margin-scan crosstalk-plot wireload wireload-cells wireload-runs wireload-report clean
 
 all: cells
 
@@ -85,6 +85,10 @@ logic: setup
 
 training-plot: setup
 	$(PYTHON) tools/training_plot.py
+
+# model eye against neighbour phase, on the committed model sets
+crosstalk-plot: setup
+	$(PYTHON) tools/crosstalk_phase.py
 
 # ------------------------------------------------------------------------------
 # Driver, current stage and pad at doubled wire loads (binds nothing)
