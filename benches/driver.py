@@ -71,8 +71,8 @@ def main():
                 return text
 
             _, probes = driverdeck.transient(header, netlist, codes, symbols, stop_ps, "driver.dat")
-            retries = spice.run_klu(build, folder, "driver", 1800, "driver_transient_done")
-            log = folder / ("driver.log" if retries == 0 else "driver_klu_nodeset.log")
+            retries, transient = spice.run_klu(build, folder, "driver", 1800, "driver_transient_done")
+            log = folder / f"{transient}.log"
             points = lanedeck.time_points(log.read_text())
             data = waveform.read_wrdata(folder / "driver.dat", probes)
             boundary, counted = driverdeck.pad_timing(data["time"], data["v(txpad)"], symbols)

@@ -17,6 +17,12 @@ from segboostdq import lanedeck, spice, training, waveform  # noqa: E402
 from segboostdq.model import characterize, lanemodel  # noqa: E402
 
 
+# Solvers tried in turn on each half of the lane. KLU's operating point of
+# the transmit half failed at ss_cold and needed source stepping at ss_hot
+# (59 CPU s), while the default solver's took 32 to 42 s at every corner.
+OP_PARTS = (("receive", ("klu", "")), ("transmit", ("",)))
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--codes", help="a code file in place of training, for design work")
@@ -35,7 +41,9 @@ def main():
         if args.codes:
             codes = codebook.load(args.codes)
         else:
-            model_set, codes, _ = training.bench_codes(folder_path, "benches/lane.py")
+            # The lane prints no noise figure and the Plant trains on the
+            # assumed noise, so the five noise runs are left to the model bench
+            model_set, codes, _ = training.bench_codes(folder_path, "benches/lane.py", noise_runs=False)
     except (characterize.CharacterizationError, spice.SpiceError, training.TrainingError,
             codebook.CodeError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
@@ -45,9 +53,10 @@ def main():
     data_file = "lane.dat"
     try:
         cpu_before = spice.child_cpu_seconds()
-        probes, retries = run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder_path)
+        probes, retries, transient = run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file,
+                                              folder_path)
         cpu_s = spice.child_cpu_seconds() - cpu_before
-        log = folder_path / ("lane.log" if retries == 0 else "lane_klu_nodeset.log")
+        log = folder_path / f"{transient}.log"
         points = lanedeck.time_points(log.read_text())
         data = waveform.read_wrdata(pathlib.Path(folder) / data_file, probes)
         eyes, result, bubbles, pj, t0 = lanedeck.measure(data, symbols, vdd)
@@ -107,24 +116,26 @@ def print_model_agreement(model_mv, counted, lane_mv):
 
 
 def run_lane(header, netlist, codes, vdd, symbols, stop_ps, data_file, folder):
-    """The lane transient with KLU, started from the default solver's
-    operating point where KLU's own fails.
+    """The lane transient with KLU from an operating point found in steps.
 
-    With the trained codes of ss_cold, KLU's operating point failed in gmin
-    stepping, source stepping and the transient ramp (110 CPU s) while the
-    default solver found it (170 CPU s). KLU then converged in one step
-    from that point as .nodeset. Returns the probes and the number of such
-    retries.
+    Neither solver finds the operating point of the whole lane at once
+    cheaply. With the trained codes of tt and ss_cold, KLU's failed in gmin
+    stepping, source stepping and the transient ramp after some 86 CPU s,
+    and the default solver then took about 92 s, while each half of the
+    lane on its own converges. So the receive half runs first with KLU,
+    the transmit half with the default solver, and KLU then starts the
+    whole lane from their merged node voltages, in about 10 iterations.
+    The transient starts from that point as .nodeset. Returns the probes,
+    the number of restarts with another solver and the transient's name.
     """
-    def build(solver, node_file, nodeset_file):
+    def build(solver, node_file, nodeset_file, part=None):
         text, _ = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver,
-                                node_file=node_file, nodeset_file=nodeset_file)
+                                node_file=node_file, nodeset_file=nodeset_file, part=part)
         return text
 
     _, probes = lanedeck.deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, "klu")
-    retries = spice.run_klu(build, folder, "lane", 5400, "lane_transient_done")
-    return probes, retries
-
+    retries, transient = spice.run_klu(build, folder, "lane", 5400, "lane_transient_done", parts=OP_PARTS)
+    return probes, retries, transient
 
 
 if __name__ == "__main__":

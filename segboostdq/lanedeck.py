@@ -56,6 +56,14 @@ FAR_PAD_UI = 4.5            # latest bench-to-far-pad delay over the corners (ss
 # Neighbours carry the PRBS7 period rotated by these many symbols.
 AGGRESSOR_SHIFTS = (42, 85)
 
+# Halves of the lane for the first operating point, each with a resistor in
+# place of the other half's pad: the receiver's 50 ohm to VDDQ at the far
+# pad, and a driver at mid-level at the near pad.
+PARTS = {
+    "transmit": "Rrx_stand_in rxpad VTT 50",
+    "receive": "Rtx_stand_in txpad 0 50",
+}
+
 
 def sent_symbols():
     period = prbs.symbols_from_bits(prbs.prbs7(254))
@@ -164,12 +172,14 @@ def strobe_points(first_rise_ps, period_ps, high, low, stop_ps):
 # ------------------------------------------------------------------------------
 
 def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu", nodeset_file=None,
-         node_file=None):
+         node_file=None, part=None):
     """The lane deck and its probes.
 
     With node_file it runs only the operating point and writes its node
     voltages there (ngspice wrnodev). With nodeset_file it reads .nodeset
-    lines from that file ahead of the transient.
+    lines from that file ahead of the operating point or the transient.
+    With part "transmit" or "receive" the operating point deck keeps only
+    that half of the lane (see PARTS).
 
     The transient places the driver's slices as one weighted unit per bus
     group and enable state, and the operating point places each slice on
@@ -274,27 +284,38 @@ def deck(header, netlist, codes, vdd, symbols, stop_ps, data_file, solver="klu",
     rx_ports += [rx_nets[f"R{s}_{b}"] for s in range(12) for b in range(8)]
     rx_ports += [rx_nets[f"D{q}_{b}"] for q in range(4) for b in range(7)]
     rx_ports += [f"s{s}" for s in range(12)] + [f"cks{q}" for q in range(4)]
-    lines += ["* lane", wrap("xtx", tx_ports + ["tx_lane"]),
-              f"Ctxpad txpad 0 {PAD_FF}f",
+    if part not in (None, *PARTS):
+        raise ValueError(f"the lane deck has no part {part!r}")
+    if part is not None and node_file is None:
+        raise ValueError("a half of the lane runs only as an operating point")
+    lines.append("* lane")
+    if part != "receive":
+        lines.append(wrap("xtx", tx_ports + ["tx_lane"]))
+    lines += [f"Ctxpad txpad 0 {PAD_FF}f",
               "xchannel txpad agga_tx aggb_tx rxpad agga_rx aggb_rx 0 dq_trace",
-              f"Crxpad rxpad 0 {PAD_FF}f",
-              wrap("xrx", rx_ports + ["rx_lane"]), ""]
+              f"Crxpad rxpad 0 {PAD_FF}f"]
+    if part is not None:
+        lines.append(PARTS[part])
+    if part != "transmit":
+        lines.append(wrap("xrx", rx_ports + ["rx_lane"]))
+    lines.append("")
 
     # slicer output loads: the deserialiser's first flop input
-    for s in range(12):
-        lines.append(f"xsload{s} VBENCH 0 s{s} sload{s} bench_buf")
-    lines.append("")
+    if part != "transmit":
+        for s in range(12):
+            lines.append(f"xsload{s} VBENCH 0 s{s} sload{s} bench_buf")
+        lines.append("")
 
     probes = ["v(rxpad)", "v(txpad)"] + [f"v(s{s})" for s in range(12)]
     probes += [f"v(cks{q})" for q in range(4)] + ["i(Vvdd)", "i(Vvddq)"]
     # Only the probes are kept in memory. With every node vector saved, a
     # 1.6 ns copy of the deck at tt grew to 194 MB against 70 MB, for the
     # same waveform and CPU time, and the whole lane must fit a 2-core CI host.
+    if nodeset_file is not None:
+        lines += [f".include {nodeset_file}", ""]
     if node_file is not None:
         lines += [".control", "op", f"wrnodev {node_file}", "echo lane_op_done", ".endc", ".end", ""]
         return "\n".join(lines), probes
-    if nodeset_file is not None:
-        lines += [f".include {nodeset_file}", ""]
     lines += [
         ".control",
         "set wr_singlescale",

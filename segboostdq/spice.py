@@ -157,7 +157,52 @@ def nodesets(text):
     return "\n".join(lines) + "\n"
 
 
-def run_klu(build, folder, name, timeout_s, done_marker):
+def merged_nodesets(texts):
+    """One .nodeset per node from several wrnodev node files, the first
+    file that holds a node giving its value."""
+    seen, lines = set(), []
+    for text in texts:
+        for line in nodesets(text).splitlines():
+            node = line[len(".nodeset v("):line.index(")=")]
+            if node not in seen:
+                seen.add(node)
+                lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def part_hints(build, folder, name, parts, timeout_s):
+    """Operating points of the parts of a deck, merged into a .nodeset file.
+
+    parts is a list of (part, solvers): each part runs with its solvers in
+    turn until one finds its operating point. Returns the file name, or
+    None when some part found none, and the number of solver changes.
+    """
+    folder = pathlib.Path(folder)
+    texts, retries = [], 0
+    for part, solvers in parts:
+        node_file = folder / f"{name}_{part}_op.ic"
+        for index, solver in enumerate(solvers):
+            if node_file.exists():
+                node_file.unlink()
+            run_name = f"{name}_{part}_op_{solver or 'default'}"
+            try:
+                run(build(solver, node_file.name, None, part), folder, run_name, timeout_s, f"{name}_op_done")
+            except SpiceError:
+                if not operating_point_failed(folder, run_name):
+                    raise
+                if index + 1 < len(solvers):
+                    retries += 1
+                continue
+            break
+        if not node_file.is_file():
+            return None, retries
+        texts.append(node_file.read_text())
+    hints = folder / f"{name}_hints.sp"
+    hints.write_text(merged_nodesets(texts))
+    return hints.name, retries
+
+
+def run_klu(build, folder, name, timeout_s, done_marker, parts=()):
     """Run a transient deck with KLU from an operating point found on its own deck.
 
     build(solver, node_file, nodeset_file) returns the deck text: with
@@ -165,19 +210,27 @@ def run_klu(build, folder, name, timeout_s, done_marker):
     followed by the echo NAME_op_done; with nodeset_file the transient
     reading it as .nodeset. The operating point runs with KLU, and with the
     default solver where KLU's fails. The transient then runs as NAME, or
-    as NAME_klu_nodeset after such a restart. Returns the number of restarts.
+    as NAME_klu_nodeset after such a restart. Returns the number of
+    restarts with another solver and the name of the transient run.
+
+    With parts, build takes a fourth argument, the part, and the operating
+    point first runs on each part alone (part_hints). The whole deck then
+    starts from their merged node voltages, and from nothing only when a
+    part found no operating point or KLU failed from them.
     """
     folder = pathlib.Path(folder)
     node_file = folder / f"{name}_op.ic"
     if node_file.exists():
         node_file.unlink()
-    retries = 0
+    hints, retries = part_hints(build, folder, name, parts, timeout_s) if parts else (None, 0)
+    transient = name
     try:
-        run(build("klu", node_file.name, None), folder, f"{name}_op_klu", timeout_s, f"{name}_op_done")
+        run(build("klu", node_file.name, hints), folder, f"{name}_op_klu", timeout_s, f"{name}_op_done")
     except SpiceError:
         if not operating_point_failed(folder, f"{name}_op_klu"):
             raise
-        retries = 1
+        retries += 1
+        transient = f"{name}_klu_nodeset"
         if node_file.exists():
             node_file.unlink()
         run(build("", node_file.name, None), folder, f"{name}_op", timeout_s, f"{name}_op_done")
@@ -187,9 +240,8 @@ def run_klu(build, folder, name, timeout_s, done_marker):
     nodeset_file.write_text(nodesets(node_file.read_text()))
 
     # KLU from that point
-    run(build("klu", None, nodeset_file.name), folder, name if retries == 0 else f"{name}_klu_nodeset",
-        timeout_s, done_marker)
-    return retries
+    run(build("klu", None, nodeset_file.name), folder, transient, timeout_s, done_marker)
+    return retries, transient
 
 
 def values(text, names):

@@ -256,7 +256,7 @@ def _warn(warn, message):
         warn(message)
 
 
-def bench_codes(folder, generator, report=print, steps="all", warn=None):
+def bench_codes(folder, generator, report=print, steps="all", warn=None, noise_runs=True):
     """Block runs at the sign-off corner and its temperature, the model set,
     and training on it.
 
@@ -267,8 +267,10 @@ def bench_codes(folder, generator, report=print, steps="all", warn=None):
     they are not to be used.
     A training that ends in cal-fail leaves its codes in the registers, and
     the bench runs with those, so that its figures still show what they
-    give (report_training). Returns the model set, the code set and the
-    training result.
+    give (report_training). noise_runs=False leaves out the noise runs of
+    a set whose noise figures the bench neither prints nor trains on
+    (characterize). Returns the model set, the code set and the training
+    result.
     """
     from .model import characterize
 
@@ -276,7 +278,8 @@ def bench_codes(folder, generator, report=print, steps="all", warn=None):
         raise TrainingError(f"steps must be one of {sorted(BENCH_STEPS)}, not {steps!r}")
     parts, last_step = BENCH_STEPS[steps]
     corner = characterize.Corner.from_environment(pathlib.Path(folder) / "blocks")
-    model_set = characterize.characterize(corner, generator, temps=(corner.temp_c,), parts=parts)
+    model_set = characterize.characterize(corner, generator, temps=(corner.temp_c,), parts=parts,
+                                          noise_runs=noise_runs)
     report(f"block_runs = {len(corner.cpu_s)}")
     report(f"block_runs_cpu_s = {sum(corner.cpu_s.values()):.0f}")
     report(f"block_runs_default_solver = {len(corner.fallbacks)}")

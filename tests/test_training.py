@@ -84,7 +84,7 @@ def bench_codes_with(monkeypatch, result):
     from segboostdq.model import characterize
 
     monkeypatch.setattr(characterize.Corner, "from_environment", staticmethod(lambda folder: FakeCorner()))
-    monkeypatch.setattr(characterize, "characterize", lambda corner, generator, temps, parts: {"parts": parts})
+    monkeypatch.setattr(characterize, "characterize", lambda corner, generator, temps, parts, noise_runs: {"parts": parts})
     monkeypatch.setattr(training, "train", lambda *args, **kwargs: dict(result))
     lines, warnings = [], []
     outcome = training.bench_codes(pathlib.Path("/nonexistent"), "test", lines.append, warn=warnings.append)

@@ -699,9 +699,13 @@ def rounded(values, digits=6):
     return [round(float(v), digits) for v in values]
 
 
-def characterize(corner, generator, temps=modelset.TEMPS_C, parts=modelset.PARTS):
+def characterize(corner, generator, temps=modelset.TEMPS_C, parts=modelset.PARTS, noise_runs=True):
     """Block runs at the corner into a model set, at 0 and 100 C or at the
-    corner's own temperature alone, for the parts asked for."""
+    corner's own temperature alone, for the parts asked for.
+
+    Without noise_runs the set carries the assumed noise, as a set without
+    the receive part does, unless the Plant draws the runs' noise.
+    """
     temps = tuple(float(t) for t in temps)
     if temps != modelset.TEMPS_C and temps != (corner.temp_c,):
         raise CharacterizationError(f"characterize at {list(modelset.TEMPS_C)} or at the corner's "
@@ -715,7 +719,8 @@ def characterize(corner, generator, temps=modelset.TEMPS_C, parts=modelset.PARTS
     dac_v = modelset.at_temp([dc[t]["dac"] for t in temps], corner.temp_c, temps)
     receive = receive_runs(corner, temps, near, count, dc, dac_v) if "receive" in parts else {}
     settle = corner.bias()
-    noise_figures = receive_noise(corner, count, dc[near], dac_v) if "receive" in parts else {
+    measured = "receive" in parts and (noise_runs or PLANT_NOISE != "assumed")
+    noise_figures = receive_noise(corner, count, dc[near], dac_v) if measured else {
         "rms_mv": NOISE_MV, "jitter_rms_ps": JITTER_PS, "assumed": True}
     plant_noise = plant_figures(noise_figures)
 
