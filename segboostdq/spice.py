@@ -193,10 +193,12 @@ def part_hints(build, folder, name, parts, timeout_s):
                 if index + 1 < len(solvers):
                     retries += 1
                 continue
+            if not node_file.is_file():
+                raise SpiceError(f"{run_name}: the operating point wrote no node file {node_file}")
+            texts.append(node_file.read_text())
             break
-        if not node_file.is_file():
+        else:
             return None, retries
-        texts.append(node_file.read_text())
     hints = folder / f"{name}_hints.sp"
     hints.write_text(merged_nodesets(texts))
     return hints.name, retries

@@ -118,6 +118,13 @@ def test_missing_node_file_fails(tmp_path, monkeypatch):
         run(tmp_path, monkeypatch, PARTS_OK + [{"log": OP_FAILED, "fail": True}, {}])
 
 
+def test_half_that_writes_no_node_file_fails(tmp_path, monkeypatch):
+    with pytest.raises(spice.SpiceError):
+        run(tmp_path, monkeypatch, [{}])
+    with pytest.raises(spice.SpiceError):
+        run(tmp_path, monkeypatch, [PARTS_OK[0], {}])
+
+
 def test_garbled_node_file_fails(tmp_path, monkeypatch):
     with pytest.raises(ValueError):
         run(tmp_path, monkeypatch, PARTS_OK + [{"log": OP_FAILED, "fail": True},
