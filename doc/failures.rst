@@ -1069,3 +1069,24 @@ The lane bench's model set ran the five noise runs, 8.8 to 10.5 CPU s a corner i
 
 27.4 Lane and driver benches after the change
 ---------------------------------------------
+
+The lane runs below were made with ``signoff sim signoff/segboostdq.toml lane --corner C`` (schematic, trained codes), the runs at tt, ss_cold and ss_hot started together on this machine at a load of 5 to 9 on 8 cores. CPU is the user and system time of ``signoff sim``, with ngspice's share of the lane decks and the block runs' share in brackets. Each printed figure was compared with the CI run of aa90351 at the same corner. Every figure of the lane, its trained codes and its 10,736 time points came out the same to the last digit. Only the run's own counts changed: block_runs is 11 instead of 16, and operating_point_retries is 0 instead of 1 at tt and ss_cold. The transient took 2 to 6 iterations more or fewer than in the CI run (38,254 against 38,252 at tt), since it now starts from KLU's operating point rather than the default solver's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Corner
+     - CI run of aa90351 (8-core host)
+     - After the change
+   * - tt
+     - ngspice 1,137 CPU s, block runs 145 s
+     - 1,380 CPU s (ngspice 1,172, block runs 176)
+   * - ss_cold
+     - ngspice 1,084 CPU s, block runs 140 s
+     - 1,301 CPU s (ngspice 1,119, block runs 156)
+   * - ss_hot
+     - ngspice 944 CPU s, block runs 135 s
+     - 1,289 CPU s (ngspice 1,105, block runs 152)
+
+The load of this machine raised every CPU figure against the CI run, the block runs most of all, so a pair of lane runs at tt was started side by side at a load of 4 to 8, one from a clean copy of aa90351 and one after the change. The run before the change took 1,333 CPU s (ngspice 1,180, block runs 124), and the run after it took 1,183 CPU s (ngspice 1,042, block runs 116), 150 CPU s less, and both printed the figures of the CI run. The driver bench at tt, whose operating point did not change, took 253 CPU s (ngspice 231 with 21 of DC decks, block runs 11) and printed every figure of the CI run (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic).
