@@ -1070,7 +1070,7 @@ The lane bench's model set ran the five noise runs, 8.8 to 10.5 CPU s a corner i
 27.4 Lane and driver benches after the change
 ---------------------------------------------
 
-The lane runs below were made with ``signoff sim signoff/segboostdq.toml lane --corner C`` (schematic, trained codes), the runs at tt, ss_cold and ss_hot started together on this machine at a load of 5 to 9 on 8 cores. CPU is the user and system time of ``signoff sim``, with ngspice's share of the lane decks and the block runs' share in brackets. Each printed figure was compared with the CI run of aa90351 at the same corner. Every figure of the lane, its trained codes and its 10,736 time points came out the same to the last digit. Only the run's own counts changed: block_runs is 11 instead of 16, and operating_point_retries is 0 instead of 1 at tt and ss_cold. The transient took 2 to 6 iterations more or fewer than in the CI run (38,254 against 38,252 at tt), since it now starts from KLU's operating point rather than the default solver's.
+The lane runs below were made with ``signoff sim signoff/segboostdq.toml lane --corner C`` (schematic, trained codes), the runs at tt, ss_cold and ss_hot started together on this machine at a load of 5 to 9 on 8 cores, and the run at ff_cold later at a load below 2. CPU is the user and system time of ``signoff sim``, with ngspice's share of the lane decks and the block runs' share in brackets. Each printed figure was compared with the CI run of aa90351 at the same corner. Every figure of the lane, its trained codes and its 10,736 time points came out the same to the last digit. Only the run's own counts changed: block_runs is 11 instead of 16, and operating_point_retries is 0 instead of 1 at tt and ss_cold. The transient took 2 to 6 iterations more or fewer than in the CI run (38,254 against 38,252 at tt), since it starts from a slightly different operating point.
 
 .. list-table::
    :header-rows: 1
@@ -1088,5 +1088,8 @@ The lane runs below were made with ``signoff sim signoff/segboostdq.toml lane --
    * - ss_hot
      - ngspice 944 CPU s, block runs 135 s
      - 1,289 CPU s (ngspice 1,105, block runs 152)
+   * - ff_cold
+     - ngspice 1,104 CPU s, block runs 136 s
+     - 1,188 CPU s (ngspice 1,018, block runs 146)
 
 The load of this machine raised every CPU figure against the CI run, the block runs most of all, so a pair of lane runs at tt was started side by side at a load of 4 to 8, one from a clean copy of aa90351 and one after the change. The run before the change took 1,333 CPU s (ngspice 1,180, block runs 124), and the run after it took 1,183 CPU s (ngspice 1,042, block runs 116), 150 CPU s less, and both printed the figures of the CI run. The driver bench at tt, whose operating point did not change, took 253 CPU s (ngspice 231 with 21 of DC decks, block runs 11) and printed every figure of the CI run (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic).
