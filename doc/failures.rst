@@ -1031,14 +1031,14 @@ With the three-stage strobe_rx, the slot-pulse qmux and the merged slices togeth
 
 The lane bench found its operating point on the deck with every slice on its own (section 24.2). With the trained codes of the CI run of aa90351, KLU's direct Newton iteration failed at all four corners. At tt and ss_cold KLU then failed in dynamic and true gmin stepping, source stepping and the transient ramp, with singular-matrix warnings at the internal drain nodes of cm_sel's MOS-capacitor dummies N13 to N16 and at qmux's MAIN_BAR and POST_BAR, and the default solver found the point in dynamic gmin stepping. At ss_hot KLU converged in dynamic gmin stepping, and at ff_cold too, though more slowly. Run one after the other on copies of the CI decks, on this machine at a load of 5 to 9 on 8 cores, the failed KLU run and the default solver's run took 81 and 95 CPU s at tt and 74 and 95 CPU s at ss_cold, and KLU's own run took 21 CPU s at ss_hot and 101 CPU s at ff_cold.
 
-Given the whole operating point as ``.nodeset``, KLU converged in 5 iterations (3.4 CPU s at tt), so the cost lies in reaching the point and not in solving at it. Hints on part of the nodes did not help. Each node within 50 mV of a rail set to that rail, with the other nodes left free, failed at tt after 9,556 iterations and 344 CPU s. The exact voltages of all transmit nodes with the top level, or of all receive nodes, failed too. On the transmit half alone at ss_cold (section 27.2), KLU failed with the exact voltages of the driver's nodes, of all other transmit nodes, of the 4:1 stages, of the 4:1 and 2:1 stages, or of the bench parts and the channel. On the transmit half at tt, the exact voltages of the bench buffers made the default solver's gmin and source stepping fail, where it converges in dynamic gmin stepping without them, and that run was stopped in the transient ramp after 154 CPU s. Partial hints therefore do not bring the lane to its operating point.
+Given the whole operating point as ``.nodeset``, KLU converged in 5 iterations (3.4 CPU s at tt), so the cost lies in reaching the point and not in solving at it. Hints on part of the nodes did not help. Each node within 50 mV of a rail set to that rail, with the other nodes left free, failed at tt after 9,556 iterations and 344 CPU s. On the whole lane at tt, KLU also failed with the exact voltages of all transmit nodes and the top level, or of all receive nodes. On the transmit half alone at ss_cold (section 27.2), KLU failed with the exact voltages of the driver's nodes, of all other transmit nodes, of the 4:1 stages, of the 4:1 and 2:1 stages, or of the bench parts and the channel. On the transmit half at tt, the exact voltages of the bench buffers made the default solver's gmin and source stepping fail, where it converges in dynamic gmin stepping without them, and that run was stopped in the transient ramp after 154 CPU s. Partial hints therefore do not bring the lane to its operating point.
 
 27.2 Operating point from the two halves of the lane
 ----------------------------------------------------
 
-The two halves of the lane meet only at the channel and the ideal supplies, and each half on its own converges. The lane bench now runs the receive half (the transmit half's pad on 50 ohm to ground) with KLU, and the transmit half (the receiver's pad on 50 ohm to VDDQ) with the default solver. KLU then solves the whole lane from their node voltages as ``.nodeset``, each node taking the receive half's voltage where both halves hold it (``spice.part_hints``). KLU's run of the transmit half failed at ss_cold and needed source stepping at ss_hot (59 CPU s), while the default solver's took 32 to 42 CPU s at every corner, so the transmit half runs with the default solver alone. At all four corners KLU found the whole lane in 9 or 10 iterations, and its node voltages agreed with those of the CI run within 0.36 mV. The only nodes that moved more than 0.1 mV were slicer tails, which float while the slicer clocks are low. Where a half finds no point, the whole lane starts with no hints, and where KLU fails on it, the default solver runs as before. operating_point_retries counts the runs that had to move to the default solver. The driver bench keeps its operating point as it was, with KLU first (10 to 27 s of the CI run's wall time at tt, ss_hot and ff_cold) and the default solver where that fails (ss_cold). Its deck holds the same transmit half, whose operating point costs 32 to 42 CPU s with the default solver, so the split would not save any time there.
+The two halves of the lane meet only at the channel and the ideal supplies, and each half on its own converges. The lane bench now runs the receive half (the transmit half's pad on 50 ohm to ground) with KLU, and the transmit half (the receiver's pad on 50 ohm to VDDQ) with the default solver. KLU then solves the whole lane from their node voltages as ``.nodeset``, each node taking the receive half's voltage where both halves hold it (``spice.part_hints``). On scratch copies of the transmit half, KLU's run took 14 and 21 CPU s at tt and ff_cold, failed at ss_cold after 31 s and needed source stepping at ss_hot (59 s), while the default solver's took 32 to 42 CPU s at every corner, 150 s over the four corners against 159 s with KLU first. The transmit half therefore runs with the default solver alone. At all four corners KLU found the whole lane in 9 or 10 iterations. In the bench runs of section 27.4 its node voltages agreed with those of the CI run within 0.07 mV at tt, ss_cold and ss_hot and within 0.33 mV at ff_cold, where four slicer tail nodes, whose DC paths are weak, moved the most. Where a half finds no point, the whole lane starts with no hints, and where KLU fails on it, the default solver runs as before. operating_point_retries counts the runs that had to move to the default solver. The driver bench keeps its operating point as it was, with KLU first (10 to 27 s of the CI run's wall time at tt, ss_hot and ff_cold) and the default solver where that fails (ss_cold). Its deck holds the same transmit half, whose operating point costs 32 to 42 CPU s with the default solver, so the split would not save any time there.
 
-The table below gives the operating point's CPU time before and after, from the decks that the benches wrote, run one after the other with ``/usr/bin/time`` on this machine at a load of 5 to 9 on 8 cores. The decks after the change at tt, ss_cold and ss_hot are those of the lane runs below. At ff_cold they were written with ``lanedeck.deck`` from the CI run's trained codes, and that run's whole-lane deck is the same, line for line, apart from the ``.include`` of the hints.
+The table below gives the operating point's CPU time before and after, from the decks that the benches wrote, run one after the other with ``/usr/bin/time`` on this machine at a load of 5 to 9 on 8 cores. The decks after the change at tt, ss_cold and ss_hot are those of the lane runs below. At ff_cold they were written with ``lanedeck.deck`` from the CI run's trained codes, and the whole-lane deck is the CI run's, line for line, apart from the project's path and the ``.include`` of the hints.
 
 .. list-table::
    :header-rows: 1
