@@ -1029,7 +1029,7 @@ With the three-stage strobe_rx, the slot-pulse qmux and the merged slices togeth
 27.1 Why the lane's operating point was slow
 --------------------------------------------
 
-The lane bench found its operating point on the deck with every slice on its own (section 24.2). With the trained codes of the CI run of aa90351, KLU's direct Newton iteration failed at all four corners. At tt and ss_cold KLU then failed in dynamic and true gmin stepping, source stepping and the transient ramp, with singular-matrix warnings at the internal drain nodes of cm_sel's MOS-capacitor dummies N13 to N16 and at qmux's MAIN_BAR and POST_BAR, and the default solver found the point in dynamic gmin stepping. At ss_hot KLU converged in dynamic gmin stepping, and at ff_cold too, though more slowly. Run one after the other on copies of the CI decks, on this machine at a load of 5 to 9 on 8 cores, the failed KLU run and the default solver's run took 81 and 95 CPU s at tt and 74 and 95 CPU s at ss_cold, and KLU's own run took 21 CPU s at ss_hot and 101 CPU s at ff_cold.
+The lane bench found its operating point on the deck with every slice on its own (section 24.2). With the trained codes of the CI run of aa90351, KLU's direct Newton iteration failed at all four corners. At tt and ss_cold KLU then failed in dynamic and true gmin stepping, source stepping and the transient ramp, with singular-matrix warnings at the internal drain nodes of cm_sel's MOS-capacitor dummies N13 to N16 and of qmux's N17, and at ss_cold also at qmux's MAIN_BAR. The default solver then found the point in dynamic gmin stepping. At ss_hot KLU converged in dynamic gmin stepping, and at ff_cold too, though more slowly. Run one after the other on copies of the CI decks, on this machine at a load of 5 to 9 on 8 cores, the failed KLU run and the default solver's run took 81 and 95 CPU s at tt and 74 and 95 CPU s at ss_cold, and KLU's own run took 21 CPU s at ss_hot and 101 CPU s at ff_cold.
 
 Given the whole operating point as ``.nodeset``, KLU converged in 5 iterations (3.4 CPU s at tt), so the cost lies in reaching the point and not in solving at it. Hints on part of the nodes did not help. Each node within 50 mV of a rail set to that rail, with the other nodes left free, failed at tt after 9,556 iterations and 344 CPU s. On the whole lane at tt, KLU also failed with the exact voltages of all transmit nodes and the top level, or of all receive nodes. On the transmit half alone at ss_cold (section 27.2), KLU failed with the exact voltages of the driver's nodes, of all other transmit nodes, of the 4:1 stages, of the 4:1 and 2:1 stages, or of the bench parts and the channel. On the transmit half at tt, the exact voltages of the bench buffers made the default solver's gmin and source stepping fail, where it converges in dynamic gmin stepping without them, and that run was stopped in the transient ramp after 154 CPU s. Partial hints therefore do not bring the lane to its operating point.
 
