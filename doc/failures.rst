@@ -1092,4 +1092,4 @@ The lane runs below were made with ``signoff sim signoff/segboostdq.toml lane --
      - ngspice 1,104 CPU s, block runs 136 s
      - 1,188 CPU s (ngspice 1,018, block runs 146)
 
-The load of this machine raised every CPU figure against the CI run, the block runs most of all, so a pair of lane runs at tt was started side by side at a load of 4 to 8, one from a clean copy of aa90351 and one after the change. The run before the change took 1,333 CPU s (ngspice 1,180, block runs 124), and the run after it took 1,183 CPU s (ngspice 1,042, block runs 116), 150 CPU s less, and both printed the figures of the CI run. The driver bench at tt, whose operating point did not change, took 253 CPU s (ngspice 231 with 21 of DC decks, block runs 11) and printed every figure of the CI run (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic).
+The load of this machine raised every CPU figure against the CI run, the block runs most of all, so a pair of lane runs at tt was started side by side at a load of 4 to 8, one from a clean copy of aa90351 and one after the change. The run before the change took 1,333 CPU s (ngspice 1,180, block runs 124), and the run after it took 1,183 CPU s (ngspice 1,042, block runs 116), 150 CPU s less, and both printed the figures of the CI run. The driver bench at tt, whose operating point did not change, took 253 CPU s (ngspice 231 with 21 of DC decks, block runs 11) and printed every figure of the CI run (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic). The model bench at tt, whose runs did not change, took 246 CPU s at a load below 1 (block runs 160, training 74) and printed every figure of the CI run (``signoff sim signoff/segboostdq.toml model --corner tt``, schematic).
