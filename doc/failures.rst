@@ -1043,3 +1043,74 @@ On the model, the codes trained on the ss_hot and ss_cold sets place eye 0's ref
 --------------------------------------------------------
 
 In the wireload run of f73ff97 (``make wireload``, Driver margins at doubled wire loads), with 0.30 fF on every local net of predrv, sst_slice, cm_sel, cm_bit and cm_bias and on cm_boost's own nets, the driver's level error at ss_cold rose from 2.97 to 3.21 mV over 36 symbols against 3 mV, so that row is missed at all four corners at doubled loads. The edge spread grew by 2.39, 3.14, 3.88 and 0.75 ps at tt, ss_hot, ss_cold and ff_cold (to 7.10, 13.62, 11.79 and 10.48 ps over 30 edges in 12 classes) and the slot skew by 0.82 to 1.03 ps, two rows already missed at nominal loads. The swing, level ratio, output impedance, cm_step's figures and the trained ZQ and level codes did not move, since the added loads are capacitors. Scratch runs of the driver bench at doubled loads split the growth. The bus load dummies of tx_driver are sized for a slice's D input with 0.15 fF of wire load (``cslice_d``, 0.48 fF), so the main m bus with 32 slices gained 4.8 fF and the post l bus with 5 slices 0.75 fF. With ``cslice_d`` at 0.63 fF the edge spread fell to 6.17 and 12.69 ps at tt and ss_hot, and the level error at ss_hot from 6.30 to 5.65 mV. With cm_sel, cm_bit and cm_boost's own nets back at 0.15 fF as well, the spread was 5.73 and 12.74 ps, and with only the pad's own wire loads back at 0.15 fF (those of sst_slice and cm_sel, 9.75 fF at nominal loads against the pad's 200 fF) it was 6.14 ps at tt. The rest, about 1.5 ps at tt and 2.2 ps at ss_hot, comes with the slower inner nets of the slices and predrivers, which add 6 to 10 ps of pad latency and widen the level-dependent timing in the classes that were already furthest apart (2 to 1 and 2 to 3). Not mended, because the run binds nothing; drawn dummies would be sized for the drawn wire load. Scratch runs of ``signoff sim signoff/segboostdq.toml driver`` at tt and ss_hot with ``SEGBOOSTDQ_LEVELS`` and ``-D cells`` on edited copies of the doubled netlists, schematic, 224 to 248 CPU s of ngspice each.
+
+29 Run time of the operating points
+===================================
+
+29.1 Why the lane's operating point was slow
+--------------------------------------------
+
+The lane bench found its operating point on the deck with every slice on its own (section 24.2). With the trained codes of the CI run of aa90351, KLU's direct Newton iteration failed at all four corners. At tt and ss_cold KLU then failed in dynamic and true gmin stepping, source stepping and the transient ramp, with singular-matrix warnings at the internal drain nodes of cm_sel's MOS-capacitor dummies N13 to N16 and of qmux's N17, and at ss_cold also at qmux's MAIN_BAR. The default solver then found the point in dynamic gmin stepping. At ss_hot KLU converged in dynamic gmin stepping, and at ff_cold too, though more slowly. Run one after the other on copies of the CI decks, on this machine at a load of 5 to 9 on 8 cores, the failed KLU run and the default solver's run took 81 and 95 CPU s at tt and 74 and 95 CPU s at ss_cold, and KLU's own run took 21 CPU s at ss_hot and 101 CPU s at ff_cold.
+
+Given the whole operating point as ``.nodeset``, KLU converged in 5 iterations (3.4 CPU s at tt), so the cost lies in reaching the point and not in solving at it. Hints on part of the nodes did not help. Each node within 50 mV of a rail set to that rail, with the other nodes left free, failed at tt after 9,556 iterations and 344 CPU s. On the whole lane at tt, KLU also failed with the exact voltages of all transmit nodes and the top level, or of all receive nodes. On the transmit half alone at ss_cold (section 29.2), KLU failed with the exact voltages of the driver's nodes, of all other transmit nodes, of the 4:1 stages, of the 4:1 and 2:1 stages, or of the bench parts and the channel. On the transmit half at tt, the exact voltages of the bench buffers made the default solver's gmin and source stepping fail, where it converges in dynamic gmin stepping without them, and that run was stopped in the transient ramp after 154 CPU s. Partial hints therefore do not bring the lane to its operating point.
+
+29.2 Operating point from the two halves of the lane
+----------------------------------------------------
+
+The two halves of the lane meet only at the channel and the ideal supplies, and each half on its own converges. The lane bench now runs the receive half (the transmit half's pad on 50 ohm to ground) with KLU, and the transmit half (the receiver's pad on 50 ohm to VDDQ) with the default solver. KLU then solves the whole lane from their node voltages as ``.nodeset``, each node taking the receive half's voltage where both halves hold it (``spice.part_hints``). On scratch copies of the transmit half, KLU's run took 14 and 21 CPU s at tt and ff_cold, failed at ss_cold after 31 s and needed source stepping at ss_hot (59 s), while the default solver's took 32 to 42 CPU s at every corner, 150 s over the four corners against 159 s with KLU first. The transmit half therefore runs with the default solver alone. At all four corners KLU found the whole lane in 9 or 10 iterations. In the bench runs of section 29.4 its node voltages agreed with those of the CI run within 0.07 mV at tt, ss_cold and ss_hot and within 0.33 mV at ff_cold, where four slicer tail nodes, whose DC paths are weak, moved the most. Where a half finds no point, the whole lane starts with no hints, and where KLU fails on it, the default solver runs as before. operating_point_retries counts the runs that had to move to the default solver. The driver bench keeps its operating point as it was, with KLU first (10 to 27 s of the CI run's wall time at tt, ss_hot and ff_cold) and the default solver where that fails (ss_cold). Its deck holds the same transmit half, whose operating point costs 32 to 42 CPU s with the default solver, so the split would not save any time there.
+
+The table below gives the operating point's CPU time before and after, from the decks that the benches wrote, run one after the other with ``/usr/bin/time`` on this machine at a load of 5 to 9 on 8 cores. The decks after the change at tt, ss_cold and ss_hot are those of the lane runs below. At ff_cold they were written with ``lanedeck.deck`` from the CI run's trained codes, and the whole-lane deck is the CI run's, line for line, apart from the project's path and the ``.include`` of the hints.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Corner
+     - Before (KLU, then the default solver where KLU failed)
+     - After (receive half, transmit half, whole lane)
+   * - tt
+     - 81.0 + 94.8 = 176 CPU s
+     - 4.8 + 40.4 + 3.5 = 49 CPU s
+   * - ss_cold
+     - 74.0 + 95.1 = 169 CPU s
+     - 3.9 + 32.4 + 3.8 = 40 CPU s
+   * - ss_hot
+     - 21.0 CPU s
+     - 5.9 + 33.9 + 3.8 = 44 CPU s
+   * - ff_cold
+     - 100.6 CPU s
+     - 4.0 + 31.3 + 4.2 = 40 CPU s
+
+Over the four corners the operating points took 172 CPU s against 467 CPU s before. The change costs 23 CPU s at ss_hot, the one corner where KLU found the whole lane quickly.
+
+29.3 Noise runs left out of the lane's model set
+------------------------------------------------
+
+The lane bench's model set ran the five noise runs, 8.8 to 10.5 CPU s a corner in the CI run. The lane prints no noise figure, and the Plant trains on the assumed noise, so the lane bench now leaves them out, and its set carries the assumed noise as a transmit-only set does (``characterize(noise_runs=False)``). The runs come back if the Plant is set to draw the derived noise. The model bench keeps them, since it prints their figures, and the driver bench's set has no receive part. The lane then makes 11 block runs instead of 16 and trains to the same codes.
+
+29.4 Lane and driver benches after the change
+---------------------------------------------
+
+The lane runs below were made with ``signoff sim signoff/segboostdq.toml lane --corner C`` (schematic, trained codes), the runs at tt, ss_cold and ss_hot started together on this machine at a load of 5 to 9 on 8 cores, and the run at ff_cold later at a load below 2. CPU is the user and system time of ``signoff sim``, with ngspice's share of the lane decks and the block runs' share in brackets. Each printed figure was compared with the CI run of aa90351 at the same corner. Every figure of the lane, its trained codes and its 10,736 time points came out the same to the last digit. Only the run's own counts changed: block_runs is 11 instead of 16, and operating_point_retries is 0 instead of 1 at tt and ss_cold. The transient took 2 to 6 iterations more or fewer than in the CI run (38,254 against 38,252 at tt), since it starts from a slightly different operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Corner
+     - CI run of aa90351 (8-core host)
+     - After the change
+   * - tt
+     - ngspice 1,137 CPU s, block runs 145 s
+     - 1,380 CPU s (ngspice 1,172, block runs 176)
+   * - ss_cold
+     - ngspice 1,084 CPU s, block runs 140 s
+     - 1,301 CPU s (ngspice 1,119, block runs 156)
+   * - ss_hot
+     - ngspice 944 CPU s, block runs 135 s
+     - 1,289 CPU s (ngspice 1,105, block runs 152)
+   * - ff_cold
+     - ngspice 1,104 CPU s, block runs 136 s
+     - 1,188 CPU s (ngspice 1,018, block runs 146)
+
+The load of this machine raised every CPU figure against the CI run, the block runs most of all, so a pair of lane runs at tt was started side by side at a load of 4 to 8, one from a clean copy of aa90351 and one after the change. The run before the change took 1,333 CPU s (ngspice 1,180, block runs 124), and the run after it took 1,183 CPU s (ngspice 1,042, block runs 116), 150 CPU s less, and both printed the figures of the CI run. The driver bench at tt, whose operating point did not change, took 253 CPU s (ngspice 231 with 21 of DC decks, block runs 11) and printed every figure of the CI run (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic). The model bench at tt, whose runs did not change, took 246 CPU s at a load below 1 (block runs 160, training 74) and printed every figure of the CI run (``signoff sim signoff/segboostdq.toml model --corner tt``, schematic).
