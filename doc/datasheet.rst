@@ -57,7 +57,7 @@ Every figure in this section comes from the CI run of this release (``bash .ci/r
 3.1 Lane
 --------
 
-The table below gives the transistor lane at each corner. Each transient counts 127 PRBS7 symbols (254 bits) after 24 symbols of lead-in, with both neighbours carrying PRBS7 at the victim's swing, rotated by 42 and 85 symbols. A run of this length proves no low error rate, and ngspice adds no device noise in transient.
+The table below gives the transistor lane at each corner. Each transient counts 127 PRBS7 symbols (254 bits) after 24 symbols of lead-in, with both neighbours carrying PRBS7 at the victim's swing, rotated by 42 and 85 symbols and launched in step with the victim at the TX pads (section 3.4). A run of this length proves no low error rate, and ngspice adds no device noise in transient.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ The table below gives the transistor lane at each corner. Each transient counts 
      - 70, 70, 72, 66
      - 50, 54, 51, 55
 
-The smallest eye is 0.312 UI wide (eye 2 at ff_cold), so every eye meets the specification's 0.25 UI and the project's own row eye_width_margin of 0.30 UI at every corner. The release before gave 0.250 UI at tt, because qmux merged its four slots in NAND4 pull-down stacks. qmux now gives each slot one pulse and places four equal two-high clocked inverters on one node for MAIN and for POST, so every slot has the same path (section 4). The lane's operating point was found on the deck with every slice separate, under KLU at ss_hot and ff_cold and with the default solver at tt and ss_cold, where KLU's failed (operating_point_retries = 1), and the transient then ran with the merged slices under KLU from that point. The far-pad eyes at tt and ss_hot are plotted below from lane runs of this release with the same trained codes, kept with ``SEGBOOSTDQ_KEEP_WAVES=1`` (``signoff sim signoff/segboostdq.toml lane --corner tt`` and ``--corner ss_hot``, schematic) and drawn by ``tools/plot_eye.py``.
+The smallest eye is 0.312 UI wide (eye 2 at ff_cold), so every eye meets the specification's 0.25 UI and the project's own row eye_width_margin of 0.30 UI at every corner. The release before gave 0.250 UI at tt, because qmux merged its four slots in NAND4 pull-down stacks. qmux now gives each slot one pulse and places four equal two-high clocked inverters on one node for MAIN and for POST, so every slot has the same path (section 4). The lane's operating point is found in three steps on the deck with every slice separate: the receive half alone under KLU, the transmit half alone under the default solver, and then the whole lane under KLU from their merged node voltages in 9 or 10 iterations. The transient then runs with the merged slices under KLU from that point (Failures, section 29). The far-pad eyes at tt and ss_hot are plotted below from lane runs of this release with the same trained codes, kept with ``SEGBOOSTDQ_KEEP_WAVES=1`` (``signoff sim signoff/segboostdq.toml lane --corner tt`` and ``--corner ss_hot``, schematic) and drawn by ``tools/plot_eye.py``.
 
 .. image:: eye_tt.png
    :alt: Far-pad eye at tt over 127 symbols
@@ -180,6 +180,65 @@ strobe_rx is band-limited at 1.6 to 2.8 GHz instead of the plan's 6 GHz. That ke
 
 The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. Its description is in ``doc/channel.rst``.
 
+
+3.4 Lane margins
+----------------
+
+In the byte the neighbours leave through drivers identical to the victim's, so they cross their TX ends in step with the victim's TX pad, within the lanes' skew. The lane bench therefore launches each neighbour symbol n so that it crosses its line's TX end when victim symbol n crosses the victim's TX pad. The victim's delay from its bench Q edge to the TX pad comes from the launch run of the model set that the bench builds at its own corner (printed as neighbour_tx_delay_ps, 103.5 ps at tt, 132.4 ps at ss_hot, 123.2 ps at ss_cold and 86.6 ps at ff_cold), and the neighbour's source edge reaches its TX end 5.2 ps after its middle, the RC of its 50 ohm source against the line and the 200 fF pad. In the lane runs of the crosstalk change with waveforms kept, the victim's TX pad crossed 96.2 ps after its Q edge at tt and 80.0 ps at ff_cold (16 full-swing edges each), so the neighbours reach the pads about 7 ps (0.11 UI) after the victim, because the launch run loads its TX pad with a resistor rather than the channel. Before this release each neighbour left at fixed bench times, and victim symbol n met neighbour symbol n - 8, so the neighbours carried the victim's pattern rotated by 34 and 77 symbols rather than the 42 and 85 of the model's crosstalk figures; both now hold 42 and 85.
+
+The figure below gives the model's smallest far-pad eye against the neighbours' phase over one UI at every corner, from the committed model sets of 6b7c910 with the codes that the controller trains on each set, which match the trained counts and level codes of the CI run (``make crosstalk-plot``, model, 65 phases of 127 symbols each). The lane bench's phase is the dot at zero. The table below gives the smallest eye at the bench's phase and the worst over one UI, which is the stated crosstalk margin of this release. At ff_cold the worst phase leaves 0.71 mV above the 16 mV of the eye-height row. The eye rows stay on the bench's phase. The Plant, on which the controller trains, and the model bench's eye and FEXT figures still place the neighbours at the victim's bench Q edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - Smallest eye (model)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - At the lane bench's phase
+     - 47.86 mV
+     - 48.43 mV
+     - 49.37 mV
+     - 31.44 mV
+   * - Worst over one UI
+     - 27.02 mV
+     - 22.98 mV
+     - 23.77 mV
+     - 16.71 mV
+   * - Neighbour phase of the worst
+     - +0.406 UI
+     - +0.469 UI
+     - +0.469 UI
+     - +0.328 UI
+
+.. image:: crosstalk_phase.png
+   :alt: Model's smallest eye against neighbour phase at the four corners
+
+The bathtub below is the model's error-rate estimate against sampling phase and against reference offset at the slow corners, on the lane's pattern with its neighbours and the codes trained on the committed model sets of 6b7c910 (``make bathtub``, model, 127 symbols, 129 phase and 161 reference offsets). Its voltage noise and jitter are those derived from the sets' noise runs (1.67 mV and 3.93 ps rms at ss_hot, 1.29 mV and 2.54 ps at ss_cold, section 10.3). Each slicer's threshold is its reference less the offset that the model draws for it, which is what training trimmed against. At the trained point the estimate is 1e-5.9 at ss_hot and 1e-7.5 at ss_cold, both set by eye 0, and the best sampling phase gives 1e-6.2 (1 ps later) and 1e-10.6 (1.5 ps later), so no phase reaches 1e-12 at either corner. Eye 0's references sit low: moved 7.5 and 8 mV up they would give 1e-8.2 and 1e-11.3 (Failures, section 27.2). The low estimates stand in ``signoff/pending`` under plant_noise_assumed.
+
+.. image:: bathtub.png
+   :alt: Model error-rate estimate against sampling phase and reference at ss_hot and ss_cold
+
+``make margin-scan CORNER=C`` runs the lane with its waveforms kept and moves a software slicer on the far pad around the trained instants and references, counting symbol errors against the 127 symbols sent (``tools/margin_scan.py``). The software slicer samples at each slicer clock's rising crossing of VDD/2 and leaves out the strongarm's aperture, so its spans lie after that crossing by about the strongarm's integration time, which was not checked. MARGIN_SCAN_TEXT
+
+.. image:: margin_scan_tt.png
+   :alt: Symbol errors of a software slicer around the trained point at tt
+
+.. image:: margin_scan_ss_hot.png
+   :alt: Symbol errors of a software slicer around the trained point at ss_hot
+
+The trained references carry the model's slicer offsets onto the transistor lane. Training trims each reference against the offset that the model set draws for its slicer (6.7 mV rms over the twelve), and the lane runs those codes on transistor slicers that carry no offset, because ASAP7 has no mismatch models and the lane deck adds none. Each reference in the lane therefore sits off its eye's middle by its slicer's drawn offset, -16.5 mV for slicer 3 at ss_hot (Failures, section 27.1). The lane bench does not yet give its slicers the offsets that the model drew, and this stands in ``signoff/pending`` under lane_slicer_offsets.
+
+3.5 Driver at doubled wire loads
+--------------------------------
+
+Nothing analog is drawn on ASAP7, so the layout step of the driver, its current stage and the pad is a run with every local wire load of predrv, sst_slice, cm_sel, cm_bit and cm_bias, and of the nets that cm_boost loads itself, doubled to 0.30 fF times cscale (``make wireload``, which builds the doubled netlists in a folder of their own and leaves CI's netlists unchanged). The driver, cm_step and cm_ripple benches run at the four corners and the lane at tt and ss_hot, each on its own block runs of the doubled netlists and with codes trained on the model built from them. The report Driver margins at doubled wire loads (``doc/wireload.rst``, written by ``tools/wireload.py``) gives every driver margin at nominal and doubled loads, per corner, from the wireload run of f73ff97 against the CI run of 6b7c910 (schematic). The run took 77.0 CPU minutes and 36.3 minutes wall on three cores, and binds nothing.
+
+The DC figures do not move. Swing, level ratio, output impedance, the current stage's step and full scale and the trained ZQ and level codes are the same at all four corners to the last printed digit, because the added loads are capacitors. The timing margins move. The three that moved most, as a share of their limit, are the driver's edge spread at ss_cold (7.91 to 11.79 ps against 3 ps, 129 % of the limit), its slot skew at tt (2.60 to 3.63 ps against 2 ps, 52 %) and the model's agreement with the lane at tt (2.3 to 11.1 % against 20 %, 44 %, cause not traced). Edge spread grows by 0.75 to 3.88 ps and slot skew by 0.82 to 1.03 ps, and both rows, already missed at nominal loads, stay missed. The level error rises by 0.11 to 0.88 mV and misses its 3 mV at ss_cold as well (3.21 mV), so that margin is negative at all four corners. The lane still makes no error in 254 bits at tt and ss_hot, and its smallest eye falls from 33.82 to 28.48 mV at tt and from 47.89 to 41.63 mV at ss_hot, its narrowest from 0.391 to 0.359 UI and from 0.406 to 0.375 UI, all within their rows (neighbours at the former bench times).
+
+The cause is the predriver load, not the edge rate at the pad. The pad gains about 10 fF against its 200 fF, and restoring the pad nets alone to their nominal loads changed the edge spread at tt by 0.03 ps. The transmit path reaches the pad 3.7 to 9.6 ps later, which training takes up by moving the phase codes six to eight codes later. About 0.9 ps of the added edge spread comes from the bus load dummies of tx_driver, which are sized for a slice input with 0.15 fF of wire load, so the main m bus with 32 slices gains more than the lighter buses and the m plane arrives after the l plane. The current stage's switch delay grows by 1.7 to 4.3 ps (cm_ripple's stage delay), less than the slice path, and accounts for about 0.4 ps of the spread at tt and none at ss_hot. The rest comes from the slower inner nets of the slices and predrivers, which widen the level-dependent timing of transitions out of level 2 (Failures, section 28). In a drawn layout the predriver and the slices' gate nets need attention first, and the bus dummies must be sized for the drawn wire load.
 
 4 Blocks
 ========
@@ -380,7 +439,7 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - ``benches/logic.py``: the byte controller in Icarus under cocotb with the Plant of each corner's model set, 18 cases, and a reset test that fails on any unknown output, no corners (section 9.5)
      - failures, cal_fail_flagged, unknown_outputs
 
-The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in of 24 symbols is a whole number of 2:1 captures, so every counted symbol keeps its 4:1 slot, its 2:1 half and its strobe phase, and it leaves 16 symbols of history ahead of the counted period. The channel's pulse lasts about 89 UI, so no lead-in of practical length gives the eye of an endless PRBS7 pattern. On the committed model sets with the trained codes of the CI run, the three eyes with 16 symbols of history stay within 0.6 mV and 1/64 UI of those with 24 and within 3.2 mV of the periodic eyes at all four corners, while 12 to 15 symbols move them by up to 6 mV. The first frame leaves at 250 ps, one Q period after t = 0. The Q0 edge at t = 0 moves the TX pad from its operating point to a level that it holds until the first frame reaches it, and that step has 1.25 ns to settle ahead of the counted period, as it had when the first frame left at 300 ps. The run stops 8.4 UI after the last counted symbol leaves, which carries it to the far pad (4.5 UI at ss_hot), to its sampling edge and through the latch read with half a UI to spare, and also covers the last sample of the eye search. The transient is 9.65 ns long, against 9.74 ns with the first frame at 300 ps and a stop when the last tail symbol left. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node and takes about 45 CPU s with KLU. Where KLU's operating point fails, as it does at ss_cold with the trained codes, the bench finds the point with the default solver (about 170 CPU s), writes its node voltages, starts the KLU transient from them as ``.nodeset`` and prints operating_point_retries = 1.
+The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in of 24 symbols is a whole number of 2:1 captures, so every counted symbol keeps its 4:1 slot, its 2:1 half and its strobe phase, and it leaves 16 symbols of history ahead of the counted period. The channel's pulse lasts about 89 UI, so no lead-in of practical length gives the eye of an endless PRBS7 pattern. On the committed model sets with the trained codes of the CI run, the three eyes with 16 symbols of history stay within 0.6 mV and 1/64 UI of those with 24 and within 3.2 mV of the periodic eyes at all four corners, while 12 to 15 symbols move them by up to 6 mV. The first frame leaves at 250 ps, one Q period after t = 0. The Q0 edge at t = 0 moves the TX pad from its operating point to a level that it holds until the first frame reaches it, and that step has 1.25 ns to settle ahead of the counted period, as it had when the first frame left at 300 ps. The run stops 8.4 UI after the last counted symbol leaves, which carries it to the far pad (4.5 UI at ss_hot), to its sampling edge and through the latch read with half a UI to spare, and also covers the last sample of the eye search. The transient is 9.65 ns long, against 9.74 ns with the first frame at 300 ps and a stop when the last tail symbol left. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node. Neither solver finds it cheaply for the whole lane at once: at tt and ss_cold KLU's failed after about 86 CPU s and the default solver then took about 92 s. Each half of the lane, which meet only at the channel and the ideal supplies, converges on its own, so the bench solves the receive half with KLU (the TX pad on 50 ohm to ground), the transmit half with the default solver (the RX pad on 50 ohm to VDDQ), and the whole lane with KLU from their node voltages as ``.nodeset``. Over the four corners this took 172 CPU s against 467 s, and the node voltages agree with those of the former point within 0.33 mV (Failures, section 29.2). Where a half finds no point, the whole lane starts with no hints, and where KLU fails on it, the default solver runs and operating_point_retries counts it.
 
 The driver deck uses the lane deck's clocks and streams, but no symbol reaches its TX pad ahead of the counted ones. The Q0 edge at t = 0 steps the pad from its operating point at about 100 ps, after which it holds one level, and the far end's reflection of that step has died out by about 470 ps, so the first counted symbol arrives at 592 ps at tt on a settled pad. A first frame inside the first Q period would leave the step only 250 ps to settle, which moved the counted edges by up to 8 mV (Failures, section 15.1). Its latency behind the bench Q edge is 92 ps at tt and 113 ps at ss_cold, and it is searched over 3 UI. The transient stops one UI after the counted symbols, at 3,250 ps, which takes 3,623 time points at tt against 3,676 with the first frame at 300 ps and 4,788 for a stop at 4,300 ps, with the same figures. The held levels run as four operating points in one deck. The output impedance runs as a transfer-function analysis at each level in a second deck, with the pad forced to the level, and gives the small-signal resistance that the forcing source sees. It matches the former difference of two operating points 5 mV either side of the level to 0.01 ohm at tt and ss_hot, but needs four operating points instead of eight. A two-point sweep in place of the two operating points, whose second point starts from the first, moved the impedance by up to 0.24 ohm, because ngspice converges a pad current near 8 mA only to about 8 uA. With the codes of the CI run at tt, the transient deck took 345 CPU s (12,227 Newton iterations) against 400 CPU s (15,777) for the former stop, run one after the other on this machine, and the DC decks about 26 CPU s against 35 (``python3 benches/driver.py --codes``, schematic). The part cut off was mostly the quiet pad after the last symbol, whose iterations cost less CPU than those in traffic. With the first frame at 250 ps, the driver bench at tt printed the same figures to the last digit as the CI run of b46816b, with the same trained codes, and its transient deck took 350 CPU s (12,900 Newton iterations, 20 s of it in the operating point) against 376 s in that run (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic).
 
@@ -433,7 +492,7 @@ The CI run of this release (``bash .ci/run`` on a clean clone of 6b7c910, 8 core
      - 10,585
      - 10,589
 
-The lane's transient got cheaper with the merged slices (944 to 1,137 CPU s of ngspice against 1,095 to 1,231), but its operating point is now found on the deck with every slice separate, and at tt and ss_cold with the default solver, because KLU's failed with the slot-pulse qmux. The model bench grew by its five noise runs and the 4:1 slot run.
+The lane's operating point now costs 40 to 49 CPU s a corner in three steps from the two halves of the lane, against 21 to 176 s (Failures, section 29), and the lane's model set leaves out the five noise runs, which it prints no figure of. The neighbours in step with the victim at the TX pads (section 3.4) put their edges between the victim's bench edges, so the transient takes 8 to 12 % more time points. The model bench grew by its five noise runs and the 4:1 slot run.
 
 The phase_dly, strobe and qmux benches spend about 90 % of their CPU time evaluating devices at the 1 ps step limit, with 3.1 to 3.3 Newton iterations a time point, so their cost follows the number of devices and the simulated time. KLU gave no measurable gain on them, because factoring and solving take about 5 % of the time. The phase_dly bench holds each code for one slot sized from the corner's own delays at codes 0 and 127, which a 1 ns run times ahead of the sweep, so the sweep takes 35.8 ns at tt and 43.5 ns at ss_hot instead of 64 ns. Each timed edge follows a 125 ps low pulse, as at 4 GHz, and every code's delay stayed within 0.44 ps of the former bench, which held each code for two clock periods, at tt and ss_hot (Failures, section 16.1). The strobe bench keeps a lead-in of 2.15 ns, because the phase spacings settle with a time constant of about 250 ps after the lines leave the idle level. The qmux bench times both TAPEN values in one pass of 3.9 ns on the two qmux cells that share the clock buffers, one with TAPEN low and one with TAPEN high, both fed the same PRBS7 words. Its counts are unchanged, and the qmux delay grew by 0.23 to 0.28 ps because the second cell now switches (Failures, section 16.2). CPU times on this machine vary with its load by up to half, and the same 2 ns of the phase_dly deck took 6.6 to 10.0 CPU s in six runs.
 The cm_ripple, cm_step, strongarm, zq and slicer benches were shortened without changing what their rows hold (Failures, sections 10.1 and 10.2). cm_ripple simulates 12.06 ns instead of 19.4 ns with 57 symbols of warm-up (Failures, section 16.3), cm_step solves 97 operating points instead of 99, both tie their static codes to the rails as the lane does, the strongarm bench uses KLU and stops 100 ps earlier, and the zq sweeps and the slicer bench's operating points take fewer gmin steps. Every row's figure came out the same at tt and ss_hot in runs of ``signoff sim`` before and after, except cm_ripple's ripple, which moved by less than 0.001 mV, and its level-0 shift in traffic, which moved by 0.0014 mV at tt.
