@@ -74,20 +74,20 @@ The table below gives the transistor lane at each corner. Each transient counts 
      - 0
      - 0
    * - Eye heights 0, 1, 2 (mV)
-     - 33.82, 37.77, 35.43
-     - 51.12, 47.89, 49.55
-     - 49.89, 52.25, 47.60
-     - 37.92, 36.82, 41.76
+     - 51.01, 51.96, 47.58
+     - 51.31, 47.60, 48.86
+     - 53.03, 52.23, 50.04
+     - 38.21, 38.27, 34.45
    * - Eye widths 0, 1, 2 (UI)
-     - 0.469, 0.516, 0.391
-     - 0.406, 0.453, 0.406
-     - 0.391, 0.469, 0.406
-     - 0.359, 0.422, 0.312
+     - 0.469, 0.500, 0.406
+     - 0.406, 0.438, 0.375
+     - 0.422, 0.469, 0.391
+     - 0.391, 0.484, 0.328
    * - Model's middle eye against the lane's (model)
-     - 2.3 %
-     - 0.3 %
-     - 2.0 %
-     - 5.2 %
+     - 4.5 %
+     - 1.7 %
+     - 5.5 %
+     - 6.6 %
    * - Energy per bit, clock buffers included
      - 0.283 pJ/bit
      - 0.239 pJ/bit
@@ -109,7 +109,7 @@ The table below gives the transistor lane at each corner. Each transient counts 
      - 70, 70, 72, 66
      - 50, 54, 51, 55
 
-The smallest eye is 0.312 UI wide (eye 2 at ff_cold), so every eye meets the specification's 0.25 UI and the project's own row eye_width_margin of 0.30 UI at every corner. The release before gave 0.250 UI at tt, because qmux merged its four slots in NAND4 pull-down stacks. qmux now gives each slot one pulse and places four equal two-high clocked inverters on one node for MAIN and for POST, so every slot has the same path (section 4). The lane's operating point is found in three steps on the deck with every slice separate: the receive half alone under KLU, the transmit half alone under the default solver, and then the whole lane under KLU from their merged node voltages in 9 or 10 iterations. The transient then runs with the merged slices under KLU from that point (Failures, section 29). The far-pad eyes at tt and ss_hot are plotted below from lane runs of this release with the same trained codes, kept with ``SEGBOOSTDQ_KEEP_WAVES=1`` (``signoff sim signoff/segboostdq.toml lane --corner tt`` and ``--corner ss_hot``, schematic) and drawn by ``tools/plot_eye.py``.
+The smallest eye is 0.328 UI wide (eye 2 at ff_cold), so every eye meets the specification's 0.25 UI and the project's own row eye_width_margin of 0.30 UI at every corner. Against the CI run of 6b7c910, whose neighbours left at fixed bench times, the trained codes are the same, the smallest eye at tt rose from 33.82 to 47.58 mV and at ff_cold fell from 36.82 to 34.45 mV, and the transient took 8 to 12 % more time points (section 3.4). Two releases before, the narrowest eye was 0.250 UI at tt, because qmux merged its four slots in NAND4 pull-down stacks. qmux now gives each slot one pulse and places four equal two-high clocked inverters on one node for MAIN and for POST, so every slot has the same path (section 4). The lane's operating point is found in three steps on the deck with every slice separate: the receive half alone under KLU, the transmit half alone under the default solver, and then the whole lane under KLU from their merged node voltages in 9 or 10 iterations. The transient then runs with the merged slices under KLU from that point (Failures, section 29). The far-pad eyes at tt and ss_hot are plotted below from the lane runs of ``make margin-scan`` on 5a45faa (the code of the CI run) with the same trained codes (schematic), drawn by ``tools/plot_eye.py``.
 
 .. image:: eye_tt.png
    :alt: Far-pad eye at tt over 127 symbols
@@ -445,7 +445,7 @@ The driver deck uses the lane deck's clocks and streams, but no symbol reaches i
 
 The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Three faults are planted by sign-off in a copy of the project. ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row qmux_post_tapen_high. ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. ``tests/faults/cm_boost_branch_select.patch`` exchanges the select outputs of cm_boost's branches 1 and 2 in cm_sel and must fail the project row ramp_level_ratio_typical, which holds the model bench's ramp level ratio at tt alone, so that its rerun is one model bench. On the faulty stage the controller raises cal-fail at the level step, and the model bench goes on with the codes that training left and prints train_cal_fail beside its figures. Run by hand on a patched copy, the fault moved the locked ramp row at every corner, from 0.9821, 0.9821, 0.9825 and 0.9786 to 0.5015, 0.5655, 0.5399 and 0.0974 at tt, ss_hot, ss_cold and ff_cold, and left idle exit without a figure, because a controller in cal-fail accepts no idle request (Failures, section 22.2).
 
-The CI run of this release (``bash .ci/run`` on a clean clone of 6b7c910, 8 cores, eight runs at once, empty HOME) took 1,606 s of wall time and 10,585 CPU seconds (176 CPU minutes, user and system time of ``/usr/bin/time``) with the three registered faults. That is within the plan's 185 CPU minutes for the whole of CI, but over the 155 that leave the flow and its fault their 30, so the CPU rows stay in ``signoff/pending``. The last table of section 3.3 gives each bench run's span from its first to its last file. Sign-off starts one run a core, so for the single-process benches the span is close to their CPU time, while the logic bench runs two simulations side by side and takes about twice its span. The table below sets each run against its budget.
+The CI run of this release (``bash .ci/run`` on a clean clone of 44f6655, 8 cores, eight runs at once, empty HOME) took 1,676 s of wall time and 11,101 CPU seconds (185.0 CPU minutes, user and system time of ``/usr/bin/time``) with the three registered faults. That is the plan's whole budget of 185 CPU minutes before the flow and its fault are built, and 30 minutes over the 155 that leave them their 30, so the CPU rows stay in ``signoff/pending``. The last table of section 3.3 gives each bench run's span from its first to its last file. Sign-off starts one run a core, so for the single-process benches the span is close to their CPU time, while the logic bench runs two simulations side by side and takes about twice its span. The table below sets each run against its budget.
 
 .. list-table::
    :header-rows: 1
@@ -453,44 +453,46 @@ The CI run of this release (``bash .ci/run`` on a clean clone of 6b7c910, 8 core
 
    * - Run
      - Budget, CPU s
+     - CI run of 44f6655, s
      - CI run of 6b7c910, s
-     - CI run of e3915c4, s
    * - lane, four corners
      - 4,560
-     - 5,178 (1,166 to 1,374 a corner)
-     - 5,182
+     - 5,226 (1,249 to 1,344 a corner)
+     - 5,178
    * - driver, four corners
      - 600
-     - 1,009 (228 to 299)
-     - 1,316
+     - 1,244 (287 to 359)
+     - 1,009
    * - model, four corners
      - 840
-     - 1,441 (327 to 388)
-     - 868
+     - 1,338 (305 to 360)
+     - 1,441
    * - slicer, four corners
      - 600
-     - 495 (106 to 165)
-     - 486
+     - 568 (124 to 182)
+     - 495
    * - block benches, four corners
      - 1,320
+     - 1,738
      - 1,912
-     - 2,039
    * - logic
      - 480
-     - 280 (span; two simulations)
-     - 182 (span)
+     - 253 (span; two simulations)
+     - 280 (span)
    * - channel
      - 6
-     - 4
+     - 3
      - 4
    * - fault reruns
      - 900
+     - 288 (three, span of the check)
      - 203 (three)
-     - 200 (two)
    * - whole of CI, user and system
      - 9,300 (the plan's 185 minutes less the flow and its fault)
+     - 11,101
      - 10,585
-     - 10,589
+
+The same work cost different CPU time in the two runs. The driver's transient took the same 3,623 time points at tt in both, but 247 CPU s of ngspice against 203 s, and its block runs 15 s against 9 s, while the lane's ngspice took 1,068 CPU s for 11,630 time points at tt against 1,137 s for 10,736, its operating points included. The machine's speed a CPU second thus varies by up to a fifth between runs with eight runs at once, and a change smaller than that cannot be read from one CI run.
 
 The lane's operating point now costs 40 to 49 CPU s a corner in three steps from the two halves of the lane, against 21 to 176 s (Failures, section 29), and the lane's model set leaves out the five noise runs, which it prints no figure of. The neighbours in step with the victim at the TX pads (section 3.4) put their edges between the victim's bench edges, so the transient takes 8 to 12 % more time points. The model bench grew by its five noise runs and the 4:1 slot run.
 
@@ -1503,7 +1505,7 @@ The drift of the sampling instant with codes held, 15 to 23 ps between 0 and 100
 10.5 Model against transistors
 ------------------------------
 
-``lanemodel.lane_middle_eye_mv(model_set, codes, temp_c=None, aggressors=True)`` returns the model's middle eye height in mV and the 127 symbols counted, on the lane's own pattern: the same sequence, lead-in and neighbours as the transistor lane, taken from ``segboostdq/lanedeck.py``, and the same codes (``cm_c`` and ``cm_p`` become branch codes as the controller forms them). The far pad is measured with the lane's own eye functions. ``lanemodel.model_error_pct(model_mv, lane_mv)`` gives the difference in percent of the lane's eye. The lane bench prints it as model_error_pct at each corner, with the codes that the corner's training found.
+``lanemodel.lane_middle_eye_mv(model_set, codes, temp_c=None, aggressors=True)`` returns the model's middle eye height in mV and the 127 symbols counted, on the lane's own pattern: the same sequence, lead-in and neighbours as the transistor lane, each neighbour symbol sent with the victim symbol of the same index and its crosstalk in step with the victim at the TX pads (``lane_pattern_eyes`` moves it by ``phase_ps``), taken from ``segboostdq/lanedeck.py``, and the same codes (``cm_c`` and ``cm_p`` become branch codes as the controller forms them). The far pad is measured with the lane's own eye functions. ``lanemodel.model_error_pct(model_mv, lane_mv)`` gives the difference in percent of the lane's eye. The lane bench prints it as model_error_pct at each corner, with the codes that the corner's training found.
 
 The table below gives the model's middle eye against the transistor lane's in the CI run of this release (section 3.1).
 
@@ -1517,10 +1519,10 @@ The table below gives the model's middle eye against the transistor lane's in th
      - ss_cold
      - ff_cold
    * - Model against transistors, middle eye
-     - 2.3 %
-     - 0.3 %
-     - 2.0 %
-     - 5.2 %
+     - 4.5 %
+     - 1.7 %
+     - 5.5 %
+     - 6.6 %
 
 With the first cells and their nominal codes the two stood 120 % apart, because the first current stage took its symbols through a level decoder whose delay depended on the pair of levels, which the model does not carry.
 
