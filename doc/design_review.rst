@@ -210,11 +210,11 @@ The trained lane was read as a design review: its netlists, its runs at the four
    * - 20
      - Every case of the logic bench enables lane 0 alone, and all eight lanes send one PRBS in step while the lane bench rotates its neighbours by 42 and 85 symbols.
      - a logic case trains all eight lanes with their own offsets, and one lane's RZQ opens while the others track; lane k's PRBS7 is rotated by 42 k symbols
-     - logic bench eight-lane cases (not built)
+     - logic bench eight-lane cases (not built); the lane bench's neighbours carry the rotations of 42 and 85 symbols, sent in step with the victim at the TX pads (built, datasheet, section 3.4)
    * - 21
      - The smallest far-pad eye at tt was 0.250 UI wide, because qmux merged its slots in NAND4 pull-down stacks and the slots reached the pad 6.1 to 8.7 ps apart.
      - the 4:1 output gives every slot the same path; a project row holds 0.30 UI at every corner; the model takes each slot's delay from a block run
-     - lane row eye_width_margin (built, met at every corner, 0.312 UI at the narrowest); driver rows driver_slot_skew and driver_edge_spread (built, missed at every corner and listed); the model's slot delays from a qmux block run (built)
+     - lane row eye_width_margin (built, met at every corner, 0.328 UI at the narrowest in the CI run of 44f6655); driver rows driver_slot_skew and driver_edge_spread (built, missed at every corner and listed); the model's slot delays from a qmux block run (built)
    * - 22
      - The current-stage fault made the controller raise cal-fail at the level step, and the model bench then stopped without figures.
      - a training that ends in cal-fail is a result: the model, lane and driver benches go on with the codes left and print train_cal_fail beside every figure
@@ -222,7 +222,7 @@ The trained lane was read as a design review: its netlists, its runs at the four
    * - 23
      - The CPU table did not add up and kept the lane, driver and block benches over their shares, so CI with the flow and every fault would miss 120 minutes on two cores.
      - a budget of 185 CPU minutes with each run beside its measured maximum; the lane transient profiled first and cut where the profile points
-     - the datasheet's CPU table and lane profile from the CI run, and CI's own time (built; the whole of CI took 176 CPU minutes against 155 and is listed)
+     - the datasheet's CPU table and lane profile from the CI run, and CI's own time (built; the whole of CI took 185.0 CPU minutes against 155 in the CI run of 44f6655 and is listed)
    * - 24
      - A register block that reads and overrides all 1,344 code bits of the byte over APB does not fit 15,000 cells, and the branch-code bits were counted nowhere.
      - register block paged by lane; branch codes held per lane and written by one shared subtractor and scaler

@@ -1114,3 +1114,11 @@ The lane runs below were made with ``signoff sim signoff/segboostdq.toml lane --
      - 1,188 CPU s (ngspice 1,018, block runs 146)
 
 The load of this machine raised every CPU figure against the CI run, the block runs most of all, so a pair of lane runs at tt was started side by side at a load of 4 to 8, one from a clean copy of aa90351 and one after the change. The run before the change took 1,333 CPU s (ngspice 1,180, block runs 124), and the run after it took 1,183 CPU s (ngspice 1,042, block runs 116), 150 CPU s less, and both printed the figures of the CI run. The driver bench at tt, whose operating point did not change, took 253 CPU s (ngspice 231 with 21 of DC decks, block runs 11) and printed every figure of the CI run (``signoff sim signoff/segboostdq.toml driver --corner tt``, schematic). The model bench at tt, whose runs did not change, took 246 CPU s at a load below 1 (block runs 160, training 74) and printed every figure of the CI run (``signoff sim signoff/segboostdq.toml model --corner tt``, schematic).
+
+30 CI time after the lane margins
+=================================
+
+30.1 The neighbours in step add time points
+-------------------------------------------
+
+The clean-clone CI run of 44f6655 took 11,101 CPU s (185.0 CPU minutes, 1,676 s wall on 8 cores) against 10,585 s for 6b7c910 and the 9,300 s that leave the flow and its fault their 30 minutes. The lane's operating point fell from 467 to about 200 CPU s over the four corners (section 29), but the neighbours' source edges now fall between the victim's bench edges, and ngspice cuts its step to a tenth after every breakpoint, so the lane transient took 11,630 to 12,077 time points against 10,736 (8 to 12 % more). The same work also cost up to a fifth more CPU time than in the run before: the driver's transient took 247 against 203 CPU s of ngspice at tt for the same 3,623 time points, with no change to its deck. The CPU rows stay in ``signoff/pending``. CI run of 44f6655, ``bash .ci/run`` on a clean clone with an empty HOME.
