@@ -221,7 +221,7 @@ The bathtub below is the model's error-rate estimate against sampling phase and 
 .. image:: bathtub.png
    :alt: Model error-rate estimate against sampling phase and reference at ss_hot and ss_cold
 
-``make margin-scan CORNER=C`` runs the lane with its waveforms kept and moves a software slicer on the far pad around the trained instants and references, counting symbol errors against the 127 symbols sent (``tools/margin_scan.py``). The software slicer samples at each slicer clock's rising crossing of VDD/2 and leaves out the strongarm's aperture, so its spans lie after that crossing by about the strongarm's integration time, which was not checked. MARGIN_SCAN_TEXT
+``make margin-scan CORNER=C`` runs the lane with its waveforms kept and moves a software slicer on the far pad around the trained instants and references, counting symbol errors against the 127 symbols sent (``tools/margin_scan.py``). The software slicer samples at each slicer clock's rising crossing of VDD/2 and leaves out the strongarm's aperture, so its spans lie after that crossing by about the strongarm's integration time, which was not checked. In the lane runs of ``make margin-scan`` on 5a45faa, the code of the CI run, whose lane figures came out the same as CI's, the software slicer made no error in 127 symbols at the trained point at tt and at ss_hot, as the slicers did (0 of 254 bits, 146 and 143 edges timed). With all four phases moved together, its error-free span was 22.5 ps (21.7 phase codes) at tt, from 4.5 ps before to 18.0 ps after the trained instants, and 9.0 ps (7.1 codes) at ss_hot, from 1.5 ps before to 7.5 ps after. With each eye's four references moved together, the spans were 39.5, 47.5 and 41.0 mV for eyes 0, 1 and 2 at tt (19 to 23 DAC codes) and 26.5, 29.0 and 36.0 mV at ss_hot (14 to 19 codes). At ss_hot phase 1 keeps only 1.5 ps before its trained instant, and slicer 3 (phase 1, eye 0) only 2 mV below its reference against 49 mV above it (schematic, 161 phase and 241 reference points).
 
 .. image:: margin_scan_tt.png
    :alt: Symbol errors of a software slicer around the trained point at tt
