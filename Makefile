@@ -16,7 +16,8 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 export TMPDIR := /tmp
 
 .PHONY: all setup cells lane test check model-sets benches crossed channel-plot logic training-plot \
-        bathtub margin-scan crosstalk-plot wireload wireload-cells wireload-runs wireload-report clean
+        bathtub margin-scan crosstalk-plot wireload wireload-cells wireload-runs wireload-report \
+        logic-size clean
 
 all: cells
 
@@ -85,6 +86,13 @@ logic: setup
 
 training-plot: setup
 	$(PYTHON) tools/training_plot.py
+
+# ASAP7 cells, flip-flops and slow-corner setup slack of the controller or of
+# the modules named in TOP, each mapped alone (binds nothing)
+TOP ?= dq_byte_ctrl
+
+logic-size:
+	$(PYTHON) tools/logic_size.py $(TOP)
 
 # model eye against neighbour phase, on the committed model sets
 crosstalk-plot: setup
