@@ -56,6 +56,7 @@ def test_stat_counts(kinds):
     assert size["cells"] == 106
     assert size["flip_flops"] == 50
     assert size["latches"] == 2
+    assert size["buffers"] == 2
     assert size["area"] == pytest.approx(24.1299)
     assert size["types"]["INVx1_ASAP7_75t_R"] == 17
 

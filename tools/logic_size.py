@@ -163,6 +163,7 @@ def parse_stat(text, top, kinds):
         return sum(count for name, (count, _) in types.items() if kinds[name] == kind)
 
     return {"cells": total[0], "flip_flops": counted("flip-flop"), "latches": counted("latch"),
+            "buffers": sum(count for name, (count, _) in types.items() if name.startswith("BUFx")),
             "area": area, "types": {name: count for name, (count, _) in types.items()}}
 
 
@@ -328,7 +329,7 @@ def measure(top, kit, libraries, kinds):
 
 def print_result(result, corner):
     print(f"{result['top']}  ({corner})")
-    print(f"  cells       {result['cells']:>9,}")
+    print(f"  cells       {result['cells']:>9,}  of which buffers {result['buffers']:,}")
     print(f"  flip-flops  {result['flip_flops']:>9,}  latches {result['latches']}")
     print(f"  area        {result['area']:>11,.1f} um^2")
     for name, group in sorted(result["groups"].items()):
