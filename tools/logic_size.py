@@ -334,9 +334,12 @@ def print_result(result, corner):
     print(f"  area        {result['area']:>11,.1f} um^2")
     for name, group in sorted(result["groups"].items()):
         period = result["clocks"].get(name)
-        clock = f"period {period:g} ps" if period else "no clock"
-        print(f"  {name:<11} worst setup slack {group['worst_slack']:8.1f} ps at {group['worst_endpoint']}, "
-              f"{group['endpoints']:,} endpoints, {group['violated']:,} violated, {clock}")
+        if period:
+            label, note = "worst setup slack", f"period {period:g} ps"
+        else:
+            label, note = "worst slack", "recovery of the internal resets" if name == "asynchronous" else "no clock"
+        print(f"  {name:<11} {label} {group['worst_slack']:8.1f} ps at {group['worst_endpoint']}, "
+              f"{group['endpoints']:,} endpoints, {group['violated']:,} violated, {note}")
     print(f"  yosys       {result['yosys_cpu']:8.1f} CPU s, {result['yosys_memory']:,.0f} MB peak")
     print(f"  sta         {result['sta_cpu']:8.1f} CPU s, {result['sta_memory']:,.0f} MB peak")
 
