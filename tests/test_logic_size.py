@@ -183,3 +183,25 @@ def test_missing_tool_fails(monkeypatch, tmp_path, capsys):
     monkeypatch.setattr("sys.argv", ["logic_size.py", "regs"])
     assert logic_size.main() == 1
     assert "not on the path" in capsys.readouterr().err
+
+
+# ------------------------------------------------------------------------------
+# OpenSTA worst paths
+# ------------------------------------------------------------------------------
+
+def test_worst_path_depth_and_fanout():
+    paths = logic_size.parse_paths((CASES / "logic_size_paths.txt").read_text())
+    assert paths == {"clk_ser": {"cells": 4, "fanout": 10}, "clk_word": {"cells": 0, "fanout": 1}}
+
+
+def test_worst_path_without_arrival_fails():
+    text = (CASES / "logic_size_paths.txt").read_text().replace("data arrival time", "arrival")
+    with pytest.raises(logic_size.SizeError, match="no arrival time"):
+        logic_size.parse_paths(text)
+
+
+def test_worst_path_without_stages_fails():
+    text = (CASES / "logic_size_paths.txt").read_text().replace(" (XNOR2x1_ASAP7_75t_R)", "")
+    text = "\n".join(line for line in text.splitlines() if "ASAP7_75t_R)" not in line or "/CLK" in line or "/D" in line)
+    with pytest.raises(logic_size.SizeError, match="lists no stage"):
+        logic_size.parse_paths(text)

@@ -212,6 +212,26 @@ def parse_timing(text):
     return groups
 
 
+STAGE = re.compile(rf"^\s+(\d+)\s+{NUMBER}\s+{NUMBER}\s+{NUMBER}\s+{NUMBER} [\^v] (\S+) \((\S+)\)$")
+
+
+def parse_paths(text):
+    """Cells after the start point, and the largest fanout, on each group's worst path."""
+    paths = {}
+    for block in re.split(r"^Path Group: ", text, flags=re.M)[1:]:
+        name = block.split(None, 1)[0]
+        if name in paths:
+            raise SizeError(f"path group {name} has two worst paths")
+        if "data arrival time" not in block:
+            raise SizeError(f"the worst path of {name} has no arrival time")
+        stages = [STAGE.match(line) for line in block.split("data arrival time")[0].splitlines()]
+        stages = [stage for stage in stages if stage]
+        if not stages:
+            raise SizeError(f"the worst path of {name} lists no stage")
+        paths[name] = {"cells": len(stages) - 1, "fanout": max(int(stage.group(1)) for stage in stages)}
+    return paths
+
+
 def parse_clocks(text):
     """Clock names and periods printed by the timing script."""
     clocks = {}
@@ -316,6 +336,14 @@ def measure(top, kit, libraries, kinds):
     for clock in clocks:
         if clock not in groups:
             raise SizeError(f"no setup path ends in {clock} of {top}")
+    if not (folder / "paths.txt").is_file():
+        raise SizeError(f"sta wrote no paths.txt for {top}")
+    paths = parse_paths((folder / "paths.txt").read_text())
+    for name, group in groups.items():
+        if name not in paths:
+            raise SizeError(f"path group {name} of {top} has no worst path")
+        group["path_cells"] = paths[name]["cells"]
+        group["path_fanout"] = paths[name]["fanout"]
 
     result = dict(size, top=top, clocks=clocks, groups=groups,
                   yosys_cpu=synth_cpu, yosys_memory=synth_memory, sta_cpu=sta_cpu, sta_memory=sta_memory)
@@ -340,6 +368,7 @@ def print_result(result, corner):
             label, note = "worst slack", "recovery of the internal resets" if name == "asynchronous" else "no clock"
         print(f"  {name:<11} {label} {group['worst_slack']:8.1f} ps at {group['worst_endpoint']}, "
               f"{group['endpoints']:,} endpoints, {group['violated']:,} violated, {note}")
+        print(f"  {'':<11} worst path {group['path_cells']} cells, largest fanout {group['path_fanout']:,}")
     print(f"  yosys       {result['yosys_cpu']:8.1f} CPU s, {result['yosys_memory']:,.0f} MB peak")
     print(f"  sta         {result['sta_cpu']:8.1f} CPU s, {result['sta_memory']:,.0f} MB peak")
 
