@@ -826,6 +826,8 @@ The untrimmed spread includes the reference's own mismatch, which the trim absor
 
 The byte controller ``dq_byte_ctrl`` trains and tracks the eight lanes of a byte. It is synthesisable SystemVerilog in ``rtl/``, one module a file: the sequencer ``train_seq``, the loops ``zq_loop``, ``level_loop``, ``offset_search``, ``symbol_offset``, ``phase_search`` and ``vref_search``, the cal comparator reading ``cal_reading``, the PRBS7 source ``prbs_gen`` and checker ``prbs_check``, the serialiser ``ser_gearbox`` and the register block ``regs``. Every lane has its own loops, so the lanes train at the same time. The word clock ``clk_word`` runs at 1 GHz and carries 16 symbols a lane. ``clk_ser`` at 2 GHz comes from the same source with its rising edges on those of ``clk_word``, and the serialiser hands each lane's word to the ser2 stages as two beats of eight symbols, oldest first.
 
+The controller's size is measured by ``make logic-size`` (``tools/logic_size.py``). It maps the RTL with Yosys onto the ASAP7 RVT Liberty at the slow corner (SS, 0.63 V, 100 C), with the flow's adder and latch maps, don't-use cells and abc script, and times the netlist with OpenSTA at 1 GHz on clk_word and 2 GHz on clk_ser, with no wire load, ideal clocks and a fifth of the period on each port. On the controller of this release, where every lane has its own searches, the byte maps to 181,613 cells and 17,857 flip-flops (22,826 um2), against the plan's 15,000 cells and 4,000 flip-flops. The register block alone takes 20,133 cells and 1,581 flip-flops, and one lane's modules 21,431 cells and 2,018 flip-flops, of which the searches take 19,951 cells against the 4,000 planned for one engine serving all eight lanes. The serialiser's 2 GHz domain meets 500 ps with 194 ps to spare, while the 1 GHz domain misses by 5,267 ps over 19,296 endpoints, mostly on nets that no buffer drives yet (a half-adder output with a fanout of 83), and eight of the twelve modules mapped alone miss 1 ns by 152 to 1,515 ps on paths 21 to 49 cells deep. The run of the byte took 1,290 CPU s and 2.4 GB (Failures, section 31). The figures stand in ``signoff/pending`` under logic_area until the one training engine of the plan replaces the per-lane searches.
+
 9.1 Ports
 ---------
 
