@@ -8,7 +8,7 @@ import pathlib
 import numpy as np
 
 from . import decisions, eye, lanedeck, waveform
-from .model import levels, modelset
+from .model import bathtub, levels, modelset
 
 PHASES = 4
 EYES = 3
@@ -191,20 +191,7 @@ class Scan:
 def zero_span(shifts, counts):
     """Contiguous span of shifts around zero with no error, as (first,
     last), or None when the trained point itself errs."""
-    shifts = np.asarray(shifts, dtype=float)
-    counts = np.asarray(counts)
-    if shifts.shape != counts.shape or shifts.size == 0:
-        raise MarginError("shifts and counts differ in length")
-    if np.any(np.diff(shifts) <= 0):
-        raise MarginError("shifts must rise")
-    centre = int(np.argmin(np.abs(shifts)))
-    if abs(shifts[centre]) > 1e-15:
-        raise MarginError("the shifts do not hold zero")
-    if counts[centre] != 0:
-        return None
-    first = last = centre
-    while first > 0 and counts[first - 1] == 0:
-        first -= 1
-    while last < shifts.size - 1 and counts[last + 1] == 0:
-        last += 1
-    return float(shifts[first]), float(shifts[last])
+    try:
+        return bathtub.open_span(shifts, counts, 0)
+    except bathtub.BathtubError as error:
+        raise MarginError(str(error)) from error
