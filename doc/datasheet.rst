@@ -445,7 +445,7 @@ The driver deck uses the lane deck's clocks and streams, but no symbol reaches i
 
 The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Three faults are planted by sign-off in a copy of the project. ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row qmux_post_tapen_high. ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. ``tests/faults/cm_boost_branch_select.patch`` exchanges the select outputs of cm_boost's branches 1 and 2 in cm_sel and must fail the project row ramp_level_ratio_typical, which holds the model bench's ramp level ratio at tt alone, so that its rerun is one model bench. On the faulty stage the controller raises cal-fail at the level step, and the model bench goes on with the codes that training left and prints train_cal_fail beside its figures. Run by hand on a patched copy, the fault moved the locked ramp row at every corner, from 0.9821, 0.9821, 0.9825 and 0.9786 to 0.5015, 0.5655, 0.5399 and 0.0974 at tt, ss_hot, ss_cold and ff_cold, and left idle exit without a figure, because a controller in cal-fail accepts no idle request (Failures, section 22.2).
 
-The CI run of this release (``bash .ci/run`` on a clean clone of 7cfeecf, 8 cores, eight runs at once, empty HOME) took 1,630 s of wall time and 11,082 CPU seconds (184.7 CPU minutes, user and system time of ``/usr/bin/time``) with the three registered faults. That is within the plan's whole budget of 185 CPU minutes only because the flow and its fault are not built, and 30 minutes over the 155 that leave them their 30, so the CPU rows stay in ``signoff/pending``. The last table of section 3.3 gives each bench run's span from its first to its last file. Sign-off starts one run a core, so for the single-process benches the span is close to their CPU time, while the logic bench runs two simulations side by side and takes about twice its span. The table below sets each run against its budget, beside the CI run of 44f6655, whose code differs only by ``make logic-size`` and its tests.
+The CI run of this release (``bash .ci/run`` on a clean clone of c1a8616, 8 cores, eight runs at once, empty HOME) took 1,550 s of wall time and 10,634 CPU seconds (177.2 CPU minutes, user and system time of ``/usr/bin/time``) with the three registered faults. That is within the plan's whole budget of 185 CPU minutes only because the flow and its fault are not built, and 22 minutes over the 155 that leave them their 30, so the CPU rows stay in ``signoff/pending``. The last table of section 3.3 gives each bench run's span from its first to its last file. Sign-off starts one run a core, so for the single-process benches the span is close to their CPU time, while the logic bench runs two simulations side by side and takes about twice its span. The table below sets each run against its budget, beside the CI run of 7cfeecf, whose benches were the same.
 
 .. list-table::
    :header-rows: 1
@@ -453,46 +453,46 @@ The CI run of this release (``bash .ci/run`` on a clean clone of 7cfeecf, 8 core
 
    * - Run
      - Budget, CPU s
+     - CI run of c1a8616, s
      - CI run of 7cfeecf, s
-     - CI run of 44f6655, s
    * - lane, four corners
      - 4,560
-     - 5,199 (1,230 to 1,330 a corner)
-     - 5,226 (1,249 to 1,344)
+     - 5,123 (1,218 to 1,345 a corner)
+     - 5,199 (1,230 to 1,330)
    * - driver, four corners
      - 600
+     - 1,181 (267 to 340)
      - 1,030 (237 to 300)
-     - 1,244 (287 to 359)
    * - model, four corners
      - 840
+     - 1,410 (328 to 382)
      - 1,185 (260 to 336)
-     - 1,338 (305 to 360)
    * - slicer, four corners
      - 600
+     - 582 (130 to 186)
      - 456 (96 to 151)
-     - 568 (124 to 182)
    * - block benches, four corners
      - 1,320
+     - 1,625
      - 2,180
-     - 1,738
    * - logic
      - 480
-     - 256 (span; two simulations)
-     - 253 (span)
+     - 237 (span; two simulations)
+     - 256 (span)
    * - channel
      - 6
      - 4
-     - 3
+     - 4
    * - fault reruns
      - 900
-     - 262 (three, span of the check)
-     - 288 (three)
+     - 168 (three, span of the check)
+     - 262 (three)
    * - whole of CI, user and system
      - 9,300 (the plan's 185 minutes less the flow and its fault)
+     - 10,634
      - 11,082
-     - 11,101
 
-The same work costs different CPU time from run to run. In the CI runs of 44f6655 and 6b7c910 the driver's transient took the same 3,623 time points at tt, but 247 against 203 CPU s of ngspice, and its block runs 15 against 9 s, while between the runs of 44f6655 and 7cfeecf, with the same benches, the driver fell from 1,244 to 1,030 s and the block benches rose from 1,738 to 2,180 s. The machine's speed a CPU second thus varies by up to a fifth between runs with eight runs at once, and a change smaller than that cannot be read from one CI run.
+The same work costs different CPU time from run to run. In the CI runs of 44f6655 and 6b7c910 the driver's transient took the same 3,623 time points at tt, but 247 against 203 CPU s of ngspice, and its block runs 15 against 9 s, while between the runs of 7cfeecf and c1a8616, with the same benches, the driver rose from 1,030 to 1,181 s and the block benches fell from 2,180 to 1,625 s. The machine's speed a CPU second thus varies by up to a fifth between runs with eight runs at once, and a change smaller than that cannot be read from one CI run.
 
 The lane's operating point now costs 40 to 49 CPU s a corner in three steps from the two halves of the lane, against 21 to 176 s (Failures, section 29), and the lane's model set leaves out the five noise runs, which it prints no figure of. The neighbours in step with the victim at the TX pads (section 3.4) put their edges between the victim's bench edges, so the transient takes 8 to 12 % more time points. The model bench grew by its five noise runs and the 4:1 slot run.
 
