@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 
 .PHONY: all setup cells lane test check model-sets benches crossed channel-plot logic training-plot \
         bathtub margin-scan crosstalk-plot wireload wireload-cells wireload-runs wireload-report \
-        logic-size clean
+        logic-size rtl-sim clean
 
 all: cells
 
@@ -33,6 +33,11 @@ build/.setup: requirements.txt
 
 cells: setup $(CELLS:%=build/cells/%.sp) build/units.sp
 
+# Verilator build of the controller bench, which every training run takes
+# while its stamp matches the sources; runs build their own otherwise
+rtl-sim: setup
+	$(PYTHON) tools/rtl_sim.py
+
 build/cells/%.sp: cells/%.sch cells/%.sym tools/netlist.py
 	$(PYTHON) tools/netlist.py $*
 
@@ -43,10 +48,10 @@ build/units.sp: build/cells/strongarm.sp tools/unit_cells.py segboostdq/sliceban
 # ------------------------------------------------------------------------------
 # Lane at one corner
 # ------------------------------------------------------------------------------
-lane: cells
+lane: cells rtl-sim
 	signoff sim $(CONFIG) lane --corner $(CORNER)
 
-model-sets: cells
+model-sets: cells rtl-sim
 	$(PYTHON) tools/model_sets.py
 
 # ------------------------------------------------------------------------------
@@ -72,7 +77,7 @@ bathtub: setup
 
 # The plot is drawn even when a row of the lane fails, and the target then
 # returns the lane's status.
-margin-scan: cells
+margin-scan: cells rtl-sim
 	@commit=$$(git describe --always --dirty); status=0; \
 	SEGBOOSTDQ_KEEP_WAVES=1 signoff sim $(CONFIG) lane --corner $(CORNER) --out $(MARGIN_RUN) || status=$$?; \
 	$(PYTHON) tools/margin_scan.py $(MARGIN_RUN)/spec/lane/$(CORNER) --corner $(CORNER) --commit $$commit \
@@ -81,10 +86,10 @@ margin-scan: cells
 # ------------------------------------------------------------------------------
 # Byte controller: cocotb bench on the model sets, training trace
 # ------------------------------------------------------------------------------
-logic: setup
+logic: setup rtl-sim
 	$(PYTHON) benches/logic.py
 
-training-plot: setup
+training-plot: setup rtl-sim
 	$(PYTHON) tools/training_plot.py
 
 # ASAP7 cells, flip-flops and slow-corner setup slack of the controller or of
@@ -115,7 +120,7 @@ WIRELOAD_REPORT = $(PYTHON) tools/wireload.py report --config $(CONFIG) \
 wireload: wireload-runs
 	$(WIRELOAD_REPORT)
 
-wireload-cells: cells
+wireload-cells: cells rtl-sim
 	rm -rf $(WIRELOAD)
 	mkdir -p $(WIRELOAD)/cells
 	cp $(CELLS:%=build/cells/%.sp) $(WIRELOAD)/cells/
@@ -144,7 +149,7 @@ wireload-report:
 test: setup
 	$(PYTHON) -m pytest -q tests
 
-check: cells test
+check: cells rtl-sim test
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 clean:

@@ -381,9 +381,8 @@ def main():
             print(f"no case {', '.join(unknown)}", file=sys.stderr)
             return 2
         cases = {name: cases[name] for name in only}
-    # One Icarus build for every run, made before they start side by side
-    build = folder / "sim_build"
-    training.build(build, folder)
+    # One build for every run, found or made before they start side by side
+    _, build = training.build(folder / "sim_build", folder)
     results = {}
     runs = shared_runs(cases)
     with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
@@ -423,7 +422,7 @@ def main():
     # Reset test: every output known on every word after reset
     try:
         reset = training.simulate({"words": 64, "reset_words": 8}, folder / "reset", test="reset_outputs",
-                                  build_dir=build)
+                                  build_dir=folder / "reset_build", simulator="icarus")
         unknown = len(reset["unknown"])
         print(f"reset test: {reset['outputs']} outputs ({reset['bits']} bit samples) over "
               f"{reset['words']} words, unknown {reset['unknown']}")

@@ -354,7 +354,7 @@ With the three-branch stage and trained codes, the lane's far-pad eyes at tt are
 5 Codes and training
 ====================
 
-Every code of the lane comes from the byte controller's training on the lane model of the corner (section 9.3). The lane, driver and model benches each run the block characterization of section 10.1 at their corner, build a model set from it, run ``dq_byte_ctrl`` in Icarus under cocotb on that model (``segboostdq/training.py``), and take lane 0's codes from its registers. Benches share no results, so each bench trains on its own. The lane and driver benches train at the corner's temperature only, so their block runs are made at that temperature alone, and their model sets hold that one temperature and refuse any other. Training that stops after the post levels (``bench_codes`` with steps ``transmit``) needs the transmit part of the model only: the slices, the termination, the current stage, the DAC and the bias settling. A training that stops early (cal-fail) leaves its codes in the registers, and the bench runs with those, so that its figures show what the stopped training gives. The table below lists the codes and the training step that sets each.
+Every code of the lane comes from the byte controller's training on the lane model of the corner (section 9.3). The lane, driver and model benches each run the block characterization of section 10.1 at their corner, build a model set from it, run ``dq_byte_ctrl`` in Verilator under cocotb on that model (``segboostdq/training.py``), and take lane 0's codes from its registers. Benches share no results, so each bench trains on its own. They share one build of the simulator, ``build/rtl_sim`` from ``make rtl-sim``, which a run takes only while the SHA-256 stamp in it matches the present RTL and testbench, and a run builds its own otherwise, so a patched copy of the RTL never runs on an older build. The lane and driver benches train at the corner's temperature only, so their block runs are made at that temperature alone, and their model sets hold that one temperature and refuse any other. Training that stops after the post levels (``bench_codes`` with steps ``transmit``) needs the transmit part of the model only: the slices, the termination, the current stage, the DAC and the bias settling. A training that stops early (cal-fail) leaves its codes in the registers, and the bench runs with those, so that its figures show what the stopped training gives. The table below lists the codes and the training step that sets each.
 
 .. list-table::
    :header-rows: 1
@@ -436,7 +436,7 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
      - ``benches/model.py``: the model's block runs at the corner (section 10.1), then the controller trained on the model at 0 C, idle while warming to 100 C, exit without retraining and traffic; training at 0 C again and a 0 to 100 C ramp over 32 refresh windows
      - idle_exit_errors, ramp_level_ratio_min (also at tt alone, for the current-stage fault), train_cal_fail
    * - logic
-     - ``benches/logic.py``: the byte controller in Icarus under cocotb with the Plant of each corner's model set, 18 cases, and a reset test that fails on any unknown output, no corners (section 9.5)
+     - ``benches/logic.py``: the byte controller in Verilator under cocotb with the Plant of each corner's model set, 18 cases, and a reset test in Icarus that fails on any unknown output, no corners (section 9.5)
      - failures, cal_fail_flagged, unknown_outputs
 
 The lane deck runs its bench clocks from t = 0, so the 2:1 stages capture once in the operating point and the first 8 symbols of the record never leave. The lead-in of 24 symbols is a whole number of 2:1 captures, so every counted symbol keeps its 4:1 slot, its 2:1 half and its strobe phase, and it leaves 16 symbols of history ahead of the counted period. The channel's pulse lasts about 89 UI, so no lead-in of practical length gives the eye of an endless PRBS7 pattern. On the committed model sets with the trained codes of the CI run, the three eyes with 16 symbols of history stay within 0.6 mV and 1/64 UI of those with 24 and within 3.2 mV of the periodic eyes at all four corners, while 12 to 15 symbols move them by up to 6 mV. The first frame leaves at 250 ps, one Q period after t = 0. The Q0 edge at t = 0 moves the TX pad from its operating point to a level that it holds until the first frame reaches it, and that step has 1.25 ns to settle ahead of the counted period, as it had when the first frame left at 300 ps. The run stops 8.4 UI after the last counted symbol leaves, which carries it to the far pad (4.5 UI at ss_hot), to its sampling edge and through the latch read with half a UI to spare, and also covers the last sample of the eye search. The transient is 9.65 ns long, against 9.74 ns with the first frame at 300 ps and a stop when the last tail symbol left. The forwarded strobe starts from its mean level, so that the AC-coupled limiters of strobe_qgen start with their running bias. The operating point needs a 1 Gohm shunt on every node. Neither solver finds it cheaply for the whole lane at once: at tt and ss_cold KLU's failed after about 86 CPU s and the default solver then took about 92 s. Each half of the lane, which meet only at the channel and the ideal supplies, converges on its own, so the bench solves the receive half with KLU (the TX pad on 50 ohm to ground), the transmit half with the default solver (the RX pad on 50 ohm to VDDQ), and the whole lane with KLU from their node voltages as ``.nodeset``. Over the four corners this took 172 CPU s against 467 s, and the node voltages agree with those of the former point within 0.33 mV (Failures, section 29.2). Where a half finds no point, the whole lane starts with no hints, and where KLU fails on it, the default solver runs and operating_point_retries counts it.
@@ -1104,7 +1104,7 @@ idle_req in traffic turns the current stages off and keeps every code. Refresh w
 9.5 Logic bench
 ---------------
 
-The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Icarus Verilog under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. Those sets were written by ``tools/model_sets.py`` from schematic block runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
+The logic bench, ``benches/logic.py`` (``make logic``), runs the controller in Verilator under cocotb with the lane model's Plant on lane 0, one Plant for each populated lane, from the committed model sets ``segboostdq/model/sets/CORNER.json``. Those sets were written by ``tools/model_sets.py`` from schematic block runs. A testbench module rebuilds each lane's sent word from the two beats of the serialiser, and the cocotb loop hands the Plant the static ports on every change, the sent symbols and a held symbol when all sixteen are equal, and returns its decisions and the cal comparator output once a word. The Plant's receive path is skipped on words where no step reads it (reset, ZQ, levels, idle and the cal part of a refresh window), with the last six of those words sent through it before the next word that is read, so its history stays unbroken. The reset test runs in Icarus Verilog, whose four-state values show an unknown output that Verilator's two-state model would hide. It holds rst_n low for 8 words and then checks every bit of every output on each of 64 words for an unknown or floating value.
 
 The table below gives the cases and their results in a run of the logic bench alone (``signoff sim signoff/segboostdq.toml logic``, 18 cases, 18 pass), made after the refresh probes were lengthened to the PRBS7 period. A training case passes when train_done is high, cal_fail is low, the settled TX levels of the found codes (TAPEN low, post off, on the Plant) give an outer swing within two DAC steps of SWING and a level ratio of at least 0.95, and traffic after training has no decision error.
 

@@ -4,6 +4,7 @@
 
 """Training of dq_byte_ctrl on the lane model, under cocotb."""
 
+import hashlib
 import json
 import os
 import pathlib
@@ -18,6 +19,14 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 RTL = ROOT / "rtl"
 TESTBENCH = ROOT / "benches" / "logic_tb" / "tb_dq_byte_ctrl.sv"
 TOPLEVEL = "tb_dq_byte_ctrl"
+SHARED_BUILD = ROOT / "build" / "rtl_sim"
+STAMP = "sources.sha256"
+
+# Trainings run on Verilator, about five times faster than Icarus on this
+# controller; the reset test stays on Icarus, whose four-state values show
+# an unknown output
+SIMULATOR = "verilator"
+BUILD_ARGS = {"verilator": ["--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style"], "icarus": []}
 CODE_KEYS = codebook.KEYS
 TRANSMIT_LAST = "post"
 BENCH_STEPS = {"all": (("transmit", "receive"), None), "transmit": (("transmit",), TRANSMIT_LAST)}
@@ -39,17 +48,17 @@ def sources():
     return files
 
 
-def simulate(spec, workdir, test="scenario", build_dir=None):
+def simulate(spec, workdir, test="scenario", build_dir=None, simulator=SIMULATOR):
     """Runs one cocotb test on the scenario spec and returns its result file.
 
-    Runs that pass the same build_dir share one Icarus build: the runner
-    builds again only when a source is newer than it."""
+    A run takes the build in build/rtl_sim when it was made from the present
+    sources, and otherwise builds in build_dir (see build())."""
     workdir = pathlib.Path(workdir).resolve()
     workdir.mkdir(parents=True, exist_ok=True)
     result_path = workdir / "result.json"
     if result_path.exists():
         result_path.unlink()
-    _run(dict(spec, result=str(result_path)), workdir, test, build_dir)
+    _run(dict(spec, result=str(result_path)), workdir, test, build_dir, simulator)
     if not result_path.is_file():
         raise TrainingError(f"the {test} run wrote no result; see {workdir / 'sim.log'}")
     return json.loads(result_path.read_text())
@@ -83,27 +92,54 @@ def simulate_branches(spec, branches, workdir, build_dir=None, after_clean_train
     return [json.loads(path.read_text()) for path in paths]
 
 
-def build(build_dir, log_dir):
-    """Icarus build of the bench; skipped when no source is newer than it."""
+def source_digest(simulator=SIMULATOR):
+    """SHA-256 of the simulator's name and every source's name and text."""
+    digest = hashlib.sha256(simulator.encode())
+    for path in sources():
+        digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
+    return digest.hexdigest()
+
+
+def build(build_dir, log_dir, simulator=SIMULATOR):
+    """Runner and build folder of the bench for simulator.
+
+    A build is taken only when its stamp holds the digest of the present
+    sources: first build/rtl_sim (make rtl-sim), which runs only read, then
+    build_dir. Otherwise the bench is built in build_dir and stamped. A
+    patched copy of the RTL therefore never runs on an older build."""
     from cocotb_tools.runner import get_runner
 
+    if simulator not in BUILD_ARGS:
+        raise TrainingError(f"no build settings for simulator {simulator!r}")
     log_dir = pathlib.Path(log_dir)
     log_dir.mkdir(parents=True, exist_ok=True)
-    runner = get_runner("icarus")
-    runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=pathlib.Path(build_dir).resolve(),
-                 timescale=("1ps", "1ps"), log_file=log_dir / "build.log")
-    return runner
+    build_dir = pathlib.Path(build_dir).resolve()
+    runner = get_runner(simulator)
+    digest = source_digest(simulator)
+    folders = [build_dir] if simulator != SIMULATOR else [SHARED_BUILD.resolve(), build_dir]
+    for folder in folders:
+        stamp = folder / STAMP
+        if stamp.is_file() and stamp.read_text().strip() == digest:
+            return runner, folder
+    stamp = build_dir / STAMP
+    if stamp.exists():
+        stamp.unlink()
+    runner.build(sources=sources(), hdl_toplevel=TOPLEVEL, build_dir=build_dir,
+                 timescale=("1ps", "1ps"), log_file=log_dir / "build.log",
+                 build_args=BUILD_ARGS[simulator], always=True)
+    stamp.write_text(digest + "\n")
+    return runner, build_dir
 
 
-def _run(spec, workdir, test, build_dir):
+def _run(spec, workdir, test, build_dir, simulator=SIMULATOR):
     spec_path = workdir / "scenario.json"
     spec_path.write_text(json.dumps(spec))
 
     build_dir = pathlib.Path(build_dir).resolve() if build_dir is not None else workdir / "sim_build"
-    runner = build(build_dir, workdir)
+    runner, build_dir = build(build_dir, workdir, simulator)
     python_path = os.pathsep.join(filter(None, [str(ROOT), os.environ.get("PYTHONPATH")]))
     runner.test(test_module="segboostdq.logic_cases", testcase=test, hdl_toplevel=TOPLEVEL,
-                build_dir=build_dir, test_dir=workdir, results_xml=str(workdir / "results.xml"),
+                hdl_toplevel_lang="verilog", timescale=("1ps", "1ps"), build_dir=build_dir, test_dir=workdir, results_xml=str(workdir / "results.xml"),
                 extra_env={"SEGBOOSTDQ_SCENARIO": str(spec_path), "PYTHONPATH": python_path},
                 log_file=workdir / "sim.log")
 

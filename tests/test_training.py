@@ -124,3 +124,89 @@ def test_bench_codes_fail_on_a_training_without_result_or_bad_codes(monkeypatch)
     del broken["phase"]
     with pytest.raises(codebook.CodeError):
         bench_codes_with(monkeypatch, broken)
+
+
+# ------------------------------------------------------------------------------
+# Builds of the controller bench
+# ------------------------------------------------------------------------------
+
+class FakeRunner:
+    def __init__(self, simulator, calls):
+        self.simulator = simulator
+        self.calls = calls
+
+    def build(self, **settings):
+        self.calls.append((self.simulator, settings["build_dir"]))
+        settings["build_dir"].mkdir(parents=True, exist_ok=True)
+
+
+@pytest.fixture
+def sources(tmp_path, monkeypatch):
+    rtl = tmp_path / "rtl"
+    rtl.mkdir()
+    (rtl / "a.sv").write_text("module a; endmodule\n")
+    bench = tmp_path / "tb.sv"
+    bench.write_text("module tb; endmodule\n")
+    monkeypatch.setattr(training, "RTL", rtl)
+    monkeypatch.setattr(training, "TESTBENCH", bench)
+    monkeypatch.setattr(training, "SHARED_BUILD", tmp_path / "shared")
+    calls = []
+    import cocotb_tools.runner
+    monkeypatch.setattr(cocotb_tools.runner, "get_runner", lambda name: FakeRunner(name, calls))
+    return rtl, calls
+
+
+def test_digest_follows_every_source_and_the_simulator(sources):
+    rtl, _ = sources
+    first = training.source_digest("verilator")
+    assert training.source_digest("icarus") != first
+    (rtl / "a.sv").write_text("module a; wire x; endmodule\n")
+    assert training.source_digest("verilator") != first
+
+
+def test_build_stamps_and_then_reuses(sources, tmp_path):
+    _, calls = sources
+    own = tmp_path / "own"
+    _, folder = training.build(own, tmp_path / "log")
+    assert folder == own.resolve() and len(calls) == 1
+    assert (own / training.STAMP).read_text().strip() == training.source_digest()
+    _, again = training.build(own, tmp_path / "log")
+    assert again == own.resolve() and len(calls) == 1
+
+
+def test_shared_build_taken_only_while_its_stamp_matches(sources, tmp_path):
+    rtl, calls = sources
+    training.build(training.SHARED_BUILD, tmp_path / "log")
+    _, folder = training.build(tmp_path / "own", tmp_path / "log")
+    assert folder == training.SHARED_BUILD.resolve() and len(calls) == 1
+
+    # a patched source makes the shared build stale, so the run builds its own
+    (rtl / "a.sv").write_text("module a; wire patched; endmodule\n")
+    _, folder = training.build(tmp_path / "own", tmp_path / "log")
+    assert folder == (tmp_path / "own").resolve() and len(calls) == 2
+
+
+def test_garbled_stamp_rebuilds(sources, tmp_path):
+    _, calls = sources
+    own = tmp_path / "own"
+    training.build(own, tmp_path / "log")
+    (own / training.STAMP).write_text("not a digest\n")
+    training.build(own, tmp_path / "log")
+    assert len(calls) == 2
+
+
+def test_icarus_never_takes_the_shared_build(sources, tmp_path):
+    _, calls = sources
+    training.build(training.SHARED_BUILD, tmp_path / "log")
+    _, folder = training.build(tmp_path / "reset", tmp_path / "log", simulator="icarus")
+    assert folder == (tmp_path / "reset").resolve()
+    assert calls[-1][0] == "icarus"
+
+
+def test_unknown_simulator_and_missing_sources_fail(sources, tmp_path):
+    rtl, _ = sources
+    with pytest.raises(training.TrainingError):
+        training.build(tmp_path / "own", tmp_path / "log", simulator="nosim")
+    (rtl / "a.sv").unlink()
+    with pytest.raises(training.TrainingError):
+        training.source_digest()

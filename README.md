@@ -57,11 +57,11 @@ make lane     # builds the cells, trains the lane on the model at tt and runs th
 make check    # builds the cells, runs the tests, then signoff run on every configuration in signoff/
 ```
 
-Both install the Python packages of `requirements.txt` first. `make benches CORNER=ss_hot` runs the block benches at one corner, `make crossed` runs them, the slicer bench and the driver bench at the crossed corners, `make model-sets` rewrites the logic bench's model sets from block runs, `make channel-plot` redraws the channel plot, and `make wireload NOMINAL=FOLDER` runs the driver, current stage and pad at doubled wire loads and writes `doc/wireload.rst` against the sign-off run in FOLDER. `make logic` runs the byte controller's cocotb bench (Icarus) on the model sets, `make training-plot` redraws its training trace, and `make logic-size` maps the controller to the ASAP7 Liberty at the slow corner and times it with OpenSTA (`TOP=regs` for one module). `make bathtub` draws the model's error-rate estimate against sampling phase and reference at ss_hot and ss_cold from the committed model sets, and `make margin-scan CORNER=tt` runs the lane at one corner with its waveforms kept and draws the symbol errors of a software slicer on the far pad around the trained point. CI runs `bash .ci/run`, which installs its packages, calls `make check` and prints the tables of its sign-off run.
+Both install the Python packages of `requirements.txt` first. `make benches CORNER=ss_hot` runs the block benches at one corner, `make crossed` runs them, the slicer bench and the driver bench at the crossed corners, `make model-sets` rewrites the logic bench's model sets from block runs, `make channel-plot` redraws the channel plot, and `make wireload NOMINAL=FOLDER` runs the driver, current stage and pad at doubled wire loads and writes `doc/wireload.rst` against the sign-off run in FOLDER. `make logic` runs the byte controller's cocotb bench (Verilator, with the reset test in Icarus) on the model sets, `make training-plot` redraws its training trace, and `make logic-size` maps the controller to the ASAP7 Liberty at the slow corner and times it with OpenSTA (`TOP=regs` for one module). `make bathtub` draws the model's error-rate estimate against sampling phase and reference at ss_hot and ss_cold from the committed model sets, and `make margin-scan CORNER=tt` runs the lane at one corner with its waveforms kept and draws the symbol errors of a software slicer on the far pad around the trained point. CI runs `bash .ci/run`, which installs its packages, calls `make check` and prints the tables of its sign-off run.
 
 ## Tools the project needs
 
-The machine provides these, and the project does not install them: ngspice 45 with OSDI, xschem, Icarus Verilog 13 (for the byte controller's bench, run by cocotb from `requirements.txt`), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/segboostdq.toml` judges every row of the specification at the corners of `signoff/segboostdq.limits.toml`, which is an exact copy of the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
+The machine provides these, and the project does not install them: ngspice 45 with OSDI, xschem, Verilator 5.046 (for the byte controller's trainings, run by cocotb from `requirements.txt`), Icarus Verilog 13 (for the controller's reset test), the ASAP7 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. `signoff run signoff/segboostdq.toml` judges every row of the specification at the corners of `signoff/segboostdq.limits.toml`, which is an exact copy of the locked limits. Only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item is listed in `signoff/pending`, which CI prints.
 
 ## Documents
 
