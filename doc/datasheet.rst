@@ -1216,7 +1216,7 @@ The bench prints failures = 0, cal_fail_flagged = 1 and unknown_outputs = 0, wit
 .. figure:: training_trace.png
    :width: 90 %
 
-   Codes of lane 0 against the word during training on the tt model set at 25 C, seed 1, drawn by ``make training-plot`` from ``training.train``; RTL in Icarus with the Plant.
+   Codes of lane 0 against the word during training on the tt model set at 25 C, seed 1, drawn by ``make training-plot`` from ``training.train``; RTL in Verilator with the Plant, which redraws the earlier Icarus figure bit for bit.
 
 Other benches call ``segboostdq.training.train(model_set, temp_c, seed, workdir)`` for the code set of lane 0 at their own corner, with the keys of ``segboostdq/codes.py`` (phase codes of seven bits), the trace, train_done and cal_fail. ``training.idle_exit`` and ``training.ramp`` run the model bench's scenarios after the same training, and ``training.idle_exit_and_ramp`` runs both on one training, each going on from a copy of the simulator made at its end (``fork``), with the same result as two runs.
 

@@ -1132,3 +1132,11 @@ The clean-clone CI run of 44f6655 took 11,101 CPU s (185.0 CPU minutes, 1,676 s 
 ``make logic-size`` (``tools/logic_size.py``) maps a controller module with Yosys onto the kit's RVT Liberty at the slow corner (SS, 0.63 V, 100 C), with the flow's adder and latch maps, don't-use cells and abc speed script, and times the netlist with OpenSTA at 1 GHz on clk_word and 2 GHz on clk_ser, without wire load, with ideal clocks and with a fifth of the period on each port. On the RTL of a363b7b, in which every lane has its own searches, the whole byte mapped to 181,613 cells and 17,857 flip-flops (22,826 um^2), against at most 15,000 cells and 4,000 flip-flops, and the run took 1,290 CPU s and 2.4 GB. The register block alone mapped to 20,133 cells and 1,581 flip-flops, and the modules of one lane to 21,431 cells and 2,018 flip-flops, of which vref_search holds 9,308 and 812 (the stock flow's trial on that module gave 9,557 cells and 812 flip-flops, segboostdq architecture, section 6). The cause is the one of the design review's finding 19. The fix is one training engine for the byte and a register block paged by lane, and the rebuilt controller is judged by the same target.
 
 The setup slack misses 1 ns in eight of the twelve modules mapped alone, by 152 ps in phase_search up to 1,515 ps in the register block, whose worst path starts at paddr. The worst paths are 21 to 49 cells deep, with ripple adders and comparators in series inside one word. Only the serialiser runs in the 2 GHz domain, and it meets 500 ps with 194 ps to spare in the byte. The byte's own worst clk_word path (-5,267 ps) and its reset recovery (-106,974 ps) come from nets that synthesis leaves unbuffered, a half adder's output at a fanout of 83 and the reset synchroniser's inverter at a fanout of 17,717. The flow buffers such nets in its repair after placement, which was not run here, and OpenROAD's repair_design on the unplaced netlist resized 10 cells and left the worst clk_word path at -5,173 ps. The figures come from ``make logic-size`` and ``make logic-size TOP="regs ser_gearbox prbs_gen prbs_check cal_reading zq_loop level_loop offset_search symbol_offset phase_search vref_search train_seq"`` on this branch, the byte under a limit of 30 CPU minutes and 4 GB.
+
+32 Controller trainings in Icarus
+=================================
+
+32.1 Icarus took most of the training time in CI
+------------------------------------------------
+
+In the CI run of c1a8616 the model bench spent 82 to 110 CPU s a corner in its trainings (``training_cpu_s``), the lane bench about 60 s a corner outside ngspice and its block runs, and the logic bench about 470 CPU s over its 18 cases, all in Icarus under cocotb. Icarus evaluates every process of the eight lanes' RTL on each clock edge, about 1.1 ms a word, whatever lanes are enabled. The trainings now run in Verilator under cocotb, from one build in ``build/rtl_sim`` that ``make rtl-sim`` makes before sign-off and that every run takes while the SHA-256 stamp in it matches the present RTL and testbench; a run builds its own otherwise, so a patched copy of the RTL never runs on an older build. The reset test stays in Icarus, whose four-state values show an unknown output. The logic bench printed every case's codes and figures as in the CI run of c1a8616 and took 134 CPU s, the model bench at tt gave every figure of that run with 35 CPU s of training against 110, and the driver bench at tt gave every figure of that run, and ``make training-plot`` redrew ``doc/training_trace.png`` bit for bit. The shared build takes about 100 CPU s once. ``python3 benches/logic.py`` and ``signoff sim signoff/segboostdq.toml model --corner tt`` and ``driver --corner tt`` on this change.
