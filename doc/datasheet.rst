@@ -445,7 +445,7 @@ The driver deck uses the lane deck's clocks and streams, but no symbol reaches i
 
 The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Three faults are planted by sign-off in a copy of the project. ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row qmux_post_tapen_high. ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. ``tests/faults/cm_boost_branch_select.patch`` exchanges the select outputs of cm_boost's branches 1 and 2 in cm_sel and must fail the project row ramp_level_ratio_typical, which holds the model bench's ramp level ratio at tt alone, so that its rerun is one model bench. On the faulty stage the controller raises cal-fail at the level step, and the model bench goes on with the codes that training left and prints train_cal_fail beside its figures. Run by hand on a patched copy, the fault moved the locked ramp row at every corner, from 0.9821, 0.9821, 0.9825 and 0.9786 to 0.5015, 0.5655, 0.5399 and 0.0974 at tt, ss_hot, ss_cold and ff_cold, and left idle exit without a figure, because a controller in cal-fail accepts no idle request (Failures, section 22.2).
 
-The CI run of this release (``bash .ci/run`` on a clean clone of cbcaa34, 8 cores, eight runs at once, empty HOME) passed and took 2,388 s of wall time and 11,969 CPU seconds (199.5 CPU minutes, user and system time of ``/usr/bin/time``) with the three registered faults. A concurrent run of the logic and model benches on another working tree loaded the machine through most of it (load average about 10 on 8 cores), and the spans of its analog benches grew by half on work that had not changed: the lane's transient, with the same codes, time points and figures as in the CI run of c1a8616, spanned 1,907 to 2,019 s a corner against 1,218 to 1,345 s. That run therefore does not measure this release's CPU time, and the CI run of c1a8616, 10,634 CPU s (177.2 CPU minutes, 1,550 s wall) on an unloaded machine, stays the reference. The trainings now run in Verilator (Failures, section 32): in runs on the working tree at tt, the model bench's trainings took 35 CPU s against 110 s in the CI run of c1a8616, the logic bench 134 CPU s against about 470 s, and the shared build about 100 CPU s once, with every figure unchanged, so on an unloaded machine CI should cost about 10 CPU minutes less than in the run of c1a8616 (an estimate from those runs, not a CI measurement), still about 12 minutes over the 155 that leave the flow and its fault their 30. The CPU rows stay in ``signoff/pending``. The last table of section 3.3 gives each bench run's span from its first to its last file. Sign-off starts one run a core, so for the single-process benches the span is close to their CPU time on an unloaded machine, while the logic bench runs two simulations side by side and takes about twice its span. The table below sets each run against its budget, beside the CI runs of cbcaa34 and c1a8616.
+The CI run of this release (``bash .ci/run`` on a clean clone of d5c17e2, 8 cores, eight runs at once, empty HOME) passed and took 1,944 s of wall time and 11,019 CPU seconds (183.7 CPU minutes, user and system time of ``/usr/bin/time``) with the three registered faults. That is within the plan's whole budget of 185 CPU minutes only because the flow and its fault are not built, and 29 minutes over the 155 that leave them their 30, so the CPU rows stay in ``signoff/pending``. The trainings now run in Verilator (Failures, section 32). The model bench's trainings took 24 to 34 CPU s a corner against 82 to 110 s in Icarus in the CI run of c1a8616, and the logic bench 134 CPU s run alone against about 470 s, with every figure unchanged. The rest of the run cost more than in the run of c1a8616 on the same work: the lane's transient, with the same codes, time points and figures, took 1,095 to 1,196 CPU s of ngspice a corner against 997 to 1,120 s, and the block benches 2,267 s of span against 1,625 s. An earlier CI run of the same code (cbcaa34), with another bench run on the machine, took 11,969 CPU s. The last table of section 3.3 gives each bench run's span from its first to its last file. Sign-off starts one run a core, so for the single-process benches the span is close to their CPU time, while the logic bench runs two simulations side by side and takes about twice its span. The table below sets each run against its budget, beside the CI run of c1a8616, whose analog benches were the same.
 
 .. list-table::
    :header-rows: 1
@@ -453,43 +453,43 @@ The CI run of this release (``bash .ci/run`` on a clean clone of cbcaa34, 8 core
 
    * - Run
      - Budget, CPU s
-     - CI run of cbcaa34 (loaded), s
+     - CI run of d5c17e2, s
      - CI run of c1a8616, s
    * - lane, four corners
      - 4,560
-     - 7,893 (1,907 to 2,019 a corner)
+     - 6,313 (1,506 to 1,633 a corner)
      - 5,123 (1,218 to 1,345 a corner)
    * - driver, four corners
      - 600
-     - 1,746 (401 to 509)
+     - 1,272 (282 to 381)
      - 1,181 (267 to 340)
    * - model, four corners
      - 840
-     - 1,689 (382 to 458)
+     - 1,448 (342 to 392)
      - 1,410 (328 to 382)
    * - slicer, four corners
      - 600
-     - 979 (213 to 319)
+     - 853 (182 to 262)
      - 582 (130 to 186)
    * - block benches, four corners
      - 1,320
-     - 2,915
+     - 2,267
      - 1,625
    * - logic
      - 480
-     - 114 (span; two simulations)
+     - 95 (span; two simulations)
      - 237 (span; two simulations)
    * - channel
      - 6
-     - 5
+     - 6
      - 4
    * - fault reruns
      - 900
-     - 277 (three, span of the check)
+     - 250 (three, span of the check)
      - 168 (three, span of the check)
    * - whole of CI, user and system
      - 9,300 (the plan's 185 minutes less the flow and its fault)
-     - 11,969
+     - 11,019
      - 10,634
 
 The same work costs different CPU time from run to run. In the CI runs of 44f6655 and 6b7c910 the driver's transient took the same 3,623 time points at tt, but 247 against 203 CPU s of ngspice, and its block runs 15 against 9 s, while between the runs of 7cfeecf and c1a8616, with the same benches, the driver rose from 1,030 to 1,181 s and the block benches fell from 2,180 to 1,625 s. The machine's speed a CPU second thus varies by up to a fifth between runs with eight runs at once, and a change smaller than that cannot be read from one CI run.
@@ -1211,7 +1211,7 @@ The codes that training found in the same run are given below.
      - 8, 6, 3, 0
      - 53, 55, 53, 56 at 46
 
-The bench prints failures = 0, cal_fail_flagged = 1 and unknown_outputs = 0, with 18 cases and 19 outputs checked over 64 words by the reset test. In Verilator it took 134 CPU s run alone on the working tree of this release, about 7 s a case, and printed every case's codes and figures as the Icarus bench did in the CI run of c1a8616, whose span was 237 s with two simulations side by side (about 470 CPU s). Its span in the CI run of cbcaa34 was 114 s. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, five cases fail (refresh_idle, phase_outward, rzq_open, ramp_0_100c and decision_streak), because a C1 or C2 step freezes the level loop and raises cal_fail early, and cal_fail_flagged falls to 0 (``signoff sim signoff/segboostdq.toml logic`` on the patched copy), while the same bench without the patch passes every case. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
+The bench prints failures = 0, cal_fail_flagged = 1 and unknown_outputs = 0, with 18 cases and 19 outputs checked over 64 words by the reset test. In Verilator it took 134 CPU s run alone on the working tree of this release, about 7 s a case, and printed every case's codes and figures as the Icarus bench did in the CI run of c1a8616, whose span was 237 s with two simulations side by side (about 470 CPU s). Its span in the CI run of d5c17e2 was 95 s. The planted fault ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0. On a copy with the patch, five cases fail (refresh_idle, phase_outward, rzq_open, ramp_0_100c and decision_streak), because a C1 or C2 step freezes the level loop and raises cal_fail early, and cal_fail_flagged falls to 0 (``signoff sim signoff/segboostdq.toml logic`` on the patched copy), while the same bench without the patch passes every case. Synthesis with Yosys (``read_slang``, ``synth -flatten``) reports no latch and no problem; the size is given in Failures, section 8.8.
 
 .. figure:: training_trace.png
    :width: 90 %

@@ -24,7 +24,7 @@ The hierarchy above the leaf cells is hand-written SPICE: `spice/cm_boost.sp` (a
 
 ## Results
 
-The table below gives the lane's figures at the four corners from the CI run of this release (`bash .ci/run` on a clean clone of cbcaa34, which runs `signoff run signoff/segboostdq.toml`). Every figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout) unless it is marked model. Each corner's codes come from the byte controller's training on the lane model of that corner, which the lane bench builds from its own block runs. Each transient counts 127 PRBS7 symbols (254 bits) with both neighbours on PRBS7, launched in step with the victim at the TX pads; a run this short proves no low error rate.
+The table below gives the lane's figures at the four corners from the CI run of this release (`bash .ci/run` on a clean clone of d5c17e2, which runs `signoff run signoff/segboostdq.toml`). Every figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout) unless it is marked model. Each corner's codes come from the byte controller's training on the lane model of that corner, which the lane bench builds from its own block runs. Each transient counts 127 PRBS7 symbols (254 bits) with both neighbours on PRBS7, launched in step with the victim at the TX pads; a run this short proves no low error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Specification |
 |---|---|---|---|---|---|
@@ -40,7 +40,7 @@ The table below gives the lane's figures at the four corners from the CI run of 
 | Lowest level ratio over a 0 to 100 C ramp (model) | 0.9802 | 0.9721 | 0.9825 | 0.9845 | at least 0.95 |
 | Energy per bit, clock buffers included | 0.2825 pJ/bit | | | | at most 0.6 pJ/bit (stretch) |
 
-The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The logic bench passes its 18 cases, its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. Three planted faults are caught: qmux's POST polarity, the logic's level clamp, and cm_boost's branch selects on the model's ramp row. The model's error-rate estimate for the worst eye, with the noise and jitter derived from block runs (1.3 to 1.7 mV and 1.9 to 3.9 ps rms), is only 1e-5.1 at tt and ss_hot and 1e-8.7 at ss_cold (model), because the strobe reaches the phase generator's limiters with a small slope; the model's training still draws the assumed 0.5 mV and 0.5 ps, and this stands in `signoff/pending`. The bathtub below (model, ss_hot and ss_cold) reaches no error rate of 1e-12 at any sampling phase. Moved over one UI, the neighbours' crosstalk leaves the smallest eye at 27.0, 23.0, 23.8 and 16.7 mV at tt, ss_hot, ss_cold and ff_cold (model), the stated crosstalk margin of this release. With every local wire load of the driver, current stage and pad doubled, the DC figures hold and the driver's edge spread grows by up to 3.9 ps, its slot skew by up to 1.0 ps and its level error by up to 0.9 mV, which then misses 3 mV at every corner, while the lane still makes no error at tt and ss_hot (datasheet, section 3.5). The transistor lane runs references trimmed against slicer offsets that its transistor slicers do not carry, which stands in `signoff/pending`. The current stage's full scale at the slow corners, the driver's transient linearity rows, the CPU budget of CI and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 2,827 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the run time of every bench, are in section 3 of the datasheet. The CI run of this release passed in 2,388 s wall and 199.5 CPU minutes on 8 cores, but a concurrent bench run loaded the machine and its analog benches took half as long again on unchanged work; the unloaded run before it took 177.2 CPU minutes, and the controller's trainings, now in Verilator, save about 10 of those (datasheet, section 6). CI's CPU time is thus still over the 155 minutes that leave the flow its share, so the CPU rows stand in `signoff/pending`.
+The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The logic bench passes its 18 cases, its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. Three planted faults are caught: qmux's POST polarity, the logic's level clamp, and cm_boost's branch selects on the model's ramp row. The model's error-rate estimate for the worst eye, with the noise and jitter derived from block runs (1.3 to 1.7 mV and 1.9 to 3.9 ps rms), is only 1e-5.1 at tt and ss_hot and 1e-8.7 at ss_cold (model), because the strobe reaches the phase generator's limiters with a small slope; the model's training still draws the assumed 0.5 mV and 0.5 ps, and this stands in `signoff/pending`. The bathtub below (model, ss_hot and ss_cold) reaches no error rate of 1e-12 at any sampling phase. Moved over one UI, the neighbours' crosstalk leaves the smallest eye at 27.0, 23.0, 23.8 and 16.7 mV at tt, ss_hot, ss_cold and ff_cold (model), the stated crosstalk margin of this release. With every local wire load of the driver, current stage and pad doubled, the DC figures hold and the driver's edge spread grows by up to 3.9 ps, its slot skew by up to 1.0 ps and its level error by up to 0.9 mV, which then misses 3 mV at every corner, while the lane still makes no error at tt and ss_hot (datasheet, section 3.5). The transistor lane runs references trimmed against slicer offsets that its transistor slicers do not carry, which stands in `signoff/pending`. The current stage's full scale at the slow corners, the driver's transient linearity rows, the CPU budget of CI and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 2,827 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the run time of every bench, are in section 3 of the datasheet. CI took 183.7 CPU minutes (1,944 s wall on 8 cores), within the plan's whole budget only while the flow is not built, so the CPU rows stand in `signoff/pending`; the controller's trainings now run in Verilator, which cut the model bench's trainings from 82 to 110 CPU s a corner to 24 to 34 s (datasheet, section 6).
 
 ![Far-pad eye at tt](doc/eye_tt.png) ![Far-pad eye at ss_hot](doc/eye_ss_hot.png) ![Error-rate estimate of the lane model at ss_hot and ss_cold](doc/bathtub.png)
 
