@@ -22,11 +22,11 @@ TOPLEVEL = "tb_dq_byte_ctrl"
 SHARED_BUILD = ROOT / "build" / "rtl_sim"
 STAMP = "sources.sha256"
 
-# Trainings run on Verilator, about five times faster than Icarus on this
+# Trainings run on Verilator, three to four times faster than Icarus on this
 # controller; the reset test stays on Icarus, whose four-state values show
-# an unknown output
+# an unknown output. Verilator's warnings stay in the build log.
 SIMULATOR = "verilator"
-BUILD_ARGS = {"verilator": ["--timing", "-Wno-fatal", "-Wno-lint", "-Wno-style"], "icarus": []}
+BUILD_ARGS = {"verilator": ["--timing", "-Wno-fatal"], "icarus": []}
 CODE_KEYS = codebook.KEYS
 TRANSMIT_LAST = "post"
 BENCH_STEPS = {"all": (("transmit", "receive"), None), "transmit": (("transmit",), TRANSMIT_LAST)}
@@ -93,8 +93,8 @@ def simulate_branches(spec, branches, workdir, build_dir=None, after_clean_train
 
 
 def source_digest(simulator=SIMULATOR):
-    """SHA-256 of the simulator's name and every source's name and text."""
-    digest = hashlib.sha256(simulator.encode())
+    """SHA-256 of the simulator, its build arguments and every source's name and text."""
+    digest = hashlib.sha256(simulator.encode() + b"\0" + " ".join(BUILD_ARGS.get(simulator, [])).encode())
     for path in sources():
         digest.update(path.name.encode() + b"\0" + path.read_bytes() + b"\0")
     return digest.hexdigest()
