@@ -32,6 +32,10 @@ def print_figures(model_set, codes):
         print(f"strobe_delay_ps_{tag} = {sum(timing['strobe_ps'][index]) / 4:.1f}")
     print(f"phase_codes_run = {len(timing['phase_codes'])}")
     print(f"bias_settle_ns = {model_set['bias']['settle_ns']:.2f}")
+    before, after = model_set["dac"]["step_codes"]
+    print(f"dac_step_codes = {abs(after - before)}")
+    print(f"dac_settle_tau_ns = {model_set['dac']['settle_tau_ns']:.4f}")
+    print(f"dac_settle_ns = {model_set['dac']['settle_ns']:.3f}")
     print(f"slicer_offset_mv = {model_set['slicer']['offset_mv']:.2f}")
     print(f"slicer_sigma_assumed_mv = {model_set['slicer']['sigma_mv']:.2f}")
     for line in noise.report_lines(model_set["noise"]):

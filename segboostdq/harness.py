@@ -2,8 +2,6 @@
 # harness.py  cocotb loop between dq_byte_ctrl and lane plants
 # ------------------------------------------------------------------------------
 
-import collections
-
 import cocotb
 from cocotb.triggers import RisingEdge
 
@@ -21,7 +19,6 @@ STEPS = ("wait_start", "zq_pu", "zq_pd", "levels", "post", "offsets", "symbol_of
          "exit_settle", "exit_check")
 QUIET_STEPS = (0, 1, 2, 3, 4, 13, 14)     # no step reads the receive word here
 REFRESH, REFRESH_PHASE = 12, 4
-PRIME_WORDS = 6
 
 # Register map
 CTRL, STATUS, LANE_ENABLE, SWING = 0x000, 0x004, 0x008, 0x00C
@@ -98,9 +95,11 @@ class Bench:
 
     The receive path of a plant is skipped on words where no step of the
     controller reads it (reset, ZQ, levels, idle, the cal part of a refresh
-    window), because it dominates the run time. The last PRIME_WORDS of those
-    words are sent through the plant before the first word that is read, so
-    its symbol history and its time are those of an unbroken run.
+    window), because it dominates the run time; those words still enter the
+    plant's symbol history and move its time by a word. The cal comparator
+    decides on each rising edge of cal_clk, as the chip's does, and at the
+    plant's time of that edge, so a reference that is still settling is seen
+    as it stands.
     """
 
     def __init__(self, tb, plants):
@@ -118,7 +117,6 @@ class Bench:
         self._cal = {lane: 0 for lane in self.plants}
         self._last_codes = None
         self._task = None
-        self._queue = {lane: collections.deque() for lane in self.plants}
         self._written = None
 
         # Looked up once: a lookup through the hierarchy costs more than the
@@ -239,6 +237,7 @@ class Bench:
 
             static = int(lanes_static.value)
             sent = int(sent_words.value)
+            cal_clock = int(tb.cal_clk.value)
             rx_value = 0
             cmp_value = 0
             for lane, plant in self.plants.items():
@@ -256,26 +255,23 @@ class Bench:
                     plant.hold(held)
                     self._held[lane] = held
 
+                # cal_clk toggles on every word edge, so it is high on the
+                # words whose edge raised it. A new decision is drawn there
+                # for a new setting of the cal path or a moving reference.
+                if (cal_clock >> lane) & 1:
+                    key = (packed, held, round(plant.temperature_c, 2), plant.rzq_open,
+                           plant.cal_offset_mv, round(plant.bias_factor(), 3))
+                    if key != self._cal_key[lane] or plant.cal_settling():
+                        self._cal[lane] = plant.cal_decision()
+                        self._cal_key[lane] = key
+                cmp_value |= self._cal[lane] << lane
+
                 # A plant of the transmit part alone sends no decisions, so
                 # its run must stop before the first step that reads them.
-                queue = self._queue[lane]
                 if receive and plant.receive:
-                    while queue:
-                        plant.rx_therm(queue.popleft())
                     rx_value |= pack_bits(plant.rx_therm(symbols)) << (48 * lane)
                 else:
-                    queue.append(symbols)
-                    if len(queue) > PRIME_WORDS:
-                        queue.popleft()
-                        plant.advance_ns(16 * plant.ui_ps / 1e3)
-
-                # One comparator decision for each new setting of the cal path
-                key = (packed, held, round(plant.temperature_c, 2), plant.rzq_open,
-                       plant.cal_offset_mv, round(plant.bias_factor(), 3))
-                if key != self._cal_key[lane]:
-                    self._cal[lane] = plant.cal_decision()
-                    self._cal_key[lane] = key
-                cmp_value |= self._cal[lane] << lane
+                    plant.skip_word(symbols)
 
             # A write that leaves both inputs as they are is skipped
             if (rx_value, cmp_value) != self._written:

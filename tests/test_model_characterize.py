@@ -97,6 +97,45 @@ def test_settle_time_picks_the_last_excursion():
         ch.settle_time_ns(time, np.zeros_like(time), enable)
 
 
+def reference_step(tau_ns, stop_ns=20.0, step_ns=1.0, start=0.44, final=0.31):
+    time = np.arange(0, stop_ns * 1e-9, 5e-12)
+    age = np.maximum(time - step_ns * 1e-9, 0.0)
+    volts = final + (start - final) * np.exp(-age / (tau_ns * 1e-9))
+    return time, volts, np.full_like(time, final), step_ns * 1e-9
+
+
+def test_dac_settling_of_a_fast_step():
+    # 130 mV down with 0.25 ns: within 0.5 mV after 0.25 ln(260) = 1.39 ns
+    time, volts, held, step = reference_step(0.25)
+    tau, settle = ch.dac_settling(time, volts, held, step, 0.5e-3)
+    assert tau == pytest.approx(0.25, rel=0.01)
+    assert settle == pytest.approx(0.25 * np.log(260), rel=0.01)
+    slower, _ = ch.dac_settling(*reference_step(0.5), 0.5e-3)
+    assert slower == pytest.approx(0.5, rel=0.01)
+
+
+def test_dac_settling_of_a_step_slower_than_the_run():
+    # 64 ns covers a quarter of the step in 19 ns; the rest is extrapolated
+    time, volts, held, step = reference_step(64.0)
+    tau, settle = ch.dac_settling(time, volts, held, step, 0.5e-3)
+    assert tau == pytest.approx(64.0, rel=0.01)
+    assert settle == pytest.approx(64.0 * np.log(260), rel=0.01)
+    rising, _ = ch.dac_settling(*reference_step(64.0, start=0.31, final=0.44), 0.5e-3)
+    assert rising == pytest.approx(64.0, rel=0.01)
+
+
+def test_dac_settling_needs_a_step_that_moves():
+    time, volts, held, step = reference_step(0.25)
+    with pytest.raises(ch.CharacterizationError):
+        ch.dac_settling(time, np.full_like(time, 0.31), held, step, 0.5e-3)
+    with pytest.raises(ch.CharacterizationError):
+        ch.dac_settling(*reference_step(500.0), 0.5e-3)
+    with pytest.raises(ch.CharacterizationError):
+        ch.dac_settling(time, volts[:-1], held, step, 0.5e-3)
+    with pytest.raises(ch.CharacterizationError):
+        ch.dac_settling(time, volts, held, 30e-9, 0.5e-3)
+
+
 def test_slicer_offset_sign():
     period = 250e-12
     time = np.arange(0, 25 * period, 1e-12)

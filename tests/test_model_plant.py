@@ -6,11 +6,12 @@ import copy
 import json
 import pathlib
 
+import numpy as np
 import pytest
 
 from segboostdq import prbs
 from segboostdq.model import levels, modelset
-from segboostdq.model.plant import Plant
+from segboostdq.model.plant import Plant, Settling
 
 CASES = pathlib.Path(__file__).resolve().parent / "cases"
 VDD = 0.7
@@ -156,6 +157,82 @@ def test_cal_on_held_tx_pad():
     code = trip_code(plant)
     assert levels.dac_volts(plant.model_set, code) > level
     assert levels.dac_volts(plant.model_set, code - 1) <= level
+
+
+def settling(tau_ns):
+    model_set = ideal()
+    model_set["dac"]["settle_tau_ns"] = tau_ns
+    return model_set
+
+
+def test_settling_moves_from_where_it_stands():
+    outputs = Settling([0.4, 0.3], 2.0)
+    outputs.move([0.2, 0.3], 1.0)
+    assert outputs.at(3.0) == pytest.approx([0.2 + 0.2 / np.e, 0.3])
+    assert outputs.at(0.0) == pytest.approx([0.4, 0.3])
+    outputs.move([0.4, 0.3], 3.0)
+    assert outputs.at(5.0)[0] == pytest.approx(0.4 - (0.2 - 0.2 / np.e) / np.e)
+    assert outputs.at([3.0, 5.0]).shape == (2, 2)
+    assert outputs.moving(5.0, 1e-3) and not outputs.moving(60.0, 1e-9)
+    instant = Settling([0.4], 0.0)
+    instant.move([0.2], 1.0)
+    assert instant.at(1.0) == pytest.approx([0.2])
+    with pytest.raises(ValueError):
+        Settling([0.4], -1.0)
+
+
+def test_cal_decision_sees_the_reference_as_it_settles():
+    # node 350 mV; code 128 sits at 437.5 mV, code 64 at 306.3 mV
+    plant = lane(settling(2.0), cal_sel=1)
+    plant.advance_ns(100.0)
+    plant.apply({"cal_dac": 64})
+    assert plant.cal_settling()
+    assert plant.cal_decision() == 0
+    plant.advance_ns(1.0)
+    assert plant.cal_decision() == 0
+    plant.advance_ns(3.0)
+    assert plant.cal_decision() == 1
+    plant.advance_ns(30.0)
+    assert not plant.cal_settling()
+    instant = lane(settling(0.0), cal_sel=1)
+    instant.apply({"cal_dac": 64})
+    assert instant.cal_decision() == 1 and not instant.cal_settling()
+
+
+def test_slicer_references_settle_after_a_code_change():
+    plant = lane(settling(5.0), phase=[31] * 4)
+    set_references(plant)
+    plant.advance_ns(200.0)
+    run_pattern(plant, 3)
+    plant.apply({"vref": [0] * 12})
+    sent, got = run_pattern(plant, 3)
+    # the word sampled before the change still sees the settled references
+    assert got[0] == sum((thermometer(s) for s in prbs.symbols_from_bits(prbs.prbs7(254))[32:48]), [])
+    assert sum(got[1]) < 48
+    plant.advance_ns(200.0)
+    _, late = run_pattern(plant, 2)
+    assert sum(late[1]) == 48
+    instant = lane(settling(0.0), phase=[31] * 4)
+    set_references(instant)
+    instant.apply({"vref": [0] * 12})
+    _, got = run_pattern(instant, 2)
+    assert sum(got[1]) == 48
+
+
+def test_skipped_words_keep_time_and_history():
+    read, skipped = lane(phase=[31] * 4), lane(phase=[31] * 4)
+    for plant in (read, skipped):
+        set_references(plant)
+    symbols = prbs.symbols_from_bits(prbs.prbs7(254)) * 2
+    for word in range(6):
+        chunk = symbols[16 * word:16 * word + 16]
+        read.rx_therm(chunk)
+        skipped.skip_word(chunk)
+    assert skipped.elapsed_ns == pytest.approx(read.elapsed_ns)
+    chunk = symbols[96:112]
+    assert skipped.rx_therm(chunk) == read.rx_therm(chunk)
+    with pytest.raises(ValueError):
+        skipped.skip_word(chunk[:15])
 
 
 # ------------------------------------------------------------------------------

@@ -273,6 +273,44 @@ def settle_time_ns(time, volts, enable_s, share=SETTLE_SHARE):
     return float((time[last + 1] - enable_s) * 1e9)
 
 
+def dac_settling(time, volts, held, step_s, quarter_v):
+    """Time constant and quarter-code settling time of a reference step.
+
+    The step runs from the reference just before step_s to the held copy's
+    value. The time constant is taken where the step's residual last falls
+    through quarter_v (between samples, linearly), or at the run's end for a
+    reference too slow to get there, as elapsed time over the log of step
+    over residual, which is exact for a first-order step. Returns (tau_ns,
+    settle_ns)."""
+    time = np.asarray(time, dtype=float)
+    volts = np.asarray(volts, dtype=float)
+    held = np.asarray(held, dtype=float)
+    if len(time) != len(volts) or len(time) != len(held):
+        raise CharacterizationError("the step run's columns differ in length")
+    before = volts[time <= step_s]
+    after = time > step_s
+    if len(before) == 0 or np.count_nonzero(after) < 2:
+        raise CharacterizationError("the step run has no samples before or after the step")
+    final = float(held[-1])
+    step = abs(final - float(before[-1]))
+    if step < 8 * quarter_v:
+        raise CharacterizationError(f"the reference stepped {step * 1e3:.2f} mV, under two codes")
+    residual = np.abs(volts - final)
+    outside = np.nonzero(after & (residual > quarter_v))[0]
+    if len(outside) and outside[-1] >= len(time) - 1:
+        elapsed, left = time[-1] - step_s, residual[-1]
+        if left > 0.8 * step:
+            raise CharacterizationError(f"the reference covered under a fifth of its step in "
+                                        f"{elapsed * 1e9:.1f} ns")
+    else:
+        last = outside[-1] if len(outside) else np.nonzero(after)[0][0] - 1
+        share = (residual[last] - quarter_v) / (residual[last] - residual[last + 1])
+        elapsed = time[last] + share * (time[last + 1] - time[last]) - step_s
+        left = quarter_v
+    tau = elapsed / math.log(step / left)
+    return float(tau * 1e9), float(tau * math.log(step / quarter_v) * 1e9)
+
+
 def slicer_offset_mv(data, vdd, decision_delay_s=150e-12):
     """Input-referred offset from a slow ramp: the decisions must change once."""
     time = data["time"]
@@ -590,6 +628,25 @@ class Corner:
                            f"settling to {BIAS_SHARE * 100:g} % of their moves")
         return settle
 
+    def dac_step(self):
+        """Settling of vref_dac after a step of DAC_STEP codes under a slicer
+        input, to a quarter of the code step's mean size."""
+        name = "dac_step"
+        before, after = decks.DAC_STEP
+        text = decks.dac_step_deck(self.header(self.temp_c), self.netlist, self.ports, self.vdd,
+                                   "dac_step.dat")
+        self.run(name, text, "dac_step_done")
+        data = self.data(name, "dac_step.dat", ["v(ref)", "v(held)"])
+        step_s = (decks.DAC_STEP_PS + decks.EDGE_PS) * 1e-12
+        start = float(np.interp(step_s, data["time"], data["v(ref)"]))
+        quarter = 0.25 * abs(float(data["v(held)"][-1]) - start) / abs(after - before)
+        tau, settle = dac_settling(data["time"], data["v(ref)"], data["v(held)"], step_s, quarter)
+        self.runs[name] = (f"transient at {self.temp_c:g} C, 1 ps step: vref_dac from code {before} to "
+                           f"{after} through bench buffers under one slicer input, against a copy held "
+                           f"at code {after}")
+        return {"step_codes": [before, after], "settle_tau_ns": round(tau, 4),
+                "settle_ns": round(settle, 3)}
+
     def slicer(self, ref_v):
         name = "slicer"
         text = decks.slicer_deck(self.header(self.temp_c), self.netlist, self.ports, self.vdd, ref_v,
@@ -719,6 +776,7 @@ def characterize(corner, generator, temps=modelset.TEMPS_C, parts=modelset.PARTS
     dac_v = modelset.at_temp([dc[t]["dac"] for t in temps], corner.temp_c, temps)
     receive = receive_runs(corner, temps, near, count, dc, dac_v) if "receive" in parts else {}
     settle = corner.bias()
+    dac_step = corner.dac_step()
     measured = "receive" in parts and (noise_runs or PLANT_NOISE != "assumed")
     noise_figures = receive_noise(corner, count, dc[near], dac_v) if measured else {
         "rms_mv": NOISE_MV, "jitter_rms_ps": JITTER_PS, "assumed": True}
@@ -751,7 +809,7 @@ def characterize(corner, generator, temps=modelset.TEMPS_C, parts=modelset.PARTS
                     "push_ma": [rounded(dc[t]["push_ma"], 5) for t in temps],
                     "sink_v": 0.245, "push_v": round(corner.vdd - 0.245, 4),
                     "v_early_v": round(dc[near]["v_early"], 4), "v_knee_v": round(dc[near]["v_knee"], 4)},
-        "dac": {"codes": list(decks.DAC_CODES), "v": rounded(dac_v)},
+        "dac": {"codes": list(decks.DAC_CODES), "v": rounded(dac_v), **dac_step},
         **{key: value for key, value in receive.items() if key != "cells"},
         "bias": {"settle_ns": round(settle, 3)},
         "noise": {**noise_figures, **plant_noise, "cal_rms_mv": CAL_NOISE_MV},

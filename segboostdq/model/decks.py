@@ -522,6 +522,50 @@ def bias_deck(header, netlist, ports, vdd, data_file, en_ps=300.0, stop_ns=25.0)
 
 
 # ------------------------------------------------------------------------------
+# Reference settling after a code step
+# ------------------------------------------------------------------------------
+
+DAC_STEP = (128, 64)
+DAC_STEP_PS = 1000.0
+DAC_WINDOW_NS = 20.0
+DAC_MAX_STEP_PS = 20.0
+
+
+def dac_step_deck(header, netlist, ports, vdd, data_file, codes=DAC_STEP, step_ps=DAC_STEP_PS,
+                  window_ns=DAC_WINDOW_NS, max_step_ps=DAC_MAX_STEP_PS):
+    """vref_dac under one slicer input, its code stepped by bench buffers on
+    the bits that change, beside a copy held at the new code for the settled
+    value. The slicer's clock is held low, so no kickback joins the step."""
+    need(ports, "strongarm")
+    dac_ports = need(ports, "vref_dac")
+    before, after = codes
+    stepped_nets = {"VDDQ": "vddq_ip", "VSS": "0", "VREF": "ref"}
+    held_nets = {"VDDQ": "vddq_ip", "VSS": "0", "VREF": "held"}
+    lines = preamble("segboostdq model dac step", header, netlist)
+    for b in range(8):
+        start, end = ((before >> b) & 1, (after >> b) & 1)
+        held_nets[f"B{b}"] = "vdd_ip" if end else "0"
+        if start == end:
+            stepped_nets[f"B{b}"] = held_nets[f"B{b}"]
+            continue
+        low, high = ("{vdd}", "0") if start else ("0", "{vdd}")
+        lines += [f"Vbit{b} bitsrc{b} 0 pwl(0 {low} {step_ps:.1f}p {low} {step_ps + EDGE_PS:.1f}p {high})",
+                  f"xbit{b} VBENCH 0 bitsrc{b} bit{b} bench_buf"]
+        stepped_nets[f"B{b}"] = f"bit{b}"
+    lines += [instance("xdac", "vref_dac", dac_ports, stepped_nets),
+              instance("xheld", "vref_dac", dac_ports, held_nets),
+              "Vin inp 0 {vdd/2}",
+              "xs vdd_ip 0 0 inp ref outp outn strongarm", "",
+              # an operating point ahead of the transient hands it a start
+              # that its own search, which went to source stepping, lacks
+              ".control", "set wr_singlescale", "set wr_vecnames", "op",
+              f"tran {max_step_ps:g}p {step_ps + window_ns * 1e3:.1f}p 0 {max_step_ps:g}p",
+              f"wrdata {data_file} v(ref) v(held)",
+              "echo dac_step_done", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+# ------------------------------------------------------------------------------
 # Slicer offset
 # ------------------------------------------------------------------------------
 

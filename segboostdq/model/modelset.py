@@ -126,6 +126,8 @@ def check(model_set):
         raise ModelSetError("dac.v and dac.codes differ in length")
     if list(dac_codes) != sorted(dac_codes) or dac_codes[0] != 0 or dac_codes[-1] != 255:
         raise ModelSetError("dac.codes must rise from 0 to 255")
+    if _need(model_set, "dac.settle_tau_ns", "number") < 0:
+        raise ModelSetError("dac.settle_tau_ns must not be negative")
     _need(model_set, "bias.settle_ns", "number")
     for key in ("rms_mv", "jitter_rms_ps", "cal_rms_mv"):
         _need(model_set, f"noise.{key}", "number")

@@ -22,6 +22,41 @@ RESET_PORTS = {
 }
 
 
+class Settling:
+    """DAC outputs that each move from where they stand toward their code's
+    voltage with one time constant."""
+
+    def __init__(self, volts, tau_ns):
+        if tau_ns < 0:
+            raise ValueError(f"a settling time constant of {tau_ns} ns")
+        self.tau_ns = float(tau_ns)
+        self.target = np.array(volts, dtype=float)
+        self.start = self.target.copy()
+        self.since_ns = np.zeros(len(self.target))
+
+    def at(self, now_ns):
+        """Outputs at now_ns, one row a time when now_ns is a list. A time
+        before an output's last change gives its value at that change."""
+        now = np.asarray(now_ns, dtype=float)
+        age = np.maximum(now[..., None] - self.since_ns, 0.0)
+        if self.tau_ns == 0:
+            return np.broadcast_to(self.target, age.shape).copy()
+        return self.target + (self.start - self.target) * np.exp(-age / self.tau_ns)
+
+    def move(self, volts, now_ns):
+        volts = np.asarray(volts, dtype=float)
+        changed = volts != self.target
+        if not np.any(changed):
+            return
+        standing = self.at(now_ns)
+        self.start[changed] = standing[changed]
+        self.since_ns[changed] = now_ns
+        self.target[changed] = volts[changed]
+
+    def moving(self, now_ns, tolerance_v):
+        return bool(np.max(np.abs(self.at(now_ns) - self.target)) > tolerance_v)
+
+
 def _check_int(name, value, low, high):
     if isinstance(value, bool) or not isinstance(value, (int, np.integer)):
         raise ValueError(f"{name} = {value!r} is not an integer")
@@ -41,7 +76,9 @@ class Plant:
 
     Decisions come back one word late: rx_therm() on word w returns the
     decisions of word w - 1, whose samples may reach into word w. Time moves
-    one word (16 UI) per rx_therm() call, or by advance_ns(). Noise, jitter
+    one word (16 UI) per rx_therm() or skip_word() call, or by advance_ns().
+    The cal reference and the twelve slicer references settle toward each
+    new code with the DAC's time constant from its step run. Noise, jitter
     and the cal comparator's noise are seeded, so a run repeats exactly.
     """
 
@@ -72,9 +109,13 @@ class Plant:
             self._aggressor_swing = float(model_set["aggressors"]["swing_v"])
             self._aggressor_table = -self._aggressor_swing * (3 - np.asarray(self._aggressor_period)) / 3
         self._settle_tau_ns = float(model_set["bias"]["settle_ns"]) / math.log(100.0)
+        dac_tau_ns = float(model_set["dac"]["settle_tau_ns"])
 
         self.ports = {key: (list(value) if isinstance(value, list) else value)
                       for key, value in RESET_PORTS.items()}
+        self._cal_reference = Settling([self._dac_volts(self.ports["cal_dac"])], dac_tau_ns)
+        self._slicer_references = Settling([self._dac_volts(code) for code in self.ports["vref"]],
+                                           dac_tau_ns)
         self.held = None
         self._history = [REST_SYMBOL] * (2 * WORD_SYMBOLS)
         self._first_index = -2 * WORD_SYMBOLS
@@ -117,6 +158,10 @@ class Plant:
                 new[name] = _check_int(name, value, 0, 2)
             else:
                 raise ValueError(f"unknown port {name!r}")
+        if new["cal_dac"] != self.ports["cal_dac"]:
+            self._cal_reference.move([self._dac_volts(new["cal_dac"])], self.elapsed_ns)
+        if new["vref"] != self.ports["vref"]:
+            self._slicer_references.move(self._references(new["vref"]), self.elapsed_ns)
         if new["cm_en"] and not self.ports["cm_en"]:
             self._cm_on_since_ns = self.elapsed_ns
         if not new["cm_en"]:
@@ -200,13 +245,17 @@ class Plant:
 
     def cal_decision(self) -> int:
         node = self.cal_node_volts()
-        reference = levels.dac_volts(self.model_set, self.ports["cal_dac"])
+        reference = float(self._cal_reference.at(self.elapsed_ns)[0])
         noise = self._rng.normal(0.0, self.cal_noise_mv) if self.cal_noise_mv > 0 else 0.0
         offset = (self.cal_offset_mv + noise) / 1e3
         if self.ports["cal_swap"]:
             raw = reference - node + offset > 0
             return 0 if raw else 1
         return 1 if node - reference + offset > 0 else 0
+
+    def cal_settling(self, tolerance_mv=1e-3) -> bool:
+        """The cal reference is still further than tolerance_mv from its code."""
+        return self._cal_reference.moving(self.elapsed_ns, tolerance_mv / 1e3)
 
     # --------------------------------------------------------------------------
     # Receive path
@@ -365,7 +414,7 @@ class Plant:
             values += slope * np.asarray(jitter_ps)
         return values
 
-    def rx_therm(self, symbols: list) -> list:
+    def _take_word(self, symbols):
         if len(symbols) != WORD_SYMBOLS:
             raise ValueError(f"a word holds {WORD_SYMBOLS} symbols, got {len(symbols)}")
         symbols = [_check_int("symbol", s, 0, 3) for s in symbols]
@@ -378,9 +427,19 @@ class Plant:
         self._words += 1
         self.elapsed_ns += WORD_SYMBOLS * self.ui_ps / 1e3
 
+    def skip_word(self, symbols: list) -> None:
+        """A sent word on which no decision is read: history and time only."""
+        self._take_word(symbols)
+
+    def rx_therm(self, symbols: list) -> list:
+        word_ns = WORD_SYMBOLS * self.ui_ps / 1e3
+        sampled_ns = self.elapsed_ns - LATENCY_WORDS * word_ns
+        self._take_word(symbols)
+
         first = (self._words - 1 - LATENCY_WORDS) * WORD_SYMBOLS
         taus = self._slot_taus()
-        references = self._references()
+        slot_ns = sampled_ns + (np.arange(WORD_SYMBOLS) + 0.5) * word_ns / WORD_SYMBOLS
+        references = self._slot_references(slot_ns)
         jitter = self._rng.normal(0.0, self.jitter_ps, WORD_SYMBOLS) if self.jitter_ps > 0 else None
         far = self.far_samples(first, WORD_SYMBOLS, taus, jitter)
 
@@ -389,7 +448,8 @@ class Plant:
         noise = (self._rng.normal(0.0, self.noise_mv, 3 * WORD_SYMBOLS) if self.noise_mv > 0
                  else np.zeros(3 * WORD_SYMBOLS))
         offsets = (np.asarray(self.slicer_offset_mv)[slicers] + noise) / 1e3
-        decided = np.repeat(far, 3) - references[slicers] + offsets > 0
+        slots = np.arange(3 * WORD_SYMBOLS) // 3
+        decided = np.repeat(far, 3) - references[slots, slicers] + offsets > 0
         return decided.astype(int).tolist()
 
     def _slot_taus(self):
@@ -401,10 +461,19 @@ class Plant:
             self._tau_cache[key] = [phase_taus[slot % 4] for slot in range(WORD_SYMBOLS)]
         return self._tau_cache[key]
 
-    def _references(self):
-        key = tuple(self.ports["vref"])
+    def _dac_volts(self, code):
+        return levels.dac_volts(self.model_set, code)
+
+    def _references(self, codes):
+        key = tuple(codes)
         if key not in self._reference_cache:
             if len(self._reference_cache) > 1024:
                 self._reference_cache.clear()
-            self._reference_cache[key] = np.array([levels.dac_volts(self.model_set, code) for code in key])
+            self._reference_cache[key] = np.array([self._dac_volts(code) for code in key])
         return self._reference_cache[key]
+
+    def _slot_references(self, times_ns):
+        """The twelve references at each slot's sampling time, one row a slot."""
+        if not self._slicer_references.moving(float(times_ns[0]), 1e-9):
+            return np.broadcast_to(self._slicer_references.target, (len(times_ns), 12))
+        return self._slicer_references.at(times_ns)
