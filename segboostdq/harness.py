@@ -90,6 +90,26 @@ def pack_bits(bits):
 # Bench
 # ------------------------------------------------------------------------------
 
+class CalComparator:
+    """One lane's cal comparator, clocked on each rising edge of cal_clk.
+
+    A decision is drawn from the plant for a new setting of the cal path,
+    and again at the next edge when the reference was still moving at the
+    last one; otherwise the comparator holds it, as its latch does."""
+
+    def __init__(self):
+        self.decision = 0
+        self._setting = None
+        self._moving = False
+
+    def clock(self, plant, setting):
+        if setting != self._setting or self._moving:
+            self.decision = plant.cal_decision()
+            self._setting = setting
+            self._moving = plant.cal_settling()
+        return self.decision
+
+
 class Bench:
     """Closes the loops of dq_byte_ctrl around one Plant per populated lane.
 
@@ -113,8 +133,7 @@ class Bench:
         self._static = None
         self._ports = {lane: None for lane in self.plants}
         self._held = {lane: "unset" for lane in self.plants}
-        self._cal_key = {lane: None for lane in self.plants}
-        self._cal = {lane: 0 for lane in self.plants}
+        self._comparators = {lane: CalComparator() for lane in self.plants}
         self._last_codes = None
         self._task = None
         self._written = None
@@ -256,15 +275,12 @@ class Bench:
                     self._held[lane] = held
 
                 # cal_clk toggles on every word edge, so it is high on the
-                # words whose edge raised it. A new decision is drawn there
-                # for a new setting of the cal path or a moving reference.
+                # words whose edge raised it
+                comparator = self._comparators[lane]
                 if (cal_clock >> lane) & 1:
-                    key = (packed, held, round(plant.temperature_c, 2), plant.rzq_open,
-                           plant.cal_offset_mv, round(plant.bias_factor(), 3))
-                    if key != self._cal_key[lane] or plant.cal_settling():
-                        self._cal[lane] = plant.cal_decision()
-                        self._cal_key[lane] = key
-                cmp_value |= self._cal[lane] << lane
+                    comparator.clock(plant, (packed, held, round(plant.temperature_c, 2), plant.rzq_open,
+                                             plant.cal_offset_mv, round(plant.bias_factor(), 3)))
+                cmp_value |= comparator.decision << lane
 
                 # A plant of the transmit part alone sends no decisions, so
                 # its run must stop before the first step that reads them.

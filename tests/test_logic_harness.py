@@ -2,11 +2,13 @@
 # test_logic_harness.py  port decoding of the logic bench
 # ------------------------------------------------------------------------------
 
+import json
 import pathlib
 
 import pytest
 
 from segboostdq import harness, training
+from segboostdq.model.plant import Plant
 import scripts
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -296,3 +298,43 @@ def test_ramp_in_traffic_serves_every_window(monkeypatch):
     assert [w["served"] for w in windows] == [True] * 3
     assert bench.tb.refresh_window.writes == [1, 0] * 3
     assert all(w["decisions"] == 48 * 24 for w in windows)
+
+
+# ------------------------------------------------------------------------------
+# Cal comparator
+# ------------------------------------------------------------------------------
+
+def test_cal_comparator_redraws_after_a_moving_reference():
+    # node 350 mV; code 128 sits at 437.5 mV and code 85 at 349.3 mV
+    model_set = json.loads((ROOT / "tests" / "cases" / "model_set_ideal.json").read_text())
+    model_set["dac"]["settle_tau_ns"] = 0.01
+    plant = Plant(model_set)
+    plant.apply(dict(count_pu=50, count_pd=50, cal_sel=1))
+    comparator = harness.CalComparator()
+    plant.advance_ns(100.0)
+    assert comparator.clock(plant, "code 128") == 0
+    plant.apply({"cal_dac": 85})
+    # the edge that moved the code sees the reference where it stood
+    assert comparator.clock(plant, "code 85") == 0
+    plant.advance_ns(2.0)
+    assert comparator.clock(plant, "code 85") == 1
+    plant.advance_ns(2.0)
+    assert comparator.clock(plant, "code 85") == 1
+
+
+def test_cal_comparator_holds_its_decision_for_a_held_setting():
+    class Counting:
+        def __init__(self):
+            self.draws = 0
+
+        def cal_decision(self):
+            self.draws += 1
+            return self.draws % 2
+
+        def cal_settling(self):
+            return False
+
+    plant, comparator = Counting(), harness.CalComparator()
+    assert [comparator.clock(plant, "a") for _ in range(3)] == [1, 1, 1]
+    assert comparator.clock(plant, "b") == 0
+    assert plant.draws == 2

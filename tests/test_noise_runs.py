@@ -22,6 +22,9 @@ class FakeCorner:
     def bias(self):
         return 5.0
 
+    def dac_step(self):
+        return {"step_codes": [128, 64], "settle_tau_ns": 0.2, "settle_ns": 1.1}
+
 
 def model_set(monkeypatch, plant_noise, **options):
     calls = []

@@ -528,7 +528,8 @@ def bias_deck(header, netlist, ports, vdd, data_file, en_ps=300.0, stop_ns=25.0)
 DAC_STEP = (128, 64)
 DAC_STEP_PS = 1000.0
 DAC_WINDOW_NS = 20.0
-DAC_MAX_STEP_PS = 20.0
+# 20 ps stopped at ss_cold on a time step too small in a bench buffer
+DAC_MAX_STEP_PS = 10.0
 
 
 def dac_step_deck(header, netlist, ports, vdd, data_file, codes=DAC_STEP, step_ps=DAC_STEP_PS,
@@ -555,11 +556,14 @@ def dac_step_deck(header, netlist, ports, vdd, data_file, codes=DAC_STEP, step_p
     lines += [instance("xdac", "vref_dac", dac_ports, stepped_nets),
               instance("xheld", "vref_dac", dac_ports, held_nets),
               "Vin inp 0 {vdd/2}",
-              "xs vdd_ip 0 0 inp ref outp outn strongarm", "",
+              "xs vdd_ip 0 0 inp ref outp outn strongarm",
+              # the SR latch holds either state with the clock low, and its
+              # midway operating point resolved with a time step too small
+              f".nodeset v(outp)={vdd:g} v(outn)=0", "",
               # an operating point ahead of the transient hands it a start
               # that its own search, which went to source stepping, lacks
               ".control", "set wr_singlescale", "set wr_vecnames", "op",
-              f"tran {max_step_ps:g}p {step_ps + window_ns * 1e3:.1f}p 0 {max_step_ps:g}p",
+              spice.tran(max_step_ps, step_ps + window_ns * 1e3),
               f"wrdata {data_file} v(ref) v(held)",
               "echo dac_step_done", ".endc", ".end", ""]
     return "\n".join(lines)
