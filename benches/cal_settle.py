@@ -27,11 +27,12 @@ CONTROLS    = [f"b{bit}" for bit in range(calsettle.BITS)] + ["swap", "sel", "pd
 # buffers), and 1 ps ran through at 66 CPU seconds for the first 30 ns at tt.
 # With chgtol at 1e-18 C the steps follow the edges and the comparator, and
 # the limit only bounds the quiet stretches (200 ps stopped at 2.2 ns).
-# reltol is tightened from 1e-3, at which a 10 ps limit moved the reference
-# errors by up to 0.06 mV against 50 ps. At tt, 5 ps against 20 ps gave the
-# same 32 decisions, and no reference error moved by more than 0.02 mV, for
-# 122 against 84 CPU seconds.
-OPTIONS = "reltol=3e-4 chgtol=1e-18"
+# Trapezoidal integration still stopped at a bench buffer's inner node on
+# some cell sizings, and gear gave the same reference errors to 0.01 mV. At
+# tt, 5 ps against 20 ps and reltol 3e-4 against 1e-3 gave the same 32
+# decisions and moved no error by more than 0.03 mV, for 119 and about 100
+# against 77 CPU seconds.
+OPTIONS = "reltol=1e-3 chgtol=1e-18 method=gear"
 STEP_PS = 20.0
 
 
@@ -208,14 +209,15 @@ def main():
         return 1
 
     words = {0: "below", 1: "above"}
-    print("reading  pass  bit  code  expected  read   sampled_ns  ref_error_mv")
+    print("reading  pass  bit  code  expected  read   sampled_ns  ref_error_mv  input_error_mv")
     for result in results:
         decision = result.decision
         print(f"{decision.reading:7s}  {decision.swap:4d}  {decision.bit:3d}  {decision.code:4d}  "
               f"{words[decision.expected]:8s}  {words[result.above]:5s}  {result.sampled_s * 1e9:10.3f}  "
-              f"{result.error_mv:+12.3f}")
+              f"{result.error_mv:+12.3f}  {result.input_error_mv:+14.3f}")
     margin = min(abs(pads[result.decision.reading] - static[result.decision.code]) for result in results)
     _, largest = calsettle.worst([result.error_mv for result in results])
+    _, at_input = calsettle.worst([result.input_error_mv for result in results])
     print(f"settle_words = {settle}")
     print(f"static_codes = {len(static)}")
     for name in LOW_CODES:
@@ -226,6 +228,7 @@ def main():
     print(f"decisions = {len(results)}")
     print(f"decisions_correct = {sum(result.above == result.decision.expected for result in results)}")
     print(f"reference_error_max_mv = {abs(largest):.3f}")
+    print(f"input_error_max_mv = {abs(at_input):.3f}")
     print(f"readings = {len({result.decision.reading for result in results})}")
     print(f"ngspice_cpu_s = {cpu_s:.0f}")
     return 0

@@ -129,103 +129,103 @@ C {lab_pin.sym} 2220 430 0 0 {name=l71 lab=VSS}
 C {lab_pin.sym} 2220 400 0 0 {name=l72 lab=VSS}
 T {1 fin: static} 2260 380 0 0 0.15 0.15 {}
 T {input select onto SIG, and the reference's always-on gate onto REFX} 200 510 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 200 600 0 0 {name=N19 model=nmos_lvt nfin=2}
+C {asap7/nfet.sym} 200 600 0 0 {name=N19 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 220 570 0 0 {name=l73 lab=PAD}
 C {lab_pin.sym} 180 600 0 0 {name=l74 lab=SELB}
 C {lab_pin.sym} 220 630 0 0 {name=l75 lab=SIG}
 C {lab_pin.sym} 220 600 0 0 {name=l76 lab=VSS}
-T {2 fins: LVT pass near mid-rail, a few kohm into comparator gates} 260 580 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 600 600 0 0 {name=N20 model=pmos_lvt nfin=2}
+T {8 fins: LVT pass near mid-rail, about 1 kohm, so the reference settles in 0.2 ns} 260 580 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 600 600 0 0 {name=N20 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 620 570 0 0 {name=l77 lab=PAD}
 C {lab_pin.sym} 580 600 0 0 {name=l78 lab=SEL}
 C {lab_pin.sym} 620 630 0 0 {name=l79 lab=SIG}
 C {lab_pin.sym} 620 600 0 0 {name=l80 lab=VDD}
-T {2 fins: same, P half of the gate} 660 580 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1000 600 0 0 {name=N21 model=nmos_lvt nfin=2}
+T {8 fins: same, P half of the gate} 660 580 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1000 600 0 0 {name=N21 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1020 570 0 0 {name=l81 lab=ZQ}
 C {lab_pin.sym} 980 600 0 0 {name=l82 lab=SELZQ}
 C {lab_pin.sym} 1020 630 0 0 {name=l83 lab=SIG}
 C {lab_pin.sym} 1020 600 0 0 {name=l84 lab=VSS}
-T {2 fins: same as the PAD gate} 1060 580 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1400 600 0 0 {name=N22 model=pmos_lvt nfin=2}
+T {8 fins: same as the PAD gate} 1060 580 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1400 600 0 0 {name=N22 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 1420 570 0 0 {name=l85 lab=ZQ}
 C {lab_pin.sym} 1380 600 0 0 {name=l86 lab=SELZQB}
 C {lab_pin.sym} 1420 630 0 0 {name=l87 lab=SIG}
 C {lab_pin.sym} 1420 600 0 0 {name=l88 lab=VDD}
-T {2 fins: same as the PAD gate} 1460 580 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1800 600 0 0 {name=N23 model=nmos_lvt nfin=2}
+T {8 fins: same as the PAD gate} 1460 580 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1800 600 0 0 {name=N23 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1820 570 0 0 {name=l89 lab=ZQPD}
 C {lab_pin.sym} 1780 600 0 0 {name=l90 lab=SELPD}
 C {lab_pin.sym} 1820 630 0 0 {name=l91 lab=SIG}
 C {lab_pin.sym} 1820 600 0 0 {name=l92 lab=VSS}
-T {2 fins: same as the PAD gate} 1860 580 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 2200 600 0 0 {name=N24 model=pmos_lvt nfin=2}
+T {8 fins: same as the PAD gate} 1860 580 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 2200 600 0 0 {name=N24 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 2220 570 0 0 {name=l93 lab=ZQPD}
 C {lab_pin.sym} 2180 600 0 0 {name=l94 lab=SELPDB}
 C {lab_pin.sym} 2220 630 0 0 {name=l95 lab=SIG}
 C {lab_pin.sym} 2220 600 0 0 {name=l96 lab=VDD}
-T {2 fins: same as the PAD gate} 2260 580 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2600 600 0 0 {name=N25 model=nmos_lvt nfin=2}
+T {8 fins: same as the PAD gate} 2260 580 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 2600 600 0 0 {name=N25 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 2620 570 0 0 {name=l97 lab=VREF}
 C {lab_pin.sym} 2580 600 0 0 {name=l98 lab=VDD}
 C {lab_pin.sym} 2620 630 0 0 {name=l99 lab=REFX}
 C {lab_pin.sym} 2620 600 0 0 {name=l100 lab=VSS}
-T {2 fins: always on, matches the select gate in the signal path} 2660 580 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 3000 600 0 0 {name=N26 model=pmos_lvt nfin=2}
+T {8 fins: always on, matches the select gate in the signal path} 2660 580 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 3000 600 0 0 {name=N26 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 3020 570 0 0 {name=l101 lab=VREF}
 C {lab_pin.sym} 2980 600 0 0 {name=l102 lab=VSS}
 C {lab_pin.sym} 3020 630 0 0 {name=l103 lab=REFX}
 C {lab_pin.sym} 3020 600 0 0 {name=l104 lab=VDD}
-T {2 fins: always on, same} 3060 580 0 0 0.15 0.15 {}
+T {8 fins: always on, same} 3060 580 0 0 0.15 0.15 {}
 T {swap: SIG and REFX onto INP and INN, or crossed with SWAP high} 200 710 0 0 0.2 0.2 {}
-C {asap7/nfet.sym} 200 800 0 0 {name=N27 model=nmos_lvt nfin=2}
+C {asap7/nfet.sym} 200 800 0 0 {name=N27 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 220 770 0 0 {name=l105 lab=SIG}
 C {lab_pin.sym} 180 800 0 0 {name=l106 lab=SWAPB}
 C {lab_pin.sym} 220 830 0 0 {name=l107 lab=INP}
 C {lab_pin.sym} 220 800 0 0 {name=l108 lab=VSS}
-T {2 fins: same gate on every path, so both inputs see equal switches} 260 780 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 600 800 0 0 {name=N28 model=pmos_lvt nfin=2}
+T {8 fins: same gate on every path, so both inputs see equal switches} 260 780 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 600 800 0 0 {name=N28 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 620 770 0 0 {name=l109 lab=SIG}
 C {lab_pin.sym} 580 800 0 0 {name=l110 lab=SWAP}
 C {lab_pin.sym} 620 830 0 0 {name=l111 lab=INP}
 C {lab_pin.sym} 620 800 0 0 {name=l112 lab=VDD}
-T {2 fins: same} 660 780 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1000 800 0 0 {name=N29 model=nmos_lvt nfin=2}
+T {8 fins: same} 660 780 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1000 800 0 0 {name=N29 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1020 770 0 0 {name=l113 lab=REFX}
 C {lab_pin.sym} 980 800 0 0 {name=l114 lab=SWAPB}
 C {lab_pin.sym} 1020 830 0 0 {name=l115 lab=INN}
 C {lab_pin.sym} 1020 800 0 0 {name=l116 lab=VSS}
-T {2 fins: same} 1060 780 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 1400 800 0 0 {name=N30 model=pmos_lvt nfin=2}
+T {8 fins: same} 1060 780 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 1400 800 0 0 {name=N30 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 1420 770 0 0 {name=l117 lab=REFX}
 C {lab_pin.sym} 1380 800 0 0 {name=l118 lab=SWAP}
 C {lab_pin.sym} 1420 830 0 0 {name=l119 lab=INN}
 C {lab_pin.sym} 1420 800 0 0 {name=l120 lab=VDD}
-T {2 fins: same} 1460 780 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 1800 800 0 0 {name=N31 model=nmos_lvt nfin=2}
+T {8 fins: same} 1460 780 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 1800 800 0 0 {name=N31 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 1820 770 0 0 {name=l121 lab=SIG}
 C {lab_pin.sym} 1780 800 0 0 {name=l122 lab=SWAP}
 C {lab_pin.sym} 1820 830 0 0 {name=l123 lab=INN}
 C {lab_pin.sym} 1820 800 0 0 {name=l124 lab=VSS}
-T {2 fins: same} 1860 780 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 2200 800 0 0 {name=N32 model=pmos_lvt nfin=2}
+T {8 fins: same} 1860 780 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 2200 800 0 0 {name=N32 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 2220 770 0 0 {name=l125 lab=SIG}
 C {lab_pin.sym} 2180 800 0 0 {name=l126 lab=SWAPB}
 C {lab_pin.sym} 2220 830 0 0 {name=l127 lab=INN}
 C {lab_pin.sym} 2220 800 0 0 {name=l128 lab=VDD}
-T {2 fins: same} 2260 780 0 0 0.15 0.15 {}
-C {asap7/nfet.sym} 2600 800 0 0 {name=N33 model=nmos_lvt nfin=2}
+T {8 fins: same} 2260 780 0 0 0.15 0.15 {}
+C {asap7/nfet.sym} 2600 800 0 0 {name=N33 model=nmos_lvt nfin=8}
 C {lab_pin.sym} 2620 770 0 0 {name=l129 lab=REFX}
 C {lab_pin.sym} 2580 800 0 0 {name=l130 lab=SWAP}
 C {lab_pin.sym} 2620 830 0 0 {name=l131 lab=INP}
 C {lab_pin.sym} 2620 800 0 0 {name=l132 lab=VSS}
-T {2 fins: same} 2660 780 0 0 0.15 0.15 {}
-C {asap7/pfet.sym} 3000 800 0 0 {name=N34 model=pmos_lvt nfin=2}
+T {8 fins: same} 2660 780 0 0 0.15 0.15 {}
+C {asap7/pfet.sym} 3000 800 0 0 {name=N34 model=pmos_lvt nfin=8}
 C {lab_pin.sym} 3020 770 0 0 {name=l133 lab=REFX}
 C {lab_pin.sym} 2980 800 0 0 {name=l134 lab=SWAPB}
 C {lab_pin.sym} 3020 830 0 0 {name=l135 lab=INP}
 C {lab_pin.sym} 3020 800 0 0 {name=l136 lab=VDD}
-T {2 fins: same} 3060 780 0 0 0.15 0.15 {}
+T {8 fins: same} 3060 780 0 0 0.15 0.15 {}
 T {hold capacitors against the comparator's kickback} 200 910 0 0 0.2 0.2 {}
 C {capa.sym} 200 1000 0 0 {name=C1 value='20f*cscale' m=1}
 C {lab_pin.sym} 200 970 0 0 {name=l137 lab=INP}

@@ -182,10 +182,11 @@ def swap_changes(plan, ends):
 @dataclasses.dataclass(frozen=True)
 class Result:
     decision: Decision
-    above: int          # decision read: OUTP xor SWAP
-    sampled_s: float    # cal_clk rise that the decision used
-    reference_v: float  # comparator reference input at that rise
-    error_mv: float     # reference_v less the code's static output
+    above: int              # decision read: OUTP xor SWAP
+    sampled_s: float        # cal_clk rise that the decision used
+    reference_v: float      # the DAC's output at that rise
+    error_mv: float         # reference_v less the code's static output
+    input_error_mv: float   # the same at the comparator's reference input
 
 
 def rail(value, vdd):
@@ -223,16 +224,19 @@ def rise_at(rises, edge):
     return float(near[0])
 
 
-PROBES = {"clock": "v(ck)", "outp": "v(outp)", "outn": "v(outn)", "inp": "v(xcal.inp)", "inn": "v(xcal.inn)"}
+PROBES = {"clock": "v(ck)", "outp": "v(outp)", "outn": "v(outn)", "reference": "v(xcal.calref)",
+          "inp": "v(xcal.inp)", "inn": "v(xcal.inn)"}
 
 
 def measure(path, plan, static, vdd, probes=PROBES):
     """Each planned decision read from a wrdata record, with the reference
-    error at the clock rise it used: INN with SWAP low, INP with SWAP high.
+    error at the clock rise it used, at the DAC's output and at the
+    comparator's reference input (INN with SWAP low, INP with SWAP high).
 
-    At the VDD/2 crossing the clock edge has already lifted both inputs
-    through the comparator, by 0.1 to 0.4 mV over the corners, and that lift
-    counts in the error.
+    The comparator's kickback reaches its inputs through cal_swap alone:
+    at the VDD/2 crossing it has lifted the reference input by 0.1 to
+    0.5 mV over the corners, a shift common to every code, against under
+    0.1 mV at the DAC's output, which settling alone leaves there.
     """
     try:
         data = waveform.read_wrdata(path, list(probes.values()))
@@ -245,11 +249,13 @@ def measure(path, plan, static, vdd, probes=PROBES):
         outp = read_outputs(time, data[probes["outp"]], data[probes["outn"]],
                             bench_time(decision.capture) - READ_BEFORE_S, vdd)
         sampled = rise_at(rises, decision.clock)
-        reference = sample(time, data[probes["inp" if decision.swap else "inn"]], sampled)
+        reference = sample(time, data[probes["reference"]], sampled)
+        at_input = sample(time, data[probes["inp" if decision.swap else "inn"]], sampled)
         if decision.code not in static:
             raise MissingCode(decision.code)
         results.append(Result(decision, outp ^ decision.swap, sampled, reference,
-                              (reference - static[decision.code]) * 1e3))
+                              (reference - static[decision.code]) * 1e3,
+                              (at_input - static[decision.code]) * 1e3))
     return results
 
 

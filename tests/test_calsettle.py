@@ -245,7 +245,8 @@ READ = [0, 1, 1, 1, 0, 0, 1, 1, 1, 0, 0, 1, 0, 1, 1, 0]     # decisions in the r
 
 def synthetic(path, plan, read=READ, drop=None, equal_at=None):
     """A wrdata record on a 10 ps grid: cal_clk rising through VDD/2 20 ps
-    after each even word edge, INN rising 1 mV a ns and INP 2 mV a ns, and a
+    after each even word edge, INN rising 1 mV a ns, INP 2 mV a ns and the
+    DAC's output 3 mV a ns, and a
     latch that 40 ps after each rise takes the decision of the trial using
     that rise, or else the opposite of the last such decision."""
     time = np.arange(8700) * 10e-12
@@ -262,7 +263,8 @@ def synthetic(path, plan, read=READ, drop=None, equal_at=None):
     if equal_at is not None:
         outn[np.abs(time - equal_at) < 200e-12] = outp[np.abs(time - equal_at) < 200e-12]
     columns = {"time": time, "v(ck)": np.interp(time, *zip(*clock)), "v(outp)": outp, "v(outn)": outn,
-               "v(xcal.inp)": 0.2 + time * 2e6, "v(xcal.inn)": 0.1 + time * 1e6}
+               "v(xcal.calref)": 0.3 + time * 3e6, "v(xcal.inp)": 0.2 + time * 2e6,
+               "v(xcal.inn)": 0.1 + time * 1e6}
     names = [name for name in columns if name != drop]
     rows = [" ".join(names)] + [" ".join(f"{columns[name][row]:.10e}" for name in names)
                                 for row in range(time.size)]
@@ -285,11 +287,14 @@ def test_decisions_and_errors_from_a_known_record(tmp_path):
         assert result.sampled_s == pytest.approx(sampled, abs=0.1e-12)
         slope, base = (2e6, 0.2) if decision.swap else (1e6, 0.1)
         known = (base + slope * sampled - linear()[decision.code]) * 1e3
+        assert result.input_error_mv == pytest.approx(known, abs=1e-4)
+        known = (0.3 + 3e6 * sampled - linear()[decision.code]) * 1e3
         assert result.error_mv == pytest.approx(known, abs=1e-4)
     # trial 0 samples INN at 6.22 ns, code 128 sits at 431 mV
-    assert results[0].error_mv == pytest.approx(106.22 - 431.0, abs=1e-3)
+    assert results[0].input_error_mv == pytest.approx(106.22 - 431.0, abs=1e-3)
+    assert results[0].error_mv == pytest.approx(318.66 - 431.0, abs=1e-3)
     # trial 8 samples INP at 46.22 ns
-    assert results[8].error_mv == pytest.approx(292.44 - 431.0, abs=1e-3)
+    assert results[8].input_error_mv == pytest.approx(292.44 - 431.0, abs=1e-3)
 
 
 def test_known_record_read_a_word_late_or_early_gives_other_decisions(tmp_path):

@@ -154,6 +154,12 @@ def test_slicer_offset_sign():
         measured, _ = ch.slicer_offset_mv(data, VDD)
         assert measured == pytest.approx(offset * 1e3, abs=0.5)
 
+        # decisions against the quiet reference give the same offset while
+        # the reference reads 2 mV higher at every edge
+        kicked = dict(data, **{"v(ref)": np.where(time > period / 4, 0.442, 0.44)})
+        measured, _ = ch.slicer_offset_mv(kicked, VDD)
+        assert measured == pytest.approx(offset * 1e3, abs=0.5)
+
 
 def test_strobe_delays_unwrap_about_phase_zero():
     time = np.arange(0, 2000e-12, 0.5e-12)

@@ -312,14 +312,22 @@ def dac_settling(time, volts, held, step_s, quarter_v):
 
 
 def slicer_offset_mv(data, vdd, decision_delay_s=150e-12):
-    """Input-referred offset from a slow ramp: the decisions must change once."""
+    """Input-referred offset from a slow ramp: the decisions must change once.
+
+    The offset is taken against the reference's quiet value, before the
+    first clock edge, which is its code's voltage. The kickback that the
+    reference carries at each decision is therefore part of the offset, as
+    it is for the controller, which sets codes."""
     time = data["time"]
     edges = waveform.crossings(time, data["v(ck)"], vdd / 2, "rise")
+    if len(edges) == 0 or time[0] >= edges[0]:
+        raise CharacterizationError("no quiet reference before the first slicer clock edge")
+    quiet = float(np.asarray(data["v(ref)"])[0])
     edges = edges[edges + decision_delay_s < time[-1]]
     if len(edges) < 4:
         raise CharacterizationError("too few slicer clock edges")
     taken = np.interp(edges + decision_delay_s, time, data["v(outp)"] - data["v(outn)"]) > 0
-    difference = np.interp(edges, time, data["v(inp)"] - data["v(ref)"])
+    difference = np.interp(edges, time, data["v(inp)"]) - quiet
     changes = np.nonzero(taken[1:] != taken[:-1])[0]
     if len(changes) != 1 or taken[0]:
         raise CharacterizationError(f"slicer decisions change {len(changes)} times on the ramp")

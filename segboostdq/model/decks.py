@@ -528,15 +528,19 @@ def bias_deck(header, netlist, ports, vdd, data_file, en_ps=300.0, stop_ns=25.0)
 DAC_STEP = (128, 64)
 DAC_STEP_PS = 1000.0
 DAC_WINDOW_NS = 20.0
-# 20 ps stopped at ss_cold on a time step too small in a bench buffer
-DAC_MAX_STEP_PS = 10.0
+DAC_MAX_STEP_PS = 20.0
+# Code pins are driven through 200 ohm with 15 ps edges. Behind bench
+# buffers, 10 and 20 ps steps stopped on a time step too small at a buffer's
+# inner node at tt, ss_cold and ff_cold.
+CODE_SOURCE_OHM = 200.0
 
 
 def dac_step_deck(header, netlist, ports, vdd, data_file, codes=DAC_STEP, step_ps=DAC_STEP_PS,
                   window_ns=DAC_WINDOW_NS, max_step_ps=DAC_MAX_STEP_PS):
-    """vref_dac under one slicer input, its code stepped by bench buffers on
-    the bits that change, beside a copy held at the new code for the settled
-    value. The slicer's clock is held low, so no kickback joins the step."""
+    """vref_dac under one slicer input, its code stepped with 15 ps edges
+    through CODE_SOURCE_OHM on the bits that change, beside a copy held at
+    the new code for the settled value. The slicer's clock is held low, so
+    no kickback joins the step."""
     need(ports, "strongarm")
     dac_ports = need(ports, "vref_dac")
     before, after = codes
@@ -551,7 +555,7 @@ def dac_step_deck(header, netlist, ports, vdd, data_file, codes=DAC_STEP, step_p
             continue
         low, high = ("{vdd}", "0") if start else ("0", "{vdd}")
         lines += [f"Vbit{b} bitsrc{b} 0 pwl(0 {low} {step_ps:.1f}p {low} {step_ps + EDGE_PS:.1f}p {high})",
-                  f"xbit{b} VBENCH 0 bitsrc{b} bit{b} bench_buf"]
+                  f"Rbit{b} bitsrc{b} bit{b} {CODE_SOURCE_OHM:g}"]
         stepped_nets[f"B{b}"] = f"bit{b}"
     lines += [instance("xdac", "vref_dac", dac_ports, stepped_nets),
               instance("xheld", "vref_dac", dac_ports, held_nets),
@@ -559,7 +563,8 @@ def dac_step_deck(header, netlist, ports, vdd, data_file, codes=DAC_STEP, step_p
               "xs vdd_ip 0 0 inp ref outp outn strongarm",
               # the SR latch holds either state with the clock low, and its
               # midway operating point resolved with a time step too small
-              f".nodeset v(outp)={vdd:g} v(outn)=0", "",
+              f".nodeset v(outp)={vdd:g} v(outn)=0",
+              "",
               # an operating point ahead of the transient hands it a start
               # that its own search, which went to source stepping, lacks
               ".control", "set wr_singlescale", "set wr_vecnames", "op",
