@@ -219,6 +219,26 @@ def test_slicer_references_settle_after_a_code_change():
     assert sum(got[1]) == 48
 
 
+def test_cal_draws_leave_the_traffic_noise_alone():
+    # 30 mV of noise decides many samples, so a shifted stream shows
+    model_set = ideal()
+    model_set["noise"].update(rms_mv=30.0, jitter_rms_ps=3.0, cal_rms_mv=0.3)
+
+    def noisy(seed):
+        plant = Plant(model_set, seed=seed)
+        plant.apply(dict(count_pu=50, count_pd=50, post_count=12, tapen=0, cm_b=[0, 0, 0],
+                         cm_pb=[0, 0, 0], cm_en=0, phase=[31] * 4))
+        set_references(plant)
+        return plant
+
+    quiet, busy, other = noisy(1), noisy(1), noisy(2)
+    for _ in range(5):
+        busy.cal_decision()
+    expected = run_pattern(quiet, 4)[1]
+    assert run_pattern(busy, 4)[1] == expected
+    assert run_pattern(other, 4)[1] != expected
+
+
 def test_skipped_words_keep_time_and_history():
     read, skipped = lane(phase=[31] * 4), lane(phase=[31] * 4)
     for plant in (read, skipped):

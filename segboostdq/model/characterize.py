@@ -649,9 +649,9 @@ class Corner:
         start = float(np.interp(step_s, data["time"], data["v(ref)"]))
         quarter = 0.25 * abs(float(data["v(held)"][-1]) - start) / abs(after - before)
         tau, settle = dac_settling(data["time"], data["v(ref)"], data["v(held)"], step_s, quarter)
-        self.runs[name] = (f"transient at {self.temp_c:g} C, 1 ps step: vref_dac from code {before} to "
-                           f"{after} through bench buffers under one slicer input, against a copy held "
-                           f"at code {after}")
+        self.runs[name] = (f"transient at {self.temp_c:g} C, {decks.DAC_MAX_STEP_PS:g} ps step limit: vref_dac "
+                           f"from code {before} to {after} through {decks.CODE_SOURCE_OHM:g} ohm under one "
+                           f"slicer input, against a copy held at code {after}")
         return {"step_codes": [before, after], "settle_tau_ns": round(tau, 4),
                 "settle_ns": round(settle, 3)}
 

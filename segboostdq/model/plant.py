@@ -87,6 +87,9 @@ class Plant:
         self.model_set = model_set
         self.seed = seed
         self._rng = np.random.default_rng(seed)
+        # The cal comparator draws from a stream of its own, so that how
+        # often it is clocked leaves the traffic's noise and jitter alone.
+        self._cal_rng = np.random.default_rng([seed, 1])
         self.temperature_c = float(model_set["corner"]["temp_c"])
         self.rzq_open = False
         self.cal_offset_mv = 0.0
@@ -246,7 +249,7 @@ class Plant:
     def cal_decision(self) -> int:
         node = self.cal_node_volts()
         reference = float(self._cal_reference.at(self.elapsed_ns)[0])
-        noise = self._rng.normal(0.0, self.cal_noise_mv) if self.cal_noise_mv > 0 else 0.0
+        noise = self._cal_rng.normal(0.0, self.cal_noise_mv) if self.cal_noise_mv > 0 else 0.0
         offset = (self.cal_offset_mv + noise) / 1e3
         if self.ports["cal_swap"]:
             raw = reference - node + offset > 0
