@@ -292,7 +292,7 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
    * - vref_dac
      - VDDQ VSS B0..B7 VREF
      - 32
-     - R-2R of 40 kohm units from VSS to VDDQ with a 3R resistor to VDDQ, which places code 0 at VDDQ/4. 32 devices against the plan's 40, because each of the eight switches is two inverters, which keeps the code from being inverted.
+     - R-2R of 4.05 kohm units from VSS to VDDQ with a 3R resistor to VDDQ, which places code 0 at VDDQ/4, and 30 fF on VREF. Each leg's switch is an inverter of 80 pmos_lvt and 60 nmos_lvt fins (about 100 ohm, 1.2 % of the leg, as the ladder's resistors allow for) behind a 4P/3N input inverter, which keeps the code from being inverted. The output resistance of about 3 kohm settles VREF within a quarter code of a 64-code step in 0.39 to 0.72 ns over the corners (time constant 0.07 to 0.13 ns, section 10.1), inside the 2 ns that the controller leaves between a code change and the cal decision that reads it (section 7.1). About 55 uA from VDDQ at code 128 at tt. 32 devices against the plan's 40.
    * - strongarm
      - VDD VSS CK INP INN OUTP OUTN
      - 19
@@ -316,7 +316,7 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
    * - cal_swap
      - VDD VSS SEL PDSEL SWAP PAD ZQ ZQPD VREF INP INN
      - 34 + 2 C
-     - Select decode and LVT transmission gates; PDSEL picks ZQPD over ZQ, which the plan's single SEL could not.
+     - Select decode and LVT transmission gates of 8 fins a device; PDSEL picks ZQPD over ZQ, which the plan's single SEL could not.
      - VDD VSS A T0..T6 Y
      - 70 + 46 R
      - Input inverter, eight 5P/4N lvt inverters loaded by PMOS slvt varactors with their channel on the code lines, and a 3P/2N, 7P/5N, 15P/12N lvt buffer for the three slicer clock pins. A unit is 5 fins on each node of a pair (one rising, one falling node); bits 2 to 6 put 2^(k-2) units on each of the four pairs, bit 1 one unit on pairs 0 and 3, bit 0 one unit on pair 2, so each code step adds one unit in net. Each varactor's drain is strapped to its code line by 1 ohm (Failures, section 3.5).
@@ -429,12 +429,15 @@ The configuration ``signoff/segboostdq.toml`` (kind models, kit asap7) holds the
    * - zq
      - ``benches/zq.py``: unit slices, zq_replica count sweeps against RZQ and against the pull-up, and the cal path on known inputs (review findings 3, 8, 9)
      - pu_count_error, pd_count_error, counts_swept, cal_decisions_correct
+   * - calsettle
+     - ``benches/cal_settle.py``: the cal path on transistors through two swap-averaged readings, its codes stepped on a 1 GHz word grid as cal_reading steps them with CAL_SETTLE at its reset value, each decision read where the controller takes it (section 7.1)
+     - decisions_correct, reference_error_max_mv
    * - slicer
      - ``benches/slicer.py``: 20 seeded slicers with their own seeded vref_dac, clocked through phase_dly, untrimmed and trimmed searches (section 8)
      - residual_offset_mv, offset_sigma_mv, seeds, trimmed_decisions
    * - model
      - ``benches/model.py``: the model's block runs at the corner (section 10.1), then the controller trained on the model at 0 C, idle while warming to 100 C, exit without retraining and traffic; training at 0 C again and a 0 to 100 C ramp over 32 refresh windows
-     - idle_exit_errors, ramp_level_ratio_min (also at tt alone, for the current-stage fault), train_cal_fail
+     - idle_exit_errors, ramp_level_ratio_min (also at tt alone, for the current-stage fault), train_cal_fail, dac_settle_ns (the step run of section 10.1)
    * - logic
      - ``benches/logic.py``: the byte controller in Verilator under cocotb with the Plant of each corner's model set, 18 cases, and a reset test in Icarus that fails on any unknown output, no corners (section 9.5)
      - failures, cal_fail_flagged, unknown_outputs
@@ -662,6 +665,33 @@ The zq bench (``benches/zq.py``) holds one unit slice's pad at VDDQ/2 in each di
 
 At tt the unit slices give 50.07 ohm pull-up and 49.63 ohm pull-down at 47 slices, as the whole tx_driver did in an earlier DC run of it at tt (50.1 and 49.6 ohm). Both replica nodes cross VDDQ/2 at the driver's own 50 ohm count at every corner, except the pull-down at ff_cold, which lands one count low: there the pull-up count leaves the replica 1.1 % above 200 ohm, and the pull-down follows it, as it is meant to. One count moves ZQ by 2.9 to 5.0 mV, above the 2 mV step of the cal reference, so the loop can resolve every count. The counts run up to 59 of 63 at ss_hot. Mismatch is not applied in this bench, so the cal comparator's own offset, which swap averaging cancels, is not exercised here.
 
+7.1 Settling of the cal reference
+---------------------------------
+
+cal_reading sets a new cal DAC code at every SAR bit and takes the bit's decision CAL_SETTLE words later (4 at reset, 2 to 15 by register), from cal_cmp registered once on clk_word. The comparator is clocked by cal_clk, a flip-flop toggled on every word edge, and samples on its rising edge, so the decision used for a bit was sampled 3 or 2 ns after the bit's code changed, the two alternating from bit to bit. The slicer references are moved RX_SETTLE words (3 at reset) before an error count starts. The reference must therefore settle within 2 ns. vref_dac does so within a quarter code in 0.39 to 0.72 ns after a step of 64 codes, and cal_swap passes it to the comparator through two 8-fin transmission gates into the 20 fF hold capacitor. A CAL_SETTLE of 2 leaves the comparator no time at all on every second bit, because cal_clk may rise on the same word edge as the code.
+
+The calsettle bench (``benches/cal_settle.py``) checks the path as the controller uses it. It reads CAL_SETTLE's reset value from ``rtl/regs.sv`` and runs ``spice/cal_path.sp`` (vref_dac, cal_swap, strongarm) on transistors through two whole swap-averaged readings of PAD, one after the other: the pad halfway between the static outputs of codes 27 and 28, starting from code 255, then halfway between codes 200 and 201. Every code bit, SWAP and the comparator clock come through bench buffers on a 1 GHz word grid, codes and SWAP changing on the word edges where cal_reading changes them, and the clock rising on every second word edge. The code sequence is the one that right decisions take against the static transfer, which operating points give at each code that the readings need, and each decision is read from OUTP and OUTN 50 ps before the word edge at which the controller registers it. The reference error is the DAC's output at the clock edge that the decision used, less the code's static output. The comparator's kickback reaches its reference input through cal_swap and lifts it at its clock edge by the amount printed as input_error_max_mv, common to every code, which the bench prints but does not hold. The table below gives the results from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Decisions right (row at least 32)
+     - CALSETTLE_DECISIONS
+   * - Largest reference error at the DAC's output (row at most 0.5 mV)
+     - CALSETTLE_REFERENCE
+   * - Largest error at the comparator's reference input
+     - CALSETTLE_INPUT
+   * - ngspice CPU time
+     - CALSETTLE_CPU
+
+On the former cell, with 2 pF on a 30 kohm ladder, 14 of 32 decisions were right at every corner and the reference stood up to 396.5 mV from its code (Failures, section 33).
+
 8 Slicer offset
 ===============
 
@@ -669,7 +699,7 @@ The slicer bench (``benches/slicer.py``) measures the offset of 20 slicers with 
 
 Each seeded slicer reads its input through 25 ohm and 200 fF, like the pad, against its own seeded reference, and its OUTP drives a bench buffer as in the lane. The slicers are clocked at 4 GHz as in the lane: a bench buffer and a phase_dly drive each group of three, and the last group carries a plain slicer as its third load. phase_dly runs at code 0, so that none of its load switches conducts (Failures, section 6.2), and its output buffer, which shapes the slicers' clock edge, is the same at every code. The bench reads phase_dly's ports from the built netlist, so it runs with six or seven trim bits. The trip target is 0.72 VDDQ (504 mV at tt), near the middle reference, and the nominal code is 160.
 
-Each search is one transient in which the control script pauses 150 ps after every clock edge of the slicers, reads OUTP and OUTN of each slicer, and sets that slicer's next input by successive approximation. The first run, at code 160, takes five decisions over +-32 mV (2 mV resolution). Each seed's code then moves by the rounded difference between the target and its trip point, in steps of 0.75 VDDQ / 256. The second run, at the trimmed codes, takes four decisions over +-6 mV (0.75 mV resolution), and the residual offset is its trip point less the target. The trip point is placed between the highest input decided low and the lowest decided high (``segboostdq/offset.py``); a record that does not cross, or whose outputs are not complementary, fails the bench. Each code set has its own operating point, because the reference takes about 60 ns (30 kohm, 2 pF) to settle. The step limit is 2 ps, and 1.5 ps at ff_cold, where 2 ps stopped the transient.
+Each search is one transient in which the control script pauses 150 ps after every clock edge of the slicers, reads OUTP and OUTN of each slicer, and sets that slicer's next input by successive approximation. The first run, at code 160, takes five decisions over +-32 mV (2 mV resolution). Each seed's code then moves by the rounded difference between the target and its trip point, in steps of 0.75 VDDQ / 256. The second run, at the trimmed codes, takes four decisions over +-6 mV (0.75 mV resolution), and the residual offset is its trip point less the target. The trip point is placed between the highest input decided low and the lowest decided high (``segboostdq/offset.py``); a record that does not cross, or whose outputs are not complementary, fails the bench. Each code set has its own operating point. The step limit is 2 ps, and 1.5 ps at ff_cold, where 2 ps stopped the transient.
 
 The table below gives the results from the schematic, run by ``signoff sim signoff/segboostdq.toml slicer --corner CORNER``. ngspice adds no noise, so each trip point is deterministic.
 
@@ -1278,9 +1308,13 @@ The table below lists the block runs of one corner. Runs marked 0 and 100 C are 
      - cm_bias alone, EN rising, ideal 100 uA reference
      - Settling of VBN and VBP to 0.2 % of their moves, which is 1 % of a square-law current near 0.1 V of overdrive
      - 8.4
+   * - dac_step, the corner's temperature
+     - vref_dac under one strongarm input with its clock low, its code stepped from 128 to 64 through 200 ohm with 15 ps edges, beside a copy held at code 64; 20 ns at a 20 ps step limit
+     - Time to a quarter code of the step, and the time constant that gives it for a first-order step
+     - DAC_STEP_CPU
    * - slicer
      - strongarm against vref_dac at code 128, INP ramped by 16 mV over 24 clock edges
-     - Systematic slicer offset
+     - Systematic slicer offset against the reference's quiet value, with the kickback that the reference carries at each decision
      - 10.7
 
 The characterization reads every port list from the built netlists. It drives cm_boost through its branch code ports (B0_0 to B2_6) or, on today's cell, through the level-code ports (C0_0 to C3_6) with C(s) the sum of the branches on at s, and it runs phase_dly through as many code bits as the cell has, mapping a 6-bit cell onto the 7-bit code by its upper six bits. Every run in this section was made on today's cells: the level-code cm_boost and the 6-bit phase_dly. zq_replica and cal_swap are not built, so the replica is taken as the unit slice at 1:4 against 200 ohm, and the cal path as an ideal swap.
@@ -1293,6 +1327,8 @@ The settled TX pad is found by balancing the currents into it. Each enabled slic
 In traffic, each symbol's far-pad level is split into an SST part, indexed by the symbol and the post bus symbol, and a current-stage part. The two parts are exact for any held pair of symbols. The far pad is the level of the oldest symbol in the window plus each later change of level times the group's rising or falling step at the sampling delay. Each step is divided by the settled shift that the DC laws give for its run, and what the 1.5 ns window misses (3 to 6 %) is ramped in over the next 64 UI. From three UI after the main cursor both steps of a group take their mean. Each step starts at the qmux delay of its own edge, so the time axis begins at the bench Q edge of the launching slot. In the pattern eyes, a symbol that leaves in 4:1 slot q moves its steps by that slot's delay against slot 0 from the slots run; the Plant that the training samples does not carry it. The two neighbours add their levels times the FEXT pulse.
 
 Phase q samples its slot at the strobe delay of phase q plus the phase_dly delay of its code, less the drift of the TX delay from the step run's temperature, plus one frame offset common to the four phases. A slicer decides 1 when the far pad plus its offset and noise is above its DAC reference. The cal comparator decides on the selected node against the cal DAC with its offset, and the swap exchanges its inputs, which inverts the offset's sign. After EN rises, the current stage's currents rise as 1 - exp(-t/tau), with tau the settling time over ln 100.
+
+Each DAC output, the cal reference and the twelve slicer references, moves from where it stands toward its new code's static voltage as exp(-t/tau_dac), with tau_dac the dac_step run's time to a quarter code over the log of the step over a quarter code. A slicer decides against its reference at its slot's sampling time, and the cal comparator against the cal reference at the time of its clock edge. In the logic harness (``segboostdq/harness.py``) the comparator decides on every rising edge of cal_clk at the Plant's time of that word edge, draws again for a new setting of the cal path, and draws again at the next edge while the reference was still moving at its last decision; between decisions it holds, as its latch does. Every word moves the Plant's time by one word, whether or not the receive path is read on it.
 
 Peak distortion is the worst case of the same sum over every symbol sequence, found by dynamic programming over pairs of symbols, with each neighbour's FEXT taken at its worst. The error-rate estimate adds a Gaussian tail for every sample of the 127-symbol pattern at each eye's centre, with the noise and the jitter times the local slope of the far pad. Gray mapping makes one symbol error one bit error.
 
@@ -1457,6 +1493,11 @@ The table below gives the model's figures at each corner in the CI run of this r
      - 12.4 ns
      - 11.6 ns
      - 7.0 ns
+   * - Reference settling to a quarter code after 64 codes (time constant)
+     - 0.54 ns (0.097 ns)
+     - 0.72 ns (0.129 ns)
+     - 0.71 ns (0.128 ns)
+     - 0.39 ns (0.070 ns)
    * - ngspice CPU seconds of the block runs
      - 235
      - 214

@@ -239,3 +239,7 @@ The trained lane was read as a design review: its netlists, its runs at the four
      - The stock flow on one lane's vref_search alone took 83 CPU minutes and ended 143 ps short of setup, so a flow fault that reruns the whole flow would not fit CI.
      - the flow at 25 CPU minutes on a timing-clean byte at low density; the flow fault is a slip that the flow stops on early
      - flow bench CPU in the datasheet, flow fault caught by flow_routing (not built)
+   * - 28
+     - The cal reference settled in about 61 ns while cal decisions are sampled 2 ns after each code.
+     - vref_dac's ladder cut tenfold with 30 fF; cal_swap gates widened
+     - calsettle rows cal_settle_decisions, cal_settle_reference; model row reference_settle (built)

@@ -1140,3 +1140,32 @@ The setup slack misses 1 ns in eight of the twelve modules mapped alone, by 152 
 ------------------------------------------------
 
 In the CI run of c1a8616 the model bench spent 82 to 110 CPU s a corner in its trainings (``training_cpu_s``), the lane bench about 60 s a corner outside ngspice and its block runs, and the logic bench about 470 CPU s over its 18 cases, all in Icarus under cocotb. Icarus evaluates every process of the eight lanes' RTL on each clock edge, about 1.1 ms a word, whatever lanes are enabled. The trainings now run in Verilator under cocotb, from one build in ``build/rtl_sim`` that ``make rtl-sim`` makes before sign-off and that every run takes while the SHA-256 stamp in it matches the present RTL and testbench; a run builds its own otherwise, so a patched copy of the RTL never runs on an older build. The reset test stays in Icarus, whose four-state values show an unknown output. The logic bench printed every case's codes and figures as in the CI run of c1a8616 and took 134 CPU s, the model bench at tt gave every figure of that run with 35 CPU s of training against 110, and the driver bench at tt gave every figure of that run, and ``make training-plot`` redrew ``doc/training_trace.png`` bit for bit. The shared build takes about 100 CPU s once. ``python3 benches/logic.py`` and ``signoff sim signoff/segboostdq.toml model --corner tt`` and ``driver --corner tt`` on this change.
+
+33 Reference settling
+=====================
+
+33.1 The cal and slicer references settled in tens of nanoseconds
+-----------------------------------------------------------------
+
+cal_reading sets a new cal DAC code at every SAR bit and decides CAL_SETTLE words later, 4 at reset. The comparator is clocked by cal_clk at half the word rate, so the decision it uses was sampled 2 or 3 ns after its code changed. vref_dac held 2 pF on VREF behind its R-2R ladder of 40.5 kohm units, about 30 kohm at the output, so its time constant was about 61 ns at tt. The reference therefore stood near the previous code at every decision, and the controller's calibration could not reach its codes. The slicer references are the same cell and are moved RX_SETTLE words (3) before each error count. No bench had stepped a DAC at the controller's pace: the model decided the cal comparator and the slicers against the DAC's static transfer at once, and the slicer bench gave each code set its own operating point.
+
+Two benches now show it. The calsettle bench (``benches/cal_settle.py``) runs two swap-averaged readings of the cal path on transistors with the codes stepped on a 1 GHz word grid as cal_reading steps them, and reads each decision where the controller takes it. On the old cell (f930a3c, ``signoff sim signoff/segboostdq.toml calsettle`` at each corner, schematic) 14 of 32 decisions were right at every corner, and the reference at the comparator's input stood up to 396.5, 392.7, 392.9 and 393.8 mV from its code's settled voltage at tt, ss_hot, ss_cold and ff_cold. The model's block runs now step vref_dac from code 128 to 64 under a slicer input and give the Plant that time constant. On the old cell at tt (51831d5, ``signoff sim signoff/segboostdq.toml model --corner tt``, schematic block runs, model) the step run gave a time constant of 60.8 ns and 337 ns to a quarter code, and the controller raised cal-fail at the level step after 14,493 words. The ramp's lowest level ratio with the codes it left was 0.0957, and idle exit was not measured. The driver bench at tt on the same commit raised cal-fail at the level step with count_pu 37 and count_pd 44 (47 and 47 with the DAC settled at once) and level codes 63, -56, -40, and stopped without figures, because the TX pad's eye was closed under those codes.
+
+33.2 Fix: a ten times lower ladder, a smaller capacitor and a faster cal_swap
+-----------------------------------------------------------------------------
+
+vref_dac's resistors were divided by ten (8 kohm legs, 4.05 kohm units, 12.15 kohm to VDDQ) and its switches widened ten times to 80 pmos_lvt and 60 nmos_lvt fins, which keeps the switch at 1.2 % of the leg, as the ladder's resistor values allow for. The DC transfer moved by at most 0.04 mV at any code, and the largest differential and integral nonlinearity stayed within 0.01 LSB of the old cell's at every corner, at most 0.19 and 0.11 LSB at ff_cold (operating points of both cells at all 256 codes, private deck under KLU, schematic). A DAC now draws about 55 uA from VDDQ at code 128 at tt, against 5 uA. VREF carries 30 fF instead of 2 pF, and the input inverters are 4P/3N fins instead of 1/1, so that the 140-fin switches turn within 0.1 ns. The step run gives a time constant of 0.07 to 0.13 ns and a quarter code in 0.39 to 0.72 ns over the corners.
+
+A first cut with 50 fF and 1-fin input inverters settled the DAC alone within a quarter code in 0.99 ns at tt and 1.33 ns at ss_hot, but in the cal path the reference at the comparator's input still stood 9.1 mV off at ss_hot on the first decision of a reading, 2 ns after a step of 127 codes. The two LVT transmission gates of cal_swap in the reference's path, 2 fins each into the 20 fF hold capacitors, had a time constant of about 0.6 ns there at mid-rail, and the input inverters took 0.5 ns to turn the switches. cal_swap's sixteen pass devices are now 8 fins each, equal on both comparator inputs as before. The calsettle bench then gave 32 of 32 decisions and the DAC's output within 0.04 to 0.17 mV of its code at every decision over the corners (private runs of ``signoff sim signoff/segboostdq.toml calsettle``, schematic). At the comparator's own input the comparator's kickback through cal_swap lifts the reference by 0.37 to 0.41 mV at its clock edge, common to every code, so the bench's row is taken at the DAC's output and prints the input's figure beside it.
+
+With 30 fF the slicer's kickback moves VREF by up to 3.8 mV between decisions at ss_hot (``signoff sim signoff/segboostdq.toml strongarm --corner ss_hot``, vref_kickback_mv, schematic), against 0.1 mV with 2 pF, and every decision of that bench stayed right. The reference then stands high at the slicer's clock edge while the decision follows its quiet value: with the 50 fF cut the model's slicer run at tt gave an offset of 1.23 mV against the reference at each clock edge but 0.02 mV against its quiet value (private rerun of the run's record). The model now takes the slicer offset against the quiet value, which is the code's voltage, so that the kickback is part of it, as it is for the controller.
+
+33.3 The Plant's time in quiet words and the comparator's redraw
+----------------------------------------------------------------
+
+Two faults of the harness came out with the settling model. Words on which no step reads the receive word used to enter the Plant six words late, so its time stood still for the first six words of each quiet stretch, and a code set there would have seen no settling at all. Every word now moves the Plant's time and history by one word. The cal comparator then decided only for a new setting of the cal path, at the plant time of that word. A decision drawn on the edge that moved the code saw the reference where it stood, and was kept once a fast reference had settled before the next edge: training on the tt set with a 0.18 ns DAC raised cal-fail at the level step with count_pu 42 (``python3 benches/logic.py`` on this change, 13 of 18 cases failed). The comparator now decides on each rising edge of cal_clk, and draws again at the next edge whenever the reference was still moving at its last decision; the logic bench then passed its 18 cases.
+
+33.4 The outward search under the jitter stress moves a phase by five codes at some seeds
+-----------------------------------------------------------------------------------------
+
+On the regenerated sets the logic bench failed phase_outward at its Plant seed 1: under the case's 4 ps of jitter the outward search moved phase 2 from 68 to 73, one code more than the case allows, with no traffic error (``python3 benches/logic.py``, 17 of 18). Seeds 2 to 6 of the same case passed (scratch copies of the case). The cal comparator drew its noise from the Plant's one generator, so that the number of cal decisions, which now depends on how long the reference moves, reshuffled every later noise and jitter sample of the traffic. The comparator now draws from a stream of its own, and the bench passes all 18 cases (``python3 benches/logic.py`` on this change). The case stays marginal: at seeds 1 to 4 of the case it then passed at 1 to 3 and moved phase 2 by 5 codes at seed 4. The walk of an outward search ends each side at its first failing code, so one noisy failure near the centre moves the centre by half of what it cuts off. This is not mended here and stands in ``signoff/pending`` under phase_outward_seeds.
