@@ -21,18 +21,22 @@ GAP_WORDS   = 2                     # from done to the next start
 STOP_AFTER  = 100e-12               # past the last capturing word edge
 CONTROLS    = [f"b{bit}" for bit in range(calsettle.BITS)] + ["swap", "sel", "pdsel", "ck"]
 
+# Source resistance of the controller's outputs. Behind bench buffers the
+# readings stopped on a time step too small at a buffer's inner node at
+# ss_cold in a clean-clone CI run.
+SOURCE_OHM  = {"ck": 100.0}
+CODE_OHM    = 200.0
+
 # Time step. At the default chgtol of 1e-14 C the truncation error control
-# never acts on femtofarad nodes, so steps run at the limit. There a 10 ps or
-# 2 ps limit stopped with a time step too small (10 ps rang on the bench
-# buffers), and 1 ps ran through at 66 CPU seconds for the first 30 ns at tt.
-# With chgtol at 1e-18 C the steps follow the edges and the comparator, and
-# the limit only bounds the quiet stretches (200 ps stopped at 2.2 ns).
-# Trapezoidal integration still stopped at a bench buffer's inner node on
-# some cell sizings, and gear gave the same reference errors to 0.01 mV. At
-# tt, 5 ps against 20 ps and reltol 3e-4 against 1e-3 gave the same 32
-# decisions and moved no error by more than 0.03 mV, for 119 and about 100
-# against 77 CPU seconds.
-OPTIONS = "reltol=1e-3 chgtol=1e-18 method=gear"
+# never acts on femtofarad nodes, so steps run at the limit, where 10 ps and
+# 2 ps limits stopped with a time step too small and 1 ps ran through at 66
+# CPU seconds for the first 30 ns at tt. With chgtol at 1e-18 C the steps
+# follow the edges and the comparator, and the limit only bounds the quiet
+# stretches. Gear integration and reltol 3e-4 are kept, because trapezoidal
+# steps, or reltol 1e-3 with a 10 or 20 ps limit, stopped on a time step too
+# small at ss_cold or ff_cold. At tt a 5 ps limit gave the same 32 decisions
+# and moved no error by more than 0.01 mV, for 106 against 76 CPU seconds.
+OPTIONS = "reltol=3e-4 chgtol=1e-18 method=gear"
 STEP_PS = 20.0
 
 
@@ -51,7 +55,8 @@ def source(name, node, value):
 
 
 def circuit(title, header, netlist, sources):
-    """The cal path reading PAD, each control through a bench buffer.
+    """The cal path reading PAD, each control through its source resistance
+    with the edges of its source.
 
     sources holds each net of CONTROLS and 'pad'.
     """
@@ -63,7 +68,7 @@ def circuit(title, header, netlist, sources):
     # controls and clock
     for net in CONTROLS:
         lines += source(f"V{net.upper()}S", f"{net}src", sources[net])
-        lines.append(f"X{net.upper()}B VBENCH VSS {net}src {net} bench_buf")
+        lines.append(f"R{net.upper()}S {net}src {net} {SOURCE_OHM.get(net, CODE_OHM):g}")
 
     # inputs and loads
     lines += [*source("VPADS", "padsrc", sources["pad"]), "RPADS padsrc pad 25", "CPAD pad 0 200f",

@@ -234,9 +234,9 @@ def measure(path, plan, static, vdd, probes=PROBES):
     comparator's reference input (INN with SWAP low, INP with SWAP high).
 
     The comparator's kickback reaches its inputs through cal_swap alone:
-    at the VDD/2 crossing it has lifted the reference input by 0.1 to
-    0.5 mV over the corners, a shift common to every code, against under
-    0.1 mV at the DAC's output, which settling alone leaves there.
+    at the VDD/2 crossing it has moved the reference input by up to 1.1 mV
+    over the corners, against under 0.2 mV at the DAC's output, which
+    settling alone leaves there.
     """
     try:
         data = waveform.read_wrdata(path, list(probes.values()))

@@ -45,8 +45,8 @@ FAR_PAD_UI = 4.5            # latest bench-to-far-pad delay over the corners (ss
 # keep the eyes within 0.6 mV of 24 and within 3.2 mV of the periodic eye,
 # while 12 move them by up to 6 mV. The first counted symbol leaves at
 # 1.25 ns, after the strobe limiters have come within 1 ps (1 ns). The
-# references (2 pF behind about 40 kohm) drift with slicer kickback over
-# some 80 ns, which no lead-in covers.
+# references (30 fF behind about 3 kohm, a time constant of 0.07 to 0.13 ns)
+# take up their slicers' kickback ripple well within the lead-in.
 #
 # The run stops when both the eye search and the last counted decision are
 # done. The last counted symbol needs FAR_PAD_UI to the far pad, up to one

@@ -175,7 +175,7 @@ def test_transient_sources_carry_the_planned_codes_and_pads():
     assert pwl.level_at(sources["VSWAPS"], calsettle.bench_time(85)) == 0.0
 
 
-def test_deck_drives_every_control_through_a_bench_buffer():
+def test_deck_drives_every_control_through_its_source_resistance():
     static = linear()
     pads = {name: calsettle.midpoint(static, low) for name, low in bench.LOW_CODES.items()}
     plan, _, ends = bench.plan_readings(static, pads, 4)
@@ -185,7 +185,8 @@ def test_deck_drives_every_control_through_a_bench_buffer():
         netlist = lines[:lines.index(".control")]
         assert not [line for line in netlist if line and line[0].upper() in "EFGHB"]
         for net in bench.CONTROLS:
-            assert f"X{net.upper()}B VBENCH VSS {net}src {net} bench_buf" in lines
+            ohms = 100 if net == "ck" else 200
+            assert f"R{net.upper()}S {net}src {net} {ohms}" in lines
         call = next(line for line in lines if line.startswith("XCAL "))
         assert call.split()[1:] == ["VDD", "VDDQ", "VSS", "ck", "sel", "pdsel", "swap",
                                     *[f"b{bit}" for bit in range(8)], "pad", "zq", "zqpd",
