@@ -74,42 +74,42 @@ The table below gives the transistor lane at each corner. Each transient counts 
      - 0
      - 0
    * - Eye heights 0, 1, 2 (mV)
-     - 51.01, 51.96, 47.58
-     - 51.31, 47.60, 48.86
-     - 53.03, 52.23, 50.04
-     - 38.21, 38.27, 34.45
+     - 49.57, 51.55, 48.08
+     - 51.12, 49.12, 47.73
+     - 52.74, 52.12, 50.01
+     - 38.14, 38.27, 34.93
    * - Eye widths 0, 1, 2 (UI)
      - 0.469, 0.500, 0.406
-     - 0.406, 0.438, 0.375
+     - 0.406, 0.453, 0.375
      - 0.422, 0.469, 0.391
      - 0.391, 0.484, 0.328
    * - Model's middle eye against the lane's (model)
-     - 4.5 %
-     - 1.7 %
-     - 5.5 %
+     - 3.9 %
+     - 1.8 %
+     - 5.3 %
      - 6.6 %
    * - Energy per bit, clock buffers included
-     - 0.283 pJ/bit
-     - 0.239 pJ/bit
-     - 0.236 pJ/bit
-     - 0.335 pJ/bit
+     - 0.312 pJ/bit
+     - 0.263 pJ/bit
+     - 0.261 pJ/bit
+     - 0.379 pJ/bit
    * - Trained counts pu, pd (post 12)
-     - 47, 47
+     - 47, 46
      - 59, 57
      - 56, 55
      - 38, 38
    * - Trained level codes C0, C1, C2
-     - -27, -19, -8
      - -28, -19, -11
+     - -28, -19, -10
      - -29, -20, -12
      - -26, -18, -8
    * - Trained phase codes
-     - 67, 67, 66, 64
-     - 55, 56, 56, 49
-     - 70, 70, 72, 66
-     - 50, 54, 51, 55
+     - 67, 68, 67, 65
+     - 55, 55, 56, 49
+     - 72, 71, 72, 66
+     - 50, 55, 51, 56
 
-The smallest eye is 0.328 UI wide (eye 2 at ff_cold), so every eye meets the specification's 0.25 UI and the project's own row eye_width_margin of 0.30 UI at every corner. Against the CI run of 6b7c910, whose neighbours left at fixed bench times, the trained codes are the same, the smallest eye at tt rose from 33.82 to 47.58 mV and at ff_cold fell from 36.82 to 34.45 mV, and the transient took 8 to 12 % more time points (section 3.4). Two releases before, the narrowest eye was 0.250 UI at tt, because qmux merged its four slots in NAND4 pull-down stacks. qmux now gives each slot one pulse and places four equal two-high clocked inverters on one node for MAIN and for POST, so every slot has the same path (section 4). The lane's operating point is found in three steps on the deck with every slice separate: the receive half alone under KLU, the transmit half alone under the default solver, and then the whole lane under KLU from their merged node voltages in 9 or 10 iterations. The transient then runs with the merged slices under KLU from that point (Failures, section 29). The far-pad eyes at tt and ss_hot are plotted below from the lane runs of ``make margin-scan`` on 5a45faa (the code of the CI run) with the same trained codes (schematic), drawn by ``tools/plot_eye.py``.
+Energy per bit at tt is 0.029 pJ/bit (0.93 mW) above the 0.2825 pJ/bit of the CI run of d5c17e2. About half of that is the twelve references' ladders, which draw about 55 uA each at code 128 since their resistance was cut tenfold (section 4); the rest was not traced. The smallest eye is 0.328 UI wide (eye 2 at ff_cold), so every eye meets the specification's 0.25 UI and the project's own row eye_width_margin of 0.30 UI at every corner. Against the CI run of 6b7c910, whose neighbours left at fixed bench times, the trained codes are the same, the smallest eye at tt rose from 33.82 to 47.58 mV and at ff_cold fell from 36.82 to 34.45 mV, and the transient took 8 to 12 % more time points (section 3.4). Two releases before, the narrowest eye was 0.250 UI at tt, because qmux merged its four slots in NAND4 pull-down stacks. qmux now gives each slot one pulse and places four equal two-high clocked inverters on one node for MAIN and for POST, so every slot has the same path (section 4). The lane's operating point is found in three steps on the deck with every slice separate: the receive half alone under KLU, the transmit half alone under the default solver, and then the whole lane under KLU from their merged node voltages in 9 or 10 iterations. The transient then runs with the merged slices under KLU from that point (Failures, section 29). The far-pad eyes at tt and ss_hot are plotted below from the lane runs of ``make margin-scan`` on 5a45faa (the code of the CI run) with the same trained codes (schematic), drawn by ``tools/plot_eye.py``.
 
 .. image:: eye_tt.png
    :alt: Far-pad eye at tt over 127 symbols
@@ -142,32 +142,32 @@ The table below gives the driver bench at each corner, with the trained codes: t
      - 399.4 mVpp
      - 441.1 mVpp
    * - Level ratio
-     - 0.982
-     - 0.986
+     - 0.991
+     - 0.970
      - 0.989
      - 0.990
    * - Output impedance, four levels
-     - 47.5 to 51.4 ohm
+     - 48.4 to 52.4 ohm
      - 47.3 to 52.8 ohm
      - 48.0 to 52.7 ohm
      - 48.4 to 51.6 ohm
    * - Edge spread over 12 transition classes (30 edges)
-     - 4.71 ps
-     - 10.48 ps
+     - 4.99 ps
+     - 10.51 ps
      - 7.91 ps
      - 9.73 ps
    * - Slot skew of the 4:1 stage
-     - 2.60 ps
-     - 5.04 ps
+     - 2.61 ps
+     - 5.01 ps
      - 4.58 ps
      - 2.71 ps
    * - Settled-level error after a linear fit (36 symbols)
-     - 3.01 mV
-     - 5.42 mV
+     - 2.78 mV
+     - 5.75 mV
      - 2.97 mV
      - 3.85 mV
 
-The swing, level ratio and impedance rows are met at every corner. The edge spread, the slot skew and the settled-level error are not met, except the level error at ss_cold, and stand in the pending list. The slot-pulse qmux brought the slot skew from 6.10 to 8.73 ps down to 2.60 to 5.04 ps and the edge spread from 10.59 to 15.56 ps down to 4.71 to 10.48 ps. At qmux's own buses the four slots lie within 0.74 to 1.19 ps at every corner, so what is left of the slot skew is the pad's rise and fall split taken through each slot's own mix of edges, and what is left of the edge spread is level-dependent timing at the pad (Failures, section 25). The settled-level error rose from 2.71 to 3.01 mV at tt, from 3.93 to 5.42 mV at ss_hot and from 2.93 to 3.85 mV at ff_cold with the new cell, and the cause was not traced. MAIN and POST now switch 1.2 to 2.8 ps apart where they switched within 0.3 ps before, which is the first suspect.
+The swing, level ratio and impedance rows are met at every corner. The edge spread and the slot skew are not met at any corner, and the settled-level error not at ss_hot and ff_cold; they stand in the pending list. Against the CI run of d5c17e2, this release's training left C2 at -10 instead of -11 at ss_hot, which moved the level ratio there from 0.986 to 0.970, and count_pd at 46 and C0 and C2 at -28 and -11 at tt, where the level error fell from 3.01 to 2.78 mV; at ss_hot it rose from 5.42 to 5.75 mV. The slot-pulse qmux brought the slot skew from 6.10 to 8.73 ps down to 2.60 to 5.04 ps and the edge spread from 10.59 to 15.56 ps down to 4.71 to 10.48 ps. At qmux's own buses the four slots lie within 0.74 to 1.19 ps at every corner, so what is left of the slot skew is the pad's rise and fall split taken through each slot's own mix of edges, and what is left of the edge spread is level-dependent timing at the pad (Failures, section 25). The settled-level error rose from 2.71 to 3.01 mV at tt, from 3.93 to 5.42 mV at ss_hot and from 2.93 to 3.85 mV at ff_cold with the new cell, and the cause was not traced. MAIN and POST now switch 1.2 to 2.8 ps apart where they switched within 0.3 ps before, which is the first suspect.
 
 3.3 Every row at every corner
 -----------------------------
@@ -306,9 +306,9 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - 32 + 8 R + 8 C
      - RC and CR arms (4 kohm, 10 fF) on each input, AC-coupled into self-biased four-inverter limiters.
    * - phase_dly
-     - VDD VSS A T0..T5 Y
-     - 38 + 10 C
-     - Fourteen inverters, eight of them with binary switched capacitor loads on stages of opposite polarity.
+     - VDD VSS A T0..T6 Y
+     - 70 + 46 R
+     - Input inverter, eight 5P/4N lvt inverters loaded by PMOS slvt varactors with their channel on the code lines, and a 3P/2N, 7P/5N, 15P/12N lvt buffer for the three slicer clock pins. A unit is 5 fins on each node of a pair (one rising, one falling node); bits 2 to 6 put 2^(k-2) units on each of the four pairs, bit 1 one unit on pairs 0 and 3, bit 0 one unit on pair 2, so each code step adds one unit in net. Each varactor's drain is strapped to its code line by 1 ohm (Failures, section 3.5).
    * - zq_leg
      - VDDQ VSS EN U D ZQ ZQPD
      - 13 + 3 R
@@ -317,9 +317,6 @@ Each leaf cell is an xschem schematic in ``cells/`` with its symbol, netlisted b
      - VDD VSS SEL PDSEL SWAP PAD ZQ ZQPD VREF INP INN
      - 34 + 2 C
      - Select decode and LVT transmission gates of 8 fins a device; PDSEL picks ZQPD over ZQ, which the plan's single SEL could not.
-     - VDD VSS A T0..T6 Y
-     - 70 + 46 R
-     - Input inverter, eight 5P/4N lvt inverters loaded by PMOS slvt varactors with their channel on the code lines, and a 3P/2N, 7P/5N, 15P/12N lvt buffer for the three slicer clock pins. A unit is 5 fins on each node of a pair (one rising, one falling node); bits 2 to 6 put 2^(k-2) units on each of the four pairs, bit 1 one unit on pairs 0 and 3, bit 0 one unit on pair 2, so each code step adds one unit in net. Each varactor's drain is strapped to its code line by 1 ohm (Failures, section 3.5).
 
 4.1 Current stage
 -----------------
@@ -448,7 +445,7 @@ The driver deck uses the lane deck's clocks and streams, but no symbol reaches i
 
 The measurement code (``segboostdq/``) has its own tests in ``tests/``, run by ``make test``: signals with known answers, unequal values in both orders where a worst is picked, and missing or garbled inputs, which must fail. Three faults are planted by sign-off in a copy of the project. ``tests/faults/qmux_post_polarity.patch`` takes the slot-0 POST data without its inversion and must fail the qmux row qmux_post_tapen_high. ``tests/faults/logic_level_clamp.patch`` centres the refresh clamp of every level code on the trained C0 and must fail the logic bench. ``tests/faults/cm_boost_branch_select.patch`` exchanges the select outputs of cm_boost's branches 1 and 2 in cm_sel and must fail the project row ramp_level_ratio_typical, which holds the model bench's ramp level ratio at tt alone, so that its rerun is one model bench. On the faulty stage the controller raises cal-fail at the level step, and the model bench goes on with the codes that training left and prints train_cal_fail beside its figures. Run by hand on a patched copy, the fault moved the locked ramp row at every corner, from 0.9821, 0.9821, 0.9825 and 0.9786 to 0.5015, 0.5655, 0.5399 and 0.0974 at tt, ss_hot, ss_cold and ff_cold, and left idle exit without a figure, because a controller in cal-fail accepts no idle request (Failures, section 22.2).
 
-The CI run of this release (``bash .ci/run`` on a clean clone of d5c17e2, 8 cores, eight runs at once, empty HOME) passed and took 1,944 s of wall time and 11,019 CPU seconds (183.7 CPU minutes, user and system time of ``/usr/bin/time``) with the three registered faults. That is within the plan's whole budget of 185 CPU minutes only because the flow and its fault are not built, and 29 minutes over the 155 that leave them their 30, so the CPU rows stay in ``signoff/pending``. The trainings now run in Verilator (Failures, section 32). The model bench's trainings took 24 to 34 CPU s a corner against 82 to 110 s in Icarus in the CI run of c1a8616, and the logic bench 134 CPU s run alone against about 470 s, with every figure unchanged. The rest of the run cost more than in the run of c1a8616 on the same work: the lane's transient, with the same codes, time points and figures, took 1,095 to 1,196 CPU s of ngspice a corner against 997 to 1,120 s, and the block benches 2,267 s of span against 1,625 s. An earlier CI run of the same code (cbcaa34), with another bench run on the machine, took 11,969 CPU s. The last table of section 3.3 gives each bench run's span from its first to its last file. Sign-off starts one run a core, so for the single-process benches the span is close to their CPU time, while the logic bench runs two simulations side by side and takes about twice its span. The table below sets each run against its budget, beside the CI run of c1a8616, whose analog benches were the same.
+The CI run of this release (``bash .ci/run`` on a clean clone of 52f473d, 8 cores, eight runs at once, empty HOME) passed and took 1,347 s of wall time and 9,214 CPU seconds (153.6 CPU minutes, user and system time of ``/usr/bin/time``) with the three registered faults. That is within the 155 CPU minutes that leave the flow and its fault their 30 of the plan's 185, and the lane and slicer benches are within their shares, but the driver, model and block benches still exceed theirs, and one run does not show the margin, so the CPU rows stay in ``signoff/pending``. The calsettle bench adds 295 CPU s, which the plan's table does not hold. Against the CI run of d5c17e2 the lane's transient took the same 11,630 to 12,077 time points and 839 to 958 CPU s of ngspice a corner against 1,095 to 1,196 s, and the block benches 1,742 s against 2,267 s, with the same cells but for vref_dac and cal_swap. The difference is more than the variation between runs seen before (below), and its cause was not traced. The model bench's DAC step run took 2.1 to 3.7 CPU s a corner. The last table of section 3.3 gives each bench run's span from its first to its last file. Sign-off starts one run a core, so for the single-process benches the span is close to their CPU time, while the logic bench runs two simulations side by side and takes about twice its span. The table below sets each run against its budget, beside the CI run of d5c17e2.
 
 .. list-table::
    :header-rows: 1
@@ -456,44 +453,48 @@ The CI run of this release (``bash .ci/run`` on a clean clone of d5c17e2, 8 core
 
    * - Run
      - Budget, CPU s
+     - CI run of 52f473d, s
      - CI run of d5c17e2, s
-     - CI run of c1a8616, s
    * - lane, four corners
      - 4,560
+     - 4,249 (987 to 1,112 a corner)
      - 6,313 (1,506 to 1,633 a corner)
-     - 5,123 (1,218 to 1,345 a corner)
    * - driver, four corners
      - 600
+     - 898 (194 to 256)
      - 1,272 (282 to 381)
-     - 1,181 (267 to 340)
    * - model, four corners
      - 840
+     - 932 (223 to 239)
      - 1,448 (342 to 392)
-     - 1,410 (328 to 382)
    * - slicer, four corners
      - 600
+     - 406 (88 to 124)
      - 853 (182 to 262)
-     - 582 (130 to 186)
    * - block benches, four corners
      - 1,320
+     - 1,742
      - 2,267
-     - 1,625
+   * - calsettle, four corners
+     - none in the plan
+     - 295 (66 to 77)
+     - not built
    * - logic
      - 480
+     - 63 (span; two simulations)
      - 95 (span; two simulations)
-     - 237 (span; two simulations)
    * - channel
      - 6
+     - 3
      - 6
-     - 4
    * - fault reruns
      - 900
+     - 182 (three, span of the check)
      - 250 (three, span of the check)
-     - 168 (three, span of the check)
    * - whole of CI, user and system
      - 9,300 (the plan's 185 minutes less the flow and its fault)
+     - 9,214
      - 11,019
-     - 10,634
 
 The same work costs different CPU time from run to run. In the CI runs of 44f6655 and 6b7c910 the driver's transient took the same 3,623 time points at tt, but 247 against 203 CPU s of ngspice, and its block runs 15 against 9 s, while between the runs of 7cfeecf and c1a8616, with the same benches, the driver rose from 1,030 to 1,181 s and the block benches fell from 2,180 to 1,625 s. The machine's speed a CPU second thus varies by up to a fifth between runs with eight runs at once, and a change smaller than that cannot be read from one CI run.
 
@@ -670,7 +671,7 @@ At tt the unit slices give 50.07 ohm pull-up and 49.63 ohm pull-down at 47 slice
 
 cal_reading sets a new cal DAC code at every SAR bit and takes the bit's decision CAL_SETTLE words later (4 at reset, 2 to 15 by register), from cal_cmp registered once on clk_word. The comparator is clocked by cal_clk, a flip-flop toggled on every word edge, and samples on its rising edge, so the decision used for a bit was sampled 3 or 2 ns after the bit's code changed, the two alternating from bit to bit. The slicer references are moved RX_SETTLE words (3 at reset) before an error count starts. The reference must therefore settle within 2 ns. vref_dac does so within a quarter code in 0.39 to 0.72 ns after a step of 64 codes, and cal_swap passes it to the comparator through two 8-fin transmission gates into the 20 fF hold capacitor. A CAL_SETTLE of 2 leaves the comparator no time at all on every second bit, because cal_clk may rise on the same word edge as the code.
 
-The calsettle bench (``benches/cal_settle.py``) checks the path as the controller uses it. It reads CAL_SETTLE's reset value from ``rtl/regs.sv`` and runs ``spice/cal_path.sp`` (vref_dac, cal_swap, strongarm) on transistors through two whole swap-averaged readings of PAD, one after the other: the pad halfway between the static outputs of codes 27 and 28, starting from code 255, then halfway between codes 200 and 201. Every code bit, SWAP and the comparator clock come through bench buffers on a 1 GHz word grid, codes and SWAP changing on the word edges where cal_reading changes them, and the clock rising on every second word edge. The code sequence is the one that right decisions take against the static transfer, which operating points give at each code that the readings need, and each decision is read from OUTP and OUTN 50 ps before the word edge at which the controller registers it. The reference error is the DAC's output at the clock edge that the decision used, less the code's static output. The comparator's kickback reaches its reference input through cal_swap and lifts it at its clock edge by the amount printed as input_error_max_mv, common to every code, which the bench prints but does not hold. The table below gives the results from the schematic.
+The calsettle bench (``benches/cal_settle.py``) checks the path as the controller uses it. It reads CAL_SETTLE's reset value from ``rtl/regs.sv`` and runs ``spice/cal_path.sp`` (vref_dac, cal_swap, strongarm) on transistors through two whole swap-averaged readings of PAD, one after the other: the pad halfway between the static outputs of codes 27 and 28, starting from code 255, then halfway between codes 200 and 201. Every code bit and SWAP comes through 200 ohm and the comparator clock through 100 ohm, each with 15 ps edges, on a 1 GHz word grid: codes and SWAP change on the word edges where cal_reading changes them, and the clock rises on every second word edge. The code sequence is the one that right decisions take against the static transfer, which operating points give at each code that the readings need, and each decision is read from OUTP and OUTN 50 ps before the word edge at which the controller registers it. The reference error is the DAC's output at the clock edge that the decision used, less the code's static output. The comparator's kickback reaches its reference input through cal_swap and lifts it at its clock edge by the amount printed as input_error_max_mv, common to every code, which the bench prints but does not hold. The table below gives the results from the schematic in the CI run of this release.
 
 .. list-table::
    :header-rows: 1
@@ -682,15 +683,27 @@ The calsettle bench (``benches/cal_settle.py``) checks the path as the controlle
      - ss_cold
      - ff_cold
    * - Decisions right (row at least 32)
-     - CALSETTLE_DECISIONS
+     - 32 of 32
+     - 32 of 32
+     - 32 of 32
+     - 32 of 32
    * - Largest reference error at the DAC's output (row at most 0.5 mV)
-     - CALSETTLE_REFERENCE
+     - 0.053 mV
+     - 0.169 mV
+     - 0.162 mV
+     - 0.051 mV
    * - Largest error at the comparator's reference input
-     - CALSETTLE_INPUT
+     - 0.28 mV
+     - 0.15 mV
+     - 0.38 mV
+     - 1.07 mV
    * - ngspice CPU time
-     - CALSETTLE_CPU
+     - 76 s
+     - 65 s
+     - 74 s
+     - 76 s
 
-On the former cell, with 2 pF on a 30 kohm ladder, 14 of 32 decisions were right at every corner and the reference stood up to 396.5 mV from its code (Failures, section 33).
+Every decision is taken with the DAC's output within 0.17 mV of its code, a twelfth of a code. The pad lies 0.97 to 1.07 mV from the nearest trial code, so the comparator's own systematic offset is held to that margin as well. At the comparator's reference input the clock edge moves the reference by up to 1.07 mV at ff_cold, by an amount that grows with the code from 0.55 to 1.07 mV there and that is the same with SWAP low and high, so that swap averaging keeps it as a shift of the reference rather than cancelling it. On the former cell, with 2 pF on a 30 kohm ladder, 14 of 32 decisions were right at every corner and the reference at the comparator stood up to 396.5 mV from its code (Failures, section 33).
 
 8 Slicer offset
 ===============
@@ -701,7 +714,7 @@ Each seeded slicer reads its input through 25 ohm and 200 fF, like the pad, agai
 
 Each search is one transient in which the control script pauses 150 ps after every clock edge of the slicers, reads OUTP and OUTN of each slicer, and sets that slicer's next input by successive approximation. The first run, at code 160, takes five decisions over +-32 mV (2 mV resolution). Each seed's code then moves by the rounded difference between the target and its trip point, in steps of 0.75 VDDQ / 256. The second run, at the trimmed codes, takes four decisions over +-6 mV (0.75 mV resolution), and the residual offset is its trip point less the target. The trip point is placed between the highest input decided low and the lowest decided high (``segboostdq/offset.py``); a record that does not cross, or whose outputs are not complementary, fails the bench. Each code set has its own operating point. The step limit is 2 ps, and 1.5 ps at ff_cold, where 2 ps stopped the transient.
 
-The table below gives the results from the schematic, run by ``signoff sim signoff/segboostdq.toml slicer --corner CORNER``. ngspice adds no noise, so each trip point is deterministic.
+The table below gives the results from the schematic in the CI run of this release. ngspice adds no noise, so each trip point is deterministic.
 
 .. list-table::
    :header-rows: 1
@@ -723,121 +736,117 @@ The table below gives the results from the schematic, run by ``signoff sim signo
      - 478.8 mV
      - 529.2 mV
    * - Untrimmed offset sigma (row at least 2 mV)
-     - 9.64 mV
-     - 9.78 mV
-     - 9.46 mV
-     - 9.82 mV
+     - 9.91 mV
+     - 10.28 mV
+     - 9.59 mV
+     - 10.89 mV
    * - Untrimmed offset mean; largest
-     - 2.50; 21.00 mV
      - 2.30; 21.00 mV
-     - 2.00; 21.00 mV
-     - 3.00; 21.00 mV
+     - 2.40; 21.00 mV
+     - 2.10; 21.00 mV
+     - 1.90; 21.00 mV
    * - Residual offset after trim, worst seed (row at most 5 mV)
-     - 1.88 mV (seed 9)
-     - 1.88 mV (seed 2)
-     - 1.88 mV (seed 1)
+     - 1.88 mV (seed 7)
      - 2.62 mV (seed 18)
+     - 2.62 mV (seed 4)
+     - 2.62 mV (seed 2)
    * - Decisions untrimmed, high
-     - 100, 44
-     - 100, 46
-     - 100, 47
-     - 100, 43
+     - 100, 40
+     - 100, 39
+     - 100, 41
+     - 100, 40
    * - Decisions trimmed, high
-     - 80, 43
-     - 80, 41
-     - 80, 44
-     - 80, 42
+     - 80, 27
+     - 80, 31
+     - 80, 28
+     - 80, 31
    * - Step limit; first slicer clock edge
-     - 2 ps; 108 ps
-     - 2 ps; 140 ps
-     - 2 ps; 130 ps
-     - 1.5 ps; 89 ps
+     - 2 ps; 175 ps
+     - 2 ps; 225 ps
+     - 2 ps; 211 ps
+     - 1.5 ps; 141 ps
    * - ngspice CPU time (budget 120 s)
-     - 92 s
-     - 97 s
-     - 89 s
-     - 116 s
+     - 105 s
+     - 87 s
+     - 87 s
+     - 123 s
 
-A private run of the same bench at tt with a 1 ps limit (``--max-step 1p``, 161 CPU seconds): every untrimmed decision and every trimmed code came out the same, and two of the 20 residuals moved by one 0.75 mV bin (seed 11 from -1.88 to -1.13 mV, seed 19 from -1.13 to -1.88 mV), so the worst residual stayed at 1.88 mV.
+With the former reference (2 pF behind 30 kohm), a private run of the same bench at tt with a 1 ps limit (``--max-step 1p``, 161 CPU seconds) gave every untrimmed decision and every trimmed code of the 2 ps run, and moved two of the 20 residuals by one 0.75 mV bin, so the worst residual stayed at 1.88 mV. That check was not repeated on the present reference.
 
-The untrimmed spread includes the reference's own mismatch, which the trim absorbs together with the slicer's. The untrimmed mean of 2 to 3 mV is the reference's error at code 160 against its ideal transfer, common to every seed. The residual is limited by the reference step (2.05 mV at tt) and the 2 mV resolution of the first search, and the check run measures it to 0.75 mV. The table below gives each seed at tt.
+The untrimmed spread includes the reference's own mismatch, which the trim absorbs together with the slicer's. The untrimmed mean of 1.9 to 2.4 mV is the reference's error at code 160 against its ideal transfer, common to every seed. Every residual at tt lies between -1.88 and -0.38 mV, where those of the former reference spread over -1.88 to +1.87 mV, so the present reference adds a common shift of about -0.8 mV that the trim's 2 mV first search does not resolve; its cause was not separated. The residual is limited by the reference step (2.05 mV at tt) and the 2 mV resolution of the first search, and the check run measures it to 0.75 mV. The table below gives each seed at tt.
 
 .. list-table::
    :header-rows: 1
    :widths: 16 28 28 28
 
-   * - Seed
-     - Untrimmed offset at code 160
-     - Trimmed code
-     - Residual offset
    * - 1
-     - +3.00 mV
-     - 159
-     - +1.13 mV
-   * - 2
-     - +9.00 mV
-     - 156
-     - -0.38 mV
-   * - 3
-     - +19.00 mV
-     - 151
-     - +0.38 mV
-   * - 4
      - +5.00 mV
      - 158
-     - +0.38 mV
+     - -0.38 mV
+   * - 2
+     - +13.00 mV
+     - 154
+     - -0.38 mV
+   * - 3
+     - +15.00 mV
+     - 153
+     - -0.38 mV
+   * - 4
+     - -1.00 mV
+     - 160
+     - -0.38 mV
    * - 5
      - +7.00 mV
      - 157
-     - +1.13 mV
+     - -0.38 mV
    * - 6
-     - -17.00 mV
-     - 168
-     - -1.13 mV
+     - -19.00 mV
+     - 169
+     - -0.38 mV
    * - 7
      - -3.00 mV
      - 161
-     - -0.38 mV
+     - -1.88 mV
    * - 8
-     - -5.00 mV
-     - 162
-     - +0.38 mV
-   * - 9
      - -7.00 mV
      - 163
-     - -1.88 mV
+     - -0.38 mV
+   * - 9
+     - -9.00 mV
+     - 164
+     - -1.13 mV
    * - 10
      - -3.00 mV
      - 161
-     - +0.38 mV
-   * - 11
-     - -5.00 mV
-     - 162
      - -1.88 mV
+   * - 11
+     - -3.00 mV
+     - 161
+     - -0.38 mV
    * - 12
      - -1.00 mV
      - 160
-     - -0.38 mV
+     - -1.13 mV
    * - 13
      - +21.00 mV
      - 150
-     - +0.38 mV
-   * - 14
-     - -1.00 mV
-     - 160
      - -1.13 mV
+   * - 14
+     - +5.00 mV
+     - 158
+     - -0.38 mV
    * - 15
      - +11.00 mV
      - 155
-     - +1.13 mV
+     - -0.38 mV
    * - 16
      - +3.00 mV
      - 159
-     - +0.38 mV
+     - -0.38 mV
    * - 17
      - -5.00 mV
      - 162
-     - +0.38 mV
+     - -1.88 mV
    * - 18
      - +19.00 mV
      - 151
@@ -845,11 +854,11 @@ The untrimmed spread includes the reference's own mismatch, which the trim absor
    * - 19
      - -1.00 mV
      - 160
-     - -1.13 mV
+     - -1.88 mV
    * - 20
-     - +1.00 mV
+     - -1.00 mV
      - 160
-     - +1.87 mV
+     - -0.38 mV
 
 9 Byte controller
 =================
@@ -1311,7 +1320,7 @@ The table below lists the block runs of one corner. Runs marked 0 and 100 C are 
    * - dac_step, the corner's temperature
      - vref_dac under one strongarm input with its clock low, its code stepped from 128 to 64 through 200 ohm with 15 ps edges, beside a copy held at code 64; 20 ns at a 20 ps step limit
      - Time to a quarter code of the step, and the time constant that gives it for a first-order step
-     - DAC_STEP_CPU
+     - 2.6 (CI run of 52f473d)
    * - slicer
      - strongarm against vref_dac at code 128, INP ramped by 16 mV over 24 clock edges
      - Systematic slicer offset against the reference's quiet value, with the kickback that the reference carries at each decision
@@ -1474,10 +1483,10 @@ The table below gives the model's figures at each corner in the CI run of this r
      - 1e-8.7
      - 1e-5.3
    * - Middle eye on the lane's pattern and alignment
-     - 39.8 mV
-     - 53.1 mV
-     - 55.1 mV
-     - 33.7 mV
+     - 50.2 mV
+     - 54.8 mV
+     - 52.8 mV
+     - 34.0 mV
    * - Smallest eye with the codes held at 0 and at 100 C
      - 32.0, 33.7 mV
      - 48.7, 50.3 mV
@@ -1499,10 +1508,10 @@ The table below gives the model's figures at each corner in the CI run of this r
      - 0.71 ns (0.128 ns)
      - 0.39 ns (0.070 ns)
    * - ngspice CPU seconds of the block runs
-     - 235
-     - 214
-     - 222
-     - 226
+     - 207
+     - 196
+     - 193
+     - 197
 
 The budget below is from the model bench of the CI run of e3915c4, before the noise and jitter were derived, and uses the assumed noise. The voltage and timing budget at tt follows, for each eye on the pattern with the same codes (model). The noise allowance is 2 x 7.03 sigma of the assumed noise, the width a bit error rate of 1e-12 needs.
 

@@ -1156,9 +1156,9 @@ Two benches now show it. The calsettle bench (``benches/cal_settle.py``) runs tw
 
 vref_dac's resistors were divided by ten (8 kohm legs, 4.05 kohm units, 12.15 kohm to VDDQ) and its switches widened ten times to 80 pmos_lvt and 60 nmos_lvt fins, which keeps the switch at 1.2 % of the leg, as the ladder's resistor values allow for. The DC transfer moved by at most 0.04 mV at any code, and the largest differential and integral nonlinearity stayed within 0.01 LSB of the old cell's at every corner, at most 0.19 and 0.11 LSB at ff_cold (operating points of both cells at all 256 codes, private deck under KLU, schematic). A DAC now draws about 55 uA from VDDQ at code 128 at tt, against 5 uA. VREF carries 30 fF instead of 2 pF, and the input inverters are 4P/3N fins instead of 1/1, so that the 140-fin switches turn within 0.1 ns. The step run gives a time constant of 0.07 to 0.13 ns and a quarter code in 0.39 to 0.72 ns over the corners.
 
-A first cut with 50 fF and 1-fin input inverters settled the DAC alone within a quarter code in 0.99 ns at tt and 1.33 ns at ss_hot, but in the cal path the reference at the comparator's input still stood 9.1 mV off at ss_hot on the first decision of a reading, 2 ns after a step of 127 codes. The two LVT transmission gates of cal_swap in the reference's path, 2 fins each into the 20 fF hold capacitors, had a time constant of about 0.6 ns there at mid-rail, and the input inverters took 0.5 ns to turn the switches. cal_swap's sixteen pass devices are now 8 fins each, equal on both comparator inputs as before. The calsettle bench then gave 32 of 32 decisions and the DAC's output within 0.04 to 0.17 mV of its code at every decision over the corners (private runs of ``signoff sim signoff/segboostdq.toml calsettle``, schematic). At the comparator's own input the comparator's kickback through cal_swap lifts the reference by 0.37 to 0.41 mV at its clock edge, common to every code, so the bench's row is taken at the DAC's output and prints the input's figure beside it.
+A first cut with 50 fF and 1-fin input inverters settled the DAC alone within a quarter code in 0.99 ns at tt and 1.33 ns at ss_hot, but in the cal path the reference at the comparator's input still stood 9.1 mV off at ss_hot on the first decision of a reading, 2 ns after a step of 127 codes. The two LVT transmission gates of cal_swap in the reference's path, 2 fins each into the 20 fF hold capacitors, had a time constant of about 0.6 ns there at mid-rail, and the input inverters took 0.5 ns to turn the switches. cal_swap's sixteen pass devices are now 8 fins each, equal on both comparator inputs as before. The calsettle bench then gave 32 of 32 decisions at every corner, with the DAC's output within 0.053, 0.169, 0.162 and 0.051 mV of its code at tt, ss_hot, ss_cold and ff_cold (CI run of 52f473d, schematic). At the comparator's own input the clock edge moves the reference through cal_swap by up to 1.07 mV at ff_cold, growing with the code and alike with SWAP low and high, so the bench's row is taken at the DAC's output and prints the input's figure beside it.
 
-With 30 fF the slicer's kickback moves VREF by up to 3.8 mV between decisions at ss_hot (``signoff sim signoff/segboostdq.toml strongarm --corner ss_hot``, vref_kickback_mv, schematic), against 0.1 mV with 2 pF, and every decision of that bench stayed right. The reference then stands high at the slicer's clock edge while the decision follows its quiet value: with the 50 fF cut the model's slicer run at tt gave an offset of 1.23 mV against the reference at each clock edge but 0.02 mV against its quiet value (private rerun of the run's record). The model now takes the slicer offset against the quiet value, which is the code's voltage, so that the kickback is part of it, as it is for the controller.
+With 30 fF the slicer's kickback moves VREF by up to 5.1, 3.8, 3.8 and 7.1 mV between decisions at tt, ss_hot, ss_cold and ff_cold (strongarm bench, vref_kickback_mv, CI run of 52f473d, schematic), against 0.1 mV with 2 pF, and every decision of that bench stayed right. The reference then stands high at the slicer's clock edge while the decision follows its quiet value: with the 50 fF cut the model's slicer run at tt gave an offset of 1.23 mV against the reference at each clock edge but 0.02 mV against its quiet value (private rerun of the run's record). The model now takes the slicer offset against the quiet value, which is the code's voltage, so that the kickback is part of it, as it is for the controller.
 
 33.3 The Plant's time in quiet words and the comparator's redraw
 ----------------------------------------------------------------
@@ -1169,3 +1169,9 @@ Two faults of the harness came out with the settling model. Words on which no st
 -----------------------------------------------------------------------------------------
 
 On the regenerated sets the logic bench failed phase_outward at its Plant seed 1: under the case's 4 ps of jitter the outward search moved phase 2 from 68 to 73, one code more than the case allows, with no traffic error (``python3 benches/logic.py``, 17 of 18). Seeds 2 to 6 of the same case passed (scratch copies of the case). The cal comparator drew its noise from the Plant's one generator, so that the number of cal decisions, which now depends on how long the reference moves, reshuffled every later noise and jitter sample of the traffic. The comparator now draws from a stream of its own, and the bench passes all 18 cases (``python3 benches/logic.py`` on this change). The case stays marginal: at seeds 1 to 4 of the case it then passed at 1 to 3 and moved phase 2 by 5 codes at seed 4. The walk of an outward search ends each side at its first failing code, so one noisy failure near the centre moves the centre by half of what it cuts off. This is not mended here and stands in ``signoff/pending`` under phase_outward_seeds.
+
+33.5 The calsettle transient stopped at ss_cold in CI
+-----------------------------------------------------
+
+In the clean-clone CI run of d65cc02 the calsettle readings at ss_cold stopped at 116 ps on a time step too small at the inner node of the bench buffer that drove code bit 0, and the bench's two rows had no figure there; every other row passed. The same fault had stopped the model's DAC step run at ss_cold and ff_cold behind bench buffers with 10 and 20 ps step limits. With the controls driven through 200 ohm (the clock through 100 ohm) with 15 ps edges, the readings still stopped at ss_cold with reltol 1e-3, now at the DAC's code pin, and at ff_cold with a 10 ps limit, while reltol 3e-4 with gear integration ran at all four corners. The bench now uses those, and the DAC step run drives its pins through 200 ohm as well. The clean-clone CI run of 52f473d then passed (``bash .ci/run``, SIGNOFF OPEN, every failing item listed).
+

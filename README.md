@@ -24,23 +24,24 @@ The hierarchy above the leaf cells is hand-written SPICE: `spice/cm_boost.sp` (a
 
 ## Results
 
-The table below gives the lane's figures at the four corners from the CI run of this release (`bash .ci/run` on a clean clone of d5c17e2, which runs `signoff run signoff/segboostdq.toml`). Every figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout) unless it is marked model. Each corner's codes come from the byte controller's training on the lane model of that corner, which the lane bench builds from its own block runs. Each transient counts 127 PRBS7 symbols (254 bits) with both neighbours on PRBS7, launched in step with the victim at the TX pads; a run this short proves no low error rate.
+The table below gives the lane's figures at the four corners from the CI run of this release (`bash .ci/run` on a clean clone of 52f473d, which runs `signoff run signoff/segboostdq.toml`). Every figure comes from the schematic (the leaf cells' xschem netlists with estimated wire loads, no layout) unless it is marked model. Each corner's codes come from the byte controller's training on the lane model of that corner, which the lane bench builds from its own block runs. Each transient counts 127 PRBS7 symbols (254 bits) with both neighbours on PRBS7, launched in step with the victim at the TX pads; a run this short proves no low error rate.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold | Specification |
 |---|---|---|---|---|---|
 | PRBS7 bit errors of 254 | 0 | 0 | 0 | 0 | 0 |
-| Smallest far-pad eye height, aggressors on | 47.58 mV | 47.60 mV | 50.04 mV | 34.45 mV | at least 16 mV |
+| Smallest far-pad eye height, aggressors on | 48.08 mV | 47.73 mV | 50.01 mV | 34.93 mV | at least 16 mV |
 | Smallest far-pad eye width | 0.406 UI | 0.375 UI | 0.391 UI | 0.328 UI | at least 0.25 UI (project: 0.30) |
-| Model against transistors, middle eye | 4.5 % | 1.7 % | 5.5 % | 6.6 % | at most 20 % |
-| Outer swing, post tap at zero | 421.6 mVpp | 400.4 mVpp | 399.4 mVpp | 441.1 mVpp | at least 360 mVpp |
-| Level ratio after trim | 0.982 | 0.986 | 0.989 | 0.990 | at least 0.95 |
-| Output impedance over the four levels | 47.5 to 51.4 ohm | 47.3 to 52.8 ohm | 48.0 to 52.7 ohm | 48.4 to 51.6 ohm | 45 to 55 ohm |
-| Residual slicer offset after trim, 20 seeds | 1.88 mV | 1.88 mV | 2.62 mV | 3.38 mV | at most 5 mV |
+| Model against transistors, middle eye | 3.9 % | 1.8 % | 5.3 % | 6.6 % | at most 20 % |
+| Outer swing, post tap at zero | 420.6 mVpp | 400.4 mVpp | 399.4 mVpp | 441.1 mVpp | at least 360 mVpp |
+| Level ratio after trim | 0.991 | 0.970 | 0.989 | 0.990 | at least 0.95 |
+| Output impedance over the four levels | 48.4 to 52.4 ohm | 47.3 to 52.8 ohm | 48.0 to 52.7 ohm | 48.4 to 51.6 ohm | 45 to 55 ohm |
+| Residual slicer offset after trim, 20 seeds | 1.88 mV | 2.62 mV | 2.62 mV | 2.62 mV | at most 5 mV |
 | Bit errors after idle exit, 0 to 100 C (model) | 0 of 7,840 | 0 | 0 | 0 | 0 |
-| Lowest level ratio over a 0 to 100 C ramp (model) | 0.9802 | 0.9721 | 0.9825 | 0.9845 | at least 0.95 |
-| Energy per bit, clock buffers included | 0.2825 pJ/bit | | | | at most 0.6 pJ/bit (stretch) |
+| Lowest level ratio over a 0 to 100 C ramp (model) | 0.9776 | 0.9722 | 0.9697 | 0.9826 | at least 0.95 |
+| Energy per bit, clock buffers included | 0.3116 pJ/bit | | | | at most 0.6 pJ/bit (stretch) |
+| Cal decisions right, each CAL_SETTLE words after its code step | 32 of 32 | 32 of 32 | 32 of 32 | 32 of 32 | 32 (project row) |
 
-The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The logic bench passes its 18 cases, its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. Three planted faults are caught: qmux's POST polarity, the logic's level clamp, and cm_boost's branch selects on the model's ramp row. The model's error-rate estimate for the worst eye, with the noise and jitter derived from block runs (1.3 to 1.7 mV and 1.9 to 3.9 ps rms), is only 1e-5.1 at tt and ss_hot and 1e-8.7 at ss_cold (model), because the strobe reaches the phase generator's limiters with a small slope; the model's training still draws the assumed 0.5 mV and 0.5 ps, and this stands in `signoff/pending`. The bathtub below (model, ss_hot and ss_cold) reaches no error rate of 1e-12 at any sampling phase. Moved over one UI, the neighbours' crosstalk leaves the smallest eye at 27.0, 23.0, 23.8 and 16.7 mV at tt, ss_hot, ss_cold and ff_cold (model), the stated crosstalk margin of this release. With every local wire load of the driver, current stage and pad doubled, the DC figures hold and the driver's edge spread grows by up to 3.9 ps, its slot skew by up to 1.0 ps and its level error by up to 0.9 mV, which then misses 3 mV at every corner, while the lane still makes no error at tt and ss_hot (datasheet, section 3.5). The transistor lane runs references trimmed against slicer offsets that its transistor slicers do not carry, which stands in `signoff/pending`. The current stage's full scale at the slow corners, the driver's transient linearity rows, the CPU budget of CI and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 2,827 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the run time of every bench, are in section 3 of the datasheet. CI took 183.7 CPU minutes (1,944 s wall on 8 cores), within the plan's whole budget only while the flow is not built, so the CPU rows stand in `signoff/pending`; the controller's trainings now run in Verilator, which cut the model bench's trainings from 82 to 110 CPU s a corner to 24 to 34 s (datasheet, section 6).
+The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The cal and slicer references settle within a quarter code of a 64-code step in 0.39 to 0.72 ns (transistor step run of vref_dac, time constant 0.07 to 0.13 ns), inside the 2 ns that the controller leaves between a code and the cal decision that reads it, and the calsettle bench takes two swap-averaged readings of the cal path on transistors at the controller's pace with every decision right and the DAC's output within 0.17 mV of its code; the model trains with that settling. The logic bench passes its 18 cases, its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. Three planted faults are caught: qmux's POST polarity, the logic's level clamp, and cm_boost's branch selects on the model's ramp row. The model's error-rate estimate for the worst eye, with the noise and jitter derived from block runs (1.3 to 1.7 mV and 1.9 to 3.9 ps rms), is only 1e-5.1 at tt and ss_hot and 1e-8.7 at ss_cold (model), because the strobe reaches the phase generator's limiters with a small slope; the model's training still draws the assumed 0.5 mV and 0.5 ps, and this stands in `signoff/pending`. The bathtub below (model, ss_hot and ss_cold) reaches no error rate of 1e-12 at any sampling phase. Moved over one UI, the neighbours' crosstalk leaves the smallest eye at 27.0, 23.0, 23.8 and 16.7 mV at tt, ss_hot, ss_cold and ff_cold (model), the stated crosstalk margin of this release. With every local wire load of the driver, current stage and pad doubled, the DC figures hold and the driver's edge spread grows by up to 3.9 ps, its slot skew by up to 1.0 ps and its level error by up to 0.9 mV, which then misses 3 mV at every corner, while the lane still makes no error at tt and ss_hot (datasheet, section 3.5). The transistor lane runs references trimmed against slicer offsets that its transistor slicers do not carry, which stands in `signoff/pending`. The current stage's full scale at the slow corners, the driver's transient linearity rows, the CPU budget of CI and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 2,827 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the run time of every bench, are in section 3 of the datasheet. CI took 153.6 CPU minutes (1,347 s wall on 8 cores), within the 155 that leave the flow its share, but the driver, model and block benches exceed their own shares and the flow is not built, so the CPU rows stand in `signoff/pending` (datasheet, section 6). The logic bench's phase_outward case passes at its seed but moved a phase one code too far at another seed, which stands in `signoff/pending` too.
 
 ![Far-pad eye at tt](doc/eye_tt.png) ![Far-pad eye at ss_hot](doc/eye_ss_hot.png) ![Error-rate estimate of the lane model at ss_hot and ss_cold](doc/bathtub.png)
 
