@@ -88,7 +88,7 @@ The table below gives the transistor lane at each corner. Each transient counts 
      - 1.8 %
      - 5.3 %
      - 6.6 %
-   * - Energy per bit, clock buffers included
+   * - Energy per bit, clock buffers included, strobe from 50 ohm sources between VDDQ and 0.35 V
      - 0.312 pJ/bit
      - 0.263 pJ/bit
      - 0.261 pJ/bit
@@ -109,7 +109,7 @@ The table below gives the transistor lane at each corner. Each transient counts 
      - 72, 71, 72, 66
      - 50, 55, 51, 56
 
-Energy per bit at tt is 0.029 pJ/bit (0.93 mW) above the 0.2825 pJ/bit of the CI run of d5c17e2. About half of that is the twelve references' ladders, which draw about 55 uA each at code 128 since their resistance was cut tenfold (section 4); the rest was not traced. The smallest eye is 0.328 UI wide (eye 2 at ff_cold), so every eye meets the specification's 0.25 UI and the project's own row eye_width_margin of 0.30 UI at every corner. Against the CI run of 6b7c910, whose neighbours left at fixed bench times, the trained codes are the same, the smallest eye at tt rose from 33.82 to 47.58 mV and at ff_cold fell from 36.82 to 34.45 mV, and the transient took 8 to 12 % more time points (section 3.4). Two releases before, the narrowest eye was 0.250 UI at tt, because qmux merged its four slots in NAND4 pull-down stacks. qmux now gives each slot one pulse and places four equal two-high clocked inverters on one node for MAIN and for POST, so every slot has the same path (section 4). The lane's operating point is found in three steps on the deck with every slice separate: the receive half alone under KLU, the transmit half alone under the default solver, and then the whole lane under KLU from their merged node voltages in 9 or 10 iterations. The transient then runs with the merged slices under KLU from that point (Failures, section 29). The far-pad eyes at tt and ss_hot are plotted below from the lane runs of ``make margin-scan`` on 5a45faa (the code of the CI run) with the same trained codes (schematic), drawn by ``tools/plot_eye.py``.
+Energy per bit is the energy that the IP's VDD and VDDQ draw over the 127 counted symbols, divided by their 254 bits, with the forwarded strobe driven from 50 ohm sources between VDDQ and 0.35 V. strobe_rx's termination draws in proportion to that swing, so a strobe of larger swing costs more; the neighbours' terminations are on their own supply and are not counted. Energy per bit at tt is 0.029 pJ/bit (0.93 mW) above the 0.2825 pJ/bit of the CI run of d5c17e2. About half of that is the twelve references' ladders, which draw about 55 uA each at code 128 since their resistance was cut tenfold (section 4); the rest was not traced. The smallest eye is 0.328 UI wide (eye 2 at ff_cold), so every eye meets the specification's 0.25 UI and the project's own row eye_width_margin of 0.30 UI at every corner. Against the CI run of 6b7c910, whose neighbours left at fixed bench times, the trained codes are the same, the smallest eye at tt rose from 33.82 to 47.58 mV and at ff_cold fell from 36.82 to 34.45 mV, and the transient took 8 to 12 % more time points (section 3.4). Two releases before, the narrowest eye was 0.250 UI at tt, because qmux merged its four slots in NAND4 pull-down stacks. qmux now gives each slot one pulse and places four equal two-high clocked inverters on one node for MAIN and for POST, so every slot has the same path (section 4). The lane's operating point is found in three steps on the deck with every slice separate: the receive half alone under KLU, the transmit half alone under the default solver, and then the whole lane under KLU from their merged node voltages in 9 or 10 iterations. The transient then runs with the merged slices under KLU from that point (Failures, section 29). The far-pad eyes at tt and ss_hot are plotted below from the lane runs of ``make margin-scan`` on 5a45faa (the code of the CI run) with the same trained codes (schematic), drawn by ``tools/plot_eye.py``.
 
 .. image:: eye_tt.png
    :alt: Far-pad eye at tt over 127 symbols
@@ -891,7 +891,7 @@ The table below gives the ports. A per-lane bus holds lane l at bits ``[W*l +: W
    * - psel, penable, pwrite, paddr, pwdata, prdata, pready
      - APB, paddr 12, data 32
      - clk_word
-     - Register block of section 7.2; pready is always high
+     - Register block of section 9.2; pready is always high
    * - refresh_window, idle_req
      - 1, 1
      - clk_word
@@ -899,7 +899,7 @@ The table below gives the ports. A per-lane bus holds lane l at bits ``[W*l +: W
    * - tx_m, tx_l
      - 8, 8 per lane
      - clk_ser
-     - m and l planes of eight symbols a beat (s = 2m + l), bit 0 first
+     - m and l planes of eight symbols a beat (s = 2m + l), bit 0 first; bit j drives tx_lane's TXM(2j), TXL(2j) for j < 4 and TXM(2j - 7), TXL(2j - 7) for j of 4 and over
    * - rx_therm
      - 48 per lane
      - clk_word
@@ -919,7 +919,7 @@ The table below gives the ports. A per-lane bus holds lane l at bits ``[W*l +: W
    * - cm_en
      - 1 per lane
      - static
-     - Current stage enable, low in reset, ZQ training and idle
+     - Current stage enable, low in reset, ZQ training and idle; it drives tx_lane's CMENM, and cm_en AND tapen drives CMENP
    * - vref, phase
      - 12 x 8, 4 x 7 per lane
      - static
@@ -931,9 +931,30 @@ The table below gives the ports. A per-lane bus holds lane l at bits ``[W*l +: W
    * - cal_fail, train_done
      - 1, 1
      - clk_word
-     - Status of section 7.4
+     - Status of section 9.4
 
 Note that cal_sel is two bits wide, because the pull-down node is a third selection of the cal path.
+
+The transmit lane ``tx_lane`` (``spice/tx_lane.sp``) takes three groups of its pins from the controller and its clocks. The table below gives them as the lane and driver benches wire them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - tx_lane pins
+     - From
+     - Connection
+   * - TXM0..TXM7, TXL0..TXL7
+     - tx_m, tx_l
+     - Bit j (bit 0 first) to TXM(2j) for j < 4 and to TXM(2j - 7) for j of 4 and over, and the same on TXL
+   * - CK2P, CK2N, Q0..Q3
+     - clk_ser and the 4:1 clocks
+     - Q0 rises 50.25 ps after each rising edge of CK2P and of CK2N; Q1, Q2 and Q3 follow Q0 by 62.5, 125 and 187.5 ps
+   * - TAPEN, CMENM, CMENP
+     - tapen, cm_en
+     - TAPEN from tapen, CMENM from cm_en, CMENP from cm_en AND tapen
+
+ser2 sends DA while its clock is high and DB while it is low, and qmux takes slot q from ser2 q, so each 2 GHz beat leaves the pad as TXM0, TXM2, TXM4, TXM6, TXM1, TXM3, TXM5, TXM7, and the same on TXL. Wired bit k to TXMk, the symbols leave out of order. qmux's latch of stream q closes as Q(q+2) falls, which is as Q(q) rises, so Q0..Q3 must keep one phase against CK2P and CK2N. With Q0 rising 50.25 ps after a rising edge of CK2P or CK2N, ser2's output, which follows that edge by about 19 ps at tt, holds from 31.25 ps before slot 0 closes to 31.25 ps after slot 3 closes. With Q0 rising together with CK2P, slot 0 closes about 19 ps before ser2's output changes and takes the symbol of the beat before, so the 4:1 stage sends the symbols out of order. The controller's level step (section 9.3) reads the levels with TAPEN low and the post stage off; with CMENP from cm_en AND tapen, the post stage is off whenever TAPEN is low. Every bench in this release runs with the enable high, so its CMENM is high and its CMENP follows TAPEN.
 
 9.2 Registers
 -------------
@@ -958,7 +979,7 @@ The register block decodes byte addresses on 32-bit registers. The table below l
      - STATUS
      - 0
      - read only
-     - Bits 3:0 step (table 7.3), 7:4 failing step, 8 train_done, 9 cal_fail, 10 traffic, 11 idle, 12 time-out, 14:13 refresh sub-step, 23:16 failing lanes, 30 last idle exit ran out of rounds, 31 bad write
+     - Bits 3:0 step (section 9.3), 7:4 failing step, 8 train_done, 9 cal_fail, 10 traffic, 11 idle, 12 time-out, 14:13 refresh sub-step, 23:16 failing lanes, 30 last idle exit ran out of rounds, 31 bad write
    * - 0x008
      - LANE_ENABLE
      - 0xFF
@@ -1061,7 +1082,7 @@ The register block decodes byte addresses on 32-bit registers. The table below l
      - Phase codes
    * - lane + 0x60
      - SYMBOL_OFFSET
-     - 46
+     - 45
      - 0 to 126
      - Symbol offset of the checker
    * - lane + 0x64
@@ -1260,12 +1281,12 @@ The bench prints failures = 0, cal_fail_flagged = 1 and unknown_outputs = 0, wit
 Other benches call ``segboostdq.training.train(model_set, temp_c, seed, workdir)`` for the code set of lane 0 at their own corner, with the keys of ``segboostdq/codes.py`` (phase codes of seven bits), the trace, train_done and cal_fail. ``training.idle_exit`` and ``training.ramp`` run the model bench's scenarios after the same training, and ``training.idle_exit_and_ramp`` runs both on one training, each going on from a copy of the simulator made at its end (``fork``), with the same result as two runs.
 
 10 Lane model
-============
+=============
 
 The lane model (``segboostdq/model/``) describes the lane as the byte controller and the lane bench see it. It is built at each corner from short ngspice block runs through the corner's header and the built cell netlists, and it is written as a model set (JSON). ``tools/model_sets.py`` (``make model-sets``) writes the four committed sets ``segboostdq/model/sets/{tt,ss_hot,ss_cold,ff_cold}.json``, which the logic bench reads, and the ``model`` bench (``benches/model.py``) builds its own set at the corner it runs, with no file shared between benches. Every figure in this section comes from the model, built from schematic block runs.
 
 10.1 Block runs
---------------
+---------------
 
 The table below lists the block runs of one corner. Runs marked 0 and 100 C are made at both temperatures with the corner's process, supply and RC scale, and the model interpolates linearly between them. The step runs are made at whichever of 0 and 100 C lies nearer the corner's temperature. A model set made for the lane or driver bench holds the corner's own temperature alone, with every run made there once (section 5). Every deck runs with KLU, and a deck that fails under KLU is run again with the default solver (``block_runs_default_solver`` counts those). The CPU seconds are those of ngspice in the model bench at tt (``signoff sim`` on a machine shared with other runs, schematic), 190 s in all.
 
@@ -1329,7 +1350,7 @@ The table below lists the block runs of one corner. Runs marked 0 and 100 C are 
 The characterization reads every port list from the built netlists. It drives cm_boost through its branch code ports (B0_0 to B2_6) or, on today's cell, through the level-code ports (C0_0 to C3_6) with C(s) the sum of the branches on at s, and it runs phase_dly through as many code bits as the cell has, mapping a 6-bit cell onto the 7-bit code by its upper six bits. Every run in this section was made on today's cells: the level-code cm_boost and the 6-bit phase_dly. zq_replica and cal_swap are not built, so the replica is taken as the unit slice at 1:4 against 200 ohm, and the cal path as an ideal swap.
 
 10.2 Equations
--------------
+--------------
 
 The settled TX pad is found by balancing the currents into it. Each enabled slice of a group pulls up or down as its group's data bit says, through a unit resistance R(V) = r (1 + k (V - VDDQ/2)) divided by the number of slices. The termination pulls towards VDDQ through the channel's 3 ohm. Each current-stage branch that the symbol switches on, as the branch map of the current run found, adds its code's current from the code table, scaled by 1 + (headroom - 0.245 V)/V_A and cut off linearly below the knee of headroom. The far pad divides the TX pad's distance from VDDQ between the termination and the channel. With TAPEN high the post slices and the post branches see the inverse of the previous symbol, and a post branch code that would push is held at zero.
 
@@ -1444,7 +1465,7 @@ The model bench prints these figures beside their counts (61 noise points, four 
 The strongarm gives nearly all of sigma_v. The limiter inputs of strobe_qgen give nearly all of sigma_t. strobe_rx's gain at 4 GHz is below one, so the sine reaches them at only about 26 mVpp at tt, and their slope is small against their noise. A three-stage strobe_rx cut sigma_t to 0.66 to 1.16 ps, but the lane made slicer errors with it at three corners and it was taken back (Failures, sections 23.3 and 26). The cal comparator's noise is still the model's assumption of 0.3 mV rms, and the slicers' default offsets are drawn with the assumed spread of 6.7 mV (15 mV over the square root of the input pair's 10 fins, times the square root of 2). A model set of the transmit part alone, as the driver bench makes, keeps the assumed 0.5 mV and 0.5 ps, marks them assumed and gives no error rate. The logic bench's case ``refresh_idle_outward`` sets its own 4 ps of jitter as a stress and keeps it.
 
 10.4 Figures at the corners
---------------------------
+---------------------------
 
 The table below gives the model's figures at each corner in the CI run of this release, with a code set found on the model in Python (slice counts nearest 50 ohm, current codes for a 420 mV outer swing with equal steps, references and phases at the centres of the pattern eyes, slicer offsets trimmed). The eyes are those of the 127-symbol PRBS7 pattern with both neighbours driven by the pattern rotated by 42 and 85 symbols. Model sets from ``tools/model_sets.py``, figures from ``benches/model.py``'s evaluation of them (model).
 

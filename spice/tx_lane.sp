@@ -1,8 +1,14 @@
 * ------------------------------------------------------------------------------
 * tx_lane.sp  transmit lane: clocks, 2:1 and 4:1 stages, driver
 * ------------------------------------------------------------------------------
-* Stream k of a plane feeds ser2 k/2 on DA (k even) or DB (k odd). Each plane
-* has its own qmux, so the m and l buses take their symbols on the same edges.
+* ser2 q takes streams 2q on DA, sent while its clock is high, and 2q+1 on DB,
+* sent while it is low, and qmux takes slot q from ser2 q. Each 2 GHz beat
+* thus leaves the pad as TXM0, TXM2, TXM4, TXM6, TXM1, TXM3, TXM5, TXM7: bit j
+* of a beat (bit 0 first) goes to TXM(2j) for j < 4 and to TXM(2j-7) for j of
+* 4 and over, and the same on TXL. Q0 rises 50.25 ps after each rising edge of
+* CK2P and of CK2N, so that every qmux slot closes while its ser2 output
+* holds. Each plane has its own qmux, so the m and l buses take their symbols
+* on the same edges.
 
 .subckt tx_lane VDD VDDQ VSS CK2P CK2N Q0 Q1 Q2 Q3 TXM0 TXM1 TXM2 TXM3 TXM4 TXM5 TXM6 TXM7 TXL0 TXL1
 + TXL2 TXL3 TXL4 TXL5 TXL6 TXL7 TAPEN CMENM CMENP IREF ENPU0 ENPU1 ENPU2 ENPU3 ENPU4 ENPU5 ENPU6
