@@ -41,7 +41,7 @@ The table below gives the lane's figures at the four corners from the CI run of 
 | Energy per bit, clock buffers included, strobe from 50 ohm sources between VDDQ and 0.35 V; neighbours' terminations not counted | 0.3116 pJ/bit | | | | at most 0.6 pJ/bit (stretch) |
 | Cal decisions right, each CAL_SETTLE words after its code step | 32 of 32 | 32 of 32 | 32 of 32 | 32 of 32 | 32 (project row) |
 
-The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The cal and slicer references settle within a quarter code of a 64-code step in 0.39 to 0.72 ns (transistor step run of vref_dac, time constant 0.07 to 0.13 ns), inside the 2 ns that the controller leaves between a code and the cal decision that reads it, and the calsettle bench takes two swap-averaged readings of the cal path on transistors at the controller's pace with every decision right and the DAC's output within 0.17 mV of its code; the model trains with that settling. The logic bench passes its 18 cases, its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. Three planted faults are caught: qmux's POST polarity, the logic's level clamp, and cm_boost's branch selects on the model's ramp row. The model's error-rate estimate for the worst eye, with the noise and jitter derived from block runs (1.3 to 1.7 mV and 1.9 to 3.9 ps rms), is only 1e-5.1 at tt and ss_hot and 1e-8.7 at ss_cold (model), because the strobe reaches the phase generator's limiters with a small slope; the model's training still draws the assumed 0.5 mV and 0.5 ps, and this stands in `signoff/pending`. The bathtub below (model, ss_hot and ss_cold) reaches no error rate of 1e-12 at any sampling phase. Moved over one UI, the neighbours' crosstalk leaves the smallest eye at 27.0, 23.0, 23.8 and 16.7 mV at tt, ss_hot, ss_cold and ff_cold (model), the stated crosstalk margin of this release. With every local wire load of the driver, current stage and pad doubled, the DC figures hold and the driver's edge spread grows by up to 3.9 ps, its slot skew by up to 1.0 ps and its level error by up to 0.9 mV, which then misses 3 mV at every corner, while the lane still makes no error at tt and ss_hot (datasheet, section 3.5). The transistor lane runs references trimmed against slicer offsets that its transistor slicers do not carry, which stands in `signoff/pending`. The current stage's full scale at the slow corners, the driver's transient linearity rows, the CPU budget of CI and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 2,827 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the run time of every bench, are in section 3 of the datasheet. CI took 153.6 CPU minutes (1,347 s wall on 8 cores), within the 155 that leave the flow its share, but the driver, model and block benches exceed their own shares and the flow is not built, so the CPU rows stand in `signoff/pending` (datasheet, section 6). The logic bench's phase_outward case passes at its seed but moved a phase one code too far at another seed, which stands in `signoff/pending` too.
+The channel model gives 7.000 dB of insertion loss and -30.000 dB of far-end crosstalk from each neighbour at 8 GHz, and its transient pulse differs from the FFT of its S21 by 0.20 % of the peak. The cal and slicer references settle within a quarter code of a 64-code step in 0.39 to 0.72 ns (transistor step run of vref_dac, time constant 0.07 to 0.13 ns), inside the 2 ns that the controller leaves between a code and the cal decision that reads it, and the calsettle bench takes two swap-averaged readings of the cal path on transistors at the controller's pace with every decision right and the DAC's output within 0.17 mV of its code; the model trains with that settling. The logic bench passes its 18 cases, its reset test finds no unknown output, and the case where calibration cannot succeed raises cal-fail. Three planted faults are caught: qmux's POST polarity, the logic's level clamp, and cm_boost's branch selects on the model's ramp row. The model's error-rate estimate for the worst eye, with the noise and jitter derived from block runs (1.3 to 1.7 mV and 1.9 to 3.9 ps rms), is only 1e-5.1 at tt and ss_hot and 1e-8.7 at ss_cold (model), because the strobe reaches the phase generator's limiters with a small slope; the model's training still draws the assumed 0.5 mV and 0.5 ps, and this stands in `signoff/pending`. The bathtub below (model, ss_hot and ss_cold) reaches no error rate of 1e-12 at any sampling phase. Moved over one UI, the neighbours' crosstalk leaves the smallest eye at 27.0, 23.0, 23.8 and 16.7 mV at tt, ss_hot, ss_cold and ff_cold (model), the stated crosstalk margin of this release. With every local wire load of the driver, current stage and pad doubled, the DC figures hold and the driver's edge spread grows by up to 3.9 ps, its slot skew by up to 1.0 ps and its level error by up to 0.9 mV, which then misses 3 mV at every corner, while the lane still makes no error at tt and ss_hot (datasheet, section 3.5). The transistor lane runs references trimmed against slicer offsets that its transistor slicers do not carry, which stands in `signoff/pending`. The current stage's full scale at the slow corners, the driver's transient linearity rows, the CPU budget of CI and the controller's OpenROAD flow are not met or not built, and stand in `signoff/pending` with their figures. The lane holds 2,827 FinFETs (`python3 tools/count_devices.py`). Every row at every corner, and the run time of every bench, are in section 3 of the datasheet. CI took 153.6 CPU minutes (1,347 s wall on 8 cores), within the 155 that leave the flow its share, but the driver, model and block benches exceed their own shares and the flow is not built, so the CPU rows stand in `signoff/pending` (datasheet, section 6). A clean-clone run of 2efead2, whose circuits and benches are the same, took 158.6 CPU minutes (1,389 s wall), over those 155. The logic bench's phase_outward case passes at its seed but moved a phase one code too far at another seed, which stands in `signoff/pending` too.
 
 ![Far-pad eye at tt](doc/eye_tt.png) ![Far-pad eye at ss_hot](doc/eye_ss_hot.png) ![Error-rate estimate of the lane model at ss_hot and ss_cold](doc/bathtub.png)
 
